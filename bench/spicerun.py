@@ -1,0 +1,152 @@
+"""Run ngspice decks on the kit, inside or outside a signoff bench."""
+
+import os
+import re
+import subprocess
+import tomllib
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7"
+OSDI = PDK / "models" / "osdi" / "bsimcmg.osdi"
+LIMITS = ROOT / "signoff" / "nisdq.limits.toml"
+
+# Lines of an ngspice log that void a run. A run that aborts can still exit 0.
+FATAL = re.compile(
+    r"(^|\s)(error|fatal)\b|timestep too small|aborted|singular matrix|"
+    r"no convergence|simulation interrupted|unknown (subckt|model|parameter)",
+    re.IGNORECASE,
+)
+BENIGN = re.compile(r"warning|binary raw file|^\s*$", re.IGNORECASE)
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def corners():
+    with open(LIMITS, "rb") as handle:
+        table = tomllib.load(handle)
+    return {corner["name"]: corner for corner in table["corner"]}
+
+
+def corner_header(name):
+    """Header text equal in content to the one signoff gives a command bench."""
+    table = corners()
+    if name not in table:
+        raise KeyError(f"unknown corner {name!r}")
+    corner = table[name]
+    model = PDK / "models" / "ngspice" / f"7nm_{corner['process'].upper()}.pm"
+    lines = [
+        f"* {name}",
+        f".include {model}",
+        ".option seed=1",
+        f".temp {corner['temp']}",
+        f".param vdd={corner['vdd']}",
+    ]
+    lines += [f".param {key}={value}" for key, value in corner["params"].items()]
+    return "\n".join(lines) + "\n"
+
+
+def cell_netlist(names):
+    text = []
+    for name in names:
+        path = ROOT / "spice" / f"{name}.sp"
+        if not path.exists():
+            raise FileNotFoundError(path)
+        text.append(path.read_text())
+    return "\n".join(text)
+
+
+class Context:
+    """Where a bench runs and what it includes.
+
+    Under signoff the header, the cell netlist and the run folder come from
+    the environment. Elsewhere (tests, make targets) they are built here from
+    the locked corners and the files under spice/.
+    """
+
+    def __init__(self, folder=None, corner=None, cells=()):
+        inside = "SIGNOFF_HEADER" in os.environ and corner is None
+        if inside:
+            self.corner = os.environ["SIGNOFF_CORNER"]
+            self.folder = Path(folder or os.environ["SIGNOFF_DIR"])
+            self.header = Path(os.environ["SIGNOFF_HEADER"])
+            self.netlist = Path(os.environ["SIGNOFF_NETLIST"])
+        else:
+            self.corner = corner or "tt"
+            self.folder = Path(folder or ROOT / "build" / "bench" / self.corner)
+            self.folder.mkdir(parents=True, exist_ok=True)
+            self.header = self.folder / "header.spice"
+            self.header.write_text(corner_header(self.corner))
+            self.netlist = self.folder / "cells.spice"
+            self.netlist.write_text(cell_netlist(cells))
+        self.folder.mkdir(parents=True, exist_ok=True)
+        self.params = corners()[self.corner]["params"] | {
+            "vdd": corners()[self.corner]["vdd"],
+            "temp": corners()[self.corner]["temp"],
+        }
+
+    def includes(self):
+        return f".include {self.header}\n.include {self.netlist}\n"
+
+    def run(self, name, deck, timeout=1800):
+        """Write deck NAME.sp in the run folder, run it, and return the log."""
+        (self.folder / ".spiceinit").write_text(
+            f"set num_threads=1\nset ng_nomodcheck\nosdi {OSDI}\n"
+        )
+        path = self.folder / f"{name}.sp"
+        path.write_text(deck)
+        log = self.folder / f"{name}.log"
+        try:
+            result = subprocess.run(
+                ["ngspice", "-b", path.name],
+                cwd=self.folder,
+                capture_output=True,
+                text=True,
+                timeout=timeout,
+            )
+        except subprocess.TimeoutExpired as exc:
+            raise SimulationError(f"{name}: ngspice timed out after {timeout} s") from exc
+        text = result.stdout + result.stderr
+        log.write_text(text)
+        if result.returncode != 0:
+            raise SimulationError(f"{name}: ngspice exit {result.returncode}, see {log}")
+        bad = [line for line in text.splitlines() if FATAL.search(line)]
+        if bad:
+            raise SimulationError(f"{name}: {bad[0].strip()} (see {log})")
+        return text
+
+
+def measures(log):
+    """The 'name = value' lines of .meas results in a log."""
+    found = {}
+    for line in log.splitlines():
+        match = re.match(r"^\s*([a-z_][\w]*)\s*=\s*([-+0-9.eE]+)", line)
+        if match:
+            found[match.group(1).lower()] = float(match.group(2))
+    return found
+
+
+def read_wrdata(path, names):
+    """Columns of an ngspice wrdata file, as a dict of arrays keyed by NAMES.
+
+    wrdata writes a time column before each vector, so a file of n vectors
+    has 2n columns.
+    """
+    path = Path(path)
+    if not path.exists() or path.stat().st_size == 0:
+        raise SimulationError(f"no waveform file {path}")
+    data = np.loadtxt(path, ndmin=2)
+    if data.shape[1] != 2 * len(names):
+        raise SimulationError(
+            f"{path}: {data.shape[1]} columns, expected {2 * len(names)}"
+        )
+    if not np.all(np.isfinite(data)):
+        raise SimulationError(f"{path}: non-finite samples")
+    out = {"time": data[:, 0]}
+    for index, name in enumerate(names):
+        out[name] = data[:, 2 * index + 1]
+    return out
