@@ -1,0 +1,36 @@
+# nisdq: lane first, then the rest
+PYTHON ?= python3
+CORNER ?= tt
+CONFIG := signoff/nisdq.toml
+
+.PHONY: lane write build test pending signoff check plots clean
+
+lane: build
+	signoff sim $(CONFIG) lane --corner $(CORNER)
+
+write: build
+	signoff sim $(CONFIG) write --corner $(CORNER)
+
+build: build/channel.sp
+
+build/channel.sp: model/channel.py
+	mkdir -p build
+	$(PYTHON) model/channel.py --spice $@
+
+test: build
+	$(PYTHON) -m pytest -q tests
+
+pending:
+	@echo "== signoff/pending"
+	@cat signoff/pending
+
+signoff: build
+	signoff run $(CONFIG)
+
+check: test pending signoff
+
+plots:
+	$(PYTHON) model/channel.py --plot doc/channel_loss.png
+
+clean:
+	rm -rf build
