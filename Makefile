@@ -3,7 +3,7 @@ PYTHON ?= python3
 CORNER ?= tt
 CONFIG := signoff/nisdq.toml
 
-.PHONY: lane write build test pending signoff check plots clean
+.PHONY: lane write deps build test pending signoff check plots clean
 
 lane: build
 	signoff sim $(CONFIG) lane --corner $(CORNER)
@@ -11,7 +11,10 @@ lane: build
 write: build
 	signoff sim $(CONFIG) write --corner $(CORNER)
 
-build: build/channel.sp
+deps:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+
+build: deps build/channel.sp
 
 build/channel.sp: model/channel.py
 	mkdir -p build

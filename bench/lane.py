@@ -47,6 +47,12 @@ SERIAL_LATENCY = 495e-12  # word launch to its first bit at the mux2to1 output
 CAPTURE_SETUP = 15e-12
 CAPTURE_HOLD = 15e-12
 MAX_STEP = "1p"
+RAMP = 100e-12
+SUPPLIES = {
+    "vdd_slice": "vdd", "vddq_dq": "vddq", "vdd_strobe": "vdd", "vddq_dqs": "vddq",
+    "vddq_vref": "vddq", "vdd_clock": "vdd", "vdd_load": "vdd", "vddq_bench": "vddq",
+    "vtie": "vdd",
+}
 OPTIONS = ".option klu\n"  # several times faster than the default solver on the lane
 
 LEVELS = [ROOT / "spice" / "dq_slice.sp", ROOT / "spice" / "strobe_path.sp"]
@@ -142,7 +148,6 @@ def common_text(ctx, title, folder):
     text += [f".include {level}" for level in LEVELS]
     text += [f".include {DRAM_MODEL}", f".include {channel_file}"]
     text += [
-        "Vtie vtie 0 {vdd}",
         "Vclock clock_src 0 PULSE(0 {vdd} 100p 20p 20p 105p 250p)",
         "Rclock clock_src clock_in 50",
         f"Vreset reset_src 0 PWL(0 {{vdd}} {T_RESET:.4e} {{vdd}} {T_RESET + 20e-12:.4e} 0)",
@@ -182,7 +187,7 @@ def gate_timing(ctx, folder, pu_code):
     vddq = ctx.params["vddq"]
     burst = Burst(T_PREAMBLE, [1, 0] * 4)
     launch_index = 4
-    deck = common_text(ctx, "gate timing", folder)
+    deck = common_text(ctx, "gate timing", folder) + "Vtie vtie 0 {vdd}\n"
     deck += source("dqs_t_level", "dram_t", burst.dqs(vddq, False), 0.001)
     deck += source("dqs_c_level", "dram_c", burst.dqs(vddq, True), 0.001)
     deck += f"Venable enable 0 {pwl(burst.enable(vddq))}\n"
@@ -215,7 +220,8 @@ def gate_timing(ctx, folder, pu_code):
     first_rise = edges.first_after(edges.crossings(t, wave["dqs_rx"], half, 1), static_low)
     launch = edges.first_after(edges.crossings(t, wave["gate_open"], half, 1), gate_rise - 1e-12)
     tx_rises = edges.crossings(t, wave["tx_clk"], half, 1)
-    reference = tx_rises[np.argmin(np.abs(tx_rises - launch))]
+    tx_rises = tx_rises[tx_rises > T_RESET]
+    reference = tx_rises[tx_rises > launch][0]
     opens = []
     for phase in range(4):
         opens.append(edges.first_after(edges.crossings(t, wave[f"div_rst{phase}"], half, 1), launch)
@@ -223,37 +229,46 @@ def gate_timing(ctx, folder, pu_code):
     return {
         "dram_to_rx": static_low - T_PREAMBLE,
         "static_window": (static_low - T_PREAMBLE, first_rise - T_PREAMBLE),
-        "tx_rises": tx_rises,
+        # tx_clk runs on after this short deck, one period each 2 tCK
+        "tx_rises": tx_rises[0] + 2 * TCK * np.arange(400),
         "open_after_tx_rise": opens,
         "launch_after_tx_rise": launch - reference,
     }
 
 
-def choose_gate(timing, t_preamble, t_close_window):
-    """tx_clk edge and phase for the gate's open and close.
+def choose_gate(timing, t_preamble, t_close_window, margin=20e-12):
+    """tx_clk edges and gate phase for the gate's open and close.
 
-    Opening aims at the middle of the static preamble at the gate, closing at
-    the middle of the window between the last data fall and the postamble fall.
+    gate_open rises and falls on tx_clk edges, 500 ps apart, and the phase
+    delays both alike. The gate must open inside the static preamble as seen at
+    its input, and shut on the postamble's fall, so gate_open must drop between
+    the last data fall and the postamble fall. Each phase is tried, opening on
+    the edges that fall inside the static preamble, and the pair whose close
+    lands nearest the middle of its window wins.
     """
     rises = timing["tx_rises"]
     window = timing["static_window"]
-    goal_open = t_preamble + (window[0] + window[1]) / 2
-    goal_close = (t_close_window[0] + t_close_window[1]) / 2
+    first, last = t_preamble + window[0] + margin, t_preamble + window[1] - margin
+    goal = (t_close_window[0] + t_close_window[1]) / 2
     best = None
     for phase, offset in enumerate(timing["open_after_tx_rise"]):
-        index = int(np.argmin(np.abs(rises + offset - goal_open)))
-        error = abs(rises[index] + offset - goal_open)
-        if best is None or error < best[0]:
-            best = (error, phase, index)
-    _, phase, open_index = best
+        opens = rises[(rises + offset > first) & (rises + offset < last)]
+        for open_rise in opens:
+            close_rise = rises[np.argmin(np.abs(rises + offset - goal))]
+            error = abs(close_rise + offset - goal)
+            if best is None or error < best[0]:
+                best = (error, phase, open_rise, close_rise)
+    if best is None:
+        raise ValueError("no tx_clk edge opens the gate inside the static preamble")
+    _, phase, open_rise, close_rise = best
     offset = timing["open_after_tx_rise"][phase]
-    close_index = int(np.argmin(np.abs(rises + offset - goal_close)))
     return {
         "phase": phase,
-        "open_rise": rises[open_index],
-        "close_rise": rises[close_index],
-        "open_at": rises[open_index] + offset,
-        "close_at": rises[close_index] + offset,
+        "open_rise": open_rise,
+        "close_rise": close_rise,
+        "open_at": open_rise + offset,
+        "close_at": close_rise + offset,
+        "close_error": best[0],
     }
 
 
@@ -273,7 +288,7 @@ def read_lane(ctx, folder, count=BITS):
 
     data = measure.prbs7(count, SEEDS["dq"])
     burst = Burst(T_PREAMBLE, data)
-    delay_code = choose_delay_code(table["delays"], UI / 2 + SLICER_APERTURE)
+    delay_code = choose_delay_code(np.asarray(table["delays_ps"]) * 1e-12, UI / 2 + SLICER_APERTURE)
     last_fall = burst.t_data + (len(data) - 1) * UI + channel_delay
     gate = choose_gate(timing, T_PREAMBLE, (last_fall, last_fall + 2 * UI))
 
@@ -288,17 +303,13 @@ def read_lane(ctx, folder, count=BITS):
                    (gate["close_rise"] + launch + 10e-12, 0.0)]
 
     deck = common_text(ctx, "nisdq read lane", folder)
-    deck += "\n".join([
-        "Vvdd_slice vdd_slice 0 {vdd}",
-        "Vvddq_dq vddq_dq 0 {vddq}",
-        "Vvdd_strobe vdd_strobe 0 {vdd}",
-        "Vvddq_dqs vddq_dqs 0 {vddq}",
-        "Vvddq_vref vddq_vref 0 {vddq}",
-        "Vvdd_clock vdd_clock 0 {vdd}",
-        "Vvdd_load vdd_load 0 {vdd}",
-        "Vvddq_bench vddq_bench 0 {vddq}",
-    ]) + "\n"
-
+    # The lane starts from zero with its supplies ramped, because no DC
+    # solution of the whole byte was found: sixteen slicers, the strobe latches
+    # and the ladder's switch tree defeat gmin and source stepping. The ladder
+    # decap starts at its tap voltage, and everything else settles in the 3 ns
+    # before the preamble.
+    for name, level in SUPPLIES.items():
+        deck += f"V{name} {name} 0 PWL(0 0 {RAMP:.3e} {{{level}}})\n"
     # DRAM and channel
     deck += source("dq_level", "dram_dq", burst.dq(vddq), 0.001)
     deck += source("left_level", "dram_left",
@@ -358,7 +369,6 @@ def read_lane(ctx, folder, count=BITS):
     for index in range(far):
         points = nrz(measure.prbs7(count, LOAD_SEEDS[index]), burst.t_data + channel_delay,
                      UI, 0.0, vddq, EDGE, vddq)
-        points = [(0.0, vddq * 0.71)] + points[1:]
         deck += source(f"load{index}", f"load_dq{index}", points, 40)
         deck += f"Cload_dq{index} load_dq{index} 0 200f\n"
         deck += (f"Xload_rise{index} load_dq{index} {taps[index]} ck_r{index} "
@@ -366,11 +376,13 @@ def read_lane(ctx, folder, count=BITS):
         deck += (f"Xload_fall{index} load_dq{index} {taps[index]} ck_f{index} "
                  f"load_fp{index} load_fn{index} vdd_load 0 slicer\n")
 
+    vref_start = vddq * (0.45 + 0.5 * vref_code / 63)
+    deck += ".ic " + " ".join(f"v({node})={vref_start:.4f}" for node in ["vref_c"] + list(taps.values())) + "\n"
     stop = burst.t_release + 1.2e-9
     probes = ["dq", taps[far], "dqs_t", "dqs_c", "rx_clk", "rx0", "rx1", "rx2", "rx3"]
     probes += [f"ck_r{index}" for index in range(SLICES)] + [f"ck_f{index}" for index in range(SLICES)]
     supplies = ["vdd_slice", "vddq_dq", "vdd_strobe", "vddq_dqs", "vddq_vref", "vdd_clock"]
-    deck += f".tran 0.5p {stop:.4e} 0 {MAX_STEP}\n.control\nrun\n"
+    deck += f".tran 0.5p {stop:.4e} 0 {MAX_STEP} uic\n.control\nrun\n"
     deck += "wrdata lane_nodes.txt " + " ".join(f"v({node})" for node in probes) + "\n"
     deck += "wrdata lane_supplies.txt " + " ".join(f"v{name}#branch" for name in supplies) + "\n"
     deck += ".endc\n.end\n"
@@ -411,10 +423,11 @@ def read_lane(ctx, folder, count=BITS):
     # strobe insertion delay and arrival spread, on a mid-burst rising edge
     pads = nodes["dqs_t"] - nodes["dqs_c"]
     pad_edge = edges.first_after(edges.crossings(t, pads, 0.0, 1),
-                                 burst.t_data + 64 * UI + channel_delay - UI / 2)
-    arrivals = [edges.first_after(edges.crossings(t, nodes[f"ck_r{index}"], vdd / 2, 1), pad_edge)
+                                 burst.t_data + (len(data) // 2) * UI + channel_delay - UI / 2)
+    expected = pad_edge + table["delays_ps"][delay_code] * 1e-12 - UI / 2
+    arrivals = [edges.first_after(edges.crossings(t, nodes[f"ck_r{index}"], vdd / 2, 1), expected)
                 for index in range(SLICES)]
-    arrivals += [edges.first_after(edges.crossings(t, nodes[f"ck_f{index}"], vdd / 2, -1), pad_edge)
+    arrivals += [edges.first_after(edges.crossings(t, nodes[f"ck_f{index}"], vdd / 2, -1), expected)
                  for index in range(SLICES)]
     figures["strobe_insertion_ps"] = (arrivals[far] - pad_edge) * 1e12
     figures["strobe_spread_ps"] = (max(arrivals) - min(arrivals)) * 1e12
@@ -495,7 +508,7 @@ def write_path(ctx, folder):
     start = 2  # first tx_clk rise that launches a word
     launch = 30e-12
 
-    deck = common_text(ctx, "nisdq write path", folder)
+    deck = common_text(ctx, "nisdq write path", folder) + "Vtie vtie 0 {vdd}\n"
     deck += "Vvdd_slice vdd_slice 0 {vdd}\nVvddq_dq vddq_dq 0 {vddq}\n"
     deck += "Vvdd_clock vdd_clock 0 {vdd}\nVvddq_bench vddq_bench 0 {vddq}\n"
     deck += "Xclock clock_in clk4 clk4b vdd_clock 0 clock_buffer\n"
@@ -550,7 +563,7 @@ def write_path(ctx, folder):
 def tx_clock_rises(ctx, folder, words=BITS // 4 + 8):
     """tx_clk rising edges after reset, from a short run of the clock buffer and divider."""
     stop = T_RESET + (words + 2) * 2 * TCK
-    deck = common_text(ctx, "tx clock", folder)
+    deck = common_text(ctx, "tx clock", folder) + "Vtie vtie 0 {vdd}\n"
     deck += "Xclock clock_in clk4 clk4b vtie 0 clock_buffer\n"
     deck += "Xtx_div clk4 reset tx_clk tx_clkb vtie 0 divider\n"
     deck += "Xmux4 0 0 0 0 tx_clk mux_a mux_b vtie 0 mux4to2\n"

@@ -8,6 +8,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import spicerun  # noqa: E402
+from measure import prbs7  # noqa: E402
 
 CELLS = ["predriver", "pod_leg_up", "pod_leg_down", "pad"]
 CODES = 32
@@ -136,17 +137,6 @@ def driver_figures(ctx, table=None):
         log = ctx.run(name, "\n".join(lines + [".endc", ".end"]) + "\n")
         figures.update(results(log, [name]))
     return figures
-
-
-def prbs7(count, seed=0x7F):
-    """PRBS7 (x^7 + x^6 + 1) bits."""
-    state = seed
-    bits = []
-    for _ in range(count):
-        bit = ((state >> 6) ^ (state >> 5)) & 1
-        state = ((state << 1) | bit) & 0x7F
-        bits.append(bit)
-    return bits
 
 
 def pwl(bits, high, start):

@@ -66,17 +66,34 @@ def kick_figures(wave, vref, skip, half):
     return peak, np.abs(ones - zeros).max()
 
 
-def measure_kickback(ctx):
+def decision_offsets(time, vref, clk, half, tap, start, delay):
+    """Vref less TAP at DELAY after each rising CLK edge past START."""
+    edges = demux.crossings(time, clk, half, 1)
+    edges = edges[(edges > start) & (edges + delay < time[-1])]
+    if edges.size < 4:
+        raise ValueError("too few clock edges for a decision offset")
+    return np.interp(edges + delay, time, vref) - tap
+
+
+def measure_kickback(ctx, neutral):
+    """Kick on inn at 5 mV, and the worst decision time at both input amplitudes."""
+    vdd = ctx.params["vdd"]
     figures = {}
-    for neutral in (1, 0):
-        wave = demux.run(ctx, f"kick{neutral}", demux.AMPLITUDES["small"], neutral)
-        peak, dependent = kick_figures(wave, demux.VREF, 1e-9, ctx.params["vdd"] / 2)
-        figures[f"kick_peak_mv_kn{neutral}"] = 1e3 * peak
-        figures[f"kick_decision_mv_kn{neutral}"] = 1e3 * dependent
+    for label, amplitude in demux.AMPLITUDES.items():
+        wave = demux.run(ctx, f"kick_{label}_kn{neutral}", amplitude, neutral)
+        result = demux.analyse(wave, vdd)
+        if result["errors"]:
+            raise ValueError(f"{result['errors']} bit errors at {label} amplitude, kn={neutral}")
+        figures[f"decision_ps_{label}_kn{neutral}"] = 1e12 * result["decisions"].max()
+        figures[f"clk_to_d_ps_{label}_kn{neutral}"] = 1e12 * result["outputs"].max()
+        if label == "small":
+            peak, dependent = kick_figures(wave, demux.VREF, 1e-9, vdd / 2)
+            figures[f"kick_peak_mv_kn{neutral}"] = 1e3 * peak
+            figures[f"kick_decision_mv_kn{neutral}"] = 1e3 * dependent
     return figures
 
 
-def measure_clock_load(ctx):
+def measure_clock_load(ctx, neutral=1):
     """Charge drawn by the clock pin on one rising edge, over vdd."""
     deck = f"""slicer clock load
 .param wire=1
@@ -86,7 +103,7 @@ Vss vss 0 0
 Vck clk 0 pulse(0 {{vdd}} 100p 20p 20p 105p 250p)
 Vp inp 0 0.505
 Vn inn 0 0.5
-Xslicer inp inn clk outp outn vdd vss slicer
+Xslicer inp inn clk outp outn vdd vss slicer kn={neutral}
 Xdemux outp 0 qa qb vdd vss demux1to2
 .tran 0.5p 600p 0 0.5p
 .control
@@ -95,11 +112,11 @@ meas tran qclk integ i(vck) from=340p to=460p
 .endc
 .end
 """
-    log = ctx.run("clock_load", deck)
+    log = ctx.run(f"clock_load_kn{neutral}", deck)
     found = spicerun.measures(log)
     if "qclk" not in found or "failed" in log:
         raise spicerun.SimulationError("clock charge not measured")
-    return {"clk_cap_ff": 1e15 * abs(found["qclk"]) / ctx.params["vdd"]}
+    return {f"clk_cap_ff_kn{neutral}": 1e15 * abs(found["qclk"]) / ctx.params["vdd"]}
 
 
 def measure_settling(ctx):
@@ -132,7 +149,7 @@ wrdata {wave_file} v(vref) i(vddq)
     }
 
 
-def measure_ripple(ctx, neutral=1):
+def measure_ripple(ctx, neutral, decision):
     """Sixteen slicers on one ladder, half on each strobe edge, from the operating point.
 
     The two halves take their clocks from matched branches, as in the strobe tree,
@@ -188,40 +205,43 @@ wrdata {wave_file} v(vref) v(clk0) v(clk{RIPPLE_SLICERS - 1})
     late = time > 4e-9
     vref = wave["vref"][late]
     figures = {
-        "ripple_pp_mv": 1e3 * (vref.max() - vref.min()),
-        "ripple_shift_mv": 1e3 * (vref.mean() - tap),
-        "ripple_start_error_mv": 1e3 * (wave["vref"][0] - tap),
+        f"ripple_pp_mv_kn{neutral}": 1e3 * (vref.max() - vref.min()),
+        f"ripple_shift_mv_kn{neutral}": 1e3 * (vref.mean() - tap),
+        f"ripple_start_error_mv_kn{neutral}": 1e3 * (wave["vref"][0] - tap),
     }
 
-    # Vref as each group decides, 15 ps after its clock edge
+    # Vref as each group decides
     for group in ("rise", "fall"):
-        edges = demux.crossings(time, wave[f"{group}_clk"], ctx.params["vdd"] / 2, 1)
-        edges = edges[edges > 4e-9]
-        if edges.size < 4:
-            raise ValueError(f"too few {group} clock edges in the ripple run")
-        sampled = np.interp(edges + 15e-12, time, wave["vref"]) - tap
-        figures[f"decide_offset_mv_{group}"] = 1e3 * sampled.mean()
-        figures[f"decide_spread_mv_{group}"] = 1e3 * (sampled.max() - sampled.min())
+        sampled = decision_offsets(time, wave["vref"], wave[f"{group}_clk"],
+                                   ctx.params["vdd"] / 2, tap, 4e-9, decision)
+        figures[f"decide_offset_mv_{group}_kn{neutral}"] = 1e3 * sampled.mean()
+        figures[f"decide_spread_mv_{group}_kn{neutral}"] = 1e3 * (sampled.max() - sampled.min())
     return figures
 
 
-def measure(ctx):
+def measure(ctx, ripple=True):
+    """Every figure for kn=1 (the product) and kn=0 (no neutralisation)."""
     figures = {}
-    figures |= measure_kickback(ctx)
-    figures |= measure_clock_load(ctx)
+    for neutral in (1, 0):
+        figures |= measure_kickback(ctx, neutral)
+        figures |= measure_clock_load(ctx, neutral)
+        if ripple:
+            decision = 1e-12 * figures[f"decision_ps_small_kn{neutral}"]
+            figures |= measure_ripple(ctx, neutral, decision)
+    figures["kick_peak_ratio"] = figures["kick_peak_mv_kn1"] / figures["kick_peak_mv_kn0"]
     figures |= measure_settling(ctx)
-    figures |= measure_ripple(ctx)
     return figures
 
 
 def main():
-    corner = sys.argv[1] if len(sys.argv) > 1 else "tt"
-    if len(sys.argv) > 2:
-        folder = Path(sys.argv[2])
-    else:
-        folder = spicerun.ROOT / "build" / "bench" / f"slicer_{corner}"
+    options = [arg for arg in sys.argv[1:] if arg.startswith("--")]
+    args = [arg for arg in sys.argv[1:] if not arg.startswith("--")]
+    if set(options) - {"--no-ripple"}:
+        raise SystemExit(f"unknown option in {options}")
+    corner = args[0] if args else "tt"
+    folder = Path(args[1]) if len(args) > 1 else spicerun.ROOT / "build" / "bench" / f"slicer_{corner}"
     ctx = spicerun.Context(folder=folder, corner=corner, cells=CELLS)
-    for name, value in measure(ctx).items():
+    for name, value in measure(ctx, "--no-ripple" not in options).items():
         print(f"{name} = {value:.4g}")
 
 

@@ -14,12 +14,14 @@ OSDI = PDK / "models" / "osdi" / "bsimcmg.osdi"
 LIMITS = ROOT / "signoff" / "nisdq.limits.toml"
 
 # Lines of an ngspice log that void a run. A run that aborts can still exit 0.
+# A singular matrix during the operating point is not among them: ngspice
+# then steps gmin or the sources, and fails with one of these if that fails.
 FATAL = re.compile(
-    r"(^|\s)(error|fatal)\b|timestep too small|aborted|singular matrix|"
-    r"no convergence|simulation interrupted|unknown (subckt|model|parameter)",
+    r"(^|\s)(error|fatal)\b|timestep too small|aborted|"
+    r"no convergence|simulation interrupted|unknown (subckt|model|parameter)|"
+    r"source stepping failed",
     re.IGNORECASE,
 )
-BENIGN = re.compile(r"warning|binary raw file|^\s*$", re.IGNORECASE)
 
 
 class SimulationError(RuntimeError):
@@ -117,6 +119,8 @@ class Context:
         bad = [line for line in text.splitlines() if FATAL.search(line)]
         if bad:
             raise SimulationError(f"{name}: {bad[0].strip()} (see {log})")
+        if re.search(r"^\s*\.tran\b", deck, re.MULTILINE | re.IGNORECASE) and "No. of Data Rows" not in text:
+            raise SimulationError(f"{name}: the transient wrote no data (see {log})")
         return text
 
 

@@ -106,7 +106,8 @@ def _deck(ctx, name, dqs_events, gate_open, stop, code=0, phase=2, probes=()):
         "Vdd vdd 0 {vdd}",
         "Vddq vddq 0 {vddq}",
         "",
-        "* POD strobe: DRAM driver behind 34 ohm, 48 ohm ODT at each pad",
+        "* POD strobe behind the 34 ohm DRAM driver, 48 ohm ODT at each pad",
+        "* The source low level puts the pad low near 0.43 V at tt.",
         f"Vdqst src_t 0 {_pwl(true)}",
         f"Vdqsc src_c 0 {_pwl(comp)}",
         "Rdrv_t src_t dqs_t 34",
@@ -149,7 +150,8 @@ def _deck(ctx, name, dqs_events, gate_open, stop, code=0, phase=2, probes=()):
     # latches half-way, the whole inverter chain behind them sits at mid-rail
     # and the first solve fails on a singular matrix.
     lines += [
-        ".nodeset v(rx)=0 v(xgate.open_r)=0 v(xgate.q)=0 v(xgate.en)=0 v(gated)=0",
+        ".nodeset v(rx)=0 v(xgate.open_r)=0 v(xgate.q)=0 v(xgate.en)=0 v(gated)=0"
+        f" v(stb)=0 v(stbb)={ctx.params['vdd']}",
         "",
     ]
     names = ["dqs_t", "dqs_c", "rx", "gated", "div_rst", "ck_dr", "ck_df"] + LEAVES + list(probes)
@@ -211,7 +213,8 @@ def gate_check(ctx, phase=2, static=370e-12):
     """Run one read burst through the gate and count the edges at leaf ck_r0.
 
     gate_open rises 30 ps after the tx_clk rise at 0 and falls six tx_clk
-    cycles later, which puts the close in the last tCK of the burst.
+    cycles later. With gate_phase 2, open_r rises about 70 ps into the
+    static preamble at tt and falls in the last tCK of the burst, 3 ns later.
     Times in the result are in ps from the start of the static preamble.
     """
     events, post_fall, release = burst_events(static)
@@ -508,7 +511,6 @@ def main():
     gate = gate_check(ctx)
     for name, value in gate.items():
         print(f"{name} = {value:.2f}" if isinstance(value, float) else f"{name} = {int(value)}")
-    print("delays_ps = " + " ".join(f"{value:.2f}" for value in delays))
 
 
 if __name__ == "__main__":

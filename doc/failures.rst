@@ -24,6 +24,36 @@ Leg gate edges too slow
 Crowbar on the falling data edge
    The pull-up path has two more predriver stages than the pull-down, so its slow up_b rise turned the PMOS off 17.5 ps after the NMOS turned on. The stages were sized unequally (up_b pull-up 10 fins, NAND pull-down 8, NOR pull-down 2), which brings the overlap to 0.5 ps at tt.
 
+Strobe path
+-----------
+
+Receiver output inverted
+   The receiver's output was first taken from the wrong branch of its mirror load, so the strobe came out inverted. It now comes from the branch that follows DQS_t.
+
+Coarse steps unequal
+   The first coarse step was 3 ps short because tap 0 came from an unloaded buffer, and the high time shrank along the chain because the tap nodes were heavier than the chain nodes. The input buffer is now loaded like a coarse stage and the internal nodes carry 0.3 fF more.
+
+Delay following the old code
+   With pass gates hung directly on the taps, the chain's delay depended on the select code, so an edge in flight kept the old code's delay. Each tap now has its own buffer into the tap mux.
+
+Fine loads holding charge
+   Switched-off fine units floated and kept charge from earlier codes, which moved the next step. Each unit now has a ground switch. MOS-capacitor fine loads gave a singular matrix in the DC solve and were replaced by pass-gate-switched on-die capacitors.
+
+Fine step too large at ss
+   A 4.6 ps fine step gave 12 ps steps at ss at the coarse boundaries. The fine step was retuned to 3.2 ps and the coarse step to 25.4 ps at tt, which gives a largest step of 6.9 ps at ss.
+
+Rise and fall leaves apart at ss
+   The odd and even stages of the tree had unequal delay, and the PMOS devices are slower at ss, so the rise and fall leaves were 12.6 ps apart there. The root went from 24 to 36 fins and the quarter-point buffers from 4 to 8 fins, which leaves 0.43 ps of skew at ss.
+
+Gate latches parked half-way
+   The gate bench's DC solve failed with a singular matrix because Newton parked the gate latches half-way and the chain behind them sat at mid-rail. The gate's decks give a nodeset with the gate shut.
+
+Lane
+----
+
+No DC solution of the whole byte
+   The read lane's operating point failed in gmin and source stepping once the sixteen slicers, the strobe latches and the ladder's switch tree were together (each part alone converged). The load slicers first idled with DQ near VrefDQ, which left them near metastability, and that was fixed. The solve still failed, so the lane now starts from zero with its supplies ramped over 100 ps and the ladder decap at its tap voltage, and everything settles in the 3 ns before the preamble.
+
 Channel
 -------
 
@@ -35,3 +65,18 @@ Measurements
 
 Energy test blind to a sign flip
    ``pytest.approx`` has an absolute tolerance of 1e-12, which swallows energies near 1e-13 J, so a flipped sign passed. Every energy comparison now sets ``abs=0``.
+
+Receive
+-------
+
+Slicer leaned toward its last decision
+   In the first hold latch the transistor driven by the held state sat at the bottom of the NAND stack, so the load on the regenerating nodes followed the held bit and every 5 mV input read as 0. The regenerating-node transistor was moved to the bottom of the stack.
+
+Demultiplexer pass gate wired gate for drain
+   A PMOS of the qb latch's pass gate had its gate and drain swapped, so d reached a gate and qb was corrupted while holding (8 errors in 14 bits in the demux bench). The pin order was corrected.
+
+Ladder switches too slow
+   The first switch tree (4 and 8 fins) gave a 3.2 ns time constant at tt, which would miss the 20 ns settling at ss. The switches were widened to 8 and 16 fins. A full-scale code change now settles to half a step in 8.3 ns at tt and 16.3 ns at ss.
+
+Slicer groups out of step
+   The two slicer groups cancel each other's kick on VrefDQ because one precharges while the other evaluates. With the fall group's clock one inverter (about 10 ps) late, the ladder ripple rose from 1.9 to 8 mV peak to peak with a 2.3 mV offset, so the strobe tree must keep its rise and fall leaves matched.

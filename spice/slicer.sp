@@ -19,12 +19,19 @@ Nmpp midp clk vdd vdd pmos_lvt l=20n nfin=1      $ 1 fin: clears the memory of t
 Nmpn midn clk vdd vdd pmos_lvt l=20n nfin=1      $ matches Nmpp
 
 * neutralisation
-* Each input drain also couples to the opposite input through 0.12 fF, the pair's
-* gate-drain capacitance in saturation. To first order the kick on an input then no
-* longer depends on which side wins, and the VrefDQ decap holds the common part.
-* kn=0 removes them for the kickback comparison.
-Cnp midp inn {0.12f*kn*cscale}
-Cnn midn inp {0.12f*kn*cscale}
+* A delayed copy of the clock reaches each input through Cnp and Cnn. When the tail and
+* both drains fall at evaluation, the input pair pulls charge out of inp and inn whichever
+* side wins, and the clock step puts the same charge back. Precharge reverses both.
+* The drains fall about 3 ps after the clock edge, so two RC sections slow the copy to
+* line the steps up. A residual spike near 1 mV is left from the mismatch in edge shape.
+* We use no cross-coupled drain caps, because both drains fall and they only add
+* common-mode kick. kn=0 removes every capacitor here and leaves the resistors open.
+Rnd1 clk clkd1 {4k*rscale}                       $ 4 kohm a section: about 3 ps into the 0.8 fF below
+Rnd2 clkd1 clkd {4k*rscale}                      $ second section steepens the delayed edge
+Cnp clkd inp {0.34f*kn*cscale}                   $ input pair charge over vdd (0.31 fF at tt) plus 10 % for ff
+Cnn clkd inn {0.34f*kn*cscale}                   $ matches Cnp
+Cwclkd1 clkd1 vss {0.15f*wire*kn*cscale}
+Cwclkd clkd vss {0.15f*wire*kn*cscale}
 
 * hold latch
 * The topp and topn gates sit at the bottom of the NAND stacks. With the state-driven

@@ -5,10 +5,14 @@
 .param rw=1 cw=0.2f
 
 * rise tree, root at the byte centre
-Npra r_a in vdd vdd pmos_lvt l=20n nfin=6   $ 6 fins: fan-out of 4 from the delay line output
+* Six inverters from root to leaf. The root driver and the quarter-point
+* buffers are sized so that the odd and the even stages add up to the same
+* delay. The p devices are slower than the n devices at ss, and with 40 ps
+* more in the even stages the rise and fall leaves drifted 13 ps apart.
+Npra r_a in vdd vdd pmos_lvt l=20n nfin=6   $ 6 fins: a fan-out of 6 into the root driver
 Nnra r_a in vss vss nmos_lvt l=20n nfin=6
-Nprb r_b r_a vdd vdd pmos_lvt l=20n nfin=24   $ 24 fins: three 80 um branches, about 55 fF
-Nnrb r_b r_a vss vss nmos_lvt l=20n nfin=24
+Nprb r_b r_a vdd vdd pmos_lvt l=20n nfin=36   $ 36 fins: three 80 um branches, about 55 fF
+Nnrb r_b r_a vss vss nmos_lvt l=20n nfin=36
 
 * 80 um branches to the half-byte points and the replica
 * The replica repeats one root-to-leaf path at the byte centre, with a dummy
@@ -53,43 +57,43 @@ Rrw2mm1 rw2mm_1 r_qmm {20*rw*rscale}
 Crw2mmc0 r_gm vss {10*cw*wire*cscale}
 Crw2mmc1 rw2mm_1 vss {20*cw*wire*cscale}
 Crw2mmc2 r_qmm vss {10*cw*wire*cscale}
-Nprqmm r_kmm r_qmm vdd vdd pmos_lvt l=20n nfin=4   $ 4 fins: two 20 um branches, about 10 fF
-Nnrqmm r_kmm r_qmm vss vss nmos_lvt l=20n nfin=4
+Nprqmm r_kmm r_qmm vdd vdd pmos_lvt l=20n nfin=8   $ 8 fins: two 20 um branches, about 10 fF
+Nnrqmm r_kmm r_qmm vss vss nmos_lvt l=20n nfin=8
 Rrw2mp0 r_gm rw2mp_1 {20*rw*rscale}
 Rrw2mp1 rw2mp_1 r_qmp {20*rw*rscale}
 Crw2mpc0 r_gm vss {10*cw*wire*cscale}
 Crw2mpc1 rw2mp_1 vss {20*cw*wire*cscale}
 Crw2mpc2 r_qmp vss {10*cw*wire*cscale}
-Nprqmp r_kmp r_qmp vdd vdd pmos_lvt l=20n nfin=4
-Nnrqmp r_kmp r_qmp vss vss nmos_lvt l=20n nfin=4
+Nprqmp r_kmp r_qmp vdd vdd pmos_lvt l=20n nfin=8
+Nnrqmp r_kmp r_qmp vss vss nmos_lvt l=20n nfin=8
 Rrw2pm0 r_gp rw2pm_1 {20*rw*rscale}
 Rrw2pm1 rw2pm_1 r_qpm {20*rw*rscale}
 Crw2pmc0 r_gp vss {10*cw*wire*cscale}
 Crw2pmc1 rw2pm_1 vss {20*cw*wire*cscale}
 Crw2pmc2 r_qpm vss {10*cw*wire*cscale}
-Nprqpm r_kpm r_qpm vdd vdd pmos_lvt l=20n nfin=4
-Nnrqpm r_kpm r_qpm vss vss nmos_lvt l=20n nfin=4
+Nprqpm r_kpm r_qpm vdd vdd pmos_lvt l=20n nfin=8
+Nnrqpm r_kpm r_qpm vss vss nmos_lvt l=20n nfin=8
 Rrw2pp0 r_gp rw2pp_1 {20*rw*rscale}
 Rrw2pp1 rw2pp_1 r_qpp {20*rw*rscale}
 Crw2ppc0 r_gp vss {10*cw*wire*cscale}
 Crw2ppc1 rw2pp_1 vss {20*cw*wire*cscale}
 Crw2ppc2 r_qpp vss {10*cw*wire*cscale}
-Nprqpp r_kpp r_qpp vdd vdd pmos_lvt l=20n nfin=4
-Nnrqpp r_kpp r_qpp vss vss nmos_lvt l=20n nfin=4
+Nprqpp r_kpp r_qpp vdd vdd pmos_lvt l=20n nfin=8
+Nnrqpp r_kpp r_qpp vss vss nmos_lvt l=20n nfin=8
 Rrw2x0 r_gx rw2x_1 {20*rw*rscale}
 Rrw2x1 rw2x_1 r_qx {20*rw*rscale}
 Crw2xc0 r_gx vss {10*cw*wire*cscale}
 Crw2xc1 rw2x_1 vss {20*cw*wire*cscale}
 Crw2xc2 r_qx vss {10*cw*wire*cscale}
-Nprqx r_kx r_qx vdd vdd pmos_lvt l=20n nfin=4
-Nnrqx r_kx r_qx vss vss nmos_lvt l=20n nfin=4
+Nprqx r_kx r_qx vdd vdd pmos_lvt l=20n nfin=8
+Nnrqx r_kx r_qx vss vss nmos_lvt l=20n nfin=8
 Rrw2y0 r_gx rw2y_1 {20*rw*rscale}
 Rrw2y1 rw2y_1 r_qy {20*rw*rscale}
 Crw2yc0 r_gx vss {10*cw*wire*cscale}
 Crw2yc1 rw2y_1 vss {20*cw*wire*cscale}
 Crw2yc2 r_qy vss {10*cw*wire*cscale}
-Nprqy r_ky r_qy vdd vdd pmos_lvt l=20n nfin=4   $ dummy load, the twin of the replica branch
-Nnrqy r_ky r_qy vss vss nmos_lvt l=20n nfin=4
+Nprqy r_ky r_qy vdd vdd pmos_lvt l=20n nfin=8   $ dummy load, the twin of the replica branch
+Nnrqy r_ky r_qy vss vss nmos_lvt l=20n nfin=8
 
 * 20 um branches and leaf buffers at each slice
 Rrw3mmm0 r_kmm r_l0 {20*rw*rscale}
@@ -167,8 +171,8 @@ Crtrim dr vss {0.7f*cscale}   $ makes up the slicer load the divider input lacks
 * fall tree, root at the byte centre
 Npfa f_a inb vdd vdd pmos_lvt l=20n nfin=6
 Nnfa f_a inb vss vss nmos_lvt l=20n nfin=6
-Npfb f_b f_a vdd vdd pmos_lvt l=20n nfin=24
-Nnfb f_b f_a vss vss nmos_lvt l=20n nfin=24
+Npfb f_b f_a vdd vdd pmos_lvt l=20n nfin=36
+Nnfb f_b f_a vss vss nmos_lvt l=20n nfin=36
 
 * 80 um branches to the half-byte points and the replica
 Rfw1m0 f_b fw1m_1 {20*rw*rscale}
@@ -211,43 +215,43 @@ Rfw2mm1 fw2mm_1 f_qmm {20*rw*rscale}
 Cfw2mmc0 f_gm vss {10*cw*wire*cscale}
 Cfw2mmc1 fw2mm_1 vss {20*cw*wire*cscale}
 Cfw2mmc2 f_qmm vss {10*cw*wire*cscale}
-Npfqmm f_kmm f_qmm vdd vdd pmos_lvt l=20n nfin=4
-Nnfqmm f_kmm f_qmm vss vss nmos_lvt l=20n nfin=4
+Npfqmm f_kmm f_qmm vdd vdd pmos_lvt l=20n nfin=8
+Nnfqmm f_kmm f_qmm vss vss nmos_lvt l=20n nfin=8
 Rfw2mp0 f_gm fw2mp_1 {20*rw*rscale}
 Rfw2mp1 fw2mp_1 f_qmp {20*rw*rscale}
 Cfw2mpc0 f_gm vss {10*cw*wire*cscale}
 Cfw2mpc1 fw2mp_1 vss {20*cw*wire*cscale}
 Cfw2mpc2 f_qmp vss {10*cw*wire*cscale}
-Npfqmp f_kmp f_qmp vdd vdd pmos_lvt l=20n nfin=4
-Nnfqmp f_kmp f_qmp vss vss nmos_lvt l=20n nfin=4
+Npfqmp f_kmp f_qmp vdd vdd pmos_lvt l=20n nfin=8
+Nnfqmp f_kmp f_qmp vss vss nmos_lvt l=20n nfin=8
 Rfw2pm0 f_gp fw2pm_1 {20*rw*rscale}
 Rfw2pm1 fw2pm_1 f_qpm {20*rw*rscale}
 Cfw2pmc0 f_gp vss {10*cw*wire*cscale}
 Cfw2pmc1 fw2pm_1 vss {20*cw*wire*cscale}
 Cfw2pmc2 f_qpm vss {10*cw*wire*cscale}
-Npfqpm f_kpm f_qpm vdd vdd pmos_lvt l=20n nfin=4
-Nnfqpm f_kpm f_qpm vss vss nmos_lvt l=20n nfin=4
+Npfqpm f_kpm f_qpm vdd vdd pmos_lvt l=20n nfin=8
+Nnfqpm f_kpm f_qpm vss vss nmos_lvt l=20n nfin=8
 Rfw2pp0 f_gp fw2pp_1 {20*rw*rscale}
 Rfw2pp1 fw2pp_1 f_qpp {20*rw*rscale}
 Cfw2ppc0 f_gp vss {10*cw*wire*cscale}
 Cfw2ppc1 fw2pp_1 vss {20*cw*wire*cscale}
 Cfw2ppc2 f_qpp vss {10*cw*wire*cscale}
-Npfqpp f_kpp f_qpp vdd vdd pmos_lvt l=20n nfin=4
-Nnfqpp f_kpp f_qpp vss vss nmos_lvt l=20n nfin=4
+Npfqpp f_kpp f_qpp vdd vdd pmos_lvt l=20n nfin=8
+Nnfqpp f_kpp f_qpp vss vss nmos_lvt l=20n nfin=8
 Rfw2x0 f_gx fw2x_1 {20*rw*rscale}
 Rfw2x1 fw2x_1 f_qx {20*rw*rscale}
 Cfw2xc0 f_gx vss {10*cw*wire*cscale}
 Cfw2xc1 fw2x_1 vss {20*cw*wire*cscale}
 Cfw2xc2 f_qx vss {10*cw*wire*cscale}
-Npfqx f_kx f_qx vdd vdd pmos_lvt l=20n nfin=4
-Nnfqx f_kx f_qx vss vss nmos_lvt l=20n nfin=4
+Npfqx f_kx f_qx vdd vdd pmos_lvt l=20n nfin=8
+Nnfqx f_kx f_qx vss vss nmos_lvt l=20n nfin=8
 Rfw2y0 f_gx fw2y_1 {20*rw*rscale}
 Rfw2y1 fw2y_1 f_qy {20*rw*rscale}
 Cfw2yc0 f_gx vss {10*cw*wire*cscale}
 Cfw2yc1 fw2y_1 vss {20*cw*wire*cscale}
 Cfw2yc2 f_qy vss {10*cw*wire*cscale}
-Npfqy f_ky f_qy vdd vdd pmos_lvt l=20n nfin=4   $ dummy load
-Nnfqy f_ky f_qy vss vss nmos_lvt l=20n nfin=4
+Npfqy f_ky f_qy vdd vdd pmos_lvt l=20n nfin=8   $ dummy load
+Nnfqy f_ky f_qy vss vss nmos_lvt l=20n nfin=8
 
 * 20 um branches and leaf buffers at each slice
 Rfw3mmm0 f_kmm f_l0 {20*rw*rscale}

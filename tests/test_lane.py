@@ -162,3 +162,36 @@ def test_crossings_garbled_raises():
         edges.crossings(t, np.full(11, np.nan), 0.35, 1)
     with pytest.raises(ValueError):
         edges.first_after([1e-9], 2e-9)
+
+
+# gate timing
+
+TIMING = {
+    "tx_rises": 1.149e-9 + 0.5e-9 * np.arange(400),
+    "static_window": (0.382e-9, 0.913e-9),
+    "open_after_tx_rise": [185e-12, 306e-12, 436e-12, 556e-12],
+}
+
+
+def test_gate_opens_in_preamble_and_shuts_in_postamble_window():
+    close_window = (7.257e-9, 7.507e-9)
+    gate = lane.choose_gate(TIMING, 3e-9, close_window)
+    assert 3.382e-9 < gate["open_at"] < 3.913e-9
+    assert close_window[0] < gate["close_at"] < close_window[1]
+    # both edges keep the same phase, so they are whole tx_clk periods apart
+    periods = (gate["close_at"] - gate["open_at"]) / 0.5e-9
+    assert periods == pytest.approx(round(periods))
+    assert (gate["phase"], gate["open_at"]) == (0, pytest.approx(3.834e-9))
+
+
+def test_gate_close_window_moves_the_phase():
+    early = lane.choose_gate(TIMING, 3e-9, (7.007e-9, 7.257e-9))
+    late = lane.choose_gate(TIMING, 3e-9, (7.257e-9, 7.507e-9))
+    assert early["phase"] != late["phase"]
+    assert 7.007e-9 < early["close_at"] < 7.257e-9
+
+
+def test_gate_without_an_edge_in_the_preamble_raises():
+    narrow = dict(TIMING, static_window=(0.400e-9, 0.410e-9))
+    with pytest.raises(ValueError):
+        lane.choose_gate(narrow, 3e-9, (7.257e-9, 7.507e-9))

@@ -63,12 +63,6 @@ def test_choose_code_rejects_garbled_table(table):
         legs.choose_code(table)
 
 
-def test_prbs7_period_and_balance():
-    bits = legs.prbs7(254)
-    assert bits[:127] == bits[127:]
-    assert sum(bits[:127]) == 64
-
-
 def test_edge_times_of_a_ramp():
     time = np.arange(0.0, 400e-12, 0.5e-12)
     # 0 to 1 V in 50 ps from 100 ps, back down in 25 ps from 250 ps
