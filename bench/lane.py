@@ -43,6 +43,7 @@ LOAD_SEEDS = [0x0B, 0x21, 0x33, 0x47, 0x52, 0x66, 0x71]
 T_RESET = 1.0e-9
 T_PREAMBLE = 3.0e-9
 SLICER_APERTURE = 5e-12
+DECISION = 15e-12  # slicer clock edge to its decision at 5 mV, tt
 SERIAL_LATENCY = 495e-12  # word launch to its first bit at the mux2to1 output
 CAPTURE_SETUP = 15e-12
 CAPTURE_HOLD = 15e-12
@@ -436,6 +437,11 @@ def read_lane(ctx, folder, count=BITS):
     window = (t > t_first) & (t < t_first + len(data) * UI)
     vref = nodes[taps[far]][window]
     figures["vref_ripple_mv"] = (vref.max() - vref.min()) * 1e3
+    decisions = np.concatenate([edges.crossings(t, nodes[f"ck_{side}{far}"], vdd / 2, 1)
+                                for side in ("r", "f")]) + DECISION
+    decisions = decisions[(decisions > t_first) & (decisions < t_first + len(data) * UI)]
+    at_decision = np.interp(decisions, t, nodes[taps[far]])
+    figures["vref_at_decision_mv"] = (at_decision.max() - at_decision.min()) * 1e3
 
     # energy per bit: the slice whole, shared parts over the eight bits
     t0, t1 = t_first, t_first + len(data) * UI
