@@ -7,6 +7,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import spicerun  # noqa: E402
+from edges import crossings  # noqa: E402
 
 CELLS = ["slicer", "demux1to2"]
 UI = 125e-12
@@ -26,25 +27,6 @@ PHASE_HIGH = 250e-12
 # eight slicers kick it on the same edge.
 VREF_OHM = 5e3
 VREF_FARAD = 50e-15
-
-
-def crossings(time, wave, level, direction):
-    """Times where WAVE crosses LEVEL, rising (+1) or falling (-1), interpolated."""
-    time = np.asarray(time, dtype=float)
-    wave = np.asarray(wave, dtype=float)
-    if time.ndim != 1 or time.shape != wave.shape or time.size < 2:
-        raise ValueError("time and wave must be equal 1-D arrays of two or more samples")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(wave))):
-        raise ValueError("non-finite samples")
-    if direction not in (1, -1):
-        raise ValueError("direction must be +1 or -1")
-    above = wave > level
-    if direction > 0:
-        index = np.where(~above[:-1] & above[1:])[0]
-    else:
-        index = np.where(above[:-1] & ~above[1:])[0]
-    fraction = (level - wave[index]) / (wave[index + 1] - wave[index])
-    return time[index] + fraction * (time[index + 1] - time[index])
 
 
 def decision_times(edges, events, window):

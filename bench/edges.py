@@ -3,21 +3,26 @@
 import numpy as np
 
 
-def crossings(t, v, level, direction):
-    """Times at which V crosses LEVEL, rising (+1) or falling (-1), interpolated."""
+def crossings(t, v, level, direction=None):
+    """Times at which V crosses LEVEL, rising (+1), falling (-1) or both (None), interpolated."""
     t = np.asarray(t, dtype=float)
     v = np.asarray(v, dtype=float)
     if t.ndim != 1 or t.shape != v.shape or t.size < 2:
         raise ValueError("time and value must be equal 1-D arrays of two samples or more")
     if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
         raise ValueError("waveform holds non-finite samples")
-    if np.any(np.diff(t) <= 0):
-        raise ValueError("time must increase")
-    if direction not in (1, -1):
-        raise ValueError("direction is +1 (rising) or -1 (falling)")
+    if np.any(np.diff(t) < 0):
+        raise ValueError("time must not decrease")
+    if direction not in (1, -1, None):
+        raise ValueError("direction is +1 (rising), -1 (falling) or None (both)")
 
-    above = (v - level) * direction > 0
-    index = np.nonzero(~above[:-1] & above[1:])[0]
+    above = v > level
+    if direction == 1:
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    elif direction == -1:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] != above[1:])[0]
     v0, v1 = v[index], v[index + 1]
     t0, t1 = t[index], t[index + 1]
     return t0 + (level - v0) * (t1 - t0) / (v1 - v0)

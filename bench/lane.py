@@ -30,7 +30,6 @@ LEAVES = [
     "pod_leg_up", "pod_leg_down", "pad", "vref_ladder", "slicer",
     "demux1to2", "dqs_receiver", "dqs_gate", "delay_line", "strobe_tree",
 ]
-WRITE_LEAVES = LEAVES
 
 UI = 125e-12
 TCK = 2 * UI

@@ -9,6 +9,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import spicerun  # noqa: E402
+from edges import crossings as crossing_times  # noqa: E402
 from measure import prbs7  # noqa: E402
 
 CELLS = ["clock_buffer", "divider", "mux4to2", "mux2to1"]
@@ -28,35 +29,15 @@ SPARE_WORDS = 2
 
 # waveform measurements
 
-def _trace(time, wave):
-    time = np.asarray(time, dtype=float)
-    wave = np.asarray(wave, dtype=float)
-    if time.ndim != 1 or time.shape != wave.shape or time.size < 2:
-        raise ValueError("time and wave must be 1-D arrays of the same length, at least 2 points")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(wave))):
-        raise ValueError("time or wave holds non-finite samples")
-    if np.any(np.diff(time) < 0):
-        raise ValueError("time must not decrease")
-    return time, wave
-
-
 def crossings(time, wave, level, direction=None):
     """Times at which WAVE crosses LEVEL, by linear interpolation.
 
     direction is "rise", "fall" or None for both.
     """
-    if direction not in ("rise", "fall", None):
+    senses = {"rise": 1, "fall": -1, None: None}
+    if direction not in senses:
         raise ValueError(f"direction must be 'rise', 'fall' or None, not {direction!r}")
-    time, wave = _trace(time, wave)
-    above = wave >= level
-    index = np.nonzero(above[1:] != above[:-1])[0]
-    if direction == "rise":
-        index = index[above[index + 1]]
-    elif direction == "fall":
-        index = index[~above[index + 1]]
-    t0, t1 = time[index], time[index + 1]
-    v0, v1 = wave[index], wave[index + 1]
-    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+    return crossing_times(time, wave, level, senses[direction])
 
 
 def window_margins(crossings, start, end):

@@ -7,6 +7,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import spicerun  # noqa: E402
+from edges import crossings as crossing_times  # noqa: E402
 
 CELLS = ["dqs_receiver", "dqs_gate", "delay_line", "strobe_tree"]
 TCK = 250e-12
@@ -18,20 +19,8 @@ LEAVES = [f"ck_r{i}" for i in range(8)] + [f"ck_f{i}" for i in range(8)]
 
 
 def crossings(time, value, level, rising):
-    """Interpolated times at which VALUE crosses LEVEL in one direction."""
-    time = np.asarray(time, dtype=float)
-    value = np.asarray(value, dtype=float)
-    if time.ndim != 1 or time.shape != value.shape or time.size < 2:
-        raise ValueError("time and value must be 1-D arrays of equal length")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
-        raise ValueError("non-finite samples")
-    if np.any(np.diff(time) <= 0):
-        raise ValueError("time must increase")
-    sign = 1 if rising else -1
-    above = (value - level) * sign > 0
-    index = np.nonzero(~above[:-1] & above[1:])[0]
-    v0, v1 = value[index], value[index + 1]
-    return time[index] + (level - v0) * (time[index + 1] - time[index]) / (v1 - v0)
+    """Interpolated times at which VALUE crosses LEVEL, rising or falling."""
+    return crossing_times(time, value, level, 1 if rising else -1)
 
 
 def edges(time, value, level):

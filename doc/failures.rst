@@ -72,6 +72,9 @@ Receive
 Slicer leaned toward its last decision
    In the first hold latch the transistor driven by the held state sat at the bottom of the NAND stack, so the load on the regenerating nodes followed the held bit and every 5 mV input read as 0. The regenerating-node transistor was moved to the bottom of the stack.
 
+Cross-coupled neutralisation added kick
+   The plan's neutralisation put 0.12 fF from each input-pair drain to the opposite input. Both drains of a StrongARM fall at evaluation whichever side wins, so these capacitors cancelled only the small decision-dependent kick (0.27 to 0.21 mV) and raised the peak kick on VrefDQ from 2.27 to 3.23 mV at tt. They were replaced by a delayed copy of the clock that couples 0.34 fF into each input and returns the charge the pair takes out. A direct clock copy led the drains by about 3 ps and left a 2.95 mV spike, and a buffered copy lagged by 7 ps, so the copy runs through two 4 kohm RC sections. The peak kick of one slicer is now 0.48 times its value without neutralisation at tt (0.44 at ss, 0.49 at ff). With sixteen slicers on the ladder the ripple is not smaller (1.82 against 1.55 mV peak to peak at tt), because the rise and fall groups already cancel each other's kick.
+
 Demultiplexer pass gate wired gate for drain
    A PMOS of the qb latch's pass gate had its gate and drain swapped, so d reached a gate and qb was corrupted while holding (8 errors in 14 bits in the demux bench). The pin order was corrected.
 
