@@ -379,7 +379,8 @@ def read_lane(ctx, folder, count=BITS):
     vref_start = vddq * (0.45 + 0.5 * vref_code / 63)
     deck += ".ic " + " ".join(f"v({node})={vref_start:.4f}" for node in ["vref_c"] + list(taps.values())) + "\n"
     stop = burst.t_release + 1.2e-9
-    probes = ["dq", taps[far], "dqs_t", "dqs_c", "rx_clk", "rx0", "rx1", "rx2", "rx3"]
+    probes = ["dq", taps[far], "dqs_t", "dqs_c", "rx_clk", "rx0", "rx1", "rx2", "rx3",
+              "xslice.bit_rise", "xslice.bit_fall", "ph_rise", "ph_fall"]
     probes += [f"ck_r{index}" for index in range(SLICES)] + [f"ck_f{index}" for index in range(SLICES)]
     supplies = ["vdd_slice", "vddq_dq", "vdd_strobe", "vddq_dqs", "vddq_vref", "vdd_clock"]
     deck += f".tran 0.5p {stop:.4e} 0 {MAX_STEP} uic\n.control\nrun\n"
@@ -412,6 +413,17 @@ def read_lane(ctx, folder, count=BITS):
                               for bit in ("rx0", "rx1", "rx2", "rx3") for direction in (1, -1)])
     setup, hold = capture_window(in_burst, changes)
     figures.update(rx_setup_ps=setup * 1e12, rx_hold_ps=hold * 1e12)
+
+    # each demultiplexer latch against its slicer, at the phase pins
+    burst_window = (t_first, t_first + (len(data) + 4) * UI)
+    margins = []
+    for bit, phase in (("xslice.bit_rise", "ph_rise"), ("xslice.bit_fall", "ph_fall")):
+        closing = edges.crossings(t, nodes[phase], vdd / 2)
+        closing = closing[(closing > burst_window[0]) & (closing < burst_window[1])]
+        decisions = edges.crossings(t, nodes[bit], vdd / 2)
+        margins.append(capture_window(closing, decisions))
+    figures.update(demux_setup_ps=min(margin[0] for margin in margins) * 1e12,
+                   demux_hold_ps=min(margin[1] for margin in margins) * 1e12)
 
     # eye at the slicer input
     eye = measure.eye(t, nodes["dq"], nodes[taps[far]], data, UI, t_first)

@@ -10,7 +10,7 @@ Writes
    The logic launches four 2 Gb/s bits on tx_clk, mux4to2 captures them on the opposite tx_clk edge and mux2to1 sends them out at 8 Gb/s, with a 4 GHz latch on each of its inputs. The predriver drives seven pull-up and seven pull-down legs. Each leg is an on-die resistor (130 ohm up, 140 ohm down at tt) in series with a main device and five binary trim devices set by the ZQ code.
 
 Reads
-   Legs 0 to 4 of the DQ pad and of both DQS pads pull up statically as 48 ohm ODT. The DQS receiver feeds the gate, the gate feeds the delay line (16 coarse taps and an 8-step switched-load fine stage), and a balanced tree carries the strobe to the sixteen slicer clocks of the byte and to the two read dividers at the byte centre. Each slicer's decision goes to a demultiplexer clocked by the divider of the opposite strobe edge, and the rise divider is rx_clk.
+   Legs 0 to 4 of the DQ pad and of both DQS pads pull up statically as 48 ohm ODT. The DQS receiver feeds the gate, the gate feeds the delay line (16 coarse taps and an 8-step switched-load fine stage), and a balanced tree carries the strobe to the sixteen slicer clocks of the byte. The two read dividers at the byte centre are clocked from the delay line ahead of the tree, so their phases reach the slices close to the slicer clocks. Each slicer's decision goes to a demultiplexer clocked by the divider of the opposite strobe edge, and the rise divider is rx_clk.
 
 Gate
    gate_open comes from the logic on a tx_clk edge, and gate_phase delays it by 0 to 3 steps of 125 ps. The gate opens inside the 2 tCK static preamble and shuts on the first falling strobe edge after gate_open drops. The logic drops gate_open between the burst's last data fall and the postamble fall, so the postamble rise, which captures the last nibble, still passes. Because both edges of gate_open keep the same phase and sit whole tx_clk periods apart, the gate must open in the last quarter of the static preamble (1.5 to 2 tCK after it starts). The read dividers restart on a short pulse when the gate opens and are never reset when it shuts.

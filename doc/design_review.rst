@@ -19,7 +19,7 @@ First review
      - In a BL16 read at ss the fourth nibble is ready about 60 ps after the last falling strobe edge, with no rx_clk edge left to capture it, so bits 12 to 15 and every later word slip.
      - high
      - The DRAM model ends each read with a 1.5 tCK postamble, the gate passes the postamble's rise and fall and shuts on that fall, and the postamble rise captures the last nibble.
-     - The lane bench ends its read with the real postamble and release, counts an uncaptured bit as an error and prints ``last_nibble_errors`` (a goal of zero in the configuration). The logic-bench cases (isolated and back-to-back BL16 reads) are not built yet.
+     - The lane bench ends its read with the real postamble and release, counts an uncaptured bit as an error and prints ``last_nibble_errors``, held to zero by the project's row ``last_nibble`` at every corner. The logic-bench cases (isolated and back-to-back BL16 reads) are not built yet.
    * - R2
      - mux4to2's outputs change 50 to 90 ps after a 4 GHz edge while mux2to1 passes them, so bit 2k carries bit 2k-2 for most of its UI (about 32 of 127 PRBS7 bits wrong at ss).
      - high
@@ -29,7 +29,7 @@ First review
      - The rise slicer decides 30 to 70 ps after its edge and a divider on the same edge clocks its demultiplexer 40 to 60 ps after it, so neither that edge nor the next is safe.
      - high
      - Each demultiplexer runs on the divider of the opposite strobe edge, about 100 ps from each decision.
-     - ``tests/test_demux.py`` drives the demultiplexer from its slicer with 5 mV and 190 mV inputs at tt and requires positive margins. The same bench was run once at ss and ff while designing (margins in the datasheet).
+     - ``tests/test_demux.py`` drives the demultiplexer from its slicer with 5 mV and 190 mV inputs at tt and requires positive margins. The same bench was run once at ss and ff while designing (margins in the datasheet). In the lane, at every corner, ``demux_setup_ps`` and ``demux_hold_ps`` give the worst margin of both demultiplexers against their own slicers (project rows ``demux_setup`` and ``demux_hold``).
    * - R4
      - The strobe insertion delay (about 55 ps at ff, 100 ps at ss) puts the rise slicer on bit 2k at one corner and 2k+1 at another, and a self-synchronising checker hides it.
      - high
@@ -87,11 +87,11 @@ A second reading of the plan found the cases below. Each one that held for the p
    * - 1
      - With one latch per output, rx_data[0] (bit 0) is replaced by bit 4 before rx_data[3] (bit 3) exists, so no rx_clk edge sees a whole nibble.
      - rx_data[0] and rx_data[1] pass a second latch (a flop on the divider phase), so all four bits are valid together from about 445 to 675 ps, and the rise divider is rx_clk.
-     - The lane captures each nibble on one rx_clk edge and prints the worst ``rx_setup_ps`` and ``rx_hold_ps`` of the four bits around it (goals in the configuration).
+     - The lane captures each nibble on one rx_clk edge and prints the worst ``rx_setup_ps`` and ``rx_hold_ps`` of the four bits around it (project rows ``nibble_setup`` and ``nibble_hold`` at every corner).
    * - 2
      - A gate that resets the read dividers when it shuts kills the postamble edges still travelling to them, so the last nibble is lost.
      - The gate resets the dividers with a short pulse when it opens, in the static preamble, and never when it shuts.
-     - The lane reads with the real postamble and prints ``last_nibble_errors``.
+     - The lane reads with the real postamble and prints ``last_nibble_errors`` (project row ``last_nibble``).
    * - 3
      - Eleven strobe rises per 16-bit read leave the deserialiser's nibble count out of step for the next read, and with 2 UI of insertion delay a word spans five nibbles.
      - The deserialiser must restart its nibble count with the dividers at every burst and take the word from five nibbles.

@@ -54,6 +54,9 @@ Lane
 No DC solution of the whole byte
    The read lane's operating point failed in gmin and source stepping once the sixteen slicers, the strobe latches and the ladder's switch tree were together (each part alone converged). The load slicers first idled with DQ near VrefDQ, which left them near metastability, and that was fixed. The solve still failed, so the lane now starts from zero with its supplies ramped over 100 ps and the ladder decap at its tap voltage, and everything settles in the 3 ns before the preamble.
 
+Demultiplexer phases late at ss
+   The read dividers were first clocked from two extra leaves of the strobe tree. Their phases then passed a buffer and the spine to the far slice and reached the demultiplexers 120 to 140 ps after the slicer clocks at ss (86 to 93 ps at tt), so a fast decision on the next strobe edge came within about 10 ps of the latch closing. The first sign-off run read 2 of 136 bits wrong at ss, both in rx_data[1], while tt and ff were clean. The dividers are now clocked from the delay line ahead of the tree, which moves the phases about one tree delay earlier, and the lane prints the worst demultiplexer margin at every corner.
+
 Channel
 -------
 

@@ -30,9 +30,15 @@ Xtree stb stbb ck_r0 ck_r1 ck_r2 ck_r3 ck_r4 ck_r5 ck_r6 ck_r7
 
 * read dividers at the byte centre
 * Both restart on div_rst, which the gate pulses in the static preamble of
-* every burst and never at its close.
-Xdiv_rise ck_dr div_rst rdiv rdivb vdd vss divider
-Xdiv_fall ck_df div_rst fdiv fdivb vdd vss divider
+* every burst and never at its close. They are clocked from the delay line
+* ahead of the tree, so their phases reach the slices about one tree delay
+* earlier than from a leaf. From a leaf, the divider, its buffer and the spine
+* put the phases 120 to 140 ps behind the slicer clocks at ss, which left the
+* demultiplexers under 10 ps of hold against the next decision.
+Xdiv_rise stb div_rst rdiv rdivb vdd vss divider
+Xdiv_fall stbb div_rst fdiv fdivb vdd vss divider
+Cleaf_dr ck_dr vss {1f*cscale}
+Cleaf_df ck_df vss {1f*cscale}
 Xbuf_rise rdiv rise_c rise_c_b vdd vss clock_buffer
 Xbuf_fall fdiv fall_c fall_c_b vdd vss clock_buffer
 

@@ -1,6 +1,8 @@
 # nisdq
 
-nisdq is the controller-side DQ slice of an 8 Gb/s pseudo-open-drain (POD) DRAM interface on the ASAP7 predictive PDK. A slice serialises four 2 Gb/s bits from the logic into a POD driver of seven ZQ-trimmed 240 ohm legs, whose pull-up legs double as 48 ohm on-die termination during reads. On receive, two StrongARM slicers compare DQ with VrefDQ from a 6-bit ladder on the rising and falling DQS edges, and each feeds a demultiplexer clocked from the opposite edge. One strobe path (DQS pads with their ODT, receiver, gate, delay line and a balanced tree) and one VrefDQ ladder serve a byte of eight slices. The sixteen slicers of a byte share the ladder without a buffer, because each slicer carries kickback neutralisation capacitors.
+nisdq is the controller-side DQ slice of an 8 Gb/s pseudo-open-drain (POD) DRAM interface on the ASAP7 predictive PDK. A slice serialises four 2 Gb/s bits from the logic into a POD driver of seven ZQ-trimmed 240 ohm legs, whose pull-up legs double as 48 ohm on-die termination during reads. On receive, two StrongARM slicers compare DQ with VrefDQ from a 6-bit ladder on the rising and falling DQS edges, and each feeds a demultiplexer clocked from the opposite edge. One strobe path (DQS pads with their ODT, receiver, gate, delay line and a balanced tree) and one VrefDQ ladder serve a byte of eight slices.
+
+The sixteen slicers of a byte share the VrefDQ ladder with no buffer and no static bias current. Each StrongARM returns the charge that its input pair pulls out of DQ and VrefDQ at evaluation, through 0.34 fF from a delayed copy of its own clock, which halves the kick of one slicer on VrefDQ. The rise and fall slicers evaluate on opposite strobe edges, so their remaining kicks largely cancel on the shared ladder, and a 400 fF decap holds the rest.
 
 Every block is hand-written SPICE on the PDK's BSIM-CMG devices. It is a pre-layout design on predictive models: no layout exists yet, and every figure below comes from schematic transistor simulation.
 
