@@ -58,7 +58,23 @@ Slice pins
 Results
 -------
 
-RESULTS
+The lane and write figures at tt, ss and ff are in the results table of the README, with the runs that made them. The time each bench took on 2026-12-19, with the three corners and the other benches running side by side on 8 cores (one ngspice thread each), is below. Each bench characterises only the blocks it needs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - What it simulates
+     - Wall time at one corner
+   * - lane
+     - leg table, strobe delay table (128 codes), gate timing, then the whole read lane for 136 bits (about 22 ns)
+     - 26 minutes at tt
+   * - write
+     - leg table, tx_clk edges, then the serialiser and driver into the channel and DRAM for 136 bits
+     - 8 minutes at ss
+   * - delay
+     - strobe path at code 0, the delay line over all 128 codes, and one gated burst
+     - about 5 minutes
 
 Characterisation of the blocks
 ------------------------------
