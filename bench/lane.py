@@ -471,22 +471,22 @@ def read_lane(ctx, folder, count=BITS):
     return figures
 
 
-def read_errors(early, late, data, lead=8):
+def read_errors(early, late, data, idle=8):
     """Errors of the captured stream against the burst, at the best word offset.
 
     The stream starts with bits from before the burst, where DQ idles high, so
-    the sent stream is the data behind LEAD ones. A data bit is wrong when
+    the sent stream is the data behind IDLE ones. A data bit is wrong when
     either of its samples around the rx_clk edge is wrong, or when no edge
     captured it at all. Returns (errors, bits, offset, wrong) with WRONG a flag
     for each data bit.
     """
     if len(early) != len(late):
         raise ValueError("early and late samples differ in length")
-    sent = [1] * lead + list(data)
-    _, _, offset = measure.compare_bits(early, sent, lead + 8)
+    sent = [1] * idle + list(data)
+    _, _, offset = measure.compare_bits(early, sent, idle + 8)
     wrong = np.ones(len(data), dtype=bool)
     for index, (first, second) in enumerate(zip(early, late)):
-        position = index + offset - lead
+        position = index + offset - idle
         if 0 <= position < len(data):
             wrong[position] = first != data[position] or second != data[position]
     return int(wrong.sum()), len(data), offset, wrong

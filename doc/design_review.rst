@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design started by reviewers who had no part in it and worked only from the requirements and the plan. Each finding below came with a failing case worked by hand, and the plan was fixed before the first block was drawn. The last column names what covers the fix now, or says plainly that nothing does yet and which part will.
+The plan was reviewed before design started, independently of its authors and from the requirements and the plan alone. Each finding below came with a failing case, found by reading the plan and calculating without simulation, and the plan was fixed before the first block was drawn. The last column names what covers the fix now, or says plainly that nothing does yet and which part will.
 
 First review
 ------------
