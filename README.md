@@ -2,7 +2,7 @@
 
 nisdq is the controller-side DQ slice of an 8 Gb/s pseudo-open-drain (POD) DRAM interface on the ASAP7 predictive PDK. A slice serialises four 2 Gb/s bits from the logic into a POD driver of seven ZQ-trimmed 240 ohm legs, whose pull-up legs double as 48 ohm on-die termination during reads. On receive, two StrongARM slicers compare DQ with VrefDQ from a 6-bit ladder on the rising and falling DQS edges, and each feeds a demultiplexer clocked from the opposite edge. One strobe path (DQS pads with their ODT, receiver, gate, delay line and a balanced tree) and one VrefDQ ladder serve a byte of eight slices.
 
-The sixteen slicers of a byte share the VrefDQ ladder with no buffer and no static bias current. Each StrongARM returns the charge that its input pair pulls out of DQ and VrefDQ at evaluation, through 0.34 fF from a delayed copy of its own clock, which halves the kick of one slicer on VrefDQ. The rise and fall slicers evaluate on opposite strobe edges, so their remaining kicks largely cancel on the shared ladder, and a 400 fF decap holds the rest.
+The sixteen slicers of a byte share the VrefDQ ladder with no buffer, so no buffer bias current flows. Each StrongARM returns the charge that its input pair pulls out of DQ and VrefDQ at evaluation, through 0.34 fF from a delayed copy of its own clock, which halves the kick of one slicer on VrefDQ. The rise and fall slicers evaluate on opposite strobe edges, so their remaining kicks largely cancel on the shared ladder, and a 400 fF decap holds the rest.
 
 Every block is hand-written SPICE on the PDK's BSIM-CMG devices. It is a pre-layout design on predictive models: no layout exists yet, and every figure below comes from schematic transistor simulation.
 
@@ -14,8 +14,9 @@ Every block is hand-written SPICE on the PDK's BSIM-CMG devices. It is a pre-lay
                                                                           │
  VrefDQ ─ vref_ladder ─────────────────────────────┬── slicer (rise) ─ demux1to2 ─ rx_data[0], [2]
                                                    └── slicer (fall) ─ demux1to2 ─ rx_data[1], [3]
- DQS_t, DQS_c pads with 48 ohm ODT ─ dqs_receiver ─ dqs_gate ─ delay_line ─ strobe_tree ─ 16 slicer clocks
-                                                       └─ div_rst ─ divider (rise), divider (fall) ─ rx_clk, demux phases
+ DQS_t, DQS_c pads with 48 ohm ODT ─ dqs_receiver ─ dqs_gate ─ delay_line ─┬─ strobe_tree ─ 16 slicer clocks
+                                                                          └─ divider (rise), divider (fall) ─ rx_clk, demux phases
+                                          (dqs_gate's div_rst restarts both dividers at each burst)
 ```
 
 The leaf cells are in `spice/`, one block a file. `spice/dq_slice.sp` and `spice/strobe_path.sp` wire them into a slice and the byte's strobe path.
