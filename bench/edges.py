@@ -28,6 +28,34 @@ def crossings(t, v, level, direction=None):
     return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
 
 
+def transitions(t, v, low, high, fraction):
+    """Durations of every full edge between LOW and HIGH, from FRACTION to 1 - FRACTION of the swing.
+
+    Returns {+1: rise times, -1: fall times}. An excursion that turns back
+    through its starting level before it reaches the far one is a runt and
+    is not counted.
+    """
+    if not high > low:
+        raise ValueError("high must be above low")
+    if not 0 < fraction < 0.5:
+        raise ValueError("fraction must lie between 0 and 0.5")
+    near = low + fraction * (high - low)
+    far = high - fraction * (high - low)
+    found = {}
+    for direction, first, second in ((1, near, far), (-1, far, near)):
+        starts = crossings(t, v, first, direction)
+        ends = crossings(t, v, second, direction)
+        back = crossings(t, v, first)
+        durations = []
+        for begin in starts:
+            later = ends[ends > begin]
+            if not later.size or np.any((back > begin) & (back < later[0])):
+                continue
+            durations.append(later[0] - begin)
+        found[direction] = np.array(durations)
+    return found
+
+
 def first_after(times, start):
     """The first of TIMES at or after START."""
     later = np.asarray(times)[np.asarray(times) >= start]

@@ -8,6 +8,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import spicerun  # noqa: E402
+from edges import crossings as crossing_times, transitions  # noqa: E402
 from measure import prbs7  # noqa: E402
 
 CELLS = ["predriver", "pod_leg_up", "pod_leg_down", "pad"]
@@ -153,30 +154,14 @@ def pwl(bits, high, start):
 
 def crossings(time, wave, level, rising):
     """Times at which WAVE crosses LEVEL in one direction, by linear interpolation."""
-    above = wave > level
-    if rising:
-        index = np.nonzero(~above[:-1] & above[1:])[0]
-    else:
-        index = np.nonzero(above[:-1] & ~above[1:])[0]
-    fraction = (level - wave[index]) / (wave[index + 1] - wave[index])
-    return time[index] + fraction * (time[index + 1] - time[index])
+    return crossing_times(time, wave, level, 1 if rising else -1)
 
 
 def edge_times(time, wave, low, high):
     """Worst 10-90% rise and fall times of a waveform that swings from LOW to HIGH."""
-    swing = high - low
-    ten, ninety = low + 0.1 * swing, low + 0.9 * swing
-    worst = {}
-    for rising in (True, False):
-        starts = crossings(time, wave, ten if rising else ninety, rising)
-        ends = crossings(time, wave, ninety if rising else ten, rising)
-        spans = []
-        for start in starts:
-            later = ends[ends > start]
-            if later.size:
-                spans.append(later[0] - start)
-        worst["rise" if rising else "fall"] = max(spans) if spans else math.nan
-    return worst
+    found = transitions(time, wave, low, high, 0.1)
+    return {name: float(found[direction].max()) if found[direction].size else math.nan
+            for name, direction in (("rise", 1), ("fall", -1))}
 
 
 def eye(time, pad, bits, din_edges, delay, skip):

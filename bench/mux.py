@@ -9,7 +9,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import spicerun  # noqa: E402
-from edges import crossings as crossing_times  # noqa: E402
+from edges import crossings as crossing_times, transitions  # noqa: E402
 from measure import prbs7  # noqa: E402
 
 CELLS = ["clock_buffer", "divider", "mux4to2", "mux2to1"]
@@ -82,26 +82,11 @@ def worst_margins(crossings, windows):
 
 def edge_times(time, wave, low, high):
     """20-80 % transition times of every full edge of WAVE between LOW and HIGH."""
-    if not high > low:
-        raise ValueError("high must be above low")
-    lower = low + 0.2 * (high - low)
-    upper = low + 0.8 * (high - low)
-    durations = []
-    for direction, first, second in (("rise", lower, upper), ("fall", upper, lower)):
-        starts = crossings(time, wave, first, direction)
-        ends = crossings(time, wave, second, direction)
-        back = crossings(time, wave, first)
-        for begin in starts:
-            later = ends[ends > begin]
-            if not later.size:
-                continue
-            # a runt turns back through its starting level before it gets there
-            if np.any((back > begin) & (back < later[0])):
-                continue
-            durations.append(later[0] - begin)
-    if not durations:
+    found = transitions(time, wave, low, high, 0.2)
+    durations = np.concatenate([found[1], found[-1]])
+    if not durations.size:
         raise ValueError("no full edge between low and high")
-    return np.array(durations)
+    return durations
 
 
 def pair_skew(first, second, limit):

@@ -96,32 +96,37 @@ class Context:
 
     def run(self, name, deck, timeout=1800):
         """Write deck NAME.sp in the run folder, run it, and return the log."""
-        (self.folder / ".spiceinit").write_text(
-            f"set num_threads=1\nset ng_nomodcheck\nosdi {OSDI}\n"
+        return run_deck(self.folder, name, deck, timeout)
+
+
+def run_deck(folder, name, deck, timeout=1800):
+    """Write deck NAME.sp in FOLDER, run ngspice on one thread, and return the log."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(f"set num_threads=1\nset ng_nomodcheck\nosdi {OSDI}\n")
+    path = folder / f"{name}.sp"
+    path.write_text(deck)
+    log = folder / f"{name}.log"
+    try:
+        result = subprocess.run(
+            ["ngspice", "-b", path.name],
+            cwd=folder,
+            capture_output=True,
+            text=True,
+            timeout=timeout,
         )
-        path = self.folder / f"{name}.sp"
-        path.write_text(deck)
-        log = self.folder / f"{name}.log"
-        try:
-            result = subprocess.run(
-                ["ngspice", "-b", path.name],
-                cwd=self.folder,
-                capture_output=True,
-                text=True,
-                timeout=timeout,
-            )
-        except subprocess.TimeoutExpired as exc:
-            raise SimulationError(f"{name}: ngspice timed out after {timeout} s") from exc
-        text = result.stdout + result.stderr
-        log.write_text(text)
-        if result.returncode != 0:
-            raise SimulationError(f"{name}: ngspice exit {result.returncode}, see {log}")
-        bad = [line for line in text.splitlines() if FATAL.search(line)]
-        if bad:
-            raise SimulationError(f"{name}: {bad[0].strip()} (see {log})")
-        if re.search(r"^\s*\.tran\b", deck, re.MULTILINE | re.IGNORECASE) and "No. of Data Rows" not in text:
-            raise SimulationError(f"{name}: the transient wrote no data (see {log})")
-        return text
+    except subprocess.TimeoutExpired as exc:
+        raise SimulationError(f"{name}: ngspice timed out after {timeout} s") from exc
+    text = result.stdout + result.stderr
+    log.write_text(text)
+    if result.returncode != 0:
+        raise SimulationError(f"{name}: ngspice exit {result.returncode}, see {log}")
+    bad = [line for line in text.splitlines() if FATAL.search(line)]
+    if bad:
+        raise SimulationError(f"{name}: {bad[0].strip()} (see {log})")
+    if re.search(r"^\s*\.tran\b", deck, re.MULTILINE | re.IGNORECASE) and "No. of Data Rows" not in text:
+        raise SimulationError(f"{name}: the transient wrote no data (see {log})")
+    return text
 
 
 def measures(log):
@@ -143,13 +148,18 @@ def read_wrdata(path, names):
     path = Path(path)
     if not path.exists() or path.stat().st_size == 0:
         raise SimulationError(f"no waveform file {path}")
-    data = np.loadtxt(path, ndmin=2)
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except ValueError as exc:
+        raise SimulationError(f"{path}: unreadable waveform") from exc
     if data.shape[1] != 2 * len(names):
         raise SimulationError(
             f"{path}: {data.shape[1]} columns, expected {2 * len(names)}"
         )
     if not np.all(np.isfinite(data)):
         raise SimulationError(f"{path}: non-finite samples")
+    if np.any(np.diff(data[:, 0]) < 0):
+        raise SimulationError(f"{path}: time runs backwards")
     out = {"time": data[:, 0]}
     for index, name in enumerate(names):
         out[name] = data[:, 2 * index + 1]

@@ -2,8 +2,6 @@
 """DQ read channel (board plus package) as a lumped RLGC ladder, for ngspice and scikit-rf."""
 
 import argparse
-import re
-import subprocess
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -11,6 +9,10 @@ from pathlib import Path
 import numpy as np
 import skrf
 from scipy.optimize import nnls
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "bench"))
+
+import spicerun  # noqa: E402
 
 Z0 = 40.0
 UI = 125e-12
@@ -479,54 +481,6 @@ def element_counts(text):
     return counts
 
 
-# Running ngspice
-FATAL = re.compile(
-    r"(^|\s)(error|fatal)\b|timestep too small|aborted|singular matrix|no convergence|unknown (subckt|model|parameter)",
-    re.IGNORECASE,
-)
-
-
-def run_ngspice(folder, name, deck, timeout=300):
-    """Run DECK in FOLDER with plain ngspice on one thread and return the log."""
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text("set num_threads=1\n")
-    (folder / f"{name}.sp").write_text(deck)
-    try:
-        result = subprocess.run(
-            ["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True, timeout=timeout
-        )
-    except subprocess.TimeoutExpired as exc:
-        raise ChannelError(f"{name}: ngspice timed out after {timeout} s") from exc
-    log = result.stdout + result.stderr
-    (folder / f"{name}.log").write_text(log)
-    if result.returncode != 0:
-        raise ChannelError(f"{name}: ngspice exit {result.returncode}")
-    bad = [line for line in log.splitlines() if FATAL.search(line)]
-    if bad:
-        raise ChannelError(f"{name}: {bad[0].strip()}")
-    return log
-
-
-def read_trace(path, columns):
-    """Time and COLUMNS vectors of a wrdata file, checked for shape and finite values."""
-    path = Path(path)
-    if not path.exists() or path.stat().st_size == 0:
-        raise ChannelError(f"no waveform file {path}")
-    try:
-        data = np.loadtxt(path, ndmin=2)
-    except ValueError as exc:
-        raise ChannelError(f"{path}: unreadable waveform") from exc
-    if data.shape[1] != 2 * columns or data.shape[0] < 10:
-        raise ChannelError(f"{path}: {data.shape} samples, expected {2 * columns} columns")
-    if not np.all(np.isfinite(data)):
-        raise ChannelError(f"{path}: non-finite samples")
-    time = data[:, 0]
-    if np.any(np.diff(time) <= 0):
-        raise ChannelError(f"{path}: time is not increasing")
-    return time, [data[:, 2 * index + 1] for index in range(columns)]
-
-
 def spice_pulse_response(folder, amplitude=1.0, width=UI, edge=35e-12, start=100e-12, duration=3e-9, step=1e-12):
     """The same pulse as pulse_response, through the written channel1 in ngspice, on the same time grid."""
     folder = Path(folder)
@@ -548,8 +502,9 @@ def spice_pulse_response(folder, amplitude=1.0, width=UI, edge=35e-12, start=100
             "",
         ]
     )
-    run_ngspice(folder, "pulse", deck)
-    time, (voltage,) = read_trace(folder / "pulse.txt", 1)
+    spicerun.run_deck(folder, "pulse", deck)
+    trace = spicerun.read_wrdata(folder / "pulse.txt", ["out"])
+    time, voltage = trace["time"], trace["out"]
     grid = np.arange(0, duration + step / 2, step)
     return grid, np.interp(grid, time, voltage)
 
@@ -579,8 +534,9 @@ def spice_crosstalk(folder, amplitude=0.7, edge=35e-12, start=100e-12, duration=
             "",
         ]
     )
-    run_ngspice(folder, "crosstalk", deck)
-    time, (near, far) = read_trace(folder / "crosstalk.txt", 2)
+    spicerun.run_deck(folder, "crosstalk", deck)
+    trace = spicerun.read_wrdata(folder / "crosstalk.txt", ["near", "far"])
+    time, near, far = trace["time"], trace["near"], trace["far"]
     grid = np.arange(0, duration + step / 2, step)
     return grid, np.interp(grid, time, near), np.interp(grid, time, far)
 

@@ -174,30 +174,6 @@ def test_written_netlist(tmp_path):
     assert "rscale" not in text and "cscale" not in text
 
 
-def test_missing_trace_fails(tmp_path):
-    with pytest.raises(channel.ChannelError):
-        channel.read_trace(tmp_path / "absent.txt", 1)
-
-
-def test_garbled_trace_fails(tmp_path):
-    path = tmp_path / "garbled.txt"
-    path.write_text("0 0.1\n1e-12 nonsense\n")
-    with pytest.raises(channel.ChannelError):
-        channel.read_trace(path, 1)
-    path.write_text("\n".join(f"{index}e-12 0.1 {index}e-12 0.2" for index in range(20)))
-    with pytest.raises(channel.ChannelError):
-        channel.read_trace(path, 1)
-    path.write_text("\n".join(f"{index}e-12 nan" for index in range(20)))
-    with pytest.raises(channel.ChannelError):
-        channel.read_trace(path, 1)
-
-
-def test_failed_spice_run_fails(tmp_path):
-    deck = "broken\nX1 a b 0 nosuchcell\nR1 a 0 1\n.tran 1p 10p\n.end\n"
-    with pytest.raises(channel.ChannelError):
-        channel.run_ngspice(tmp_path, "broken", deck, timeout=60)
-
-
 def test_command_line(tmp_path):
     netlist = tmp_path / "channel.sp"
     picture = tmp_path / "loss.png"

@@ -10,26 +10,6 @@ import slicer  # noqa: E402
 import spicerun  # noqa: E402
 
 
-# crossings
-
-def test_crossings_ramp():
-    time = np.array([0.0, 1.0, 2.0, 3.0])
-    wave = np.array([0.0, 0.2, 0.6, 0.0])
-    assert demux.crossings(time, wave, 0.4, 1) == pytest.approx([1.5])
-    assert demux.crossings(time, wave, 0.4, -1) == pytest.approx([2 + 1 / 3])
-
-
-def test_crossings_rejects_bad_input():
-    with pytest.raises(ValueError):
-        demux.crossings([0.0, 1.0], [0.0], 0.5, 1)
-    with pytest.raises(ValueError):
-        demux.crossings([0.0, 1.0], [0.0, np.nan], 0.5, 1)
-    with pytest.raises(ValueError):
-        demux.crossings([0.0, 1.0], [0.0, 1.0], 0.5, 0)
-
-
-# decision times
-
 def test_decision_times_known_answer():
     edges = [0.0, 250.0]
     events = [290.0, 40.0, 600.0]

@@ -67,6 +67,14 @@ def test_waveform_file_checks(tmp_path):
     garbled.write_text("0 1\n1e-12 2\n")
     with pytest.raises(spicerun.SimulationError):
         spicerun.read_wrdata(garbled, ["out", "in"])
+    words = tmp_path / "words.txt"
+    words.write_text("0 0.1\n1e-12 nonsense\n")
+    with pytest.raises(spicerun.SimulationError):
+        spicerun.read_wrdata(words, ["out"])
+    backwards = tmp_path / "backwards.txt"
+    backwards.write_text("2e-12 0.1\n1e-12 0.2\n")
+    with pytest.raises(spicerun.SimulationError):
+        spicerun.read_wrdata(backwards, ["out"])
     nan = tmp_path / "nan.txt"
     nan.write_text("0 nan\n1e-12 2\n")
     with pytest.raises(spicerun.SimulationError):
