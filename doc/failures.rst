@@ -1,7 +1,7 @@
 Design failures
 ===============
 
-Each entry is a failure met while the lane was designed, with its cause and the fix that stands in the sources now.
+Each entry is a failure met while the lane was designed, with its cause and the fix that stands in the sources now. Unless a note names a sign-off run, its figures come from the bench of that part, run while designing on schematic transistors: ``bench/mux.py`` (serialiser), ``bench/legs.py`` (driver), ``bench/strobe.py`` (strobe path), ``bench/slicer.py`` and ``bench/demux.py`` (receive), and ``tests/test_channel.py`` for the channel, which is a linear RLGC model.
 
 Serialiser
 ----------
