@@ -600,7 +600,10 @@ def main(argv=None):
     parser.add_argument("--corner")
     parser.add_argument("--folder")
     args = parser.parse_args(argv)
-    ctx = spicerun.Context(folder=args.folder, corner=args.corner, cells=LEAVES)
+    try:
+        ctx = spicerun.Context(folder=args.folder, corner=args.corner, cells=LEAVES)
+    except spicerun.UnknownCorner as error:
+        parser.error(str(error))
     if args.bench == "lane":
         figures = read_lane(ctx, ctx.folder)
     else:

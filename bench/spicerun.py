@@ -3,6 +3,8 @@
 import os
 import re
 import subprocess
+import sys
+import time
 import tomllib
 from pathlib import Path
 
@@ -28,6 +30,11 @@ class SimulationError(RuntimeError):
     pass
 
 
+class UnknownCorner(KeyError):
+    def __str__(self):
+        return self.args[0]
+
+
 def corners():
     with open(LIMITS, "rb") as handle:
         table = tomllib.load(handle)
@@ -36,10 +43,7 @@ def corners():
 
 def corner_header(name):
     """Header text equal in content to the one signoff gives a command bench."""
-    table = corners()
-    if name not in table:
-        raise KeyError(f"unknown corner {name!r}")
-    corner = table[name]
+    corner = corners()[check_corner(name)]
     model = PDK / "models" / "ngspice" / f"7nm_{corner['process'].upper()}.pm"
     lines = [
         f"* {name}",
@@ -50,6 +54,14 @@ def corner_header(name):
     ]
     lines += [f".param {key}={value}" for key, value in corner["params"].items()]
     return "\n".join(lines) + "\n"
+
+
+def check_corner(name):
+    """NAME if it is a locked corner, else UnknownCorner naming the corners."""
+    table = corners()
+    if name not in table:
+        raise UnknownCorner(f"unknown corner {name!r}; the corners are {', '.join(table)}")
+    return name
 
 
 def cell_netlist(names):
@@ -78,7 +90,7 @@ class Context:
             self.header = Path(os.environ["SIGNOFF_HEADER"])
             self.netlist = Path(os.environ["SIGNOFF_NETLIST"])
         else:
-            self.corner = corner or "tt"
+            self.corner = check_corner(corner or "tt")
             self.folder = Path(folder or ROOT / "build" / "bench" / self.corner)
             self.folder.mkdir(parents=True, exist_ok=True)
             self.header = self.folder / "header.spice"
@@ -107,6 +119,8 @@ def run_deck(folder, name, deck, timeout=1800):
     path = folder / f"{name}.sp"
     path.write_text(deck)
     log = folder / f"{name}.log"
+    started = time.monotonic()
+    progress(f"deck {name} started in {folder}")
     try:
         result = subprocess.run(
             ["ngspice", "-b", path.name],
@@ -116,9 +130,11 @@ def run_deck(folder, name, deck, timeout=1800):
             timeout=timeout,
         )
     except subprocess.TimeoutExpired as exc:
+        progress(f"deck {name} timed out after {timeout} s")
         raise SimulationError(f"{name}: ngspice timed out after {timeout} s") from exc
     text = result.stdout + result.stderr
     log.write_text(text)
+    progress(f"deck {name} ended after {time.monotonic() - started:.0f} s, exit {result.returncode}")
     if result.returncode != 0:
         raise SimulationError(f"{name}: ngspice exit {result.returncode}, see {log}")
     bad = [line for line in text.splitlines() if FATAL.search(line)]
@@ -127,6 +143,11 @@ def run_deck(folder, name, deck, timeout=1800):
     if re.search(r"^\s*\.tran\b", deck, re.MULTILINE | re.IGNORECASE) and "No. of Data Rows" not in text:
         raise SimulationError(f"{name}: the transient wrote no data (see {log})")
     return text
+
+
+def progress(message):
+    """One line on stderr, with the wall-clock time, for the bench logs."""
+    print(f"{time.strftime('%H:%M:%S')} {message}", file=sys.stderr, flush=True)
 
 
 def measures(log):

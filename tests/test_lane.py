@@ -195,3 +195,11 @@ def test_gate_without_an_edge_in_the_preamble_raises():
     narrow = dict(TIMING, static_window=(0.400e-9, 0.410e-9))
     with pytest.raises(ValueError):
         lane.choose_gate(narrow, 3e-9, (7.257e-9, 7.507e-9))
+
+
+def test_unknown_corner_fails_with_the_list_of_corners(tmp_path, capsys):
+    with pytest.raises(SystemExit) as stop:
+        lane.main(["lane", "--corner", "xx", "--folder", str(tmp_path / "xx")])
+    assert stop.value.code == 2
+    assert "tt, ss, ff" in capsys.readouterr().err
+    assert not (tmp_path / "xx").exists()

@@ -43,6 +43,19 @@ def test_header_follows_the_corner(tmp_path):
         spicerun.Context(folder=tmp_path / "bad", corner="nokit", cells=[])
 
 
+def test_unknown_corner_names_the_corners_and_leaves_no_folder(tmp_path):
+    with pytest.raises(spicerun.UnknownCorner, match="tt, ss, ff"):
+        spicerun.Context(folder=tmp_path / "xx", corner="xx", cells=[])
+    assert not (tmp_path / "xx").exists()
+
+
+def test_each_deck_prints_its_start_and_end(tmp_path, capsys):
+    context(tmp_path).run("rc", RC)
+    lines = capsys.readouterr().err.splitlines()
+    assert any("deck rc started" in line for line in lines)
+    assert any("deck rc ended" in line for line in lines)
+
+
 def test_missing_cell_file_raises(tmp_path):
     with pytest.raises(FileNotFoundError):
         spicerun.Context(folder=tmp_path, corner="tt", cells=["no_such_block"])
