@@ -288,6 +288,25 @@ def terminated(freq, source, source_impedance, load_impedance, segments=SEGMENTS
     return near[..., 0], far[..., 0]
 
 
+def transfer_matrix(freq, source_impedance, load_impedance, segments=SEGMENTS):
+    """Near and far end voltages per volt of EMF on each line, (F, n, n) each.
+
+    Column j holds the response to one volt on line j alone, so one chain
+    matrix serves every source. Impedances are (F, n) and may be complex.
+    """
+    source_impedance = np.asarray(source_impedance, dtype=complex)
+    lines = source_impedance.shape[1]
+    chain = chain_matrix(freq, lines, segments)
+    a, b = chain[:, :lines, :lines], chain[:, :lines, lines:]
+    c, d = chain[:, lines:, :lines], chain[:, lines:, lines:]
+    zs = source_impedance[..., None] * np.eye(lines)
+    yl = (1 / np.asarray(load_impedance, dtype=complex))[..., None] * np.eye(lines)
+    system = a + b @ yl + zs @ (c + d @ yl)
+    far = np.linalg.solve(system, np.broadcast_to(np.eye(lines, dtype=complex), system.shape))
+    near = (a + b @ yl) @ far
+    return near, far
+
+
 def network(freq, coupled=False, segments=SEGMENTS):
     """scikit-rf network of the ladder in a 40 ohm reference, ports ordered like the subcircuit pins.
 
