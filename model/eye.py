@@ -202,3 +202,459 @@ def spice_read_waveform(folder, params, odt_ohm, bits, left, right, step=1e-12, 
     trace = spicerun.read_wrdata(folder / "read.txt", ["dq"])
     t = -origin + np.arange(int(round(stop / step)) + 1) * step
     return t, np.interp(t + origin, trace["time"], trace["dq"])
+
+
+# Statistical eye
+JITTER_PS = {"dq": 1.0, "dqs": 1.0, "strobe": 1.0}  # rms, DRAM DQ edges, DRAM DQS edges, our strobe path
+TARGET = 1e-12
+SPAN = 10e-9  # cursors this long after a bit; the rest of its tail enters by its mean
+
+
+def gaussian_tail(x):
+    """Q(x), the probability that a unit Gaussian exceeds X."""
+    return 0.5 * np.vectorize(math.erfc)(np.asarray(x, dtype=float) / math.sqrt(2))
+
+
+def tail_point(target):
+    """x with Q(x) = TARGET (7.03 at 1e-12)."""
+    low, high = 0.0, 40.0
+    for _ in range(200):
+        middle = (low + high) / 2
+        if gaussian_tail(middle) > target:
+            low = middle
+        else:
+            high = middle
+    return (low + high) / 2
+
+
+def _gaussian_weights(sigma, step):
+    """Probability of each step-wide bin of a zero-mean Gaussian, out to 9 sigma."""
+    if sigma == 0:
+        return np.ones(1)
+    half = int(math.ceil(9 * sigma / step))
+    edges = (np.arange(-half, half + 2) - 0.5) * step / sigma
+    weights = -np.diff(gaussian_tail(edges))
+    return weights / weights.sum()
+
+
+def _smear(values, weights):
+    """Mix VALUES (phase along the first axis) over neighbouring phases, ends held."""
+    half = weights.size // 2
+    if half == 0:
+        return values
+    padded = np.concatenate([np.repeat(values[:1], half, axis=0), values, np.repeat(values[-1:], half, axis=0)])
+    out = np.zeros_like(values)
+    for offset, weight in enumerate(weights):
+        out += weight * padded[offset:offset + values.shape[0]]
+    return out
+
+
+class StatisticalEye:
+    """Rail distributions of the read eye at each sampling phase.
+
+    The victim's own bits other than the main one and its two neighbours in
+    time, and every bit of the left and right lines, are independent and each
+    adds 0 or its cursor to the drop below VDDQ. That sum R is built by
+    repeated convolution of two-point distributions and with the slicer's
+    Gaussian noise, so
+        v1 = VDDQ - R - e,        v0 = VDDQ - R - p0 - e,
+    where e = (1 - b[-1]) p[-1] + (1 - b[+1]) p[+1] comes from the bits just
+    before and after. Phases are sampling instants on read_waveform's time axis.
+    """
+
+    def __init__(self, t, responses, dc_drop, vddq, noise_v, jitter_s, phase_step=1e-12, bin_v=0.05e-3):
+        self.vddq = vddq
+        self.noise_v = noise_v
+        self.jitter_s = jitter_s
+        self.phase_step = phase_step
+        self.bin_v = bin_v
+        self.t = t
+        self.victim = victim = responses[0]
+
+        # main lobe centre from its half-height crossings
+        above = np.flatnonzero(victim > victim.max() / 2)
+        self.centre = (t[above[0]] + t[above[-1]]) / 2
+        half_span = int(round(0.75 * UI / phase_step))
+        self.phases = self.centre + np.arange(-half_span, half_span + 1) * phase_step
+
+        # cursors, bit j seen at phase - j UI
+        bits = np.arange(-int(t[-1] // UI) - 1, 3)
+        lags = self.phases[:, None] - bits[None, :] * UI
+        inside = (lags >= 0) & (lags <= t[-1])
+
+        def cursors(response):
+            return np.where(inside, np.interp(lags, t, response, left=0.0, right=0.0), 0.0)
+
+        own = cursors(victim)
+        column = {j: int(np.flatnonzero(bits == j)[0]) for j in (-1, 0, 1)}
+        self.main = own[:, column[0]]
+        self.before = own[:, column[-1]]
+        self.after = own[:, column[1]]
+        rest = np.delete(own, [column[-1], column[0], column[1]], axis=1)
+        rest = np.concatenate([rest] + [cursors(response) for response in responses[1:]], axis=1)
+        # Bits older than the span add half their summed tail on average.
+        tail = 0.5 * (dc_drop - own.sum(axis=1))
+
+        # drop grid with room for every cursor and 10 sigma of noise
+        low = np.minimum(rest, 0).sum(axis=1) + tail
+        high = np.maximum(rest, 0).sum(axis=1) + tail
+        margin = 10 * noise_v + 2 * bin_v
+        self.drop = np.arange(np.floor((low.min() - margin) / bin_v), np.ceil((high.max() + margin) / bin_v) + 1) * bin_v
+        kernel = _gaussian_weights(noise_v, bin_v)
+
+        self.below = np.empty((self.phases.size, self.drop.size))
+        self.above = np.empty_like(self.below)
+        for index in range(self.phases.size):
+            pdf = np.zeros(self.drop.size)
+            shifts = np.rint(rest[index] / bin_v).astype(int)
+            # Cursors under half a bin are dropped, their mean kept.
+            start = tail[index] + 0.5 * rest[index][shifts == 0].sum()
+            pdf[int(np.rint((start - self.drop[0]) / bin_v))] = 1.0
+            for shift in shifts[shifts != 0]:
+                moved = np.zeros_like(pdf)
+                if shift > 0:
+                    moved[shift:] = pdf[:-shift]
+                else:
+                    moved[:shift] = pdf[-shift:]
+                pdf = 0.5 * (pdf + moved)
+            pdf = np.convolve(pdf, kernel, mode="same")
+            self.below[index] = np.cumsum(pdf)
+            self.above[index] = np.concatenate([np.cumsum(pdf[::-1])[::-1][1:], [0.0]])
+
+    @classmethod
+    def from_channel(cls, params, odt_ohm, noise_mv=None, jitter_ps=None, phase_step=1e-12, bin_v=0.05e-3):
+        vddq = number(params, "vddq")
+        if noise_mv is None:
+            noise_mv = number(params, "slicer", "noise_mv")
+        jitter_ps = dict(JITTER_PS if jitter_ps is None else jitter_ps)
+        for name, value in jitter_ps.items():
+            if not math.isfinite(value) or value < 0:
+                raise ValueError(f"{name} jitter must be a finite number >= 0, not {value!r}")
+        if not math.isfinite(noise_mv) or noise_mv < 0:
+            raise ValueError(f"noise must be a finite number >= 0, not {noise_mv!r}")
+        t, responses = pulse_responses(params, odt_ohm, SPAN)
+        odt_ohm = float(odt_ohm)
+        dc_drop = vddq * odt_ohm / (odt_ohm + DRAM_OHM + channel.dc_resistance())
+        jitter = math.sqrt(sum(value**2 for value in jitter_ps.values())) * 1e-12
+        made = cls(t, responses, dc_drop, vddq, noise_mv * 1e-3, jitter, phase_step, bin_v)
+        made.assumed = {
+            "ber": TARGET,
+            "slicer_noise_mv_rms": noise_mv,
+            **{f"{name}_jitter_ps_rms": value for name, value in jitter_ps.items()},
+            "jitter_ps_rms": jitter * 1e12,
+            "jitter": "Gaussian on the sampling phase, every edge a transition",
+            "data": "independent random bits on DQ and both neighbours, edge-aligned",
+            "odt_ohm": odt_ohm,
+            "dram": f"{DRAM_OHM:g} ohm, {EDGE * 1e12:g} ps edges 0-100 %, {PAD_FARAD * 1e15:g} fF pads",
+        }
+        return made
+
+    def _lookup(self, table, x, rows):
+        """TABLE at drop X, row by row (ROWS broadcasts against X)."""
+        position = np.clip((x - self.drop[0]) / self.bin_v, 0, self.drop.size - 1)
+        lower = np.minimum(np.floor(position).astype(int), self.drop.size - 2)
+        fraction = position - lower
+        return (1 - fraction) * table[rows, lower] + fraction * table[rows, lower + 1]
+
+    def errors(self, threshold, side=None, phases=None):
+        """P(v1 < threshold) and P(v0 > threshold) at each phase.
+
+        SIDE None averages over the bits before and after. SIDE -1 (+1) takes
+        the bit before (after) as the opposite of the main bit, which is the
+        error per transition that timing jitter turns into errors.
+        PHASES between the grid's take the three large cursors exactly and R
+        from the two nearest grid phases, because those cursors set the steep
+        edges of the bathtub.
+        """
+        threshold = np.asarray(threshold, dtype=float)
+        if phases is None:
+            rows = np.arange(self.phases.size)
+            fraction = np.zeros(rows.size)
+            main, before, after = self.main, self.before, self.after
+        else:
+            phases = np.asarray(phases, dtype=float)
+            position = np.clip((phases - self.phases[0]) / self.phase_step, 0, self.phases.size - 1)
+            rows = np.minimum(np.floor(position).astype(int), self.phases.size - 2)
+            fraction = position - rows
+            main = np.interp(phases, self.t, self.victim)
+            before = np.interp(phases + UI, self.t, self.victim)
+            after = np.interp(phases - UI, self.t, self.victim)
+        shape = (-1,) + (1,) * threshold.ndim
+        rows, fraction = rows.reshape(shape), fraction.reshape(shape)
+        main, before, after = main.reshape(shape), before.reshape(shape), after.reshape(shape)
+        drop = self.vddq - threshold
+
+        def rest(table, x):
+            if phases is None:
+                return self._lookup(table, x, rows)
+            return (1 - fraction) * self._lookup(table, x, rows) + fraction * self._lookup(table, x, rows + 1)
+
+        if side is None:
+            ones = zeros = [(1, 1), (0, 1), (1, 0), (0, 0)]
+        elif side == -1:
+            ones = [(0, 1), (0, 0)]
+            zeros = [(1, 1), (1, 0)]
+        elif side == 1:
+            ones = [(1, 0), (0, 0)]
+            zeros = [(1, 1), (0, 1)]
+        else:
+            raise ValueError("side is None, -1 or +1")
+        one_error = sum(rest(self.above, drop - (1 - b) * before - (1 - a) * after) for b, a in ones) / len(ones)
+        zero_error = sum(rest(self.below, drop - main - (1 - b) * before - (1 - a) * after)
+                         for b, a in zeros) / len(zeros)
+        return one_error, zero_error
+
+    def bathtub(self, low, high=None, fine_step=0.05e-12):
+        """Error probability against phase for thresholds anywhere in [LOW, HIGH].
+
+        At each phase the worse of the two bits is taken, with the bit before
+        opposite left of the centre and the bit after opposite right of it.
+        Jitter is then convolved on the fine phase grid. Returns (phases, ber).
+        """
+        high = low if high is None else high
+        if not (math.isfinite(low) and math.isfinite(high)) or high < low:
+            raise ValueError(f"threshold band {low!r}..{high!r} is not finite and ordered")
+        fine = np.arange(self.phases[0], self.phases[-1] + fine_step / 2, fine_step)
+        side = np.where(fine < self.centre, -1, 1)
+        error = np.zeros(fine.size)
+        for which in (-1, 1):
+            mask = side == which
+            one = self.errors(high, which, fine[mask])[0]
+            zero = self.errors(low, which, fine[mask])[1]
+            error[mask] = np.maximum(one, zero)
+        return fine, np.clip(_smear(error, _gaussian_weights(self.jitter_s, fine_step)), 0.0, 1.0)
+
+    def contours(self, target=TARGET):
+        """Inner rails at TARGET for every phase, jitter included: (upper, lower) in volts."""
+        thresholds = self.vddq - self.drop[::-1]
+        lowest = thresholds[0] - (self.main.max() + abs(self.before).max() + abs(self.after).max())
+        thresholds = np.concatenate([np.arange(lowest, thresholds[0], self.bin_v), thresholds])
+        one, zero = self.errors(thresholds)
+        weights = _gaussian_weights(self.jitter_s, self.phase_step)
+        one, zero = _smear(one, weights), _smear(zero, weights)
+
+        upper = np.full(self.phases.size, np.nan)
+        lower = np.full(self.phases.size, np.nan)
+        for index in range(self.phases.size):
+            passing = np.flatnonzero(one[index] <= target)
+            if passing.size:
+                upper[index] = thresholds[passing[-1]]
+            passing = np.flatnonzero(zero[index] <= target)
+            if passing.size:
+                lower[index] = thresholds[passing[0]]
+        return upper, lower
+
+
+def open_window(phases, ber, target=TARGET, around=None):
+    """Edges (left, right) of the run of phases with BER at or below TARGET.
+
+    The run holding AROUND is taken, else the longest. Ends are interpolated
+    in log BER. Returns (nan, nan) when no phase passes.
+    """
+    phases = np.asarray(phases, dtype=float)
+    ber = np.asarray(ber, dtype=float)
+    if phases.shape != ber.shape or phases.size < 2 or not np.all(np.isfinite(ber)):
+        raise ValueError("bathtub must be two equal finite arrays")
+    passing = ber <= target
+    if not passing.any():
+        return math.nan, math.nan
+    steps = np.diff(np.concatenate([[0], passing.astype(int), [0]]))
+    starts = np.flatnonzero(steps == 1)
+    stops = np.flatnonzero(steps == -1) - 1
+    runs = list(zip(starts, stops))
+    chosen = max(runs, key=lambda run: run[1] - run[0])
+    if around is not None:
+        for run in runs:
+            if phases[run[0]] <= around <= phases[run[1]]:
+                chosen = run
+    first, last = chosen
+    logs = np.log10(np.maximum(ber, 1e-300))
+    level = math.log10(target)
+
+    def crossing(inside, outside):
+        a, b = logs[outside], logs[inside]
+        return phases[outside] + (phases[inside] - phases[outside]) * (a - level) / (a - b)
+
+    left = phases[first] if first == 0 else crossing(first, first - 1)
+    right = phases[last] if last == phases.size - 1 else crossing(last, last + 1)
+    return float(left), float(right)
+
+
+def statistical_eye(params, odt_ohm, vref_v, target=TARGET, noise_mv=None, jitter_ps=None, model=None):
+    """Read eye at TARGET: height at the best phase, width and bathtub at VREF_V.
+
+    Times in the result are in ps from the centre of the pulse response's
+    main lobe, which lies centre_ps after the origin of read_waveform.
+    """
+    if model is None:
+        model = StatisticalEye.from_channel(params, odt_ohm, noise_mv, jitter_ps)
+    if not math.isfinite(vref_v):
+        raise ValueError(f"threshold must be finite, not {vref_v!r}")
+    upper, lower = model.contours(target)
+    opening = upper - lower
+    if np.all(np.isnan(opening)):
+        best, height = int(np.argmin(np.abs(model.phases - model.centre))), -math.inf
+    else:
+        best = int(np.nanargmax(opening))
+        height = float(opening[best])
+    phases, ber = model.bathtub(vref_v)
+    left, right = open_window(phases, ber, target, model.centre)
+    width = 0.0 if math.isnan(left) else right - left
+    return {
+        "height_mv": height * 1e3,
+        "height_phase_ps": (model.phases[best] - model.centre) * 1e12,
+        "width_ps": width * 1e12,
+        "left_ps": (left - model.centre) * 1e12,
+        "right_ps": (right - model.centre) * 1e12,
+        "threshold_mv": vref_v * 1e3,
+        "centre_ps": model.centre * 1e12,
+        "phase_ps": (phases - model.centre) * 1e12,
+        "ber": ber,
+        "upper_mv": upper * 1e3,
+        "lower_mv": lower * 1e3,
+        "contour_phase_ps": (model.phases - model.centre) * 1e12,
+        "assumed": dict(getattr(model, "assumed", {}), ber=target),
+    }
+
+
+# Timing margin
+GROUPS = ("rise", "fall")
+
+
+def delay_step(params, group, code=None):
+    """Largest step of the group's delay table (ps), or the larger one either side of CODE."""
+    delays = table(params, "strobe", f"{group}_delay_ps")
+    steps = np.abs(np.diff(delays))
+    if code is None:
+        return float(steps.max())
+    if isinstance(code, bool) or int(code) != code or not 0 <= code < delays.size:
+        raise ValueError(f"delay code {code!r} is outside the table of {delays.size}")
+    code = int(code)
+    return float(steps[max(code - 1, 0):code + 1].max())
+
+
+def worst(rows, key="margin_ps"):
+    """The row with the smallest KEY; the first one on a tie."""
+    rows = list(rows)
+    if not rows:
+        raise ValueError("no rows to pick from")
+    values = [row[key] for row in rows]
+    if not all(isinstance(value, (int, float)) and not math.isnan(value) for value in values):
+        raise ValueError(f"{key} holds a value that is not a number")
+    return rows[int(np.argmin(values))]
+
+
+def common_phase(windows):
+    """Sampling phase that one delay code gives the byte: the middle of the windows' overlap."""
+    opened = [(left, right) for left, right in windows if not math.isnan(left)]
+    if not opened:
+        raise ValueError("no slicer has an open window")
+    return (max(left for left, _ in opened) + min(right for _, right in opened)) / 2
+
+
+def timing_margin(params, odt_ohm, vref_code, dqs_code=None, seed=1, bits=8, model=None):
+    """Width left at 1e-12 for every slicer of the byte, after the timing losses.
+
+    Each slicer decides at VrefDQ plus its own offset (drawn with SEED from
+    slicer.offset_sigma_mv, bit 0 rise first). Its window is where the error
+    stays under 1e-12 for every threshold within half a Vref step and the
+    whole VrefDQ error at the decisions of that level. One delay code serves
+    the byte, so every slicer samples at the middle of the overlap of all
+    windows, and what it keeps is twice its nearer window edge. From that we
+    take one full delay step of its edge's table, the strobe duty error, the
+    slicer aperture and the tree skew.
+    """
+    vddq = number(params, "vddq")
+    sigma_mv = number(params, "slicer", "offset_sigma_mv")
+    aperture = number(params, "slicer", "aperture_ps")
+    low_frac = number(params, "vref", "low_frac")
+    step_frac = number(params, "vref", "step_frac")
+    error_mv = number(params, "vref", "error_mv")
+    duty = number(params, "strobe", "duty_error_ps")
+    skew = number(params, "strobe", "tree_skew_ps")
+    if isinstance(vref_code, bool) or int(vref_code) != vref_code or not 0 <= vref_code <= 63:
+        raise ValueError(f"VrefDQ code {vref_code!r} is outside 0..63")
+    steps = {group: delay_step(params, group, dqs_code) for group in GROUPS}
+    if model is None:
+        model = StatisticalEye.from_channel(params, odt_ohm)
+
+    vref = vddq * (low_frac + vref_code * step_frac)
+    band = vddq * step_frac / 2 + error_mv * 1e-3
+    offsets = np.random.default_rng(seed).normal(0.0, sigma_mv, (bits, len(GROUPS)))
+
+    rows = []
+    for bit in range(bits):
+        for index, group in enumerate(GROUPS):
+            threshold = vref + offsets[bit, index] * 1e-3
+            phases, ber = model.bathtub(threshold - band, threshold + band)
+            left, right = open_window(phases, ber, TARGET, model.centre)
+            rows.append({"bit": bit, "group": group, "offset_mv": float(offsets[bit, index]),
+                         "threshold_mv": threshold * 1e3, "left": left, "right": right})
+    try:
+        sample = common_phase([(row["left"], row["right"]) for row in rows])
+    except ValueError:
+        sample = math.nan
+
+    for row in rows:
+        closed = math.isnan(row["left"]) or math.isnan(sample)
+        kept = 0.0 if closed else 2 * min(sample - row["left"], row["right"] - sample)
+        row["width_ps"] = 0.0 if math.isnan(row["left"]) else (row["right"] - row["left"]) * 1e12
+        row["kept_ps"] = kept * 1e12
+        row["step_ps"] = steps[row["group"]]
+        row["margin_ps"] = row["kept_ps"] - steps[row["group"]] - duty - aperture - skew
+        row["left_ps"] = (row.pop("left") - model.centre) * 1e12
+        row["right_ps"] = (row.pop("right") - model.centre) * 1e12
+
+    least = worst(rows)
+    return {
+        "margin_ps": least["margin_ps"],
+        "worst": least,
+        "rows": rows,
+        "sample_ps": (sample - model.centre) * 1e12,
+        "vref_mv": vref * 1e3,
+        "assumed": dict(getattr(model, "assumed", {}),
+                        offset_seed=seed,
+                        offset_sigma_mv=sigma_mv,
+                        threshold_band_mv=band * 1e3,
+                        threshold_band="half a VrefDQ step and the whole VrefDQ error at the decisions, either side",
+                        delay_step_ps=steps,
+                        duty_error_ps=duty,
+                        aperture_ps=aperture,
+                        tree_skew_ps=skew),
+    }
+
+
+# Plot
+def bathtub_plot(path, eye_result, title):
+    """Bathtub curve at the eye's threshold, with the 1e-12 window marked. Small PNG."""
+    from matplotlib.figure import Figure
+
+    phase = np.asarray(eye_result["phase_ps"], dtype=float)
+    ber = np.asarray(eye_result["ber"], dtype=float)
+    if phase.shape != ber.shape or phase.size < 2:
+        raise ValueError("bathtub needs equal phase and BER arrays")
+    assumed = eye_result["assumed"]
+    target = assumed["ber"]
+
+    figure = Figure(figsize=(5, 3.4), dpi=80)
+    axes = figure.add_subplot()
+    axes.semilogy(phase, np.clip(ber, 1e-18, 1), color="tab:blue", linewidth=1.2)
+    axes.axhline(target, color="gray", linewidth=0.8, linestyle="--")
+    if eye_result["width_ps"] > 0:
+        axes.annotate("", (eye_result["left_ps"], target), (eye_result["right_ps"], target),
+                      arrowprops={"arrowstyle": "<->", "color": "tab:red"})
+        axes.text(0, target * 30, f"{eye_result['width_ps']:.1f} ps", ha="center", color="tab:red")
+    axes.set_ylim(1e-18, 1)
+    axes.set_xlabel("sampling phase from the pulse centre (ps)")
+    axes.set_ylabel("error probability")
+    axes.set_title(title, fontsize=9)
+    axes.text(0.02, 0.03,
+              f"estimate: noise {assumed['slicer_noise_mv_rms']:g} mV rms, "
+              f"jitter {assumed['jitter_ps_rms']:.2f} ps rms\n"
+              f"threshold {eye_result['threshold_mv']:.1f} mV, height {eye_result['height_mv']:.1f} mV",
+              transform=axes.transAxes, fontsize=7)
+    axes.grid(True, linewidth=0.3)
+    figure.tight_layout()
+    path = Path(path)
+    figure.savefig(path)
+    return path

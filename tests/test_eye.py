@@ -122,3 +122,259 @@ def test_comparison_catches_missing_crosstalk(spice_read):
     swing = np.ptp(alone[1])
     difference, _ = waveform_agreement(alone, spice)
     assert difference > 0.01 * swing
+
+
+# Statistical eye on made-up pulses with known answers
+VDDQ = 0.70
+AMPLITUDE = 0.30
+ARRIVAL = 400e-12
+Q12 = 7.0345  # Q(x) = 1e-12
+Q12_HALF = 6.9372  # Q(x) = 2e-12, one rail's pattern of probability one half
+
+
+def trapezoid(t, amplitude, edge, start=ARRIVAL):
+    corners = [start - edge / 2, start + edge / 2, start + UI - edge / 2, start + UI + edge / 2]
+    return np.interp(t, corners, [0, amplitude, amplitude, 0])
+
+
+def made_eye(victim, left=None, noise_v=0.0, jitter_s=0.0):
+    t = np.arange(0, 3e-9, 1e-12)
+    responses = np.zeros((3, t.size))
+    responses[0] = victim(t)
+    if left is not None:
+        responses[1] = left(t)
+    dc_drop = responses[0].sum() * 1e-12 / UI
+    return eye.StatisticalEye(t, responses, dc_drop, VDDQ, noise_v, jitter_s)
+
+
+def height(model):
+    return eye.statistical_eye({}, 48.0, VDDQ - AMPLITUDE / 2, model=model)["height_mv"] * 1e-3
+
+
+def width(model, threshold=VDDQ - AMPLITUDE / 2):
+    return eye.statistical_eye({}, 48.0, threshold, model=model)["width_ps"] * 1e-12
+
+
+def test_tail_point():
+    assert eye.tail_point(1e-12) == pytest.approx(Q12, abs=1e-3)
+    assert eye.tail_point(2e-12) == pytest.approx(Q12_HALF, abs=1e-3)
+
+
+def test_single_cursor_height_loses_noise_at_both_rails():
+    model = made_eye(lambda t: trapezoid(t, AMPLITUDE, 2e-12), noise_v=2e-3)
+    assert height(model) == pytest.approx(AMPLITUDE - 2 * Q12 * 2e-3, abs=0.2e-3)
+
+
+@pytest.mark.parametrize("lag", [1, 2])
+def test_post_cursor_closes_the_eye_by_its_size(lag):
+    # lag 1 is the bit just before, lag 2 goes through the convolved rest
+    def victim(t):
+        return trapezoid(t, AMPLITUDE, 2e-12) + trapezoid(t, 0.04, 2e-12, ARRIVAL + lag * UI)
+
+    assert height(made_eye(victim)) == pytest.approx(AMPLITUDE - 0.04, abs=0.2e-3)
+    # the inner rail now holds half the patterns
+    noisy = made_eye(victim, noise_v=2e-3)
+    assert height(noisy) == pytest.approx(AMPLITUDE - 0.04 - 2 * Q12_HALF * 2e-3, abs=0.2e-3)
+
+
+@pytest.mark.parametrize("coupling", [0.02, -0.02])
+def test_crosstalk_of_either_sign_closes_by_its_size(coupling):
+    model = made_eye(lambda t: trapezoid(t, AMPLITUDE, 2e-12), left=lambda t: trapezoid(t, coupling, 2e-12))
+    assert height(model) == pytest.approx(AMPLITUDE - abs(coupling), abs=0.2e-3)
+
+
+def test_pure_jitter_width():
+    sigma = np.sqrt(3) * 1e-12
+    model = made_eye(lambda t: trapezoid(t, AMPLITUDE, 2e-12), jitter_s=sigma)
+    assert width(model) == pytest.approx(UI - 2 * Q12 * sigma, abs=0.2e-12)
+    assert width(made_eye(lambda t: trapezoid(t, AMPLITUDE, 2e-12))) == pytest.approx(UI, abs=0.2e-12)
+
+
+@pytest.mark.parametrize("offset", [0.03, -0.03])
+def test_threshold_off_centre_narrows_a_sloped_eye(offset):
+    edge = 40e-12
+    model = made_eye(lambda t: trapezoid(t, AMPLITUDE, edge))
+    expected = UI - 2 * abs(offset) * edge / AMPLITUDE
+    assert width(model, VDDQ - AMPLITUDE / 2 + offset) == pytest.approx(expected, abs=0.3e-12)
+
+
+def test_threshold_band_takes_both_ends():
+    edge = 40e-12
+    model = made_eye(lambda t: trapezoid(t, AMPLITUDE, edge))
+    middle = VDDQ - AMPLITUDE / 2
+    phases, ber = model.bathtub(middle - 0.02, middle + 0.02)
+    left, right = eye.open_window(phases, ber)
+    assert right - left == pytest.approx(UI - 2 * 0.02 * edge / AMPLITUDE, abs=0.3e-12)
+    with pytest.raises(ValueError):
+        model.bathtub(middle + 0.02, middle - 0.02)
+    with pytest.raises(ValueError):
+        model.bathtub(float("nan"))
+
+
+def test_closed_eye_has_no_width():
+    model = made_eye(lambda t: trapezoid(t, AMPLITUDE, 2e-12))
+    assert width(model, VDDQ + 0.01) == 0.0
+
+
+def test_open_window_interpolates_and_picks_the_run():
+    phases = np.arange(10.0)
+    ber = np.array([1, 1e-6, 1e-14, 1e-14, 1e-6, 1, 1e-14, 1e-14, 1e-14, 1e-6])
+    left, right = eye.open_window(phases, ber)
+    assert (left, right) == pytest.approx((5 + 12 / 14, 8 + 2 / 8))
+    assert eye.open_window(phases, ber, around=2.5) == pytest.approx((1.75, 3.25))
+    assert all(np.isnan(eye.open_window(phases, np.ones(10))))
+    with pytest.raises(ValueError):
+        eye.open_window(phases, ber[:-1])
+    with pytest.raises(ValueError):
+        eye.open_window(phases, np.full(10, np.nan))
+
+
+# Statistical eye on the channel
+def corner_params(vddq=0.665, noise_mv=0.8, offset_sigma_mv=6.7):
+    rise = 300 + 5 * np.arange(128)
+    return {
+        "vddq": vddq,
+        "slicer": {"noise_mv": noise_mv, "aperture_ps": 5.0, "sample_ps": 5.0, "decision_ps": 40.0,
+                   "offset_sigma_mv": offset_sigma_mv},
+        "vref": {"low_frac": 0.45, "step_frac": 0.5 / 63, "settle_ns": 14.0, "error_mv": 2.0},
+        "strobe": {"rise_delay_ps": list(rise), "fall_delay_ps": list(rise + 1.0), "duty_error_ps": 3.0,
+                   "tree_skew_ps": 0.5},
+    }
+
+
+def test_channel_eye_lies_under_the_prbs7_eye():
+    params = corner_params()
+    vref = 0.665 * (0.45 + 33 * 0.5 / 63)
+    bits = measure.prbs7(136, 0x7F)
+    t, v = eye.read_waveform(params, 48.0, bits, measure.prbs7(136, 0x15), measure.prbs7(136, 0x5A))
+    prbs = measure.eye(t, v, vref, bits, UI, 375e-12, shifts=range(-2, 3))
+
+    quiet = eye.StatisticalEye.from_channel(params, 48.0, noise_mv=0.0, jitter_ps={"none": 0.0})
+    bare = eye.statistical_eye(params, 48.0, vref, model=quiet)
+    assert prbs["height"] - 0.05 < bare["height_mv"] * 1e-3 < prbs["height"]
+    assert prbs["width"] * UI - 20e-12 < bare["width_ps"] * 1e-12 < prbs["width"] * UI
+
+    full = eye.statistical_eye(params, 48.0, vref)
+    # ISI patterns near the inner rails are rare, so noise costs less than 14 sigma here
+    assert bare["height_mv"] - 15 < full["height_mv"] < bare["height_mv"] - 2
+    assert bare["width_ps"] - 2 * Q12 * np.sqrt(3) < full["width_ps"] < bare["width_ps"] - 5
+    assert full["assumed"]["slicer_noise_mv_rms"] == 0.8
+    assert full["assumed"]["jitter_ps_rms"] == pytest.approx(np.sqrt(3))
+
+
+def test_eye_needs_its_parameters():
+    params = corner_params()
+    del params["slicer"]["noise_mv"]
+    with pytest.raises(eye.ParameterError):
+        eye.statistical_eye(params, 48.0, 0.47)
+    params = corner_params(noise_mv=float("inf"))
+    with pytest.raises(eye.ParameterError):
+        eye.statistical_eye(params, 48.0, 0.47)
+    with pytest.raises(ValueError):
+        eye.statistical_eye(corner_params(), 48.0, 0.47, jitter_ps={"dq": -1.0})
+
+
+# Timing margin
+def test_delay_step_takes_the_largest_of_either_table():
+    params = corner_params()
+    params["strobe"]["rise_delay_ps"][40] += 4.0  # steps of 9 and 1 around code 40
+    assert eye.delay_step(params, "rise") == pytest.approx(9.0)
+    assert eye.delay_step(params, "fall") == pytest.approx(5.0)
+    assert eye.delay_step(params, "rise", 41) == pytest.approx(5.0)
+    assert eye.delay_step(params, "rise", 40) == pytest.approx(9.0)
+    params["strobe"]["fall_delay_ps"][10] -= 7.0  # a backward step counts by its size
+    assert eye.delay_step(params, "fall") == pytest.approx(12.0)
+    with pytest.raises(ValueError):
+        eye.delay_step(params, "rise", 128)
+    params["strobe"]["rise_delay_ps"][3] = float("nan")
+    with pytest.raises(eye.ParameterError):
+        eye.delay_step(params, "rise")
+
+
+def test_worst_row_in_either_order():
+    rows = [{"margin_ps": 12.0, "bit": 0}, {"margin_ps": -3.0, "bit": 1}, {"margin_ps": 7.0, "bit": 2}]
+    assert eye.worst(rows)["bit"] == 1
+    assert eye.worst(rows[::-1])["bit"] == 1
+    with pytest.raises(ValueError):
+        eye.worst([])
+    with pytest.raises(ValueError):
+        eye.worst([{"margin_ps": float("nan")}])
+
+
+def test_common_phase_is_the_middle_of_the_overlap():
+    assert eye.common_phase([(0.0, 10.0), (2.0, 14.0)]) == pytest.approx(6.0)
+    assert eye.common_phase([(2.0, 14.0), (0.0, 10.0)]) == pytest.approx(6.0)
+    assert eye.common_phase([(np.nan, np.nan), (2.0, 14.0)]) == pytest.approx(8.0)
+    with pytest.raises(ValueError):
+        eye.common_phase([(np.nan, np.nan)])
+
+
+def sloped_model(edge=40e-12):
+    return made_eye(lambda t: trapezoid(t, AMPLITUDE, edge))
+
+
+def test_margin_subtracts_every_loss():
+    # The made-up eye sits at VDDQ 0.70 with its middle at 0.55 V, which is code 31.5;
+    # the ladder's low end is moved so that code 32 lands there.
+    params = corner_params(vddq=VDDQ, offset_sigma_mv=0.0)
+    params["vref"]["low_frac"] = (VDDQ - AMPLITUDE / 2) / VDDQ - 32 * 0.5 / 63
+    result = eye.timing_margin(params, 48.0, 32, model=sloped_model())
+    band = VDDQ * 0.5 / 63 / 2 + 2e-3
+    kept = UI - 2 * band * 40e-12 / AMPLITUDE
+    # rise steps 5 ps, fall steps 5 ps, duty 3, aperture 5, tree 0.5
+    assert result["margin_ps"] == pytest.approx(kept * 1e12 - 5 - 3 - 5 - 0.5, abs=0.3)
+    assert result["assumed"]["threshold_band_mv"] == pytest.approx(band * 1e3)
+    assert len(result["rows"]) == 16
+
+
+def test_margin_worst_slicer_has_the_largest_offset():
+    params = corner_params(vddq=VDDQ, offset_sigma_mv=10.0)
+    params["vref"]["low_frac"] = (VDDQ - AMPLITUDE / 2) / VDDQ - 32 * 0.5 / 63
+    result = eye.timing_margin(params, 48.0, 32, seed=3, model=sloped_model())
+    offsets = [abs(row["offset_mv"]) for row in result["rows"]]
+    assert abs(result["worst"]["offset_mv"]) == pytest.approx(max(offsets))
+    assert result["margin_ps"] == pytest.approx(min(row["margin_ps"] for row in result["rows"]))
+    again = eye.timing_margin(params, 48.0, 32, seed=3, model=sloped_model())
+    assert again["margin_ps"] == result["margin_ps"]
+
+
+def test_margin_charges_each_group_its_own_step():
+    params = corner_params(vddq=VDDQ, offset_sigma_mv=0.0)
+    params["vref"]["low_frac"] = (VDDQ - AMPLITUDE / 2) / VDDQ - 32 * 0.5 / 63
+    params["strobe"]["fall_delay_ps"][60] += 10.0
+    result = eye.timing_margin(params, 48.0, 32, model=sloped_model())
+    assert result["worst"]["group"] == "fall"
+    params["strobe"]["fall_delay_ps"][60] -= 10.0
+    params["strobe"]["rise_delay_ps"][60] += 10.0
+    result = eye.timing_margin(params, 48.0, 32, model=sloped_model())
+    assert result["worst"]["group"] == "rise"
+
+
+def test_margin_needs_its_parameters():
+    model = sloped_model()
+    for section, key in (("slicer", "offset_sigma_mv"), ("slicer", "aperture_ps"), ("vref", "error_mv"),
+                         ("strobe", "duty_error_ps"), ("strobe", "tree_skew_ps"), ("strobe", "fall_delay_ps")):
+        params = corner_params(vddq=VDDQ)
+        del params[section][key]
+        with pytest.raises(eye.ParameterError):
+            eye.timing_margin(params, 48.0, 32, model=model)
+    params = corner_params(vddq=VDDQ)
+    params["vref"]["step_frac"] = float("nan")
+    with pytest.raises(eye.ParameterError):
+        eye.timing_margin(params, 48.0, 32, model=model)
+    with pytest.raises(ValueError):
+        eye.timing_margin(corner_params(vddq=VDDQ), 48.0, 64, model=model)
+
+
+# Plot
+def test_bathtub_plot_is_a_small_png(tmp_path):
+    model = made_eye(lambda t: trapezoid(t, AMPLITUDE, 40e-12), noise_v=1e-3, jitter_s=1e-12)
+    model.assumed = {"ber": 1e-12, "slicer_noise_mv_rms": 1.0, "jitter_ps_rms": 1.0}
+    result = eye.statistical_eye({}, 48.0, VDDQ - AMPLITUDE / 2, model=model)
+    path = eye.bathtub_plot(tmp_path / "bathtub.png", result, "made-up pulse, model")
+    data = path.read_bytes()
+    assert data[:8] == b"\x89PNG\r\n\x1a\n"
+    assert len(data) < 60_000
+    broken = dict(result, ber=result["ber"][:-1])
+    with pytest.raises(ValueError):
+        eye.bathtub_plot(tmp_path / "broken.png", broken, "broken")
