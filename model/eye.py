@@ -6,6 +6,7 @@ import sys
 from pathlib import Path
 
 import numpy as np
+from scipy import special
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
@@ -212,19 +213,12 @@ SPAN = 10e-9  # cursors this long after a bit; the rest of its tail enters by it
 
 def gaussian_tail(x):
     """Q(x), the probability that a unit Gaussian exceeds X."""
-    return 0.5 * np.vectorize(math.erfc)(np.asarray(x, dtype=float) / math.sqrt(2))
+    return 0.5 * special.erfc(np.asarray(x, dtype=float) / math.sqrt(2))
 
 
-def tail_point(target):
-    """x with Q(x) = TARGET (7.03 at 1e-12)."""
-    low, high = 0.0, 40.0
-    for _ in range(200):
-        middle = (low + high) / 2
-        if gaussian_tail(middle) > target:
-            low = middle
-        else:
-            high = middle
-    return (low + high) / 2
+def tail_point(probability):
+    """x with Q(x) = PROBABILITY (7.03 at 1e-12)."""
+    return math.sqrt(2) * float(special.erfcinv(2 * probability))
 
 
 def _gaussian_weights(sigma, step):
@@ -295,22 +289,21 @@ class StatisticalEye:
         # Bits older than the span add half their summed tail on average.
         tail = 0.5 * (dc_drop - own.sum(axis=1))
 
-        # drop grid with room for every cursor and 10 sigma of noise
-        low = np.minimum(rest, 0).sum(axis=1) + tail
-        high = np.maximum(rest, 0).sum(axis=1) + tail
-        margin = 10 * noise_v + 2 * bin_v
-        self.drop = np.arange(np.floor((low.min() - margin) / bin_v), np.ceil((high.max() + margin) / bin_v) + 1) * bin_v
+        # Cursors under half a bin are dropped, their mean kept.
+        shifts = np.rint(rest / bin_v).astype(int)
+        start = np.rint((tail + 0.5 * np.where(shifts == 0, rest, 0).sum(axis=1)) / bin_v).astype(int)
         kernel = _gaussian_weights(noise_v, bin_v)
+        reach = kernel.size // 2 + 2
+        first = int((start + np.minimum(shifts, 0).sum(axis=1)).min()) - reach
+        last = int((start + np.maximum(shifts, 0).sum(axis=1)).max()) + reach
+        self.drop = np.arange(first, last + 1) * bin_v
 
         self.below = np.empty((self.phases.size, self.drop.size))
         self.above = np.empty_like(self.below)
         for index in range(self.phases.size):
             pdf = np.zeros(self.drop.size)
-            shifts = np.rint(rest[index] / bin_v).astype(int)
-            # Cursors under half a bin are dropped, their mean kept.
-            start = tail[index] + 0.5 * rest[index][shifts == 0].sum()
-            pdf[int(np.rint((start - self.drop[0]) / bin_v))] = 1.0
-            for shift in shifts[shifts != 0]:
+            pdf[start[index] - first] = 1.0
+            for shift in shifts[index][shifts[index] != 0]:
                 moved = np.zeros_like(pdf)
                 if shift > 0:
                     moved[shift:] = pdf[:-shift]
@@ -318,6 +311,8 @@ class StatisticalEye:
                     moved[:shift] = pdf[-shift:]
                 pdf = 0.5 * (pdf + moved)
             pdf = np.convolve(pdf, kernel, mode="same")
+            if abs(pdf.sum() - 1) > 1e-9:
+                raise RuntimeError(f"drop distribution at phase {index} lost {1 - pdf.sum():.3g} of its mass")
             self.below[index] = np.cumsum(pdf)
             self.above[index] = np.concatenate([np.cumsum(pdf[::-1])[::-1][1:], [0.0]])
 
@@ -357,36 +352,26 @@ class StatisticalEye:
         return (1 - fraction) * table[rows, lower] + fraction * table[rows, lower + 1]
 
     def errors(self, threshold, side=None, phases=None):
-        """P(v1 < threshold) and P(v0 > threshold) at each phase.
+        """P(v1 < threshold) and P(v0 > threshold) at each phase (the grid's by default).
 
         SIDE None averages over the bits before and after. SIDE -1 (+1) takes
         the bit before (after) as the opposite of the main bit, which is the
         error per transition that timing jitter turns into errors.
-        PHASES between the grid's take the three large cursors exactly and R
+        Between grid phases the three large cursors are taken exactly and R
         from the two nearest grid phases, because those cursors set the steep
-        edges of the bathtub.
+        edges of the bathtub. THRESHOLD broadcasts against PHASES.
         """
-        threshold = np.asarray(threshold, dtype=float)
-        if phases is None:
-            rows = np.arange(self.phases.size)
-            fraction = np.zeros(rows.size)
-            main, before, after = self.main, self.before, self.after
-        else:
-            phases = np.asarray(phases, dtype=float)
-            position = np.clip((phases - self.phases[0]) / self.phase_step, 0, self.phases.size - 1)
-            rows = np.minimum(np.floor(position).astype(int), self.phases.size - 2)
-            fraction = position - rows
-            main = np.interp(phases, self.t, self.victim)
-            before = np.interp(phases + UI, self.t, self.victim)
-            after = np.interp(phases - UI, self.t, self.victim)
-        shape = (-1,) + (1,) * threshold.ndim
-        rows, fraction = rows.reshape(shape), fraction.reshape(shape)
-        main, before, after = main.reshape(shape), before.reshape(shape), after.reshape(shape)
+        phases = self.phases if phases is None else np.asarray(phases, dtype=float)
+        threshold = np.broadcast_to(np.asarray(threshold, dtype=float), phases.shape)
+        position = np.clip((phases - self.phases[0]) / self.phase_step, 0, self.phases.size - 1)
+        rows = np.minimum(np.floor(position).astype(int), self.phases.size - 2)
+        fraction = position - rows
+        main = np.interp(phases, self.t, self.victim)
+        before = np.interp(phases + UI, self.t, self.victim)
+        after = np.interp(phases - UI, self.t, self.victim)
         drop = self.vddq - threshold
 
         def rest(table, x):
-            if phases is None:
-                return self._lookup(table, x, rows)
             return (1 - fraction) * self._lookup(table, x, rows) + fraction * self._lookup(table, x, rows + 1)
 
         if side is None:
@@ -424,25 +409,35 @@ class StatisticalEye:
             error[mask] = np.maximum(one, zero)
         return fine, np.clip(_smear(error, _gaussian_weights(self.jitter_s, fine_step)), 0.0, 1.0)
 
-    def contours(self, target=TARGET):
-        """Inner rails at TARGET for every phase, jitter included: (upper, lower) in volts."""
-        thresholds = self.vddq - self.drop[::-1]
-        lowest = thresholds[0] - (self.main.max() + abs(self.before).max() + abs(self.after).max())
-        thresholds = np.concatenate([np.arange(lowest, thresholds[0], self.bin_v), thresholds])
-        one, zero = self.errors(thresholds)
-        weights = _gaussian_weights(self.jitter_s, self.phase_step)
-        one, zero = _smear(one, weights), _smear(zero, weights)
+    def contours(self, target=TARGET, jitter_step=0.25e-12):
+        """Inner rails at TARGET for every grid phase, jitter included: (upper, lower) in volts.
 
-        upper = np.full(self.phases.size, np.nan)
-        lower = np.full(self.phases.size, np.nan)
-        for index in range(self.phases.size):
-            passing = np.flatnonzero(one[index] <= target)
-            if passing.size:
-                upper[index] = thresholds[passing[-1]]
-            passing = np.flatnonzero(zero[index] <= target)
-            if passing.size:
-                lower[index] = thresholds[passing[0]]
-        return upper, lower
+        Each rail's error is monotonic in the threshold, so both are found by
+        bisection, with the sampling instant spread over the jitter's Gaussian.
+        """
+        weights = _gaussian_weights(self.jitter_s, jitter_step)
+        spread = (np.arange(weights.size) - weights.size // 2) * jitter_step
+        phases = self.phases[:, None] + spread[None, :]
+
+        def mixed(threshold):
+            one, zero = self.errors(threshold[:, None], None, phases)
+            return one @ weights, zero @ weights
+
+        floor = self.vddq - self.drop[-1] - self.main.max() - np.abs(self.before).max() - np.abs(self.after).max()
+        ceiling = self.vddq - self.drop[0]
+        bounds = {}
+        for rail in (0, 1):
+            # rail 1 passes below its contour, rail 0 above its own
+            passing = np.full(self.phases.size, floor if rail else ceiling)
+            failing = np.full(self.phases.size, ceiling if rail else floor)
+            for _ in range(40):
+                middle = (passing + failing) / 2
+                passes = mixed(middle)[1 - rail] <= target
+                passing = np.where(passes, middle, passing)
+                failing = np.where(passes, failing, middle)
+            never = mixed(passing)[1 - rail] > target
+            bounds[rail] = np.where(never, np.nan, passing)
+        return bounds[1], bounds[0]
 
 
 def open_window(phases, ber, target=TARGET, around=None):
@@ -658,3 +653,42 @@ def bathtub_plot(path, eye_result, title):
     path = Path(path)
     figure.savefig(path)
     return path
+
+
+def main(argv=None):
+    import argparse
+    import json
+
+    parser = argparse.ArgumentParser(description="Statistical read eye and timing margin from a corner's parameters.")
+    parser.add_argument("params", type=Path, help="block parameters of one corner (JSON)")
+    parser.add_argument("--odt", type=float, default=48.0, help="ODT at our pad (ohm)")
+    parser.add_argument("--vref-code", type=int, required=True)
+    parser.add_argument("--dqs-code", type=int)
+    parser.add_argument("--seed", type=int, default=1, help="seed of the slicer offsets")
+    parser.add_argument("--plot", type=Path, help="write the bathtub at VrefDQ to this PNG")
+    parser.add_argument("--run", default="", help="name of the run, for the plot's title")
+    args = parser.parse_args(argv)
+
+    params = json.loads(args.params.read_text())
+    model = StatisticalEye.from_channel(params, args.odt)
+    margin = timing_margin(params, args.odt, args.vref_code, args.dqs_code, args.seed, model=model)
+    result = statistical_eye(params, args.odt, margin["vref_mv"] * 1e-3, model=model)
+
+    print(f"# model estimate at {result['assumed']['ber']:g}, corner {params.get('corner', '?')}")
+    for name in ("height_mv", "height_phase_ps", "width_ps", "left_ps", "right_ps", "threshold_mv"):
+        print(f"eye_{name} = {result[name]:.2f}")
+    for row in margin["rows"]:
+        print(f"margin_bit{row['bit']}_{row['group']}_ps = {row['margin_ps']:.2f}")
+    print(f"margin_ps = {margin['margin_ps']:.2f}")
+    print(f"# worst: bit {margin['worst']['bit']} {margin['worst']['group']}, "
+          f"offset {margin['worst']['offset_mv']:.2f} mV")
+    for name, value in margin["assumed"].items():
+        print(f"# assumed {name}: {value}")
+    if args.plot:
+        title = f"read bathtub at {params.get('corner', '?')}, model, {args.run}".rstrip(", ")
+        print(f"# wrote {bathtub_plot(args.plot, result, title)}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

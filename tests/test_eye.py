@@ -22,6 +22,48 @@ PARAMS = {"vddq": 0.70}
 LOW = 0.70 * (1 - 48 / (48 + 34 + channel.dc_resistance()))
 
 
+# Parameters and building blocks
+def test_number_and_table_name_what_is_wrong():
+    params = {"vddq": 0.7, "slicer": {"noise_mv": True}, "strobe": {"rise_delay_ps": [1.0, "x"]}}
+    assert eye.number(params, "vddq") == 0.7
+    with pytest.raises(eye.ParameterError, match="slicer.aperture_ps"):
+        eye.number(params, "slicer", "aperture_ps")
+    with pytest.raises(eye.ParameterError, match="noise_mv"):
+        eye.number(params, "slicer", "noise_mv")
+    with pytest.raises(eye.ParameterError, match="rise_delay_ps"):
+        eye.table(params, "strobe", "rise_delay_ps")
+    with pytest.raises(eye.ParameterError, match="vref"):
+        eye.table(params, "vref", "step_frac")
+
+
+def test_pad_impedance():
+    corner = 1 / (2 * np.pi * 48.0 * 200e-15)
+    impedance = eye.pad(48.0, np.array([0.0, corner]))
+    assert impedance[0] == pytest.approx(48.0)
+    assert abs(impedance[1]) == pytest.approx(48.0 / np.sqrt(2))
+    assert np.angle(impedance[1]) == pytest.approx(-np.pi / 4)
+
+
+def test_pulse_responses_hold_the_dc_divider():
+    t, responses = eye.pulse_responses(PARAMS, 48.0, 10e-9)
+    per_bit = responses[:, ::125].sum(axis=1)
+    assert per_bit[0] == pytest.approx(0.70 - LOW, abs=2e-3)
+    assert abs(per_bit[1]) < 1e-3 and abs(per_bit[2]) < 1e-3
+    assert t[np.argmax(responses[0])] == pytest.approx(456e-12, abs=20e-12)
+
+
+def test_gaussian_helpers():
+    assert eye.gaussian_tail(0.0) == pytest.approx(0.5)
+    assert eye.gaussian_tail(-1.0) == pytest.approx(1 - eye.gaussian_tail(1.0))
+    weights = eye._gaussian_weights(2.0, 0.1)
+    position = (np.arange(weights.size) - weights.size // 2) * 0.1
+    assert weights.sum() == pytest.approx(1.0)
+    assert np.sqrt(np.sum(weights * position**2)) == pytest.approx(2.0, rel=0.01)
+    assert np.array_equal(eye._gaussian_weights(0.0, 0.1), [1.0])
+    smeared = eye._smear(np.array([1.0, 1.0, 0.0, 0.0, 0.0]), np.array([0.25, 0.5, 0.25]))
+    assert smeared == pytest.approx([1.0, 0.75, 0.25, 0.0, 0.0])
+
+
 # read_waveform
 def test_idle_line_stays_at_vddq():
     t, v = eye.read_waveform(PARAMS, 48.0, [1] * 16, [1] * 16, [1] * 16, lead=4)
@@ -165,16 +207,16 @@ def test_single_cursor_height_loses_noise_at_both_rails():
     assert height(model) == pytest.approx(AMPLITUDE - 2 * Q12 * 2e-3, abs=0.2e-3)
 
 
-@pytest.mark.parametrize("lag", [1, 2])
+@pytest.mark.parametrize("lag", [-1, 1, 2])
 def test_post_cursor_closes_the_eye_by_its_size(lag):
-    # lag 1 is the bit just before, lag 2 goes through the convolved rest
+    # lags of one are the bits just after and before, lag 2 goes through the convolved rest
     def victim(t):
         return trapezoid(t, AMPLITUDE, 2e-12) + trapezoid(t, 0.04, 2e-12, ARRIVAL + lag * UI)
 
     assert height(made_eye(victim)) == pytest.approx(AMPLITUDE - 0.04, abs=0.2e-3)
     # the inner rail now holds half the patterns
-    noisy = made_eye(victim, noise_v=2e-3)
-    assert height(noisy) == pytest.approx(AMPLITUDE - 0.04 - 2 * Q12_HALF * 2e-3, abs=0.2e-3)
+    noisy = made_eye(victim, noise_v=5e-3)
+    assert height(noisy) == pytest.approx(AMPLITUDE - 0.04 - 2 * Q12_HALF * 5e-3, abs=0.2e-3)
 
 
 @pytest.mark.parametrize("coupling", [0.02, -0.02])
@@ -231,13 +273,13 @@ def test_open_window_interpolates_and_picks_the_run():
 
 # Statistical eye on the channel
 def corner_params(vddq=0.665, noise_mv=0.8, offset_sigma_mv=6.7):
-    rise = 300 + 5 * np.arange(128)
+    rise = [300.0 + 5 * code for code in range(128)]
     return {
         "vddq": vddq,
         "slicer": {"noise_mv": noise_mv, "aperture_ps": 5.0, "sample_ps": 5.0, "decision_ps": 40.0,
                    "offset_sigma_mv": offset_sigma_mv},
         "vref": {"low_frac": 0.45, "step_frac": 0.5 / 63, "settle_ns": 14.0, "error_mv": 2.0},
-        "strobe": {"rise_delay_ps": list(rise), "fall_delay_ps": list(rise + 1.0), "duty_error_ps": 3.0,
+        "strobe": {"rise_delay_ps": list(rise), "fall_delay_ps": [delay + 1.0 for delay in rise], "duty_error_ps": 3.0,
                    "tree_skew_ps": 0.5},
     }
 
@@ -378,3 +420,19 @@ def test_bathtub_plot_is_a_small_png(tmp_path):
     broken = dict(result, ber=result["ber"][:-1])
     with pytest.raises(ValueError):
         eye.bathtub_plot(tmp_path / "broken.png", broken, "broken")
+
+
+# Command line
+def test_command_line(tmp_path, capsys):
+    params = corner_params()
+    path = tmp_path / "params.json"
+    path.write_text(json.dumps(params))
+    picture = tmp_path / "bathtub.png"
+    assert eye.main([str(path), "--vref-code", "33", "--plot", str(picture), "--run", "test"]) == 0
+    printed = capsys.readouterr().out
+    assert "margin_ps = " in printed and "eye_height_mv = " in printed
+    assert "assumed slicer_noise_mv_rms: 0.8" in printed
+    assert picture.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+    path.write_text("{garbled")
+    with pytest.raises(json.JSONDecodeError):
+        eye.main([str(path), "--vref-code", "33"])
