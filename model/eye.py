@@ -26,25 +26,26 @@ class ParameterError(ValueError):
 
 
 # Parameters
-def number(params, *keys):
-    """A finite number from PARAMS at KEYS, or ParameterError naming the key."""
+def _find(params, keys):
     value = params
     for depth, key in enumerate(keys):
         if not isinstance(value, dict) or key not in value:
             raise ParameterError(f"parameter {'.'.join(keys[:depth + 1])} is missing")
         value = value[key]
+    return value
+
+
+def number(params, *keys):
+    """A finite number from PARAMS at KEYS, or ParameterError naming the key."""
+    value = _find(params, keys)
     if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
         raise ParameterError(f"parameter {'.'.join(keys)} is not a finite number: {value!r}")
     return float(value)
 
 
 def table(params, *keys):
-    """A non-empty 1-D array of finite numbers from PARAMS at KEYS."""
-    value = params
-    for depth, key in enumerate(keys):
-        if not isinstance(value, dict) or key not in value:
-            raise ParameterError(f"parameter {'.'.join(keys[:depth + 1])} is missing")
-        value = value[key]
+    """A 1-D array of two or more finite numbers from PARAMS at KEYS."""
+    value = _find(params, keys)
     try:
         array = np.asarray(value, dtype=float)
     except (TypeError, ValueError) as exc:
@@ -254,6 +255,10 @@ class StatisticalEye:
         v1 = VDDQ - R - e,        v0 = VDDQ - R - p0 - e,
     where e = (1 - b[-1]) p[-1] + (1 - b[+1]) p[+1] comes from the bits just
     before and after. Phases are sampling instants on read_waveform's time axis.
+    Timing jitter mixes the error over neighbouring phases. The bathtub counts
+    it per transition (the bit across the nearer edge taken as the opposite),
+    so a clean eye loses 2 x 7.03 sigma of width at 1e-12 as the timing
+    budget counts it, where random data would lose 2 x 6.94 sigma.
     """
 
     def __init__(self, t, responses, dc_drop, vddq, noise_v, jitter_s, phase_step=1e-12, bin_v=0.05e-3):
@@ -272,7 +277,7 @@ class StatisticalEye:
         self.phases = self.centre + np.arange(-half_span, half_span + 1) * phase_step
 
         # cursors, bit j seen at phase - j UI
-        bits = np.arange(-int(t[-1] // UI) - 1, 3)
+        bits = np.arange(-int(t[-1] // UI) - 1, int(self.phases.max() // UI) + 2)
         lags = self.phases[:, None] - bits[None, :] * UI
         inside = (lags >= 0) & (lags <= t[-1])
 
@@ -337,7 +342,7 @@ class StatisticalEye:
             "slicer_noise_mv_rms": noise_mv,
             **{f"{name}_jitter_ps_rms": value for name, value in jitter_ps.items()},
             "jitter_ps_rms": jitter * 1e12,
-            "jitter": "Gaussian on the sampling phase, every edge a transition",
+            "jitter": "Gaussian on the sampling phase, counted per transition",
             "data": "independent random bits on DQ and both neighbours, edge-aligned",
             "odt_ohm": odt_ohm,
             "dram": f"{DRAM_OHM:g} ohm, {EDGE * 1e12:g} ps edges 0-100 %, {PAD_FARAD * 1e15:g} fF pads",
