@@ -1,7 +1,10 @@
-"""Driver leg benches: ohms per ZQ code, chosen codes, driver and ODT ohms, write eye."""
+"""Driver leg benches: ohms per ZQ code and temperature, chosen codes, driver and ODT ohms, write eye."""
 
+import json
 import math
+import re
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -19,6 +22,7 @@ EDGE = 20e-12
 TERMINATION = 48.0
 SOURCE_OHM = 100.0
 GATES = ["gate_main", "gate0", "gate1", "gate2", "gate3", "gate4"]
+HOT_STEP = 50.0
 
 
 def code_bits(code):
@@ -44,14 +48,17 @@ def results(log, names):
     return {name: found[name] for name in names}
 
 
-def leg_table(ctx):
-    """Ohms of one up leg and one down leg at every code, pad at VDDQ/2."""
-    lines = ["leg table", ".param wire=1", ctx.includes().rstrip(), supplies().rstrip()]
-    lines.append("Vhalf half 0 {vddq/2}")
+def leg_table_deck(ctx, temp=None, codes=range(CODES)):
+    """Deck of one up leg and one down leg per code, pad at VDDQ/2, at TEMP if given."""
+    lines = ["leg table", ".param wire=1", ctx.includes().rstrip()]
+    if temp is not None:
+        # after the header, whose own .temp this one overrides
+        lines.append(f".temp {temp:g}")
+    lines += [supplies().rstrip(), "Vhalf half 0 {vddq/2}"]
     control = [".control", "op"]
 
     # one up and one down leg per code, each with its own ammeter
-    for code in range(CODES):
+    for code in codes:
         nets = code_nets(code)
         lines.append(f"Xup{code} vdd {nets} pad_up{code} vddq vss pod_leg_up")
         lines.append(f"Vup{code} half pad_up{code} 0")
@@ -60,25 +67,88 @@ def leg_table(ctx):
         control.append(f"let up_ohm{code} = (v(vddq) - v(half)) / abs(i(vup{code}))")
         control.append(f"let down_ohm{code} = v(half) / abs(i(vdn{code}))")
         control.append(f"print up_ohm{code} down_ohm{code}")
+    return "\n".join(lines + control + [".endc", ".end"]) + "\n"
 
-    deck = "\n".join(lines + control + [".endc", ".end"]) + "\n"
-    log = ctx.run("leg_table", deck)
+
+def leg_table_results(log, codes=range(CODES)):
     table = {}
     for side in ("up", "down"):
-        values = results(log, [f"{side}_ohm{code}" for code in range(CODES)])
+        values = results(log, [f"{side}_ohm{code}" for code in codes])
         table[side] = np.array(list(values.values()))
     return table
 
 
-def choose_code(table, target=240.0):
-    """Code whose ohms are nearest the target. The table must fall with the code."""
-    ohms = np.asarray(table, dtype=float)
+def leg_table(ctx):
+    """Ohms of one up leg and one down leg at every code, pad at VDDQ/2."""
+    return leg_table_results(ctx.run("leg_table", leg_table_deck(ctx)))
+
+
+def analysis_temperature(log):
+    """The one temperature at which every analysis of a log ran."""
+    found = {float(value) for value in re.findall(r"Doing analysis at TEMP = ([-+0-9.eE]+)", log)}
+    if len(found) != 1:
+        raise spicerun.SimulationError(f"expected one analysis temperature in the log, found {sorted(found)}")
+    return found.pop()
+
+
+def check_table(ohms):
+    """OHMS as an array of CODES finite positive values that fall with the code."""
+    ohms = np.asarray(ohms, dtype=float)
     if ohms.shape != (CODES,):
         raise ValueError(f"expected {CODES} values, got shape {ohms.shape}")
     if not np.all(np.isfinite(ohms)) or np.any(ohms <= 0):
         raise ValueError("table holds a non-finite or non-positive value")
     if np.any(np.diff(ohms) >= 0):
         raise ValueError("table does not fall monotonically with the code")
+    return ohms
+
+
+def temperature_tables(cold, hot, least=1e-3):
+    """Both tables checked, and the hot one apart from the cold one at every code.
+
+    A hot table that matches the cold one within LEAST (relative) means the
+    temperature never reached the devices.
+    """
+    cold = check_table(cold)
+    hot = check_table(hot)
+    moved = np.abs(hot / cold - 1)
+    if np.any(moved < least):
+        code = int(np.argmin(moved))
+        raise ValueError(f"hot and cold tables agree within {moved[code]:.2e} at code {code}")
+    return cold, hot
+
+
+def characterise(ctx, workers=2):
+    """The legs part of the model's parameters: leg ohms per code at two temperatures."""
+    temp = float(ctx.params["temp"])
+    hot_temp = temp + HOT_STEP
+    runs = {}
+    with ThreadPoolExecutor(workers) as pool:
+        for name, value in (("leg_table", temp), ("leg_table_hot", hot_temp)):
+            folder = Path(ctx.folder) / name
+            deck = leg_table_deck(ctx, None if name == "leg_table" else value)
+            runs[name] = (value, pool.submit(spicerun.run_deck, folder, name, deck))
+        tables = {}
+        for name, (value, future) in runs.items():
+            log = future.result()
+            ran = analysis_temperature(log)
+            if abs(ran - value) > 1e-6:
+                raise spicerun.SimulationError(f"{name} ran at {ran} C, expected {value} C")
+            tables[name] = leg_table_results(log)
+    pu, pu_hot = temperature_tables(tables["leg_table"]["up"], tables["leg_table_hot"]["up"])
+    pd, pd_hot = temperature_tables(tables["leg_table"]["down"], tables["leg_table_hot"]["down"])
+    return {
+        "pu_ohm": pu.tolist(),
+        "pd_ohm": pd.tolist(),
+        "hot_temp": hot_temp,
+        "pu_ohm_hot": pu_hot.tolist(),
+        "pd_ohm_hot": pd_hot.tolist(),
+    }
+
+
+def choose_code(table, target=240.0):
+    """Code whose ohms are nearest the target. The table must fall with the code."""
+    ohms = check_table(table)
     return int(np.argmin(np.abs(ohms - target)))
 
 
@@ -269,6 +339,13 @@ def transient_figures(waves, bits, start, vdd, vddq):
 
 
 def main(argv):
+    if "--params" in argv:
+        args = [arg for arg in argv[1:] if arg != "--params"]
+        ctx = spicerun.Context(folder=args[1] if len(args) > 1 else None,
+                               corner=args[0] if args else None, cells=CELLS)
+        print(json.dumps({"legs": characterise(ctx)}, indent=1))
+        spicerun.progress(f"leg tables from schematic transistors at {ctx.corner}, decks in {ctx.folder}")
+        return
     corner = argv[1] if len(argv) > 1 else None
     folder = argv[2] if len(argv) > 2 else None
     ctx = spicerun.Context(folder=folder, corner=corner, cells=CELLS)

@@ -133,3 +133,76 @@ def test_transient_figures_without_gate_edges_raises():
     waves["xdn0.gate_main"] = np.zeros_like(waves["time"])
     with pytest.raises(ValueError):
         legs.transient_figures(waves, bits, 200e-12, 0.7, 0.7)
+
+
+# temperature tables
+
+def test_check_table_returns_a_falling_table():
+    assert legs.check_table(falling_table()) == pytest.approx(falling_table())
+
+
+def test_temperature_tables_known_answer():
+    cold = falling_table()
+    hot = [value * 1.08 for value in cold]
+    found_cold, found_hot = legs.temperature_tables(cold, hot)
+    assert found_cold == pytest.approx(cold)
+    assert found_hot == pytest.approx(hot)
+
+
+def test_temperature_tables_that_never_moved_raise():
+    cold = falling_table()
+    with pytest.raises(ValueError):
+        legs.temperature_tables(cold, list(cold))
+    # one code left behind is enough
+    hot = [value * 1.08 for value in cold]
+    hot[31] = cold[31]
+    with pytest.raises(ValueError):
+        legs.temperature_tables(cold, hot)
+
+
+@pytest.mark.parametrize("hot", [
+    [400.0 - 10.0 * code for code in range(31)],
+    falling_table()[::-1],
+    falling_table()[:5] + [math.nan] + falling_table()[6:],
+], ids=["short", "rising", "nan"])
+def test_temperature_tables_garbled_raise(hot):
+    with pytest.raises(ValueError):
+        legs.temperature_tables(falling_table(), hot)
+    with pytest.raises(ValueError):
+        legs.temperature_tables(hot, falling_table())
+
+
+def test_analysis_temperature_known_answer():
+    log = ("Doing analysis at TEMP = 75.000000 and TNOM = 27.000000\n"
+           "up_ohm0 = 3.1e+02\nDoing analysis at TEMP = 75.000000 and TNOM = 27.000000\n")
+    assert legs.analysis_temperature(log) == 75.0
+    assert legs.analysis_temperature("Doing analysis at TEMP = -5.000000 and TNOM = 27.0\n") == -5.0
+
+
+@pytest.mark.parametrize("log", [
+    "",
+    "up_ohm0 = 3.1e+02\n",
+    "Doing analysis at TEMP = 25.000000 and TNOM = 27.000000\nDoing analysis at TEMP = 75.000000 and TNOM = 27.0\n",
+], ids=["empty", "none", "two"])
+def test_analysis_temperature_missing_or_mixed_raises(log):
+    with pytest.raises(spicerun.SimulationError):
+        legs.analysis_temperature(log)
+
+
+def test_hot_deck_sets_its_temperature_after_the_header(tmp_path):
+    ctx = spicerun.Context(folder=tmp_path, corner="tt", cells=legs.CELLS)
+    lines = legs.leg_table_deck(ctx, 75.0).splitlines()
+    assert lines.index(".temp 75") > max(index for index, line in enumerate(lines) if line.startswith(".include"))
+    assert ".temp" not in legs.leg_table_deck(ctx)
+
+
+def test_hot_leg_runs_hot_and_moves_tt(tmp_path):
+    ctx = spicerun.Context(folder=tmp_path, corner="tt", cells=legs.CELLS)
+    ohms = {}
+    for temp in (None, 75.0):
+        name = f"leg_{temp}"
+        log = spicerun.run_deck(tmp_path / name, name, legs.leg_table_deck(ctx, temp, codes=[16]))
+        assert legs.analysis_temperature(log) == (25.0 if temp is None else 75.0)
+        ohms[temp] = legs.leg_table_results(log, codes=[16])
+    for side in ("up", "down"):
+        assert abs(ohms[75.0][side][0] / ohms[None][side][0] - 1) > 0.01
