@@ -22,7 +22,8 @@ EDGE = 20e-12
 TERMINATION = 48.0
 SOURCE_OHM = 100.0
 GATES = ["gate_main", "gate0", "gate1", "gate2", "gate3", "gate4"]
-HOT_STEP = 50.0
+TEMP_STEP = 50.0
+TEMP_RANGE = (0.0, 100.0)
 
 
 def code_bits(code):
@@ -103,8 +104,23 @@ def check_table(ohms):
     return ohms
 
 
+def step_temperature(temp, step=TEMP_STEP, span=TEMP_RANGE):
+    """The temperature STEP away from TEMP that stays inside SPAN: up where it can, else down.
+
+    At the slow corner (100 C) the step is taken from 50 C, so the second
+    table is the colder one there.
+    """
+    if not span[0] <= temp <= span[1]:
+        raise ValueError(f"{temp} C lies outside {span[0]} to {span[1]} C")
+    if temp + step <= span[1]:
+        return temp + step
+    if temp - step >= span[0]:
+        return temp - step
+    raise ValueError(f"no {step} C step from {temp} C stays inside {span[0]} to {span[1]} C")
+
+
 def temperature_tables(cold, hot, least=1e-3):
-    """Both tables checked, and the hot one apart from the cold one at every code.
+    """Both tables checked, and the second one apart from the first at every code.
 
     A hot table that matches the cold one within LEAST (relative) means the
     temperature never reached the devices.
@@ -121,10 +137,10 @@ def temperature_tables(cold, hot, least=1e-3):
 def characterise(ctx, workers=2):
     """The legs part of the model's parameters: leg ohms per code at two temperatures."""
     temp = float(ctx.params["temp"])
-    hot_temp = temp + HOT_STEP
+    step_temp = step_temperature(temp)
     runs = {}
     with ThreadPoolExecutor(workers) as pool:
-        for name, value in (("leg_table", temp), ("leg_table_hot", hot_temp)):
+        for name, value in (("leg_table", temp), ("leg_table_step", step_temp)):
             folder = Path(ctx.folder) / name
             deck = leg_table_deck(ctx, None if name == "leg_table" else value)
             runs[name] = (value, pool.submit(spicerun.run_deck, folder, name, deck))
@@ -135,14 +151,14 @@ def characterise(ctx, workers=2):
             if abs(ran - value) > 1e-6:
                 raise spicerun.SimulationError(f"{name} ran at {ran} C, expected {value} C")
             tables[name] = leg_table_results(log)
-    pu, pu_hot = temperature_tables(tables["leg_table"]["up"], tables["leg_table_hot"]["up"])
-    pd, pd_hot = temperature_tables(tables["leg_table"]["down"], tables["leg_table_hot"]["down"])
+    pu, pu_step = temperature_tables(tables["leg_table"]["up"], tables["leg_table_step"]["up"])
+    pd, pd_step = temperature_tables(tables["leg_table"]["down"], tables["leg_table_step"]["down"])
     return {
         "pu_ohm": pu.tolist(),
         "pd_ohm": pd.tolist(),
-        "hot_temp": hot_temp,
-        "pu_ohm_hot": pu_hot.tolist(),
-        "pd_ohm_hot": pd_hot.tolist(),
+        "step_temp": step_temp,
+        "pu_ohm_step": pu_step.tolist(),
+        "pd_ohm_step": pd_step.tolist(),
     }
 
 

@@ -206,3 +206,14 @@ def test_hot_leg_runs_hot_and_moves_tt(tmp_path):
         ohms[temp] = legs.leg_table_results(log, codes=[16])
     for side in ("up", "down"):
         assert abs(ohms[75.0][side][0] / ohms[None][side][0] - 1) > 0.01
+
+
+@pytest.mark.parametrize("temp, expected", [(25.0, 75.0), (0.0, 50.0), (100.0, 50.0), (50.0, 100.0)])
+def test_step_temperature_stays_in_range(temp, expected):
+    assert legs.step_temperature(temp) == expected
+
+
+@pytest.mark.parametrize("temp", [-10.0, 125.0])
+def test_step_temperature_outside_range_raises(temp):
+    with pytest.raises(ValueError):
+        legs.step_temperature(temp)
