@@ -3,7 +3,7 @@
 
 * tail and input pair
 Ntail tail clk vss vss nmos_lvt l=20n nfin=12    $ 12 fins: tail must not starve the 10-fin pair at ss
-Ninp midp inp tail vss nmos_lvt l=20n nfin=10    $ 10 fins: 4.7 mV offset sigma, 60 ps decision at ss
+Ninp midp inp tail vss nmos_lvt l=20n nfin=10    $ 10 fins: 6.7 mV pair offset sigma, 60 ps decision at ss
 Ninn midn inn tail vss nmos_lvt l=20n nfin=10    $ matches Ninp
 
 * regenerating pair
