@@ -1,0 +1,351 @@
+"""Read path of the byte at bit level: gate, strobe, slicers, read dividers and demultiplexers.
+
+The bit order follows the slice netlists. The rise slicer's demultiplexer
+runs on the fall divider and the fall slicer's on the inverted rise divider,
+and rx_clk is the rise divider. After the gate restarts both dividers, the
+first passed rise takes rx_clk high, and each later rx_clk rise (strobe rises
+2, 4, 6 and so on) holds the decisions of the two strobe periods before it:
+
+    rx_data[0]  rise slicer, strobe rise j      rx_data[1]  fall slicer, the fall after rise j
+    rx_data[2]  rise slicer, strobe rise j + 1  rx_data[3]  fall slicer, the fall after rise j + 1
+
+so rx_data[0] is the earliest bit of a nibble. A BL16 read passes 11 strobe
+rises (two preamble, eight data, one postamble), which give 6 rx_clk rises.
+The first holds stale bits, and the next five hold the 20 bits from the
+preamble's first rise to the last data fall.
+"""
+
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+import dram  # noqa: E402
+import zq  # noqa: E402
+from eye import read_waveform  # noqa: E402
+
+UI = dram.UI
+BITS = dram.BITS
+TAIL_BITS = 8
+LEAD_BITS = 8
+SKEW_PS = 8.0
+ODT_LEGS = 5
+CHATTER_PS = 45.0  # grid of the receiver's output edges while the bus is released
+CHATTER_JITTER_PS = 30.0
+
+
+def _number(params, *keys):
+    value = params
+    for depth, key in enumerate(keys):
+        if not isinstance(value, dict) or key not in value:
+            raise KeyError(f"parameter {'.'.join(keys[:depth + 1])} is missing")
+        value = value[key]
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise ValueError(f"parameter {'.'.join(keys)} is not a finite number: {value!r}")
+    return float(value)
+
+
+def _table(params, count, *keys):
+    value = params
+    for depth, key in enumerate(keys):
+        if not isinstance(value, dict) or key not in value:
+            raise KeyError(f"parameter {'.'.join(keys[:depth + 1])} is missing")
+        value = value[key]
+    array = np.asarray(value, dtype=float)
+    if array.shape != (count,) or not np.all(np.isfinite(array)):
+        raise ValueError(f"parameter {'.'.join(keys)} must hold {count} finite numbers")
+    return array
+
+
+class Strobe:
+    """The strobe part of a params dict in ps."""
+
+    def __init__(self, params):
+        self.rise_delay = _table(params, 128, "strobe", "rise_delay_ps")
+        self.fall_delay = _table(params, 128, "strobe", "fall_delay_ps")
+        self.dram_to_pad = _number(params, "strobe", "dram_to_pad_ps")
+        window = _table(params, 2, "strobe", "static_window_ps")
+        if not window[0] < window[1]:
+            raise ValueError("strobe.static_window_ps must rise")
+        # The static window is the static low at the gate input, from its
+        # falling edge to the first preamble rise, both against the DRAM's
+        # preamble start. That gives the gate input's delay for each edge.
+        self.fall_to_gate = window[0]
+        self.rise_to_gate = window[1] - 4 * UI
+        self.open = _table(params, 4, "strobe", "gate_open_ps")
+        self.close = _table(params, 4, "strobe", "gate_close_ps")
+        self.tree_skew = _number(params, "strobe", "tree_skew_ps")
+
+
+class Slicers:
+    """VrefDQ and the sixteen slicers: their offsets and sampling instants."""
+
+    def __init__(self, params, seed):
+        self.vddq = _number(params, "vddq") * 1e3
+        self.low = _number(params, "vref", "low_frac")
+        self.step = _number(params, "vref", "step_frac")
+        settle = _number(params, "vref", "settle_ns")
+        if settle <= 0:
+            raise ValueError("vref.settle_ns must be positive")
+        # settle_ns runs from code 0 to 63 to within half a step, a factor of 126
+        self.tau = settle * 1e3 / math.log(126.0)
+        self.sample = _number(params, "slicer", "sample_ps")
+        sigma = _number(params, "slicer", "offset_sigma_mv")
+        tree = _number(params, "strobe", "tree_skew_ps")
+        rng = np.random.default_rng(seed)
+        self.skew = rng.uniform(-SKEW_PS, SKEW_PS, BITS)
+        self.offset = rng.normal(0.0, sigma, (BITS, 2))
+        self.clock = rng.uniform(-tree / 2, tree / 2, (BITS, 2))
+
+    def vref_mv(self, code):
+        if not 0 <= code < 64:
+            raise ValueError(f"VrefDQ code {code} is outside 0..63")
+        return self.vddq * (self.low + code * self.step)
+
+
+class VrefHistory:
+    """VrefDQ over time: each code change settles exponentially from the level before."""
+
+    def __init__(self, slicers, code):
+        self.slicers = slicers
+        self.changes = [(-math.inf, slicers.vref_mv(code))]
+
+    def set(self, time, code):
+        self.changes.append((float(time), self.slicers.vref_mv(code)))
+
+    def at(self, time):
+        level = self.changes[0][1]
+        for index, (start, target) in enumerate(self.changes[1:], start=1):
+            if start > time:
+                break
+            end = self.changes[index + 1][0] if index + 1 < len(self.changes) else math.inf
+            elapsed = min(time, end) - start
+            level = target + (level - target) * math.exp(-elapsed / self.slicers.tau)
+        return level
+
+
+class Rest:
+    """What the slicers, dividers and demultiplexers hold between bursts."""
+
+    def __init__(self):
+        self.rise = [0] * BITS
+        self.fall = [0] * BITS
+        self.rise_a = [0] * BITS
+        self.rise_b = [0] * BITS
+        self.fall_a = [0] * BITS
+        self.fall_b = [0] * BITS
+        self.rx_clk = 0
+
+    def copy(self):
+        other = Rest()
+        for name in vars(self):
+            value = getattr(self, name)
+            setattr(other, name, list(value) if isinstance(value, list) else value)
+        return other
+
+
+class Read:
+    """One gate session: from the gate opening to its close, or to a horizon while it is open."""
+
+    def __init__(self):
+        self.passed = []  # (gate time, rising, pad time, source burst or None)
+        self.rx_clk = []  # (time, level)
+        self.nibbles = []  # (time of the rx_clk rise, [nibble of bit 0..7])
+        self.extra = 0
+        self.missing = 0
+        self.shut = None
+        self.rest = None
+
+
+class Byte:
+    """The analog side of the byte for the logic: ZQ comparator, DRAM, strobe path and slices."""
+
+    def __init__(self, params, seed=7, offset_lsb=0.0, pin="connected", channel_ps=0.0):
+        self.params = params
+        self.strobe = Strobe(params)
+        self.slicers = Slicers(params, seed)
+        self.comparator = zq.Comparator(params, offset_lsb, pin)
+        self.temp = float(params["temp"])
+        self.channel_ps = float(channel_ps)
+        self.dram = dram.Dram()
+        self.dead = False
+        self.chatter_seed = seed
+        self.rest = Rest()
+        self.waves = {}
+
+    # temperature and ZQ
+
+    def set_temp(self, temp):
+        self.temp = float(temp)
+        self.comparator.temp = self.temp
+
+    def zq_high(self, select, swap, pu_code, pd_code):
+        return self.comparator.high(select, swap, pu_code, pd_code)
+
+    def odt_ohm(self, pu_code):
+        return zq.leg_ohm(self.params, "pu", pu_code, self.temp) / ODT_LEGS
+
+    # DQ at the slicers
+
+    def wave(self, bit, words, odt_ohm):
+        key = (bit, words, round(odt_ohm, 2))
+        if key not in self.waves:
+            count = words * dram.WORD_BITS
+            tail = [1] * TAIL_BITS
+            bits = dram.pattern(bit, count) + tail
+            left = (dram.pattern(bit - 1, count) if bit > 0 else dram.aggressor(0, count)) + tail
+            right = (dram.pattern(bit + 1, count) if bit < BITS - 1 else dram.aggressor(1, count)) + tail
+            t, v = read_waveform(self.params, odt_ohm, bits, left, right, lead=LEAD_BITS)
+            self.waves[key] = (np.asarray(t) * 1e12, np.asarray(v) * 1e3)
+        return self.waves[key]
+
+    def dq_mv(self, bit, pad_time, odt_ohm):
+        """DQ of BIT at our pad at PAD_TIME; the bus idles at VDDQ outside a burst."""
+        arrival = pad_time - self.channel_ps - self.slicers.skew[bit]
+        burst = None if self.dead else self.dram.burst_at(arrival - self.strobe.dram_to_pad)
+        if burst is None:
+            return self.slicers.vddq
+        t, v = self.wave(bit, burst.words, odt_ohm)
+        return float(np.interp(arrival - burst.data, t, v))
+
+    # strobe at the gate input
+
+    def _chatter(self, start, stop):
+        """Receiver output edges while the bus is released, between START and STOP.
+
+        The released receiver toggles on a jittered grid of CHATTER_PS, fixed
+        in absolute time, so a session sees the same chatter however often it
+        is recomputed.
+        """
+        period = CHATTER_PS
+        edges = []
+        for slot in range(int(math.floor(start / period)), int(math.ceil(stop / period)) + 1):
+            jitter = ((slot * 2654435761 + self.chatter_seed * 40503) % 4001) / 4000.0 - 0.5
+            time = slot * period + jitter * CHATTER_JITTER_PS
+            if start <= time < stop:
+                edges.append((time, slot % 2 == 0, None, "chatter"))
+        return edges
+
+    def gate_input(self, start, stop):
+        """(gate time, rising, burst, kind) of the receiver output from START to STOP.
+
+        KIND is "strobe" for the DRAM's strobe from the first preamble rise on,
+        "start" for the fall into the static preamble and "chatter" for the
+        released bus. A dead strobe path gives no edges at all.
+        """
+        if self.dead:
+            return []
+        edges = []
+        released = start
+        for burst in self.dram.bursts_between(start - dram.UI * 40, stop + dram.UI * 40):
+            driven = burst.preamble + self.strobe.fall_to_gate + self.channel_ps
+            chatter = self._chatter(released, driven) if driven > released else []
+            edges += chatter
+            high = bool(chatter) and chatter[-1][1]
+            for time, rising in burst.strobe_edges():
+                delay = self.strobe.rise_to_gate if rising else self.strobe.fall_to_gate
+                if time == burst.preamble:
+                    if high:
+                        edges.append((driven, False, burst, "start"))
+                    continue
+                edges.append((time + delay + self.channel_ps, rising, burst, "strobe"))
+            released = max(released, burst.release + self.strobe.fall_to_gate + self.channel_ps)
+        edges += self._chatter(released, stop)
+        edges.sort(key=lambda edge: edge[0])
+        return [edge for edge in edges if start <= edge[0] < stop]
+
+    def pad_time(self, gate_time, rising):
+        delay = self.strobe.rise_to_gate if rising else self.strobe.fall_to_gate
+        return gate_time - delay + self.strobe.dram_to_pad
+
+    # one gate session
+
+    def read(self, gate_open, arm, dqs_code, vref, pu_code, horizon=None):
+        """The passed edges, rx_clk and nibbles of a gate that opens at GATE_OPEN.
+
+        ARM is when the close is armed (the gate then shuts on the next strobe
+        fall), or None while gate_open is still high, and the session then
+        runs to HORIZON. VREF is a VrefHistory. Times are ps on the tx_clk
+        axis. Edges at the gate input after GATE_OPEN pass, and a level that
+        is already high when the gate opens clocks nothing, because the
+        dividers are still held by their restart pulse.
+        """
+        if not 0 <= dqs_code < 128:
+            raise ValueError(f"DQS code {dqs_code} is outside 0..127")
+        if arm is None and horizon is None:
+            raise ValueError("an open gate needs a horizon")
+        stop = horizon if arm is None else max(arm + 20 * UI, horizon or 0.0)
+        odt = self.odt_ohm(pu_code)
+        rise_delay = self.strobe.rise_delay[dqs_code]
+        fall_delay = self.strobe.fall_delay[dqs_code]
+        result = Read()
+        state = self.rest.copy()
+        edges = self.gate_input(gate_open - 40 * UI, stop)
+
+        # dividers restart when the gate opens
+        if state.rx_clk:
+            result.rx_clk.append((gate_open, 0))
+        rise_div = fall_div = 0
+        state.fall_b = list(state.fall)
+        for time, rising, burst, kind in edges:
+            if time <= gate_open:
+                continue
+            if arm is not None and not rising and time >= arm:
+                result.shut = time
+            pad = self.pad_time(time, rising)
+            result.passed.append((time, rising, pad, kind))
+            if kind != "strobe":
+                result.extra += 1
+            if rising:
+                clock = pad + rise_delay
+                rise_div ^= 1
+                if rise_div:
+                    nibble = [state.rise_a[bit] | state.fall_a[bit] << 1 | state.rise_b[bit] << 2
+                              | state.fall_b[bit] << 3 for bit in range(BITS)]
+                    result.nibbles.append((clock, nibble))
+                else:
+                    state.fall_a = list(state.fall)
+                state.fall_b = list(state.fall)
+                result.rx_clk.append((clock, rise_div))
+                state.rise = self._decide(0, clock, vref, odt)
+                if fall_div:
+                    state.rise_b = list(state.rise)
+            else:
+                fall_div ^= 1
+                if fall_div:
+                    state.rise_a = list(state.rise)
+                    state.rise_b = list(state.rise)
+                state.fall = self._decide(1, pad + fall_delay, vref, odt)
+                if not rise_div:
+                    state.fall_b = list(state.fall)
+            if result.shut is not None:
+                break
+        state.rx_clk = rise_div
+        result.rest = state
+
+        # strobe edges of the bursts that this session reached and did not pass
+        end = result.shut if result.shut is not None else stop
+        reached = {id(burst) for time, _, burst, kind in edges
+                   if kind == "strobe" and gate_open < time <= end}
+        passed = {(round(edge[0], 3), edge[1]) for edge in result.passed}
+        result.missing = sum(1 for time, rising, burst, kind in edges
+                             if kind == "strobe" and id(burst) in reached
+                             and (round(time, 3), rising) not in passed)
+        return result
+
+    def _decide(self, edge, clock, vref, odt):
+        """The eight slicers of one edge group, clocked at CLOCK (pad time plus delay)."""
+        decisions = []
+        for bit in range(BITS):
+            sample = clock + self.slicers.sample + self.slicers.clock[bit, edge]
+            level = self.dq_mv(bit, sample, odt)
+            threshold = vref.at(sample) + self.slicers.offset[bit, edge]
+            decisions.append(int(level > threshold))
+        return decisions
+
+    def finish(self, result):
+        """Keep what the slices hold after a session whose gate has shut."""
+        self.rest = result.rest

@@ -1,0 +1,78 @@
+// 4:16 deserialiser of the byte on rx_clk.
+// rx_clk runs only while the gate is open, and the read dividers restart at
+// every gate opening, so each burst starts a fresh count. The first rx_clk
+// rise of a burst holds stale demultiplexer bits, the next five nibbles of
+// each bit form a 20-bit window, and the word is taken from that window at
+// the bit's trained slip on the rise that captures the fifth nibble (the
+// postamble rise). A seamless burst gives one more word every four rises.
+module deserialiser (
+  input  logic         rx_clk,
+  input  logic         rst_n,
+  input  logic [31:0]  rx_data,
+  input  logic         burst_tag,
+  input  logic [23:0]  slip,
+  output logic         write,
+  output logic [127:0] word,
+  output logic         tag_seen,
+  output logic [3:0]   rises,
+  output logic [3:0]   falls
+);
+
+  logic [19:0] window [8];
+  logic [19:0] next_window [8];
+  logic [2:0]  count;
+  logic [1:0]  nibble;
+  logic        new_burst;
+  logic        fall_tag;
+
+  assign new_burst = burst_tag != tag_seen;
+
+  always_comb
+    for (int bit_index = 0; bit_index < 8; bit_index++) begin
+      next_window[bit_index] = {rx_data[4*bit_index +: 4], window[bit_index][19:4]};
+      word[16*bit_index +: 16] = next_window[bit_index][slip[3*bit_index +: 3] +: 16];
+    end
+
+  assign write = !new_burst && (count == 3'd4 || (count == 3'd5 && nibble == 2'd3));
+
+  always_ff @(posedge rx_clk or negedge rst_n)
+    if (!rst_n) begin
+      for (int bit_index = 0; bit_index < 8; bit_index++)
+        window[bit_index] <= '0;
+      count    <= '0;
+      nibble   <= '0;
+      tag_seen <= 1'b0;
+      rises    <= '0;
+    end else begin
+      for (int bit_index = 0; bit_index < 8; bit_index++)
+        window[bit_index] <= next_window[bit_index];
+      if (new_burst) begin
+        tag_seen <= burst_tag;
+        count    <= '0;
+        rises    <= 4'd1;
+      end else begin
+        if (rises != 4'hF)
+          rises <= rises + 4'd1;
+        if (count != 3'd5) begin
+          count  <= count + 3'd1;
+          nibble <= '0;
+        end else
+          nibble <= nibble + 2'd1;
+      end
+    end
+
+  // rx_clk falls since the burst's first rise
+  // With the rises these give the number of strobe rises that passed the
+  // gate, which gate training needs: one rise too many or too few leaves the
+  // count of rx_clk rises unchanged half of the time.
+  always_ff @(negedge rx_clk or negedge rst_n)
+    if (!rst_n) begin
+      fall_tag <= 1'b0;
+      falls    <= '0;
+    end else if (tag_seen != fall_tag) begin
+      fall_tag <= tag_seen;
+      falls    <= 4'd1;
+    end else if (falls != 4'hF)
+      falls <= falls + 4'd1;
+
+endmodule

@@ -1,0 +1,234 @@
+// Training logic of the nisdq byte: eight DQ slices, one strobe, one VrefDQ ladder and ZQ
+module nisdq_logic (
+  // core
+  input  logic         clk,
+  input  logic         rst_n,
+
+  // register bus
+  input  logic [3:0]   reg_address,
+  input  logic         reg_write,
+  input  logic [31:0]  reg_write_data,
+  output logic [31:0]  reg_read_data,
+
+  // user data
+  input  logic [127:0] write_data,
+  input  logic         write_valid,
+  input  logic         read_request,
+  input  logic [2:0]   read_words,
+  output logic         read_ready,
+  output logic [127:0] read_data,
+  output logic         read_data_valid,
+  output logic         trained,
+
+  // slices
+  input  logic         tx_clk,
+  output logic [31:0]  tx_data,
+  input  logic         rx_clk,
+  input  logic [31:0]  rx_data,
+  output logic [4:0]   pu_code,
+  output logic [4:0]   pd_code,
+  output logic [7:0]   drive_enable,
+  output logic [7:0]   odt_enable,
+  output logic [5:0]   vref_code,
+
+  // strobe path and the DRAM
+  output logic [3:0]   dqs_coarse,
+  output logic [2:0]   dqs_fine,
+  output logic         gate_open,
+  output logic [1:0]   gate_phase,
+  output logic [1:0]   gate_close_phase,
+  output logic         read_cmd,
+
+  // ZQ
+  output logic [4:0]   zq_pu_code,
+  output logic [4:0]   zq_pd_code,
+  output logic         zq_select,
+  output logic         zq_swap,
+  output logic         zq_sample,
+  input  logic         zq_high
+);
+
+  import nisdq_pkg::*;
+
+  logic         core_rst_n;
+  logic         core_toggle;
+  logic         load;
+  logic [127:0] tx_word;
+  logic         write_active;
+  logic         read_launch;
+  logic         burst_tag;
+
+  // registers and sequencer
+  logic [4:0]   reg_pu, reg_pd;
+  logic [5:0]   reg_vref;
+  logic [6:0]   reg_dqs, reg_open, reg_close;
+  logic [23:0]  reg_slip;
+  logic [4:0]   read_latency;
+  logic [15:0]  short_zq_interval;
+  logic         train, slip_only, prbs_write, short_zq_enable;
+  logic         trial_gate, trial_dqs, trial_vref, trial_slip;
+  logic [6:0]   trial_open, trial_close, trial_dqs_code;
+  logic [5:0]   trial_vref_code;
+  logic [23:0]  trial_slip_code;
+  logic         commit_zq, commit_gate, commit_dqs, commit_vref, commit_slip;
+  logic [4:0]   commit_pu, commit_pd;
+  logic         busy;
+  logic [2:0]   step;
+  logic [15:0]  status, train_cycles;
+  logic [7:0]   short_zq_cycles, short_zq_runs;
+  logic [6:0]   open_position, close_position, dqs_code;
+  logic [23:0]  slip;
+
+  // ZQ
+  logic         zq_start_full, zq_start_short, zq_busy, zq_done;
+  logic [4:0]   zq_pu_result, zq_pd_result;
+  logic [19:0]  zq_results;
+  logic         zq_range, zq_spread, zq_timeout;
+  logic [7:0]   zq_compares;
+
+  // reads
+  logic         test_start, test_done, test_timeout, test_pass;
+  logic [1:0]   test_kind;
+  logic [3:0]   test_words;
+  logic [7:0]   bit_errors;
+  logic [39:0]  shift_errors;
+  logic [3:0]   burst_rises, burst_falls;
+  logic [4:0]   burst_edges;
+  logic         read_idle;
+  logic         fifo_write, fifo_empty, fifo_pop, fifo_overflow;
+  logic [127:0] fifo_write_word, fifo_read_word;
+  logic         rx_tag_seen, rx_tag_core;
+  logic [3:0]   rx_rises, rx_falls, rx_rises_core, rx_falls_core;
+  logic [127:0] prbs_word;
+
+  reset_sync core_reset (.clk(clk), .rst_n(rst_n), .core_rst_n(core_rst_n));
+
+  // core side of the transmit path
+  always_ff @(posedge clk or negedge core_rst_n)
+    if (!core_rst_n) begin
+      core_toggle  <= 1'b0;
+      tx_word      <= '0;
+      write_active <= 1'b0;
+    end else begin
+      core_toggle  <= ~core_toggle;
+      tx_word      <= prbs_write ? prbs_word : write_data;
+      write_active <= prbs_write || write_valid;
+    end
+
+  for (genvar bit_index = 0; bit_index < 8; bit_index++) begin : source
+    prbs7_generator #(.SEED(SEEDS[7*bit_index +: 7])) generator (
+      .clk(clk), .rst_n(core_rst_n), .restart(!prbs_write), .advance(prbs_write),
+      .word(prbs_word[16*bit_index +: 16])
+    );
+  end
+
+  // tx_clk domain
+  serialiser serialise (
+    .tx_clk(tx_clk), .rst_n(rst_n), .core_toggle(core_toggle), .word(tx_word),
+    .load(load), .tx_data(tx_data)
+  );
+
+  tx_control command (
+    .tx_clk(tx_clk), .rst_n(rst_n), .load(load), .read_launch(read_launch),
+    .write_active(write_active), .open_count(open_position[6:2]),
+    .close_count(close_position[6:2]), .read_cmd(read_cmd), .gate_open(gate_open),
+    .burst_tag(burst_tag), .drive_enable(drive_enable), .odt_enable(odt_enable)
+  );
+
+  // rx_clk domain
+  deserialiser deserialise (
+    .rx_clk(rx_clk), .rst_n(rst_n), .rx_data(rx_data), .burst_tag(burst_tag), .slip(slip),
+    .write(fifo_write), .word(fifo_write_word), .tag_seen(rx_tag_seen),
+    .rises(rx_rises), .falls(rx_falls)
+  );
+
+  read_fifo fifo (
+    .rx_clk(rx_clk), .clk(clk), .rst_n(rst_n), .core_rst_n(core_rst_n),
+    .write(fifo_write), .write_word(fifo_write_word), .pop(fifo_pop), .empty(fifo_empty),
+    .read_word(fifo_read_word), .overflow(fifo_overflow)
+  );
+
+  // The counts are static once the burst has passed, and the read engine
+  // reads them only after a fixed wait.
+  synchroniser #(.WIDTH(9)) counts (
+    .clk(clk), .rst_n(core_rst_n), .in({rx_tag_seen, rx_rises, rx_falls}),
+    .out({rx_tag_core, rx_rises_core, rx_falls_core})
+  );
+
+  read_engine reads (
+    .clk(clk), .rst_n(core_rst_n),
+    .test_start(test_start), .test_kind(test_kind), .test_words(test_words),
+    .test_done(test_done), .test_timeout(test_timeout), .test_pass(test_pass),
+    .bit_errors(bit_errors), .shift_errors(shift_errors),
+    .burst_rises(burst_rises), .burst_falls(burst_falls), .burst_edges(burst_edges),
+    .user_mode(trained && !busy), .user_request(read_request), .user_words(read_words),
+    .user_ready(read_ready), .read_data(read_data), .read_data_valid(read_data_valid),
+    .read_launch(read_launch), .idle(read_idle),
+    .fifo_empty(fifo_empty), .fifo_word(fifo_read_word), .fifo_pop(fifo_pop),
+    .rx_tag(rx_tag_core), .rx_rises(rx_rises_core), .rx_falls(rx_falls_core)
+  );
+
+  zq_controller zq (
+    .clk(clk), .rst_n(core_rst_n), .start_full(zq_start_full), .start_short(zq_start_short),
+    .zq_high(zq_high), .zq_pu_code(zq_pu_code), .zq_pd_code(zq_pd_code),
+    .zq_select(zq_select), .zq_swap(zq_swap), .zq_sample(zq_sample),
+    .busy(zq_busy), .done(zq_done), .pu_code(zq_pu_result), .pd_code(zq_pd_result),
+    .results(zq_results), .range_flag(zq_range), .spread_flag(zq_spread),
+    .timeout(zq_timeout), .compares(zq_compares)
+  );
+
+  sequencer training (
+    .clk(clk), .rst_n(core_rst_n), .train(train), .slip_only(slip_only),
+    .short_zq_enable(short_zq_enable), .short_zq_interval(short_zq_interval),
+    .read_latency(read_latency), .gate_open_position(reg_open), .write_active(write_active),
+    .zq_start_full(zq_start_full), .zq_start_short(zq_start_short), .zq_done(zq_done),
+    .zq_pu_result(zq_pu_result), .zq_pd_result(zq_pd_result), .zq_range(zq_range),
+    .zq_spread(zq_spread), .zq_timeout(zq_timeout),
+    .test_start(test_start), .test_kind(test_kind), .test_words(test_words),
+    .test_done(test_done), .test_timeout(test_timeout), .test_pass(test_pass),
+    .shift_errors(shift_errors), .burst_edges(burst_edges), .read_idle(read_idle),
+    .trial_gate(trial_gate), .trial_open(trial_open), .trial_close(trial_close),
+    .trial_dqs(trial_dqs), .trial_dqs_code(trial_dqs_code),
+    .trial_vref(trial_vref), .trial_vref_code(trial_vref_code),
+    .trial_slip(trial_slip), .trial_slip_code(trial_slip_code),
+    .commit_zq(commit_zq), .commit_pu(commit_pu), .commit_pd(commit_pd),
+    .commit_gate(commit_gate), .commit_dqs(commit_dqs), .commit_vref(commit_vref),
+    .commit_slip(commit_slip),
+    .busy(busy), .trained(trained), .step(step), .status(status),
+    .train_cycles(train_cycles), .short_zq_cycles(short_zq_cycles),
+    .short_zq_runs(short_zq_runs)
+  );
+
+  registers register_block (
+    .clk(clk), .rst_n(core_rst_n), .address(reg_address), .write(reg_write),
+    .write_data(reg_write_data), .read_data(reg_read_data),
+    .commit_zq(commit_zq), .commit_pu(commit_pu), .commit_pd(commit_pd),
+    .commit_gate(commit_gate), .commit_open(trial_open), .commit_close(trial_close),
+    .commit_dqs(commit_dqs), .commit_dqs_code(trial_dqs_code),
+    .commit_vref(commit_vref), .commit_vref_code(trial_vref_code),
+    .commit_slip(commit_slip), .commit_slip_code(trial_slip_code),
+    .busy(busy), .trained(trained), .step(step), .status(status),
+    .fifo_overflow(fifo_overflow), .train_cycles(train_cycles), .zq_results(zq_results),
+    .burst_rises(burst_rises), .burst_falls(burst_falls),
+    .short_zq_cycles(short_zq_cycles), .short_zq_runs(short_zq_runs),
+    .pu_code(reg_pu), .pd_code(reg_pd), .vref_code(reg_vref), .dqs_code(reg_dqs),
+    .gate_open_position(reg_open), .gate_close_position(reg_close), .slip(reg_slip),
+    .read_latency(read_latency), .short_zq_interval(short_zq_interval),
+    .train(train), .slip_only(slip_only), .prbs_write(prbs_write),
+    .short_zq_enable(short_zq_enable)
+  );
+
+  // codes to the analog side: a running step's trial, else the registers
+  assign open_position    = trial_gate ? trial_open : reg_open;
+  assign close_position   = trial_gate ? trial_close : reg_close;
+  assign dqs_code         = trial_dqs ? trial_dqs_code : reg_dqs;
+  assign slip             = trial_slip ? trial_slip_code : reg_slip;
+  assign vref_code        = trial_vref ? trial_vref_code : reg_vref;
+  assign pu_code          = reg_pu;
+  assign pd_code          = reg_pd;
+  assign dqs_coarse       = dqs_code[6:3];
+  assign dqs_fine         = dqs_code[2:0];
+  assign gate_phase       = open_position[1:0];
+  assign gate_close_phase = close_position[1:0];
+
+endmodule

@@ -1,0 +1,28 @@
+// Shared constants and PRBS7 helpers of the training logic
+package nisdq_pkg;
+
+  localparam int BITS = 8;
+  localparam int WORD = 16;
+
+  // DRAM read-training seeds, one per bit of the byte
+  localparam logic [7*BITS-1:0] SEEDS = {7'h52, 7'h47, 7'h33, 7'h21, 7'h0B, 7'h5A, 7'h15, 7'h7F};
+
+  // x^7 + x^6 + 1: each bit is the XOR of the bits 7 and 6 places before it,
+  // and the state holds the last seven bits with the newest in bit 0.
+  function automatic logic [WORD-1:0] prbs7_word(input logic [6:0] state);
+    logic [6:0] history;
+    history = state;
+    for (int k = 0; k < WORD; k++) begin
+      prbs7_word[k] = history[6] ^ history[5];
+      history = {history[5:0], prbs7_word[k]};
+    end
+  endfunction
+
+  function automatic logic [6:0] prbs7_next(input logic [6:0] state);
+    logic [WORD-1:0] word;
+    word = prbs7_word(state);
+    for (int k = 0; k < 7; k++)
+      prbs7_next[k] = word[WORD-1-k];
+  endfunction
+
+endpackage

@@ -1,0 +1,75 @@
+// Read FIFO of 128-bit words, written on rx_clk and read in the core domain.
+// Both pointers cross in Gray code. rx_clk stops between bursts, so the read
+// pointer seen on the write side can be stale, which only makes the full
+// test cautious; a word that finds the FIFO full is dropped and flagged.
+module read_fifo (
+  input  logic         rx_clk,
+  input  logic         clk,
+  input  logic         rst_n,
+  input  logic         core_rst_n,
+  input  logic         write,
+  input  logic [127:0] write_word,
+  input  logic         pop,
+  output logic         empty,
+  output logic [127:0] read_word,
+  output logic         overflow
+);
+
+  logic [127:0] memory [8];
+  logic [3:0]   write_bin, write_gray, read_bin, read_gray;
+  logic [3:0]   read_gray_rx, write_gray_core;
+  logic [3:0]   write_next;
+  logic         full, dropped;
+
+  function automatic logic [3:0] to_gray(input logic [3:0] value);
+    return value ^ (value >> 1);
+  endfunction
+
+  // write side
+  assign write_next = write_bin + 4'd1;
+  assign full = write_gray == {~read_gray_rx[3:2], read_gray_rx[1:0]};
+
+  synchroniser #(.WIDTH(4)) read_to_rx (
+    .clk(rx_clk), .rst_n(rst_n), .in(read_gray), .out(read_gray_rx)
+  );
+
+  always_ff @(posedge rx_clk)
+    if (write && !full)
+      memory[write_bin[2:0]] <= write_word;
+
+  always_ff @(posedge rx_clk or negedge rst_n)
+    if (!rst_n) begin
+      write_bin  <= '0;
+      write_gray <= '0;
+      dropped    <= 1'b0;
+    end else if (write) begin
+      if (full)
+        dropped <= 1'b1;
+      else begin
+        write_bin  <= write_next;
+        write_gray <= to_gray(write_next);
+      end
+    end
+
+  // read side
+  synchroniser #(.WIDTH(4)) write_to_core (
+    .clk(clk), .rst_n(core_rst_n), .in(write_gray), .out(write_gray_core)
+  );
+
+  synchroniser #(.WIDTH(1)) dropped_to_core (
+    .clk(clk), .rst_n(core_rst_n), .in(dropped), .out(overflow)
+  );
+
+  assign empty = write_gray_core == read_gray;
+  assign read_word = memory[read_bin[2:0]];
+
+  always_ff @(posedge clk or negedge core_rst_n)
+    if (!core_rst_n) begin
+      read_bin  <= '0;
+      read_gray <= '0;
+    end else if (pop && !empty) begin
+      read_bin  <= read_bin + 4'd1;
+      read_gray <= to_gray(read_bin + 4'd1);
+    end
+
+endmodule

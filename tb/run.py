@@ -1,0 +1,126 @@
+#!/usr/bin/env python3
+"""The logic bench: every cocotb case on Icarus and the reset test, figures as name = value lines.
+
+    python3 tb/run.py [--cases NAME ...] [--folder DIR]
+"""
+
+import argparse
+import json
+import os
+import subprocess
+import sys
+import time
+import xml.etree.ElementTree as ElementTree
+from pathlib import Path
+
+HERE = Path(__file__).resolve().parent
+ROOT = HERE.parent
+sys.path.insert(0, str(ROOT / "bench"))
+
+import spicerun  # noqa: E402
+
+CASES = [
+    "train_tt", "train_ss", "train_ff", "zq_pin_open", "zq_offset_plus", "zq_offset_minus",
+    "tx_start_phases", "separate_reads", "bit_rotations", "gate_early", "gate_late",
+    "step_timeout", "short_zq_step",
+]
+CORNERS = ("tt", "ss", "ff")
+
+
+def sources():
+    rtl = ROOT / "rtl"
+    package = rtl / "nisdq_pkg.sv"
+    return [package] + sorted(path for path in rtl.glob("*.sv") if path != package)
+
+
+def build(folder):
+    from cocotb_tools.runner import get_runner
+    runner = get_runner("icarus")
+    runner.build(sources=sources() + [HERE / "tb_top.sv"], hdl_toplevel="tb_top",
+                 build_args=["-g2012"], build_dir=folder, timescale=("1ps", "1ps"),
+                 log_file=Path(folder) / "build.log")
+    return runner
+
+
+def run_cases(runner, folder, cases, env):
+    """Run CASES in one simulation; returns {case: passed} from the results file."""
+    results = Path(folder) / "results.xml"
+    if results.exists():
+        results.unlink()
+    runner.test(test_module="test_logic", hdl_toplevel="tb_top", testcase=cases,
+                build_dir=folder, test_dir=folder, results_xml=str(results),
+                extra_env=env, log_file=Path(folder) / "sim.log")
+    outcome = {}
+    if results.exists():
+        for case in ElementTree.parse(results).iter("testcase"):
+            failed = case.find("failure") is not None or case.find("error") is not None
+            outcome[case.get("name")] = not failed and case.find("skipped") is None
+    return outcome
+
+
+def reset_test(folder):
+    """The plain Icarus reset test; returns the count of unknown output bits it saw."""
+    binary = Path(folder) / "reset_test.vvp"
+    files = [str(path) for path in sources()] + [str(HERE / "reset_tb.sv")]
+    subprocess.run(["iverilog", "-g2012", "-s", "reset_tb", "-o", str(binary)] + files,
+                   check=True, capture_output=True, text=True)
+    run = subprocess.run(["vvp", "-n", str(binary)], capture_output=True, text=True, timeout=600)
+    unknown = None
+    for line in run.stdout.splitlines():
+        if line.startswith("unknown_outputs = "):
+            unknown = int(line.split("=")[1])
+    if run.returncode != 0 or unknown is None:
+        raise RuntimeError(f"reset test gave no result:\n{run.stdout[-2000:]}{run.stderr[-2000:]}")
+    return unknown
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--cases", nargs="+", default=CASES, choices=CASES)
+    parser.add_argument("--folder", default=str(ROOT / "build" / "logic"))
+    args = parser.parse_args(argv)
+    folder = Path(args.folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    figures_file = folder / "figures.jsonl"
+    if figures_file.exists():
+        figures_file.unlink()
+
+    started = time.time()
+    spicerun.progress("logic: building the logic and its testbench on Icarus")
+    runner = build(folder)
+    env = {"LOGIC_FIGURES": str(figures_file), "PYTHONPATH": os.pathsep.join(
+        [str(HERE)] + [part for part in os.environ.get("PYTHONPATH", "").split(os.pathsep) if part])}
+    for name in ("NISDQ_CORNERS",):
+        if name in os.environ:
+            env[name] = os.environ[name]
+    spicerun.progress(f"logic: running {len(args.cases)} cases")
+    outcome = run_cases(runner, folder, args.cases, env)
+    spicerun.progress("logic: reset test")
+    unknown = reset_test(folder)
+
+    figures = {}
+    if figures_file.exists():
+        for line in figures_file.read_text().splitlines():
+            entry = json.loads(line)
+            figures[entry.pop("case")] = entry
+    failures = 0
+    for case in args.cases:
+        passed = outcome.get(case, False)
+        failures += not passed
+        print(f"# {case}: {'pass' if passed else 'FAIL'} {json.dumps(figures.get(case, {}))}")
+    print(f"failures = {failures}")
+    print(f"cases = {len(args.cases)}")
+    print(f"unknown_outputs = {unknown}")
+    for corner in CORNERS:
+        case = figures.get(f"train_{corner}")
+        if case is not None:
+            print(f"training_cycles_{corner} = {case['training_cycles']}")
+            print(f"training_us_{corner} = {case['training_us']:.3f}")
+    if "short_zq_step" in figures:
+        print(f"short_zq_ns = {figures['short_zq_step']['short_zq_ns']:g}")
+    spicerun.progress(f"logic: done in {time.time() - started:.0f} s")
+    return 1 if failures or unknown else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

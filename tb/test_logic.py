@@ -1,0 +1,465 @@
+"""Cases of the logic bench: the training logic with the model answering for the analog side."""
+
+import json
+import os
+import sys
+from pathlib import Path
+
+import cocotb
+from cocotb.triggers import ClockCycles, FallingEdge, RisingEdge
+
+HERE = Path(__file__).resolve().parent
+ROOT = HERE.parent
+sys.path.append(str(ROOT / "model"))
+sys.path.append(str(HERE))
+
+import analog  # noqa: E402
+import dram  # noqa: E402
+import zq  # noqa: E402
+from analog_side import AnalogSide  # noqa: E402
+
+CORE_NS = 2.0
+TRAIN_LIMIT = 10000  # 20 us of core cycles
+CONTROL, STATUS, ZQ, VREF, DQS, GATE, SLIP, LATENCY, INTERVAL, CYCLES, ZQ_RESULTS, BURST, SHORT = range(13)
+STATUS_BITS = ["zq_range", "zq_spread", "gate_fail", "gate_timeout", "coarse_fail", "coarse_timeout",
+               "vref_fail", "vref_timeout", "center_fail", "center_timeout", "slip_fail", "slip_timeout",
+               "short_zq_flag", "short_zq_timeout", "zq_timeout"]
+
+
+# parameters and figures
+
+def load_params(corner):
+    """A corner's block parameters, from PARAMS (a file) or the model's corner folder."""
+    path = os.environ.get("NISDQ_PARAMS")
+    if path is None:
+        folder = Path(os.environ.get("NISDQ_CORNERS", ROOT / "model" / "corners"))
+        path = folder / f"{corner}.json"
+    with open(path) as handle:
+        return json.load(handle)
+
+
+def record(name, **figures):
+    """Append a case's figures to the file the runner reads."""
+    path = os.environ.get("LOGIC_FIGURES")
+    if path:
+        with open(path, "a") as handle:
+            handle.write(json.dumps({"case": name, **figures}) + "\n")
+
+
+class Failure(AssertionError):
+    pass
+
+
+def check(condition, message):
+    if not condition:
+        raise Failure(message)
+
+
+# bus and reset
+
+async def reg_write(dut, address, value):
+    await FallingEdge(dut.clk)
+    dut.reg_address.value = address
+    dut.reg_write_data.value = value
+    dut.reg_write.value = 1
+    await FallingEdge(dut.clk)
+    dut.reg_write.value = 0
+
+
+async def reg_read(dut, address):
+    await FallingEdge(dut.clk)
+    dut.reg_address.value = address
+    await FallingEdge(dut.clk)
+    await FallingEdge(dut.clk)
+    return int(dut.reg_read_data.value)
+
+
+async def status(dut):
+    value = await reg_read(dut, STATUS)
+    return {name for index, name in enumerate(STATUS_BITS) if value >> index & 1}
+
+
+async def start(dut, byte, phase=0):
+    """Reset with tx_clk stopped, then start it PHASE tx_clk periods after a core rise."""
+    dut.rst_n.value = 1
+    dut.tx_run.value = 0
+    dut.tx_phase.value = phase
+    dut.rx_clk.value = 0
+    dut.rx_data.value = 0
+    dut.zq_high.value = 0
+    dut.read_request.value = 0
+    dut.write_valid.value = 0
+    dut.reg_write.value = 0
+    await ClockCycles(dut.clk, 1)
+    dut.rst_n.value = 0
+    await ClockCycles(dut.clk, 4)
+    side = AnalogSide(dut, byte)
+    side.start()
+    await FallingEdge(dut.clk)
+    dut.rst_n.value = 1
+    dut.tx_run.value = 1
+    return side
+
+
+async def wait_trained(dut, side, limit=TRAIN_LIMIT + 2000):
+    for _ in range(limit):
+        await RisingEdge(dut.clk)
+        if int(dut.trained.value):
+            break
+    check(int(dut.trained.value) == 1, f"not trained after {limit} core cycles")
+    check(not side.errors, f"DRAM: {side.errors}")
+    return await reg_read(dut, CYCLES)
+
+
+async def codes(dut):
+    zq_value = await reg_read(dut, ZQ)
+    gate = await reg_read(dut, GATE)
+    slip = await reg_read(dut, SLIP)
+    return {
+        "pu_code": zq_value & 31, "pd_code": zq_value >> 8 & 31,
+        "vref_code": await reg_read(dut, VREF), "dqs_code": await reg_read(dut, DQS),
+        "gate_open": gate & 127, "gate_close": gate >> 8 & 127,
+        "gate_open_count": (gate & 127) >> 2, "gate_phase": gate & 3,
+        "gate_close_count": (gate >> 8 & 127) >> 2, "gate_close_phase": gate >> 8 & 3,
+        "slip": [slip >> (3 * bit) & 7 for bit in range(8)],
+    }
+
+
+# reads
+
+def expected_words(words):
+    streams = [dram.pattern(bit, 16 * words) for bit in range(8)]
+    result = []
+    for word in range(words):
+        value = 0
+        for bit in range(8):
+            for k in range(16):
+                value |= streams[bit][16 * word + k] << (16 * bit + k)
+        result.append(value)
+    return result
+
+
+async def user_read(dut, words, limit=100):
+    """One burst of WORDS seamless reads from the user port; returns the words that came back."""
+    for _ in range(limit):
+        await FallingEdge(dut.clk)
+        if int(dut.read_ready.value):
+            break
+    check(int(dut.read_ready.value) == 1, "read port never ready")
+    dut.read_words.value = words - 1
+    dut.read_request.value = 1
+    await FallingEdge(dut.clk)
+    dut.read_request.value = 0
+    received = []
+    for _ in range(40 + words):
+        await RisingEdge(dut.clk)
+        if int(dut.read_data_valid.value):
+            received.append(int(dut.read_data.value))
+    return received
+
+
+def bit_errors(received, expected):
+    """Wrong bits over the expected words; a missing word counts all its 128 bits."""
+    errors = 0
+    for index, word in enumerate(expected):
+        if index >= len(received):
+            errors += 128
+        else:
+            errors += bin(received[index] ^ word).count("1")
+    return errors + 128 * max(0, len(received) - len(expected))
+
+
+async def read_checks(dut, isolated=4, seamless=8):
+    """Isolated BL16 reads and one seamless burst, compared bit for bit with the pattern."""
+    errors = 0
+    for _ in range(isolated):
+        errors += bit_errors(await user_read(dut, 1), expected_words(1))
+    errors += bit_errors(await user_read(dut, seamless), expected_words(seamless))
+    return errors, 128 * (isolated + seamless)
+
+
+def byte_for(corner, **options):
+    return analog.Byte(load_params(corner), **options)
+
+
+# cases
+
+async def train_corner(dut, corner):
+    params = load_params(corner)
+    byte = analog.Byte(params)
+    side = await start(dut, byte)
+    cycles = await wait_trained(dut, side)
+    flags = await status(dut)
+    trained = await codes(dut)
+    expected = zq.calibrate(byte.comparator)
+    errors, bits = await read_checks(dut)
+    record(f"train_{corner}", training_cycles=cycles, training_us=cycles * CORE_NS / 1000,
+           read_errors=errors, read_bits=bits, status=sorted(flags), **trained)
+    check(cycles <= TRAIN_LIMIT, f"training took {cycles} cycles")
+    check(not flags, f"status flags {sorted(flags)}")
+    check((trained["pu_code"], trained["pd_code"]) == (expected["pu_code"], expected["pd_code"]),
+          f"ZQ codes {trained['pu_code']}/{trained['pd_code']}, model {expected['pu_code']}/{expected['pd_code']}")
+    check(errors == 0, f"{errors} of {bits} bits wrong after training")
+    side.stop()
+
+
+@cocotb.test()
+async def train_tt(dut):
+    await train_corner(dut, "tt")
+
+
+@cocotb.test()
+async def train_ss(dut):
+    await train_corner(dut, "ss")
+
+
+@cocotb.test()
+async def train_ff(dut):
+    await train_corner(dut, "ff")
+
+
+@cocotb.test()
+async def zq_pin_open(dut):
+    byte = byte_for("tt", pin="open")
+    side = await start(dut, byte)
+    await wait_trained(dut, side)
+    flags = await status(dut)
+    trained = await codes(dut)
+    record("zq_pin_open", status=sorted(flags), pu_code=trained["pu_code"], pd_code=trained["pd_code"])
+    check("zq_range" in flags, f"open ZQ pin not flagged: {sorted(flags)}")
+    check((trained["pu_code"], trained["pd_code"]) == (16, 16), "reset ZQ codes not kept")
+    side.stop()
+
+
+async def zq_offset(dut, offset, name):
+    byte = byte_for("tt", offset_lsb=offset)
+    side = await start(dut, byte)
+    await wait_trained(dut, side)
+    flags = await status(dut)
+    trained = await codes(dut)
+    results = await reg_read(dut, ZQ_RESULTS)
+    swap = [results >> (5 * index) & 31 for index in range(4)]
+    expected = zq.calibrate(byte.comparator)
+    params = byte.params
+    pu_error = zq.error_lsb(params, "pu", trained["pu_code"], zq.PIN_OHM)
+    pd_error = zq.error_lsb(params, "pd", trained["pd_code"], zq.PIN_OHM)
+    record(name, status=sorted(flags), swap_results=swap, pu_code=trained["pu_code"],
+           pd_code=trained["pd_code"], pu_error_lsb=round(pu_error, 3), pd_error_lsb=round(pd_error, 3))
+    check(not ({"zq_range", "zq_spread"} & flags), f"ZQ flagged at {offset} LSB: {sorted(flags)}")
+    check(swap == expected["pu_results"] + expected["pd_results"],
+          f"swap results {swap}, model {expected['pu_results'] + expected['pd_results']}")
+    check((trained["pu_code"], trained["pd_code"]) == (expected["pu_code"], expected["pd_code"]),
+          "averaged codes differ from the model")
+    check(abs(pu_error) <= 1.5 and abs(pd_error) <= 1.5,
+          f"pull-up {pu_error:.2f} LSB, pull-down {pd_error:.2f} LSB from 240 ohm")
+    side.stop()
+
+
+@cocotb.test()
+async def zq_offset_plus(dut):
+    await zq_offset(dut, 2.5, "zq_offset_plus")
+
+
+@cocotb.test()
+async def zq_offset_minus(dut):
+    await zq_offset(dut, -2.5, "zq_offset_minus")
+
+
+@cocotb.test()
+async def tx_start_phases(dut):
+    """PRBS7 written from every bit, for the four start phases of tx_clk against the core clock."""
+    worst = 0
+    for phase in range(4):
+        byte = byte_for("tt")
+        side = await start(dut, byte, phase)
+        await ClockCycles(dut.clk, 8)
+        await reg_write(dut, CONTROL, 0b1100)
+        streams = [[] for _ in range(8)]
+        started = False
+        for _ in range(4 * 40):
+            await FallingEdge(dut.tx_clk)
+            if not started and int(dut.drive_enable.value) == 0xFF:
+                started = True
+            if started:
+                data = int(dut.tx_data.value)
+                for bit in range(8):
+                    streams[bit] += [data >> (4 * bit + k) & 1 for k in range(4)]
+        await reg_write(dut, CONTROL, 0b1000)
+        errors = sum(sum(a != b for a, b in zip(stream, dram.pattern(bit, len(stream))))
+                     for bit, stream in enumerate(streams))
+        worst = max(worst, errors)
+        check(started and len(streams[0]) >= 400, f"phase {phase}: no write burst")
+        check(errors == 0, f"phase {phase}: {errors} bits differ from the pattern")
+        side.stop()
+    record("tx_start_phases", errors=worst, bits=8 * 4 * 4 * 40)
+
+
+@cocotb.test()
+async def separate_reads(dut):
+    """Isolated BL16 reads and seamless bursts of 2 and 8 words after training at tt."""
+    byte = byte_for("tt")
+    side = await start(dut, byte)
+    await wait_trained(dut, side)
+    errors = bits = 0
+    for words in (1, 1, 1, 1, 1, 1, 1, 1, 2, 8):
+        errors += bit_errors(await user_read(dut, words), expected_words(words))
+        bits += 128 * words
+        burst = side.sessions[-1] if side.sessions else None
+        check(burst is None or (burst["extra"], burst["missing"]) == (0, 0),
+              f"burst of {words} passed {burst}")
+    record("separate_reads", read_errors=errors, read_bits=bits)
+    check(errors == 0, f"{errors} of {bits} bits wrong")
+    side.stop()
+
+
+@cocotb.test()
+async def bit_rotations(dut):
+    """Slip found again with the strobe moved one to three UI later than the first usable eye."""
+    byte = byte_for("tt")
+    side = await start(dut, byte)
+    await wait_trained(dut, side)
+    trained = await codes(dut)
+    delays = byte.strobe.rise_delay + byte.slicers.sample
+    first = trained["dqs_code"]
+    sample_ui = int(delays[first] // dram.UI)
+    results = []
+    for rotation in range(4):
+        target = delays[first] + rotation * dram.UI
+        if target > delays[-1]:
+            results.append((rotation, None, None))
+            continue
+        code = int(abs(delays - target).argmin())
+        await reg_write(dut, DQS, code)
+        await reg_write(dut, CONTROL, 0b1010)
+        for _ in range(400):
+            await RisingEdge(dut.clk)
+        flags = await status(dut)
+        slip = (await codes(dut))["slip"]
+        errors, bits = await read_checks(dut, isolated=2, seamless=4)
+        results.append((rotation, slip, errors))
+        check(not flags & {"slip_fail", "slip_timeout"}, f"rotation {rotation}: {sorted(flags)}")
+        check(errors == 0, f"rotation {rotation}: {errors} bits wrong with slip {slip}")
+        expected = [4 - (sample_ui + rotation)] * 8
+        check(slip == expected, f"rotation {rotation}: slip {slip}, expected {expected}")
+    record("bit_rotations", results=results, first_sample_ui=sample_ui)
+    check(all(result[1] is not None for result in results), "delay line too short for 3 UI")
+    side.stop()
+
+
+async def gate_case(dut, name, channel_ps, force):
+    byte = byte_for("tt", channel_ps=channel_ps)
+    side = await start(dut, byte)
+    await wait_trained(dut, side)
+    flags = await status(dut)
+    trained = await codes(dut)
+    errors, bits = await read_checks(dut, isolated=2, seamless=2)
+    good = side.sessions[-1]
+    check(not flags, f"training with the channel moved {channel_ps} ps: {sorted(flags)}")
+    check(errors == 0, f"{errors} of {bits} bits wrong after training")
+
+    # force the gate FORCE positions (125 ps each) away from the trained one
+    gate = await reg_read(dut, GATE)
+    await reg_write(dut, GATE, ((gate & 127) + force) | (gate & 0x7F00))
+    received = await user_read(dut, 1)
+    burst = await reg_read(dut, BURST)
+    bad = side.sessions[-1] if len(side.sessions) else None
+    await ClockCycles(dut.clk, 20)
+    if side.result is not None:
+        side.finish()
+        bad = side.sessions[-1]
+    forced_errors = bit_errors(received, expected_words(1))
+    record(name, gate_open=trained["gate_open"], gate_close=trained["gate_close"],
+           good_burst=good, forced=force, forced_burst=bad, forced_errors=forced_errors)
+    check(bad is not None and (bad["extra"] or bad["missing"] or forced_errors),
+          f"gate forced {force} positions passed clean: {bad}")
+    side.stop()
+
+
+@cocotb.test()
+async def gate_early(dut):
+    """Channel 250 ps shorter than usual: training finds the window, a gate opened early chatters."""
+    await gate_case(dut, "gate_early", -250.0, -4)
+
+
+@cocotb.test()
+async def gate_late(dut):
+    """Channel 250 ps longer: training finds the window, a gate opened late loses the first nibble."""
+    await gate_case(dut, "gate_late", 250.0, 4)
+
+
+@cocotb.test()
+async def step_timeout(dut):
+    """The strobe dies during the VrefDQ sweep: its time-out bit is set and the old code stays."""
+    byte = byte_for("tt")
+    side = await start(dut, byte)
+    before = await reg_read(dut, VREF)
+    step = 0
+    for _ in range(TRAIN_LIMIT):
+        step = (await reg_read(dut, STATUS)) >> 20 & 7
+        if step == 4:
+            break
+    check(step == 4, "VrefDQ step never started")
+    byte.dead = True
+    for _ in range(TRAIN_LIMIT):
+        step = (await reg_read(dut, STATUS)) >> 20 & 7
+        if step != 4:
+            break
+    byte.dead = False
+    await wait_trained(dut, side)
+    flags = await status(dut)
+    after = await reg_read(dut, VREF)
+    record("step_timeout", status=sorted(flags), vref_before=before, vref_after=after)
+    check("vref_timeout" in flags, f"no VrefDQ time-out: {sorted(flags)}")
+    check(after == before, f"VrefDQ code changed from {before} to {after}")
+    check(not flags & {"center_fail", "slip_fail", "gate_fail"}, f"later steps failed: {sorted(flags)}")
+    side.stop()
+
+
+@cocotb.test()
+async def short_zq_step(dut):
+    """Short ZQ after a 50 C step tracks to the model's codes in the model's time."""
+    params = load_params("tt")
+    byte = analog.Byte(params)
+    side = await start(dut, byte)
+    await wait_trained(dut, side)
+    calibration = zq.calibrate(byte.comparator)
+    byte.set_temp(byte.temp + 50.0)
+    runs = (await reg_read(dut, SHORT)) >> 8 & 255
+    await reg_write(dut, INTERVAL, 200)
+    for _ in range(3000):
+        await RisingEdge(dut.clk)
+        if int(dut.training.short_zq_runs.value) > runs:
+            break
+    await ClockCycles(dut.clk, 20)
+    short = await reg_read(dut, SHORT)
+    cycles = short & 255
+    trained = await codes(dut)
+    expected = zq.short_zq(byte.comparator, calibration)
+    model_ns = zq.short_zq_ns(params)
+    record("short_zq_step", cycles=cycles, short_zq_ns=cycles * CORE_NS, model_short_zq_ns=model_ns,
+           pu_code=trained["pu_code"], pd_code=trained["pd_code"],
+           model_pu=expected["pu_code"], model_pd=expected["pd_code"])
+    check((short >> 8 & 255) > runs, "no short ZQ ran")
+    check((trained["pu_code"], trained["pd_code"]) == (expected["pu_code"], expected["pd_code"]),
+          f"codes {trained['pu_code']}/{trained['pd_code']}, model {expected['pu_code']}/{expected['pd_code']}")
+    check(cycles * CORE_NS <= model_ns + 4 * CORE_NS, f"short ZQ took {cycles} cycles, model {model_ns} ns")
+    check(cycles * CORE_NS <= 200.0, f"short ZQ took {cycles * CORE_NS} ns")
+    side.stop()
+
+
+@cocotb.test()
+async def train_params(dut):
+    """Training on one params file, for tb/train.py."""
+    path = os.environ.get("NISDQ_PARAMS")
+    check(path is not None, "NISDQ_PARAMS not set")
+    params = load_params(None)
+    byte = analog.Byte(params)
+    side = await start(dut, byte)
+    cycles = await wait_trained(dut, side)
+    flags = await status(dut)
+    result = await codes(dut)
+    result.update(status=sorted(flags), training_cycles=cycles, training_us=cycles * CORE_NS / 1000,
+                  corner=params.get("corner"))
+    with open(os.environ["NISDQ_CODES"], "w") as handle:
+        json.dump(result, handle, indent=1)
+    side.stop()
