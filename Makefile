@@ -3,13 +3,19 @@ PYTHON ?= python3
 CORNER ?= tt
 CONFIG := signoff/nisdq.toml
 
-.PHONY: lane write deps build test pending signoff check plots clean
+.PHONY: lane write logic reset-test deps build test pending signoff check plots clean
 
 lane: build
 	signoff sim $(CONFIG) lane --corner $(CORNER)
 
 write: build
 	signoff sim $(CONFIG) write --corner $(CORNER)
+
+logic: deps
+	signoff sim $(CONFIG) logic --corner tt
+
+reset-test:
+	$(PYTHON) tb/run.py --reset-only
 
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt

@@ -163,13 +163,14 @@ class Read:
 class Byte:
     """The analog side of the byte for the logic: ZQ comparator, DRAM, strobe path and slices."""
 
-    def __init__(self, params, seed=7, offset_lsb=0.0, pin="connected", channel_ps=0.0):
+    def __init__(self, params, seed=7, offset_lsb=0.0, pin="connected", channel_ps=0.0, dq_lag_ps=0.0):
         self.params = params
         self.strobe = Strobe(params)
         self.slicers = Slicers(params, seed)
         self.comparator = zq.Comparator(params, offset_lsb, pin)
         self.temp = float(params["temp"])
         self.channel_ps = float(channel_ps)
+        self.dq_lag_ps = float(dq_lag_ps)
         self.dram = dram.Dram()
         self.dead = False
         self.chatter_seed = seed
@@ -204,7 +205,7 @@ class Byte:
 
     def dq_mv(self, bit, pad_time, odt_ohm):
         """DQ of BIT at our pad at PAD_TIME; the bus idles at VDDQ outside a burst."""
-        arrival = pad_time - self.channel_ps - self.slicers.skew[bit]
+        arrival = pad_time - self.channel_ps - self.dq_lag_ps - self.slicers.skew[bit]
         burst = None if self.dead else self.dram.burst_at(arrival - self.strobe.dram_to_pad)
         if burst is None:
             return self.slicers.vddq

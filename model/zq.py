@@ -6,6 +6,7 @@ PIN_OHM = 240.0
 CODES = 32
 SPREAD_LIMIT = 7
 COMPARE_CYCLES = 2
+LOOP_CYCLES = 5  # the start, the wrap-up of each search and the hand-back to the sequencer
 CORE_NS = 2.0
 TRACK_COMPARES = 64
 PINS = ("connected", "open", "short")
@@ -246,8 +247,9 @@ def short_zq(comparator, calibration):
 def short_zq_ns(params, offset_lsb=0.0, step_c=50.0):
     """Time the tracking loop needs after a temperature step of STEP_C from calibration.
 
-    Every compare takes COMPARE_CYCLES core cycles of CORE_NS, and the count
-    of compares is the tracking loop's own for the drift of the leg tables.
+    Every compare takes COMPARE_CYCLES core cycles of CORE_NS, the count of
+    compares is the tracking loop's own for the drift of the leg tables, and
+    the loop adds LOOP_CYCLES of its own.
     """
     cold = Comparator(params, offset_lsb)
     calibration = calibrate(cold)
@@ -255,4 +257,4 @@ def short_zq_ns(params, offset_lsb=0.0, step_c=50.0):
     result = short_zq(hot, calibration)
     if not result["finished"]:
         raise ValueError("short ZQ does not settle within its compare limit")
-    return result["compares"] * COMPARE_CYCLES * CORE_NS
+    return (result["compares"] * COMPARE_CYCLES + LOOP_CYCLES) * CORE_NS

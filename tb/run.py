@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """The logic bench: every cocotb case on Icarus and the reset test, figures as name = value lines.
 
-    python3 tb/run.py [--cases NAME ...] [--folder DIR]
+    python3 tb/run.py [--cases NAME ...] [--folder DIR] [--reset-only]
 """
 
 import argparse
@@ -74,10 +74,20 @@ def reset_test(folder):
     return unknown
 
 
+def environment(folder):
+    """Variables for the simulation: the bench's own folder first on the Python path."""
+    path = [str(HERE)] + [part for part in os.environ.get("PYTHONPATH", "").split(os.pathsep) if part]
+    env = {"PYTHONPATH": os.pathsep.join(path)}
+    if "NISDQ_CORNERS" in os.environ:
+        env["NISDQ_CORNERS"] = os.environ["NISDQ_CORNERS"]
+    return env
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--cases", nargs="+", default=CASES, choices=CASES)
     parser.add_argument("--folder", default=str(ROOT / "build" / "logic"))
+    parser.add_argument("--reset-only", action="store_true", help="run the reset test alone")
     args = parser.parse_args(argv)
     folder = Path(args.folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
@@ -86,13 +96,15 @@ def main(argv=None):
         figures_file.unlink()
 
     started = time.time()
+    if args.reset_only:
+        unknown = reset_test(folder)
+        print(f"unknown_outputs = {unknown}")
+        return 1 if unknown else 0
+
     spicerun.progress("logic: building the logic and its testbench on Icarus")
     runner = build(folder)
-    env = {"LOGIC_FIGURES": str(figures_file), "PYTHONPATH": os.pathsep.join(
-        [str(HERE)] + [part for part in os.environ.get("PYTHONPATH", "").split(os.pathsep) if part])}
-    for name in ("NISDQ_CORNERS",):
-        if name in os.environ:
-            env[name] = os.environ[name]
+    env = environment(folder)
+    env["LOGIC_FIGURES"] = str(figures_file)
     spicerun.progress(f"logic: running {len(args.cases)} cases")
     outcome = run_cases(runner, folder, args.cases, env)
     spicerun.progress("logic: reset test")

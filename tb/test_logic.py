@@ -314,35 +314,36 @@ async def separate_reads(dut):
 
 @cocotb.test()
 async def bit_rotations(dut):
-    """Slip found again with the strobe moved one to three UI later than the first usable eye."""
+    """DQ 0 to 3 UI behind its strobe: the bit-slip step finds each rotation again."""
     byte = byte_for("tt")
     side = await start(dut, byte)
     await wait_trained(dut, side)
     trained = await codes(dut)
+
+    # The five-nibble window holds the word for a strobe 0 to 4 UI late, so
+    # the strobe is moved to the 4 UI eye and the DQ then lags it by 0 to 3 UI.
     delays = byte.strobe.rise_delay + byte.slicers.sample
-    first = trained["dqs_code"]
-    sample_ui = int(delays[first] // dram.UI)
+    sampled = int(delays[trained["dqs_code"]] // dram.UI)
+    target = delays[trained["dqs_code"]] + (4 - sampled) * dram.UI
+    check(target <= delays[-1], f"the delay line ends before the 4 UI eye ({target:.0f} ps)")
+    code = int(abs(delays - target).argmin())
+    await reg_write(dut, DQS, code)
     results = []
     for rotation in range(4):
-        target = delays[first] + rotation * dram.UI
-        if target > delays[-1]:
-            results.append((rotation, None, None))
-            continue
-        code = int(abs(delays - target).argmin())
-        await reg_write(dut, DQS, code)
+        byte.dq_lag_ps = rotation * dram.UI
         await reg_write(dut, CONTROL, 0b1010)
         for _ in range(400):
             await RisingEdge(dut.clk)
         flags = await status(dut)
         slip = (await codes(dut))["slip"]
         errors, bits = await read_checks(dut, isolated=2, seamless=4)
-        results.append((rotation, slip, errors))
-        check(not flags & {"slip_fail", "slip_timeout"}, f"rotation {rotation}: {sorted(flags)}")
-        check(errors == 0, f"rotation {rotation}: {errors} bits wrong with slip {slip}")
-        expected = [4 - (sample_ui + rotation)] * 8
-        check(slip == expected, f"rotation {rotation}: slip {slip}, expected {expected}")
-    record("bit_rotations", results=results, first_sample_ui=sample_ui)
-    check(all(result[1] is not None for result in results), "delay line too short for 3 UI")
+        results.append({"rotation_ui": rotation, "slip": slip, "read_errors": errors, "flags": sorted(flags)})
+    record("bit_rotations", dqs_code=code, results=results)
+    for result in results:
+        rotation = result["rotation_ui"]
+        check(not set(result["flags"]) & {"slip_fail", "slip_timeout"}, f"rotation {rotation}: {result['flags']}")
+        check(result["slip"] == [rotation] * 8, f"rotation {rotation}: slip {result['slip']}")
+        check(result["read_errors"] == 0, f"rotation {rotation}: {result['read_errors']} bits wrong")
     side.stop()
 
 
@@ -426,9 +427,8 @@ async def short_zq_step(dut):
     byte.set_temp(byte.temp + 50.0)
     runs = (await reg_read(dut, SHORT)) >> 8 & 255
     await reg_write(dut, INTERVAL, 200)
-    for _ in range(3000):
-        await RisingEdge(dut.clk)
-        if int(dut.training.short_zq_runs.value) > runs:
+    for _ in range(1000):
+        if ((await reg_read(dut, SHORT)) >> 8 & 255) > runs:
             break
     await ClockCycles(dut.clk, 20)
     short = await reg_read(dut, SHORT)
@@ -442,7 +442,7 @@ async def short_zq_step(dut):
     check((short >> 8 & 255) > runs, "no short ZQ ran")
     check((trained["pu_code"], trained["pd_code"]) == (expected["pu_code"], expected["pd_code"]),
           f"codes {trained['pu_code']}/{trained['pd_code']}, model {expected['pu_code']}/{expected['pd_code']}")
-    check(cycles * CORE_NS <= model_ns + 4 * CORE_NS, f"short ZQ took {cycles} cycles, model {model_ns} ns")
+    check(cycles * CORE_NS == model_ns, f"short ZQ took {cycles} cycles, model {model_ns} ns")
     check(cycles * CORE_NS <= 200.0, f"short ZQ took {cycles * CORE_NS} ns")
     side.stop()
 

@@ -1,0 +1,55 @@
+#!/usr/bin/env python3
+"""Train the logic on the model of one corner and write the codes it found.
+
+    python3 tb/train.py --params P.json --out codes.json [--folder DIR]
+
+The codes file holds pu_code, pd_code, vref_code, dqs_code, the gate's open
+and close positions (tx_clk count and phase of each), the slip of every bit,
+the status flags and the cycle count from reset to trained.
+"""
+
+import argparse
+import json
+import os
+import sys
+import time
+from pathlib import Path
+
+HERE = Path(__file__).resolve().parent
+sys.path.insert(0, str(HERE))
+
+import run  # noqa: E402
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--params", required=True)
+    parser.add_argument("--out", required=True)
+    parser.add_argument("--folder", default=str(run.ROOT / "build" / "train"))
+    args = parser.parse_args(argv)
+    params = Path(args.params).resolve()
+    out = Path(args.out).resolve()
+    with open(params) as handle:
+        json.load(handle)
+    if out.exists():
+        out.unlink()
+
+    folder = Path(args.folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    started = time.time()
+    run.spicerun.progress(f"train: building, then training on {params.name}")
+    runner = run.build(folder)
+    env = run.environment(folder)
+    env.update(NISDQ_PARAMS=str(params), NISDQ_CODES=str(out))
+    outcome = run.run_cases(runner, folder, ["train_params"], env)
+    if not outcome.get("train_params") or not out.exists():
+        print(f"training did not finish; see {folder / 'sim.log'}", file=sys.stderr)
+        return 1
+    codes = json.loads(out.read_text())
+    run.spicerun.progress(f"train: {codes['training_cycles']} core cycles, flags {codes['status']}, "
+                          f"{time.time() - started:.0f} s")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,211 @@
+import copy
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
+
+import analog  # noqa: E402
+import dram  # noqa: E402
+
+VDDQ = 0.7
+TO_PAD = 375.0
+
+
+def params():
+    """A byte with a 4 ps a code delay line from 100 ps and no mismatch."""
+    delays = [100.0 + 4.0 * code for code in range(128)]
+    legs = [400.0 - 8.0 * code for code in range(32)]
+    return {
+        "corner": "test", "vdd": 0.7, "vddq": VDDQ, "temp": 25.0,
+        "legs": {"pu_ohm": legs, "pd_ohm": legs, "hot_temp": 75.0,
+                 "pu_ohm_hot": legs, "pd_ohm_hot": legs},
+        "slicer": {"noise_mv": 0.0, "aperture_ps": 5.0, "sample_ps": 0.0, "decision_ps": 20.0,
+                   "offset_sigma_mv": 0.0},
+        "vref": {"low_frac": 0.45, "step_frac": 0.5 / 63, "settle_ns": 10.0, "error_mv": 0.0},
+        "strobe": {"rise_delay_ps": delays, "fall_delay_ps": delays, "duty_error_ps": 0.0,
+                   "tree_skew_ps": 0.0, "dram_to_pad_ps": TO_PAD,
+                   "static_window_ps": [420.0, 900.0],
+                   "gate_open_ps": [300.0, 425.0, 550.0, 675.0],
+                   "gate_close_ps": [300.0, 425.0, 550.0, 675.0]},
+    }
+
+
+def ideal_waveform(table, odt_ohm, bits, left, right, step=1e-12, lead=8):
+    """DQ at the pad with square edges, arriving TO_PAD after the DRAM, low at half VDDQ."""
+    ui = 125e-12
+    t = np.arange(-lead * ui, (len(bits) + 4) * ui + TO_PAD * 1e-12, step)
+    index = np.floor((t - TO_PAD * 1e-12) / ui).astype(int)
+    level = np.ones_like(t)
+    inside = (index >= 0) & (index < len(bits))
+    level[inside] = np.asarray(bits)[index[inside]]
+    return t, np.where(level > 0, VDDQ, VDDQ / 2)
+
+
+@pytest.fixture
+def byte(monkeypatch):
+    monkeypatch.setattr(analog, "read_waveform", ideal_waveform)
+    model = analog.Byte(params())
+    model.slicers.skew[:] = 0.0
+    return model
+
+
+def stream(result, bit):
+    """The bits of BIT in time order, from the nibbles after the stale first one."""
+    return [nibble[bit] >> k & 1 for _, nibble in result.nibbles[1:] for k in range(4)]
+
+
+# DRAM
+
+def test_pattern_is_prbs7_from_the_seed():
+    assert dram.pattern(0, 10) == [0, 0, 0, 0, 0, 0, 1, 0, 0, 0]
+    assert dram.pattern(3, 20) != dram.pattern(4, 20)
+
+
+def test_burst_edges():
+    burst = dram.Burst(0.0, 1)
+    edges = burst.strobe_edges()
+    assert len(edges) == 1 + 4 + 18
+    assert edges[0] == (1500.0, False)
+    assert edges[1] == (1500.0 + 4 * 125.0, True)
+    assert edges[-1] == (1500.0 + 25 * 125.0, False)
+    assert burst.release == 1500.0 + 27 * 125.0
+
+
+def test_seamless_reads_join_and_close_reads_raise():
+    memory = dram.Dram()
+    memory.read(0.0)
+    memory.read(2000.0)
+    assert len(memory.bursts) == 1 and memory.bursts[0].words == 2
+    memory.read(7500.0)
+    assert len(memory.bursts) == 2
+    with pytest.raises(dram.DramError):
+        memory.read(10000.0)
+
+
+# reads
+
+def test_clean_read_gives_the_word_behind_the_preamble(byte):
+    byte.dram.read(0.0)
+    vref = analog.VrefHistory(byte.slicers, 32)
+    # code 22 samples 188 ps after each strobe edge, 1.5 UI: one bit late
+    result = byte.read(1925.0, 4925.0, 22, vref, 20)
+    assert (result.extra, result.missing) == (0, 0)
+    assert sum(level for _, level in result.rx_clk) == 6
+    for bit in range(8):
+        assert stream(result, bit) == [1, 1, 1] + dram.pattern(bit, 16) + [1]
+    # two UI later the word moves two places
+    byte.finish(result)
+    byte.dram.read(20000.0)
+    result = byte.read(21925.0, 24925.0, 22 + 62, vref, 20)
+    assert stream(result, 5) == [1] + dram.pattern(5, 16) + [1, 1, 1]
+
+
+def test_nibble_order_puts_rx0_first(byte):
+    byte.dram.read(0.0)
+    result = byte.read(1925.0, 4925.0, 22, analog.VrefHistory(byte.slicers, 32), 20)
+    pattern = [1, 1, 1] + dram.pattern(2, 16) + [1]
+    nibbles = [nibble[2] for _, nibble in result.nibbles[1:]]
+    assert nibbles == [sum(pattern[4 * index + k] << k for k in range(4)) for index in range(5)]
+
+
+def test_early_gate_passes_chatter(byte):
+    byte.dram.read(0.0)
+    result = byte.read(1550.0, 4925.0, 22, analog.VrefHistory(byte.slicers, 32), 20)
+    assert result.extra > 2
+    assert result.missing == 0
+
+
+def test_late_gate_loses_the_first_rise_and_a_nibble(byte):
+    byte.dram.read(0.0)
+    result = byte.read(2425.0, 4925.0, 22, analog.VrefHistory(byte.slicers, 32), 20)
+    assert result.missing == 1
+    assert sum(level for _, level in result.rx_clk) == 5
+
+
+def test_early_close_loses_the_postamble(byte):
+    byte.dram.read(0.0)
+    result = byte.read(1925.0, 4675.0, 22, analog.VrefHistory(byte.slicers, 32), 20)
+    assert result.missing == 2
+    assert result.shut == pytest.approx(1500.0 + 23 * 125.0 + 420.0)
+
+
+def test_dead_strobe_gives_nothing(byte):
+    byte.dram.read(0.0)
+    byte.dead = True
+    result = byte.read(1925.0, 4925.0, 22, analog.VrefHistory(byte.slicers, 32), 20)
+    assert result.nibbles == [] and result.passed == []
+
+
+def test_vref_below_the_low_level_reads_all_ones(byte):
+    byte.dram.read(0.0)
+    result = byte.read(1925.0, 4925.0, 22, analog.VrefHistory(byte.slicers, 0), 20)
+    assert stream(result, 0) == [1] * 20
+
+
+def test_slicer_offset_moves_the_threshold(byte):
+    byte.dram.read(0.0)
+    byte.slicers.offset[3, :] = 40.0
+    # VrefDQ code 0 sits 35 mV below the low level, and 40 mV of offset lifts bit 3 above it
+    vref = analog.VrefHistory(byte.slicers, 0)
+    result = byte.read(1925.0, 4925.0, 22, vref, 20)
+    assert stream(result, 3) == [1, 1, 1] + dram.pattern(3, 16) + [1]
+    assert stream(result, 4) == [1] * 20
+
+
+def test_vref_settles_to_half_a_step_in_settle_ns():
+    slicers = analog.Slicers(params(), 1)
+    history = analog.VrefHistory(slicers, 0)
+    history.set(1000.0, 63)
+    step = slicers.vref_mv(1) - slicers.vref_mv(0)
+    target = slicers.vref_mv(63)
+    assert abs(history.at(11000.0) - target) == pytest.approx(step / 2, rel=1e-6)
+    assert abs(history.at(6000.0) - target) > 4 * step
+    assert history.at(500.0) == pytest.approx(slicers.vref_mv(0))
+
+
+def test_fixed_seed_draws():
+    first, second = analog.Slicers(params(), 3), analog.Slicers(params(), 3)
+    assert np.array_equal(first.skew, second.skew)
+    assert np.all(np.abs(first.skew) <= analog.SKEW_PS)
+    assert not np.array_equal(first.skew, analog.Slicers(params(), 4).skew)
+
+
+# garbled parameters
+
+def test_missing_or_garbled_parameters_raise():
+    table = params()
+    del table["strobe"]["fall_delay_ps"]
+    with pytest.raises(KeyError):
+        analog.Strobe(table)
+    table = params()
+    table["strobe"]["rise_delay_ps"] = table["strobe"]["rise_delay_ps"][:127]
+    with pytest.raises(ValueError):
+        analog.Strobe(table)
+    table = params()
+    table["strobe"]["dram_to_pad_ps"] = math.nan
+    with pytest.raises(ValueError):
+        analog.Strobe(table)
+    table = params()
+    table["strobe"]["static_window_ps"] = [900.0, 420.0]
+    with pytest.raises(ValueError):
+        analog.Strobe(table)
+    table = copy.deepcopy(params())
+    table["vref"]["settle_ns"] = 0.0
+    with pytest.raises(ValueError):
+        analog.Slicers(table, 1)
+    table = params()
+    table["slicer"]["sample_ps"] = "5"
+    with pytest.raises(ValueError):
+        analog.Slicers(table, 1)
+
+
+def test_codes_out_of_range_raise(byte):
+    byte.dram.read(0.0)
+    with pytest.raises(ValueError):
+        byte.read(1925.0, 4925.0, 128, analog.VrefHistory(byte.slicers, 32), 20)
+    with pytest.raises(ValueError):
+        analog.VrefHistory(byte.slicers, 64)
