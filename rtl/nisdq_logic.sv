@@ -80,11 +80,10 @@ module nisdq_logic (
   logic [23:0]  slip;
 
   // ZQ
-  logic         zq_start_full, zq_start_short, zq_busy, zq_done;
+  logic         zq_start_full, zq_start_short, zq_done;
   logic [4:0]   zq_pu_result, zq_pd_result;
   logic [19:0]  zq_results;
   logic         zq_range, zq_spread, zq_timeout;
-  logic [7:0]   zq_compares;
 
   // reads
   logic         test_start, test_done, test_timeout, test_pass;
@@ -172,15 +171,15 @@ module nisdq_logic (
     .clk(clk), .rst_n(core_rst_n), .start_full(zq_start_full), .start_short(zq_start_short),
     .zq_high(zq_high), .zq_pu_code(zq_pu_code), .zq_pd_code(zq_pd_code),
     .zq_select(zq_select), .zq_swap(zq_swap), .zq_sample(zq_sample),
-    .busy(zq_busy), .done(zq_done), .pu_code(zq_pu_result), .pd_code(zq_pd_result),
+    .done(zq_done), .pu_code(zq_pu_result), .pd_code(zq_pd_result),
     .results(zq_results), .range_flag(zq_range), .spread_flag(zq_spread),
-    .timeout(zq_timeout), .compares(zq_compares)
+    .timeout(zq_timeout)
   );
 
   sequencer training (
     .clk(clk), .rst_n(core_rst_n), .train(train), .slip_only(slip_only),
     .short_zq_enable(short_zq_enable), .short_zq_interval(short_zq_interval),
-    .read_latency(read_latency), .gate_open_position(reg_open), .write_active(write_active),
+    .read_latency(read_latency), .write_active(write_active),
     .zq_start_full(zq_start_full), .zq_start_short(zq_start_short), .zq_done(zq_done),
     .zq_pu_result(zq_pu_result), .zq_pd_result(zq_pd_result), .zq_range(zq_range),
     .zq_spread(zq_spread), .zq_timeout(zq_timeout),

@@ -13,7 +13,6 @@ module sequencer (
   input  logic         short_zq_enable,
   input  logic [15:0]  short_zq_interval,
   input  logic [4:0]   read_latency,
-  input  logic [6:0]   gate_open_position,
   input  logic         write_active,
 
   // ZQ

@@ -17,15 +17,13 @@ module zq_controller (
   output logic        zq_select,
   output logic        zq_swap,
   output logic        zq_sample,
-  output logic        busy,
   output logic        done,
   output logic [4:0]  pu_code,
   output logic [4:0]  pd_code,
   output logic [19:0] results,
   output logic        range_flag,
   output logic        spread_flag,
-  output logic        timeout,
-  output logic [7:0]  compares
+  output logic        timeout
 );
 
   localparam logic [6:0] COMPARE_LIMIT = 7'd64;
@@ -33,18 +31,18 @@ module zq_controller (
 
   typedef enum logic [1:0] {IDLE, SETTLE, SAMPLE, WRAP} phase_t;
 
-  phase_t     phase;
-  logic       tracking;
-  logic       search;      // 0 pull-up against the pin, 1 pull-down against the replica
-  logic [2:0] step;
-  logic [19:0] code;   // five bits for each search and swap state
+  phase_t      phase;
+  logic        tracking;
+  logic        search;           // 0 pull-up against the pin, 1 pull-down against the replica
+  logic [2:0]  step;
+  logic [19:0] code;             // one result for each search and swap state
   logic [4:0]  slot;
-  logic [1:0] up, moved, turned, finished;
-  logic [6:0] search_compares;
-  logic [4:0] trial;
-  logic       kept;
-  logic       last_bit;
-  logic [4:0] average;
+  logic [1:0]  up, moved, turned, finished;
+  logic [6:0]  search_compares;
+  logic [4:0]  trial;
+  logic        kept;
+  logic        last_bit;
+  logic [4:0]  average;
 
   // rounding of the swap average
   // Each search ends on the weak side of its threshold, so the crossing lies
@@ -83,7 +81,6 @@ module zq_controller (
   assign zq_pu_code = search ? pu_code : trial;
   assign zq_pd_code = search ? trial : pd_code;
   assign slot       = {search, zq_swap} * 5'd5;
-  assign busy       = phase != IDLE;
   assign results    = code;
 
   // The pull-up keeps a trial while the pin node is not above VDDQ/2, the
@@ -114,7 +111,6 @@ module zq_controller (
       range_flag      <= 1'b0;
       spread_flag     <= 1'b0;
       timeout         <= 1'b0;
-      compares        <= '0;
     end else begin
       done <= 1'b0;
       case (phase)
@@ -131,8 +127,7 @@ module zq_controller (
             finished        <= '0;
             search_compares <= '0;
             timeout         <= 1'b0;
-            compares        <= '0;
-            if (start_full)
+                  if (start_full)
               code <= '0;
           end
 
@@ -146,7 +141,6 @@ module zq_controller (
           logic       search_over;
           zq_sample <= 1'b0;
           phase     <= SETTLE;
-          compares  <= compares + 8'd1;
           search_compares <= search_compares + 7'd1;
           finished_now = finished;
 
