@@ -20,7 +20,7 @@ sys.path.insert(0, str(ROOT / "bench"))
 import spicerun  # noqa: E402
 
 CASES = [
-    "train_tt", "train_ss", "train_ff", "zq_pin_open", "zq_offset_plus", "zq_offset_minus",
+    "train_tt", "train_ss", "train_ff", "zq_pin_open", "zq_pin_short", "zq_offset_plus", "zq_offset_minus",
     "tx_start_phases", "separate_reads", "bit_rotations", "gate_early", "gate_late",
     "step_timeout", "short_zq_step",
 ]

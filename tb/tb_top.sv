@@ -36,14 +36,15 @@ module tb_top;
   logic         zq_high = 1'b0;
 
   // Both clocks come from one source: the core clock at 500 MHz, and tx_clk
-  // at 2 GHz started TX_PHASE periods after a core rise once reset is over.
+  // at 2 GHz, started tx_phase periods after a core rise whenever tx_run rises.
   always #1000 clk = ~clk;
 
-  initial begin
+  always begin
+    tx_clk = 1'b0;
     wait (tx_run);
     @(posedge clk);
     #(500 * tx_phase);
-    forever begin
+    while (tx_run) begin
       tx_clk = 1'b1;
       #250;
       tx_clk = 1'b0;

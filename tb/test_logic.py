@@ -6,6 +6,7 @@ import sys
 from pathlib import Path
 
 import cocotb
+from cocotb.simtime import get_sim_time
 from cocotb.triggers import ClockCycles, FallingEdge, RisingEdge
 
 HERE = Path(__file__).resolve().parent
@@ -231,6 +232,19 @@ async def zq_pin_open(dut):
     side.stop()
 
 
+@cocotb.test()
+async def zq_pin_short(dut):
+    byte = byte_for("tt", pin="short")
+    side = await start(dut, byte)
+    await wait_trained(dut, side)
+    flags = await status(dut)
+    trained = await codes(dut)
+    record("zq_pin_short", status=sorted(flags), pu_code=trained["pu_code"], pd_code=trained["pd_code"])
+    check("zq_range" in flags, f"shorted ZQ pin not flagged: {sorted(flags)}")
+    check((trained["pu_code"], trained["pd_code"]) == (16, 16), "reset ZQ codes not kept")
+    side.stop()
+
+
 async def zq_offset(dut, offset, name):
     byte = byte_for("tt", offset_lsb=offset)
     side = await start(dut, byte)
@@ -269,9 +283,13 @@ async def zq_offset_minus(dut):
 async def tx_start_phases(dut):
     """PRBS7 written from every bit, for the four start phases of tx_clk against the core clock."""
     worst = 0
+    offsets = []
     for phase in range(4):
         byte = byte_for("tt")
         side = await start(dut, byte, phase)
+        await RisingEdge(dut.tx_clk)
+        offsets.append(round(get_sim_time("ps") - 1000) % 2000 // 500)
+        check(offsets[-1] == phase, f"tx_clk started {offsets[-1]} periods after a core rise, not {phase}")
         await ClockCycles(dut.clk, 8)
         await reg_write(dut, CONTROL, 0b1100)
         streams = [[] for _ in range(8)]
@@ -291,7 +309,7 @@ async def tx_start_phases(dut):
         check(started and len(streams[0]) >= 400, f"phase {phase}: no write burst")
         check(errors == 0, f"phase {phase}: {errors} bits differ from the pattern")
         side.stop()
-    record("tx_start_phases", errors=worst, bits=8 * 4 * 4 * 40)
+    record("tx_start_phases", errors=worst, bits=8 * 4 * 4 * 40, start_offsets=offsets)
 
 
 @cocotb.test()
