@@ -65,8 +65,6 @@ module sequencer (
   output logic [7:0]   short_zq_runs
 );
 
-  import nisdq_pkg::*;
-
   localparam logic [1:0] GATE = 2'd0, SYNC = 2'd1, SHIFT = 2'd2, EXACT = 2'd3;
   localparam logic [3:0] SWEEP_WORDS = 4'd8, SLIP_WORDS = 4'd2;
   localparam logic [4:0] VREF_SETTLE = 5'd10;  // 20 ns of ladder settling
@@ -85,38 +83,40 @@ module sequencer (
                  CENTER_FAIL = 8, CENTER_TIMEOUT = 9, SLIP_FAIL = 10, SLIP_TIMEOUT = 11,
                  SHORT_ZQ_FLAG = 12, SHORT_ZQ_TIMEOUT = 13, ZQ_TIMEOUT = 14;
 
-  state_t     state;
-  phase_t     phase;
-  logic [6:0] index;
-  logic [4:0] settle;
+  state_t      state;
+  phase_t      phase;
+  logic [6:0]  index;
+  logic [4:0]  settle;
   logic [12:0] budget;
-  logic       counting;
+  logic        counting;
   logic [15:0] interval;
 
   // run tracking over a sweep
-  logic [6:0] run_start, run_length, best_start, best_length;
-  logic [4:0] run_value;
-  logic [6:0] complete_start, complete_length;
-  logic       seen_fail, have_complete;
-  logic [1:0] center_state;
-  logic [6:0] first_pass;
-  logic [3:0] coarse_start;
-  logic [2:0] shift_choice [8];
-  logic       slip_found;
+  logic [6:0]  run_start, run_length, best_start, best_length;
+  logic [4:0]  run_value;
+  logic [6:0]  complete_start, complete_length;
+  logic        seen_fail, have_complete;
+  logic [1:0]  center_state;
+  logic [6:0]  first_pass;
+  logic [3:0]  coarse_start;
+  logic [2:0]  shift_choice [8];
+  logic        slip_found;
 
   logic [12:0] step_limit;
   logic        pass;
   logic [6:0]  open_base, close_in_burst;
   logic [6:0]  run_length_next, run_start_next;
 
-  assign busy = state != IDLE && state != DONE && state != SHORT_ZQ && state != APPLY;
-  assign pass = test_pass;
+  assign busy      = state != IDLE && state != DONE && state != SHORT_ZQ && state != APPLY;
+  assign pass      = test_pass;
   assign open_base = (read_latency > 5'd1) ? {read_latency, 2'b00} - 7'd4 : 7'd4;
+
   // While the open is swept, the gate closes at one place in the middle of a
   // four-word burst, on a data fall and far from the released bus, so the
   // strobe rises counted change only with the open. The place is given from
   // the last read_cmd of the burst, three core cycles after the first.
   assign close_in_burst = (read_latency > 5'd3) ? {read_latency, 2'b00} - 7'd8 : 7'd4;
+
   assign run_start_next  = (run_length == '0) ? index : run_start;
   assign run_length_next = run_length + 7'd1;
 
@@ -259,7 +259,7 @@ module sequencer (
               trial_close <= close_in_burst;
             end
 
-          // open sweep with the close a fixed distance behind
+          // gate, then the strobe and VrefDQ sweeps and the slip
           OPEN:
             sweep_test(GATE, OPEN_WORDS, 5'd0);
 
