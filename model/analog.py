@@ -77,7 +77,6 @@ class Strobe:
         self.rise_to_gate = window[1] - 4 * UI
         self.open = _table(params, 4, "strobe", "gate_open_ps")
         self.close = _table(params, 4, "strobe", "gate_close_ps")
-        self.tree_skew = _number(params, "strobe", "tree_skew_ps")
 
 
 class Slicers:
@@ -115,6 +114,11 @@ class VrefHistory:
 
     def set(self, time, code):
         self.changes.append((float(time), self.slicers.vref_mv(code)))
+        # Fold all but the last few changes into the starting level; a read
+        # never reaches back past them.
+        if len(self.changes) > 9:
+            start = self.changes[-8][0]
+            self.changes = [(-math.inf, self.at(start - 1e-6))] + self.changes[-8:]
 
     def at(self, time):
         level = self.changes[0][1]
@@ -203,15 +207,6 @@ class Byte:
             self.waves[key] = (np.asarray(t) * 1e12, np.asarray(v) * 1e3)
         return self.waves[key]
 
-    def dq_mv(self, bit, pad_time, odt_ohm):
-        """DQ of BIT at our pad at PAD_TIME; the bus idles at VDDQ outside a burst."""
-        arrival = pad_time - self.channel_ps - self.dq_lag_ps - self.slicers.skew[bit]
-        burst = None if self.dead else self.dram.burst_at(arrival - self.strobe.dram_to_pad)
-        if burst is None:
-            return self.slicers.vddq
-        t, v = self.wave(bit, burst.words, odt_ohm)
-        return float(np.interp(arrival - burst.data, t, v))
-
     # strobe at the gate input
 
     def _chatter(self, start, stop):
@@ -286,32 +281,38 @@ class Byte:
         state = self.rest.copy()
         edges = self.gate_input(gate_open - 40 * UI, stop)
 
-        # dividers restart when the gate opens
+        # edges through the gate
+        passed = []
+        for time, rising, burst, kind in edges:
+            if time <= gate_open:
+                continue
+            passed.append((time, rising, self.pad_time(time, rising), kind))
+            if arm is not None and not rising and time >= arm:
+                result.shut = time
+                break
+        result.passed = passed
+        result.extra = sum(1 for edge in passed if edge[3] != "strobe")
+        clocks = np.array([pad + (rise_delay if rising else fall_delay) for _, rising, pad, _ in passed])
+        groups = np.array([0 if rising else 1 for _, rising, _, _ in passed], dtype=int)
+        decisions = self._decide(clocks, groups, vref, odt)
+
+        # dividers restart when the gate opens, and the demultiplexers follow them
         if state.rx_clk:
             result.rx_clk.append((gate_open, 0))
         rise_div = fall_div = 0
         state.fall_b = list(state.fall)
-        for time, rising, burst, kind in edges:
-            if time <= gate_open:
-                continue
-            if arm is not None and not rising and time >= arm:
-                result.shut = time
-            pad = self.pad_time(time, rising)
-            result.passed.append((time, rising, pad, kind))
-            if kind != "strobe":
-                result.extra += 1
+        for index, (time, rising, pad, kind) in enumerate(passed):
             if rising:
-                clock = pad + rise_delay
                 rise_div ^= 1
                 if rise_div:
                     nibble = [state.rise_a[bit] | state.fall_a[bit] << 1 | state.rise_b[bit] << 2
                               | state.fall_b[bit] << 3 for bit in range(BITS)]
-                    result.nibbles.append((clock, nibble))
+                    result.nibbles.append((clocks[index], nibble))
                 else:
                     state.fall_a = list(state.fall)
                 state.fall_b = list(state.fall)
-                result.rx_clk.append((clock, rise_div))
-                state.rise = self._decide(0, clock, vref, odt)
+                result.rx_clk.append((clocks[index], rise_div))
+                state.rise = decisions[index]
                 if fall_div:
                     state.rise_b = list(state.rise)
             else:
@@ -319,11 +320,9 @@ class Byte:
                 if fall_div:
                     state.rise_a = list(state.rise)
                     state.rise_b = list(state.rise)
-                state.fall = self._decide(1, pad + fall_delay, vref, odt)
+                state.fall = decisions[index]
                 if not rise_div:
                     state.fall_b = list(state.fall)
-            if result.shut is not None:
-                break
         state.rx_clk = rise_div
         result.rest = state
 
@@ -337,15 +336,32 @@ class Byte:
                              and (round(time, 3), rising) not in passed)
         return result
 
-    def _decide(self, edge, clock, vref, odt):
-        """The eight slicers of one edge group, clocked at CLOCK (pad time plus delay)."""
-        decisions = []
+    def _decide(self, clocks, groups, vref, odt):
+        """The slicers' decisions at each clock (pad time plus delay), eight bits an edge.
+
+        GROUPS holds 0 for the rise slicers and 1 for the fall slicers. The bus
+        idles at VDDQ outside a burst. The decisions hold no noise, aperture or
+        VrefDQ ripple, which the statistical eye accounts for.
+        """
+        if clocks.size == 0:
+            return []
+        sample = clocks + self.slicers.sample
+        # VrefDQ moves by far less than a step within the few ps of tree skew
+        reference = np.array([vref.at(time) for time in sample])
+        levels = np.full((clocks.size, BITS), self.slicers.vddq)
+        bursts = [] if self.dead else self.dram.bursts_between(
+            sample.min() - self.strobe.dram_to_pad - 20 * UI, sample.max())
         for bit in range(BITS):
-            sample = clock + self.slicers.sample + self.slicers.clock[bit, edge]
-            level = self.dq_mv(bit, sample, odt)
-            threshold = vref.at(sample) + self.slicers.offset[bit, edge]
-            decisions.append(int(level > threshold))
-        return decisions
+            arrival = (sample + self.slicers.clock[bit, groups] - self.channel_ps - self.dq_lag_ps
+                       - self.slicers.skew[bit])
+            source = arrival - self.strobe.dram_to_pad
+            for burst in bursts:
+                inside = (source >= burst.preamble) & (source < burst.release)
+                if inside.any():
+                    t, v = self.wave(bit, burst.words, odt)
+                    levels[inside, bit] = np.interp(arrival[inside] - burst.data, t, v)
+        threshold = reference[:, None] + self.slicers.offset[:, groups].T
+        return (levels > threshold).astype(int).tolist()
 
     def finish(self, result):
         """Keep what the slices hold after a session whose gate has shut."""

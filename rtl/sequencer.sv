@@ -69,7 +69,7 @@ module sequencer (
   localparam logic [3:0] SWEEP_WORDS = 4'd8, SLIP_WORDS = 4'd2;
   localparam logic [4:0] VREF_SETTLE = 5'd10;  // 20 ns of ladder settling
   localparam logic [3:0] OPEN_WORDS = 4'd4;
-  localparam logic [6:0] CLOSE_FIRST = 7'd16;
+  localparam logic [6:0] CLOSE_FIRST = 7'd13;
 
   typedef enum logic [3:0] {
     IDLE, ZQ, OPEN, CLOSE, COARSE, VREF, CENTER, SLIP, VERIFY, DONE, SHORT_ZQ, APPLY

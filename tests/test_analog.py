@@ -209,3 +209,16 @@ def test_codes_out_of_range_raise(byte):
         byte.read(1925.0, 4925.0, 128, analog.VrefHistory(byte.slicers, 32), 20)
     with pytest.raises(ValueError):
         analog.VrefHistory(byte.slicers, 64)
+
+
+def test_vref_history_folds_old_changes_exactly():
+    slicers = analog.Slicers(params(), 1)
+    history = analog.VrefHistory(slicers, 0)
+    for index in range(1, 21):
+        history.set(100000.0 * index, index)
+    history.set(2100000.0 + 500.0, 40)
+    assert len(history.changes) <= 9
+    assert history.at(2100000.0 + 400.0) == pytest.approx(slicers.vref_mv(20), abs=1e-6)
+    settled = history.at(2100000.0 + 500.0 + 10000.0)
+    step = slicers.vref_mv(1) - slicers.vref_mv(0)
+    assert abs(settled - slicers.vref_mv(40)) == pytest.approx(step * 20 / 126, rel=1e-3)
