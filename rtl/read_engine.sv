@@ -66,6 +66,7 @@ module read_engine (
   logic [7:0] sync_error;
   logic [4:0] shift_error [8];
   logic       word_valid;
+  logic       user_pop;
 
   assign idle       = state == READY && recovery == '0;
   assign user_ready = user_mode && idle && !test_start;
@@ -75,8 +76,8 @@ module read_engine (
   assign burst_edges = {1'b0, burst_rises} + {1'b0, burst_falls};
 
   // FIFO: drained before a test, read as words arrive
-  assign fifo_pop = !fifo_empty && (state == DRAIN || state == COLLECT || state == SETTLE
-                                    || (user_mode && state == READY));
+  assign user_pop = user_mode && (state == READY || (state == LAUNCH && !testing));
+  assign fifo_pop = !fifo_empty && (state == DRAIN || state == COLLECT || state == SETTLE || user_pop);
 
   // checkers
   for (genvar bit_index = 0; bit_index < 8; bit_index++) begin : check
@@ -116,6 +117,10 @@ module read_engine (
       read_data_valid <= 1'b0;
       if (recovery != '0)
         recovery <= recovery - 4'd1;
+      if (user_pop && word_valid) begin
+        read_data       <= fifo_word;
+        read_data_valid <= 1'b1;
+      end
 
       case (state)
         READY:
@@ -133,9 +138,6 @@ module read_engine (
             launched <= '0;
             received <= '0;
             state    <= LAUNCH;
-          end else if (user_mode && word_valid) begin
-            read_data       <= fifo_word;
-            read_data_valid <= 1'b1;
           end
 
         DRAIN:

@@ -47,9 +47,12 @@ def run_cases(runner, folder, cases, env):
     results = Path(folder) / "results.xml"
     if results.exists():
         results.unlink()
-    runner.test(test_module="test_logic", hdl_toplevel="tb_top", testcase=cases,
-                build_dir=folder, test_dir=folder, results_xml=str(results),
-                extra_env=env, log_file=Path(folder) / "sim.log")
+    try:
+        runner.test(test_module="test_logic", hdl_toplevel="tb_top", testcase=cases,
+                    build_dir=folder, test_dir=folder, results_xml=str(results),
+                    extra_env=env, log_file=Path(folder) / "sim.log")
+    except Exception as error:  # a crashed simulation leaves every case without a result
+        spicerun.progress(f"logic: the simulation ended abnormally: {error}")
     outcome = {}
     if results.exists():
         for case in ElementTree.parse(results).iter("testcase"):

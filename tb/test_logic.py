@@ -140,22 +140,30 @@ def expected_words(words):
     return result
 
 
-async def user_read(dut, words, limit=100):
-    """One burst of WORDS seamless reads from the user port; returns the words that came back."""
-    for _ in range(limit):
-        await FallingEdge(dut.clk)
-        if int(dut.read_ready.value):
-            break
-    check(int(dut.read_ready.value) == 1, "read port never ready")
-    dut.read_words.value = words - 1
-    dut.read_request.value = 1
-    await FallingEdge(dut.clk)
-    dut.read_request.value = 0
+async def user_read(dut, words, bursts=1, limit=100):
+    """BURSTS bursts of WORDS seamless reads from the user port, each issued as soon as the
+    port is ready; returns the words that came back."""
     received = []
-    for _ in range(40 + words):
-        await RisingEdge(dut.clk)
-        if int(dut.read_data_valid.value):
-            received.append(int(dut.read_data.value))
+
+    async def collect():
+        while True:
+            await RisingEdge(dut.clk)
+            if int(dut.read_data_valid.value):
+                received.append(int(dut.read_data.value))
+
+    collector = cocotb.start_soon(collect())
+    for _ in range(bursts):
+        for _ in range(limit):
+            await FallingEdge(dut.clk)
+            if int(dut.read_ready.value):
+                break
+        check(int(dut.read_ready.value) == 1, "read port never ready")
+        dut.read_words.value = words - 1
+        dut.read_request.value = 1
+        await FallingEdge(dut.clk)
+        dut.read_request.value = 0
+    await ClockCycles(dut.clk, 40 + words)
+    collector.cancel()
     return received
 
 
@@ -179,29 +187,52 @@ async def read_checks(dut, isolated=4, seamless=8):
     return errors, 128 * (isolated + seamless)
 
 
+def end(side):
+    """Stop the analog side; a command the DRAM could not serve fails the case."""
+    side.stop()
+    check(not side.errors, f"DRAM: {side.errors}")
+
+
 def byte_for(corner, **options):
     return analog.Byte(load_params(corner), **options)
 
 
 # cases
 
+STEPS = {1: "zq", 2: "gate", 3: "coarse", 4: "vref", 5: "center", 6: "slip"}
+
+
+async def watch_steps(dut, spans):
+    """Core cycles spent in each training step, from the sequencer's step number."""
+    step, since = 0, get_sim_time("ps")
+    while True:
+        await dut.dut.step.value_change
+        now = get_sim_time("ps")
+        if step in STEPS:
+            spans[STEPS[step]] = spans.get(STEPS[step], 0) + round((now - since) / 2000)
+        step, since = int(dut.dut.step.value), now
+
+
 async def train_corner(dut, corner):
     params = load_params(corner)
     byte = analog.Byte(params)
+    spans = {}
     side = await start(dut, byte)
+    watcher = cocotb.start_soon(watch_steps(dut, spans))
     cycles = await wait_trained(dut, side)
+    watcher.cancel()
     flags = await status(dut)
     trained = await codes(dut)
     expected = zq.calibrate(byte.comparator)
     errors, bits = await read_checks(dut)
     record(f"train_{corner}", training_cycles=cycles, training_us=cycles * CORE_NS / 1000,
-           read_errors=errors, read_bits=bits, status=sorted(flags), **trained)
+           step_cycles=spans, read_errors=errors, read_bits=bits, status=sorted(flags), **trained)
     check(cycles <= TRAIN_LIMIT, f"training took {cycles} cycles")
     check(not flags, f"status flags {sorted(flags)}")
     check((trained["pu_code"], trained["pd_code"]) == (expected["pu_code"], expected["pd_code"]),
           f"ZQ codes {trained['pu_code']}/{trained['pd_code']}, model {expected['pu_code']}/{expected['pd_code']}")
     check(errors == 0, f"{errors} of {bits} bits wrong after training")
-    side.stop()
+    end(side)
 
 
 @cocotb.test()
@@ -229,7 +260,7 @@ async def zq_pin_open(dut):
     record("zq_pin_open", status=sorted(flags), pu_code=trained["pu_code"], pd_code=trained["pd_code"])
     check("zq_range" in flags, f"open ZQ pin not flagged: {sorted(flags)}")
     check((trained["pu_code"], trained["pd_code"]) == (16, 16), "reset ZQ codes not kept")
-    side.stop()
+    end(side)
 
 
 @cocotb.test()
@@ -242,7 +273,7 @@ async def zq_pin_short(dut):
     record("zq_pin_short", status=sorted(flags), pu_code=trained["pu_code"], pd_code=trained["pd_code"])
     check("zq_range" in flags, f"shorted ZQ pin not flagged: {sorted(flags)}")
     check((trained["pu_code"], trained["pd_code"]) == (16, 16), "reset ZQ codes not kept")
-    side.stop()
+    end(side)
 
 
 async def zq_offset(dut, offset, name):
@@ -266,7 +297,7 @@ async def zq_offset(dut, offset, name):
           "averaged codes differ from the model")
     check(abs(pu_error) <= 1.5 and abs(pd_error) <= 1.5,
           f"pull-up {pu_error:.2f} LSB, pull-down {pd_error:.2f} LSB from 240 ohm")
-    side.stop()
+    end(side)
 
 
 @cocotb.test()
@@ -308,7 +339,7 @@ async def tx_start_phases(dut):
         worst = max(worst, errors)
         check(started and len(streams[0]) >= 400, f"phase {phase}: no write burst")
         check(errors == 0, f"phase {phase}: {errors} bits differ from the pattern")
-        side.stop()
+        end(side)
     record("tx_start_phases", errors=worst, bits=8 * 4 * 4 * 40, start_offsets=offsets)
 
 
@@ -325,9 +356,15 @@ async def separate_reads(dut):
         burst = side.sessions[-1] if side.sessions else None
         check(burst is None or (burst["extra"], burst["missing"]) == (0, 0),
               f"burst of {words} passed {burst}")
-    record("separate_reads", read_errors=errors, read_bits=bits)
+    # bursts one after the other as fast as the port takes them
+    for words, bursts in ((1, 6), (8, 3)):
+        errors += bit_errors(await user_read(dut, words, bursts), expected_words(words) * bursts)
+        bits += 128 * words * bursts
+    overflow = (await reg_read(dut, STATUS)) >> 19 & 1
+    record("separate_reads", read_errors=errors, read_bits=bits, fifo_overflow=overflow)
     check(errors == 0, f"{errors} of {bits} bits wrong")
-    side.stop()
+    check(overflow == 0, "read FIFO overflowed")
+    end(side)
 
 
 @cocotb.test()
@@ -362,7 +399,7 @@ async def bit_rotations(dut):
         check(not set(result["flags"]) & {"slip_fail", "slip_timeout"}, f"rotation {rotation}: {result['flags']}")
         check(result["slip"] == [rotation] * 8, f"rotation {rotation}: slip {result['slip']}")
         check(result["read_errors"] == 0, f"rotation {rotation}: {result['read_errors']} bits wrong")
-    side.stop()
+    end(side)
 
 
 async def gate_case(dut, name, channel_ps, force):
@@ -391,7 +428,7 @@ async def gate_case(dut, name, channel_ps, force):
            good_burst=good, forced=force, forced_burst=bad, forced_errors=forced_errors)
     check(bad is not None and (bad["extra"] or bad["missing"] or forced_errors),
           f"gate forced {force} positions passed clean: {bad}")
-    side.stop()
+    end(side)
 
 
 @cocotb.test()
@@ -431,7 +468,7 @@ async def step_timeout(dut):
     check("vref_timeout" in flags, f"no VrefDQ time-out: {sorted(flags)}")
     check(after == before, f"VrefDQ code changed from {before} to {after}")
     check(not flags & {"center_fail", "slip_fail", "gate_fail"}, f"later steps failed: {sorted(flags)}")
-    side.stop()
+    end(side)
 
 
 @cocotb.test()
@@ -462,7 +499,7 @@ async def short_zq_step(dut):
           f"codes {trained['pu_code']}/{trained['pd_code']}, model {expected['pu_code']}/{expected['pd_code']}")
     check(cycles * CORE_NS == model_ns, f"short ZQ took {cycles} cycles, model {model_ns} ns")
     check(cycles * CORE_NS <= 200.0, f"short ZQ took {cycles * CORE_NS} ns")
-    side.stop()
+    end(side)
 
 
 @cocotb.test()
@@ -480,4 +517,4 @@ async def train_params(dut):
                   corner=params.get("corner"))
     with open(os.environ["NISDQ_CODES"], "w") as handle:
         json.dump(result, handle, indent=1)
-    side.stop()
+    end(side)
