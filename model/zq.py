@@ -25,26 +25,26 @@ def _table(legs, key):
 def legs(params):
     """The leg tables of a params dict, checked."""
     table = params["legs"]
-    checked = {key: _table(table, key) for key in ("pu_ohm", "pd_ohm", "pu_ohm_hot", "pd_ohm_hot")}
-    temp, hot = float(params["temp"]), float(table["hot_temp"])
-    if not (math.isfinite(temp) and math.isfinite(hot)) or hot <= temp:
-        raise ValueError(f"hot_temp {hot} must lie above the corner's temperature {temp}")
-    checked.update(temp=temp, hot_temp=hot)
+    checked = {key: _table(table, key) for key in ("pu_ohm", "pd_ohm", "pu_ohm_step", "pd_ohm_step")}
+    temp, step = float(params["temp"]), float(table["step_temp"])
+    if not (math.isfinite(temp) and math.isfinite(step)) or step == temp:
+        raise ValueError(f"step_temp {step} must differ from the corner's temperature {temp}")
+    checked.update(temp=temp, step_temp=step)
     return checked
 
 
 def leg_ohm(params, side, code, temp=None):
-    """One leg at CODE, linear in temperature between the corner and hot tables."""
+    """One leg at CODE, linear in temperature between the corner's table and the one 50 C away."""
     if side not in ("pu", "pd"):
         raise ValueError(f"side must be pu or pd, not {side!r}")
     if not 0 <= code < CODES or int(code) != code:
         raise ValueError(f"code {code} is outside 0..{CODES - 1}")
     table = legs(params)
-    cold, hot = table[f"{side}_ohm"][code], table[f"{side}_ohm_hot"][code]
+    here, there = table[f"{side}_ohm"][code], table[f"{side}_ohm_step"][code]
     if temp is None:
-        return cold
-    weight = (float(temp) - table["temp"]) / (table["hot_temp"] - table["temp"])
-    return cold + (hot - cold) * weight
+        return here
+    weight = (float(temp) - table["temp"]) / (table["step_temp"] - table["temp"])
+    return here + (there - here) * weight
 
 
 def node_fraction(params, select, pu_code, pd_code, temp=None, pin="connected", pin_ohm=PIN_OHM):
@@ -245,15 +245,19 @@ def short_zq(comparator, calibration):
 
 
 def short_zq_ns(params, offset_lsb=0.0, step_c=50.0):
-    """Time the tracking loop needs after a temperature step of STEP_C from calibration.
+    """Time the tracking loop needs after a temperature rise of STEP_C from calibration.
+
+    Calibration runs at the lower of the corner's two table temperatures, so
+    at the slow corner (100 C) the legs are calibrated at 50 C and heat up.
 
     Every compare takes COMPARE_CYCLES core cycles of CORE_NS, the count of
     compares is the tracking loop's own for the drift of the leg tables, and
     the loop adds LOOP_CYCLES of its own.
     """
-    cold = Comparator(params, offset_lsb)
+    start = min(float(params["temp"]), float(params["legs"]["step_temp"]))
+    cold = Comparator(params, offset_lsb, temp=start)
     calibration = calibrate(cold)
-    hot = Comparator(params, offset_lsb, temp=cold.temp + step_c)
+    hot = Comparator(params, offset_lsb, temp=start + step_c)
     result = short_zq(hot, calibration)
     if not result["finished"]:
         raise ValueError("short ZQ does not settle within its compare limit")

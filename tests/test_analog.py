@@ -21,8 +21,8 @@ def params():
     legs = [400.0 - 8.0 * code for code in range(32)]
     return {
         "corner": "test", "vdd": 0.7, "vddq": VDDQ, "temp": 25.0,
-        "legs": {"pu_ohm": legs, "pd_ohm": legs, "hot_temp": 75.0,
-                 "pu_ohm_hot": legs, "pd_ohm_hot": legs},
+        "legs": {"pu_ohm": legs, "pd_ohm": legs, "step_temp": 75.0,
+                 "pu_ohm_step": legs, "pd_ohm_step": legs},
         "slicer": {"noise_mv": 0.0, "aperture_ps": 5.0, "sample_ps": 0.0, "decision_ps": 20.0,
                    "offset_sigma_mv": 0.0},
         "vref": {"low_frac": 0.45, "step_frac": 0.5 / 63, "settle_ns": 10.0, "error_mv": 0.0},

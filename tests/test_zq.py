@@ -15,17 +15,17 @@ def params(hot_shift=0):
     pu = [400.0 - 8.0 * code for code in range(32)]
     pd = [410.0 - 8.0 * code for code in range(32)]
     shifted = lambda table: [table[max(code - hot_shift, 0)] for code in range(32)]  # noqa: E731
-    return {"temp": 25.0, "legs": {"pu_ohm": pu, "pd_ohm": pd, "hot_temp": 75.0,
-                                   "pu_ohm_hot": shifted(pu), "pd_ohm_hot": shifted(pd)}}
+    return {"temp": 25.0, "legs": {"pu_ohm": pu, "pd_ohm": pd, "step_temp": 75.0,
+                                   "pu_ohm_step": shifted(pu), "pd_ohm_step": shifted(pd)}}
 
 
 def curved():
     """Legs whose step shrinks with the code, like the built trims."""
     pu = [120.0 + 4000.0 / (code + 12.0) for code in range(32)]
     pd = [118.0 + 4100.0 / (code + 12.5) for code in range(32)]
-    return {"temp": 0.0, "legs": {"pu_ohm": pu, "pd_ohm": pd, "hot_temp": 50.0,
-                                  "pu_ohm_hot": [value * 1.04 for value in pu],
-                                  "pd_ohm_hot": [value * 1.04 for value in pd]}}
+    return {"temp": 0.0, "legs": {"pu_ohm": pu, "pd_ohm": pd, "step_temp": 50.0,
+                                  "pu_ohm_step": [value * 1.04 for value in pu],
+                                  "pd_ohm_step": [value * 1.04 for value in pd]}}
 
 
 # nodes and decisions
@@ -161,7 +161,7 @@ def test_short_zq_follows_full_calibration_at_the_new_temperature():
 
 def test_missing_or_garbled_legs_raise():
     table = params()
-    del table["legs"]["pd_ohm_hot"]
+    del table["legs"]["pd_ohm_step"]
     with pytest.raises(KeyError):
         zq.leg_ohm(table, "pu", 3)
     table = params()
@@ -173,7 +173,7 @@ def test_missing_or_garbled_legs_raise():
     with pytest.raises(ValueError):
         zq.leg_ohm(table, "pd", 3)
     table = copy.deepcopy(params())
-    table["legs"]["hot_temp"] = 25.0
+    table["legs"]["step_temp"] = 25.0
     with pytest.raises(ValueError):
         zq.Comparator(table)
 
@@ -187,3 +187,15 @@ def test_bad_arguments_raise():
         zq.leg_ohm(params(), "pu", 32)
     with pytest.raises(ValueError):
         zq.Comparator(params(), math.inf)
+
+
+def test_slow_corner_calibrates_at_the_lower_table_and_heats_up():
+    # The slow corner sits at 100 C and its second table at 50 C. The same
+    # drift as params(hot_shift=3) seen from the other end must cost the same.
+    rising = params(hot_shift=3)
+    legs = rising["legs"]
+    falling = {"temp": 100.0, "legs": {"pu_ohm": legs["pu_ohm_step"], "pd_ohm": legs["pd_ohm_step"],
+                                       "step_temp": 50.0,
+                                       "pu_ohm_step": legs["pu_ohm"], "pd_ohm_step": legs["pd_ohm"]}}
+    assert zq.leg_ohm(falling, "pu", 10, temp=50.0) == pytest.approx(legs["pu_ohm"][10])
+    assert zq.short_zq_ns(falling) == pytest.approx(zq.short_zq_ns(rising))
