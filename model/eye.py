@@ -552,7 +552,8 @@ def common_phase(windows):
     return (max(left for left, _ in opened) + min(right for _, right in opened)) / 2
 
 
-def timing_margin(params, odt_ohm, vref_code, dqs_code=None, seed=1, bits=8, model=None):
+def timing_margin(params, odt_ohm, vref_code, dqs_code=None, seed=1, bits=8, model=None,
+                  offsets_mv=None, skews_ps=None):
     """Width left at 1e-12 for every slicer of the byte, after the timing losses.
 
     Each slicer decides at VrefDQ plus its own offset (drawn with SEED from
@@ -563,6 +564,11 @@ def timing_margin(params, odt_ohm, vref_code, dqs_code=None, seed=1, bits=8, mod
     windows, and what it keeps is twice its nearer window edge. From that we
     take one full delay step of its edge's table, the strobe duty error, the
     slicer aperture and the tree skew.
+
+    OFFSETS_MV (bits x 2, rise then fall) and SKEWS_PS (one a bit, DQ
+    arriving that much later) may be given so that the margin sees the same
+    byte as the bit-level model; otherwise the offsets are drawn from SEED
+    and the bits have no skew.
     """
     vddq = number(params, "vddq")
     sigma_mv = number(params, "slicer", "offset_sigma_mv")
@@ -580,7 +586,15 @@ def timing_margin(params, odt_ohm, vref_code, dqs_code=None, seed=1, bits=8, mod
 
     vref = vddq * (low_frac + vref_code * step_frac)
     band = vddq * step_frac / 2 + error_mv * 1e-3
-    offsets = np.random.default_rng(seed).normal(0.0, sigma_mv, (bits, len(GROUPS)))
+    if offsets_mv is None:
+        offsets = np.random.default_rng(seed).normal(0.0, sigma_mv, (bits, len(GROUPS)))
+    else:
+        offsets = np.asarray(offsets_mv, dtype=float)
+    skews = np.zeros(bits) if skews_ps is None else np.asarray(skews_ps, dtype=float)
+    if offsets.shape != (bits, len(GROUPS)) or skews.shape != (bits,):
+        raise ValueError(f"offsets must be {bits} x {len(GROUPS)} and skews {bits} values")
+    if not (np.all(np.isfinite(offsets)) and np.all(np.isfinite(skews))):
+        raise ValueError("offsets and skews must be finite")
 
     rows = []
     for bit in range(bits):
@@ -588,7 +602,10 @@ def timing_margin(params, odt_ohm, vref_code, dqs_code=None, seed=1, bits=8, mod
             threshold = vref + offsets[bit, index] * 1e-3
             phases, ber = model.bathtub(threshold - band, threshold + band)
             left, right = open_window(phases, ber, TARGET, model.centre)
+            # a bit whose DQ arrives late has its window late on the common strobe
+            left, right = left + skews[bit] * 1e-12, right + skews[bit] * 1e-12
             rows.append({"bit": bit, "group": group, "offset_mv": float(offsets[bit, index]),
+                         "skew_ps": float(skews[bit]),
                          "threshold_mv": threshold * 1e3, "left": left, "right": right})
     try:
         sample = common_phase([(row["left"], row["right"]) for row in rows])
@@ -613,8 +630,9 @@ def timing_margin(params, odt_ohm, vref_code, dqs_code=None, seed=1, bits=8, mod
         "sample_ps": (sample - model.centre) * 1e12,
         "vref_mv": vref * 1e3,
         "assumed": dict(getattr(model, "assumed", {}),
-                        offset_seed=seed,
+                        offset_seed=seed if offsets_mv is None else "given",
                         offset_sigma_mv=sigma_mv,
+                        byte_skew_ps=[float(value) for value in skews],
                         threshold_band_mv=band * 1e3,
                         threshold_band="half a VrefDQ step and the whole VrefDQ error at the decisions, either side",
                         delay_step_ps=steps,

@@ -436,3 +436,20 @@ def test_command_line(tmp_path, capsys):
     path.write_text("{garbled")
     with pytest.raises(json.JSONDecodeError):
         eye.main([str(path), "--vref-code", "33"])
+
+
+@pytest.mark.parametrize("late", [0, 5])
+def test_margin_loses_the_spread_of_the_byte_skew(late):
+    params = corner_params(vddq=VDDQ, offset_sigma_mv=0.0)
+    params["vref"]["low_frac"] = (VDDQ - AMPLITUDE / 2) / VDDQ - 32 * 0.5 / 63
+    model = sloped_model()
+    plain = eye.timing_margin(params, 48.0, 32, model=model)
+    skews = np.zeros(8)
+    skews[late], skews[7 - late] = 4.0, -4.0
+    skewed = eye.timing_margin(params, 48.0, 32, model=model, offsets_mv=np.zeros((8, 2)), skews_ps=skews)
+    assert skewed["margin_ps"] == pytest.approx(plain["margin_ps"] - 8.0, abs=0.3)
+    assert skewed["worst"]["bit"] in (late, 7 - late)
+    with pytest.raises(ValueError):
+        eye.timing_margin(params, 48.0, 32, model=model, skews_ps=np.zeros(7))
+    with pytest.raises(ValueError):
+        eye.timing_margin(params, 48.0, 32, model=model, skews_ps=np.full(8, np.nan))

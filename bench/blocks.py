@@ -1,0 +1,103 @@
+#!/usr/bin/env python3
+"""Block parameters of one corner for the model, from transistor runs of the blocks.
+
+    python3 bench/blocks.py --corner tt --out model/corners/tt.json
+"""
+
+import argparse
+import json
+import math
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+HERE = Path(__file__).resolve().parent
+sys.path.insert(0, str(HERE))
+
+import legs  # noqa: E402
+import slicer  # noqa: E402
+import spicerun  # noqa: E402
+import strobe  # noqa: E402
+
+CELLS = sorted(set(legs.CELLS) | set(slicer.CELLS) | set(strobe.CHARACTERISE_CELLS))
+PARTS = ("legs", "slicer", "vref", "strobe")
+
+
+def characterise(ctx):
+    """Every part of the model's parameters at the context's corner.
+
+    The legs run first, because the strobe's pads are terminated at the leg
+    code nearest 240 ohm. The trained code can differ by a few LSB, which
+    moves the strobe's pad levels by a few mV and its delay by well under a ps.
+    """
+    spicerun.progress(f"blocks: legs at {ctx.corner}")
+    leg_part = legs.characterise(ctx)
+    odt_code = legs.choose_code(np.array(leg_part["pu_ohm"]))
+
+    spicerun.progress(f"blocks: slicer, VrefDQ and strobe at {ctx.corner}, ODT at code {odt_code}")
+    with ThreadPoolExecutor(2) as pool:
+        receive = pool.submit(slicer.characterise, ctx)
+        strobe_part = pool.submit(strobe.characterise, ctx, odt_code)
+        receive, strobe_part = receive.result(), strobe_part.result()
+
+    params = {key: ctx.params[key] for key in ("vdd", "vddq", "temp", "rscale", "cscale")}
+    params = {"corner": ctx.corner} | params | {
+        "source": f"schematic transistors: bench/blocks.py at {ctx.corner}, strobe pads at ZQ code {odt_code}",
+        "legs": leg_part,
+        "slicer": receive["slicer"],
+        "vref": receive["vref"],
+        "strobe": strobe_part,
+    }
+    return check(params)
+
+
+def check(params):
+    """PARAMS if every part is there and every number in it is finite, else ValueError."""
+    missing = [part for part in PARTS if part not in params]
+    if missing:
+        raise ValueError(f"parameters lack {', '.join(missing)}")
+
+    def walk(value, where):
+        if isinstance(value, dict):
+            for key, item in value.items():
+                walk(item, f"{where}.{key}" if where else key)
+        elif isinstance(value, (list, tuple)):
+            for index, item in enumerate(value):
+                walk(item, f"{where}[{index}]")
+        elif isinstance(value, bool) or not isinstance(value, (int, float)):
+            if not isinstance(value, str):
+                raise ValueError(f"{where} is {value!r}, not a number")
+        elif not math.isfinite(value):
+            raise ValueError(f"{where} is not finite")
+
+    walk({part: params[part] for part in PARTS}, "")
+    return params
+
+
+def save(params, path):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps(check(params), indent=1) + "\n")
+    return path
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--corner", required=True)
+    parser.add_argument("--out", required=True)
+    parser.add_argument("--folder")
+    args = parser.parse_args(argv)
+    try:
+        ctx = spicerun.Context(folder=args.folder, corner=args.corner, cells=CELLS)
+    except spicerun.UnknownCorner as error:
+        parser.error(str(error))
+    params = characterise(ctx)
+    params["generator"] = "written by make corners (bench/blocks.py); do not edit"
+    print(f"wrote {save(params, args.out)}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
