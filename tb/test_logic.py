@@ -508,13 +508,14 @@ async def train_params(dut):
     path = os.environ.get("NISDQ_PARAMS")
     check(path is not None, "NISDQ_PARAMS not set")
     params = load_params(None)
-    byte = analog.Byte(params)
+    offset_lsb = float(os.environ.get("NISDQ_OFFSET_LSB", "0"))
+    byte = analog.Byte(params, offset_lsb=offset_lsb)
     side = await start(dut, byte)
     cycles = await wait_trained(dut, side)
     flags = await status(dut)
     result = await codes(dut)
     result.update(status=sorted(flags), training_cycles=cycles, training_us=cycles * CORE_NS / 1000,
-                  corner=params.get("corner"))
+                  corner=params.get("corner"), comparator_offset_lsb=offset_lsb)
     with open(os.environ["NISDQ_CODES"], "w") as handle:
         json.dump(result, handle, indent=1)
     end(side)

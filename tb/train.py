@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Train the logic on the model of one corner and write the codes it found.
 
-    python3 tb/train.py --params P.json --out codes.json [--folder DIR]
+    python3 tb/train.py --params P.json --out codes.json [--offset-lsb X] [--folder DIR]
 
 The codes file holds pu_code, pd_code, vref_code, dqs_code, the gate's open
 and close positions (tx_clk count and phase of each), the slip of every bit,
@@ -25,6 +25,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--params", required=True)
     parser.add_argument("--out", required=True)
+    parser.add_argument("--offset-lsb", type=float, default=0.0,
+                        help="ZQ comparator offset in LSB of the leg, either sign")
     parser.add_argument("--folder", default=str(run.ROOT / "build" / "train"))
     args = parser.parse_args(argv)
     params = Path(args.params).resolve()
@@ -40,7 +42,7 @@ def main(argv=None):
     run.spicerun.progress(f"train: building, then training on {params.name}")
     runner = run.build(folder)
     env = run.environment(folder)
-    env.update(NISDQ_PARAMS=str(params), NISDQ_CODES=str(out))
+    env.update(NISDQ_PARAMS=str(params), NISDQ_CODES=str(out), NISDQ_OFFSET_LSB=repr(args.offset_lsb))
     outcome = run.run_cases(runner, folder, ["train_params"], env)
     if not outcome.get("train_params") or not out.exists():
         print(f"training did not finish; see {folder / 'sim.log'}", file=sys.stderr)

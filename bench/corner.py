@@ -1,12 +1,13 @@
 #!/usr/bin/env python3
-"""Block parameters of one corner for the model, from transistor runs of the blocks.
+"""One corner for the model: block parameters from transistor runs, and the logic's training on them.
 
-    python3 bench/blocks.py --corner tt --out model/corners/tt.json
+    python3 bench/corner.py --corner tt --out model/corners/tt.json
 """
 
 import argparse
 import json
 import math
+import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -44,7 +45,7 @@ def characterise(ctx):
 
     params = {key: ctx.params[key] for key in ("vdd", "vddq", "temp", "rscale", "cscale")}
     params = {"corner": ctx.corner} | params | {
-        "source": f"schematic transistors: bench/blocks.py at {ctx.corner}, strobe pads at ZQ code {odt_code}",
+        "source": f"schematic transistors: bench/corner.py at {ctx.corner}, strobe pads at ZQ code {odt_code}",
         "legs": leg_part,
         "slicer": receive["slicer"],
         "vref": receive["vref"],
@@ -83,6 +84,57 @@ def save(params, path):
     return path
 
 
+# training
+
+ROOT = HERE.parent
+TRAIN = ROOT / "tb" / "train.py"
+ZQ_OFFSET_LSB = 3.0  # the plan's target for the ZQ comparator, until its transistor block exists
+DRIVER_LEGS = 7
+
+
+def train(params_path, folder, offset_lsb=0.0):
+    """Codes that the logic finds on the model of PARAMS_PATH, with the ZQ comparator offset given."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    out = folder / "codes.json"
+    command = [sys.executable, str(TRAIN), "--params", str(params_path), "--out", str(out),
+               "--offset-lsb", repr(float(offset_lsb)), "--folder", str(folder / "sim")]
+    spicerun.progress(f"training on the model, comparator offset {offset_lsb:+g} LSB")
+    done = subprocess.run(command, capture_output=True, text=True, timeout=900)
+    (folder / "train.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0 or not out.exists():
+        raise spicerun.SimulationError(f"training failed (exit {done.returncode}); see {folder / 'train.log'}")
+    codes = json.loads(out.read_text())
+    spicerun.progress(f"trained: {codes['training_cycles']} cycles, status {codes['status'] or 'clean'}")
+    return codes
+
+
+def driver_error(params, codes):
+    """Larger relative error of the pull-up and pull-down against 34 ohm at the trained codes."""
+    error = 0.0
+    for side in ("pu", "pd"):
+        ohm = params["legs"][f"{side}_ohm"][codes[f"{side}_code"]] / DRIVER_LEGS
+        error = max(error, abs(ohm / 34.0 - 1))
+    return error
+
+
+def train_both_signs(params_path, folder, offset_lsb=ZQ_OFFSET_LSB):
+    """Training with the comparator offset in either sign, and the sign that leaves the driver worse.
+
+    Returns (chosen codes, {sign: codes}). The transistor benches run on the
+    chosen codes, so they see the worse of the two calibrations.
+    """
+    params = json.loads(Path(params_path).read_text())
+    runs = {}
+    with ThreadPoolExecutor(2) as pool:
+        for sign in (+1, -1):
+            runs[sign] = pool.submit(train, params_path, Path(folder) / f"train_{'plus' if sign > 0 else 'minus'}",
+                                     sign * offset_lsb)
+        runs = {sign: future.result() for sign, future in runs.items()}
+    chosen = max(runs.values(), key=lambda codes: driver_error(params, codes))
+    return chosen, runs
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--corner", required=True)
@@ -94,7 +146,7 @@ def main(argv=None):
     except spicerun.UnknownCorner as error:
         parser.error(str(error))
     params = characterise(ctx)
-    params["generator"] = "written by make corners (bench/blocks.py); do not edit"
+    params["generator"] = "written by make corners (bench/corner.py); do not edit"
     print(f"wrote {save(params, args.out)}")
     return 0
 

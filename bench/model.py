@@ -1,0 +1,84 @@
+#!/usr/bin/env python3
+"""The model bench: blocks at the corner, the logic's training on the model, margin and short ZQ.
+
+Under signoff the corner comes from the environment; elsewhere give
+--corner NAME and, optionally, --folder DIR.
+"""
+
+import argparse
+import json
+import sys
+from pathlib import Path
+
+HERE = Path(__file__).resolve().parent
+ROOT = HERE.parent
+sys.path.insert(0, str(HERE))
+sys.path.insert(0, str(ROOT / "model"))
+
+import analog  # noqa: E402
+import corner  # noqa: E402
+import eye  # noqa: E402
+import spicerun  # noqa: E402
+import zq  # noqa: E402
+
+CORE_NS = 2.0
+
+
+def figures(params, runs, folder):
+    """Model figures for the codes of every training run; each row takes its worst."""
+    out = {"training_us": max(codes["training_cycles"] for codes in runs.values()) * CORE_NS / 1e3}
+    margins = []
+    for sign, codes in runs.items():
+        byte = analog.Byte(params)
+        odt = byte.odt_ohm(codes["pu_code"])
+        model = eye.StatisticalEye.from_channel(params, odt)
+        margin = eye.timing_margin(params, odt, codes["vref_code"], codes["dqs_code"], model=model,
+                                   offsets_mv=byte.slicers.offset, skews_ps=byte.slicers.skew)
+        margins.append((margin["margin_ps"], sign, codes, odt, model, margin))
+    worst_margin, sign, codes, odt, model, margin = min(margins, key=lambda entry: entry[0])
+    result = eye.statistical_eye(params, odt, margin["vref_mv"] * 1e-3, model=model)
+    assumed = result["assumed"]
+    out.update(
+        margin_ps=worst_margin,
+        margin_bit=margin["worst"]["bit"],
+        eye_height_1e12_mv=result["height_mv"],
+        eye_width_1e12_ps=result["width_ps"],
+        noise_mv_rms=assumed["slicer_noise_mv_rms"],
+        jitter_ps_rms=assumed["jitter_ps_rms"],
+        short_zq_ns=max(zq.short_zq_ns(params, offset) for offset in (corner.ZQ_OFFSET_LSB, -corner.ZQ_OFFSET_LSB)),
+    )
+    spicerun.progress(f"model: worst margin with the comparator offset {sign * corner.ZQ_OFFSET_LSB:+g} LSB, "
+                      f"bit {margin['worst']['bit']} {margin['worst']['group']}")
+    for name, value in margin["assumed"].items():
+        spicerun.progress(f"model assumes {name}: {value}")
+    title = f"read bathtub at {params['corner']}, model estimate at trained codes"
+    eye.bathtub_plot(Path(folder) / f"bathtub_{params['corner']}.png", result, title)
+    return out
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--corner")
+    parser.add_argument("--folder")
+    args = parser.parse_args(argv)
+    try:
+        ctx = spicerun.Context(folder=args.folder, corner=args.corner, cells=corner.CELLS)
+    except spicerun.UnknownCorner as error:
+        parser.error(str(error))
+
+    params = corner.characterise(ctx)
+    path = corner.save(params, Path(ctx.folder) / "params.json")
+    chosen, runs = corner.train_both_signs(path, ctx.folder)
+    for sign, codes in runs.items():
+        label = "plus" if sign > 0 else "minus"
+        for name in ("pu_code", "pd_code", "vref_code", "dqs_code"):
+            print(f"{label}_{name} = {codes[name]}")
+        print(f"{label}_status_flags = {len(codes['status'])}")
+    for name, value in figures(params, runs, ctx.folder).items():
+        print(f"{name} = {value:.6g}")
+    (Path(ctx.folder) / "codes.json").write_text(json.dumps(chosen, indent=1) + "\n")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
