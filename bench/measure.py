@@ -106,6 +106,61 @@ def sample_bits(t, v, threshold, times):
     return [int(bit) for bit in np.interp(times, t, v - level) > 0]
 
 
+def sampling_margins(t, v, threshold, samples, sent, t_first, ui, centre=None):
+    """Left and right sampling margin of a slicer at its own THRESHOLD.
+
+    Bit k of SENT occupies [t_first + k*ui, t_first + (k+1)*ui) at this node,
+    and a sample decides the bit whose slot centre (or the eye centre CENTRE
+    into the slot, when given) lies nearest to it. The left margin
+    of a bit is the time from the crossing into it to its sample, and the
+    right margin the time from its sample to the crossing out of it. Only
+    bits with a change on that side count, since a run of equal bits has no
+    edge there. A sample on the wrong side of the threshold counts minus its
+    distance to the nearest crossing on both sides.
+
+    Returns {"left": worst left (s), "right": worst right (s), "bits": bits judged}.
+    """
+    t, v = _waveform(t, v)
+    level = _reference(threshold, t)
+    sent = _bits(sent, "sent")
+    samples = np.atleast_1d(np.asarray(samples, dtype=float))
+    if samples.size == 0 or not np.all(np.isfinite(samples)):
+        raise ValueError("samples must be a non-empty set of finite times")
+    if not ui > 0:
+        raise ValueError("ui must be positive")
+    difference = v - level
+    above = difference > 0
+    index = np.nonzero(above[:-1] != above[1:])[0]
+    d0, d1 = difference[index], difference[index + 1]
+    crossings = t[index] - d0 * (t[index + 1] - t[index]) / (d1 - d0)
+
+    left, right, judged = [], [], 0
+    for sample in samples:
+        slot = int(np.round((sample - t_first - (ui / 2 if centre is None else centre)) / ui))
+        if not 1 <= slot < sent.size - 1 or not t[0] <= sample <= t[-1]:
+            continue
+        bit = sent[slot]
+        before = crossings[crossings <= sample]
+        after = crossings[crossings > sample]
+        wrong = (np.interp(sample, t, difference) > 0) != bool(bit)
+        if wrong:
+            distances = ([sample - before[-1]] if before.size else []) + ([after[0] - sample] if after.size else [])
+            nearest = min(distances) if distances else ui
+            left.append(-nearest)
+            right.append(-nearest)
+            judged += 1
+            continue
+        # A neighbour that never crossed (a runt) leaves no edge on that side.
+        if sent[slot - 1] != bit and before.size:
+            left.append(sample - before[-1])
+        if sent[slot + 1] != bit and after.size:
+            right.append(after[0] - sample)
+        judged += 1
+    if not left or not right:
+        raise ValueError("no sample has a bit change on both sides")
+    return {"left": float(min(left)), "right": float(min(right)), "bits": judged}
+
+
 def _crossing(phase, margin, inside, outside):
     # Phase where the margin passes zero between two neighbouring samples
     a, b = margin[outside], margin[inside]

@@ -325,3 +325,98 @@ def test_plot_eye_writes_png(tmp_path, pattern):
 
     with pytest.raises(ValueError):
         measure.plot_eye(tmp_path / "bad.png", t, v[:-1], VREF, UI, T_FIRST, 0.0, "bad")
+
+
+# sampling margins
+
+def ramped(bits, ui=125e-12, edge=20e-12, t_first=0.0, step=0.5e-12, high=1.0):
+    """NRZ of BITS with linear edges of EDGE centred on each slot boundary, levels 0 and HIGH."""
+    t = np.arange(t_first - ui, t_first + (len(bits) + 1) * ui, step)
+    levels = [bits[0]] + list(bits) + [bits[-1]]
+    v = np.zeros_like(t)
+    for index, time in enumerate(t):
+        slot = (time - t_first) / ui
+        k = int(np.floor(slot))
+        here = levels[min(max(k + 1, 0), len(levels) - 1)]
+        v[index] = here * high
+        into = (slot - k) * ui
+        if into < edge / 2 and k + 1 > 0:
+            before = levels[min(max(k, 0), len(levels) - 1)]
+            v[index] = (before + (here - before) * (0.5 + into / edge)) * high
+        elif into > ui - edge / 2:
+            after = levels[min(max(k + 2, 0), len(levels) - 1)]
+            v[index] = (here + (after - here) * (into - ui + edge / 2) / edge) * high
+    return t, v
+
+
+def test_sampling_margins_known_answer():
+    bits = [0, 1, 0, 1, 1, 0, 0, 1, 0, 1]
+    ui = 125e-12
+    t, v = ramped(bits, ui)
+    samples = (np.arange(len(bits)) + 0.5) * ui + 20e-12  # 20 ps late in every slot
+    result = measure.sampling_margins(t, v, 0.5, samples, bits, 0.0, ui)
+    assert result["left"] == pytest.approx(ui / 2 + 20e-12, abs=0.5e-12)
+    assert result["right"] == pytest.approx(ui / 2 - 20e-12, abs=0.5e-12)
+
+
+def test_sampling_margins_follow_the_threshold():
+    bits = [0, 1, 0, 1, 1, 0, 0, 1, 0, 1]
+    ui, edge = 125e-12, 20e-12
+    t, v = ramped(bits, ui, edge)
+    samples = (np.arange(len(bits)) + 0.5) * ui
+    # a threshold at 3/4 of the swing moves each crossing 5 ps into the high bit
+    result = measure.sampling_margins(t, v, 0.75, samples, bits, 0.0, ui)
+    assert result["left"] == pytest.approx(ui / 2 - edge / 4, abs=0.5e-12)
+    assert result["right"] == pytest.approx(ui / 2 - edge / 4, abs=0.5e-12)
+
+
+def test_sampling_margins_take_the_worst_in_either_order():
+    bits = [0, 1, 0, 1, 1, 0, 0, 1, 0, 1]
+    ui = 125e-12
+    t, v = ramped(bits, ui)
+    early = (np.arange(len(bits)) + 0.5) * ui
+    late = early.copy()
+    late[2] += 30e-12  # bit 2 sampled 30 ps late
+    for samples in (late, late[::-1]):
+        result = measure.sampling_margins(t, v, 0.5, samples, bits, 0.0, ui)
+        assert result["right"] == pytest.approx(ui / 2 - 30e-12, abs=0.5e-12)
+        assert result["left"] == pytest.approx(ui / 2, abs=0.5e-12)
+
+
+def test_sampling_margins_count_a_wrong_sample_negative():
+    bits = [0, 1, 0, 1, 1, 0, 0, 1, 0, 1]
+    ui = 125e-12
+    t, v = ramped(bits, ui)
+    v[(t > 0.9 * ui) & (t < 2.1 * ui)] = np.minimum(v[(t > 0.9 * ui) & (t < 2.1 * ui)], 0.4)  # bit 1 a runt
+    samples = (np.arange(len(bits)) + 0.5) * ui
+    result = measure.sampling_margins(t, v, 0.5, samples, bits, 0.0, ui)
+    # the nearest crossing to bit 1's sample is the first edge at 0, 1.5 UI away
+    assert result["left"] == pytest.approx(-1.5 * ui, abs=0.5e-12)
+    assert result["right"] == pytest.approx(-1.5 * ui, abs=0.5e-12)
+
+
+def test_sampling_margins_take_the_slot_from_the_eye_centre():
+    bits = [0, 1, 0, 1, 1, 0, 0, 1, 0, 1]
+    ui = 125e-12
+    t, v = ramped(bits, ui)
+    samples = (np.arange(len(bits)) + 0.9) * ui  # every sample 50 ps late
+    result = measure.sampling_margins(t, v, 0.5, samples, bits, 0.0, ui, centre=0.9 * ui)
+    assert result["right"] == pytest.approx(0.1 * ui, abs=0.5e-12)
+    assert result["left"] == pytest.approx(0.9 * ui, abs=0.5e-12)
+
+
+def test_sampling_margins_garbled_input_raises():
+    bits = [0, 1, 0, 1, 1, 0, 0, 1, 0, 1]
+    ui = 125e-12
+    t, v = ramped(bits, ui)
+    samples = (np.arange(len(bits)) + 0.5) * ui
+    with pytest.raises(ValueError):
+        measure.sampling_margins(t, v, 0.5, [], bits, 0.0, ui)
+    with pytest.raises(ValueError):
+        measure.sampling_margins(t, v[:-1], 0.5, samples, bits, 0.0, ui)
+    with pytest.raises(ValueError):
+        measure.sampling_margins(t, v, 0.5, samples, [0, 2, 1], 0.0, ui)
+    broken = t.copy()
+    broken[5] = np.nan
+    with pytest.raises(ValueError):
+        measure.sampling_margins(broken, v, 0.5, samples, bits, 0.0, ui)
