@@ -1,4 +1,3 @@
-import importlib.util
 import json
 import sys
 from pathlib import Path
@@ -11,11 +10,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
 
 import analog  # noqa: E402
 import dram  # noqa: E402
-
-# loaded by path, because the standard library has its own trace module
-_spec = importlib.util.spec_from_file_location("read_trace", Path(analog.__file__).with_name("trace.py"))
-trace = importlib.util.module_from_spec(_spec)
-_spec.loader.exec_module(trace)
+import training_map as trace  # noqa: E402
 
 VDDQ = 0.7
 TO_PAD = 375.0
