@@ -1,11 +1,14 @@
 """Run ngspice decks on the kit, inside or outside a signoff bench."""
 
+import copy
 import os
 import re
 import subprocess
 import sys
+import threading
 import time
 import tomllib
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -14,6 +17,8 @@ ROOT = Path(__file__).resolve().parent.parent
 PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7"
 OSDI = PDK / "models" / "osdi" / "bsimcmg.osdi"
 LIMITS = ROOT / "signoff" / "nisdq.limits.toml"
+WORKERS = 3  # ngspice processes a bench may run at once
+_DROPPED = object()
 
 # Lines of an ngspice log that void a run. A run that aborts can still exit 0.
 # A singular matrix during the operating point is not among them: ngspice
@@ -110,6 +115,13 @@ class Context:
         """Write deck NAME.sp in the run folder, run it, and return the log."""
         return run_deck(self.folder, name, deck, timeout)
 
+    def child(self, name):
+        """The same corner and netlist, run in the subfolder NAME."""
+        other = copy.copy(self)
+        other.folder = self.folder / name
+        other.folder.mkdir(parents=True, exist_ok=True)
+        return other
+
 
 def run_deck(folder, name, deck, timeout=1800):
     """Write deck NAME.sp in FOLDER, run ngspice on one thread, and return the log."""
@@ -143,6 +155,37 @@ def run_deck(folder, name, deck, timeout=1800):
     if re.search(r"^\s*\.tran\b", deck, re.MULTILINE | re.IGNORECASE) and "No. of Data Rows" not in text:
         raise SimulationError(f"{name}: the transient wrote no data (see {log})")
     return text
+
+
+def run_parallel(jobs, workers=WORKERS):
+    """Call each job (a function of no arguments) on at most WORKERS threads.
+
+    Returns the results in the order of JOBS. Every job must run its decks in
+    its own folder. Once a job fails, no further job starts, the running ones
+    finish, and the first failure in the order of JOBS is raised.
+    """
+    jobs = list(jobs)
+    if not 1 <= workers <= WORKERS:
+        raise ValueError(f"{workers} workers; a bench runs 1 to {WORKERS} decks at once")
+    if not all(callable(job) for job in jobs):
+        raise TypeError("every job must be callable")
+    failed = threading.Event()
+
+    def guarded(job):
+        if failed.is_set():
+            return _DROPPED
+        try:
+            return job()
+        except BaseException:
+            failed.set()
+            raise
+
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        futures = [pool.submit(guarded, job) for job in jobs]
+    for future in futures:
+        if future.exception() is not None:
+            raise future.exception()
+    return [future.result() for future in futures]
 
 
 def progress(message):

@@ -1,4 +1,5 @@
 import sys
+import threading
 from pathlib import Path
 
 import numpy as np
@@ -92,3 +93,62 @@ def test_waveform_file_checks(tmp_path):
     nan.write_text("0 nan\n1e-12 2\n")
     with pytest.raises(spicerun.SimulationError):
         spicerun.read_wrdata(nan, ["out"])
+
+
+# run_parallel
+
+def test_parallel_results_keep_the_order_of_the_jobs():
+    jobs = [lambda value=value: value * value for value in (3, 1, 2)]
+    assert spicerun.run_parallel(jobs, 2) == [9, 1, 4]
+
+
+def test_parallel_never_exceeds_its_workers():
+    lock = threading.Lock()
+    running = [0]
+    most = [0]
+    both = threading.Barrier(2)
+
+    def job():
+        with lock:
+            running[0] += 1
+            most[0] = max(most[0], running[0])
+        both.wait(timeout=10)
+        with lock:
+            running[0] -= 1
+
+    spicerun.run_parallel([job] * 4, 2)
+    assert most[0] == 2
+
+
+def test_parallel_raises_the_first_failure_and_drops_later_jobs():
+    started = []
+
+    def fail(name):
+        started.append(name)
+        raise spicerun.SimulationError(name)
+
+    jobs = [lambda: started.append("a") or "a", lambda: fail("b"), lambda: fail("c"),
+            lambda: started.append("d")]
+    with pytest.raises(spicerun.SimulationError, match="b"):
+        spicerun.run_parallel(jobs, 1)
+    assert started == ["a", "b"]
+
+
+def test_parallel_refuses_a_bad_pool_or_job():
+    with pytest.raises(ValueError):
+        spicerun.run_parallel([lambda: 1], 4)
+    with pytest.raises(ValueError):
+        spicerun.run_parallel([lambda: 1], 0)
+    with pytest.raises(TypeError):
+        spicerun.run_parallel([lambda: 1, "rc"], 2)
+
+
+def test_parallel_decks_run_in_their_own_folders(tmp_path):
+    ctx = context(tmp_path)
+    first, second = ctx.child("first"), ctx.child("second")
+    slow = RC.replace("1k", "2k")
+    logs = spicerun.run_parallel([lambda: first.run("rc", RC), lambda: second.run("rc", slow)], 2)
+    taus = [spicerun.measures(log)["tau"] - 10.5e-12 for log in logs]
+    assert taus == [pytest.approx(10e-12, abs=1e-12), pytest.approx(20e-12, abs=1e-12)]
+    assert (tmp_path / "first" / "rc.sp").exists() and (tmp_path / "second" / "rc.sp").exists()
+    assert first.header == ctx.header and first.corner == ctx.corner
