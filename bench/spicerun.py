@@ -190,7 +190,9 @@ def run_parallel(jobs, workers=WORKERS):
 
 def progress(message):
     """One line on stderr, with the wall-clock time, for the bench logs."""
-    print(f"{time.strftime('%H:%M:%S')} {message}", file=sys.stderr, flush=True)
+    # one write a line, so that lines from decks run side by side stay whole
+    sys.stderr.write(f"{time.strftime('%H:%M:%S')} {message}\n")
+    sys.stderr.flush()
 
 
 def measures(log):
@@ -228,3 +230,17 @@ def read_wrdata(path, names):
     for index, name in enumerate(names):
         out[name] = data[:, 2 * index + 1]
     return out
+
+
+def distinct_times(wave):
+    """A waveform dict from read_wrdata without samples that repeat the time before them.
+
+    After a breakpoint ngspice can take steps far below a femtosecond, and
+    wrdata prints eight digits, so two samples can show one time.
+    """
+    time = np.asarray(wave["time"], dtype=float)
+    step = np.diff(time)
+    if np.any(step < 0):
+        raise SimulationError("time runs backwards")
+    keep = np.concatenate([[True], step > 0])
+    return {name: np.asarray(values)[keep] for name, values in wave.items()}

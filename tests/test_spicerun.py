@@ -152,3 +152,20 @@ def test_parallel_decks_run_in_their_own_folders(tmp_path):
     assert taus == [pytest.approx(10e-12, abs=1e-12), pytest.approx(20e-12, abs=1e-12)]
     assert (tmp_path / "first" / "rc.sp").exists() and (tmp_path / "second" / "rc.sp").exists()
     assert first.header == ctx.header and first.corner == ctx.corner
+
+
+# distinct_times
+
+def test_repeated_times_are_dropped_with_their_samples():
+    wave = {"time": np.array([0.0, 1e-12, 1e-12, 2e-12]), "out": np.array([0.0, 0.5, 0.6, 1.0])}
+    clean = spicerun.distinct_times(wave)
+    assert list(clean["time"]) == [0.0, 1e-12, 2e-12]
+    assert list(clean["out"]) == [0.0, 0.5, 1.0]
+
+
+def test_distinct_times_refuses_time_running_backwards():
+    wave = {"time": np.array([0.0, 2e-12, 1e-12]), "out": np.zeros(3)}
+    with pytest.raises(spicerun.SimulationError):
+        spicerun.distinct_times(wave)
+    with pytest.raises(KeyError):
+        spicerun.distinct_times({"out": np.zeros(3)})
