@@ -47,6 +47,15 @@ SERIAL_LATENCY = 495e-12  # word launch to its first bit at the mux2to1 output
 CAPTURE_SETUP = 15e-12
 CAPTURE_HOLD = 15e-12
 MAX_STEP = "1p"
+# The lane and write decks step at most 2 ps. Against 1 ps at ss it moved the
+# strobe edges by 0.6 ps, but no margin by more than 0.5 ps and no eye figure by
+# more than 0.6 %.
+LANE_STEP = "2p"
+LANE_DECKS = 3
+HISTORY = 24  # bits of the burst a lane deck carries ahead of its own
+FUTURE = 4  # bits a lane deck carries after its own
+LAG = 2  # UI from a bit at the slicer input to the demultiplexer and rx_clk edges that take it
+T_LANE = 2.0e-9  # static preamble of the lane decks, two tx_clk periods ahead of the gate bench's
 RAMP = 100e-12
 SUPPLIES = {
     "vdd_slice": "vdd", "vddq_dq": "vddq", "vdd_strobe": "vdd", "vddq_dqs": "vddq",
@@ -54,6 +63,14 @@ SUPPLIES = {
     "vtie": "vdd",
 }
 OPTIONS = ".option klu\n"  # several times faster than the default solver on the lane
+# The lane and write decks converge to 1 nA and 10 uV. Their signals are
+# microamps and millivolts, and the default 1 pA and 1 uV cost 5 % more
+# iterations without moving an edge by 0.01 ps.
+TOLERANCES = ".option abstol=1e-9 vntol=1e-5\n"
+PROBES = ["dq", "vref7", "dqs_t", "dqs_c", "rx_clk", "rx0", "rx1", "rx2", "rx3",
+          "xslice.bit_rise", "xslice.bit_fall", "ph_rise", "ph_fall"]
+PROBES += [f"ck_r{index}" for index in range(SLICES)] + [f"ck_f{index}" for index in range(SLICES)]
+METERED = ["vdd_slice", "vddq_dq", "vdd_strobe", "vddq_dqs", "vddq_vref", "vdd_clock"]
 
 LEVELS = [ROOT / "spice" / "dq_slice.sp", ROOT / "spice" / "strobe_path.sp"]
 DRAM_MODEL = ROOT / "bench" / "dram.sp"
@@ -132,10 +149,14 @@ class Burst:
             pattern = [1 - bit for bit in pattern]
         return nrz(pattern, self.t_preamble, UI, 0.0, vddq, EDGE, vddq)
 
-    def dq(self, vddq, bits=None):
-        return nrz(self.bits if bits is None else bits, self.t_data, UI, 0.0, vddq, EDGE, vddq)
+    def dq(self, vddq, bits=None, before=()):
+        """A DQ-like line: BITS from t_data, with the bits BEFORE just ahead of them."""
+        bits = list(self.bits if bits is None else bits)
+        return nrz(list(before) + bits, self.t_data - len(before) * UI, UI, 0.0, vddq, EDGE, vddq)
 
-    def enable(self, vddq):
+    def enable(self, vddq, from_start=False):
+        if from_start:
+            return [(0.0, vddq), (self.t_release, vddq), (self.t_release + 5e-12, 0.0)]
         start = self.t_preamble - EDGE
         return [(0.0, 0.0), (start - 5e-12, 0.0), (start, vddq),
                 (self.t_release, vddq), (self.t_release + 5e-12, 0.0)]
@@ -274,26 +295,183 @@ def choose_gate(timing, t_preamble, t_close_window, margin=20e-12):
 
 # read lane
 
+def split_burst(count, decks=LANE_DECKS, history=HISTORY, future=FUTURE):
+    """Bit ranges (first, own, own_end, end) of the decks that carry one burst side by side.
+
+    Each deck owns bits own..own_end-1, and carries HISTORY bits before them
+    and FUTURE bits after them, so that the channel and the receiver see the
+    bits around its own. Decks are whole nibbles and about equally long.
+    """
+    if count <= 0 or any(value < 0 or value % 4 for value in (count, history, future)):
+        raise ValueError(f"{count} bits with {history} and {future} around each deck are not whole nibbles")
+    if int(decks) != decks or decks < 1:
+        raise ValueError(f"cannot split a burst into {decks!r} decks")
+    length = -(-(count + (history + future) * (decks - 1)) // (4 * decks)) * 4
+    ranges = []
+    own = 0
+    for index in range(decks):
+        first = max(own - history, 0)
+        if index == decks - 1:
+            own_end = end = count
+        else:
+            end = min(first + length, count)
+            own_end = end - future
+        if own_end <= own:
+            raise ValueError(f"{count} bits leave deck {index} of {decks} with none of its own")
+        ranges.append((first, own, own_end, end))
+        own = own_end
+    return ranges
+
+
+def merge_reads(count, ranges, wrongs):
+    """Flags of the whole burst from each deck's flags: a bit is wrong if any deck misread it."""
+    if len(ranges) != len(wrongs):
+        raise ValueError(f"{len(ranges)} decks but {len(wrongs)} sets of flags")
+    wrong = np.zeros(count, dtype=bool)
+    read = np.zeros(count, dtype=bool)
+    for (first, _, _, end), flags in zip(ranges, wrongs):
+        flags = np.asarray(flags, dtype=bool)
+        if flags.shape != (end - first,):
+            raise ValueError(f"deck of bits {first}..{end - 1} gave {flags.size} flags")
+        wrong[first:end] |= flags
+        read[first:end] = True
+    if not read.all():
+        raise ValueError("some bits of the burst were in no deck")
+    return wrong
+
+
+def stitch(pieces):
+    """One waveform from pieces (time, shift, start, stop, *values).
+
+    Each piece keeps its samples with start <= time + shift < stop, moved by
+    SHIFT. The windows must follow one another without a gap or an overlap.
+    """
+    times, columns = [], []
+    for index, (time, shift, start, stop, *values) in enumerate(pieces):
+        if index and not np.isclose(start, pieces[index - 1][3], rtol=0, atol=1e-15):
+            raise ValueError(f"piece {index} starts at {start:.4g} s, not where the last one stopped")
+        moved = np.asarray(time, dtype=float) + shift
+        keep = (moved >= start) & (moved < stop)
+        if np.count_nonzero(keep) < 2:
+            raise ValueError(f"piece {index} has no samples in {start:.4g}..{stop:.4g} s")
+        times.append(moved[keep])
+        columns.append([np.asarray(value, dtype=float)[keep] for value in values])
+    if not times:
+        raise ValueError("nothing to stitch")
+    return [np.concatenate(times)] + [np.concatenate(group) for group in zip(*columns)]
+
+
 def read_lane(ctx, folder, count=BITS):
     vddq = ctx.params["vddq"]
     vdd = ctx.params["vdd"]
     figures = {}
 
-    driver = legs.driver_figures(ctx)
+    # characterisation, the delay table beside the legs and gate timing
+    def legs_and_gate():
+        child = ctx.child("gate")
+        driver = legs.driver_figures(child)
+        return driver, gate_timing(child, child.folder, driver["pu_code"])
+
+    table, (driver, timing) = spicerun.run_parallel(
+        [lambda: strobe.delay_table(ctx.child("delay")), legs_and_gate])
     pu_code, pd_code = driver["pu_code"], driver["pd_code"]
     vref_code = choose_vref_code(vddq, driver["odt_ohm"], line_ohms=channel.dc_resistance())
-    table = strobe.delay_table(ctx)
-    timing = gate_timing(ctx, folder, pu_code)
+    delay_code = choose_delay_code(np.asarray(table["delays_ps"]) * 1e-12, UI / 2 + SLICER_APERTURE)
     channel_delay = timing["dram_to_rx"]
 
-    data = measure.prbs7(count, SEEDS["dq"])
-    burst = Burst(T_PREAMBLE, data)
-    delay_code = choose_delay_code(np.asarray(table["delays_ps"]) * 1e-12, UI / 2 + SLICER_APERTURE)
-    last_fall = burst.t_data + (len(data) - 1) * UI + channel_delay
-    gate = choose_gate(timing, T_PREAMBLE, (last_fall, last_fall + 2 * UI))
-
+    # One deck of the whole burst would outrun the bench's time limit, so
+    # three decks run side by side, each with its own preamble and the bits
+    # around its own, and their waveforms are joined on bit edges. The
+    # channel's slowest dielectric branch (1.6 ns) remembers about 40 bits,
+    # and eight bits of history left a deck's first bits up to 12 mV off, so
+    # DQ and both neighbours also carry the bits before each deck's burst from
+    # the start of its run. VrefDQ drifts as the slicers run, which the 24 bits
+    # of each deck's burst ahead of its own bits follow only in part.
+    ahead = int((T_LANE + 4 * TCK - RAMP) / UI)
+    streams = {"dq": measure.prbs7(count, SEEDS["dq"]),
+               "left": measure.prbs7(count, SEEDS["left"]),
+               "right": measure.prbs7(count, SEEDS["right"])}
+    streams.update({f"load{index}": measure.prbs7(count, seed) for index, seed in enumerate(LOAD_SEEDS)})
+    ranges = split_burst(count, LANE_DECKS, HISTORY, FUTURE)
+    middle = count // 2
+    plans = []
+    for index, (first, own, own_end, end) in enumerate(ranges):
+        burst = Burst(T_LANE, streams["dq"][first:end])
+        last_fall = burst.t_data + (end - first - 1) * UI + channel_delay
+        gate = choose_gate(timing, T_LANE, (last_fall, last_fall + 2 * UI))
+        plans.append({"burst": burst, "gate": gate, "own": (own - first, own_end - first),
+                      "first": index == 0, "last": index == len(ranges) - 1,
+                      "middle": middle - first if own <= middle < own_end else None,
+                      "before": {name: streams[name][max(first - ahead, 0):first]
+                                 for name in ("dq", "left", "right")},
+                      "streams": {name: bits[first:end] for name, bits in streams.items()}})
+    if len({plan["gate"]["phase"] for plan in plans}) != 1:
+        raise ValueError("the decks of one burst chose different gate phases")
     figures.update(pu_code=pu_code, pd_code=pd_code, vref_code=vref_code,
-                   dqs_code=delay_code, gate_phase=gate["phase"])
+                   dqs_code=delay_code, gate_phase=plans[0]["gate"]["phase"])
+
+    codes = {"pu": pu_code, "pd": pd_code, "vref": vref_code, "delay": delay_code}
+    children = [ctx.child(f"lane{index}") for index in range(len(plans))]
+    spicerun.run_parallel([
+        lambda child=child, plan=plan: child.run(
+            "lane", lane_deck(child, plan, codes, timing, channel_delay), timeout=3600)
+        for child, plan in zip(children, plans)])
+    strobe_delay = table["delays_ps"][delay_code] * 1e-12
+    results = [lane_results(child.folder, plan, vdd, vddq, strobe_delay, channel_delay)
+               for child, plan in zip(children, plans)]
+
+    # bits captured on rx_clk
+    wrong = merge_reads(count, ranges, [result["wrong"] for result in results])
+    figures.update(read_errors=int(wrong.sum()), read_bits=count, word_offset=results[0]["offset"],
+                   last_nibble_errors=sum(int(result["wrong"][-4:].sum()) for result in results))
+
+    # capture timing, worst deck
+    for name in ("rx_setup", "rx_hold", "demux_setup", "demux_hold"):
+        figures[f"{name}_ps"] = min(result[name] for result in results) * 1e12
+
+    # eye at the slicer input, decks joined on their own bits
+    t_first = T_LANE + 4 * TCK + channel_delay
+    pieces = []
+    for index, ((first, own, own_end, _), result) in enumerate(zip(ranges, results)):
+        start = -np.inf if index == 0 else t_first + own * UI
+        stop = np.inf if index == len(ranges) - 1 else t_first + own_end * UI
+        pieces.append((result["time"], first * UI, start, stop, result["dq"], result["vref"]))
+    t, dq, vref = stitch(pieces)
+    data = streams["dq"]
+    eye = measure.eye(t, dq, vref, data, UI, t_first)
+    figures.update(eye_height_mv=eye["height"] * 1e3, eye_width_ui=eye["width"])
+    measure.plot_eye(Path(folder) / "read_eye.png", t, dq, vref, UI,
+                     t_first + eye["shift"] * UI, eye["centre"],
+                     f"read eye at the slicer input, {ctx.corner}")
+
+    # strobe insertion delay and arrival spread, from the deck that owns the middle bit
+    (centre,) = [result for result in results if "insertion" in result]
+    figures["strobe_insertion_ps"] = centre["insertion"] * 1e12
+    figures["strobe_spread_ps"] = centre["spread"] * 1e12
+
+    # VrefDQ over each deck's own bits
+    figures["vref_ripple_mv"] = (max(result["vref_high"] for result in results)
+                                 - min(result["vref_low"] for result in results)) * 1e3
+    at_decision = np.concatenate([result["vref_at_decision"] for result in results])
+    figures["vref_at_decision_mv"] = np.ptp(at_decision) * 1e3
+
+    # energy per bit: the slice whole, shared parts over the eight bits
+    energy = {name: sum(result["energy"][name] for result in results) / count
+              for name in results[0]["energy"]}
+    own = energy["vdd_slice"] + energy["vddq_dq"]
+    shared = (energy["vdd_strobe"] + energy["vddq_dqs"] + energy["vddq_vref"]
+              + energy["vdd_clock"]) / SLICES
+    for name, value in energy.items():
+        figures[f"energy_{name}_pj"] = value * 1e12
+    figures["energy_pj"] = (own + shared) * 1e12
+    return figures
+
+
+def lane_deck(ctx, plan, codes, timing, channel_delay):
+    """The whole read lane for one deck of the burst."""
+    vddq = ctx.params["vddq"]
+    vdd = ctx.params["vdd"]
+    burst, gate, streams = plan["burst"], plan["gate"], plan["streams"]
 
     # gate_open from the logic, 30 ps after its tx_clk edges
     launch = timing["launch_after_tx_rise"]
@@ -302,23 +480,25 @@ def read_lane(ctx, folder, count=BITS):
                    (gate["close_rise"] + launch - 10e-12, vdd),
                    (gate["close_rise"] + launch + 10e-12, 0.0)]
 
-    deck = common_text(ctx, "nisdq read lane", folder)
+    deck = common_text(ctx, "nisdq read lane", ctx.folder) + TOLERANCES
+    deck += ".save " + " ".join(f"v({node})" for node in PROBES) + " "
+    deck += " ".join(f"i(v{name})" for name in METERED) + "\n"
     # The lane starts from zero with its supplies ramped, because no DC
     # solution of the whole byte was found: sixteen slicers, the strobe latches
     # and the ladder's switch tree defeat gmin and source stepping. The ladder
-    # decap starts at its tap voltage, and everything else settles in the 3 ns
-    # before the preamble.
+    # decap starts at its tap voltage. The DRAM drives its idle level from the
+    # start, so that the lines charge from both ends before the preamble.
     for name, level in SUPPLIES.items():
         deck += f"V{name} {name} 0 PWL(0 0 {RAMP:.3e} {{{level}}})\n"
+
     # DRAM and channel
-    deck += source("dq_level", "dram_dq", burst.dq(vddq), 0.001)
-    deck += source("left_level", "dram_left",
-                   burst.dq(vddq, measure.prbs7(count, SEEDS["left"])), 0.001)
-    deck += source("right_level", "dram_right",
-                   burst.dq(vddq, measure.prbs7(count, SEEDS["right"])), 0.001)
+    before = plan["before"]
+    deck += source("dq_level", "dram_dq", burst.dq(vddq, before=before["dq"]), 0.001)
+    deck += source("left_level", "dram_left", burst.dq(vddq, streams["left"], before["left"]), 0.001)
+    deck += source("right_level", "dram_right", burst.dq(vddq, streams["right"], before["right"]), 0.001)
     deck += source("dqs_t_level", "dram_t", burst.dqs(vddq, False), 0.001)
     deck += source("dqs_c_level", "dram_c", burst.dqs(vddq, True), 0.001)
-    deck += f"Venable enable 0 {pwl(burst.enable(vddq))}\n"
+    deck += f"Venable enable 0 {pwl(burst.enable(vddq, from_start=True))}\n"
     deck += "\n".join([
         "Xdram_dq pin_dq dram_dq enable 0 dram_driver",
         "Xdram_t pin_t dram_t enable 0 dram_driver",
@@ -338,6 +518,7 @@ def read_lane(ctx, folder, count=BITS):
     deck += source("gate_open", "gate_open", gate_points, 100)
 
     # strobe path
+    delay_code, pu_code, pd_code = codes["delay"], codes["pu"], codes["pd"]
     leaves = " ".join(f"ck_r{index}" for index in range(SLICES)) + " " + \
         " ".join(f"ck_f{index}" for index in range(SLICES))
     deck += (f"Xstrobe dqs_t dqs_c gate_open {code_nodes(gate['phase'], 2)} clk4 reset "
@@ -346,7 +527,7 @@ def read_lane(ctx, folder, count=BITS):
              "vdd_strobe vddq_dqs 0 strobe_path\n")
 
     # VrefDQ ladder at the byte centre, spine to both ends
-    deck += f"Xvref {code_nodes(vref_code, 6)} vref_c vddq_vref 0 vref_ladder\n"
+    deck += f"Xvref {code_nodes(codes['vref'], 6)} vref_c vddq_vref 0 vref_ladder\n"
     taps = {}
     for side, slices in (("a", [3, 2, 1, 0]), ("b", [4, 5, 6, 7])):
         previous = "vref_c"
@@ -367,8 +548,7 @@ def read_lane(ctx, folder, count=BITS):
 
     # slicers of the other seven slices, as loads on the strobe and VrefDQ
     for index in range(far):
-        points = nrz(measure.prbs7(count, LOAD_SEEDS[index]), burst.t_data + channel_delay,
-                     UI, 0.0, vddq, EDGE, vddq)
+        points = nrz(streams[f"load{index}"], burst.t_data + channel_delay, UI, 0.0, vddq, EDGE, vddq)
         deck += source(f"load{index}", f"load_dq{index}", points, 40)
         deck += f"Cload_dq{index} load_dq{index} 0 200f\n"
         deck += (f"Xload_rise{index} load_dq{index} {taps[index]} ck_r{index} "
@@ -376,24 +556,36 @@ def read_lane(ctx, folder, count=BITS):
         deck += (f"Xload_fall{index} load_dq{index} {taps[index]} ck_f{index} "
                  f"load_fp{index} load_fn{index} vdd_load 0 slicer\n")
 
-    vref_start = vddq * (0.45 + 0.5 * vref_code / 63)
+    vref_start = vddq * (0.45 + 0.5 * codes["vref"] / 63)
     deck += ".ic " + " ".join(f"v({node})={vref_start:.4f}" for node in ["vref_c"] + list(taps.values())) + "\n"
-    stop = burst.t_release + 1.2e-9
-    probes = ["dq", taps[far], "dqs_t", "dqs_c", "rx_clk", "rx0", "rx1", "rx2", "rx3",
-              "xslice.bit_rise", "xslice.bit_fall", "ph_rise", "ph_fall"]
-    probes += [f"ck_r{index}" for index in range(SLICES)] + [f"ck_f{index}" for index in range(SLICES)]
-    supplies = ["vdd_slice", "vddq_dq", "vdd_strobe", "vddq_dqs", "vddq_vref", "vdd_clock"]
-    deck += f".tran 0.5p {stop:.4e} 0 {MAX_STEP} uic\n.control\nrun\n"
-    deck += "wrdata lane_nodes.txt " + " ".join(f"v({node})" for node in probes) + "\n"
-    deck += "wrdata lane_supplies.txt " + " ".join(f"v{name}#branch" for name in supplies) + "\n"
+    # The eye folds two UI from each bit at shifts up to 4 UI, so the run ends
+    # one UI after the last bit's window.
+    stop = burst.t_data + channel_delay + (len(burst.bits) + 7) * UI
+    deck += f".tran 0.5p {stop:.4e} 0 {LANE_STEP} uic\n.control\nrun\n"
+    deck += "wrdata lane_nodes.txt " + " ".join(f"v({node})" for node in PROBES) + "\n"
+    deck += "wrdata lane_supplies.txt " + " ".join(f"v{name}#branch" for name in METERED) + "\n"
     deck += ".endc\n.end\n"
-    ctx.run("lane", deck, timeout=3600)
+    return deck
 
-    nodes = spicerun.read_wrdata(Path(folder) / "lane_nodes.txt", probes)
-    currents = spicerun.read_wrdata(Path(folder) / "lane_supplies.txt", supplies)
+
+def lane_results(folder, plan, vdd, vddq, strobe_delay, channel_delay):
+    """What one deck of the lane read, timed and spent, over the bits it owns."""
+    burst, gate = plan["burst"], plan["gate"]
+    data = burst.bits
+    nodes = spicerun.distinct_times(spicerun.read_wrdata(Path(folder) / "lane_nodes.txt", PROBES))
+    currents = spicerun.distinct_times(spicerun.read_wrdata(Path(folder) / "lane_supplies.txt", METERED))
     t = nodes["time"]
-
+    far = SLICES - 1
     t_first = burst.t_data + channel_delay
+    t_own = t_first + plan["own"][0] * UI, t_first + plan["own"][1] * UI
+    result = {"time": t, "dq": nodes["dq"], "vref": nodes[f"vref{far}"]}
+
+    # Edges are judged where they take this deck's own bits. The burst's own
+    # start and end stay with the first and the last deck.
+    lagged = t_own[0] + LAG * UI, t_own[1] + LAG * UI
+    start = t_first if plan["first"] else lagged[0]
+    capture_stop = t_first + (len(data) + 8) * UI if plan["last"] else lagged[1]
+    demux_stop = t_first + (len(data) + 4) * UI if plan["last"] else lagged[1]
 
     # bits captured on rx_clk
     captures = edges.crossings(t, nodes["rx_clk"], vdd / 2, 1)
@@ -403,86 +595,69 @@ def read_lane(ctx, folder, count=BITS):
         for bit in ("rx0", "rx1", "rx2", "rx3"):
             early.append(measure.sample_bits(t, nodes[bit], vdd / 2, [capture - CAPTURE_SETUP])[0])
             late.append(measure.sample_bits(t, nodes[bit], vdd / 2, [capture + CAPTURE_HOLD])[0])
-    errors, compared, offset, wrong = read_errors(early, late, data)
-    figures.update(read_errors=errors, read_bits=compared, word_offset=offset,
-                   last_nibble_errors=int(wrong[-4:].sum()))
+    _, _, result["offset"], result["wrong"] = read_errors(early, late, data, before=plan["before"]["dq"])
 
     # all four rx_data bits valid together around each rx_clk edge
-    in_burst = captures[(captures > t_first) & (captures < t_first + (len(data) + 8) * UI)]
+    in_burst = captures[(captures > start) & (captures < capture_stop)]
     changes = np.concatenate([edges.crossings(t, nodes[bit], vdd / 2, direction)
                               for bit in ("rx0", "rx1", "rx2", "rx3") for direction in (1, -1)])
-    setup, hold = capture_window(in_burst, changes)
-    figures.update(rx_setup_ps=setup * 1e12, rx_hold_ps=hold * 1e12)
+    result["rx_setup"], result["rx_hold"] = capture_window(in_burst, changes)
 
     # each demultiplexer latch against its slicer, at the phase pins
-    burst_window = (t_first, t_first + (len(data) + 4) * UI)
     margins = []
     for bit, phase in (("xslice.bit_rise", "ph_rise"), ("xslice.bit_fall", "ph_fall")):
         closing = edges.crossings(t, nodes[phase], vdd / 2)
-        closing = closing[(closing > burst_window[0]) & (closing < burst_window[1])]
+        closing = closing[(closing > start) & (closing < demux_stop)]
         decisions = edges.crossings(t, nodes[bit], vdd / 2)
         margins.append(capture_window(closing, decisions))
-    figures.update(demux_setup_ps=min(margin[0] for margin in margins) * 1e12,
-                   demux_hold_ps=min(margin[1] for margin in margins) * 1e12)
+    result["demux_setup"] = min(margin[0] for margin in margins)
+    result["demux_hold"] = min(margin[1] for margin in margins)
 
-    # eye at the slicer input
-    eye = measure.eye(t, nodes["dq"], nodes[taps[far]], data, UI, t_first)
-    figures.update(eye_height_mv=eye["height"] * 1e3, eye_width_ui=eye["width"])
-    measure.plot_eye(Path(folder) / "read_eye.png", t, nodes["dq"], nodes[taps[far]], UI,
-                     t_first + eye["shift"] * UI, eye["centre"],
-                     f"read eye at the slicer input, {ctx.corner}")
+    # strobe insertion delay and arrival spread, on the rising edge of the burst's middle bit
+    if plan["middle"] is not None:
+        pads = nodes["dqs_t"] - nodes["dqs_c"]
+        pad_edge = edges.first_after(edges.crossings(t, pads, 0.0, 1),
+                                     burst.t_data + plan["middle"] * UI + channel_delay - UI / 2)
+        expected = pad_edge + strobe_delay - UI / 2
+        arrivals = [edges.first_after(edges.crossings(t, nodes[f"ck_r{index}"], vdd / 2, 1), expected)
+                    for index in range(SLICES)]
+        arrivals += [edges.first_after(edges.crossings(t, nodes[f"ck_f{index}"], vdd / 2, -1), expected)
+                     for index in range(SLICES)]
+        result["insertion"] = arrivals[far] - pad_edge
+        result["spread"] = max(arrivals) - min(arrivals)
 
-    # strobe insertion delay and arrival spread, on a mid-burst rising edge
-    pads = nodes["dqs_t"] - nodes["dqs_c"]
-    pad_edge = edges.first_after(edges.crossings(t, pads, 0.0, 1),
-                                 burst.t_data + (len(data) // 2) * UI + channel_delay - UI / 2)
-    expected = pad_edge + table["delays_ps"][delay_code] * 1e-12 - UI / 2
-    arrivals = [edges.first_after(edges.crossings(t, nodes[f"ck_r{index}"], vdd / 2, 1), expected)
-                for index in range(SLICES)]
-    arrivals += [edges.first_after(edges.crossings(t, nodes[f"ck_f{index}"], vdd / 2, -1), expected)
-                 for index in range(SLICES)]
-    figures["strobe_insertion_ps"] = (arrivals[far] - pad_edge) * 1e12
-    figures["strobe_spread_ps"] = (max(arrivals) - min(arrivals)) * 1e12
-
-    # VrefDQ ripple over the burst at the far slice
-    window = (t > t_first) & (t < t_first + len(data) * UI)
-    vref = nodes[taps[far]][window]
-    figures["vref_ripple_mv"] = (vref.max() - vref.min()) * 1e3
+    # VrefDQ at the far slice over the bits this deck owns
+    window = (t > t_own[0]) & (t < t_own[1])
+    result["vref_high"] = nodes[f"vref{far}"][window].max()
+    result["vref_low"] = nodes[f"vref{far}"][window].min()
     decisions = np.concatenate([edges.crossings(t, nodes[f"ck_{side}{far}"], vdd / 2, 1)
                                 for side in ("r", "f")]) + DECISION
-    decisions = decisions[(decisions > t_first) & (decisions < t_first + len(data) * UI)]
-    at_decision = np.interp(decisions, t, nodes[taps[far]])
-    figures["vref_at_decision_mv"] = (at_decision.max() - at_decision.min()) * 1e3
+    decisions = decisions[(decisions > t_own[0]) & (decisions < t_own[1])]
+    result["vref_at_decision"] = np.interp(decisions, t, nodes[f"vref{far}"])
 
-    # energy per bit: the slice whole, shared parts over the eight bits
-    t0, t1 = t_first, t_first + len(data) * UI
-    bits = len(data)
-    energy = {}
-    for name, level in (("vdd_slice", vdd), ("vddq_dq", vddq), ("vdd_strobe", vdd),
-                        ("vddq_dqs", vddq), ("vddq_vref", vddq), ("vdd_clock", vdd)):
+    # energy over the same bits
+    result["energy"] = {}
+    for name in METERED:
+        level = vddq if name.startswith("vddq") else vdd
         volts = np.full_like(currents["time"], level)
-        energy[name] = measure.energy(currents["time"], volts, currents[name], t0, t1) / bits
-    own = energy["vdd_slice"] + energy["vddq_dq"]
-    shared = (energy["vdd_strobe"] + energy["vddq_dqs"] + energy["vddq_vref"]
-              + energy["vdd_clock"]) / SLICES
-    for name, value in energy.items():
-        figures[f"energy_{name}_pj"] = value * 1e12
-    figures["energy_pj"] = (own + shared) * 1e12
-    return figures
+        result["energy"][name] = measure.energy(currents["time"], volts, currents[name], *t_own)
+    return result
 
 
-def read_errors(early, late, data, idle=8):
+def read_errors(early, late, data, idle=8, before=()):
     """Errors of the captured stream against the burst, at the best word offset.
 
-    The stream starts with bits from before the burst, where DQ idles high, so
-    the sent stream is the data behind IDLE ones. A data bit is wrong when
+    The stream starts with bits from before the burst, so the sent stream is
+    the data behind IDLE bits: the last of BEFORE, the bits that DQ carried
+    ahead of the data, and ones where DQ idles high. A data bit is wrong when
     either of its samples around the rx_clk edge is wrong, or when no edge
     captured it at all. Returns (errors, bits, offset, wrong) with WRONG a flag
     for each data bit.
     """
     if len(early) != len(late):
         raise ValueError("early and late samples differ in length")
-    sent = [1] * idle + list(data)
+    before = ([1] * idle + list(before))[-idle:] if idle else []
+    sent = before + list(data)
     _, _, offset = measure.compare_bits(early, sent, idle + 8)
     wrong = np.ones(len(data), dtype=bool)
     for index, (first, second) in enumerate(zip(early, late)):
@@ -515,17 +690,20 @@ def write_path(ctx, folder):
     vdd = ctx.params["vdd"]
     figures = {}
 
-    driver = legs.driver_figures(ctx)
+    # leg codes beside the tx_clk edges
+    clock = ctx.child("clock")
+    driver, clock_edges = spicerun.run_parallel(
+        [lambda: legs.driver_figures(ctx.child("legs")), lambda: tx_clock_rises(clock, clock.folder)])
     pu_code, pd_code = driver["pu_code"], driver["pd_code"]
     figures.update(pu_code=pu_code, pd_code=pd_code)
 
     data = measure.prbs7(BITS, SEEDS["dq"])
     words = [data[index:index + 4] for index in range(0, len(data), 4)]
-    clock_edges = tx_clock_rises(ctx, folder)
     start = 2  # first tx_clk rise that launches a word
     launch = 30e-12
 
-    deck = common_text(ctx, "nisdq write path", folder) + "Vtie vtie 0 {vdd}\n"
+    deck = common_text(ctx, "nisdq write path", folder) + TOLERANCES + "Vtie vtie 0 {vdd}\n"
+    deck += ".save v(dram) v(dq) v(tx_clk)\n"
     deck += "Vvdd_slice vdd_slice 0 {vdd}\nVvddq_dq vddq_dq 0 {vddq}\n"
     deck += "Vvdd_clock vdd_clock 0 {vdd}\nVvddq_bench vddq_bench 0 {vddq}\n"
     deck += "Xclock clock_in clk4 clk4b vdd_clock 0 clock_buffer\n"
@@ -556,11 +734,12 @@ def write_path(ctx, folder):
     deck += "Xdram dram vddq_bench 0 dram_receiver\n"
 
     stop = t_data_guess + (len(data) + 8) * UI
-    deck += f".tran 0.5p {stop:.4e} 0 {MAX_STEP}\n.control\nrun\n"
+    deck += f".tran 0.5p {stop:.4e} 0 {LANE_STEP}\n.control\nrun\n"
     deck += "wrdata write_nodes.txt v(dram) v(dq) v(tx_clk)\n.endc\n.end\n"
     ctx.run("write", deck, timeout=3600)
 
-    nodes = spicerun.read_wrdata(Path(folder) / "write_nodes.txt", ["dram", "dq", "tx_clk"])
+    nodes = spicerun.distinct_times(
+        spicerun.read_wrdata(Path(folder) / "write_nodes.txt", ["dram", "dq", "tx_clk"]))
     t = nodes["time"]
     high = vddq
     low = vddq * 34.0 / (34.0 + 48.0)
@@ -584,9 +763,9 @@ def tx_clock_rises(ctx, folder, words=BITS // 4 + 8):
     deck += "Xclock clock_in clk4 clk4b vtie 0 clock_buffer\n"
     deck += "Xtx_div clk4 reset tx_clk tx_clkb vtie 0 divider\n"
     deck += "Xmux4 0 0 0 0 tx_clk mux_a mux_b vtie 0 mux4to2\n"
-    deck += f".tran 1p {stop:.4e} 0 {MAX_STEP}\n.control\nrun\nwrdata tx_clock.txt v(tx_clk)\n.endc\n.end\n"
+    deck += f".tran 1p {stop:.4e} 0 {LANE_STEP}\n.control\nrun\nwrdata tx_clock.txt v(tx_clk)\n.endc\n.end\n"
     ctx.run("tx_clock", deck)
-    wave = spicerun.read_wrdata(Path(folder) / "tx_clock.txt", ["tx_clk"])
+    wave = spicerun.distinct_times(spicerun.read_wrdata(Path(folder) / "tx_clock.txt", ["tx_clk"]))
     rises = edges.crossings(wave["time"], wave["tx_clk"], ctx.params["vdd"] / 2, 1)
     rises = rises[rises > T_RESET]
     if rises.size < words:
