@@ -26,8 +26,12 @@ CELLS = sorted(set(legs.CELLS) | set(slicer.CELLS) | set(strobe.CHARACTERISE_CEL
 PARTS = ("legs", "slicer", "vref", "strobe")
 
 
-def characterise(ctx):
+def characterise(ctx, statistical=True):
     """Every part of the model's parameters at the context's corner.
+
+    Without STATISTICAL the slicer noise and the VrefDQ error at the
+    decisions are left out (see slicer.characterise), as training needs
+    neither.
 
     The legs run first, because the strobe's pads are terminated at the leg
     code nearest 240 ohm. The trained code can differ by a few LSB, which
@@ -39,7 +43,7 @@ def characterise(ctx):
 
     spicerun.progress(f"blocks: slicer, VrefDQ and strobe at {ctx.corner}, ODT at code {odt_code}")
     with ThreadPoolExecutor(2) as pool:
-        receive = pool.submit(slicer.characterise, ctx)
+        receive = pool.submit(slicer.characterise, ctx, statistical=statistical)
         strobe_part = pool.submit(strobe.characterise, ctx, odt_code)
         receive, strobe_part = receive.result(), strobe_part.result()
 

@@ -645,21 +645,28 @@ def check_sparse(log):
         raise spicerun.SimulationError("the noise run did not report the sparse solver")
 
 
-def characterise(ctx, workers=WORKERS):
-    """The slicer and vref parameters of the model at the context's corner."""
+def characterise(ctx, workers=WORKERS, statistical=True):
+    """The slicer and vref parameters of the model at the context's corner.
+
+    Without STATISTICAL the noise S-curve and the VrefDQ ripple of sixteen
+    slicers are left out, with their keys (noise_mv, error_mv): training at
+    bit level needs neither, and only the statistical eye does.
+    """
     vdd = ctx.params["vdd"]
     vddq = ctx.params["vddq"]
     runs = Runs(ctx, workers)
     try:
         # The pool takes decks in order, so the long ripple deck goes first beside
         # the offset ramp, and the chain that leads to the S-curve follows the ramp.
-        noise = runs.wave("pair_noise", lambda f: noise_deck(ctx, f), ["density"])
+        if statistical:
+            noise = runs.wave("pair_noise", lambda f: noise_deck(ctx, f), ["density"])
         ramp_cycles = ([(OFFSET_RAMP[0], OFFSET_RAMP[0], None)] * LEAD_CYCLES
                        + [(level, level, None) for level in OFFSET_RAMP]
                        + [(level, level, None) for level in OFFSET_RAMP[::-1]])
         ramp = runs.wave("offset_ramp", lambda f: slicer_deck(ctx, "slicer offset ramp", ramp_cycles, f))
-        ripple = runs.wave("vref_ripple", lambda f: ripple_deck(ctx, 1, f, loaded=False, stop=RIPPLE_STOP),
-                           RIPPLE_WAVES)
+        if statistical:
+            ripple = runs.wave("vref_ripple", lambda f: ripple_deck(ctx, 1, f, loaded=False, stop=RIPPLE_STOP),
+                               RIPPLE_WAVES)
 
         # offset, from the flips of a rising and a falling ramp
         _, wave = ramp.result()
@@ -697,31 +704,32 @@ def characterise(ctx, workers=WORKERS):
         spicerun.progress(f"slicer sampling instant {1e12 * sample:.2f} ps, aperture {1e12 * aperture:.2f} ps, "
                           f"clock pin {1e12 * lags.mean():.1f} ps after the source")
 
-        # noise used in the S-curve
-        log, spectrum = noise.result()
-        check_sparse(log)
-        density, flat_edge = noise_spectrum(spectrum["time"], spectrum["density"], NOISE_STEP)
-        source_rms = density / np.sqrt(2) / np.sqrt(2 * NOISE_STEP)
-        expected = density * np.sqrt(0.8 / (2 * aperture))
-        levels = offset + SCURVE_SPACING * expected * SCURVE_STEPS
-        spicerun.progress(
-            f"slicer noise: {1e9 * density:.2f} nV/rtHz input-referred, flat to {flat_edge / 1e9:.0f} GHz; "
-            f"seeded PWL of {1e3 * source_rms:.3f} mV rms a {1e12 * NOISE_STEP:.0f} ps sample on each input; "
-            f"{1e3 * expected:.3f} mV rms expected over the aperture")
+        if statistical:
+            # noise used in the S-curve
+            log, spectrum = noise.result()
+            check_sparse(log)
+            density, flat_edge = noise_spectrum(spectrum["time"], spectrum["density"], NOISE_STEP)
+            source_rms = density / np.sqrt(2) / np.sqrt(2 * NOISE_STEP)
+            expected = density * np.sqrt(0.8 / (2 * aperture))
+            levels = offset + SCURVE_SPACING * expected * SCURVE_STEPS
+            spicerun.progress(
+                f"slicer noise: {1e9 * density:.2f} nV/rtHz input-referred, flat to {flat_edge / 1e9:.0f} GHz; "
+                f"seeded PWL of {1e3 * source_rms:.3f} mV rms a {1e12 * NOISE_STEP:.0f} ps sample on each input; "
+                f"{1e3 * expected:.3f} mV rms expected over the aperture")
 
-        # S-curve with seeded noise, levels in a fixed shuffled order
-        per_deck = SCURVE_DECISIONS // len(SCURVE_SEEDS)
-        orders = []
-        scurves = []
-        for seed in SCURVE_SEEDS:
-            rng = np.random.default_rng(seed)
-            order = rng.permutation(np.repeat(np.arange(levels.size), per_deck))
-            cycles = [(levels[0],) * 2 + (None,)] * LEAD_CYCLES + [(levels[i],) * 2 + (None,) for i in order]
-            centres = source_edges(len(cycles)) + lags.mean() + sample
-            noise_text = (noise_points(centres, source_rms, rng), noise_points(centres, source_rms, rng))
-            orders.append(order)
-            scurves.append(runs.wave(f"scurve_{seed}", lambda f, c=cycles, t=noise_text: slicer_deck(
-                ctx, "slicer S-curve with input noise", c, f, noise=t)))
+            # S-curve with seeded noise, levels in a fixed shuffled order
+            per_deck = SCURVE_DECISIONS // len(SCURVE_SEEDS)
+            orders = []
+            scurves = []
+            for seed in SCURVE_SEEDS:
+                rng = np.random.default_rng(seed)
+                order = rng.permutation(np.repeat(np.arange(levels.size), per_deck))
+                cycles = [(levels[0],) * 2 + (None,)] * LEAD_CYCLES + [(levels[i],) * 2 + (None,) for i in order]
+                centres = source_edges(len(cycles)) + lags.mean() + sample
+                noise_text = (noise_points(centres, source_rms, rng), noise_points(centres, source_rms, rng))
+                orders.append(order)
+                scurves.append(runs.wave(f"scurve_{seed}", lambda f, c=cycles, t=noise_text: slicer_deck(
+                    ctx, "slicer S-curve with input noise", c, f, noise=t)))
 
         # clock to output at 5 mV, into the demultiplexer, and the ladder
         toggle_cycles = [(offset - OVERDRIVE, offset - OVERDRIVE, None)] * LEAD_CYCLES + [
@@ -731,17 +739,18 @@ def characterise(ctx, workers=WORKERS):
         settle = runs.wave("vref_settle", lambda f: settling_deck(ctx, f, "10p"), ["vref", "supply"])
         ladder = runs.submit("vref_levels", ladder_deck(ctx))
 
-        ones = np.zeros(levels.size)
-        totals = np.zeros(levels.size)
-        for order, future in zip(orders, scurves):
-            _, wave = future.result()
-            _, decided = cycle_decisions(wave, vdd, LEAD_CYCLES + order.size)
-            np.add.at(ones, order, decided[LEAD_CYCLES:])
-            np.add.at(totals, order, 1)
-        noise_offset, sigma = probit_fit(levels, ones, totals)
-        spicerun.progress("slicer S-curve P(1): " + ", ".join(
-            f"{1e3 * (level - offset):+.2f} mV {one / total:.2f}" for level, one, total in zip(levels, ones, totals))
-            + f"; probit offset {1e3 * noise_offset:.2f} mV, sigma {1e3 * sigma:.3f} mV")
+        if statistical:
+            ones = np.zeros(levels.size)
+            totals = np.zeros(levels.size)
+            for order, future in zip(orders, scurves):
+                _, wave = future.result()
+                _, decided = cycle_decisions(wave, vdd, LEAD_CYCLES + order.size)
+                np.add.at(ones, order, decided[LEAD_CYCLES:])
+                np.add.at(totals, order, 1)
+            noise_offset, sigma = probit_fit(levels, ones, totals)
+            spicerun.progress("slicer S-curve P(1): " + ", ".join(
+                f"{1e3 * (level - offset):+.2f} mV {one / total:.2f}" for level, one, total in zip(levels, ones, totals))
+                + f"; probit offset {1e3 * noise_offset:.2f} mV, sigma {1e3 * sigma:.3f} mV")
 
         _, wave = decision.result()
         decision_time = worst_output_delay(wave["time"], wave["clk"], wave["out"], vdd / 2,
@@ -751,18 +760,18 @@ def characterise(ctx, workers=WORKERS):
         low, step = ladder_fit(LADDER_CODES, ladder_levels(ladder.result()), vddq)
         _, wave = settle.result()
         settle_ns = settling_figures(wave, vddq)["ladder_settle_ns"]
-        _, wave = ripple.result()
-        tap = vddq * (low + RIPPLE_CODE * step)
-        sampled = ripple_samples(wave, vdd, tap, RIPPLE_SETTLED, sample)
-        at_decisions = np.concatenate(list(sampled.values()))
+        if statistical:
+            _, wave = ripple.result()
+            tap = vddq * (low + RIPPLE_CODE * step)
+            sampled = ripple_samples(wave, vdd, tap, RIPPLE_SETTLED, sample)
+            at_decisions = np.concatenate(list(sampled.values()))
     finally:
         runs.close()
 
     # The offset sigma is computed from the pair's fins, not simulated.
     offset_sigma = pair_offset_sigma(Path(ctx.netlist).read_text())
-    return {
+    parts = {
         "slicer": {
-            "noise_mv": 1e3 * sigma,
             "aperture_ps": 1e12 * aperture,
             "sample_ps": 1e12 * sample,
             "decision_ps": 1e12 * decision_time,
@@ -772,9 +781,12 @@ def characterise(ctx, workers=WORKERS):
             "low_frac": low,
             "step_frac": step,
             "settle_ns": float(settle_ns),
-            "error_mv": 1e3 * float(np.ptp(at_decisions)),
         },
     }
+    if statistical:
+        parts["slicer"]["noise_mv"] = 1e3 * sigma
+        parts["vref"]["error_mv"] = 1e3 * float(np.ptp(at_decisions))
+    return parts
 
 
 def main():
