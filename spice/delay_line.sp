@@ -327,6 +327,18 @@ Nnfb fb fa vss vss nmos_lvt l=20n nfin=2
 Cfa fa vss {0.15f*wire*cscale}
 Cfb fb vss {0.15f*wire*cscale}
 
+* isolation pair
+* fb drives one inverter, as fa does. With the splitter hung on fb, its slow
+* rising edge made the fb units worth about 30 % more on the rising output
+* edge than on the falling one, and at ss the falling edge stepped 10 ps at
+* every wrap from fine code 7 to the next tap.
+Npic fc fb vdd vdd pmos_lvt l=20n nfin=2   $ 2 fins: the same load on fb as fb puts on fa
+Nnic fc fb vss vss nmos_lvt l=20n nfin=2
+Npid fd fc vdd vdd pmos_lvt l=20n nfin=2   $ 2 fins: drives the splitter as fb did before
+Nnid fd fc vss vss nmos_lvt l=20n nfin=2
+Cic fc vss {0.15f*wire*cscale}
+Cid fd vss {0.15f*wire*cscale}
+
 * fine code complements
 Npfc0 f0b f0 vdd vdd pmos_lvt l=20n nfin=1
 Nnfc0 f0b f0 vss vss nmos_lvt l=20n nfin=1
@@ -340,76 +352,78 @@ Cfc2 f2b vss {0.15f*wire*cscale}
 
 * switched loads
 * Equal units on a falling and a rising node, so a pass gate that charges
-* its capacitor unevenly adds the same delay to both edges. The unit nets carry
-* no wiring capacitor of their own. Cu stands for plate and wiring together,
-* because a wire term there would grow the fine step with doubled wire loads
-* while the coarse step barely moves, and the code-to-delay curve would fold.
+* its capacitor unevenly adds the same delay to both edges. Cu is sized so
+* that eight fine steps come close to one coarse step at every corner. The
+* unit nets carry no wiring capacitor of their own. Cu stands for plate and
+* wiring together, because a wire term there would grow the fine step with
+* doubled wire loads while the coarse step barely moves, and the
+* code-to-delay curve would fold.
 Nnu0 fa f0 u0 vss nmos_lvt l=20n nfin=1
 Npu0 fa f0b u0 vdd pmos_lvt l=20n nfin=1
 Nng0 u0 f0b vss vss nmos_lvt l=20n nfin=1   $ grounds the unit while off, so it holds no charge from an earlier code
-Cu0 u0 vss {0.085f*cscale}
+Cu0 u0 vss {0.15f*cscale}   $ 0.15 fF: about 3.3 ps a step at tt with its pass gate
 Nnu1 fb f0 u1 vss nmos_lvt l=20n nfin=1
 Npu1 fb f0b u1 vdd pmos_lvt l=20n nfin=1
 Nng1 u1 f0b vss vss nmos_lvt l=20n nfin=1
-Cu1 u1 vss {0.085f*cscale}
+Cu1 u1 vss {0.15f*cscale}
 Nnu2 fa f1 u2 vss nmos_lvt l=20n nfin=1
 Npu2 fa f1b u2 vdd pmos_lvt l=20n nfin=1
 Nng2 u2 f1b vss vss nmos_lvt l=20n nfin=1
-Cu2 u2 vss {0.085f*cscale}
+Cu2 u2 vss {0.15f*cscale}
 Nnu3 fa f1 u3 vss nmos_lvt l=20n nfin=1
 Npu3 fa f1b u3 vdd pmos_lvt l=20n nfin=1
 Nng3 u3 f1b vss vss nmos_lvt l=20n nfin=1
-Cu3 u3 vss {0.085f*cscale}
+Cu3 u3 vss {0.15f*cscale}
 Nnu4 fb f1 u4 vss nmos_lvt l=20n nfin=1
 Npu4 fb f1b u4 vdd pmos_lvt l=20n nfin=1
 Nng4 u4 f1b vss vss nmos_lvt l=20n nfin=1
-Cu4 u4 vss {0.085f*cscale}
+Cu4 u4 vss {0.15f*cscale}
 Nnu5 fb f1 u5 vss nmos_lvt l=20n nfin=1
 Npu5 fb f1b u5 vdd pmos_lvt l=20n nfin=1
 Nng5 u5 f1b vss vss nmos_lvt l=20n nfin=1
-Cu5 u5 vss {0.085f*cscale}
+Cu5 u5 vss {0.15f*cscale}
 Nnu6 fa f2 u6 vss nmos_lvt l=20n nfin=1
 Npu6 fa f2b u6 vdd pmos_lvt l=20n nfin=1
 Nng6 u6 f2b vss vss nmos_lvt l=20n nfin=1
-Cu6 u6 vss {0.085f*cscale}
+Cu6 u6 vss {0.15f*cscale}
 Nnu7 fa f2 u7 vss nmos_lvt l=20n nfin=1
 Npu7 fa f2b u7 vdd pmos_lvt l=20n nfin=1
 Nng7 u7 f2b vss vss nmos_lvt l=20n nfin=1
-Cu7 u7 vss {0.085f*cscale}
+Cu7 u7 vss {0.15f*cscale}
 Nnu8 fa f2 u8 vss nmos_lvt l=20n nfin=1
 Npu8 fa f2b u8 vdd pmos_lvt l=20n nfin=1
 Nng8 u8 f2b vss vss nmos_lvt l=20n nfin=1
-Cu8 u8 vss {0.085f*cscale}
+Cu8 u8 vss {0.15f*cscale}
 Nnu9 fa f2 u9 vss nmos_lvt l=20n nfin=1
 Npu9 fa f2b u9 vdd pmos_lvt l=20n nfin=1
 Nng9 u9 f2b vss vss nmos_lvt l=20n nfin=1
-Cu9 u9 vss {0.085f*cscale}
+Cu9 u9 vss {0.15f*cscale}
 Nnu10 fb f2 u10 vss nmos_lvt l=20n nfin=1
 Npu10 fb f2b u10 vdd pmos_lvt l=20n nfin=1
 Nng10 u10 f2b vss vss nmos_lvt l=20n nfin=1
-Cu10 u10 vss {0.085f*cscale}
+Cu10 u10 vss {0.15f*cscale}
 Nnu11 fb f2 u11 vss nmos_lvt l=20n nfin=1
 Npu11 fb f2b u11 vdd pmos_lvt l=20n nfin=1
 Nng11 u11 f2b vss vss nmos_lvt l=20n nfin=1
-Cu11 u11 vss {0.085f*cscale}
+Cu11 u11 vss {0.15f*cscale}
 Nnu12 fb f2 u12 vss nmos_lvt l=20n nfin=1
 Npu12 fb f2b u12 vdd pmos_lvt l=20n nfin=1
 Nng12 u12 f2b vss vss nmos_lvt l=20n nfin=1
-Cu12 u12 vss {0.085f*cscale}
+Cu12 u12 vss {0.15f*cscale}
 Nnu13 fb f2 u13 vss nmos_lvt l=20n nfin=1
 Npu13 fb f2b u13 vdd pmos_lvt l=20n nfin=1
 Nng13 u13 f2b vss vss nmos_lvt l=20n nfin=1
-Cu13 u13 vss {0.085f*cscale}
+Cu13 u13 vss {0.15f*cscale}
 
 * splitter with cross-coupled keepers
-Nnpass t1 vdd fb vss nmos_lvt l=20n nfin=2   $ always-on pass gate matches the complement's inverter
-Nppass t1 vss fb vdd pmos_lvt l=20n nfin=2
+Nnpass t1 vdd fd vss nmos_lvt l=20n nfin=2   $ always-on pass gate matches the complement's inverter
+Nppass t1 vss fd vdd pmos_lvt l=20n nfin=2
 Npt2 t2 t1 vdd vdd pmos_lvt l=20n nfin=2
 Nnt2 t2 t1 vss vss nmos_lvt l=20n nfin=2
 Npt3 out t2 vdd vdd pmos_lvt l=20n nfin=4   $ 4 fins: drives the tree's first inverter
 Nnt3 out t2 vss vss nmos_lvt l=20n nfin=4
-Npc1 s1 fb vdd vdd pmos_lvt l=20n nfin=2
-Nnc1 s1 fb vss vss nmos_lvt l=20n nfin=2
+Npc1 s1 fd vdd vdd pmos_lvt l=20n nfin=2
+Nnc1 s1 fd vss vss nmos_lvt l=20n nfin=2
 Npc2 s2 s1 vdd vdd pmos_lvt l=20n nfin=2
 Nnc2 s2 s1 vss vss nmos_lvt l=20n nfin=2
 Npc3 outb s2 vdd vdd pmos_lvt l=20n nfin=4
