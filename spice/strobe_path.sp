@@ -1,5 +1,5 @@
 * Byte strobe path: DQS pads with ODT, receiver, gate, delay line, tree, read dividers
-.subckt strobe_path dqs_t dqs_c gate_open gp0 gp1 clk4 rst
+.subckt strobe_path dqs_t dqs_c gate_open tx_clk gp0 gp1 cp0 cp1 clk4 rst
 + dc0 dc1 dc2 dc3 df0 df1 df2 pu0 pu1 pu2 pu3 pu4
 + ck_r0 ck_r1 ck_r2 ck_r3 ck_r4 ck_r5 ck_r6 ck_r7
 + ck_f0 ck_f1 ck_f2 ck_f3 ck_f4 ck_f5 ck_f6 ck_f7
@@ -21,7 +21,7 @@ Xodt_c4 vddq pu0 pu1 pu2 pu3 pu4 dqs_c vddq vss pod_leg_up
 
 * receive, gate, delay
 Xreceiver dqs_t dqs_c dqs_rx vdd vss dqs_receiver
-Xgate dqs_rx gate_open gp0 gp1 clk4 rst dqs_gated div_rst vdd vss dqs_gate
+Xgate dqs_rx gate_open tx_clk gp0 gp1 cp0 cp1 clk4 rst dqs_gated div_rst vdd vss dqs_gate
 Xdelay dqs_gated dc0 dc1 dc2 dc3 df0 df1 df2 stb stbb vdd vss delay_line
 
 * tree
@@ -29,12 +29,13 @@ Xtree stb stbb ck_r0 ck_r1 ck_r2 ck_r3 ck_r4 ck_r5 ck_r6 ck_r7
 + ck_f0 ck_f1 ck_f2 ck_f3 ck_f4 ck_f5 ck_f6 ck_f7 ck_dr ck_df vdd vss strobe_tree
 
 * read dividers at the byte centre
-* Both restart on div_rst, which the gate pulses in the static preamble of
-* every burst and never at its close. They are clocked from the delay line
-* ahead of the tree, so their phases reach the slices about one tree delay
-* earlier than from a leaf. From a leaf, the divider, its buffer and the spine
-* put the phases 120 to 140 ps behind the slicer clocks at ss, which left the
-* demultiplexers under 10 ps of hold against the next decision.
+* Both restart on div_rst, which the gate pulses just before it opens in the
+* static preamble of every burst, and never at its close. They are clocked
+* from the delay line ahead of the tree, so their phases reach the slices
+* about one tree delay earlier than from a leaf. From a leaf, the divider,
+* its buffer and the spine put the phases 120 to 140 ps behind the slicer
+* clocks at ss, which left the demultiplexers under 10 ps of hold against the
+* next decision.
 Xdiv_rise stb div_rst rdiv rdivb vdd vss divider
 Xdiv_fall stbb div_rst fdiv fdivb vdd vss divider
 Cleaf_dr ck_dr vss {1f*cscale}
