@@ -178,98 +178,36 @@ def choose_delay_code(delays, target):
 
 
 def gate_timing(ctx, folder, pu_code):
-    """When the DQS preamble reaches the gate and when each gate phase opens.
+    """When the DQS preamble reaches the gate and when each gate phase opens and closes.
 
-    One deck carries a DRAM strobe through both DQS lines into our pads and
-    receiver, and four gates (phases 0 to 3) fed by one gate_open edge
-    launched 30 ps after a tx_clk rise.
+    The gate delays and the static preamble come from the strobe path's
+    characterisation at this corner, and the tx_clk rises from a short deck
+    with the lane's own clock and reset.
     """
-    vddq = ctx.params["vddq"]
-    burst = Burst(T_PREAMBLE, [1, 0] * 4)
-    launch_index = 4
-    deck = common_text(ctx, "gate timing", folder) + "Vtie vtie 0 {vdd}\n"
-    deck += source("dqs_t_level", "dram_t", burst.dqs(vddq, False), 0.001)
-    deck += source("dqs_c_level", "dram_c", burst.dqs(vddq, True), 0.001)
-    deck += f"Venable enable 0 {pwl(burst.enable(vddq))}\n"
-    deck += "Xdram_t pin_t dram_t enable 0 dram_driver\n"
-    deck += "Xdram_c pin_c dram_c enable 0 dram_driver\n"
-    deck += "Xline_t pin_t dqs_t 0 channel1\nXline_c pin_c dqs_c 0 channel1\n"
-    deck += "Xpad_t dqs_t 0 pad\nXpad_c dqs_c 0 pad\n"
-    for side in ("t", "c"):
-        for leg in range(5):
-            deck += f"Xodt_{side}{leg} vtie {code_nodes(pu_code, 5)} dqs_{side} vtie 0 pod_leg_up\n"
-    deck += "Xreceiver dqs_t dqs_c dqs_rx vtie 0 dqs_receiver\n"
-    deck += "Xclock clock_in clk4 clk4b vtie 0 clock_buffer\n"
-    deck += "Xtx_div clk4 reset tx_clk tx_clkb vtie 0 divider\n"
-    deck += "Vgate_in gate_in_src 0 0\nRgate_in gate_in_src gate_in 100\n"
-    gate_rise = T_RESET + 0.6e-9
-    deck += "Vopen open_src 0 PULSE(0 {vdd} %.4e 20p 20p 2n 10n)\nRopen open_src gate_open 100\n" % gate_rise
-    for phase in range(4):
-        deck += f"Xgate{phase} gate_in gate_open {code_nodes(phase, 2)} clk4 0 out{phase} div_rst{phase} vtie 0 dqs_gate\n"
-    stop = burst.t_release + 0.5e-9
-    deck += f".tran 0.5p {stop:.4e} 0 {MAX_STEP}\n.control\nrun\n"
-    names = ["dqs_rx", "tx_clk", "gate_open"] + [f"div_rst{phase}" for phase in range(4)]
-    deck += "wrdata gate.txt " + " ".join(f"v({name})" for name in names) + "\n"
-    deck += ".endc\n.end\n"
-    ctx.run("gate", deck)
-    wave = spicerun.read_wrdata(Path(folder) / "gate.txt", names)
-    half = ctx.params["vdd"] / 2
-    t = wave["time"]
-
-    static_low = edges.first_after(edges.crossings(t, wave["dqs_rx"], half, -1), T_PREAMBLE)
-    first_rise = edges.first_after(edges.crossings(t, wave["dqs_rx"], half, 1), static_low)
-    launch = edges.first_after(edges.crossings(t, wave["gate_open"], half, 1), gate_rise - 1e-12)
-    tx_rises = edges.crossings(t, wave["tx_clk"], half, 1)
-    tx_rises = tx_rises[tx_rises > T_RESET]
-    reference = tx_rises[tx_rises > launch][0]
-    opens = []
-    for phase in range(4):
-        opens.append(edges.first_after(edges.crossings(t, wave[f"div_rst{phase}"], half, 1), launch)
-                     - reference)
+    measured = strobe.measured(ctx, pu_code)
+    rises = strobe.tx_rises(ctx, folder)
+    window = measured["path"]["static_window"]
     return {
-        "dram_to_rx": static_low - T_PREAMBLE,
-        "static_window": (static_low - T_PREAMBLE, first_rise - T_PREAMBLE),
+        "dram_to_rx": window[0],
+        "static_window": window,
         # tx_clk runs on after this short deck, one period each 2 tCK
-        "tx_rises": tx_rises[0] + 2 * TCK * np.arange(400),
-        "open_after_tx_rise": opens,
-        "launch_after_tx_rise": launch - reference,
+        "tx_rises": rises[0] + 2 * TCK * np.arange(400),
+        "open_after_tx_rise": list(measured["gate"]["open"]),
+        "close_after_tx_rise": list(measured["gate"]["close"]),
+        "launch_after_tx_rise": strobe.LAUNCH,
     }
 
 
 def choose_gate(timing, t_preamble, t_close_window, margin=20e-12):
-    """tx_clk edges and gate phase for the gate's open and close.
+    """tx_clk edges and the open and close phases for gate_open, as training picks them.
 
-    gate_open rises and falls on tx_clk edges, 500 ps apart, and the phase
-    delays both alike. The gate must open inside the static preamble as seen at
-    its input, and shut on the postamble's fall, so gate_open must drop between
-    the last data fall and the postamble fall. Each phase is tried, opening on
-    the edges that fall inside the static preamble, and the pair whose close
-    lands nearest the middle of its window wins.
+    The gate must open inside the static preamble as seen at its input, and
+    have its close armed between the last data fall and the postamble fall,
+    so that it shuts on the postamble fall.
     """
-    rises = timing["tx_rises"]
-    window = timing["static_window"]
-    first, last = t_preamble + window[0] + margin, t_preamble + window[1] - margin
-    goal = (t_close_window[0] + t_close_window[1]) / 2
-    best = None
-    for phase, offset in enumerate(timing["open_after_tx_rise"]):
-        opens = rises[(rises + offset > first) & (rises + offset < last)]
-        for open_rise in opens:
-            close_rise = rises[np.argmin(np.abs(rises + offset - goal))]
-            error = abs(close_rise + offset - goal)
-            if best is None or error < best[0]:
-                best = (error, phase, open_rise, close_rise)
-    if best is None:
-        raise ValueError("no tx_clk edge opens the gate inside the static preamble")
-    _, phase, open_rise, close_rise = best
-    offset = timing["open_after_tx_rise"][phase]
-    return {
-        "phase": phase,
-        "open_rise": open_rise,
-        "close_rise": close_rise,
-        "open_at": open_rise + offset,
-        "close_at": close_rise + offset,
-        "close_error": best[0],
-    }
+    window = (t_preamble + timing["static_window"][0], t_preamble + timing["static_window"][1])
+    gate = {"open": timing["open_after_tx_rise"], "close": timing["close_after_tx_rise"]}
+    return strobe.choose_positions(gate, timing["tx_rises"], window, t_close_window, margin)
 
 
 # read lane
@@ -340,7 +278,8 @@ def read_lane(ctx, folder, count=BITS):
     # strobe path
     leaves = " ".join(f"ck_r{index}" for index in range(SLICES)) + " " + \
         " ".join(f"ck_f{index}" for index in range(SLICES))
-    deck += (f"Xstrobe dqs_t dqs_c gate_open {code_nodes(gate['phase'], 2)} clk4 reset "
+    deck += (f"Xstrobe dqs_t dqs_c gate_open tx_clk {code_nodes(gate['phase'], 2)} "
+             f"{code_nodes(gate['close_phase'], 2)} clk4 reset "
              f"{code_nodes(delay_code // 8, 4)} {code_nodes(delay_code % 8, 3)} "
              f"{code_nodes(pu_code, 5)} {leaves} rx_clk ph_rise ph_fall "
              "vdd_strobe vddq_dqs 0 strobe_path\n")

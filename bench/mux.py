@@ -24,6 +24,7 @@ DATA_EDGE = 25e-12
 LAUNCH_DELAY = 30e-12
 RESET_CLEAR = CLOCK_START + 1.75 * PERIOD
 WORDS = 14
+LAUNCH_WORDS = 12
 SPARE_WORDS = 2
 
 
@@ -108,19 +109,19 @@ def pwl(points):
     return " ".join(f"{time:.4e} {value:.4g}" for time, value in points)
 
 
-def data_pwl(bits, launches, high):
-    """One data pin from its bit per word, each change starting LAUNCH_DELAY after a launch edge."""
+def data_pwl(bits, launches, high, delay=LAUNCH_DELAY):
+    """One data pin from its bit per word, each change starting DELAY after a launch edge."""
     points = [(0.0, 0.0)]
     level = 0
     for bit, launch in zip(bits, launches):
         if bit != level:
-            begin = launch + LAUNCH_DELAY
+            begin = launch + delay
             points += [(begin, level * high), (begin + DATA_EDGE, bit * high)]
             level = bit
     return pwl(points)
 
 
-def deck(ctx, name, words, launches, stop, probes):
+def deck(ctx, name, words, launches, stop, probes, delay=LAUNCH_DELAY):
     """Serialiser path with its stated loads. An empty word list keeps the data low."""
     vdd = float(ctx.params["vdd"])
     lines = [
@@ -166,7 +167,7 @@ def deck(ctx, name, words, launches, stop, probes):
     ]
     for pin in range(4):
         bits = [word[pin] for word in words]
-        lines.append(f"Vd{pin} d{pin}_source 0 PWL({data_pwl(bits, launches, vdd)})")
+        lines.append(f"Vd{pin} d{pin}_source 0 PWL({data_pwl(bits, launches, vdd, delay)})")
         lines.append(f"Rd{pin} d{pin}_source d{pin} {DATA_OHM}")
     lines += [
         "",
@@ -180,15 +181,19 @@ def deck(ctx, name, words, launches, stop, probes):
     return "\n".join(lines) + "\n"
 
 
-def simulate(ctx, name, words, launches, stop, probes):
-    ctx.run(name, deck(ctx, name, words, launches, stop, probes))
-    return spicerun.read_wrdata(ctx.folder / f"{name}.txt", probes)
+def simulate(ctx, name, words, launches, stop, probes, delay=LAUNCH_DELAY, folder=None):
+    folder = Path(folder or ctx.folder)
+    spicerun.run_deck(folder, name, deck(ctx, name, words, launches, stop, probes, delay))
+    return spicerun.read_wrdata(folder / f"{name}.txt", probes)
 
 
 # bench
 
-def measure(ctx, words=WORDS):
-    """Run the serialiser at ctx's corner and return its margins and timing facts (ps)."""
+def measure(ctx, words=WORDS, delay=LAUNCH_DELAY, folder=None):
+    """Run the serialiser at ctx's corner and return its margins and timing facts (ps).
+
+    The logic launches tx_data DELAY after each tx_clk rise.
+    """
     if words < 12:
         raise ValueError("at least 12 words are needed after reset")
     vdd = float(ctx.params["vdd"])
@@ -197,7 +202,7 @@ def measure(ctx, words=WORDS):
     # where tx_clk rises after reset, from a short run with the data held low
     probes = ["ck_in", "rst", "tx_clk"]
     stop = RESET_CLEAR + 2 * PERIOD
-    waves = simulate(ctx, "mux_clock", [], [], stop, probes)
+    waves = simulate(ctx, "mux_clock", [], [], stop, probes, delay, folder)
     time = waves["time"]
     cleared = crossings(time, waves["rst"], half, "fall")
     if cleared.size != 1:
@@ -216,7 +221,7 @@ def measure(ctx, words=WORDS):
     probes = ["ck_in", "rst", "clk", "clkb", "tx_clk", "d0", "d1", "d2", "d3", "a", "b",
               "xm2.ha", "xm2.hb", "out"]
     stop = launches[-1] + 3 * PERIOD
-    waves = simulate(ctx, "mux", sent, launches, stop, probes)
+    waves = simulate(ctx, "mux", sent, launches, stop, probes, delay, folder)
     time = waves["time"]
 
     def cross(name, direction=None):
@@ -304,6 +309,26 @@ def measure(ctx, words=WORDS):
         "clock_edge_ps": clock_edge * 1e12,
     })
     return figures
+
+
+def launch_figures(early, late):
+    """Bits and their place at the output for tx_data launched early and late.
+
+    EARLY and LATE are measure() results. The late launch must deliver the
+    same bits at the same UI as the early one.
+    """
+    for name in ("bits_checked", "bit_errors", "latency_ps"):
+        for run in (early, late):
+            if name not in run or not np.isfinite(run[name]):
+                raise ValueError(f"no usable {name} in a serialiser run")
+    if early["bits_checked"] != late["bits_checked"]:
+        raise ValueError("the two runs checked different numbers of bits")
+    return {
+        "tx_launch_moves": int(round(abs(late["latency_ps"] - early["latency_ps"]) / (UI * 1e12))),
+        "tx_launch_errors": int(early["bit_errors"] + late["bit_errors"]),
+        "tx_launch_setup_ps": float(min(early["tx_data_setup_ps"], late["tx_data_setup_ps"])),
+        "tx_launch_hold_ps": float(min(early["tx_data_hold_ps"], late["tx_data_hold_ps"])),
+    }
 
 
 def main(argv):

@@ -117,6 +117,42 @@ def test_data_pwl_changes_after_launch():
     assert np.allclose(points, expected)
 
 
+# launch comparison
+
+def launch_run(latency, errors=0, bits=48):
+    return {"bits_checked": bits, "bit_errors": errors, "latency_ps": latency,
+            "tx_data_setup_ps": 80.0, "tx_data_hold_ps": 120.0}
+
+
+def test_launch_same_place_same_bits():
+    figures = mux.launch_figures(launch_run(620.0), launch_run(621.5))
+    assert (figures["tx_launch_moves"], figures["tx_launch_errors"]) == (0, 0)
+
+
+@pytest.mark.parametrize("later", ["early", "late"])
+def test_launch_a_word_later_moves_four_bits(later):
+    runs = {"early": launch_run(620.0), "late": launch_run(620.0)}
+    runs[later] = launch_run(1120.0, errors=1)
+    figures = mux.launch_figures(runs["early"], runs["late"])
+    assert (figures["tx_launch_moves"], figures["tx_launch_errors"]) == (4, 1)
+
+
+def test_launch_takes_the_smaller_margins():
+    early, late = launch_run(620.0), launch_run(620.0)
+    early["tx_data_hold_ps"], late["tx_data_setup_ps"] = 30.0, 45.0
+    figures = mux.launch_figures(early, late)
+    assert (figures["tx_launch_setup_ps"], figures["tx_launch_hold_ps"]) == (45.0, 30.0)
+
+
+def test_launch_garbled_raises():
+    with pytest.raises(ValueError):
+        mux.launch_figures(launch_run(620.0), {"bits_checked": 48, "bit_errors": 0})
+    with pytest.raises(ValueError):
+        mux.launch_figures(launch_run(620.0), launch_run(float("nan")))
+    with pytest.raises(ValueError):
+        mux.launch_figures(launch_run(620.0), launch_run(620.0, bits=44))
+
+
 # transistors
 
 def test_serialiser_at_tt(tmp_path):
