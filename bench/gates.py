@@ -1,7 +1,7 @@
 """Gate benches: the logic's launch of gate_open and tx_data, and the gate over channel delay.
 
     python3 bench/gates.py launch    early and late launches of gate_open and tx_data (the `launch` bench)
-    python3 bench/gates.py sweep     one trained read burst for each of 11 channel delays (make gate-sweep)
+    python3 bench/gates.py sweep     a trained read burst at each of 11 channel delays, 0 to 500 ps
 
 Under signoff the corner comes from the environment; elsewhere give
 --corner NAME and, optionally, --folder DIR.
@@ -61,11 +61,11 @@ def gate_launch(ctx, folder=None):
     the same tx_clk rises.
     """
     folder = Path(folder or Path(ctx.folder) / "gate_launch")
-    rises = strobe.tx_rises(ctx, folder, strobe.SHORT_RESET, strobe.SHORT_RAMP)
-    open_rise, close_rise = rises[1], rises[4]
+    first = strobe.tx_rises(ctx, folder, strobe.SHORT_RESET, strobe.SHORT_RAMP)[0]
+    open_rise, close_rise = first + 2 * strobe.TCK, first + 8 * strobe.TCK
     high = "{vdd}"
     points = [(0.0, 0)]
-    time = rises[0] + 60e-12
+    time = first + 60e-12
     while time < close_rise + 1.6e-9:
         points += [(time - 10e-12, 0), (time + 10e-12, high),
                    (time + strobe.UI - 10e-12, high), (time + strobe.UI + 10e-12, 0)]
@@ -82,7 +82,7 @@ def gate_launch(ctx, folder=None):
     events = {}
     for name in gates:
         rising, falling = strobe.edges(time, wave[f"out_{name}"], level)
-        rising, falling = rising[rising > rises[0]], falling[falling > rises[0]]
+        rising, falling = rising[rising > first], falling[falling > first]
         if rising.size == 0 or falling.size == 0:
             raise spicerun.SimulationError(f"gate launch {name}: no strobe edge passed")
         events[name] = [rising[0], falling[-1]]
@@ -136,11 +136,16 @@ def main(argv=None):
 
     delays, bursts = sweep(ctx)
     for delay, burst in zip(delays, bursts):
-        spicerun.progress(
-            f"delay {delay * 1e12:.0f} ps: open phase {burst['positions']['phase']}, close phase "
-            f"{burst['positions']['close_phase']}, {burst['rises']} rises, {burst['falls']} falls, "
-            f"{burst['nibbles']} nibbles, restart lead {burst['restart']['lead_ps']:.1f} ps, "
-            f"{'bad' if burst['bad'] else 'good'}")
+        label = f"delay{delay * 1e12:.0f}"
+        strobe._print({
+            f"{label}_open_phase": burst["positions"]["phase"],
+            f"{label}_close_phase": burst["positions"]["close_phase"],
+            f"{label}_open_positions": burst["positions"]["open_positions"],
+            f"{label}_nibbles": burst["nibbles"],
+            f"{label}_extra_edges": burst["extra_edges"],
+            f"{label}_restart_lead_ps": burst["restart"]["lead_ps"],
+            f"{label}_bad": burst["bad"],
+        })
     strobe._print({
         "bad_bursts": sum(burst["bad"] for burst in bursts),
         "bursts": len(bursts),

@@ -376,9 +376,11 @@ def _gate_deck(ctx, name, gates, strobe, stop, probes):
              ctx.includes().rstrip(), "", _clock_text(SHORT_RESET, SHORT_RAMP)]
     if strobe:
         lines += ["* strobe",
-                  f"Vstrobe strobe_src 0 {_pwl(strobe)}", "Rstrobe strobe_src strobe_b 100",
-                  "Nps strobe strobe_b vdd vdd pmos_lvt l=20n nfin=2",
-                  "Nns strobe strobe_b 0 0 nmos_lvt l=20n nfin=2", ""]
+                  f"Vstrobe strobe_src 0 {_pwl(strobe)}", "Rstrobe strobe_src strobe_in 100",
+                  "Nps1 strobe_b strobe_in vdd vdd pmos_lvt l=20n nfin=1",
+                  "Nns1 strobe_b strobe_in 0 0 nmos_lvt l=20n nfin=1",
+                  "Nps2 strobe strobe_b vdd vdd pmos_lvt l=20n nfin=2",
+                  "Nns2 strobe strobe_b 0 0 nmos_lvt l=20n nfin=2", ""]
     for label, (points, phase, close) in gates.items():
         lines += [
             f"* gate {label}",

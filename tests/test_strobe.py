@@ -391,30 +391,44 @@ def test_sweep_plan_skips_pulses_for_long_coarse_changes():
 
 def test_gate_opens_closes_and_restarts_once(tmp_path):
     ctx = spicerun.Context(folder=tmp_path, corner="tt", cells=strobe.CELLS)
-    rises = strobe.tx_rises(ctx, tmp_path, strobe.SHORT_RESET, strobe.SHORT_RAMP)
+    first = strobe.tx_rises(ctx, tmp_path, strobe.SHORT_RESET, strobe.SHORT_RAMP)[0]
+    rises = first + 500e-12 * np.arange(8)
     high = "{vdd}"
+    # strobe high from 150 to 275 ps after every clk4 period start, so the
+    # gate opens with the strobe low
     points = [(0.0, 0)]
     time = rises[0]
     while time < rises[4] + 1.2e-9:
-        points += [(time + 70e-12, 0), (time + 80e-12, high), (time + 195e-12, high), (time + 205e-12, 0)]
+        points += [(time + 145e-12, 0), (time + 155e-12, high), (time + 270e-12, high), (time + 280e-12, 0)]
         time += 250e-12
     gate_open = strobe._gate_open(rises[0] + strobe.LAUNCH, rises[2] + strobe.LAUNCH)
     gates = {"a": (gate_open, 1, 3)}
-    probes = ["strobe", "out_a", "rst_a", "xgate_a.en"]
+    probes = ["strobe", "out_a", "rst_a", "xgate_a.en", "xgate_a.open_r"]
     deck = strobe._gate_deck(ctx, "one_gate", gates, points, rises[4] + 0.6e-9, probes)
     wave = strobe._run(tmp_path, "one_gate", deck, probes)
     t = wave["time"]
     opened = strobe.crossings(t, wave["xgate_a.en"], 0.35, True)
     opened = opened[opened > rises[0]]
-    assert opened.size == 1
-    # open phase 1 and close phase 3: about 0.82 ns after the first launch
-    # edge, and armed about 1.05 ns after the second
+    armed = strobe.crossings(t, wave["xgate_a.open_r"], 0.35, False)
+    armed = armed[armed > rises[0]]
+    assert opened.size == 1 and armed.size == 1
+    # open phase 1 and close phase 3: about 0.82 ns after the rising launch,
+    # and armed about 1.05 ns after the falling one
     assert opened[0] - rises[0] == pytest.approx(820e-12, abs=40e-12)
-    out = strobe.burst_edges(t, wave["out_a"], 0.35, rises[2] + 1.3e-9)
+    assert armed[0] - rises[2] == pytest.approx(1050e-12, abs=40e-12)
+
+    # every strobe pulse from the open to the first fall after the arming, whole
+    strobe_rises, strobe_falls = strobe.edges(t, wave["strobe"], 0.35)
+    shut = strobe_falls[strobe_falls > armed[0]][0]
+    expected = np.count_nonzero((strobe_rises > opened[0]) & (strobe_rises < shut))
+    out = strobe.burst_edges(t, wave["out_a"], 0.35, shut + 40e-12)
     assert not out["runt"] and not out["late"]
-    assert out["rises"] == out["falls"] == round((rises[2] + 1.05e-9 - opened[0]) / 250e-12)
+    assert out["rises"] == out["falls"] == expected
+
+    # one restart pulse, ending as the gate opens
     starts, ends = strobe.edges(t, wave["rst_a"], 0.35)
     starts = starts[starts > rises[0]]
     assert starts.size == 1
-    width = ends[ends > starts[0]][0] - starts[0]
-    assert 60e-12 < width < 100e-12
+    end = ends[ends > starts[0]][0]
+    assert 60e-12 < end - starts[0] < 100e-12
+    assert abs(end - opened[0]) < 30e-12
