@@ -7,7 +7,7 @@ from pathlib import Path
 
 import cocotb
 from cocotb.simtime import get_sim_time
-from cocotb.triggers import ClockCycles, FallingEdge, RisingEdge
+from cocotb.triggers import ClockCycles, FallingEdge, RisingEdge, Timer
 
 HERE = Path(__file__).resolve().parent
 ROOT = HERE.parent
@@ -17,7 +17,7 @@ sys.path.append(str(HERE))
 import analog  # noqa: E402
 import dram  # noqa: E402
 import zq  # noqa: E402
-from analog_side import AnalogSide  # noqa: E402
+from analog_side import ZQ_DECISION_PS, AnalogSide  # noqa: E402
 
 CORE_NS = 2.0
 TRAIN_LIMIT = 10000  # 20 us of core cycles
@@ -519,3 +519,58 @@ async def train_params(dut):
     with open(os.environ["NISDQ_CODES"], "w") as handle:
         json.dump(result, handle, indent=1)
     end(side)
+
+
+@cocotb.test()
+async def calibrate_params(dut):
+    """ZQ calibration alone on one params file's leg tables, for tb/train.py --zq-only.
+
+    Only the comparator answers, so the case ends once the sequencer has left
+    its ZQ step.
+    """
+    params = load_params(None)
+    offset_lsb = float(os.environ.get("NISDQ_OFFSET_LSB", "0"))
+    comparator = zq.Comparator(params, offset_lsb)
+
+    async def answer():
+        while True:
+            await RisingEdge(dut.zq_sample)
+            high = comparator.high(int(dut.zq_select.value), int(dut.zq_swap.value),
+                                   int(dut.zq_pu_code.value), int(dut.zq_pd_code.value))
+            await Timer(ZQ_DECISION_PS, "ps")
+            dut.zq_high.value = int(high)
+
+    dut.rst_n.value = 1
+    dut.tx_run.value = 0
+    dut.tx_phase.value = 0
+    dut.rx_clk.value = 0
+    dut.rx_data.value = 0
+    dut.zq_high.value = 0
+    dut.read_request.value = 0
+    dut.write_valid.value = 0
+    dut.reg_write.value = 0
+    await ClockCycles(dut.clk, 1)
+    dut.rst_n.value = 0
+    await ClockCycles(dut.clk, 4)
+    answering = cocotb.start_soon(answer())
+    await FallingEdge(dut.clk)
+    dut.rst_n.value = 1
+    dut.tx_run.value = 1
+    for _ in range(ZQ_LIMIT // 20):
+        value = await reg_read(dut, STATUS)
+        if value >> 20 & 7 > 1:
+            break
+        await ClockCycles(dut.clk, 17)
+    step = value >> 20 & 7
+    check(step > 1, f"the sequencer is still in step {step} after {ZQ_LIMIT} core cycles")
+    flags = {name for index, name in enumerate(STATUS_BITS) if value >> index & 1}
+    zq_value = await reg_read(dut, ZQ)
+    result = {"pu_code": zq_value & 31, "pd_code": zq_value >> 8 & 31,
+              "status": sorted(flags & {"zq_range", "zq_spread", "zq_timeout"}),
+              "corner": params.get("corner"), "comparator_offset_lsb": offset_lsb}
+    with open(os.environ["NISDQ_CODES"], "w") as handle:
+        json.dump(result, handle, indent=1)
+    answering.cancel()
+
+
+ZQ_LIMIT = 2000

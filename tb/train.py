@@ -1,7 +1,11 @@
 #!/usr/bin/env python3
 """Train the logic on the model of one corner and write the codes it found.
 
-    python3 tb/train.py --params P.json --out codes.json [--offset-lsb X] [--folder DIR]
+    python3 tb/train.py --params P.json --out codes.json [--offset-lsb X] [--zq-only] [--folder DIR]
+
+With --zq-only the logic runs its ZQ calibration alone, on the params
+file's leg tables, and the codes file holds pu_code, pd_code and the ZQ
+status flags.
 
 The codes file holds pu_code, pd_code, vref_code, dqs_code, the gate's open
 and close positions (tx_clk count and phase of each), the slip of every bit,
@@ -27,6 +31,7 @@ def main(argv=None):
     parser.add_argument("--out", required=True)
     parser.add_argument("--offset-lsb", type=float, default=0.0,
                         help="ZQ comparator offset in LSB of the leg, either sign")
+    parser.add_argument("--zq-only", action="store_true", help="ZQ calibration alone")
     parser.add_argument("--folder", default=str(run.ROOT / "build" / "train"))
     args = parser.parse_args(argv)
     params = Path(args.params).resolve()
@@ -43,13 +48,14 @@ def main(argv=None):
     runner = run.build(folder)
     env = run.environment(folder)
     env.update(NISDQ_PARAMS=str(params), NISDQ_CODES=str(out), NISDQ_OFFSET_LSB=repr(args.offset_lsb))
-    outcome = run.run_cases(runner, folder, ["train_params"], env)
-    if not outcome.get("train_params") or not out.exists():
+    case = "calibrate_params" if args.zq_only else "train_params"
+    outcome = run.run_cases(runner, folder, [case], env)
+    if not outcome.get(case) or not out.exists():
         print(f"training did not finish; see {folder / 'sim.log'}", file=sys.stderr)
         return 1
     codes = json.loads(out.read_text())
-    run.spicerun.progress(f"train: {codes['training_cycles']} core cycles, flags {codes['status']}, "
-                          f"{time.time() - started:.0f} s")
+    cycles = codes.get("training_cycles", "ZQ only")
+    run.spicerun.progress(f"train: {cycles} core cycles, flags {codes['status']}, {time.time() - started:.0f} s")
     return 0
 
 
