@@ -3,7 +3,7 @@ PYTHON ?= python3
 CORNER ?= tt
 CONFIG := signoff/nisdq.toml
 
-.PHONY: lane write logic reset-test deps build test pending signoff check plots clean
+.PHONY: lane write model logic reset-test corners gate-sweep deps build test pending signoff check plots clean
 
 lane: build
 	signoff sim $(CONFIG) lane --corner $(CORNER)
@@ -11,8 +11,21 @@ lane: build
 write: build
 	signoff sim $(CONFIG) write --corner $(CORNER)
 
+model: build
+	signoff sim $(CONFIG) model --corner $(CORNER)
+
 logic: deps
 	signoff sim $(CONFIG) logic --corner tt
+
+# block parameters of every corner for the logic bench, from transistor runs
+corners: build
+	for corner in tt ss ff; do \
+	  $(PYTHON) bench/corner.py --corner $$corner --folder build/corners/$$corner --out model/corners/$$corner.json || exit 1; \
+	done
+
+# the gate over 500 ps of channel delay at ss
+gate-sweep: build
+	$(PYTHON) bench/gates.py sweep --corner ss --folder build/gate_sweep
 
 reset-test:
 	$(PYTHON) tb/run.py --reset-only
@@ -38,8 +51,11 @@ signoff: build
 
 check: test pending signoff
 
-plots:
+plots: build
 	$(PYTHON) model/channel.py --plot doc/channel_loss.png
+	$(PYTHON) bench/model.py --corner ss --folder build/plots/ss
+	cp build/plots/ss/bathtub_ss.png doc/bathtub_ss.png
+	$(PYTHON) model/training_map.py build/plots/ss/params.json build/plots/ss/codes.json --out doc/training_map_ss.png
 
 clean:
 	rm -rf build

@@ -22,7 +22,7 @@ import slicer  # noqa: E402
 import spicerun  # noqa: E402
 import strobe  # noqa: E402
 
-CELLS = sorted(set(legs.CELLS) | set(slicer.CELLS) | set(strobe.CHARACTERISE_CELLS))
+CELLS = sorted(set(legs.CELLS) | set(slicer.CELLS) | set(strobe.CELLS))
 PARTS = ("legs", "slicer", "vref", "strobe")
 
 
@@ -96,20 +96,27 @@ ZQ_OFFSET_LSB = 3.0  # the plan's target for the ZQ comparator, until its transi
 DRIVER_LEGS = 7
 
 
-def train(params_path, folder, offset_lsb=0.0):
-    """Codes that the logic finds on the model of PARAMS_PATH, with the ZQ comparator offset given."""
+def train(params_path, folder, offset_lsb=0.0, zq_only=False):
+    """Codes that the logic finds on the model of PARAMS_PATH, with the ZQ comparator offset given.
+
+    With ZQ_ONLY the logic runs its ZQ calibration alone, which needs only
+    the leg tables.
+    """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     out = folder / "codes.json"
     command = [sys.executable, str(TRAIN), "--params", str(params_path), "--out", str(out),
                "--offset-lsb", repr(float(offset_lsb)), "--folder", str(folder / "sim")]
-    spicerun.progress(f"training on the model, comparator offset {offset_lsb:+g} LSB")
+    command += ["--zq-only"] if zq_only else []
+    what = "ZQ calibration" if zq_only else "training"
+    spicerun.progress(f"{what} on the model, comparator offset {offset_lsb:+g} LSB")
     done = subprocess.run(command, capture_output=True, text=True, timeout=900)
     (folder / "train.log").write_text(done.stdout + done.stderr)
     if done.returncode != 0 or not out.exists():
         raise spicerun.SimulationError(f"training failed (exit {done.returncode}); see {folder / 'train.log'}")
     codes = json.loads(out.read_text())
-    spicerun.progress(f"trained: {codes['training_cycles']} cycles, status {codes['status'] or 'clean'}")
+    spicerun.progress(f"{what} done: {codes.get('training_cycles', 'ZQ only')} cycles, "
+                      f"status {codes['status'] or 'clean'}")
     return codes
 
 

@@ -8,7 +8,9 @@ Under signoff the corner comes from the environment; elsewhere give
 """
 
 import argparse
+import json
 import sys
+from itertools import combinations
 from pathlib import Path
 
 import numpy as np
@@ -18,8 +20,12 @@ ROOT = HERE.parent
 sys.path.insert(0, str(HERE))
 sys.path.insert(0, str(ROOT / "model"))
 
+import analog  # noqa: E402
 import channel  # noqa: E402
+import corner  # noqa: E402
+import dram  # noqa: E402
 import edges  # noqa: E402
+import eye  # noqa: E402
 import legs  # noqa: E402
 import measure  # noqa: E402
 import spicerun  # noqa: E402
@@ -51,11 +57,18 @@ MAX_STEP = "1p"
 # strobe edges by 0.6 ps, but no margin by more than 0.5 ps and no eye figure by
 # more than 0.6 %.
 LANE_STEP = "2p"
+READ_WORDS = 8  # 128 bits: the PRBS7 period and one more, as eight seamless BL16 reads
 LANE_DECKS = 3
 HISTORY = 24  # bits of the burst a lane deck carries ahead of its own
 FUTURE = 4  # bits a lane deck carries after its own
 LAG = 2  # UI from a bit at the slicer input to the demultiplexer and rx_clk edges that take it
-T_LANE = 2.0e-9  # static preamble of the lane decks, two tx_clk periods ahead of the gate bench's
+T_LANE = 2.0e-9  # earliest static preamble of a lane deck, once DQ has settled from the start
+LANE_RESET = 0.5e-9
+# gate_open leaves its flop this long after the tx_clk rise, between the kit
+# flop's clock to output at ff (39 ps) and at ss (112 ps). The gate captures it
+# on the tx_clk fall, so the launch bench holds the open to one strobe edge
+# from 40 to 150 ps and the lane keeps this one launch.
+GATE_LAUNCH = 100e-12
 RAMP = 100e-12
 SUPPLIES = {
     "vdd_slice": "vdd", "vddq_dq": "vddq", "vdd_strobe": "vdd", "vddq_dqs": "vddq",
@@ -162,7 +175,7 @@ class Burst:
                 (self.t_release, vddq), (self.t_release + 5e-12, 0.0)]
 
 
-def common_text(ctx, title, folder):
+def common_text(ctx, title, folder, reset_at=T_RESET):
     channel_file = Path(folder) / "channel.sp"
     channel.write_spice(channel_file)
     text = [f"{title}", ".param wire=1", OPTIONS, ctx.includes()]
@@ -171,94 +184,88 @@ def common_text(ctx, title, folder):
     text += [
         "Vclock clock_src 0 PULSE(0 {vdd} 100p 20p 20p 105p 250p)",
         "Rclock clock_src clock_in 50",
-        f"Vreset reset_src 0 PWL(0 {{vdd}} {T_RESET:.4e} {{vdd}} {T_RESET + 20e-12:.4e} 0)",
+        f"Vreset reset_src 0 PWL(0 {{vdd}} {reset_at:.4e} {{vdd}} {reset_at + 20e-12:.4e} 0)",
         "Rreset reset_src reset 100",
     ]
     return "\n".join(text) + "\n"
 
 
-# characterisation at the corner
+# training codes in the lane
 
-def choose_vref_code(vddq, odt_ohms, dram_ohms=34.0, line_ohms=0.0):
-    """VrefDQ code nearest the middle of the read levels (45 % + k 0.79 %)."""
-    low = vddq * (dram_ohms + line_ohms) / (dram_ohms + line_ohms + odt_ohms)
-    middle = (vddq + low) / 2 / vddq
-    code = int(round((middle - 0.45) / 0.5 * 63))
-    if not 0 <= code <= 63:
-        raise ValueError(f"read levels put VrefDQ at {middle:.3f} VDDQ, outside the ladder")
-    return code
-
-
-def choose_delay_code(delays, target):
-    """Delay code whose strobe insertion delay lands nearest TARGET modulo one UI."""
-    delays = np.asarray(delays, dtype=float)
-    if delays.ndim != 1 or delays.size == 0 or not np.all(np.isfinite(delays)):
-        raise ValueError("garbled delay table")
-    error = (delays - target + UI / 2) % UI - UI / 2
-    return int(np.argmin(np.abs(error)))
+def read_command(rises, earliest=T_LANE, latency=dram.READ_LATENCY * 1e-12):
+    """Index of the tx_clk rise that launches read_cmd, the first whose burst preamble
+    at the DRAM source comes no earlier than EARLIEST, and that preamble's time."""
+    rises = np.asarray(rises, dtype=float)
+    later = np.nonzero(rises + latency >= earliest)[0]
+    if later.size == 0:
+        raise ValueError(f"no tx_clk rise lets a read start after {earliest:.3g} s")
+    index = int(later[0])
+    return index, float(rises[index] + latency)
 
 
-def gate_timing(ctx, folder, pu_code):
-    """When the DQS preamble reaches the gate and when each gate phase opens and closes.
+def gate_positions(codes, rises, command, words, gate):
+    """tx_clk rises of gate_open and the gate's open time, as the logic drives them.
 
-    The gate delays and the static preamble come from the strobe path's
-    characterisation at this corner, and the tx_clk rises from a short deck
-    with the lane's own clock and reset.
+    gate_open rises GATE_OPEN_COUNT rises after the read command and falls
+    GATE_CLOSE_COUNT rises after the last read command of the burst, whose
+    seamless reads are four rises apart. GATE holds the open delay after a
+    tx_clk rise for each phase (s).
     """
-    measured = strobe.measured(ctx, pu_code)
-    rises = strobe.tx_rises(ctx, folder)
-    window = measured["path"]["static_window"]
-    return {
-        "dram_to_rx": window[0],
-        "static_window": window,
-        # tx_clk runs on after this short deck, one period each 2 tCK
-        "tx_rises": rises[0] + 2 * TCK * np.arange(400),
-        "open_after_tx_rise": list(measured["gate"]["open"]),
-        "close_after_tx_rise": list(measured["gate"]["close"]),
-        "launch_after_tx_rise": strobe.LAUNCH,
-    }
+    if int(words) != words or words < 1:
+        raise ValueError(f"a burst holds whole words, not {words!r}")
+    open_index = command + codes["gate_open_count"]
+    close_index = command + 4 * (words - 1) + codes["gate_close_count"]
+    if close_index <= open_index or close_index >= len(rises):
+        raise ValueError(f"gate_open would rise on tx_clk rise {open_index} and fall on {close_index}")
+    open_rise, close_rise = float(rises[open_index]), float(rises[close_index])
+    return {"phase": codes["gate_phase"], "close_phase": codes["gate_close_phase"],
+            "open_rise": open_rise, "close_rise": close_rise,
+            "open_at": open_rise + gate[codes["gate_phase"]]}
 
 
-def choose_gate(timing, t_preamble, t_close_window, margin=20e-12):
-    """tx_clk edges and the open and close phases for gate_open, as training picks them.
-
-    The gate must open inside the static preamble as seen at its input, and
-    have its close armed between the last data fall and the postamble fall,
-    so that it shuts on the postamble fall.
-    """
-    window = (t_preamble + timing["static_window"][0], t_preamble + timing["static_window"][1])
-    gate = {"open": timing["open_after_tx_rise"], "close": timing["close_after_tx_rise"]}
-    return strobe.choose_positions(gate, timing["tx_rises"], window, t_close_window, margin)
+def byte_slip(slips):
+    """The slip that most bits of the byte trained to, the smaller on a tie."""
+    slips = [int(value) for value in slips]
+    if len(slips) != SLICES or not all(0 <= value < 8 for value in slips):
+        raise ValueError(f"expected {SLICES} slips of 0 to 7, got {slips}")
+    return max(sorted(set(slips)), key=slips.count)
 
 
 # read lane
 
-def split_burst(count, decks=LANE_DECKS, history=HISTORY, future=FUTURE):
-    """Bit ranges (first, own, own_end, end) of the decks that carry one burst side by side.
+def split_words(words, decks=LANE_DECKS, history=HISTORY, future=FUTURE, word=dram.WORD_BITS):
+    """Bit ranges (first, own, own_end, end) of the decks that carry one burst of WORDS words side by side.
 
-    Each deck owns bits own..own_end-1, and carries HISTORY bits before them
-    and FUTURE bits after them, so that the channel and the receiver see the
-    bits around its own. Decks are whole nibbles and about equally long.
+    Each deck is a burst of whole words of its own, so that the gate closes
+    as the logic closes it. A deck owns bits own..own_end-1 and carries at
+    least HISTORY bits before them and FUTURE bits after them, so that the
+    channel and the receiver see the bits around its own. Own boundaries are
+    whole nibbles, chosen so that the longest deck is as short as it can be.
     """
-    if count <= 0 or any(value < 0 or value % 4 for value in (count, history, future)):
-        raise ValueError(f"{count} bits with {history} and {future} around each deck are not whole nibbles")
+    if int(words) != words or words < 1:
+        raise ValueError(f"a burst holds whole words, not {words!r}")
     if int(decks) != decks or decks < 1:
         raise ValueError(f"cannot split a burst into {decks!r} decks")
-    length = -(-(count + (history + future) * (decks - 1)) // (4 * decks)) * 4
-    ranges = []
-    own = 0
-    for index in range(decks):
-        first = max(own - history, 0)
-        if index == decks - 1:
-            own_end = end = count
-        else:
-            end = min(first + length, count)
-            own_end = end - future
-        if own_end <= own:
-            raise ValueError(f"{count} bits leave deck {index} of {decks} with none of its own")
-        ranges.append((first, own, own_end, end))
-        own = own_end
-    return ranges
+    if history < 0 or future < 0:
+        raise ValueError("history and future must not be negative")
+    count = int(words) * word
+    best = None
+    for bounds in combinations(range(4, count, 4), int(decks) - 1):
+        owns = [0, *bounds, count]
+        ranges = []
+        for own, own_end in zip(owns, owns[1:]):
+            first = max(own - history, 0) // word * word
+            end = min(-(-(own_end + future) // word) * word, count)
+            ranges.append((first, own, own_end, end))
+        if any(own_end + future > end and end < count for _, _, own_end, end in ranges):
+            continue
+        lengths = [end - first for first, _, _, end in ranges]
+        rank = (max(lengths), sum(lengths))
+        if best is None or rank < best[0]:
+            best = (rank, ranges)
+    if best is None:
+        raise ValueError(f"{words} words do not split into {decks} decks")
+    return best[1]
 
 
 def merge_reads(count, ranges, wrongs):
@@ -299,76 +306,88 @@ def stitch(pieces):
     return [np.concatenate(times)] + [np.concatenate(group) for group in zip(*columns)]
 
 
-def read_lane(ctx, folder, count=BITS):
+def read_lane(ctx, folder, words=READ_WORDS):
     vddq = ctx.params["vddq"]
     vdd = ctx.params["vdd"]
+    count = words * dram.WORD_BITS
     figures = {}
 
-    # characterisation, the delay table beside the legs and gate timing
-    def legs_and_gate():
-        child = ctx.child("gate")
-        driver = legs.driver_figures(child)
-        return driver, gate_timing(child, child.folder, driver["pu_code"])
+    # blocks at the corner, then the logic's training on the model of them
+    params = corner.characterise(ctx.child("blocks"), statistical=False)
+    params_path = corner.save(params, Path(folder) / "params.json")
+    clock = ctx.child("clock")
+    (codes, runs), rises = spicerun.run_parallel(
+        [lambda: corner.train_both_signs(params_path, folder),
+         lambda: strobe.tx_rises(clock, clock.folder, reset_at=LANE_RESET, ramp=RAMP)])
+    # tx_clk runs on after that short deck, one period each 2 tCK
+    rises = rises[0] + 2 * TCK * np.arange(200)
+    strobe_params = params["strobe"]
+    channel_delay = strobe_params["dram_to_pad_ps"] * 1e-12
+    gate_delays = [value * 1e-12 for value in strobe_params["gate_open_ps"]]
+    delay_code = codes["dqs_code"]
+    slip = byte_slip(codes["slip"])
+    for sign, trained in runs.items():
+        label = "plus" if sign > 0 else "minus"
+        figures.update({f"{label}_pu_code": trained["pu_code"], f"{label}_pd_code": trained["pd_code"]})
+    figures.update(pu_code=codes["pu_code"], pd_code=codes["pd_code"], vref_code=codes["vref_code"],
+                   dqs_code=delay_code, gate_open_count=codes["gate_open_count"],
+                   gate_phase=codes["gate_phase"], gate_close_count=codes["gate_close_count"],
+                   gate_close_phase=codes["gate_close_phase"], slip=slip,
+                   training_flags=len(codes["status"]), training_cycles=codes["training_cycles"])
+    if codes["status"]:
+        spicerun.progress(f"training status flags: {', '.join(codes['status'])}")
+    command, t_lane = read_command(rises)
 
-    table, (driver, timing) = spicerun.run_parallel(
-        [lambda: strobe.delay_table(ctx.child("delay")), legs_and_gate])
-    pu_code, pd_code = driver["pu_code"], driver["pd_code"]
-    vref_code = choose_vref_code(vddq, driver["odt_ohm"], line_ohms=channel.dc_resistance())
-    delay_code = choose_delay_code(np.asarray(table["delays_ps"]) * 1e-12, UI / 2 + SLICER_APERTURE)
-    channel_delay = timing["dram_to_rx"]
-
-    # One deck of the whole burst would outrun the bench's time limit, so
-    # three decks run side by side, each with its own preamble and the bits
-    # around its own, and their waveforms are joined on bit edges. The
-    # channel's slowest dielectric branch (1.6 ns) remembers about 40 bits,
-    # and eight bits of history left a deck's first bits up to 12 mV off, so
-    # DQ and both neighbours also carry the bits before each deck's burst from
-    # the start of its run. VrefDQ drifts as the slicers run, which the 24 bits
-    # of each deck's burst ahead of its own bits follow only in part.
-    ahead = int((T_LANE + 4 * TCK - RAMP) / UI)
+    # One deck of the whole burst would outrun the bench's time limit, so the
+    # decks run side by side, each a burst of whole words with its own
+    # preamble and the bits around its own, and their waveforms are joined on
+    # bit edges. The channel's slowest dielectric branch (1.6 ns) remembers
+    # about 40 bits, and eight bits of history left a deck's first bits up to
+    # 12 mV off, so DQ and both neighbours also carry the bits before each
+    # deck's burst from the start of its run. VrefDQ drifts as the slicers
+    # run, which the 24 bits of each deck's burst ahead of its own bits follow
+    # only in part.
+    ahead = int((t_lane + 4 * TCK - RAMP) / UI)
     streams = {"dq": measure.prbs7(count, SEEDS["dq"]),
                "left": measure.prbs7(count, SEEDS["left"]),
                "right": measure.prbs7(count, SEEDS["right"])}
     streams.update({f"load{index}": measure.prbs7(count, seed) for index, seed in enumerate(LOAD_SEEDS)})
-    ranges = split_burst(count, LANE_DECKS, HISTORY, FUTURE)
+    ranges = split_words(words, LANE_DECKS, HISTORY, FUTURE)
     middle = count // 2
     plans = []
     for index, (first, own, own_end, end) in enumerate(ranges):
-        burst = Burst(T_LANE, streams["dq"][first:end])
-        last_fall = burst.t_data + (end - first - 1) * UI + channel_delay
-        gate = choose_gate(timing, T_LANE, (last_fall, last_fall + 2 * UI))
+        burst = Burst(t_lane, streams["dq"][first:end])
+        gate = gate_positions(codes, rises, command, (end - first) // dram.WORD_BITS, gate_delays)
         plans.append({"burst": burst, "gate": gate, "own": (own - first, own_end - first),
                       "first": index == 0, "last": index == len(ranges) - 1,
                       "middle": middle - first if own <= middle < own_end else None,
                       "before": {name: streams[name][max(first - ahead, 0):first]
                                  for name in ("dq", "left", "right")},
                       "streams": {name: bits[first:end] for name, bits in streams.items()}})
-    if len({plan["gate"]["phase"] for plan in plans}) != 1:
-        raise ValueError("the decks of one burst chose different gate phases")
-    figures.update(pu_code=pu_code, pd_code=pd_code, vref_code=vref_code,
-                   dqs_code=delay_code, gate_phase=plans[0]["gate"]["phase"])
 
-    codes = {"pu": pu_code, "pd": pd_code, "vref": vref_code, "delay": delay_code}
+    deck_codes = {"pu": codes["pu_code"], "pd": codes["pd_code"], "vref": codes["vref_code"],
+                  "delay": delay_code}
     children = [ctx.child(f"lane{index}") for index in range(len(plans))]
     spicerun.run_parallel([
         lambda child=child, plan=plan: child.run(
-            "lane", lane_deck(child, plan, codes, timing, channel_delay), timeout=3600)
+            "lane", lane_deck(child, plan, deck_codes, channel_delay, reset_at=LANE_RESET), timeout=3600)
         for child, plan in zip(children, plans)])
-    strobe_delay = table["delays_ps"][delay_code] * 1e-12
-    results = [lane_results(child.folder, plan, vdd, vddq, strobe_delay, channel_delay)
+    strobe_delay = strobe_params["rise_delay_ps"][delay_code] * 1e-12
+    sample = params["slicer"]["sample_ps"] * 1e-12
+    results = [lane_results(child.folder, plan, vdd, vddq, strobe_delay, channel_delay, slip, sample)
                for child, plan in zip(children, plans)]
 
-    # bits captured on rx_clk
+    # bits captured on rx_clk, at the trained slip
     wrong = merge_reads(count, ranges, [result["wrong"] for result in results])
-    figures.update(read_errors=int(wrong.sum()), read_bits=count, word_offset=results[0]["offset"],
-                   last_nibble_errors=sum(int(result["wrong"][-4:].sum()) for result in results))
+    figures.update(read_errors=int(wrong.sum()), read_bits=count,
+                   last_nibble_errors=int(results[-1]["wrong"][-4:].sum()))
 
     # capture timing, worst deck
     for name in ("rx_setup", "rx_hold", "demux_setup", "demux_hold"):
         figures[f"{name}_ps"] = min(result[name] for result in results) * 1e12
 
     # eye at the slicer input, decks joined on their own bits
-    t_first = T_LANE + 4 * TCK + channel_delay
+    t_first = t_lane + 4 * TCK + channel_delay
     pieces = []
     for index, ((first, own, own_end, _), result) in enumerate(zip(ranges, results)):
         start = -np.inf if index == 0 else t_first + own * UI
@@ -376,11 +395,28 @@ def read_lane(ctx, folder, count=BITS):
         pieces.append((result["time"], first * UI, start, stop, result["dq"], result["vref"]))
     t, dq, vref = stitch(pieces)
     data = streams["dq"]
-    eye = measure.eye(t, dq, vref, data, UI, t_first)
-    figures.update(eye_height_mv=eye["height"] * 1e3, eye_width_ui=eye["width"])
+    seen = measure.eye(t, dq, vref, data, UI, t_first)
+    figures.update(eye_height_mv=seen["height"] * 1e3, eye_width_ui=seen["width"])
     measure.plot_eye(Path(folder) / "read_eye.png", t, dq, vref, UI,
-                     t_first + eye["shift"] * UI, eye["centre"],
-                     f"read eye at the slicer input, {ctx.corner}")
+                     t_first + seen["shift"] * UI, seen["centre"],
+                     f"read eye at the slicer input, {ctx.corner}, transistors")
+
+    # the model's eye over the same bits and neighbours, without random noise
+    odt = analog.Byte(params).odt_ohm(codes["pu_code"])
+    model_t, model_v = eye.read_waveform(params, odt, data, streams["left"], streams["right"])
+    vref_level = vddq * (params["vref"]["low_frac"] + codes["vref_code"] * params["vref"]["step_frac"])
+    modelled = measure.eye(model_t, model_v, vref_level, data, UI, channel_delay)
+    figures["model_eye_height_mv"] = modelled["height"] * 1e3
+    figures["model_eye_error_pct"] = abs(modelled["height"] / seen["height"] - 1) * 100
+
+    # where each slicer group samples in the eye, at its own threshold
+    for group in ("rise", "fall"):
+        samples = np.concatenate([result["samples"][group] + first * UI
+                                  for (first, _, _, _), result in zip(ranges, results)])
+        margins = measure.sampling_margins(t, dq, vref, samples, data, t_first + seen["shift"] * UI, UI,
+                                           centre=seen["centre"])
+        figures[f"{group}_left_margin_ps"] = margins["left"] * 1e12
+        figures[f"{group}_right_margin_ps"] = margins["right"] * 1e12
 
     # strobe insertion delay and arrival spread, from the deck that owns the middle bit
     (centre,) = [result for result in results if "insertion" in result]
@@ -405,20 +441,20 @@ def read_lane(ctx, folder, count=BITS):
     return figures
 
 
-def lane_deck(ctx, plan, codes, timing, channel_delay):
+def lane_deck(ctx, plan, codes, channel_delay, reset_at=T_RESET):
     """The whole read lane for one deck of the burst."""
     vddq = ctx.params["vddq"]
     vdd = ctx.params["vdd"]
     burst, gate, streams = plan["burst"], plan["gate"], plan["streams"]
 
-    # gate_open from the logic, 30 ps after its tx_clk edges
-    launch = timing["launch_after_tx_rise"]
+    # gate_open from the logic's flop
+    launch = GATE_LAUNCH
     gate_points = [(0.0, 0.0), (gate["open_rise"] + launch - 10e-12, 0.0),
                    (gate["open_rise"] + launch + 10e-12, vdd),
                    (gate["close_rise"] + launch - 10e-12, vdd),
                    (gate["close_rise"] + launch + 10e-12, 0.0)]
 
-    deck = common_text(ctx, "nisdq read lane", ctx.folder) + TOLERANCES
+    deck = common_text(ctx, "nisdq read lane", ctx.folder, reset_at) + TOLERANCES
     deck += ".save " + " ".join(f"v({node})" for node in PROBES) + " "
     deck += " ".join(f"i(v{name})" for name in METERED) + "\n"
     # The lane starts from zero with its supplies ramped, because no DC
@@ -507,8 +543,13 @@ def lane_deck(ctx, plan, codes, timing, channel_delay):
     return deck
 
 
-def lane_results(folder, plan, vdd, vddq, strobe_delay, channel_delay):
-    """What one deck of the lane read, timed and spent, over the bits it owns."""
+def lane_results(folder, plan, vdd, vddq, strobe_delay, channel_delay, slip, sample):
+    """What one deck of the lane read, timed and spent, over the bits it owns.
+
+    SLIP places the deck's first bit in the captured stream, as the
+    deserialiser takes it, and SAMPLE is the slicer's sampling instant after
+    its clock crossing.
+    """
     burst, gate = plan["burst"], plan["gate"]
     data = burst.bits
     nodes = spicerun.distinct_times(spicerun.read_wrdata(Path(folder) / "lane_nodes.txt", PROBES))
@@ -534,7 +575,7 @@ def lane_results(folder, plan, vdd, vddq, strobe_delay, channel_delay):
         for bit in ("rx0", "rx1", "rx2", "rx3"):
             early.append(measure.sample_bits(t, nodes[bit], vdd / 2, [capture - CAPTURE_SETUP])[0])
             late.append(measure.sample_bits(t, nodes[bit], vdd / 2, [capture + CAPTURE_HOLD])[0])
-    _, _, result["offset"], result["wrong"] = read_errors(early, late, data, before=plan["before"]["dq"])
+    _, _, result["wrong"] = slip_errors(early, late, data, slip)
 
     # all four rx_data bits valid together around each rx_clk edge
     in_burst = captures[(captures > start) & (captures < capture_stop)]
@@ -565,6 +606,12 @@ def lane_results(folder, plan, vdd, vddq, strobe_delay, channel_delay):
         result["insertion"] = arrivals[far] - pad_edge
         result["spread"] = max(arrivals) - min(arrivals)
 
+    # sampling instants of the far slice's rise and fall slicers over its own bits
+    result["samples"] = {}
+    for group, clock in (("rise", f"ck_r{far}"), ("fall", f"ck_f{far}")):
+        instants = edges.crossings(t, nodes[clock], vdd / 2, 1) + sample
+        result["samples"][group] = instants[(instants > t_own[0]) & (instants < t_own[1])]
+
     # VrefDQ at the far slice over the bits this deck owns
     window = (t > t_own[0]) & (t < t_own[1])
     result["vref_high"] = nodes[f"vref{far}"][window].max()
@@ -583,27 +630,24 @@ def lane_results(folder, plan, vdd, vddq, strobe_delay, channel_delay):
     return result
 
 
-def read_errors(early, late, data, idle=8, before=()):
-    """Errors of the captured stream against the burst, at the best word offset.
+def slip_errors(early, late, data, slip):
+    """Errors of the captured stream against the burst, with the burst's first bit SLIP bits into it.
 
-    The stream starts with bits from before the burst, so the sent stream is
-    the data behind IDLE bits: the last of BEFORE, the bits that DQ carried
-    ahead of the data, and ones where DQ idles high. A data bit is wrong when
-    either of its samples around the rx_clk edge is wrong, or when no edge
-    captured it at all. Returns (errors, bits, offset, wrong) with WRONG a flag
-    for each data bit.
+    EARLY and LATE hold each rx_data bit sampled before and after the rx_clk
+    rises that follow the first one, which holds stale bits. A data bit is
+    wrong when either of its samples is wrong, or when no edge captured it.
+    Returns (errors, bits, wrong) with WRONG a flag for each data bit.
     """
     if len(early) != len(late):
         raise ValueError("early and late samples differ in length")
-    before = ([1] * idle + list(before))[-idle:] if idle else []
-    sent = before + list(data)
-    _, _, offset = measure.compare_bits(early, sent, idle + 8)
+    if int(slip) != slip or slip < 0:
+        raise ValueError(f"slip must be a whole number of bits, not {slip!r}")
     wrong = np.ones(len(data), dtype=bool)
-    for index, (first, second) in enumerate(zip(early, late)):
-        position = index + offset - idle
-        if 0 <= position < len(data):
-            wrong[position] = first != data[position] or second != data[position]
-    return int(wrong.sum()), len(data), offset, wrong
+    for position, bit in enumerate(data):
+        index = position + int(slip)
+        if index < len(early):
+            wrong[position] = early[index] != bit or late[index] != bit
+    return int(wrong.sum()), len(data), wrong
 
 
 def capture_window(captures, changes):
@@ -629,12 +673,12 @@ def write_path(ctx, folder):
     vdd = ctx.params["vdd"]
     figures = {}
 
-    # leg codes beside the tx_clk edges
+    # ZQ codes from the logic's calibration on the model of the legs, beside the tx_clk edges
     clock = ctx.child("clock")
-    driver, clock_edges = spicerun.run_parallel(
-        [lambda: legs.driver_figures(ctx.child("legs")), lambda: tx_clock_rises(clock, clock.folder)])
-    pu_code, pd_code = driver["pu_code"], driver["pd_code"]
-    figures.update(pu_code=pu_code, pd_code=pd_code)
+    codes, clock_edges = spicerun.run_parallel(
+        [lambda: zq_codes(ctx.child("legs"), folder), lambda: tx_clock_rises(clock, clock.folder)])
+    pu_code, pd_code = codes["pu_code"], codes["pd_code"]
+    figures.update(pu_code=pu_code, pd_code=pd_code, zq_flags=len(codes["status"]))
 
     data = measure.prbs7(BITS, SEEDS["dq"])
     words = [data[index:index + 4] for index in range(0, len(data), 4)]
@@ -693,6 +737,23 @@ def write_path(ctx, folder):
     figures.update(write_errors=errors, write_bits=compared,
                    write_eye_height_mv=eye["height"] * 1e3, write_eye_width_ui=eye["width"])
     return figures
+
+
+def zq_codes(ctx, folder):
+    """The driver's codes that the logic's ZQ calibration finds on the model of the legs at ctx's corner.
+
+    The comparator takes the plan's offset target in either sign, and the
+    sign that leaves the driver further from 34 ohm wins.
+    """
+    params = {key: ctx.params[key] for key in ("vdd", "vddq", "temp", "rscale", "cscale")}
+    params = {"corner": ctx.corner} | params | {"legs": legs.characterise(ctx)}
+    path = Path(folder) / "legs.json"
+    path.write_text(json.dumps(params, indent=1) + "\n")
+    runs = {}
+    for sign in (+1, -1):
+        runs[sign] = corner.train(path, Path(folder) / f"zq_{'plus' if sign > 0 else 'minus'}",
+                                  sign * corner.ZQ_OFFSET_LSB, zq_only=True)
+    return max(runs.values(), key=lambda codes: corner.driver_error(params, codes))
 
 
 def tx_clock_rises(ctx, folder, words=BITS // 4 + 8):

@@ -91,12 +91,12 @@ class Context:
         inside = "SIGNOFF_HEADER" in os.environ and corner is None
         if inside:
             self.corner = os.environ["SIGNOFF_CORNER"]
-            self.folder = Path(folder or os.environ["SIGNOFF_DIR"])
+            self.folder = Path(folder or os.environ["SIGNOFF_DIR"]).resolve()
             self.header = Path(os.environ["SIGNOFF_HEADER"])
             self.netlist = Path(os.environ["SIGNOFF_NETLIST"])
         else:
             self.corner = check_corner(corner or "tt")
-            self.folder = Path(folder or ROOT / "build" / "bench" / self.corner)
+            self.folder = Path(folder or ROOT / "build" / "bench" / self.corner).resolve()
             self.folder.mkdir(parents=True, exist_ok=True)
             self.header = self.folder / "header.spice"
             self.header.write_text(corner_header(self.corner))

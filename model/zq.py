@@ -4,7 +4,7 @@ import math
 
 PIN_OHM = 240.0
 CODES = 32
-SPREAD_LIMIT = 7
+SPREAD_LIMIT = 9  # as the logic: twice the 3 LSB target, a code of quantisation each side, one for uneven steps
 COMPARE_CYCLES = 2
 LOOP_CYCLES = 5  # the start, the wrap-up of each search and the hand-back to the sequencer
 CORE_NS = 2.0

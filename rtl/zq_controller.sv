@@ -27,7 +27,10 @@ module zq_controller (
 );
 
   localparam logic [6:0] COMPARE_LIMIT = 7'd64;
-  localparam int SPREAD_LIMIT = 7;
+  // The two swap results of a comparator at its 3 LSB offset target lie up
+  // to 2 x (3 + 1) codes apart with a code of quantisation at each end, and
+  // the legs' uneven steps add one more, so only a wider spread is flagged.
+  localparam int SPREAD_LIMIT = 9;
 
   typedef enum logic [1:0] {IDLE, SETTLE, SAMPLE, WRAP} phase_t;
 

@@ -14,68 +14,92 @@ import spicerun  # noqa: E402
 DATA = measure.prbs7(136, 0x7F)
 
 
-def captured(data, lead_bits, drop_end=0):
-    """A stream as the lane captures it: LEAD_BITS idle ones, then the data."""
-    stream = [1] * lead_bits + list(data)
-    return stream[:len(stream) - drop_end] if drop_end else stream
+# slip_errors
 
-
-# read_errors
-
-def test_clean_stream_has_no_errors_at_its_offset():
-    stream = captured(DATA, 4)
-    errors, bits, offset, wrong = lane.read_errors(stream, stream, DATA)
-    assert (errors, bits, offset) == (0, 136, 4)
+def test_clean_stream_has_no_errors_at_its_slip():
+    stream = [1, 0, 1] + list(DATA)
+    errors, bits, wrong = lane.slip_errors(stream, stream, DATA, 3)
+    assert (errors, bits) == (0, 136)
     assert not wrong.any()
 
 
-def test_rotated_stream_found_at_other_offset():
-    stream = captured(DATA, 3)
-    errors, _, offset, _ = lane.read_errors(stream, stream, DATA)
-    assert (errors, offset) == (0, 5)
+def test_wrong_slip_reads_errors():
+    stream = [1, 0, 1] + list(DATA)
+    assert lane.slip_errors(stream, stream, DATA, 2)[0] > 40
+    assert lane.slip_errors(stream, stream, DATA, 4)[0] > 40
 
 
 def test_planted_errors_counted_where_they_are():
-    early = captured(DATA, 4)
+    early = [1, 1] + list(DATA)
     late = list(early)
-    early[4 + 10] ^= 1
-    late[4 + 100] ^= 1
-    errors, _, _, wrong = lane.read_errors(early, late, DATA)
+    early[2 + 10] ^= 1
+    late[2 + 100] ^= 1
+    errors, _, wrong = lane.slip_errors(early, late, DATA, 2)
     assert errors == 2
     assert list(np.nonzero(wrong)[0]) == [10, 100]
 
 
 def test_lost_last_nibble_counts_as_four_errors():
-    stream = captured(DATA, 4, drop_end=4)
-    errors, bits, _, wrong = lane.read_errors(stream, stream, DATA)
+    stream = [1] + list(DATA[:-4])
+    errors, bits, wrong = lane.slip_errors(stream, stream, DATA, 1)
     assert (errors, bits) == (4, 136)
     assert wrong[-4:].all() and not wrong[:-4].any()
 
 
-def test_stream_behind_real_bits_is_aligned_on_them():
-    before = DATA[-8:]
-    stream = list(before[-4:]) + list(DATA)
-    errors, _, offset, _ = lane.read_errors(stream, stream, DATA, before=before)
-    assert (errors, offset) == (0, 4)
-    with pytest.raises(ValueError):
-        lane.read_errors(stream, stream, DATA, before=[2] * 8)
-
-
-def test_inverted_stream_is_all_wrong():
-    stream = [1 - bit for bit in captured(DATA, 4)]
-    errors, _, _, _ = lane.read_errors(stream, stream, DATA)
-    assert errors > 50
-
-
 def test_garbled_capture_raises():
-    stream = captured(DATA, 4)
-    stream[20] = 2
+    stream = list(DATA)
     with pytest.raises(ValueError):
-        lane.read_errors(stream, stream, DATA)
+        lane.slip_errors(stream[:-1], stream, DATA, 0)
     with pytest.raises(ValueError):
-        lane.read_errors(stream[:-1], captured(DATA, 4), DATA)
+        lane.slip_errors(stream, stream, DATA, -1)
     with pytest.raises(ValueError):
-        lane.read_errors([], [], DATA)
+        lane.slip_errors(stream, stream, DATA, 1.5)
+
+
+# training codes in the lane
+
+CODES = {"gate_open_count": 3, "gate_phase": 2, "gate_close_count": 9, "gate_close_phase": 1}
+RISES = 0.61e-9 + 0.5e-9 * np.arange(60)
+
+
+def test_read_command_is_the_first_whose_preamble_is_late_enough():
+    index, preamble = lane.read_command(RISES, earliest=2.0e-9, latency=1.5e-9)
+    assert index == 0 and preamble == pytest.approx(2.11e-9)
+    index, preamble = lane.read_command(RISES, earliest=2.2e-9, latency=1.5e-9)
+    assert index == 1 and preamble == pytest.approx(2.61e-9)
+    with pytest.raises(ValueError):
+        lane.read_command(RISES[:2], earliest=5e-9, latency=1.5e-9)
+
+
+def test_gate_positions_follow_the_logic_counts():
+    gate = lane.gate_positions(CODES, RISES, 2, 1, [0.2e-9, 0.3e-9, 0.4e-9, 0.5e-9])
+    assert gate["open_rise"] == pytest.approx(RISES[5])
+    assert gate["close_rise"] == pytest.approx(RISES[11])
+    assert gate["open_at"] == pytest.approx(RISES[5] + 0.4e-9)
+    assert (gate["phase"], gate["close_phase"]) == (2, 1)
+    # a seamless burst of four words keeps the gate open three reads longer
+    longer = lane.gate_positions(CODES, RISES, 2, 4, [0.2e-9, 0.3e-9, 0.4e-9, 0.5e-9])
+    assert longer["close_rise"] == pytest.approx(RISES[23])
+    assert longer["open_rise"] == gate["open_rise"]
+
+
+def test_gate_positions_refuse_broken_words_and_short_clocks():
+    with pytest.raises(ValueError):
+        lane.gate_positions(CODES, RISES, 2, 1.5, [0.2e-9] * 4)
+    with pytest.raises(ValueError):
+        lane.gate_positions(CODES, RISES[:10], 2, 1, [0.2e-9] * 4)
+    with pytest.raises(ValueError):
+        lane.gate_positions(dict(CODES, gate_close_count=2), RISES, 2, 1, [0.2e-9] * 4)
+
+
+def test_byte_slip_is_the_most_common():
+    assert lane.byte_slip([1, 1, 2, 1, 1, 1, 1, 1]) == 1
+    assert lane.byte_slip([2, 2, 2, 1, 1, 3, 3, 3][::-1]) == 2
+    assert lane.byte_slip([3, 3, 3, 3, 2, 2, 2, 2]) == 2
+    with pytest.raises(ValueError):
+        lane.byte_slip([1] * 7)
+    with pytest.raises(ValueError):
+        lane.byte_slip([1] * 7 + [9])
 
 
 # capture_window
@@ -98,35 +122,6 @@ def test_capture_window_picks_worst_in_both_orders():
 def test_capture_window_without_changes_raises():
     with pytest.raises(ValueError):
         lane.capture_window([500e-12], [])
-
-
-# code choices
-
-def test_vref_code_at_typical_levels():
-    # 34 ohm against 48 ohm at 0.7 V: low 0.290 V, middle 0.707 VDDQ, code 32.4
-    assert lane.choose_vref_code(0.7, 48.0) == 32
-
-
-def test_vref_code_follows_the_termination():
-    assert lane.choose_vref_code(0.7, 96.0) < lane.choose_vref_code(0.7, 48.0) - 5
-    with pytest.raises(ValueError):
-        lane.choose_vref_code(0.7, 1.0)
-
-
-def test_delay_code_nearest_modulo_one_ui():
-    target = 67.5e-12
-    near_start = [68e-12, 100e-12, 150e-12, 160e-12]
-    near_end = [10e-12, 100e-12, 150e-12, 190e-12]
-    assert lane.choose_delay_code(near_start, target) == 0
-    assert lane.choose_delay_code(near_end, target) == 3
-    assert lane.choose_delay_code(near_end[::-1], target) == 0
-
-
-def test_delay_code_garbled_table_raises():
-    with pytest.raises(ValueError):
-        lane.choose_delay_code([], 60e-12)
-    with pytest.raises(ValueError):
-        lane.choose_delay_code([1e-12, float("nan")], 60e-12)
 
 
 # stimulus
@@ -184,39 +179,6 @@ def test_crossings_garbled_raises():
         edges.first_after([1e-9], 2e-9)
 
 
-# gate timing
-
-TIMING = {
-    "tx_rises": 1.149e-9 + 0.5e-9 * np.arange(400),
-    "static_window": (0.382e-9, 0.913e-9),
-    "open_after_tx_rise": [185e-12, 306e-12, 436e-12, 556e-12],
-}
-
-
-def test_gate_opens_in_preamble_and_shuts_in_postamble_window():
-    close_window = (7.257e-9, 7.507e-9)
-    gate = lane.choose_gate(TIMING, 3e-9, close_window)
-    assert 3.382e-9 < gate["open_at"] < 3.913e-9
-    assert close_window[0] < gate["close_at"] < close_window[1]
-    # both edges keep the same phase, so they are whole tx_clk periods apart
-    periods = (gate["close_at"] - gate["open_at"]) / 0.5e-9
-    assert periods == pytest.approx(round(periods))
-    assert (gate["phase"], gate["open_at"]) == (0, pytest.approx(3.834e-9))
-
-
-def test_gate_close_window_moves_the_phase():
-    early = lane.choose_gate(TIMING, 3e-9, (7.007e-9, 7.257e-9))
-    late = lane.choose_gate(TIMING, 3e-9, (7.257e-9, 7.507e-9))
-    assert early["phase"] != late["phase"]
-    assert 7.007e-9 < early["close_at"] < 7.257e-9
-
-
-def test_gate_without_an_edge_in_the_preamble_raises():
-    narrow = dict(TIMING, static_window=(0.400e-9, 0.410e-9))
-    with pytest.raises(ValueError):
-        lane.choose_gate(narrow, 3e-9, (7.257e-9, 7.507e-9))
-
-
 def test_unknown_corner_fails_with_the_list_of_corners(tmp_path, capsys):
     with pytest.raises(SystemExit) as stop:
         lane.main(["lane", "--corner", "xx", "--folder", str(tmp_path / "xx")])
@@ -227,29 +189,30 @@ def test_unknown_corner_fails_with_the_list_of_corners(tmp_path, capsys):
 
 # decks of one burst
 
-def test_burst_split_into_equal_decks_of_whole_nibbles():
-    ranges = lane.split_burst(136, 3, 8, 4)
-    assert ranges == [(0, 0, 52, 56), (44, 52, 96, 100), (88, 96, 136, 136)]
+def test_burst_split_into_decks_of_whole_words():
+    ranges = lane.split_words(8, 3, 24, 4)
+    assert ranges == [(0, 0, 56, 64), (32, 56, 88, 96), (64, 88, 128, 128)]
     owned = [bit for _, own, own_end, _ in ranges for bit in range(own, own_end)]
-    assert owned == list(range(136))
-    assert [end - first for first, _, _, end in ranges] == [56, 56, 48]
+    assert owned == list(range(128))
+    for first, own, own_end, end in ranges:
+        assert first % 16 == 0 and end % 16 == 0
+        assert own - first >= 24 or first == 0
+        assert end - own_end >= 4 or end == 128
 
 
 def test_one_deck_carries_the_whole_burst():
-    assert lane.split_burst(136, 1, 8, 4) == [(0, 0, 136, 136)]
+    assert lane.split_words(8, 1, 24, 4) == [(0, 0, 128, 128)]
 
 
-def test_split_refuses_broken_nibbles_and_empty_decks():
+def test_split_refuses_broken_words_and_empty_decks():
     with pytest.raises(ValueError):
-        lane.split_burst(134, 3, 8, 4)
+        lane.split_words(7.5, 3, 24, 4)
     with pytest.raises(ValueError):
-        lane.split_burst(136, 3, 6, 4)
+        lane.split_words(8, 0, 24, 4)
     with pytest.raises(ValueError):
-        lane.split_burst(136, 3, 8, 2)
+        lane.split_words(1, 8, 24, 4)
     with pytest.raises(ValueError):
-        lane.split_burst(16, 3, 8, 4)
-    with pytest.raises(ValueError):
-        lane.split_burst(136, 0, 8, 4)
+        lane.split_words(8, 2, -8, 4)
 
 
 def test_merged_reads_keep_each_error_where_it_was():
@@ -307,8 +270,8 @@ def test_dram_driving_from_the_start_releases_at_the_same_time():
 
 
 def lane_plan(bits):
-    burst = lane.Burst(lane.T_PREAMBLE, bits)
-    gate = {"phase": 0, "open_rise": 2.149e-9, "close_rise": 8.649e-9}
+    burst = lane.Burst(2.11e-9, bits)
+    gate = {"phase": 0, "close_phase": 2, "open_rise": 2.149e-9, "close_rise": 8.649e-9}
     streams = {name: list(bits) for name in ["left", "right"] + [f"load{i}" for i in range(7)]}
     before = {name: [1, 0, 0, 1] for name in ("dq", "left", "right")}
     return {"burst": burst, "gate": gate, "own": (8, len(bits)), "streams": streams, "before": before}
@@ -318,7 +281,7 @@ def test_lane_deck_runs_past_the_last_eye_window_and_saves_its_probes(tmp_path):
     ctx = spicerun.Context(folder=tmp_path, corner="ss", cells=[])
     plan = lane_plan(DATA[:48])
     codes = {"pu": 26, "pd": 25, "vref": 33, "delay": 53}
-    deck = lane.lane_deck(ctx, plan, codes, {"launch_after_tx_rise": 30e-12}, 0.4e-9)
+    deck = lane.lane_deck(ctx, plan, codes, 0.4e-9, reset_at=lane.LANE_RESET)
     tran = [line for line in deck.splitlines() if line.startswith(".tran")]
     assert len(tran) == 1
     stop = float(tran[0].split()[2])

@@ -169,3 +169,10 @@ def test_distinct_times_refuses_time_running_backwards():
         spicerun.distinct_times(wave)
     with pytest.raises(KeyError):
         spicerun.distinct_times({"out": np.zeros(3)})
+
+
+def test_a_relative_folder_still_finds_its_includes(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    ctx = spicerun.Context(folder="relative", corner="tt", cells=[])
+    assert ctx.folder.is_absolute()
+    assert f".include {tmp_path / 'relative' / 'header.spice'}" in ctx.includes()

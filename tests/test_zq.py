@@ -113,9 +113,12 @@ def test_open_and_shorted_pin_are_flagged():
         assert result["range_flag"]
 
 
-def test_spread_flag_above_seven_codes_only():
+def test_spread_flag_above_nine_codes_only():
+    # 4.5 LSB leaves the pull-up results 9 codes apart, 5 LSB 10
     assert not zq.calibrate(zq.Comparator(params(), 3.0))["spread_flag"]
-    assert zq.calibrate(zq.Comparator(params(), 4.5))["spread_flag"]
+    assert not zq.calibrate(zq.Comparator(params(), 4.5))["spread_flag"]
+    assert zq.calibrate(zq.Comparator(params(), 5.0))["spread_flag"]
+    assert zq.calibrate(zq.Comparator(params(), -5.0))["spread_flag"]
 
 
 # short ZQ
