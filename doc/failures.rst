@@ -82,7 +82,7 @@ Demultiplexer pass gate wired gate for drain
    A PMOS of the qb latch's pass gate had its gate and drain swapped, so d reached a gate and qb was corrupted while holding (8 errors in 14 bits in the demux bench). The pin order was corrected.
 
 Ladder switches too slow
-   The first switch tree (4 and 8 fins) gave a 3.2 ns time constant at tt, which would miss the 20 ns settling at ss. The switches were widened to 8 and 16 fins. A full-scale code change now settles to half a step in 8.3 ns at tt and 16.3 ns at ss.
+   The first switch tree (4 and 8 fins) gave a 3.2 ns time constant at tt, which would miss the 20 ns settling at ss. The switches were widened to 8 and 16 fins. A full-scale code change now settles to half a step in 8.3 ns at tt and 14.2 ns at ss (``bench/slicer.py``, 1 ps step).
 
 Slicer groups out of step
    The two slicer groups cancel each other's kick on VrefDQ because one precharges while the other evaluates. With the fall group's clock one inverter (about 10 ps) late, the ladder ripple rose from 1.9 to 8 mV peak to peak with a 2.3 mV offset, so the strobe tree must keep its rise and fall leaves matched.
