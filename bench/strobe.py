@@ -865,9 +865,9 @@ def read_burst(ctx, pu_code, raw, extra_delay=0.0, bits=16, code=0, folder=None,
 
     RAW is what characterise() measured at the corner. EXTRA_DELAY lengthens
     the channel, CODE sets the delay line (code 0 leaves the dividers the
-    least time after their restart). Returns the chosen positions, the edge
-    counts at the gate output and at rx_clk, the restart pulse and whether
-    the burst went wrong.
+    least time after their restart). The leaves carry no slicers. Returns
+    the chosen positions, the edge counts at the gate output and at rx_clk,
+    the restart pulse and whether the burst went wrong.
     """
     folder = Path(folder or Path(ctx.folder) / name)
     gate, path = raw["gate"], raw["path"]
