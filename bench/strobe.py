@@ -718,7 +718,8 @@ def path_timing(ctx, pu_code, timing, folder=None, pulses=3):
 
 
 GRAY = [0, 1, 3, 2, 6, 7, 5, 4, 12, 13, 15, 14, 10, 11, 9, 8]
-STEP_CODES = list(range(STEPS)) + [STEPS * tap for tap in GRAY[1:]]
+TAP_CODES = [STEPS * tap for tap in GRAY]
+FINE_CODES = list(range(STEPS))
 
 
 def line_codes(ctx, timing, codes, folder=None, name="steps"):
@@ -751,19 +752,20 @@ def line_codes(ctx, timing, codes, folder=None, name="steps"):
     return delays
 
 
-def compose_line(delays, base):
+def compose_line(taps, fine, base):
     """Tables of both edges from BASE (s, the path at code 0) and the line's taps and steps.
 
-    DELAYS holds the line-alone delays of STEP_CODES, as line_codes gives them.
+    TAPS and FINE hold the line-alone delays of TAP_CODES and FINE_CODES, as
+    line_codes gives them, each against its own code 0.
     """
     tables = {}
     for edge in ("rise", "fall"):
-        measured = dict(zip(STEP_CODES, np.asarray(delays[edge], dtype=float)))
-        if len(measured) != len(STEP_CODES):
-            raise ValueError("expected one delay for each tap and step code")
-        taps = np.array([measured[STEPS * tap] for tap in range(TAPS)]) - measured[0]
-        steps = np.array([measured[fine] for fine in range(STEPS)]) - measured[0]
-        tables[edge] = compose(base[edge] + taps, steps)
+        by_tap = np.asarray(taps[edge], dtype=float)
+        by_step = np.asarray(fine[edge], dtype=float)
+        if by_tap.shape != (TAPS,) or by_step.shape != (STEPS,):
+            raise ValueError("expected one delay for each tap and each fine step")
+        order = np.argsort(np.array(TAP_CODES))
+        tables[edge] = compose(base[edge] + by_tap[order] - by_tap[0], by_step - by_step[0])
     return tables
 
 
@@ -788,21 +790,26 @@ def characterise(ctx, pu_code):
 
 
 def measured(ctx, pu_code):
-    """Everything the characterisation measured, run once per context and code."""
+    """Everything the characterisation measured, run once per context and code.
+
+    The path and the fine steps run on this process, the gate timing and
+    the taps on a second one.
+    """
     key = (str(ctx.folder), ctx.corner, pu_code)
     if key not in _results:
         folder = Path(ctx.folder) / "path"
         timing = calibrate(ctx, folder)
 
         def second():
-            return gate_timing(ctx), line_codes(ctx, timing, STEP_CODES, Path(ctx.folder) / "steps")
+            return gate_timing(ctx), line_codes(ctx, timing, TAP_CODES, Path(ctx.folder) / "taps", "taps")
 
         with ThreadPoolExecutor(max_workers=1) as pool:
             other = pool.submit(second)
             path = path_timing(ctx, pu_code, timing, folder)
-            gate, steps = other.result()
-        path["tables"] = compose_line(steps, path["base"])
-        _results[key] = {"gate": gate, "path": path, "steps": steps, "calibration": timing}
+            fine = line_codes(ctx, timing, FINE_CODES, Path(ctx.folder) / "fine", "fine")
+            gate, taps = other.result()
+        path["tables"] = compose_line(taps, fine, path["base"])
+        _results[key] = {"gate": gate, "path": path, "taps": taps, "fine": fine, "calibration": timing}
     return _results[key]
 
 
@@ -828,12 +835,15 @@ def _sweep_plan(timing, codes=range(CODES), start=100e-12, warm=2, margin=15e-12
         low, high = (old >> 3) & ~changed, (old >> 3) | changed
         fall = rises[-1] + UI
         fine_old = (old & (STEPS - 1)) * coarse / STEPS
-        opens = max(fall + tap0 + high * coarse + margin,
-                    fall + fine_done + (old >> 3) * coarse + fine_old + margin)
+        opens = fall + fine_done + (old >> 3) * coarse + fine_old + margin
+        if changed:
+            opens = max(opens, fall + tap0 + high * coarse + margin)
         skip = 1
         while True:
             rise = rises[-1] + skip * TCK
-            closes = min(rise + tap0 + low * coarse - margin, rise + fine_start + (new >> 3) * coarse - margin)
+            closes = rise + fine_start + (new >> 3) * coarse - margin
+            if changed:
+                closes = min(closes, rise + tap0 + low * coarse - margin)
             if closes - opens >= 2 * margin:
                 break
             skip += 1
@@ -953,26 +963,27 @@ def main():
     ctx = spicerun.Context(corner=corner, cells=CELLS)
     pu_code = legs.choose_code(legs.leg_table(ctx)["up"])
 
-    # The path and then the full sweep run on this process, the gate timing,
-    # the line's taps and steps and then the gated burst on a second one.
+    # The path, the fine steps and the full sweep run on this process, the
+    # gate timing, the taps and the gated burst on a second one.
     key = (str(ctx.folder), ctx.corner, pu_code)
     timing = calibrate(ctx, Path(ctx.folder) / "path")
-    path_ready = Future()
+    ready = Future()
 
     def second():
         gate = gate_timing(ctx)
-        steps = line_codes(ctx, timing, STEP_CODES, Path(ctx.folder) / "steps")
-        path = path_ready.result()
-        path["tables"] = compose_line(steps, path["base"])
-        _results[key] = {"gate": gate, "path": path, "steps": steps, "calibration": timing}
+        taps = line_codes(ctx, timing, TAP_CODES, Path(ctx.folder) / "taps", "taps")
+        path, fine = ready.result()
+        path["tables"] = compose_line(taps, fine, path["base"])
+        _results[key] = {"gate": gate, "path": path, "taps": taps, "fine": fine, "calibration": timing}
         return read_burst(ctx, pu_code, _results[key], bits=8)
 
     with ThreadPoolExecutor(max_workers=1) as pool:
         burst = pool.submit(second)
         try:
-            path_ready.set_result(path_timing(ctx, pu_code, timing))
+            path = path_timing(ctx, pu_code, timing)
+            ready.set_result((path, line_codes(ctx, timing, FINE_CODES, Path(ctx.folder) / "fine", "fine")))
         except Exception as exc:
-            path_ready.set_exception(exc)
+            ready.set_exception(exc)
             raise
         line = full_sweep(ctx, timing, Path(ctx.folder) / "sweep")
         burst = burst.result()

@@ -319,33 +319,32 @@ def test_no_position_raises():
 
 # tables from the path and the line's taps and steps
 
-def line_delays(tap_ps, step_ps, offset_ps):
-    codes = np.array(strobe.STEP_CODES)
-    return (offset_ps + tap_ps * (codes >> 3) + step_ps * (codes & 7)) * 1e-12
-
-
 def test_compose_line_known_answer():
-    delays = {"rise": line_delays(39.0, 4.9, 100.0), "fall": line_delays(38.0, 5.1, 97.0)}
-    tables = strobe.compose_line(delays, {"rise": 327e-12, "fall": 318e-12})
+    tap_codes = np.array(strobe.TAP_CODES)
+    taps = {"rise": (100 + 39.0 * (tap_codes >> 3)) * 1e-12, "fall": (97 + 38.0 * (tap_codes >> 3)) * 1e-12}
+    fine = {"rise": (80 + 4.9 * np.arange(8)) * 1e-12, "fall": (82 + 5.1 * np.arange(8)) * 1e-12}
+    tables = strobe.compose_line(taps, fine, {"rise": 327e-12, "fall": 318e-12})
     codes = np.arange(128)
     assert tables["rise"] == pytest.approx((327 + 39 * (codes >> 3) + 4.9 * (codes & 7)) * 1e-12, abs=1e-18)
     assert tables["fall"] == pytest.approx((318 + 38 * (codes >> 3) + 5.1 * (codes & 7)) * 1e-12, abs=1e-18)
 
 
 def test_compose_line_garbled_raises():
-    delays = {"rise": line_delays(39.0, 4.9, 100.0), "fall": line_delays(38.0, 5.1, 97.0)[:-1]}
+    taps = {"rise": np.zeros(16), "fall": np.zeros(16)}
+    fine = {"rise": np.zeros(8), "fall": np.zeros(7)}
     with pytest.raises(ValueError):
-        strobe.compose_line(delays, {"rise": 327e-12, "fall": 318e-12})
+        strobe.compose_line(taps, fine, {"rise": 327e-12, "fall": 318e-12})
+    with pytest.raises(ValueError):
+        strobe.compose_line({"rise": np.zeros(15), "fall": np.zeros(16)}, {"rise": np.zeros(8), "fall": np.zeros(8)},
+                            {"rise": 327e-12, "fall": 318e-12})
 
 
-def test_step_codes_cover_every_tap_and_step_once():
-    codes = strobe.STEP_CODES
-    assert len(codes) == len(set(codes)) == 23
-    assert sorted(code >> 3 for code in codes if code & 7 == 0) == list(range(16))
-    assert sorted(code for code in codes if code < 8) == list(range(8))
-    # the taps follow a Gray code, so one select bit changes at a time
-    taps = [code >> 3 for code in codes[7:]]
+def test_tap_codes_follow_a_gray_code():
+    taps = [code >> 3 for code in strobe.TAP_CODES]
+    assert sorted(taps) == list(range(16)) and taps[0] == 0
+    assert all(code & 7 == 0 for code in strobe.TAP_CODES)
     assert all(bin(a ^ b).count("1") == 1 for a, b in zip(taps, taps[1:]))
+    assert strobe.FINE_CODES == list(range(8))
 
 
 # full sweep plan
@@ -370,8 +369,8 @@ def test_sweep_plan_changes_codes_only_where_nothing_moves():
 
 
 def test_step_plan_waits_for_both_taps_of_a_gray_step():
-    rises, schedule, warm = strobe._sweep_plan(TIMING, strobe.STEP_CODES)
-    assert [code for _, code in schedule] == strobe.STEP_CODES
+    rises, schedule, warm = strobe._sweep_plan(TIMING, strobe.TAP_CODES)
+    assert [code for _, code in schedule] == strobe.TAP_CODES
     for index, (change, code) in enumerate(schedule[1:], start=1):
         old = schedule[index - 1][1]
         before, after = rises[warm + index - 1], rises[warm + index]
