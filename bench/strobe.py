@@ -622,8 +622,9 @@ def _path_deck(ctx, folder, name, pu_code, events, schedule, gate_open, phases,
         "Xdram_c pin_c dram_c enable 0 dram_driver",
     ]
     if extra_delay > 0:
-        lines += [f"Textra_t pin_t 0 line_t 0 Z0=40 TD={extra_delay * 1e12:.1f}p",
-                  f"Textra_c pin_c 0 line_c 0 Z0=40 TD={extra_delay * 1e12:.1f}p",
+        # rel=10 keeps the lines' breakpoints from quadrupling the time points
+        lines += [f"Textra_t pin_t 0 line_t 0 Z0=40 TD={extra_delay * 1e12:.1f}p rel=10",
+                  f"Textra_c pin_c 0 line_c 0 Z0=40 TD={extra_delay * 1e12:.1f}p rel=10",
                   "Xline_t line_t dqs_t 0 channel1", "Xline_c line_c dqs_c 0 channel1", ""]
     else:
         lines += ["Xline_t pin_t dqs_t 0 channel1", "Xline_c pin_c dqs_c 0 channel1", ""]
