@@ -115,8 +115,8 @@ def train(params_path, folder, offset_lsb=0.0, zq_only=False):
     if done.returncode != 0 or not out.exists():
         raise spicerun.SimulationError(f"training failed (exit {done.returncode}); see {folder / 'train.log'}")
     codes = json.loads(out.read_text())
-    spicerun.progress(f"{what} done: {codes.get('training_cycles', 'ZQ only')} cycles, "
-                      f"status {codes['status'] or 'clean'}")
+    cycles = "" if zq_only else f"{codes.get('training_cycles')} cycles, "
+    spicerun.progress(f"{what} done: {cycles}status {codes['status'] or 'clean'}")
     return codes
 
 
@@ -124,7 +124,10 @@ def driver_error(params, codes):
     """Larger relative error of the pull-up and pull-down against 34 ohm at the trained codes."""
     error = 0.0
     for side in ("pu", "pd"):
-        ohm = params["legs"][f"{side}_ohm"][codes[f"{side}_code"]] / DRIVER_LEGS
+        table, code = params["legs"][f"{side}_ohm"], codes[f"{side}_code"]
+        if isinstance(code, bool) or not isinstance(code, int) or not 0 <= code < len(table):
+            raise ValueError(f"{side}_code {code!r} is not a code of the {len(table)}-entry leg table")
+        ohm = table[code] / DRIVER_LEGS
         error = max(error, abs(ohm / 34.0 - 1))
     return error
 
