@@ -1,5 +1,9 @@
-"""Strobe path benches: the DRAM strobe through the channel into our pads, gate, delay line and tree."""
+"""Strobe path benches: the DRAM strobe through the channel into our pads, gate, delay line and tree.
 
+    python3 bench/strobe.py [--corner tt] [--folder DIR]
+"""
+
+import argparse
 import sys
 from concurrent.futures import Future, ThreadPoolExecutor
 from pathlib import Path
@@ -957,11 +961,17 @@ def _print(figures):
             print(f"{name} = {value:.3f}")
 
 
-def main():
+def main(argv=None):
     import legs
 
-    corner = sys.argv[1] if len(sys.argv) > 1 else None
-    ctx = spicerun.Context(corner=corner, cells=CELLS)
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--corner")
+    parser.add_argument("--folder")
+    args = parser.parse_args(argv)
+    try:
+        ctx = spicerun.Context(folder=args.folder, corner=args.corner, cells=CELLS)
+    except spicerun.UnknownCorner as error:
+        parser.exit(2, f"{error}\n")
     pu_code = legs.choose_code(legs.leg_table(ctx)["up"])
 
     # The path, the fine steps and the full sweep run on this process, the

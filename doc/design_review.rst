@@ -19,7 +19,7 @@ First review
      - In a BL16 read at ss the fourth nibble is ready about 60 ps after the last falling strobe edge, with no rx_clk edge left to capture it, so bits 12 to 15 and every later word slip.
      - high
      - The DRAM model ends each read with a 1.5 tCK postamble, the gate passes the postamble's rise and fall and shuts on that fall, and the postamble rise captures the last nibble.
-     - The lane bench ends its read with the real postamble and release, counts an uncaptured bit as an error and prints ``last_nibble_errors``, held to zero by the project's row ``last_nibble`` at every corner. The logic-bench cases (isolated and back-to-back BL16 reads) are not built yet.
+     - The lane bench ends its read with the real postamble and release, counts an uncaptured bit as an error and prints ``last_nibble_errors``, held to zero by the project's row ``last_nibble`` at every corner. The logic bench's case ``separate_reads`` reads separate 16-bit words with their preamble and postamble edges, and ``train_tt``, ``train_ss`` and ``train_ff`` read isolated and seamless bursts after training (row ``logic_cases``).
    * - R2
      - mux4to2's outputs change 50 to 90 ps after a 4 GHz edge while mux2to1 passes them, so bit 2k carries bit 2k-2 for most of its UI (about 32 of 127 PRBS7 bits wrong at ss).
      - high
@@ -34,12 +34,12 @@ First review
      - The strobe insertion delay (about 55 ps at ff, 100 ps at ss) puts the rise slicer on bit 2k at one corner and 2k+1 at another, and a self-synchronising checker hides it.
      - high
      - A bit-slip step after centring, against the training pattern's known seed, and wire RC by length on byte-wide nets.
-     - The lane prints ``strobe_insertion_ps`` and the word offset it found at every corner of a sign-off run. The bit-slip step and its logic-bench cases (rotations of 0 to 3 UI) are not built yet.
+     - The sequencer's last step finds each bit's slip against the training pattern's known seed. The logic bench's case ``bit_rotations`` moves the channel by 0 to 3 UI and requires the slip to follow, and the lane reads on the slip that the logic trained on the model and prints it as ``slip`` at every corner.
    * - R5
      - gate_open moved in 500 ps steps with no training, and the released strobe pulls DQS_t up to DQS_c at the postamble so the receiver chatters.
      - high
      - A 4 tCK preamble with 2 tCK static low, gate_phase in 125 ps steps, a gate-training step, and a gate that shuts itself on the postamble's falling edge.
-     - dqs_gate has the 125 ps phase and the self-closing flop. ``tests/test_strobe.py`` runs a full burst through the gate at tt and requires the expected edges, no runt and no edge after the postamble. The lane sweep of the channel delay over 500 ps and the gate-training case of the logic bench are not built yet.
+     - dqs_gate has the 125 ps phases for its open and, since R14, for its close. The delay bench runs one trained burst through the gate at every corner (project row ``gate_burst``). ``make gate-sweep`` runs the strobe path over 500 ps of channel delay in 50 ps steps at ss, and the logic bench's cases ``gate_early`` and ``gate_late`` train the gate and then force it a position early and late, which must break the burst.
    * - R6
      - Both DQS pads carry 48 ohm ODT and one is always low, 8.3 mA, which charged to one bit gave 1.30 pJ against the 1.0 pJ limit.
      - high
@@ -54,22 +54,22 @@ First review
      - A 30 mV comparator offset clips one ZQ search at code 31, leaving the pull-down at 37.5 ohm.
      - medium
      - A large comparator input pair, a flag on a search that ends at 0 or 31, and the zq bench run with the comparator's worst seed.
-     - Not covered yet. The ZQ block and the zq bench will cover it.
+     - The logic flags a search that ends at code 0 or 31, and the logic bench's cases ``zq_pin_open`` and ``zq_pin_short`` require the flag and the reset codes. The large input pair and the zq bench with the comparator's worst seed are not built yet (the ZQ block), listed as pending.
    * - R9
      - The timing budget omitted each slicer's threshold error, a full delay step of centring error and 20 to 45 ps of strobe fan-out skew.
      - medium
      - The model counts each slicer's offset and a full step, and a balanced strobe tree holds skew to 5 ps with the simulated slice at its far end.
-     - The lane prints ``strobe_spread_ps`` over the sixteen slicer clocks, with the simulated slice at the far end. The model's margin is not built yet.
+     - The lane prints ``strobe_spread_ps`` over the sixteen slicer clocks, with the simulated slice at the far end. The model bench's ``margin_ps`` takes off each slicer's threshold error, a full delay step, the duty error, the aperture and the tree skew (row ``timing_margin`` at every corner). Each slicer's offset is drawn from the computed pair sigma until the offset bench measures it.
    * - R10
      - Reset stops both dividers, so synchronously reset flops in the 2 GHz domains stay unknown.
      - medium
      - Asynchronous reset in both 2 GHz domains.
-     - The divider resets asynchronously (mux bench). The Icarus reset test (``logic_reset``) is not built yet.
+     - The divider resets asynchronously (mux bench). The logic's flops in both 2 GHz domains reset asynchronously, and the Icarus reset test (``tb/reset_tb.sv``) fails on any unknown output after reset (row ``logic_reset``).
    * - R11
      - Each bench repeated its characterisation, about 23 CPU minutes a corner.
      - low
      - Each bench characterises only its own blocks.
-     - The lane and write benches characterise only what they use. Their CPU time is recorded in the datasheet.
+     - The lane and write benches characterise only what they use, and since R13 the lane characterises the delay line by its taps and fine steps. Each bench's wall time in the clean-clone CI run is recorded in the datasheet.
 
 Second review
 -------------
@@ -95,7 +95,7 @@ A second reading of the plan found the cases below. Each one that held for the p
    * - 3
      - Eleven strobe rises per 16-bit read leave the deserialiser's nibble count out of step for the next read, and with 2 UI of insertion delay a word spans five nibbles.
      - The deserialiser must restart its nibble count with the dividers at every burst and take the word from five nibbles.
-     - Not built yet (the logic), listed as pending.
+     - The deserialiser restarts its nibble count with the read dividers at every burst and takes each word from five nibbles with the trained slip. The logic bench's case ``separate_reads`` reads separate 16-bit words with their preamble and postamble edges (row ``logic_cases``).
    * - 4
      - One 5-bit zq_code cannot hold the pull-up replica while the pull-down replica is searched, and zq_high has no defined polarity under swap.
      - Separate pull-up and pull-down replica codes, a search select, and zq_high defined in both swap states, with the zq bench checking decisions either side of each final code.
@@ -103,8 +103,78 @@ A second reading of the plan found the cases below. Each one that held for the p
    * - 5
      - The serialiser's load edge can fall on any of four tx_clk cycles of a core period after reset, mixing old and new bits.
      - The core clock derived from the 4 GHz clock, the load aligned mid-word after reset, and the logic bench run at all four start phases.
-     - Not built yet (the logic), listed as pending.
+     - The core clock is derived from the 4 GHz source and the serialiser's load is aligned mid-word from a core-clock toggle sampled on tx_clk. The logic bench's case ``tx_start_phases`` restarts tx_clk in each of the four phases against the core clock and requires the PRBS7 written from every bit to match the pattern (row ``logic_cases``).
    * - 6
      - IBIS tables per ZQ code were not planned, so tables written for one code under every code would pass the single eye comparison.
      - An IBIS generator for every code at three corners, with a binding check of table currents against the transistors at a low, the calibrated and a high code.
      - Not built yet, listed as pending.
+
+Review of the built lane
+------------------------
+
+The lane as first built was read again against the plan, the sign-off runs and the kit's cells. Each finding came with a failing case. The last column names what covers the fix now, or says that nothing does yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R12
+     - The delay line's fine stage loaded the rising edge more than the falling one, so at ss the falling edge stepped 14.6 ps at each fine-to-coarse wrap and the duty error was 10.6 ps, while the step row was taken on rising edges only.
+     - high
+     - Each fine unit loads both edges alike, with units sized to the coarse step, and the model takes a delay table for each edge.
+     - The delay bench's ``step_ps`` and ``range_ui`` are the worst of both edges (rows ``dqs_step`` and ``dqs_range`` at every corner), and ``table_error_ps`` holds the taps-and-fine-steps table of the lane and model within 2 ps of the full 128-code sweep on both edges (project row ``delay_table``). The duty error is 0.53, 1.86 and 0.53 ps at tt, ss and ff (``make corners``, schematic transistors, 2026-12-20).
+   * - R13
+     - The lane overran its 30-minute limit: 53 minutes alone at ss, of which the characterisation took 10 and the transient 43.
+     - high
+     - The lane characterises the delay line by 16 taps and 8 fine steps and the gate by what training needs, runs its characterisation in parallel, and reads its 128 bits as three decks of whole words side by side at a 2 ps step. Every deck prints a progress line when it starts and ends.
+     - Alone on the machine at ss the lane took 19.0 minutes (``python3 bench/lane.py lane --corner ss``, 2026-12-20). The clean-clone CI run's bench times are recorded in the datasheet.
+   * - R14
+     - The gate's close was tied to gate_open's phase, so only the last quarter of the static preamble worked, and 40 of every 125 ps of channel delay left no position.
+     - high
+     - dqs_gate closes on its own phase (gate_close_phase), independent of the open, so the open window is the whole static preamble less 20 ps each side. The logic trains the open and the close in two sweeps.
+     - ``make gate-sweep`` runs one trained burst of the strobe path for each channel delay over 500 ps in 50 ps steps at ss and counts each burst's nibbles and extra edges (result in the datasheet). The logic bench's cases ``gate_early`` and ``gate_late``, and the delay bench's row ``gate_burst`` at every corner.
+   * - R15
+     - dqs_gate sampled gate_open on a clk4 edge 125 ps after the tx_clk rise, which a kit flop's 78 to 112 ps clock-to-output misses at the slow corner.
+     - high
+     - dqs_gate captures gate_open on the tx_clk fall, as mux4to2 captures tx_data, and then steps it on clk4.
+     - The launch bench drives gate_open and tx_data 40 ps and 150 ps after the tx_clk rise at every corner and requires the same strobe edges and the same serial bits at both (project rows ``gate_launch``, ``tx_launch`` and ``tx_launch_bits``). The flow's slack on those outputs is not built yet (the flow), listed as pending.
+   * - R16
+     - At ff one code moves a leg by about 4.5 %, so a pull-down matched to a weak pull-up replica can land beyond the 37.4 ohm limit.
+     - medium
+     - The logic takes the pull-up as the average of its two swap searches with halves rounded up (one code stronger), and the pull-down one code above the halved sum of its searches, so that the two errors add to at most 1.5 LSB.
+     - The rule is in ``rtl/zq_controller.sv`` and ``model/zq.py``, and ``tests/test_zq.py`` holds it on the model. It is not yet shown on transistors at every corner: the zq bench is not built yet, listed as pending (``zq_rounding``).
+   * - R17
+     - A comparator inside its 3 LSB offset target can put the two swap searches 6 codes apart, which the plan's flag at 4 codes rejected, leaving the reset code.
+     - high
+     - The spread flag is set only beyond the spread that the offset target allows. The logic and the model flag results more than 9 codes apart, not the 7 of the review, because with the legs' uneven steps a 3 LSB offset gave pull-down results 16 and 8 at tt; this departure is listed as pending (``zq_spread_flag``).
+     - The logic bench's cases ``zq_offset_plus`` and ``zq_offset_minus`` (2.5 LSB each way) train clean, and the lane and write benches calibrate with 3 LSB in both signs and run on the worse result. The zq bench's either-side check is not built yet (the ZQ block).
+   * - R18
+     - The charge return's delayed clock runs through on-die R and C, which do not track the input pair, and its benefit at the byte is unmeasured.
+     - medium
+     - A delayed clock from a transistor stage that tracks the input pair, and the in-lane threshold of the far slicers with the charge return on and off.
+     - Not built yet, listed as pending (``neutralisation_review``).
+   * - R19
+     - The delay code was chosen open loop from a table measured without the channel, and the lane did not report where the slicers sample.
+     - medium
+     - The strobe path is characterised through the DRAM model and the channel, the DQS code comes from the logic's training on the model, and the lane prints the left and right sampling margin of each slicer group at its own threshold.
+     - The lane's ``rise_left_margin_ps``, ``rise_right_margin_ps``, ``fall_left_margin_ps`` and ``fall_right_margin_ps`` at every corner, on the codes the logic found (``bench/measure.py``, ``sampling_margins``, with its tests).
+   * - R20
+     - IBIS models holding one code over typ, min and max describe parts that cannot exist after ZQ.
+     - medium
+     - One file per corner with a model for each raw code, and a calibrated file indexed by the offset from calibration.
+     - Not built yet (the IBIS generator), listed as pending.
+   * - R21
+     - A ``.noise`` run has no DC point that represents a StrongARM's decision, so the model's noise would have no meaning.
+     - medium
+     - A transient S-curve of one slicer with seeded noise sources, sized from a ``.noise`` run of the input pair at its evaluation bias with the sparse solver, and the sigma from a probit fit.
+     - The slicer bench's S-curve (``bench/slicer.py``, with tests of the fit), and the model bench printing the noise it used (``noise_mv_rms``).
+   * - R22
+     - Short ZQ by a full search costs 20 compares in both swap states, about 320 ns.
+     - low
+     - Short ZQ tracks from the current codes one step per swapped pair, with compares of 2 core cycles, applied between bursts.
+     - The logic bench's case ``short_zq_step`` after a 50 °C step, and the model bench's ``short_zq_ns`` (stretch row ``short_zq``).

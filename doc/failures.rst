@@ -19,7 +19,7 @@ Singular matrix at the operating point
    The plain Newton start of the leg-table DC run reported a singular matrix on the wide trim-gate nodes before gmin stepping solved it, and the bench runner takes that line as fatal. The leg decks start with ``.option noopiter`` and go straight to gmin stepping.
 
 Leg gate edges too slow
-   The first sizing gave 23 to 27 ps gate edges at tt against the 20 ps target, because the leg NAND2 gates and the predriver NAND chain were too weak. The leg NAND2 gates (13 fins on the bit-4 stack), the predriver NAND2 gates and the data buffer were enlarged. The worst edge is now 13.9 ps at tt and 19.95 ps at ss with every trim bit on.
+   The first sizing gave 23 to 27 ps gate edges at tt against the 20 ps target, because the leg NAND2 gates and the predriver NAND chain were too weak. The leg NAND2 gates (13 fins on the bit-4 stack), the predriver NAND2 gates and the data buffer were enlarged. The worst edge is now 13.9 ps at tt, and at ss 19.5 ps at the calibrated code and 19.95 ps with every trim bit on.
 
 Crowbar on the falling data edge
    The pull-up path has two more predriver stages than the pull-down, so its slow up_b rise turned the PMOS off 17.5 ps after the NMOS turned on. The stages were sized unequally (up_b pull-up 10 fins, NAND pull-down 8, NOR pull-down 2), which brings the overlap to 0.5 ps at tt.
@@ -45,6 +45,15 @@ Fine step too large at ss
 Rise and fall leaves apart at ss
    The odd and even stages of the tree had unequal delay, and the PMOS devices are slower at ss, so the rise and fall leaves were 12.6 ps apart there. The root went from 24 to 36 fins and the quarter-point buffers from 4 to 8 fins, which leaves 0.43 ps of skew at ss.
 
+Falling edge stepping at the fine-to-coarse wraps
+   The first fine stage loaded the rising edge of the line more than the falling one, so at ss each fine code added 4.6 to 5.1 ps to the rise but 1 to 4.7 ps to the fall. The falling edge, which clocks the fall slicers, stepped 14.6 ps at each wrap and the duty error reached 10.6 ps, while the delay bench judged rising edges only. Each fine unit now loads both edges alike and the units are sized to the coarse step. The delay bench takes the step and range as the worst of both edges, and the duty error is 1.86 ps at ss (``make corners``, 2026-12-20).
+
+Gate close tied to the open phase
+   The gate shut on the first strobe fall after gate_open dropped, and gate_open's two edges kept one phase, so only the last quarter of the static preamble gave a working open, and 40 of every 125 ps of channel delay gave none. The close now has its own phase, and the logic trains it in a sweep of its own.
+
+gate_open sampled too soon after its launch
+   dqs_gate took gate_open on a clk4 edge 125 ps after the tx_clk rise, which a flop of the kit with 78 to 112 ps of clock-to-output at the slow corner misses, so the trained position would move by 2 UI between corners. The gate now captures gate_open on the tx_clk fall and steps it on clk4, and the launch bench holds the strobe edges alike for launches 40 and 150 ps after the rise.
+
 Gate latches parked half-way
    The gate bench's DC solve failed with a singular matrix because Newton parked the gate latches half-way and the chain behind them sat at mid-rail. The gate's decks give a nodeset with the gate shut.
 
@@ -57,6 +66,15 @@ No DC solution of the whole byte
 Demultiplexer phases late at ss
    The read dividers were first clocked from two extra leaves of the strobe tree. Their phases then passed a buffer and the spine to the far slice and reached the demultiplexers 120 to 140 ps after the slicer clocks at ss (86 to 93 ps at tt), so a fast decision on the next strobe edge came within about 10 ps of the latch closing. The first sign-off run read 2 of 136 bits wrong at ss, both in rx_data[1], while tt and ff were clean. The dividers are now clocked from the delay line ahead of the tree, which moves the phases about one tree delay earlier, and the lane prints the worst demultiplexer margin at every corner.
 
+Lane over its time
+   The lane first characterised the delay line over all 128 codes and the gate over every phase, and then ran its 136 bits as one transient at a 1 ps step. Alone at ss it took 53 minutes (characterisation 10, transient 43, most of it device evaluation), and a clean-clone CI run timed out at tt. The lane now takes the delay line from its 16 taps and 8 fine steps (the delay bench keeps the full sweep and holds the two within 2 ps), characterises in parallel, and reads its 128 bits as three decks of whole words side by side at a 2 ps step, which moves edges and margins by under 0.6 ps. Alone at ss it takes 19 minutes.
+
+Decks without the channel's memory
+   The first split gave each deck only a few bits before its own. The channel's slow dielectric branch remembers about 40 bits, so a deck's first bits saw a different tail from the one that the whole burst gives them. Each deck now carries the 24 bits of the burst before its own and 4 after, DQ and both neighbours drive the bits before the deck's burst from the start of its run, and the eye is joined from each deck's own bits only.
+
+Repeated time points at a 2 ps step
+   With the larger step ngspice wrote some time points twice, and the waveform interpolation failed on them. The runner now drops repeated times (``spicerun.distinct_times``), and a short test holds it.
+
 Channel
 -------
 
@@ -68,6 +86,12 @@ Measurements
 
 Energy test blind to a sign flip
    ``pytest.approx`` has an absolute tolerance of 1e-12, which swallows energies near 1e-13 J, so a flipped sign passed. Every energy comparison now sets ``abs=0``.
+
+Training
+--------
+
+ZQ spread flag rejecting a comparator inside its target
+   The logic first flagged swap results more than 7 codes apart, as the review's fix gave. With the model's comparator at 3 LSB of the mean step, the legs' uneven steps put the pull-down searches at 16 and 8 at tt, 8 codes apart, so the flag rose and the codes stayed at the reset value 16 (logic bench, ``zq_offset_plus``). The flag now rises beyond 9 codes: twice the 3 LSB target, a code of quantisation on each side and one for the uneven steps. It is listed as a departure until the zq bench measures the comparator's real offset.
 
 Receive
 -------
