@@ -7,6 +7,7 @@ Under signoff the corner comes from the environment; elsewhere give
 
 import argparse
 import json
+import math
 import sys
 from pathlib import Path
 
@@ -35,6 +36,8 @@ def figures(params, runs, folder):
         margin = eye.timing_margin(params, odt, codes["vref_code"], codes["dqs_code"], model=model,
                                    offsets_mv=byte.slicers.offset, skews_ps=byte.slicers.skew)
         margins.append((margin["margin_ps"], sign, codes, odt, model, margin))
+    if not all(math.isfinite(entry[0]) for entry in margins):
+        raise ValueError(f"timing margins {[entry[0] for entry in margins]} are not all numbers")
     worst_margin, sign, codes, odt, model, margin = min(margins, key=lambda entry: entry[0])
     result = eye.statistical_eye(params, odt, margin["vref_mv"] * 1e-3, model=model)
     assumed = result["assumed"]
