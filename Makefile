@@ -2,6 +2,10 @@
 PYTHON ?= python3
 CORNER ?= tt
 CONFIG := signoff/nisdq.toml
+# Sign-off runs three bench runs at once. A lane run keeps three ngspice
+# processes busy, so three lanes already fill the 8 cores; with every run at
+# once the machine carried twice its cores and each bench took twice as long.
+SIGNOFF_JOBS ?= 3
 
 .PHONY: lane write model logic reset-test corners gate-sweep deps build test pending signoff check plots clean
 
@@ -47,7 +51,7 @@ pending:
 	@cat signoff/pending
 
 signoff: build
-	signoff run $(CONFIG)
+	signoff run $(CONFIG) -j $(SIGNOFF_JOBS)
 
 check: test pending signoff
 

@@ -69,6 +69,9 @@ Demultiplexer phases late at ss
 Lane over its time
    The lane first characterised the delay line over all 128 codes and the gate over every phase, and then ran its 136 bits as one transient at a 1 ps step. Alone at ss it took 53 minutes (characterisation 10, transient 43, most of it device evaluation), and a clean-clone CI run timed out at tt. The lane now takes the delay line from its 16 taps and 8 fine steps (the delay bench keeps the full sweep and holds the two within 2 ps), characterises in parallel, and reads its 128 bits as three decks of whole words side by side at a 2 ps step, which moves edges and margins by under 0.6 ps. Alone at ss it takes 19 minutes.
 
+Benches slowed by each other
+   The first clean-clone CI run after that ran every bench at every corner at once, and the load average reached 19 on 8 cores. The write bench took 14.8 minutes and the delay bench 15.0 at ss, about twice their time alone and at half of their limits, and the lanes were on course for twice theirs; the run was stopped. A lane keeps three ngspice processes busy, so the sign-off now runs three bench runs at once (``SIGNOFF_JOBS`` in the Makefile), which keeps each bench near its time alone.
+
 Decks without the channel's memory
    The first split gave each deck only a few bits before its own. The channel's slow dielectric branch remembers about 40 bits, so a deck's first bits saw a different tail from the one that the whole burst gives them. Each deck now carries the 24 bits of the burst before its own and 4 after, DQ and both neighbours drive the bits before the deck's burst from the start of its run, and the eye is joined from each deck's own bits only.
 
