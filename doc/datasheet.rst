@@ -1,30 +1,136 @@
 nisdq datasheet
 ===============
 
-nisdq is the controller-side DQ slice of an 8 Gb/s pseudo-open-drain DRAM interface on the ASAP7 predictive PDK. This sheet covers the first transistor lane: every block of the read and write data paths as schematic transistors, without layout. Figures come from the sign-off run named in each table, on schematic netlists with estimated wire loads, and none from an extracted layout.
+nisdq is the controller-side DQ byte of an 8 Gb/s pseudo-open-drain DRAM interface on the ASAP7 predictive PDK: eight DQ slices, one strobe path, one VrefDQ ladder and the training logic that sets them. This sheet covers the byte as built now. Every analog block is a schematic of the kit's BSIM-CMG transistors with estimated wire loads; no layout exists, and no figure here comes from an extracted layout. Each figure names the run that made it and says whether it comes from schematic transistors, the model (``model/``) or the logic bench (``tb/``). The ZQ calibration block, the slicer mismatch bench, the doubled-wire bench, the logic's layout and the IBIS tables are not built yet (see Limitations).
+
+Block diagram
+-------------
+
+::
+
+   core clock 500 MHz, register bus, user words
+        │
+   nisdq_logic (rtl/) ── serialiser 16:4 ── tx_data[31:0] ──► 8 x dq_slice (transmit)
+        │   deserialiser 4:16, read FIFO ◄── rx_data[31:0], rx_clk ◄── 8 x dq_slice (receive)
+        │   PRBS7 generator and checker per bit
+        │   ZQ controller ── zq_pu/pd_code, zq_select, zq_swap, zq_sample ──► ZQ block (not built)
+        │   training sequencer, registers
+        ├── pu_code, pd_code, drive_enable, odt_enable ──► legs of every slice
+        ├── vref_code ──► vref_ladder ── VrefDQ spine ──► 16 slicers
+        └── gate_open, gate_phase, gate_close_phase, dqs_coarse, dqs_fine ──► strobe_path
+
+   dq_slice:    mux4to2 ─ mux2to1 ─ predriver ─ 7 x pod_leg_up / pod_leg_down ─ pad ◄─► DQ
+                pad ─ slicer (rise) ─ demux1to2 ─ rx_data[0], [2]
+                    └ slicer (fall) ─ demux1to2 ─ rx_data[1], [3]
+   strobe_path: DQS_t, DQS_c pads with 48 ohm ODT ─ dqs_receiver ─ dqs_gate ─ delay_line ─ strobe_tree ─ 16 slicer clocks
+                                                                           └ rise and fall dividers ─ rx_clk, demux phases
+   clock:       4 GHz ─ clock_buffer ─ divider ─ tx_clk (2 GHz), core clock derived from the same source
+
+Corners
+-------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Devices
+     - VDD (V)
+     - VDDQ (V)
+     - Temperature (°C)
+     - On-die R and C
+   * - tt
+     - typical
+     - 0.700
+     - 0.700
+     - 25
+     - nominal
+   * - ss
+     - slow
+     - 0.665
+     - 0.665
+     - 100
+     - R and C 15 % high
+   * - ff
+     - fast
+     - 0.735
+     - 0.735
+     - 0
+     - R and C 15 % low
+
+Bench parts (the DRAM model, the channel and the ZQ reference resistor) take no corner spread. The crossed corners (slow and cold, fast and hot at low supply, R and C against the devices, VDD and VDDQ apart) have not been run yet.
 
 Operation
 ---------
 
 Writes
-   The logic launches four 2 Gb/s bits on tx_clk, mux4to2 captures them on the opposite tx_clk edge and mux2to1 sends them out at 8 Gb/s, with a 4 GHz latch on each of its inputs. The predriver drives seven pull-up and seven pull-down legs. Each leg is an on-die resistor (130 ohm up, 140 ohm down at tt) in series with a main device and five binary trim devices set by the ZQ code.
+   The logic launches four 2 Gb/s bits a slice on the tx_clk rise. mux4to2 captures them on the tx_clk fall and mux2to1 sends them out at 8 Gb/s, with a 4 GHz latch on each of its inputs. The predriver drives seven pull-up and seven pull-down legs. Each leg is an on-die resistor (130 ohm up, 140 ohm down at tt) in series with a main device and five binary trim devices set by the ZQ code.
 
 Reads
-   Legs 0 to 4 of the DQ pad and of both DQS pads pull up statically as 48 ohm ODT. The DQS receiver feeds the gate, the gate feeds the delay line (16 coarse taps and an 8-step switched-load fine stage), and a balanced tree carries the strobe to the sixteen slicer clocks of the byte. The two read dividers at the byte centre are clocked from the delay line ahead of the tree, so their phases reach the slices close to the slicer clocks. Each slicer's decision goes to a demultiplexer clocked by the divider of the opposite strobe edge, and the rise divider is rx_clk.
+   Legs 0 to 4 of the DQ pad and of both DQS pads pull up statically as 48 ohm ODT. The DQS receiver feeds the gate, the gate feeds the delay line (16 coarse taps and an 8-step fine stage that loads both edges alike), and a balanced tree carries the strobe to the sixteen slicer clocks of the byte. The two read dividers at the byte centre are clocked from the delay line ahead of the tree. Each slicer's decision goes to a demultiplexer clocked by the divider of the opposite strobe edge, and the rise divider is rx_clk. The deserialiser restarts its nibble count at every burst, takes each 16-bit word from five nibbles with the trained bit slip, and writes the read FIFO on the postamble rise.
 
 Gate
-   gate_open comes from the logic on a tx_clk edge, and gate_phase delays it by 0 to 3 steps of 125 ps. The gate opens inside the 2 tCK static preamble and shuts on the first falling strobe edge after gate_open drops. The logic drops gate_open between the burst's last data fall and the postamble fall, so the postamble rise, which captures the last nibble, still passes. Because both edges of gate_open keep the same phase and sit whole tx_clk periods apart, the gate must open in the last quarter of the static preamble (1.5 to 2 tCK after it starts). The read dividers restart on a short pulse when the gate opens and are never reset when it shuts.
+   dqs_gate captures gate_open on the tx_clk fall and steps it on clk4 by gate_phase, 0 to 3 steps of 125 ps. The close has its own phase, gate_close_phase, so the open may lie anywhere in the 2 tCK static preamble less 20 ps each side, and the close anywhere between the last data fall and the postamble fall. The read dividers restart on a short pulse from the phase taps when the gate opens, and are never reset when it shuts.
 
 VrefDQ
    A 64-step resistor string from 45 to 95 % of VDDQ feeds a transmission-gate tree and a 400 fF decap at the byte centre, and the sixteen slicers share it without a buffer. Each slicer returns the charge its input pair takes from its inputs at evaluation through 0.34 fF from a delayed copy of its clock.
 
-Slice pins
-----------
+Pins of the byte
+----------------
+
+The logic (``rtl/nisdq_logic.sv``) faces the core and the analog byte.
 
 .. list-table::
    :header-rows: 1
 
    * - Pin
+     - Direction
+     - Function
+   * - clk, rst_n
+     - in
+     - 500 MHz core clock, derived from the 4 GHz source; reset, low active
+   * - reg_address[3:0], reg_write, reg_write_data[31:0], reg_read_data[31:0]
+     - in / out
+     - register bus (map below), read data one cycle after the address
+   * - write_data[127:0], write_valid
+     - in
+     - one 16-bit word for each of the eight bits, written as a BL16 burst
+   * - read_request, read_words[2:0], read_ready, read_data[127:0], read_data_valid
+     - in / out
+     - a read of 1 to 8 seamless words; the words come out of the read FIFO on the core clock
+   * - trained
+     - out
+     - training ended with every step clean
+   * - tx_clk, tx_data[31:0]
+     - in / out
+     - 2 GHz transmit clock; four bits a slice, launched on its rise
+   * - rx_clk, rx_data[31:0]
+     - in
+     - rise divider of the strobe, running only during bursts; four bits a slice, valid around its rise
+   * - pu_code[4:0], pd_code[4:0], drive_enable[7:0], odt_enable[7:0]
+     - out
+     - ZQ codes of every leg; drive or terminate each slice
+   * - vref_code[5:0]
+     - out
+     - VrefDQ step, 45 to 95 % of VDDQ
+   * - dqs_coarse[3:0], dqs_fine[2:0]
+     - out
+     - strobe delay code: 16 taps of about 25 ps and 8 fine steps at tt
+   * - gate_open, gate_phase[1:0], gate_close_phase[1:0]
+     - out
+     - gate window, launched on tx_clk, and its open and close phases in 125 ps steps
+   * - read_cmd
+     - out
+     - read command to the DRAM; the static preamble starts 1.5 ns after the tx_clk rise that launches it (the DRAM model's latency)
+   * - zq_pu_code[4:0], zq_pd_code[4:0], zq_select, zq_swap, zq_sample, zq_high
+     - out / in
+     - replica codes and controls of the ZQ block, and its decision
+
+Each slice (``spice/dq_slice.sp``) has the pins below, and the strobe path (``spice/strobe_path.sp``) takes DQS_t and DQS_c, gate_open, tx_clk, the gate's open and close phases, clk4, the delay code and the ODT code, and gives sixteen slicer clocks, rx_clk and the two demultiplexer phases.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Slice pin
      - Direction
      - Function
    * - pad
@@ -55,31 +161,359 @@ Slice pins
      - in
      - ZQ codes of the pull-up and pull-down legs
 
-Results
--------
-
-The lane and write figures at tt, ss and ff are in the results table of the README, with the runs that made them. The time each bench took on 2026-12-19, with the three corners and the other benches running side by side on 8 cores (one ngspice thread each), is below. Each bench characterises only the blocks it needs.
+Registers
+---------
 
 .. list-table::
    :header-rows: 1
 
-   * - Bench
-     - What it simulates
-     - Wall time at one corner
-   * - lane
-     - leg table, strobe delay table (128 codes), gate timing, then the whole read lane for 136 bits (about 22 ns)
-     - 26 minutes at tt
-   * - write
-     - leg table, tx_clk edges, then the serialiser and driver into the channel and DRAM for 136 bits
-     - 8 minutes at ss
-   * - delay
-     - strobe path at code 0, the delay line over all 128 codes, and one gated burst
-     - about 5 minutes
+   * - Address
+     - Name
+     - Bits
+   * - 0
+     - CONTROL
+     - 0 train (self-clearing), 1 slip only (self-clearing), 2 PRBS7 write, 3 short ZQ enable (reset 1)
+   * - 1
+     - STATUS
+     - 15:0 flags (0 ZQ range, 1 ZQ spread, 2 gate fail, 3 gate time-out, 4 coarse fail, 5 coarse time-out, 6 VrefDQ fail, 7 VrefDQ time-out, 8 centre fail, 9 centre time-out, 10 slip fail, 11 slip time-out, 12 short ZQ flag, 13 short ZQ time-out, 14 ZQ time-out), 17 busy, 18 trained, 19 FIFO overflow, 22:20 step
+   * - 2
+     - ZQ
+     - 4:0 pull-up code, 12:8 pull-down code (reset 16 and 16)
+   * - 3
+     - VREF
+     - 5:0 VrefDQ code (reset 32)
+   * - 4
+     - DQS
+     - 6:0 strobe delay code, coarse in 6:3 and fine in 2:0 (reset 0)
+   * - 5
+     - GATE
+     - 6:0 open position, 14:8 close position, each in 125 ps steps after the read command: tx_clk rises in 6:2 and phase in 1:0
+   * - 6
+     - SLIP
+     - 3 bits a DQ bit, bit k in 3k+2:3k (reset 2)
+   * - 7
+     - LATENCY
+     - 4:0 read latency in core cycles (reset 3)
+   * - 8
+     - INTERVAL
+     - 15:0 core cycles between short ZQ runs (reset 32768)
+   * - 9
+     - CYCLES
+     - 15:0 core cycles from the start of training to its end
+   * - 10
+     - ZQ_RESULTS
+     - 19:0 the four ZQ search results, pull-up in both swap states then pull-down
+   * - 11
+     - BURST
+     - 3:0 strobe rises and 7:4 strobe falls counted in the last burst
+   * - 12
+     - SHORT_ZQ
+     - 7:0 core cycles of the last short ZQ, 15:8 short ZQ runs
+
+The trained codes are readable and writable; a training result wins over a bus write in the same cycle, and a failed or timed-out step leaves the previous codes in force.
+
+Training
+--------
+
+After reset, or on CONTROL bit 0, the sequencer runs:
+
+1. ZQ calibration: the pull-up searched against the ZQ pin in both swap states and averaged with halves rounded up; the pull-down searched against the pull-up replica in both swap states, halved and taken one code stronger, so that the two errors add to at most 1.5 LSB. A search that ends at code 0 or 31 sets the range flag, and results more than 9 codes apart set the spread flag.
+2. Gate open: a sweep of the open position on short reads. The longest run of positions that give the burst's expected count of strobe edges is the static preamble, and the gate opens in the middle of that run without its first position.
+3. Gate close: a sweep of the close between the last data fall and the postamble fall. The later passing position is taken, because a late close only risks the released bus while an early one loses the last nibble.
+4. Coarse DQS: the coarse taps against the training pattern; the centre of the first passing window seen whole, else of the longest.
+5. VrefDQ: the centre of the longest passing run of ladder codes, with 20 ns of settling a step.
+6. DQS centring: the delay code from the coarse start up to the first pass and on to the next fail; the midpoint, one code for the byte.
+7. Bit slip: each bit's rotation of 0 to 7 UI against the training pattern's known seed.
+8. Verify: reads with the trained codes.
+
+Every step has a time-out and a status bit. Once trained, short ZQ runs at the programmed interval: it tracks the codes one step per swapped pair with 2-cycle compares, and the new codes are applied between bursts. The training time is the logic's cycle count from reset to trained at 2 ns a cycle: 8.09, 7.56 and 8.48 µs at tt, ss and ff in the model bench of the clean-clone CI run of commit deca184 on 2026-12-20, which trains on the block parameters it measured at its corner (the worse of the two comparator signs), and 8.09, 7.56 and 8.48 µs in the logic bench's cases train_tt, train_ss and train_ff of the same run, which train on ``model/corners/`` (written by ``make corners`` from transistor runs), against the 20 µs limit. At tt the steps took 44 (ZQ), 754 (gate open and close), 353 (coarse DQS), 2049 (VrefDQ), 814 (centring) and 28 (slip) core cycles (logic bench, ``train_tt``, same run); the VrefDQ sweep is half of it, with 20 ns of settling at each of its codes.
+
+Results
+-------
+
+The table holds every row of the specification and of the project's own configuration that is built, at tt, ss and ff, from the clean-clone CI run of commit deca184 on 2026-12-20. "Transistors" means schematic transistors; "model" means the statistical model on block parameters from transistor runs at the same corner; "logic" means the cocotb bench of the SystemVerilog. The lane and write benches run on the codes that the logic finds on the model of their corner, with the model's ZQ comparator at its 3 LSB offset target in both signs, the worse of the two kept.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - tt
+     - ss
+     - ff
+     - Limit
+     - From
+   * - prbs_read: PRBS7 read, errors / bits
+     - 0 / 128
+     - 0 / 128
+     - 0 / 128
+     - 0 errors, at least 127 bits
+     - transistors
+   * - prbs_write: PRBS7 written, errors / bits
+     - 0 / 135
+     - 0 / 134
+     - 0 / 135
+     - 0 errors, at least 127 bits
+     - transistors
+   * - eye_height: read eye height at the slicer input (mV)
+     - 256.6
+     - 243.3
+     - 271.5
+     - at least 120
+     - transistors
+   * - eye_width: read eye width at the slicer input (UI)
+     - 0.907
+     - 0.903
+     - 0.905
+     - at least 0.55
+     - transistors
+   * - read_energy: read energy per bit (pJ)
+     - 0.487
+     - 0.438
+     - 0.536
+     - at most 1.0, at tt
+     - transistors
+   * - dqs_step: largest DQS delay step, both edges (ps)
+     - 3.50
+     - 5.76
+     - 2.69
+     - at most 8
+     - transistors
+   * - dqs_range: DQS delay range, both edges (UI)
+     - 3.24
+     - 5.00
+     - 2.18
+     - at least 1.25
+     - transistors
+   * - training_time: training on the model (us)
+     - 8.09
+     - 7.56
+     - 8.48
+     - at most 20
+     - logic on the model
+   * - timing_margin: timing margin at 1e-12 (ps)
+     - 59.1
+     - 54.9
+     - 60.9
+     - at least 0
+     - model
+   * - model_agreement: model eye height against the transistors' (%)
+     - 0.12
+     - 0.60
+     - 0.26
+     - at most 20
+     - model and transistors
+   * - short_zq (stretch): short ZQ after a 50 °C step (ns)
+     - 54
+     - 54
+     - 42
+     - at most 200
+     - model
+   * - last_nibble: errors in the postamble-captured nibble
+     - 0
+     - 0
+     - 0
+     - 0
+     - transistors
+   * - nibble_setup / nibble_hold: rx_data around rx_clk (ps)
+     - 79.2 / 154.2
+     - 59.9 / 167.4
+     - 91.1 / 147.4
+     - at least 15
+     - transistors
+   * - demux_setup / demux_hold: demultiplexer latch margin (ps)
+     - 85.7 / 138.7
+     - 61.5 / 142.8
+     - 98.7 / 134.8
+     - at least 20
+     - transistors
+   * - delay_table: taps and fine steps against the full sweep (ps)
+     - 0.25
+     - 0.43
+     - 0.20
+     - at most 2
+     - transistors
+   * - gate_burst: bad bursts through the trained gate
+     - 0
+     - 0
+     - 0
+     - 0
+     - transistors
+   * - gate_launch: strobe edges moved, gate_open at 40 and 150 ps
+     - 0
+     - 0
+     - 0
+     - 0
+     - transistors
+   * - tx_launch / tx_launch_bits: UI moved and bit errors, tx_data at 40 and 150 ps
+     - 0 / 0
+     - 0 / 0
+     - 0 / 0
+     - 0 / 0
+     - transistors
+   * - logic_bench: failed cases
+     - 0
+     - (one run)
+     - (one run)
+     - 0
+     - logic
+   * - logic_cases: cases run
+     - 14
+     - (one run)
+     - (one run)
+     - at least 4
+     - logic
+   * - logic_reset: unknown outputs after reset
+     - 0
+     - (one run)
+     - (one run)
+     - 0
+     - logic
+
+Rows still open are in ``signoff/pending``: pull_up, pull_down and odt (the zq bench), slicer_offset (the offset bench), dqs_step_wires and dqs_range_wires (the wires bench), setup_slack, hold_slack and route_violations (the flow), and the stretch rows that those benches print.
+
+Codes and margins of the lane
+-----------------------------
+
+The lane prints the codes that the logic trained on the model of its corner and the figures below (the clean-clone CI run of commit deca184 on 2026-12-20, schematic transistors).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Lane figure
+     - tt
+     - ss
+     - ff
+   * - ZQ pull-up / pull-down code (worse of ±3 LSB)
+     - 12 / 13
+     - 26 / 25
+     - 5 / 6
+   * - VrefDQ code
+     - 34
+     - 34
+     - 34
+   * - DQS delay code
+     - 28
+     - 22
+     - 70
+   * - gate open: tx_clk rises after the command / phase
+     - 3 / 0
+     - 3 / 0
+     - 3 / 0
+   * - gate close: tx_clk rises after the last command / phase
+     - 8 / 2
+     - 8 / 2
+     - 8 / 2
+   * - bit slip (UI)
+     - 2
+     - 1
+     - 2
+   * - training status flags
+     - 0
+     - 0
+     - 0
+   * - training cycles
+     - 4044
+     - 3780
+     - 4242
+   * - rise slicers: left / right sampling margin (ps)
+     - 54.9 / 58.8
+     - 54.9 / 60.1
+     - 55.9 / 57.6
+   * - fall slicers: left / right sampling margin (ps)
+     - 56.8 / 58.2
+     - 53.6 / 59.7
+     - 58.2 / 56.8
+   * - model eye height without random noise (mV)
+     - 256.9
+     - 244.8
+     - 270.8
+   * - strobe insertion, DQS pads to the far slicer clock (ps)
+     - 307.9
+     - 431.4
+     - 310.0
+   * - strobe arrival spread over the 16 slicer clocks (ps)
+     - 0.34
+     - 0.61
+     - 0.43
+   * - VrefDQ ripple at the far slice, peak to peak / at the decisions (mV)
+     - 10.2 / 1.92
+     - 6.9 / 1.16
+     - 15.2 / 1.71
+
+The lane's sampling margins are the time from each slicer group's sampling instant to the nearest crossing of DQ through that slicer's own threshold, over the bits it samples, on the left and on the right.
+
+The model
+---------
+
+``model/eye.py`` builds the statistical read eye at the slicer from the pulse responses of the DRAM driver through the scikit-rf channel into the pad and ODT at the trained code, and from the crosstalk responses of both neighbours. Its block parameters come from transistor runs at the same corner: the leg resistance against code at two temperatures 50 °C apart, the ODT at the trained code, the slicer's aperture, sampling instant and decision time, its noise from a transient S-curve, the VrefDQ step and its error at the decisions, the delay line's tap and fine-step table for each edge with its duty error, and the strobe tree's skew. Each slicer's offset is drawn with fixed seeds from the computed pair sigma of 6.7 mV until the offset bench measures it. The model names what it assumes in its output:
+
+- a bit error ratio of 1e-12;
+- random jitter of 1 ps rms on the DRAM's DQ edges, on its DQS edges and on the strobe path, 1.73 ps rms together, Gaussian on the sampling phase and counted per transition;
+- the slicer's input noise from its S-curve: 1.91, 1.99 and 1.88 mV rms at tt, ss and ff.
+
+The timing margin is what is left of the eye width at 1e-12 after each slicer's threshold error, one full delay step, the duty error, the aperture and the tree skew, for the worst slicer of the byte. Short ZQ is the tracking loop's time after a 50 °C step, from the leg tables at the two temperatures and 2-cycle compares. For the comparison with the transistors the model's eye is taken without random noise over the same bits and neighbour seeds as the lane, and ``model_eye_error_pct`` is the difference in eye height.
+
+.. image:: bathtub_ss.png
+
+.. image:: training_map_ss.png
+
+The bathtub is the model bench at ss, and the training map shows the read path's pass and fail over VrefDQ and DQS codes at the trained gate, with the logic's sweeps drawn on it, from the same run (drawn as ``make plots`` draws them).
+
+Energy
+------
+
+The energy per read bit counts the slice whole and divides the shared parts over the eight bits of the byte. From the lane in the clean-clone CI run of commit deca184 on 2026-12-20, schematic transistors; the row read_energy holds the total at tt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Read energy per bit (pJ)
+     - tt
+     - ss
+     - ff
+   * - DQ termination and pad
+     - 0.3697
+     - 0.3316
+     - 0.4063
+   * - DQS termination (over 8 bits)
+     - 0.7482
+     - 0.6687
+     - 0.8248
+   * - strobe path and read dividers (over 8 bits)
+     - 0.1552
+     - 0.1497
+     - 0.1625
+   * - slicers and demultiplexers
+     - 0.0028
+     - 0.0025
+     - 0.0032
+   * - VrefDQ ladder (over 8 bits)
+     - 0.0122
+     - 0.0095
+     - 0.0158
+   * - transmit clock buffer (over 8 bits)
+     - 0.0039
+     - 0.0034
+     - 0.0049
+   * - total per read bit
+     - 0.4874
+     - 0.4380
+     - 0.5355
+
+What the lane simulates
+-----------------------
+
+In full, on transistors: one DQ slice at the far end of the strobe tree (its pad, legs as ODT, both slicers and both demultiplexers), the whole strobe path (both DQS pads with their ODT, receiver, gate, delay line, tree and the two read dividers), the VrefDQ ladder with its spine to both ends of the byte, and the clock buffer and divider that make tx_clk for the gate. The DRAM is behavioural: a 33 ohm driver with 200 fF of pad on DQ and on both DQS lines, and 34 ohm drivers on the two neighbours of the coupled DQ channel, whose far ends are terminated as our pad is (48 ohm and 200 fF). As loads: the fourteen slicers of the other seven slices, on their strobe leaves and VrefDQ taps, driven with PRBS of their own seeds from 40 ohm sources loaded with 200 fF. The transmit side of the read slice is idle. The 128 bits are read as three decks of whole words side by side, each carrying the 24 bits of the burst before its own and 4 after, and the eye is joined from each deck's own bits. The write bench runs one slice's serialiser, predriver and legs into the channel and the DRAM's termination.
+
+Gate over the channel delay
+---------------------------
+
+``make gate-sweep`` (``python3 bench/gates.py sweep --corner ss``, run on 2026-12-20, schematic transistors of the strobe path with the DRAM model and channel) chooses the gate's open and close positions from the strobe path's measured timing as training would, and runs one read burst through the strobe path for each extra channel delay from 0 to 500 ps in 50 ps steps at ss. All 11 bursts of 16 bits passed: each passed the 11 strobe rises of its burst (the preamble's two, the data's eight and the postamble's) and their falls, made the 6 rx_clk rises that they give, and let no other edge through, with 3 or 4 working open positions of 125 ps in the static preamble at every delay, and the restart pulse ended at least 399.7 ps before the first strobe edge reached the read dividers. The trained open phase stepped 3, 3, 0, 0, 0, 1, 1, 2, 2, 2, 3 and the close phase 1, 2, 2, 3, 3, 3, 0, 0, 1, 1, 1 over the eleven delays.
 
 Characterisation of the blocks
 ------------------------------
 
-The figures below come from the block benches named beside them, run while designing, on schematic transistors.
+The figures below are schematic transistors, from the block benches and runs named beside them. ``make corners`` is ``bench/corner.py`` at each corner, which wrote ``model/corners/``.
 
 .. list-table::
    :header-rows: 1
@@ -88,81 +522,173 @@ The figures below come from the block benches named beside them, run while desig
      - tt
      - ss
      - ff
-     - Bench
+     - Run
    * - bench clock to tx_clk (ps)
      - 47.5
      - 62.7
      - 38.3
-     - ``bench/mux.py``
+     - ``bench/mux.py``, 2026-12-19
    * - worst mux2to1 latch margin, setup / hold (ps)
      - 70.1 / 11.2
      - 49.4 / 15.4
      - 82.4 / 8.7
-     - ``bench/mux.py``
-   * - ZQ codes, pull-up / pull-down
-     - 12 / 12
-     - 26 / 25
-     - 5 / 5
-     - ``bench/legs.py``
-   * - driver pull-up / pull-down at VDDQ/2 (ohm)
-     - 34.10 / 34.09
-     - 34.34 / 34.35
-     - 34.43 / 34.45
-     - ``bench/legs.py``
-   * - ODT at VDDQ/2 (ohm)
+     - ``bench/mux.py``, 2026-12-19
+   * - driver pull-up / pull-down at VDDQ/2, at the code nearest 240 ohm a leg (ohm)
+     - 34.10 / 34.09 (codes 12 / 12)
+     - 34.34 / 34.35 (26 / 25)
+     - 34.43 / 34.45 (5 / 5)
+     - ``bench/legs.py``, 2026-12-19
+   * - ODT at VDDQ/2 at that pull-up code (ohm)
      - 47.74
      - 48.08
      - 48.20
-     - ``bench/legs.py``
+     - ``bench/legs.py``, 2026-12-19
    * - worst leg gate edge, 10-90 % (ps)
      - 13.9
-     - 19.5
+     - 19.5 at the calibrated code, 19.95 with every trim bit on
      - 11.3
-     - ``bench/legs.py``
+     - ``bench/legs.py``, 2026-12-19 (ss 2026-12-20)
    * - slicer clock to output at 5 mV (ps)
      - 28.2
      - 39.8
      - 21.4
-     - ``bench/slicer.py``
-   * - peak kick of one slicer on VrefDQ, with / without neutralisation (mV)
+     - ``bench/slicer.py``, 2026-12-19
+   * - slicer decision time / aperture / sampling instant after the clock (ps)
+     - 28.5 / 4.47 / 2.71
+     - 40.0 / 5.50 / 3.31
+     - 21.7 / 3.50 / 1.83
+     - ``make corners``, 2026-12-20
+   * - slicer input noise from the S-curve (mV rms)
+     - 1.91
+     - 1.99
+     - 1.88
+     - ``make corners``, 2026-12-20
+   * - peak kick of one slicer on VrefDQ, with / without the charge return (mV)
      - 1.09 / 2.27
      - 0.89 / 2.00
      - 1.30 / 2.67
-     - ``bench/slicer.py``
-   * - VrefDQ ripple, 16 slicers, with / without neutralisation (mV peak to peak)
+     - ``bench/slicer.py``, 2026-12-19
+   * - VrefDQ ripple of 16 slicers, with / without the charge return (mV peak to peak)
      - 1.82 / 1.55
      - 1.55 / 1.22
      - 2.37 / 2.27
-     - ``bench/slicer.py``
-   * - worst demultiplexer latch margin at 5 mV, setup / hold (ps)
-     - 83 / 13.3
-     - 91 / 19.2
-     - 79 / 9.7
-     - ``bench/demux.py``
+     - ``bench/slicer.py``, 2026-12-19
+   * - VrefDQ error at the decision instants, 16 slicers (mV)
+     - 0.35
+     - 0.28
+     - 0.39
+     - ``make corners``, 2026-12-20
    * - ladder settling, code 0 to 63, to half a step (ns)
      - 8.3
      - 14.2
      - 5.3
-     - ``bench/slicer.py``
-   * - largest delay step (ps)
-     - 3.54
-     - 6.87
-     - 2.70
-     - ``bench/strobe.py``
-   * - delay range (UI)
-     - 3.23
-     - 4.99
-     - 2.18
-     - ``bench/strobe.py``
+     - ``make corners``, 2026-12-20
+   * - worst demultiplexer latch margin at 5 mV, setup / hold (ps)
+     - 83 / 13.3
+     - 91 / 19.2
+     - 79 / 9.7
+     - ``bench/demux.py``, 2026-12-19
+   * - largest delay step, rising / falling edge (ps)
+     - 3.50 / 3.45
+     - 5.76 / 5.25
+     - 2.69 / 2.51
+     - delay bench, CI run deca184
+   * - delay range, rising / falling edge (UI)
+     - 3.24 / 3.24
+     - 5.00 / 5.03
+     - 2.19 / 2.18
+     - delay bench, CI run deca184
+   * - delay at code 0 / code 127, rising edge (ps)
+     - 217.5 / 622.2
+     - 322.5 / 947.3
+     - 158.2 / 431.4
+     - delay bench, CI run deca184
+   * - coarse step (ps)
+     - 25.4
+     - 39.3
+     - 17.1
+     - delay bench, CI run deca184
+   * - duty error, worst code (ps)
+     - 0.47
+     - 1.83
+     - 0.60
+     - delay bench, CI run deca184
    * - skew over the 16 slicer clocks (ps)
-     - 0.12
-     - 0.43
-     - 0.05
-     - ``bench/strobe.py``
-   * - delay-line duty error, worst code (ps)
-     - 3.3
-     - 10.6
-     - 1.4
-     - ``bench/strobe.py``
+     - 0.72
+     - 0.53
+     - 0.82
+     - delay bench, CI run deca184
+   * - DQS receiver delay, rise / fall (ps)
+     - 33.4 / 35.4
+     - 50.9 / 53.4
+     - 25.2 / 26.9
+     - delay bench, CI run deca184
+   * - static preamble at the gate, start / end (ps after the command's tx_clk rise)
+     - 412 / 915
+     - 431 / 934
+     - 403 / 906
+     - delay bench, CI run deca184
+   * - restart pulse width, least / most over the four phases (ps)
+     - 81.2 / 83.9
+     - 68.5 / 72.7
+     - 87.8 / 89.9
+     - delay bench, CI run deca184
 
-The channel model (``model/channel.py``) gives 4.01 dB of loss at 4 GHz and 370 ps of delay, and its ngspice ladder matches the scikit-rf pulse response within 0.1 % (``tests/test_channel.py``). The delay line's duty error at ss (10.6 ps in its worst code) is over the 5 ps target of the plan, and the read dividers' restart pulse is 124 ps wide at ss and 50 ps at ff against the 60 to 100 ps planned.
+The channel model (``model/channel.py``) gives 4.01 dB of loss at 4 GHz and 370 ps of delay, and its ngspice ladder matches the scikit-rf pulse response within 0.1 % (``tests/test_channel.py``).
+
+Bench times
+-----------
+
+Wall time of each bench run in the clean-clone CI run of commit deca184 on 2026-12-20, from the first to the last file of its run folder. The sign-off ran three bench runs at once on the 8-core machine (``SIGNOFF_JOBS``), A lane run keeps about three ngspice processes busy. The logic bench runs once, with no corner. Every run stayed under half of its bench's ``minutes``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - tt (min)
+     - ss (min)
+     - ff (min)
+     - minutes
+   * - lane
+     - 17.8
+     - 16.8
+     - 18.1
+     - 60
+   * - write
+     - 7.1
+     - 7.5
+     - 7.8
+     - 30
+   * - delay
+     - 7.6
+     - 7.9
+     - 7.7
+     - 30
+   * - launch
+     - 1.9
+     - 1.9
+     - 1.8
+     - 10
+   * - model
+     - 4.5
+     - 4.5
+     - 4.1
+     - 30
+   * - logic
+     - 6.1
+     - —
+     - —
+     - 25
+
+Limitations
+-----------
+
+- No layout exists. Wire loads are estimates (0.15 fF a local net, RC by length on the byte-wide nets); the doubled-wire bench that stands in for layout is not built.
+- The ZQ calibration block (comparator, reference and replicas) is not built. The lane and write benches take their codes from the logic on the model's comparator at its 3 LSB offset target in both signs, and the pull_up, pull_down and odt rows are not judged yet.
+- Slicer mismatch is not simulated: the model draws each slicer's offset from the computed pair sigma, and the slicer_offset row is open.
+- The logic has not been through synthesis, place and route; no timing of it exists.
+- The slicer's charge return takes its delayed clock from on-die R and C, which do not track the input pair, and its benefit at the byte has not been measured in the lane.
+- The ZQ spread flag is set at more than 9 codes, not the 7 of the review, until the zq bench measures the comparator's offset.
+- The crossed corners have not been run.
+- No IBIS views exist yet.
+- Each run simulates the bits it counts, so a count of errors proves no error rate; the error rate at 1e-12 is the model's.

@@ -94,7 +94,7 @@ Training
 --------
 
 ZQ spread flag rejecting a comparator inside its target
-   The logic first flagged swap results more than 7 codes apart, as the review's fix gave. With the model's comparator at 3 LSB of the mean step, the legs' uneven steps put the pull-down searches at 16 and 8 at tt, 8 codes apart, so the flag rose and the codes stayed at the reset value 16 (logic bench, ``zq_offset_plus``). The flag now rises beyond 9 codes: twice the 3 LSB target, a code of quantisation on each side and one for the uneven steps. It is listed as a departure until the zq bench measures the comparator's real offset.
+   The logic first flagged swap results more than 7 codes apart, as the review's fix gave. With the model's comparator at 3 LSB of the mean step, the legs' uneven steps put the pull-down searches at 16 and 8 at tt, 8 codes apart, so the flag rose and the codes stayed at the reset value 16 (the lane's training at tt, comparator at +3 and -3 LSB, on the parameters of ``make corners``). The flag now rises beyond 9 codes: twice the 3 LSB target, a code of quantisation on each side and one for the uneven steps. It is listed as a departure until the zq bench measures the comparator's real offset.
 
 Receive
 -------

@@ -4,11 +4,13 @@ nisdq is the controller-side DQ slice of an 8 Gb/s pseudo-open-drain (POD) DRAM 
 
 The sixteen slicers of a byte share the VrefDQ ladder with no buffer, so no buffer bias current flows. Each StrongARM returns the charge that its input pair pulls out of DQ and VrefDQ at evaluation, through 0.34 fF from a delayed copy of its own clock, which halves the kick of one slicer on VrefDQ. The rise and fall slicers evaluate on opposite strobe edges, so their remaining kicks largely cancel on the shared ladder, and a 400 fF decap holds the rest.
 
-Every block is hand-written SPICE on the PDK's BSIM-CMG devices. It is a pre-layout design on predictive models: no layout exists yet, and every figure below comes from schematic transistor simulation.
+Every analog block is hand-written SPICE on the PDK's BSIM-CMG devices. It is a pre-layout design on predictive models: no layout exists yet. The training logic is synthesisable SystemVerilog, and a NumPy and scikit-rf model answers for the analog side when the logic trains and gives the statistical eye. Each figure below says whether it comes from schematic transistors, the model or the logic bench.
 
 ## Block diagram
 
 ```
+ core ─ nisdq_logic (rtl/): serialiser, deserialiser, PRBS7, ZQ controller, training sequencer, registers
+          │ tx_data, codes, gate_open                              ▲ rx_data, rx_clk
  tx_data[3:0] 2 Gb/s ─ mux4to2 ─ mux2to1 ─ predriver ─ pod_leg_up x7 ──┐
  4 GHz clock ─ clock_buffer ─ divider (tx_clk)         pod_leg_down x7 ─┴─ pad ─ channel ─ DRAM
                                                                           │
@@ -19,57 +21,66 @@ Every block is hand-written SPICE on the PDK's BSIM-CMG devices. It is a pre-lay
                                           (dqs_gate's div_rst restarts both dividers at each burst)
 ```
 
-The leaf cells are in `spice/`, one block a file. `spice/dq_slice.sp` and `spice/strobe_path.sp` wire them into a slice and the byte's strobe path.
+The leaf cells are in `spice/`, one block a file. `spice/dq_slice.sp` and `spice/strobe_path.sp` wire them into a slice and the byte's strobe path. `doc/datasheet.rst` gives the pins, codes, registers, training sequence and every figure.
+
+## Quick start
+
+The project needs ngspice, Icarus Verilog 13, Python 3 with the packages of `requirements.txt` (`make deps` installs them), the ASAP7 kit under `$PDK_ROOT`, and the `signoff` command, which is installed on the machine and is the project's sign-off.
+
+```
+make test      # the short tests of measurements, model, logic helpers and block benches: about 5 minutes
+make lane      # the read lane at tt: blocks, training on the model, then the transistor lane: about 18 minutes
+```
+
+`make lane` prints every figure of the lane to the terminal, and leaves the deck, the logs and `spec/table.md` with the figures against their limits in `build/signoff/nisdq.sim.lane/`. `CORNER=ss make lane` runs another corner (about 20 minutes at ss). `make write`, `make model` and `make logic` run the other benches the same way, each into its own `build/signoff/nisdq.sim.NAME/`. The times are wall times on the 8-core machine with a few other runs beside them, from `python3 bench/lane.py lane --corner tt` and `--corner ss` and `python3 -m pytest -q tests` on 2026-12-20; each bench's time in the sign-off, where three bench runs share the machine, is in the datasheet.
+
+`make check` runs the short tests, prints `signoff/pending` and runs the whole sign-off (every bench at tt, ss and ff); it took 46 minutes in the clean-clone CI run of commit deca184 on 2026-12-20. Its report is `build/signoff/nisdq/report.json`, with each bench's logs beside it. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`. `make plots` redraws the channel loss, the bathtub at ss and the training map in `doc/` (about 6 minutes), and each lane run writes its `read_eye.png` into its run folder, and `make gate-sweep` runs the gate over 500 ps of channel delay at ss (about 25 minutes). CI runs `.ci/run`, which installs what the project uses and calls `make check`.
 
 ## Results
 
-Every figure below comes from schematic transistor simulation of the whole lane at the named corner, with no layout. The tt column is the lane and write benches run by `signoff sim signoff/nisdq.toml lane --corner tt` (and `write`) on 2026-12-19. The ss and ff columns are the same benches run by `python3 bench/lane.py lane --corner ss` (and `ff`, and `write`) on the same day, which use the same headers and decks. The sign-off run in CI repeats all three corners. Each run simulates the bits it counts, so a count of errors proves no error rate.
+Every figure below comes from the clean-clone CI run of commit deca184 on 2026-12-20 (`make check`: the sign-off with every bench at tt, ss and ff). "Transistors" means schematic transistors of the whole lane or block at that corner; "model" means the statistical model on block parameters that the same bench measured on transistors at that corner; "logic" means the cocotb bench of the SystemVerilog on the model. The lane and write benches run on the codes that the logic trained on the model of their corner. Each run simulates the bits it counts, so a count of errors proves no error rate.
 
-| Figure | tt | ss | ff | Limit |
-|---|---|---|---|---|
-| PRBS7 read, errors / bits compared | 0 / 136 | 0 / 136 | 0 / 136 | 0, at least 127 bits |
-| PRBS7 write, errors / bits compared | 0 / 135 | 0 / 134 | 0 / 135 | 0, at least 127 bits |
-| read eye height at the slicer input (mV) | 257.9 | 243.7 | 272.0 | at least 120 |
-| read eye width at the slicer input (UI) | 0.892 | 0.898 | 0.890 | at least 0.55 |
-| read energy per bit (pJ) | 0.502 | 0.451 | 0.552 | at most 1.0 at tt |
-| write eye height / width at the DRAM pad (mV, UI) | 256.0 / 0.889 | 243.1 / 0.872 | 259.3 / 0.908 | |
-| strobe insertion delay, DQS pads to the far slicer clock (ps) | 321.5 | 576.0 | 320.3 | |
-| strobe arrival spread over the 16 slicer clocks (ps) | 0.20 | 0.54 | 0.29 | |
-| VrefDQ ripple at the far slice, peak to peak / at the decisions (mV) | 10.6 / 2.0 | 7.1 / 1.4 | 15.0 / 1.6 | |
-| worst demultiplexer margin, setup / hold (ps) | 82.0 / 134.8 | 57.7 / 137.6 | 95.7 / 131.7 | at least 20 (project row) |
-| rx_data window around rx_clk, setup / hold (ps) | 83.1 / 150.4 | 66.8 / 161.0 | 94.3 / 144.2 | at least 15 (project row) |
-| codes: ZQ up / down, VrefDQ, DQS delay, gate phase | 12 / 12, 33, 34, 0 | 26 / 25, 33, 53, 0 | 5 / 5, 33, 77, 0 | |
+| Row | tt | ss | ff | Limit | From |
+|---|---|---|---|---|---|
+| prbs_read: PRBS7 read, errors / bits | 0 / 128 | 0 / 128 | 0 / 128 | 0 errors, at least 127 bits | transistors |
+| prbs_write: PRBS7 written, errors / bits | 0 / 135 | 0 / 134 | 0 / 135 | 0 errors, at least 127 bits | transistors |
+| eye_height: read eye height at the slicer input (mV) | 256.6 | 243.3 | 271.5 | at least 120 | transistors |
+| eye_width: read eye width at the slicer input (UI) | 0.907 | 0.903 | 0.905 | at least 0.55 | transistors |
+| read_energy: read energy per bit (pJ) | 0.487 | 0.438 | 0.536 | at most 1.0, at tt | transistors |
+| dqs_step: largest DQS delay step, both edges (ps) | 3.50 | 5.76 | 2.69 | at most 8 | transistors |
+| dqs_range: DQS delay range, both edges (UI) | 3.24 | 5.00 | 2.18 | at least 1.25 | transistors |
+| training_time: training on the model (us) | 8.09 | 7.56 | 8.48 | at most 20 | logic on the model |
+| timing_margin: timing margin at 1e-12 (ps) | 59.1 | 54.9 | 60.9 | at least 0 | model |
+| model_agreement: model eye height against the transistors' (%) | 0.12 | 0.60 | 0.26 | at most 20 | model and transistors |
+| short_zq (stretch): short ZQ after a 50 °C step (ns) | 54 | 54 | 42 | at most 200 | model |
+| last_nibble: errors in the postamble-captured nibble | 0 | 0 | 0 | 0 | transistors |
+| nibble_setup / nibble_hold: rx_data around rx_clk (ps) | 79.2 / 154.2 | 59.9 / 167.4 | 91.1 / 147.4 | at least 15 | transistors |
+| demux_setup / demux_hold: demultiplexer latch margin (ps) | 85.7 / 138.7 | 61.5 / 142.8 | 98.7 / 134.8 | at least 20 | transistors |
+| delay_table: taps and fine steps against the full sweep (ps) | 0.25 | 0.43 | 0.20 | at most 2 | transistors |
+| gate_burst: bad bursts through the trained gate | 0 | 0 | 0 | 0 | transistors |
+| gate_launch: strobe edges moved, gate_open at 40 and 150 ps | 0 | 0 | 0 | 0 | transistors |
+| tx_launch / tx_launch_bits: UI moved and bit errors, tx_data at 40 and 150 ps | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | transistors |
+| logic_bench: failed cases | 0 (tt, ss and ff models in one run) | | | 0 | logic |
+| logic_cases: cases run | 14 (tt, ss and ff models in one run) | | | at least 4 | logic |
+| logic_reset: unknown outputs after reset | 0 (tt, ss and ff models in one run) | | | 0 | logic |
 
-The energy per read bit counts the slice whole and divides the shared parts over the eight bits of the byte. At tt it is 0.385 pJ of DQ termination, 0.094 pJ of DQS termination, 0.019 pJ of strobe path and read dividers, 0.003 pJ of slicers and demultiplexers, 0.0015 pJ of VrefDQ ladder and 0.0005 pJ of transmit clock buffer.
-
-The codes come from each bench's own characterisation at its corner (leg resistance against code, the read levels, the strobe delay table and the gate timing), because the training logic is not built yet. The peak-to-peak VrefDQ ripple is made of short spikes right after the slicer clock edges, and the ripple at the decision instants (15 ps after each clock edge) is what the slicers see.
-
-The delay bench (`bench/strobe.py`) gives a largest DQS delay step of 3.54, 6.87 and 2.70 ps and a range of 3.23, 4.99 and 2.18 UI at tt, ss and ff (limits 8 ps and 1.25 UI), from the first sign-off run of 2026-12-19.
+The codes that the logic found, the sampling margins of each slicer group, the energy split, the strobe path's figures and the times of every bench are in `doc/datasheet.rst`. The read eye below is the lane at tt (`python3 bench/lane.py lane --corner tt`, 2026-12-20, transistors), joined from its three decks; the bathtub is the model bench at ss from the same CI run.
 
 ![read eye at tt](doc/read_eye.png)
 
-Open rows and parts are listed in `signoff/pending`. The ZQ block, the slicer mismatch bench, the doubled-wire bench, the statistical model, the logic, its flow, the IBIS tables and the planted faults are not built yet.
+![bathtub at ss](doc/bathtub_ss.png)
 
-## Running it
-
-The project needs the `signoff` command, which is installed on the machine and is the project's sign-off. It judges every figure against the specification's limits, and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
-
-On a fresh machine, with ngspice, the PDK under `$PDK_ROOT` and `signoff` installed:
-
-```
-make lane      # the whole read lane at tt, on transistors
-make check     # the short tests, the pending list and the whole sign-off run
-```
-
-`make write` runs the serialiser-and-driver bench, and `CORNER=ss make lane` runs another corner. CI runs `.ci/run`, which installs what the project uses and calls `make check`.
+Open rows and parts are listed in `signoff/pending`: the ZQ calibration block and the zq bench, the slicer mismatch bench, the doubled-wire bench, the logic's OpenROAD flow, the IBIS tables and the planted faults are not built yet.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | `spice/` | leaf blocks and the two levels above them |
-| `bench/` | the lane and write benches, block benches and the measurements they share |
-| `model/` | the channel's RLGC values, its ngspice ladder and its scikit-rf twin |
+| `bench/` | the lane, write, delay, launch and model benches, the block benches and the measurements they share |
+| `model/` | the channel's RLGC values and scikit-rf twin, the statistical eye, the bit-level analog side and ZQ model for the logic bench, the training map, and the block parameters of each corner (`model/corners/`, written by `make corners`) |
+| `rtl/` | the training logic, one SystemVerilog module a file |
+| `tb/` | the logic's cocotb bench, its Icarus reset test and the training runner |
 | `signoff/` | the configuration, the locked limits and the pending list |
-| `doc/` | the review table, the failure notes and plots |
-| `tests/` | short tests of the measurements and block benches |
+| `doc/` | the datasheet, the review table, the failure notes and plots |
+| `tests/` | short tests of the measurements, the model and the block benches |
