@@ -127,7 +127,7 @@ The lane as first built was read again against the plan, the sign-off runs and t
      - The delay line's fine stage loaded the rising edge more than the falling one, so at ss the falling edge stepped 14.6 ps at each fine-to-coarse wrap and the duty error was 10.6 ps, while the step row was taken on rising edges only.
      - high
      - Each fine unit loads both edges alike, with units sized to the coarse step, and the model takes a delay table for each edge.
-     - The delay bench's ``step_ps`` and ``range_ui`` are the worst of both edges (rows ``dqs_step`` and ``dqs_range`` at every corner), and ``table_error_ps`` holds the taps-and-fine-steps table of the lane and model within 2 ps of the full 128-code sweep on both edges (project row ``delay_table``). The duty error is 0.53, 1.86 and 0.53 ps at tt, ss and ff (``make corners``, schematic transistors, 2026-12-20).
+     - The delay bench's ``step_ps`` and ``range_ui`` are the worst of both edges (rows ``dqs_step`` and ``dqs_range`` at every corner), and ``table_error_ps`` holds the taps-and-fine-steps table of the lane and model within 2 ps of the full 128-code sweep on both edges (project row ``delay_table``). The duty error is 0.47, 1.83 and 0.60 ps at tt, ss and ff (delay bench, clean-clone CI run of commit deca184 on 2026-12-20, schematic transistors).
    * - R13
      - The lane overran its 30-minute limit: 53 minutes alone at ss, of which the characterisation took 10 and the transient 43.
      - high

@@ -46,7 +46,7 @@ Rise and fall leaves apart at ss
    The odd and even stages of the tree had unequal delay, and the PMOS devices are slower at ss, so the rise and fall leaves were 12.6 ps apart there. The root went from 24 to 36 fins and the quarter-point buffers from 4 to 8 fins, which leaves 0.43 ps of skew at ss.
 
 Falling edge stepping at the fine-to-coarse wraps
-   The first fine stage loaded the rising edge of the line more than the falling one, so at ss each fine code added 4.6 to 5.1 ps to the rise but 1 to 4.7 ps to the fall. The falling edge, which clocks the fall slicers, stepped 14.6 ps at each wrap and the duty error reached 10.6 ps, while the delay bench judged rising edges only. Each fine unit now loads both edges alike and the units are sized to the coarse step. The delay bench takes the step and range as the worst of both edges, and the duty error is 1.86 ps at ss (``make corners``, 2026-12-20).
+   The first fine stage loaded the rising edge of the line more than the falling one, so at ss each fine code added 4.6 to 5.1 ps to the rise but 1 to 4.7 ps to the fall. The falling edge, which clocks the fall slicers, stepped 14.6 ps at each wrap and the duty error reached 10.6 ps, while the delay bench judged rising edges only. Each fine unit now loads both edges alike and the units are sized to the coarse step. The delay bench takes the step and range as the worst of both edges, and the duty error is 1.83 ps at ss (delay bench, clean-clone CI run of commit deca184 on 2026-12-20).
 
 Gate close tied to the open phase
    The gate shut on the first strobe fall after gate_open dropped, and gate_open's two edges kept one phase, so only the last quarter of the static preamble gave a working open, and 40 of every 125 ps of channel delay gave none. The close now has its own phase, and the logic trains it in a sweep of its own.
