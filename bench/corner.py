@@ -47,8 +47,7 @@ def characterise(ctx, statistical=True):
         strobe_part = pool.submit(strobe.characterise, ctx, odt_code)
         receive, strobe_part = receive.result(), strobe_part.result()
 
-    params = {key: ctx.params[key] for key in ("vdd", "vddq", "temp", "rscale", "cscale")}
-    params = {"corner": ctx.corner} | params | {
+    params = conditions(ctx) | {
         "source": f"schematic transistors: bench/corner.py at {ctx.corner}, strobe pads at ZQ code {odt_code}",
         "legs": leg_part,
         "slicer": receive["slicer"],
@@ -56,6 +55,11 @@ def characterise(ctx, statistical=True):
         "strobe": strobe_part,
     }
     return check(params)
+
+
+def conditions(ctx):
+    """The corner's name, supplies, temperature and R and C scales, as the parameters open."""
+    return {"corner": ctx.corner} | {key: ctx.params[key] for key in ("vdd", "vddq", "temp", "rscale", "cscale")}
 
 
 def check(params):
@@ -132,18 +136,19 @@ def driver_error(params, codes):
     return error
 
 
-def train_both_signs(params_path, folder, offset_lsb=ZQ_OFFSET_LSB):
+def train_both_signs(params_path, folder, offset_lsb=ZQ_OFFSET_LSB, zq_only=False):
     """Training with the comparator offset in either sign, and the sign that leaves the driver worse.
 
     Returns (chosen codes, {sign: codes}). The transistor benches run on the
-    chosen codes, so they see the worse of the two calibrations.
+    chosen codes, so they see the worse of the two calibrations. ZQ_ONLY runs
+    the ZQ calibration alone, as train() does.
     """
     params = json.loads(Path(params_path).read_text())
     runs = {}
     with ThreadPoolExecutor(2) as pool:
         for sign in (+1, -1):
             runs[sign] = pool.submit(train, params_path, Path(folder) / f"train_{'plus' if sign > 0 else 'minus'}",
-                                     sign * offset_lsb)
+                                     sign * offset_lsb, zq_only=zq_only)
         runs = {sign: future.result() for sign, future in runs.items()}
     chosen = max(runs.values(), key=lambda codes: driver_error(params, codes))
     return chosen, runs
@@ -151,14 +156,8 @@ def train_both_signs(params_path, folder, offset_lsb=ZQ_OFFSET_LSB):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("--corner", required=True)
     parser.add_argument("--out", required=True)
-    parser.add_argument("--folder")
-    args = parser.parse_args(argv)
-    try:
-        ctx = spicerun.Context(folder=args.folder, corner=args.corner, cells=CELLS)
-    except spicerun.UnknownCorner as error:
-        parser.error(str(error))
+    args, ctx = spicerun.bench_context(parser, argv, CELLS, corner_required=True)
     params = characterise(ctx)
     params["generator"] = "written by make corners (bench/corner.py); do not edit"
     print(f"wrote {save(params, args.out)}")

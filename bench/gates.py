@@ -121,14 +121,8 @@ def sweep(ctx, steps=SWEEP_STEPS, step=SWEEP_STEP):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("bench", choices=["launch", "sweep"])
-    parser.add_argument("--corner")
-    parser.add_argument("--folder")
-    args = parser.parse_args(argv)
-    try:
-        cells = LAUNCH_CELLS if args.bench == "launch" else strobe.CELLS
-        ctx = spicerun.Context(folder=args.folder, corner=args.corner, cells=cells)
-    except spicerun.UnknownCorner as exc:
-        parser.exit(2, f"{exc}\n")
+    args, ctx = spicerun.bench_context(
+        parser, argv, lambda args: LAUNCH_CELLS if args.bench == "launch" else strobe.CELLS)
 
     if args.bench == "launch":
         strobe._print(launch(ctx))

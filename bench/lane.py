@@ -46,13 +46,10 @@ PITCH_UM = 40.0
 SEEDS = {"dq": 0x7F, "left": 0x15, "right": 0x5A}
 LOAD_SEEDS = [0x0B, 0x21, 0x33, 0x47, 0x52, 0x66, 0x71]
 T_RESET = 1.0e-9
-T_PREAMBLE = 3.0e-9
-SLICER_APERTURE = 5e-12
 DECISION = 15e-12  # slicer clock edge to its decision at 5 mV, tt
 SERIAL_LATENCY = 495e-12  # word launch to its first bit at the mux2to1 output
 CAPTURE_SETUP = 15e-12
 CAPTURE_HOLD = 15e-12
-MAX_STEP = "1p"
 # The lane and write decks step at most 2 ps. Against 1 ps at ss it moved the
 # strobe edges by 0.6 ps, but no margin by more than 0.5 ps and no eye figure by
 # more than 0.6 %.
@@ -745,15 +742,11 @@ def zq_codes(ctx, folder):
     The comparator takes the plan's offset target in either sign, and the
     sign that leaves the driver further from 34 ohm wins.
     """
-    params = {key: ctx.params[key] for key in ("vdd", "vddq", "temp", "rscale", "cscale")}
-    params = {"corner": ctx.corner} | params | {"legs": legs.characterise(ctx)}
+    params = corner.conditions(ctx) | {"legs": legs.characterise(ctx)}
     path = Path(folder) / "legs.json"
     path.write_text(json.dumps(params, indent=1) + "\n")
-    runs = {}
-    for sign in (+1, -1):
-        runs[sign] = corner.train(path, Path(folder) / f"zq_{'plus' if sign > 0 else 'minus'}",
-                                  sign * corner.ZQ_OFFSET_LSB, zq_only=True)
-    return max(runs.values(), key=lambda codes: corner.driver_error(params, codes))
+    chosen, _ = corner.train_both_signs(path, folder, zq_only=True)
+    return chosen
 
 
 def tx_clock_rises(ctx, folder, words=BITS // 4 + 8):
@@ -776,13 +769,7 @@ def tx_clock_rises(ctx, folder, words=BITS // 4 + 8):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("bench", choices=["lane", "write"])
-    parser.add_argument("--corner")
-    parser.add_argument("--folder")
-    args = parser.parse_args(argv)
-    try:
-        ctx = spicerun.Context(folder=args.folder, corner=args.corner, cells=LEAVES)
-    except spicerun.UnknownCorner as error:
-        parser.error(str(error))
+    args, ctx = spicerun.bench_context(parser, argv, LEAVES)
     if args.bench == "lane":
         figures = read_lane(ctx, ctx.folder)
     else:

@@ -61,13 +61,7 @@ def figures(params, runs, folder):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("--corner")
-    parser.add_argument("--folder")
-    args = parser.parse_args(argv)
-    try:
-        ctx = spicerun.Context(folder=args.folder, corner=args.corner, cells=corner.CELLS)
-    except spicerun.UnknownCorner as error:
-        parser.error(str(error))
+    _, ctx = spicerun.bench_context(parser, argv, corner.CELLS)
 
     params = corner.characterise(ctx)
     path = corner.save(params, Path(ctx.folder) / "params.json")

@@ -79,6 +79,23 @@ def cell_netlist(names):
     return "\n".join(text)
 
 
+def bench_context(parser, argv, cells, corner_required=False):
+    """The bench's arguments, with --corner and --folder added, and its Context.
+
+    CELLS is a list of cells, or a function of the parsed arguments that gives
+    one. An unknown corner ends the program with status 2 and the list of
+    corners, before any folder is made.
+    """
+    parser.add_argument("--corner", required=corner_required)
+    parser.add_argument("--folder")
+    args = parser.parse_args(argv)
+    try:
+        ctx = Context(folder=args.folder, corner=args.corner, cells=cells(args) if callable(cells) else cells)
+    except UnknownCorner as error:
+        parser.error(str(error))
+    return args, ctx
+
+
 class Context:
     """Where a bench runs and what it includes.
 

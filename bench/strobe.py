@@ -936,19 +936,6 @@ def read_burst(ctx, pu_code, raw, extra_delay=0.0, bits=16, code=0, folder=None,
     }
 
 
-def delay_table(ctx, pu_code=None):
-    """The rising-edge delay table of the characterisation, for the lane.
-
-    Without PU_CODE the pads' ODT takes the pull-up code nearest 240 ohm.
-    """
-    if pu_code is None:
-        import legs
-        pu_code = legs.choose_code(legs.leg_table(ctx)["up"])
-    params = characterise(ctx, pu_code)
-    return {"delays_ps": params["rise_delay_ps"], "fall_delays_ps": params["fall_delay_ps"],
-            "skew_ps": params["tree_skew_ps"], "duty_error_ps": params["duty_error_ps"]}
-
-
 # the delay bench
 
 def _print(figures):
@@ -965,13 +952,7 @@ def main(argv=None):
     import legs
 
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("--corner")
-    parser.add_argument("--folder")
-    args = parser.parse_args(argv)
-    try:
-        ctx = spicerun.Context(folder=args.folder, corner=args.corner, cells=CELLS)
-    except spicerun.UnknownCorner as error:
-        parser.exit(2, f"{error}\n")
+    _, ctx = spicerun.bench_context(parser, argv, CELLS)
     pu_code = legs.choose_code(legs.leg_table(ctx)["up"])
 
     # The path, the fine steps and the full sweep run on this process, the

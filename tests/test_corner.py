@@ -46,8 +46,11 @@ def test_both_signs_run_on_the_worse_calibration(tmp_path, monkeypatch, plus_fir
     path.write_text(json.dumps(params))
     good, bad = {"pu_code": 13, "pd_code": 10}, {"pu_code": 12, "pd_code": 10}
     answers = {+3.0: good, -3.0: bad} if plus_first else {+3.0: bad, -3.0: good}
-    monkeypatch.setattr(corner, "train", lambda params_path, folder, offset: answers[offset])
-    chosen, runs = corner.train_both_signs(path, tmp_path)
+    asked = []
+    monkeypatch.setattr(corner, "train", lambda params_path, folder, offset, zq_only: asked.append(zq_only)
+                        or answers[offset])
+    chosen, runs = corner.train_both_signs(path, tmp_path, zq_only=plus_first)
+    assert asked == [plus_first, plus_first]
     assert chosen == bad
     assert runs == {+1: answers[+3.0], -1: answers[-3.0]}
 
@@ -76,6 +79,13 @@ def test_train_reads_the_codes_the_runner_wrote(tmp_path, monkeypatch):
 def complete():
     return {"legs": {"pu_ohm": [240.0]}, "slicer": {"offset_sigma_mv": 6.7}, "vref": {"step_mv": 9.0},
             "strobe": {"step_ps": [3.0, 3.5], "source": "a name"}}
+
+
+def test_conditions_name_the_corner():
+    ctx = spicerun.Context.__new__(spicerun.Context)
+    ctx.corner, ctx.params = "ss", {"vdd": 0.665, "vddq": 0.665, "temp": 100, "rscale": 1.15, "cscale": 1.15, "x": 1}
+    assert corner.conditions(ctx) == {"corner": "ss", "vdd": 0.665, "vddq": 0.665, "temp": 100,
+                                      "rscale": 1.15, "cscale": 1.15}
 
 
 def test_check_passes_complete_parameters():

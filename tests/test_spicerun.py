@@ -50,6 +50,26 @@ def test_unknown_corner_names_the_corners_and_leaves_no_folder(tmp_path):
     assert not (tmp_path / "xx").exists()
 
 
+def test_bench_context_takes_the_cells_from_the_arguments(tmp_path):
+    import argparse
+    parser = argparse.ArgumentParser()
+    parser.add_argument("bench", choices=["one", "two"])
+    args, ctx = spicerun.bench_context(parser, ["two", "--corner", "ss", "--folder", str(tmp_path / "ss")],
+                                       lambda args: ["slicer"] if args.bench == "two" else ["pad"])
+    assert (args.bench, ctx.corner) == ("two", "ss")
+    assert "subckt slicer" in ctx.netlist.read_text().lower()
+
+
+@pytest.mark.parametrize("argv", [["--corner", "nokit", "--folder"], ["--folder"]])
+def test_bench_context_refuses_an_unknown_or_missing_corner(tmp_path, capsys, argv):
+    import argparse
+    folder = tmp_path / "bad"
+    with pytest.raises(SystemExit) as stop:
+        spicerun.bench_context(argparse.ArgumentParser(), argv + [str(folder)], [], corner_required=True)
+    assert stop.value.code == 2
+    assert not folder.exists()
+
+
 def test_each_deck_prints_its_start_and_end(tmp_path, capsys):
     context(tmp_path).run("rc", RC)
     lines = capsys.readouterr().err.splitlines()
