@@ -691,4 +691,5 @@ Limitations
 - The ZQ spread flag is set at more than 9 codes, not the 7 of the review, until the zq bench measures the comparator's offset.
 - The crossed corners have not been run.
 - No IBIS views exist yet.
+- A full CI run takes 46 to 49 minutes (clean-clone runs of deca184, c923797 and b85ebaf on 2026-12-20), over the specification's aim of 30 (listed in ``signoff/pending`` as ``ci_time``).
 - Each run simulates the bits it counts, so a count of errors proves no error rate; the error rate at 1e-12 is the model's.

@@ -67,13 +67,13 @@ Demultiplexer phases late at ss
    The read dividers were first clocked from two extra leaves of the strobe tree. Their phases then passed a buffer and the spine to the far slice and reached the demultiplexers 120 to 140 ps after the slicer clocks at ss (86 to 93 ps at tt), so a fast decision on the next strobe edge came within about 10 ps of the latch closing. The first sign-off run read 2 of 136 bits wrong at ss, both in rx_data[1], while tt and ff were clean. The dividers are now clocked from the delay line ahead of the tree, which moves the phases about one tree delay earlier, and the lane prints the worst demultiplexer margin at every corner.
 
 Lane over its time
-   The lane first characterised the delay line over all 128 codes and the gate over every phase, and then ran its 136 bits as one transient at a 1 ps step. Alone at ss it took 53 minutes (characterisation 10, transient 43, most of it device evaluation), and a clean-clone CI run timed out at tt. The lane now takes the delay line from its 16 taps and 8 fine steps (the delay bench keeps the full sweep and holds the two within 2 ps), characterises in parallel, and reads its 128 bits as three decks of whole words side by side at a 2 ps step, which moves edges and margins by under 0.6 ps. It took 19 minutes at ss with other runs beside it (``python3 bench/lane.py lane --corner ss``, 2026-12-20).
+   The lane first characterised the delay line over all 128 codes and the gate over every phase, and then ran its 136 bits as one transient at a 1 ps step. Alone at ss it took 53 minutes (characterisation 10, transient 43, most of it device evaluation, as the review of the built lane measured it), and a clean-clone CI run timed out at tt. The lane now takes the delay line from its 16 taps and 8 fine steps (the delay bench keeps the full sweep and holds the two within 2 ps), characterises in parallel, and reads its 128 bits as three decks of whole words side by side at a 2 ps step, which moves edges and margins by under 0.6 ps. It took 19 minutes at ss with other runs beside it (``python3 bench/lane.py lane --corner ss``, 2026-12-20).
 
 Benches slowed by each other
-   The first clean-clone CI run after that ran every bench at every corner at once, and the load average reached 19 on 8 cores. The write bench took 14.8 minutes and the delay bench 15.0 at ss, about twice their time alone and at half of their limits, and the lanes were on course for twice theirs; the run was stopped. A lane keeps three ngspice processes busy, so the sign-off now runs three bench runs at once (``SIGNOFF_JOBS`` in the Makefile), which keeps each bench near its time alone.
+   The first clean-clone CI run after that (commit 8c1b4d3, 2026-12-20) ran every bench at every corner at once, and the load average reached 19 on 8 cores. The write bench took 14.8 minutes and the delay bench 15.0 at ss, about twice their time alone and at half of their limits, and the lanes were on course for twice theirs; the run was stopped. A lane keeps three ngspice processes busy, so the sign-off now runs three bench runs at once (``SIGNOFF_JOBS`` in the Makefile), which keeps each bench near its time alone.
 
 Decks without the channel's memory
-   The first split gave each deck only a few bits before its own. The channel's slow dielectric branch remembers about 40 bits, so a deck's first bits saw a different tail from the one that the whole burst gives them. Each deck now carries the 24 bits of the burst before its own and 4 after, DQ and both neighbours drive the bits before the deck's burst from the start of its run, and the eye is joined from each deck's own bits only.
+   The first split gave each deck 8 bits before its own, which left a deck's first bits up to 12 mV off (lane bench, while designing). The channel's slow dielectric branch remembers about 40 bits, so a deck's first bits saw a different tail from the one that the whole burst gives them. Each deck now carries the 24 bits of the burst before its own and 4 after, DQ and both neighbours drive the bits before the deck's burst from the start of its run, and the eye is joined from each deck's own bits only.
 
 Repeated time points at a 2 ps step
    With the larger step ngspice wrote some time points twice, and the waveform interpolation failed on them. The runner now drops repeated times (``spicerun.distinct_times``), and a short test holds it.
