@@ -17,6 +17,7 @@ ROOT = Path(__file__).resolve().parent.parent
 PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7"
 OSDI = PDK / "models" / "osdi" / "bsimcmg.osdi"
 LIMITS = ROOT / "signoff" / "nisdq.limits.toml"
+CROSSINGS = ROOT / "bench" / "crossings.toml"
 WORKERS = 3  # ngspice processes a bench may run at once
 _DROPPED = object()
 
@@ -41,9 +42,15 @@ class UnknownCorner(KeyError):
 
 
 def corners():
+    """The locked corners, and after them the crossings that are run outside the sign-off."""
     with open(LIMITS, "rb") as handle:
-        table = tomllib.load(handle)
-    return {corner["name"]: corner for corner in table["corner"]}
+        table = {corner["name"]: corner for corner in tomllib.load(handle)["corner"]}
+    with open(CROSSINGS, "rb") as handle:
+        for crossing in tomllib.load(handle)["crossing"]:
+            if crossing["name"] in table:
+                raise ValueError(f"crossing {crossing['name']} takes the name of a locked corner")
+            table[crossing["name"]] = crossing
+    return table
 
 
 def corner_header(name):
@@ -62,10 +69,10 @@ def corner_header(name):
 
 
 def check_corner(name):
-    """NAME if it is a locked corner, else UnknownCorner naming the corners."""
+    """NAME if it is a locked corner or a crossing, else UnknownCorner naming them."""
     table = corners()
     if name not in table:
-        raise UnknownCorner(f"unknown corner {name!r}; the corners are {', '.join(table)}")
+        raise UnknownCorner(f"unknown corner {name!r}; the corners and crossings are {', '.join(table)}")
     return name
 
 

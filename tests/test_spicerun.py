@@ -44,6 +44,24 @@ def test_header_follows_the_corner(tmp_path):
         spicerun.Context(folder=tmp_path / "bad", corner="nokit", cells=[])
 
 
+def test_crossing_takes_its_own_conditions(tmp_path):
+    crossing = spicerun.Context(folder=tmp_path / "vdd_low", corner="vdd_low", cells=[])
+    text = crossing.header.read_text()
+    assert "7nm_TT.pm" in text and ".param vdd=0.665" in text and ".param vddq=0.735" in text
+    assert (crossing.params["vdd"], crossing.params["vddq"]) == (0.665, 0.735)
+    cold = spicerun.Context(folder=tmp_path / "ss_cold", corner="ss_cold", cells=[])
+    assert "7nm_SS.pm" in cold.header.read_text() and cold.params["temp"] == 0
+
+
+def test_crossing_may_not_shadow_a_locked_corner(tmp_path, monkeypatch):
+    table = tmp_path / "crossings.toml"
+    table.write_text('[[crossing]]\nname = "ss"\nprocess = "ss"\nvdd = 0.7\ntemp = 0\n'
+                     'params = { vddq = 0.7, rscale = 1.0, cscale = 1.0 }\n')
+    monkeypatch.setattr(spicerun, "CROSSINGS", table)
+    with pytest.raises(ValueError, match="locked corner"):
+        spicerun.corners()
+
+
 def test_unknown_corner_names_the_corners_and_leaves_no_folder(tmp_path):
     with pytest.raises(spicerun.UnknownCorner, match="tt, ss, ff"):
         spicerun.Context(folder=tmp_path / "xx", corner="xx", cells=[])
