@@ -86,7 +86,6 @@ def deck(ctx, amplitude, wave_file, neutral=1):
     stop = START + len(RISE_BITS) * 2 * UI + 100e-12
     phase_start = START + PHASE_RISE - 12e-12
     return f"""rise slicer into demux1to2
-.param wire=1
 {ctx.includes()}
 Vdd vdd 0 {{vdd}}
 Vclk vdd_clk 0 {{vdd}}

@@ -175,7 +175,7 @@ class Burst:
 def common_text(ctx, title, folder, reset_at=T_RESET):
     channel_file = Path(folder) / "channel.sp"
     channel.write_spice(channel_file)
-    text = [f"{title}", ".param wire=1", OPTIONS, ctx.includes()]
+    text = [f"{title}", OPTIONS, ctx.includes()]
     text += [f".include {level}" for level in LEVELS]
     text += [f".include {DRAM_MODEL}", f".include {channel_file}"]
     text += [

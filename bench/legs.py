@@ -51,7 +51,7 @@ def results(log, names):
 
 def leg_table_deck(ctx, temp=None, codes=range(CODES)):
     """Deck of one up leg and one down leg per code, pad at VDDQ/2, at TEMP if given."""
-    lines = ["leg table", ".param wire=1", ctx.includes().rstrip()]
+    lines = ["leg table", ctx.includes().rstrip()]
     if temp is not None:
         # after the header, whose own .temp this one overrides
         lines.append(f".temp {temp:g}")
@@ -172,7 +172,7 @@ def leg_linearity(ctx, pu_code, pd_code):
     """Leg ohms at the POD low level, at VDDQ/2 and near VDDQ, as static V/I."""
     vddq = float(ctx.params["vddq"])
     points = {"low": 0.3, "mid": vddq / 2, "high": vddq - 0.07}
-    lines = ["leg linearity", ".param wire=1", ctx.includes().rstrip(), supplies().rstrip()]
+    lines = ["leg linearity", ctx.includes().rstrip(), supplies().rstrip()]
     control = [".control", "op"]
     for label, volts in points.items():
         lines.append(f"Vpoint_{label} point_{label} 0 {volts}")
@@ -191,7 +191,7 @@ def driver_deck(ctx, pu_code, pd_code, name, din, drive_en, odt_en, load):
     """Predriver, 7 up and 7 down legs and the pad, with a stimulus and a load."""
     up = [f"up{leg}" for leg in range(LEGS)]
     down = [f"dn{leg}" for leg in range(LEGS)]
-    lines = [name, ".param wire=1", ctx.includes().rstrip(), supplies().rstrip()]
+    lines = [name, ctx.includes().rstrip(), supplies().rstrip()]
     lines.append(
         f"Xpre {din} {drive_en} {odt_en} {' '.join(up)} {' '.join(down)} vdd vss predriver"
     )

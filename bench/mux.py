@@ -126,7 +126,6 @@ def deck(ctx, name, words, launches, stop, probes, delay=LAUNCH_DELAY):
     vdd = float(ctx.params["vdd"])
     lines = [
         f"{name}: clock buffer, tx divider, mux4to2 and mux2to1",
-        ".param wire=1",
         ctx.includes(),
         ".subckt load_inverter in out vdd vss fins=2",
         "Nmp out in vdd vdd pmos_lvt l=20n nfin=fins",

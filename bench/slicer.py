@@ -101,7 +101,6 @@ def measure_kickback(ctx, neutral):
 def measure_clock_load(ctx, neutral=1):
     """Charge drawn by the clock pin on one rising edge, over vdd."""
     deck = f"""slicer clock load
-.param wire=1
 {ctx.includes()}
 Vdd vdd 0 {{vdd}}
 Vss vss 0 0
@@ -126,7 +125,6 @@ meas tran qclk integ i(vck) from=340p to=460p
 
 def settling_deck(ctx, wave_file, max_step="1p"):
     return f"""VrefDQ ladder settling
-.param wire=1
 {ctx.includes()}
 Vddq vddq 0 {{vddq}}
 Vss vss 0 0
@@ -190,7 +188,6 @@ def ripple_deck(ctx, neutral, wave_file, loaded=True, stop=8e-9):
         f"Vc{bit} c{bit} 0 {{vdd*{(RIPPLE_CODE >> bit) & 1}}}" for bit in range(6)
     )
     return f"""VrefDQ ripple from sixteen slicers
-.param wire=1
 {ctx.includes()}
 Vdd vdd 0 {{vdd}}
 Vddq vddq 0 {{vddq}}
@@ -511,7 +508,6 @@ def slicer_deck(ctx, title, cycles, wave_file, loaded=False, noise=None):
                 f"{demux.PHASE_HIGH * 1e12 - 20:.2f}p {2 * PERIOD * 1e12:.2f}p)\n"
                 "Rph ph_src ph 100\nXdemux outp ph qa qb vdd vss demux1to2\nCqa qa 0 2f\nCqb qb 0 2f")
     return f"""{title}
-.param wire=1
 {ctx.includes()}
 Vdd vdd 0 {{vdd}}
 Vss vss 0 0
@@ -592,7 +588,6 @@ def noise_deck(ctx, wave_file):
     common = COMMON_FRACTION * ctx.params["vddq"]
     fins = slicer_fins(Path(ctx.netlist).read_text())
     return f"""input pair noise at the evaluation bias
-.param wire=1
 {ctx.includes()}
 * KLU gives wrong .noise results, so the sparse solver is named here
 .option sparse
@@ -620,7 +615,7 @@ wrdata {wave_file} inoise_spectrum
 
 
 def ladder_deck(ctx):
-    lines = ["VrefDQ ladder levels", ".param wire=1", ctx.includes().rstrip(),
+    lines = ["VrefDQ ladder levels", ctx.includes().rstrip(),
              "Vddq vddq 0 {vddq}", "Vss vss 0 0"]
     control = [".control", "op"]
     for code in LADDER_CODES:

@@ -76,6 +76,12 @@ def check_corner(name):
     return name
 
 
+def check_wire(wire):
+    if isinstance(wire, bool) or not isinstance(wire, (int, float)) or not 0 < wire <= 10:
+        raise ValueError(f"wire factor {wire!r} is not a number from 0 to 10")
+    return wire
+
+
 def cell_netlist(names):
     text = []
     for name in names:
@@ -111,7 +117,8 @@ class Context:
     the locked corners and the files under spice/.
     """
 
-    def __init__(self, folder=None, corner=None, cells=()):
+    def __init__(self, folder=None, corner=None, cells=(), wire=1):
+        self.wire = check_wire(wire)
         inside = "SIGNOFF_HEADER" in os.environ and corner is None
         if inside:
             self.corner = os.environ["SIGNOFF_CORNER"]
@@ -133,7 +140,14 @@ class Context:
         }
 
     def includes(self):
-        return f".include {self.header}\n.include {self.netlist}\n"
+        """The wire factor of every local net's 0.15 fF, the corner's header and the cells."""
+        return f".param wire={self.wire:g}\n.include {self.header}\n.include {self.netlist}\n"
+
+    def wired(self, wire):
+        """The same corner and netlist with every local net's wire load scaled by WIRE."""
+        other = copy.copy(self)
+        other.wire = check_wire(wire)
+        return other
 
     def run(self, name, deck, timeout=1800):
         """Write deck NAME.sp in the run folder, run it, and return the log."""

@@ -355,7 +355,7 @@ def tx_rises(ctx, folder, reset_at=LANE_RESET, ramp=RAMP):
     """tx_clk rising edges after reset, from the clock buffer and divider alone."""
     stop = reset_at + 1.3e-9
     deck = "\n".join([
-        "tx clock", ".param wire=1", ".option klu", ctx.includes().rstrip(), "",
+        "tx clock", ".option klu", ctx.includes().rstrip(), "",
         _clock_text(reset_at, ramp), _tran("tx_clock", stop, ["tx_clk"])])
     wave = _run(folder, "tx_clock", deck, ["tx_clk"])
     rises = crossings(wave["time"], wave["tx_clk"], ctx.params["vdd"] / 2, True)
@@ -376,7 +376,7 @@ def _gate_deck(ctx, name, gates, strobe, stop, probes):
     through a CMOS stage, as the receiver drives it. Without it the gates'
     inputs stay low.
     """
-    lines = [f"{name}: dqs_gate with its clocks", ".param wire=1", ".option klu",
+    lines = [f"{name}: dqs_gate with its clocks", ".option klu",
              ctx.includes().rstrip(), "", _clock_text(SHORT_RESET, SHORT_RAMP)]
     if strobe:
         lines += ["* strobe",
@@ -500,7 +500,6 @@ def _line_deck(ctx, name, source, bits, stop, probes=()):
     """
     lines = [
         f"{name}: delay line between gate and tree stand-ins",
-        ".param wire=1",
         ctx.includes().rstrip(),
         "",
         "Vdd vdd 0 {vdd}",
@@ -611,7 +610,7 @@ def _path_deck(ctx, folder, name, pu_code, events, schedule, gate_open, phases,
     Path(folder).mkdir(parents=True, exist_ok=True)
     channel.write_spice(channel_file)
     true, comp, enable = dram_strobe(events)
-    lines = [f"{name}: DRAM strobe through the channel into the strobe path", ".param wire=1",
+    lines = [f"{name}: DRAM strobe through the channel into the strobe path",
              ".option klu", ctx.includes().rstrip(), f".include {STROBE_PATH}",
              f".include {DRAM_MODEL}", f".include {channel_file}", "",
              _clock_text(SHORT_RESET, SHORT_RAMP, clock_stop)]

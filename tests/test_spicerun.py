@@ -214,3 +214,14 @@ def test_a_relative_folder_still_finds_its_includes(tmp_path, monkeypatch):
     ctx = spicerun.Context(folder="relative", corner="tt", cells=[])
     assert ctx.folder.is_absolute()
     assert f".include {tmp_path / 'relative' / 'header.spice'}" in ctx.includes()
+
+
+def test_wire_factor_reaches_every_deck(tmp_path):
+    ctx = spicerun.Context(folder=tmp_path, corner="tt", cells=[])
+    assert ctx.includes().startswith(".param wire=1\n")
+    doubled = ctx.wired(2)
+    assert doubled.includes().startswith(".param wire=2\n") and ctx.wire == 1
+    assert doubled.child("inner").includes().startswith(".param wire=2\n")
+    for bad in (0, -1, True, "2", float("nan")):
+        with pytest.raises(ValueError):
+            ctx.wired(bad)
