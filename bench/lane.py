@@ -46,7 +46,6 @@ PITCH_UM = 40.0
 SEEDS = {"dq": 0x7F, "left": 0x15, "right": 0x5A}
 LOAD_SEEDS = [0x0B, 0x21, 0x33, 0x47, 0x52, 0x66, 0x71]
 T_RESET = 1.0e-9
-DECISION = 15e-12  # slicer clock edge to its decision at 5 mV, tt
 SERIAL_LATENCY = 495e-12  # word launch to its first bit at the mux2to1 output
 CAPTURE_SETUP = 15e-12
 CAPTURE_HOLD = 15e-12
@@ -614,7 +613,7 @@ def lane_results(folder, plan, vdd, vddq, strobe_delay, channel_delay, slip, sam
     result["vref_high"] = nodes[f"vref{far}"][window].max()
     result["vref_low"] = nodes[f"vref{far}"][window].min()
     decisions = np.concatenate([edges.crossings(t, nodes[f"ck_{side}{far}"], vdd / 2, 1)
-                                for side in ("r", "f")]) + DECISION
+                                for side in ("r", "f")]) + sample
     decisions = decisions[(decisions > t_own[0]) & (decisions < t_own[1])]
     result["vref_at_decision"] = np.interp(decisions, t, nodes[f"vref{far}"])
 
