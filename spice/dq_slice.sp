@@ -1,7 +1,7 @@
 * One DQ slice: serialiser, driver and ODT legs, pad, slicers and demultiplexers
 .subckt dq_slice pad vref ck_rise ck_fall ph_rise ph_fall rx0 rx1 rx2 rx3
 + tx0 tx1 tx2 tx3 tx_clk clk4 clk4b drive_en odt_en
-+ pu0 pu1 pu2 pu3 pu4 pd0 pd1 pd2 pd3 pd4 vdd vddq vss
++ pu0 pu1 pu2 pu3 pu4 pd0 pd1 pd2 pd3 pd4 vdd vddq vss params: kn=1
 
 * transmit
 Xmux4 tx0 tx1 tx2 tx3 tx_clk ser_a ser_b vdd vss mux4to2
@@ -30,8 +30,8 @@ Xpad pad vss pad
 * The rise slicer's demultiplexer runs on the fall divider and the fall
 * slicer's on the inverted rise divider, half a strobe period after each
 * decision, so neither races its own slicer.
-Xslice_rise pad vref ck_rise bit_rise bit_rise_b vdd vss slicer
-Xslice_fall pad vref ck_fall bit_fall bit_fall_b vdd vss slicer
+Xslice_rise pad vref ck_rise bit_rise bit_rise_b vdd vss slicer kn={kn}
+Xslice_fall pad vref ck_fall bit_fall bit_fall_b vdd vss slicer kn={kn}
 Xdemux_rise bit_rise ph_rise rx0 rx2 vdd vss demux1to2
 Xdemux_fall bit_fall ph_fall rx1 rx3 vdd vss demux1to2
 
