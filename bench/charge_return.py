@@ -24,8 +24,10 @@ CORNERS = ("tt", "ss", "ff", "ss_rc_low", "ff_rc_high")
 WORKERS = 2
 VREF_CODE = 34  # trained code of the lane at tt, ss and ff
 START = 300e-12  # first rise-group clock edge at the source
-WARMUP_CYCLES = 16  # VrefDQ settles to the kick's mean over about 4 ns
-SWEEP = np.round(np.arange(-6e-3, 6.01e-3, 0.5e-3), 6)
+WARMUP_CYCLES = 4
+# Sixteen slicers pull the far tap about 8 mV low at the sampling instant (tt),
+# so the sweep reaches further down than up.
+SWEEP = np.round(np.arange(-16e-3, 6.01e-3, 1e-3), 6)
 DQ_OHM = 40
 CLOCK_EDGE = 20e-12
 READ_AFTER = 200e-12

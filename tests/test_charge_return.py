@@ -92,21 +92,21 @@ def synthetic_wave(static, flips, offsets=None):
 def test_thresholds_known_answer():
     wave = synthetic_wave(0.5, {"rise": 1.1e-3, "fall": -2.1e-3})
     found = charge_return.thresholds(wave, VDD, 0.5)
-    assert found["rise"] == pytest.approx(1.25e-3, abs=1e-9)
-    assert found["fall"] == pytest.approx(-2.25e-3, abs=1e-9)
+    assert found["rise"] == pytest.approx(1.5e-3, abs=1e-9)
+    assert found["fall"] == pytest.approx(-2.5e-3, abs=1e-9)
 
 
 def test_thresholds_keep_rise_and_fall_apart():
     wave = synthetic_wave(0.5, {"rise": -2.1e-3, "fall": 1.1e-3})
     found = charge_return.thresholds(wave, VDD, 0.5)
-    assert found["rise"] == pytest.approx(-2.25e-3, abs=1e-9)
-    assert found["fall"] == pytest.approx(1.25e-3, abs=1e-9)
+    assert found["rise"] == pytest.approx(-2.5e-3, abs=1e-9)
+    assert found["fall"] == pytest.approx(1.5e-3, abs=1e-9)
 
 
 def test_thresholds_against_the_static_level():
     wave = synthetic_wave(0.5, {"rise": 1.1e-3, "fall": 1.1e-3})
     found = charge_return.thresholds(wave, VDD, 0.501)
-    assert found["rise"] == pytest.approx(0.25e-3, abs=1e-9)
+    assert found["rise"] == pytest.approx(0.5e-3, abs=1e-9)
 
 
 def test_thresholds_refuse_a_short_or_garbled_run():
