@@ -22,21 +22,16 @@ Nmpn midn clk vdd vdd pmos_lvt l=20n nfin=1      $ matches Nmpp
 * A delayed copy of the clock reaches each input through Cnp and Cnn. When the tail and
 * both drains fall at evaluation, the input pair pulls charge out of inp and inn whichever
 * side wins, and the clock step puts the same charge back. Precharge reverses both.
-* The copy is the inverted drain of a small replica of the evaluation branch, so its edge
-* follows the drains over process, supply and wire load, about 3 times their 50 % fall
-* time after the clock at tt, ss and ff. Its inputs take one device on each side, to load
-* inp and inn alike. We use no cross-coupled drain caps, because both drains fall and
-* they only add common-mode kick. kn=0 removes Cnp and Cnn, and the replica stays as a load.
-Nrtail rtail clk vss vss nmos_lvt l=20n nfin=4   $ 4 fins: a third of the tail, so rdrain falls close behind midp
-Nrinp rdrain inp rtail vss nmos_lvt l=20n nfin=2 $ 2 fins a side: a fifth of the pair, at its common mode
-Nrinn rdrain inn rtail vss nmos_lvt l=20n nfin=2 $ matches Nrinp
-Nrpre rdrain clk vdd vdd pmos_lvt l=20n nfin=1   $ 1 fin: restores rdrain in the low phase, as Nmpp restores midp
-Nrinvp clkd rdrain vdd vdd pmos_lvt l=20n nfin=3 $ 3 fins: raises Cnp, Cnn and the wire (about 1 fF) in 6 ps at tt
-Nrinvn clkd rdrain vss vss nmos_lvt l=20n nfin=1 $ 1 fin: only resets clkd in the 125 ps low phase, and keeps the trip point high
-Cnp clkd inp {0.41f*kn*cscale}                   $ charge of the 10-fin pair and 2 replica fins over vdd (0.37 fF at tt) plus 10 % for ff
-Cnn clkd inn {0.41f*kn*cscale}                   $ matches Cnp
-Cwrtail rtail vss {0.15f*wire*cscale}
-Cwrdrain rdrain vss {0.15f*wire*cscale}
+* The copy passes a transmission gate, whose on-resistance follows the same devices as
+* the drains' fall, so the step stays behind them over process and supply, where an RC
+* delay did not. Its 50 % point comes about twice the drains' 50 % fall time after the
+* clock at tt, ss and ff, but it starts with the clock, as the tail's kick does.
+* We use no cross-coupled drain caps, because both drains fall and they only add
+* common-mode kick. kn=0 removes Cnp and Cnn and leaves the gate on its wire alone.
+Ndn clk vdd clkd vss nmos_lvt l=20n nfin=1       $ 1 fin: with Ndp, clkd crosses vdd/2 about 7 ps after clk at tt
+Ndp clk vss clkd vdd pmos_lvt l=20n nfin=1       $ 1 fin: takes clkd the last |Vtp| to vdd, and the first to vss
+Cnp clkd inp {0.34f*kn*cscale}                   $ input pair charge over vdd (0.31 fF at tt) plus 10 % for ff
+Cnn clkd inn {0.34f*kn*cscale}                   $ matches Cnp
 Cwclkd clkd vss {0.15f*wire*cscale}
 
 * hold latch
