@@ -23,12 +23,12 @@ Nmpn midn clk vdd vdd pmos_lvt l=20n nfin=1      $ matches Nmpp
 * both drains fall at evaluation, the input pair pulls charge out of inp and inn whichever
 * side wins, and the clock step puts the same charge back. Precharge reverses both.
 * The copy passes a transmission gate, whose on-resistance follows the same devices as
-* the drains' fall, so the step stays behind them over process and supply, where an RC
-* delay did not. Its 50 % point comes about twice the drains' 50 % fall time after the
-* clock at tt, ss and ff, but it starts with the clock, as the tail's kick does.
+* the drains' fall, so the step follows them over process and supply, where an RC
+* delay did not. Its 50 % point comes 1.2 to 1.6 times the drains' 50 % fall time after
+* the clock at ff, tt and ss, and it starts with the clock, as the tail's kick does.
 * We use no cross-coupled drain caps, because both drains fall and they only add
 * common-mode kick. kn=0 removes Cnp and Cnn and leaves the gate on its wire alone.
-Ndn clk vdd clkd vss nmos_lvt l=20n nfin=1       $ 1 fin: with Ndp, clkd crosses vdd/2 about 7 ps after clk at tt
+Ndn clk vdd clkd vss nmos_lvt l=20n nfin=2       $ 2 fins: carries the first half of the edge, in line with the tail's kick
 Ndp clk vss clkd vdd pmos_lvt l=20n nfin=1       $ 1 fin: takes clkd the last |Vtp| to vdd, and the first to vss
 Cnp clkd inp {0.34f*kn*cscale}                   $ input pair charge over vdd (0.31 fF at tt) plus 10 % for ff
 Cnn clkd inn {0.34f*kn*cscale}                   $ matches Cnp
