@@ -1,7 +1,4 @@
-"""Threshold of the far rise and fall slicers in the lane, with the charge return on and off.
-
-    python3 bench/charge_return.py [--corners tt,ss,...] [--folder DIR]
-"""
+"""Threshold of the far rise and fall slicers in the lane, with the charge return on and off."""
 
 import argparse
 import sys
@@ -12,7 +9,6 @@ import numpy as np
 
 HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE))
-sys.path.insert(0, str(HERE.parent / "model"))
 
 import lane  # noqa: E402
 import measure  # noqa: E402
@@ -25,7 +21,7 @@ WORKERS = 2
 VREF_CODE = 34  # trained code of the lane at tt, ss and ff
 START = 300e-12  # first rise-group clock edge at the source
 WARMUP_CYCLES = 4
-# Sixteen slicers pull the far tap about 8 mV low at the sampling instant (tt),
+# At the sampling instant the sixteen slicers pull the far tap 2 to 9 mV low,
 # so the sweep reaches further down than up.
 SWEEP = np.round(np.arange(-16e-3, 6.01e-3, 1e-3), 6)
 DQ_OHM = 40
