@@ -22,16 +22,17 @@ Nmpn midn clk vdd vdd pmos_lvt l=20n nfin=1      $ matches Nmpp
 * A delayed copy of the clock reaches each input through Cnp and Cnn. When the tail and
 * both drains fall at evaluation, the input pair pulls charge out of inp and inn whichever
 * side wins, and the clock step puts the same charge back. Precharge reverses both.
-* The drains fall about 3 ps after the clock edge, so two RC sections slow the copy to
-* line the steps up. A residual spike near 1 mV is left from the mismatch in edge shape.
+* The copy passes a transmission gate, whose on-resistance follows the same devices as
+* the drains' fall, so the step follows them over process and supply, where an RC
+* delay did not. Its 50 % point comes 1.2 to 1.6 times the drains' 50 % fall time after
+* the clock at ff, tt and ss, and it starts with the clock, as the tail's kick does.
 * We use no cross-coupled drain caps, because both drains fall and they only add
-* common-mode kick. kn=0 removes every capacitor here and leaves the resistors open.
-Rnd1 clk clkd1 {4k*rscale}                       $ 4 kohm a section: about 3 ps into the 0.8 fF below
-Rnd2 clkd1 clkd {4k*rscale}                      $ second section steepens the delayed edge
+* common-mode kick. kn=0 removes Cnp and Cnn and leaves the gate on its wire alone.
+Ndn clk vdd clkd vss nmos_lvt l=20n nfin=2       $ 2 fins: carries the first half of the edge, in line with the tail's kick
+Ndp clk vss clkd vdd pmos_lvt l=20n nfin=1       $ 1 fin: takes clkd the last |Vtp| to vdd, and the first to vss
 Cnp clkd inp {0.34f*kn*cscale}                   $ input pair charge over vdd (0.31 fF at tt) plus 10 % for ff
 Cnn clkd inn {0.34f*kn*cscale}                   $ matches Cnp
-Cwclkd1 clkd1 vss {0.15f*wire*kn*cscale}
-Cwclkd clkd vss {0.15f*wire*kn*cscale}
+Cwclkd clkd vss {0.15f*wire*cscale}
 
 * hold latch
 * The topp and topn gates sit at the bottom of the NAND stacks. With the state-driven
