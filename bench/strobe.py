@@ -799,7 +799,7 @@ def measured(ctx, pu_code):
     The path and the fine steps run on this process, the gate timing and
     the taps on a second one.
     """
-    key = (str(ctx.folder), ctx.corner, pu_code)
+    key = (str(ctx.folder), ctx.corner, ctx.wire, pu_code)
     if key not in _results:
         folder = Path(ctx.folder) / "path"
         timing = calibrate(ctx, folder)
@@ -859,6 +859,23 @@ def _sweep_plan(timing, codes=range(CODES), start=100e-12, warm=2, margin=15e-12
 def full_sweep(ctx, timing, folder=None):
     """Delay of every code on both edges, one pulse a code, on the line alone."""
     return line_codes(ctx, timing, range(CODES), folder, "sweep")
+
+
+def sweep_figures(path, line):
+    """The full sweep on both edges, anchored on the path's own delay at code 0, and its figures.
+
+    PATH is what path_timing gave, with the tables of taps and fine steps
+    added, and LINE the sweep of the line alone. Returns the anchored sweep
+    and the worse edge's step, range and duty error, each edge's step and
+    range, and the tables' largest difference from the sweep.
+    """
+    full = {edge: path["base"][edge] + np.asarray(line[edge], dtype=float) - line[edge][0]
+            for edge in ("rise", "fall")}
+    figures = edge_figures(full["rise"], full["fall"])
+    for edge in ("rise", "fall"):
+        figures[f"{edge}_step_ps"], figures[f"{edge}_range_ui"] = step_and_range(full[edge])
+    figures["table_error_ps"] = table_error(path["tables"], full)
+    return full, figures
 
 
 # one read burst through the trained gate
@@ -956,7 +973,7 @@ def main(argv=None):
 
     # The path, the fine steps and the full sweep run on this process, the
     # gate timing, the taps and the gated burst on a second one.
-    key = (str(ctx.folder), ctx.corner, pu_code)
+    key = (str(ctx.folder), ctx.corner, ctx.wire, pu_code)
     timing = calibrate(ctx, Path(ctx.folder) / "path")
     ready = Future()
 
@@ -981,22 +998,17 @@ def main(argv=None):
     params = characterise(ctx, pu_code)
     path = _results[key]["path"]
 
-    # the full sweep, anchored on the path's own delay at code 0
-    full = {edge: path["base"][edge] + line[edge] - line[edge][0] for edge in ("rise", "fall")}
-    table = path["tables"]
-    figures = edge_figures(full["rise"], full["fall"])
-    rise_step, rise_range = step_and_range(full["rise"])
-    fall_step, fall_range = step_and_range(full["fall"])
+    full, figures = sweep_figures(path, line)
     gate = _results[key]["gate"]
     _print({
         "step_ps": figures["step_ps"],
         "range_ui": figures["range_ui"],
         "duty_error_ps": figures["duty_error_ps"],
-        "table_error_ps": table_error(table, full),
-        "rise_step_ps": rise_step,
-        "fall_step_ps": fall_step,
-        "rise_range_ui": rise_range,
-        "fall_range_ui": fall_range,
+        "table_error_ps": figures["table_error_ps"],
+        "rise_step_ps": figures["rise_step_ps"],
+        "fall_step_ps": figures["fall_step_ps"],
+        "rise_range_ui": figures["rise_range_ui"],
+        "fall_range_ui": figures["fall_range_ui"],
         "duty_worst_code": figures["duty_worst_code"],
         "table_duty_error_ps": params["duty_error_ps"],
         "delay0_rise_ps": full["rise"][0] * 1e12,

@@ -196,6 +196,40 @@ def test_table_error_garbled_raises():
         strobe.table_error(good, {"rise": np.zeros(128)})
 
 
+
+@pytest.mark.parametrize("worse", ["rise", "fall"])
+def test_sweep_figures_anchor_on_the_path_and_take_the_worse_edge(worse):
+    codes = np.arange(128)
+    good = 900e-12 + 4e-12 * codes
+    bad = 900e-12 + 5e-12 * codes
+    line = {"rise": bad, "fall": good} if worse == "rise" else {"rise": good, "fall": bad}
+    base = {"rise": 300e-12, "fall": 310e-12}
+    tables = {edge: base[edge] + line[edge] - line[edge][0] for edge in ("rise", "fall")}
+    tables[worse] = tables[worse].copy()
+    tables[worse][40] += 1.5e-12
+    full, figures = strobe.sweep_figures({"base": base, "tables": tables}, line)
+    assert full["rise"][0] == pytest.approx(300e-12, abs=1e-18)
+    assert full["fall"][127] == pytest.approx(310e-12 + 127 * (5e-12 if worse == "fall" else 4e-12), abs=1e-18)
+    assert figures["step_ps"] == pytest.approx(5.0, abs=1e-9)
+    assert figures["range_ui"] == pytest.approx(127 * 4 / 125, rel=1e-9)
+    assert figures[f"{worse}_step_ps"] == pytest.approx(5.0, abs=1e-9)
+    other = "fall" if worse == "rise" else "rise"
+    assert figures[f"{other}_range_ui"] == pytest.approx(127 * 4 / 125, rel=1e-9)
+    assert figures[f"{worse}_range_ui"] == pytest.approx(127 * 5 / 125, rel=1e-9)
+    assert figures["table_error_ps"] == pytest.approx(1.5, abs=1e-9)
+
+
+def test_sweep_figures_garbled_raise():
+    base = {"rise": 0.0, "fall": 0.0}
+    tables = {"rise": np.zeros(128), "fall": np.zeros(128)}
+    with pytest.raises(ValueError):
+        strobe.sweep_figures({"base": base, "tables": tables}, {"rise": np.zeros(128), "fall": np.zeros(100)})
+    with pytest.raises(KeyError):
+        strobe.sweep_figures({"base": base, "tables": tables}, {"rise": np.zeros(128)})
+    with pytest.raises(KeyError):
+        strobe.sweep_figures({"base": base}, {"rise": np.zeros(128), "fall": np.zeros(128)})
+
+
 # static preamble at the gate
 
 def test_static_window_after_a_high_release():
