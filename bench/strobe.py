@@ -861,19 +861,24 @@ def full_sweep(ctx, timing, folder=None):
     return line_codes(ctx, timing, range(CODES), folder, "sweep")
 
 
+def table_figures(tables):
+    """edge_figures of delay tables on both edges, with each edge's own step and range."""
+    figures = edge_figures(tables["rise"], tables["fall"])
+    for edge in ("rise", "fall"):
+        figures[f"{edge}_step_ps"], figures[f"{edge}_range_ui"] = step_and_range(tables[edge])
+    return figures
+
+
 def sweep_figures(path, line):
     """The full sweep on both edges, anchored on the path's own delay at code 0, and its figures.
 
     PATH is what path_timing gave, with the tables of taps and fine steps
     added, and LINE the sweep of the line alone. Returns the anchored sweep
-    and the worse edge's step, range and duty error, each edge's step and
-    range, and the tables' largest difference from the sweep.
+    and its table_figures, with the tables' largest difference from it.
     """
     full = {edge: path["base"][edge] + np.asarray(line[edge], dtype=float) - line[edge][0]
             for edge in ("rise", "fall")}
-    figures = edge_figures(full["rise"], full["fall"])
-    for edge in ("rise", "fall"):
-        figures[f"{edge}_step_ps"], figures[f"{edge}_range_ui"] = step_and_range(full[edge])
+    figures = table_figures(full)
     figures["table_error_ps"] = table_error(path["tables"], full)
     return full, figures
 

@@ -2,12 +2,13 @@
 """The wires bench: strobe path, delay line and slicers with doubled wire loads, and how the model's eye moves.
 
     python3 bench/wires.py [--corner tt] [--folder DIR]
+    python3 bench/wires.py --curve doc/delay_line_wires.png [--folder DIR]
 """
 
 import argparse
 import math
+import re
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -66,27 +67,135 @@ def blocks(ctx):
     return params, strobe.measured(ctx, odt_code)
 
 
+# code-to-delay curve of the line alone
+
+CURVE_CORNERS = ("ss", "ff")
+UNIT = re.compile(r"^Cu(\d+) (u\d+) vss \{0\.15f\*cscale\}.*$", re.MULTILINE)
+UNITS = 14
+
+
+def unit_wires(netlist):
+    """NETLIST with each fine unit's capacitor replaced by a wire load of 0.15f*wire*cscale.
+
+    At wire=1 the line is unchanged, because the unit capacitor stands for
+    exactly that wire load.
+    """
+    text, count = UNIT.subn(r"Cwu\1 \2 vss {0.15f*wire*cscale}", netlist)
+    if count != UNITS:
+        raise ValueError(f"found {count} fine unit capacitors of 0.15f*cscale, expected {UNITS}")
+    return text
+
+
+def wrap_error(delays):
+    """Largest difference (ps) between a wrap from fine code 7 to the next tap and the mean step."""
+    delays = np.asarray(delays, dtype=float)
+    if delays.shape != (strobe.CODES,) or not np.all(np.isfinite(delays)):
+        raise ValueError(f"expected {strobe.CODES} finite delays, got shape {delays.shape}")
+    steps = np.diff(delays)
+    mean = (delays[-1] - delays[0]) / (strobe.CODES - 1)
+    return float(np.max(np.abs(steps[strobe.STEPS - 1::strobe.STEPS] - mean)) * 1e12)
+
+
+def curve_figures(sweep):
+    """Step, range and wrap error of each edge of a full sweep of the line."""
+    figures = {}
+    for edge in ("rise", "fall"):
+        step, span = strobe.step_and_range(sweep[edge])
+        figures |= {f"{edge}_step_ps": step, f"{edge}_range_ui": span, f"{edge}_wrap_error_ps": wrap_error(sweep[edge])}
+    return figures
+
+
+def line_sweep(ctx, netlist):
+    """Full sweep of the line alone, both edges, against its own code 0, and its table error.
+
+    The table error is the delay bench's, between the sweep and the tables
+    of 16 taps and 8 fine steps.
+    """
+    Path(ctx.netlist).write_text(netlist)
+    timing = strobe.calibrate(ctx, ctx.folder / "calibrate")
+    line = strobe.full_sweep(ctx, timing, ctx.folder / "sweep")
+    taps = strobe.line_codes(ctx, timing, strobe.TAP_CODES, ctx.folder / "taps", "taps")
+    fine = strobe.line_codes(ctx, timing, strobe.FINE_CODES, ctx.folder / "fine", "fine")
+    sweep = {edge: np.asarray(line[edge]) - line[edge][0] for edge in ("rise", "fall")}
+    tables = strobe.compose_line(taps, fine, {"rise": 0.0, "fall": 0.0})
+    return sweep, strobe.table_error(tables, sweep)
+
+
+CASES = (("present", 1), ("present", WIRE), ("unit wires", WIRE))
+
+
+def curves(folder):
+    """Sweeps of the present line at wire=1 and 2, and of the line with unit wires at wire=2, at each corner."""
+    plain = spicerun.cell_netlist(["delay_line"])
+    variants = {"present": plain, "unit wires": unit_wires(plain)}
+    jobs, keys = [], []
+    for name in CURVE_CORNERS:
+        for form, wire in CASES:
+            label = f"{name}_{form.replace(' ', '_')}_wire{wire}"
+            ctx = spicerun.Context(folder=Path(folder) / label, corner=name, cells=["delay_line"]).wired(wire)
+            jobs.append(lambda ctx=ctx, text=variants[form]: line_sweep(ctx, text))
+            keys.append((name, form, wire))
+    spicerun.progress(f"wires: {len(jobs)} full sweeps of the line alone")
+    return dict(zip(keys, spicerun.run_parallel(jobs, workers=2)))
+
+
+def curve_plot(path, sweeps):
+    """Delay against code on both edges, one panel a corner. Small PNG."""
+    from matplotlib.figure import Figure
+
+    figure = Figure(figsize=(8, 3.4), dpi=80)
+    styles = {("present", 1): ("tab:blue", "wire=1"), ("present", WIRE): ("tab:green", f"wire={WIRE}"),
+              ("unit wires", WIRE): ("tab:red", f"wire={WIRE}, unit wires")}
+    for index, name in enumerate(CURVE_CORNERS):
+        axes = figure.add_subplot(1, len(CURVE_CORNERS), index + 1)
+        for (form, wire), (color, label) in styles.items():
+            sweep = sweeps[(name, form, wire)]
+            axes.plot(np.asarray(sweep["rise"]) * 1e12, color=color, linewidth=1.0, label=f"{label}, rise")
+            axes.plot(np.asarray(sweep["fall"]) * 1e12, color=color, linewidth=0.8, linestyle="--",
+                      label=f"{label}, fall")
+        axes.set_xlabel("code")
+        axes.set_ylabel("delay from code 0 (ps)")
+        axes.set_title(f"delay line alone at {name}, transistors", fontsize=9)
+        axes.grid(True, linewidth=0.3)
+        if index == 0:
+            axes.legend(fontsize=6)
+    figure.tight_layout()
+    figure.savefig(path)
+    return path
+
+
+def curve_main(path, folder):
+    sweeps = curves(folder)
+    for (name, form, wire), (sweep, error) in sweeps.items():
+        label = f"{name}_{form.replace(' ', '_')}_wire{wire}"
+        for figure, value in (curve_figures(sweep) | {"table_error_ps": error}).items():
+            print(f"{label}_{figure} = {value:.6g}")
+    print(f"wrote {curve_plot(path, {key: sweep for key, (sweep, _) in sweeps.items()})}")
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    _, ctx = spicerun.bench_context(parser, argv, CELLS)
+    parser.add_argument("--curve", help="write the code-to-delay curves of the line alone to this PNG")
+    args, ctx = spicerun.bench_context(parser, argv, CELLS)
+    if args.curve:
+        return curve_main(args.curve, ctx.folder / "curve")
     plain = ctx.child("wire1")
     wired = ctx.child(f"wire{WIRE}").wired(WIRE)
 
-    # doubled wires: blocks, then the full sweep beside the training
+    # Step and range come from the 16 taps and 8 fine steps that the model
+    # takes. A full sweep of the 128 codes would add about 6 minutes at ss,
+    # so only the delay bench holds the tables to one, at wire=1.
     params, raw = blocks(wired)
-    with ThreadPoolExecutor(1) as pool:
-        sweep = pool.submit(strobe.full_sweep, wired, raw["calibration"], wired.folder / "sweep")
-        wired_eye = trained(params, wired.folder, WIRE)
-        line = sweep.result()
-    _, delay = strobe.sweep_figures(raw["path"], line)
+    delay = strobe.table_figures(raw["path"]["tables"])
+    wired_eye = trained(params, wired.folder, WIRE)
 
     # the same at wire=1
     params, _ = blocks(plain)
     plain_eye = trained(params, plain.folder, 1)
 
     figures = {name: delay[name] for name in ("step_ps", "range_ui", "rise_step_ps", "fall_step_ps",
-                                              "rise_range_ui", "fall_range_ui", "duty_error_ps",
-                                              "table_error_ps")}
+                                              "rise_range_ui", "fall_range_ui", "duty_error_ps")}
     figures |= moves(plain_eye, wired_eye)
     for figure, _ in EYE_FIGURES.values():
         figures[f"wire1_{figure}"] = plain_eye[figure]
