@@ -7,7 +7,7 @@ CONFIG := signoff/nisdq.toml
 # once the machine carried twice its cores and each bench took twice as long.
 SIGNOFF_JOBS ?= 3
 
-.PHONY: lane write model logic reset-test corners gate-sweep deps build test pending signoff check plots clean
+.PHONY: lane write model logic reset-test corners gate-sweep wires-curve deps build test pending signoff check plots clean
 
 lane: build
 	signoff sim $(CONFIG) lane --corner $(CORNER)
@@ -30,6 +30,10 @@ corners: build
 # the gate over 500 ps of channel delay at ss
 gate-sweep: build
 	$(PYTHON) bench/gates.py sweep --corner ss --folder build/gate_sweep
+
+# the delay line's code-to-delay curves at ss and ff, wire=1 and 2, with and without unit wires
+wires-curve: build
+	$(PYTHON) bench/wires.py --curve doc/delay_line_wires.png --folder build/wires_curve
 
 reset-test:
 	$(PYTHON) tb/run.py --reset-only

@@ -9,6 +9,7 @@ import argparse
 import math
 import re
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -63,6 +64,7 @@ def blocks(ctx):
     """The model's block parameters at ctx's wire factor, and the strobe path's raw measurements."""
     spicerun.progress(f"wires: blocks at {ctx.corner} with wire={ctx.wire:g}")
     params = corner.characterise(ctx)
+    params["source"] += f", wire={ctx.wire:g}"
     odt_code = legs.choose_code(np.array(params["legs"]["pu_ohm"]))
     return params, strobe.measured(ctx, odt_code)
 
@@ -188,10 +190,12 @@ def main(argv=None):
     # so only the delay bench holds the tables to one, at wire=1.
     params, raw = blocks(wired)
     delay = strobe.table_figures(raw["path"]["tables"])
-    wired_eye = trained(params, wired.folder, WIRE)
 
-    # the same at wire=1
-    params, _ = blocks(plain)
+    # wire=1 blocks beside the training at wire=2, which runs no ngspice
+    with ThreadPoolExecutor(1) as pool:
+        wired_eye = pool.submit(trained, params, wired.folder, WIRE)
+        params, _ = blocks(plain)
+        wired_eye = wired_eye.result()
     plain_eye = trained(params, plain.folder, 1)
 
     figures = {name: delay[name] for name in ("step_ps", "range_ui", "rise_step_ps", "fall_step_ps",
