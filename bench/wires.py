@@ -141,26 +141,34 @@ def curves(folder):
     return dict(zip(keys, spicerun.run_parallel(jobs, workers=2)))
 
 
-def curve_plot(path, sweeps):
-    """Delay against code on both edges, one panel a corner. Small PNG."""
+def curve_plot(path, sweeps, zoom=32, limit_ps=8.0):
+    """Delay of the first ZOOM codes and the step between adjacent codes, one column a corner. Small PNG."""
     from matplotlib.figure import Figure
 
-    figure = Figure(figsize=(8, 3.4), dpi=80)
+    figure = Figure(figsize=(8, 5.6), dpi=80)
     styles = {("present", 1): ("tab:blue", "wire=1"), ("present", WIRE): ("tab:green", f"wire={WIRE}"),
               ("unit wires", WIRE): ("tab:red", f"wire={WIRE}, unit wires")}
+    columns = len(CURVE_CORNERS)
     for index, name in enumerate(CURVE_CORNERS):
-        axes = figure.add_subplot(1, len(CURVE_CORNERS), index + 1)
+        delay = figure.add_subplot(2, columns, index + 1)
+        step = figure.add_subplot(2, columns, columns + index + 1)
         for (form, wire), (color, label) in styles.items():
-            sweep = sweeps[(name, form, wire)]
-            axes.plot(np.asarray(sweep["rise"]) * 1e12, color=color, linewidth=1.0, label=f"{label}, rise")
-            axes.plot(np.asarray(sweep["fall"]) * 1e12, color=color, linewidth=0.8, linestyle="--",
-                      label=f"{label}, fall")
-        axes.set_xlabel("code")
-        axes.set_ylabel("delay from code 0 (ps)")
-        axes.set_title(f"delay line alone at {name}, transistors", fontsize=9)
-        axes.grid(True, linewidth=0.3)
+            for edge, line in (("rise", "-"), ("fall", "--")):
+                values = np.asarray(sweeps[(name, form, wire)][edge]) * 1e12
+                delay.plot(np.arange(zoom), values[:zoom], color=color, linestyle=line, linewidth=0.9,
+                           marker=".", markersize=2, label=f"{label}, {edge}")
+                step.plot(np.arange(1, values.size), np.diff(values), color=color, linestyle=line, linewidth=0.8)
+        for bound in (-limit_ps, limit_ps):
+            step.axhline(bound, color="gray", linewidth=0.8, linestyle=":")
+        delay.set_title(f"delay line alone at {name}, transistors", fontsize=9)
+        delay.set_xlabel("code")
+        delay.set_ylabel("delay from code 0 (ps)")
+        step.set_xlabel("code")
+        step.set_ylabel("step from the code below (ps)")
+        for axes in (delay, step):
+            axes.grid(True, linewidth=0.3)
         if index == 0:
-            axes.legend(fontsize=6)
+            delay.legend(fontsize=6)
     figure.tight_layout()
     figure.savefig(path)
     return path
