@@ -197,6 +197,18 @@ def test_table_error_garbled_raises():
 
 
 
+
+def test_table_figures_give_each_edge_its_own_step_and_range():
+    codes = np.arange(128)
+    tables = {"rise": 4e-12 * codes, "fall": 1e-12 + 6e-12 * codes}
+    figures = strobe.table_figures(tables)
+    assert (figures["rise_step_ps"], figures["fall_step_ps"]) == pytest.approx((4.0, 6.0), abs=1e-9)
+    assert figures["rise_range_ui"] == pytest.approx(127 * 4 / 125, rel=1e-9)
+    assert figures["fall_range_ui"] == pytest.approx(127 * 6 / 125, rel=1e-9)
+    assert (figures["step_ps"], figures["range_ui"]) == pytest.approx((6.0, 127 * 4 / 125), rel=1e-9)
+    with pytest.raises(KeyError):
+        strobe.table_figures({"rise": tables["rise"]})
+
 @pytest.mark.parametrize("worse", ["rise", "fall"])
 def test_sweep_figures_anchor_on_the_path_and_take_the_worse_edge(worse):
     codes = np.arange(128)
