@@ -353,11 +353,16 @@ Cfc2 f2b vss {0.15f*wire*cscale}
 * switched loads
 * Equal units on a falling and a rising node, so a pass gate that charges
 * its capacitor unevenly adds the same delay to both edges. Cu is sized so
-* that eight fine steps come close to one coarse step at every corner. The
-* unit nets carry no wiring capacitor of their own. Cu stands for plate and
-* wiring together, because a wire term there would grow the fine step with
-* doubled wire loads while the coarse step barely moves, and the
-* code-to-delay curve would fold.
+* that eight fine steps come close to one coarse step at every corner.
+* Cu stands for the unit net's plate and wiring together, so the unit nets
+* carry no 0.15f*wire*cscale of their own and keep their load at wire=2.
+* With that term in place of Cu the line is the same at wire=1, but at wire=2
+* the unit doubles while the coarse step grows by about a tenth, and the
+* curve folds back at every wrap from fine code 7 to the next tap. The line
+* alone then steps 14.4 ps at ss and 7.3 ps at ff, against 8.5 ps and 2.6 ps
+* in this form (make wires-curve, full sweeps on transistors). Both are over
+* the specification's step limit at ss, because in this form each wrap jumps
+* by the coarse step's growth.
 Nnu0 fa f0 u0 vss nmos_lvt l=20n nfin=1
 Npu0 fa f0b u0 vdd pmos_lvt l=20n nfin=1
 Nng0 u0 f0b vss vss nmos_lvt l=20n nfin=1   $ grounds the unit while off, so it holds no charge from an earlier code
