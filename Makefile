@@ -7,7 +7,7 @@ CONFIG := signoff/nisdq.toml
 # once the machine carried twice its cores and each bench took twice as long.
 SIGNOFF_JOBS ?= 3
 
-.PHONY: lane write model logic reset-test corners gate-sweep charge-return deps build test pending signoff check plots clean
+.PHONY: lane write model logic reset-test corners gate-sweep charge-return wires-curve deps build test pending signoff check plots clean
 
 lane: build
 	signoff sim $(CONFIG) lane --corner $(CORNER)
@@ -34,6 +34,10 @@ gate-sweep: build
 # in-lane threshold of the far slicers with the charge return on and off, five corners
 charge-return: build
 	$(PYTHON) bench/charge_return.py --folder build/charge_return
+
+# the delay line's code-to-delay curves at ss and ff, wire=1 and 2, with and without unit wires
+wires-curve: build
+	$(PYTHON) bench/wires.py --curve doc/delay_line_wires.png --folder build/wires_curve
 
 reset-test:
 	$(PYTHON) tb/run.py --reset-only
