@@ -288,6 +288,7 @@ SCURVE_DECISIONS = 100
 SCURVE_SEEDS = (1, 2, 3, 4)
 
 # ladder and mismatch
+OFFSET_SEEDS = range(1, 17)  # the byte's slicers, bit 0 rise, bit 0 fall, bit 1 rise, ...
 LADDER_CODES = (0, 21, 42, 63)
 RIPPLE_STOP = 2.5e-9
 RIPPLE_SETTLED = 1e-9
@@ -643,6 +644,10 @@ def check_sparse(log):
 def characterise(ctx, workers=WORKERS, statistical=True):
     """The slicer and vref parameters of the model at the context's corner.
 
+    The offsets of the byte's sixteen slicers (offsets_mv, bit 0 rise, bit 0
+    fall, bit 1 rise, ...) are those of the mismatch bench's seeds 1 to 16,
+    found by its search on one lane-like ladder.
+
     Without STATISTICAL the noise S-curve and the VrefDQ ripple of sixteen
     slicers are left out, with their keys (noise_mv, error_mv): training at
     bit level needs neither, and only the statistical eye does.
@@ -662,6 +667,10 @@ def characterise(ctx, workers=WORKERS, statistical=True):
         if statistical:
             ripple = runs.wave("vref_ripple", lambda f: ripple_deck(ctx, 1, f, loaded=False, stop=RIPPLE_STOP),
                                RIPPLE_WAVES)
+
+        # The offset search holds one worker for its four rounds.
+        import offset as mismatch_bench
+        offsets = runs.pool.submit(mismatch_bench.slicer_offsets, ctx, OFFSET_SEEDS, 1)
 
         # offset, from the flips of a rising and a falling ramp
         _, wave = ramp.result()
@@ -747,6 +756,8 @@ def characterise(ctx, workers=WORKERS, statistical=True):
                 f"{1e3 * (level - offset):+.2f} mV {one / total:.2f}" for level, one, total in zip(levels, ones, totals))
                 + f"; probit offset {1e3 * noise_offset:.2f} mV, sigma {1e3 * sigma:.3f} mV")
 
+        offsets_mv = np.reshape(offsets.result(), (len(OFFSET_SEEDS) // 2, 2))
+
         _, wave = decision.result()
         decision_time = worst_output_delay(wave["time"], wave["clk"], wave["out"], vdd / 2,
                                            source_edges(LEAD_CYCLES + 1)[-1] - PERIOD / 4)
@@ -763,7 +774,7 @@ def characterise(ctx, workers=WORKERS, statistical=True):
     finally:
         runs.close()
 
-    # The offset sigma is computed from the pair's fins, not simulated.
+    # The offset sigma is computed from the pair's fins, for comparison with the measured offsets.
     offset_sigma = pair_offset_sigma(Path(ctx.netlist).read_text())
     parts = {
         "slicer": {
@@ -771,6 +782,7 @@ def characterise(ctx, workers=WORKERS, statistical=True):
             "sample_ps": 1e12 * sample,
             "decision_ps": 1e12 * decision_time,
             "offset_sigma_mv": 1e3 * offset_sigma,
+            "offsets_mv": offsets_mv.tolist(),
         },
         "vref": {
             "low_frac": low,

@@ -60,6 +60,21 @@ def _table(params, count, *keys):
     return array
 
 
+def _matrix(params, shape, *keys):
+    value = params
+    for depth, key in enumerate(keys):
+        if not isinstance(value, dict) or key not in value:
+            raise KeyError(f"parameter {'.'.join(keys[:depth + 1])} is missing")
+        value = value[key]
+    try:
+        array = np.asarray(value, dtype=float)
+    except (TypeError, ValueError) as error:
+        raise ValueError(f"parameter {'.'.join(keys)} is not a table of numbers") from error
+    if array.shape != shape or not np.all(np.isfinite(array)):
+        raise ValueError(f"parameter {'.'.join(keys)} must be {' x '.join(map(str, shape))} finite numbers")
+    return array
+
+
 class Strobe:
     """The strobe part of a params dict in ps."""
 
@@ -80,7 +95,13 @@ class Strobe:
 
 
 class Slicers:
-    """VrefDQ and the sixteen slicers: their offsets and sampling instants."""
+    """VrefDQ and the sixteen slicers: their offsets and sampling instants.
+
+    The offsets (mV, bit 0 rise, bit 0 fall, bit 1 rise, ...) are the
+    slicer.offsets_mv that characterisation measured on seeded mismatch copies
+    of the slicer. SEED draws only the bit skews and the strobe tree's clock
+    spread.
+    """
 
     def __init__(self, params, seed):
         self.vddq = _number(params, "vddq") * 1e3
@@ -92,11 +113,10 @@ class Slicers:
         # settle_ns runs from code 0 to 63 to within half a step, a factor of 126
         self.tau = settle * 1e3 / math.log(126.0)
         self.sample = _number(params, "slicer", "sample_ps")
-        sigma = _number(params, "slicer", "offset_sigma_mv")
+        self.offset = _matrix(params, (BITS, 2), "slicer", "offsets_mv")
         tree = _number(params, "strobe", "tree_skew_ps")
         rng = np.random.default_rng(seed)
         self.skew = rng.uniform(-SKEW_PS, SKEW_PS, BITS)
-        self.offset = rng.normal(0.0, sigma, (BITS, 2))
         self.clock = rng.uniform(-tree / 2, tree / 2, (BITS, 2))
 
     def vref_mv(self, code):

@@ -552,12 +552,13 @@ def common_phase(windows):
     return (max(left for left, _ in opened) + min(right for _, right in opened)) / 2
 
 
-def timing_margin(params, odt_ohm, vref_code, dqs_code=None, seed=1, bits=8, model=None,
+def timing_margin(params, odt_ohm, vref_code, dqs_code=None, bits=8, model=None,
                   offsets_mv=None, skews_ps=None):
     """Width left at 1e-12 for every slicer of the byte, after the timing losses.
 
-    Each slicer decides at VrefDQ plus its own offset (drawn with SEED from
-    slicer.offset_sigma_mv, bit 0 rise first). Its window is where the error
+    Each slicer decides at VrefDQ plus its own offset, which characterisation
+    measured on seeded mismatch copies of the slicer (slicer.offsets_mv, bits
+    x 2, bit 0 rise first). Its window is where the error
     stays under 1e-12 for every threshold within half a Vref step and the
     whole VrefDQ error at the decisions of that level. One delay code serves
     the byte, so every slicer samples at the middle of the overlap of all
@@ -567,11 +568,10 @@ def timing_margin(params, odt_ohm, vref_code, dqs_code=None, seed=1, bits=8, mod
 
     OFFSETS_MV (bits x 2, rise then fall) and SKEWS_PS (one a bit, DQ
     arriving that much later) may be given so that the margin sees the same
-    byte as the bit-level model; otherwise the offsets are drawn from SEED
-    and the bits have no skew.
+    byte as the bit-level model; otherwise the offsets come from the
+    parameters and the bits have no skew.
     """
     vddq = number(params, "vddq")
-    sigma_mv = number(params, "slicer", "offset_sigma_mv")
     aperture = number(params, "slicer", "aperture_ps")
     low_frac = number(params, "vref", "low_frac")
     step_frac = number(params, "vref", "step_frac")
@@ -587,9 +587,11 @@ def timing_margin(params, odt_ohm, vref_code, dqs_code=None, seed=1, bits=8, mod
     vref = vddq * (low_frac + vref_code * step_frac)
     band = vddq * step_frac / 2 + error_mv * 1e-3
     if offsets_mv is None:
-        offsets = np.random.default_rng(seed).normal(0.0, sigma_mv, (bits, len(GROUPS)))
-    else:
+        offsets_mv = _find(params, ("slicer", "offsets_mv"))
+    try:
         offsets = np.asarray(offsets_mv, dtype=float)
+    except (TypeError, ValueError) as error:
+        raise ParameterError("slicer offsets are not a table of numbers") from error
     skews = np.zeros(bits) if skews_ps is None else np.asarray(skews_ps, dtype=float)
     if offsets.shape != (bits, len(GROUPS)) or skews.shape != (bits,):
         raise ValueError(f"offsets must be {bits} x {len(GROUPS)} and skews {bits} values")
@@ -630,8 +632,7 @@ def timing_margin(params, odt_ohm, vref_code, dqs_code=None, seed=1, bits=8, mod
         "sample_ps": (sample - model.centre) * 1e12,
         "vref_mv": vref * 1e3,
         "assumed": dict(getattr(model, "assumed", {}),
-                        offset_seed=seed if offsets_mv is None else "given",
-                        offset_sigma_mv=sigma_mv,
+                        offsets_mv=[[float(value) for value in pair] for pair in offsets],
                         byte_skew_ps=[float(value) for value in skews],
                         threshold_band_mv=band * 1e3,
                         threshold_band="half a VrefDQ step and the whole VrefDQ error at the decisions, either side",
@@ -687,14 +688,13 @@ def main(argv=None):
     parser.add_argument("--odt", type=float, default=48.0, help="ODT at our pad (ohm)")
     parser.add_argument("--vref-code", type=int, required=True)
     parser.add_argument("--dqs-code", type=int)
-    parser.add_argument("--seed", type=int, default=1, help="seed of the slicer offsets")
     parser.add_argument("--plot", type=Path, help="write the bathtub at VrefDQ to this PNG")
     parser.add_argument("--run", default="", help="name of the run, for the plot's title")
     args = parser.parse_args(argv)
 
     params = json.loads(args.params.read_text())
     model = StatisticalEye.from_channel(params, args.odt)
-    margin = timing_margin(params, args.odt, args.vref_code, args.dqs_code, args.seed, model=model)
+    margin = timing_margin(params, args.odt, args.vref_code, args.dqs_code, model=model)
     result = statistical_eye(params, args.odt, margin["vref_mv"] * 1e-3, model=model)
 
     print(f"# model estimate at {result['assumed']['ber']:g}, corner {params.get('corner', '?')}")

@@ -13,7 +13,7 @@ def params():
         "legs": {"pu_ohm": legs, "pd_ohm": legs, "step_temp": 75.0,
                  "pu_ohm_step": legs, "pd_ohm_step": legs},
         "slicer": {"noise_mv": 0.0, "aperture_ps": 5.0, "sample_ps": 0.0, "decision_ps": 20.0,
-                   "offset_sigma_mv": 0.0},
+                   "offset_sigma_mv": 6.7, "offsets_mv": [[0.0, 0.0]] * 8},
         "vref": {"low_frac": 0.45, "step_frac": 0.5 / 63, "settle_ns": 10.0, "error_mv": 0.0},
         "strobe": {"rise_delay_ps": delays, "fall_delay_ps": delays, "duty_error_ps": 0.0,
                    "tree_skew_ps": 0.0, "dram_to_pad_ps": TO_PAD,

@@ -147,6 +147,27 @@ def test_vref_settles_to_half_a_step_in_settle_ns():
     assert history.at(500.0) == pytest.approx(slicers.vref_mv(0))
 
 
+def test_offsets_come_from_the_parameters():
+    table = params()
+    table["slicer"]["offsets_mv"] = [[float(bit), -2.0 * bit] for bit in range(8)]
+    slicers = analog.Slicers(table, 1)
+    assert slicers.offset[5].tolist() == [5.0, -10.0]
+    assert np.array_equal(slicers.offset, analog.Slicers(table, 2).offset)
+
+
+@pytest.mark.parametrize("garble", [
+    lambda table: table["slicer"].pop("offsets_mv"),
+    lambda table: table["slicer"].update(offsets_mv=[[0.0, 0.0]] * 7),
+    lambda table: table["slicer"].update(offsets_mv=[[0.0, math.nan]] * 8),
+    lambda table: table["slicer"].update(offsets_mv=[["x", 0.0]] * 8),
+])
+def test_missing_or_garbled_offsets_raise(garble):
+    table = copy.deepcopy(params())
+    garble(table)
+    with pytest.raises((KeyError, ValueError)):
+        analog.Slicers(table, 1)
+
+
 def test_fixed_seed_draws():
     first, second = analog.Slicers(params(), 3), analog.Slicers(params(), 3)
     assert np.array_equal(first.skew, second.skew)

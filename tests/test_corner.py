@@ -77,7 +77,8 @@ def test_train_reads_the_codes_the_runner_wrote(tmp_path, monkeypatch):
 
 
 def complete():
-    return {"legs": {"pu_ohm": [240.0]}, "slicer": {"offset_sigma_mv": 6.7}, "vref": {"step_mv": 9.0},
+    return {"legs": {"pu_ohm": [240.0]}, "slicer": {"offset_sigma_mv": 6.7, "offsets_mv": [[1.5, -2.0] for _ in range(8)]},
+            "vref": {"step_mv": 9.0},
             "strobe": {"step_ps": [3.0, 3.5], "source": "a name"}}
 
 
@@ -97,6 +98,7 @@ def test_check_passes_complete_parameters():
     lambda p: p["legs"]["pu_ohm"].append(math.nan),
     lambda p: p["strobe"]["step_ps"].append(None),
     lambda p: p["slicer"].update(offset_sigma_mv=True),
+    lambda p: p["slicer"]["offsets_mv"][3].__setitem__(1, math.nan),
 ])
 def test_check_refuses_missing_or_garbled_parameters(garble):
     params = complete()

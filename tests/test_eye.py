@@ -272,12 +272,16 @@ def test_open_window_interpolates_and_picks_the_run():
 
 
 # Statistical eye on the channel
-def corner_params(vddq=0.665, noise_mv=0.8, offset_sigma_mv=6.7):
+# slicer offsets of a byte in mV, bit 0 rise first, with a lone largest at bit 5 fall
+OFFSETS_MV = [[1.0, -2.0], [3.0, 0.5], [-4.0, 2.5], [0.0, -1.5], [2.0, 3.5], [-1.0, -9.0], [4.5, 1.0], [-0.5, 2.0]]
+
+
+def corner_params(vddq=0.665, noise_mv=0.8, offsets_mv=OFFSETS_MV):
     rise = [300.0 + 5 * code for code in range(128)]
     return {
         "vddq": vddq,
         "slicer": {"noise_mv": noise_mv, "aperture_ps": 5.0, "sample_ps": 5.0, "decision_ps": 40.0,
-                   "offset_sigma_mv": offset_sigma_mv},
+                   "offsets_mv": [list(pair) for pair in offsets_mv]},
         "vref": {"low_frac": 0.45, "step_frac": 0.5 / 63, "settle_ns": 14.0, "error_mv": 2.0},
         "strobe": {"rise_delay_ps": list(rise), "fall_delay_ps": [delay + 1.0 for delay in rise], "duty_error_ps": 3.0,
                    "tree_skew_ps": 0.5},
@@ -358,7 +362,7 @@ def sloped_model(edge=40e-12):
 def test_margin_subtracts_every_loss():
     # The made-up eye sits at VDDQ 0.70 with its middle at 0.55 V, which is code 31.5;
     # the ladder's low end is moved so that code 32 lands there.
-    params = corner_params(vddq=VDDQ, offset_sigma_mv=0.0)
+    params = corner_params(vddq=VDDQ, offsets_mv=np.zeros((8, 2)))
     params["vref"]["low_frac"] = (VDDQ - AMPLITUDE / 2) / VDDQ - 32 * 0.5 / 63
     result = eye.timing_margin(params, 48.0, 32, model=sloped_model())
     band = VDDQ * 0.5 / 63 / 2 + 2e-3
@@ -370,18 +374,33 @@ def test_margin_subtracts_every_loss():
 
 
 def test_margin_worst_slicer_has_the_largest_offset():
-    params = corner_params(vddq=VDDQ, offset_sigma_mv=10.0)
+    params = corner_params(vddq=VDDQ)
     params["vref"]["low_frac"] = (VDDQ - AMPLITUDE / 2) / VDDQ - 32 * 0.5 / 63
-    result = eye.timing_margin(params, 48.0, 32, seed=3, model=sloped_model())
-    offsets = [abs(row["offset_mv"]) for row in result["rows"]]
-    assert abs(result["worst"]["offset_mv"]) == pytest.approx(max(offsets))
+    result = eye.timing_margin(params, 48.0, 32, model=sloped_model())
+    assert (result["worst"]["bit"], result["worst"]["group"]) == (5, "fall")
+    assert result["worst"]["offset_mv"] == -9.0
     assert result["margin_ps"] == pytest.approx(min(row["margin_ps"] for row in result["rows"]))
-    again = eye.timing_margin(params, 48.0, 32, seed=3, model=sloped_model())
-    assert again["margin_ps"] == result["margin_ps"]
+    assert [row["offset_mv"] for row in result["rows"]] == [value for pair in OFFSETS_MV for value in pair]
+
+    # the same byte with the largest offset moved to bit 2 rise and its sign turned
+    moved = np.array(OFFSETS_MV)
+    moved[5, 1], moved[2, 0] = -4.0, 9.0
+    params["slicer"]["offsets_mv"] = moved.tolist()
+    result = eye.timing_margin(params, 48.0, 32, model=sloped_model())
+    assert (result["worst"]["bit"], result["worst"]["group"]) == (2, "rise")
+    assert result["worst"]["offset_mv"] == 9.0
+
+
+def test_given_offsets_override_the_parameters():
+    params = corner_params(vddq=VDDQ)
+    params["vref"]["low_frac"] = (VDDQ - AMPLITUDE / 2) / VDDQ - 32 * 0.5 / 63
+    result = eye.timing_margin(params, 48.0, 32, model=sloped_model(), offsets_mv=np.zeros((8, 2)))
+    assert all(row["offset_mv"] == 0.0 for row in result["rows"])
+    assert result["assumed"]["offsets_mv"] == [[0.0, 0.0]] * 8
 
 
 def test_margin_charges_each_group_its_own_step():
-    params = corner_params(vddq=VDDQ, offset_sigma_mv=0.0)
+    params = corner_params(vddq=VDDQ, offsets_mv=np.zeros((8, 2)))
     params["vref"]["low_frac"] = (VDDQ - AMPLITUDE / 2) / VDDQ - 32 * 0.5 / 63
     params["strobe"]["fall_delay_ps"][60] += 10.0
     result = eye.timing_margin(params, 48.0, 32, model=sloped_model())
@@ -394,7 +413,7 @@ def test_margin_charges_each_group_its_own_step():
 
 def test_margin_needs_its_parameters():
     model = sloped_model()
-    for section, key in (("slicer", "offset_sigma_mv"), ("slicer", "aperture_ps"), ("vref", "error_mv"),
+    for section, key in (("slicer", "offsets_mv"), ("slicer", "aperture_ps"), ("vref", "error_mv"),
                          ("strobe", "duty_error_ps"), ("strobe", "tree_skew_ps"), ("strobe", "fall_delay_ps")):
         params = corner_params(vddq=VDDQ)
         del params[section][key]
@@ -406,6 +425,11 @@ def test_margin_needs_its_parameters():
         eye.timing_margin(params, 48.0, 32, model=model)
     with pytest.raises(ValueError):
         eye.timing_margin(corner_params(vddq=VDDQ), 48.0, 64, model=model)
+    for garbled in (np.zeros((7, 2)), np.full((8, 2), np.nan), [["a", "b"]] * 8):
+        params = corner_params(vddq=VDDQ)
+        params["slicer"]["offsets_mv"] = garbled
+        with pytest.raises(ValueError):
+            eye.timing_margin(params, 48.0, 32, model=model)
 
 
 # Plot
@@ -440,7 +464,7 @@ def test_command_line(tmp_path, capsys):
 
 @pytest.mark.parametrize("late", [0, 5])
 def test_margin_loses_the_spread_of_the_byte_skew(late):
-    params = corner_params(vddq=VDDQ, offset_sigma_mv=0.0)
+    params = corner_params(vddq=VDDQ, offsets_mv=np.zeros((8, 2)))
     params["vref"]["low_frac"] = (VDDQ - AMPLITUDE / 2) / VDDQ - 32 * 0.5 / 63
     model = sloped_model()
     plain = eye.timing_margin(params, 48.0, 32, model=model)

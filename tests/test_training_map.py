@@ -96,7 +96,7 @@ def test_early_gate_fails_every_cell_on_chatter(square):
 
 def test_fanout_matches_one_read_per_code(square):
     table = params()
-    table["slicer"]["offset_sigma_mv"] = 30.0
+    table["slicer"]["offsets_mv"] = (30.0 * np.random.default_rng(3).normal(size=(8, 2))).tolist()
     trained = trace.check_codes(codes())
     fanout = trace.Fanout(table, seed=3)
     vref_codes = [5, 20, 40]
@@ -184,7 +184,7 @@ def test_failed_sweeps_keep_the_codes_before():
 def test_replayed_training_lands_inside_the_passing_region(square, monkeypatch):
     monkeypatch.setattr(analog, "read_waveform", slow_waveform)
     table = params()
-    table["slicer"]["offset_sigma_mv"] = 10.0
+    table["slicer"]["offsets_mv"] = (10.0 * np.random.default_rng(5).normal(size=(8, 2))).tolist()
     steps = trace.sweeps(trace.SweepTest(table, codes(), seed=5))
     point = steps["trained"]
     assert steps["center"]["code"] is not None
