@@ -279,6 +279,7 @@ def group_search(ctx, seeds, name):
         inputs = taps[:, None] + np.hstack([np.full((GROUP, lead), -2 * SPAN), wanted])
         deck_name = f"round{number}"
         wave_file = folder / f"{deck_name}.txt"
+        wave_file.unlink(missing_ok=True)
         deck = f"slicer offset search, round {number}\n" + "".join(texts) + byte_deck(ctx, copies, inputs, wave_file)
         spicerun.run_deck(folder, deck_name, deck)
         wave = spicerun.distinct_times(spicerun.read_wrdata(wave_file, wave_names()))
