@@ -558,9 +558,9 @@ def timing_margin(params, odt_ohm, vref_code, dqs_code=None, bits=8, model=None,
 
     Each slicer decides at VrefDQ plus its own offset, which characterisation
     measured on seeded mismatch copies of the slicer (slicer.offsets_mv, bits
-    x 2, bit 0 rise first). Its window is where the error
-    stays under 1e-12 for every threshold within half a Vref step and the
-    whole VrefDQ error at the decisions of that level. One delay code serves
+    x 2, bit 0 rise first). Its window is where the error stays under 1e-12
+    for every threshold within half a Vref step and the whole VrefDQ error at
+    the decisions of that level. One delay code serves
     the byte, so every slicer samples at the middle of the overlap of all
     windows, and what it keeps is twice its nearer window edge. From that we
     take one full delay step of its edge's table, the strobe duty error, the
