@@ -61,7 +61,9 @@ def seeded_copy(netlist, name, seed, one_fin=ONE_FIN):
     out = []
     for line in subcircuit(netlist, name):
         words = line.split()
-        if words[0].lower() == ".subckt":
+        if not words:
+            pass
+        elif words[0].lower() == ".subckt":
             words[1] = copy_name
             line = " ".join(words)
         elif words[0] in shifts:

@@ -11,6 +11,7 @@ PAIR = """* two devices
 .subckt pair a b c vss
 + params: kn=1
 Nleft a c vss vss nmos_lvt l=20n nfin=1    $ one fin
+
 Nright b c vss vss nmos_lvt l=20n nfin=16  $ sixteen fins
 Rload a b 1k
 .ends pair
@@ -41,7 +42,7 @@ def test_copy_renames_and_sets_every_device():
         line = next(line for line in text.splitlines() if line.startswith(device))
         assert line.endswith(f"delvtrand={value:.6e}")
         assert "$" not in line
-    assert "Rload a b 1k" in text
+    assert "Rload a b 1k" in text and "\n\n" in text
     assert "Nx" not in text
 
 
