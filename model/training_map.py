@@ -373,7 +373,7 @@ def plot(path, params, codes, grid, steps=None, run=None):
     words = grid["words"]
     title = f"{corner}: read path pass map, model, run {run or corner}"
     axes.set_title(f"{title}\n{words}-word isolated reads at the trained gate, ZQ pull-up {trained['pu_code']}, "
-                   f"slicer seed {grid['seed']}; sweeps of {SWEEP_WORDS} words", fontsize=8)
+                   f"skew seed {grid['seed']}; sweeps of {SWEEP_WORDS} words", fontsize=8)
     axes.legend(fontsize=6, loc="upper right", framealpha=0.8, title="hollow: the logic's test failed",
                 title_fontsize=6)
     axes.tick_params(labelsize=7)
@@ -405,7 +405,7 @@ def main(argv=None):
     parser.add_argument("codes", type=Path, help="codes from a training run (JSON)")
     parser.add_argument("--out", type=Path, required=True, help="PNG to write")
     parser.add_argument("--words", type=int, default=1, help="BL16 words in each read of the map")
-    parser.add_argument("--seed", type=int, default=7, help="seed of the slicer offsets and skews")
+    parser.add_argument("--seed", type=int, default=7, help="seed of the bit skews and the strobe leaves' clock spread")
     args = parser.parse_args(argv)
 
     params = _load(args.params, "params")
