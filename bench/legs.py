@@ -162,6 +162,13 @@ def characterise(ctx, workers=2):
     }
 
 
+def check_code(code):
+    """CODE if it is an integer code of the legs, else ValueError."""
+    if isinstance(code, bool) or not isinstance(code, (int, np.integer)) or not 0 <= code < CODES:
+        raise ValueError(f"{code!r} is not a leg code from 0 to {CODES - 1}")
+    return int(code)
+
+
 def choose_code(table, target=240.0):
     """Code whose ohms are nearest the target. The table must fall with the code."""
     ohms = check_table(table)
@@ -203,11 +210,18 @@ def driver_deck(ctx, pu_code, pd_code, name, din, drive_en, odt_en, load):
     return lines
 
 
-def driver_figures(ctx, table=None):
-    """Chosen codes and, at those codes, the ohms of the driver and of the ODT."""
-    table = table or leg_table(ctx)
-    pu_code = choose_code(table["up"])
-    pd_code = choose_code(table["down"])
+def driver_figures(ctx, table=None, codes=None):
+    """The ohms of the driver and of the ODT at CODES, or at the codes nearest 240 ohm.
+
+    CODES is a dict with pu_code and pd_code; without it the leg table picks
+    them.
+    """
+    if codes is None:
+        table = table or leg_table(ctx)
+        pu_code = choose_code(table["up"])
+        pd_code = choose_code(table["down"])
+    else:
+        pu_code, pd_code = check_code(codes.get("pu_code")), check_code(codes.get("pd_code"))
     figures = {"pu_code": pu_code, "pd_code": pd_code}
 
     # pad held at VDDQ/2 in each mode, current read through an ammeter
