@@ -41,6 +41,7 @@ STEPS = 8  # 32 mV / 2**8, 0.125 mV
 TOLERANCE_LSB = 0.25
 SETTLE_LSB = 0.1
 LEAD = 1e-9
+KICK = 0.5e-9  # the evaluation's kick on the inputs is over within this
 NOMINAL = {"pu_ohm": 34.0, "pd_ohm": 34.0, "odt_ohm": 48.0}
 
 
@@ -287,9 +288,9 @@ def block_decisions(waves, count, vdd, settle_volts):
     """zq_high at the end of each of COUNT compares, and the timing of each compare.
 
     Returns (decisions, {node_settle_ns, decision_ns, compare_ns}). The node
-    settles once the pair's input difference stays within SETTLE_VOLTS of its
-    value at the zq_sample rise, and the decision time runs from that rise to
-    the last crossing of zq_high at VDD/2 before the compare ends.
+    settles once the input difference stays within SETTLE_VOLTS of its value
+    at the end of the compare, and the decision time runs from the zq_sample
+    rise to the last crossing of zq_high at VDD/2 before the compare ends.
     """
     waves = spicerun.distinct_times(waves)
     time, high = waves["time"], waves["zq_high"]
@@ -305,10 +306,14 @@ def block_decisions(waves, count, vdd, settle_volts):
             raise spicerun.SimulationError(f"compare {index}: zq_high unresolved at {value:.3f} V")
         decisions.append(value > vdd / 2)
 
-        window = (time >= start) & (time <= rise - EDGE)
-        final = float(np.interp(rise - EDGE, time, difference))
+        # the pair's kick at evaluation is left out, and the node must hold until the compare ends
+        window = (time >= start) & (time <= end - EDGE) & ((time < rise - EDGE) | (time > rise + KICK))
+        final = float(np.interp(end - EDGE, time, difference))
         away = time[window][np.abs(difference[window] - final) > settle_volts]
         node = (away[-1] - start) if away.size else 0.0
+        if abs(float(np.interp(rise - EDGE, time, difference)) - final) > settle_volts:
+            # still moving at the sample edge, so it counts as settled no earlier than the kick's end
+            node = max(node, rise + KICK - start)
 
         edges_in = edges.crossings(time, high, vdd / 2)
         edges_in = edges_in[(edges_in > rise - EDGE) & (edges_in < end)]
@@ -450,7 +455,6 @@ def main(argv=None):
         spread = max(spread, abs(run["pu_results"][0] - run["pu_results"][1]),
                      abs(run["pd_results"][0] - run["pd_results"][1]))
         figures.update({
-            f"{sign}_seed": seed,
             f"{sign}_offset_mv": 1e3 * offsets[seed]["offset"],
             f"{sign}_offset_lsb": offsets[seed]["offset"] * to_lsb,
             f"{sign}_pu_code": codes["pu_code"],

@@ -217,3 +217,53 @@ def test_step_temperature_stays_in_range(temp, expected):
 def test_step_temperature_outside_range_raises(temp):
     with pytest.raises(ValueError):
         legs.step_temperature(temp)
+
+
+@pytest.mark.parametrize("code", [0, 13, 31, np.int64(7)])
+def test_check_code_accepts_leg_codes(code):
+    assert legs.check_code(code) == int(code)
+
+
+@pytest.mark.parametrize("code", [-1, 32, 3.0, True, None, "5"])
+def test_check_code_rejects_others(code):
+    with pytest.raises(ValueError):
+        legs.check_code(code)
+
+
+class RecordingContext:
+    """Stands in for a Context: keeps every deck and answers with a fixed figure."""
+
+    params = {"vddq": 0.7}
+
+    def __init__(self):
+        self.decks = {}
+
+    def includes(self):
+        return ""
+
+    def run(self, name, deck):
+        self.decks[name] = deck
+        return f"{name} = 35.5\n"
+
+
+def test_driver_figures_use_given_codes():
+    ctx = RecordingContext()
+    figures = legs.driver_figures(ctx, codes={"pu_code": 5, "pd_code": 26})
+    assert figures["pu_code"] == 5 and figures["pd_code"] == 26
+    assert figures["pu_ohm"] == 35.5 and figures["odt_ohm"] == 35.5
+    deck = ctx.decks["pu_ohm"]
+    assert f"Xup0 up0 {legs.code_nets(5)} pad" in deck
+    assert f"Xdn0 dn0 {legs.code_nets(26)} pad" in deck
+
+
+def test_driver_figures_swapped_codes_reach_the_right_legs():
+    ctx = RecordingContext()
+    legs.driver_figures(ctx, codes={"pu_code": 26, "pd_code": 5})
+    assert f"Xup6 up6 {legs.code_nets(26)} pad" in ctx.decks["odt_ohm"]
+    assert f"Xdn6 dn6 {legs.code_nets(5)} pad" in ctx.decks["odt_ohm"]
+
+
+@pytest.mark.parametrize("codes", [{"pu_code": 5}, {"pu_code": 5, "pd_code": 32}, {"pu_code": "5", "pd_code": 5}])
+def test_driver_figures_garbled_codes_raise(codes):
+    with pytest.raises(ValueError):
+        legs.driver_figures(RecordingContext(), codes=codes)
