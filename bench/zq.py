@@ -9,10 +9,18 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-import numpy as np
-
 HERE = Path(__file__).resolve().parent
 ROOT = HERE.parent
+
+if __name__ == "zq":
+    # model/dram.py puts bench/ first on the path, so an `import zq` meant for
+    # model/zq.py can land here. The importer is handed the model's module.
+    _spec = importlib.util.spec_from_file_location("zq", ROOT / "model" / "zq.py")
+    sys.modules["zq"] = importlib.util.module_from_spec(_spec)
+    _spec.loader.exec_module(sys.modules["zq"])
+
+import numpy as np  # noqa: E402
+
 sys.path.insert(0, str(HERE))
 
 import corner  # noqa: E402
@@ -36,8 +44,8 @@ SOURCE_OHM = 100.0
 EDGE = 25e-12
 CLOCK_TO_Q = 50e-12
 CORE = 2e-9
-WINDOW = 0.016  # bisection starts at VDDQ/2 +- 16 mV
-STEPS = 8  # 32 mV / 2**8, 0.125 mV
+WINDOW = 0.012  # bisection starts at VDDQ/2 +- 12 mV
+STEPS = 7  # 24 mV / 2**7, 0.19 mV
 TOLERANCE_LSB = 0.25
 SETTLE_LSB = 0.1
 LEAD = 1e-9

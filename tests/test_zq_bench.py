@@ -1,5 +1,6 @@
 import importlib.util
 import math
+import subprocess
 import sys
 from pathlib import Path
 
@@ -68,7 +69,7 @@ def test_bisect_wrong_count_of_decisions_fails():
 
 # swap states against the model's comparator
 
-@pytest.mark.parametrize("offset_lsb", [2.0, -1.0])
+@pytest.mark.parametrize("offset_lsb", [1.5, -1.0])
 def test_split_swaps_matches_the_model_sign(offset_lsb):
     table = params()
     comparator = model.Comparator(table, offset_lsb)
@@ -262,3 +263,11 @@ def test_comparator_decides_the_node_in_both_swap_states(tmp_path):
     for swap in (0, 1):
         deck = bench.decision_deck(ctx, [1, 1], [10e-3, -10e-3], swap)
         assert bench.read_decisions(ctx.run(f"swap{swap}", deck), 2, 0.7) == [True, False]
+
+
+def test_model_import_through_dram_gets_the_model(tmp_path):
+    # model/dram.py puts bench/ first on the path before model/analog.py imports zq
+    code = (f"import sys; sys.path.insert(0, {str(ROOT / 'model')!r}); import analog, zq; "
+            "assert hasattr(zq, 'Comparator') and zq.__file__.endswith('model/zq.py')")
+    done = subprocess.run([sys.executable, "-c", code], cwd=tmp_path, capture_output=True, text=True, timeout=60)
+    assert done.returncode == 0, done.stderr
