@@ -194,7 +194,8 @@ def check_compares(pu_results, pd_results, pu_code, pd_code):
     for select, results in ((0, pu_results), (1, pd_results)):
         if len(results) != 2:
             raise ValueError("each search has two swap results")
-        codes = sorted({legs.check_code(result) + step for result in results for step in (-1, 0, 1)} & set(range(model.CODES)))
+        near = {legs.check_code(result) + step for result in results for step in (-1, 0, 1)}
+        codes = sorted(near & set(range(model.CODES)))
         for code in codes:
             for swap in (0, 1):
                 out.append((select, swap, code, pd_code) if select == 0 else (select, swap, pu_code, code))
@@ -495,7 +496,8 @@ def main(argv=None):
         compare_ns=max(blocks[sign]["compare_ns"] for sign in seeds),
         bench_minutes=(time.monotonic() - started) / 60,
     )
-    spicerun.progress(f"figures from schematic transistors at {ctx.corner}; codes from the logic on the model of these leg tables")
+    spicerun.progress(f"figures from schematic transistors at {ctx.corner}, "
+                      "codes from the logic on the model of these leg tables")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
     return 0
