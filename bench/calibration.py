@@ -197,7 +197,7 @@ def compare_times(index):
 
 def seeded_level(ctx, seed):
     """The seed's comparator copy and a copy of the ZQ level, zq_calibration_sSEED, that places it."""
-    netlist = "\n".join(line for line in ctx.netlist.read_text().splitlines() if line.strip())
+    netlist = ctx.netlist.read_text()
     copy, name = mismatch.seeded_copy(netlist, "zq_comparator", seed)
     level = LEVEL.read_text().replace(".subckt zq_calibration ", f".subckt zq_calibration_s{seed} ")
     level = level.replace(" zq_comparator\n", f" {name}\n")
