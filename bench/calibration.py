@@ -92,6 +92,19 @@ def worst_seeds(offsets):
     return plus, minus
 
 
+def training_offsets(offsets, params):
+    """What the lane and write benches train with: each sign's worst offset in LSB at the pin, and the worst size.
+
+    OFFSETS is what comparator_offsets gives, PARAMS holds the corner's leg
+    tables and VDDQ.
+    """
+    plus, minus = worst_seeds(offsets)
+    to_lsb = 1 / (float(params["vddq"]) * zq.lsb_fraction(params))
+    worst = max(abs(float(entry["offset"])) for entry in offsets.values())
+    return {"offsets_lsb": (offsets[plus]["offset"] * to_lsb, offsets[minus]["offset"] * to_lsb),
+            "comparator_offset_mv": 1e3 * worst, "comparator_offset_lsb": worst * to_lsb}
+
+
 def decision_deck(ctx, copies, levels, swap, stop=0.3e-9, sample_at=0.05e-9):
     """One deck of seeded comparators, each with its own reference, node source and level."""
     netlist = ctx.netlist.read_text()
@@ -402,13 +415,14 @@ def main(argv=None):
 
     # comparator offset over the seeds
     spicerun.progress(f"comparator offset over seeds {SEEDS[0]} to {SEEDS[-1]} at {ctx.corner}")
-    offsets = comparator_offsets(ctx)
+    offsets, leg_tables = spicerun.run_parallel([lambda: comparator_offsets(ctx),
+                                                 lambda: legs.characterise(ctx.child("legs"))], 2)
     plus, minus = worst_seeds(offsets)
     values = np.array([entry["offset"] for entry in offsets.values()])
     commons = np.array([entry["common"] for entry in offsets.values()])
 
     # leg tables and the LSB at the pin
-    params = corner.conditions(ctx) | {"legs": legs.characterise(ctx.child("legs"))}
+    params = corner.conditions(ctx) | {"legs": leg_tables}
     path = Path(ctx.folder) / "legs.json"
     path.write_text(json.dumps(params, indent=1) + "\n")
     lsb = zq.lsb_fraction(params)

@@ -96,7 +96,7 @@ def save(params, path):
 
 ROOT = HERE.parent
 TRAIN = ROOT / "tb" / "train.py"
-ZQ_OFFSET_LSB = 3.0  # the plan's target for the ZQ comparator, until its transistor block exists
+ZQ_OFFSET_LSB = 3.0  # the plan's target for the ZQ comparator, for benches that do not measure it
 DRIVER_LEGS = 7
 
 
@@ -136,19 +136,24 @@ def driver_error(params, codes):
     return error
 
 
-def train_both_signs(params_path, folder, offset_lsb=ZQ_OFFSET_LSB, zq_only=False):
-    """Training with the comparator offset in either sign, and the sign that leaves the driver worse.
+def train_both_signs(params_path, folder, offsets_lsb=(ZQ_OFFSET_LSB, -ZQ_OFFSET_LSB), zq_only=False):
+    """Training with the comparator's positive and negative offset, and the one that leaves the driver worse.
 
+    OFFSETS_LSB holds the offset to train with for the sign +1 and for -1,
+    either the target in both signs or the worst measured seed of each sign.
     Returns (chosen codes, {sign: codes}). The transistor benches run on the
     chosen codes, so they see the worse of the two calibrations. ZQ_ONLY runs
     the ZQ calibration alone, as train() does.
     """
+    offsets = dict(zip((+1, -1), (float(value) for value in offsets_lsb)))
+    if len(offsets_lsb) != 2 or not all(math.isfinite(value) for value in offsets.values()):
+        raise ValueError(f"expected a finite offset for each sign, not {offsets_lsb!r}")
     params = json.loads(Path(params_path).read_text())
     runs = {}
     with ThreadPoolExecutor(2) as pool:
         for sign in (+1, -1):
             runs[sign] = pool.submit(train, params_path, Path(folder) / f"train_{'plus' if sign > 0 else 'minus'}",
-                                     sign * offset_lsb, zq_only=zq_only)
+                                     offsets[sign], zq_only=zq_only)
         runs = {sign: future.result() for sign, future in runs.items()}
     chosen = max(runs.values(), key=lambda codes: driver_error(params, codes))
     return chosen, runs

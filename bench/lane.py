@@ -21,6 +21,7 @@ sys.path.insert(0, str(HERE))
 sys.path.insert(0, str(ROOT / "model"))
 
 import analog  # noqa: E402
+import calibration  # noqa: E402
 import channel  # noqa: E402
 import corner  # noqa: E402
 import dram  # noqa: E402
@@ -35,6 +36,7 @@ LEAVES = [
     "clock_buffer", "divider", "mux4to2", "mux2to1", "predriver",
     "pod_leg_up", "pod_leg_down", "pad", "vref_ladder", "slicer",
     "demux1to2", "dqs_receiver", "dqs_gate", "delay_line", "strobe_tree",
+    "zq_comparator", "zq_reference",
 ]
 
 UI = 125e-12
@@ -308,12 +310,17 @@ def read_lane(ctx, folder, words=READ_WORDS):
     count = words * dram.WORD_BITS
     figures = {}
 
-    # blocks at the corner, then the logic's training on the model of them
-    params = corner.characterise(ctx.child("blocks"), statistical=False)
+    # blocks and the ZQ comparator's seeds at the corner, then the logic's training on the model of them
+    params, offsets = spicerun.run_parallel(
+        [lambda: corner.characterise(ctx.child("blocks"), statistical=False),
+         lambda: calibration.comparator_offsets(ctx.child("comparator"))], 2)
     params_path = corner.save(params, Path(folder) / "params.json")
+    comparator = calibration.training_offsets(offsets, params)
+    figures.update(comparator_offset_mv=comparator["comparator_offset_mv"],
+                   comparator_offset_lsb=comparator["comparator_offset_lsb"])
     clock = ctx.child("clock")
     (codes, runs), rises = spicerun.run_parallel(
-        [lambda: corner.train_both_signs(params_path, folder),
+        [lambda: corner.train_both_signs(params_path, folder, comparator["offsets_lsb"]),
          lambda: strobe.tx_rises(clock, clock.folder, reset_at=LANE_RESET, ramp=RAMP)])
     # tx_clk runs on after that short deck, one period each 2 tCK
     rises = rises[0] + 2 * TCK * np.arange(200)
@@ -671,10 +678,12 @@ def write_path(ctx, folder):
 
     # ZQ codes from the logic's calibration on the model of the legs, beside the tx_clk edges
     clock = ctx.child("clock")
-    codes, clock_edges = spicerun.run_parallel(
-        [lambda: zq_codes(ctx.child("legs"), folder), lambda: tx_clock_rises(clock, clock.folder)])
+    (codes, comparator), clock_edges = spicerun.run_parallel(
+        [lambda: zq_codes(ctx, folder), lambda: tx_clock_rises(clock, clock.folder)])
     pu_code, pd_code = codes["pu_code"], codes["pd_code"]
-    figures.update(pu_code=pu_code, pd_code=pd_code, zq_flags=len(codes["status"]))
+    figures.update(pu_code=pu_code, pd_code=pd_code, zq_flags=len(codes["status"]),
+                   comparator_offset_mv=comparator["comparator_offset_mv"],
+                   comparator_offset_lsb=comparator["comparator_offset_lsb"])
 
     data = measure.prbs7(BITS, SEEDS["dq"])
     words = [data[index:index + 4] for index in range(0, len(data), 4)]
@@ -738,14 +747,19 @@ def write_path(ctx, folder):
 def zq_codes(ctx, folder):
     """The driver's codes that the logic's ZQ calibration finds on the model of the legs at ctx's corner.
 
-    The comparator takes the plan's offset target in either sign, and the
-    sign that leaves the driver further from 34 ohm wins.
+    The comparator takes the offset of its worst seed of each sign, measured
+    on transistors at the corner, and the sign that leaves the driver further
+    from 34 ohm wins. Returns the codes and what training_offsets gives.
     """
-    params = corner.conditions(ctx) | {"legs": legs.characterise(ctx)}
+    tables, offsets = spicerun.run_parallel(
+        [lambda: legs.characterise(ctx.child("legs")),
+         lambda: calibration.comparator_offsets(ctx.child("comparator"))], 2)
+    params = corner.conditions(ctx) | {"legs": tables}
     path = Path(folder) / "legs.json"
     path.write_text(json.dumps(params, indent=1) + "\n")
-    chosen, _ = corner.train_both_signs(path, folder, zq_only=True)
-    return chosen
+    comparator = calibration.training_offsets(offsets, params)
+    chosen, _ = corner.train_both_signs(path, folder, comparator["offsets_lsb"], zq_only=True)
+    return chosen, comparator
 
 
 def tx_clock_rises(ctx, folder, words=BITS // 4 + 8):

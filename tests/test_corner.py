@@ -105,3 +105,23 @@ def test_check_refuses_missing_or_garbled_parameters(garble):
     garble(params)
     with pytest.raises(ValueError):
         corner.check(params)
+
+
+def test_both_signs_train_with_the_measured_offsets(tmp_path, monkeypatch):
+    params = legs(LEG * 1.08, LEG * 0.97, code=12) | {"corner": "tt"}
+    path = tmp_path / "params.json"
+    path.write_text(json.dumps(params))
+    asked = []
+    monkeypatch.setattr(corner, "train", lambda params_path, folder, offset, zq_only: asked.append(offset)
+                        or {"pu_code": 12, "pd_code": 10, "offset": offset})
+    _, runs = corner.train_both_signs(path, tmp_path, (1.2, -0.4))
+    assert sorted(asked) == [-0.4, 1.2]
+    assert (runs[+1]["offset"], runs[-1]["offset"]) == (1.2, -0.4)
+
+
+@pytest.mark.parametrize("offsets", [(1.0,), (1.0, -1.0, 0.5), (float("nan"), -1.0), ("one", -1.0)])
+def test_both_signs_refuse_garbled_offsets(tmp_path, offsets):
+    path = tmp_path / "params.json"
+    path.write_text(json.dumps(legs(LEG, LEG) | {"corner": "tt"}))
+    with pytest.raises((ValueError, TypeError)):
+        corner.train_both_signs(path, tmp_path, offsets)

@@ -267,3 +267,24 @@ def test_model_import_through_dram_gets_the_model(tmp_path):
             "assert hasattr(zq, 'Comparator') and zq.__file__.endswith('model/zq.py')")
     done = subprocess.run([sys.executable, "-c", code], cwd=tmp_path, capture_output=True, text=True, timeout=60)
     assert done.returncode == 0, done.stderr
+
+
+@pytest.mark.parametrize("order", [(1, 2, 3), (3, 2, 1)])
+def test_training_offsets_take_each_signs_worst_in_lsb(order):
+    table = params()
+    lsb = model.lsb_fraction(table) * table["vddq"]
+    values = {1: 0.5 * lsb, 2: -1.0 * lsb, 3: 0.2 * lsb}
+    offsets = {seed: {"offset": values[seed], "common": 0.0} for seed in order}
+    found = bench.training_offsets(offsets, table)
+    assert found["offsets_lsb"] == pytest.approx((0.5, -1.0))
+    assert found["comparator_offset_lsb"] == pytest.approx(1.0)
+    assert found["comparator_offset_mv"] == pytest.approx(1e3 * lsb)
+
+
+def test_training_offsets_refuse_an_empty_or_garbled_set():
+    with pytest.raises(ValueError):
+        bench.training_offsets({}, params())
+    with pytest.raises((ValueError, KeyError)):
+        bench.training_offsets({1: {"offset": float("nan")}}, params())
+    with pytest.raises(KeyError):
+        bench.training_offsets({1: {"common": 0.0}}, params())
