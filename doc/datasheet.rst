@@ -228,6 +228,88 @@ After reset, or on CONTROL bit 0, the sequencer runs:
 
 Every step has a time-out and a status bit. Once trained, short ZQ runs at the programmed interval: it tracks the codes one step per swapped pair with 2-cycle compares, and the new codes are applied between bursts. The training time is the logic's cycle count from reset to trained at 2 ns a cycle: 8.09, 7.56 and 8.48 µs at tt, ss and ff in the model bench of the clean-clone CI run of commit deca184 on 2026-12-20, which trains on the block parameters it measured at its corner (the worse of the two comparator signs), and 8.09, 7.56 and 8.48 µs in the logic bench's cases train_tt, train_ss and train_ff of the same run, which train on ``model/corners/`` (written by ``make corners`` from transistor runs), against the 20 µs limit. At tt the steps took 44 (ZQ), 754 (gate open and close), 353 (coarse DQS), 2049 (VrefDQ), 814 (centring) and 28 (slip) core cycles (logic bench, ``train_tt``, same run); the VrefDQ sweep is half of it, with 20 ns of settling at each of its codes.
 
+ZQ calibration
+--------------
+
+The ZQ block (``spice/zq_calibration.sp``) holds a pull-up replica leg at zq_pu_code that drives the ZQ pin, where the board's 240 ohm resistor goes to VSS, and a second pull-up replica at the slice's pu_code that meets a pull-down replica at zq_pd_code on an internal node. The slice's own legs keep their codes during calibration, and only the replicas move. ``zq_reference`` gives VDDQ/2 from two 2 kohm on-die resistors, so its ratio does not move with the corner, with 2 pF to hold the comparator's kick.
+
+``zq_comparator`` selects the pin or the internal node (zq_select) and exchanges its inputs (zq_swap) through 4-fin transmission gates. A static preamplifier with a 200-fin NMOS pair (about 1.5 mV of pair offset sigma), 4 kohm loads and 50 fF on each output feeds a StrongARM with a 40-fin pair, clocked by zq_sample. The preamplifier is there because a StrongARM with the large pair at its input kicked its inputs by about 140 mV, and the recovery through the mismatched switches left up to 8 mV of offset that the swap did not cancel. A NAND latch holds the decision and a transmission-gate XOR with zq_swap undoes the swap, so zq_high means that the selected node is above VDDQ/2 in both swap states and only the comparator's offset changes sign. The NMOS pair suits the VDDQ/2 common mode (0.33 V at ss), which is its own gate drive, while a PMOS pair on VDD would lose headroom where VDD sits below VDDQ. The reference draws 175 µA and the preamplifier about 90 µA from its bias whenever the block is powered. There is no power-down input yet.
+
+The zq bench (``bench/calibration.py``) measures, at its corner:
+
+1. the comparator's offset over seeds 1 to 32, each a copy with every device's threshold drawn at 15 mV over the root of its fins, by a 7-step bisection on the transient decision in each swap state (0.19 mV resolution), with the reference from ``zq_reference`` and the node behind the ZQ node's 120 ohm;
+2. the leg tables, the pin's LSB at the code that crosses 240 ohm, and the logic's ZQ controller on the model with the worst seed of each sign, converted to LSB;
+3. the transistor block with that seed's comparator at every search result and one code either side, in both swap states, where a decision may differ from the model's only if the model puts the node within 0.25 LSB plus the seed's common shift of the threshold;
+4. the slice's driver and ODT at VDDQ/2 at the codes found (seven pull-up legs, seven pull-down legs, and the five pull-up legs of the ODT), for the seed that leaves each farther from nominal, and the error of each side against 240 ohm in LSB of its own step.
+
+.. list-table:: ZQ calibration on schematic transistors (zq bench: tt from ``signoff sim`` of commit 31661c2, ss and ff from ``signoff sim`` and the crossings from ``python3 bench/calibration.py`` of the same block on 2026-12-20)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - ss_cold
+     - ff_hot_low
+   * - comparator offset, worst of 32 seeds (mV / LSB)
+     - 2.72 / 0.55
+     - 3.09 / 1.50
+     - 2.72 / 0.31
+     - 2.91 / 1.12
+     - 2.72 / 0.43
+   * - offset sigma (mV), one LSB at the pin (mV)
+     - 1.12, 4.94
+     - 1.39, 2.06
+     - 1.03, 8.63
+     - 1.21, 2.60
+     - 1.19, 6.32
+   * - worst seed, positive / negative
+     - 2 / 16
+     - 1 / 16
+     - 2 / 16
+     - 2 / 16
+     - 2 / 16
+   * - pull-up / pull-down code, positive seed
+     - 12 / 12
+     - 26 / 25
+     - 5 / 5
+     - 20 / 21
+     - 8 / 7
+   * - swap results pu0, pu1, pd0, pd1, positive seed
+     - 11, 12, 12, 11
+     - 24, 27, 26, 23
+     - 4, 5, 5, 4
+     - 19, 21, 21, 19
+     - 7, 8, 7, 6
+   * - pull_up / pull_down / odt (ohm)
+     - 34.10 / 34.09 / 47.74
+     - 34.34 / 34.35 / 48.08
+     - 34.43 / 34.45 / 48.20
+     - 34.71 / 34.40 / 48.59
+     - 34.60 / 35.12 / 48.44
+   * - larger error against 240 ohm (LSB)
+     - 0.26
+     - 0.15
+     - 0.12
+     - 0.78
+     - 0.67
+   * - decisions checked / missed
+     - 32 / 0
+     - 48 / 0
+     - 32 / 0
+     - 40 / 0
+     - 30 / 0
+   * - compare, code change to zq_high valid (ns)
+     - 2.05
+     - 2.07
+     - 2.04
+     - 2.07
+     - 2.05
+
+The limits are 30.6 to 37.4 ohm for pull_up and pull_down and 43.2 to 52.8 ohm for odt. The project's own rows hold the misses to 0, the compare to 4 ns (two core cycles), the worst offset to 3 LSB, the error to 1.5 LSB and the flags to 0. No search flagged, and the two swap results of a search were never more than 3 codes apart, against the logic's spread flag at 9.
+
+The rounding rule matters most at ff, where the 240 ohm point sits at code 5 and one code moves a leg by about 5 % (254, 241 and 230 ohm at codes 4, 5 and 6 at ff, against 1.2 % a code at ss). Each search ends on the weak side of its threshold, so the crossing lies between the halved sum and one code above it. Rounding the pull-up's half up leaves it between 0.5 LSB strong and 1 LSB weak of 240 ohm. The pull-down is matched to that replica and taken one code above its halved sum, which puts it between 1 LSB strong and 0.5 LSB weak of the replica, so the two errors add to at most 1.5 LSB either way. At ff that is about 7.5 %, and the seven legs stay between 31.7 and 36.9 ohm, inside the 30.6 to 37.4 ohm rows. In the runs above the larger error was 0.12 LSB at ff with seeds 2 and 16, whose offsets (0.31 LSB) leave both searches one code apart.
+
 Results
 -------
 

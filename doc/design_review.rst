@@ -49,17 +49,17 @@ First review
      - Scaling the bench's 240 ohm ZQ reference with the corner calibrated the driver to 39.4 ohm at ss and 29.1 ohm at ff.
      - high
      - Bench parts (ZQ reference, DRAM model, channel) take no corner spread.
-     - The DRAM model and the channel take no spread. The ZQ reference and the zq bench are not built yet.
+     - The DRAM model, the channel and the 240 ohm resistor on the ZQ pin take no spread. The zq bench prints ``pin_ohm`` (240) beside ``pu_ohm``, ``pd_ohm`` and ``odt_ohm`` at tt, ss and ff (rows ``pull_up``, ``pull_down`` and ``odt``), and ``zq_reference`` takes VDDQ/2 from two equal on-die resistors, whose ratio does not move with the corner.
    * - R8
      - A 30 mV comparator offset clips one ZQ search at code 31, leaving the pull-down at 37.5 ohm.
      - medium
      - A large comparator input pair, a flag on a search that ends at 0 or 31, and the zq bench run with the comparator's worst seed.
-     - The logic flags a search that ends at code 0 or 31, and the logic bench's cases ``zq_pin_open`` and ``zq_pin_short`` require the flag and the reset codes. The large input pair and the zq bench with the comparator's worst seed are not built yet (the ZQ block), listed as pending.
+     - ``zq_comparator`` has a 200-fin NMOS preamplifier pair ahead of its StrongARM. The zq bench measures its offset over seeds 1 to 32 (every device's threshold drawn at 15 mV over the root of its fins) and holds the worst to 3 LSB at the pin (project row ``zq_offset``), then runs the logic on the model and the transistor ZQ block with the worst seed of each sign. The worst offset was 0.55, 1.50 and 0.31 LSB at tt, ss and ff (schematic transistors, zq bench, ``signoff sim`` on 2026-12-20). The logic flags a search that ends at code 0 or 31, and the logic bench's cases ``zq_pin_open`` and ``zq_pin_short`` require the flag and the reset codes.
    * - R9
      - The timing budget omitted each slicer's threshold error, a full delay step of centring error and 20 to 45 ps of strobe fan-out skew.
      - medium
      - The model counts each slicer's offset and a full step, and a balanced strobe tree holds skew to 5 ps with the simulated slice at its far end.
-     - The lane prints ``strobe_spread_ps`` over the sixteen slicer clocks, with the simulated slice at the far end. The model bench's ``margin_ps`` takes off each slicer's threshold error, a full delay step, the duty error, the aperture and the tree skew (row ``timing_margin`` at every corner). Each slicer's offset is drawn from the computed pair sigma until the offset bench measures it.
+     - The lane prints ``strobe_spread_ps`` over the sixteen slicer clocks, with the simulated slice at the far end. The model bench's ``margin_ps`` takes off each slicer's threshold error, a full delay step, the duty error, the aperture and the tree skew (row ``timing_margin`` at every corner). Each slicer's offset is measured: characterisation searches the seeded slicer copies of seeds 1 to 16 on the transient decision, and the model gives bit k's rise and fall slicers the offsets of seeds 2k+1 and 2k+2. The offset bench searches seeds 1 to 100 (row ``slicer_offset``).
    * - R10
      - Reset stops both dividers, so synchronously reset flops in the 2 GHz domains stay unknown.
      - medium
@@ -99,7 +99,7 @@ A second reading of the plan found the cases below. Each one that held for the p
    * - 4
      - One 5-bit zq_code cannot hold the pull-up replica while the pull-down replica is searched, and zq_high has no defined polarity under swap.
      - Separate pull-up and pull-down replica codes, a search select, and zq_high defined in both swap states, with the zq bench checking decisions either side of each final code.
-     - Not built yet (the ZQ block), listed as pending.
+     - ``spice/zq_calibration.sp`` holds the pin's pull-up replica at zq_pu_code, a second pull-up replica at the slice's pu_code against a pull-down replica at zq_pd_code, and the comparator, whose select and swap gates and swap-undoing XOR make zq_high mean the selected node is above VDDQ/2 in both swap states. The zq bench checks the block's decisions one code either side of each search result in both swap states at every corner (project rows ``zq_misses`` and ``zq_checks``).
    * - 5
      - The serialiser's load edge can fall on any of four tx_clk cycles of a core period after reset, mixing old and new bits.
      - The core clock derived from the 4 GHz clock, the load aligned mid-word after reset, and the logic bench run at all four start phases.
@@ -147,12 +147,12 @@ The lane as first built was read again against the plan, the sign-off runs and t
      - At ff one code moves a leg by about 4.5 %, so a pull-down matched to a weak pull-up replica can land beyond the 37.4 ohm limit.
      - medium
      - The logic takes the pull-up as the average of its two swap searches with halves rounded up (one code stronger), and the pull-down one code above the halved sum of its searches, so that the two errors add to at most 1.5 LSB.
-     - The rule is in ``rtl/zq_controller.sv`` and ``model/zq.py``, and ``tests/test_zq.py`` holds it on the model. It is not yet shown on transistors at every corner: the zq bench is not built yet, listed as pending (``zq_rounding``).
+     - The rule is in ``rtl/zq_controller.sv`` and ``model/zq.py``, and ``tests/test_zq.py`` holds it on the model. The zq bench prints the error of the pull-up and the pull-down against 240 ohm in LSB of each leg's own step, at the codes that the logic finds with the comparator's worst seed of each sign, and holds the larger to 1.5 LSB at every corner (project row ``zq_error``). It was 0.26, 0.15 and 0.12 LSB at tt, ss and ff (schematic transistors, ``signoff sim`` on 2026-12-20); the datasheet gives the analysis at ff.
    * - R17
      - A comparator inside its 3 LSB offset target can put the two swap searches 6 codes apart, which the plan's flag at 4 codes rejected, leaving the reset code.
      - high
-     - The spread flag is set only beyond the spread that the offset target allows. The logic and the model flag results more than 9 codes apart, not the 7 of the review, because with the legs' uneven steps a 3 LSB offset gave pull-down results 16 and 8 at tt; this departure is listed as pending (``zq_spread_flag``).
-     - The logic bench's cases ``zq_offset_plus`` and ``zq_offset_minus`` (2.5 LSB each way) train clean, and the lane and write benches calibrate with 3 LSB in both signs and run on the worse result. The zq bench's either-side check is not built yet (the ZQ block).
+     - The spread flag is set only beyond the spread that the offset target allows. The logic and the model flag results more than 9 codes apart, not the 7 of the review: with the legs' uneven steps a comparator at its 3 LSB target puts the pull-down searches at 16 and 8 at tt, so 7 would flag it. The measured comparator stays far inside the target (swap results at most 3 codes apart at tt, ss, ff and the crossings), so 9 codes still flags a comparator that is several times worse than the one built.
+     - The logic bench's cases ``zq_offset_plus`` and ``zq_offset_minus`` (2.5 LSB each way) train clean. The zq bench checks the transistor block's decisions at each search result and one code either side in both swap states, allowing a difference only where the model puts the node within 0.25 LSB plus the seed's common shift of the threshold (project rows ``zq_misses`` and ``zq_checks``). The lane and write benches train with the worst measured seed of each sign and run on the worse result.
    * - R18
      - The charge return's delayed clock runs through on-die R and C, which do not track the input pair, and its benefit at the byte is unmeasured.
      - medium
@@ -177,4 +177,4 @@ The lane as first built was read again against the plan, the sign-off runs and t
      - Short ZQ by a full search costs 20 compares in both swap states, about 320 ns.
      - low
      - Short ZQ tracks from the current codes one step per swapped pair, with compares of 2 core cycles, applied between bursts.
-     - The logic bench's case ``short_zq_step`` after a 50 °C step, and the model bench's ``short_zq_ns`` (stretch row ``short_zq``).
+     - The logic bench's case ``short_zq_step`` after a 50 °C step, and the model bench's ``short_zq_ns`` (stretch row ``short_zq``). The 2-cycle compare is measured on the transistor ZQ block: the zq bench's ``compare_ns`` (a code, swap or select change, then zq_sample, to zq_high valid) was 2.05, 2.07 and 2.04 ns at tt, ss and ff against the 4 ns of two core cycles (project row ``zq_compare``).
