@@ -94,7 +94,19 @@ Training
 --------
 
 ZQ spread flag rejecting a comparator inside its target
-   The logic first flagged swap results more than 7 codes apart, as the review's fix gave. With the model's comparator at 3 LSB of the mean step, the legs' uneven steps put the pull-down searches at 16 and 8 at tt, 8 codes apart, so the flag rose and the codes stayed at the reset value 16 (the lane's training at tt, comparator at +3 and -3 LSB, on the parameters of ``make corners``). The flag now rises beyond 9 codes: twice the 3 LSB target, a code of quantisation on each side and one for the uneven steps. It is listed as a departure until the zq bench measures the comparator's real offset.
+   The logic first flagged swap results more than 7 codes apart, as the review's fix gave. With the model's comparator at 3 LSB of the mean step, the legs' uneven steps put the pull-down searches at 16 and 8 at tt, 8 codes apart, so the flag rose and the codes stayed at the reset value 16 (the lane's training at tt, comparator at +3 and -3 LSB, on the parameters of ``make corners``). The flag now rises beyond 9 codes: twice the 3 LSB target, a code of quantisation on each side and one for the uneven steps. The transistor comparator's searches later landed at most 3 codes apart at every corner and crossing (zq bench), so 9 codes still catches a comparator several times worse than the one built.
+
+ZQ
+--
+
+Comparator kicked by its own input pair
+   The first ZQ comparator put a 200-fin pair straight into a StrongARM. Its evaluation kicked the inputs by about 140 mV, which recovered through the mismatched select and swap gates, so at tt the offsets reached 7.7 mV and each seed carried up to 8.3 mV of shift that the swap did not cancel (zq bench at tt while designing). A static preamplifier with 4 kohm loads and 50 fF on each output now sits between the gates and a 40-fin StrongARM, and the worst offset over seeds 1 to 32 is 2.7 mV at tt with a common shift under 0.1 mV.
+
+Offset decks stepping slowly
+   The comparator offset decks fall into gmin stepping at the operating point, and a maximum step of 5 ps ended in "timestep too small", so they run at 2 ps, and the bench took 4 to 9 minutes on a loaded machine. The bisection was narrowed to 7 steps over 24 mV.
+
+Bench module shadowing the model's zq
+   The zq bench first lived in ``bench/zq.py``. ``model/dram.py`` puts ``bench/`` first on the path, so ``model/analog.py``'s ``import zq`` found the bench, and the logic's training stopped without a comparator. The bench is now ``bench/calibration.py``, and a test imports the model's zq through the model's own path.
 
 Receive
 -------
@@ -110,6 +122,9 @@ Demultiplexer pass gate wired gate for drain
 
 Ladder switches too slow
    The first switch tree (4 and 8 fins) gave a 3.2 ns time constant at tt, which would miss the 20 ns settling at ss. The switches were widened to 8 and 16 fins. A full-scale code change now settles to half a step in 8.3 ns at tt and 14.2 ns at ss (``bench/slicer.py``, 1 ps step).
+
+Charge return from a replica that came too late
+   The charge return's delayed clock first came from a replica of the tail and one input device driving an inverter. It tracked the drains at every corner but crossed half supply about 11 ps after the clock at tt, and VrefDQ at the sampling instant did not move with it (-8.25 mV on against -8.26 mV off at tt). A chain of two inverters was as late. A transmission gate with its gates on the rails now passes the clock to the capacitors, and its on-resistance follows the same devices as the drains. With a 1-fin NMOS in the gate the kick of one slicer missed half its uncancelled value (1.137 against 1.132 mV), so the NMOS has 2 fins (charge-return runs at tt while designing).
 
 Slicer groups out of step
    The two slicer groups cancel each other's kick on VrefDQ because one precharges while the other evaluates. With the fall group's clock one inverter (about 10 ps) late, the ladder ripple rose from 1.9 to 8 mV peak to peak with a 2.3 mV offset, so the strobe tree must keep its rise and fall leaves matched.
