@@ -3,6 +3,8 @@
 
 import argparse
 import sys
+import threading
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -18,7 +20,7 @@ from edges import crossings  # noqa: E402
 
 CELLS = ["slicer", "vref_ladder", "demux1to2"]
 SEEDS = range(1, 101)
-WORKERS = 2
+WORKERS = spicerun.WORKERS
 
 # one deck holds a byte's sixteen slicers, bit 0 rise first, on one ladder
 GROUP = 16
@@ -28,22 +30,28 @@ PAD_FARAD = 200e-15
 
 # clock and cycles
 PERIOD = slicer.PERIOD
-CLOCK_START = slicer.CLOCK_START
+# The first edge comes early, because the operating point already holds the precharged state.
+CLOCK_START = 50e-12
 CLOCK_EDGE = slicer.CLOCK_EDGE
 LEVEL_EDGE = slicer.LEVEL_EDGE
-READ_AFTER = slicer.READ_AFTER
+# The held output is read well before the next evaluation, which shortens every deck's tail.
+READ_AFTER = 150e-12
 SAMPLE_AFTER = 3e-12  # sampling instant after the clock pin crosses vdd/2
-LEAD_CYCLES = 1  # first round only; later rounds start testing on their first cycle
 # The step stays at 1 ps. At 2 ps seed 2 at tt flipped about 5 mV away from its 1 ps
 # threshold, and at 4 ps the first deck stopped on a time step too small.
 STEP = "1p"
 OPTIONS = ".option klu\n"
 
-# search: five levels over +-48 mV, then three rounds of three levels inside the bracket
-SPAN = 48e-3
-FIRST_LEVELS = 5
+# search
+# The first round puts seven levels 6.4 mV apart over the middle, where nearly every
+# threshold falls, and one more at each end. Two rounds of three levels then reach
+# 0.4 mV in the middle, and the wide outer brackets take two rounds more.
+SPAN = 44.8e-3
+CORE = 19.2e-3
+FIRST_LEVELS = 9
 LEVELS = 3
-ROUNDS = 4
+ROUNDS = 5
+RESOLUTION = 0.45e-3
 # Decisions that disagree by more than this around the threshold are taken as a broken run.
 OVERLAP = 1e-3
 
@@ -52,11 +60,15 @@ class SearchError(ValueError):
     pass
 
 
+class Stopped(SearchError):
+    pass
+
+
 # search
 
-def first_levels(span=SPAN, count=FIRST_LEVELS):
-    """Input differences of the first round, from -SPAN to +SPAN."""
-    return np.linspace(-span, span, count)
+def first_levels(span=SPAN, core=CORE, count=FIRST_LEVELS):
+    """Input differences of the first round: -SPAN, COUNT - 2 levels over +-CORE, +SPAN."""
+    return np.concatenate([[-span], np.linspace(-core, core, count - 2), [span]])
 
 
 def inner_levels(bracket, count=LEVELS):
@@ -92,13 +104,14 @@ def bracket(differences, decisions):
     return float(low), float(high)
 
 
-def search(decide, count, rounds=ROUNDS):
-    """Threshold in volts of COUNT slicers, found side by side in ROUNDS rounds.
+def search(decide, count, rounds=ROUNDS, resolution=RESOLUTION):
+    """Threshold in volts of COUNT slicers, found side by side in at most ROUNDS rounds.
 
     DECIDE(round, levels) takes a (COUNT, n) array of input differences to try
     and returns the differences met at the slicer pins and the decisions
-    (True for high), both of that shape. The result is the midpoint of the
-    final bracket of each slicer.
+    (True for high), both of that shape. The search stops once every bracket
+    is at most RESOLUTION wide, and the result is the midpoint of the final
+    bracket of each slicer.
     """
     if count < 1 or rounds < 1:
         raise ValueError("a search needs one slicer and one round or more")
@@ -120,9 +133,11 @@ def search(decide, count, rounds=ROUNDS):
                 brackets.append(bracket(tried[index], np.array(decided[index], dtype=bool)))
             except SearchError as error:
                 raise SearchError(f"slicer {index}, round {number}: {error}") from error
-        if number + 1 < rounds:
-            levels = np.array([inner_levels(sorted(pair)) for pair in brackets])
-    return np.array([0.5 * (low + high) for low, high in brackets])
+        widths = np.array([high - low for low, high in brackets])
+        if np.all(np.abs(widths) <= resolution):
+            return np.array([0.5 * (low + high) for low, high in brackets])
+        levels = np.array([inner_levels(sorted(pair)) for pair in brackets])
+    raise SearchError(f"brackets up to {1e3 * np.abs(widths).max():.2f} mV wide after {rounds} rounds")
 
 
 # deck
@@ -143,7 +158,7 @@ def source_edge(slot, cycle):
 def level_points(slot, levels):
     """PWL of a slot's input, one level a cycle, each changed well away from its clock edge."""
     points = [(0.0, levels[0])]
-    for cycle, level in enumerate(levels):
+    for cycle, level in enumerate(levels[1:], start=1):
         change = source_edge(slot, cycle) - PERIOD / 2 + 25e-12
         points += [(change, points[-1][1]), (change + LEVEL_EDGE, level)]
     return " ".join(f"{t * 1e12:.3f}p {v:.6f}" for t, v in points)
@@ -230,7 +245,7 @@ def wave_names():
     return names + [f"vref{bit}" for bit in range(GROUP // 2)]
 
 
-def read_decisions(wave, vdd, cycles, first=LEAD_CYCLES):
+def read_decisions(wave, vdd, cycles, first=0):
     """Pin differences at the sampling instant and decisions of every slot, cycles FIRST on."""
     time = wave["time"]
     met = np.zeros((GROUP, cycles - first))
@@ -254,41 +269,81 @@ def read_decisions(wave, vdd, cycles, first=LEAD_CYCLES):
     return met, decided
 
 
-def group_search(ctx, seeds, name):
-    """Offsets in volts of the seeded copies SEEDS, side by side on one ladder, in folder NAME."""
+def seeded_copies(ctx, seeds):
+    """(text, name) of the seeded slicer copy of every seed."""
     # mismatch.seeded_copy stops at a blank line inside the subcircuit, so they are dropped first
     netlist = "\n".join(line for line in Path(ctx.netlist).read_text().splitlines() if line.strip())
-    copies = []
-    texts = []
-    for seed in slots(seeds):
-        if seed is None:
-            copies.append(None)
-            continue
-        text, copy_name = mismatch.seeded_copy(netlist, "slicer", seed)
-        texts.append(text)
-        copies.append(copy_name)
+    return [mismatch.seeded_copy(netlist, "slicer", seed) for seed in seeds]
+
+
+def group_search(ctx, copies, name, gate=None, stop=None):
+    """Offsets in volts of the slicer COPIES ((text, name) each), side by side on one ladder.
+
+    Decks run in folder NAME, each one inside GATE (a semaphore shared by the
+    groups that run at once), so that groups take turns deck by deck.
+    """
+    texts = [text for text, _ in copies]
+    names = [copy_name for _, copy_name in copies] + [None] * (GROUP - len(copies))
+    slots(texts)
     vdd, vddq = ctx.params["vdd"], ctx.params["vddq"]
-    count = len(list(seeds))
+    count = len(copies)
     taps = np.full(GROUP, tap_level(vddq))
+    first_taps = taps.copy()
     folder = Path(ctx.folder) / name
+    gate = gate or threading.BoundedSemaphore(1)
+    stop = stop or threading.Event()
 
     def decide(number, levels):
         # plain slots follow slot 0's levels, so the ladder sees a full byte deciding near its threshold
         wanted = np.vstack([levels, np.tile(levels[:1], (GROUP - count, 1))])
-        lead = LEAD_CYCLES if number == 0 else 0
-        inputs = taps[:, None] + np.hstack([np.full((GROUP, lead), -2 * SPAN), wanted])
+        inputs = taps[:, None] + wanted
+        inputs[:, 0] = first_taps + wanted[:, 0]
         deck_name = f"round{number}"
         wave_file = folder / f"{deck_name}.txt"
         wave_file.unlink(missing_ok=True)
-        deck = f"slicer offset search, round {number}\n" + "".join(texts) + byte_deck(ctx, copies, inputs, wave_file)
-        spicerun.run_deck(folder, deck_name, deck)
+        deck = f"slicer offset search, round {number}\n" + "".join(texts) + byte_deck(ctx, names, inputs, wave_file)
+        with gate:
+            if stop.is_set():
+                raise Stopped(f"{name}: stopped after another group failed")
+            spicerun.run_deck(folder, deck_name, deck)
         wave = spicerun.distinct_times(spicerun.read_wrdata(wave_file, wave_names()))
-        met, decided = read_decisions(wave, vdd, inputs.shape[1], lead)
-        # the next round aims at each pin's own VrefDQ, as this round met it
-        taps[:] = (inputs[:, lead:] - met).mean(axis=1)
+        met, decided = read_decisions(wave, vdd, inputs.shape[1])
+        # The next round aims at each pin's own VrefDQ, as this round met it. A deck's
+        # first cycle meets a pin difference about 2 mV off the later ones, which have the
+        # byte's kicks behind them, so it is aimed on its own.
+        shift = inputs - met
+        first_taps[:] = shift[:, 0]
+        taps[:] = shift[:, 1:].mean(axis=1) if shift.shape[1] > 1 else shift[:, 0]
         return met[:count], decided[:count]
 
     return search(decide, count)
+
+
+def run_groups(ctx, groups, workers=WORKERS):
+    """Offsets in volts of every group of (text, name) copies, at most WORKERS decks at once.
+
+    Every group runs on its own thread and takes the gate for each deck, so a
+    short last group does not leave workers idle while the others go on.
+    """
+    if not 1 <= workers <= spicerun.WORKERS:
+        raise ValueError(f"{workers} workers; a bench runs 1 to {spicerun.WORKERS} decks at once")
+    gate = threading.BoundedSemaphore(workers)
+    stop = threading.Event()
+
+    def guarded(index, group):
+        try:
+            return group_search(ctx, group, f"offset_group{index}", gate, stop)
+        except BaseException:
+            stop.set()
+            raise
+
+    with ThreadPoolExecutor(max_workers=len(groups)) as pool:
+        futures = [pool.submit(guarded, index, group) for index, group in enumerate(groups)]
+    errors = [future.exception() for future in futures if future.exception() is not None]
+    # the group that failed first is named, not the ones it stopped
+    for error in sorted(errors, key=lambda error: isinstance(error, Stopped)):
+        raise error
+    return [future.result() for future in futures]
 
 
 def slicer_offsets(ctx, seeds, workers=WORKERS):
@@ -297,9 +352,7 @@ def slicer_offsets(ctx, seeds, workers=WORKERS):
     if not seeds or len(set(seeds)) != len(seeds):
         raise ValueError("seeds must be distinct and at least one")
     groups = [seeds[start:start + GROUP] for start in range(0, len(seeds), GROUP)]
-    jobs = [lambda group=group, index=index: group_search(ctx, group, f"offset_group{index}")
-            for index, group in enumerate(groups)]
-    found = spicerun.run_parallel(jobs, workers=min(workers, len(jobs)))
+    found = run_groups(ctx, [seeded_copies(ctx, group) for group in groups], workers)
     offsets = 1e3 * np.concatenate(found)
     for group in groups:
         spicerun.progress("slicer offsets (mV): " + ", ".join(

@@ -2,21 +2,21 @@
 .subckt slicer inp inn clk outp outn vdd vss params: kn=1
 
 * tail and input pair
-Ntail tail clk vss vss nmos_lvt l=20n nfin=12    $ 12 fins: tail must not starve the 10-fin pair at ss
-Ninp midp inp tail vss nmos_lvt l=20n nfin=10    $ 10 fins: 6.7 mV pair offset sigma, 60 ps decision at ss
-Ninn midn inn tail vss nmos_lvt l=20n nfin=10    $ matches Ninp
+Ntail tail clk vss vss nmos_lvt l=20n nfin=14    $ 14 fins: feeds the 16-fin pair at ss within 1.5 times the old clock load
+Ninp midp inp tail vss nmos_lvt l=20n nfin=16    $ 16 fins: 5.3 mV offset sigma from the pair alone, which sees its shift one to one
+Ninn midn inn tail vss nmos_lvt l=20n nfin=16    $ matches Ninp
 
 * regenerating pair
-Nlatp topp topn midp vss nmos_lvt l=20n nfin=4   $ 4 fins: regeneration within 20 ps
-Nlatn topn topp midn vss nmos_lvt l=20n nfin=4   $ matches Nlatp
+Nlatp topp topn midp vss nmos_lvt l=20n nfin=10  $ 10 fins: a shift here reaches the input at half its size, 5.6 mV sigma at 4 fins
+Nlatn topn topp midn vss nmos_lvt l=20n nfin=10  $ matches Nlatp
 Nlpp topp topn vdd vdd pmos_lvt l=20n nfin=4     $ 4 fins: restores the winning side
 Nlpn topn topp vdd vdd pmos_lvt l=20n nfin=4     $ matches Nlpp
 
 * precharge
-Nprp topp clk vdd vdd pmos_lvt l=20n nfin=2      $ 2 fins: full precharge in the 125 ps low phase
-Nprn topn clk vdd vdd pmos_lvt l=20n nfin=2      $ matches Nprp
-Nmpp midp clk vdd vdd pmos_lvt l=20n nfin=1      $ 1 fin: clears the memory of the previous decision
-Nmpn midn clk vdd vdd pmos_lvt l=20n nfin=1      $ matches Nmpp
+Nprp topp clk vdd vdd pmos_lvt l=20n nfin=3      $ 3 fins: full precharge of the 10-fin latch drains in the 125 ps low phase
+Nprn topn clk vdd vdd pmos_lvt l=20n nfin=3      $ matches Nprp
+Nmpp midp clk vdd vdd pmos_lvt l=20n nfin=2      $ 2 fins: clears the memory of the previous decision on the larger pair drains
+Nmpn midn clk vdd vdd pmos_lvt l=20n nfin=2      $ matches Nmpp
 
 * neutralisation
 * A delayed copy of the clock reaches each input through Cnp and Cnn. When the tail and
@@ -30,8 +30,8 @@ Nmpn midn clk vdd vdd pmos_lvt l=20n nfin=1      $ matches Nmpp
 * common-mode kick. kn=0 removes Cnp and Cnn and leaves the gate on its wire alone.
 Ndn clk vdd clkd vss nmos_lvt l=20n nfin=2       $ 2 fins: carries the first half of the edge, in line with the tail's kick
 Ndp clk vss clkd vdd pmos_lvt l=20n nfin=1       $ 1 fin: takes clkd the last |Vtp| to vdd, and the first to vss
-Cnp clkd inp {0.34f*kn*cscale}                   $ input pair charge over vdd (0.31 fF at tt) plus 10 % for ff
-Cnn clkd inn {0.34f*kn*cscale}                   $ matches Cnp
+Cnp clkd inp {0.54f*kn*cscale}                   $ input pair charge over vdd (0.49 fF at tt) plus 10 % for ff
+Cnn clkd inn {0.54f*kn*cscale}                   $ matches Cnp
 Cwclkd clkd vss {0.15f*wire*cscale}
 
 * hold latch

@@ -34,7 +34,9 @@ def test_search_finds_known_thresholds_to_its_resolution():
     decide, asked = comparator(thresholds)
     found = offset.search(decide, thresholds.size)
     assert np.all(np.abs(found - thresholds) <= 0.25e-3)
-    assert len(asked) == offset.ROUNDS
+    # the outer brackets take two rounds more than the middle ones
+    assert len(asked) == 4
+    assert [levels.shape[1] for levels in asked] == [offset.FIRST_LEVELS] + [offset.LEVELS] * 3
     # a factor of 2 or a turned sign is far outside the resolution
     assert not np.any(np.abs(found[:2] - 2 * thresholds[:2]) <= 1e-3)
     assert not np.any(np.abs(found[:2] + thresholds[:2]) <= 1e-3)
@@ -45,6 +47,25 @@ def test_search_follows_the_pin_difference_not_the_level_asked():
     decide, _ = comparator(thresholds, shift=2.0e-3)
     found = offset.search(decide, thresholds.size)
     assert np.all(np.abs(found - thresholds) <= 0.25e-3)
+
+
+def test_middle_thresholds_take_three_rounds():
+    thresholds = np.array([-18.9e-3, -3.3e-3, 0.0, 6.4e-3, 17.7e-3])
+    decide, asked = comparator(thresholds)
+    found = offset.search(decide, thresholds.size)
+    assert np.all(np.abs(found - thresholds) <= 0.25e-3)
+    assert len(asked) == 3
+
+
+def test_search_that_does_not_reach_its_resolution_fails():
+    decide, _ = comparator([31.0e-3])
+    with pytest.raises(offset.SearchError, match="wide"):
+        offset.search(decide, 1, rounds=3)
+
+
+def test_first_levels_known_answer():
+    assert np.allclose(1e3 * offset.first_levels(),
+                       [-44.8, -19.2, -12.8, -6.4, 0.0, 6.4, 12.8, 19.2, 44.8])
 
 
 def test_first_round_spans_both_ends():
@@ -125,6 +146,20 @@ def test_fall_slots_run_half_a_period_late():
     assert offset.source_edge(0, 3) - offset.source_edge(0, 2) == pytest.approx(offset.PERIOD)
 
 
+def test_level_points_change_between_edges_in_time_order():
+    for slot in (0, 1):
+        words = offset.level_points(slot, [0.1, 0.2, 0.3]).split()
+        times = [float(word[:-1]) * 1e-12 for word in words[::2]]
+        values = [float(word) for word in words[1::2]]
+        assert times[0] == 0.0 and values[0] == 0.1
+        assert all(later > earlier for earlier, later in zip(times, times[1:]))
+        assert values[-1] == 0.3 and len(times) == 5
+        # each level is in place before its own edge and after the edge before
+        for cycle in (1, 2):
+            start, end = times[2 * cycle - 1], times[2 * cycle]
+            assert offset.source_edge(slot, cycle - 1) < start < end < offset.source_edge(slot, cycle)
+
+
 def wave_of(decisions, vdd=0.7, tap=0.5, difference=2e-3):
     """Waveforms for read_decisions: every slot decides DECISIONS[slot][cycle] at DIFFERENCE."""
     time = np.arange(0.0, offset.source_edge(1, len(decisions[0])) + offset.PERIOD, 1e-12)
@@ -169,3 +204,50 @@ def test_byte_deck_runs_the_named_copies(tmp_path):
     assert deck.count(" vref_ladder\n") == 1
     with pytest.raises(ValueError):
         offset.byte_deck(ctx, copies, np.full((offset.GROUP - 1, 3), 0.5), tmp_path / "wave.txt")
+
+
+# groups
+
+def test_run_groups_keeps_order_and_holds_the_gate(monkeypatch):
+    import threading
+    import time
+    running = []
+    peak = []
+    lock = threading.Lock()
+
+    def fake(ctx, group, name, gate, stop):
+        for _ in range(2):
+            with gate:
+                with lock:
+                    running.append(name)
+                    peak.append(len(running))
+                time.sleep(0.01)
+                with lock:
+                    running.remove(name)
+        return np.array(group, dtype=float)
+
+    monkeypatch.setattr(offset, "group_search", fake)
+    found = offset.run_groups(None, [[1.0], [2.0, 3.0], [4.0], [5.0], [6.0]], workers=2)
+    assert [list(values) for values in found] == [[1.0], [2.0, 3.0], [4.0], [5.0], [6.0]]
+    assert max(peak) == 2
+
+
+def test_run_groups_raises_the_failure_not_the_groups_it_stopped(monkeypatch):
+    def fake(ctx, group, name, gate, stop):
+        if name == "offset_group2":
+            stop.set()
+            raise offset.SearchError("group 2 broke")
+        if stop.wait(1.0):
+            raise offset.Stopped(f"{name}: stopped after another group failed")
+        return np.zeros(1)
+
+    monkeypatch.setattr(offset, "group_search", fake)
+    with pytest.raises(offset.SearchError, match="group 2 broke"):
+        offset.run_groups(None, [[1], [2], [3], [4]], workers=3)
+
+
+def test_run_groups_refuses_more_workers_than_the_bench_may_use():
+    with pytest.raises(ValueError):
+        offset.run_groups(None, [[1]], workers=spicerun.WORKERS + 1)
+    with pytest.raises(ValueError):
+        offset.run_groups(None, [[1]], workers=0)
