@@ -2,9 +2,11 @@
 """Slicer mismatch bench: the input-referred offset of seeded slicer copies on the lane's VrefDQ ladder."""
 
 import argparse
+import heapq
 import sys
 import threading
 from concurrent.futures import ThreadPoolExecutor
+from contextlib import contextmanager
 from pathlib import Path
 
 import numpy as np
@@ -44,14 +46,16 @@ OPTIONS = ".option klu\n"
 
 # search
 # The first round puts seven levels 6.4 mV apart over the middle, where nearly every
-# threshold falls, and one more at each end. Two rounds of three levels then reach
-# 0.4 mV in the middle, and the wide outer brackets take two rounds more.
+# threshold falls, and one more at each end. Two rounds of three levels then space
+# the levels 0.4 mV apart in the middle, and the wide outer brackets take one round
+# more. The pin difference a level meets wanders by about 0.3 mV with the kicks of
+# the cycles before it, so the search stops at 0.6 mV, which it reliably reaches.
 SPAN = 44.8e-3
 CORE = 19.2e-3
 FIRST_LEVELS = 9
 LEVELS = 3
 ROUNDS = 5
-RESOLUTION = 0.45e-3
+RESOLUTION = 0.6e-3
 # Decisions that disagree by more than this around the threshold are taken as a broken run.
 OVERLAP = 1e-3
 
@@ -62,6 +66,31 @@ class SearchError(ValueError):
 
 class Stopped(SearchError):
     pass
+
+
+class Gate:
+    """At most COUNT decks at once, handed out in the order given, lowest first."""
+
+    def __init__(self, count):
+        self.free = count
+        self.waiting = []
+        self.condition = threading.Condition()
+
+    @contextmanager
+    def turn(self, order):
+        with self.condition:
+            heapq.heappush(self.waiting, order)
+            while self.free == 0 or self.waiting[0] != order:
+                self.condition.wait()
+            heapq.heappop(self.waiting)
+            self.free -= 1
+            self.condition.notify_all()
+        try:
+            yield
+        finally:
+            with self.condition:
+                self.free += 1
+                self.condition.notify_all()
 
 
 # search
@@ -276,11 +305,11 @@ def seeded_copies(ctx, seeds):
     return [mismatch.seeded_copy(netlist, "slicer", seed) for seed in seeds]
 
 
-def group_search(ctx, copies, name, gate=None, stop=None):
+def group_search(ctx, copies, name, gate=None, stop=None, index=0):
     """Offsets in volts of the slicer COPIES ((text, name) each), side by side on one ladder.
 
-    Decks run in folder NAME, each one inside GATE (a semaphore shared by the
-    groups that run at once), so that groups take turns deck by deck.
+    Decks run in folder NAME, each one on a turn of GATE shared by the groups
+    that run at once. Earlier rounds go first, and group INDEX breaks ties.
     """
     texts = [text for text, _ in copies]
     names = [copy_name for _, copy_name in copies] + [None] * (GROUP - len(copies))
@@ -290,7 +319,7 @@ def group_search(ctx, copies, name, gate=None, stop=None):
     taps = np.full(GROUP, tap_level(vddq))
     first_taps = taps.copy()
     folder = Path(ctx.folder) / name
-    gate = gate or threading.BoundedSemaphore(1)
+    gate = gate or Gate(1)
     stop = stop or threading.Event()
 
     def decide(number, levels):
@@ -302,7 +331,7 @@ def group_search(ctx, copies, name, gate=None, stop=None):
         wave_file = folder / f"{deck_name}.txt"
         wave_file.unlink(missing_ok=True)
         deck = f"slicer offset search, round {number}\n" + "".join(texts) + byte_deck(ctx, names, inputs, wave_file)
-        with gate:
+        with gate.turn((number, index)):
             if stop.is_set():
                 raise Stopped(f"{name}: stopped after another group failed")
             spicerun.run_deck(folder, deck_name, deck)
@@ -322,17 +351,18 @@ def group_search(ctx, copies, name, gate=None, stop=None):
 def run_groups(ctx, groups, workers=WORKERS):
     """Offsets in volts of every group of (text, name) copies, at most WORKERS decks at once.
 
-    Every group runs on its own thread and takes the gate for each deck, so a
-    short last group does not leave workers idle while the others go on.
+    Every group runs on its own thread and waits for a turn of the gate for
+    each deck. First rounds go first, so that no group starts late and leaves
+    the other workers idle at the end.
     """
     if not 1 <= workers <= spicerun.WORKERS:
         raise ValueError(f"{workers} workers; a bench runs 1 to {spicerun.WORKERS} decks at once")
-    gate = threading.BoundedSemaphore(workers)
+    gate = Gate(workers)
     stop = threading.Event()
 
     def guarded(index, group):
         try:
-            return group_search(ctx, group, f"offset_group{index}", gate, stop)
+            return group_search(ctx, group, f"offset_group{index}", gate, stop, index)
         except BaseException:
             stop.set()
             raise

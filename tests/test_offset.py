@@ -215,9 +215,9 @@ def test_run_groups_keeps_order_and_holds_the_gate(monkeypatch):
     peak = []
     lock = threading.Lock()
 
-    def fake(ctx, group, name, gate, stop):
-        for _ in range(2):
-            with gate:
+    def fake(ctx, group, name, gate, stop, index):
+        for number in range(2):
+            with gate.turn((number, index)):
                 with lock:
                     running.append(name)
                     peak.append(len(running))
@@ -233,7 +233,7 @@ def test_run_groups_keeps_order_and_holds_the_gate(monkeypatch):
 
 
 def test_run_groups_raises_the_failure_not_the_groups_it_stopped(monkeypatch):
-    def fake(ctx, group, name, gate, stop):
+    def fake(ctx, group, name, gate, stop, index):
         if name == "offset_group2":
             stop.set()
             raise offset.SearchError("group 2 broke")
@@ -244,6 +244,34 @@ def test_run_groups_raises_the_failure_not_the_groups_it_stopped(monkeypatch):
     monkeypatch.setattr(offset, "group_search", fake)
     with pytest.raises(offset.SearchError, match="group 2 broke"):
         offset.run_groups(None, [[1], [2], [3], [4]], workers=3)
+
+
+def test_gate_hands_out_turns_lowest_first():
+    import threading
+    import time
+    gate = offset.Gate(1)
+    served = []
+    holder = threading.Event()
+
+    def hold():
+        with gate.turn((0, 0)):
+            holder.set()
+            time.sleep(0.05)
+
+    def wait(order):
+        with gate.turn(order):
+            served.append(order)
+
+    first = threading.Thread(target=hold)
+    first.start()
+    holder.wait()
+    waiters = [threading.Thread(target=wait, args=(order,)) for order in [(2, 0), (1, 1), (1, 0), (0, 3)]]
+    for thread in waiters:
+        thread.start()
+        time.sleep(0.005)
+    for thread in [first] + waiters:
+        thread.join(2.0)
+    assert served == [(0, 3), (1, 0), (1, 1), (2, 0)]
 
 
 def test_run_groups_refuses_more_workers_than_the_bench_may_use():
