@@ -2,12 +2,12 @@
 .subckt slicer inp inn clk outp outn vdd vss params: kn=1
 
 * tail and input pair
-Ntail tail clk vss vss nmos_lvt l=20n nfin=14    $ 14 fins: feeds the 16-fin pair at ss within 1.5 times the old clock load
-Ninp midp inp tail vss nmos_lvt l=20n nfin=16    $ 16 fins: 5.3 mV offset sigma from the pair alone, which sees its shift one to one
+Ntail tail clk vss vss nmos_lvt l=20n nfin=14    $ 14 fins: current for the 16-fin pair at ss, with a light clock pin
+Ninp midp inp tail vss nmos_lvt l=20n nfin=16    $ 16 fins: 5.3 mV offset sigma from the pair alone
 Ninn midn inn tail vss nmos_lvt l=20n nfin=16    $ matches Ninp
 
 * regenerating pair
-Nlatp topp topn midp vss nmos_lvt l=20n nfin=10  $ 10 fins: a shift here reaches the input at half its size, 5.6 mV sigma at 4 fins
+Nlatp topp topn midp vss nmos_lvt l=20n nfin=10  $ 10 fins: half its shift reaches the input, 3.6 mV sigma for the pair
 Nlatn topn topp midn vss nmos_lvt l=20n nfin=10  $ matches Nlatp
 Nlpp topp topn vdd vdd pmos_lvt l=20n nfin=4     $ 4 fins: restores the winning side
 Nlpn topn topp vdd vdd pmos_lvt l=20n nfin=4     $ matches Nlpp
@@ -30,7 +30,7 @@ Nmpn midn clk vdd vdd pmos_lvt l=20n nfin=2      $ matches Nmpp
 * common-mode kick. kn=0 removes Cnp and Cnn and leaves the gate on its wire alone.
 Ndn clk vdd clkd vss nmos_lvt l=20n nfin=2       $ 2 fins: carries the first half of the edge, in line with the tail's kick
 Ndp clk vss clkd vdd pmos_lvt l=20n nfin=1       $ 1 fin: takes clkd the last |Vtp| to vdd, and the first to vss
-Cnp clkd inp {0.54f*kn*cscale}                   $ input pair charge over vdd (0.49 fF at tt) plus 10 % for ff
+Cnp clkd inp {0.54f*kn*cscale}                   $ input pair charge over vdd (0.50 fF at tt) plus 10 % for ff
 Cnn clkd inn {0.54f*kn*cscale}                   $ matches Cnp
 Cwclkd clkd vss {0.15f*wire*cscale}
 
