@@ -300,8 +300,7 @@ def read_decisions(wave, vdd, cycles, first=0):
 
 def seeded_copies(ctx, seeds):
     """(text, name) of the seeded slicer copy of every seed."""
-    # mismatch.seeded_copy stops at a blank line inside the subcircuit, so they are dropped first
-    netlist = "\n".join(line for line in Path(ctx.netlist).read_text().splitlines() if line.strip())
+    netlist = Path(ctx.netlist).read_text()
     return [mismatch.seeded_copy(netlist, "slicer", seed) for seed in seeds]
 
 
