@@ -527,7 +527,7 @@ The lane's sampling margins are the time from each slicer group's sampling insta
 The model
 ---------
 
-``model/eye.py`` builds the statistical read eye at the slicer from the pulse responses of the DRAM driver through the scikit-rf channel into the pad and ODT at the trained code, and from the crosstalk responses of both neighbours. Its block parameters come from transistor runs at the same corner: the leg resistance against code at two temperatures 50 °C apart, the ODT at the trained code, the slicer's aperture, sampling instant and decision time, its noise from a transient S-curve, the VrefDQ step and its error at the decisions, the delay line's tap and fine-step table for each edge with its duty error, and the strobe tree's skew. Each slicer's offset is drawn with fixed seeds from the computed pair sigma of 6.7 mV until the offset bench measures it. The model names what it assumes in its output:
+``model/eye.py`` builds the statistical read eye at the slicer from the pulse responses of the DRAM driver through the scikit-rf channel into the pad and ODT at the trained code, and from the crosstalk responses of both neighbours. Its block parameters come from transistor runs at the same corner: the leg resistance against code at two temperatures 50 °C apart, the ODT at the trained code, the slicer's aperture, sampling instant and decision time, its noise from a transient S-curve, the VrefDQ step and its error at the decisions, the delay line's tap and fine-step table for each edge with its duty error, and the strobe tree's skew. Each slicer's offset is measured at the corner on a seeded mismatch copy (seeds 1 to 16, see Slicer mismatch). The model names what it assumes in its output:
 
 - a bit error ratio of 1e-12;
 - random jitter of 1 ps rms on the DRAM's DQ edges, on its DQS edges and on the strobe path, 1.73 ps rms together, Gaussian on the sampling phase and counted per transition;
@@ -717,6 +717,72 @@ The figures below are schematic transistors, from the block benches and runs nam
      - delay bench, CI run deca184
 
 The channel model (``model/channel.py``) gives 4.01 dB of loss at 4 GHz and 370 ps of delay, and its ngspice ladder matches the scikit-rf pulse response within 0.1 % (``tests/test_channel.py``).
+
+Charge return
+-------------
+
+At evaluation a StrongARM's input pair pulls charge out of DQ and VrefDQ whichever side wins, and on a ladder shared by sixteen slicers that kick moves the threshold each slicer sees. Each slicer returns the charge through 0.54 fF on each input from a copy of its own clock, which passes a transmission gate (2-fin NMOS, 1-fin PMOS, gates on the rails) whose on-resistance follows the same devices as the drains' fall. An RC delay did this before, but it followed the corner's R and C and not the devices.
+
+``make charge-return`` (``bench/charge_return.py``) measures the threshold of the far slice's rise and fall slicers as they sit in the lane: the ladder at code 34 and its spine with the byte's sixteen slicers, the fourteen others carrying PRBS7 through 40 ohm and 200 fF, clocks from sources with 20 ps edges through two leaf inverters per slicer with the rise group half a tCK ahead, and the far slice's DQ stepped by 1 mV a tCK from 16 mV below to 6 mV above the ladder and back, through 40 ohm and the pad. The threshold is the level that best splits the decisions, against the ladder's static level.
+
+.. list-table:: In-lane threshold of the far slicers against the static VrefDQ, mV (schematic transistors, ``make charge-return`` on the 16-fin slicer, commit 0a32015, 2026-12-20)
+   :header-rows: 1
+
+   * - Corner
+     - rise, on / off
+     - fall, on / off
+     - closer with the return, rise / fall
+   * - tt
+     - -2.45 / -6.08
+     - -2.45 / -8.08
+     - 3.63 / 5.63
+   * - ss
+     - -1.93 / -5.57
+     - -2.44 / -6.07
+     - 3.63 / 3.63
+   * - ff
+     - -5.99 / -9.66
+     - -6.49 / -9.66
+     - 3.67 / 3.17
+   * - ss, R and C 15 % low
+     - -2.46 / -5.08
+     - -2.46 / -6.08
+     - 2.63 / 3.63
+   * - ff, R and C 15 % high
+     - -2.45 / -9.61
+     - -5.45 / -9.11
+     - 7.16 / 3.65
+
+With the return the threshold sits 2.6 to 7.2 mV closer to the ladder's level at every corner, so it stays. The sweep steps by 1 mV, so each figure is good to about half a millivolt. The VrefDQ error at the decisions that the lane and the model use is now taken at the slicer's measured sampling instant of each corner (``slicer.sample_ps``), not at a fixed 15 ps.
+
+Slicer mismatch
+---------------
+
+The offset bench (``bench/offset.py``) gives every device of a slicer its own threshold shift, drawn with a fixed seed at 15 mV over the root of its fins, and finds the input-referred offset of each of seeds 1 to 100 on the transient decision. Sixteen seeded slicers share a deck, one for each bit and strobe edge as in the lane, on the VrefDQ ladder at code 34 through the lane's wire spine, each with a 40 ohm source and 200 fF on its input, its own leaf clock inverters and its own demultiplexer. A first round tries nine levels over ±45 mV and later rounds three levels inside each bracket, until every bracket is at most 0.6 mV wide. Each level is judged by the difference that the slicer's pins meet at its sampling instant, so the ladder's own kick and settling are taken as the lane sees them.
+
+.. list-table:: Slicer offset over seeds 1 to 100 (schematic transistors, offset bench, ``signoff sim`` of the slicer with 16-fin input and 10-fin latch pairs on 2026-12-20)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - slicer_offset: worst magnitude (mV), limit 25
+     - 19.17
+     - 19.20
+     - 20.86
+   * - sigma / mean (mV)
+     - 6.61 / 1.20
+     - 6.66 / 0.75
+     - 6.76 / 1.64
+   * - worst three seeds (mV)
+     - 77 (+19.17), 13 (+17.75), 18 (+16.71)
+     - 77 (+19.20), 13 (+17.23), 21 (-16.86)
+     - 77 (+20.86), 13 (+18.40), 18 (+17.32)
+
+The input pair alone would give 5.3 mV of sigma. A run with one device of each pair shifted at a time (tt and ss, the earlier 10-fin slicer) put about 1.0 of an input device's shift and about 0.5 of a latch NMOS's shift at the input, with under 0.15 from every other device, so the pair and the latch NMOS carry nearly all of it. The first slicer, with 10-fin input and 4-fin latch pairs, measured 26.9, 27.0 and 27.1 mV worst with 9.1 to 9.4 mV of sigma, over the limit, and the pairs were widened to 16 and 10 fins.
+
+The model takes each slicer's offset from the same search: characterisation runs seeds 1 to 16 at its corner and gives bit k's rise and fall slicers the offsets of seeds 2k+1 and 2k+2, which the logic's training and the timing margin then see.
 
 Bench times
 -----------
