@@ -2,7 +2,7 @@
 
 nisdq is the controller-side DQ slice of an 8 Gb/s pseudo-open-drain (POD) DRAM interface on the ASAP7 predictive PDK. A slice serialises four 2 Gb/s bits from the logic into a POD driver of seven ZQ-trimmed 240 ohm legs, whose pull-up legs double as 48 ohm on-die termination during reads. On receive, two StrongARM slicers compare DQ with VrefDQ from a 6-bit ladder on the rising and falling DQS edges, and each feeds a demultiplexer clocked from the opposite edge. One strobe path (DQS pads with their ODT, receiver, gate, delay line and a balanced tree) and one VrefDQ ladder serve a byte of eight slices.
 
-The sixteen slicers of a byte share the VrefDQ ladder with no buffer, so no buffer bias current flows. Each StrongARM returns the charge that its input pair pulls out of DQ and VrefDQ at evaluation, through 0.54 fF from a copy of its own clock that passes a transmission gate, whose delay follows the same devices as the input pair's drains. It halves the kick of one slicer on VrefDQ, and it stays because it helps in the lane: with it, the threshold of the far slicers sits closer to the ladder's static level at tt, ss, ff and with R and C skewed against the devices, by 2.6 to 7.2 mV (``make charge-return``, schematic transistors, in the datasheet). The rise and fall slicers evaluate on opposite strobe edges, so their remaining kicks largely cancel on the shared ladder, and a 400 fF decap holds the rest.
+The sixteen slicers of a byte share the VrefDQ ladder with no buffer, so no buffer bias current flows. Each StrongARM returns the charge that its input pair pulls out of DQ and VrefDQ at evaluation, through 0.54 fF from a copy of its own clock that passes a transmission gate, whose delay follows the same devices as the input pair's drains. It halves the kick of one slicer on VrefDQ, and it stays because it helps in the lane: with it, the threshold of the far slicers sits closer to the ladder's static level at tt, ss, ff and with R and C skewed against the devices, by 2.6 to 7.2 mV (`make charge-return`, schematic transistors, in the datasheet). The rise and fall slicers evaluate on opposite strobe edges, so their remaining kicks largely cancel on the shared ladder, and a 400 fF decap holds the rest.
 
 Every analog block is hand-written SPICE on the PDK's BSIM-CMG devices. It is a pre-layout design on predictive models: no layout exists yet. The training logic is synthesisable SystemVerilog, and a NumPy and scikit-rf model answers for the analog side when the logic trains and gives the statistical eye. Each figure below says whether it comes from schematic transistors, the model or the logic bench.
 
