@@ -367,58 +367,72 @@ Nnu0 fa f0 u0 vss nmos_lvt l=20n nfin=1
 Npu0 fa f0b u0 vdd pmos_lvt l=20n nfin=1
 Nng0 u0 f0b vss vss nmos_lvt l=20n nfin=1   $ grounds the unit while off, so it holds no charge from an earlier code
 Cu0 u0 vss {0.15f*cscale}   $ 0.15 fF: about 3.3 ps a step at tt with its pass gate
+Ct0 u0 vss {0.006f*cscale}
 Nnu1 fb f0 u1 vss nmos_lvt l=20n nfin=1
 Npu1 fb f0b u1 vdd pmos_lvt l=20n nfin=1
 Nng1 u1 f0b vss vss nmos_lvt l=20n nfin=1
 Cu1 u1 vss {0.15f*cscale}
+Ct1 u1 vss {0.006f*cscale}
 Nnu2 fa f1 u2 vss nmos_lvt l=20n nfin=1
 Npu2 fa f1b u2 vdd pmos_lvt l=20n nfin=1
 Nng2 u2 f1b vss vss nmos_lvt l=20n nfin=1
 Cu2 u2 vss {0.15f*cscale}
+Ct2 u2 vss {0.006f*cscale}
 Nnu3 fa f1 u3 vss nmos_lvt l=20n nfin=1
 Npu3 fa f1b u3 vdd pmos_lvt l=20n nfin=1
 Nng3 u3 f1b vss vss nmos_lvt l=20n nfin=1
 Cu3 u3 vss {0.15f*cscale}
+Ct3 u3 vss {0.006f*cscale}
 Nnu4 fb f1 u4 vss nmos_lvt l=20n nfin=1
 Npu4 fb f1b u4 vdd pmos_lvt l=20n nfin=1
 Nng4 u4 f1b vss vss nmos_lvt l=20n nfin=1
 Cu4 u4 vss {0.15f*cscale}
+Ct4 u4 vss {0.006f*cscale}
 Nnu5 fb f1 u5 vss nmos_lvt l=20n nfin=1
 Npu5 fb f1b u5 vdd pmos_lvt l=20n nfin=1
 Nng5 u5 f1b vss vss nmos_lvt l=20n nfin=1
 Cu5 u5 vss {0.15f*cscale}
+Ct5 u5 vss {0.006f*cscale}
 Nnu6 fa f2 u6 vss nmos_lvt l=20n nfin=1
 Npu6 fa f2b u6 vdd pmos_lvt l=20n nfin=1
 Nng6 u6 f2b vss vss nmos_lvt l=20n nfin=1
 Cu6 u6 vss {0.15f*cscale}
+Ct6 u6 vss {0.006f*cscale}
 Nnu7 fa f2 u7 vss nmos_lvt l=20n nfin=1
 Npu7 fa f2b u7 vdd pmos_lvt l=20n nfin=1
 Nng7 u7 f2b vss vss nmos_lvt l=20n nfin=1
 Cu7 u7 vss {0.15f*cscale}
+Ct7 u7 vss {0.006f*cscale}
 Nnu8 fa f2 u8 vss nmos_lvt l=20n nfin=1
 Npu8 fa f2b u8 vdd pmos_lvt l=20n nfin=1
 Nng8 u8 f2b vss vss nmos_lvt l=20n nfin=1
 Cu8 u8 vss {0.15f*cscale}
+Ct8 u8 vss {0.006f*cscale}
 Nnu9 fa f2 u9 vss nmos_lvt l=20n nfin=1
 Npu9 fa f2b u9 vdd pmos_lvt l=20n nfin=1
 Nng9 u9 f2b vss vss nmos_lvt l=20n nfin=1
 Cu9 u9 vss {0.15f*cscale}
+Ct9 u9 vss {0.006f*cscale}
 Nnu10 fb f2 u10 vss nmos_lvt l=20n nfin=1
 Npu10 fb f2b u10 vdd pmos_lvt l=20n nfin=1
 Nng10 u10 f2b vss vss nmos_lvt l=20n nfin=1
 Cu10 u10 vss {0.15f*cscale}
+Ct10 u10 vss {0.006f*cscale}
 Nnu11 fb f2 u11 vss nmos_lvt l=20n nfin=1
 Npu11 fb f2b u11 vdd pmos_lvt l=20n nfin=1
 Nng11 u11 f2b vss vss nmos_lvt l=20n nfin=1
 Cu11 u11 vss {0.15f*cscale}
+Ct11 u11 vss {0.006f*cscale}
 Nnu12 fb f2 u12 vss nmos_lvt l=20n nfin=1
 Npu12 fb f2b u12 vdd pmos_lvt l=20n nfin=1
 Nng12 u12 f2b vss vss nmos_lvt l=20n nfin=1
 Cu12 u12 vss {0.15f*cscale}
+Ct12 u12 vss {0.006f*cscale}
 Nnu13 fb f2 u13 vss nmos_lvt l=20n nfin=1
 Npu13 fb f2b u13 vdd pmos_lvt l=20n nfin=1
 Nng13 u13 f2b vss vss nmos_lvt l=20n nfin=1
 Cu13 u13 vss {0.15f*cscale}
+Ct13 u13 vss {0.006f*cscale}
 
 * splitter with cross-coupled keepers
 Nnpass t1 vdd fd vss nmos_lvt l=20n nfin=2   $ always-on pass gate matches the complement's inverter
