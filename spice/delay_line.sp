@@ -360,14 +360,19 @@ Cfc2 f2b vss {0.15f*wire*cscale}
 * the unit doubles while the coarse step grows by about a tenth, and the
 * curve folds back at every wrap from fine code 7 to the next tap. The line
 * alone then steps 14.4 ps at ss and 7.3 ps at ff, against 8.5 ps and 2.6 ps
-* in this form (make wires-curve, full sweeps on transistors). Both are over
-* the specification's step limit at ss, because in this form each wrap jumps
-* by the coarse step's growth.
+* in this form without the trim below (make wires-curve, full sweeps on
+* transistors). Both are over the specification's step limit at ss, because
+* in this form each wrap jumps by the coarse step's growth.
+* Each unit therefore carries a 6 aF trim beside Cu, which makes it about 4 %
+* heavier, so that eight fine steps match the coarse step between wire=1 and
+* wire=2 at ss. The wraps then come out a little short at wire=1 and a little
+* long at wire=2. Cu keeps its own value because the unit-wires comparison
+* swaps exactly that capacitor.
 Nnu0 fa f0 u0 vss nmos_lvt l=20n nfin=1
 Npu0 fa f0b u0 vdd pmos_lvt l=20n nfin=1
 Nng0 u0 f0b vss vss nmos_lvt l=20n nfin=1   $ grounds the unit while off, so it holds no charge from an earlier code
 Cu0 u0 vss {0.15f*cscale}   $ 0.15 fF: about 3.3 ps a step at tt with its pass gate
-Ct0 u0 vss {0.006f*cscale}
+Ct0 u0 vss {0.006f*cscale}   $ 6 aF: the unit sized for the middle of the wire estimate
 Nnu1 fb f0 u1 vss nmos_lvt l=20n nfin=1
 Npu1 fb f0b u1 vdd pmos_lvt l=20n nfin=1
 Nng1 u1 f0b vss vss nmos_lvt l=20n nfin=1

@@ -10,11 +10,11 @@
 * delay. The p devices are slower than the n devices at ss, and with 40 ps
 * more in the even stages the rise and fall leaves drifted 13 ps apart.
 * The buffers on the M7 branches are sized for twice the estimated wire C at
-* ss. With 36, 10 and 8 fins the far rise leaves never switched there, since
-* the half-byte and quarter points swung only 0.18 to 0.67 V within a 125 ps
-* half period. Growing the even stages alone put the rise leaves 3 ps ahead
-* of the fall leaves at wire=1, so the half-byte buffers and the leaf's first
-* inverter grew with them.
+* ss. With 36, 10 and 8 fins the far rise leaves never switched there, because
+* the half-byte points swung only 0.18 to 0.67 V within a 125 ps half period.
+* With 72, 20 and 16 fins the rise leaves ran 3 ps ahead of the fall leaves at
+* wire=1, so the root grew less and the leaf's first inverter went to 3 fins.
+* At three times the wire estimate the far rise leaves stop again at ss.
 Npra r_a in vdd vdd pmos_lvt l=20n nfin=6   $ 6 fins: fan-out of 9, and the splitter keeps its load
 Nnra r_a in vss vss nmos_lvt l=20n nfin=6
 Nprb r_b r_a vdd vdd pmos_lvt l=20n nfin=54   $ 54 fins: three 80 um branches, about 55 fF, 110 fF at wire=2
