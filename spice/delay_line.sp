@@ -367,8 +367,9 @@ Cfc2 f2b vss {0.15f*wire*cscale}
 * heavier, so that eight fine steps match the coarse step between wire=1 and
 * wire=2 at ss. The wraps then come out a little short at wire=1 and a little
 * long at wire=2. With the trim, the delay bench at ss steps 5.9 ps rising
-* and 5.4 ps falling at wire=1 (full sweep), and the wires bench at ss steps
-* 7.7 and 6.6 ps at wire=2 (taps and fine steps), both on transistors.
+* and 5.4 ps falling at wire=1, and the line alone at ss steps 7.7 and 6.7 ps
+* at wire=2 (make wires-curve), full sweeps on transistors. At ff the line
+* alone steps 2.7 and 2.6 ps at either wire factor.
 * Cu keeps its own value because the unit-wires comparison swaps exactly
 * that capacitor.
 Nnu0 fa f0 u0 vss nmos_lvt l=20n nfin=1
