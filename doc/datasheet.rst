@@ -57,7 +57,7 @@ Corners
      - 0
      - R and C 15 % low
 
-Bench parts (the DRAM model, the channel and the ZQ reference resistor) take no corner spread. The crossed corners (slow and cold, fast and hot at low supply, R and C against the devices, VDD and VDDQ apart) have not been run yet.
+Bench parts (the DRAM model, the channel and the ZQ reference resistor) take no corner spread. The crossings of these ranges (slow and cold, fast and hot at low supply, R and C against the devices, VDD and VDDQ apart) are run outside the sign-off, as given under Crossed corners.
 
 Operation
 ---------
@@ -716,6 +716,8 @@ The figures below are schematic transistors, from the block benches and runs nam
      - 87.8 / 89.9
      - delay bench, CI run deca184
 
+Two blocks changed after the runs in this table. The slicer's pairs were widened against mismatch (16-fin input, 10-fin latch, 0.54 fF charge return), and at ss it now gives an aperture of 5.98 ps, a sampling instant of 3.89 ps, a decision time of 38.2 ps, 1.47 mV of noise and 0.48 mV of VrefDQ error at the decisions (``python3 bench/slicer.py --params ss``, 2026-12-20); its clock pin draws 2.66 fF against 1.93 fF before (tt). The strobe tree's branch buffers grew for doubled wire loads, and the delay bench (``signoff sim`` of commit 5ec2e63, 2026-12-20) then gave a largest step of 3.57/3.53, 5.92/5.36 and 2.73/2.57 ps (rise/fall), a range of 3.24, 5.01 and 2.19 UI, a table error of 0.26, 0.42 and 0.24 ps, a duty error of 0.50, 2.27 and 0.66 ps, a skew of 0.94, 1.04 and 0.74 ps over the sixteen slicer clocks, and a delay at code 0 of 200.2, 293.3 and 148.5 ps at tt, ss and ff.
+
 The channel model (``model/channel.py``) gives 4.01 dB of loss at 4 GHz and 370 ps of delay, and its ngspice ladder matches the scikit-rf pulse response within 0.1 % (``tests/test_channel.py``).
 
 Charge return
@@ -784,6 +786,161 @@ The input pair alone would give 5.3 mV of sigma. A run with one device of each p
 
 The model takes each slicer's offset from the same search: characterisation runs seeds 1 to 16 at its corner and gives bit k's rise and fall slicers the offsets of seeds 2k+1 and 2k+2, which the logic's training and the timing margin then see.
 
+Doubled wire loads
+------------------
+
+ASAP7 gets no analog layout here, so the wires bench (``bench/wires.py``) stands in for it. Every local net carries 0.15 fF times ``wire`` and the strobe tree's M7 routes carry 0.2 fF/µm times ``wire``, and the bench characterises the strobe path, the delay line and the slicers at ``wire=2`` and again at ``wire=1``. Each set of parameters is trained by the logic on its own model, as the model bench does, and the bench prints how the model's 1e-12 timing margin and eye height move. The delay step and range come from the 16 taps and 8 fine steps that the model uses, on both edges.
+
+.. list-table:: Doubled wire loads (schematic transistors for the step and range, the model for margin and height; wires bench, ``signoff sim`` of commit 5ec2e63 on 2026-12-20, before the slicer's pairs were widened)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - dqs_step_wires: largest step at wire=2, rise / fall (ps), limit 8
+     - 3.74 / 3.63
+     - 7.70 / 6.58
+     - 2.68 / 2.59
+   * - dqs_range_wires: range at wire=2, rise / fall (UI), limit 1.25
+     - 3.52 / 3.52
+     - 5.47 / 5.50
+     - 2.36 / 2.36
+   * - margin_move_wires: timing margin, wire=2 less wire=1 (ps)
+     - +0.40
+     - -3.76 (53.1 to 49.4)
+     - -0.20
+   * - height_move_wires: eye height, wire=2 less wire=1 (mV)
+     - +3.01
+     - +2.14
+     - +0.99
+   * - duty error at wire=2 (ps)
+     - 0.45
+     - 3.33
+     - 0.40
+
+At ss the step at wire=2 sits 0.3 ps under its limit, and it is the wrap from fine code 7 to the next tap that sets it. The coarse step grows by about a tenth with doubled wires, while the fine units, whose capacitor stands for plate and wiring together, stay as they are. Giving the unit nets their own 0.15 fF times ``wire`` instead leaves the line unchanged at ``wire=1`` but doubles each unit at ``wire=2``, and the curve then folds back at every wrap (14.5 ps rising and 15.2 ps falling at ss, 7.3 and 7.6 ps at ff). So the units keep their form, and a 6 aF trim beside each makes it about 4 % heavier, so that eight fine steps match a coarse step midway between the two wire factors. The wraps then come out a little short at ``wire=1`` and a little long at ``wire=2``. ``make wires-curve`` sweeps the line alone over all 128 codes at ss and ff for both wire factors and both unit forms (``doc/delay_line_wires.png``).
+
+.. list-table:: The delay line alone, full sweeps (schematic transistors, ``make wires-curve`` of commit 5ec2e63, 2026-12-20)
+   :header-rows: 1
+
+   * - Case
+     - step, rise / fall (ps)
+     - wrap error, rise / fall (ps)
+     - table error (ps)
+   * - ss, wire=1
+     - 5.92 / 5.36
+     - 1.02 / 1.88
+     - 0.42
+   * - ss, wire=2
+     - 7.70 / 6.69
+     - 2.31 / 1.28
+     - 0.80
+   * - ff, wire=1
+     - 2.73 / 2.57
+     - 2.22 / 2.49
+     - 0.24
+   * - ff, wire=2
+     - 2.68 / 2.63
+     - not taken
+     - not taken
+   * - ss and ff, unit nets with their own wire term, wire=2
+     - 14.5 / 15.2 (ss), 7.3 / 7.6 (ff)
+     - not taken
+     - not taken
+
+The strobe tree's branch buffers are sized for twice the estimated wire capacitance at ss (root 54 fins, half-byte 16, quarter 12, the leaf's first inverter 3). With the earlier sizes (36, 10, 8 and 2) no edge reached the far rise leaves at ss with ``wire=2``. The tree fails again at ``wire=3`` at ss.
+
+.. image:: delay_line_wires.png
+   :width: 90%
+
+Crossed corners
+---------------
+
+The locked corners tie slow devices to heat, low supplies and high R and C. The specification's ranges also allow the crossings below, which ``bench/crossings.toml`` defines and every bench takes as ``--corner NAME`` outside the sign-off. The locked corners stay as they are.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Devices
+     - VDD / VDDQ (V)
+     - Temperature (°C)
+     - On-die R and C
+   * - ss_cold
+     - slow
+     - 0.665 / 0.665
+     - 0
+     - 15 % high
+   * - ff_hot_low
+     - fast
+     - 0.665 / 0.665
+     - 100
+     - 15 % low
+   * - ss_rc_low
+     - slow
+     - 0.665 / 0.665
+     - 100
+     - 15 % low
+   * - ff_rc_high
+     - fast
+     - 0.735 / 0.735
+     - 0
+     - 15 % high
+   * - vdd_low
+     - typical
+     - 0.665 / 0.735
+     - 25
+     - nominal
+   * - vdd_high
+     - typical
+     - 0.735 / 0.665
+     - 25
+     - nominal
+
+Each block's shortest bench was run once at each crossing where time allowed, on schematic transistors on 2026-12-20: the launch bench (``python3 bench/gates.py launch``) and the write bench (``python3 bench/lane.py write``) of commit a0a271a, whose write bench then calibrated on the model's comparator at its 3 LSB target in both signs, the zq bench (``python3 bench/calibration.py``) of the ZQ block as it stands, and the offset bench (``python3 bench/offset.py``) of the widened slicer (commit 0a32015).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - launch: edge and bit moves, errors
+     - write: errors / bits, eye (mV, UI), codes pu / pd
+     - zq: pull_up / pull_down / odt (ohm), worst offset (LSB), error (LSB), misses
+     - offset: worst (mV)
+   * - ss_cold
+     - 0, 0, 0
+     - 0 / 135, 243.0, 0.893, 21 / 22
+     - 34.71 / 34.40 / 48.59, 1.12, 0.78, 0
+     - search failed, see below
+   * - ff_hot_low
+     - 0, 0, 0
+     - 0 / 135, 240.8, 0.890, 8 / 8
+     - 34.60 / 35.12 / 48.44, 0.43, 0.67, 0
+     - 21.42
+   * - ss_rc_low
+     - 0, 0, 0
+     - 0 / 135, 245.4, 0.896, 18 / 17
+     - 34.34 / 34.16 / 48.08, 1.19, 0.17, 0
+     - OFFSET_SS_RC_LOW
+   * - ff_rc_high
+     - 0, 0, 0
+     - 0 / 135, 259.2, 0.878, 9 / 12
+     - 34.38 / 34.06 / 48.13, 0.61, 0.38, 0
+     - not run
+   * - vdd_low
+     - 0, 0, 0
+     - 0 / 135, 269.7, 0.895, 11 / 12
+     - 34.27 / 34.46 / 47.97, 0.51, 0.22, 0
+     - not run
+   * - vdd_high
+     - 0, 0, 0
+     - 0 / 135, 241.2, 0.886, 13 / 13
+     - 34.11 / 33.86 / 47.75, 0.61, 0.60, 0
+     - not run
+
+Every launch, write and zq run met its rows at every crossing. The offset bench failed at ss_cold: one slicer's decisions overlapped from 2.15 to 3.24 mV in the third round (a low decision above a high one), beyond the bench's 1 mV allowance, so the search stopped without a figure. The slicer then leans by about a millivolt on its history at slow devices and 0 °C, which is still open. The delay and model benches and the rest of the offset bench were not run at the crossings, for lack of time. The charge return comparison covers ss_rc_low and ff_rc_high (see Charge return).
+
 Bench times
 -----------
 
@@ -831,13 +988,12 @@ Wall time of each bench run in the clean-clone CI run of commit deca184 on 2026-
 Limitations
 -----------
 
-- No layout exists. Wire loads are estimates (0.15 fF a local net, RC by length on the byte-wide nets); the doubled-wire bench that stands in for layout is not built.
-- The ZQ calibration block (comparator, reference and replicas) is not built. The lane and write benches take their codes from the logic on the model's comparator at its 3 LSB offset target in both signs, and the pull_up, pull_down and odt rows are not judged yet.
-- Slicer mismatch is not simulated: the model draws each slicer's offset from the computed pair sigma, and the slicer_offset row is open.
+- No layout exists. Wire loads are estimates (0.15 fF a local net, RC by length on the byte-wide nets), and the wires bench doubles them in the strobe path, the delay line and the slicers as a stand-in. At ss the delay step at ``wire=2`` is 7.70 ps against the 8 ps limit, and the strobe tree fails at ``wire=3``.
+- The ZQ block draws about 265 µA (reference and preamplifier bias) whenever it is powered, and has no power-down input.
+- The lane, model and wires benches characterise the byte's sixteen slicer offsets at their corner (seeds 1 to 16), which adds about four minutes to each characterisation at ss.
+- The crossed corners are not all run. The offset bench stops at ss_cold, where one slicer's decisions overlap by 1.1 mV, and the delay and model benches have not been run at the crossings.
 - The logic has not been through synthesis, place and route; no timing of it exists.
-- The slicer's charge return takes its delayed clock from on-die R and C, which do not track the input pair, and its benefit at the byte has not been measured in the lane.
-- The ZQ spread flag is set at more than 9 codes, not the 7 of the review, until the zq bench measures the comparator's offset.
-- The crossed corners have not been run.
 - No IBIS views exist yet.
-- A full CI run takes 46 to 49 minutes (clean-clone runs of deca184, c923797 and b85ebaf on 2026-12-20), over the specification's aim of 30 (listed in ``signoff/pending`` as ``ci_time``).
+- A full CI run takes longer than the specification's aim of 30 minutes (listed in ``signoff/pending`` as ``ci_time``).
+- The load slices' DQ inputs in the lane swing from 0 to VDDQ rather than to the POD low level, which overstates their kick on VrefDQ.
 - Each run simulates the bits it counts, so a count of errors proves no error rate; the error rate at 1e-12 is the model's.

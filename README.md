@@ -65,20 +65,37 @@ Every figure below comes from the clean-clone CI run of commit deca184 on 2026-1
 | logic_cases: cases run | 14 (tt, ss and ff models in one run) | | | at least 4 | logic |
 | logic_reset: unknown outputs after reset | 0 (tt, ss and ff models in one run) | | | 0 | logic |
 
+The rows below come from later runs of their own benches on 2026-12-20 (`signoff sim`, named in the datasheet), on the ZQ block, the slicer with its widened pairs and the strobe tree with its stronger buffers.
+
+| Row | tt | ss | ff | Limit | From |
+|---|---|---|---|---|---|
+| pull_up: driver pull-up after ZQ at VDDQ/2 (ohm) | 34.10 | 34.34 | 34.43 | 30.6 to 37.4 | transistors, codes from the logic on the model |
+| pull_down: driver pull-down after ZQ at VDDQ/2 (ohm) | 34.09 | 34.35 | 34.45 | 30.6 to 37.4 | transistors, codes from the logic on the model |
+| odt: read termination after ZQ at VDDQ/2 (ohm) | 47.74 | 48.08 | 48.20 | 43.2 to 52.8 | transistors, codes from the logic on the model |
+| ZQ comparator offset, worst of 32 seeds (LSB at the pin) | 0.55 | 1.50 | 0.31 | at most 3 (project row) | transistors |
+| ZQ pull-up and pull-down error against 240 ohm (LSB) | 0.26 | 0.15 | 0.12 | at most 1.5 (project row) | transistors |
+| slicer_offset: worst of 100 seeds (mV) | 19.17 | 19.20 | 20.86 | at most 25 | transistors |
+| dqs_step_wires: largest step at wire=2, both edges (ps) | 3.74 | 7.70 | 2.68 | at most 8 | transistors |
+| dqs_range_wires: range at wire=2, both edges (UI) | 3.52 | 5.47 | 2.36 | at least 1.25 | transistors |
+| margin_move_wires (stretch): timing margin, wire=2 less wire=1 (ps) | +0.40 | -3.76 | -0.20 | none | model |
+| height_move_wires (stretch): eye height, wire=2 less wire=1 (mV) | +3.01 | +2.14 | +0.99 | none | model |
+
+The rows of the first table come from before those changes, and the next clean-clone run of the sign-off gives them anew.
+
 The codes that the logic found, the sampling margins of each slicer group, the energy split, the strobe path's figures and the times of every bench are in `doc/datasheet.rst`. The read eye below is the lane at tt (`python3 bench/lane.py lane --corner tt`, 2026-12-20, transistors), joined from its three decks; the bathtub is the model bench at ss from the same CI run.
 
 ![read eye at tt](doc/read_eye.png)
 
 ![bathtub at ss](doc/bathtub_ss.png)
 
-Open rows and parts are listed in `signoff/pending`: the ZQ calibration block and the zq bench, the slicer mismatch bench, the doubled-wire bench, the logic's OpenROAD flow, the IBIS tables and the planted faults are not built yet.
+Open rows and parts are listed in `signoff/pending`: the logic's OpenROAD flow, the IBIS tables and the planted faults are not built yet, and the crossed corners are not all run (the offset bench stops at slow devices and 0 °C).
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | `spice/` | leaf blocks and the two levels above them |
-| `bench/` | the lane, write, delay, launch and model benches, the block benches and the measurements they share |
+| `bench/` | the lane, write, delay, launch, zq, offset, wires and model benches, the block benches, the crossings of the corners and the measurements they share |
 | `model/` | the channel's RLGC values and scikit-rf twin, the statistical eye, the bit-level analog side and ZQ model for the logic bench, the training map, and the block parameters of each corner (`model/corners/`, written by `make corners`) |
 | `rtl/` | the training logic, one SystemVerilog module a file |
 | `tb/` | the logic's cocotb bench, its Icarus reset test and the training runner |
