@@ -157,7 +157,7 @@ The lane as first built was read again against the plan, the sign-off runs and t
      - The charge return's delayed clock runs through on-die R and C, which do not track the input pair, and its benefit at the byte is unmeasured.
      - medium
      - A delayed clock from a transistor stage that tracks the input pair, and the in-lane threshold of the far slicers with the charge return on and off.
-     - Not built yet, listed as pending (``neutralisation_review``).
+     - The delayed clock passes a transmission gate whose on-resistance follows the same devices as the drains. ``make charge-return`` measures the in-lane threshold of the far rise and fall slicers with the return on and off at tt, ss, ff, ss with R and C 15 % low and ff with R and C 15 % high, and with it the threshold sits 2.6 to 7.2 mV closer to the ladder's level at every one (schematic transistors, on 2026-12-20, table in the datasheet), so the return stays. The lane and the model take the VrefDQ error at each corner's measured sampling instant.
    * - R19
      - The delay code was chosen open loop from a table measured without the channel, and the lane did not report where the slicers sample.
      - medium

@@ -48,6 +48,12 @@ Rise and fall leaves apart at ss
 Falling edge stepping at the fine-to-coarse wraps
    The first fine stage loaded the rising edge of the line more than the falling one, so at ss each fine code added 4.6 to 5.1 ps to the rise but 1 to 4.7 ps to the fall. The falling edge, which clocks the fall slicers, stepped 14.6 ps at each wrap and the duty error reached 10.6 ps, while the delay bench judged rising edges only. Each fine unit now loads both edges alike and the units are sized to the coarse step. The delay bench takes the step and range as the worst of both edges, and the duty error is 1.83 ps at ss (delay bench, clean-clone CI run of commit deca184 on 2026-12-20).
 
+Strobe tree silent with doubled wires at ss
+   With every wire load doubled at ss, the tree's branch buffers (root 36 fins, half-byte 10, quarter 8) could not swing their routes in a 125 ps half period. The half-byte point swung only 0.18 to 0.67 V, the far rise leaves never toggled, and the wires bench stopped on "the far leaves do not carry one edge per pad edge" (wires bench at ss, schematic transistors). The buffers were sized for twice the estimated wire capacitance (54, 16 and 12 fins, and 3 fins for the leaf's first inverter, which keeps the rise and fall leaves within a picosecond of each other).
+
+Fine-to-coarse wrap over 8 ps with doubled wires
+   With doubled wires the coarse step at ss grows from 39.3 to 43.0 ps while the fine units, whose capacitor stands for plate and wiring together, stay as they are, so each wrap from fine code 7 to the next tap jumped by the growth and the line stepped 8.53 ps rising (``make wires-curve``). Giving the unit nets their own wire term folded the curve instead (14.4 ps). Each unit now carries a 6 aF trim, so that eight fine steps match a coarse step midway between the two wire factors, and the step is 7.70 ps at ss with doubled wires and 5.92 ps without.
+
 Gate close tied to the open phase
    The gate shut on the first strobe fall after gate_open dropped, and gate_open's two edges kept one phase, so only the last quarter of the static preamble gave a working open, and 40 of every 125 ps of channel delay gave none. The close now has its own phase, and the logic trains it in a sweep of its own.
 
@@ -110,6 +116,9 @@ Bench module shadowing the model's zq
 
 Receive
 -------
+
+Slicer offset over its limit
+   The first slicer's 10-fin input pair gives 6.7 mV of offset sigma alone, but with every device's mismatch the offset bench measured 9.1 to 9.4 mV and a worst of 26.9 to 27.1 mV over seeds 1 to 100, against the 25 mV limit (offset bench at tt, ss and ff). Shifting one device at a time showed about 1.0 of an input device's threshold and 0.5 of a latch NMOS's at the input, and under 0.15 from the rest. The input pair went to 16 fins and the latch NMOS pair to 10, with the tail, precharge and charge return capacitors grown to match, and the worst is now 19.2 to 20.9 mV with 6.6 to 6.8 mV of sigma.
 
 Slicer leaned toward its last decision
    In the first hold latch the transistor driven by the held state sat at the bottom of the NAND stack, so the load on the regenerating nodes followed the held bit and every 5 mV input read as 0. The regenerating-node transistor was moved to the bottom of the stack.
