@@ -939,7 +939,7 @@ Each block's shortest bench was run once at each crossing where time allowed, on
      - 34.11 / 33.86 / 47.75, 0.61, 0.60, 0
      - not run
 
-Every launch, write and zq run met its rows at every crossing. The offset bench failed at ss_cold: one slicer's decisions overlapped from 2.15 to 3.24 mV in the third round (a low decision above a high one), beyond the bench's 1 mV allowance, so the search stopped without a figure. The slicer then leans by about a millivolt on its history at slow devices and 0 °C, which is still open. The delay and model benches and the rest of the offset bench were not run at the crossings, for lack of time. The charge return comparison covers ss_rc_low and ff_rc_high (see Charge return).
+Every launch, write and zq run met its rows at every crossing. The offset bench failed at ss_cold: one slicer's decisions overlapped from 2.15 to 3.24 mV in the third round (a low decision above a high one), beyond the bench's 1 mV allowance, so the search stopped without a figure. Its cause has not been found yet: the slicer may lean on its last decision there, or the difference that its pins meet may wander more between cycles. The delay and model benches and the rest of the offset bench were not run at the crossings, for lack of time. The charge return comparison covers ss_rc_low and ff_rc_high (see Charge return).
 
 Bench times
 -----------

@@ -88,7 +88,7 @@ The codes that the logic found, the sampling margins of each slicer group, the e
 
 ![bathtub at ss](doc/bathtub_ss.png)
 
-Open rows and parts are listed in `signoff/pending`: the logic's OpenROAD flow, the IBIS tables and the planted faults are not built yet, and the crossed corners are not all run (the offset bench stops at slow devices and 0 °C).
+Open rows and parts are listed in `signoff/pending`: the logic's OpenROAD flow, the IBIS tables and the planted faults are not built yet, and the crossed corners are not all run (the offset bench stops at slow devices and 0 °C, where one slicer's decisions overlap by 1.1 mV).
 
 ## Layout of the repository
 
