@@ -922,7 +922,7 @@ Each block's shortest bench was run once at each crossing where time allowed, on
      - 0, 0, 0
      - 0 / 135, 245.4, 0.896, 18 / 17
      - 34.34 / 34.16 / 48.08, 1.19, 0.17, 0
-     - OFFSET_SS_RC_LOW
+     - search did not converge, see below
    * - ff_rc_high
      - 0, 0, 0
      - 0 / 135, 259.2, 0.878, 9 / 12
@@ -939,7 +939,7 @@ Each block's shortest bench was run once at each crossing where time allowed, on
      - 34.11 / 33.86 / 47.75, 0.61, 0.60, 0
      - not run
 
-Every launch, write and zq run met its rows at every crossing. The offset bench failed at ss_cold: one slicer's decisions overlapped from 2.15 to 3.24 mV in the third round (a low decision above a high one), beyond the bench's 1 mV allowance, so the search stopped without a figure. Its cause has not been found yet: the slicer may lean on its last decision there, or the difference that its pins meet may wander more between cycles. The delay and model benches and the rest of the offset bench were not run at the crossings, for lack of time. The charge return comparison covers ss_rc_low and ff_rc_high (see Charge return).
+Every launch, write and zq run met its rows at every crossing. The offset bench failed at ss_cold: one slicer's decisions overlapped from 2.15 to 3.24 mV in the third round (a low decision above a high one), beyond the bench's 1 mV allowance, so the search stopped without a figure. Its cause has not been found yet: the slicer may lean on its last decision there, or the difference that its pins meet may wander more between cycles. At ss_rc_low the offset search ended with brackets up to 0.72 mV wide after its five rounds, against its 0.6 mV target, so it gave no figure either. The delay and model benches and the rest of the offset bench were not run at the crossings, for lack of time. The charge return comparison covers ss_rc_low and ff_rc_high (see Charge return).
 
 Bench times
 -----------

@@ -80,7 +80,7 @@ The rows below come from later runs of their own benches on 2026-12-20 (`signoff
 | margin_move_wires (stretch): timing margin, wire=2 less wire=1 (ps) | +0.40 | -3.76 | -0.20 | none | model |
 | height_move_wires (stretch): eye height, wire=2 less wire=1 (mV) | +3.01 | +2.14 | +0.99 | none | model |
 
-The rows of the first table come from before those changes, and the next clean-clone run of the sign-off gives them anew.
+The rows of the first table come from before those changes. On the present design the lane at ss (`signoff sim`, 2026-12-20, transistors) read 0 errors in 128 bits with an eye of 242.8 mV and 0.899 UI, 0.79 % from the model, on the codes trained with the ZQ comparator's measured offset (1.50 LSB worst), and the logic bench passed its 14 cases on the regenerated `model/corners/` (training 7.87, 7.47 and 8.57 µs at tt, ss and ff).
 
 The codes that the logic found, the sampling margins of each slicer group, the energy split, the strobe path's figures and the times of every bench are in `doc/datasheet.rst`. The read eye below is the lane at tt (`python3 bench/lane.py lane --corner tt`, 2026-12-20, transistors), joined from its three decks; the bathtub is the model bench at ss from the same CI run.
 
