@@ -49,7 +49,8 @@ OPTIONS = ".option klu\n"
 # threshold falls, and one more at each end. Two rounds of three levels then space
 # the levels 0.4 mV apart in the middle, and the wide outer brackets take one round
 # more. The pin difference a level meets wanders by about 0.3 mV with the kicks of
-# the cycles before it, so the search stops at 0.6 mV, which it reliably reaches.
+# the cycles before it, so the search stops at 0.6 mV. It reached that at tt, ss and ff,
+# but at ss with R and C 15 % low five rounds left brackets up to 0.72 mV wide.
 SPAN = 44.8e-3
 CORE = 19.2e-3
 FIRST_LEVELS = 9
