@@ -226,7 +226,7 @@ After reset, or on CONTROL bit 0, the sequencer runs:
 7. Bit slip: each bit's rotation of 0 to 7 UI against the training pattern's known seed.
 8. Verify: reads with the trained codes.
 
-Every step has a time-out and a status bit. Once trained, short ZQ runs at the programmed interval: it tracks the codes one step per swapped pair with 2-cycle compares, and the new codes are applied between bursts. The training time is the logic's cycle count from reset to trained at 2 ns a cycle: 8.09, 7.56 and 8.48 µs at tt, ss and ff in the model bench of the clean-clone CI run of commit deca184 on 2026-12-20, which trains on the block parameters it measured at its corner (the worse of the two comparator signs), and 8.09, 7.56 and 8.48 µs in the logic bench's cases train_tt, train_ss and train_ff of the same run, which train on ``model/corners/`` (written by ``make corners`` from transistor runs), against the 20 µs limit. At tt the steps took 44 (ZQ), 754 (gate open and close), 353 (coarse DQS), 2049 (VrefDQ), 814 (centring) and 28 (slip) core cycles (logic bench, ``train_tt``, same run); the VrefDQ sweep is half of it, with 20 ns of settling at each of its codes.
+Every step has a time-out and a status bit. Once trained, short ZQ runs at the programmed interval: it tracks the codes one step per swapped pair with 2-cycle compares, and the new codes are applied between bursts. The training time is the logic's cycle count from reset to trained at 2 ns a cycle: 7.87, 7.47 and 8.57 µs at tt, ss and ff in the model bench of the clean-clone CI run of commit e87b411 on 2026-12-20, which trains on the block parameters it measured at its corner (the worse of the two comparator signs at the 3 LSB target), and 7.87, 7.47 and 8.57 µs in the logic bench's cases train_tt, train_ss and train_ff of the same run, which train on ``model/corners/`` (written by ``make corners`` from transistor runs), against the 20 µs limit. At tt the steps took 44 (ZQ), 754 (gate open and close), 353 (coarse DQS), 2049 (VrefDQ), 814 (centring) and 28 (slip) core cycles (logic bench, ``train_tt``, clean-clone CI run of commit deca184, before the slicer's offsets were measured); the VrefDQ sweep is half of it, with 20 ns of settling at each of its codes.
 
 ZQ calibration
 --------------
@@ -313,7 +313,7 @@ The rounding rule matters most at ff, where the 240 ohm point sits at code 5 and
 Results
 -------
 
-The table holds every row of the specification and of the project's own configuration that is built, at tt, ss and ff, from the clean-clone CI run of commit deca184 on 2026-12-20. "Transistors" means schematic transistors; "model" means the statistical model on block parameters from transistor runs at the same corner; "logic" means the cocotb bench of the SystemVerilog. The lane and write benches run on the codes that the logic finds on the model of their corner, with the model's ZQ comparator at its 3 LSB offset target in both signs, the worse of the two kept.
+The table holds every row of the specification and of the project's own configuration that is built, at tt, ss and ff, from the clean-clone CI run of commit e87b411 on 2026-12-20. "Transistors" means schematic transistors; "model" means the statistical model on block parameters from transistor runs at the same corner; "logic" means the cocotb bench of the SystemVerilog. The lane and write benches run on the codes that the logic finds on the model of their corner, with the ZQ comparator's worst measured seed of each sign, the worse of the two calibrations kept.
 
 .. list-table::
    :header-rows: 1
@@ -337,51 +337,51 @@ The table holds every row of the specification and of the project's own configur
      - 0 errors, at least 127 bits
      - transistors
    * - eye_height: read eye height at the slicer input (mV)
-     - 256.6
-     - 243.3
-     - 271.5
+     - 256.0
+     - 242.8
+     - 271.4
      - at least 120
      - transistors
    * - eye_width: read eye width at the slicer input (UI)
-     - 0.907
-     - 0.903
-     - 0.905
+     - 0.891
+     - 0.899
+     - 0.888
      - at least 0.55
      - transistors
    * - read_energy: read energy per bit (pJ)
-     - 0.487
-     - 0.438
-     - 0.536
+     - 0.489
+     - 0.439
+     - 0.537
      - at most 1.0, at tt
      - transistors
    * - dqs_step: largest DQS delay step, both edges (ps)
-     - 3.50
-     - 5.76
-     - 2.69
+     - 3.57
+     - 5.92
+     - 2.73
      - at most 8
      - transistors
    * - dqs_range: DQS delay range, both edges (UI)
      - 3.24
      - 5.00
-     - 2.18
+     - 2.19
      - at least 1.25
      - transistors
    * - training_time: training on the model (us)
-     - 8.09
-     - 7.56
-     - 8.48
+     - 7.87
+     - 7.47
+     - 8.57
      - at most 20
      - logic on the model
    * - timing_margin: timing margin at 1e-12 (ps)
-     - 59.1
-     - 54.9
-     - 60.9
+     - 55.6
+     - 50.1
+     - 56.8
      - at least 0
      - model
    * - model_agreement: model eye height against the transistors' (%)
-     - 0.12
-     - 0.60
-     - 0.26
+     - 0.32
+     - 0.79
+     - 0.20
      - at most 20
      - model and transistors
    * - short_zq (stretch): short ZQ after a 50 °C step (ns)
@@ -397,21 +397,21 @@ The table holds every row of the specification and of the project's own configur
      - 0
      - transistors
    * - nibble_setup / nibble_hold: rx_data around rx_clk (ps)
-     - 79.2 / 154.2
-     - 59.9 / 167.4
-     - 91.1 / 147.4
+     - 96.0 / 154.4
+     - 87.4 / 167.7
+     - 100.4 / 147.3
      - at least 15
      - transistors
    * - demux_setup / demux_hold: demultiplexer latch margin (ps)
-     - 85.7 / 138.7
-     - 61.5 / 142.8
-     - 98.7 / 134.8
+     - 101.8 / 122.0
+     - 89.8 / 115.3
+     - 107.7 / 125.7
      - at least 20
      - transistors
    * - delay_table: taps and fine steps against the full sweep (ps)
-     - 0.25
-     - 0.43
-     - 0.20
+     - 0.26
+     - 0.42
+     - 0.23
      - at most 2
      - transistors
    * - gate_burst: bad bursts through the trained gate
@@ -432,6 +432,66 @@ The table holds every row of the specification and of the project's own configur
      - 0 / 0
      - 0 / 0
      - transistors
+   * - pull_up: driver pull-up after ZQ at VDDQ/2 (ohm)
+     - 34.10
+     - 34.34
+     - 34.43
+     - 30.6 to 37.4
+     - transistors
+   * - pull_down: driver pull-down after ZQ at VDDQ/2 (ohm)
+     - 34.09
+     - 34.35
+     - 34.45
+     - 30.6 to 37.4
+     - transistors
+   * - odt: read termination after ZQ at VDDQ/2 (ohm)
+     - 47.74
+     - 48.08
+     - 48.20
+     - 43.2 to 52.8
+     - transistors
+   * - zq_offset / zq_error: ZQ comparator's worst offset and the codes' error (LSB)
+     - 0.55 / 0.26
+     - 1.50 / 0.15
+     - 0.31 / 0.12
+     - at most 3 / 1.5
+     - transistors
+   * - zq_misses / zq_compare: block decisions missed, compare time (ns)
+     - 0 / 2.05
+     - 0 / 2.07
+     - 0 / 2.04
+     - 0 / at most 4
+     - transistors
+   * - slicer_offset: worst slicer offset over 100 seeds (mV)
+     - 19.17
+     - 19.20
+     - 20.86
+     - at most 25
+     - transistors
+   * - dqs_step_wires: largest DQS delay step at wire=2, both edges (ps)
+     - 3.74
+     - 7.70
+     - 2.68
+     - at most 8
+     - transistors
+   * - dqs_range_wires: DQS delay range at wire=2, both edges (UI)
+     - 3.52
+     - 5.47
+     - 2.36
+     - at least 1.25
+     - transistors
+   * - margin_move_wires (stretch): timing margin, wire=2 less wire=1 (ps)
+     - -0.23
+     - -5.50
+     - +0.46
+     - none
+     - model
+   * - height_move_wires (stretch): eye height, wire=2 less wire=1 (mV)
+     - +1.03
+     - +0.47
+     - +1.24
+     - none
+     - model
    * - logic_bench: failed cases
      - 0
      - (one run)
@@ -456,7 +516,7 @@ Rows still open are in ``signoff/pending``: pull_up, pull_down and odt (the zq b
 Codes and margins of the lane
 -----------------------------
 
-The lane prints the codes that the logic trained on the model of its corner and the figures below (the clean-clone CI run of commit deca184 on 2026-12-20, schematic transistors).
+The lane prints the codes that the logic trained on the model of its corner and the figures below (the clean-clone CI run of commit e87b411 on 2026-12-20, schematic transistors).
 
 .. list-table::
    :header-rows: 1
@@ -465,18 +525,22 @@ The lane prints the codes that the logic trained on the model of its corner and 
      - tt
      - ss
      - ff
-   * - ZQ pull-up / pull-down code (worse of ±3 LSB)
-     - 12 / 13
+   * - ZQ pull-up / pull-down code (worse of the two worst comparator seeds)
+     - 12 / 12
      - 26 / 25
-     - 5 / 6
+     - 5 / 5
+   * - ZQ comparator offset, worst of 32 seeds (LSB)
+     - 0.55
+     - 1.50
+     - 0.31
    * - VrefDQ code
-     - 34
-     - 34
-     - 34
+     - 33
+     - 33
+     - 33
    * - DQS delay code
-     - 28
-     - 22
-     - 70
+     - 32
+     - 27
+     - 73
    * - gate open: tx_clk rises after the command / phase
      - 3 / 0
      - 3 / 0
@@ -494,33 +558,33 @@ The lane prints the codes that the logic trained on the model of its corner and 
      - 0
      - 0
    * - training cycles
-     - 4044
-     - 3780
-     - 4242
+     - 3934
+     - 3736
+     - 4286
    * - rise slicers: left / right sampling margin (ps)
-     - 54.9 / 58.8
-     - 54.9 / 60.1
-     - 55.9 / 57.6
+     - 49.9 / 62.4
+     - 53.6 / 60.8
+     - 51.8 / 60.3
    * - fall slicers: left / right sampling margin (ps)
-     - 56.8 / 58.2
-     - 53.6 / 59.7
-     - 58.2 / 56.8
+     - 51.9 / 61.4
+     - 52.0 / 60.9
+     - 53.8 / 59.3
    * - model eye height without random noise (mV)
      - 256.9
      - 244.8
      - 270.8
    * - strobe insertion, DQS pads to the far slicer clock (ps)
-     - 307.9
-     - 431.4
-     - 310.0
+     - 303.8
+     - 429.2
+     - 306.8
    * - strobe arrival spread over the 16 slicer clocks (ps)
-     - 0.34
-     - 0.61
-     - 0.43
+     - 0.26
+     - 1.09
+     - 0.14
    * - VrefDQ ripple at the far slice, peak to peak / at the decisions (mV)
-     - 10.2 / 1.92
-     - 6.9 / 1.16
-     - 15.2 / 1.71
+     - 11.6 / 7.01
+     - 8.6 / 5.43
+     - 14.5 / 10.16
 
 The lane's sampling margins are the time from each slicer group's sampling instant to the nearest crossing of DQ through that slicer's own threshold, over the bits it samples, on the left and on the right.
 
@@ -544,7 +608,7 @@ The bathtub is the model bench at ss, and the training map shows the read path's
 Energy
 ------
 
-The energy per read bit counts the slice whole and divides the shared parts over the eight bits of the byte. From the lane in the clean-clone CI run of commit deca184 on 2026-12-20, schematic transistors; the row read_energy holds the total at tt.
+The energy per read bit counts the slice whole and divides the shared parts over the eight bits of the byte. From the lane in the clean-clone CI run of commit e87b411 on 2026-12-20, schematic transistors; the row read_energy holds the total at tt.
 
 .. list-table::
    :header-rows: 1
@@ -562,13 +626,13 @@ The energy per read bit counts the slice whole and divides the shared parts over
      - 0.6687
      - 0.8248
    * - strobe path and read dividers (over 8 bits)
-     - 0.1552
-     - 0.1497
-     - 0.1625
+     - 0.1633
+     - 0.1575
+     - 0.1726
    * - slicers and demultiplexers
-     - 0.0028
-     - 0.0025
      - 0.0032
+     - 0.0029
+     - 0.0037
    * - VrefDQ ladder (over 8 bits)
      - 0.0122
      - 0.0095
@@ -578,9 +642,9 @@ The energy per read bit counts the slice whole and divides the shared parts over
      - 0.0034
      - 0.0049
    * - total per read bit
-     - 0.4874
-     - 0.4380
-     - 0.5355
+     - 0.4889
+     - 0.4393
+     - 0.5373
 
 What the lane simulates
 -----------------------
@@ -944,7 +1008,7 @@ Every launch, write and zq run met its rows at every crossing. The offset bench 
 Bench times
 -----------
 
-Wall time of each bench run in the clean-clone CI run of commit deca184 on 2026-12-20, from the first to the last file of its run folder. The sign-off ran three bench runs at once on the 8-core machine (``SIGNOFF_JOBS``), A lane run keeps about three ngspice processes busy. The logic bench runs once, with no corner. Every run stayed under half of its bench's ``minutes``.
+Wall time of each bench run in the clean-clone CI run of commit e87b411 on 2026-12-20, from the first to the last file of its run folder. The sign-off ran three bench runs at once on the 8-core machine (``SIGNOFF_JOBS``). The logic bench runs once, with no corner.
 
 .. list-table::
    :header-rows: 1
@@ -955,32 +1019,47 @@ Wall time of each bench run in the clean-clone CI run of commit deca184 on 2026-
      - ff (min)
      - minutes
    * - lane
-     - 17.8
-     - 16.8
-     - 18.1
+     - 17.3
+     - 16.7
+     - 21.4
      - 60
    * - write
-     - 7.1
-     - 7.5
-     - 7.8
+     - 8.5
+     - 6.8
+     - 11.9
      - 30
    * - delay
-     - 7.6
-     - 7.9
-     - 7.7
+     - 6.4
+     - 5.5
+     - 5.6
      - 30
    * - launch
-     - 1.9
-     - 1.9
-     - 1.8
+     - 2.0
+     - 2.2
+     - 2.0
      - 10
    * - model
-     - 4.5
-     - 4.5
-     - 4.1
+     - 5.2
+     - 5.0
+     - 4.8
+     - 30
+   * - wires
+     - 6.7
+     - 8.7
+     - 8.9
+     - 40
+   * - offset
+     - 6.5
+     - 7.1
+     - 8.1
+     - 40
+   * - zq
+     - 3.5
+     - 2.5
+     - 7.8
      - 30
    * - logic
-     - 6.1
+     - 6.0
      - —
      - —
      - 25

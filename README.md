@@ -35,54 +35,47 @@ make lane      # the read lane at tt: blocks, training on the model, then the tr
 
 `make lane` prints every figure of the lane to the terminal, and leaves the deck, the logs and `spec/table.md` with the figures against their limits in `build/signoff/nisdq.sim.lane/`. `CORNER=ss make lane` runs another corner (about 20 minutes at ss). `make write`, `make model` and `make logic` run the other benches the same way, each into its own `build/signoff/nisdq.sim.NAME/`. The times are wall times on the 8-core machine with a few other runs beside them, from `python3 bench/lane.py lane --corner tt` and `--corner ss` and `python3 -m pytest -q tests` on 2026-12-20; each bench's time in the sign-off, where three bench runs share the machine, is in the datasheet.
 
-`make check` runs the short tests, prints `signoff/pending` and runs the whole sign-off (every bench at tt, ss and ff); it took 46 minutes in the clean-clone CI run of commit deca184 on 2026-12-20. Its report is `build/signoff/nisdq/report.json`, with each bench's logs beside it. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`. `make plots` redraws the channel loss, the bathtub at ss and the training map in `doc/` (about 6 minutes), and each lane run writes its `read_eye.png` into its run folder, and `make gate-sweep` runs the gate over 500 ps of channel delay at ss (about 25 minutes). CI runs `.ci/run`, which installs what the project uses and calls `make check`.
+`make check` runs the short tests, prints `signoff/pending` and runs the whole sign-off (every bench at tt, ss and ff); it took 67 minutes in the clean-clone CI run of commit e87b411 on 2026-12-20. Its report is `build/signoff/nisdq/report.json`, with each bench's logs beside it. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`. `make plots` redraws the channel loss, the bathtub at ss and the training map in `doc/` (about 6 minutes), and each lane run writes its `read_eye.png` into its run folder, and `make gate-sweep` runs the gate over 500 ps of channel delay at ss (about 25 minutes). CI runs `.ci/run`, which installs what the project uses and calls `make check`.
 
 ## Results
 
-Every figure below comes from the clean-clone CI run of commit deca184 on 2026-12-20 (`make check`: the sign-off with every bench at tt, ss and ff). "Transistors" means schematic transistors of the whole lane or block at that corner; "model" means the statistical model on block parameters that the same bench measured on transistors at that corner; "logic" means the cocotb bench of the SystemVerilog on the model. The lane and write benches run on the codes that the logic trained on the model of their corner. Each run simulates the bits it counts, so a count of errors proves no error rate.
+Every figure below comes from the clean-clone CI run of commit e87b411 on 2026-12-20 (`make check`: the sign-off with every bench at tt, ss and ff). "Transistors" means schematic transistors of the whole lane or block at that corner; "model" means the statistical model on block parameters that the same bench measured on transistors at that corner; "logic" means the cocotb bench of the SystemVerilog on the model. The lane and write benches run on the codes that the logic trained on the model of their corner, with the ZQ comparator's worst measured seed of each sign. Each run simulates the bits it counts, so a count of errors proves no error rate.
 
 | Row | tt | ss | ff | Limit | From |
 |---|---|---|---|---|---|
 | prbs_read: PRBS7 read, errors / bits | 0 / 128 | 0 / 128 | 0 / 128 | 0 errors, at least 127 bits | transistors |
 | prbs_write: PRBS7 written, errors / bits | 0 / 135 | 0 / 134 | 0 / 135 | 0 errors, at least 127 bits | transistors |
-| eye_height: read eye height at the slicer input (mV) | 256.6 | 243.3 | 271.5 | at least 120 | transistors |
-| eye_width: read eye width at the slicer input (UI) | 0.907 | 0.903 | 0.905 | at least 0.55 | transistors |
-| read_energy: read energy per bit (pJ) | 0.487 | 0.438 | 0.536 | at most 1.0, at tt | transistors |
-| dqs_step: largest DQS delay step, both edges (ps) | 3.50 | 5.76 | 2.69 | at most 8 | transistors |
-| dqs_range: DQS delay range, both edges (UI) | 3.24 | 5.00 | 2.18 | at least 1.25 | transistors |
-| training_time: training on the model (us) | 8.09 | 7.56 | 8.48 | at most 20 | logic on the model |
-| timing_margin: timing margin at 1e-12 (ps) | 59.1 | 54.9 | 60.9 | at least 0 | model |
-| model_agreement: model eye height against the transistors' (%) | 0.12 | 0.60 | 0.26 | at most 20 | model and transistors |
+| eye_height: read eye height at the slicer input (mV) | 256.0 | 242.8 | 271.4 | at least 120 | transistors |
+| eye_width: read eye width at the slicer input (UI) | 0.891 | 0.899 | 0.888 | at least 0.55 | transistors |
+| read_energy: read energy per bit (pJ) | 0.489 | 0.439 | 0.537 | at most 1.0, at tt | transistors |
+| dqs_step: largest DQS delay step, both edges (ps) | 3.57 | 5.92 | 2.73 | at most 8 | transistors |
+| dqs_range: DQS delay range, both edges (UI) | 3.24 | 5.00 | 2.19 | at least 1.25 | transistors |
+| training_time: training on the model (us) | 7.87 | 7.47 | 8.57 | at most 20 | logic on the model |
+| timing_margin: timing margin at 1e-12 (ps) | 55.6 | 50.1 | 56.8 | at least 0 | model |
+| model_agreement: model eye height against the transistors' (%) | 0.32 | 0.79 | 0.20 | at most 20 | model and transistors |
 | short_zq (stretch): short ZQ after a 50 °C step (ns) | 54 | 54 | 42 | at most 200 | model |
 | last_nibble: errors in the postamble-captured nibble | 0 | 0 | 0 | 0 | transistors |
-| nibble_setup / nibble_hold: rx_data around rx_clk (ps) | 79.2 / 154.2 | 59.9 / 167.4 | 91.1 / 147.4 | at least 15 | transistors |
-| demux_setup / demux_hold: demultiplexer latch margin (ps) | 85.7 / 138.7 | 61.5 / 142.8 | 98.7 / 134.8 | at least 20 | transistors |
-| delay_table: taps and fine steps against the full sweep (ps) | 0.25 | 0.43 | 0.20 | at most 2 | transistors |
+| nibble_setup / nibble_hold: rx_data around rx_clk (ps) | 96.0 / 154.4 | 87.4 / 167.7 | 100.4 / 147.3 | at least 15 | transistors |
+| demux_setup / demux_hold: demultiplexer latch margin (ps) | 101.8 / 122.0 | 89.8 / 115.3 | 107.7 / 125.7 | at least 20 | transistors |
+| delay_table: taps and fine steps against the full sweep (ps) | 0.26 | 0.42 | 0.23 | at most 2 | transistors |
 | gate_burst: bad bursts through the trained gate | 0 | 0 | 0 | 0 | transistors |
 | gate_launch: strobe edges moved, gate_open at 40 and 150 ps | 0 | 0 | 0 | 0 | transistors |
 | tx_launch / tx_launch_bits: UI moved and bit errors, tx_data at 40 and 150 ps | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | transistors |
+| pull_up: driver pull-up after ZQ at VDDQ/2 (ohm) | 34.10 | 34.34 | 34.43 | 30.6 to 37.4 | transistors |
+| pull_down: driver pull-down after ZQ at VDDQ/2 (ohm) | 34.09 | 34.35 | 34.45 | 30.6 to 37.4 | transistors |
+| odt: read termination after ZQ at VDDQ/2 (ohm) | 47.74 | 48.08 | 48.20 | 43.2 to 52.8 | transistors |
+| zq_offset / zq_error: ZQ comparator's worst offset and the codes' error (LSB) | 0.55 / 0.26 | 1.50 / 0.15 | 0.31 / 0.12 | at most 3 / 1.5 | transistors |
+| zq_misses / zq_compare: block decisions missed, compare time (ns) | 0 / 2.05 | 0 / 2.07 | 0 / 2.04 | 0 / at most 4 | transistors |
+| slicer_offset: worst slicer offset over 100 seeds (mV) | 19.17 | 19.20 | 20.86 | at most 25 | transistors |
+| dqs_step_wires: largest DQS delay step at wire=2, both edges (ps) | 3.74 | 7.70 | 2.68 | at most 8 | transistors |
+| dqs_range_wires: DQS delay range at wire=2, both edges (UI) | 3.52 | 5.47 | 2.36 | at least 1.25 | transistors |
+| margin_move_wires (stretch): timing margin, wire=2 less wire=1 (ps) | -0.23 | -5.50 | +0.46 | none | model |
+| height_move_wires (stretch): eye height, wire=2 less wire=1 (mV) | +1.03 | +0.47 | +1.24 | none | model |
 | logic_bench: failed cases | 0 (tt, ss and ff models in one run) | | | 0 | logic |
 | logic_cases: cases run | 14 (tt, ss and ff models in one run) | | | at least 4 | logic |
 | logic_reset: unknown outputs after reset | 0 (tt, ss and ff models in one run) | | | 0 | logic |
 
-The rows below come from later runs of their own benches on 2026-12-20 (`signoff sim`, named in the datasheet), on the ZQ block, the slicer with its widened pairs and the strobe tree with its stronger buffers.
-
-| Row | tt | ss | ff | Limit | From |
-|---|---|---|---|---|---|
-| pull_up: driver pull-up after ZQ at VDDQ/2 (ohm) | 34.10 | 34.34 | 34.43 | 30.6 to 37.4 | transistors, codes from the logic on the model |
-| pull_down: driver pull-down after ZQ at VDDQ/2 (ohm) | 34.09 | 34.35 | 34.45 | 30.6 to 37.4 | transistors, codes from the logic on the model |
-| odt: read termination after ZQ at VDDQ/2 (ohm) | 47.74 | 48.08 | 48.20 | 43.2 to 52.8 | transistors, codes from the logic on the model |
-| ZQ comparator offset, worst of 32 seeds (LSB at the pin) | 0.55 | 1.50 | 0.31 | at most 3 (project row) | transistors |
-| ZQ pull-up and pull-down error against 240 ohm (LSB) | 0.26 | 0.15 | 0.12 | at most 1.5 (project row) | transistors |
-| slicer_offset: worst of 100 seeds (mV) | 19.17 | 19.20 | 20.86 | at most 25 | transistors |
-| dqs_step_wires: largest step at wire=2, both edges (ps) | 3.74 | 7.70 | 2.68 | at most 8 | transistors |
-| dqs_range_wires: range at wire=2, both edges (UI) | 3.52 | 5.47 | 2.36 | at least 1.25 | transistors |
-| margin_move_wires (stretch): timing margin, wire=2 less wire=1 (ps) | +0.40 | -3.76 | -0.20 | none | model |
-| height_move_wires (stretch): eye height, wire=2 less wire=1 (mV) | +3.01 | +2.14 | +0.99 | none | model |
-
-The rows of the first table come from before those changes. On the present design the lane at ss (`signoff sim`, 2026-12-20, transistors) read 0 errors in 128 bits with an eye of 242.8 mV and 0.899 UI, 0.79 % from the model, on the codes trained with the ZQ comparator's measured offset (1.50 LSB worst), and the logic bench passed its 14 cases on the regenerated `model/corners/` (training 7.87, 7.47 and 8.57 µs at tt, ss and ff).
-
-The codes that the logic found, the sampling margins of each slicer group, the energy split, the strobe path's figures and the times of every bench are in `doc/datasheet.rst`. The read eye below is the lane at tt (`python3 bench/lane.py lane --corner tt`, 2026-12-20, transistors), joined from its three decks; the bathtub is the model bench at ss from the same CI run.
+The codes that the logic found, the sampling margins of each slicer group, the energy split, the strobe path's figures and the times of every bench are in `doc/datasheet.rst`. The read eye below is the lane at tt (`python3 bench/lane.py lane --corner tt`, 2026-12-20, transistors), joined from its three decks, and the bathtub is the model bench at ss of the clean-clone CI run of commit deca184; both were drawn before the slicer's pairs were widened and its offsets measured.
 
 ![read eye at tt](doc/read_eye.png)
 
