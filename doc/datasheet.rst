@@ -595,7 +595,7 @@ The model
 
 - a bit error ratio of 1e-12;
 - random jitter of 1 ps rms on the DRAM's DQ edges, on its DQS edges and on the strobe path, 1.73 ps rms together, Gaussian on the sampling phase and counted per transition;
-- the slicer's input noise from its S-curve: 1.91, 1.99 and 1.88 mV rms at tt, ss and ff.
+- the slicer's input noise from its S-curve, which the model bench prints as ``noise_mv_rms`` (1.91, 1.99 and 1.88 mV rms at tt, ss and ff in the CI run of deca184, on the 10-fin slicer).
 
 The timing margin is what is left of the eye width at 1e-12 after each slicer's threshold error, one full delay step, the duty error, the aperture and the tree skew, for the worst slicer of the byte. Short ZQ is the tracking loop's time after a 50 °C step, from the leg tables at the two temperatures and 2-cycle compares. For the comparison with the transistors the model's eye is taken without random noise over the same bits and neighbour seeds as the lane, and ``model_eye_error_pct`` is the difference in eye height.
 
@@ -603,7 +603,7 @@ The timing margin is what is left of the eye width at 1e-12 after each slicer's 
 
 .. image:: training_map_ss.png
 
-The bathtub is the model bench at ss, and the training map shows the read path's pass and fail over VrefDQ and DQS codes at the trained gate, with the logic's sweeps drawn on it, from the same run (drawn as ``make plots`` draws them).
+The bathtub is the model bench at ss, and the training map shows the read path's pass and fail over VrefDQ and DQS codes at the trained gate, with the logic's sweeps drawn on it, both from the model bench of the clean-clone CI run of commit deca184 (drawn as ``make plots`` draws them), before the slicer's pairs were widened and its offsets measured.
 
 Energy
 ------
@@ -883,7 +883,7 @@ ASAP7 gets no analog layout here, so the wires bench (``bench/wires.py``) stands
      - 3.33
      - 0.40
 
-At ss the step at wire=2 sits 0.3 ps under its limit, and it is the wrap from fine code 7 to the next tap that sets it. The coarse step grows by about a tenth with doubled wires, while the fine units, whose capacitor stands for plate and wiring together, stay as they are. Giving the unit nets their own 0.15 fF times ``wire`` instead leaves the line unchanged at ``wire=1`` but doubles each unit at ``wire=2``, and the curve then folds back at every wrap (14.5 ps rising and 15.2 ps falling at ss, 7.3 and 7.6 ps at ff). So the units keep their form, and a 6 aF trim beside each makes it about 4 % heavier, so that eight fine steps match a coarse step midway between the two wire factors. The wraps then come out a little short at ``wire=1`` and a little long at ``wire=2``. ``make wires-curve`` sweeps the line alone over all 128 codes at ss and ff for both wire factors and both unit forms (``doc/delay_line_wires.png``).
+In the clean-clone CI run of commit e87b411 on 2026-12-20, on the widened slicer, the steps and ranges were the same and the moves were -0.23, -5.50 and +0.46 ps of margin and +1.03, +0.47 and +1.24 mV of height at tt, ss and ff. At ss the step at wire=2 sits 0.3 ps under its limit, and it is the wrap from fine code 7 to the next tap that sets it. The coarse step grows by about a tenth with doubled wires, while the fine units, whose capacitor stands for plate and wiring together, stay as they are. Giving the unit nets their own 0.15 fF times ``wire`` instead leaves the line unchanged at ``wire=1`` but doubles each unit at ``wire=2``, and the curve then folds back at every wrap (14.5 ps rising and 15.2 ps falling at ss, 7.3 and 7.6 ps at ff). So the units keep their form, and a 6 aF trim beside each makes it about 4 % heavier, so that eight fine steps match a coarse step midway between the two wire factors. The wraps then come out a little short at ``wire=1`` and a little long at ``wire=2``. ``make wires-curve`` sweeps the line alone over all 128 codes at ss and ff for both wire factors and both unit forms (``doc/delay_line_wires.png``).
 
 .. list-table:: The delay line alone, full sweeps (schematic transistors, ``make wires-curve`` of commit 5ec2e63, 2026-12-20)
    :header-rows: 1
