@@ -595,7 +595,7 @@ The model
 
 - a bit error ratio of 1e-12;
 - random jitter of 1 ps rms on the DRAM's DQ edges, on its DQS edges and on the strobe path, 1.73 ps rms together, Gaussian on the sampling phase and counted per transition;
-- the slicer's input noise from its S-curve, which the model bench prints as ``noise_mv_rms`` (1.91, 1.99 and 1.88 mV rms at tt, ss and ff in the CI run of deca184, on the 10-fin slicer).
+- the slicer's input noise from its S-curve, which the model bench prints as ``noise_mv_rms``: 1.42, 1.47 and 1.50 mV rms at tt, ss and ff in the clean-clone CI run of commit e87b411 on 2026-12-20.
 
 The timing margin is what is left of the eye width at 1e-12 after each slicer's threshold error, one full delay step, the duty error, the aperture and the tree skew, for the worst slicer of the byte. Short ZQ is the tracking loop's time after a 50 °C step, from the leg tables at the two temperatures and 2-cycle compares. For the comparison with the transistors the model's eye is taken without random noise over the same bits and neighbour seeds as the lane, and ``model_eye_error_pct`` is the difference in eye height.
 
