@@ -48,18 +48,6 @@ def _number(params, *keys):
     return float(value)
 
 
-def _table(params, count, *keys):
-    value = params
-    for depth, key in enumerate(keys):
-        if not isinstance(value, dict) or key not in value:
-            raise KeyError(f"parameter {'.'.join(keys[:depth + 1])} is missing")
-        value = value[key]
-    array = np.asarray(value, dtype=float)
-    if array.shape != (count,) or not np.all(np.isfinite(array)):
-        raise ValueError(f"parameter {'.'.join(keys)} must hold {count} finite numbers")
-    return array
-
-
 def _matrix(params, shape, *keys):
     value = params
     for depth, key in enumerate(keys):
@@ -73,6 +61,10 @@ def _matrix(params, shape, *keys):
     if array.shape != shape or not np.all(np.isfinite(array)):
         raise ValueError(f"parameter {'.'.join(keys)} must be {' x '.join(map(str, shape))} finite numbers")
     return array
+
+
+def _table(params, count, *keys):
+    return _matrix(params, (count,), *keys)
 
 
 class Strobe:
