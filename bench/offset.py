@@ -49,8 +49,11 @@ OPTIONS = ".option klu\n"
 # threshold falls, and one more at each end. Two rounds of three levels then space
 # the levels 0.4 mV apart in the middle, and the wide outer brackets take one round
 # more. The pin difference a level meets wanders by about 0.3 mV with the kicks of
-# the cycles before it, so the search stops at 0.6 mV. It reached that at tt, ss and ff,
-# but at ss with R and C 15 % low five rounds left brackets up to 0.72 mV wide.
+# the cycles before it, so the search stops at 0.6 mV. At the slow crossings a
+# slicer's decisions can disagree over a band of up to 0.73 mV around its threshold
+# (ss with R and C 15 % low), where more rounds only find the band again; a bracket
+# whose decisions overlap by no more than OVERLAP is resolved, its midpoint the
+# middle of the band.
 SPAN = 44.8e-3
 CORE = 19.2e-3
 FIRST_LEVELS = 9
@@ -140,8 +143,8 @@ def search(decide, count, rounds=ROUNDS, resolution=RESOLUTION):
     DECIDE(round, levels) takes a (COUNT, n) array of input differences to try
     and returns the differences met at the slicer pins and the decisions
     (True for high), both of that shape. The search stops once every bracket
-    is at most RESOLUTION wide, and the result is the midpoint of the final
-    bracket of each slicer.
+    is at most RESOLUTION wide or its decisions overlap (by no more than
+    OVERLAP), and the result is the midpoint of the final bracket of each slicer.
     """
     if count < 1 or rounds < 1:
         raise ValueError("a search needs one slicer and one round or more")
@@ -163,11 +166,12 @@ def search(decide, count, rounds=ROUNDS, resolution=RESOLUTION):
                 brackets.append(bracket(tried[index], np.array(decided[index], dtype=bool)))
             except SearchError as error:
                 raise SearchError(f"slicer {index}, round {number}: {error}") from error
+        # negative where the decisions overlap, which bracket() bounds at OVERLAP
         widths = np.array([high - low for low, high in brackets])
-        if np.all(np.abs(widths) <= resolution):
+        if np.all(widths <= resolution):
             return np.array([0.5 * (low + high) for low, high in brackets])
         levels = np.array([inner_levels(sorted(pair)) for pair in brackets])
-    raise SearchError(f"brackets up to {1e3 * np.abs(widths).max():.2f} mV wide after {rounds} rounds")
+    raise SearchError(f"brackets up to {1e3 * widths.max():.2f} mV wide after {rounds} rounds")
 
 
 # deck
@@ -317,7 +321,6 @@ def group_search(ctx, copies, name, gate=None, stop=None, index=0):
     vdd, vddq = ctx.params["vdd"], ctx.params["vddq"]
     count = len(copies)
     taps = np.full(GROUP, tap_level(vddq))
-    first_taps = taps.copy()
     folder = Path(ctx.folder) / name
     gate = gate or Gate(1)
     stop = stop or threading.Event()
@@ -325,8 +328,12 @@ def group_search(ctx, copies, name, gate=None, stop=None, index=0):
     def decide(number, levels):
         # plain slots follow slot 0's levels, so the ladder sees a full byte deciding near its threshold
         wanted = np.vstack([levels, np.tile(levels[:1], (GROUP - count, 1))])
+        # A deck's first cycle starts from the operating point, with no kicks behind it.
+        # It meets a pin difference about 2 mV off the later ones, and at ss at 0 C it
+        # decided about 1.5 mV away from the same slicer's later cycles, so it is a
+        # warm-up at the first level whose decision is not read.
+        wanted = np.hstack([wanted[:, :1], wanted])
         inputs = taps[:, None] + wanted
-        inputs[:, 0] = first_taps + wanted[:, 0]
         deck_name = f"round{number}"
         wave_file = folder / f"{deck_name}.txt"
         wave_file.unlink(missing_ok=True)
@@ -336,13 +343,9 @@ def group_search(ctx, copies, name, gate=None, stop=None, index=0):
                 raise Stopped(f"{name}: stopped after another group failed")
             spicerun.run_deck(folder, deck_name, deck)
         wave = spicerun.distinct_times(spicerun.read_wrdata(wave_file, wave_names()))
-        met, decided = read_decisions(wave, vdd, inputs.shape[1])
-        # The next round aims at each pin's own VrefDQ, as this round met it. A deck's
-        # first cycle meets a pin difference about 2 mV off the later ones, which have the
-        # byte's kicks behind them, so it is aimed on its own.
-        shift = inputs - met
-        first_taps[:] = shift[:, 0]
-        taps[:] = shift[:, 1:].mean(axis=1) if shift.shape[1] > 1 else shift[:, 0]
+        met, decided = read_decisions(wave, vdd, inputs.shape[1], first=1)
+        # the next round aims at each pin's own VrefDQ, as this round met it
+        taps[:] = (inputs[:, 1:] - met).mean(axis=1)
         return met[:count], decided[:count]
 
     return search(decide, count)

@@ -63,6 +63,29 @@ def test_search_that_does_not_reach_its_resolution_fails():
         offset.search(decide, 1, rounds=3)
 
 
+def test_decisions_that_overlap_within_the_allowance_end_the_search():
+    # high above 5.0 mV, low below 4.2 mV, and between them high on every other call
+    calls = []
+
+    def decide(number, levels):
+        calls.append(number)
+        flip = (levels > 4.2e-3) & (levels < 5.0e-3) & (np.arange(levels.shape[1]) % 2 == 0)
+        return levels, (levels >= 5.0e-3) | flip
+
+    found = offset.search(decide, 1)
+    assert abs(found[0] - 4.6e-3) <= 0.45e-3
+    assert not abs(found[0] - 9.2e-3) <= 1e-3 and not abs(found[0] + 4.6e-3) <= 1e-3
+
+
+def test_overlap_beyond_the_allowance_still_fails_the_search():
+    # high from 6 mV, and high again from 3 to 4 mV, below a level decided low
+    def decide(number, levels):
+        return levels, (levels >= 6e-3) | ((levels > 3e-3) & (levels < 4e-3))
+
+    with pytest.raises(offset.SearchError, match="slicer 0, round 1: decisions overlap"):
+        offset.search(decide, 1)
+
+
 def test_first_levels_known_answer():
     assert np.allclose(1e3 * offset.first_levels(),
                        [-44.8, -19.2, -12.8, -6.4, 0.0, 6.4, 12.8, 19.2, 44.8])
