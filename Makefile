@@ -7,7 +7,7 @@ CONFIG := signoff/nisdq.toml
 # once the machine carried twice its cores and each bench took twice as long.
 SIGNOFF_JOBS ?= 3
 
-.PHONY: lane write model logic reset-test corners gate-sweep charge-return wires-curve deps build test pending signoff check plots clean
+.PHONY: lane write model logic reset-test corners gate-sweep charge-return wires-curve ibis ibis-plot deps build test pending signoff check plots clean
 
 lane: build
 	signoff sim $(CONFIG) lane --corner $(CORNER)
@@ -38,6 +38,15 @@ charge-return: build
 # the delay line's code-to-delay curves at ss and ff, wire=1 and 2, with and without unit wires
 wires-curve: build
 	$(PYTHON) bench/wires.py --curve doc/delay_line_wires.png --folder build/wires_curve
+
+# IBIS tables for every ZQ code at tt, ss and ff, and the calibrated file, from transistor runs
+ibis: build
+	$(PYTHON) ibis/generate.py --folder build/ibis
+	$(PYTHON) ibis/generate.py --plot doc/ibis_vt.png
+
+# the V-t plot from the committed tables alone
+ibis-plot: deps
+	$(PYTHON) ibis/generate.py --plot doc/ibis_vt.png
 
 reset-test:
 	$(PYTHON) tb/run.py --reset-only
