@@ -247,3 +247,62 @@ def test_pin_grid_covers_both_tables():
             assert np.min(np.abs(pins[:, None] - needed[None, :]), axis=0).max() < 1e-9
     with pytest.raises(ValueError):
         generate.pin_grid(0.71)
+
+
+# the bench's comparison
+
+import ibis as ibis_bench  # noqa: E402
+
+
+def calibrated_codes(corner):
+    text = (ROOT / "ibis" / "nisdq_cal.ibs").read_text()
+    column = generate.COLUMNS[corner]
+    pairs = re.search(rf"^{column} {corner}: (.*)$", text, re.MULTILINE).group(1).split()
+    pu, pd = (int(part) for part in pairs[len(pairs) // 2].split("/"))
+    return {"pu_code": pu, "pd_code": pd}
+
+
+def committed_runs(corner, codes):
+    raw = ibis_file.read_file(ROOT / "ibis" / f"nisdq_{corner}.ibs")
+    calibrated = ibis_file.read_file(ROOT / "ibis" / "nisdq_cal.ibs")
+    runs = {(code, code): run_of(raw, f"dq_{corner}_c{code:02d}", f"odt_{corner}_c{code:02d}", "typ")
+            for code, _ in ibis_bench.raw_pairs(codes)}
+    for offset, pair in generate.offset_pairs(codes, range(-2, 3)).items():
+        label = generate.offset_label(offset)
+        runs[pair] = run_of(calibrated, f"dq_{label}", f"odt_{label}", generate.COLUMNS[corner])
+    return runs
+
+
+def test_raw_pairs_known_answer():
+    assert ibis_bench.raw_pairs({"pu_code": 12, "pd_code": 15}) == [(code, code) for code in range(10, 18)]
+    assert ibis_bench.raw_pairs({"pu_code": 1, "pd_code": 30}) == [(0, 0), (1, 1), (2, 2), (3, 3),
+                                                                  (28, 28), (29, 29), (30, 30), (31, 31)]
+
+
+def test_bench_comparison_passes_the_committed_tables_and_fails_a_copied_code(tmp_path):
+    codes = calibrated_codes("tt")
+    runs = committed_runs("tt", codes)
+    errors = ibis_bench.compare("tt", codes, runs, ROOT / "ibis")
+    assert len(errors) >= 20
+    assert ibis_file.worst(errors)[1] < 1e-6
+
+    text = (ROOT / "ibis" / "nisdq_tt.ibs").read_text()
+    (tmp_path / "nisdq_tt.ibs").write_text(doctored(text, "tt", codes["pu_code"]))
+    (tmp_path / "nisdq_cal.ibs").write_text((ROOT / "ibis" / "nisdq_cal.ibs").read_text())
+    assert ibis_file.worst(ibis_bench.compare("tt", codes, runs, tmp_path))[1] > 2 * tolerance()
+
+
+def test_bench_comparison_without_a_model_fails(tmp_path):
+    codes = calibrated_codes("tt")
+    text = (ROOT / "ibis" / "nisdq_tt.ibs").read_text()
+    name = f"dq_tt_c{codes['pu_code']:02d}"
+    (tmp_path / "nisdq_tt.ibs").write_text(text.replace(f"[Model] {name}\n", "[Model] dq_tt_other\n"))
+    (tmp_path / "nisdq_cal.ibs").write_text((ROOT / "ibis" / "nisdq_cal.ibs").read_text())
+    with pytest.raises(ValueError, match="no model"):
+        ibis_bench.compare("tt", codes, committed_runs("tt", codes), tmp_path)
+
+
+def test_bench_comparison_without_files_fails(tmp_path):
+    codes = calibrated_codes("tt")
+    with pytest.raises(FileNotFoundError):
+        ibis_bench.compare("tt", codes, committed_runs("tt", codes), tmp_path)
