@@ -60,7 +60,6 @@ def main(argv=None):
     parser.add_argument("--tables", default=str(ROOT / "ibis"), help="folder of the IBIS files")
     args, ctx = spicerun.bench_context(parser, argv, generate.CELLS)
     started = time.monotonic()
-    generate.limit_processes()
 
     codes = generate.calibrated_codes(ctx.child("zq"))
     spicerun.progress(f"ibis: codes pu {codes['pu_code']} pd {codes['pd_code']} at {ctx.corner}")

@@ -8,7 +8,6 @@
 import argparse
 import json
 import sys
-import threading
 from pathlib import Path
 
 import numpy as np
@@ -18,9 +17,8 @@ ROOT = HERE.parent
 sys.path.insert(0, str(ROOT / "bench"))
 sys.path.insert(0, str(HERE))
 
-import calibration  # noqa: E402
-import corner  # noqa: E402
 import ibis_file  # noqa: E402
+import lane  # noqa: E402
 import legs  # noqa: E402
 import spicerun  # noqa: E402
 
@@ -28,7 +26,6 @@ CELLS = legs.CELLS + ["zq_comparator", "zq_reference"]
 CORNERS = ("tt", "ss", "ff")
 COLUMNS = {"tt": "typ", "ss": "min", "ff": "max"}
 OFFSETS = range(-4, 5)
-PROCESSES = 2
 COMMAND = "make ibis (python3 ibis/generate.py)"
 
 # One voltage grid for every corner, so that the calibrated file's typ, min and
@@ -54,21 +51,6 @@ MODES = {  # din, drive_en, odt_en of the predriver, as legs.driver_figures take
     "odt": ("vdd", "vss", "vdd"),
 }
 FIXTURES = ibis_file.FIXTURES
-
-
-def limit_processes(count=PROCESSES):
-    """Let at most COUNT ngspice runs go at once, whichever bench function starts them."""
-    if getattr(spicerun.run_deck, "limited", False):
-        return
-    gate = threading.BoundedSemaphore(count)
-    run_deck = spicerun.run_deck
-
-    def limited(*args, **kwargs):
-        with gate:
-            return run_deck(*args, **kwargs)
-
-    limited.limited = True
-    spicerun.run_deck = limited
 
 
 # decks
@@ -188,20 +170,8 @@ def simulate_pairs(ctx, pairs):
 
 
 def calibrated_codes(ctx):
-    """The driver's codes that the logic's ZQ calibration finds on the model, as the lane and write benches take them.
-
-    The same steps as bench/lane.py zq_codes: leg tables and the comparator's
-    worst seeds on transistors, then the logic on the model with each sign's
-    offset, keeping the calibration that leaves the driver further from 34 ohm.
-    """
-    tables, offsets = spicerun.run_parallel(
-        [lambda: legs.characterise(ctx.child("legs")),
-         lambda: calibration.comparator_offsets(ctx.child("comparator"))], 2)
-    params = corner.conditions(ctx) | {"legs": tables}
-    path = Path(ctx.folder) / "legs.json"
-    path.write_text(json.dumps(params, indent=1) + "\n")
-    comparator = calibration.training_offsets(offsets, params)
-    chosen, _ = corner.train_both_signs(path, ctx.folder, comparator["offsets_lsb"], zq_only=True)
+    """The driver's codes that the logic's ZQ calibration finds on the model, as the lane and write benches take them."""
+    chosen, _ = lane.zq_codes(ctx, ctx.folder)
     if chosen["status"]:
         raise spicerun.SimulationError(f"ZQ calibration at {ctx.corner} set flags {chosen['status']}")
     return {"pu_code": legs.check_code(chosen["pu_code"]), "pd_code": legs.check_code(chosen["pd_code"])}
@@ -290,7 +260,6 @@ def simulate_corner(ctx):
 
 def generate(out, folder, tables_only=False):
     """Simulate every corner (unless TABLES_ONLY, which takes the last runs from FOLDER) and write the files."""
-    limit_processes()
     contexts = {name: spicerun.Context(folder=Path(folder) / name, corner=name, cells=CELLS) for name in CORNERS}
     codes, runs = {}, {}
     for name, ctx in contexts.items():
