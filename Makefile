@@ -7,7 +7,7 @@ CONFIG := signoff/nisdq.toml
 # once the machine carried twice its cores and each bench took twice as long.
 SIGNOFF_JOBS ?= 3
 
-.PHONY: lane write model logic reset-test corners gate-sweep charge-return wires-curve deps build test pending signoff check plots clean
+.PHONY: lane write model logic flow reset-test corners gate-sweep charge-return wires-curve deps build test pending signoff check plots clean
 
 lane: build
 	signoff sim $(CONFIG) lane --corner $(CORNER)
@@ -20,6 +20,11 @@ model: build
 
 logic: deps
 	signoff sim $(CONFIG) logic --corner tt
+
+# the logic through the kit's stock flow, and the routed layout drawn for the datasheet
+flow:
+	$(PYTHON) flow/bench.py --folder build/flow
+	$${PYTHON_EXE:?PYTHON_EXE with the klayout module} flow/draw.py build/flow/results/asap7/nisdq_logic/base/6_final.gds doc/logic_layout.png
 
 # block parameters of every corner for the logic bench, from transistor runs
 corners: build

@@ -1,0 +1,38 @@
+# nisdq_logic on ASAP7, read by the kit's stock flow (make -C $FLOW_HOME DESIGN_CONFIG=...)
+export PLATFORM         = asap7
+export DESIGN_NAME      = nisdq_logic
+export DESIGN_NICKNAME  = nisdq_logic
+
+export NISDQ_FLOW       := $(patsubst %/,%,$(dir $(lastword $(MAKEFILE_LIST))))
+export NISDQ_RTL        := $(abspath $(NISDQ_FLOW)/../rtl)
+
+export SYNTH_HDL_FRONTEND = slang
+export VERILOG_FILES    = $(sort $(wildcard $(NISDQ_RTL)/*.sv))
+export SDC_FILE         = $(NISDQ_FLOW)/nisdq_logic.sdc
+
+# corners
+# Synthesis maps at the slow corner, and every later step times and repairs
+# slow and fast together.
+export CORNER           = WC
+export CORNERS          = slow fast
+export SLOW_LIB_FILES   = $(WC_NLDM_LIB_FILES)
+export FAST_LIB_FILES   = $(BC_NLDM_LIB_FILES)
+
+# floorplan and placement
+export CORE_UTILIZATION = 45
+export CORE_ASPECT_RATIO = 1
+export CORE_MARGIN      = 2
+export PLACE_DENSITY    = 0.60
+
+# synthesis and repair
+# The stock flow hands abc the first period in the SDC (the core clock's
+# 2 ns), so abc is given tx_clk's and rx_clk's 500 ps instead.
+export ABC_CLOCK_PERIOD_IN_PS = 500
+export HOLD_SLACK_MARGIN  = 10
+export SETUP_SLACK_MARGIN = 10
+export TNS_END_PERCENT    = 20
+
+# The flow's LVS step fails as installed, so it is left out.
+
+# per-corner slack for the flow bench
+export POST_FINAL_REPORT_TCL = $(NISDQ_FLOW)/corner_slack.tcl

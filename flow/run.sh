@@ -1,0 +1,21 @@
+#!/usr/bin/env bash
+# nisdq_logic through the kit's stock ORFS flow on ASAP7
+# usage: flow/run.sh WORK_FOLDER [TARGET ...]   (targets default to synth through finish)
+set -euo pipefail
+
+here=$(cd "$(dirname "$0")" && pwd)
+work=$(mkdir -p "${1:?work folder}" && cd "$1" && pwd)
+shift
+targets=("$@")
+[ ${#targets[@]} -gt 0 ] || targets=(synth floorplan place cts route finish)
+
+: "${FLOW_HOME:?FLOW_HOME is not set}"
+
+# Yosys's abc can hang on a long TMPDIR.
+export TMPDIR=/tmp
+
+for target in "${targets[@]}"; do
+    make -C "$FLOW_HOME" --no-print-directory \
+        DESIGN_CONFIG="$here/config.mk" WORK_HOME="$work" \
+        NUM_CORES="${NUM_CORES:-2}" "$target"
+done
