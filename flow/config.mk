@@ -28,6 +28,11 @@ export PLACE_DENSITY    = 0.60
 # The stock flow hands abc the first period in the SDC (the core clock's
 # 2 ns), so abc is given tx_clk's and rx_clk's 500 ps instead.
 export ABC_CLOCK_PERIOD_IN_PS = 500
+
+# No half and full adder cells. Hold repair after the tree stopped with
+# ODB-1200 on the SN output of a HAxp5 (whose slow Liberty times SN from the
+# CON output), so the adders are left to abc's simple gates.
+export ADDER_MAP_FILE =
 export HOLD_SLACK_MARGIN  = 10
 export SETUP_SLACK_MARGIN = 10
 export TNS_END_PERCENT    = 20
