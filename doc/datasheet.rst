@@ -824,7 +824,7 @@ With the return the threshold sits 2.6 to 7.2 mV closer to the ladder's level at
 Slicer mismatch
 ---------------
 
-The offset bench (``bench/offset.py``) gives every device of a slicer its own threshold shift, drawn with a fixed seed at 15 mV over the root of its fins, and finds the input-referred offset of each of seeds 1 to 100 on the transient decision. Sixteen seeded slicers share a deck, one for each bit and strobe edge as in the lane, on the VrefDQ ladder at code 34 through the lane's wire spine, each with a 40 ohm source and 200 fF on its input, its own leaf clock inverters and its own demultiplexer. A first round tries nine levels over ±45 mV and later rounds three levels inside each bracket, until every bracket is at most 0.6 mV wide. Each level is judged by the difference that the slicer's pins meet at its sampling instant, so the ladder's own kick and settling are taken as the lane sees them.
+The offset bench (``bench/offset.py``) gives every device of a slicer its own threshold shift, drawn with a fixed seed at 15 mV over the root of its fins, and finds the input-referred offset of each of seeds 1 to 100 on the transient decision. Sixteen seeded slicers share a deck, one for each bit and strobe edge as in the lane, on the VrefDQ ladder at code 34 through the lane's wire spine, each with a 40 ohm source and 200 fF on its input, its own leaf clock inverters and its own demultiplexer. A first round tries nine levels over ±45 mV and later rounds three levels inside each bracket, until every bracket is at most 0.6 mV wide, or its decisions overlap by no more than 1 mV, in which case the threshold is taken in the middle of that band. Each deck opens with a warm-up cycle whose decision is not read, because a deck's first cycle starts from the operating point and at ss_cold it decided about 1.5 mV away from the slicer's later cycles. Each level is judged by the difference that the slicer's pins meet at its sampling instant, so the ladder's own kick and settling are taken as the lane sees them.
 
 .. list-table:: Slicer offset over seeds 1 to 100 (schematic transistors, offset bench, ``signoff sim`` of the slicer with 16-fin input and 10-fin latch pairs on 2026-12-20)
    :header-rows: 1
@@ -918,6 +918,33 @@ The strobe tree's branch buffers are sized for twice the estimated wire capacita
 .. image:: delay_line_wires.png
    :width: 90%
 
+IBIS views
+----------
+
+The IBIS files in ``ibis/`` are written from the same schematic transistors as the benches (the slice's predriver, seven pull-up and seven pull-down legs and the pad) by ``make ibis``, which runs ``ibis/generate.py`` at tt, ss and ff in about 40 minutes. They are committed with the generator and must not be edited by hand.
+
+.. list-table::
+   :header-rows: 1
+
+   * - File
+     - Contents
+   * - ``nisdq_tt.ibs``, ``nisdq_ss.ibs``, ``nisdq_ff.ibs``
+     - one drive model (3-state, pull-up and pull-down at the same raw code) and one read ODT model for each of the 32 codes, in the typ column at that corner
+   * - ``nisdq_cal.ibs``
+     - drive and ODT models indexed by the offset from calibration, cal-4 to cal+4, each column at its own corner's calibrated pull-up and pull-down codes plus the offset (tt typ, ss min, ff max)
+
+The calibrated codes are the ones that the logic finds on the model of each corner with the ZQ comparator's worst measured seed, as the lane and write benches take them: 12/12 at tt, 26/25 at ss and 5/5 at ff (pull-up/pull-down). The [Pullup] and [Pulldown] tables sweep the pad from -VDDQ to 2 VDDQ in 35 mV steps, and the rising and falling waveforms run into 50 ohm to VDDQ and to VSS. The read ODT is an input model whose [POWER Clamp] table is the five-leg ODT. C_comp is the pad capacitor. The kit has no clamp diodes, so none are claimed, and the package is left at zero because the project's channel model holds it. Each file has a [Model Selector] over its models.
+
+A board team that simulates a calibrated part takes ``nisdq_cal.ibs`` and selects ``dq_cal`` (offset 0) for the nominal case. The neighbouring offsets show how far the eye moves with the calibration drift of a code or more, and the min and max columns hold parts that can exist after ZQ at ss and ff. The per-corner files serve a part run with its codes overridden through the register block.
+
+The ibis bench (``bench/ibis.py``) finds the calibrated codes at its corner, re-simulates the driver and the ODT at the raw codes within two of them and at the calibrated offsets -2 to +2, and holds the committed tables to them. The project row ``ibis_tables`` allows 0.5 % (I-V points in % of the current there or at VDDQ/2, V-t points in % of the swing), while one code step moves the current by 1 to 5 %. A copy of the tables with one code's data under every code fails it by 9.4, 7.5 and 16.3 % at tt, ss and ff (``tests/test_ibis.py``). The bench gave 0.0047, 0.0047 and 0.0044 % at tt, ss and ff over 20 to 22 models (schematic transistors, ``signoff sim`` of the ibis bench on 2026-12-21), which is the rounding of the printed tables. Every file parses clean with pyibis-ami's IBIS parser (version 10.0.0) in ``tests/test_ibis.py``.
+
+.. figure:: ibis_vt.png
+
+   Rising and falling waveforms of the calibrated file's tt column at cal-4, cal and cal+4, into 50 ohm to VDDQ and to VSS (schematic transistors, ``make ibis``).
+
+The write eye rebuilt from these tables against the transistors' write eye (stretch row ibis_agreement) is not built yet.
+
 Crossed corners
 ---------------
 
@@ -962,7 +989,7 @@ The locked corners tie slow devices to heat, low supplies and high R and C. The 
      - 25
      - nominal
 
-Each block's shortest bench was run once at each crossing where time allowed, on schematic transistors on 2026-12-20: the launch bench (``python3 bench/gates.py launch``) and the write bench (``python3 bench/lane.py write``) of commit a0a271a, whose write bench then calibrated on the model's comparator at its 3 LSB target in both signs, the zq bench (``python3 bench/calibration.py``) of the ZQ block as it stands, and the offset bench (``python3 bench/offset.py``) of the widened slicer (commit 0a32015).
+Each block's shortest bench was run once at each crossing, on schematic transistors, outside the sign-off on 2026-12-20 and 2026-12-21. The launch bench (``python3 bench/gates.py launch``) and the write bench (``python3 bench/lane.py write``) ran at commit a0a271a, whose write bench then calibrated on the model's comparator at its 3 LSB target in both signs. The zq bench (``python3 bench/calibration.py``) ran on the ZQ block as it stands.
 
 .. list-table::
    :header-rows: 1
@@ -971,39 +998,66 @@ Each block's shortest bench was run once at each crossing where time allowed, on
      - launch: edge and bit moves, errors
      - write: errors / bits, eye (mV, UI), codes pu / pd
      - zq: pull_up / pull_down / odt (ohm), worst offset (LSB), error (LSB), misses
-     - offset: worst (mV)
    * - ss_cold
      - 0, 0, 0
      - 0 / 135, 243.0, 0.893, 21 / 22
      - 34.71 / 34.40 / 48.59, 1.12, 0.78, 0
-     - search failed, see below
    * - ff_hot_low
      - 0, 0, 0
      - 0 / 135, 240.8, 0.890, 8 / 8
      - 34.60 / 35.12 / 48.44, 0.43, 0.67, 0
-     - 21.42
    * - ss_rc_low
      - 0, 0, 0
      - 0 / 135, 245.4, 0.896, 18 / 17
      - 34.34 / 34.16 / 48.08, 1.19, 0.17, 0
-     - search did not converge, see below
    * - ff_rc_high
      - 0, 0, 0
      - 0 / 135, 259.2, 0.878, 9 / 12
      - 34.38 / 34.06 / 48.13, 0.61, 0.38, 0
-     - not run
    * - vdd_low
      - 0, 0, 0
      - 0 / 135, 269.7, 0.895, 11 / 12
      - 34.27 / 34.46 / 47.97, 0.51, 0.22, 0
-     - not run
    * - vdd_high
      - 0, 0, 0
      - 0 / 135, 241.2, 0.886, 13 / 13
      - 34.11 / 33.86 / 47.75, 0.61, 0.60, 0
-     - not run
 
-Every launch, write and zq run met its rows at every crossing. The offset bench failed at ss_cold: one slicer's decisions overlapped from 2.15 to 3.24 mV in the third round (a low decision above a high one), beyond the bench's 1 mV allowance, so the search stopped without a figure. Its cause has not been found yet: the slicer may lean on its last decision there, or the difference that its pins meet may wander more between cycles. At ss_rc_low the offset search ended with brackets up to 0.72 mV wide after its five rounds, against its 0.6 mV target, so it gave no figure either. The delay and model benches and the rest of the offset bench were not run at the crossings, for lack of time. The charge return comparison covers ss_rc_low and ff_rc_high (see Charge return).
+The delay bench (``python3 bench/strobe.py``) and the model bench (``python3 bench/model.py``, the model on block parameters measured on transistors at the crossing) ran at commit 25fdf73, except the model bench at ss_cold, which ran at commit 31de093 after its slicer offset search had failed there. The offset bench (``python3 bench/offset.py``) ran at commit 31de093 at every crossing, with a warm-up cycle at the start of each deck (see Slicer mismatch).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - delay: step rise / fall (ps), range (UI), duty error (ps), table error (ps), bad bursts
+     - model: timing margin (ps), eye height at 1e-12 (mV), training (µs), short ZQ (ns)
+     - offset: worst, sigma (mV)
+   * - ss_cold
+     - 5.04 / 4.83, 4.65, 2.20, 0.35, 0
+     - 52.0, 208.4, 7.47, 70
+     - 17.26, 6.34
+   * - ff_hot_low
+     - 3.12 / 3.10, 2.64, 0.58, 0.35, 0
+     - 54.8, 206.4, 8.35, 46
+     - 21.42, 6.97
+   * - ss_rc_low
+     - 4.51 / 4.36, 4.00, 2.17, 0.47, 0
+     - 50.7, 205.8, 7.74, 58
+     - 19.85, 6.82
+   * - ff_rc_high
+     - 3.04 / 2.98, 2.71, 0.65, 0.31, 0
+     - 56.6, 230.6, 8.18, 54
+     - 19.65, 6.60
+   * - vdd_low
+     - 3.80 / 3.76, 3.45, 0.44, 0.30, 0
+     - 55.5, 229.3, 7.96, 54
+     - 21.51, 7.28
+   * - vdd_high
+     - 3.44 / 3.34, 3.07, 0.69, 0.24, 0
+     - 52.6, 207.2, 8.13, 54
+     - 17.79, 6.28
+
+Every run met its rows at every crossing (dqs_step at most 8 ps, dqs_range at least 1.25 UI, delay_table at most 2 ps, gate_burst 0, timing_margin at least 0 ps, training_time at most 20 µs, slicer_offset at most 25 mV, and short_zq at most 200 ns). What failed on the way was the offset bench's search. At ss_cold one slicer's decisions overlapped by 1.1 mV (a high decision at 2.15 mV below two low ones at 2.66 and 3.24 mV), and the model bench, whose characterisation runs the same search on seeds 1 to 16, stopped there too. Each time the odd decision came from the first cycle of a deck, which starts from the operating point with no kicks behind it and decided about 1.5 mV away from the same slicer's later cycles. At ss_rc_low the search ended with brackets up to 0.72 mV wide after five rounds, because a slicer's decisions there disagree over a band of up to 0.73 mV whatever the levels. Each deck now opens with a warm-up cycle whose decision is not read, and a bracket whose decisions overlap by no more than the 1 mV allowance ends the search at the middle of the band. The charge return comparison covers ss_rc_low and ff_rc_high (see Charge return).
 
 Bench times
 -----------
@@ -1070,9 +1124,8 @@ Limitations
 - No layout exists. Wire loads are estimates (0.15 fF a local net, RC by length on the byte-wide nets), and the wires bench doubles them in the strobe path, the delay line and the slicers as a stand-in. At ss the delay step at ``wire=2`` is 7.70 ps against the 8 ps limit, and the strobe tree fails at ``wire=3``.
 - The ZQ block draws about 265 µA (reference and preamplifier bias) whenever it is powered, and has no power-down input.
 - The lane, model and wires benches characterise the byte's sixteen slicer offsets at their corner (seeds 1 to 16), which adds about four minutes to each characterisation at ss.
-- The crossed corners are not all run. The offset bench stops at ss_cold, where one slicer's decisions overlap by 1.1 mV, and the delay and model benches have not been run at the crossings.
-- The logic has not been through synthesis, place and route; no timing of it exists.
-- No IBIS views exist yet.
+- The logic's stock flow (``make flow``, ``flow/``) has not finished a run. In its one long run on 2026-12-21, stopped in detailed routing after about 50 minutes, synthesis gave about 14,000 cells (2,323 flops) and the flow estimated -208.6 ps of setup slack after global routing, from the rx_data path into the read FIFO and the gate-open compare in the tx_clk domain (listed in ``signoff/pending``). No routed layout exists.
+- The IBIS drive models carry no separate tables for the high-impedance state; each table holds the whole driver's current, the off legs' leakage included.
 - A full CI run takes longer than the specification's aim of 30 minutes (listed in ``signoff/pending`` as ``ci_time``).
 - The load slices' DQ inputs in the lane swing from 0 to VDDQ rather than to the POD low level, which overstates their kick on VrefDQ.
 - Each run simulates the bits it counts, so a count of errors proves no error rate; the error rate at 1e-12 is the model's.

@@ -142,7 +142,7 @@ The lane as first built was read again against the plan, the sign-off runs and t
      - dqs_gate sampled gate_open on a clk4 edge 125 ps after the tx_clk rise, which a kit flop's 78 to 112 ps clock-to-output misses at the slow corner.
      - high
      - dqs_gate captures gate_open on the tx_clk fall, as mux4to2 captures tx_data, and then steps it on clk4.
-     - The launch bench drives gate_open and tx_data 40 ps and 150 ps after the tx_clk rise at every corner and requires the same strobe edges and the same serial bits at both (project rows ``gate_launch``, ``tx_launch`` and ``tx_launch_bits``). The flow's slack on those outputs is not built yet (the flow), listed as pending.
+     - The launch bench drives gate_open and tx_data 40 ps and 150 ps after the tx_clk rise at every corner and requires the same strobe edges and the same serial bits at both (project rows ``gate_launch``, ``tx_launch`` and ``tx_launch_bits``). The flow's constraints (``flow/nisdq_logic.sdc``) hold tx_data and gate_open to the 40 to 150 ps launch window that the launch bench passed, but no run of the flow has finished, so their slack is not measured yet (listed as pending).
    * - R16
      - At ff one code moves a leg by about 4.5 %, so a pull-down matched to a weak pull-up replica can land beyond the 37.4 ohm limit.
      - medium
@@ -167,7 +167,7 @@ The lane as first built was read again against the plan, the sign-off runs and t
      - IBIS models holding one code over typ, min and max describe parts that cannot exist after ZQ.
      - medium
      - One file per corner with a model for each raw code, and a calibrated file indexed by the offset from calibration.
-     - Not built yet (the IBIS generator), listed as pending.
+     - ``ibis/generate.py`` writes both (``make ibis``). The ibis bench re-simulates the transistors at the calibrated codes and two codes either side at tt, ss and ff and holds both files' currents and waveforms to them within 0.5 % (project row ``ibis_tables``), and a test shows that a copy with one code under every code fails it. Every file is read by pyibis-ami's parser in ``tests/test_ibis.py``.
    * - R21
      - A ``.noise`` run has no DC point that represents a StrongARM's decision, so the model's noise would have no meaning.
      - medium

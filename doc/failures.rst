@@ -120,6 +120,9 @@ Receive
 Slicer offset over its limit
    The first slicer's 10-fin input pair gives 6.7 mV of offset sigma alone, but with every device's mismatch the offset bench measured 9.1 to 9.4 mV and a worst of 26.9 to 27.1 mV over seeds 1 to 100, against the 25 mV limit (offset bench at tt, ss and ff). Shifting one device at a time showed about 1.0 of an input device's threshold and 0.5 of a latch NMOS's at the input, and under 0.15 from the rest. The input pair went to 16 fins and the latch NMOS pair to 10, with the tail, precharge and charge return capacitors grown to match, and the worst is now 19.2 to 20.9 mV with 6.6 to 6.8 mV of sigma.
 
+Offset search stopped at the slow crossings
+   At slow devices and 0 °C the offset search stopped on a slicer whose decisions overlapped by 1.1 mV, beyond the search's 1 mV allowance, and the model bench's characterisation stopped on the same slicer. Reading the decisions of each round back showed that the odd one always came from the first cycle of a deck, which starts from the operating point with no kicks behind it and decided about 1.5 mV away from the same slicer's later cycles. At slow devices with R and C 15 % low no figure came either, because some slicers' decisions disagree over a band of up to 0.73 mV, so five rounds left brackets wider than the 0.6 mV target. Each deck now opens with a warm-up cycle whose decision is not read, and a bracket whose decisions overlap within the allowance ends the search at the middle of the band.
+
 Slicer leaned toward its last decision
    In the first hold latch the transistor driven by the held state sat at the bottom of the NAND stack, so the load on the regenerating nodes followed the held bit and every 5 mV input read as 0. The regenerating-node transistor was moved to the bottom of the stack.
 

@@ -22,7 +22,7 @@ Every analog block is hand-written SPICE on the PDK's BSIM-CMG devices. It is a 
  pod_leg_up replica at pu_code ─ node ─ pod_leg_down replica ─┴─ zq_comparator (select, swap, VDDQ/2 from zq_reference) ─ zq_high
 ```
 
-The leaf cells are in `spice/`, one block a file. `spice/dq_slice.sp` and `spice/strobe_path.sp` wire them into a slice and the byte's strobe path. `doc/datasheet.rst` gives the pins, codes, registers, training sequence and every figure.
+IBIS views of the driver and the read ODT, written from the same transistors for every ZQ code and for the calibrated codes of each corner, are in `ibis/`, and the ibis bench holds them to the transistors. The leaf cells are in `spice/`, one block a file. `spice/dq_slice.sp` and `spice/strobe_path.sp` wire them into a slice and the byte's strobe path. `doc/datasheet.rst` gives the pins, codes, registers, training sequence and every figure.
 
 ## Quick start
 
@@ -35,7 +35,7 @@ make lane      # the read lane at tt: blocks, training on the model, then the tr
 
 `make lane` prints every figure of the lane to the terminal, and leaves the deck, the logs and `spec/table.md` with the figures against their limits in `build/signoff/nisdq.sim.lane/`. `CORNER=ss make lane` runs another corner (about 20 minutes at ss). `make write`, `make model` and `make logic` run the other benches the same way, each into its own `build/signoff/nisdq.sim.NAME/`. The times are wall times on the 8-core machine with a few other runs beside them, from `python3 bench/lane.py lane --corner tt` and `--corner ss` and `python3 -m pytest -q tests` on 2026-12-20; each bench's time in the sign-off, where three bench runs share the machine, is in the datasheet.
 
-`make check` runs the short tests, prints `signoff/pending` and runs the whole sign-off (every bench at tt, ss and ff); it took 67 minutes in the clean-clone CI run of commit e87b411 on 2026-12-20. Its report is `build/signoff/nisdq/report.json`, with each bench's logs beside it. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`. `make plots` redraws the channel loss, the bathtub at ss and the training map in `doc/` (about 6 minutes), and each lane run writes its `read_eye.png` into its run folder, and `make gate-sweep` runs the gate over 500 ps of channel delay at ss (about 25 minutes). CI runs `.ci/run`, which installs what the project uses and calls `make check`.
+`make check` runs the short tests, prints `signoff/pending` and runs the whole sign-off (every bench at tt, ss and ff); it took 67 minutes in the clean-clone CI run of commit e87b411 on 2026-12-20. Its report is `build/signoff/nisdq/report.json`, with each bench's logs beside it. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`. `make plots` redraws the channel loss, the bathtub at ss and the training map in `doc/` (about 6 minutes), and each lane run writes its `read_eye.png` into its run folder, and `make gate-sweep` runs the gate over 500 ps of channel delay at ss (about 25 minutes). `make ibis` rewrites the IBIS tables from transistor runs at tt, ss and ff (about 40 minutes), and `make flow` runs the logic through the stock flow. CI runs `.ci/run`, which installs what the project uses and calls `make check`.
 
 ## Results
 
@@ -81,17 +81,19 @@ The codes that the logic found, the sampling margins of each slicer group, the e
 
 ![bathtub at ss](doc/bathtub_ss.png)
 
-Open rows and parts are listed in `signoff/pending`: the logic's OpenROAD flow, the IBIS tables and the planted faults are not built yet, and the crossed corners are not all run (the offset bench stops at slow devices and 0 °C, where one slicer's decisions overlap by 1.1 mV).
+Open rows and parts are listed in `signoff/pending`: the logic's stock OpenROAD flow (`make flow`) has not finished a run and its setup slack is negative from two RTL paths, the planted faults are not built yet, and the write eye rebuilt from the IBIS tables is not measured.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | `spice/` | leaf blocks and the two levels above them |
-| `bench/` | the lane, write, delay, launch, zq, offset, wires and model benches, the block benches, the crossings of the corners and the measurements they share |
+| `bench/` | the lane, write, delay, launch, zq, offset, wires, ibis and model benches, the block benches, the crossings of the corners and the measurements they share |
 | `model/` | the channel's RLGC values and scikit-rf twin, the statistical eye, the bit-level analog side and ZQ model for the logic bench, the training map, and the block parameters of each corner (`model/corners/`, written by `make corners`) |
 | `rtl/` | the training logic, one SystemVerilog module a file |
 | `tb/` | the logic's cocotb bench, its Icarus reset test and the training runner |
+| `ibis/` | the IBIS generator and the tables it writes per ZQ code at tt, ss and ff, and by offset from calibration (`make ibis`) |
+| `flow/` | the logic's stock OpenROAD flow on ASAP7: configuration, constraints, the flow bench and the layout drawing (`make flow`) |
 | `signoff/` | the configuration, the locked limits and the pending list |
 | `doc/` | the datasheet, the review table, the failure notes and plots |
 | `tests/` | short tests of the measurements, the model and the block benches |
