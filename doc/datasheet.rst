@@ -226,7 +226,7 @@ After reset, or on CONTROL bit 0, the sequencer runs:
 7. Bit slip: each bit's rotation of 0 to 7 UI against the training pattern's known seed.
 8. Verify: reads with the trained codes.
 
-Every step has a time-out and a status bit. Once trained, short ZQ runs at the programmed interval: it tracks the codes one step per swapped pair with 2-cycle compares, and the new codes are applied between bursts. The training time is the logic's cycle count from reset to trained at 2 ns a cycle: 7.87, 7.47 and 8.57 µs at tt, ss and ff in the model bench of the clean-clone CI run of commit e87b411 on 2026-12-20, which trains on the block parameters it measured at its corner (the worse of the two comparator signs at the 3 LSB target), and 7.87, 7.47 and 8.57 µs in the logic bench's cases train_tt, train_ss and train_ff of the same run, which train on ``model/corners/`` (written by ``make corners`` from transistor runs), against the 20 µs limit. At tt the steps took 44 (ZQ), 754 (gate open and close), 353 (coarse DQS), 2049 (VrefDQ), 814 (centring) and 28 (slip) core cycles (logic bench, ``train_tt``, clean-clone CI run of commit deca184, before the slicer's offsets were measured); the VrefDQ sweep is half of it, with 20 ns of settling at each of its codes.
+Every step has a time-out and a status bit. Once trained, short ZQ runs at the programmed interval: it tracks the codes one step per swapped pair with 2-cycle compares, and the new codes are applied between bursts. The training time is the logic's cycle count from reset to trained at 2 ns a cycle: 7.87, 7.47 and 8.57 µs at tt, ss and ff in the model bench of the clean-clone CI run of commit 9bbb6d6 on 2026-12-21, which trains on the block parameters it measured at its corner (the worse of the two comparator signs at the 3 LSB target), and 7.87, 7.47 and 8.57 µs in the logic bench's cases train_tt, train_ss and train_ff of the same run, which train on ``model/corners/`` (written by ``make corners`` from transistor runs), against the 20 µs limit. At tt the steps took 44 (ZQ), 754 (gate open and close), 353 (coarse DQS), 2049 (VrefDQ), 814 (centring) and 28 (slip) core cycles (logic bench, ``train_tt``, clean-clone CI run of commit deca184, before the slicer's offsets were measured); the VrefDQ sweep is half of it, with 20 ns of settling at each of its codes.
 
 ZQ calibration
 --------------
@@ -313,7 +313,7 @@ The rounding rule matters most at ff, where the 240 ohm point sits at code 5 and
 Results
 -------
 
-The table holds every row of the specification and of the project's own configuration that is built, at tt, ss and ff, from the clean-clone CI run of commit e87b411 on 2026-12-20. "Transistors" means schematic transistors; "model" means the statistical model on block parameters from transistor runs at the same corner; "logic" means the cocotb bench of the SystemVerilog. The lane and write benches run on the codes that the logic finds on the model of their corner, with the ZQ comparator's worst measured seed of each sign, the worse of the two calibrations kept.
+The table holds every row of the specification and of the project's own configuration that is built, at tt, ss and ff, from the clean-clone CI run of commit 9bbb6d6 on 2026-12-21. "Transistors" means schematic transistors; "model" means the statistical model on block parameters from transistor runs at the same corner; "logic" means the cocotb bench of the SystemVerilog. The lane and write benches run on the codes that the logic finds on the model of their corner, with the ZQ comparator's worst measured seed of each sign, the worse of the two calibrations kept.
 
 .. list-table::
    :header-rows: 1
@@ -373,8 +373,8 @@ The table holds every row of the specification and of the project's own configur
      - at most 20
      - logic on the model
    * - timing_margin: timing margin at 1e-12 (ps)
-     - 55.6
-     - 50.1
+     - 55.5
+     - 50.0
      - 56.8
      - at least 0
      - model
@@ -463,9 +463,9 @@ The table holds every row of the specification and of the project's own configur
      - 0 / at most 4
      - transistors
    * - slicer_offset: worst slicer offset over 100 seeds (mV)
-     - 19.17
-     - 19.20
-     - 20.86
+     - 19.30
+     - 19.18
+     - 19.82
      - at most 25
      - transistors
    * - dqs_step_wires: largest DQS delay step at wire=2, both edges (ps)
@@ -480,10 +480,16 @@ The table holds every row of the specification and of the project's own configur
      - 2.36
      - at least 1.25
      - transistors
+   * - ibis_tables / ibis_models: IBIS tables against re-simulated transistors (%), models compared
+     - 0.0047 / 20
+     - 0.0047 / 22
+     - 0.0044 / 20
+     - at most 0.5 / at least 20
+     - transistors
    * - margin_move_wires (stretch): timing margin, wire=2 less wire=1 (ps)
-     - -0.23
-     - -5.50
-     - +0.46
+     - -0.20
+     - -5.53
+     - +0.48
      - none
      - model
    * - height_move_wires (stretch): eye height, wire=2 less wire=1 (mV)
@@ -516,7 +522,7 @@ Rows still open are in ``signoff/pending``: pull_up, pull_down and odt (the zq b
 Codes and margins of the lane
 -----------------------------
 
-The lane prints the codes that the logic trained on the model of its corner and the figures below (the clean-clone CI run of commit e87b411 on 2026-12-20, schematic transistors).
+The lane prints the codes that the logic trained on the model of its corner and the figures below (the clean-clone CI run of commit 9bbb6d6 on 2026-12-21, schematic transistors).
 
 .. list-table::
    :header-rows: 1
@@ -595,7 +601,7 @@ The model
 
 - a bit error ratio of 1e-12;
 - random jitter of 1 ps rms on the DRAM's DQ edges, on its DQS edges and on the strobe path, 1.73 ps rms together, Gaussian on the sampling phase and counted per transition;
-- the slicer's input noise from its S-curve, which the model bench prints as ``noise_mv_rms``: 1.42, 1.47 and 1.50 mV rms at tt, ss and ff in the clean-clone CI run of commit e87b411 on 2026-12-20.
+- the slicer's input noise from its S-curve, which the model bench prints as ``noise_mv_rms``: 1.42, 1.47 and 1.50 mV rms at tt, ss and ff in the clean-clone CI runs of commit e87b411 on 2026-12-20 and of commit 9bbb6d6 on 2026-12-21 alike.
 
 The timing margin is what is left of the eye width at 1e-12 after each slicer's threshold error, one full delay step, the duty error, the aperture and the tree skew, for the worst slicer of the byte. Short ZQ is the tracking loop's time after a 50 °C step, from the leg tables at the two temperatures and 2-cycle compares. For the comparison with the transistors the model's eye is taken without random noise over the same bits and neighbour seeds as the lane, and ``model_eye_error_pct`` is the difference in eye height.
 
@@ -608,7 +614,7 @@ The bathtub is the model bench at ss, and the training map shows the read path's
 Energy
 ------
 
-The energy per read bit counts the slice whole and divides the shared parts over the eight bits of the byte. From the lane in the clean-clone CI run of commit e87b411 on 2026-12-20, schematic transistors; the row read_energy holds the total at tt.
+The energy per read bit counts the slice whole and divides the shared parts over the eight bits of the byte. From the lane in the clean-clone CI run of commit 9bbb6d6 on 2026-12-21, schematic transistors; the row read_energy holds the total at tt.
 
 .. list-table::
    :header-rows: 1
@@ -826,7 +832,7 @@ Slicer mismatch
 
 The offset bench (``bench/offset.py``) gives every device of a slicer its own threshold shift, drawn with a fixed seed at 15 mV over the root of its fins, and finds the input-referred offset of each of seeds 1 to 100 on the transient decision. Sixteen seeded slicers share a deck, one for each bit and strobe edge as in the lane, on the VrefDQ ladder at code 34 through the lane's wire spine, each with a 40 ohm source and 200 fF on its input, its own leaf clock inverters and its own demultiplexer. A first round tries nine levels over ±45 mV and later rounds three levels inside each bracket, until every bracket is at most 0.6 mV wide, or its decisions overlap by no more than 1 mV, in which case the threshold is taken in the middle of that band. Each deck opens with a warm-up cycle whose decision is not read, because a deck's first cycle starts from the operating point and at ss_cold it decided about 1.5 mV away from the slicer's later cycles. Each level is judged by the difference that the slicer's pins meet at its sampling instant, so the ladder's own kick and settling are taken as the lane sees them.
 
-.. list-table:: Slicer offset over seeds 1 to 100 (schematic transistors, offset bench, ``signoff sim`` of the slicer with 16-fin input and 10-fin latch pairs on 2026-12-20)
+.. list-table:: Slicer offset over seeds 1 to 100 (schematic transistors, offset bench with a warm-up cycle in each deck, clean-clone CI run of commit 9bbb6d6 on 2026-12-21)
    :header-rows: 1
 
    * - Figure
@@ -834,17 +840,19 @@ The offset bench (``bench/offset.py``) gives every device of a slicer its own th
      - ss
      - ff
    * - slicer_offset: worst magnitude (mV), limit 25
-     - 19.17
-     - 19.20
-     - 20.86
+     - 19.30
+     - 19.18
+     - 19.82
    * - sigma / mean (mV)
-     - 6.61 / 1.20
-     - 6.66 / 0.75
-     - 6.76 / 1.64
+     - 6.60 / 1.27
+     - 6.67 / 0.89
+     - 6.69 / 1.62
    * - worst three seeds (mV)
-     - 77 (+19.17), 13 (+17.75), 18 (+16.71)
-     - 77 (+19.20), 13 (+17.23), 21 (-16.86)
-     - 77 (+20.86), 13 (+18.40), 18 (+17.32)
+     - 77 (+19.30), 13 (+17.98), 18 (+16.58)
+     - 77 (+19.18), 13 (+17.28), 21 (-16.68)
+     - 77 (+19.82), 13 (+18.33), 18 (+17.40)
+
+Before the warm-up cycle (``signoff sim`` on 2026-12-20) the worst was 19.17, 19.20 and 20.86 mV at tt, ss and ff, with the same worst seeds.
 
 The input pair alone would give 5.3 mV of sigma. A run with one device of each pair shifted at a time (tt and ss, the earlier 10-fin slicer) put about 1.0 of an input device's shift and about 0.5 of a latch NMOS's shift at the input, with under 0.15 from every other device, so the pair and the latch NMOS carry nearly all of it. The first slicer, with 10-fin input and 4-fin latch pairs, measured 26.9, 27.0 and 27.1 mV worst with 9.1 to 9.4 mV of sigma, over the limit, and the pairs were widened to 16 and 10 fins.
 
@@ -883,7 +891,7 @@ ASAP7 gets no analog layout here, so the wires bench (``bench/wires.py``) stands
      - 3.33
      - 0.40
 
-In the clean-clone CI run of commit e87b411 on 2026-12-20, on the widened slicer, the steps and ranges were the same and the moves were -0.23, -5.50 and +0.46 ps of margin and +1.03, +0.47 and +1.24 mV of height at tt, ss and ff. At ss the step at wire=2 sits 0.3 ps under its limit, and it is the wrap from fine code 7 to the next tap that sets it. The coarse step grows by about a tenth with doubled wires, while the fine units, whose capacitor stands for plate and wiring together, stay as they are. Giving the unit nets their own 0.15 fF times ``wire`` instead leaves the line unchanged at ``wire=1`` but doubles each unit at ``wire=2``, and the curve then folds back at every wrap (14.5 ps rising and 15.2 ps falling at ss, 7.3 and 7.6 ps at ff). So the units keep their form, and a 6 aF trim beside each makes it about 4 % heavier, so that eight fine steps match a coarse step midway between the two wire factors. The wraps then come out a little short at ``wire=1`` and a little long at ``wire=2``. ``make wires-curve`` sweeps the line alone over all 128 codes at ss and ff for both wire factors and both unit forms (``doc/delay_line_wires.png``).
+In the clean-clone CI run of commit 9bbb6d6 on 2026-12-21, on the widened slicer, the steps and ranges were the same and the moves were -0.20, -5.53 and +0.48 ps of margin and +1.03, +0.47 and +1.24 mV of height at tt, ss and ff (-0.23, -5.50 and +0.46 ps of margin in that of commit e87b411). At ss the step at wire=2 sits 0.3 ps under its limit, and it is the wrap from fine code 7 to the next tap that sets it. The coarse step grows by about a tenth with doubled wires, while the fine units, whose capacitor stands for plate and wiring together, stay as they are. Giving the unit nets their own 0.15 fF times ``wire`` instead leaves the line unchanged at ``wire=1`` but doubles each unit at ``wire=2``, and the curve then folds back at every wrap (14.5 ps rising and 15.2 ps falling at ss, 7.3 and 7.6 ps at ff). So the units keep their form, and a 6 aF trim beside each makes it about 4 % heavier, so that eight fine steps match a coarse step midway between the two wire factors. The wraps then come out a little short at ``wire=1`` and a little long at ``wire=2``. ``make wires-curve`` sweeps the line alone over all 128 codes at ss and ff for both wire factors and both unit forms (``doc/delay_line_wires.png``).
 
 .. list-table:: The delay line alone, full sweeps (schematic transistors, ``make wires-curve`` of commit 5ec2e63, 2026-12-20)
    :header-rows: 1
@@ -937,7 +945,7 @@ The calibrated codes are the ones that the logic finds on the model of each corn
 
 A board team that simulates a calibrated part takes ``nisdq_cal.ibs`` and selects ``dq_cal`` (offset 0) for the nominal case. The neighbouring offsets show how far the eye moves with the calibration drift of a code or more, and the min and max columns hold parts that can exist after ZQ at ss and ff. The per-corner files serve a part run with its codes overridden through the register block.
 
-The ibis bench (``bench/ibis.py``) finds the calibrated codes at its corner, re-simulates the driver and the ODT at the raw codes within two of them and at the calibrated offsets -2 to +2, and holds the committed tables to them. The project row ``ibis_tables`` allows 0.5 % (I-V points in % of the current there or at VDDQ/2, V-t points in % of the swing), while one code step moves the current by 1 to 5 %. A copy of the tables with one code's data under every code fails it by 9.4, 7.5 and 16.3 % at tt, ss and ff (``tests/test_ibis.py``). The bench gave 0.0047, 0.0047 and 0.0044 % at tt, ss and ff over 20 to 22 models (schematic transistors, ``signoff sim`` of the ibis bench on 2026-12-21), which is the rounding of the printed tables. Every file parses clean with pyibis-ami's IBIS parser (version 10.0.0) in ``tests/test_ibis.py``.
+The ibis bench (``bench/ibis.py``) finds the calibrated codes at its corner, re-simulates the driver and the ODT at the raw codes within two of them and at the calibrated offsets -2 to +2, and holds the committed tables to them. The project row ``ibis_tables`` allows 0.5 % (I-V points in % of the current there or at VDDQ/2, V-t points in % of the swing), while one code step moves the current by 1 to 5 %. A copy of the tables with one code's data under every code fails it by 9.4, 7.5 and 16.3 % at tt, ss and ff (``tests/test_ibis.py``). The bench gave 0.0047, 0.0047 and 0.0044 % at tt, ss and ff over 20, 22 and 20 models (schematic transistors, clean-clone CI run of commit 9bbb6d6 on 2026-12-21), which is the rounding of the printed tables. Every file parses clean with pyibis-ami's IBIS parser (version 10.0.0) in ``tests/test_ibis.py``.
 
 .. figure:: ibis_vt.png
 
@@ -1062,7 +1070,7 @@ Every run met its rows at every crossing (dqs_step at most 8 ps, dqs_range at le
 Bench times
 -----------
 
-Wall time of each bench run in the clean-clone CI run of commit e87b411 on 2026-12-20, from the first to the last file of its run folder. The sign-off ran three bench runs at once on the 8-core machine (``SIGNOFF_JOBS``). The logic bench runs once, with no corner.
+Wall time of each bench run in the clean-clone CI run of commit 9bbb6d6 on 2026-12-21, from the first to the last file of its run folder. The sign-off ran three bench runs at once on the 8-core machine (``SIGNOFF_JOBS``). The logic bench runs once, with no corner.
 
 .. list-table::
    :header-rows: 1
@@ -1073,47 +1081,52 @@ Wall time of each bench run in the clean-clone CI run of commit e87b411 on 2026-
      - ff (min)
      - minutes
    * - lane
-     - 17.3
-     - 16.7
-     - 21.4
+     - 25.1
+     - 25.0
+     - 31.0
      - 60
    * - write
+     - 10.8
      - 8.5
-     - 6.8
-     - 11.9
+     - 14.8
      - 30
    * - delay
-     - 6.4
-     - 5.5
-     - 5.6
-     - 30
-   * - launch
-     - 2.0
-     - 2.2
-     - 2.0
-     - 10
-   * - model
-     - 5.2
-     - 5.0
-     - 4.8
-     - 30
-   * - wires
-     - 6.7
-     - 8.7
-     - 8.9
-     - 40
-   * - offset
-     - 6.5
-     - 7.1
-     - 8.1
-     - 40
-   * - zq
-     - 3.5
-     - 2.5
+     - 7.3
+     - 7.8
      - 7.8
      - 30
-   * - logic
+   * - launch
+     - 2.6
+     - 2.3
+     - 2.1
+     - 10
+   * - model
      - 6.0
+     - 7.4
+     - 8.2
+     - 30
+   * - wires
+     - 9.9
+     - 11.5
+     - 13.3
+     - 40
+   * - offset
+     - 8.4
+     - 9.0
+     - 11.6
+     - 40
+   * - zq
+     - 4.7
+     - 3.2
+     - 9.0
+     - 30
+   * - ibis
+     - 5.1
+     - 3.9
+     - 10.7
+     - 40
+   * - logic
+     - 8.1
      - —
      - —
      - 25
@@ -1127,5 +1140,6 @@ Limitations
 - The logic's stock flow (``make flow``, ``flow/``) has not finished a run. In its one long run on 2026-12-21, stopped in detailed routing after about 50 minutes, synthesis gave about 14,000 cells (2,323 flops) and the flow estimated -208.6 ps of setup slack after global routing, from the rx_data path into the read FIFO and the gate-open compare in the tx_clk domain (listed in ``signoff/pending``). No routed layout exists.
 - The IBIS drive models carry no separate tables for the high-impedance state; each table holds the whole driver's current, the off legs' leakage included.
 - A full CI run takes longer than the specification's aim of 30 minutes (listed in ``signoff/pending`` as ``ci_time``).
+- In the clean-clone CI run of commit 9bbb6d6 the lane bench at ff took 31.0 of its 60 minutes, over half of its limit, and the write bench at ff 14.8 of its 30 (listed in ``signoff/pending`` as ``lane_time``).
 - The load slices' DQ inputs in the lane swing from 0 to VDDQ rather than to the POD low level, which overstates their kick on VrefDQ.
 - Each run simulates the bits it counts, so a count of errors proves no error rate; the error rate at 1e-12 is the model's.

@@ -35,11 +35,11 @@ make lane      # the read lane at tt: blocks, training on the model, then the tr
 
 `make lane` prints every figure of the lane to the terminal, and leaves the deck, the logs and `spec/table.md` with the figures against their limits in `build/signoff/nisdq.sim.lane/`. `CORNER=ss make lane` runs another corner (about 20 minutes at ss). `make write`, `make model` and `make logic` run the other benches the same way, each into its own `build/signoff/nisdq.sim.NAME/`. The times are wall times on the 8-core machine with a few other runs beside them, from `python3 bench/lane.py lane --corner tt` and `--corner ss` and `python3 -m pytest -q tests` on 2026-12-20; each bench's time in the sign-off, where three bench runs share the machine, is in the datasheet.
 
-`make check` runs the short tests, prints `signoff/pending` and runs the whole sign-off (every bench at tt, ss and ff); it took 67 minutes in the clean-clone CI run of commit e87b411 on 2026-12-20. Its report is `build/signoff/nisdq/report.json`, with each bench's logs beside it. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`. `make plots` redraws the channel loss, the bathtub at ss and the training map in `doc/` (about 6 minutes), and each lane run writes its `read_eye.png` into its run folder, and `make gate-sweep` runs the gate over 500 ps of channel delay at ss (about 25 minutes). `make ibis` rewrites the IBIS tables from transistor runs at tt, ss and ff (about 40 minutes), and `make flow` runs the logic through the stock flow. CI runs `.ci/run`, which installs what the project uses and calls `make check`.
+`make check` runs the short tests, prints `signoff/pending` and runs the whole sign-off (every bench at tt, ss and ff); it took 102 minutes in the clean-clone CI run of commit 9bbb6d6 on 2026-12-21. Its report is `build/signoff/nisdq/report.json`, with each bench's logs beside it. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`. `make plots` redraws the channel loss, the bathtub at ss and the training map in `doc/` (about 6 minutes), and each lane run writes its `read_eye.png` into its run folder, and `make gate-sweep` runs the gate over 500 ps of channel delay at ss (about 25 minutes). `make ibis` rewrites the IBIS tables from transistor runs at tt, ss and ff (about 40 minutes), and `make flow` runs the logic through the stock flow. CI runs `.ci/run`, which installs what the project uses and calls `make check`.
 
 ## Results
 
-Every figure below comes from the clean-clone CI run of commit e87b411 on 2026-12-20 (`make check`: the sign-off with every bench at tt, ss and ff). "Transistors" means schematic transistors of the whole lane or block at that corner; "model" means the statistical model on block parameters that the same bench measured on transistors at that corner; "logic" means the cocotb bench of the SystemVerilog on the model. The lane and write benches run on the codes that the logic trained on the model of their corner, with the ZQ comparator's worst measured seed of each sign. Each run simulates the bits it counts, so a count of errors proves no error rate.
+Every figure below comes from the clean-clone CI run of commit 9bbb6d6 on 2026-12-21 (`make check`: the sign-off with every bench at tt, ss and ff). "Transistors" means schematic transistors of the whole lane or block at that corner; "model" means the statistical model on block parameters that the same bench measured on transistors at that corner; "logic" means the cocotb bench of the SystemVerilog on the model. The lane and write benches run on the codes that the logic trained on the model of their corner, with the ZQ comparator's worst measured seed of each sign. Each run simulates the bits it counts, so a count of errors proves no error rate.
 
 | Row | tt | ss | ff | Limit | From |
 |---|---|---|---|---|---|
@@ -51,7 +51,7 @@ Every figure below comes from the clean-clone CI run of commit e87b411 on 2026-1
 | dqs_step: largest DQS delay step, both edges (ps) | 3.57 | 5.92 | 2.73 | at most 8 | transistors |
 | dqs_range: DQS delay range, both edges (UI) | 3.24 | 5.00 | 2.19 | at least 1.25 | transistors |
 | training_time: training on the model (us) | 7.87 | 7.47 | 8.57 | at most 20 | logic on the model |
-| timing_margin: timing margin at 1e-12 (ps) | 55.6 | 50.1 | 56.8 | at least 0 | model |
+| timing_margin: timing margin at 1e-12 (ps) | 55.5 | 50.0 | 56.8 | at least 0 | model |
 | model_agreement: model eye height against the transistors' (%) | 0.32 | 0.79 | 0.20 | at most 20 | model and transistors |
 | short_zq (stretch): short ZQ after a 50 °C step (ns) | 54 | 54 | 42 | at most 200 | model |
 | last_nibble: errors in the postamble-captured nibble | 0 | 0 | 0 | 0 | transistors |
@@ -66,10 +66,11 @@ Every figure below comes from the clean-clone CI run of commit e87b411 on 2026-1
 | odt: read termination after ZQ at VDDQ/2 (ohm) | 47.74 | 48.08 | 48.20 | 43.2 to 52.8 | transistors |
 | zq_offset / zq_error: ZQ comparator's worst offset and the codes' error (LSB) | 0.55 / 0.26 | 1.50 / 0.15 | 0.31 / 0.12 | at most 3 / 1.5 | transistors |
 | zq_misses / zq_compare: block decisions missed, compare time (ns) | 0 / 2.05 | 0 / 2.07 | 0 / 2.04 | 0 / at most 4 | transistors |
-| slicer_offset: worst slicer offset over 100 seeds (mV) | 19.17 | 19.20 | 20.86 | at most 25 | transistors |
+| slicer_offset: worst slicer offset over 100 seeds (mV) | 19.30 | 19.18 | 19.82 | at most 25 | transistors |
 | dqs_step_wires: largest DQS delay step at wire=2, both edges (ps) | 3.74 | 7.70 | 2.68 | at most 8 | transistors |
 | dqs_range_wires: DQS delay range at wire=2, both edges (UI) | 3.52 | 5.47 | 2.36 | at least 1.25 | transistors |
-| margin_move_wires (stretch): timing margin, wire=2 less wire=1 (ps) | -0.23 | -5.50 | +0.46 | none | model |
+| ibis_tables / ibis_models: IBIS tables against re-simulated transistors (%), models compared | 0.0047 / 20 | 0.0047 / 22 | 0.0044 / 20 | at most 0.5 / at least 20 | transistors |
+| margin_move_wires (stretch): timing margin, wire=2 less wire=1 (ps) | -0.20 | -5.53 | +0.48 | none | model |
 | height_move_wires (stretch): eye height, wire=2 less wire=1 (mV) | +1.03 | +0.47 | +1.24 | none | model |
 | logic_bench: failed cases | 0 (tt, ss and ff models in one run) | | | 0 | logic |
 | logic_cases: cases run | 14 (tt, ss and ff models in one run) | | | at least 4 | logic |
