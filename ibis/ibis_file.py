@@ -1,10 +1,15 @@
 """Writing, reading back and checking the project's IBIS files."""
 
 import re
+import sys
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "bench"))
+
+from edges import crossings  # noqa: E402
 
 COLUMNS = ("typ", "min", "max")
 EDGES = ("rising", "falling")
@@ -59,13 +64,10 @@ def ramp(times, wave):
         raise ValueError("the waveform does not switch")
     found = []
     for fraction in (0.2, 0.8):
-        level = wave[0] + fraction * swing
-        past = (wave > level) if swing > 0 else (wave < level)
-        index = int(np.argmax(past))
-        if index == 0 or not past[index]:
+        passed = crossings(times, wave, wave[0] + fraction * swing, 1 if swing > 0 else -1)
+        if passed.size == 0:
             raise ValueError(f"the waveform does not cross {fraction:.0%} of its swing")
-        t0, t1, v0, v1 = times[index - 1], times[index], wave[index - 1], wave[index]
-        found.append(t0 + (level - v0) * (t1 - t0) / (v1 - v0))
+        found.append(passed[0])
     return abs(0.6 * swing), found[1] - found[0]
 
 
