@@ -57,9 +57,12 @@ set_output_delay -clock clk -min 0 $core_outputs
 
 # crossings to and from rx_clk
 # rx_clk comes from the strobe and has no phase relation to the core clock or
-# tx_clk. The Gray pointers, the FIFO words behind them, burst_tag and the
-# static slip codes cross with one rx_clk period as their bound.
+# tx_clk. The Gray pointers, burst_tag and the burst counts cross with one
+# rx_clk period as their bound. The core reads a FIFO window only after the
+# write pointer has passed its two-flop synchroniser, so the windows get one
+# core period.
 set_max_delay -ignore_clock_latency -from [get_clocks rx_clk] -to [get_clocks {clk tx_clk}] 500
 set_max_delay -ignore_clock_latency -from [get_clocks {clk tx_clk}] -to [get_clocks rx_clk] 500
+set_max_delay -ignore_clock_latency -from [get_cells {fifo.memory*}] -to [get_clocks clk] 2000
 set_false_path -hold -from [get_clocks rx_clk] -to [get_clocks {clk tx_clk}]
 set_false_path -hold -from [get_clocks {clk tx_clk}] -to [get_clocks rx_clk]

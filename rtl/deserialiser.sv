@@ -1,18 +1,19 @@
 // 4:16 deserialiser of the byte on rx_clk.
 // rx_clk runs only while the gate is open, and the read dividers restart at
 // every gate opening, so each burst starts a fresh count. The first rx_clk
-// rise of a burst holds stale demultiplexer bits, the next five nibbles of
-// each bit form a 20-bit window, and the word is taken from that window at
-// the bit's trained slip on the rise that captures the fifth nibble (the
-// postamble rise). A seamless burst gives one more word every four rises.
+// rise of a burst holds stale demultiplexer bits, and the next five nibbles
+// of each bit form a 20-bit window, which goes to the read FIFO on the rise
+// that captures the fifth nibble (the postamble rise). The word is taken from
+// the window at the bit's trained slip after the FIFO, in the core domain,
+// because rx_data reaches the FIFO only about 87 ps before that rise. A
+// seamless burst gives one more window every four rises.
 module deserialiser (
   input  logic         rx_clk,
   input  logic         rst_n,
   input  logic [31:0]  rx_data,
   input  logic         burst_tag,
-  input  logic [23:0]  slip,
   output logic         write,
-  output logic [127:0] word,
+  output logic [159:0] window_out,
   output logic         tag_seen,
   output logic [3:0]   rises,
   output logic [3:0]   falls
@@ -30,7 +31,7 @@ module deserialiser (
   always_comb
     for (int bit_index = 0; bit_index < 8; bit_index++) begin
       next_window[bit_index] = {rx_data[4*bit_index +: 4], window[bit_index][19:4]};
-      word[16*bit_index +: 16] = next_window[bit_index][slip[3*bit_index +: 3] +: 16];
+      window_out[20*bit_index +: 20] = next_window[bit_index];
     end
 
   assign write = !new_burst && (count == 3'd4 || (count == 3'd5 && nibble == 2'd3));

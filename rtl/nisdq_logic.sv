@@ -95,7 +95,8 @@ module nisdq_logic (
   logic [4:0]   burst_edges;
   logic         read_idle;
   logic         fifo_write, fifo_empty, fifo_pop, fifo_overflow;
-  logic [127:0] fifo_write_word, fifo_read_word;
+  logic [159:0] fifo_write_window, fifo_read_window;
+  logic [127:0] fifo_read_word;
   logic         rx_tag_seen, rx_tag_core;
   logic [3:0]   rx_rises, rx_falls, rx_rises_core, rx_falls_core;
   logic [127:0] prbs_word;
@@ -136,16 +137,22 @@ module nisdq_logic (
 
   // rx_clk domain
   deserialiser deserialise (
-    .rx_clk(rx_clk), .rst_n(rst_n), .rx_data(rx_data), .burst_tag(burst_tag), .slip(slip),
-    .write(fifo_write), .word(fifo_write_word), .tag_seen(rx_tag_seen),
+    .rx_clk(rx_clk), .rst_n(rst_n), .rx_data(rx_data), .burst_tag(burst_tag),
+    .write(fifo_write), .window_out(fifo_write_window), .tag_seen(rx_tag_seen),
     .rises(rx_rises), .falls(rx_falls)
   );
 
   read_fifo fifo (
     .rx_clk(rx_clk), .clk(clk), .rst_n(rst_n), .core_rst_n(core_rst_n),
-    .write(fifo_write), .write_word(fifo_write_word), .pop(fifo_pop), .empty(fifo_empty),
-    .read_word(fifo_read_word), .overflow(fifo_overflow)
+    .write(fifo_write), .write_word(fifo_write_window), .pop(fifo_pop), .empty(fifo_empty),
+    .read_word(fifo_read_window), .overflow(fifo_overflow)
   );
+
+  // each bit's word from its window at the trained slip
+  always_comb
+    for (int bit_index = 0; bit_index < 8; bit_index++)
+      fifo_read_word[16*bit_index +: 16] =
+        fifo_read_window[20*bit_index +: 20] >> slip[3*bit_index +: 3];
 
   // The counts are static once the burst has passed, and the read engine
   // reads them only after a fixed wait.

@@ -1,4 +1,4 @@
-// Read FIFO of 128-bit words, written on rx_clk and read in the core domain.
+// Read FIFO of 160-bit windows, written on rx_clk and read in the core domain.
 // Both pointers cross in Gray code. rx_clk stops between bursts, so the read
 // pointer seen on the write side can be stale, which only makes the full
 // test cautious; a word that finds the FIFO full is dropped and flagged.
@@ -8,14 +8,14 @@ module read_fifo (
   input  logic         rst_n,
   input  logic         core_rst_n,
   input  logic         write,
-  input  logic [127:0] write_word,
+  input  logic [159:0] write_word,
   input  logic         pop,
   output logic         empty,
-  output logic [127:0] read_word,
+  output logic [159:0] read_word,
   output logic         overflow
 );
 
-  logic [127:0] memory [8];
+  logic [159:0] memory [8];
   logic [3:0]   write_bin, write_gray, read_bin, read_gray;
   logic [3:0]   read_gray_rx, write_gray_core;
   logic [3:0]   write_next;

@@ -20,6 +20,7 @@ module tx_control (
 );
 
   logic [5:0] since_first, since_last;
+  logic [5:0] open_last, close_last;
   logic       pending;
   logic       launch, seamless;
 
@@ -34,10 +35,18 @@ module tx_control (
       pending      <= 1'b0;
       since_first  <= 6'h3F;
       since_last   <= 6'h3F;
+      open_last    <= '0;
+      close_last   <= '0;
       drive_enable <= '0;
       odt_enable   <= '0;
     end else begin
       read_cmd <= launch;
+
+      // The counts come from the core domain through the trial mux, and
+      // change only between bursts, so they are registered here first to keep
+      // the subtraction out of the compare's tx_clk cycle.
+      open_last  <= {1'b0, open_count} - 6'd1;
+      close_last <= {1'b0, close_count} - 6'd1;
 
       // counts of tx_clk rises since the burst's first and last read_cmd
       if (launch && !seamless)
@@ -52,11 +61,11 @@ module tx_control (
       // gate
       if (launch && !seamless)
         pending <= 1'b1;
-      else if (pending && since_first == {1'b0, open_count} - 6'd1) begin
+      else if (pending && since_first == open_last) begin
         pending   <= 1'b0;
         gate_open <= 1'b1;
         burst_tag <= ~burst_tag;
-      end else if (gate_open && !pending && !launch && since_last == {1'b0, close_count} - 6'd1)
+      end else if (gate_open && !pending && !launch && since_last == close_last)
         gate_open <= 1'b0;
 
       // driver mode, with the word it belongs to
