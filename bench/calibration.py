@@ -108,7 +108,7 @@ def training_offsets(offsets, params):
 def decision_deck(ctx, copies, levels, swap, stop=0.3e-9, sample_at=0.05e-9):
     """One deck of seeded comparators, each with its own reference, node source and level."""
     netlist = ctx.netlist.read_text()
-    lines = ["zq comparator decisions", ctx.includes().rstrip(),
+    lines = ["zq comparator decisions", ctx.includes().rstrip() + "\n" + spicerun.SOURCE_STEPPING.rstrip(),
              "Vvdd vdd 0 {vdd}", "Vvddq vddq 0 {vddq}", "Vswap swap 0 " + ("{vdd}" if swap else "0"),
              f"Vsample sample_src 0 pwl(0 0 {sample_at:.4e} 0 {sample_at + EDGE:.4e} {{vdd}})"]
     control = [".control", "run"]

@@ -19,6 +19,10 @@ OSDI = PDK / "models" / "osdi" / "bsimcmg.osdi"
 LIMITS = ROOT / "signoff" / "nisdq.limits.toml"
 CROSSINGS = ROOT / "bench" / "crossings.toml"
 WORKERS = 3  # ngspice processes a bench may run at once
+# Straight to source stepping at the operating point. On the driver and the ZQ
+# comparator at ff, gmin stepping fails after several times the work of the
+# source stepping that then finds the same point.
+SOURCE_STEPPING = ".option noopiter gminsteps=-1\n"
 _DROPPED = object()
 
 # Lines of an ngspice log that void a run. A run that aborts can still exit 0.

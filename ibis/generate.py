@@ -36,9 +36,7 @@ TABLE_VDDQ = 0.735
 TABLE_STEP = 0.035
 TABLE_VOLTS = -TABLE_VDDQ + TABLE_STEP * np.arange(round(3 * TABLE_VDDQ / TABLE_STEP) + 1)
 
-# Go straight to source stepping: gmin stepping fails on the driver and costs
-# about twenty times the iterations before the same operating point.
-OPERATING_POINT = ".option noopiter gminsteps=-1\n"
+OPERATING_POINT = spicerun.SOURCE_STEPPING
 
 FIXTURE_OHM = ibis_file.FIXTURE_OHM
 HOLD_BITS = 2  # UI of each level before the opposite edge
