@@ -66,7 +66,7 @@ Writes
    The logic launches four 2 Gb/s bits a slice on the tx_clk rise. mux4to2 captures them on the tx_clk fall and mux2to1 sends them out at 8 Gb/s, with a 4 GHz latch on each of its inputs. The predriver drives seven pull-up and seven pull-down legs. Each leg is an on-die resistor (130 ohm up, 140 ohm down at tt) in series with a main device and five binary trim devices set by the ZQ code.
 
 Reads
-   Legs 0 to 4 of the DQ pad and of both DQS pads pull up statically as 48 ohm ODT. The DQS receiver feeds the gate, the gate feeds the delay line (16 coarse taps and an 8-step fine stage that loads both edges alike), and a balanced tree carries the strobe to the sixteen slicer clocks of the byte. The two read dividers at the byte centre are clocked from the delay line ahead of the tree. Each slicer's decision goes to a demultiplexer clocked by the divider of the opposite strobe edge, and the rise divider is rx_clk. The deserialiser restarts its nibble count at every burst, takes each 16-bit word from five nibbles with the trained bit slip, and writes the read FIFO on the postamble rise.
+   Legs 0 to 4 of the DQ pad and of both DQS pads pull up statically as 48 ohm ODT. The DQS receiver feeds the gate, the gate feeds the delay line (16 coarse taps and an 8-step fine stage that loads both edges alike), and a balanced tree carries the strobe to the sixteen slicer clocks of the byte. The two read dividers at the byte centre are clocked from the delay line ahead of the tree. Each slicer's decision goes to a demultiplexer clocked by the divider of the opposite strobe edge, and the rise divider is rx_clk. The deserialiser restarts its nibble count at every burst and writes each bit's five nibbles, a 20-bit window, into the read FIFO on the postamble rise. The 16-bit word is taken from the window at the trained bit slip after the FIFO, on the core clock.
 
 Gate
    dqs_gate captures gate_open on the tx_clk fall and steps it on clk4 by gate_phase, 0 to 3 steps of 125 ps. The close has its own phase, gate_close_phase, so the open may lie anywhere in the 2 tCK static preamble less 20 ps each side, and the close anywhere between the last data fall and the postamble fall. The read dividers restart on a short pulse from the phase taps when the gate opens, and are never reset when it shuts.

@@ -102,6 +102,12 @@ Training
 ZQ spread flag rejecting a comparator inside its target
    The logic first flagged swap results more than 7 codes apart, as the review's fix gave. With the model's comparator at 3 LSB of the mean step, the legs' uneven steps put the pull-down searches at 16 and 8 at tt, 8 codes apart, so the flag rose and the codes stayed at the reset value 16 (the lane's training at tt, comparator at +3 and -3 LSB, on the parameters of ``make corners``). The flag now rises beyond 9 codes: twice the 3 LSB target, a code of quantisation on each side and one for the uneven steps. The transistor comparator's searches later landed at most 3 codes apart at every corner and crossing (zq bench), so 9 codes still catches a comparator several times worse than the one built.
 
+Read FIFO written straight from the pins
+   The stock flow found about 1000 setup misses from rx_data into the read FIFO (-183 ps at floorplan in the flow's estimate). The deserialiser took each word from the fresh nibble through the bit-slip mux and the FIFO wrote it on the same rx_clk rise, which left the mux, the write enable and wire about 80 ps of the lane's 87.4 ps nibble setup at ss. The FIFO now stores each bit's whole 20-bit window, and the slip is taken after it in the core domain.
+
+Gate compare through the trial mux
+   The gate's open and close compares in the tx_clk domain took their counts through the core-domain mux of the trial and register positions and a subtraction inside one 500 ps cycle (-157 ps with ideal clocks in the flow's estimate). The counts less one are now registered on tx_clk first, which they allow because they change only between bursts.
+
 ZQ
 --
 
@@ -110,6 +116,7 @@ Comparator kicked by its own input pair
 
 Offset decks stepping slowly
    The comparator offset decks fall into gmin stepping at the operating point, and a maximum step of 5 ps ended in "timestep too small", so they run at 2 ps, and the bench took 4 to 9 minutes on a loaded machine. The bisection was narrowed to 7 steps over 24 mV.
+   At ff the gmin stepping still failed in every deck before source stepping found the point, and the comparator's offset search took 13 minutes of the lane bench at ff in the clean-clone CI run of 9bbb6d6, which put the lane at 31 of its 60 minutes. The decks now start with source stepping. One saved deck ran in 12 s against 75 s with the same decisions, and the zq bench at ff gave the same figures in 3.0 minutes against 9.0 in that CI run.
 
 Bench module shadowing the model's zq
    The zq bench first lived in ``bench/zq.py``. ``model/dram.py`` puts ``bench/`` first on the path, so ``model/analog.py``'s ``import zq`` found the bench, and the logic's training stopped without a comparator. The bench is now ``bench/calibration.py``, and a test imports the model's zq through the model's own path.
