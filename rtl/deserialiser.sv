@@ -12,7 +12,8 @@ module deserialiser (
   input  logic         rst_n,
   input  logic [31:0]  rx_data,
   input  logic         burst_tag,
-  output logic         write,
+  output logic         arming,
+  output logic         new_burst,
   output logic [159:0] window_out,
   output logic         tag_seen,
   output logic [3:0]   rises,
@@ -23,7 +24,6 @@ module deserialiser (
   logic [19:0] next_window [8];
   logic [2:0]  count;
   logic [1:0]  nibble;
-  logic        new_burst;
   logic        fall_tag;
 
   assign new_burst = burst_tag != tag_seen;
@@ -34,7 +34,8 @@ module deserialiser (
       window_out[20*bit_index +: 20] = next_window[bit_index];
     end
 
-  assign write = !new_burst && (count == 3'd4 || (count == 3'd5 && nibble == 2'd3));
+  // the next rise captures a fifth nibble, unless it starts a new burst
+  assign arming = !new_burst && (count == 3'd3 || (count == 3'd5 && nibble == 2'd2));
 
   always_ff @(posedge rx_clk or negedge rst_n)
     if (!rst_n) begin

@@ -94,7 +94,7 @@ module nisdq_logic (
   logic [3:0]   burst_rises, burst_falls;
   logic [4:0]   burst_edges;
   logic         read_idle;
-  logic         fifo_write, fifo_empty, fifo_pop, fifo_overflow;
+  logic         fifo_arming, rx_new_burst, fifo_empty, fifo_pop, fifo_overflow;
   logic [159:0] fifo_write_window, fifo_read_window;
   logic [127:0] fifo_read_word;
   logic         rx_tag_seen, rx_tag_core;
@@ -138,13 +138,14 @@ module nisdq_logic (
   // rx_clk domain
   deserialiser deserialise (
     .rx_clk(rx_clk), .rst_n(rst_n), .rx_data(rx_data), .burst_tag(burst_tag),
-    .write(fifo_write), .window_out(fifo_write_window), .tag_seen(rx_tag_seen),
+    .arming(fifo_arming), .new_burst(rx_new_burst), .window_out(fifo_write_window), .tag_seen(rx_tag_seen),
     .rises(rx_rises), .falls(rx_falls)
   );
 
   read_fifo fifo (
     .rx_clk(rx_clk), .clk(clk), .rst_n(rst_n), .core_rst_n(core_rst_n),
-    .write(fifo_write), .write_word(fifo_write_window), .pop(fifo_pop), .empty(fifo_empty),
+    .arming(fifo_arming), .new_burst(rx_new_burst), .write_word(fifo_write_window), .pop(fifo_pop),
+    .empty(fifo_empty),
     .read_word(fifo_read_window), .overflow(fifo_overflow)
   );
 

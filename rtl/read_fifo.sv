@@ -7,7 +7,8 @@ module read_fifo (
   input  logic         clk,
   input  logic         rst_n,
   input  logic         core_rst_n,
-  input  logic         write,
+  input  logic         arming,
+  input  logic         new_burst,
   input  logic [159:0] write_word,
   input  logic         pop,
   output logic         empty,
@@ -18,36 +19,52 @@ module read_fifo (
   logic [159:0] memory [8];
   logic [3:0]   write_bin, write_gray, read_bin, read_gray;
   logic [3:0]   read_gray_rx, write_gray_core;
-  logic [3:0]   write_next;
-  logic         full, dropped;
+  logic [3:0]   bin_after;
+  logic [7:0]   slot;
+  logic         armed, blocked, write, full_after, dropped;
 
   function automatic logic [3:0] to_gray(input logic [3:0] value);
     return value ^ (value >> 1);
   endfunction
 
   // write side
-  assign write_next = write_bin + 4'd1;
-  assign full = write_gray == {~read_gray_rx[3:2], read_gray_rx[1:0]};
+  // The entry that the next rise writes is chosen one rise ahead, so that the
+  // enables of the 1280 memory flops come straight from registers. The full
+  // test then sees the read pointer one rise older, which only makes it more
+  // cautious. A rise that starts a new burst still writes the chosen entry,
+  // which is harmless because the entry is free and the pointer stays.
+  assign write = armed && !new_burst;
+  assign bin_after = write && !blocked ? write_bin + 4'd1 : write_bin;
+  assign full_after = to_gray(bin_after) == {~read_gray_rx[3:2], read_gray_rx[1:0]};
 
   synchroniser #(.WIDTH(4)) read_to_rx (
     .clk(rx_clk), .rst_n(rst_n), .in(read_gray), .out(read_gray_rx)
   );
 
   always_ff @(posedge rx_clk)
-    if (write && !full)
-      memory[write_bin[2:0]] <= write_word;
+    for (int entry = 0; entry < 8; entry++)
+      if (slot[entry])
+        memory[entry] <= write_word;
 
   always_ff @(posedge rx_clk or negedge rst_n)
     if (!rst_n) begin
+      armed      <= 1'b0;
+      blocked    <= 1'b0;
+      slot       <= '0;
       write_bin  <= '0;
       write_gray <= '0;
       dropped    <= 1'b0;
-    end else if (write) begin
-      if (full)
-        dropped <= 1'b1;
-      else begin
-        write_bin  <= write_next;
-        write_gray <= to_gray(write_next);
+    end else begin
+      armed   <= arming;
+      blocked <= arming && full_after;
+      slot    <= arming && !full_after ? 8'b1 << bin_after[2:0] : '0;
+      if (write) begin
+        if (blocked)
+          dropped <= 1'b1;
+        else begin
+          write_bin  <= bin_after;
+          write_gray <= to_gray(bin_after);
+        end
       end
     end
 
