@@ -103,7 +103,7 @@ ZQ spread flag rejecting a comparator inside its target
    The logic first flagged swap results more than 7 codes apart, as the review's fix gave. With the model's comparator at 3 LSB of the mean step, the legs' uneven steps put the pull-down searches at 16 and 8 at tt, 8 codes apart, so the flag rose and the codes stayed at the reset value 16 (the lane's training at tt, comparator at +3 and -3 LSB, on the parameters of ``make corners``). The flag now rises beyond 9 codes: twice the 3 LSB target, a code of quantisation on each side and one for the uneven steps. The transistor comparator's searches later landed at most 3 codes apart at every corner and crossing (zq bench), so 9 codes still catches a comparator several times worse than the one built.
 
 Read FIFO written straight from the pins
-   The stock flow found about 1000 setup misses from rx_data into the read FIFO (-183 ps at floorplan in the flow's estimate). The deserialiser took each word from the fresh nibble through the bit-slip mux and the FIFO wrote it on the same rx_clk rise, which left the mux, the write enable and wire about 80 ps of the lane's 87.4 ps nibble setup at ss. The FIFO now stores each bit's whole 20-bit window, and the slip is taken after it in the core domain.
+   The stock flow found about 1000 setup misses from rx_data into the read FIFO (-183 ps at floorplan in the flow's estimate). The deserialiser took each word from the fresh nibble through the bit-slip mux and the FIFO wrote it on the same rx_clk rise, which left the mux, the write enable and wire about 80 ps of the lane's 87.4 ps nibble setup at ss. The FIFO now stores each bit's whole 20-bit window, and the slip is taken after it in the core domain. The flow then put the write enable first (-110 ps at floorplan): the write pointer and burst_tag passed the full test and an enable tree into 1280 memory flops within one rx_clk period. The entry to write is now chosen one rise ahead, with the full test on the read pointer of that rise, so the enables come straight from registers.
 
 Gate compare through the trial mux
    The gate's open and close compares in the tx_clk domain took their counts through the core-domain mux of the trial and register positions and a subtraction inside one 500 ps cycle (-157 ps with ideal clocks in the flow's estimate). The counts less one are now registered on tx_clk first, which they allow because they change only between bursts.
