@@ -19,9 +19,8 @@ module read_fifo (
   logic [159:0] memory [8];
   logic [3:0]   write_bin, write_gray, read_bin, read_gray;
   logic [3:0]   read_gray_rx, write_gray_core;
-  logic [3:0]   bin_after;
   logic [7:0]   slot;
-  logic         armed, blocked, write, full_after, dropped;
+  logic         armed, blocked, write, full, dropped;
 
   function automatic logic [3:0] to_gray(input logic [3:0] value);
     return value ^ (value >> 1);
@@ -31,11 +30,12 @@ module read_fifo (
   // The entry that the next rise writes is chosen one rise ahead, so that the
   // enables of the 1280 memory flops come straight from registers. The full
   // test then sees the read pointer one rise older, which only makes it more
-  // cautious. A rise that starts a new burst still writes the chosen entry,
-  // which is harmless because the entry is free and the pointer stays.
+  // cautious. Writes are four rises apart, so no rise both writes and arms,
+  // and the write pointer already holds the entry. A rise that starts a new
+  // burst still writes the chosen entry, which is harmless because the entry
+  // is free and the pointer stays.
   assign write = armed && !new_burst;
-  assign bin_after = write && !blocked ? write_bin + 4'd1 : write_bin;
-  assign full_after = to_gray(bin_after) == {~read_gray_rx[3:2], read_gray_rx[1:0]};
+  assign full = write_gray == {~read_gray_rx[3:2], read_gray_rx[1:0]};
 
   synchroniser #(.WIDTH(4)) read_to_rx (
     .clk(rx_clk), .rst_n(rst_n), .in(read_gray), .out(read_gray_rx)
@@ -56,14 +56,14 @@ module read_fifo (
       dropped    <= 1'b0;
     end else begin
       armed   <= arming;
-      blocked <= arming && full_after;
-      slot    <= arming && !full_after ? 8'b1 << bin_after[2:0] : '0;
+      blocked <= arming && full;
+      slot    <= arming && !full ? 8'b1 << write_bin[2:0] : '0;
       if (write) begin
         if (blocked)
           dropped <= 1'b1;
         else begin
-          write_bin  <= bin_after;
-          write_gray <= to_gray(bin_after);
+          write_bin  <= write_bin + 4'd1;
+          write_gray <= to_gray(write_bin + 4'd1);
         end
       end
     end
