@@ -2,10 +2,14 @@
 PYTHON ?= python3
 CORNER ?= tt
 CONFIG := signoff/nisdq.toml
-# Sign-off runs three bench runs at once. A lane run keeps three ngspice
-# processes busy, so three lanes already fill the 8 cores; with every run at
-# once the machine carried twice its cores and each bench took twice as long.
-SIGNOFF_JOBS ?= 3
+# Sign-off runs four bench runs at once, in the order of signoff/nisdq.toml:
+# the three lanes and the logic first, then the shorter benches, which take
+# the decks that the lanes share with them from build/decks (bench/spicerun.py)
+# instead of waiting for them. With every run at once the machine carried
+# twice its cores and each bench took twice as long.
+SIGNOFF_JOBS ?= 4
+# the short tests run on as many processes as the machine has cores
+TEST_JOBS ?= auto
 
 .PHONY: lane write model logic flow reset-test corners gate-sweep charge-return wires-curve ibis ibis-plot deps build test pending signoff check plots clean
 
@@ -66,7 +70,7 @@ build/channel.sp: model/channel.py
 	$(PYTHON) model/channel.py --spice $@
 
 test: build
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -q -n $(TEST_JOBS) tests
 
 pending:
 	@echo "== signoff/pending"
