@@ -2,12 +2,12 @@
 PYTHON ?= python3
 CORNER ?= tt
 CONFIG := signoff/nisdq.toml
-# Sign-off runs four bench runs at once, in the order of signoff/nisdq.toml:
-# the three lanes and the logic first, then the shorter benches, which take
-# the decks that the lanes share with them from build/decks (bench/spicerun.py)
-# instead of waiting for them. With every run at once the machine carried
-# twice its cores and each bench took twice as long.
-SIGNOFF_JOBS ?= 4
+# Sign-off runs three bench runs at once, and starts the three lanes first.
+# The lanes keep the 8 cores busy until they end (three ngspice processes
+# each over their three lane decks); a fourth run beside them took them from
+# 25 to 28-31 minutes. The benches after them take the decks that the lanes
+# share with them from build/decks (bench/spicerun.py).
+SIGNOFF_JOBS ?= 3
 # the short tests run on as many processes as the machine has cores
 TEST_JOBS ?= auto
 

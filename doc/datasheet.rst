@@ -1070,7 +1070,9 @@ Every run met its rows at every crossing (dqs_step at most 8 ps, dqs_range at le
 Bench times
 -----------
 
-Wall time of each bench run in the clean-clone CI run of commit 9bbb6d6 on 2026-12-21, from the first to the last file of its run folder. The sign-off ran three bench runs at once on the 8-core machine (``SIGNOFF_JOBS``). The logic bench runs once, with no corner.
+Benches that characterise the same blocks at the same corner share their decks. Before ngspice runs a deck, ``bench/spicerun.py`` keys it by a hash of its text with its own folder taken out, of every file that it includes (of a file of subcircuits, only the subcircuits that the deck reaches), and of the ngspice program and the device model. A deck whose key already ran to the end in this build is not run again: its log and wrdata files are copied from ``build/decks/``, and the bench's log names the folder that ran it. A deck that failed is never kept. A bench that reaches a deck while another runs it waits for that run. The lane at each corner runs the blocks and the ZQ comparator first, so the write, zq, ibis, delay, model, wires and offset benches take from it the legs, the comparator's offset search, the strobe path and the first group of slicer seeds, and the wires bench's plain run takes the model bench's. The three-fold ZQ comparator, the blocks in four benches and the first slicer group in four came to about 14,000 of the 39,000 ngspice seconds of the clean-clone CI run of 9bbb6d6, counted by hashing the decks that it left.
+
+Wall time of each bench run in RUN_PLACEHOLDER, from the first to the last file of its run folder. The sign-off ran three bench runs at once on the 8-core machine (``SIGNOFF_JOBS``). The logic bench runs once, with no corner, as three Icarus simulations side by side.
 
 .. list-table::
    :header-rows: 1
