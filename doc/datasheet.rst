@@ -1133,6 +1133,33 @@ Wall time of each bench run in RUN_PLACEHOLDER, from the first to the last file 
      - —
      - 25
 
+Planted faults
+--------------
+
+Three slips that a designer could make are kept as patches in ``tests/faults/``, each opening with lines that say it is a deliberate test bug, and each has a ``[[fault]]`` entry in ``signoff/nisdq.toml``. The sign-off applies each to a copy of the project and its build and runs the row it names; the copy's decks that the slip does not touch are taken from the build's deck store. The figures with a slip are from ``signoff sim`` runs of the patched copies at tt (and ss for the quarter buffer) on 2026-12-21 (schematic transistors, the margin from the model on them, the logic on the model); the clean figures in brackets are from the clean-clone CI run of commit 81866a9 on 2026-12-21.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - Slip
+     - Row it fails
+     - Figure with the slip (clean)
+   * - ``narrow_quarter_buffer``
+     - the rise tree's buffer at one quarter point gets 3 fins for 12 (``spice/strobe_tree.sp``)
+     - timing_margin (the model's)
+     - -29.42 ps at ss (50.0 ps), with a duty error of 42.2 ps; +1.55 ps at tt (55.5 ps)
+   * - ``crossed_code_bus``
+     - the held pull-up replica that the pull-down search meets takes pu3 and pu4 crossed (``spice/zq_calibration.sp``)
+     - zq_misses
+     - 5 block decisions missed at tt (0)
+   * - ``nibble_count_kept``
+     - the deserialiser does not restart its nibble count at a new burst (``rtl/deserialiser.sv``)
+     - logic_bench
+     - 8 of 14 cases fail (0)
+
+Three slips tried first are not kept, because the sign-off counts a bench that stops as no catch: the pull-up leg's two largest trim devices swapped (bit 3 with 64 fins, bit 4 with 32) stop the zq bench at its leg table, which does not fall monotonically with the code, the ZQ reference's bottom resistor without its rscale factor stops it at ss, where the comparator's offset search finds no threshold within ±12 mV, and the quarter buffer with 2 fins (-22.89 ps of margin at tt) stops the model bench at ss, where a slow quarter's leaf edge falls more than half a UI from the far leaf's edge, beyond which the strobe characterisation does not pair the two. The crossed code bus changes nothing at ss, where pu3 and pu4 are both set (0 misses there), and is caught at tt. The logic bench now exits with 0 when every case gave a result, failed or not, so that failed cases reach the sign-off as a figure; it exits with 1 only when a case left no result. No fault is planted in a layout, because the logic has no routed layout yet.
+
 Limitations
 -----------
 

@@ -29,11 +29,11 @@ IBIS views of the driver and the read ODT, written from the same transistors for
 The project needs ngspice, Icarus Verilog 13, Python 3 with the packages of `requirements.txt` (`make deps` installs them), the ASAP7 kit under `$PDK_ROOT`, and the `signoff` command, which is installed on the machine and is the project's sign-off.
 
 ```
-make test      # the short tests of measurements, model, logic helpers and block benches: about 5 minutes
+make test      # the short tests of measurements, model, logic helpers and block benches: about 2 minutes on 8 cores
 make lane      # the read lane at tt: blocks, training on the model, then the transistor lane: about 18 minutes
 ```
 
-`make lane` prints every figure of the lane to the terminal, and leaves the deck, the logs and `spec/table.md` with the figures against their limits in `build/signoff/nisdq.sim.lane/`. `CORNER=ss make lane` runs another corner (about 20 minutes at ss). `make write`, `make model` and `make logic` run the other benches the same way, each into its own `build/signoff/nisdq.sim.NAME/`. The times are wall times on the 8-core machine with a few other runs beside them, from `python3 bench/lane.py lane --corner tt` and `--corner ss` and `python3 -m pytest -q tests` on 2026-12-20; each bench's time in the sign-off, where three bench runs share the machine, is in the datasheet.
+`make lane` prints every figure of the lane to the terminal, and leaves the deck, the logs and `spec/table.md` with the figures against their limits in `build/signoff/nisdq.sim.lane/`. `CORNER=ss make lane` runs another corner (about 20 minutes at ss). `make write`, `make model` and `make logic` run the other benches the same way, each into its own `build/signoff/nisdq.sim.NAME/`. The times are wall times on the 8-core machine with a few other runs beside them, from `python3 bench/lane.py lane --corner tt` and `--corner ss` on 2026-12-20 and `make test` (`pytest -n auto`) on 2026-12-21; each bench's time in the sign-off, where three bench runs share the machine, is in the datasheet.
 
 `make check` runs the short tests, prints `signoff/pending` and runs the whole sign-off (every bench at tt, ss and ff); it took 102 minutes in the clean-clone CI run of commit 9bbb6d6 on 2026-12-21. Its report is `build/signoff/nisdq/report.json`, with each bench's logs beside it. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`. `make plots` redraws the channel loss, the bathtub at ss and the training map in `doc/` (about 6 minutes), and each lane run writes its `read_eye.png` into its run folder, and `make gate-sweep` runs the gate over 500 ps of channel delay at ss (about 25 minutes). `make ibis` rewrites the IBIS tables from transistor runs at tt, ss and ff (about 40 minutes), and `make flow` runs the logic through the stock flow. CI runs `.ci/run`, which installs what the project uses and calls `make check`.
 
@@ -97,4 +97,4 @@ Open rows and parts are listed in `signoff/pending`: the logic's stock OpenROAD 
 | `flow/` | the logic's stock OpenROAD flow on ASAP7: configuration, constraints, the flow bench and the layout drawing (`make flow`) |
 | `signoff/` | the configuration, the locked limits and the pending list |
 | `doc/` | the datasheet, the review table, the failure notes and plots |
-| `tests/` | short tests of the measurements, the model and the block benches |
+| `tests/` | short tests of the measurements, the model and the block benches, and the planted faults that the sign-off applies to a copy (`tests/faults/`) |
