@@ -226,7 +226,7 @@ After reset, or on CONTROL bit 0, the sequencer runs:
 7. Bit slip: each bit's rotation of 0 to 7 UI against the training pattern's known seed.
 8. Verify: reads with the trained codes.
 
-Every step has a time-out and a status bit. Once trained, short ZQ runs at the programmed interval: it tracks the codes one step per swapped pair with 2-cycle compares, and the new codes are applied between bursts. The training time is the logic's cycle count from reset to trained at 2 ns a cycle: 7.87, 7.47 and 8.57 µs at tt, ss and ff in the model bench of the clean-clone CI run of commit 9bbb6d6 on 2026-12-21, which trains on the block parameters it measured at its corner (the worse of the two comparator signs at the 3 LSB target), and 7.87, 7.47 and 8.57 µs in the logic bench's cases train_tt, train_ss and train_ff of the same run, which train on ``model/corners/`` (written by ``make corners`` from transistor runs), against the 20 µs limit. At tt the steps took 44 (ZQ), 754 (gate open and close), 353 (coarse DQS), 2049 (VrefDQ), 814 (centring) and 28 (slip) core cycles (logic bench, ``train_tt``, clean-clone CI run of commit deca184, before the slicer's offsets were measured); the VrefDQ sweep is half of it, with 20 ns of settling at each of its codes.
+Every step has a time-out and a status bit. Once trained, short ZQ runs at the programmed interval: it tracks the codes one step per swapped pair with 2-cycle compares, and the new codes are applied between bursts. The training time is the logic's cycle count from reset to trained at 2 ns a cycle: 7.87, 7.47 and 8.57 µs at tt, ss and ff in the model bench of the clean-clone CI run of commit c508baa on 2026-12-21, which trains on the block parameters it measured at its corner (the worse of the two comparator signs at the 3 LSB target), and 7.87, 7.47 and 8.57 µs in the logic bench's cases train_tt, train_ss and train_ff of the same run, which train on ``model/corners/`` (written by ``make corners`` from transistor runs), against the 20 µs limit. At tt the steps took 44 (ZQ), 754 (gate open and close), 353 (coarse DQS), 2049 (VrefDQ), 814 (centring) and 28 (slip) core cycles (logic bench, ``train_tt``, clean-clone CI run of commit deca184, before the slicer's offsets were measured); the VrefDQ sweep is half of it, with 20 ns of settling at each of its codes.
 
 ZQ calibration
 --------------
@@ -313,7 +313,7 @@ The rounding rule matters most at ff, where the 240 ohm point sits at code 5 and
 Results
 -------
 
-The table holds every row of the specification and of the project's own configuration that is built, at tt, ss and ff, from the clean-clone CI run of commit 9bbb6d6 on 2026-12-21. "Transistors" means schematic transistors; "model" means the statistical model on block parameters from transistor runs at the same corner; "logic" means the cocotb bench of the SystemVerilog. The lane and write benches run on the codes that the logic finds on the model of their corner, with the ZQ comparator's worst measured seed of each sign, the worse of the two calibrations kept.
+The table holds every row of the specification and of the project's own configuration that is built, at tt, ss and ff, from the clean-clone CI run of commit c508baa on 2026-12-21. "Transistors" means schematic transistors; "model" means the statistical model on block parameters from transistor runs at the same corner; "logic" means the cocotb bench of the SystemVerilog. The lane and write benches run on the codes that the logic finds on the model of their corner, with the ZQ comparator's worst measured seed of each sign, the worse of the two calibrations kept.
 
 .. list-table::
    :header-rows: 1
@@ -522,7 +522,7 @@ Rows still open are in ``signoff/pending``: pull_up, pull_down and odt (the zq b
 Codes and margins of the lane
 -----------------------------
 
-The lane prints the codes that the logic trained on the model of its corner and the figures below (the clean-clone CI run of commit 9bbb6d6 on 2026-12-21, schematic transistors).
+The lane prints the codes that the logic trained on the model of its corner and the figures below (the clean-clone CI run of commit c508baa on 2026-12-21, schematic transistors).
 
 .. list-table::
    :header-rows: 1
@@ -614,7 +614,7 @@ The bathtub is the model bench at ss, and the training map shows the read path's
 Energy
 ------
 
-The energy per read bit counts the slice whole and divides the shared parts over the eight bits of the byte. From the lane in the clean-clone CI run of commit 9bbb6d6 on 2026-12-21, schematic transistors; the row read_energy holds the total at tt.
+The energy per read bit counts the slice whole and divides the shared parts over the eight bits of the byte. From the lane in the clean-clone CI run of commit c508baa on 2026-12-21, schematic transistors; the row read_energy holds the total at tt.
 
 .. list-table::
    :header-rows: 1
@@ -1072,7 +1072,7 @@ Bench times
 
 Benches that characterise the same blocks at the same corner share their decks. Before ngspice runs a deck, ``bench/spicerun.py`` keys it by a hash of its text with its own folder taken out, of every file that it includes (of a file of subcircuits, only the subcircuits that the deck reaches), and of the ngspice program and the device model. A deck whose key already ran to the end in this build is not run again: its log and wrdata files are copied from ``build/decks/``, and the bench's log names the folder that ran it. A deck that failed is never kept. A bench that reaches a deck while another runs it waits for that run. The lane at each corner runs the blocks and the ZQ comparator first, so the write, zq, ibis, delay, model, wires and offset benches take from it the legs, the comparator's offset search, the strobe path and the first group of slicer seeds, and the wires bench's plain run takes the model bench's. The three-fold ZQ comparator, the blocks in four benches and the first slicer group in four came to about 14,000 of the 39,000 ngspice seconds of the clean-clone CI run of 9bbb6d6, counted by hashing the decks that it left.
 
-Wall time of each bench run in RUN_PLACEHOLDER, from the first to the last file of its run folder. The sign-off ran three bench runs at once on the 8-core machine (``SIGNOFF_JOBS``). The logic bench runs once, with no corner, as three Icarus simulations side by side.
+Wall time of each bench run in the clean-clone CI run of commit c508baa on 2026-12-21, from the first to the last file of its run folder. The sign-off ran three bench runs at once on the 8-core machine (``SIGNOFF_JOBS``). The logic bench runs once, with no corner, as three Icarus simulations side by side. The sign-off's spec check took 4576 s and its fault check, the three patched copies at once, 628 s; the whole CI run took 89 minutes, with about 2 minutes of short tests.
 
 .. list-table::
    :header-rows: 1
@@ -1083,52 +1083,52 @@ Wall time of each bench run in RUN_PLACEHOLDER, from the first to the last file 
      - ff (min)
      - minutes
    * - lane
-     - 25.1
-     - 25.0
-     - 31.0
+     - 25.9
+     - 25.7
+     - 28.1
      - 60
    * - write
-     - 10.8
-     - 8.5
-     - 14.8
+     - 10.4
+     - 10.6
+     - 10.0
      - 30
    * - delay
-     - 7.3
-     - 7.8
-     - 7.8
+     - 6.3
+     - 7.1
+     - 7.6
      - 30
    * - launch
-     - 2.6
-     - 2.3
-     - 2.1
+     - 2.4
+     - 2.5
+     - 2.5
      - 10
    * - model
-     - 6.0
-     - 7.4
-     - 8.2
+     - 1.4
+     - 2.0
+     - 3.6
      - 30
    * - wires
-     - 9.9
-     - 11.5
-     - 13.3
+     - 9.2
+     - 10.1
+     - 10.8
      - 40
    * - offset
-     - 8.4
-     - 9.0
-     - 11.6
+     - 10.2
+     - 11.2
+     - 13.2
      - 40
    * - zq
-     - 4.7
-     - 3.2
-     - 9.0
+     - 1.3
+     - 2.3
+     - 1.5
      - 30
    * - ibis
-     - 5.1
-     - 3.9
-     - 10.7
+     - 1.7
+     - 3.0
+     - 1.6
      - 40
    * - logic
-     - 8.1
+     - 3.9
      - —
      - —
      - 25
@@ -1166,9 +1166,9 @@ Limitations
 - No layout exists. Wire loads are estimates (0.15 fF a local net, RC by length on the byte-wide nets), and the wires bench doubles them in the strobe path, the delay line and the slicers as a stand-in. At ss the delay step at ``wire=2`` is 7.70 ps against the 8 ps limit, and the strobe tree fails at ``wire=3``.
 - The ZQ block draws about 265 µA (reference and preamplifier bias) whenever it is powered, and has no power-down input.
 - The lane, model and wires benches characterise the byte's sixteen slicer offsets at their corner (seeds 1 to 16), which adds about four minutes to each characterisation at ss.
-- The logic's stock flow (``make flow``, ``flow/``) has not finished a run. In its one long run on 2026-12-21, stopped in detailed routing after about 50 minutes, synthesis gave about 14,000 cells (2,323 flops) and the flow estimated -208.6 ps of setup slack after global routing, from the rx_data path into the read FIFO and the gate-open compare in the tx_clk domain (listed in ``signoff/pending``). No routed layout exists.
+- The logic's stock flow (``make flow``, ``flow/``) has not finished a run. In its run of 2026-12-21 on the logic of commit c508baa (NUM_CORES=4), synthesis gave 16,833 cells (2,601 flops, 2,336 µm²), and the flow estimated -148.5 ps of setup slack after the clock tree and -149.6 ps after global routing (hold +18.2 ps), from tx_data and gate_open against the 40 to 150 ps launch window and from the trial gate settings into the tx_clk domain (listed in ``signoff/pending`` as ``flow_tx_window`` and ``flow_gate_count``); the read FIFO's paths met timing. Global routing took 12 minutes and detailed routing was not finished when this was written. No routed layout exists.
 - The IBIS drive models carry no separate tables for the high-impedance state; each table holds the whole driver's current, the off legs' leakage included.
 - A full CI run takes longer than the specification's aim of 30 minutes (listed in ``signoff/pending`` as ``ci_time``).
-- In the clean-clone CI run of commit 9bbb6d6 the lane bench at ff took 31.0 of its 60 minutes, over half of its limit, and the write bench at ff 14.8 of its 30 (listed in ``signoff/pending`` as ``lane_time``).
+- In the clean-clone CI run of commit c508baa every bench took under half of its ``minutes``; the lane at ff, at 28.1 of its 60 minutes, came closest. With four bench runs at once (the clean-clone CI run of commit 81866a9) it took 31.0, so the sign-off keeps three.
 - The load slices' DQ inputs in the lane swing from 0 to VDDQ rather than to the POD low level, which overstates their kick on VrefDQ.
 - Each run simulates the bits it counts, so a count of errors proves no error rate; the error rate at 1e-12 is the model's.
