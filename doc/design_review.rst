@@ -132,7 +132,7 @@ The lane as first built was read again against the plan, the sign-off runs and t
      - The lane overran its 30-minute limit: 53 minutes alone at ss, of which the characterisation took 10 and the transient 43.
      - high
      - The lane characterises the delay line by 16 taps and 8 fine steps and the gate by what training needs, runs its characterisation in parallel, and reads its 128 bits as three decks of whole words side by side at a 2 ps step. Every deck prints a progress line when it starts and ends.
-     - The lane took 16.8, 17.8 and 18.1 minutes at ss, tt and ff in the clean-clone CI run of commit deca184 on 2026-12-20, with three bench runs at once, against its 60 minutes; every bench's time in that run is in the datasheet.
+     - The lane took 25.9, 25.7 and 28.1 minutes at tt, ss and ff in the clean-clone CI run of commit c508baa on 2026-12-21, with three bench runs at once, against its 60 minutes (16.8 to 18.1 in that of deca184, before the ZQ comparator's search, the slicer offsets and the other benches joined the run); every bench's time in that run is in the datasheet, and benches that characterise the same blocks share their decks (``spicerun.deck_key``, with short tests in ``tests/test_spicerun.py``).
    * - R14
      - The gate's close was tied to gate_open's phase, so only the last quarter of the static preamble worked, and 40 of every 125 ps of channel delay left no position.
      - high

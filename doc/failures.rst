@@ -78,6 +78,9 @@ Lane over its time
 Benches slowed by each other
    The first clean-clone CI run after that (commit 8c1b4d3, 2026-12-20) ran every bench at every corner at once, and the load average reached 19 on 8 cores. The write bench took 14.8 minutes and the delay bench 15.0 at ss, about twice their time alone and at half of their limits, and the lanes were on course for twice theirs; the run was stopped. A lane keeps three ngspice processes busy, so the sign-off now runs three bench runs at once (``SIGNOFF_JOBS`` in the Makefile), which keeps each bench near its time alone.
 
+CI over its time limit
+   The clean-clone CI run of 9bbb6d6 took 102 minutes here, and the project's CI stopped it at its 7200 s limit. Hashing the decks that the run left showed about 14,000 of its 39,000 ngspice seconds spent on decks that another bench had run at the same corner (the ZQ comparator's search in four benches, the blocks in four, the first slicer group in four), the comparator's decks at ff fell into gmin stepping, and the short tests ran on one core for about 5 minutes. Identical decks now run once a build (``spicerun.deck_key`` and ``build/decks``), the comparator's decks start with source stepping, the short tests run on every core, and the logic bench runs as three simulations. The clean-clone CI run of c508baa took 89 minutes with the fault check, which is still over the specification's aim (``ci_time`` in ``signoff/pending``). Four bench runs at once (81866a9, 68 minutes without faults) put the lane at ff at 31.0 of its 60 minutes, so the sign-off keeps three.
+
 Decks without the channel's memory
    The first split gave each deck 8 bits before its own, which left a deck's first bits up to 12 mV off (lane bench, while designing). The channel's slow dielectric branch remembers about 40 bits, so a deck's first bits saw a different tail from the one that the whole burst gives them. Each deck now carries the 24 bits of the burst before its own and 4 after, DQ and both neighbours drive the bits before the deck's burst from the start of its run, and the eye is joined from each deck's own bits only.
 
@@ -107,6 +110,7 @@ Read FIFO written straight from the pins
 
 Gate compare through the trial mux
    The gate's open and close compares in the tx_clk domain took their counts through the core-domain mux of the trial and register positions and a subtraction inside one 500 ps cycle (-157 ps with ideal clocks in the flow's estimate). The counts less one are now registered on tx_clk first, which they allow because they change only between bursts.
+   The flow's run of 2026-12-21 on the logic of c508baa still found that crossing at -53.8 ps after the clock tree and -50.1 ps after global routing: the core clock's tree (194 ps to the trial flop) is not balanced with tx_clk's (100 ps), and the mux and the subtraction came to 300 ps inside the 500 ps from a core edge to the next tx_clk edge. Not mended yet (``flow_gate_count`` in ``signoff/pending``).
 
 ZQ
 --
