@@ -1166,7 +1166,7 @@ Limitations
 - No layout exists. Wire loads are estimates (0.15 fF a local net, RC by length on the byte-wide nets), and the wires bench doubles them in the strobe path, the delay line and the slicers as a stand-in. At ss the delay step at ``wire=2`` is 7.70 ps against the 8 ps limit, and the strobe tree fails at ``wire=3``.
 - The ZQ block draws about 265 µA (reference and preamplifier bias) whenever it is powered, and has no power-down input.
 - The lane, model and wires benches characterise the byte's sixteen slicer offsets at their corner (seeds 1 to 16), which adds about four minutes to each characterisation at ss.
-- The logic's stock flow (``make flow``, ``flow/``) has not finished a run. In its run of 2026-12-21 on the logic of commit c508baa (NUM_CORES=4), synthesis gave 16,833 cells (2,601 flops, 2,336 µm²), and the flow estimated -148.5 ps of setup slack after the clock tree and -149.6 ps after global routing (hold +18.2 ps), from tx_data and gate_open against the 40 to 150 ps launch window and from the trial gate settings into the tx_clk domain (listed in ``signoff/pending`` as ``flow_tx_window`` and ``flow_gate_count``); the read FIFO's paths met timing. Global routing took 12 minutes and detailed routing was not finished when this was written. No routed layout exists.
+- The logic's stock flow (``make flow``, ``flow/``) is not in the sign-off yet, because its one finished run took about 71 minutes on 4 cores (2026-12-21, the logic of commit c508baa, 161 minutes of wall time of which about 90 were paused while the CI run of c508baa ran). Synthesis gave 16,833 cells (2,601 flops) and the routed layout holds 20,847 cells in 2,635 µm², with 0 routing violations after six detailed-routing iterations. The flow's own timing of the routed layout gave -146.0 ps of setup slack at the slow corner and +5.1 ps at the fast one, and +27.3 and +22.8 ps of hold slack, from tx_data and gate_open against the 40 to 150 ps launch window (-146.0 ps) and from the trial gate settings into the tx_clk domain (-28.3 ps) (listed in ``signoff/pending`` as ``flow_tx_window`` and ``flow_gate_count``); the read FIFO's paths met timing. ``doc/logic_layout.png`` is that layout, drawn by ``flow/draw.py``.
 - The IBIS drive models carry no separate tables for the high-impedance state; each table holds the whole driver's current, the off legs' leakage included.
 - A full CI run takes longer than the specification's aim of 30 minutes (listed in ``signoff/pending`` as ``ci_time``).
 - In the clean-clone CI run of commit c508baa every bench took under half of its ``minutes``; the lane at ff, at 28.1 of its 60 minutes, came closest. With four bench runs at once (the clean-clone CI run of commit 81866a9) it took 31.0, so the sign-off keeps three.
