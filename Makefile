@@ -5,7 +5,7 @@ CONFIG := signoff/nisdq.toml
 # Sign-off runs three bench runs at once, and starts the three lanes first.
 # The lanes keep the 8 cores busy until they end (three ngspice processes
 # each over their three lane decks); a fourth run beside them took them from
-# 25 to 28-31 minutes. The benches after them take the decks that the lanes
+# 26-28 to 28-31 minutes. The benches after them take the decks that the lanes
 # share with them from build/decks (bench/spicerun.py).
 SIGNOFF_JOBS ?= 3
 # the short tests run on as many processes as the machine has cores

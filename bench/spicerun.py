@@ -243,7 +243,7 @@ def deck_key(folder, deck):
     the store, and ngspice reports a missing file itself).
     """
     folder = Path(folder).resolve()
-    if any(not _inside(folder, word) for word in _WRDATA.findall(deck)):
+    if any(folder not in path.parents for path in _outputs(folder, deck)):
         return None
     ngspice = Path(shutil.which("ngspice") or "ngspice")
     if not ngspice.is_file() or not OSDI.is_file():
@@ -278,11 +278,6 @@ def deck_key(folder, deck):
         frontier |= _instances(subckts[name].split("\n", 1)[-1])
     parts += texts + [subckts[name] for name in sorted(reached)]
     return hashlib.sha256("\n\0".join(parts).encode()).hexdigest()[:32]
-
-
-def _inside(folder, word):
-    path = (folder / word.strip("'\"")).resolve()
-    return folder == path.parent or folder in path.parents
 
 
 def _outputs(folder, deck):
