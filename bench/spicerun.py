@@ -1,11 +1,8 @@
 """Run ngspice decks on the kit, inside or outside a signoff bench."""
 
 import copy
-import fcntl
-import hashlib
 import os
 import re
-import shutil
 import subprocess
 import sys
 import threading
@@ -169,119 +166,16 @@ class Context:
 
 
 def run_deck(folder, name, deck, timeout=1800):
-    """Write deck NAME.sp in FOLDER, run ngspice on one thread, and return the log.
-
-    A deck whose key (deck_key) matches one that already ran to the end in
-    this build is not run again: its log and wrdata files are copied from the
-    store under DECKS, and the progress line names the folder that ran it.
-    Benches run side by side characterise the same blocks at the same corner;
-    the first to reach a deck runs it while the others wait for it.
-    """
+    """Write deck NAME.sp in FOLDER, run ngspice on one thread, and return the log."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(SPICEINIT)
-    path = folder / f"{name}.sp"
-    path.write_text(deck)
+    (folder / f"{name}.sp").write_text(deck)
     progress(f"deck {name} started in {folder}")
-    key = deck_key(folder, deck)
-    if key is None:
-        return _run_ngspice(folder, name, deck, timeout)
-    DECKS.mkdir(parents=True, exist_ok=True)
-    with open(DECKS / f"{key}.lock", "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        stored = DECKS / key
-        if (stored / "origin").exists():
-            return _restore(stored, folder, name, deck)
-        text = _run_ngspice(folder, name, deck, timeout)
-        _store(stored, folder, name, deck, text)
-        return text
+    return _run_ngspice(folder, name, deck, timeout)
 
 
 SPICEINIT = f"set num_threads=1\nset ng_nomodcheck\nosdi {OSDI}\n"
-DECKS = ROOT / "build" / "decks"  # decks that ran to the end, by key
-_INCLUDE = re.compile(r"^[ \t]*\.(?:include|inc|lib)[ \t]+(\S+)", re.IGNORECASE | re.MULTILINE)
-_WRDATA = re.compile(r"^[ \t]*wrdata[ \t]+(\S+)", re.IGNORECASE | re.MULTILINE)
-_SUBCKT = re.compile(r"^\.subckt[ \t]+(\S+).*?^\.ends\b[^\n]*", re.IGNORECASE | re.MULTILINE | re.DOTALL)
-_DIGESTS = {}
-
-
-def _joined(text):
-    """TEXT with its '+' continuation lines joined to the lines they continue."""
-    return re.sub(r"\n[ \t]*\+", " ", text)
-
-
-def _instances(text):
-    """Lower-case names of the subcircuits that the X lines of TEXT call."""
-    names = set()
-    for line in _joined(text).splitlines():
-        if line[:1] in "xX":
-            words = [word for word in line.split()[1:] if "=" not in word and word.lower() != "params:"]
-            if words:
-                names.add(words[-1].lower())
-    return names
-
-
-def _digest_file(path):
-    """SHA-256 of a file that no deck writes (the kit's models), once a process."""
-    path = Path(path)
-    stamp = (str(path), path.stat().st_mtime_ns, path.stat().st_size)
-    if stamp not in _DIGESTS:
-        _DIGESTS[stamp] = hashlib.sha256(path.read_bytes()).hexdigest()
-    return _DIGESTS[stamp]
-
-
-def deck_key(folder, deck):
-    """A key that two decks share only if ngspice would read the same circuit from them.
-
-    The key is a hash of the deck with its own folder's path taken out, and
-    of what it includes: each included file's text, except that of a file
-    of subcircuits only the subcircuits that the deck reaches count, so that
-    benches with different cell lists share a deck that uses the same
-    cells. Files under the kit, the ngspice program and the device model
-    are taken by their content's hash. The key is None when an include or a
-    wrdata file lies where it can't be followed (the deck then runs without
-    the store, and ngspice reports a missing file itself).
-    """
-    folder = Path(folder).resolve()
-    if any(folder not in path.parents for path in _outputs(folder, deck)):
-        return None
-    ngspice = Path(shutil.which("ngspice") or "ngspice")
-    if not ngspice.is_file() or not OSDI.is_file():
-        return None
-    parts = [SPICEINIT, f"ngspice {_digest_file(ngspice)} osdi {_digest_file(OSDI)}", _INCLUDE.sub(".include", deck).replace(str(folder), "@DECK@")]
-    texts, subckts, seen = [], {}, set()
-    pending = [(folder, deck)]
-    while pending:
-        base, text = pending.pop()
-        for word in _INCLUDE.findall(text):
-            path = (base / word.strip("'\"")).resolve()
-            if path in seen:
-                continue
-            seen.add(path)
-            if not path.is_file():
-                return None
-            if PDK.resolve() in path.parents:
-                texts.append(f"kit file {path.name} {_digest_file(path)}")
-                continue
-            body = path.read_text()
-            for match in _SUBCKT.finditer(body):
-                subckts.setdefault(match.group(1).lower(), match.group(0))
-            rest = _INCLUDE.sub(".include", _SUBCKT.sub("", body)).replace(str(folder), "@DECK@")
-            texts.append("\n".join(line for line in rest.splitlines() if line.strip() and not line.startswith("*")))
-            pending.append((path.parent, body))
-    reached, frontier = set(), _instances(deck)
-    while frontier:
-        name = frontier.pop()
-        if name in reached or name not in subckts:
-            continue
-        reached.add(name)
-        frontier |= _instances(subckts[name].split("\n", 1)[-1])
-    parts += texts + [subckts[name] for name in sorted(reached)]
-    return hashlib.sha256("\n\0".join(parts).encode()).hexdigest()[:32]
-
-
-def _outputs(folder, deck):
-    return [(folder / word.strip("'\"")).resolve() for word in _WRDATA.findall(deck)]
 
 
 def _run_ngspice(folder, name, deck, timeout):
@@ -311,31 +205,6 @@ def _run_ngspice(folder, name, deck, timeout):
         raise SimulationError(f"{name}: {bad[0].strip()} (see {log})")
     if re.search(r"^\s*\.tran\b", deck, re.MULTILINE | re.IGNORECASE) and "No. of Data Rows" not in text:
         raise SimulationError(f"{name}: the transient wrote no data (see {log})")
-    return text
-
-
-def _store(stored, folder, name, deck, text):
-    """Keep the log and wrdata files of a deck that ran to the end, for decks of the same key."""
-    scratch = stored.with_name(stored.name + ".part")
-    shutil.rmtree(scratch, ignore_errors=True)
-    scratch.mkdir(parents=True)
-    for index, path in enumerate(_outputs(folder, deck)):
-        if not path.is_file():
-            raise SimulationError(f"{name}: ngspice wrote no {path}")
-        shutil.copyfile(path, scratch / f"out{index}")
-    (scratch / "log").write_text(text.replace(str(folder), "@DECK@"))
-    (scratch / "origin").write_text(f"{folder}/{name}.sp\n")
-    scratch.rename(stored)
-
-
-def _restore(stored, folder, name, deck):
-    """The log of a stored deck, with its wrdata files copied into FOLDER."""
-    for index, path in enumerate(_outputs(folder, deck)):
-        shutil.copyfile(stored / f"out{index}", path)
-    text = (stored / "log").read_text().replace("@DECK@", str(folder))
-    (folder / f"{name}.log").write_text(text)
-    origin = (stored / "origin").read_text().strip()
-    progress(f"deck {name} ended: the same deck ran to the end as {origin}, its log and data are taken from there")
     return text
 
 

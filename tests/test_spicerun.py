@@ -227,21 +227,11 @@ def test_wire_factor_reaches_every_deck(tmp_path):
             ctx.wired(bad)
 
 
-# the store of decks that ran to the end
+# every deck runs, wherever it ran before
 
-LIBRARY = """* two cells
-.subckt used a b
-R1 a b 1k
-.ends used
-.subckt unused a b
-R1 a b 2k
-.ends unused
-"""
-
-CALLER = """caller
-.include {library}
-X1 in out used
+DECK = """one resistor divider
 V1 in 0 1
+R1 in out 1k
 R2 out 0 1k
 .op
 .control
@@ -253,64 +243,13 @@ wrdata {folder}/out.txt v(out)
 """
 
 
-def caller(folder, library):
-    return CALLER.format(library=library, folder=folder)
-
-
-def test_deck_key_ignores_folders_and_unreached_cells(tmp_path):
-    keys = []
-    for name, unused in (("one", "2k"), ("two", "5k")):
-        folder = tmp_path / name
-        folder.mkdir()
-        library = folder / "cells.sp"
-        library.write_text(LIBRARY.replace("2k", unused))
-        keys.append(spicerun.deck_key(folder, caller(folder, library)))
-    assert keys[0] == keys[1]
-
-
-def test_deck_key_follows_a_reached_cell_and_the_deck(tmp_path):
-    folder = tmp_path / "one"
-    folder.mkdir()
-    library = folder / "cells.sp"
-    library.write_text(LIBRARY)
-    plain = spicerun.deck_key(folder, caller(folder, library))
-    library.write_text(LIBRARY.replace("R1 a b 1k", "R1 a b 1.1k"))
-    assert spicerun.deck_key(folder, caller(folder, library)) != plain
-    library.write_text(LIBRARY)
-    assert spicerun.deck_key(folder, caller(folder, library).replace("V1 in 0 1", "V1 in 0 2")) != plain
-    assert spicerun.deck_key(folder, caller(folder, library)) == plain
-
-
-def test_deck_key_none_for_a_missing_include_or_an_outside_output(tmp_path):
-    assert spicerun.deck_key(tmp_path, caller(tmp_path, tmp_path / "missing.sp")) is None
-    library = tmp_path / "cells.sp"
-    library.write_text(LIBRARY)
-    outside = caller(tmp_path, library).replace(f"{tmp_path}/out.txt", str(tmp_path.parent / "out.txt"))
-    assert spicerun.deck_key(tmp_path, outside) is None
-
-
-def test_same_deck_in_another_folder_is_taken_from_the_store(tmp_path, capsys):
-    results = []
-    for name in ("first", "second"):
-        folder = tmp_path / name
-        folder.mkdir()
-        library = folder / "cells.sp"
-        library.write_text(LIBRARY)
-        log = spicerun.run_deck(folder, "caller", caller(folder, library))
-        results.append((log, spicerun.read_wrdata(folder / "out.txt", ["out"])["out"]))
+def test_same_deck_in_two_contexts_runs_twice_each_in_its_own_folder(tmp_path, capsys):
+    folders = [tmp_path / "first", tmp_path / "second"]
+    for folder in folders:
+        spicerun.run_deck(folder, "divider", DECK.format(folder=folder))
     lines = capsys.readouterr().err.splitlines()
-    assert sum("of CPU" in line for line in lines) == 1
-    assert any(f"ran to the end as {tmp_path}/first/caller.sp" in line for line in lines)
-    assert np.allclose(results[0][1], 0.5) and np.allclose(results[1][1], 0.5)
-    assert results[1][0] == results[0][0].replace(str(tmp_path / "first"), str(tmp_path / "second"))
-
-
-def test_a_failed_deck_is_not_stored(tmp_path, capsys):
-    for name in ("first", "second"):
-        folder = tmp_path / name
-        folder.mkdir()
-        library = folder / "cells.sp"
-        library.write_text(LIBRARY)
-        with pytest.raises(spicerun.SimulationError):
-            spicerun.run_deck(folder, "caller", caller(folder, library).replace("X1 in out used", "X1 in out nocell"))
-    assert sum("of CPU" in line for line in capsys.readouterr().err.splitlines()) == 2
+    assert sum("of CPU" in line for line in lines) == 2
+    for folder in folders:
+        assert np.allclose(spicerun.read_wrdata(folder / "out.txt", ["out"])["out"], 0.5)
+        assert sorted(path.name for path in folder.iterdir()) == [".spiceinit", "divider.log", "divider.sp", "out.txt"]
+    assert sorted(path.name for path in tmp_path.iterdir()) == ["first", "second"]
