@@ -10,6 +10,7 @@ import numpy as np
 HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE))
 
+import byte  # noqa: E402
 import lane  # noqa: E402
 import measure  # noqa: E402
 import spicerun  # noqa: E402
@@ -33,7 +34,7 @@ WAVES = ["dq", "vref", "ck_rise", "ck_fall", "out_rise", "out_fall"]
 def static_level(ctx, code=VREF_CODE):
     """VrefDQ of the ladder alone at CODE, from an operating point."""
     deck = (f"VrefDQ ladder at code {code}\n{ctx.includes()}Vddq vddq 0 {{vddq}}\nVtie vtie 0 {{vdd}}\n"
-            f"Xladder {lane.code_nodes(code, 6)} vref vddq 0 vref_ladder\n"
+            f"Xladder {byte.code_nodes(code, 6)} vref vddq 0 vref_ladder\n"
             ".control\nop\nlet level = v(vref)\nprint level\n.endc\n.end\n")
     found = spicerun.measures(ctx.run(f"ladder_{code}", deck))
     if "level" not in found:
@@ -51,16 +52,16 @@ def staircase(level, offsets, start=START):
     points = [(0.0, level + offsets[0])]
     for index in range(1, len(offsets)):
         if offsets[index] != offsets[index - 1]:
-            edge = start + index * lane.TCK - lane.UI / 2
+            edge = start + index * byte.TCK - byte.UI / 2
             points += [(edge - 10e-12, level + offsets[index - 1]), (edge + 10e-12, level + offsets[index])]
     return points
 
 
 def clock_source(name, first):
     """A strobe-edge source behind 50 ohm, rising at FIRST and every tCK after it."""
-    high = lane.UI - CLOCK_EDGE
+    high = byte.UI - CLOCK_EDGE
     return (f"V{name} {name}_src 0 pulse(0 {{vdd}} {first * 1e12:.2f}p {CLOCK_EDGE * 1e12:.0f}p "
-            f"{CLOCK_EDGE * 1e12:.0f}p {high * 1e12:.2f}p {lane.TCK * 1e12:.0f}p)\n"
+            f"{CLOCK_EDGE * 1e12:.0f}p {high * 1e12:.2f}p {byte.TCK * 1e12:.0f}p)\n"
             f"R{name} {name}_src {name} 50\n")
 
 
@@ -78,33 +79,25 @@ def threshold_deck(ctx, neutral, level, wave_file, offsets=None):
     offsets = sweep_levels() if offsets is None else offsets
     cycles = len(offsets)
     vddq = ctx.params["vddq"]
-    stop = START + (cycles + 0.5) * lane.TCK
+    stop = START + (cycles + 0.5) * byte.TCK
 
     deck = f"charge return threshold, kn={neutral}\n{lane.OPTIONS}{ctx.includes()}{lane.TOLERANCES}"
     deck += "Vdd vdd 0 {vdd}\nVddq vddq 0 {vddq}\nVtie vtie 0 {vdd}\n"
 
     # strobe edges, rise group then fall group half a tCK later
     deck += clock_source("strobe_r", START)
-    deck += clock_source("strobe_f", START + lane.UI)
+    deck += clock_source("strobe_f", START + byte.UI)
 
     # VrefDQ ladder and spine, as in the lane
-    deck += f"Xvref {lane.code_nodes(VREF_CODE, 6)} vref_c vddq 0 vref_ladder\n"
-    taps = {}
-    for slices in ([3, 2, 1, 0], [4, 5, 6, 7]):
-        previous = "vref_c"
-        for step, index in enumerate(slices):
-            length = lane.PITCH_UM / 2 if step == 0 else lane.PITCH_UM
-            deck += lane.wire_pi(f"vref{index}", previous, f"vref{index}", length)
-            taps[index] = f"vref{index}"
-            previous = f"vref{index}"
+    deck += byte.vref_spine(VREF_CODE, "vddq", "0")
 
     # far slice on its staircase through the pad
-    far = lane.SLICES - 1
+    far = byte.SLICES - 1
     deck += lane.source("dq", "dq", staircase(level, offsets), DQ_OHM)
     deck += "Xpad dq 0 pad\n"
     for group in ("rise", "fall"):
         deck += leaf(f"strobe_{group[0]}", f"ck_{group}{far}")
-        deck += (f"Xslicer_{group} dq {taps[far]} ck_{group}{far} out_{group} out_{group}_b vdd 0 "
+        deck += (f"Xslicer_{group} dq vref{far} ck_{group}{far} out_{group} out_{group}_b vdd 0 "
                  f"slicer kn={neutral}\n")
         deck += f"Xdemux_{group} out_{group} 0 {group}_a {group}_b vdd 0 demux1to2\n"
 
@@ -112,16 +105,16 @@ def threshold_deck(ctx, neutral, level, wave_file, offsets=None):
     bits = 2 * cycles + 2
     for index in range(far):
         data = measure.prbs7(bits, lane.LOAD_SEEDS[index])
-        points = lane.nrz(data, START - lane.UI / 2, lane.UI, 0.0, vddq, lane.EDGE, vddq)
+        points = lane.nrz(data, START - byte.UI / 2, byte.UI, 0.0, vddq, lane.EDGE, vddq)
         deck += lane.source(f"load{index}", f"load_dq{index}", points, 40)
         deck += f"Cload_dq{index} load_dq{index} 0 200f\n"
         for group in ("rise", "fall"):
             deck += leaf(f"strobe_{group[0]}", f"ck_{group}{index}")
-            deck += (f"Xload_{group}{index} load_dq{index} {taps[index]} ck_{group}{index} "
+            deck += (f"Xload_{group}{index} load_dq{index} vref{index} ck_{group}{index} "
                      f"load_{group}_p{index} load_{group}_n{index} vdd 0 slicer kn={neutral}\n")
 
     deck += f".tran 0.5p {stop * 1e12:.0f}p 0 {lane.LANE_STEP}\n.control\nrun\n"
-    deck += (f"wrdata {wave_file} v(dq) v({taps[far]}) v(ck_rise{far}) v(ck_fall{far}) "
+    deck += (f"wrdata {wave_file} v(dq) v(vref{far}) v(ck_rise{far}) v(ck_fall{far}) "
              "v(out_rise) v(out_fall)\n.endc\n.end\n")
     return deck
 
@@ -173,7 +166,7 @@ def split_level(levels, decisions):
 def thresholds(wave, vdd, static, cycles=None):
     """Threshold of the far rise and fall slicers against STATIC, over the sweep cycles."""
     offsets = sweep_levels() if cycles is None else cycles
-    first = START + WARMUP_CYCLES * lane.TCK - lane.UI / 2
+    first = START + WARMUP_CYCLES * byte.TCK - byte.UI / 2
     count = len(offsets) - WARMUP_CYCLES
     found = {}
     for group in ("rise", "fall"):

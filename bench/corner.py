@@ -18,6 +18,7 @@ HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE))
 
 import legs  # noqa: E402
+import offset  # noqa: E402
 import slicer  # noqa: E402
 import spicerun  # noqa: E402
 import strobe  # noqa: E402
@@ -26,24 +27,26 @@ CELLS = sorted(set(legs.CELLS) | set(slicer.CELLS) | set(strobe.CELLS))
 PARTS = ("legs", "slicer", "vref", "strobe")
 
 
-def characterise(ctx, statistical=True):
+def characterise(ctx, statistical=True, leg_part=None):
     """Every part of the model's parameters at the context's corner.
 
     Without STATISTICAL the slicer noise and the VrefDQ error at the
     decisions are left out (see slicer.characterise), as training needs
-    neither.
+    neither. LEG_PART, the legs part that this bench already measured at
+    the same corner, is taken in place of new leg tables.
 
     The legs run first, because the strobe's pads are terminated at the leg
     code nearest 240 ohm. The trained code can differ by a few LSB, which
     moves the strobe's pad levels by a few mV and its delay by well under a ps.
     """
-    spicerun.progress(f"blocks: legs at {ctx.corner}")
-    leg_part = legs.characterise(ctx)
+    if leg_part is None:
+        spicerun.progress(f"blocks: legs at {ctx.corner}")
+        leg_part = legs.characterise(ctx)
     odt_code = legs.choose_code(np.array(leg_part["pu_ohm"]))
 
     spicerun.progress(f"blocks: slicer, VrefDQ and strobe at {ctx.corner}, ODT at code {odt_code}")
     with ThreadPoolExecutor(2) as pool:
-        receive = pool.submit(slicer.characterise, ctx, statistical=statistical)
+        receive = pool.submit(slicer.characterise, ctx, offset.slicer_offsets, statistical=statistical)
         strobe_part = pool.submit(strobe.characterise, ctx, odt_code)
         receive, strobe_part = receive.result(), strobe_part.result()
 

@@ -31,6 +31,7 @@ import legs  # noqa: E402
 import measure  # noqa: E402
 import spicerun  # noqa: E402
 import strobe  # noqa: E402
+from byte import SLICES, TCK, UI, code_nodes, vref_spine  # noqa: E402
 
 LEAVES = [
     "clock_buffer", "divider", "mux4to2", "mux2to1", "predriver",
@@ -39,12 +40,8 @@ LEAVES = [
     "zq_comparator", "zq_reference",
 ]
 
-UI = 125e-12
-TCK = 2 * UI
 EDGE = 43.75e-12  # DRAM edge, 0-100 %, so 10-90 % is 35 ps
 BITS = 136  # 34 nibbles: 127 PRBS7 bits and room for the word alignment
-SLICES = 8
-PITCH_UM = 40.0
 SEEDS = {"dq": 0x7F, "left": 0x15, "right": 0x5A}
 LOAD_SEEDS = [0x0B, 0x21, 0x33, 0x47, 0x52, 0x66, 0x71]
 T_RESET = 1.0e-9
@@ -56,7 +53,7 @@ CAPTURE_HOLD = 15e-12
 # more than 0.6 %.
 LANE_STEP = "2p"
 READ_WORDS = 8  # 128 bits: the PRBS7 period and one more, as eight seamless BL16 reads
-LANE_DECKS = 3
+LANE_DECKS = 2
 HISTORY = 24  # bits of the burst a lane deck carries ahead of its own
 FUTURE = 4  # bits a lane deck carries after its own
 LAG = 2  # UI from a bit at the slicer input to the demultiplexer and rx_clk edges that take it
@@ -116,22 +113,6 @@ def nrz(bits, t_start, ui, low, high, edge, idle):
 def source(name, node, points, ohms):
     """A bench source behind a real resistance."""
     return f"V{name} {node}_src 0 {pwl(points)}\nR{name} {node}_src {node} {ohms}\n"
-
-
-def code_nodes(value, width):
-    """Static code pins, LSB first, tied to the high or low rail."""
-    if not 0 <= value < 2 ** width:
-        raise ValueError(f"code {value} does not fit {width} bits")
-    return " ".join("vtie" if (value >> bit) & 1 else "0" for bit in range(width))
-
-
-def wire_pi(name, a, b, length_um, load_f="0"):
-    """One pi section of byte-spanning upper metal, as the strobe tree uses."""
-    return (
-        f"R{name} {a} {b} {{{length_um}*1.0*rscale}}\n"
-        f"C{name}a {a} 0 {{{length_um}*0.1f*wire*cscale}}\n"
-        f"C{name}b {b} 0 {{{length_um}*0.1f*wire*cscale + {load_f}}}\n"
-    )
 
 
 class Burst:
@@ -341,14 +322,15 @@ def read_lane(ctx, folder, words=READ_WORDS):
         spicerun.progress(f"training status flags: {', '.join(codes['status'])}")
     command, t_lane = read_command(rises)
 
-    # One deck of the whole burst would outrun the bench's time limit, so the
-    # decks run side by side, each a burst of whole words with its own
-    # preamble and the bits around its own, and their waveforms are joined on
-    # bit edges. The channel's slowest dielectric branch (1.6 ns) remembers
-    # about 40 bits, and eight bits of history left a deck's first bits up to
-    # 12 mV off, so DQ and both neighbours also carry the bits before each
-    # deck's burst from the start of its run. VrefDQ drifts as the slicers
-    # run, which the 24 bits of each deck's burst ahead of its own bits follow
+    # The burst runs as two decks side by side, each a burst of whole words
+    # with its own preamble and the bits around its own, and their waveforms
+    # are joined on bit edges. One deck of the whole burst would cost 30 %
+    # less CPU but keep the ss lane busy for about 36 minutes on one core.
+    # The channel's slowest dielectric branch (1.6 ns) remembers about 40
+    # bits, and eight bits of history left a deck's first bits up to 12 mV
+    # off, so DQ and both neighbours also carry the bits before each deck's
+    # burst from the start of its run. VrefDQ drifts as the slicers run,
+    # which the 24 bits of each deck's burst ahead of its own bits follow
     # only in part.
     ahead = int((t_lane + 4 * TCK - RAMP) / UI)
     streams = {"dq": measure.prbs7(count, SEEDS["dq"]),
@@ -505,16 +487,8 @@ def lane_deck(ctx, plan, codes, channel_delay, reset_at=T_RESET):
              "vdd_strobe vddq_dqs 0 strobe_path\n")
 
     # VrefDQ ladder at the byte centre, spine to both ends
-    deck += f"Xvref {code_nodes(codes['vref'], 6)} vref_c vddq_vref 0 vref_ladder\n"
-    taps = {}
-    for side, slices in (("a", [3, 2, 1, 0]), ("b", [4, 5, 6, 7])):
-        previous = "vref_c"
-        for step, index in enumerate(slices):
-            node = f"vref{index}"
-            length = PITCH_UM / 2 if step == 0 else PITCH_UM
-            deck += wire_pi(f"vref{index}", previous, node, length)
-            taps[index] = node
-            previous = node
+    deck += vref_spine(codes["vref"], "vddq_vref", "0")
+    taps = {index: f"vref{index}" for index in range(SLICES)}
 
     # the simulated slice, at the far end of the tree
     far = SLICES - 1

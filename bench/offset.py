@@ -14,7 +14,7 @@ import numpy as np
 HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE))
 
-import lane  # noqa: E402
+import byte  # noqa: E402
 import mismatch  # noqa: E402
 import slicer  # noqa: E402
 import spicerun  # noqa: E402
@@ -216,13 +216,7 @@ def byte_deck(ctx, copies, inputs, wave_file):
     lines = [OPTIONS + ctx.includes().rstrip(), "Vdd vdd 0 {vdd}", "Vddq vddq 0 {vddq}", "Vtie vtie 0 {vddq}", "Vss vss 0 0"]
 
     # VrefDQ ladder at the byte centre, spine to both ends
-    lines.append(f"Xvref {lane.code_nodes(VREF_CODE, 6)} vref_c vddq vss vref_ladder")
-    for side in ([3, 2, 1, 0], [4, 5, 6, 7]):
-        previous = "vref_c"
-        for step, bit in enumerate(side):
-            length = lane.PITCH_UM / 2 if step == 0 else lane.PITCH_UM
-            lines.append(lane.wire_pi(f"vref{bit}", previous, f"vref{bit}", length).rstrip())
-            previous = f"vref{bit}"
+    lines.append(byte.vref_spine(VREF_CODE, "vddq", "vss").rstrip())
 
     # strobe and divider phases
     half = PERIOD / 2

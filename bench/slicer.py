@@ -1,6 +1,5 @@
 """Slicer and VrefDQ ladder benches, and their parameters for the model."""
 
-import json
 import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -641,12 +640,13 @@ def check_sparse(log):
         raise spicerun.SimulationError("the noise run did not report the sparse solver")
 
 
-def characterise(ctx, workers=WORKERS, statistical=True):
+def characterise(ctx, offsets, workers=WORKERS, statistical=True):
     """The slicer and vref parameters of the model at the context's corner.
 
-    The offsets of the byte's sixteen slicers (offsets_mv, bit 0 rise, bit 0
-    fall, bit 1 rise, ...) are those of the mismatch bench's seeds 1 to 16,
-    found by its search on one lane-like ladder.
+    OFFSETS(ctx, seeds, workers) gives the offsets in mV of seeded slicer
+    copies; the byte's sixteen slicers (offsets_mv, bit 0 rise, bit 0 fall,
+    bit 1 rise, ...) take those of seeds 1 to 16, found on one worker of
+    this pool.
 
     Without STATISTICAL the noise S-curve and the VrefDQ ripple of sixteen
     slicers are left out, with their keys (noise_mv, error_mv): training at
@@ -668,9 +668,8 @@ def characterise(ctx, workers=WORKERS, statistical=True):
             ripple = runs.wave("vref_ripple", lambda f: ripple_deck(ctx, 1, f, loaded=False, stop=RIPPLE_STOP),
                                RIPPLE_WAVES)
 
-        # The offset search holds one worker for its four rounds.
-        import offset as mismatch_bench
-        offsets = runs.pool.submit(mismatch_bench.slicer_offsets, ctx, OFFSET_SEEDS, 1)
+        # The offset search holds one worker for its rounds.
+        offsets = runs.pool.submit(offsets, ctx, OFFSET_SEEDS, 1)
 
         # offset, from the flips of a rising and a falling ramp
         _, wave = ramp.result()
@@ -799,16 +798,11 @@ def characterise(ctx, workers=WORKERS, statistical=True):
 def main():
     options = [arg for arg in sys.argv[1:] if arg.startswith("--")]
     args = [arg for arg in sys.argv[1:] if not arg.startswith("--")]
-    if set(options) - {"--no-ripple", "--params"}:
+    if set(options) - {"--no-ripple"}:
         raise SystemExit(f"unknown option in {options}")
     corner = args[0] if args else "tt"
     folder = Path(args[1]) if len(args) > 1 else spicerun.ROOT / "build" / "bench" / f"slicer_{corner}"
     ctx = spicerun.Context(folder=folder, corner=corner, cells=CELLS)
-    if "--params" in options:
-        print(json.dumps(characterise(ctx), indent=1))
-        spicerun.progress(f"slicer and vref parameters from schematic transistors at {ctx.corner}, "
-                          f"decks in {ctx.folder}")
-        return
     for name, value in measure(ctx, "--no-ripple" not in options).items():
         print(f"{name} = {value:.4g}")
 

@@ -1,0 +1,36 @@
+import re
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "bench"))
+
+import byte  # noqa: E402
+
+
+def test_code_nodes_lsb_first_and_range():
+    assert byte.code_nodes(0b000101, 6) == "vtie 0 vtie 0 0 0"
+    with pytest.raises(ValueError):
+        byte.code_nodes(64, 6)
+    with pytest.raises(ValueError):
+        byte.code_nodes(-1, 6)
+
+
+def test_vref_spine_reaches_every_slice_by_its_own_length():
+    text = byte.vref_spine(34, "vddq", "0")
+    assert text.startswith(f"Xvref {byte.code_nodes(34, 6)} vref_c vddq 0 vref_ladder\n")
+    resistors = {match[1]: (match[2], match[3], float(match[4]))
+                 for match in re.finditer(r"^Rvref(\d) (\S+) (\S+) \{([0-9.]+)\*", text, re.MULTILINE)}
+    assert sorted(resistors) == [str(index) for index in range(byte.SLICES)]
+
+    def distance(tap):
+        node, total = f"vref{tap}", 0.0
+        while node != "vref_c":
+            start, end, length = resistors[node[4:]]
+            assert end == node
+            node, total = start, total + length
+        return total
+
+    # half a pitch to each of the two middle slices, a pitch more for each further one
+    assert [distance(tap) for tap in range(byte.SLICES)] == [140.0, 100.0, 60.0, 20.0, 20.0, 60.0, 100.0, 140.0]
