@@ -2,12 +2,10 @@
 PYTHON ?= python3
 CORNER ?= tt
 CONFIG := signoff/nisdq.toml
-# Sign-off runs three bench runs at once, and starts the three lanes first.
-# The lanes keep the 8 cores busy until they end (three ngspice processes
-# each over their three lane decks); a fourth run beside them took them from
-# 26-28 to 28-31 minutes. The benches after them take the decks that the lanes
-# share with them from build/decks (bench/spicerun.py).
-SIGNOFF_JOBS ?= 3
+# Sign-off runs four bench runs at once, the three lanes first. Each lane
+# holds two cores for its two decks once its blocks are done, so the fourth
+# run takes the offset, wires, write and model benches beside them.
+SIGNOFF_JOBS ?= 4
 # the short tests run on as many processes as the machine has cores
 TEST_JOBS ?= auto
 

@@ -60,10 +60,14 @@ def trained(params, folder, wire):
     return model.figures(params, runs, folder)
 
 
-def blocks(ctx):
-    """The model's block parameters at ctx's wire factor, and the strobe path's raw measurements."""
+def blocks(ctx, leg_part):
+    """The model's block parameters at ctx's wire factor, and the strobe path's raw measurements.
+
+    LEG_PART holds the leg tables, which are DC resistances that no wire
+    load moves, so they are measured once at wire=1 for both runs.
+    """
     spicerun.progress(f"wires: blocks at {ctx.corner} with wire={ctx.wire:g}")
-    params = corner.characterise(ctx)
+    params = corner.characterise(ctx, leg_part=leg_part)
     params["source"] += f", wire={ctx.wire:g}"
     odt_code = legs.choose_code(np.array(params["legs"]["pu_ohm"]))
     return params, strobe.measured(ctx, odt_code)
@@ -196,13 +200,15 @@ def main(argv=None):
     # Step and range come from the 16 taps and 8 fine steps that the model
     # takes. A full sweep of the 128 codes would add about 6 minutes at ss,
     # so only the delay bench holds the tables to one, at wire=1.
-    params, raw = blocks(wired)
+    spicerun.progress(f"wires: legs at {ctx.corner}, wire=1, for both runs")
+    leg_part = legs.characterise(plain.child("legs"))
+    params, raw = blocks(wired, leg_part)
     delay = strobe.table_figures(raw["path"]["tables"])
 
     # wire=1 blocks beside the training at wire=2, which runs no ngspice
     with ThreadPoolExecutor(1) as pool:
         wired_eye = pool.submit(trained, params, wired.folder, WIRE)
-        params, _ = blocks(plain)
+        params, _ = blocks(plain, leg_part)
         wired_eye = wired_eye.result()
     plain_eye = trained(params, plain.folder, 1)
 

@@ -1,7 +1,7 @@
 nisdq datasheet
 ===============
 
-nisdq is the controller-side DQ byte of an 8 Gb/s pseudo-open-drain DRAM interface on the ASAP7 predictive PDK: eight DQ slices, one strobe path, one VrefDQ ladder and the training logic that sets them. This sheet covers the byte as built now. Every analog block is a schematic of the kit's BSIM-CMG transistors with estimated wire loads; no layout exists, and no figure here comes from an extracted layout. Each figure names the run that made it and says whether it comes from schematic transistors, the model (``model/``) or the logic bench (``tb/``). The ZQ calibration block, the slicer mismatch bench, the doubled-wire bench, the logic's layout and the IBIS tables are not built yet (see Limitations).
+nisdq is the controller-side DQ byte of an 8 Gb/s pseudo-open-drain DRAM interface on the ASAP7 predictive PDK: eight DQ slices, one strobe path, one VrefDQ ladder and the training logic that sets them. This sheet covers the byte as built now. Every analog block is a schematic of the kit's BSIM-CMG transistors with estimated wire loads; no analog layout exists, and no figure here comes from an extracted layout. Each figure names the run that made it and says whether it comes from schematic transistors, the model (``model/``) or the logic bench (``tb/``). The ZQ calibration block, the slicer mismatch bench, the doubled-wire bench, the IBIS tables per ZQ code and three planted faults are built and in the sign-off. The logic has one routed layout from the kit's stock flow, which is not in the sign-off yet, and the write eye rebuilt from the IBIS tables is not built (see Limitations).
 
 Block diagram
 -------------
@@ -13,7 +13,7 @@ Block diagram
    nisdq_logic (rtl/) ── serialiser 16:4 ── tx_data[31:0] ──► 8 x dq_slice (transmit)
         │   deserialiser 4:16, read FIFO ◄── rx_data[31:0], rx_clk ◄── 8 x dq_slice (receive)
         │   PRBS7 generator and checker per bit
-        │   ZQ controller ── zq_pu/pd_code, zq_select, zq_swap, zq_sample ──► ZQ block (not built)
+        │   ZQ controller ── zq_pu/pd_code, zq_select, zq_swap, zq_sample ──► ZQ block
         │   training sequencer, registers
         ├── pu_code, pd_code, drive_enable, odt_enable ──► legs of every slice
         ├── vref_code ──► vref_ladder ── VrefDQ spine ──► 16 slicers
@@ -517,7 +517,7 @@ The table holds every row of the specification and of the project's own configur
      - 0
      - logic
 
-Rows still open are in ``signoff/pending``: pull_up, pull_down and odt (the zq bench), slicer_offset (the offset bench), dqs_step_wires and dqs_range_wires (the wires bench), setup_slack, hold_slack and route_violations (the flow), and the stretch rows that those benches print.
+Rows still open are in ``signoff/pending``: setup_slack, hold_slack and route_violations, because the flow bench is not in the sign-off yet, and the stretch row ibis_agreement, which no bench prints yet.
 
 Codes and margins of the lane
 -----------------------------
@@ -655,7 +655,7 @@ The energy per read bit counts the slice whole and divides the shared parts over
 What the lane simulates
 -----------------------
 
-In full, on transistors: one DQ slice at the far end of the strobe tree (its pad, legs as ODT, both slicers and both demultiplexers), the whole strobe path (both DQS pads with their ODT, receiver, gate, delay line, tree and the two read dividers), the VrefDQ ladder with its spine to both ends of the byte, and the clock buffer and divider that make tx_clk for the gate. The DRAM is behavioural: a 33 ohm driver with 200 fF of pad on DQ and on both DQS lines, and 34 ohm drivers on the two neighbours of the coupled DQ channel, whose far ends are terminated as our pad is (48 ohm and 200 fF). As loads: the fourteen slicers of the other seven slices, on their strobe leaves and VrefDQ taps, driven with PRBS of their own seeds from 40 ohm sources loaded with 200 fF. The transmit side of the read slice is idle. The 128 bits are read as three decks of whole words side by side, each carrying the 24 bits of the burst before its own and 4 after, and the eye is joined from each deck's own bits. The write bench runs one slice's serialiser, predriver and legs into the channel and the DRAM's termination.
+In full, on transistors: one DQ slice at the far end of the strobe tree (its pad, legs as ODT, both slicers and both demultiplexers), the whole strobe path (both DQS pads with their ODT, receiver, gate, delay line, tree and the two read dividers), the VrefDQ ladder with its spine to both ends of the byte, and the clock buffer and divider that make tx_clk for the gate. The DRAM is behavioural: a 33 ohm driver with 200 fF of pad on DQ and on both DQS lines, and 34 ohm drivers on the two neighbours of the coupled DQ channel, whose far ends are terminated as our pad is (48 ohm and 200 fF). As loads: the fourteen slicers of the other seven slices, on their strobe leaves and VrefDQ taps, driven with PRBS of their own seeds from 40 ohm sources loaded with 200 fF. The transmit side of the read slice is idle. The 128 bits are read as two decks of whole words side by side, bits 0 to 79 and 48 to 127, each carrying at least the 24 bits of the burst before its own and 4 after, and the eye is joined from each deck's own bits (0 to 71 and 72 to 127). The write bench runs one slice's serialiser, predriver and legs into the channel and the DRAM's termination.
 
 Gate over the channel delay
 ---------------------------
@@ -1070,7 +1070,7 @@ Every run met its rows at every crossing (dqs_step at most 8 ps, dqs_range at le
 Bench times
 -----------
 
-Benches that characterise the same blocks at the same corner share their decks. Before ngspice runs a deck, ``bench/spicerun.py`` keys it by a hash of its text with its own folder taken out, of every file that it includes (of a file of subcircuits, only the subcircuits that the deck reaches), and of the ngspice program and the device model. A deck whose key already ran to the end in this build is not run again: its log and wrdata files are copied from ``build/decks/``, and the bench's log names the folder that ran it. A deck that failed is never kept. A bench that reaches a deck while another runs it waits for that run. The lane at each corner runs the blocks and the ZQ comparator first, so the write, zq, ibis, delay, model, wires and offset benches take from it the legs, the comparator's offset search, the strobe path and the first group of slicer seeds, and the wires bench's plain run takes the model bench's. The three-fold ZQ comparator, the blocks in four benches and the first slicer group in four came to about 14,000 of the 39,000 ngspice seconds of the clean-clone CI run of 9bbb6d6, counted by hashing the decks that it left.
+Every bench runs each deck that it reads in its own run folder, and takes no result from another bench, an earlier build or a fault's source copy. Inside one bench run a result can serve twice: the strobe path's measurements serve the delay bench's figures and its characterisation, and the wires bench measures the leg tables once, at ``wire=1``, for both of its characterisations, because they are DC resistances that no wire load moves.
 
 Wall time of each bench run in the clean-clone CI run of commit c508baa on 2026-12-21, from the first to the last file of its run folder. The sign-off ran three bench runs at once on the 8-core machine (``SIGNOFF_JOBS``). The logic bench runs once, with no corner, as three Icarus simulations side by side. The sign-off's spec check took 4576 s and its fault check, the three patched copies at once, 628 s; the whole CI run took 89 minutes, with about 2 minutes of short tests.
 
@@ -1136,7 +1136,7 @@ Wall time of each bench run in the clean-clone CI run of commit c508baa on 2026-
 Planted faults
 --------------
 
-Three slips that a designer could make are kept as patches in ``tests/faults/``, each opening with lines that say it is a deliberate test bug, and each has a ``[[fault]]`` entry in ``signoff/nisdq.toml``. The sign-off applies each to a copy of the project and its build and runs the row it names; the copy's decks that the slip does not touch are taken from the build's deck store. The figures with a slip are from ``signoff sim`` runs of the patched copies at tt (and ss for the quarter buffer) on 2026-12-21 (schematic transistors, the margin from the model on them, the logic on the model); the clean figures in brackets are from the clean-clone CI run of commit 81866a9 on 2026-12-21.
+Three slips that a designer could make are kept as patches in ``tests/faults/``, each opening with lines that say it is a deliberate test bug, and each has a ``[[fault]]`` entry in ``signoff/nisdq.toml``. The sign-off applies each to a copy of the project and its build and runs the row it names, every deck of it again. The figures with a slip are from ``signoff sim`` runs of the patched copies at tt (and ss for the quarter buffer) on 2026-12-21 (schematic transistors, the margin from the model on them, the logic on the model); the clean figures in brackets are from the clean-clone CI run of commit 81866a9 on 2026-12-21.
 
 .. list-table::
    :header-rows: 1

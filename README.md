@@ -4,7 +4,7 @@ nisdq is the controller-side DQ slice of an 8 Gb/s pseudo-open-drain (POD) DRAM 
 
 The sixteen slicers of a byte share the VrefDQ ladder with no buffer, so no buffer bias current flows. Each StrongARM returns the charge that its input pair pulls out of DQ and VrefDQ at evaluation, through 0.54 fF from a copy of its own clock that passes a transmission gate, whose delay follows the same devices as the input pair's drains. It halves the kick of one slicer on VrefDQ, and it stays because it helps in the lane: with it, the threshold of the far slicers sits closer to the ladder's static level at tt, ss, ff and with R and C skewed against the devices, by 2.6 to 7.2 mV (`make charge-return`, schematic transistors, in the datasheet). The rise and fall slicers evaluate on opposite strobe edges, so their remaining kicks largely cancel on the shared ladder, and a 400 fF decap holds the rest.
 
-Every analog block is hand-written SPICE on the PDK's BSIM-CMG devices. It is a pre-layout design on predictive models: no layout exists yet. The training logic is synthesisable SystemVerilog, and a NumPy and scikit-rf model answers for the analog side when the logic trains and gives the statistical eye. Each figure below says whether it comes from schematic transistors, the model or the logic bench.
+Every analog block is hand-written SPICE on the PDK's BSIM-CMG devices. It is a pre-layout design on predictive models: no analog layout exists. The training logic is synthesisable SystemVerilog, and a NumPy and scikit-rf model answers for the analog side when the logic trains and gives the statistical eye. Each figure below says whether it comes from schematic transistors, the model or the logic bench.
 
 ## Block diagram
 
@@ -82,7 +82,7 @@ The codes that the logic found, the sampling margins of each slicer group, the e
 
 ![bathtub at ss](doc/bathtub_ss.png)
 
-Open rows and parts are listed in `signoff/pending`: the logic's stock OpenROAD flow (`make flow`) has not finished a run and its setup slack is negative from two RTL paths, the planted faults are not built yet, and the write eye rebuilt from the IBIS tables is not measured.
+Open rows and parts are listed in `signoff/pending`: the logic's stock OpenROAD flow (`make flow`) has one routed run, not yet in the sign-off, whose setup slack is negative from two RTL paths, the layout's planted fault waits for that flow, and the write eye rebuilt from the IBIS tables is not measured. The other three planted faults are in the sign-off.
 
 ## Layout of the repository
 
