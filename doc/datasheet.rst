@@ -313,7 +313,7 @@ The rounding rule matters most at ff, where the 240 ohm point sits at code 5 and
 Results
 -------
 
-The table holds every row of the specification and of the project's own configuration that is built, at tt, ss and ff, from the clean-clone CI run of commit c508baa on 2026-12-21. "Transistors" means schematic transistors; "model" means the statistical model on block parameters from transistor runs at the same corner; "logic" means the cocotb bench of the SystemVerilog. The lane and write benches run on the codes that the logic finds on the model of their corner, with the ZQ comparator's worst measured seed of each sign, the worse of the two calibrations kept.
+The table holds every row of the specification and of the project's own configuration that is built, at tt, ss and ff, from the clean-clone CI run of commit 793ba6d on 2026-12-21. "Transistors" means schematic transistors; "model" means the statistical model on block parameters from transistor runs at the same corner; "logic" means the cocotb bench of the SystemVerilog. The lane and write benches run on the codes that the logic finds on the model of their corner, with the ZQ comparator's worst measured seed of each sign, the worse of the two calibrations kept.
 
 .. list-table::
    :header-rows: 1
@@ -397,9 +397,9 @@ The table holds every row of the specification and of the project's own configur
      - 0
      - transistors
    * - nibble_setup / nibble_hold: rx_data around rx_clk (ps)
-     - 96.0 / 154.4
+     - 96.1 / 154.4
      - 87.4 / 167.7
-     - 100.4 / 147.3
+     - 100.6 / 147.3
      - at least 15
      - transistors
    * - demux_setup / demux_hold: demultiplexer latch margin (ps)
@@ -522,7 +522,7 @@ Rows still open are in ``signoff/pending``: setup_slack, hold_slack and route_vi
 Codes and margins of the lane
 -----------------------------
 
-The lane prints the codes that the logic trained on the model of its corner and the figures below (the clean-clone CI run of commit c508baa on 2026-12-21, schematic transistors).
+The lane prints the codes that the logic trained on the model of its corner and the figures below (the clean-clone CI run of commit 793ba6d on 2026-12-21, schematic transistors).
 
 .. list-table::
    :header-rows: 1
@@ -568,13 +568,13 @@ The lane prints the codes that the logic trained on the model of its corner and 
      - 3736
      - 4286
    * - rise slicers: left / right sampling margin (ps)
-     - 49.9 / 62.4
-     - 53.6 / 60.8
-     - 51.8 / 60.3
+     - 49.9 / 62.3
+     - 53.6 / 60.7
+     - 51.8 / 60.1
    * - fall slicers: left / right sampling margin (ps)
      - 51.9 / 61.4
-     - 52.0 / 60.9
-     - 53.8 / 59.3
+     - 52.3 / 60.9
+     - 53.8 / 59.2
    * - model eye height without random noise (mV)
      - 256.9
      - 244.8
@@ -589,8 +589,8 @@ The lane prints the codes that the logic trained on the model of its corner and 
      - 0.14
    * - VrefDQ ripple at the far slice, peak to peak / at the decisions (mV)
      - 11.6 / 7.01
-     - 8.6 / 5.43
-     - 14.5 / 10.16
+     - 8.7 / 5.53
+     - 14.5 / 10.12
 
 The lane's sampling margins are the time from each slicer group's sampling instant to the nearest crossing of DQ through that slicer's own threshold, over the bits it samples, on the left and on the right.
 
@@ -614,7 +614,7 @@ The bathtub is the model bench at ss, and the training map shows the read path's
 Energy
 ------
 
-The energy per read bit counts the slice whole and divides the shared parts over the eight bits of the byte. From the lane in the clean-clone CI run of commit c508baa on 2026-12-21, schematic transistors; the row read_energy holds the total at tt.
+The energy per read bit counts the slice whole and divides the shared parts over the eight bits of the byte. From the lane in the clean-clone CI run of commit 793ba6d on 2026-12-21, schematic transistors; the row read_energy holds the total at tt.
 
 .. list-table::
    :header-rows: 1
@@ -629,8 +629,8 @@ The energy per read bit counts the slice whole and divides the shared parts over
      - 0.4063
    * - DQS termination (over 8 bits)
      - 0.7482
-     - 0.6687
-     - 0.8248
+     - 0.6692
+     - 0.8255
    * - strobe path and read dividers (over 8 bits)
      - 0.1633
      - 0.1575
@@ -648,14 +648,16 @@ The energy per read bit counts the slice whole and divides the shared parts over
      - 0.0034
      - 0.0049
    * - total per read bit
-     - 0.4889
-     - 0.4393
-     - 0.5373
+     - 0.4890
+     - 0.4395
+     - 0.5375
 
 What the lane simulates
 -----------------------
 
 In full, on transistors: one DQ slice at the far end of the strobe tree (its pad, legs as ODT, both slicers and both demultiplexers), the whole strobe path (both DQS pads with their ODT, receiver, gate, delay line, tree and the two read dividers), the VrefDQ ladder with its spine to both ends of the byte, and the clock buffer and divider that make tx_clk for the gate. The DRAM is behavioural: a 33 ohm driver with 200 fF of pad on DQ and on both DQS lines, and 34 ohm drivers on the two neighbours of the coupled DQ channel, whose far ends are terminated as our pad is (48 ohm and 200 fF). As loads: the fourteen slicers of the other seven slices, on their strobe leaves and VrefDQ taps, driven with PRBS of their own seeds from 40 ohm sources loaded with 200 fF. The transmit side of the read slice is idle. The 128 bits are read as two decks of whole words side by side, bits 0 to 79 and 48 to 127, each carrying at least the 24 bits of the burst before its own and 4 after, and the eye is joined from each deck's own bits (0 to 71 and 72 to 127). The write bench runs one slice's serialiser, predriver and legs into the channel and the DRAM's termination.
+
+The lane read its burst as three decks until the clean-clone CI run of commit c508baa, and as two since. At ss the two runs agree on the eye height (242.8 mV) and width (0.899 UI), the strobe insertion (429.2 ps) and arrival spread (1.09 ps), the nibble and demultiplexer margins and the training codes. The sampling margins moved by at most 0.3 ps (the fall slicers' left margin from 52.0 to 52.3 ps, the rise slicers' right margin from 60.8 to 60.7 ps), VrefDQ at the decisions by 0.1 mV (5.43 to 5.53 mV) and the energy by 0.05 %. At tt and ff no sampling margin moved by more than 0.2 ps and the nibble setup moved by 0.1 and 0.2 ps. Both decks of a corner simulate 160 bits for the 128 read, against 192 in three decks, and took 2,014, 1,972 and 2,184 CPU seconds at tt, ss and ff in the run of 793ba6d.
 
 Gate over the channel delay
 ---------------------------
@@ -1072,63 +1074,63 @@ Bench times
 
 Every bench runs each deck that it reads in its own run folder, and takes no result from another bench, an earlier build or a fault's source copy. Inside one bench run a result can serve twice: the strobe path's measurements serve the delay bench's figures and its characterisation, and the wires bench measures the leg tables once, at ``wire=1``, for both of its characterisations, because they are DC resistances that no wire load moves.
 
-Wall time of each bench run in the clean-clone CI run of commit c508baa on 2026-12-21, from the first to the last file of its run folder. The sign-off ran three bench runs at once on the 8-core machine (``SIGNOFF_JOBS``). The logic bench runs once, with no corner, as three Icarus simulations side by side. The sign-off's spec check took 4576 s and its fault check, the three patched copies at once, 628 s; the whole CI run took 89 minutes, with about 2 minutes of short tests.
+The table gives the wall time of each bench run in the clean-clone CI run of commit 793ba6d on 2026-12-21, from the first to the last file of its run folder, and the ngspice CPU seconds that its decks reported. The sign-off ran four bench runs at once on the 8-core machine (``SIGNOFF_JOBS``), in the order of the specification's rows, so the three lanes started together. The logic bench runs once, with no corner, as three Icarus simulations side by side. The spec check took 4411 s and the fault check 1008 s, and the whole CI run took 93 minutes, with 1.2 minutes of short tests. The benches' decks took 29,300 ngspice CPU seconds in all, of which the slicer offset searches (the offset bench's 100 seeds and the sixteen seeds that the lane, model and wires benches characterise) took about 8,100 and the lane decks 6,170, and the fault check ran the model bench at its three corners one after another (16 minutes).
 
 .. list-table::
    :header-rows: 1
 
    * - Bench
-     - tt (min)
-     - ss (min)
-     - ff (min)
+     - tt (min / CPU s)
+     - ss (min / CPU s)
+     - ff (min / CPU s)
      - minutes
    * - lane
-     - 25.9
-     - 25.7
-     - 28.1
-     - 60
+     - 25.6 / 2,788
+     - 25.3 / 2,778
+     - 29.0 / 3,051
+     - 70
    * - write
-     - 10.4
-     - 10.6
-     - 10.0
+     - 12.8 / 717
+     - 9.0 / 678
+     - 10.7 / 712
      - 30
+   * - zq
+     - 2.7 / 281
+     - 3.6 / 412
+     - 3.2 / 312
+     - 30
+   * - offset
+     - 12.5 / 1,651
+     - 12.4 / 1,690
+     - 16.1 / 2,191
+     - 40
    * - delay
-     - 6.3
-     - 7.1
-     - 7.6
-     - 30
-   * - launch
-     - 2.4
-     - 2.5
-     - 2.5
-     - 10
-   * - model
-     - 1.4
-     - 2.0
-     - 3.6
+     - 10.1 / 797
+     - 10.8 / 858
+     - 10.8 / 839
      - 30
    * - wires
-     - 9.2
-     - 10.1
-     - 10.8
+     - 13.9 / 1,646
+     - 14.8 / 1,713
+     - 16.7 / 1,787
      - 40
-   * - offset
-     - 10.2
-     - 11.2
-     - 13.2
-     - 40
-   * - zq
-     - 1.3
-     - 2.3
-     - 1.5
+   * - model
+     - 8.2 / 825
+     - 8.4 / 836
+     - 9.0 / 920
      - 30
+   * - launch
+     - 2.7 / 208
+     - 2.7 / 214
+     - 3.0 / 222
+     - 10
    * - ibis
-     - 1.7
-     - 3.0
-     - 1.6
+     - 3.1 / 327
+     - 4.2 / 535
+     - 3.1 / 325
      - 40
    * - logic
-     - 3.9
+     - 4.5 / —
      - —
      - —
      - 25
@@ -1136,7 +1138,7 @@ Wall time of each bench run in the clean-clone CI run of commit c508baa on 2026-
 Planted faults
 --------------
 
-Three slips that a designer could make are kept as patches in ``tests/faults/``, each opening with lines that say it is a deliberate test bug, and each has a ``[[fault]]`` entry in ``signoff/nisdq.toml``. The sign-off applies each to a copy of the project and its build and runs the row it names, every deck of it again. The figures with a slip are from ``signoff sim`` runs of the patched copies at tt (and ss for the quarter buffer) on 2026-12-21 (schematic transistors, the margin from the model on them, the logic on the model); the clean figures in brackets are from the clean-clone CI run of commit 81866a9 on 2026-12-21.
+Three slips that a designer could make are kept as patches in ``tests/faults/``, each opening with lines that say it is a deliberate test bug, and each has a ``[[fault]]`` entry in ``signoff/nisdq.toml``. The sign-off applies each to a copy of the project and its build and runs the row it names, every deck of it again. The figures with a slip are from the fault check of the clean-clone CI run of commit 793ba6d on 2026-12-21, which caught all three (schematic transistors, the margin from the model on them, the logic on the model; +22.28 ps of margin at ff with the slip), and the clean figures in brackets from the spec check of the same run.
 
 .. list-table::
    :header-rows: 1
@@ -1148,7 +1150,7 @@ Three slips that a designer could make are kept as patches in ``tests/faults/``,
    * - ``narrow_quarter_buffer``
      - the rise tree's buffer at one quarter point gets 3 fins for 12 (``spice/strobe_tree.sp``)
      - timing_margin (the model's)
-     - -29.42 ps at ss (50.0 ps), with a duty error of 42.2 ps; +1.55 ps at tt (55.5 ps)
+     - -29.42 ps at ss (50.0 ps), with a duty error of 42.2 ps in a ``signoff sim`` run of the patched copy; +1.55 ps at tt (55.5 ps)
    * - ``crossed_code_bus``
      - the held pull-up replica that the pull-down search meets takes pu3 and pu4 crossed (``spice/zq_calibration.sp``)
      - zq_misses
@@ -1168,7 +1170,7 @@ Limitations
 - The lane, model and wires benches characterise the byte's sixteen slicer offsets at their corner (seeds 1 to 16), which adds about four minutes to each characterisation at ss.
 - The logic's stock flow (``make flow``, ``flow/``) is not in the sign-off yet, because its one finished run took about 71 minutes on 4 cores (2026-12-21, the logic of commit c508baa, 161 minutes of wall time of which about 90 were paused while the CI run of c508baa ran). Synthesis gave 16,833 cells (2,601 flops) and the routed layout holds 20,847 cells in 2,635 µm², with 0 routing violations after six detailed-routing iterations. The flow's own timing of the routed layout gave -146.0 ps of setup slack at the slow corner and +5.1 ps at the fast one, and +27.3 and +22.8 ps of hold slack, from tx_data and gate_open against the 40 to 150 ps launch window (-146.0 ps) and from the trial gate settings into the tx_clk domain (-28.3 ps) (listed in ``signoff/pending`` as ``flow_tx_window`` and ``flow_gate_count``); the read FIFO's paths met timing. ``doc/logic_layout.png`` is that layout, drawn by ``flow/draw.py``.
 - The IBIS drive models carry no separate tables for the high-impedance state; each table holds the whole driver's current, the off legs' leakage included.
-- A full CI run takes longer than the specification's aim of 30 minutes (listed in ``signoff/pending`` as ``ci_time``).
-- In the clean-clone CI run of commit c508baa every bench took under half of its ``minutes``; the lane at ff, at 28.1 of its 60 minutes, came closest. With four bench runs at once (the clean-clone CI run of commit 81866a9) it took 31.0, so the sign-off keeps three.
+- A full CI run takes longer than the specification's aim of 30 minutes, and its spec and fault checks take longer than the 60 minutes that the plan's budget sets (93 and 90 minutes in the clean-clone CI run of commit 793ba6d, listed in ``signoff/pending`` as ``ci_time``).
+- In the clean-clone CI run of commit 793ba6d every bench took under half of its ``minutes``; the lane at ff, at 29.0 of its 70 minutes, came closest.
 - The load slices' DQ inputs in the lane swing from 0 to VDDQ rather than to the POD low level, which overstates their kick on VrefDQ.
 - Each run simulates the bits it counts, so a count of errors proves no error rate; the error rate at 1e-12 is the model's.

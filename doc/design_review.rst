@@ -132,7 +132,7 @@ The lane as first built was read again against the plan, the sign-off runs and t
      - The lane overran its 30-minute limit: 53 minutes alone at ss, of which the characterisation took 10 and the transient 43.
      - high
      - The lane characterises the delay line by 16 taps and 8 fine steps and the gate by what training needs, runs its characterisation in parallel, and reads its 128 bits as three decks of whole words side by side at a 2 ps step. Every deck prints a progress line when it starts and ends.
-     - The lane took 25.9, 25.7 and 28.1 minutes at tt, ss and ff in the clean-clone CI run of commit c508baa on 2026-12-21, with three bench runs at once, against its 60 minutes (16.8 to 18.1 in that of deca184, before the ZQ comparator's search, the slicer offsets and the other benches joined the run); every bench's time in that run is in the datasheet, and benches that characterise the same blocks share their decks (``spicerun.deck_key``, with short tests in ``tests/test_spicerun.py``).
+     - The lane took 25.9, 25.7 and 28.1 minutes at tt, ss and ff in the clean-clone CI run of commit c508baa on 2026-12-21, with three bench runs at once, against its 60 minutes (16.8 to 18.1 in that of deca184, before the ZQ comparator's search, the slicer offsets and the other benches joined the run). Since then the lane reads its burst in two decks (R29); it took 25.6, 25.3 and 29.0 minutes against 70 in the clean-clone CI run of commit 793ba6d, and every bench's time in that run is in the datasheet.
    * - R14
      - The gate's close was tied to gate_open's phase, so only the last quarter of the static preamble worked, and 40 of every 125 ps of channel delay left no position.
      - high
@@ -178,3 +178,63 @@ The lane as first built was read again against the plan, the sign-off runs and t
      - low
      - Short ZQ tracks from the current codes one step per swapped pair, with compares of 2 core cycles, applied between bursts.
      - The logic bench's case ``short_zq_step`` after a 50 °C step, and the model bench's ``short_zq_ns`` (stretch row ``short_zq``). The 2-cycle compare is measured on the transistor ZQ block: the zq bench's ``compare_ns`` (a code, swap or select change, then zq_sample, to zq_high valid) was 2.05, 2.07 and 2.04 ns at tt, ss and ff against the 4 ns of two core cycles (project row ``zq_compare``).
+
+Review of the built byte
+------------------------
+
+The byte was read again after the corners were closed, with every bench rerun at tt on a fresh clone and its CPU time counted. The changed parts of the plan (the launch interface, the logic's layout and the sign-off's time) then went to a reviewer who had no part in them. The last column names what covers each fix now, or says plainly that nothing does yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R23
+     - ``bench/spicerun.py`` kept every finished deck in ``build/decks`` by a hash of its text and includes, and later benches and the faults' copies took decks of the same key from there (about 14,000 of 39,000 ngspice seconds of one sign-off). A key that missed one input would hand a bench another circuit's result.
+     - high
+     - No store. Every bench runs each deck that it reads in its own folder, and a result serves twice only inside one bench run.
+     - ``tests/test_spicerun.py`` runs one deck in two folders and requires two ngspice runs, each writing only in its own folder. No file of the project reads or writes ``build/decks``. The clean-clone CI run of commit 793ba6d on 2026-12-21 ran every deck of every bench and fault copy.
+   * - R24
+     - Without the store the benches cost 7,844 ngspice CPU seconds at tt, so the spec and fault checks could not come under an hour on 8 cores.
+     - high
+     - Two lane decks in place of three, the wires bench's leg tables measured once, four bench runs at once with the long benches first. The offset search was left as it is: a round costs about 15 s of set-up and 11 s a cycle, and its nine-level first round and three-level later rounds are within a few percent of the cheapest schedule of that kind.
+     - Not met yet. In the clean-clone CI run of commit 793ba6d the spec check took 73.5 minutes and the fault check 16.8 (``ci_time`` in ``signoff/pending``, attempt 1). Each bench's CPU and wall time at every corner is in the datasheet.
+   * - R25
+     - A launch of tx_data and gate_open on the tx_clk rise lands a cycle later at the slow corner than at the fast one, behind the logic's own clock tree and a flop's clock to output; the one routed run missed setup by 146 ps.
+     - high
+     - Launch both from flops on the tx_clk fall and capture them on the next fall.
+     - Not built yet (``flow_tx_window`` in ``signoff/pending``).
+   * - R26
+     - The fall launch's slow end sits about 10 ps inside the measured window.
+     - high
+     - Sweep the launch to failure at both ends at ss, tt and ff, constrain the flow from the failing points less a guard, and hold the analog blocks to one result at both constrained ends.
+     - Not built yet (``flow_tx_window``).
+   * - R27
+     - The gate counts reach the tx_clk counters through a core-domain mux, a path at -28.3 ps on the routed layout.
+     - medium
+     - The counts and both phases pass registers in the tx_clk domain, loaded between reads.
+     - Not built yet (``flow_gate_count``).
+   * - R28
+     - The flow's one routed run took 71 minutes on 4 cores, and the sign-off would run it twice, clean and under the layout slip.
+     - high
+     - Meet timing first, keep a run within 20 minutes on 2 cores, and bound repair passes and routing iterations by count.
+     - Not built yet (``flow`` and ``fault_layout`` in ``signoff/pending``).
+   * - R29
+     - One lane deck a corner would take the ss lane to about 36 minutes, past half of its time.
+     - medium
+     - Two decks with the same overlap, the lane's ``minutes`` set from a measured ss run, and the lanes started first.
+     - The ss lane took 21.3 minutes alone (``signoff sim``, 2026-12-21) and 25.3 minutes in the clean-clone CI run of commit 793ba6d, against 70 minutes; 25.6 and 29.0 at tt and ff. The datasheet compares the two-deck lane with the three-deck one at ss (What the lane simulates): no sampling margin moved by more than 0.3 ps.
+   * - R30
+     - The datasheet and README called the ZQ block, the mismatch and wire benches, the IBIS tables and the planted faults unbuilt, and listed met rows as open.
+     - low
+     - The documents describe the byte as built, each figure with its run.
+     - Reading the datasheet and README again at the next review.
+   * - R31
+     - ``bench/`` imported in a circle (slicer, offset, lane, corner), and the offset bench imported the lane bench for the byte's pitch and wire sections.
+     - low
+     - The byte's geometry is in ``bench/byte.py``, which the lane, offset and charge-return benches use, and the corner's characterisation hands the offset search to the slicer's, so no module of ``bench/`` imports in a circle.
+     - ``tests/test_byte.py`` holds the spine's tap lengths and finds no circle in the imports of ``bench/``.

@@ -1,3 +1,4 @@
+import ast
 import re
 import sys
 from pathlib import Path
@@ -34,3 +35,27 @@ def test_vref_spine_reaches_every_slice_by_its_own_length():
 
     # half a pitch to each of the two middle slices, a pitch more for each further one
     assert [distance(tap) for tap in range(byte.SLICES)] == [140.0, 100.0, 60.0, 20.0, 20.0, 60.0, 100.0, 140.0]
+
+
+def test_bench_modules_import_in_no_circle():
+    folder = Path(__file__).resolve().parent.parent / "bench"
+    modules = {path.stem: path for path in folder.glob("*.py")}
+    imports = {}
+    for name, path in modules.items():
+        found = set()
+        for node in ast.walk(ast.parse(path.read_text())):
+            if isinstance(node, ast.Import):
+                found |= {alias.name for alias in node.names if alias.name in modules}
+            elif isinstance(node, ast.ImportFrom) and node.module in modules:
+                found.add(node.module)
+        imports[name] = found
+
+    def reaches(start, goal, seen):
+        for name in imports[start]:
+            if name == goal or (name not in seen and reaches(name, goal, seen | {name})):
+                return True
+        return False
+
+    assert imports["lane"] and "byte" in imports["offset"]
+    circles = sorted(name for name in imports if reaches(name, name, {name}))
+    assert circles == []

@@ -33,13 +33,13 @@ make test      # the short tests of measurements, model, logic helpers and block
 make lane      # the read lane at tt: blocks, training on the model, then the transistor lane: about 18 minutes
 ```
 
-`make lane` prints every figure of the lane to the terminal, and leaves the deck, the logs and `spec/table.md` with the figures against their limits in `build/signoff/nisdq.sim.lane/`. `CORNER=ss make lane` runs another corner (about 20 minutes at ss). `make write`, `make model` and `make logic` run the other benches the same way, each into its own `build/signoff/nisdq.sim.NAME/`. The times are wall times on the 8-core machine with a few other runs beside them, from `python3 bench/lane.py lane --corner tt` and `--corner ss` on 2026-12-20 and `make test` (`pytest -n auto`) on 2026-12-21; each bench's time in the sign-off, where three bench runs share the machine, is in the datasheet.
+`make lane` prints every figure of the lane to the terminal, and leaves the deck, the logs and `spec/table.md` with the figures against their limits in `build/signoff/nisdq.sim.lane/`. `CORNER=ss make lane` runs another corner (about 21 minutes at ss). `make write`, `make model` and `make logic` run the other benches the same way, each into its own `build/signoff/nisdq.sim.NAME/`. The times are wall times on the 8-core machine with a few other runs beside them, from `python3 bench/lane.py lane --corner tt` on 2026-12-20, `signoff sim signoff/nisdq.toml lane --corner ss` and `make test` (`pytest -n auto`) on 2026-12-21; each bench's time in the sign-off, where four bench runs share the machine, is in the datasheet.
 
-`make check` runs the short tests, prints `signoff/pending` and runs the whole sign-off (every bench at tt, ss and ff); it took 89 minutes in the clean-clone CI run of commit c508baa on 2026-12-21. Its report is `build/signoff/nisdq/report.json`, with each bench's logs beside it. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`. `make plots` redraws the channel loss, the bathtub at ss and the training map in `doc/` (about 6 minutes), and each lane run writes its `read_eye.png` into its run folder, and `make gate-sweep` runs the gate over 500 ps of channel delay at ss (about 25 minutes). `make ibis` rewrites the IBIS tables from transistor runs at tt, ss and ff (about 40 minutes), and `make flow` runs the logic through the stock flow. CI runs `.ci/run`, which installs what the project uses and calls `make check`.
+`make check` runs the short tests, prints `signoff/pending` and runs the whole sign-off (every bench at tt, ss and ff); it took 93 minutes in the clean-clone CI run of commit 793ba6d on 2026-12-21 (short tests 1.2, spec check 73.5, fault check 16.8). Its report is `build/signoff/nisdq/report.json`, with each bench's logs beside it. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`. `make plots` redraws the channel loss, the bathtub at ss and the training map in `doc/` (about 6 minutes), and each lane run writes its `read_eye.png` into its run folder, and `make gate-sweep` runs the gate over 500 ps of channel delay at ss (about 25 minutes). `make ibis` rewrites the IBIS tables from transistor runs at tt, ss and ff (about 40 minutes), and `make flow` runs the logic through the stock flow. CI runs `.ci/run`, which installs what the project uses and calls `make check`.
 
 ## Results
 
-Every figure below comes from the clean-clone CI run of commit c508baa on 2026-12-21 (`make check`: the sign-off with every bench at tt, ss and ff). "Transistors" means schematic transistors of the whole lane or block at that corner; "model" means the statistical model on block parameters that the same bench measured on transistors at that corner; "logic" means the cocotb bench of the SystemVerilog on the model. The lane and write benches run on the codes that the logic trained on the model of their corner, with the ZQ comparator's worst measured seed of each sign. Each run simulates the bits it counts, so a count of errors proves no error rate.
+Every figure below comes from the clean-clone CI run of commit 793ba6d on 2026-12-21 (`make check`: the sign-off with every bench at tt, ss and ff). "Transistors" means schematic transistors of the whole lane or block at that corner; "model" means the statistical model on block parameters that the same bench measured on transistors at that corner; "logic" means the cocotb bench of the SystemVerilog on the model. The lane and write benches run on the codes that the logic trained on the model of their corner, with the ZQ comparator's worst measured seed of each sign. Each run simulates the bits it counts, so a count of errors proves no error rate.
 
 | Row | tt | ss | ff | Limit | From |
 |---|---|---|---|---|---|
@@ -55,7 +55,7 @@ Every figure below comes from the clean-clone CI run of commit c508baa on 2026-1
 | model_agreement: model eye height against the transistors' (%) | 0.32 | 0.79 | 0.20 | at most 20 | model and transistors |
 | short_zq (stretch): short ZQ after a 50 °C step (ns) | 54 | 54 | 42 | at most 200 | model |
 | last_nibble: errors in the postamble-captured nibble | 0 | 0 | 0 | 0 | transistors |
-| nibble_setup / nibble_hold: rx_data around rx_clk (ps) | 96.0 / 154.4 | 87.4 / 167.7 | 100.4 / 147.3 | at least 15 | transistors |
+| nibble_setup / nibble_hold: rx_data around rx_clk (ps) | 96.1 / 154.4 | 87.4 / 167.7 | 100.6 / 147.3 | at least 15 | transistors |
 | demux_setup / demux_hold: demultiplexer latch margin (ps) | 101.8 / 122.0 | 89.8 / 115.3 | 107.7 / 125.7 | at least 20 | transistors |
 | delay_table: taps and fine steps against the full sweep (ps) | 0.26 | 0.42 | 0.23 | at most 2 | transistors |
 | gate_burst: bad bursts through the trained gate | 0 | 0 | 0 | 0 | transistors |
