@@ -2,10 +2,12 @@
 PYTHON ?= python3
 CORNER ?= tt
 CONFIG := signoff/nisdq.toml
-# Sign-off runs four bench runs at once, the three lanes first. Each lane
-# holds two cores for its two decks once its blocks are done, so the fourth
-# run takes the offset, wires, write and model benches beside them.
-SIGNOFF_JOBS ?= 4
+# Sign-off runs five bench runs at once, in the order of the specification's
+# rows, so the three lanes start together and the write and zq benches run
+# beside them. Each lane holds two cores for its two decks once its blocks
+# are done. With four at once the cores were busy for about 88 % of the spec
+# check (clean-clone CI run of 793ba6d).
+SIGNOFF_JOBS ?= 5
 # the short tests run on as many processes as the machine has cores
 TEST_JOBS ?= auto
 

@@ -30,10 +30,10 @@ The project needs ngspice, Icarus Verilog 13, Python 3 with the packages of `req
 
 ```
 make test      # the short tests of measurements, model, logic helpers and block benches: about 2 minutes on 8 cores
-make lane      # the read lane at tt: blocks, training on the model, then the transistor lane: about 18 minutes
+make lane      # the read lane at tt: blocks, training on the model, then the transistor lane: about 21 minutes
 ```
 
-`make lane` prints every figure of the lane to the terminal, and leaves the deck, the logs and `spec/table.md` with the figures against their limits in `build/signoff/nisdq.sim.lane/`. `CORNER=ss make lane` runs another corner (about 21 minutes at ss). `make write`, `make model` and `make logic` run the other benches the same way, each into its own `build/signoff/nisdq.sim.NAME/`. The times are wall times on the 8-core machine with a few other runs beside them, from `python3 bench/lane.py lane --corner tt` on 2026-12-20, `signoff sim signoff/nisdq.toml lane --corner ss` and `make test` (`pytest -n auto`) on 2026-12-21; each bench's time in the sign-off, where four bench runs share the machine, is in the datasheet.
+`make lane` prints every figure of the lane to the terminal, and leaves the deck, the logs and `spec/table.md` with the figures against their limits in `build/signoff/nisdq.sim.lane/`. `CORNER=ss make lane` runs another corner. `make write`, `make model` and `make logic` run the other benches the same way, each into its own `build/signoff/nisdq.sim.NAME/`. The times are wall times on the 8-core machine with a few other runs beside them, from `signoff sim signoff/nisdq.toml lane --corner ss` (21.3 minutes; the lane costs about the same at tt and ss) and `make test` (`pytest -n auto`) on 2026-12-21; each bench's time in the sign-off, where four bench runs share the machine, is in the datasheet.
 
 `make check` runs the short tests, prints `signoff/pending` and runs the whole sign-off (every bench at tt, ss and ff); it took 93 minutes in the clean-clone CI run of commit 793ba6d on 2026-12-21 (short tests 1.2, spec check 73.5, fault check 16.8). Its report is `build/signoff/nisdq/report.json`, with each bench's logs beside it. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`. `make plots` redraws the channel loss, the bathtub at ss and the training map in `doc/` (about 6 minutes), and each lane run writes its `read_eye.png` into its run folder, and `make gate-sweep` runs the gate over 500 ps of channel delay at ss (about 25 minutes). `make ibis` rewrites the IBIS tables from transistor runs at tt, ss and ff (about 40 minutes), and `make flow` runs the logic through the stock flow. CI runs `.ci/run`, which installs what the project uses and calls `make check`.
 
