@@ -5,8 +5,9 @@ CONFIG := signoff/nisdq.toml
 # Sign-off runs five bench runs at once, in the order of the specification's
 # rows, so the three lanes start together and the write and zq benches run
 # beside them. Each lane holds two cores for its two decks once its blocks
-# are done. With four at once the cores were busy for about 88 % of the spec
-# check (clean-clone CI run of 793ba6d).
+# are done. The decks kept the cores busy for about 83 % of the spec check
+# with four at once (clean-clone CI run of 793ba6d) and 90 % with five
+# (d9b347a).
 SIGNOFF_JOBS ?= 5
 # the short tests run on as many processes as the machine has cores
 TEST_JOBS ?= auto

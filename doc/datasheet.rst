@@ -1074,7 +1074,9 @@ Bench times
 
 Every bench runs each deck that it reads in its own run folder, and takes no result from another bench, an earlier build or a fault's source copy. Inside one bench run a result can serve twice: the strobe path's measurements serve the delay bench's figures and its characterisation, and the wires bench measures the leg tables once, at ``wire=1``, for both of its characterisations, because they are DC resistances that no wire load moves.
 
-The table gives the wall time of each bench run in the clean-clone CI run of commit 793ba6d on 2026-12-21, from the first to the last file of its run folder, and the ngspice CPU seconds that its decks reported. The sign-off ran four bench runs at once on the 8-core machine (``SIGNOFF_JOBS``), in the order of the specification's rows, so the three lanes started together. The logic bench runs once, with no corner, as three Icarus simulations side by side. The spec check took 4411 s and the fault check 1008 s, and the whole CI run took 93 minutes, with 1.2 minutes of short tests. The benches' decks took 29,300 ngspice CPU seconds in all, of which the slicer offset searches (the offset bench's 100 seeds and the sixteen seeds that the lane, model and wires benches characterise) took about 8,100 and the lane decks 6,170, and the fault check ran the model bench at its three corners one after another (16 minutes).
+The table gives the wall time of each bench run in the clean-clone CI run of commit d9b347a on 2026-12-21, from the first to the last file of its run folder, and the ngspice CPU seconds that its decks reported. The sign-off ran five bench runs at once on the 8-core machine (``SIGNOFF_JOBS``), in the order of the specification's rows, so the three lanes started together. The logic bench runs once, with no corner, as three Icarus simulations side by side. The spec check took 3349 s and the fault check 779 s, and the whole CI run took 70 minutes, with 1 minute of short tests. The benches' decks took 24,140 ngspice CPU seconds in all, so the 8 cores were busy for about 90 % of the spec check. The slicer offset searches (the offset bench's 100 seeds and the sixteen seeds that the lane, model and wires benches characterise) took about 7,550 of them, the lane decks 5,270, the strobe path's characterisation in five benches about 3,700 and the write decks 1,200. The fault check runs the model bench at its three corners one after another (13 minutes).
+
+The clean-clone CI run of commit 793ba6d, with four bench runs at once and otherwise the same benches, took 4411 s for the spec check and 1008 s for the fault check (93 minutes in all), and its decks reported 29,300 CPU seconds for the same decks, so the machine ran slower in that run and the fifth bench run accounts for only part of the difference. Its figures equal those of d9b347a.
 
 .. list-table::
    :header-rows: 1
@@ -1085,52 +1087,52 @@ The table gives the wall time of each bench run in the clean-clone CI run of com
      - ff (min / CPU s)
      - minutes
    * - lane
-     - 25.6 / 2,788
-     - 25.3 / 2,778
-     - 29.0 / 3,051
+     - 23.7 / 2,283
+     - 24.0 / 2,297
+     - 28.0 / 2,525
      - 70
    * - write
-     - 12.8 / 717
-     - 9.0 / 678
-     - 10.7 / 712
+     - 10.3 / 588
+     - 10.6 / 617
+     - 8.3 / 526
      - 30
    * - zq
-     - 2.7 / 281
-     - 3.6 / 412
-     - 3.2 / 312
+     - 2.4 / 217
+     - 2.8 / 291
+     - 2.5 / 231
      - 30
    * - offset
-     - 12.5 / 1,651
-     - 12.4 / 1,690
-     - 16.1 / 2,191
+     - 14.6 / 1,607
+     - 14.4 / 1,648
+     - 17.5 / 1,899
      - 40
    * - delay
-     - 10.1 / 797
-     - 10.8 / 858
-     - 10.8 / 839
+     - 11.2 / 745
+     - 10.3 / 666
+     - 10.8 / 638
      - 30
    * - wires
-     - 13.9 / 1,646
-     - 14.8 / 1,713
-     - 16.7 / 1,787
+     - 11.8 / 1,215
+     - 14.5 / 1,335
+     - 14.8 / 1,390
      - 40
    * - model
-     - 8.2 / 825
-     - 8.4 / 836
-     - 9.0 / 920
+     - 8.3 / 664
+     - 7.9 / 716
+     - 8.2 / 732
      - 30
    * - launch
-     - 2.7 / 208
-     - 2.7 / 214
-     - 3.0 / 222
+     - 1.9 / 137
+     - 1.9 / 141
+     - 1.9 / 147
      - 10
    * - ibis
-     - 3.1 / 327
-     - 4.2 / 535
-     - 3.1 / 325
+     - 2.0 / 235
+     - 2.7 / 380
+     - 2.1 / 250
      - 40
    * - logic
-     - 4.5 / —
+     - 2.8 / —
      - —
      - —
      - 25
@@ -1138,7 +1140,7 @@ The table gives the wall time of each bench run in the clean-clone CI run of com
 Planted faults
 --------------
 
-Three slips that a designer could make are kept as patches in ``tests/faults/``, each opening with lines that say it is a deliberate test bug, and each has a ``[[fault]]`` entry in ``signoff/nisdq.toml``. The sign-off applies each to a copy of the project and its build and runs the row it names, every deck of it again. The figures with a slip are from the fault check of the clean-clone CI run of commit 793ba6d on 2026-12-21, which caught all three (schematic transistors, the margin from the model on them, the logic on the model; +22.28 ps of margin at ff with the slip), and the clean figures in brackets from the spec check of the same run.
+Three slips that a designer could make are kept as patches in ``tests/faults/``, each opening with lines that say it is a deliberate test bug, and each has a ``[[fault]]`` entry in ``signoff/nisdq.toml``. The sign-off applies each to a copy of the project and its build and runs the row it names, every deck of it again. The figures with a slip are from the fault checks of the clean-clone CI runs of commits 793ba6d and d9b347a on 2026-12-21, which caught all three with the same figures (schematic transistors, the margin from the model on them, the logic on the model; +22.28 ps of margin at ff with the slip), and the clean figures in brackets from the spec checks of the same runs.
 
 .. list-table::
    :header-rows: 1
@@ -1170,7 +1172,7 @@ Limitations
 - The lane, model and wires benches characterise the byte's sixteen slicer offsets at their corner (seeds 1 to 16), which adds about four minutes to each characterisation at ss.
 - The logic's stock flow (``make flow``, ``flow/``) is not in the sign-off yet, because its one finished run took about 71 minutes on 4 cores (2026-12-21, the logic of commit c508baa, 161 minutes of wall time of which about 90 were paused while the CI run of c508baa ran). Synthesis gave 16,833 cells (2,601 flops) and the routed layout holds 20,847 cells in 2,635 µm², with 0 routing violations after six detailed-routing iterations. The flow's own timing of the routed layout gave -146.0 ps of setup slack at the slow corner and +5.1 ps at the fast one, and +27.3 and +22.8 ps of hold slack, from tx_data and gate_open against the 40 to 150 ps launch window (-146.0 ps) and from the trial gate settings into the tx_clk domain (-28.3 ps) (listed in ``signoff/pending`` as ``flow_tx_window`` and ``flow_gate_count``); the read FIFO's paths met timing. ``doc/logic_layout.png`` is that layout, drawn by ``flow/draw.py``.
 - The IBIS drive models carry no separate tables for the high-impedance state; each table holds the whole driver's current, the off legs' leakage included.
-- A full CI run takes longer than the specification's aim of 30 minutes, and its spec and fault checks take longer than the 60 minutes that the plan's budget sets (93 and 90 minutes in the clean-clone CI run of commit 793ba6d, listed in ``signoff/pending`` as ``ci_time``).
-- In the clean-clone CI run of commit 793ba6d every bench took under half of its ``minutes``; the lane at ff, at 29.0 of its 70 minutes, came closest.
+- A full CI run takes longer than the specification's aim of 30 minutes, and its spec and fault checks take longer than the 60 minutes that the plan's budget sets (70 and 69 minutes in the clean-clone CI run of commit d9b347a, listed in ``signoff/pending`` as ``ci_time``).
+- In the clean-clone CI runs of commits 793ba6d and d9b347a every bench took under half of its ``minutes``; the lane at ff, at 29.0 and 28.0 of its 70 minutes, came closest.
 - The load slices' DQ inputs in the lane swing from 0 to VDDQ rather than to the POD low level, which overstates their kick on VrefDQ.
 - Each run simulates the bits it counts, so a count of errors proves no error rate; the error rate at 1e-12 is the model's.

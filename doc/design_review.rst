@@ -132,7 +132,7 @@ The lane as first built was read again against the plan, the sign-off runs and t
      - The lane overran its 30-minute limit: 53 minutes alone at ss, of which the characterisation took 10 and the transient 43.
      - high
      - The lane characterises the delay line by 16 taps and 8 fine steps and the gate by what training needs, runs its characterisation in parallel, and reads its 128 bits as three decks of whole words side by side at a 2 ps step. Every deck prints a progress line when it starts and ends.
-     - The lane took 25.9, 25.7 and 28.1 minutes at tt, ss and ff in the clean-clone CI run of commit c508baa on 2026-12-21, with three bench runs at once, against its 60 minutes (16.8 to 18.1 in that of deca184, before the ZQ comparator's search, the slicer offsets and the other benches joined the run). Since then the lane reads its burst in two decks (R29); it took 25.6, 25.3 and 29.0 minutes against 70 in the clean-clone CI run of commit 793ba6d, and every bench's time in that run is in the datasheet.
+     - The lane took 25.9, 25.7 and 28.1 minutes at tt, ss and ff in the clean-clone CI run of commit c508baa on 2026-12-21, with three bench runs at once, against its 60 minutes (16.8 to 18.1 in that of deca184, before the ZQ comparator's search, the slicer offsets and the other benches joined the run). Since then the lane reads its burst in two decks (R29); it took 23.7, 24.0 and 28.0 minutes against 70 in the clean-clone CI run of commit d9b347a, and every bench's time in that run is in the datasheet.
    * - R14
      - The gate's close was tied to gate_open's phase, so only the last quarter of the static preamble worked, and 40 of every 125 ps of channel delay left no position.
      - high
@@ -201,8 +201,8 @@ The byte was read again after the corners were closed, with every bench rerun at
    * - R24
      - Without the store the benches cost 7,844 ngspice CPU seconds at tt, so the spec and fault checks could not come under an hour on 8 cores.
      - high
-     - Two lane decks in place of three, the wires bench's leg tables measured once, four bench runs at once with the long benches first. The offset search was left as it is: a round costs about 15 s of set-up and 11 s a cycle, and its nine-level first round and three-level later rounds are within a few percent of the cheapest schedule of that kind.
-     - Not met yet. In the clean-clone CI run of commit 793ba6d the spec check took 73.5 minutes and the fault check 16.8 (``ci_time`` in ``signoff/pending``, attempt 1). Each bench's CPU and wall time at every corner is in the datasheet.
+     - Two lane decks in place of three, the wires bench's leg tables measured once, five bench runs at once. The offset search was left as it is: a round costs about 15 s of set-up and 11 s a cycle, and its nine-level first round and three-level later rounds are within a few percent of the cheapest schedule of that kind.
+     - Not met yet. The spec and fault checks took 73.5 and 16.8 minutes in the clean-clone CI run of commit 793ba6d (four bench runs at once) and 55.8 and 13.0 in that of d9b347a (five at once), against 60 for both (``ci_time`` in ``signoff/pending``, attempts 1 and 2). Each bench's CPU and wall time at every corner is in the datasheet.
    * - R25
      - A launch of tx_data and gate_open on the tx_clk rise lands a cycle later at the slow corner than at the fast one, behind the logic's own clock tree and a flop's clock to output; the one routed run missed setup by 146 ps.
      - high
@@ -227,7 +227,7 @@ The byte was read again after the corners were closed, with every bench rerun at
      - One lane deck a corner would take the ss lane to about 36 minutes, past half of its time.
      - medium
      - Two decks with the same overlap, the lane's ``minutes`` set from a measured ss run, and the lanes started first.
-     - The ss lane took 21.3 minutes alone (``signoff sim``, 2026-12-21) and 25.3 minutes in the clean-clone CI run of commit 793ba6d, against 70 minutes; 25.6 and 29.0 at tt and ff. The datasheet compares the two-deck lane with the three-deck one at ss (What the lane simulates): no sampling margin moved by more than 0.3 ps.
+     - The ss lane took 21.3 minutes alone (``signoff sim``, 2026-12-21) and 25.3 and 24.0 minutes in the clean-clone CI runs of commits 793ba6d and d9b347a, against 70 minutes; at most 29.0 at tt and ff. The datasheet compares the two-deck lane with the three-deck one at ss (What the lane simulates): no sampling margin moved by more than 0.3 ps.
    * - R30
      - The datasheet and README called the ZQ block, the mismatch and wire benches, the IBIS tables and the planted faults unbuilt, and listed met rows as open.
      - low

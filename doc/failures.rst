@@ -82,7 +82,7 @@ CI over its time limit
    The clean-clone CI run of 9bbb6d6 took 102 minutes here, and the project's CI stopped it at its 7200 s limit. Hashing the decks that the run left showed about 14,000 of its 39,000 ngspice seconds spent on decks that another bench had run at the same corner (the ZQ comparator's search in four benches, the blocks in four, the first slicer group in four), the comparator's decks at ff fell into gmin stepping, and the short tests ran on one core for about 5 minutes. Identical decks now run once a build (``spicerun.deck_key`` and ``build/decks``), the comparator's decks start with source stepping, the short tests run on every core, and the logic bench runs as three simulations. The clean-clone CI run of c508baa took 89 minutes with the fault check, which is still over the specification's aim (``ci_time`` in ``signoff/pending``). Four bench runs at once (81866a9, 68 minutes without faults) put the lane at ff at 31.0 of its 60 minutes, so the sign-off keeps three.
 
 Benches that took other benches' decks
-   The store of decks that brought that run under its limit let a bench, and a fault's copy, take a deck of the same key from another bench's run (about 14,000 of 39,000 ngspice seconds). A key that missed one input would have handed a bench another circuit's result, and no row could show it. The store is gone and every bench runs each deck that it reads. To pay for that, the lane reads its 128 bits in two decks in place of three (160 simulated bits in place of 192), the wires bench measures the leg tables once for both wire loads, and the sign-off runs four bench runs at once. The clean-clone CI run of 793ba6d then took 93 minutes, with the spec check at 73.5 and the fault check at 16.8, which is still over the 60 minutes that the plan allows them (``ci_time`` in ``signoff/pending``).
+   The store of decks that brought that run under its limit let a bench, and a fault's copy, take a deck of the same key from another bench's run (about 14,000 of 39,000 ngspice seconds). A key that missed one input would have handed a bench another circuit's result, and no row could show it. The store is gone and every bench runs each deck that it reads. To pay for that, the lane reads its 128 bits in two decks in place of three (160 simulated bits in place of 192), the wires bench measures the leg tables once for both wire loads, and the sign-off runs five bench runs at once. The clean-clone CI run of d9b347a then took 70 minutes, with the spec check at 55.8 and the fault check at 13.0, which is still over the 60 minutes that the plan allows them (``ci_time`` in ``signoff/pending``).
 
 Decks without the channel's memory
    The first split gave each deck 8 bits before its own, which left a deck's first bits up to 12 mV off (lane bench, while designing). The channel's slow dielectric branch remembers about 40 bits, so a deck's first bits saw a different tail from the one that the whole burst gives them. Each deck now carries the 24 bits of the burst before its own and 4 after, DQ and both neighbours drive the bits before the deck's burst from the start of its run, and the eye is joined from each deck's own bits only.
