@@ -19,6 +19,7 @@ HERE = Path(__file__).resolve().parent
 ROOT = HERE.parent
 sys.path.insert(0, str(HERE))
 sys.path.insert(0, str(ROOT / "model"))
+sys.path.insert(0, str(ROOT / "ibis"))
 
 import analog  # noqa: E402
 import calibration  # noqa: E402
@@ -27,10 +28,12 @@ import corner  # noqa: E402
 import dram  # noqa: E402
 import edges  # noqa: E402
 import eye  # noqa: E402
+import ibis_file  # noqa: E402
 import legs  # noqa: E402
 import measure  # noqa: E402
 import spicerun  # noqa: E402
 import strobe  # noqa: E402
+import write_eye  # noqa: E402
 from byte import (DRAM_MODEL, EDGE, LANE_STEP, LOAD_SEEDS, LOGIC_LAUNCH, OPTIONS, SLICES,  # noqa: E402
                   TCK, TOLERANCES, UI, code_nodes, nrz, pwl, source, vref_spine)
 
@@ -43,6 +46,7 @@ LEAVES = [
 
 BITS = 136  # 34 nibbles: 127 PRBS7 bits and room for the word alignment
 SEEDS = {"dq": 0x7F, "left": 0x15, "right": 0x5A}
+IBIS_TABLES = ROOT / "ibis" / "nisdq_cal.ibs"
 T_RESET = 1.0e-9
 SERIAL_LATENCY = 995e-12  # the rise that decides a word to its first bit at the mux2to1 output
 CAPTURE_SETUP = 15e-12
@@ -670,7 +674,35 @@ def write_path(ctx, folder):
     errors, compared, offset = measure.compare_bits(received, data, 8)
     figures.update(write_errors=errors, write_bits=compared,
                    write_eye_height_mv=eye["height"] * 1e3, write_eye_width_ui=eye["width"])
+
+    # the same write with the driver as the calibrated IBIS model of this corner
+    neighbours = {name: measure.prbs7(BITS, SEEDS[name]) for name in ("left", "right")}
+    model_t, model_pin = ibis_write(ctx.corner, pu_code, pd_code, data, neighbours, stop - t_data_guess)
+    rebuilt = measure.eye(model_t, model_pin, threshold, data, UI, channel.delay())
+    figures.update(ibis_eye_height_mv=rebuilt["height"] * 1e3, ibis_eye_width_ui=rebuilt["width"],
+                   ibis_eye_error_pct=100 * abs(rebuilt["height"] - eye["height"]) / eye["height"])
+    spicerun.progress(f"write: eye {eye['height'] * 1e3:.1f} mV on transistors, {rebuilt['height'] * 1e3:.1f} mV "
+                      f"from the IBIS tables at codes {pu_code}/{pd_code}")
+    measure.plot_eye(Path(folder) / "write_eye.png", t, nodes["dram"], threshold, UI, t_first, eye["centre"],
+                     f"write eye at the DRAM pin, {ctx.corner}: transistors and IBIS model",
+                     overlay=(model_t + t_data_guess, model_pin, t_first + (rebuilt["shift"] - eye["shift"]) * UI
+                              + rebuilt["centre"] - eye["centre"]))
     return figures
+
+
+def ibis_write(corner_name, pu_code, pd_code, data, neighbours, duration):
+    """The DRAM pin with our driver as the calibrated file's model at the codes, from the serialiser's first edge.
+
+    After the last word the serialiser repeats it, as the transistor deck's
+    tx_data holds it.
+    """
+    text = IBIS_TABLES.read_text()
+    column = ibis_file.CORNER_COLUMNS[corner_name]
+    name = ibis_file.calibrated_model(text, column, pu_code, pd_code)
+    driver = write_eye.driver_from_tables(ibis_file.read(text)[name], column)
+    bits = list(data) + list(data[-4:]) * 3
+    t, pin, _ = write_eye.write_waveform(driver, bits, neighbours["left"], neighbours["right"], duration)
+    return t, pin
 
 
 def zq_codes(ctx, folder):

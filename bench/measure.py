@@ -292,8 +292,12 @@ def energy(t, v, i, t0, t1):
     return -float(np.sum((values[1:] + values[:-1]) * np.diff(times)) / 2)
 
 
-def plot_eye(path, t, v, vref, ui, t_first, centre, title):
-    """Write a PNG of V - VREF folded over two UI, centred on the sampling point."""
+def plot_eye(path, t, v, vref, ui, t_first, centre, title, overlay=None):
+    """Write a PNG of V - VREF folded over two UI, centred on the sampling point.
+
+    OVERLAY (t, v, t_first) adds a second waveform against the same VREF,
+    folded from its own T_FIRST with the same centre.
+    """
     from matplotlib.figure import Figure
 
     t, v = _waveform(t, v)
@@ -303,18 +307,24 @@ def plot_eye(path, t, v, vref, ui, t_first, centre, title):
     keep = t >= t_first
     if np.count_nonzero(keep) < 2:
         raise ValueError("no waveform after t_first")
-    t, difference = t[keep], (v - level)[keep]
-
-    # Fold so the sampling point sits at zero, one UI from either side
-    origin = t_first + centre - ui
-    phase = np.mod(t - origin, 2 * ui) - ui
-    breaks = np.flatnonzero(np.diff(phase) < 0) + 1
-    x = np.insert(phase, breaks, np.nan) * 1e12
-    y = np.insert(difference, breaks, np.nan) * 1e3
+    traces = [(t[keep], (v - level)[keep], t_first, "tab:blue")]
+    if overlay is not None:
+        other_t, other_v = _waveform(overlay[0], overlay[1])
+        other_keep = other_t >= overlay[2]
+        if np.count_nonzero(other_keep) < 2:
+            raise ValueError("no overlay waveform after its t_first")
+        traces.append((other_t[other_keep], (other_v - _reference(vref, other_t))[other_keep], overlay[2],
+                       "tab:orange"))
 
     figure = Figure(figsize=(6, 4), dpi=100)
     axes = figure.add_subplot()
-    axes.plot(x, y, color="tab:blue", linewidth=0.5, alpha=0.6)
+    for trace_t, difference, first, colour in traces:
+        # fold so the sampling point sits at zero, one UI from either side
+        phase = np.mod(trace_t - (first + centre - ui), 2 * ui) - ui
+        breaks = np.flatnonzero(np.diff(phase) < 0) + 1
+        x = np.insert(phase, breaks, np.nan) * 1e12
+        y = np.insert(difference, breaks, np.nan) * 1e3
+        axes.plot(x, y, color=colour, linewidth=0.5, alpha=0.6)
     axes.axhline(0, color="gray", linewidth=0.8)
     axes.axvline(0, color="tab:red", linestyle="--", linewidth=0.8)
     axes.plot([0], [0], marker="+", color="tab:red", markersize=12, markeredgewidth=2)

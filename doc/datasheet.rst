@@ -1,7 +1,7 @@
 nisdq datasheet
 ===============
 
-nisdq is the controller-side DQ byte of an 8 Gb/s pseudo-open-drain DRAM interface on the ASAP7 predictive PDK: eight DQ slices, one strobe path, one VrefDQ ladder and the training logic that sets them. This sheet covers the byte as built now. Every analog block is a schematic of the kit's BSIM-CMG transistors with estimated wire loads; no analog layout exists, and the only figures from an extracted layout are the logic's, from its own routed layout (The logic's layout). Each figure names the run that made it and says whether it comes from schematic transistors, the model (``model/``) or the logic bench (``tb/``). The ZQ calibration block, the slicer mismatch bench, the doubled-wire bench, the IBIS tables per ZQ code, the logic's routed layout from the kit's stock flow and four planted faults are built and in the sign-off. The write eye rebuilt from the IBIS tables is not built (see Limitations).
+nisdq is the controller-side DQ byte of an 8 Gb/s pseudo-open-drain DRAM interface on the ASAP7 predictive PDK: eight DQ slices, one strobe path, one VrefDQ ladder and the training logic that sets them. This sheet covers the byte as built now. Every analog block is a schematic of the kit's BSIM-CMG transistors with estimated wire loads; no analog layout exists, and the only figures from an extracted layout are the logic's, from its own routed layout (The logic's layout). Each figure names the run that made it and says whether it comes from schematic transistors, the model (``model/``) or the logic bench (``tb/``). The ZQ calibration block, the slicer mismatch bench, the doubled-wire bench, the IBIS tables per ZQ code with the write eye that they drive, the logic's routed layout from the kit's stock flow and four planted faults are built and in the sign-off.
 
 Block diagram
 -------------
@@ -535,7 +535,7 @@ The table holds every row of the specification and of the project's own configur
      - 0
      - routed layout
 
-The only row still open in ``signoff/pending`` is the stretch row ibis_agreement, which no bench prints yet and which gates nothing; setup_slack, hold_slack and route_violations come from the flow bench (see The logic's layout). The gate positions are one tx_clk count earlier than in the runs before c62bb9d, because gate_open now reaches the gate a full period after its decision.
+The stretch row ibis_agreement was not printed in that run, because the write bench did not yet rebuild its eye from the IBIS tables (see IBIS-driven write eye). setup_slack, hold_slack and route_violations come from the flow bench (see The logic's layout). The gate positions are one tx_clk count earlier than in the runs before c62bb9d, because gate_open now reaches the gate a full period after its decision.
 
 Codes and margins of the lane
 -----------------------------
@@ -1033,7 +1033,22 @@ The ibis bench (``bench/ibis.py``) finds the calibrated codes at its corner, re-
 
    Rising and falling waveforms of the calibrated file's tt column at cal-4, cal and cal+4, into 50 ohm to VDDQ and to VSS (schematic transistors, ``make ibis``).
 
-The write eye rebuilt from these tables against the transistors' write eye (stretch row ibis_agreement) is not built yet.
+IBIS-driven write eye
+~~~~~~~~~~~~~~~~~~~~~
+
+The write bench checks the tables the way a board team uses them. After its transistor write it runs the same write again with our driver replaced by the calibrated file's model at the codes that the bench's own ZQ calibration found (its corner's column), and compares the two eye heights at the DRAM pin. The rebuilt write is ``model/write_eye.py``, and it uses the standard two-waveform method of IBIS:
+
+- The switching weights of the pull-up and pull-down tables, ku(t) and kd(t), come from the rising and falling waveforms into 50 ohm to VDDQ and to VSS. At each time point the driver's current out of the pin must feed C_comp and the fixture in both waveforms, which gives two linear equations for ku and kd.
+- The channel is the same RLGC ladder as the read model's, with its package at our pad. Both neighbours drive their PRBS7 streams through 34 ohm, and every far end is 48 ohm to VDDQ with 200 fF, as in the write deck.
+- The driver is stepped in time at 1 ps against the ladder's responses. At each step the pad voltage solves the driver's I-V tables, weighted by ku and kd, against the pad's instant response, and the history of the earlier steps comes in by convolution. A change of bit starts the new edge's weights 10 ps before the bit boundary (half of the 20 ps input ramp under which the tables were written), the neighbours switch on the bit boundaries as in the deck, and after the last word the driver repeats that word, as the serialiser does.
+
+The bench prints ``ibis_eye_height_mv`` and ``ibis_eye_error_pct``, the difference of the eye heights in % of the transistors', for the stretch row ibis_agreement (at most 10 %). In a ``signoff sim`` run of the write bench at tt on 2026-12-22, the transistors' write eye was 254.4 mV and 0.892 UI, and the IBIS-driven eye at codes 12/12 was 254.7 mV and 0.884 UI, so the heights agree to 0.12 %. Each write bench run also writes ``write_eye.png`` into its run folder, with both eyes folded on one sampling point.
+
+.. figure:: write_eye_tt.png
+
+   Write eye at the DRAM pin at tt: schematic transistors (blue) and the calibrated IBIS model at the same codes (orange), folded on the transistors' sampling point (``signoff sim`` run of the write bench at tt, 2026-12-22).
+
+The rebuilt write is held to ngspice with a driver whose tables are two equal resistors, through the same written ladder and neighbours (``tests/test_write_eye.py``). It agrees to within 5 mV at every point of the waveform and within 0.3 mV on average. The same tests recover known switching weights from waveforms written by a forward simulation, and check that a missing or garbled table, a model without the bench's codes and an ODT model given as a driver all fail.
 
 Crossed corners
 ---------------

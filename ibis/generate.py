@@ -24,8 +24,9 @@ import spicerun  # noqa: E402
 
 CELLS = legs.CELLS + ["zq_comparator", "zq_reference"]
 CORNERS = ("tt", "ss", "ff")
-COLUMNS = {"tt": "typ", "ss": "min", "ff": "max"}
-OFFSETS = range(-4, 5)
+COLUMNS = ibis_file.CORNER_COLUMNS
+OFFSETS = ibis_file.OFFSETS
+offset_label = ibis_file.offset_label
 COMMAND = "make ibis (python3 ibis/generate.py)"
 
 # One voltage grid for every corner, so that the calibrated file's typ, min and
@@ -205,10 +206,6 @@ def corner_file(ctx, runs):
     title = f"DQ driver and read ODT at the {ctx.corner} corner, one model for each raw ZQ code (typ column)"
     return ibis_file.write(f"nisdq_{ctx.corner}.ibs", title, f"dq_{ctx.corner}", conditions, models, COMMAND,
                            TABLE_VOLTS, WAVE_TIMES)
-
-
-def offset_label(offset):
-    return f"cal{offset:+d}".replace("+", "p").replace("-", "m")
 
 
 def calibrated_file(contexts, codes, runs):

@@ -12,6 +12,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "bench"))
 from edges import crossings  # noqa: E402
 
 COLUMNS = ("typ", "min", "max")
+CORNER_COLUMNS = {"tt": "typ", "ss": "min", "ff": "max"}
+OFFSETS = range(-4, 5)  # the calibrated file's models, by offset from the calibrated codes
 EDGES = ("rising", "falling")
 FIXTURES = ("vddq", "vss")
 FIXTURE_OHM = 50.0
@@ -19,6 +21,7 @@ DRAM_OHM = 34.0
 ODT_OHM = 48.0
 EYE_HEIGHT = 0.120  # the slicers' eye height limit, which Vinl and Vinh straddle
 KEYWORD = re.compile(r"^\[([^\]]+)\]\s*(.*)$")
+CODES_NOTE = re.compile(r"^(typ|min|max) (\w+): ((?:\d+/\d+ ?)+)$")
 NUMBER = re.compile(r"^[-+]?[0-9]*\.?[0-9]+([eE][-+]?[0-9]+)?$")
 
 
@@ -34,6 +37,10 @@ class OdtModel:
     name: str
     description: str
     columns: dict
+
+
+def offset_label(offset):
+    return f"cal{offset:+d}".replace("+", "p").replace("-", "m")
 
 
 # writing
@@ -192,9 +199,11 @@ def read(text):
                 keyword, rest = match.group(1).lower(), match.group(2).strip()
                 table = None
                 if keyword == "model":
-                    model = models.setdefault(rest, {"type": None, "tables": {}})
+                    model = models.setdefault(rest, {"type": None, "tables": {}, "c_comp": {}, "vddq": {}})
                 elif keyword == "end":
                     model = None
+                elif model is not None and keyword == "voltage range":
+                    model["vddq"] = columns_of_row(rest.split())
                 elif model is not None and keyword in ("pulldown", "pullup", "gnd clamp", "power clamp"):
                     table = {"key": keyword, "rows": []}
                     model["tables"][keyword] = table
@@ -206,6 +215,8 @@ def read(text):
                 continue
             if body.startswith("Model_type"):
                 model["type"] = body.split()[1]
+            elif body.startswith("C_comp"):
+                model["c_comp"] = columns_of_row(body.split()[1:])
             elif table is not None and "=" in body:
                 name, _, setting = body.partition("=")
                 if "fixture" in table:
@@ -229,6 +240,44 @@ def read(text):
         for key, table in model["tables"].items():
             model["tables"][key] = columns_of(name, key, table["rows"])
     return models
+
+
+def columns_of_row(tokens):
+    """A row of typ, min and max values as a dict of the columns that are not NA."""
+    if len(tokens) != len(COLUMNS):
+        raise ValueError(f"expected {len(COLUMNS)} columns, found {len(tokens)}")
+    found = {column: value(token) for column, token in zip(COLUMNS, tokens)}
+    return {column: item for column, item in found.items() if item is not None}
+
+
+def calibrated_codes(text):
+    """The pull-up and pull-down codes of each column of the calibrated file, in the order of its offsets.
+
+    They are read from its notes, which hold one line a column such as
+    'typ tt: 8/8 9/9 ...'.
+    """
+    found = {}
+    for line in text.splitlines():
+        match = CODES_NOTE.match(line.strip())
+        if match:
+            found[match.group(1)] = [tuple(int(code) for code in pair.split("/")) for pair in match.group(3).split()]
+    if not found:
+        raise ValueError("no calibrated codes in the notes")
+    return found
+
+
+def calibrated_model(text, column, pu_code, pd_code):
+    """The name of the calibrated file's drive model whose COLUMN holds PU_CODE and PD_CODE."""
+    codes = calibrated_codes(text)
+    if column not in codes:
+        raise ValueError(f"the calibrated file has no {column} column")
+    if len(codes[column]) != len(OFFSETS):
+        raise ValueError(f"the {column} column lists {len(codes[column])} pairs of codes, not {len(OFFSETS)}")
+    for offset, pair in zip(OFFSETS, codes[column]):
+        if pair == (pu_code, pd_code):
+            return f"dq_{offset_label(offset)}"
+    raise ValueError(f"no model of the calibrated file holds pull-up {pu_code} and pull-down {pd_code} "
+                     f"in its {column} column; the tables are older than the design (make ibis)")
 
 
 def columns_of(name, key, rows):
@@ -334,8 +383,7 @@ def plot_waves(folder, png, offsets=(-4, 0, 4)):
     models = read_file(Path(folder) / "nisdq_cal.ibs")
     figure, axes = plt.subplots(1, 2, figsize=(8, 3.2), sharey=True)
     for offset in offsets:
-        label = f"cal{offset:+d}".replace("+", "p").replace("-", "m")
-        tables = models[f"dq_{label}"]["tables"]
+        tables = models[f"dq_{offset_label(offset)}"]["tables"]
         for axis, edge in zip(axes, EDGES):
             for fixture, style in zip(FIXTURES, ("-", "--")):
                 x, y = tables[(edge, fixture)]["typ"]

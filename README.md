@@ -85,7 +85,9 @@ The codes that the logic found, the sampling margins of each slicer group, the e
 
 ![bathtub at ss](doc/bathtub_ss.png)
 
-Open rows and parts are listed in `signoff/pending`: the write eye rebuilt from the IBIS tables is not measured, one flow run takes about an hour on 2 cores against its 20 minutes, and the CI run's time is over its budget. The flow bench (the logic through the kit's stock OpenROAD flow, on 8 cores in the sign-off) and all four planted faults are in the sign-off.
+The write bench also rebuilds its write eye from the calibrated IBIS tables (`model/write_eye.py`) and prints its height against the transistors' for the stretch row ibis_agreement: 254.7 against 254.4 mV, 0.12 %, in a `signoff sim` run of the write bench at tt on 2026-12-22 (model on the tables, and transistors).
+
+Open rows and parts are listed in `signoff/pending`: one flow run takes about an hour on 2 cores against its 20 minutes, and the CI run's time is over its budget. The flow bench (the logic through the kit's stock OpenROAD flow, on 8 cores in the sign-off) and all four planted faults are in the sign-off.
 
 ## Layout of the repository
 
@@ -93,7 +95,7 @@ Open rows and parts are listed in `signoff/pending`: the write eye rebuilt from 
 |---|---|
 | `spice/` | leaf blocks and the two levels above them |
 | `bench/` | the lane, write, delay, launch, zq, offset, wires, ibis and model benches, the block benches, the crossings of the corners and the measurements they share |
-| `model/` | the channel's RLGC values and scikit-rf twin, the statistical eye, the bit-level analog side and ZQ model for the logic bench, the training map, and the block parameters of each corner (`model/corners/`, written by `make corners`) |
+| `model/` | the channel's RLGC values and scikit-rf twin, the statistical eye, the write through the IBIS tables, the bit-level analog side and ZQ model for the logic bench, the training map, and the block parameters of each corner (`model/corners/`, written by `make corners`) |
 | `rtl/` | the training logic, one SystemVerilog module a file |
 | `tb/` | the logic's cocotb bench, its Icarus reset test and the training runner |
 | `ibis/` | the IBIS generator and the tables it writes per ZQ code at tt, ss and ff, and by offset from calibration (`make ibis`) |
