@@ -486,6 +486,12 @@ The table holds every row of the specification and of the project's own configur
      - 0.0044 / 20
      - at most 0.5 / at least 20
      - transistors
+   * - ibis_agreement (stretch): IBIS-driven write eye height against the transistors' (%), clean-clone CI run of 4e0ff39
+     - 0.12
+     - 0.05
+     - 1.74
+     - at most 10
+     - model on the IBIS tables, and transistors
    * - margin_move_wires (stretch): timing margin, wire=2 less wire=1 (ps)
      - -0.20
      - -5.53
@@ -1042,7 +1048,7 @@ The write bench checks the tables the way a board team uses them. After its tran
 - The channel is the same RLGC ladder as the read model's, with its package at our pad. Both neighbours drive their PRBS7 streams through 34 ohm, and every far end is 48 ohm to VDDQ with 200 fF, as in the write deck.
 - The driver is stepped in time at 1 ps against the ladder's responses. At each step the pad voltage solves the driver's I-V tables, weighted by ku and kd, against the pad's instant response, and the history of the earlier steps comes in by convolution. A change of bit starts the new edge's weights 10 ps before the bit boundary (half of the 20 ps input ramp under which the tables were written), the neighbours switch on the bit boundaries as in the deck, and after the last word the driver repeats that word, as the serialiser does.
 
-The bench prints ``ibis_eye_height_mv`` and ``ibis_eye_error_pct``, the difference of the eye heights in % of the transistors', for the stretch row ibis_agreement (at most 10 %). In a ``signoff sim`` run of the write bench at tt on 2026-12-22, the transistors' write eye was 254.4 mV and 0.892 UI, and the IBIS-driven eye at codes 12/12 was 254.7 mV and 0.884 UI, so the heights agree to 0.12 %. Each write bench run also writes ``write_eye.png`` into its run folder, with both eyes folded on one sampling point.
+The bench prints ``ibis_eye_height_mv`` and ``ibis_eye_error_pct``, the difference of the eye heights in % of the transistors', for the stretch row ibis_agreement (at most 10 %). In a ``signoff sim`` run of the write bench at tt on 2026-12-22, the transistors' write eye was 254.4 mV and 0.892 UI, and the IBIS-driven eye at codes 12/12 was 254.7 mV and 0.884 UI, so the heights agree to 0.12 %. The clean-clone CI run of commit 4e0ff39 on 2026-12-22 gave the same at tt, and at ss 242.0 mV on transistors against 241.9 mV at codes 26/25 (0.05 %), and at ff 254.6 against 259.0 mV at codes 5/5 (1.74 %). The widths agree to within 0.011 UI. Each write bench run also writes ``write_eye.png`` into its run folder, with both eyes folded on one sampling point.
 
 .. figure:: write_eye_tt.png
 
@@ -1167,6 +1173,8 @@ Every run met its rows at every crossing (dqs_step at most 8 ps, dqs_range at le
 Bench times
 -----------
 
+The clean-clone CI run of commit 4e0ff39 on 2026-12-22, with nothing else on the machine, took 55.1 minutes in all and ended with SIGNOFF PASS: 666 short tests, the spec check in 2566 s (45 of 45) and the fault check in 696 s (4 of 4), so the spec and fault checks took 54.4 minutes, inside the 60 that the plan sets for them, and the whole run inside its 75. Its bench wall times, from the first to the last file of each run folder, were lane 16 to 17 of 70 minutes, write 6 to 7 of 30, delay 7 of 30, wires 6 to 8 of 40, model 5 of 30, offset 4 to 5 of 40, zq 2 to 3 of 30, ibis 2 to 3 of 40, launch 1 of 10, logic 2 of 25 and the flow 14 of 70, every bench under half of its ``minutes``. The table below is from the slower run of 99e4e70.
+
 Every bench runs each deck that it reads in its own run folder, and takes no result from another bench, an earlier build or a fault's source copy. Inside one bench run a result can serve twice: the strobe path's measurements serve the delay bench's figures and its characterisation, and the wires bench measures the leg tables once, at ``wire=1``, for both of its characterisations, because they are DC resistances that no wire load moves.
 
 The table gives the wall time of each bench run in the clean-clone CI run of commit 99e4e70 on 2026-12-22, from the first to the last file of its run folder, and the ngspice CPU seconds that its decks reported (20,700 in all). The sign-off ran five bench runs at once on the 8-core machine (``SIGNOFF_JOBS``), in the order of the specification's rows, so the three lanes started together and the flow bench, whose rows come last, 43 minutes after the start. The logic bench runs once, with no corner, as three Icarus simulations side by side, and the flow bench once, on 8 cores. That run's spec check took 3970 s and its fault check 1282 s, the longest run of which was the layout slip's flow (21.3 minutes); the whole CI run took 89 minutes. In the run of 13a7d87 (the same benches, the third attempt at the sign-off's time) the spec check took 3017 s and the fault check 644 s, the whole CI run 62 minutes, and the decks 24,200 CPU seconds, of which the slicer offset searches took 3,900 (about 7,550 in the run of d9b347a, before their decks carried the demultiplexers as loads), the lane decks 5,210 and the write decks 1,170. In the run of d9b347a the spec check took 3349 s and the fault check 779 s (70 minutes in all).
@@ -1276,7 +1284,8 @@ Limitations
 - The lane, model and wires benches characterise the byte's sixteen slicer offsets at their corner (seeds 1 to 16), which adds about two minutes to each characterisation at ss (105 s for one search alone at ss on 2026-12-21).
 - One run of the logic's flow takes about an hour on 2 cores, against the 20 minutes that a run may take (``flow_time``): detailed routing's two full passes alone take about 35 minutes at the logic's 18,445 cells besides the tap cells. The sign-off runs the flow on 8 cores.
 - The IBIS drive models carry no separate tables for the high-impedance state; each table holds the whole driver's current, the off legs' leakage included.
-- A full CI run takes longer than the specification's aim of 30 minutes: 89 minutes with the flow bench and the layout slip (the clean-clone CI run of 99e4e70 on 2026-12-22, spec check 66.2 and fault check 21.4 minutes), against the 75 that the plan's budget sets for it (``ci_time_flow``). Without the flow the spec and fault checks took 61.0 minutes at best against 60 (the clean-clone CI run of 13a7d87, listed as ``ci_time``).
+- A full CI run takes longer than the specification's aim of 30 minutes: 55.1 minutes in the clean-clone CI run of 4e0ff39 on 2026-12-22, and 89 minutes with the flow bench and the layout slip (the clean-clone CI run of 99e4e70 on 2026-12-22, spec check 66.2 and fault check 21.4 minutes), against the 75 that the plan's budget sets for it. The run of 4e0ff39, with nothing else on the machine, met both budgets (the spec and fault checks 54.4 minutes against 60, the whole run 55.1 against 75); the machines of this kind differ by about 1.6 in speed, and the run of 99e4e70 was on a slower one.
+- The release run (``signoff run signoff/nisdq.toml --release``) has not been run on the current design; the last clean-clone CI run, of 4e0ff39, ended with SIGNOFF PASS.
 - In the clean-clone CI run of 99e4e70 every bench took under half of its ``minutes``; the flow, at 24.5 of its 70, and the lane, at 23.9 of 70 at ff, came closest.
 - The load slices' DQ inputs in the lane swing from 0 to VDDQ rather than to the POD low level, which overstates their kick on VrefDQ.
 - Each run simulates the bits it counts, so a count of errors proves no error rate; the error rate at 1e-12 is the model's.

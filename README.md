@@ -70,6 +70,7 @@ Every figure below comes from the clean-clone CI run of commit 99e4e70 on 2026-1
 | dqs_step_wires: largest DQS delay step at wire=2, both edges (ps) | 3.74 | 7.70 | 2.68 | at most 8 | transistors |
 | dqs_range_wires: DQS delay range at wire=2, both edges (UI) | 3.52 | 5.47 | 2.36 | at least 1.25 | transistors |
 | ibis_tables / ibis_models: IBIS tables against re-simulated transistors (%), models compared | 0.0047 / 20 | 0.0047 / 22 | 0.0044 / 20 | at most 0.5 / at least 20 | transistors |
+| ibis_agreement (stretch): IBIS-driven write eye height against the transistors' (%), clean-clone CI run of 4e0ff39 | 0.12 | 0.05 | 1.74 | at most 10 | model on the IBIS tables, and transistors |
 | margin_move_wires (stretch): timing margin, wire=2 less wire=1 (ps) | -0.20 | -5.53 | +0.48 | none | model |
 | height_move_wires (stretch): eye height, wire=2 less wire=1 (mV) | +1.03 | +0.47 | +1.24 | none | model |
 | logic_bench: failed cases | 0 (tt, ss and ff models in one run) | | | 0 | logic |
@@ -85,9 +86,9 @@ The codes that the logic found, the sampling margins of each slicer group, the e
 
 ![bathtub at ss](doc/bathtub_ss.png)
 
-The write bench also rebuilds its write eye from the calibrated IBIS tables (`model/write_eye.py`) and prints its height against the transistors' for the stretch row ibis_agreement: 254.7 against 254.4 mV, 0.12 %, in a `signoff sim` run of the write bench at tt on 2026-12-22 (model on the tables, and transistors).
+The write bench also rebuilds its write eye from the calibrated IBIS tables (`model/write_eye.py`) and prints its height against the transistors' for the stretch row ibis_agreement: 0.12, 0.05 and 1.74 % at tt, ss and ff in the clean-clone CI run of commit 4e0ff39 on 2026-12-22 (model on the tables, and transistors).
 
-Open rows and parts are listed in `signoff/pending`: one flow run takes about an hour on 2 cores against its 20 minutes, and the CI run's time is over its budget. The flow bench (the logic through the kit's stock OpenROAD flow, on 8 cores in the sign-off) and all four planted faults are in the sign-off.
+Open rows and parts are listed in `signoff/pending`: one flow run takes about an hour on 2 cores against its 20 minutes. The clean-clone CI run of commit 4e0ff39 on 2026-12-22 took 55.1 minutes with nothing else on the machine (spec check 42.8, fault check 11.6) and ended with SIGNOFF PASS. The flow bench (the logic through the kit's stock OpenROAD flow, on 8 cores in the sign-off) and all four planted faults are in the sign-off.
 
 ## Layout of the repository
 
