@@ -202,7 +202,7 @@ The byte was read again after the corners were closed, with every bench rerun at
      - Without the store the benches cost 7,844 ngspice CPU seconds at tt, so the spec and fault checks could not come under an hour on 8 cores.
      - high
      - Two lane decks in place of three, the wires bench's leg tables measured once, five bench runs at once, and the offset search's decks carry each slicer's demultiplexer as its 0.41 fF input load, which halved their cost. The search's schedule was left as it is: a round costs about 15 s of set-up and 11 s a cycle, and its nine-level first round and three-level later rounds are within a few percent of the cheapest schedule of that kind.
-     - Not met after three recorded attempts. The spec and fault checks took 73.5 and 16.8 minutes in the clean-clone CI run of commit 793ba6d (four bench runs at once), 55.8 and 13.0 in that of d9b347a (five at once) and 50.3 and 10.7 in that of 13a7d87 (the lighter offset decks), against 60 for both; the best, 61.0 minutes, stays listed as ``ci_time`` in ``signoff/pending`` with the records. Each bench's CPU and wall time at every corner is in the datasheet. The clean-clone CI run of commit 4e0ff39 on 2026-12-22, with the flow bench and the layout slip, took 42.8 and 11.6 minutes, inside the 60.
+     - Met at the fourth run. The spec and fault checks took 73.5 and 16.8 minutes in the clean-clone CI run of commit 793ba6d (four bench runs at once), 55.8 and 13.0 in that of d9b347a (five at once) and 50.3 and 10.7 in that of 13a7d87 (the lighter offset decks), against 60 for both; the best was 61.0 minutes. Each bench's CPU and wall time at every corner is in the datasheet. The clean-clone CI run of commit 4e0ff39 on 2026-12-22, with the flow bench and the layout slip, took 42.8 and 11.6 minutes, inside the 60.
    * - R25
      - A launch of tx_data and gate_open on the tx_clk rise lands a cycle later at the slow corner than at the fast one, behind the logic's own clock tree and a flop's clock to output; the one routed run missed setup by 146 ps.
      - high
@@ -222,7 +222,7 @@ The byte was read again after the corners were closed, with every bench rerun at
      - The flow's one routed run took 71 minutes on 4 cores, and the sign-off would run it twice, clean and under the layout slip.
      - high
      - ``flow/config.mk`` bounds timing repair to 500 passes at each repairing step (``flow/bounds.tcl``) and detailed routing to 10 iterations (``tests/test_flow.py`` holds both). The core-side ports' budgets count from the core clock's mean arrival (290 hold buffers in place of 2,101), pin access is computed once, the metrics reports are written at the final report only, placement is timing-driven only, and the bench stops without the GDS. The sign-off runs the flow on 8 cores; the layout slip (``route_iterations_left_at_one``) ends after routing's first two passes.
-     - Partly met. The flow bench and the layout slip are in the sign-off: in the clean-clone CI run of 99e4e70 on 2026-12-22 the flow took 24.5 minutes on 8 cores (setup +23.1 ps, hold +12.0 ps, 0 violations) and the slip 21.3 minutes (246 violations, caught), and the whole CI run 89 minutes against 75 (``ci_time_flow``). One run on 2 cores took 62 minutes on 2026-12-22 (detailed routing 47, two full passes of 16.5 and 18.8 minutes), against 20: ``flow_time`` in ``signoff/pending`` after three recorded attempts, with the CI run's time (``ci_time_flow``). The clean-clone CI run of commit 4e0ff39 on 2026-12-22 took 55.1 minutes in all, inside the 75, with the flow at 14 minutes on 8 cores; one flow run on 2 cores still takes about an hour (``flow_time``).
+     - Partly met. The flow bench and the layout slip are in the sign-off: in the clean-clone CI run of 99e4e70 on 2026-12-22 the flow took 24.5 minutes on 8 cores (setup +23.1 ps, hold +12.0 ps, 0 violations) and the slip 21.3 minutes (246 violations, caught), and the whole CI run 89 minutes against 75. One run on 2 cores took 62 minutes on 2026-12-22 (detailed routing 47, two full passes of 16.5 and 18.8 minutes), against 20: ``flow_time`` in ``signoff/pending`` after three recorded attempts. The clean-clone CI run of commit 4e0ff39 on 2026-12-22 took 55.1 minutes in all, inside the 75, with the flow at 14 minutes on 8 cores; one flow run on 2 cores still takes about an hour (``flow_time``).
    * - R29
      - One lane deck a corner would take the ss lane to about 36 minutes, past half of its time.
      - medium
