@@ -30,7 +30,7 @@ logic: deps
 flow:
 	$(PYTHON) flow/bench.py --folder build/flow
 	flow/run.sh build/flow gds
-	$${PYTHON_EXE:?PYTHON_EXE with the klayout module} flow/draw.py build/flow/results/asap7/nisdq_logic/base/6_final.gds doc/logic_layout.png
+	$${PYTHON_EXE:?PYTHON_EXE with the klayout module} flow/draw.py build/flow/results/asap7/nisdq_logic/base/6_final.def doc/logic_layout.png
 
 # block parameters of every corner for the logic bench, from transistor runs
 corners: build

@@ -742,7 +742,7 @@ The flow bench (``python3 flow/bench.py``, ``make flow``; in the sign-off) runs 
      - 0 after 7 iterations
      -
 
-That run took 62 minutes on 2 cores beside up to three other flow runs: synthesis 1.3 minutes, floorplan 0.8, placement 2.8, clock tree 0.8 (290 hold buffers, setup and hold met), global routing 5.2 (4.0 of them pin access, nothing left to repair), detailed routing 47 (two full passes of 16.5 and 18.8 minutes that left 3,593 and 246 violations, then five passes over the tiles with violations, the last of them 5.2 minutes) and the final report 2.5. The 20 minutes on 2 cores that a run may take stay out of reach at the logic's size (``flow_time`` in ``signoff/pending``, with the three attempts). ``doc/logic_layout.png`` is that run's routed layout, drawn by ``flow/draw.py``.
+That run took 62 minutes on 2 cores beside up to three other flow runs: synthesis 1.3 minutes, floorplan 0.8, placement 2.8, clock tree 0.8 (290 hold buffers, setup and hold met), global routing 5.2 (4.0 of them pin access, nothing left to repair), detailed routing 47 (two full passes of 16.5 and 18.8 minutes that left 3,593 and 246 violations, then five passes over the tiles with violations, the last of them 5.2 minutes) and the final report 2.5. The 20 minutes on 2 cores that a run may take stay out of reach at the logic's size (``flow_time`` in ``signoff/pending``, with the three attempts). ``doc/logic_layout.png`` is the routed layout of the flow bench in the release run of b38d6de (extracted routed layout, read from the flow's DEF through the kit's LEFs by ``flow/draw.py``): the whole block on the left and an 8 um square at its centre on the right. The placed cells' frames are light grey, M1 is grey, and the routing layers are M2 blue, M3 red, M4 green, M5 violet, M6 orange and M7 teal.
 
 In the clean-clone CI run of commit 99e4e70 on 2026-12-22 the flow bench ran on 8 cores, from 43 minutes after the start, beside the last benches for its first minutes and alone after, and took 24.5 minutes: synthesis 1.9, floorplan 0.8, placement 4.4, clock tree 0.6, global and detailed routing 15.0 (detailed routing's first pass 3.9) and the final report 1.9. Every figure of the table above came out the same as in the 2-core run.
 
@@ -1276,6 +1276,11 @@ Four slips that a designer could make are kept as patches in ``tests/faults/``, 
 
 Three slips tried first are not kept, because the sign-off counts a bench that stops as no catch: the pull-up leg's two largest trim devices swapped (bit 3 with 64 fins, bit 4 with 32) stop the zq bench at its leg table, which does not fall monotonically with the code, the ZQ reference's bottom resistor without its rscale factor stops it at ss, where the comparator's offset search finds no threshold within ±12 mV, and the quarter buffer with 2 fins (-22.89 ps of margin at tt) stops the model bench at ss, where a slow quarter's leaf edge falls more than half a UI from the far leaf's edge, beyond which the strobe characterisation does not pair the two. The crossed code bus changes nothing at ss, where pu3 and pu4 are both set (0 misses there), and is caught at tt. The logic bench now exits with 0 when every case gave a result, failed or not, so that failed cases reach the sign-off as a figure; it exits with 1 only when a case left no result.
 
+Release
+-------
+
+The release run (``signoff run signoff/nisdq.toml --release -j 5``) was run once on a clean clone of commit b38d6de on 2026-12-22, the design of the specification before per-bit deskew. It ended with SIGNOFF PASS: every row of the specification met at tt, ss and ff (spec 45 of 45 items in 3,143 s), all four planted faults caught (faults 4 of 4 in 1,430 s), and nothing left out or open. It took 76 minutes while other simulations shared the machine, so its bench times are not quoted here. The only open item then was ``flow_time`` in ``signoff/pending``, a project row on the flow's run time that the release does not judge.
+
 Limitations
 -----------
 
@@ -1285,7 +1290,6 @@ Limitations
 - One run of the logic's flow takes about an hour on 2 cores, against the 20 minutes that a run may take (``flow_time``): detailed routing's two full passes alone take about 35 minutes at the logic's 18,445 cells besides the tap cells. The sign-off runs the flow on 8 cores.
 - The IBIS drive models carry no separate tables for the high-impedance state; each table holds the whole driver's current, the off legs' leakage included.
 - A full CI run takes longer than the specification's aim of 30 minutes: 55.1 minutes in the clean-clone CI run of 4e0ff39 on 2026-12-22, and 89 minutes with the flow bench and the layout slip (the clean-clone CI run of 99e4e70 on 2026-12-22, spec check 66.2 and fault check 21.4 minutes), against the 75 that the plan's budget sets for it. The run of 4e0ff39, with nothing else on the machine, met both budgets (the spec and fault checks 54.4 minutes against 60, the whole run 55.1 against 75); the machines of this kind differ by about 1.6 in speed, and the run of 99e4e70 was on a slower one.
-- The release run (``signoff run signoff/nisdq.toml --release``) has not been run on the current design; the last clean-clone CI run, of 4e0ff39, ended with SIGNOFF PASS.
 - In the clean-clone CI run of 99e4e70 every bench took under half of its ``minutes``; the flow, at 24.5 of its 70, and the lane, at 23.9 of 70 at ff, came closest.
 - The load slices' DQ inputs in the lane swing from 0 to VDDQ rather than to the POD low level, which overstates their kick on VrefDQ.
 - Each run simulates the bits it counts, so a count of errors proves no error rate; the error rate at 1e-12 is the model's.

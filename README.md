@@ -35,7 +35,7 @@ make lane      # the read lane at tt: blocks, training on the model, then the tr
 
 `make lane` prints every figure of the lane to the terminal, and leaves the deck, the logs and `spec/table.md` with the figures against their limits in `build/signoff/nisdq.sim.lane/`. `CORNER=ss make lane` runs another corner. `make write`, `make model` and `make logic` run the other benches the same way, each into its own `build/signoff/nisdq.sim.NAME/`. The times are wall times on the 8-core machine with a few other runs beside them, from `signoff sim signoff/nisdq.toml lane --corner ss` (21.3 minutes; the lane costs about the same at tt and ss) and `make test` (`pytest -n auto`) on 2026-12-21; each bench's time in the sign-off, where four bench runs share the machine, is in the datasheet.
 
-`make check` runs the short tests, prints `signoff/pending` and runs the whole sign-off (every bench at tt, ss and ff); it took 89 minutes in the clean-clone CI run of commit 99e4e70 on 2026-12-22 (spec check 66.2, fault check 21.4), which ended with SIGNOFF PASS. Its report is `build/signoff/nisdq/report.json`, with each bench's logs beside it. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`. `make plots` redraws the channel loss, the bathtub at ss and the training map in `doc/` (about 6 minutes), and each lane run writes its `read_eye.png` into its run folder, and `make gate-sweep` runs the gate over 500 ps of channel delay at ss (about 25 minutes). `make ibis` rewrites the IBIS tables from transistor runs at tt, ss and ff (about 40 minutes), `make flow` runs the logic through the stock flow on 8 cores and draws `doc/logic_layout.png` (about 25 minutes), and `make launch-window` sweeps the launch of tx_data and gate_open to failure at both ends at ss, tt and ff (about 20 minutes). CI runs `.ci/run`, which installs what the project uses and calls `make check`.
+`make check` runs the short tests, prints `signoff/pending` and runs the whole sign-off (every bench at tt, ss and ff); it took 89 minutes in the clean-clone CI run of commit 99e4e70 on 2026-12-22 (spec check 66.2, fault check 21.4), which ended with SIGNOFF PASS. Its report is `build/signoff/nisdq/report.json`, with each bench's logs beside it. Only a last line of SIGNOFF PASS is signed off. The release run (`signoff run signoff/nisdq.toml --release`) of commit b38d6de on 2026-12-22, the design of the specification before per-bit deskew, ended with SIGNOFF PASS. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`. `make plots` redraws the channel loss, the bathtub at ss and the training map in `doc/` (about 6 minutes), and each lane run writes its `read_eye.png` into its run folder, and `make gate-sweep` runs the gate over 500 ps of channel delay at ss (about 25 minutes). `make ibis` rewrites the IBIS tables from transistor runs at tt, ss and ff (about 40 minutes), `make flow` runs the logic through the stock flow on 8 cores and draws `doc/logic_layout.png` (about 25 minutes), and `make launch-window` sweeps the launch of tx_data and gate_open to failure at both ends at ss, tt and ff (about 20 minutes). CI runs `.ci/run`, which installs what the project uses and calls `make check`.
 
 ## Results
 
