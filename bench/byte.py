@@ -30,11 +30,11 @@ OPTIONS = ".option klu\n"  # several times faster than the default solver on the
 TOLERANCES = ".option abstol=1e-9 vntol=1e-5\n"
 
 
-def code_nodes(value, width):
-    """Static code pins, LSB first, tied to the high or low rail."""
+def code_nodes(value, width, high="vtie"):
+    """Static code pins, LSB first, tied to the HIGH rail or to ground."""
     if not 0 <= value < 2 ** width:
         raise ValueError(f"code {value} does not fit {width} bits")
-    return " ".join("vtie" if (value >> bit) & 1 else "0" for bit in range(width))
+    return " ".join(high if (value >> bit) & 1 else "0" for bit in range(width))
 
 
 def wire_pi(name, a, b, length_um, load_f="0"):

@@ -17,14 +17,15 @@ import numpy as np
 HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE))
 
+import deskew  # noqa: E402
 import legs  # noqa: E402
 import offset  # noqa: E402
 import slicer  # noqa: E402
 import spicerun  # noqa: E402
 import strobe  # noqa: E402
 
-CELLS = sorted(set(legs.CELLS) | set(slicer.CELLS) | set(strobe.CELLS))
-PARTS = ("legs", "slicer", "vref", "strobe")
+CELLS = sorted(set(legs.CELLS) | set(slicer.CELLS) | set(strobe.CELLS) | set(deskew.CELLS))
+PARTS = ("legs", "slicer", "vref", "strobe", "deskew")
 
 
 def characterise(ctx, statistical=True, leg_part=None):
@@ -44,11 +45,12 @@ def characterise(ctx, statistical=True, leg_part=None):
         leg_part = legs.characterise(ctx)
     odt_code = legs.choose_code(np.array(leg_part["pu_ohm"]))
 
-    spicerun.progress(f"blocks: slicer, VrefDQ and strobe at {ctx.corner}, ODT at code {odt_code}")
+    spicerun.progress(f"blocks: slicer, VrefDQ, strobe and deskew at {ctx.corner}, ODT at code {odt_code}")
     with ThreadPoolExecutor(2) as pool:
         receive = pool.submit(slicer.characterise, ctx, offset.slicer_offsets, statistical=statistical)
         strobe_part = pool.submit(strobe.characterise, ctx, odt_code)
-        receive, strobe_part = receive.result(), strobe_part.result()
+        deskew_part = pool.submit(deskew.characterise, ctx)
+        receive, strobe_part, deskew_part = receive.result(), strobe_part.result(), deskew_part.result()
 
     params = conditions(ctx) | {
         "source": f"schematic transistors: bench/corner.py at {ctx.corner}, strobe pads at ZQ code {odt_code}",
@@ -56,6 +58,7 @@ def characterise(ctx, statistical=True, leg_part=None):
         "slicer": receive["slicer"],
         "vref": receive["vref"],
         "strobe": strobe_part,
+        "deskew": deskew_part,
     }
     return check(params)
 
@@ -85,6 +88,10 @@ def check(params):
             raise ValueError(f"{where} is not finite")
 
     walk({part: params[part] for part in PARTS}, "")
+    for edge in ("rise", "fall"):
+        if f"{edge}_ps" not in params["deskew"]:
+            raise ValueError(f"deskew lacks {edge}_ps")
+        deskew.check_table(params["deskew"][f"{edge}_ps"], f"deskew.{edge}_ps")
     return params
 
 

@@ -41,7 +41,7 @@ LEAVES = [
     "clock_buffer", "divider", "mux4to2", "mux2to1", "predriver",
     "pod_leg_up", "pod_leg_down", "pad", "vref_ladder", "slicer",
     "demux1to2", "dqs_receiver", "dqs_gate", "delay_line", "strobe_tree",
-    "zq_comparator", "zq_reference",
+    "zq_comparator", "zq_reference", "deskew",
 ]
 
 BITS = 136  # 34 nibbles: 127 PRBS7 bits and room for the word alignment
@@ -62,12 +62,31 @@ RAMP = 100e-12
 SUPPLIES = {
     "vdd_slice": "vdd", "vddq_dq": "vddq", "vdd_strobe": "vdd", "vddq_dqs": "vddq",
     "vddq_vref": "vddq", "vdd_clock": "vdd", "vdd_load": "vdd", "vddq_bench": "vddq",
-    "vtie": "vdd",
+    "vdd_deskew": "vdd", "vtie": "vdd",
 }
 PROBES = ["dq", "vref7", "dqs_t", "dqs_c", "rx_clk", "rx0", "rx1", "rx2", "rx3",
           "xslice.bit_rise", "xslice.bit_fall", "ph_rise", "ph_fall"]
 PROBES += [f"ck_r{index}" for index in range(SLICES)] + [f"ck_f{index}" for index in range(SLICES)]
-METERED = ["vdd_slice", "vddq_dq", "vdd_strobe", "vddq_dqs", "vddq_vref", "vdd_clock"]
+METERED = ["vdd_slice", "vddq_dq", "vdd_strobe", "vddq_dqs", "vddq_vref", "vdd_clock", "vdd_deskew"]
+DESKEW_BITS = 6
+DESKEW_CODES = 2 ** DESKEW_BITS
+DESKEW_MID = 32
+GROUPS = ("rise", "fall")
+
+
+def slicer_clock(group, index):
+    """The clock pin of slice INDEX's GROUP slicer, behind its deskew cell.
+
+    The simulated slice holds its cells, the load slices' cells sit in the deck.
+    """
+    if group not in GROUPS or not 0 <= index < SLICES:
+        raise ValueError(f"no {group!r} slicer in slice {index!r}")
+    if index == dram.LANE_BIT:
+        return f"xslice.clk_{group}"
+    return f"clk_{group[0]}{index}"
+
+
+PROBES += [slicer_clock(group, index) for group in GROUPS for index in range(SLICES)]
 
 LEVELS = [ROOT / "spice" / "dq_slice.sp", ROOT / "spice" / "strobe_path.sp"]
 
@@ -100,10 +119,15 @@ class Burst:
             pattern = [1 - bit for bit in pattern]
         return nrz(pattern, self.t_preamble, UI, 0.0, vddq, EDGE, vddq)
 
-    def dq(self, vddq, bits=None, before=()):
-        """A DQ-like line: BITS from t_data, with the bits BEFORE just ahead of them."""
+    def dq(self, vddq, bits=None, before=(), skew=0.0, delay=0.0):
+        """A DQ-like line: BITS from t_data, with the bits BEFORE just ahead of them.
+
+        SKEW (s) is the bit's DQ-to-DQS skew, later if positive, and DELAY
+        moves the line to a point further along the channel.
+        """
         bits = list(self.bits if bits is None else bits)
-        return nrz(list(before) + bits, self.t_data - len(before) * UI, UI, 0.0, vddq, EDGE, vddq)
+        start = self.t_data + skew + delay - len(before) * UI
+        return nrz(list(before) + bits, start, UI, 0.0, vddq, EDGE, vddq)
 
     def enable(self, vddq, from_start=False):
         if from_start:
@@ -129,6 +153,26 @@ def common_text(ctx, title, folder, reset_at=T_RESET):
 
 
 # training codes in the lane
+
+def bit_skew(bit):
+    """The bench DRAM's DQ-to-DQS skew of one bit of the byte (s, positive is DQ later)."""
+    if isinstance(bit, bool) or int(bit) != bit or not 0 <= bit < SLICES:
+        raise ValueError(f"no bit {bit!r} in the byte")
+    return dram.BIT_SKEWS_PS[int(bit)] * 1e-12
+
+
+def deskew_codes(codes):
+    """The trained deskew codes as {group: one code a bit}, from the logic's deskew_codes (2 * bit + group)."""
+    if "deskew_codes" not in codes:
+        raise ValueError("the training gave no deskew_codes")
+    values = codes["deskew_codes"]
+    if not isinstance(values, (list, tuple)) or len(values) != 2 * SLICES:
+        raise ValueError(f"expected {2 * SLICES} deskew codes, got {values!r}")
+    for value in values:
+        if isinstance(value, bool) or not isinstance(value, int) or not 0 <= value < DESKEW_CODES:
+            raise ValueError(f"deskew code {value!r} is not a whole number in 0..{DESKEW_CODES - 1}")
+    return {group: [int(value) for value in values[index::2]] for index, group in enumerate(GROUPS)}
+
 
 def read_command(rises, earliest=T_LANE, latency=dram.READ_LATENCY * 1e-12):
     """Index of the tx_clk rise that launches read_cmd, the first whose burst preamble
@@ -269,6 +313,7 @@ def read_lane(ctx, folder, words=READ_WORDS):
     gate_delays = [value * 1e-12 for value in strobe_params["gate_open_ps"]]
     delay_code = codes["dqs_code"]
     slip = byte_slip(codes["slip"])
+    cells = deskew_codes(codes)
     for sign, trained in runs.items():
         label = "plus" if sign > 0 else "minus"
         figures.update({f"{label}_pu_code": trained["pu_code"], f"{label}_pd_code": trained["pd_code"]})
@@ -276,7 +321,8 @@ def read_lane(ctx, folder, words=READ_WORDS):
                    dqs_code=delay_code, gate_open_count=codes["gate_open_count"],
                    gate_phase=codes["gate_phase"], gate_close_count=codes["gate_close_count"],
                    gate_close_phase=codes["gate_close_phase"], slip=slip,
-                   training_flags=len(codes["status"]), training_cycles=codes["training_cycles"])
+                   training_flags=len(codes["status"]), training_cycles=codes["training_cycles"],
+                   deskew_rise_code=cells["rise"][dram.LANE_BIT], deskew_fall_code=cells["fall"][dram.LANE_BIT])
     if codes["status"]:
         spicerun.progress(f"training status flags: {', '.join(codes['status'])}")
     command, t_lane = read_command(rises)
@@ -310,7 +356,7 @@ def read_lane(ctx, folder, words=READ_WORDS):
                       "streams": {name: bits[first:end] for name, bits in streams.items()}})
 
     deck_codes = {"pu": codes["pu_code"], "pd": codes["pd_code"], "vref": codes["vref_code"],
-                  "delay": delay_code}
+                  "delay": delay_code, "deskew": cells}
     children = [ctx.child(f"lane{index}") for index in range(len(plans))]
     spicerun.run_parallel([
         lambda child=child, plan=plan: child.run(
@@ -331,7 +377,7 @@ def read_lane(ctx, folder, words=READ_WORDS):
         figures[f"{name}_ps"] = min(result[name] for result in results) * 1e12
 
     # eye at the slicer input, decks joined on their own bits
-    t_first = t_lane + 4 * TCK + channel_delay
+    t_first = t_lane + 4 * TCK + channel_delay + bit_skew(dram.LANE_BIT)
     pieces = []
     for index, ((first, own, own_end, _), result) in enumerate(zip(ranges, results)):
         start = -np.inf if index == 0 else t_first + own * UI
@@ -366,6 +412,7 @@ def read_lane(ctx, folder, words=READ_WORDS):
     (centre,) = [result for result in results if "insertion" in result]
     figures["strobe_insertion_ps"] = centre["insertion"] * 1e12
     figures["strobe_spread_ps"] = centre["spread"] * 1e12
+    figures["slicer_clock_spread_ps"] = centre["clock_spread"] * 1e12
 
     # VrefDQ over each deck's own bits
     figures["vref_ripple_mv"] = (max(result["vref_high"] for result in results)
@@ -374,15 +421,26 @@ def read_lane(ctx, folder, words=READ_WORDS):
     figures["vref_at_decision_mv"] = np.ptp(at_decision) * 1e3
 
     # energy per bit: the slice whole, shared parts over the eight bits
+    # The deskew supply feeds all sixteen cells of the byte, the simulated
+    # slice's two and the load slices' fourteen, so their charge times VDD
+    # over the byte's eight bits is what a bit's two cells spend. The four
+    # mid-code cells of the replica leaves and the dividers sit on the strobe
+    # path's supply, with the shared parts.
     energy = {name: sum(result["energy"][name] for result in results) / count
               for name in results[0]["energy"]}
-    own = energy["vdd_slice"] + energy["vddq_dq"]
-    shared = (energy["vdd_strobe"] + energy["vddq_dqs"] + energy["vddq_vref"]
-              + energy["vdd_clock"]) / SLICES
     for name, value in energy.items():
         figures[f"energy_{name}_pj"] = value * 1e12
-    figures["energy_pj"] = (own + shared) * 1e12
+    parts = read_energy(energy)
+    figures["deskew_energy_pj"] = parts["deskew"] * 1e12
+    figures["energy_pj"] = parts["total"] * 1e12
     return figures
+
+
+def deskew_pins(code):
+    """A deskew cell's code pins d0 to d5 on its instance line, each tied to the cells' supply or ground."""
+    if isinstance(code, bool) or not isinstance(code, (int, np.integer)):
+        raise ValueError(f"deskew code {code!r} is not a whole number")
+    return code_nodes(int(code), DESKEW_BITS, "vdd_deskew")
 
 
 def lane_deck(ctx, plan, codes, channel_delay, reset_at=T_RESET):
@@ -410,10 +468,14 @@ def lane_deck(ctx, plan, codes, channel_delay, reset_at=T_RESET):
         deck += f"V{name} {name} 0 PWL(0 0 {RAMP:.3e} {{{level}}})\n"
 
     # DRAM and channel
+    # Both neighbours keep their edges on the simulated bit's, as the
+    # model's read waveform has them.
+    far = dram.LANE_BIT
     before = plan["before"]
-    deck += source("dq_level", "dram_dq", burst.dq(vddq, before=before["dq"]), 0.001)
-    deck += source("left_level", "dram_left", burst.dq(vddq, streams["left"], before["left"]), 0.001)
-    deck += source("right_level", "dram_right", burst.dq(vddq, streams["right"], before["right"]), 0.001)
+    skew = bit_skew(far)
+    deck += source("dq_level", "dram_dq", burst.dq(vddq, before=before["dq"], skew=skew), 0.001)
+    deck += source("left_level", "dram_left", burst.dq(vddq, streams["left"], before["left"], skew), 0.001)
+    deck += source("right_level", "dram_right", burst.dq(vddq, streams["right"], before["right"], skew), 0.001)
     deck += source("dqs_t_level", "dram_t", burst.dqs(vddq, False), 0.001)
     deck += source("dqs_c_level", "dram_c", burst.dqs(vddq, True), 0.001)
     deck += f"Venable enable 0 {pwl(burst.enable(vddq, from_start=True))}\n"
@@ -450,28 +512,35 @@ def lane_deck(ctx, plan, codes, channel_delay, reset_at=T_RESET):
     taps = {index: f"vref{index}" for index in range(SLICES)}
 
     # the simulated slice, at the far end of the tree
-    far = SLICES - 1
+    trained = codes["deskew"]
     deck += (f"Xslice dq {taps[far]} ck_r{far} ck_f{far} ph_rise ph_fall rx0 rx1 rx2 rx3 "
              "0 0 0 0 tx_clk clk4 clk4b 0 vtie "
-             f"{code_nodes(pu_code, 5)} {code_nodes(pd_code, 5)} vdd_slice vddq_dq 0 dq_slice\n")
+             f"{code_nodes(pu_code, 5)} {code_nodes(pd_code, 5)} "
+             f"{deskew_pins(trained['rise'][far])} {deskew_pins(trained['fall'][far])} "
+             "vdd_slice vdd_deskew vddq_dq 0 dq_slice\n")
     for node in ("rx0", "rx1", "rx2", "rx3"):
         deck += f"Crx_{node} {node} 0 2f\n"
 
-    # slicers of the other seven slices, as loads on the strobe and VrefDQ
-    for index in range(far):
-        points = nrz(streams[f"load{index}"], burst.t_data + channel_delay, UI, 0.0, vddq, EDGE, vddq)
+    # slicers of the other seven slices behind their deskew cells, as loads on the strobe and VrefDQ
+    # Load slice N stands for bit N of the byte, on leaf N.
+    for index in range(SLICES):
+        if index == far:
+            continue
+        points = burst.dq(vddq, streams[f"load{index}"], skew=bit_skew(index), delay=channel_delay)
         deck += source(f"load{index}", f"load_dq{index}", points, 40)
         deck += f"Cload_dq{index} load_dq{index} 0 200f\n"
-        deck += (f"Xload_rise{index} load_dq{index} {taps[index]} ck_r{index} "
-                 f"load_rp{index} load_rn{index} vdd_load 0 slicer\n")
-        deck += (f"Xload_fall{index} load_dq{index} {taps[index]} ck_f{index} "
-                 f"load_fp{index} load_fn{index} vdd_load 0 slicer\n")
+        for group, leaf in (("rise", f"ck_r{index}"), ("fall", f"ck_f{index}")):
+            clock = slicer_clock(group, index)
+            deck += (f"Xdeskew_{group}{index} {leaf} {deskew_pins(trained[group][index])} vdd_deskew "
+                     f"{clock} vdd_deskew 0 deskew\n")
+            deck += (f"Xload_{group}{index} load_dq{index} {taps[index]} {clock} "
+                     f"load_{group[0]}p{index} load_{group[0]}n{index} vdd_load 0 slicer\n")
 
     vref_start = vddq * (0.45 + 0.5 * codes["vref"] / 63)
     deck += ".ic " + " ".join(f"v({node})={vref_start:.4f}" for node in ["vref_c"] + list(taps.values())) + "\n"
     # The eye folds two UI from each bit at shifts up to 4 UI, so the run ends
-    # one UI after the last bit's window.
-    stop = burst.t_data + channel_delay + (len(burst.bits) + 7) * UI
+    # one UI after the last bit's window at the slicer.
+    stop = burst.t_data + channel_delay + skew + (len(burst.bits) + 7) * UI
     deck += f".tran 0.5p {stop:.4e} 0 {LANE_STEP} uic\n.control\nrun\n"
     deck += "wrdata lane_nodes.txt " + " ".join(f"v({node})" for node in PROBES) + "\n"
     deck += "wrdata lane_supplies.txt " + " ".join(f"v{name}#branch" for name in METERED) + "\n"
@@ -491,8 +560,8 @@ def lane_results(folder, plan, vdd, vddq, strobe_delay, channel_delay, slip, sam
     nodes = spicerun.distinct_times(spicerun.read_wrdata(Path(folder) / "lane_nodes.txt", PROBES))
     currents = spicerun.distinct_times(spicerun.read_wrdata(Path(folder) / "lane_supplies.txt", METERED))
     t = nodes["time"]
-    far = SLICES - 1
-    t_first = burst.t_data + channel_delay
+    far = dram.LANE_BIT
+    t_first = burst.t_data + channel_delay + bit_skew(far)
     t_own = t_first + plan["own"][0] * UI, t_first + plan["own"][1] * UI
     result = {"time": t, "dq": nodes["dq"], "vref": nodes[f"vref{far}"]}
 
@@ -530,30 +599,38 @@ def lane_results(folder, plan, vdd, vddq, strobe_delay, channel_delay, slip, sam
     result["demux_hold"] = min(margin[1] for margin in margins)
 
     # strobe insertion delay and arrival spread, on the rising edge of the burst's middle bit
+    # Insertion runs to the far rise slicer's clock pin, at its trained
+    # deskew code. The tree's spread is taken at the leaves, each on the
+    # edge just ahead of its slicer's clock edge, and the clock pins' spread
+    # with the trained codes in it.
     if plan["middle"] is not None:
         pads = nodes["dqs_t"] - nodes["dqs_c"]
         pad_edge = edges.first_after(edges.crossings(t, pads, 0.0, 1),
                                      burst.t_data + plan["middle"] * UI + channel_delay - UI / 2)
         expected = pad_edge + strobe_delay - UI / 2
-        arrivals = [edges.first_after(edges.crossings(t, nodes[f"ck_r{index}"], vdd / 2, 1), expected)
-                    for index in range(SLICES)]
-        arrivals += [edges.first_after(edges.crossings(t, nodes[f"ck_f{index}"], vdd / 2, -1), expected)
-                     for index in range(SLICES)]
-        result["insertion"] = arrivals[far] - pad_edge
-        result["spread"] = max(arrivals) - min(arrivals)
+        clocks, leaves = [], []
+        for group, leaf, direction in (("rise", "ck_r", 1), ("fall", "ck_f", -1)):
+            for index in range(SLICES):
+                at_leaf, at_clock = leaf_arrival(t, nodes[f"{leaf}{index}"], nodes[slicer_clock(group, index)],
+                                                 vdd / 2, direction, expected)
+                leaves.append(at_leaf)
+                clocks.append(at_clock)
+        result["insertion"] = clocks[far] - pad_edge
+        result["spread"] = max(leaves) - min(leaves)
+        result["clock_spread"] = max(clocks) - min(clocks)
 
     # sampling instants of the far slice's rise and fall slicers over its own bits
     result["samples"] = {}
-    for group, clock in (("rise", f"ck_r{far}"), ("fall", f"ck_f{far}")):
-        instants = edges.crossings(t, nodes[clock], vdd / 2, 1) + sample
+    for group in GROUPS:
+        instants = edges.crossings(t, nodes[slicer_clock(group, far)], vdd / 2, 1) + sample
         result["samples"][group] = instants[(instants > t_own[0]) & (instants < t_own[1])]
 
     # VrefDQ at the far slice over the bits this deck owns
     window = (t > t_own[0]) & (t < t_own[1])
     result["vref_high"] = nodes[f"vref{far}"][window].max()
     result["vref_low"] = nodes[f"vref{far}"][window].min()
-    decisions = np.concatenate([edges.crossings(t, nodes[f"ck_{side}{far}"], vdd / 2, 1)
-                                for side in ("r", "f")]) + sample
+    decisions = np.concatenate([edges.crossings(t, nodes[slicer_clock(group, far)], vdd / 2, 1)
+                                for group in GROUPS]) + sample
     decisions = decisions[(decisions > t_own[0]) & (decisions < t_own[1])]
     result["vref_at_decision"] = np.interp(decisions, t, nodes[f"vref{far}"])
 
@@ -564,6 +641,34 @@ def lane_results(folder, plan, vdd, vddq, strobe_delay, channel_delay, slip, sam
         volts = np.full_like(currents["time"], level)
         result["energy"][name] = measure.energy(currents["time"], volts, currents[name], *t_own)
     return result
+
+
+def leaf_arrival(t, leaf, clock, level, direction, expected):
+    """A strobe edge at a tree leaf and at its slicer's clock pin behind the deskew cell, (leaf, clock) in s.
+
+    The clock edge is the first of DIRECTION from EXPECTED on, and the leaf
+    edge the last of the same direction ahead of it.
+    """
+    at_clock = edges.first_after(edges.crossings(t, clock, level, direction), expected)
+    ahead = edges.crossings(t, leaf, level, direction)
+    ahead = ahead[ahead < at_clock]
+    if ahead.size == 0:
+        raise ValueError(f"no leaf edge ahead of the slicer clock's at {at_clock:.4g} s")
+    return float(ahead[-1]), at_clock
+
+
+def read_energy(energy, slices=SLICES):
+    """Read energy per bit (J) from each supply's energy per bit of the deck, as {part: J}.
+
+    The simulated slice counts whole. The strobe path, the DQS pads, the
+    VrefDQ ladder and the clock buffer serve the byte, and the deskew supply
+    feeds the cells of every slice, so each of them counts over the byte's
+    bits.
+    """
+    own = energy["vdd_slice"] + energy["vddq_dq"]
+    shared = (energy["vdd_strobe"] + energy["vddq_dqs"] + energy["vddq_vref"] + energy["vdd_clock"]) / slices
+    deskew = energy["vdd_deskew"] / slices
+    return {"own": own, "shared": shared, "deskew": deskew, "total": own + shared + deskew}
 
 
 def slip_errors(early, late, data, slip):
@@ -649,8 +754,11 @@ def write_path(ctx, folder):
         deck += f"X{name} {name} near_{name} 0 aggressor\n"
         deck += f"Xend_{name} far_{name} vddq_bench 0 neighbour_end\n"
 
+    # the receive side idles, its deskew cells at the mid code
+    mid = code_nodes(DESKEW_MID, DESKEW_BITS)
     deck += ("Xslice dq 0 0 0 0 0 rx0 rx1 rx2 rx3 tx0 tx1 tx2 tx3 tx_clk clk4 clk4b vtie 0 "
-             f"{code_nodes(pu_code, 5)} {code_nodes(pd_code, 5)} vdd_slice vddq_dq 0 dq_slice\n")
+             f"{code_nodes(pu_code, 5)} {code_nodes(pd_code, 5)} {mid} {mid} "
+             "vdd_slice vdd_slice vddq_dq 0 dq_slice\n")
     deck += "Xline dram dq far_left left far_right right 0 channel3\n"
     deck += "Xdram dram vddq_bench 0 dram_receiver\n"
 

@@ -21,7 +21,7 @@ from byte import LOGIC_LAUNCH  # noqa: E402
 from edges import crossings as crossing_times  # noqa: E402
 
 CELLS = ["clock_buffer", "divider", "pad", "pod_leg_up", "pod_leg_down", "dqs_receiver",
-         "dqs_gate", "delay_line", "strobe_tree", "slicer"]
+         "dqs_gate", "delay_line", "strobe_tree", "slicer", "deskew"]
 STROBE_PATH = ROOT / "spice" / "strobe_path.sp"
 DRAM_MODEL = ROOT / "bench" / "dram.sp"
 
@@ -588,13 +588,23 @@ def calibrate(ctx, folder=None, start=50e-12):
 
 # strobe path from the DRAM
 
+def slicer_clock(leaf):
+    """The clock pin of the slicer on LEAF, behind its deskew cell."""
+    if leaf not in LEAVES:
+        raise ValueError(f"no leaf {leaf!r}")
+    return f"{leaf}_slicer"
+
+
 def _slicer_loads():
     # Idle DQ well above VrefDQ, so the slicers decide at once and draw their
     # usual clock charge.
-    lines = ["* one slicer on every leaf, as in the lane",
+    lines = ["* a deskew cell at its mid code and a slicer on every leaf, as in the lane",
              "Vdq_idle dq_idle_src 0 {vddq}", "Rdq_idle dq_idle_src dq_idle 40",
              "Vvref_idle vref_idle 0 {0.7*vddq}"]
-    lines += [f"Xload_{leaf} dq_idle vref_idle {leaf} lp_{leaf} ln_{leaf} vdd 0 slicer" for leaf in LEAVES]
+    for leaf in LEAVES:
+        clock = slicer_clock(leaf)
+        lines += [f"Xdeskew_{leaf} {leaf} 0 0 0 0 0 vdd vdd {clock} vdd 0 deskew",
+                  f"Xload_{leaf} dq_idle vref_idle {clock} lp_{leaf} ln_{leaf} vdd 0 slicer"]
     return lines
 
 
@@ -605,8 +615,8 @@ def _path_deck(ctx, folder, name, pu_code, events, schedule, gate_open, phases,
     GATE_OPEN is a list of PWL points, PHASES the open and close phase, and
     SCHEDULE the (time, code) changes of the delay line. EXTRA_DELAY puts an
     ideal 40 ohm line between the DRAM pins and the channel. LOADS puts a
-    slicer on every leaf. CLOCK_STOP stops the bench clock once the gate has
-    no more use for it.
+    deskew cell at its mid code and a slicer on every leaf. CLOCK_STOP stops
+    the bench clock once the gate has no more use for it.
     """
     channel_file = Path(folder) / "channel.sp"
     Path(folder).mkdir(parents=True, exist_ok=True)
@@ -661,20 +671,25 @@ def _pulse_plan(start, count):
 def path_timing(ctx, pu_code, timing, folder=None, pulses=3):
     """The strobe path at code 0 from the DRAM model, through the channel and pads.
 
-    Returns, in seconds: the delay from the pad crossing to the far leaves on
-    each edge (the mean over every pulse but the first), the spread over the
-    16 leaves, the DRAM pin to pad delay, the receiver's delay and the
-    static preamble at the gate input.
+    Returns, in seconds: the delay from the pad crossing to the far slicers'
+    clock pins on each edge (the mean over every pulse but the first), the
+    spread over the 16 slicer clocks, the DRAM pin to pad delay, the
+    receiver's delay and the static preamble at the gate input. Each slicer
+    clock comes through its deskew cell at the mid code, so the delays hold
+    the cell's mid-code delay.
     """
     folder = Path(folder or Path(ctx.folder) / "path")
     vdd = ctx.params["vdd"]
     level = vdd / 2
     events, rises = _pulse_plan(PATH_PREAMBLE, pulses)
     to_line = channel.delay() + RECEIVER_AND_GATE * timing["tap0"]
-    probes = ["dqs_t", "dqs_c", "xstrobe.dqs_rx", "xstrobe.xgate.en"] + LEAVES
+    clocks = [slicer_clock(leaf) for leaf in LEAVES]
+    far = {"rise": slicer_clock(FAR_RISE), "fall": slicer_clock(FAR_FALL)}
+    probes = ["dqs_t", "dqs_c", "xstrobe.dqs_rx", "xstrobe.xgate.en"] + clocks
     # the last fall through the line and the tree, which takes about 1.3
-    # times the line's last stages
-    stop = rises[-1] + UI + to_line + timing["tap0"] + 2.3 * timing["post"] + 40e-12
+    # times the line's last stages, and through a deskew cell at its mid
+    # code, about four coarse steps
+    stop = rises[-1] + UI + to_line + timing["tap0"] + 2.3 * timing["post"] + 8 * timing["coarse"] + 40e-12
     deck = _path_deck(ctx, folder, "path", pu_code, events, [(0.0, 0)], [(0.0, "{vdd}")], (0, 0),
                       stop, probes, clock_stop=PATH_CLOCK_STOP)
     wave = _run(folder, "path", deck, probes)
@@ -704,19 +719,20 @@ def path_timing(ctx, pu_code, timing, folder=None, pulses=3):
         raise spicerun.SimulationError("path: the gate did not open inside the static preamble")
     if opened[0] > PATH_CLOCK_STOP - 100e-12:
         raise spicerun.SimulationError("path: the gate opened too close to the clock stop")
-    far_rise = crossings(time, wave[FAR_RISE], level, True)
-    far_fall = crossings(time, wave[FAR_FALL], level, True)
+    far_rise = crossings(time, wave[far["rise"]], level, True)
+    far_fall = crossings(time, wave[far["fall"]], level, True)
     far_rise, far_fall = far_rise[far_rise > opened[0]], far_fall[far_fall > rx_falls[0]]
     if far_rise.size != pulses or far_fall.size != pulses:
-        raise spicerun.SimulationError("path: the far leaves do not carry one edge per pad edge")
+        raise spicerun.SimulationError("path: the far slicer clocks do not carry one edge per pad edge")
     base = {"rise": float(np.mean((far_rise - pad_rises)[1:])),
             "fall": float(np.mean((far_fall - pad_falls)[1:]))}
 
-    # every leaf on one edge: rise leaves rising and fall leaves falling on a
-    # strobe rise, the other way round on a strobe fall
+    # every slicer clock on one edge: rise clocks rising and fall clocks
+    # falling on a strobe rise, the other way round on a strobe fall
     spread = 0.0
     for edge, event in (("rise", far_rise[1]), ("fall", far_fall[1])):
-        arrivals = [nearest(crossings(time, wave[leaf], level, leaf.startswith("ck_r") == (edge == "rise")),
+        arrivals = [nearest(crossings(time, wave[slicer_clock(leaf)], level,
+                                      leaf.startswith("ck_r") == (edge == "rise")),
                             event, UI / 2) for leaf in LEAVES]
         spread = max(spread, max(arrivals) - min(arrivals))
     return {"base": base, "skew": spread, "dram_to_pad": dram_to_pad, "to_gate": to_gate,
@@ -778,7 +794,9 @@ def compose_line(taps, fine, base):
 def characterise(ctx, pu_code):
     """The strobe parameters of the model at ctx's corner, with the pads' ODT at PU_CODE.
 
-    The gate timing runs on a second ngspice process beside the path.
+    The delay tables and the tree skew run to the slicers' clock pins, each
+    behind a deskew cell at its mid code. The gate timing runs on a second
+    ngspice process beside the path.
     """
     raw = measured(ctx, pu_code)
     gate, path = raw["gate"], raw["path"]
@@ -972,6 +990,7 @@ def _print(figures):
 
 
 def main(argv=None):
+    import deskew
     import legs
 
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
@@ -992,8 +1011,10 @@ def main(argv=None):
         _results[key] = {"gate": gate, "path": path, "taps": taps, "fine": fine, "calibration": timing}
         return read_burst(ctx, pu_code, _results[key], bits=8)
 
-    with ThreadPoolExecutor(max_workers=1) as pool:
+    # the deskew sweep on a third process
+    with ThreadPoolExecutor(max_workers=2) as pool:
         burst = pool.submit(second)
+        cells = pool.submit(deskew.bench_figures, ctx, Path(ctx.folder) / "deskew")
         try:
             path = path_timing(ctx, pu_code, timing)
             ready.set_result((path, line_codes(ctx, timing, FINE_CODES, Path(ctx.folder) / "fine", "fine")))
@@ -1001,7 +1022,7 @@ def main(argv=None):
             ready.set_exception(exc)
             raise
         line = full_sweep(ctx, timing, Path(ctx.folder) / "sweep")
-        burst = burst.result()
+        burst, cells = burst.result(), cells.result()
     params = characterise(ctx, pu_code)
     path = _results[key]["path"]
 
@@ -1042,6 +1063,8 @@ def main(argv=None):
         "burst_restart_lead_ps": burst["restart"]["lead_ps"],
         "burst_restart_width_ps": burst["restart"]["width_ps"],
     })
+    _print({name: cells[name] for name in ("deskew_step_ps", "deskew_range_ui", "deskew_rise_fall_ps",
+                                           "deskew_mid_rise_ps", "deskew_energy_fj", "deskew_held_fj")})
 
 
 if __name__ == "__main__":

@@ -204,6 +204,7 @@ def main(argv=None):
     leg_part = legs.characterise(plain.child("legs"))
     params, raw = blocks(wired, leg_part)
     delay = strobe.table_figures(raw["path"]["tables"])
+    cells = params["deskew"]
 
     # wire=1 blocks beside the training at wire=2, which runs no ngspice
     with ThreadPoolExecutor(1) as pool:
@@ -214,6 +215,7 @@ def main(argv=None):
 
     figures = {name: delay[name] for name in ("step_ps", "range_ui", "rise_step_ps", "fall_step_ps",
                                               "rise_range_ui", "fall_range_ui", "duty_error_ps")}
+    figures |= {"deskew_step_ps": cells["step_ps"], "deskew_range_ui": cells["range_ui"]}
     figures |= moves(plain_eye, wired_eye)
     for figure, _ in EYE_FIGURES.values():
         figures[f"wire1_{figure}"] = plain_eye[figure]

@@ -175,7 +175,7 @@ Registers
      - 0 train (self-clearing), 1 slip only (self-clearing), 2 PRBS7 write, 3 short ZQ enable (reset 1)
    * - 1
      - STATUS
-     - 15:0 flags (0 ZQ range, 1 ZQ spread, 2 gate fail, 3 gate time-out, 4 coarse fail, 5 coarse time-out, 6 VrefDQ fail, 7 VrefDQ time-out, 8 centre fail, 9 centre time-out, 10 slip fail, 11 slip time-out, 12 short ZQ flag, 13 short ZQ time-out, 14 ZQ time-out), 17 busy, 18 trained, 19 FIFO overflow, 22:20 step
+     - 15:0 flags (0 ZQ range, 1 ZQ spread, 2 gate fail, 3 gate time-out, 4 coarse fail, 5 coarse time-out, 6 VrefDQ fail, 7 VrefDQ time-out, 8 centre fail, 9 centre time-out, 10 slip fail, 11 slip time-out, 12 short ZQ flag, 13 short ZQ time-out, 14 ZQ time-out, 15 deskew range), 17 busy, 18 trained, 19 FIFO overflow, 22:20 step, 24 deskew fail, 25 deskew time-out
    * - 2
      - ZQ
      - 4:0 pull-up code, 12:8 pull-down code (reset 16 and 16)
@@ -209,6 +209,12 @@ Registers
    * - 12
      - SHORT_ZQ
      - 7:0 core cycles of the last short ZQ, 15:8 short ZQ runs
+   * - 13
+     - RATIO
+     - 6:0 ratio of the delay line's mean step to the deskew cell's, with five fraction bits (reset 64, 2.0)
+   * - 16 to 19
+     - DESKEW
+     - four 6-bit deskew codes a word, one in each byte (5:0, 13:8, 21:16, 29:24); slicer 2k+g of bit k and group g (0 rise, 1 fall) sits in word (2k+g)/4 (reset 32)
 
 The trained codes are readable and writable; a training result wins over a bus write in the same cycle, and a failed or timed-out step leaves the previous codes in force.
 
@@ -225,8 +231,46 @@ After reset, or on CONTROL bit 0, the sequencer runs:
 6. DQS centring: the delay code from the coarse start up to the first pass and on to the next fail; the midpoint, one code for the byte.
 7. Bit slip: each bit's rotation of 0 to 7 UI against the training pattern's known seed.
 8. Verify: reads with the trained codes.
+9. Deskew: every slicer's own window on the common delay line, and a deskew code for each (Per-bit deskew).
 
 Every step has a time-out and a status bit. Once trained, short ZQ runs at the programmed interval: it tracks the codes one step per swapped pair with 2-cycle compares, and the new codes are applied between bursts. The training time is the logic's cycle count from reset to trained at 2 ns a cycle: 7.87, 7.47 and 8.57 µs at tt, ss and ff in the model bench of the clean-clone CI run of commit c508baa on 2026-12-21, which trains on the block parameters it measured at its corner (the worse of the two comparator signs at the 3 LSB target), and 7.87, 7.47 and 8.57 µs in the logic bench's cases train_tt, train_ss and train_ff of the same run, which train on ``model/corners/`` (written by ``make corners`` from transistor runs), against the 20 µs limit. At tt the steps took 44 (ZQ), 754 (gate open and close), 353 (coarse DQS), 2049 (VrefDQ), 814 (centring) and 28 (slip) core cycles (logic bench, ``train_tt``, clean-clone CI run of commit deca184, before the slicer's offsets were measured); the VrefDQ sweep is half of it, with 20 ns of settling at each of its codes.
+
+Per-bit deskew
+--------------
+
+One strobe serves the eight bits, so with one delay code every slicer would sample at the middle of the overlap of all sixteen windows, and the byte would lose the spread of the bits' arrival, the strobe tree's residual skew and the strobe's duty error. Per-bit deskew gives each slicer clock its own fine delay. A ``deskew`` cell (``spice/deskew.sp``) sits in each slice between the tree's leaf and each slicer's clock pin, sixteen in the byte. Four more sit at the mid code in the strobe path: one on each replica leaf, so that it carries what a slice's leaf carries, and one before each read divider, so that the demultiplexer phases move with the slicer clocks' mid-code delay (107 ps at tt, 155 ps at ss, 79 ps at ff). Without those two, the decisions would arrive that much later against the phases, against a demultiplexer setup margin of 90 to 108 ps. Deskew is always in the path, and at its mid code (32) it stands for the byte as it was.
+
+The cell is a NAND enable gate, three groups of loaded inverters on one 6-bit code with a restoring inverter between the groups, and a 4-fin driver for the slicer clock. Each code bit from d2 up switches the same capacitance onto one rising and one falling node through a transmission gate, so both edges move alike, and the load is spread over eight nodes, so that every node swings fully within the 125 ps half period at ss. An enable held low stops the first stage and holds the output low, and a held cell draws no power from the clock. The cell has 62 devices. Its off units float rather than being grounded, because a grounded unit switched onto a node that idles high put an extra edge on the slicer clock at ss.
+
+.. list-table:: The deskew cell (schematic, full sweeps of the 64 codes of a rise and a fall cell, each with a slicer load; ``python3 bench/deskew.py --tables`` on 2026-12-22)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - Limit
+   * - largest step, both edges (ps)
+     - 2.17
+     - 3.35
+     - 1.61
+     - at most 4
+   * - range, the smaller edge (UI)
+     - 0.80
+     - 1.21
+     - 0.55
+     - at least 0.5
+   * - mean step (ps)
+     - 1.58
+     - 2.40
+     - 1.10
+     -
+
+At ss the delay bench in ``signoff sim`` printed the same step and range (3.345 ps, 1.210 UI), rise and fall cells within 0.39 ps of each other at every code (limit 2 ps), 155 ps at the mid code, 8.9 fJ a strobe period for an enabled cell and 0.013 fJ for a held one. Sixteen enabled cells at tt add about 0.01 pJ a bit to the read, against the plan's 0.03 pJ. The step and range at ``wire=2`` are the wires bench's rows.
+
+The bench's DRAM gives each bit of the byte its own DQ-to-DQS skew, fixed once in ``model/dram.py``: -25, +3, -12, -2, +18, -21, +9 and +25 ps for bits 0 to 7 (positive is a later DQ). The lane's own bit, bit 7 at the far end of the strobe tree, arrives latest. These are the project's own bench figures, not a standard's, and the model, the logic bench and the transistor lane use the same eight values.
+
+Training sets the codes after the bit slip, because only then can the checker compare every position with the known sequence and charge each error to the slicer that decided it. With every deskew code at 32, the step sweeps the common delay line coarse then fine on each side of the trained DQS code and records the window of each of the sixteen slicers. A slicer's window (about 100 ps at ss) is wider than the deskew range, so a sweep of the deskew codes alone would see only one of its edges. Each code is then set from its slicer's window centre less the trained DQS code, through the RATIO register, and every slicer is checked at two codes either side of its new code. The step also measures the UI in delay codes, from the distance to the next eye, and a slicer that would need more than a quarter UI of move sets the deskew range flag and keeps the previous codes. A failed or timed-out step sets every code back to 32. The RATIO register resets to 2.0, the ratio of the delay line's mean step to the cell's in the schematic sweeps (4.93 against 2.40 ps at ss, 2.16 against 1.10 ps at ff). At ff the delay line spans only about 2.2 UI, so with the bench skews the earliest slicers' windows can reach below code 0 in the trained eye. The step then measures those slicers in the next eye, with every bit's slip one lower, finds the UI in delay codes from the byte's earliest right edge in both eyes, and brings their centres back by it. The step took 2.00, 1.57 and 3.23 µs at tt, ss and ff in the logic bench (``python3 tb/run.py`` on 2026-12-22), and the whole training 9.38, 8.91 and 11.10 µs, against 20 µs.
 
 ZQ calibration
 --------------

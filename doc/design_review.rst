@@ -238,3 +238,49 @@ The byte was read again after the corners were closed, with every bench rerun at
      - low
      - The byte's geometry is in ``bench/byte.py``, which the lane, offset and charge-return benches use, and the corner's characterisation hands the offset search to the slicer's, so no module of ``bench/`` imports in a circle.
      - ``tests/test_byte.py`` holds the spine's tap lengths, finds no circle in the imports of ``bench/``, and finds no module of ``bench/`` or ``model/`` that imports the lane bench; the lane decks' solver settings, step, DRAM edge, load seeds and stimulus functions are in ``bench/byte.py``, which the lane, charge-return and model code share. Both tests were checked to fail on a planted import in a copy.
+
+Review of the later work
+------------------------
+
+The plan for per-bit deskew and the read DFE was reviewed before either was built, from the plan and the measured corners of the byte. R37 was found after the review, from the delay line's corner figures. R34 to R36 belong to the DFE, which is not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R32
+     - The deskew cell carries a 4 GHz clock, so one loaded node must cross mid-swing within a quarter period of its driving edge. Near that limit its swing collapses, and 80 % of the swing leaves one node about 26 ps of range, against the 62.5 ps that training needs.
+     - high
+     - The cell spreads its load over eight nodes in three groups on one 6-bit code, with a restoring inverter between the groups, and every node swings fully (``spice/deskew.sp``).
+     - The project rows ``deskew_step`` and ``deskew_range`` (delay bench, wire=1) and ``deskew_step_wires`` and ``deskew_range_wires`` (wires bench, wire=2) at tt, ss and ff, from a full sweep of all 64 codes on both output edges of a rise and a fall cell. In ``signoff sim`` of the delay bench at ss the step was 3.35 ps and the range 1.21 UI.
+   * - R33
+     - A slicer's window (about 100 ps at ss) is wider than the deskew range, so a sweep of the deskew codes alone leaves a bit with a small skew at the mid code and sets the lane's bit at +25 ps 17 to 25 ps off its centre.
+     - high
+     - After the bit slip the logic sweeps the common delay line with every deskew code at 32, records each slicer's window with the errors charged to the slicer that decided them, sets each code through the step-ratio register and checks two codes either side.
+     - The logic bench's cases ``train_tt``, ``train_ss`` and ``train_ff`` (each slicer within 1.5 delay steps and one deskew step of its window centre), ``deskew_small_skew``, ``deskew_range_ends``, ``deskew_previous_eye``, ``deskew_beyond_range`` and ``deskew_timeout``, and the project row ``deskew_margin`` at every corner.
+   * - R34
+     - On the long channel the byte's sweeps before the deskew step find no delay code at which all sixteen slicers pass with skews of 0.25 UI.
+     - high
+     - The short channel takes the bench skews of 0.2 UI, and the long channel keeps the model's seeded skews of at most 8 ps.
+     - Not covered yet: the long channel and the DFE are not built.
+   * - R35
+     - A DFE threshold step that classifies a burst's first bit by the known sequence charges VrefL with a 0 that followed a run of 1s.
+     - high
+     - The first position of each burst takes the level before the burst as its predecessor.
+     - Not covered yet: the DFE is not built.
+   * - R36
+     - The modes' devices and a DFE lane would take the CI run past its time.
+     - medium
+     - The short-channel lanes stand the load slices' held low slicers by their input capacitance, the DFE lane runs in two decks and starts first, and the CI run is held to 90 minutes.
+     - Partly: the deskew cells are in every lane deck and the CI run's time is in the datasheet. The DFE's parts are not built.
+   * - R37
+     - The delay line's step changes about 2.2-fold from ff to ss, so a 5-bit deskew code cannot give both a step under 4 ps at ss and a range of 0.5 UI at ff.
+     - high
+     - A 6-bit code. The demultiplexer and nibble margins are to be held with the sampling moved 0.25 UI either way from the mid code.
+     - ``deskew_step`` at ss and ``deskew_range`` at ff. The margins with the sampling moved 0.25 UI are not measured yet (``deskew_demux_moved`` in ``signoff/pending``).
+

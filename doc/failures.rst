@@ -169,3 +169,15 @@ Charge return from a replica that came too late
 
 Slicer groups out of step
    The two slicer groups cancel each other's kick on VrefDQ because one precharges while the other evaluates. With the fall group's clock one inverter (about 10 ps) late, the ladder ripple rose from 1.9 to 8 mV peak to peak with a 2.3 mV offset, so the strobe tree must keep its rise and fall leaves matched.
+
+Deskew units grounded while off
+   The first deskew cell had four loaded nodes whose off units were grounded, as in the delay line's fine stage. A grounded 2 fF unit switched onto a node that idles high put an extra edge on the slicer clock at ss, and with 2-fin transmission gates the fall cell ran up to 12 ps from the rise cell (9 ps at tt). The rise and fall cells' nodes idle at opposite levels, so no grounding level suits both. The off units now float, the gates of the large units have 8 fins, and the two cells are within 0.4 ps at every code at ss (``python3 bench/deskew.py``, schematic).
+
+Deskew loads that interacted
+   With the load spread over eight nodes and no restoring stage, neighbouring loaded nodes interacted, the table was not monotonic at codes 7 to 8 and 15 to 16, and code 47 to 48 stepped 7.5 ps at tt against about 1.5 ps for 15 to 16, which no choice of capacitor sizes could fix. A restoring inverter now separates the three groups of loaded nodes.
+
+Deskew codes set through a step ratio from case tables
+   The logic's step-ratio register first reset to 1.625, from linear case tables of about 3 ps a deskew step at ss. The cell's mean step is 2.40 ps at ss, so the trained codes moved the late and early bits about three codes too little (bit 7's rise slicer at 40 against 43), and the model's deskew margin at ss was 57.5 ps against 65.2 ps at the ideal codes. The register now resets to 2.0, the ratio of the delay line's mean step to the cell's in the schematic sweeps at ss and ff, and the logic bench's tables are those sweeps (``python3 bench/deskew.py --tables``).
+
+Deskew step without a whole eye at ff
+   On the model bench's own parameters at ff, with the deskew cell's mid-code delay in the strobe path, the byte trained at DQS code 39. The delay line spans only about 2.2 UI there, so the earliest slicers' windows reached below code 0 in the trained eye and the latest ones past code 127 in the next, and the deskew step ended with its fail flag and every code at 32 (deskew margin 24.8 ps). The step now measures each slicer whose window is cut at code 0 in the next eye and brings its centre back by the UI that it measures, and the deskew margin at ff is 70.3 ps (model bench at ff, 2026-12-22). The logic bench keeps that parameter file as the case ``deskew_split_eyes``.

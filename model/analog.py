@@ -25,7 +25,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import dram  # noqa: E402
 import zq  # noqa: E402
-from eye import read_waveform  # noqa: E402
+from eye import DESKEW_MID, deskew_code_array, deskew_shifts, read_waveform  # noqa: E402
 
 UI = dram.UI
 BITS = dram.BITS
@@ -95,7 +95,7 @@ class Slicers:
     spread.
     """
 
-    def __init__(self, params, seed):
+    def __init__(self, params, seed, skews_ps=None):
         self.vddq = _number(params, "vddq") * 1e3
         self.low = _number(params, "vref", "low_frac")
         self.step = _number(params, "vref", "step_frac")
@@ -110,6 +110,11 @@ class Slicers:
         rng = np.random.default_rng(seed)
         self.skew = rng.uniform(-SKEW_PS, SKEW_PS, BITS)
         self.clock = rng.uniform(-tree / 2, tree / 2, (BITS, 2))
+        if skews_ps is not None:
+            skews = np.array(skews_ps, dtype=float)
+            if skews.shape != (BITS,) or not np.all(np.isfinite(skews)):
+                raise ValueError(f"bit skews must be {BITS} finite values in ps, not {skews_ps!r}")
+            self.skew = skews
 
     def vref_mv(self, code):
         if not 0 <= code < 64:
@@ -179,10 +184,12 @@ class Read:
 class Byte:
     """The analog side of the byte for the logic: ZQ comparator, DRAM, strobe path and slices."""
 
-    def __init__(self, params, seed=7, offset_lsb=0.0, pin="connected", channel_ps=0.0, dq_lag_ps=0.0):
+    def __init__(self, params, seed=7, offset_lsb=0.0, pin="connected", channel_ps=0.0, dq_lag_ps=0.0,
+                 skews_ps=None):
         self.params = params
         self.strobe = Strobe(params)
-        self.slicers = Slicers(params, seed)
+        self.slicers = Slicers(params, seed, skews_ps)
+        self.set_deskew([DESKEW_MID] * 2 * BITS)
         self.comparator = zq.Comparator(params, offset_lsb, pin)
         self.temp = float(params["temp"])
         self.channel_ps = float(channel_ps)
@@ -204,6 +211,25 @@ class Byte:
 
     def odt_ohm(self, pu_code):
         return zq.leg_ohm(self.params, "pu", pu_code, self.temp) / ODT_LEGS
+
+    # deskew
+
+    def set_deskew(self, codes):
+        """Deskew codes as 16 ints (2 * bit + group, rise first) or (8, 2); each slicer samples later by its shift."""
+        self.deskew_shift = deskew_shifts(self.params, codes, BITS)
+        self.deskew = deskew_code_array(codes, BITS)
+
+    def sampling_ps(self, dqs_code):
+        """Each slicer's sampling instant at the mid code on read_waveform's time axis (ps), (8, 2).
+
+        This is the instant after the strobe edge of bit 0 (rise) or bit 1
+        (fall, less one UI), before the bit's own skew, as _decide forms it.
+        """
+        if not 0 <= dqs_code < 128:
+            raise ValueError(f"DQS code {dqs_code} is outside 0..127")
+        delays = np.array([self.strobe.rise_delay[dqs_code], self.strobe.fall_delay[dqs_code]])
+        return (self.strobe.dram_to_pad + delays[None, :] + self.slicers.sample + self.slicers.clock
+                - self.channel_ps - self.dq_lag_ps)
 
     # DQ at the slicers
 
@@ -364,8 +390,8 @@ class Byte:
         bursts = [] if self.dead else self.dram.bursts_between(
             sample.min() - self.strobe.dram_to_pad - 20 * UI, sample.max())
         for bit in range(BITS):
-            arrival = (sample + self.slicers.clock[bit, groups] - self.channel_ps - self.dq_lag_ps
-                       - self.slicers.skew[bit])
+            arrival = (sample + self.slicers.clock[bit, groups] + self.deskew_shift[bit, groups]
+                       - self.channel_ps - self.dq_lag_ps - self.slicers.skew[bit])
             source = arrival - self.strobe.dram_to_pad
             for burst in bursts:
                 inside = (source >= burst.preamble) & (source < burst.release)

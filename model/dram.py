@@ -5,6 +5,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "bench"))
 
+from byte import SLICES  # noqa: E402
 from measure import prbs7  # noqa: E402
 
 UI = 125.0  # ps
@@ -27,6 +28,23 @@ MIN_GAP_TX = 7  # a new burst must start after the last one released the bus
 # seamless reads.
 SEEDS = (0x7F, 0x15, 0x5A, 0x0B, 0x21, 0x33, 0x47, 0x52)
 AGGRESSOR_SEEDS = (0x66, 0x71)
+
+# The transistor lane simulates the slice at the far end of the strobe tree.
+LANE_BIT = SLICES - 1
+
+# DQ-to-DQS skew of each bit at the bench DRAM (ps, positive is DQ later),
+# spread over 0.2 UI either side. These are bench figures of ours, chosen
+# unequal, with a few small ones and some near each end.
+BIT_SKEWS_PS = (
+    -25.0,  # bit 0
+    3.0,    # bit 1
+    -12.0,  # bit 2
+    -2.0,   # bit 3
+    18.0,   # bit 4
+    -21.0,  # bit 5
+    9.0,    # bit 6
+    25.0,   # bit 7, the lane's own
+)
 
 
 class DramError(RuntimeError):

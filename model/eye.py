@@ -533,6 +533,63 @@ def delay_step(params, group, code=None):
     return float(steps[max(code - 1, 0):code + 1].max())
 
 
+DESKEW_CODES = 64
+DESKEW_MID = 32
+
+
+def deskew_tables(params):
+    """The deskew cell's delay at every code for each edge (ps), as {group: array of 64}.
+
+    Each table must rise with the code, since training and the model both
+    read a later code as a later sampling instant.
+    """
+    tables = {}
+    for group in GROUPS:
+        delays = table(params, "deskew", f"{group}_ps")
+        if delays.size != DESKEW_CODES:
+            raise ParameterError(f"parameter deskew.{group}_ps holds {delays.size} delays, not {DESKEW_CODES}")
+        if not np.all(np.diff(delays) > 0):
+            raise ParameterError(f"parameter deskew.{group}_ps does not rise with the code")
+        tables[group] = delays
+    return tables
+
+
+def deskew_code_array(codes, bits=8):
+    """Deskew codes as a (bits, 2) int array, rise then fall, from 2 x bits ints or that array."""
+    array = np.array(codes, dtype=object)
+    if array.shape == (2 * bits,):
+        array = array.reshape(bits, len(GROUPS))
+    if array.shape != (bits, len(GROUPS)):
+        raise ValueError(f"deskew codes must be {2 * bits} values or {bits} x {len(GROUPS)}, not {codes!r}")
+    for code in array.flat:
+        if isinstance(code, (bool, np.bool_)) or not isinstance(code, (int, np.integer)):
+            raise ValueError(f"deskew code {code!r} is not an integer")
+        if not 0 <= code < DESKEW_CODES:
+            raise ValueError(f"deskew code {code} is outside 0..{DESKEW_CODES - 1}")
+    return array.astype(int)
+
+
+def deskew_shifts(params, codes, bits=8):
+    """Sampling moves (ps, later positive) of each slicer at CODES against the mid code, (bits, 2).
+
+    All codes at the mid code need no tables, since that is the byte without
+    deskew, but tables that are there are always checked.
+    """
+    codes = deskew_code_array(codes, bits)
+    if "deskew" not in params and np.all(codes == DESKEW_MID):
+        return np.zeros(codes.shape)
+    tables = deskew_tables(params)
+    shifts = np.empty(codes.shape)
+    for index, group in enumerate(GROUPS):
+        shifts[:, index] = tables[group][codes[:, index]] - tables[group][DESKEW_MID]
+    return shifts
+
+
+def deskew_step(params, group):
+    """Largest step of the group's deskew table (ps)."""
+    return float(np.diff(deskew_tables(params)[group]).max())
+
+
 def worst(rows, key="margin_ps"):
     """The row with the smallest KEY; the first one on a tie."""
     rows = list(rows)
@@ -550,6 +607,59 @@ def common_phase(windows):
     if not opened:
         raise ValueError("no slicer has an open window")
     return (max(left for left, _ in opened) + min(right for _, right in opened)) / 2
+
+
+def _windows(params, vref_code, bits, model, offsets_mv, skews_ps):
+    """Every slicer's window at 1e-12 in seconds on the model's phase axis, as rows, and the threshold set-up.
+
+    A bit whose DQ arrives late has its window late on the common strobe.
+    """
+    vddq = number(params, "vddq")
+    low_frac = number(params, "vref", "low_frac")
+    step_frac = number(params, "vref", "step_frac")
+    error_mv = number(params, "vref", "error_mv")
+    if isinstance(vref_code, bool) or int(vref_code) != vref_code or not 0 <= vref_code <= 63:
+        raise ValueError(f"VrefDQ code {vref_code!r} is outside 0..63")
+    vref = vddq * (low_frac + vref_code * step_frac)
+    band = vddq * step_frac / 2 + error_mv * 1e-3
+    if offsets_mv is None:
+        offsets_mv = _find(params, ("slicer", "offsets_mv"))
+    try:
+        offsets = np.asarray(offsets_mv, dtype=float)
+    except (TypeError, ValueError) as error:
+        raise ParameterError("slicer offsets are not a table of numbers") from error
+    skews = np.zeros(bits) if skews_ps is None else np.asarray(skews_ps, dtype=float)
+    if offsets.shape != (bits, len(GROUPS)) or skews.shape != (bits,):
+        raise ValueError(f"offsets must be {bits} x {len(GROUPS)} and skews {bits} values")
+    if not (np.all(np.isfinite(offsets)) and np.all(np.isfinite(skews))):
+        raise ValueError("offsets and skews must be finite")
+
+    rows = []
+    for bit in range(bits):
+        for index, group in enumerate(GROUPS):
+            threshold = vref + offsets[bit, index] * 1e-3
+            phases, ber = model.bathtub(threshold - band, threshold + band)
+            left, right = open_window(phases, ber, TARGET, model.centre)
+            left, right = left + skews[bit] * 1e-12, right + skews[bit] * 1e-12
+            rows.append({"bit": bit, "group": group, "offset_mv": float(offsets[bit, index]),
+                         "skew_ps": float(skews[bit]),
+                         "threshold_mv": threshold * 1e3, "left": left, "right": right})
+    setup = {"vref": vref, "band": band, "offsets": offsets, "skews": skews}
+    return rows, setup
+
+
+def _assumed(model, setup):
+    return dict(getattr(model, "assumed", {}),
+                offsets_mv=[[float(value) for value in pair] for pair in setup["offsets"]],
+                byte_skew_ps=[float(value) for value in setup["skews"]],
+                threshold_band_mv=setup["band"] * 1e3,
+                threshold_band="half a VrefDQ step and the whole VrefDQ error at the decisions, either side")
+
+
+def _finish_row(row, model):
+    row["width_ps"] = 0.0 if math.isnan(row["left"]) else (row["right"] - row["left"]) * 1e12
+    row["left_ps"] = (row.pop("left") - model.centre) * 1e12
+    row["right_ps"] = (row.pop("right") - model.centre) * 1e12
 
 
 def timing_margin(params, odt_ohm, vref_code, dqs_code=None, bits=8, model=None,
@@ -571,44 +681,13 @@ def timing_margin(params, odt_ohm, vref_code, dqs_code=None, bits=8, model=None,
     byte as the bit-level model; otherwise the offsets come from the
     parameters and the bits have no skew.
     """
-    vddq = number(params, "vddq")
     aperture = number(params, "slicer", "aperture_ps")
-    low_frac = number(params, "vref", "low_frac")
-    step_frac = number(params, "vref", "step_frac")
-    error_mv = number(params, "vref", "error_mv")
     duty = number(params, "strobe", "duty_error_ps")
     skew = number(params, "strobe", "tree_skew_ps")
-    if isinstance(vref_code, bool) or int(vref_code) != vref_code or not 0 <= vref_code <= 63:
-        raise ValueError(f"VrefDQ code {vref_code!r} is outside 0..63")
     steps = {group: delay_step(params, group, dqs_code) for group in GROUPS}
     if model is None:
         model = StatisticalEye.from_channel(params, odt_ohm)
-
-    vref = vddq * (low_frac + vref_code * step_frac)
-    band = vddq * step_frac / 2 + error_mv * 1e-3
-    if offsets_mv is None:
-        offsets_mv = _find(params, ("slicer", "offsets_mv"))
-    try:
-        offsets = np.asarray(offsets_mv, dtype=float)
-    except (TypeError, ValueError) as error:
-        raise ParameterError("slicer offsets are not a table of numbers") from error
-    skews = np.zeros(bits) if skews_ps is None else np.asarray(skews_ps, dtype=float)
-    if offsets.shape != (bits, len(GROUPS)) or skews.shape != (bits,):
-        raise ValueError(f"offsets must be {bits} x {len(GROUPS)} and skews {bits} values")
-    if not (np.all(np.isfinite(offsets)) and np.all(np.isfinite(skews))):
-        raise ValueError("offsets and skews must be finite")
-
-    rows = []
-    for bit in range(bits):
-        for index, group in enumerate(GROUPS):
-            threshold = vref + offsets[bit, index] * 1e-3
-            phases, ber = model.bathtub(threshold - band, threshold + band)
-            left, right = open_window(phases, ber, TARGET, model.centre)
-            # a bit whose DQ arrives late has its window late on the common strobe
-            left, right = left + skews[bit] * 1e-12, right + skews[bit] * 1e-12
-            rows.append({"bit": bit, "group": group, "offset_mv": float(offsets[bit, index]),
-                         "skew_ps": float(skews[bit]),
-                         "threshold_mv": threshold * 1e3, "left": left, "right": right})
+    rows, setup = _windows(params, vref_code, bits, model, offsets_mv, skews_ps)
     try:
         sample = common_phase([(row["left"], row["right"]) for row in rows])
     except ValueError:
@@ -617,12 +696,10 @@ def timing_margin(params, odt_ohm, vref_code, dqs_code=None, bits=8, model=None,
     for row in rows:
         closed = math.isnan(row["left"]) or math.isnan(sample)
         kept = 0.0 if closed else 2 * min(sample - row["left"], row["right"] - sample)
-        row["width_ps"] = 0.0 if math.isnan(row["left"]) else (row["right"] - row["left"]) * 1e12
         row["kept_ps"] = kept * 1e12
         row["step_ps"] = steps[row["group"]]
         row["margin_ps"] = row["kept_ps"] - steps[row["group"]] - duty - aperture - skew
-        row["left_ps"] = (row.pop("left") - model.centre) * 1e12
-        row["right_ps"] = (row.pop("right") - model.centre) * 1e12
+        _finish_row(row, model)
 
     least = worst(rows)
     return {
@@ -630,17 +707,116 @@ def timing_margin(params, odt_ohm, vref_code, dqs_code=None, bits=8, model=None,
         "worst": least,
         "rows": rows,
         "sample_ps": (sample - model.centre) * 1e12,
-        "vref_mv": vref * 1e3,
-        "assumed": dict(getattr(model, "assumed", {}),
-                        offsets_mv=[[float(value) for value in pair] for pair in offsets],
-                        byte_skew_ps=[float(value) for value in skews],
-                        threshold_band_mv=band * 1e3,
-                        threshold_band="half a VrefDQ step and the whole VrefDQ error at the decisions, either side",
+        "vref_mv": setup["vref"] * 1e3,
+        "assumed": dict(_assumed(model, setup),
                         delay_step_ps=steps,
                         duty_error_ps=duty,
                         aperture_ps=aperture,
                         tree_skew_ps=skew),
     }
+
+
+def margin_mid_code(params, odt_ohm, vref_code, dqs_code=None, bits=8, model=None,
+                    offsets_mv=None, skews_ps=None):
+    """The byte with every deskew code at its mid code: timing_margin with all of its losses."""
+    return timing_margin(params, odt_ohm, vref_code, dqs_code, bits, model, offsets_mv, skews_ps)
+
+
+def _sampling(rows, sample_ps, model, bits):
+    """Each slicer's sampling instant at the mid code (s, model phase axis), (bits, 2)."""
+    if sample_ps is None:
+        try:
+            sample = common_phase([(row["left"], row["right"]) for row in rows])
+        except ValueError:
+            sample = math.nan
+        return np.full((bits, len(GROUPS)), sample)
+    instants = np.asarray(sample_ps, dtype=float)
+    if instants.shape != (bits, len(GROUPS)) or not np.all(np.isfinite(instants)):
+        raise ValueError(f"sampling instants must be {bits} x {len(GROUPS)} finite values in ps")
+    ui = UI * 1e12
+    relative = instants - model.centre * 1e12
+    relative = (relative + ui / 2) % ui - ui / 2
+    return relative * 1e-12 + model.centre
+
+
+def deskew_margin(params, odt_ohm, vref_code, dqs_code, deskew_codes, model=None, offsets_mv=None,
+                  skews_ps=None, bits=8, sample_ps=None):
+    """Width left at 1e-12 for every slicer with its own deskew code.
+
+    The windows are timing_margin's. Each slicer samples at its instant at
+    the mid code plus the move of its deskew code (deskew_shifts) and keeps
+    twice its distance to its nearer window edge. From that we take one
+    step of its edge's deskew table (the largest) and the slicer aperture.
+    The duty error and the tree skew are no losses here, because every
+    slicer is centred on its own window. DQS_CODE only names the byte's
+    delay code in the result.
+
+    Without SAMPLE_PS every slicer starts from the middle of the windows'
+    overlap, where the byte's centering puts the strobe. SAMPLE_PS gives
+    each slicer's instant at the mid code instead (ps on read_waveform's
+    time axis, bits x 2, as Byte.sampling_ps forms it, with the tree skew
+    and the edge's own delay in it), taken to the bit nearest the pulse
+    centre, since a slicer that samples a whole UI later decides the next
+    bit. Codes trained on the bit-level byte need it, because they also
+    took out that tree skew and the duty error.
+    """
+    aperture = number(params, "slicer", "aperture_ps")
+    steps = {group: deskew_step(params, group) for group in GROUPS}
+    shifts = deskew_shifts(params, deskew_codes, bits)
+    codes = deskew_code_array(deskew_codes, bits)
+    if model is None:
+        model = StatisticalEye.from_channel(params, odt_ohm)
+    rows, setup = _windows(params, vref_code, bits, model, offsets_mv, skews_ps)
+    base = _sampling(rows, sample_ps, model, bits)
+
+    for row in rows:
+        bit, index = row["bit"], GROUPS.index(row["group"])
+        sample = base[bit, index] + shifts[bit, index] * 1e-12
+        closed = math.isnan(row["left"]) or math.isnan(sample)
+        kept = 0.0 if closed else 2 * min(sample - row["left"], row["right"] - sample)
+        row["code"] = int(codes[bit, index])
+        row["shift_ps"] = float(shifts[bit, index])
+        row["sample_ps"] = (sample - model.centre) * 1e12
+        row["kept_ps"] = kept * 1e12
+        row["step_ps"] = steps[row["group"]]
+        row["margin_ps"] = row["kept_ps"] - steps[row["group"]] - aperture
+        _finish_row(row, model)
+
+    least = worst(rows)
+    return {
+        "margin_ps": least["margin_ps"],
+        "worst": least,
+        "rows": rows,
+        "dqs_code": dqs_code,
+        "vref_mv": setup["vref"] * 1e3,
+        "assumed": dict(_assumed(model, setup),
+                        deskew_codes=codes.tolist(),
+                        deskew_step_ps=steps,
+                        aperture_ps=aperture,
+                        sampling="given instants" if sample_ps is not None else "middle of the windows' overlap"),
+    }
+
+
+def ideal_deskew_codes(params, odt_ohm, vref_code, model=None, offsets_mv=None, skews_ps=None, bits=8,
+                       sample_ps=None):
+    """The code of each slicer that puts it nearest its own window centre, as 2 x bits ints (2 * bit + group).
+
+    SAMPLE_PS is deskew_margin's. A centre beyond the table's reach takes the end code.
+    """
+    tables = deskew_tables(params)
+    if model is None:
+        model = StatisticalEye.from_channel(params, odt_ohm)
+    rows, _ = _windows(params, vref_code, bits, model, offsets_mv, skews_ps)
+    base = _sampling(rows, sample_ps, model, bits)
+    codes = []
+    for row in rows:
+        bit, index = row["bit"], GROUPS.index(row["group"])
+        if math.isnan(row["left"]) or math.isnan(base[bit, index]):
+            raise ValueError(f"bit {bit} {row['group']} has no open window to centre on")
+        wanted = ((row["left"] + row["right"]) / 2 - base[bit, index]) * 1e12
+        moves = tables[row["group"]] - tables[row["group"]][DESKEW_MID]
+        codes.append(int(np.argmin(np.abs(moves - wanted))))
+    return codes
 
 
 # Plot

@@ -5,7 +5,7 @@ module nisdq_logic (
   input  logic         rst_n,
 
   // register bus
-  input  logic [3:0]   reg_address,
+  input  logic [4:0]   reg_address,
   input  logic         reg_write,
   input  logic [31:0]  reg_write_data,
   output logic [31:0]  reg_read_data,
@@ -30,6 +30,7 @@ module nisdq_logic (
   output logic [7:0]   drive_enable,
   output logic [7:0]   odt_enable,
   output logic [5:0]   vref_code,
+  output logic [95:0]  deskew_code,
 
   // strobe path and the DRAM
   output logic [3:0]   dqs_coarse,
@@ -63,18 +64,22 @@ module nisdq_logic (
   logic [5:0]   reg_vref;
   logic [6:0]   reg_dqs, reg_open, reg_close;
   logic [23:0]  reg_slip;
+  logic [95:0]  reg_deskew;
+  logic [6:0]   deskew_ratio;
   logic [4:0]   read_latency;
   logic [15:0]  short_zq_interval;
   logic         train, slip_only, prbs_write, short_zq_enable;
-  logic         trial_gate, trial_dqs, trial_vref, trial_slip;
+  logic         trial_gate, trial_dqs, trial_vref, trial_slip, trial_deskew;
   logic [6:0]   trial_open, trial_close, trial_dqs_code;
   logic [5:0]   trial_vref_code;
   logic [23:0]  trial_slip_code;
-  logic         commit_zq, commit_gate, commit_dqs, commit_vref, commit_slip;
+  logic [95:0]  trial_deskew_code, commit_deskew_code;
+  logic         commit_zq, commit_gate, commit_dqs, commit_vref, commit_slip, commit_deskew;
   logic [4:0]   commit_pu, commit_pd;
   logic         busy;
   logic [2:0]   step;
-  logic [15:0]  status, train_cycles;
+  logic [17:0]  status;
+  logic [15:0]  train_cycles;
   logic [7:0]   short_zq_cycles, short_zq_runs;
   logic [6:0]   open_position, close_position, dqs_code;
   logic [23:0]  slip;
@@ -91,6 +96,7 @@ module nisdq_logic (
   logic [3:0]   test_words;
   logic [7:0]   bit_errors;
   logic [39:0]  shift_errors;
+  logic [15:0]  parity_errors, slicer_errors;
   logic [3:0]   burst_rises, burst_falls;
   logic [4:0]   burst_edges;
   logic         read_idle;
@@ -168,7 +174,7 @@ module nisdq_logic (
     .clk(clk), .rst_n(core_rst_n),
     .test_start(test_start), .test_kind(test_kind), .test_words(test_words),
     .test_done(test_done), .test_timeout(test_timeout), .test_pass(test_pass),
-    .bit_errors(bit_errors), .shift_errors(shift_errors),
+    .bit_errors(bit_errors), .shift_errors(shift_errors), .parity_errors(parity_errors),
     .burst_rises(burst_rises), .burst_falls(burst_falls), .burst_edges(burst_edges),
     .user_mode(trained && !busy), .user_request(read_request), .user_words(read_words),
     .user_ready(read_ready), .read_data(read_data), .read_data_valid(read_data_valid),
@@ -176,6 +182,13 @@ module nisdq_logic (
     .fifo_empty(fifo_empty), .fifo_word(fifo_read_word), .fifo_pop(fifo_pop),
     .rx_tag(rx_tag_core), .rx_rises(rx_rises_core), .rx_falls(rx_falls_core)
   );
+
+  // Word position k of a bit is window position k + slip, and even window
+  // positions come from the rise slicer.
+  always_comb
+    for (int bit_index = 0; bit_index < 8; bit_index++)
+      for (int group = 0; group < 2; group++)
+        slicer_errors[2*bit_index + group] = parity_errors[2*bit_index + (group ^ slip[3*bit_index])];
 
   zq_controller zq (
     .clk(clk), .rst_n(core_rst_n), .start_full(zq_start_full), .start_short(zq_start_short),
@@ -195,14 +208,16 @@ module nisdq_logic (
     .zq_spread(zq_spread), .zq_timeout(zq_timeout),
     .test_start(test_start), .test_kind(test_kind), .test_words(test_words),
     .test_done(test_done), .test_timeout(test_timeout), .test_pass(test_pass),
-    .shift_errors(shift_errors), .burst_edges(burst_edges), .read_idle(read_idle),
+    .shift_errors(shift_errors), .slicer_errors(slicer_errors), .burst_edges(burst_edges),
+    .read_idle(read_idle), .dqs_trained(reg_dqs), .deskew_ratio(deskew_ratio),
     .trial_gate(trial_gate), .trial_open(trial_open), .trial_close(trial_close),
     .trial_dqs(trial_dqs), .trial_dqs_code(trial_dqs_code),
     .trial_vref(trial_vref), .trial_vref_code(trial_vref_code),
     .trial_slip(trial_slip), .trial_slip_code(trial_slip_code),
+    .trial_deskew(trial_deskew), .trial_deskew_code(trial_deskew_code),
     .commit_zq(commit_zq), .commit_pu(commit_pu), .commit_pd(commit_pd),
     .commit_gate(commit_gate), .commit_dqs(commit_dqs), .commit_vref(commit_vref),
-    .commit_slip(commit_slip),
+    .commit_slip(commit_slip), .commit_deskew(commit_deskew), .commit_deskew_code(commit_deskew_code),
     .busy(busy), .trained(trained), .step(step), .status(status),
     .train_cycles(train_cycles), .short_zq_cycles(short_zq_cycles),
     .short_zq_runs(short_zq_runs)
@@ -216,12 +231,14 @@ module nisdq_logic (
     .commit_dqs(commit_dqs), .commit_dqs_code(trial_dqs_code),
     .commit_vref(commit_vref), .commit_vref_code(trial_vref_code),
     .commit_slip(commit_slip), .commit_slip_code(trial_slip_code),
+    .commit_deskew(commit_deskew), .commit_deskew_code(commit_deskew_code),
     .busy(busy), .trained(trained), .step(step), .status(status),
     .fifo_overflow(fifo_overflow), .train_cycles(train_cycles), .zq_results(zq_results),
     .burst_rises(burst_rises), .burst_falls(burst_falls),
     .short_zq_cycles(short_zq_cycles), .short_zq_runs(short_zq_runs),
     .pu_code(reg_pu), .pd_code(reg_pd), .vref_code(reg_vref), .dqs_code(reg_dqs),
     .gate_open_position(reg_open), .gate_close_position(reg_close), .slip(reg_slip),
+    .deskew_code(reg_deskew), .deskew_ratio(deskew_ratio),
     .read_latency(read_latency), .short_zq_interval(short_zq_interval),
     .train(train), .slip_only(slip_only), .prbs_write(prbs_write),
     .short_zq_enable(short_zq_enable)
@@ -233,6 +250,7 @@ module nisdq_logic (
   assign dqs_code         = trial_dqs ? trial_dqs_code : reg_dqs;
   assign slip             = trial_slip ? trial_slip_code : reg_slip;
   assign vref_code        = trial_vref ? trial_vref_code : reg_vref;
+  assign deskew_code      = trial_deskew ? trial_deskew_code : reg_deskew;
   assign pu_code          = reg_pu;
   assign pd_code          = reg_pd;
   assign dqs_coarse       = dqs_code[6:3];

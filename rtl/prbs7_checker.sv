@@ -2,7 +2,9 @@
 // Self-synchronising mode predicts every bit from the seven received before
 // it, so it needs no word alignment and is used by the sweeps. Seed mode
 // compares the stream with the pattern from the known seed, delayed by 0 to 4
-// bits, and tells the bit-slip step which delay matches.
+// bits, and tells the bit-slip step which delay matches. The undelayed
+// comparison is also kept for the even and odd word positions apart, which
+// the deskew step charges to the rise and fall slicers.
 module prbs7_checker #(
   parameter logic [6:0] SEED = 7'h7F
 ) (
@@ -14,7 +16,8 @@ module prbs7_checker #(
   input  logic        last,
   input  logic [15:0] word,
   output logic        sync_error,
-  output logic [4:0]  shift_error
+  output logic [4:0]  shift_error,
+  output logic [1:0]  parity_error
 );
 
   import nisdq_pkg::*;
@@ -24,6 +27,7 @@ module prbs7_checker #(
   logic [15:0] predicted, checked;
   logic [31:0] pattern;
   logic [4:0]  mismatch;
+  logic [15:0] wrong;
 
   prbs7_generator #(.SEED(SEED)) reference (
     .clk(clk), .rst_n(rst_n), .restart(restart), .advance(valid), .word(expected)
@@ -54,20 +58,25 @@ module prbs7_checker #(
           mismatch[shift] = 1'b1;
     end
 
+  assign wrong = word ^ expected;
+
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
-      history     <= '0;
-      previous    <= '0;
-      sync_error  <= 1'b0;
-      shift_error <= '0;
+      history      <= '0;
+      previous     <= '0;
+      sync_error   <= 1'b0;
+      shift_error  <= '0;
+      parity_error <= '0;
     end else if (restart) begin
-      sync_error  <= 1'b0;
-      shift_error <= '0;
+      sync_error   <= 1'b0;
+      shift_error  <= '0;
+      parity_error <= '0;
     end else if (valid) begin
-      history     <= {word[9], word[10], word[11], word[12], word[13], word[14], word[15]};
-      previous    <= expected;
-      sync_error  <= sync_error | |((predicted ^ word) & checked);
-      shift_error <= shift_error | mismatch;
+      history      <= {word[9], word[10], word[11], word[12], word[13], word[14], word[15]};
+      previous     <= expected;
+      sync_error   <= sync_error | |((predicted ^ word) & checked);
+      shift_error  <= shift_error | mismatch;
+      parity_error <= parity_error | {|(wrong & 16'hAAAA), |(wrong & 16'h5555)};
     end
 
 endmodule

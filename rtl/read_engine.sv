@@ -19,6 +19,7 @@ module read_engine (
   output logic         test_pass,
   output logic [7:0]   bit_errors,
   output logic [39:0]  shift_errors,
+  output logic [15:0]  parity_errors,
   output logic [3:0]   burst_rises,
   output logic [3:0]   burst_falls,
   output logic [4:0]   burst_edges,
@@ -86,7 +87,8 @@ module read_engine (
       .valid(checking && word_valid),
       .first(received == '0), .last(received == words - 4'd1),
       .word(fifo_word[16*bit_index +: 16]),
-      .sync_error(sync_error[bit_index]), .shift_error(shift_error[bit_index])
+      .sync_error(sync_error[bit_index]), .shift_error(shift_error[bit_index]),
+      .parity_error(parity_errors[2*bit_index +: 2])
     );
     assign shift_errors[5*bit_index +: 5] = shift_error[bit_index];
     assign bit_errors[bit_index] = (kind == SYNC) ? sync_error[bit_index] : shift_error[bit_index][0];

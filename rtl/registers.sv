@@ -2,7 +2,7 @@
 module registers (
   input  logic         clk,
   input  logic         rst_n,
-  input  logic [3:0]   address,
+  input  logic [4:0]   address,
   input  logic         write,
   input  logic [31:0]  write_data,
   output logic [31:0]  read_data,
@@ -20,12 +20,14 @@ module registers (
   input  logic [5:0]   commit_vref_code,
   input  logic         commit_slip,
   input  logic [23:0]  commit_slip_code,
+  input  logic         commit_deskew,
+  input  logic [95:0]  commit_deskew_code,
 
   // read-only
   input  logic         busy,
   input  logic         trained,
   input  logic [2:0]   step,
-  input  logic [15:0]  status,
+  input  logic [17:0]  status,
   input  logic         fifo_overflow,
   input  logic [15:0]  train_cycles,
   input  logic [19:0]  zq_results,
@@ -42,6 +44,8 @@ module registers (
   output logic [6:0]   gate_open_position,
   output logic [6:0]   gate_close_position,
   output logic [23:0]  slip,
+  output logic [95:0]  deskew_code,
+  output logic [6:0]   deskew_ratio,
   output logic [4:0]   read_latency,
   output logic [15:0]  short_zq_interval,
   output logic         train,
@@ -50,9 +54,20 @@ module registers (
   output logic         short_zq_enable
 );
 
-  localparam logic [3:0] CONTROL = 4'd0, STATUS = 4'd1, ZQ = 4'd2, VREF = 4'd3, DQS = 4'd4,
-                         GATE = 4'd5, SLIP = 4'd6, LATENCY = 4'd7, INTERVAL = 4'd8,
-                         CYCLES = 4'd9, ZQ_RESULTS = 4'd10, BURST = 4'd11, SHORT_ZQ = 4'd12;
+  localparam logic [4:0] CONTROL = 5'd0, STATUS = 5'd1, ZQ = 5'd2, VREF = 5'd3, DQS = 5'd4,
+                         GATE = 5'd5, SLIP = 5'd6, LATENCY = 5'd7, INTERVAL = 5'd8,
+                         CYCLES = 5'd9, ZQ_RESULTS = 5'd10, BURST = 5'd11, SHORT_ZQ = 5'd12,
+                         RATIO = 5'd13, DESKEW = 5'd16;
+
+  // The deskew codes sit four to a word (addresses 16 to 19), one a byte.
+  // The ratio of the delay line's mean step to the deskew cell's, with five
+  // fraction bits, resets to 2.0: 4.93 against 2.40 ps at ss and 2.16
+  // against 1.10 ps at ff in the schematic sweeps. The two share the
+  // switched-load kind, so the ratio holds over the corners.
+  localparam logic [6:0] RATIO_RESET = 7'd64;
+
+  logic [1:0] word;
+  assign word = address[1:0];
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
@@ -63,6 +78,8 @@ module registers (
       gate_open_position  <= 7'd14;
       gate_close_position <= 7'd38;
       slip                <= {8{3'd2}};
+      deskew_code         <= {16{6'd32}};
+      deskew_ratio        <= RATIO_RESET;
       read_latency        <= 5'd3;
       short_zq_interval   <= 16'd32768;
       train               <= 1'b0;
@@ -90,7 +107,11 @@ module registers (
           SLIP:     slip <= write_data[23:0];
           LATENCY:  read_latency <= write_data[4:0];
           INTERVAL: short_zq_interval <= write_data[15:0];
-          default: ;
+          RATIO:    deskew_ratio <= write_data[6:0];
+          default:
+            if (address[4:2] == DESKEW[4:2])
+              for (int lane = 0; lane < 4; lane++)
+                deskew_code[6*(4*word + lane) +: 6] <= write_data[8*lane +: 6];
         endcase
 
       // training results win over a bus write in the same cycle
@@ -108,10 +129,13 @@ module registers (
         vref_code <= commit_vref_code;
       if (commit_slip)
         slip <= commit_slip_code;
+      if (commit_deskew)
+        deskew_code <= commit_deskew_code;
 
       case (address)
         CONTROL:    read_data <= {28'd0, short_zq_enable, prbs_write, 2'b00};
-        STATUS:     read_data <= {8'd0, 1'b0, step, fifo_overflow, trained, busy, 1'b0, status};
+        STATUS:     read_data <= {6'd0, status[17:16], 1'b0, step, fifo_overflow, trained, busy, 1'b0,
+                                  status[15:0]};
         ZQ:         read_data <= {19'd0, pd_code, 3'd0, pu_code};
         VREF:       read_data <= {26'd0, vref_code};
         DQS:        read_data <= {25'd0, dqs_code};
@@ -123,7 +147,13 @@ module registers (
         ZQ_RESULTS: read_data <= {12'd0, zq_results};
         BURST:      read_data <= {24'd0, burst_falls, burst_rises};
         SHORT_ZQ:   read_data <= {16'd0, short_zq_runs, short_zq_cycles};
-        default:    read_data <= '0;
+        RATIO:      read_data <= {25'd0, deskew_ratio};
+        default:
+          if (address[4:2] == DESKEW[4:2])
+            for (int lane = 0; lane < 4; lane++)
+              read_data[8*lane +: 8] <= {2'b00, deskew_code[6*(4*word + lane) +: 6]};
+          else
+            read_data <= '0;
       endcase
     end
 

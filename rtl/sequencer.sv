@@ -1,10 +1,12 @@
 // Training sequencer.
 // After reset it runs ZQ calibration, the gate's open and close sweeps, a
-// coarse DQS sweep, the VrefDQ sweep, DQS centering and the bit-slip step.
-// Every step drives trial codes while it runs and writes its result into the
-// registers only when it succeeds, so a failed or timed-out step leaves the
-// previous codes in force. Once trained it runs short ZQ at the programmed
-// interval and applies the new driver codes between bursts.
+// coarse DQS sweep, the VrefDQ sweep, DQS centering, the bit-slip step and
+// the per-slicer deskew step, with every deskew code at mid code until the
+// last. Every step drives trial codes while it runs and writes its result into
+// the registers only when it succeeds, so a failed or timed-out step leaves
+// the previous codes in force (the deskew step's failure leaves mid codes).
+// Once trained it runs short ZQ at the programmed interval and applies the
+// new driver codes between bursts.
 module sequencer (
   input  logic         clk,
   input  logic         rst_n,
@@ -33,8 +35,13 @@ module sequencer (
   input  logic         test_timeout,
   input  logic         test_pass,
   input  logic [39:0]  shift_errors,
+  input  logic [15:0]  slicer_errors,
   input  logic [4:0]   burst_edges,
   input  logic         read_idle,
+
+  // deskew settings
+  input  logic [6:0]   dqs_trained,
+  input  logic [6:0]   deskew_ratio,
 
   // trial codes while a step runs
   output logic         trial_gate,
@@ -46,6 +53,8 @@ module sequencer (
   output logic [5:0]   trial_vref_code,
   output logic         trial_slip,
   output logic [23:0]  trial_slip_code,
+  output logic         trial_deskew,
+  output logic [95:0]  trial_deskew_code,
 
   // results
   output logic         commit_zq,
@@ -55,25 +64,32 @@ module sequencer (
   output logic         commit_dqs,
   output logic         commit_vref,
   output logic         commit_slip,
+  output logic         commit_deskew,
+  output logic [95:0]  commit_deskew_code,
 
   output logic         busy,
   output logic         trained,
   output logic [2:0]   step,
-  output logic [15:0]  status,
+  output logic [17:0]  status,
   output logic [15:0]  train_cycles,
   output logic [7:0]   short_zq_cycles,
   output logic [7:0]   short_zq_runs
 );
 
   localparam logic [1:0] GATE = 2'd0, SYNC = 2'd1, SHIFT = 2'd2, EXACT = 2'd3;
-  localparam logic [3:0] SWEEP_WORDS = 4'd8, SLIP_WORDS = 4'd2;
+  localparam logic [3:0] SWEEP_WORDS = 4'd8, SLIP_WORDS = 4'd2, DESKEW_WORDS = 4'd4;
   localparam logic [4:0] VREF_SETTLE = 5'd10;  // 20 ns of ladder settling
   localparam logic [3:0] OPEN_WORDS = 4'd4;
   localparam logic [6:0] CLOSE_FIRST = 7'd13;
 
   typedef enum logic [3:0] {
-    IDLE, ZQ, OPEN, CLOSE, COARSE, VREF, CENTER, SLIP, VERIFY, DONE, SHORT_ZQ, APPLY
+    IDLE, ZQ, OPEN, CLOSE, COARSE, VREF, CENTER, SLIP, VERIFY, DESKEW, DONE, SHORT_ZQ, APPLY
   } state_t;
+
+  // parts of the deskew step
+  typedef enum logic [3:0] {
+    LEFT_COARSE, LEFT_FINE, RIGHT_COARSE, RIGHT_FINE, SEARCH, EXTREMES, PERIOD, PLACE, RAISE, CHECK
+  } deskew_stage_t;
 
   typedef enum logic [1:0] {SETUP, ISSUE, WAIT, FINISH} phase_t;
 
@@ -81,7 +97,9 @@ module sequencer (
   localparam int ZQ_RANGE = 0, ZQ_SPREAD = 1, GATE_FAIL = 2, GATE_TIMEOUT = 3,
                  COARSE_FAIL = 4, COARSE_TIMEOUT = 5, VREF_FAIL = 6, VREF_TIMEOUT = 7,
                  CENTER_FAIL = 8, CENTER_TIMEOUT = 9, SLIP_FAIL = 10, SLIP_TIMEOUT = 11,
-                 SHORT_ZQ_FLAG = 12, SHORT_ZQ_TIMEOUT = 13, ZQ_TIMEOUT = 14;
+                 SHORT_ZQ_FLAG = 12, SHORT_ZQ_TIMEOUT = 13, ZQ_TIMEOUT = 14,
+                 DESKEW_RANGE = 15, DESKEW_FAIL = 16, DESKEW_TIMEOUT = 17;
+  localparam logic [5:0] MID_CODE = 6'd32;
 
   state_t      state;
   phase_t      phase;
@@ -101,6 +119,26 @@ module sequencer (
   logic [3:0]  coarse_start;
   logic [2:0]  shift_choice [8];
   logic        slip_found;
+  logic        slip_verified, slip_alone;
+
+  // deskew: each slicer's window in delay codes, then its code in last_code
+  deskew_stage_t deskew_stage;
+  logic        checked_below;
+  logic [6:0]  placed_low, raised;
+  logic [6:0]  first_code [16];
+  logic [6:0]  last_code [16];
+  logic [6:0]  first_low, first_high, last_low, last_high;
+  logic [6:0]  base;
+  logic [7:0]  twice_reference, twice_period;
+  logic [6:0]  edge_first;
+  logic        deskew_apply, beyond_range, later_eye, slip_at_zero;
+  logic [15:0] slicer_pass, shifted, measured, measured_pass;
+  logic [3:0]  slicer;
+  logic signed [9:0]  move;
+  logic signed [16:0] scaled;
+  logic signed [9:0]  placed;
+  logic [9:0]  move_size;
+  logic        outside;
 
   logic [12:0] step_limit;
   logic        pass;
@@ -121,6 +159,45 @@ module sequencer (
   // the last read_cmd of the burst, three core cycles after the first.
   assign close_in_burst = (read_latency > 5'd3) ? {read_latency, 2'b00} - 7'd8 : 7'd4;
 
+  // Slicers whose window reaches below code 0 in the trained eye are
+  // measured again in the later eye, and only they are tracked there.
+  assign slicer_pass   = ~slicer_errors;
+  assign measured      = later_eye ? shifted : 16'hFFFF;
+  assign measured_pass = slicer_pass & measured;
+
+  always_comb begin
+    slip_at_zero = 1'b0;
+    for (int bit_index = 0; bit_index < 8; bit_index++)
+      if (trial_slip_code[3*bit_index +: 3] == '0)
+        slip_at_zero = 1'b1;
+  end
+  assign slicer = index[3:0];
+
+  // A slicer's centre less the byte's sampling point, in half delay codes,
+  // and its deskew code through the ratio (two integer and five fraction
+  // bits). The deskew cell and the delay line's fine stage are the same
+  // switched-load kind, so the ratio of their steps stays near constant over
+  // corners and one register value serves them all.
+  assign move      = $signed({3'b000, first_code[slicer]} + {3'b000, last_code[slicer]})
+                     - $signed({2'b00, twice_reference})
+                     - $signed({2'b00, shifted[slicer] ? twice_period : 8'd0});
+  assign scaled    = move * $signed({1'b0, deskew_ratio}) + 17'sd32;
+  assign placed    = $signed({4'd0, MID_CODE}) + 10'(scaled >>> 6);
+  assign move_size = move[9] ? 10'(-move) : 10'(move);
+  assign outside   = placed < 0 || placed > 10'sd63 || {move_size, 2'b00} > {4'd0, twice_period};
+
+  // Once placed, last_code holds each slicer's code and first_code the code
+  // under check, two below it and then two above.
+  assign placed_low = (placed < 10'sd2) ? 7'd0 : 7'(placed - 10'sd2);
+  assign raised     = (last_code[slicer] > 7'd61) ? 7'd63 : last_code[slicer] + 7'd2;
+
+  // trial codes: mid code during training, each slicer's own during the check
+  always_comb
+    for (int index_s = 0; index_s < 16; index_s++) begin
+      trial_deskew_code[6*index_s +: 6]  = deskew_apply ? first_code[index_s][5:0] : MID_CODE;
+      commit_deskew_code[6*index_s +: 6] = deskew_apply ? last_code[index_s][5:0] : MID_CODE;
+    end
+
   assign run_start_next  = (run_length == '0) ? index : run_start;
   assign run_length_next = run_length + 7'd1;
 
@@ -128,7 +205,7 @@ module sequencer (
     case (state)
       ZQ:                       step_limit = 13'd255;
       OPEN, CLOSE, COARSE:      step_limit = 13'd1023;
-      VREF, CENTER:             step_limit = 13'd4095;
+      VREF, CENTER, DESKEW:     step_limit = 13'd4095;
       default:                  step_limit = 13'd255;
     endcase
 
@@ -140,6 +217,7 @@ module sequencer (
       VREF:            step = 3'd4;
       CENTER:          step = 3'd5;
       SLIP, VERIFY:    step = 3'd6;
+      DESKEW:          step = 3'd7;
       default:         step = 3'd0;
     endcase
 
@@ -191,6 +269,28 @@ module sequencer (
       commit_dqs      <= 1'b0;
       commit_vref     <= 1'b0;
       commit_slip     <= 1'b0;
+      trial_deskew    <= 1'b0;
+      commit_deskew   <= 1'b0;
+      deskew_apply    <= 1'b0;
+      deskew_stage    <= LEFT_COARSE;
+      checked_below   <= 1'b0;
+      beyond_range    <= 1'b0;
+      slip_verified   <= 1'b0;
+      slip_alone      <= 1'b0;
+      base            <= '0;
+      twice_reference <= '0;
+      twice_period    <= '0;
+      later_eye       <= 1'b0;
+      shifted         <= '0;
+      edge_first      <= '0;
+      first_low       <= '0;
+      first_high      <= '0;
+      last_low        <= '0;
+      last_high       <= '0;
+      for (int index_s = 0; index_s < 16; index_s++) begin
+        first_code[index_s] <= '0;
+        last_code[index_s]  <= '0;
+      end
       run_start       <= '0;
       run_length      <= '0;
       run_value       <= '0;
@@ -212,6 +312,7 @@ module sequencer (
       commit_dqs     <= 1'b0;
       commit_vref    <= 1'b0;
       commit_slip    <= 1'b0;
+      commit_deskew  <= 1'b0;
 
       if (counting && train_cycles != 16'hFFFF)
         train_cycles <= train_cycles + 16'd1;
@@ -225,6 +326,7 @@ module sequencer (
           COARSE:        status[COARSE_TIMEOUT]  <= 1'b1;
           VREF:          status[VREF_TIMEOUT]    <= 1'b1;
           CENTER:        status[CENTER_TIMEOUT]  <= 1'b1;
+          DESKEW:        deskew_end(DESKEW_TIMEOUT);
           default:       status[SLIP_TIMEOUT]    <= 1'b1;
         endcase
         next_step(state);
@@ -234,6 +336,7 @@ module sequencer (
           COARSE:        status[COARSE_TIMEOUT]  <= 1'b1;
           VREF:          status[VREF_TIMEOUT]    <= 1'b1;
           CENTER:        status[CENTER_TIMEOUT]  <= 1'b1;
+          DESKEW:        deskew_end(DESKEW_TIMEOUT);
           default:       status[SLIP_TIMEOUT]    <= 1'b1;
         endcase
         next_step(state);
@@ -244,6 +347,10 @@ module sequencer (
             counting     <= 1'b1;
             status       <= '0;
             trained      <= 1'b0;
+            trial_deskew <= 1'b1;
+            deskew_apply <= 1'b0;
+            slip_alone   <= 1'b0;
+            slip_verified <= 1'b0;
             zq_start_full <= 1'b1;
             enter(ZQ);
           end
@@ -285,12 +392,29 @@ module sequencer (
           VERIFY:
             sweep_test(EXACT, SLIP_WORDS, 5'd0);
 
+          // Without a verified slip no error can be charged to its slicer.
+          // The window edges are judged on four words, because two leave
+          // a slicer only sixteen bits and too few of the pattern's runs.
+          DESKEW:
+            if (!slip_verified)
+              deskew_end(DESKEW_FAIL);
+            else if (deskew_stage == EXTREMES || deskew_stage == PLACE || deskew_stage == RAISE)
+              deskew_scan();
+            else if (deskew_stage == LEFT_COARSE || deskew_stage == RIGHT_COARSE)
+              sweep_test(EXACT, SLIP_WORDS, 5'd0);
+            else if (deskew_stage == PERIOD)
+              sweep_test(SYNC, SLIP_WORDS, 5'd0);
+            else
+              sweep_test(EXACT, DESKEW_WORDS, 5'd0);
+
           DONE: begin
             counting <= 1'b0;
             trained  <= 1'b1;
             if (train)
               state <= IDLE;
             else if (slip_only) begin
+              slip_alone      <= 1'b1;
+              slip_verified   <= 1'b0;
               trial_slip      <= 1'b1;
               trial_slip_code <= '0;
               enter(SLIP);
@@ -349,6 +473,9 @@ module sequencer (
     seen_fail       <= 1'b0;
     have_complete   <= 1'b0;
     center_state    <= '0;
+    deskew_stage    <= LEFT_COARSE;
+    checked_below   <= 1'b0;
+    beyond_range    <= 1'b0;
   endtask
 
   // leave a step that failed or timed out, keeping the previous codes
@@ -363,9 +490,31 @@ module sequencer (
       OPEN, CLOSE:    begin enter(COARSE); trial_dqs <= 1'b1; trial_dqs_code <= '0; end
       COARSE:         begin enter(VREF); trial_vref <= 1'b1; trial_vref_code <= '0; end
       VREF:           begin enter(CENTER); trial_dqs <= 1'b1; trial_dqs_code <= {coarse_start, 3'b000}; end
-      CENTER:         begin enter(SLIP); trial_slip <= 1'b1; trial_slip_code <= '0; end
+      CENTER:         begin enter(SLIP); trial_slip <= 1'b1; trial_slip_code <= '0;
+                            slip_verified <= 1'b0; end
+      SLIP, VERIFY:
+        if (slip_alone)
+          enter(DONE);
+        else begin
+          enter(DESKEW);
+          base            <= dqs_trained;
+          twice_reference <= {dqs_trained, 1'b0};
+          later_eye       <= 1'b0;
+          shifted         <= '0;
+          trial_dqs       <= 1'b1;
+          trial_dqs_code  <= (dqs_trained < 7'd8) ? 7'd0 : dqs_trained - 7'd8;
+        end
+      DESKEW:         begin enter(DONE); trial_deskew <= 1'b0; end
       default:        enter(DONE);
     endcase
+  endtask
+
+  // leave the deskew step with a flag, every code at mid code
+  task automatic deskew_end(input int flag);
+    status[flag]  <= 1'b1;
+    deskew_apply  <= 1'b0;
+    commit_deskew <= 1'b1;
+    next_step(DESKEW);
   endtask
 
   // one setting of a sweep: settle, run the test, then judge it
@@ -498,15 +647,18 @@ module sequencer (
 
       SLIP:
         if (slip_found) begin
+          slip_verified <= 1'b0;
           for (int bit_index = 0; bit_index < 8; bit_index++)
             trial_slip_code[3*bit_index +: 3] <= shift_choice[bit_index];
           state <= VERIFY;
         end else begin
           status[SLIP_FAIL] <= 1'b1;
+          slip_verified     <= 1'b0;
           next_step(SLIP);
         end
 
       VERIFY: begin
+        slip_verified <= pass;
         if (pass)
           commit_slip <= 1'b1;
         else
@@ -514,7 +666,199 @@ module sequencer (
         next_step(VERIFY);
       end
 
+      DESKEW:
+        deskew_judge();
+
       default: ;
+    endcase
+  endtask
+
+  // The deskew step's sweep, in seed mode so that each error is charged to
+  // the slicer that decided it. From the trained code it steps the delay
+  // line down by coarse steps until every slicer fails, then up by fine
+  // steps until every slicer passes, and likewise above the code. Each fine
+  // fail moves that slicer's window edge past it.
+  task automatic deskew_judge();
+    logic [6:0] code;
+    code = trial_dqs_code;
+    case (deskew_stage)
+      // Some window may reach below the line's first code, as at the fast
+      // corner, where the line spans about 2.2 UI. Those slicers are marked
+      // and measured again in the next eye, whose bits sit one place earlier
+      // in the burst, where their windows lie whole. The earliest right edge
+      // of each eye gives the UI between them.
+      LEFT_COARSE:
+        if (measured_pass == '0) begin
+          for (int index_s = 0; index_s < 16; index_s++)
+            if (measured[index_s])
+              first_code[index_s] <= code + 7'd1;
+          deskew_stage   <= LEFT_FINE;
+          trial_dqs_code <= code + 7'd1;
+        end else if (code != '0)
+          trial_dqs_code <= (code < 7'd8) ? 7'd0 : code - 7'd8;
+        else if (later_eye || slip_at_zero)
+          deskew_end(DESKEW_FAIL);
+        else begin
+          shifted <= slicer_pass;
+          for (int index_s = 0; index_s < 16; index_s++)
+            first_code[index_s] <= slicer_pass[index_s] ? 7'd0 : 7'd1;
+          deskew_stage   <= LEFT_FINE;
+          trial_dqs_code <= 7'd1;
+        end
+
+      LEFT_FINE: begin
+        for (int index_s = 0; index_s < 16; index_s++)
+          if (measured[index_s] && !slicer_pass[index_s])
+            first_code[index_s] <= code + 7'd1;
+        if (measured_pass == measured) begin
+          first_high     <= code;
+          deskew_stage   <= RIGHT_COARSE;
+          trial_dqs_code <= (base > 7'd119) ? 7'd127 : base + 7'd8;
+        end else if (code >= base)
+          deskew_end(DESKEW_FAIL);
+        else
+          trial_dqs_code <= code + 7'd1;
+      end
+
+      RIGHT_COARSE:
+        if (measured_pass == '0) begin
+          for (int index_s = 0; index_s < 16; index_s++)
+            if (measured[index_s])
+              last_code[index_s] <= code - 7'd1;
+          deskew_stage   <= RIGHT_FINE;
+          trial_dqs_code <= code - 7'd1;
+        end else if (code == 7'd127)
+          deskew_end(DESKEW_FAIL);
+        else
+          trial_dqs_code <= (code > 7'd119) ? 7'd127 : code + 7'd8;
+
+      // The fine scan runs on until every slicer passes, so that in both
+      // eyes it stops at the earliest right edge of the byte.
+      RIGHT_FINE: begin
+        for (int index_s = 0; index_s < 16; index_s++)
+          if (measured[index_s] && !slicer_pass[index_s])
+            last_code[index_s] <= code - 7'd1;
+        if (&slicer_pass)
+          last_low <= code;
+        if (&slicer_pass && !later_eye && shifted != '0) begin
+          edge_first     <= code;
+          later_eye      <= 1'b1;
+          deskew_stage   <= SEARCH;
+          trial_slip     <= 1'b1;
+          for (int bit_index = 0; bit_index < 8; bit_index++)
+            trial_slip_code[3*bit_index +: 3] <= trial_slip_code[3*bit_index +: 3] - 3'd1;
+          trial_dqs_code <= (code > 7'd119) ? 7'd127 : code + 7'd8;
+        end else if (&slicer_pass)
+          extremes();
+        else if (code <= base)
+          deskew_end(DESKEW_FAIL);
+        else
+          trial_dqs_code <= code - 7'd1;
+      end
+
+      // coarse steps up into the next eye until every slicer passes
+      SEARCH:
+        if (&slicer_pass) begin
+          base           <= code;
+          deskew_stage   <= LEFT_COARSE;
+          trial_dqs_code <= (code < 7'd8) ? 7'd0 : code - 7'd8;
+        end else if (code == 7'd127)
+          deskew_end(DESKEW_FAIL);
+        else
+          trial_dqs_code <= (code > 7'd119) ? 7'd127 : code + 7'd8;
+
+      // The UI in delay codes is the distance to the byte's next (or, high
+      // in the line, previous) eye, which the self-synchronising check
+      // passes. It sets the limit of a slicer's move, a quarter UI.
+      PERIOD:
+        if (pass) begin
+          twice_period   <= {dqs_trained[6] ? last_low - code : code - first_high, 1'b0};
+          deskew_stage   <= PLACE;
+          index          <= '0;
+          trial_dqs_code <= dqs_trained;
+        end else if (dqs_trained[6] ? code == '0 : code == 7'd127)
+          deskew_end(DESKEW_FAIL);
+        else
+          trial_dqs_code <= dqs_trained[6] ? code - 7'd1 : code + 7'd1;
+
+      // each slicer at two codes below, then two above its own
+      CHECK:
+        if (slicer_pass != 16'hFFFF)
+          deskew_end(DESKEW_FAIL);
+        else if (!checked_below) begin
+          checked_below <= 1'b1;
+          deskew_stage  <= RAISE;
+          index         <= '0;
+        end else begin
+          commit_deskew <= 1'b1;
+          next_step(DESKEW);
+        end
+
+      default: deskew_end(DESKEW_FAIL);
+    endcase
+  endtask
+
+  // The fine scans stop where every slicer passes, which is the latest first
+  // code on the left and the earliest last code on the right, so only the
+  // other two extremes take a pass over the slicers.
+  task automatic extremes();
+    deskew_stage <= EXTREMES;
+    index        <= '0;
+    first_low    <= 7'd127;
+    last_high    <= '0;
+  endtask
+
+  // steps of the deskew step without a read, one slicer a cycle
+  task automatic deskew_scan();
+    case (deskew_stage)
+      EXTREMES:
+        if (!index[4]) begin
+          if (first_code[slicer] < first_low)  first_low  <= first_code[slicer];
+          if (last_code[slicer] > last_high)   last_high  <= last_code[slicer];
+          index <= index + 7'd1;
+        end else if (later_eye) begin
+          twice_period    <= {last_low - edge_first, 1'b0};
+          trial_slip      <= 1'b0;
+          trial_dqs_code  <= dqs_trained;
+          deskew_stage    <= PLACE;
+          index           <= '0;
+        end else if (dqs_trained[6] ? first_low == '0 : last_high == 7'd127)
+          deskew_end(DESKEW_FAIL);
+        else begin
+          deskew_stage   <= PERIOD;
+          phase          <= SETUP;
+          trial_dqs_code <= dqs_trained[6] ? first_low - 7'd1 : last_high + 7'd1;
+        end
+
+      // The move may not pass 0..63 or a quarter UI either way, and a slicer
+      // beyond either sets the range flag and keeps the previous codes.
+      PLACE: begin
+        beyond_range       <= beyond_range || outside;
+        last_code[slicer]  <= {1'b0, placed[5:0]};
+        first_code[slicer] <= placed_low;
+        index <= index + 7'd1;
+        if (slicer == 4'd15) begin
+          if (beyond_range || outside) begin
+            status[DESKEW_RANGE] <= 1'b1;
+            next_step(DESKEW);
+          end else begin
+            deskew_apply <= 1'b1;
+            deskew_stage <= CHECK;
+            phase        <= SETUP;
+          end
+        end
+      end
+
+      RAISE: begin
+        first_code[slicer] <= raised;
+        index <= index + 7'd1;
+        if (slicer == 4'd15) begin
+          deskew_stage <= CHECK;
+          phase        <= SETUP;
+        end
+      end
+
+      default: deskew_end(DESKEW_FAIL);
     endcase
   endtask
 

@@ -1,7 +1,8 @@
-* One DQ slice: serialiser, driver and ODT legs, pad, slicers and demultiplexers
+* One DQ slice: serialiser, driver and ODT legs, pad, deskew cells, slicers and demultiplexers
 .subckt dq_slice pad vref ck_rise ck_fall ph_rise ph_fall rx0 rx1 rx2 rx3
 + tx0 tx1 tx2 tx3 tx_clk clk4 clk4b drive_en odt_en
-+ pu0 pu1 pu2 pu3 pu4 pd0 pd1 pd2 pd3 pd4 vdd vddq vss params: kn=1
++ pu0 pu1 pu2 pu3 pu4 pd0 pd1 pd2 pd3 pd4
++ rk0 rk1 rk2 rk3 rk4 rk5 fk0 fk1 fk2 fk3 fk4 fk5 vdd vdd_deskew vddq vss params: kn=1
 
 * transmit
 Xmux4 tx0 tx1 tx2 tx3 tx_clk ser_a ser_b vdd vss mux4to2
@@ -26,12 +27,16 @@ Xdn5 dn5 pd0 pd1 pd2 pd3 pd4 pad vddq vss pod_leg_down
 Xdn6 dn6 pd0 pd1 pd2 pd3 pd4 pad vddq vss pod_leg_down
 Xpad pad vss pad
 
+* deskew, enabled, on its own supply
+Xdeskew_rise ck_rise rk0 rk1 rk2 rk3 rk4 rk5 vdd_deskew clk_rise vdd_deskew vss deskew
+Xdeskew_fall ck_fall fk0 fk1 fk2 fk3 fk4 fk5 vdd_deskew clk_fall vdd_deskew vss deskew
+
 * receive
 * The rise slicer's demultiplexer runs on the fall divider and the fall
 * slicer's on the inverted rise divider, half a strobe period after each
 * decision, so neither races its own slicer.
-Xslice_rise pad vref ck_rise bit_rise bit_rise_b vdd vss slicer kn={kn}
-Xslice_fall pad vref ck_fall bit_fall bit_fall_b vdd vss slicer kn={kn}
+Xslice_rise pad vref clk_rise bit_rise bit_rise_b vdd vss slicer kn={kn}
+Xslice_fall pad vref clk_fall bit_fall bit_fall_b vdd vss slicer kn={kn}
 Xdemux_rise bit_rise ph_rise rx0 rx2 vdd vss demux1to2
 Xdemux_fall bit_fall ph_fall rx1 rx3 vdd vss demux1to2
 

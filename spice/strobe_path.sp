@@ -36,12 +36,26 @@ Xtree stb stbb ck_r0 ck_r1 ck_r2 ck_r3 ck_r4 ck_r5 ck_r6 ck_r7
 * its buffer and the spine put the phases 120 to 140 ps behind the slicer
 * clocks at ss, which left the demultiplexers under 10 ps of hold against the
 * next decision.
-Xdiv_rise stb div_rst rdiv rdivb vdd vss divider
-Xdiv_fall stbb div_rst fdiv fdivb vdd vss divider
-Cleaf_dr ck_dr vss {1f*cscale}
-Cleaf_df ck_df vss {1f*cscale}
+* Each divider also takes its clock through an enabled deskew cell at its
+* mid code (100000), so that the demultiplexer phases keep their place
+* against the slicer clocks, which pass a cell of their own. Without it the
+* phases come a cell's delay, about 110 ps at ss, earlier against the
+* decisions, more than the demultiplexers' setup margin.
+Xdeskew_rise stb vss vss vss vss vss vdd vdd stb_div vdd vss deskew
+Xdeskew_fall stbb vss vss vss vss vss vdd vdd stbb_div vdd vss deskew
+Xdiv_rise stb_div div_rst rdiv rdivb vdd vss divider
+Xdiv_fall stbb_div div_rst fdiv fdivb vdd vss divider
 Xbuf_rise rdiv rise_c rise_c_b vdd vss clock_buffer
 Xbuf_fall fdiv fall_c fall_c_b vdd vss clock_buffer
+
+* replica leaf loads
+* Each replica leaf drives an enabled deskew cell at its mid code (100000),
+* so that it carries the load of a slicer leaf. The cell's output carries
+* the 2 fF of a slicer clock pin.
+Xdeskew_dr ck_dr vss vss vss vss vss vdd vdd dr_out vdd vss deskew
+Xdeskew_df ck_df vss vss vss vss vss vdd vdd df_out vdd vss deskew
+Cdeskew_dr dr_out vss {2f*cscale}
+Cdeskew_df df_out vss {2f*cscale}
 
 * phase spines to slice 7, 140 um from the centre
 * Four pi sections of the tree's upper metal. Each tap carries the phase

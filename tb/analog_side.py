@@ -18,6 +18,12 @@ SETUP_PS = 50.0
 # read_cmd and gate_open leave the logic on the tx_clk fall after the rise that
 # decided them. The DRAM model and the gate's tables count from that rise.
 DECIDED_PS = 250.0
+SLICERS = 16
+
+
+def deskew_codes(value):
+    """The sixteen 6-bit codes of the logic's deskew_code, slicer 2 * bit + group."""
+    return [value >> (6 * slicer) & 63 for slicer in range(SLICERS)]
 
 
 def now():
@@ -41,7 +47,9 @@ class AnalogSide:
 
     def start(self):
         self.vref = analog.VrefHistory(self.byte.slicers, int(self.dut.vref_code.value))
-        for watcher in (self.comparator, self.commands, self.gate, self.vref_watch, self.drive):
+        self.byte.set_deskew(deskew_codes(int(self.dut.deskew_code.value)))
+        for watcher in (self.comparator, self.commands, self.gate, self.vref_watch, self.deskew_watch,
+                        self.drive):
             self.tasks.append(cocotb.start_soon(watcher()))
 
     def stop(self):
@@ -93,6 +101,11 @@ class AnalogSide:
         while True:
             await self.dut.vref_code.value_change
             self.vref.set(now(), int(self.dut.vref_code.value))
+
+    async def deskew_watch(self):
+        while True:
+            await self.dut.deskew_code.value_change
+            self.byte.set_deskew(deskew_codes(int(self.dut.deskew_code.value)))
 
     def finish(self):
         """Keep the last session's end state and its figures."""

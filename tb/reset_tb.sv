@@ -7,7 +7,7 @@ module reset_tb;
   logic         rst_n;
   logic         tx_clk = 1'b0;
   logic         rx_clk = 1'b0;
-  logic [3:0]   reg_address = '0;
+  logic [4:0]   reg_address = '0;
   logic         reg_write = 1'b0;
   logic [31:0]  reg_write_data = '0;
   logic [127:0] write_data = '0;
@@ -27,6 +27,7 @@ module reset_tb;
   logic [4:0]   pu_code, pd_code;
   logic [7:0]   drive_enable, odt_enable;
   logic [5:0]   vref_code;
+  logic [95:0]  deskew_code;
   logic [3:0]   dqs_coarse;
   logic [2:0]   dqs_fine;
   logic         gate_open;
@@ -41,8 +42,8 @@ module reset_tb;
   always #250 if (tx_run) tx_clk = ~tx_clk;
 
   // all outputs in one vector, so that one reduction finds any X or Z
-  wire [251:0] outputs = {reg_read_data, read_ready, read_data, read_data_valid, trained, tx_data,
-                          pu_code, pd_code, drive_enable, odt_enable, vref_code, dqs_coarse,
+  wire [347:0] outputs = {reg_read_data, read_ready, read_data, read_data_valid, trained, tx_data,
+                          pu_code, pd_code, drive_enable, odt_enable, vref_code, deskew_code, dqs_coarse,
                           dqs_fine, gate_open, gate_phase, gate_close_phase, read_cmd,
                           zq_pu_code, zq_pd_code, zq_select, zq_swap, zq_sample};
 

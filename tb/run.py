@@ -23,9 +23,11 @@ import spicerun  # noqa: E402
 CASES = [
     "train_tt", "train_ss", "train_ff", "zq_pin_open", "zq_pin_short", "zq_offset_plus", "zq_offset_minus",
     "tx_start_phases", "separate_reads", "bit_rotations", "gate_early", "gate_late",
-    "step_timeout", "short_zq_step",
+    "step_timeout", "short_zq_step", "deskew_small_skew", "deskew_range_ends", "deskew_previous_eye",
+    "deskew_beyond_range", "deskew_timeout", "deskew_split_eyes",
 ]
 CORNERS = ("tt", "ss", "ff")
+CORE_NS = 2.0
 # The cases run as three simulations side by side, each of its own build.
 # One simulation of all fourteen took 7.9 minutes in the CI run of 81866a9,
 # and the longest case under one minute.
@@ -158,6 +160,9 @@ def main(argv=None):
         if case is not None:
             print(f"training_cycles_{corner} = {case['training_cycles']}")
             print(f"training_us_{corner} = {case['training_us']:.3f}")
+            deskew = case.get("step_cycles", {}).get("deskew")
+            if deskew is not None:
+                print(f"deskew_step_us_{corner} = {deskew * CORE_NS / 1000:.3f}")
     if "short_zq_step" in figures:
         print(f"short_zq_ns = {figures['short_zq_step']['short_zq_ns']:g}")
     spicerun.progress(f"logic: done in {time.time() - started:.0f} s")

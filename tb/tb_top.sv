@@ -8,7 +8,7 @@ module tb_top;
   logic         tx_run = 1'b0;
   logic [1:0]   tx_phase = 2'd0;
 
-  logic [3:0]   reg_address = '0;
+  logic [4:0]   reg_address = '0;
   logic         reg_write = 1'b0;
   logic [31:0]  reg_write_data = '0;
   logic [31:0]  reg_read_data;
@@ -26,6 +26,7 @@ module tb_top;
   logic [4:0]   pu_code, pd_code;
   logic [7:0]   drive_enable, odt_enable;
   logic [5:0]   vref_code;
+  logic [95:0]  deskew_code;
   logic [3:0]   dqs_coarse;
   logic [2:0]   dqs_fine;
   logic         gate_open;

@@ -6,6 +6,7 @@ import sys
 from pathlib import Path
 
 import cocotb
+import numpy as np
 from cocotb.simtime import get_sim_time
 from cocotb.triggers import ClockCycles, FallingEdge, RisingEdge, Timer
 
@@ -16,27 +17,46 @@ sys.path.append(str(HERE))
 
 import analog  # noqa: E402
 import dram  # noqa: E402
+import eye  # noqa: E402
 import zq  # noqa: E402
-from analog_side import ZQ_DECISION_PS, AnalogSide  # noqa: E402
+from analog_side import ZQ_DECISION_PS, AnalogSide, deskew_codes  # noqa: E402
 
 CORE_NS = 2.0
 TRAIN_LIMIT = 10000  # 20 us of core cycles
 CONTROL, STATUS, ZQ, VREF, DQS, GATE, SLIP, LATENCY, INTERVAL, CYCLES, ZQ_RESULTS, BURST, SHORT = range(13)
-STATUS_BITS = ["zq_range", "zq_spread", "gate_fail", "gate_timeout", "coarse_fail", "coarse_timeout",
-               "vref_fail", "vref_timeout", "center_fail", "center_timeout", "slip_fail", "slip_timeout",
-               "short_zq_flag", "short_zq_timeout", "zq_timeout"]
+RATIO, DESKEW = 13, 16
+STATUS_BITS = {
+    0: "zq_range", 1: "zq_spread", 2: "gate_fail", 3: "gate_timeout", 4: "coarse_fail",
+    5: "coarse_timeout", 6: "vref_fail", 7: "vref_timeout", 8: "center_fail", 9: "center_timeout",
+    10: "slip_fail", 11: "slip_timeout", 12: "short_zq_flag", 13: "short_zq_timeout", 14: "zq_timeout",
+    15: "deskew_range", 24: "deskew_fail", 25: "deskew_timeout",
+}
+DESKEW_STEP = 7
+MID_CODE = 32
+# The project's own deskew tables for corner files that have none
+DESKEW_CASES = ROOT / "tests" / "cases" / "deskew_tables.json"
 
 
 # parameters and figures
 
 def load_params(corner):
-    """A corner's block parameters, from PARAMS (a file) or the model's corner folder."""
+    """A corner's block parameters, from PARAMS (a file) or the model's corner folder.
+
+    A corner file of the model's folder without deskew tables takes the
+    case tables of its corner; a PARAMS file must carry its own.
+    """
     path = os.environ.get("NISDQ_PARAMS")
-    if path is None:
-        folder = Path(os.environ.get("NISDQ_CORNERS", ROOT / "model" / "corners"))
-        path = folder / f"{corner}.json"
-    with open(path) as handle:
-        return json.load(handle)
+    if path is not None:
+        with open(path) as handle:
+            return json.load(handle)
+    folder = Path(os.environ.get("NISDQ_CORNERS", ROOT / "model" / "corners"))
+    with open(folder / f"{corner}.json") as handle:
+        params = json.load(handle)
+    if "deskew" not in params:
+        with open(DESKEW_CASES) as handle:
+            tables = json.load(handle)[corner]
+        params["deskew"] = tables | {"source": f"{DESKEW_CASES.relative_to(ROOT)}, case data"}
+    return params
 
 
 def record(name, **figures):
@@ -75,9 +95,12 @@ async def reg_read(dut, address):
     return int(dut.reg_read_data.value)
 
 
+def status_flags(value):
+    return {name for index, name in STATUS_BITS.items() if value >> index & 1}
+
+
 async def status(dut):
-    value = await reg_read(dut, STATUS)
-    return {name for index, name in enumerate(STATUS_BITS) if value >> index & 1}
+    return status_flags(await reg_read(dut, STATUS))
 
 
 async def start(dut, byte, phase=0):
@@ -123,7 +146,23 @@ async def codes(dut):
         "gate_open_count": (gate & 127) >> 2, "gate_phase": gate & 3,
         "gate_close_count": (gate >> 8 & 127) >> 2, "gate_close_phase": gate >> 8 & 3,
         "slip": [slip >> (3 * bit) & 7 for bit in range(8)],
+        "deskew_codes": await read_deskew(dut),
     }
+
+
+async def read_deskew(dut):
+    """The sixteen deskew codes from their four registers, slicer 2 * bit + group."""
+    found = []
+    for word in range(4):
+        value = await reg_read(dut, DESKEW + word)
+        found += [value >> (8 * lane) & 63 for lane in range(4)]
+    return found
+
+
+async def write_deskew(dut, codes):
+    for word in range(4):
+        lanes = codes[4 * word:4 * word + 4]
+        await reg_write(dut, DESKEW + word, sum(code << (8 * lane) for lane, code in enumerate(lanes)))
 
 
 # reads
@@ -199,7 +238,7 @@ def byte_for(corner, **options):
 
 # cases
 
-STEPS = {1: "zq", 2: "gate", 3: "coarse", 4: "vref", 5: "center", 6: "slip"}
+STEPS = {1: "zq", 2: "gate", 3: "coarse", 4: "vref", 5: "center", 6: "slip", 7: "deskew"}
 
 
 async def watch_steps(dut, spans):
@@ -213,9 +252,32 @@ async def watch_steps(dut, spans):
         step, since = int(dut.dut.step.value), now
 
 
+def deskew_moves(byte, trained):
+    """Each slicer's trained sampling move (ps) beside the move to the model's own window centre.
+
+    The model's centre is that of the slicer's window at 1e-12, from the byte's
+    trained strobe code. The logic finds each window edge to one delay code
+    on the training pattern, and in the next eye the UI to one code, and
+    rounds the code to one deskew step, so a slicer may sit up to one and a
+    half delay steps and one deskew step from the model's centre.
+    """
+    params = byte.params
+    odt = byte.odt_ohm(trained["pu_code"])
+    ideal = eye.ideal_deskew_codes(params, odt, trained["vref_code"], skews_ps=byte.slicers.skew,
+                                   offsets_mv=byte.slicers.offset,
+                                   sample_ps=byte.sampling_ps(trained["dqs_code"]))
+    shift = eye.deskew_shifts(params, trained["deskew_codes"]).reshape(-1)
+    wanted = eye.deskew_shifts(params, ideal).reshape(-1)
+    strobe = np.concatenate([np.diff(byte.strobe.rise_delay), np.diff(byte.strobe.fall_delay)])
+    bound = 1.5 * float(strobe.max()) + max(eye.deskew_step(params, group) for group in ("rise", "fall"))
+    return {"ideal_codes": ideal, "moves_ps": [round(value, 1) for value in shift],
+            "ideal_moves_ps": [round(value, 1) for value in wanted],
+            "worst_off_ps": round(float(np.abs(shift - wanted).max()), 2), "bound_ps": round(bound, 2)}
+
+
 async def train_corner(dut, corner):
     params = load_params(corner)
-    byte = analog.Byte(params)
+    byte = analog.Byte(params, skews_ps=dram.BIT_SKEWS_PS)
     spans = {}
     side = await start(dut, byte)
     watcher = cocotb.start_soon(watch_steps(dut, spans))
@@ -225,13 +287,18 @@ async def train_corner(dut, corner):
     trained = await codes(dut)
     expected = zq.calibrate(byte.comparator)
     errors, bits = await read_checks(dut)
+    moves = deskew_moves(byte, trained)
     record(f"train_{corner}", training_cycles=cycles, training_us=cycles * CORE_NS / 1000,
-           step_cycles=spans, read_errors=errors, read_bits=bits, status=sorted(flags), **trained)
+           step_cycles=spans, read_errors=errors, read_bits=bits, status=sorted(flags),
+           skews_ps=list(dram.BIT_SKEWS_PS), deskew_tables=params["deskew"].get("source", "params"),
+           **trained, **moves)
     check(cycles <= TRAIN_LIMIT, f"training took {cycles} cycles")
     check(not flags, f"status flags {sorted(flags)}")
     check((trained["pu_code"], trained["pd_code"]) == (expected["pu_code"], expected["pd_code"]),
           f"ZQ codes {trained['pu_code']}/{trained['pd_code']}, model {expected['pu_code']}/{expected['pd_code']}")
     check(errors == 0, f"{errors} of {bits} bits wrong after training")
+    check(moves["worst_off_ps"] <= moves["bound_ps"],
+          f"a slicer sits {moves['worst_off_ps']} ps from its window centre, more than {moves['bound_ps']} ps")
     end(side)
 
 
@@ -248,6 +315,166 @@ async def train_ss(dut):
 @cocotb.test()
 async def train_ff(dut):
     await train_corner(dut, "ff")
+
+
+async def deskew_training(dut, corner, skews, preset=None, late_clocks=()):
+    """Training with the given bit skews; PRESET deskew codes are written while it runs.
+
+    LATE_CLOCKS holds (bit, group, ps) of slicer clocks that the strobe tree
+    delivers late, so that the rise and fall slicers of a bit differ.
+    """
+    byte = analog.Byte(load_params(corner), skews_ps=skews)
+    for bit, group, late in late_clocks:
+        byte.slicers.clock[bit, group] += late
+    side = await start(dut, byte)
+    if preset is not None:
+        await ClockCycles(dut.clk, 8)
+        await write_deskew(dut, preset)
+    cycles = await wait_trained(dut, side)
+    flags = await status(dut)
+    trained = await codes(dut)
+    errors, bits = await read_checks(dut, isolated=2, seamless=4)
+    return byte, side, {"training_cycles": cycles, "status": sorted(flags), "read_errors": errors,
+                        "read_bits": bits, "skews_ps": list(skews), "dqs_code": trained["dqs_code"],
+                        "deskew_codes": trained["deskew_codes"]}, trained
+
+
+@cocotb.test()
+async def deskew_small_skew(dut):
+    """One bit 12 ps late at tt, inside the reach of the deskew codes alone: still centred on its window.
+
+    The fall slicer of bit 5 is clocked 10 ps late, so a slicer's errors
+    charged to the other slicer of its bit would leave it off its centre.
+    """
+    skews = [0.0] * 8
+    skews[3] = 12.0
+    byte, side, figures, trained = await deskew_training(dut, "tt", skews, late_clocks=[(5, 1, 10.0)])
+    moves = deskew_moves(byte, trained)
+    record("deskew_small_skew", **figures, **moves)
+    check(not figures["status"], f"status flags {figures['status']}")
+    check(figures["read_errors"] == 0, f"{figures['read_errors']} bits wrong after training")
+    check(moves["worst_off_ps"] <= moves["bound_ps"],
+          f"a slicer sits {moves['worst_off_ps']} ps from its window centre, more than {moves['bound_ps']} ps")
+    end(side)
+
+
+@cocotb.test()
+async def deskew_range_ends(dut):
+    """At ff, where a deskew step is shortest, one bit 26 ps early and one 26 ps late, near a quarter UI."""
+    skews = [0.0] * 8
+    skews[1], skews[6] = -26.0, 26.0
+    byte, side, figures, trained = await deskew_training(dut, "ff", skews)
+    moves = deskew_moves(byte, trained)
+    record("deskew_range_ends", **figures, **moves)
+    codes_found = trained["deskew_codes"]
+    check(not figures["status"], f"status flags {figures['status']}")
+    check(figures["read_errors"] == 0, f"{figures['read_errors']} bits wrong after training")
+    check(moves["worst_off_ps"] <= moves["bound_ps"],
+          f"a slicer sits {moves['worst_off_ps']} ps from its window centre, more than {moves['bound_ps']} ps")
+    others = codes_found[:2] + codes_found[4:12] + codes_found[14:]
+    check(max(codes_found[2:4]) < min(others) and min(codes_found[12:14]) > max(others),
+          f"the early and late bits do not hold the lowest and highest codes: {codes_found}")
+    end(side)
+
+
+@cocotb.test()
+async def deskew_previous_eye(dut):
+    """At ff with the model's seeded skews the byte trains high in the line, and the UI is found below it."""
+    byte = byte_for("ff")
+    side = await start(dut, byte)
+    await wait_trained(dut, side)
+    flags = await status(dut)
+    trained = await codes(dut)
+    errors, bits = await read_checks(dut, isolated=2, seamless=4)
+    moves = deskew_moves(byte, trained)
+    record("deskew_previous_eye", status=sorted(flags), read_errors=errors, read_bits=bits,
+           dqs_code=trained["dqs_code"], deskew_codes=trained["deskew_codes"], **moves)
+    check(trained["dqs_code"] >= 64, f"trained at code {trained['dqs_code']}, low in the line")
+    check(not flags, f"status flags {sorted(flags)}")
+    check(errors == 0, f"{errors} of {bits} bits wrong after training")
+    check(moves["worst_off_ps"] <= moves["bound_ps"],
+          f"a slicer sits {moves['worst_off_ps']} ps from its window centre, more than {moves['bound_ps']} ps")
+    end(side)
+
+
+SPLIT_PARAMS = ROOT / "tests" / "cases" / "ff_model_bench_params.json"
+
+
+@cocotb.test()
+async def deskew_split_eyes(dut):
+    """At ff on the model bench's own characterisation no eye holds every window: each slicer is measured where it lies whole.
+
+    The byte trains low in the line, so the earliest windows reach below
+    code 0 and the latest ones of the next eye past code 127.
+    """
+    with open(SPLIT_PARAMS) as handle:
+        params = json.load(handle)
+    byte = analog.Byte(params, skews_ps=dram.BIT_SKEWS_PS)
+    spans = {}
+    side = await start(dut, byte)
+    watcher = cocotb.start_soon(watch_steps(dut, spans))
+    cycles = await wait_trained(dut, side)
+    watcher.cancel()
+    flags = await status(dut)
+    trained = await codes(dut)
+    shifted = int(dut.dut.training.shifted.value)
+    errors, bits = await read_checks(dut, isolated=2, seamless=4)
+    moves = deskew_moves(byte, trained)
+    record("deskew_split_eyes", training_cycles=cycles, step_cycles=spans, status=sorted(flags),
+           read_errors=errors, read_bits=bits, dqs_code=trained["dqs_code"],
+           deskew_codes=trained["deskew_codes"], shifted=f"{shifted:04x}", **moves)
+    check(0 < shifted < 0xFFFF, f"slicers measured in the next eye {shifted:04x}, not some of them")
+    check(cycles <= TRAIN_LIMIT, f"training took {cycles} cycles")
+    check(not flags, f"status flags {sorted(flags)}")
+    check(errors == 0, f"{errors} of {bits} bits wrong after training")
+    check(moves["worst_off_ps"] <= moves["bound_ps"],
+          f"a slicer sits {moves['worst_off_ps']} ps from its window centre, more than {moves['bound_ps']} ps")
+    end(side)
+
+
+@cocotb.test()
+async def deskew_beyond_range(dut):
+    """One bit 42 ps late at tt needs more than a quarter UI: the range flag, and the codes written before stay."""
+    skews = [0.0] * 8
+    skews[4] = 42.0
+    preset = [MID_CODE - 2 + 4 * (slicer % 2) for slicer in range(16)]
+    byte, side, figures, trained = await deskew_training(dut, "tt", skews, preset)
+    record("deskew_beyond_range", preset=preset, **figures)
+    flags = set(figures["status"])
+    check(flags == {"deskew_range"}, f"status flags {sorted(flags)}, not the range flag alone")
+    check(figures["deskew_codes"] == preset, f"codes {figures['deskew_codes']}, written {preset}")
+    check(figures["read_errors"] == 0, f"{figures['read_errors']} bits wrong with the written codes")
+    end(side)
+
+
+@cocotb.test()
+async def deskew_timeout(dut):
+    """The strobe dies during the deskew step: its time-out bit, and every code at mid code."""
+    byte = byte_for("tt")
+    side = await start(dut, byte)
+    preset = [MID_CODE + 3] * 16
+    await ClockCycles(dut.clk, 8)
+    await write_deskew(dut, preset)
+    check(await read_deskew(dut) == preset, "the written deskew codes do not read back")
+    step = 0
+    for _ in range(TRAIN_LIMIT):
+        step = (await reg_read(dut, STATUS)) >> 20 & 7
+        if step == DESKEW_STEP:
+            break
+    check(step == DESKEW_STEP, "the deskew step never started")
+    byte.dead = True
+    for _ in range(TRAIN_LIMIT):
+        step = (await reg_read(dut, STATUS)) >> 20 & 7
+        if step != DESKEW_STEP:
+            break
+    byte.dead = False
+    await wait_trained(dut, side)
+    flags = await status(dut)
+    found = await read_deskew(dut)
+    record("deskew_timeout", status=sorted(flags), preset=preset, deskew_codes=found)
+    check("deskew_timeout" in flags, f"no deskew time-out: {sorted(flags)}")
+    check(found == [MID_CODE] * 16, f"codes {found} after a failed step, not mid code")
+    end(side)
 
 
 @cocotb.test()
@@ -509,13 +736,17 @@ async def train_params(dut):
     check(path is not None, "NISDQ_PARAMS not set")
     params = load_params(None)
     offset_lsb = float(os.environ.get("NISDQ_OFFSET_LSB", "0"))
-    byte = analog.Byte(params, offset_lsb=offset_lsb)
+    skews = os.environ.get("NISDQ_SKEWS", "bench")
+    check(skews in ("bench", "seeded"), f"NISDQ_SKEWS is {skews!r}, not bench or seeded")
+    skews_ps = dram.BIT_SKEWS_PS if skews == "bench" else None
+    byte = analog.Byte(params, offset_lsb=offset_lsb, skews_ps=skews_ps)
     side = await start(dut, byte)
     cycles = await wait_trained(dut, side)
     flags = await status(dut)
     result = await codes(dut)
     result.update(status=sorted(flags), training_cycles=cycles, training_us=cycles * CORE_NS / 1000,
-                  corner=params.get("corner"), comparator_offset_lsb=offset_lsb)
+                  corner=params.get("corner"), comparator_offset_lsb=offset_lsb,
+                  skews_ps=[float(value) for value in byte.slicers.skew])
     with open(os.environ["NISDQ_CODES"], "w") as handle:
         json.dump(result, handle, indent=1)
     end(side)
@@ -563,7 +794,7 @@ async def calibrate_params(dut):
         await ClockCycles(dut.clk, 17)
     step = value >> 20 & 7
     check(step > 1, f"the sequencer is still in step {step} after {ZQ_LIMIT} core cycles")
-    flags = {name for index, name in enumerate(STATUS_BITS) if value >> index & 1}
+    flags = status_flags(value)
     zq_value = await reg_read(dut, ZQ)
     result = {"pu_code": zq_value & 31, "pd_code": zq_value >> 8 & 31,
               "status": sorted(flags & {"zq_range", "zq_spread", "zq_timeout"}),

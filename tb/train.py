@@ -1,7 +1,8 @@
 #!/usr/bin/env python3
 """Train the logic on the model of one corner and write the codes it found.
 
-    python3 tb/train.py --params P.json --out codes.json [--offset-lsb X] [--zq-only] [--folder DIR]
+    python3 tb/train.py --params P.json --out codes.json [--offset-lsb X] [--skews {bench,seeded}]
+                        [--zq-only] [--folder DIR]
 
 With --zq-only the logic runs its ZQ calibration alone, on the params
 file's leg tables, and the codes file holds pu_code, pd_code and the ZQ
@@ -9,7 +10,11 @@ status flags.
 
 The codes file holds pu_code, pd_code, vref_code, dqs_code, the gate's open
 and close positions (tx_clk count and phase of each), the slip of every bit,
-the status flags and the cycle count from reset to trained.
+deskew_codes (16 codes, slicer 2 * bit + group, rise first), the status
+flags, the bit skews the model ran with and the cycle count from reset to
+trained. The model's bits take the bench's skews (dram.BIT_SKEWS_PS) unless
+--skews seeded asks for the model's seeded ones; the params file must then
+carry the deskew cell's tables.
 """
 
 import argparse
@@ -31,6 +36,8 @@ def main(argv=None):
     parser.add_argument("--out", required=True)
     parser.add_argument("--offset-lsb", type=float, default=0.0,
                         help="ZQ comparator offset in LSB of the leg, either sign")
+    parser.add_argument("--skews", choices=("bench", "seeded"), default="bench",
+                        help="the bench's per-bit skews or the model's seeded ones")
     parser.add_argument("--zq-only", action="store_true", help="ZQ calibration alone")
     parser.add_argument("--folder", default=str(run.ROOT / "build" / "train"))
     args = parser.parse_args(argv)
@@ -47,7 +54,8 @@ def main(argv=None):
     run.spicerun.progress(f"train: building, then training on {params.name}")
     runner = run.build(folder)
     env = run.environment(folder)
-    env.update(NISDQ_PARAMS=str(params), NISDQ_CODES=str(out), NISDQ_OFFSET_LSB=repr(args.offset_lsb))
+    env.update(NISDQ_PARAMS=str(params), NISDQ_CODES=str(out), NISDQ_OFFSET_LSB=repr(args.offset_lsb),
+               NISDQ_SKEWS=args.skews)
     case = "calibrate_params" if args.zq_only else "train_params"
     outcome = run.run_cases(runner, folder, [case], env)
     if not outcome.get(case) or not out.exists():

@@ -18,6 +18,10 @@ def test_code_nodes_lsb_first_and_range():
         byte.code_nodes(-1, 6)
 
 
+def test_code_nodes_tie_high_bits_to_the_given_rail():
+    assert byte.code_nodes(37, 6, "vdd_deskew") == "vdd_deskew 0 vdd_deskew 0 0 vdd_deskew"
+
+
 def test_vref_spine_reaches_every_slice_by_its_own_length():
     text = byte.vref_spine(34, "vddq", "0")
     assert text.startswith(f"Xvref {byte.code_nodes(34, 6)} vref_c vddq 0 vref_ladder\n")

@@ -79,7 +79,9 @@ def test_train_reads_the_codes_the_runner_wrote(tmp_path, monkeypatch):
 def complete():
     return {"legs": {"pu_ohm": [240.0]}, "slicer": {"offset_sigma_mv": 6.7, "offsets_mv": [[1.5, -2.0] for _ in range(8)]},
             "vref": {"step_mv": 9.0},
-            "strobe": {"step_ps": [3.0, 3.5], "source": "a name"}}
+            "strobe": {"step_ps": [3.0, 3.5], "source": "a name"},
+            "deskew": {"rise_ps": [20.0 + 3.0 * code for code in range(64)],
+                       "fall_ps": [21.0 + 3.0 * code for code in range(64)], "step_ps": 3.0}}
 
 
 def test_conditions_name_the_corner():
@@ -99,6 +101,10 @@ def test_check_passes_complete_parameters():
     lambda p: p["strobe"]["step_ps"].append(None),
     lambda p: p["slicer"].update(offset_sigma_mv=True),
     lambda p: p["slicer"]["offsets_mv"][3].__setitem__(1, math.nan),
+    lambda p: p.pop("deskew"),
+    lambda p: p["deskew"].pop("fall_ps"),
+    lambda p: p["deskew"]["rise_ps"].pop(),
+    lambda p: p["deskew"]["fall_ps"].__setitem__(33, 100.0),
 ])
 def test_check_refuses_missing_or_garbled_parameters(garble):
     params = complete()

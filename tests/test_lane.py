@@ -1,3 +1,4 @@
+import re
 import sys
 from pathlib import Path
 
@@ -277,11 +278,17 @@ def lane_plan(bits):
     return {"burst": burst, "gate": gate, "own": (8, len(bits)), "streams": streams, "before": before}
 
 
+DESKEW = {"rise": [30, 31, 32, 33, 34, 35, 36, 37], "fall": [20, 21, 22, 23, 24, 25, 26, 45]}
+
+
+def lane_codes():
+    return {"pu": 26, "pd": 25, "vref": 33, "delay": 53, "deskew": DESKEW}
+
+
 def test_lane_deck_runs_past_the_last_eye_window_and_saves_its_probes(tmp_path):
     ctx = spicerun.Context(folder=tmp_path, corner="ss", cells=[])
     plan = lane_plan(DATA[:48])
-    codes = {"pu": 26, "pd": 25, "vref": 33, "delay": 53}
-    deck = lane.lane_deck(ctx, plan, codes, 0.4e-9, reset_at=lane.LANE_RESET)
+    deck = lane.lane_deck(ctx, plan, lane_codes(), 0.4e-9, reset_at=lane.LANE_RESET)
     tran = [line for line in deck.splitlines() if line.startswith(".tran")]
     assert len(tran) == 1
     stop = float(tran[0].split()[2])
@@ -291,6 +298,196 @@ def test_lane_deck_runs_past_the_last_eye_window_and_saves_its_probes(tmp_path):
     saved = deck.split(".save ")[1].splitlines()[0].split()
     assert saved == [f"v({node})" for node in lane.PROBES] + [f"i(v{name})" for name in lane.METERED]
     assert "Venable enable 0 PWL(\n+ 0.000000e+00 0.665\n" in deck
-    # DQ falls for the second of the four bits ahead of the burst
-    first_fall = plan["burst"].t_data - 3 * lane.UI - lane.EDGE / 2
+    # DQ falls for the second of the four bits ahead of the burst, 25 ps late
+    first_fall = plan["burst"].t_data + 25e-12 - 3 * lane.UI - lane.EDGE / 2
     assert f"Vdq_level dram_dq_src 0 PWL(\n+ 0.000000e+00 0.665\n+ {first_fall:.6e} 0.665\n" in deck
+
+
+# per-bit skews and deskew codes
+
+def test_bit_skews_follow_the_bench_dram():
+    assert lane.bit_skew(7) == pytest.approx(25e-12)
+    assert lane.bit_skew(0) == pytest.approx(-25e-12)
+    assert lane.bit_skew(2) == pytest.approx(-12e-12)
+    for bit in (-1, 8, 1.5, True):
+        with pytest.raises(ValueError):
+            lane.bit_skew(bit)
+
+
+def test_skew_delays_a_line_and_an_early_skew_advances_it():
+    burst = lane.Burst(3e-9, [0, 1, 0])
+    for skew in (25e-12, -12e-12):
+        points = burst.dq(0.7, skew=skew, delay=0.4e-9)
+        t = np.array([p[0] for p in points])
+        v = np.array([p[1] for p in points])
+        falls = edges.crossings(t, v, 0.35, -1)
+        assert falls == pytest.approx([burst.t_data + 0.4e-9 + skew, burst.t_data + 0.4e-9 + skew + 2 * lane.UI],
+                                      abs=1e-15)
+
+
+def dq_first_fall(deck, name):
+    """Time of the first fall of a DQ-like source in the deck, from its PWL text."""
+    text = deck.split(f"V{name} ")[1].split(" )")[0]
+    points = [tuple(float(value) for value in line[1:].split()) for line in text.splitlines()[1:]]
+    t = np.array([p[0] for p in points])
+    v = np.array([p[1] for p in points])
+    return edges.crossings(t, v, v.max() / 2, -1)[0]
+
+
+def test_each_line_of_the_deck_arrives_by_its_own_bit_skew(tmp_path):
+    ctx = spicerun.Context(folder=tmp_path, corner="tt", cells=[])
+    bits = [0] * 8 + list(DATA[8:48])
+    plan = lane_plan(bits)
+    plan["before"] = {name: [1, 1, 1, 1] for name in ("dq", "left", "right")}
+    deck = lane.lane_deck(ctx, plan, lane_codes(), 0.4e-9, reset_at=lane.LANE_RESET)
+    t_data = plan["burst"].t_data
+    # DQ and its neighbours come with bit 7, the load slices with their own bits
+    for name in ("dq_level", "left_level", "right_level"):
+        assert dq_first_fall(deck, name) == pytest.approx(t_data + 25e-12, abs=1e-15)
+    for index, skew in enumerate((-25.0, 3.0, -12.0, -2.0, 18.0, -21.0, 9.0)):
+        assert dq_first_fall(deck, f"load{index}") == pytest.approx(t_data + 0.4e-9 + skew * 1e-12, abs=1e-15)
+
+
+def test_code_37_ties_d5_d2_and_d0_high():
+    assert lane.deskew_pins(37) == "vdd_deskew 0 vdd_deskew 0 0 vdd_deskew"
+    assert lane.deskew_pins(32) == "0 0 0 0 0 vdd_deskew"
+    for code in (-1, 64, 3.0, True):
+        with pytest.raises(ValueError):
+            lane.deskew_pins(code)
+
+
+def test_deck_sets_every_slicer_cell_at_its_bit_code(tmp_path):
+    ctx = spicerun.Context(folder=tmp_path, corner="tt", cells=[])
+    deck = lane.lane_deck(ctx, lane_plan(DATA[:48]), lane_codes(), 0.4e-9, reset_at=lane.LANE_RESET)
+    fields = deck.split("Xslice ")[1].splitlines()[0].split()
+    assert fields[2:4] == ["ck_r7", "ck_f7"]
+    assert fields[-17:-5] == (lane.deskew_pins(37) + " " + lane.deskew_pins(45)).split()
+    assert fields[-5:] == ["vdd_slice", "vdd_deskew", "vddq_dq", "0", "dq_slice"]
+    for index in range(7):
+        for group in ("rise", "fall"):
+            line = next(line for line in deck.splitlines() if line.startswith(f"Xdeskew_{group}{index} "))
+            fields = line.split()
+            assert fields[1] == f"ck_{group[0]}{index}"
+            assert " ".join(fields[2:8]) == lane.deskew_pins(DESKEW[group][index])
+            assert fields[8:12] == ["vdd_deskew", lane.slicer_clock(group, index), "vdd_deskew", "0"]
+            load = next(line for line in deck.splitlines() if line.startswith(f"Xload_{group}{index} "))
+            assert load.split()[3] == lane.slicer_clock(group, index)
+    assert "Xdeskew_rise7" not in deck and "Xload_rise7" not in deck
+
+
+def test_deskew_codes_split_by_bit_and_group():
+    codes = {"deskew_codes": [10 + value for value in range(16)]}
+    found = lane.deskew_codes(codes)
+    assert found["rise"] == [10, 12, 14, 16, 18, 20, 22, 24]
+    assert found["fall"] == [11, 13, 15, 17, 19, 21, 23, 25]
+
+
+@pytest.mark.parametrize("codes", [
+    {},
+    {"deskew_codes": None},
+    {"deskew_codes": [32] * 15},
+    {"deskew_codes": [32] * 15 + [64]},
+    {"deskew_codes": [32] * 15 + [-1]},
+    {"deskew_codes": [32] * 15 + [31.5]},
+    {"deskew_codes": [32] * 15 + [True]},
+])
+def test_missing_or_garbled_deskew_codes_fail(codes):
+    with pytest.raises(ValueError):
+        lane.deskew_codes(codes)
+
+
+def test_read_lane_fails_without_deskew_codes(tmp_path, monkeypatch):
+    trained = {"pu_code": 26, "pd_code": 25, "vref_code": 33, "dqs_code": 53, "slip": [2] * 8,
+               "gate_open_count": 3, "gate_phase": 2, "gate_close_count": 9, "gate_close_phase": 1,
+               "status": [], "training_cycles": 4000}
+    params = {"strobe": {"dram_to_pad_ps": 390.0, "gate_open_ps": [200.0, 300.0, 400.0, 500.0]}}
+    monkeypatch.setattr(lane.corner, "characterise", lambda ctx, statistical: params)
+    monkeypatch.setattr(lane.corner, "save", lambda found, path: path)
+    monkeypatch.setattr(lane.calibration, "comparator_offsets", lambda ctx: None)
+    monkeypatch.setattr(lane.calibration, "training_offsets", lambda offsets, found: {
+        "comparator_offset_mv": 1.0, "comparator_offset_lsb": 0.1, "offsets_lsb": (0.1, -0.1)})
+    monkeypatch.setattr(lane.corner, "train_both_signs", lambda *args: (trained, {1: trained, -1: trained}))
+    monkeypatch.setattr(lane.strobe, "tx_rises", lambda *args, **kw: RISES)
+    ctx = spicerun.Context(folder=tmp_path, corner="tt", cells=[])
+    with pytest.raises(ValueError, match="deskew_codes"):
+        lane.read_lane(ctx, tmp_path)
+
+
+def subckt_ports(path, name):
+    """The ports of subcircuit NAME in the SPICE file PATH, continuation lines joined."""
+    text = re.sub(r"\n\+", " ", Path(path).read_text())
+    (line,) = [line for line in text.splitlines() if line.startswith(f".subckt {name} ")]
+    return line.split("params:")[0].split()[2:]
+
+
+def instance_fields(deck, name):
+    """The fields of instance NAME in a deck, continuation lines joined."""
+    text = re.sub(r"\n\+", " ", deck)
+    (line,) = [line for line in text.splitlines() if line.startswith(f"{name} ")]
+    return line.split()
+
+
+def test_slice_instances_fill_every_port(tmp_path):
+    ports = subckt_ports(lane.LEVELS[0], "dq_slice")
+    assert ports[-4:] == ["vdd", "vdd_deskew", "vddq", "vss"]
+    assert ports[-16:-4] == [f"rk{bit}" for bit in range(6)] + [f"fk{bit}" for bit in range(6)]
+    ctx = spicerun.Context(folder=tmp_path, corner="tt", cells=[])
+    deck = lane.lane_deck(ctx, lane_plan(DATA[:48]), lane_codes(), 0.4e-9, reset_at=lane.LANE_RESET)
+    assert len(instance_fields(deck, "Xslice")) == len(ports) + 2
+
+
+def test_slice_cells_take_their_codes_and_feed_the_slicers():
+    text = re.sub(r"\n\+", " ", lane.LEVELS[0].read_text())
+    cells = {line.split()[0]: line.split() for line in text.splitlines() if line.endswith(" deskew")}
+    assert cells["Xdeskew_rise"][1:12] == ["ck_rise"] + [f"rk{bit}" for bit in range(6)] + [
+        "vdd_deskew", "clk_rise", "vdd_deskew", "vss"]
+    assert cells["Xdeskew_fall"][1:12] == ["ck_fall"] + [f"fk{bit}" for bit in range(6)] + [
+        "vdd_deskew", "clk_fall", "vdd_deskew", "vss"]
+    slicers = {line.split()[0]: line.split() for line in text.splitlines() if line.startswith("Xslice_")}
+    assert slicers["Xslice_rise"][3] == "clk_rise" and slicers["Xslice_fall"][3] == "clk_fall"
+
+
+def test_replica_leaves_and_dividers_carry_mid_code_cells():
+    text = lane.LEVELS[1].read_text()
+    cells = {line.split()[0]: line.split() for line in text.splitlines() if line.startswith("Xdeskew_")}
+    assert sorted(cells) == ["Xdeskew_df", "Xdeskew_dr", "Xdeskew_fall", "Xdeskew_rise"]
+    for name, into in (("Xdeskew_dr", "ck_dr"), ("Xdeskew_df", "ck_df"), ("Xdeskew_rise", "stb"),
+                       ("Xdeskew_fall", "stbb")):
+        fields = cells[name]
+        # code 32 (d5 alone) and the enable high
+        assert fields[1:9] == [into, "vss", "vss", "vss", "vss", "vss", "vdd", "vdd"]
+    assert "Cleaf_dr" not in text and "Cleaf_df" not in text
+    dividers = {line.split()[0]: line.split() for line in text.splitlines() if line.startswith("Xdiv_")}
+    assert dividers["Xdiv_rise"][1] == cells["Xdeskew_rise"][9]
+    assert dividers["Xdiv_fall"][1] == cells["Xdeskew_fall"][9]
+
+
+# strobe arrival and energy
+
+def test_leaf_arrival_pairs_the_clock_edge_with_the_leaf_edge_ahead_of_it():
+    t = np.arange(0.0, 2e-9, 1e-12)
+    period = 250e-12
+    leaf = 0.35 + 0.35 * np.sign(np.sin(2 * np.pi * (t - 100e-12) / period))
+    # the clock pin follows the leaf 180 ps later, more than half a period
+    clock = np.interp(t - 180e-12, t, leaf)
+    at_leaf, at_clock = lane.leaf_arrival(t, leaf, clock, 0.35, 1, 900e-12)
+    assert at_clock == pytest.approx(1030e-12, abs=2e-12)
+    assert at_leaf == pytest.approx(850e-12, abs=2e-12)
+    at_leaf, at_clock = lane.leaf_arrival(t, leaf, clock, 0.35, -1, 900e-12)
+    assert at_clock == pytest.approx(905e-12, abs=2e-12)
+    assert at_leaf == pytest.approx(725e-12, abs=2e-12)
+    with pytest.raises(ValueError):
+        lane.leaf_arrival(t, np.full(t.size, 0.7), clock, 0.35, 1, 900e-12)
+
+
+def test_read_energy_counts_the_slice_whole_and_the_byte_parts_over_eight_bits():
+    energy = {"vdd_slice": 1.0, "vddq_dq": 2.0, "vdd_strobe": 8.0, "vddq_dqs": 16.0, "vddq_vref": 0.0,
+              "vdd_clock": 8.0, "vdd_deskew": 4.0}
+    parts = lane.read_energy(energy)
+    assert parts["own"] == pytest.approx(3.0)
+    assert parts["shared"] == pytest.approx(4.0)
+    assert parts["deskew"] == pytest.approx(0.5)
+    assert parts["total"] == pytest.approx(7.5)
+    del energy["vdd_deskew"]
+    with pytest.raises(KeyError):
+        lane.read_energy(energy)

@@ -479,3 +479,30 @@ def test_gate_opens_closes_and_restarts_once(tmp_path):
     end = ends[ends > starts[0]][0]
     assert 60e-12 < end - starts[0] < 100e-12
     assert abs(end - opened[0]) < 30e-12
+
+
+# slicer loads behind their deskew cells
+
+def test_every_leaf_drives_a_mid_code_cell_and_its_slicer_behind_it():
+    lines = strobe._slicer_loads()
+    for leaf in strobe.LEAVES:
+        clock = strobe.slicer_clock(leaf)
+        (cell,) = [line for line in lines if line.startswith(f"Xdeskew_{leaf} ")]
+        fields = cell.split()
+        # in, d0..d5 at 100000, en high, out, supply, ground
+        assert fields[1:] == [leaf, "0", "0", "0", "0", "0", "vdd", "vdd", clock, "vdd", "0", "deskew"]
+        (load,) = [line for line in lines if line.startswith(f"Xload_{leaf} ")]
+        assert load.split()[3] == clock and load.split()[-1] == "slicer"
+    assert len({strobe.slicer_clock(leaf) for leaf in strobe.LEAVES}) == len(strobe.LEAVES)
+    with pytest.raises(ValueError):
+        strobe.slicer_clock("ck_r8")
+
+
+def test_path_deck_with_loads_carries_the_cells(tmp_path):
+    ctx = spicerun.Context(folder=tmp_path, corner="tt", cells=[])
+    events, _ = strobe._pulse_plan(strobe.PATH_PREAMBLE, 2)
+    args = (ctx, tmp_path, "path", 12, events, [(0.0, 0)], [(0.0, "{vdd}")], (0, 0), 3e-9, ["dqs_t"])
+    loaded = strobe._path_deck(*args)
+    bare = strobe._path_deck(*args, loads=False)
+    assert loaded.count(" deskew\n") == 16 and loaded.count(" slicer\n") == 16
+    assert " deskew\n" not in bare and " slicer\n" not in bare
