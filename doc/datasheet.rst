@@ -272,6 +272,80 @@ The bench's DRAM gives each bit of the byte its own DQ-to-DQS skew, fixed once i
 
 Training sets the codes after the bit slip, because only then can the checker compare every position with the known sequence and charge each error to the slicer that decided it. With every deskew code at 32, the step sweeps the common delay line coarse then fine on each side of the trained DQS code and records the window of each of the sixteen slicers. A slicer's window (about 100 ps at ss) is wider than the deskew range, so a sweep of the deskew codes alone would see only one of its edges. Each code is then set from its slicer's window centre less the trained DQS code, through the RATIO register, and every slicer is checked at two codes either side of its new code. The step also measures the UI in delay codes, from the distance to the next eye, and a slicer that would need more than a quarter UI of move sets the deskew range flag and keeps the previous codes. A failed or timed-out step sets every code back to 32. The RATIO register resets to 2.0, the ratio of the delay line's mean step to the cell's in the schematic sweeps (4.93 against 2.40 ps at ss, 2.16 against 1.10 ps at ff). At ff the delay line spans only about 2.2 UI, so with the bench skews the earliest slicers' windows can reach below code 0 in the trained eye. The step then measures those slicers in the next eye, with every bit's slip one lower, finds the UI in delay codes from the byte's earliest right edge in both eyes, and brings their centres back by it. The step took 2.00, 1.57 and 3.23 µs at tt, ss and ff in the logic bench (``python3 tb/run.py`` on 2026-12-22), and the whole training 9.38, 8.91 and 11.10 µs, against 20 µs.
 
+.. list-table:: Per-bit deskew in the clean-clone CI run of commit 40ac2fa on 2026-12-22
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - Limit
+     - From
+   * - deskew_step: largest step, both edges, both cells (ps)
+     - 2.17
+     - 3.35
+     - 1.61
+     - at most 4
+     - transistors
+   * - deskew_step_wires: the same at wire=2 (ps)
+     - 2.16
+     - 3.41
+     - 1.56
+     - at most 4
+     - transistors
+   * - deskew_range: the smaller edge (UI)
+     - 0.798
+     - 1.210
+     - 0.554
+     - at least 0.5
+     - transistors
+   * - deskew_range_wires: the same at wire=2 (UI)
+     - 0.806
+     - 1.223
+     - 0.559
+     - at least 0.5
+     - transistors
+   * - deskew_rise_fall: rise and fall cells at one code (ps)
+     - 0.05
+     - 0.39
+     - 0.03
+     - at most 2
+     - transistors
+   * - deskew_margin: timing margin at 1e-12 with the bench skews and trained codes (ps)
+     - 68.4
+     - 65.5
+     - 70.3
+     - at least 56
+     - model
+   * - margin at the same skews with every code at 32 (ps)
+     - 22.6
+     - 15.7
+     - 24.7
+     - printed
+     - model
+   * - deskew_energy: the sixteen cells' read energy a bit (pJ)
+     - 0.0098
+     - 0.0091
+     - 0.0109
+     - at most 0.03 at tt (plan)
+     - transistors
+   * - the lane's bit 7 (+25 ps): DQS code, rise and fall deskew codes
+     - 40, 48, 49
+     - 23, 42, 43
+     - 39, 56, 56
+     -
+     - logic on the model
+   * - the lane's sampling margins, rise left and right, fall left and right (ps)
+     - 55.4, 55.8, 55.2, 54.9
+     - 54.3, 56.8, 59.0, 53.5
+     - 56.8, 52.8, 59.5, 51.0
+     - printed
+     - transistors
+
+The worst slicer of the model's deskew margin is bit 2's at every corner. The model bench prints the deskew margin beside ``margin_ps``, which keeps its meaning: the byte with the model's seeded skews of at most 8 ps and one delay code for all slicers (56.4, 49.1 and 58.5 ps in the same run). The transistor lane runs with the bench skews, its two cells at bit 7's trained codes and every load slicer's cell at its bit's trained code, and every row it held before is still met at every corner (prbs_read 0 errors in 128 bits, eye height 256.1, 242.7 and 271.5 mV, demultiplexer setup 73.6, 64.3 and 79.4 ps, nibble setup 65.5, 56.9 and 72.0 ps, read energy 0.500, 0.450 and 0.550 pJ a bit at tt, ss and ff). The sampling margins of the lane's bit, which arrives latest, are now within 5 ps of each other on both sides, where the common strobe left them 49.9 and 62.3 ps at tt in the release run of b38d6de. The demultiplexer setup margin fell by about 25 ps against that run, because bit 7's cells move its decisions later while the dividers' cells stay at the mid code. The demultiplexer and nibble margins with the sampling moved a full quarter UI from the mid code are not measured yet (``deskew_demux_moved`` in ``signoff/pending``).
+
+The held cells of the DFE's low slicers, the enable's only use, are not built yet, so every cell is enabled.
+
 ZQ calibration
 --------------
 
@@ -677,7 +751,7 @@ The timing margin is what is left of the eye width at 1e-12 after each slicer's 
 
 .. image:: training_map_ss.png
 
-The bathtub is the model bench at ss, and the training map shows the read path's pass and fail over VrefDQ and DQS codes at the trained gate, with the logic's sweeps drawn on it, both from the model bench of the clean-clone CI run of commit deca184 (drawn as ``make plots`` draws them), before the slicer's pairs were widened and its offsets measured.
+The bathtub is the model bench at ss, and the training map shows the read path's pass and fail over VrefDQ and DQS codes at the trained gate, with the logic's sweeps drawn on it, both from the model bench at ss of the clean-clone CI run of commit 40ac2fa on 2026-12-22 (the map drawn by ``model/training_map.py`` from that bench's parameter and code files). The map takes the bench's per-bit skews with every deskew code at 32, as the byte's sweeps before the deskew step see them, so it shows the overlap of all sixteen windows that the common strobe has to work with.
 
 Energy
 ------
@@ -786,9 +860,9 @@ The flow bench (``python3 flow/bench.py``, ``make flow``; in the sign-off) runs 
      - 0 after 7 iterations
      -
 
-That run took 62 minutes on 2 cores beside up to three other flow runs: synthesis 1.3 minutes, floorplan 0.8, placement 2.8, clock tree 0.8 (290 hold buffers, setup and hold met), global routing 5.2 (4.0 of them pin access, nothing left to repair), detailed routing 47 (two full passes of 16.5 and 18.8 minutes that left 3,593 and 246 violations, then five passes over the tiles with violations, the last of them 5.2 minutes) and the final report 2.5. The 20 minutes on 2 cores that a run may take stay out of reach at the logic's size (``flow_time`` in ``signoff/pending``, with the three attempts). ``doc/logic_layout.png`` is the routed layout of the flow bench in the release run of b38d6de (extracted routed layout, read from the flow's DEF through the kit's LEFs by ``flow/draw.py``): the whole block on the left and an 8 um square at its centre on the right. The placed cells' frames are light grey, M1 is grey, and the routing layers are M2 blue, M3 red, M4 green, M5 violet, M6 orange and M7 teal.
+That run took 62 minutes on 2 cores beside up to three other flow runs: synthesis 1.3 minutes, floorplan 0.8, placement 2.8, clock tree 0.8 (290 hold buffers, setup and hold met), global routing 5.2 (4.0 of them pin access, nothing left to repair), detailed routing 47 (two full passes of 16.5 and 18.8 minutes that left 3,593 and 246 violations, then five passes over the tiles with violations, the last of them 5.2 minutes) and the final report 2.5. The 20 minutes on 2 cores that a run may take stay out of reach at the logic's size (``flow_time`` in ``signoff/pending``, with the three attempts). ``doc/logic_layout.png`` is the routed layout of the flow bench in the clean-clone CI run of commit 40ac2fa on 2026-12-22, the logic with its deskew step (routed layout, read from the flow's DEF through the kit's LEFs by ``flow/draw.py``): the whole block of 101.8 um square on the left and an 8 um square at its centre on the right. The placed cells' frames are light grey, M1 is grey, and the routing layers are M2 blue, M3 red, M4 green, M5 violet, M6 orange and M7 teal.
 
-In the clean-clone CI run of commit 99e4e70 on 2026-12-22 the flow bench ran on 8 cores, from 43 minutes after the start, beside the last benches for its first minutes and alone after, and took 24.5 minutes: synthesis 1.9, floorplan 0.8, placement 4.4, clock tree 0.6, global and detailed routing 15.0 (detailed routing's first pass 3.9) and the final report 1.9. Every figure of the table above came out the same as in the 2-core run.
+The deskew step added about 5,400 cells. In the clean-clone CI run of commit 40ac2fa on 2026-12-22 the flow bench took 18.3 minutes on 8 cores for 25,041 cells (with tap and tie cells) in 3,155 um\ :sup:`2`, with setup slack +20.2 ps at the slow corner and +89.4 ps at the fast one, hold slack +26.7 and +14.1 ps, and no routing violation (extracted routed layout). In the clean-clone CI run of commit 99e4e70 on 2026-12-22 the flow bench ran on 8 cores, from 43 minutes after the start, beside the last benches for its first minutes and alone after, and took 24.5 minutes: synthesis 1.9, floorplan 0.8, placement 4.4, clock tree 0.6, global and detailed routing 15.0 (detailed routing's first pass 3.9) and the final report 1.9. Every figure of the table above came out the same as in the 2-core run.
 
 The fourth planted fault, ``route_iterations_left_at_one``, leaves the bound on detailed routing's iterations at 1 in ``flow/config.mk``; routing then stops after iterations 0 and 1, and the flow ends normally with 246 violations, which the route_violations row catches (the fault check of the clean-clone CI run of 99e4e70, 21.3 minutes on 8 cores; 31.2 minutes on 4 cores beside other runs on 2026-12-22).
 
@@ -1217,11 +1291,11 @@ Every run met its rows at every crossing (dqs_step at most 8 ps, dqs_range at le
 Bench times
 -----------
 
-The clean-clone CI run of commit 4e0ff39 on 2026-12-22, with nothing else on the machine, took 55.1 minutes in all and ended with SIGNOFF PASS: 666 short tests, the spec check in 2566 s (45 of 45) and the fault check in 696 s (4 of 4), so the spec and fault checks took 54.4 minutes, inside the 60 that the plan sets for them, and the whole run inside its 75. Its bench wall times, from the first to the last file of each run folder, were lane 16 to 17 of 70 minutes, write 6 to 7 of 30, delay 7 of 30, wires 6 to 8 of 40, model 5 of 30, offset 4 to 5 of 40, zq 2 to 3 of 30, ibis 2 to 3 of 40, launch 1 of 10, logic 2 of 25 and the flow 14 of 70, every bench under half of its ``minutes``. The table below is from the slower run of 99e4e70.
+The clean-clone CI run of commit 40ac2fa on 2026-12-22, the first with per-bit deskew, with nothing else on the machine, took 76.5 minutes in all and ended with SIGNOFF PASS: 760 short tests, the spec check in 3424 s (51 of 51) and the fault check in 1121 s (4 of 4), inside the 90 minutes that the plan sets for the byte with both modes and the 120 that CI has to land. The table below gives its bench wall times, from the first to the last file of each run folder, and the ngspice CPU seconds that each bench's decks reported. Every bench stayed under half of its ``minutes``; the lane, at 27.1 to 29.0 of 70, came closest, because each lane deck now carries seventeen deskew cells (about 1,050 devices on 2,400) and the lanes' decks cost 2,540 to 2,630 CPU seconds a corner against 2,280 to 2,430 in the run of 99e4e70. The flow took 18.3 minutes on 8 cores (14 in the run of 4e0ff39) for the logic with its deskew step. The run of 4e0ff39, before deskew, took 55.1 minutes (spec check 2566 s, fault check 696 s).
 
 Every bench runs each deck that it reads in its own run folder, and takes no result from another bench, an earlier build or a fault's source copy. Inside one bench run a result can serve twice: the strobe path's measurements serve the delay bench's figures and its characterisation, and the wires bench measures the leg tables once, at ``wire=1``, for both of its characterisations, because they are DC resistances that no wire load moves.
 
-The table gives the wall time of each bench run in the clean-clone CI run of commit 99e4e70 on 2026-12-22, from the first to the last file of its run folder, and the ngspice CPU seconds that its decks reported (20,700 in all). The sign-off ran five bench runs at once on the 8-core machine (``SIGNOFF_JOBS``), in the order of the specification's rows, so the three lanes started together and the flow bench, whose rows come last, 43 minutes after the start. The logic bench runs once, with no corner, as three Icarus simulations side by side, and the flow bench once, on 8 cores. That run's spec check took 3970 s and its fault check 1282 s, the longest run of which was the layout slip's flow (21.3 minutes); the whole CI run took 89 minutes. In the run of 13a7d87 (the same benches, the third attempt at the sign-off's time) the spec check took 3017 s and the fault check 644 s, the whole CI run 62 minutes, and the decks 24,200 CPU seconds, of which the slicer offset searches took 3,900 (about 7,550 in the run of d9b347a, before their decks carried the demultiplexers as loads), the lane decks 5,210 and the write decks 1,170. In the run of d9b347a the spec check took 3349 s and the fault check 779 s (70 minutes in all).
+In the clean-clone CI run of commit 99e4e70 on 2026-12-22 the decks reported 20,700 ngspice CPU seconds in all. The sign-off ran five bench runs at once on the 8-core machine (``SIGNOFF_JOBS``), in the order of the specification's rows, so the three lanes started together and the flow bench, whose rows come last, 43 minutes after the start. The logic bench runs once, with no corner, as three Icarus simulations side by side, and the flow bench once, on 8 cores. That run's spec check took 3970 s and its fault check 1282 s, the longest run of which was the layout slip's flow (21.3 minutes); the whole CI run took 89 minutes. In the run of 13a7d87 (the same benches, the third attempt at the sign-off's time) the spec check took 3017 s and the fault check 644 s, the whole CI run 62 minutes, and the decks 24,200 CPU seconds, of which the slicer offset searches took 3,900 (about 7,550 in the run of d9b347a, before their decks carried the demultiplexers as loads), the lane decks 5,210 and the write decks 1,170. In the run of d9b347a the spec check took 3349 s and the fault check 779 s (70 minutes in all).
 
 The clean-clone CI run of commit 793ba6d, with four bench runs at once and otherwise the same benches, took 4411 s for the spec check and 1008 s for the fault check (93 minutes in all), and its decks reported 29,300 CPU seconds for the same decks, so the machine ran slower in that run and the fifth bench run accounts for only part of the difference. Its figures equal those of d9b347a.
 
@@ -1234,57 +1308,57 @@ The clean-clone CI run of commit 793ba6d, with four bench runs at once and other
      - ff (min / CPU s)
      - minutes
    * - lane
-     - 22.9 / 2,322
-     - 22.3 / 2,281
-     - 23.9 / 2,432
+     - 27.1 / 2,550
+     - 27.2 / 2,544
+     - 29.0 / 2,626
      - 70
    * - write
-     - 11.7 / 650
-     - 11.5 / 688
-     - 8.7 / 550
+     - 6.9 / 376
+     - 6.8 / 396
+     - 6.5 / 388
      - 30
    * - zq
-     - 2.9 / 234
-     - 2.9 / 300
-     - 2.2 / 212
+     - 1.8 / 149
+     - 1.9 / 203
+     - 1.6 / 159
      - 30
    * - offset
-     - 4.6 / 546
-     - 4.8 / 590
-     - 7.1 / 798
+     - 3.1 / 406
+     - 3.6 / 417
+     - 4.5 / 526
      - 40
    * - delay
-     - 9.4 / 635
-     - 10.7 / 693
-     - 9.5 / 643
+     - 6.6 / 662
+     - 6.8 / 651
+     - 7.4 / 648
      - 30
    * - wires
-     - 9.1 / 1,069
-     - 11.8 / 1,214
-     - 12.0 / 1,230
+     - 12.1 / 1,072
+     - 12.2 / 1,138
+     - 12.3 / 1,106
      - 40
    * - model
-     - 8.0 / 594
-     - 8.4 / 652
-     - 8.1 / 620
+     - 6.7 / 532
+     - 6.6 / 559
+     - 5.1 / 542
      - 30
    * - launch
-     - 2.1 / 160
-     - 2.3 / 160
-     - 2.8 / 175
+     - 0.8 / 72
+     - 0.8 / 73
+     - 1.0 / 78
      - 10
    * - ibis
-     - 3.2 / 268
-     - 3.8 / 428
-     - 3.1 / 275
+     - 1.5 / 148
+     - 2.1 / 242
+     - 1.7 / 148
      - 40
    * - logic
-     - 3.4 / —
+     - 1.6 / —
      - —
      - —
      - 25
    * - flow
-     - 24.5 / —
+     - 18.3 / —
      - —
      - —
      - 70
@@ -1333,7 +1407,7 @@ Limitations
 - The lane, model and wires benches characterise the byte's sixteen slicer offsets at their corner (seeds 1 to 16), which adds about two minutes to each characterisation at ss (105 s for one search alone at ss on 2026-12-21).
 - One run of the logic's flow takes about an hour on 2 cores, against the 20 minutes that a run may take (``flow_time``): detailed routing's two full passes alone take about 35 minutes at the logic's 18,445 cells besides the tap cells. The sign-off runs the flow on 8 cores.
 - The IBIS drive models carry no separate tables for the high-impedance state; each table holds the whole driver's current, the off legs' leakage included.
-- A full CI run takes longer than the specification's aim of 30 minutes: 55.1 minutes in the clean-clone CI run of 4e0ff39 on 2026-12-22, and 89 minutes with the flow bench and the layout slip (the clean-clone CI run of 99e4e70 on 2026-12-22, spec check 66.2 and fault check 21.4 minutes), against the 75 that the plan's budget sets for it. The run of 4e0ff39, with nothing else on the machine, met both budgets (the spec and fault checks 54.4 minutes against 60, the whole run 55.1 against 75); the machines of this kind differ by about 1.6 in speed, and the run of 99e4e70 was on a slower one.
-- In the clean-clone CI run of 99e4e70 every bench took under half of its ``minutes``; the flow, at 24.5 of its 70, and the lane, at 23.9 of 70 at ff, came closest.
+- A full CI run takes longer than the specification's aim of 30 minutes: 76.5 minutes in the clean-clone CI run of 40ac2fa on 2026-12-22 with per-bit deskew (55.1 in that of 4e0ff39 before it), against the 90 minutes that the plan sets for the byte with its modes. Machines of this kind differ by about 1.6 in speed: a clean-clone run of d096e67 on another machine with nothing else on it took 55.4 minutes, where the same design took 89 minutes (99e4e70) on a slower one.
+- In the clean-clone CI run of 40ac2fa every bench took under half of its ``minutes``; the lane, at 29.0 of its 70 at ff, came closest.
 - The load slices' DQ inputs in the lane swing from 0 to VDDQ rather than to the POD low level, which overstates their kick on VrefDQ.
 - Each run simulates the bits it counts, so a count of errors proves no error rate; the error rate at 1e-12 is the model's.

@@ -175,7 +175,7 @@ def code_map(params, codes, vref_codes=range(VREF_CODES), dqs_codes=range(DQS_CO
     if words < 1:
         raise ValueError("a read holds at least one word")
 
-    byte = Fanout(params, seed=seed)
+    byte = Fanout(params, seed=seed, skews_ps=codes.get("skews_ps"))
     levels = VrefLevels(byte.slicers, vref_codes)
     shape = (vref_codes.size, dqs_codes.size)
     errors = np.zeros(shape, dtype=int)
@@ -193,6 +193,7 @@ def code_map(params, codes, vref_codes=range(VREF_CODES), dqs_codes=range(DQS_CO
         missing[:, column] = result.missing
     return {
         "vref_codes": vref_codes, "dqs_codes": dqs_codes, "words": words, "seed": seed, "corner": corner,
+        "skews": "bench" if codes.get("skews_ps") is not None else "seeded",
         "errors": errors, "extra": extra, "missing": missing,
         "pass": (errors == 0) & (extra == 0) & (missing == 0),
         "rotated": rotated & (errors > 0) & (extra == 0) & (missing == 0),
@@ -219,7 +220,7 @@ class SweepTest:
 
     def __init__(self, params, codes, seed=7):
         self.codes = check_codes(codes)
-        self.byte = analog.Byte(params, seed=seed)
+        self.byte = analog.Byte(params, seed=seed, skews_ps=codes.get("skews_ps"))
         self.results = {}
 
     def __call__(self, vref_code, dqs_code):
@@ -327,6 +328,14 @@ def sweeps(test, reset_vref=RESET_VREF):
 
 # figure
 
+def skew_label(grid):
+    # the training's own skews when its codes file names them; the deskew
+    # codes stay at 32, as the sweeps before the deskew step see them
+    if grid.get("skews") == "bench":
+        return "bench skews, deskew 32"
+    return f"skew seed {grid['seed']}"
+
+
 def plot(path, params, codes, grid, steps=None, run=None):
     """Pass and fail over VrefDQ (y) and DQS code (x), the sweeps and the trained point. Small PNG."""
     from matplotlib.colors import ListedColormap
@@ -372,8 +381,8 @@ def plot(path, params, codes, grid, steps=None, run=None):
     axes.set_ylabel("VrefDQ code")
     words = grid["words"]
     title = f"{corner}: read path pass map, model, run {run or corner}"
-    axes.set_title(f"{title}\n{words}-word isolated reads at the trained gate, ZQ pull-up {trained['pu_code']}, "
-                   f"skew seed {grid['seed']}; sweeps of {SWEEP_WORDS} words", fontsize=8)
+    axes.set_title(f"{title}\n{words}-word reads at the trained gate, ZQ pull-up {trained['pu_code']}, "
+                   f"{skew_label(grid)}; sweeps of {SWEEP_WORDS} words", fontsize=8)
     axes.legend(fontsize=6, loc="upper right", framealpha=0.8, title="hollow: the logic's test failed",
                 title_fontsize=6)
     axes.tick_params(labelsize=7)
@@ -406,6 +415,7 @@ def main(argv=None):
     parser.add_argument("--out", type=Path, required=True, help="PNG to write")
     parser.add_argument("--words", type=int, default=1, help="BL16 words in each read of the map")
     parser.add_argument("--seed", type=int, default=7, help="seed of the bit skews and the strobe leaves' clock spread")
+    parser.add_argument("--run", help="the run that made the files, for the title")
     args = parser.parse_args(argv)
 
     params = _load(args.params, "params")
@@ -415,7 +425,7 @@ def main(argv=None):
     grid = code_map(params, codes, words=args.words, seed=args.seed)
     spicerun.progress(f"trace: map done in {time.time() - started:.1f} s, replaying the sweeps")
     steps = sweeps(SweepTest(params, codes, args.seed))
-    run = f"{args.params.name} + {args.codes.name}"
+    run = args.run or f"{args.params.name} + {args.codes.name}"
     plot(args.out, params, codes, grid, steps, run)
 
     trained = check_codes(codes)

@@ -24,39 +24,43 @@ Every analog block is hand-written SPICE on the PDK's BSIM-CMG devices. It is a 
 
 IBIS views of the driver and the read ODT, written from the same transistors for every ZQ code and for the calibrated codes of each corner, are in `ibis/`, and the ibis bench holds them to the transistors. The leaf cells are in `spice/`, one block a file. `spice/dq_slice.sp` and `spice/strobe_path.sp` wire them into a slice and the byte's strobe path. `doc/datasheet.rst` gives the pins, codes, registers, training sequence and every figure.
 
+## Per-bit deskew
+
+Every slicer clock passes its own deskew cell (`spice/deskew.sp`), a 6-bit switched-load delay of at most 4 ps a step and at least 0.5 UI of range at every corner. After the bit slip the logic sweeps the common delay line, records each of the sixteen slicers' windows, and sets each slicer's code from its window centre less the byte's sampling point, so each slicer keeps its own window in place of the middle of the byte's overlap. The bench's DRAM gives the eight bits fixed DQ-to-DQS skews of up to 0.2 UI either way (the project's own figures), and the model, the logic bench and the transistor lane all run with them. The datasheet's Per-bit deskew section gives the cell, the training step and the figures.
+
 ## Quick start
 
 The project needs ngspice, Icarus Verilog 13, Python 3 with the packages of `requirements.txt` (`make deps` installs them), the ASAP7 kit under `$PDK_ROOT`, and the `signoff` command, which is installed on the machine and is the project's sign-off.
 
 ```
 make test      # the short tests of measurements, model, logic helpers and block benches: about 2 minutes on 8 cores
-make lane      # the read lane at tt: blocks, training on the model, then the transistor lane: about 21 minutes
+make lane      # the read lane at tt: blocks, training on the model, then the transistor lane: about 24 minutes
 ```
 
-`make lane` prints every figure of the lane to the terminal, and leaves the deck, the logs and `spec/table.md` with the figures against their limits in `build/signoff/nisdq.sim.lane/`. `CORNER=ss make lane` runs another corner. `make write`, `make model` and `make logic` run the other benches the same way, each into its own `build/signoff/nisdq.sim.NAME/`. The times are wall times on the 8-core machine with a few other runs beside them, from `signoff sim signoff/nisdq.toml lane --corner ss` (21.3 minutes; the lane costs about the same at tt and ss) and `make test` (`pytest -n auto`) on 2026-12-21; each bench's time in the sign-off, where four bench runs share the machine, is in the datasheet.
+`make lane` prints every figure of the lane to the terminal, and leaves the deck, the logs and `spec/table.md` with the figures against their limits in `build/signoff/nisdq.sim.lane/`. `CORNER=ss make lane` runs another corner. `make write`, `make model` and `make logic` run the other benches the same way, each into its own `build/signoff/nisdq.sim.NAME/`. The times are wall times on the 8-core machine with a few other runs beside them, from `signoff sim signoff/nisdq.toml lane` with the deskew cells (24.0 minutes at tt and 21.9 at ss on 2026-12-22, beside other runs) and `make test` (`pytest -n auto`) on 2026-12-21; each bench's time in the sign-off, where four bench runs share the machine, is in the datasheet.
 
-`make check` runs the short tests, prints `signoff/pending` and runs the whole sign-off (every bench at tt, ss and ff); it took 89 minutes in the clean-clone CI run of commit 99e4e70 on 2026-12-22 (spec check 66.2, fault check 21.4), which ended with SIGNOFF PASS. Its report is `build/signoff/nisdq/report.json`, with each bench's logs beside it. Only a last line of SIGNOFF PASS is signed off. The release run (`signoff run signoff/nisdq.toml --release`) of commit b38d6de on 2026-12-22, the design of the specification before per-bit deskew, ended with SIGNOFF PASS. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`. `make plots` redraws the channel loss, the bathtub at ss and the training map in `doc/` (about 6 minutes), and each lane run writes its `read_eye.png` into its run folder, and `make gate-sweep` runs the gate over 500 ps of channel delay at ss (about 25 minutes). `make ibis` rewrites the IBIS tables from transistor runs at tt, ss and ff (about 40 minutes), `make flow` runs the logic through the stock flow on 8 cores and draws `doc/logic_layout.png` (about 25 minutes), and `make launch-window` sweeps the launch of tx_data and gate_open to failure at both ends at ss, tt and ff (about 20 minutes). CI runs `.ci/run`, which installs what the project uses and calls `make check`.
+`make check` runs the short tests, prints `signoff/pending` and runs the whole sign-off (every bench at tt, ss and ff); it took 76.5 minutes in the clean-clone CI run of commit 40ac2fa on 2026-12-22 (spec check 57.1, fault check 18.7), which ended with SIGNOFF PASS. Its report is `build/signoff/nisdq/report.json`, with each bench's logs beside it. Only a last line of SIGNOFF PASS is signed off. The release run (`signoff run signoff/nisdq.toml --release`) of commit b38d6de on 2026-12-22, the design of the specification before per-bit deskew, ended with SIGNOFF PASS. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`. `make plots` redraws the channel loss, the bathtub at ss and the training map in `doc/` (about 6 minutes), and each lane run writes its `read_eye.png` into its run folder, and `make gate-sweep` runs the gate over 500 ps of channel delay at ss (about 25 minutes). `make ibis` rewrites the IBIS tables from transistor runs at tt, ss and ff (about 40 minutes), `make flow` runs the logic through the stock flow on 8 cores and draws `doc/logic_layout.png` (about 25 minutes), and `make launch-window` sweeps the launch of tx_data and gate_open to failure at both ends at ss, tt and ff (about 20 minutes). CI runs `.ci/run`, which installs what the project uses and calls `make check`.
 
 ## Results
 
-Every figure below comes from the clean-clone CI run of commit 99e4e70 on 2026-12-22 (`make check`: the sign-off with every bench at tt, ss and ff, and the flow bench once); the runs of 793ba6d, d9b347a, 13a7d87 and c62bb9d gave the same figures except the slicer offsets. "Extracted routed layout" means the flow's own timing of the routed logic with the parasitics it extracted. "Transistors" means schematic transistors of the whole lane or block at that corner; "model" means the statistical model on block parameters that the same bench measured on transistors at that corner; "logic" means the cocotb bench of the SystemVerilog on the model. The lane and write benches run on the codes that the logic trained on the model of their corner, with the ZQ comparator's worst measured seed of each sign. Each run simulates the bits it counts, so a count of errors proves no error rate.
+Every figure below comes from the clean-clone CI run of commit 40ac2fa on 2026-12-22 (`make check`: the sign-off with every bench at tt, ss and ff, and the flow bench once), the first with per-bit deskew. The lane, write and model benches run with the bench's per-bit skews and the trained deskew codes. "Extracted routed layout" means the flow's own timing of the routed logic with the parasitics it extracted. "Transistors" means schematic transistors of the whole lane or block at that corner; "model" means the statistical model on block parameters that the same bench measured on transistors at that corner; "logic" means the cocotb bench of the SystemVerilog on the model. The lane and write benches run on the codes that the logic trained on the model of their corner, with the ZQ comparator's worst measured seed of each sign. Each run simulates the bits it counts, so a count of errors proves no error rate.
 
 | Row | tt | ss | ff | Limit | From |
 |---|---|---|---|---|---|
 | prbs_read: PRBS7 read, errors / bits | 0 / 128 | 0 / 128 | 0 / 128 | 0 errors, at least 127 bits | transistors |
 | prbs_write: PRBS7 written, errors / bits | 0 / 135 | 0 / 134 | 0 / 135 | 0 errors, at least 127 bits | transistors |
-| eye_height: read eye height at the slicer input (mV) | 256.0 | 242.8 | 271.4 | at least 120 | transistors |
-| eye_width: read eye width at the slicer input (UI) | 0.891 | 0.899 | 0.888 | at least 0.55 | transistors |
-| read_energy: read energy per bit (pJ) | 0.489 | 0.439 | 0.537 | at most 1.0, at tt | transistors |
+| eye_height: read eye height at the slicer input (mV) | 256.1 | 242.7 | 271.5 | at least 120 | transistors |
+| eye_width: read eye width at the slicer input (UI) | 0.874 | 0.883 | 0.871 | at least 0.55 | transistors |
+| read_energy: read energy per bit (pJ) | 0.500 | 0.450 | 0.550 | at most 1.0, at tt | transistors |
 | dqs_step: largest DQS delay step, both edges (ps) | 3.57 | 5.92 | 2.73 | at most 8 | transistors |
 | dqs_range: DQS delay range, both edges (UI) | 3.24 | 5.00 | 2.19 | at least 1.25 | transistors |
-| training_time: training on the model (us) | 7.87 | 7.47 | 8.57 | at most 20 | logic on the model |
-| timing_margin: timing margin at 1e-12 (ps) | 55.5 | 50.0 | 56.8 | at least 0 | model |
-| model_agreement: model eye height against the transistors' (%) | 0.32 | 0.79 | 0.20 | at most 20 | model and transistors |
+| training_time: training on the model (us) | 9.66 | 8.69 | 10.67 | at most 20 | logic on the model |
+| timing_margin: timing margin at 1e-12, seeded skews of at most 8 ps (ps) | 56.4 | 49.1 | 58.5 | at least 0 | model |
+| model_agreement: model eye height against the transistors' (%) | 0.31 | 0.86 | 0.24 | at most 20 | model and transistors |
 | short_zq (stretch): short ZQ after a 50 °C step (ns) | 54 | 54 | 42 | at most 200 | model |
 | last_nibble: errors in the postamble-captured nibble | 0 | 0 | 0 | 0 | transistors |
-| nibble_setup / nibble_hold: rx_data around rx_clk (ps) | 96.1 / 154.4 | 87.4 / 167.7 | 100.6 / 147.3 | at least 15 | transistors |
-| demux_setup / demux_hold: demultiplexer latch margin (ps) | 101.8 / 122.0 | 89.8 / 115.3 | 107.7 / 125.7 | at least 20 | transistors |
+| nibble_setup / nibble_hold: rx_data around rx_clk (ps) | 65.5 / 154.0 | 56.9 / 167.5 | 72.0 / 146.9 | at least 15 | transistors |
+| demux_setup / demux_hold: demultiplexer latch margin (ps) | 73.6 / 151.4 | 64.3 / 146.9 | 79.4 / 154.1 | at least 20 | transistors |
 | delay_table: taps and fine steps against the full sweep (ps) | 0.26 | 0.42 | 0.23 | at most 2 | transistors |
 | gate_burst: bad bursts through the trained gate | 0 | 0 | 0 | 0 | transistors |
 | gate_launch: strobe edges moved, gate_open at 270 and 720 ps | 0 | 0 | 0 | 0 | transistors |
@@ -69,18 +73,22 @@ Every figure below comes from the clean-clone CI run of commit 99e4e70 on 2026-1
 | slicer_offset: worst slicer offset over 100 seeds (mV) | 19.30 | 19.18 | 19.81 | at most 25 | transistors |
 | dqs_step_wires: largest DQS delay step at wire=2, both edges (ps) | 3.74 | 7.70 | 2.68 | at most 8 | transistors |
 | dqs_range_wires: DQS delay range at wire=2, both edges (UI) | 3.52 | 5.47 | 2.36 | at least 1.25 | transistors |
-| ibis_tables / ibis_models: IBIS tables against re-simulated transistors (%), models compared | 0.0047 / 20 | 0.0047 / 22 | 0.0044 / 20 | at most 0.5 / at least 20 | transistors |
-| ibis_agreement (stretch): IBIS-driven write eye height against the transistors' (%), clean-clone CI run of 4e0ff39 | 0.12 | 0.05 | 1.74 | at most 10 | model on the IBIS tables, and transistors |
-| margin_move_wires (stretch): timing margin, wire=2 less wire=1 (ps) | -0.20 | -5.53 | +0.48 | none | model |
+| ibis_tables / ibis_models: IBIS tables against re-simulated transistors (%), models compared | 0.00475 / 20 | 0.004729 / 22 | 0.004432 / 20 | at most 0.5 / at least 20 | transistors |
+| ibis_agreement (stretch): IBIS-driven write eye height against the transistors' (%) | 0.12 | 0.05 | 1.74 | at most 10 | model on the IBIS tables, and transistors |
+| margin_move_wires (stretch): timing margin, wire=2 less wire=1 (ps) | -1.02 | -5.79 | +0.11 | none | model |
 | height_move_wires (stretch): eye height, wire=2 less wire=1 (mV) | +1.03 | +0.47 | +1.24 | none | model |
 | logic_bench: failed cases | 0 (tt, ss and ff models in one run) | | | 0 | logic |
-| logic_cases: cases run | 14 (tt, ss and ff models in one run) | | | at least 4 | logic |
+| logic_cases: cases run | 20 (tt, ss and ff models in one run) | | | at least 4 | logic |
 | logic_reset: unknown outputs after reset | 0 (tt, ss and ff models in one run) | | | 0 | logic |
-| setup_slack: the logic's worst setup slack over its slow and fast corners (ps) | +23.1 (slow corner) | | | at least 0 | extracted routed layout |
-| hold_slack: the logic's worst hold slack over its slow and fast corners (ps) | +12.0 (fast corner) | | | at least 0 | extracted routed layout |
+| setup_slack: the logic's worst setup slack over its slow and fast corners (ps) | +20.2 (slow corner) | | | at least 0 | extracted routed layout |
+| hold_slack: the logic's worst hold slack over its slow and fast corners (ps) | +14.1 (fast corner) | | | at least 0 | extracted routed layout |
 | route_violations: detailed routing violations | 0 | | | 0 | routed layout |
+| deskew_step / deskew_step_wires: largest deskew step, both edges, wire=1 and 2 (ps) | 2.17 / 2.16 | 3.35 / 3.41 | 1.61 / 1.56 | at most 4 | transistors |
+| deskew_range / deskew_range_wires: deskew range, the smaller edge, wire=1 and 2 (UI) | 0.798 / 0.806 | 1.210 / 1.223 | 0.554 / 0.559 | at least 0.5 | transistors |
+| deskew_rise_fall: rise and fall deskew cells at one code (ps) | 0.05 | 0.39 | 0.03 | at most 2 | transistors |
+| deskew_margin: timing margin at 1e-12, bench skews of 0.2 UI and trained deskew codes (ps) | 68.4 | 65.5 | 70.3 | at least 56 | model |
 
-The codes that the logic found, the sampling margins of each slicer group, the energy split, the strobe path's figures and the times of every bench are in `doc/datasheet.rst`. The read eye below is the lane at tt (`python3 bench/lane.py lane --corner tt`, 2026-12-20, transistors), joined from its three decks, and the bathtub is the model bench at ss of the clean-clone CI run of commit deca184; both were drawn before the slicer's pairs were widened and its offsets measured.
+The codes that the logic found, the sampling margins of each slicer group, the energy split, the strobe path's figures and the times of every bench are in `doc/datasheet.rst`. The read eye below is the lane at tt (transistors, joined from its two decks) and the bathtub the model bench at ss, both from the clean-clone CI run of commit 40ac2fa on 2026-12-22, with the bench's per-bit skews and the trained deskew codes.
 
 ![read eye at tt](doc/read_eye.png)
 
@@ -88,7 +96,7 @@ The codes that the logic found, the sampling margins of each slicer group, the e
 
 The write bench also rebuilds its write eye from the calibrated IBIS tables (`model/write_eye.py`) and prints its height against the transistors' for the stretch row ibis_agreement: 0.12, 0.05 and 1.74 % at tt, ss and ff in the clean-clone CI run of commit 4e0ff39 on 2026-12-22 (model on the tables, and transistors).
 
-Open rows and parts are listed in `signoff/pending`: one flow run takes about an hour on 2 cores against its 20 minutes. The clean-clone CI run of commit 4e0ff39 on 2026-12-22 took 55.1 minutes with nothing else on the machine (spec check 42.8, fault check 11.6) and ended with SIGNOFF PASS. The flow bench (the logic through the kit's stock OpenROAD flow, on 8 cores in the sign-off) and all four planted faults are in the sign-off.
+Open rows and parts are listed in `signoff/pending`: one flow run takes about an hour on 2 cores against its 20 minutes. The clean-clone CI run of commit 40ac2fa on 2026-12-22 took 76.5 minutes with nothing else on the machine and ended with SIGNOFF PASS. The demultiplexer and nibble margins with the sampling moved a quarter UI from the deskew mid code are not measured yet. The flow bench (the logic through the kit's stock OpenROAD flow, on 8 cores in the sign-off) and all four planted faults are in the sign-off.
 
 ## Layout of the repository
 
