@@ -13,7 +13,7 @@ import klayout.db as db
 import klayout.lay as lay
 import numpy as np
 
-SIZE = 700
+SIZE = 560
 GAP = 12
 ZOOM_UM = 8.0
 
