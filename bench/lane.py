@@ -25,6 +25,7 @@ import analog  # noqa: E402
 import calibration  # noqa: E402
 import channel  # noqa: E402
 import corner  # noqa: E402
+import deskew  # noqa: E402
 import dram  # noqa: E402
 import edges  # noqa: E402
 import eye  # noqa: E402
@@ -68,9 +69,7 @@ PROBES = ["dq", "vref7", "dqs_t", "dqs_c", "rx_clk", "rx0", "rx1", "rx2", "rx3",
           "xslice.bit_rise", "xslice.bit_fall", "ph_rise", "ph_fall"]
 PROBES += [f"ck_r{index}" for index in range(SLICES)] + [f"ck_f{index}" for index in range(SLICES)]
 METERED = ["vdd_slice", "vddq_dq", "vdd_strobe", "vddq_dqs", "vddq_vref", "vdd_clock", "vdd_deskew"]
-DESKEW_BITS = 6
-DESKEW_CODES = 2 ** DESKEW_BITS
-DESKEW_MID = 32
+DESKEW_BITS, DESKEW_CODES, DESKEW_MID = deskew.BITS, deskew.CODES, deskew.MID_CODE
 GROUPS = ("rise", "fall")
 
 
@@ -667,8 +666,8 @@ def read_energy(energy, slices=SLICES):
     """
     own = energy["vdd_slice"] + energy["vddq_dq"]
     shared = (energy["vdd_strobe"] + energy["vddq_dqs"] + energy["vddq_vref"] + energy["vdd_clock"]) / slices
-    deskew = energy["vdd_deskew"] / slices
-    return {"own": own, "shared": shared, "deskew": deskew, "total": own + shared + deskew}
+    cells = energy["vdd_deskew"] / slices
+    return {"own": own, "shared": shared, "deskew": cells, "total": own + shared + cells}
 
 
 def slip_errors(early, late, data, slip):

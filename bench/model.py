@@ -6,7 +6,6 @@ Under signoff the corner comes from the environment; elsewhere give
 """
 
 import argparse
-import importlib.util
 import json
 import math
 import sys
@@ -25,29 +24,16 @@ import spicerun  # noqa: E402
 import zq  # noqa: E402
 
 CORE_NS = 2.0
-LOGIC_BENCH = ROOT / "tb" / "run.py"
 
 
-def deskew_trained():
-    """Whether the logic has a deskew step, from the logic bench's case list.
-
-    Once it has one, every training must give its deskew codes, so that a
-    training that lost them fails here in place of a margin at mid code.
-    """
-    spec = importlib.util.spec_from_file_location("logic_bench", LOGIC_BENCH)
-    logic = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(logic)
-    return any("deskew" in case for case in logic.CASES)
-
-
-def deskew_figures(params, runs, models, needed):
+def deskew_figures(params, runs, models):
     """Margins with the bench's bit skews: at every deskew code's mid code, and at the trained codes.
 
     MODELS holds (odt, eye) of each run. The deskew margin takes each
     slicer's sampling instant from the bit-level byte at the trained DQS
     code, as the training saw it, so that the tree skew and the duty error
-    that the codes took out are in place. Without deskew codes in every run
-    it is left out, which NEEDED turns into an error.
+    that the codes took out are in place. Every training runs the deskew
+    step, so a run without deskew codes fails.
     """
     skews = list(dram.BIT_SKEWS_PS)
     out = {}
@@ -61,28 +47,19 @@ def deskew_figures(params, runs, models, needed):
                                     offsets_mv=offsets, skews_ps=skews)
         mid.append(plain["margin_ps"])
         if "deskew_codes" not in codes:
-            continue
+            raise ValueError(f"the training of sign {sign} gave no deskew codes")
         if "skews_ps" in codes and list(codes["skews_ps"]) != skews:
             raise ValueError(f"deskew codes trained with bit skews {codes['skews_ps']}, not the bench's {skews}")
         margin = eye.deskew_margin(params, odt, codes["vref_code"], codes["dqs_code"], codes["deskew_codes"],
                                    model=model, offsets_mv=offsets, skews_ps=skews,
                                    sample_ps=byte.sampling_ps(codes["dqs_code"]))
         deskewed.append((margin["margin_ps"], sign, margin))
-        common = eye.deskew_margin(params, odt, codes["vref_code"], codes["dqs_code"], codes["deskew_codes"],
-                                   model=model, offsets_mv=offsets, skews_ps=skews)
         spicerun.progress(f"model: offset {sign * corner.ZQ_OFFSET_LSB:+g} LSB, deskew margin "
-                          f"{margin['margin_ps']:.2f} ps ({common['margin_ps']:.2f} ps with every slicer "
-                          "moved from the windows' overlap)")
+                          f"{margin['margin_ps']:.2f} ps")
     if not all(math.isfinite(value) for value in mid):
         raise ValueError(f"mid-code margins {mid} are not all numbers")
     out["margin_mid_code_ps"] = min(mid)
 
-    if len(deskewed) != len(runs):
-        if needed:
-            lacking = [sign for sign, codes in runs.items() if "deskew_codes" not in codes]
-            raise ValueError(f"the logic has a deskew step, but the training of sign {lacking} gave no deskew codes")
-        spicerun.progress("model: the training gave no deskew codes, so no deskew margin")
-        return out
     if not all(math.isfinite(entry[0]) for entry in deskewed):
         raise ValueError(f"deskew margins {[entry[0] for entry in deskewed]} are not all numbers")
     least, sign, margin = min(deskewed, key=lambda entry: entry[0])
@@ -92,7 +69,7 @@ def deskew_figures(params, runs, models, needed):
     return out
 
 
-def figures(params, runs, folder, deskew_needed=False):
+def figures(params, runs, folder):
     """Model figures for the codes of every training run; each row takes its worst."""
     out = {"training_us": max(codes["training_cycles"] for codes in runs.values()) * CORE_NS / 1e3}
     margins = []
@@ -123,7 +100,7 @@ def figures(params, runs, folder, deskew_needed=False):
                       f"bit {margin['worst']['bit']} {margin['worst']['group']}")
     for name, value in margin["assumed"].items():
         spicerun.progress(f"model assumes {name}: {value}")
-    out.update(deskew_figures(params, runs, models, deskew_needed))
+    out.update(deskew_figures(params, runs, models))
     title = f"read bathtub at {params['corner']}, model estimate at trained codes"
     eye.bathtub_plot(Path(folder) / f"bathtub_{params['corner']}.png", result, title)
     return out
@@ -133,7 +110,6 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     _, ctx = spicerun.bench_context(parser, argv, corner.CELLS)
 
-    needed = deskew_trained()
     params = corner.characterise(ctx)
     path = corner.save(params, Path(ctx.folder) / "params.json")
     chosen, runs = corner.train_both_signs(path, ctx.folder)
@@ -144,7 +120,7 @@ def main(argv=None):
         print(f"{label}_status_flags = {len(codes['status'])}")
         if "deskew_codes" in codes:
             spicerun.progress(f"model: {label} deskew codes {codes['deskew_codes']}")
-    for name, value in figures(params, runs, ctx.folder, needed).items():
+    for name, value in figures(params, runs, ctx.folder).items():
         print(f"{name} = {value:.6g}")
     (Path(ctx.folder) / "codes.json").write_text(json.dumps(chosen, indent=1) + "\n")
     return 0

@@ -52,8 +52,11 @@ def fake_model(monkeypatch, tmp_path):
 
 
 def runs(first, second):
-    return {+1: {"training_cycles": first[0], "dqs_code": first[1], "pu_code": 12, "vref_code": 33},
-            -1: {"training_cycles": second[0], "dqs_code": second[1], "pu_code": 12, "vref_code": 33}}
+    mid = [32] * 16
+    return {+1: {"training_cycles": first[0], "dqs_code": first[1], "pu_code": 12, "vref_code": 33,
+                 "deskew_codes": mid},
+            -1: {"training_cycles": second[0], "dqs_code": second[1], "pu_code": 12, "vref_code": 33,
+                 "deskew_codes": mid}}
 
 
 @pytest.mark.parametrize("order", [0, 1])
@@ -106,41 +109,26 @@ def test_deskew_margin_takes_the_worst_run_in_either_order(fake_model, tmp_path,
     both = with_deskew(first, second)
     if order:
         both = {+1: both[-1], -1: both[+1]}
-    out = bench.figures({"corner": "tt"}, both, tmp_path, deskew_needed=True)
+    out = bench.figures({"corner": "tt"}, both, tmp_path)
     assert out["deskew_margin_ps"] == 65.0
     assert out["deskew_margin_bit"] == 6
     assert out["margin_mid_code_ps"] == 10.0
     assert out["margin_ps"] == 40.0
 
 
-def test_missing_deskew_codes_fail_once_the_logic_has_the_step(fake_model, tmp_path):
+def test_missing_deskew_codes_fail(fake_model, tmp_path):
     fake_model.update({20: 40.0, 21: 55.0})
     both = with_deskew([30, 3] + [32] * 14, [10, 6] + [32] * 14)
     del both[-1]["deskew_codes"]
     with pytest.raises(ValueError):
-        bench.figures({"corner": "tt"}, both, tmp_path, deskew_needed=True)
-    out = bench.figures({"corner": "tt"}, both, tmp_path, deskew_needed=False)
-    assert "deskew_margin_ps" not in out
-    assert out["margin_mid_code_ps"] == 10.0
-
-
-def test_deskew_step_is_read_from_the_logic_bench(tmp_path, monkeypatch):
-    script = tmp_path / "run.py"
-    script.write_text('CASES = ["train_tt", "deskew_small_skew"]\n')
-    monkeypatch.setattr(bench, "LOGIC_BENCH", script)
-    assert bench.deskew_trained()
-    script.write_text('CASES = ["train_tt"]\n')
-    assert not bench.deskew_trained()
-    script.write_text("CASES = [\n")
-    with pytest.raises(SyntaxError):
-        bench.deskew_trained()
+        bench.figures({"corner": "tt"}, both, tmp_path)
 
 
 def test_codes_trained_on_other_skews_fail(fake_model, tmp_path):
     fake_model.update({20: 40.0, 21: 55.0})
     both = with_deskew([30, 3] + [32] * 14, [10, 6] + [32] * 14)
     both[+1]["skews_ps"] = list(bench.dram.BIT_SKEWS_PS)
-    assert bench.figures({"corner": "tt"}, both, tmp_path, deskew_needed=True)["deskew_margin_ps"] == 65.0
+    assert bench.figures({"corner": "tt"}, both, tmp_path)["deskew_margin_ps"] == 65.0
     both[-1]["skews_ps"] = [0.0] * 8
     with pytest.raises(ValueError):
-        bench.figures({"corner": "tt"}, both, tmp_path, deskew_needed=True)
+        bench.figures({"corner": "tt"}, both, tmp_path)
