@@ -54,6 +54,8 @@ CAPTURE_SETUP = 15e-12
 CAPTURE_HOLD = 15e-12
 READ_WORDS = 8  # 128 bits: the PRBS7 period and one more, as eight seamless BL16 reads
 LANE_DECKS = 2
+MOVE_UI = 0.25  # the deskew move either way from the mid code that the demultiplexer and rx_clk must take
+MOVED_WORDS = 2  # two seamless BL16 reads in each deck with the far slice's sampling moved
 HISTORY = 24  # bits of the burst a lane deck carries ahead of its own
 FUTURE = 4  # bits a lane deck carries after its own
 LAG = 2  # UI from a bit at the slicer input to the demultiplexer and rx_clk edges that take it
@@ -171,6 +173,45 @@ def deskew_codes(codes):
         if isinstance(value, bool) or not isinstance(value, int) or not 0 <= value < DESKEW_CODES:
             raise ValueError(f"deskew code {value!r} is not a whole number in 0..{DESKEW_CODES - 1}")
     return {group: [int(value) for value in values[index::2]] for index, group in enumerate(GROUPS)}
+
+
+def moved_code(table, direction, move=MOVE_UI * UI):
+    """The deskew code nearest the mid code that moves its cell's delay by at least MOVE (s) from the mid code's.
+
+    TABLE holds the cell's delay (ps) at every code, DIRECTION is +1 for a
+    later sampling and -1 for an earlier one.
+    """
+    table = np.asarray(table, dtype=float)
+    if table.shape != (DESKEW_CODES,) or not np.all(np.isfinite(table)):
+        raise ValueError(f"a deskew table holds {DESKEW_CODES} finite delays")
+    if direction not in (1, -1) or isinstance(direction, bool):
+        raise ValueError(f"direction must be +1 or -1, not {direction!r}")
+    moves = (table - table[DESKEW_MID]) * direction
+    reach = np.nonzero(moves >= move * 1e12)[0]
+    if reach.size == 0:
+        raise ValueError(f"the deskew table moves at most {moves.max():.2f} ps "
+                         f"{'later' if direction > 0 else 'earlier'} than its mid code, "
+                         f"short of {move * 1e12:.2f} ps")
+    return int(reach[np.argmin(np.abs(reach - DESKEW_MID))])
+
+
+def moved_cells(tables, trained, direction, move=MOVE_UI * UI):
+    """The far slice's two cells moved by MOVE from the mid code, and the DQ skew (s) that keeps each slicer's eye.
+
+    TABLES holds the rise and fall cells' delay tables (ps), TRAINED the
+    far slice's trained code of each. DQ moves by the mean of the two
+    cells' moves from their trained codes, so each slicer samples its bit
+    where it did at the trained codes, give or take half the difference of
+    the two cells. Returns ({group: code}, {group: move from the mid code in s}, DQ skew in s).
+    """
+    cells, moves, follow = {}, {}, []
+    for group in GROUPS:
+        table = np.asarray(tables[f"{group}_ps"], dtype=float)
+        code = moved_code(table, direction, move)
+        cells[group] = code
+        moves[group] = (table[code] - table[DESKEW_MID]) * 1e-12
+        follow.append((table[code] - table[trained[group]]) * 1e-12)
+    return cells, moves, bit_skew(dram.LANE_BIT) + float(np.mean(follow))
 
 
 def read_command(rises, earliest=T_LANE, latency=dram.READ_LATENCY * 1e-12):
@@ -343,28 +384,55 @@ def read_lane(ctx, folder, words=READ_WORDS):
     streams.update({f"load{index}": measure.prbs7(count, seed) for index, seed in enumerate(LOAD_SEEDS)})
     ranges = split_words(words, LANE_DECKS, HISTORY, FUTURE)
     middle = count // 2
-    plans = []
-    for index, (first, own, own_end, end) in enumerate(ranges):
+    far_cells = {group: cells[group][dram.LANE_BIT] for group in GROUPS}
+
+    def plan_of(bounds, first_deck, last_deck, skew, far):
+        first, own, own_end, end = bounds
         burst = Burst(t_lane, streams["dq"][first:end])
         gate = gate_positions(codes, rises, command, (end - first) // dram.WORD_BITS, gate_delays)
-        plans.append({"burst": burst, "gate": gate, "own": (own - first, own_end - first),
-                      "first": index == 0, "last": index == len(ranges) - 1,
-                      "middle": middle - first if own <= middle < own_end else None,
-                      "before": {name: streams[name][max(first - ahead, 0):first]
-                                 for name in ("dq", "left", "right")},
-                      "streams": {name: bits[first:end] for name, bits in streams.items()}})
+        return {"burst": burst, "gate": gate, "own": (own - first, own_end - first),
+                "first": first_deck, "last": last_deck,
+                "middle": middle - first if own <= middle < own_end else None,
+                "before": {name: streams[name][max(first - ahead, 0):first] for name in ("dq", "left", "right")},
+                "streams": {name: bits[first:end] for name, bits in streams.items()},
+                "skew": skew, "cells": dict(far)}
+
+    plans = [plan_of(bounds, index == 0, index == len(ranges) - 1, bit_skew(dram.LANE_BIT), far_cells)
+             for index, bounds in enumerate(ranges)]
+
+    # Two more decks of the burst's first two reads take the far slice's two
+    # cells 0.25 UI either way from the mid code, as far as the deskew step
+    # may move them, with DQ and its neighbours moved along so that each
+    # slicer stays in its eye. They judge the demultiplexer and rx_clk with
+    # the slicer decisions moved, and start beside the whole burst's decks.
+    (moved_bounds,) = split_words(MOVED_WORDS, 1, HISTORY, FUTURE)
+    moved = {}
+    for label, direction in (("early", -1), ("late", 1)):
+        far, shifts, skew = moved_cells(params["deskew"], far_cells, direction)
+        moved[label] = plan_of(moved_bounds, True, True, skew, far)
+        figures.update({f"moved_{label}_{group}_code": far[group] for group in GROUPS})
+        figures[f"moved_{label}_ps"] = min(abs(value) for value in shifts.values()) * 1e12 * direction
 
     deck_codes = {"pu": codes["pu_code"], "pd": codes["pd_code"], "vref": codes["vref_code"],
                   "delay": delay_code, "deskew": cells}
     children = [ctx.child(f"lane{index}") for index in range(len(plans))]
+    children += [ctx.child(f"moved_{label}") for label in moved]
+    every_plan = plans + list(moved.values())
     spicerun.run_parallel([
         lambda child=child, plan=plan: child.run(
             "lane", lane_deck(child, plan, deck_codes, channel_delay, reset_at=LANE_RESET), timeout=3600)
-        for child, plan in zip(children, plans)])
+        for child, plan in zip(children, every_plan)])
     strobe_delay = strobe_params["rise_delay_ps"][delay_code] * 1e-12
     sample = params["slicer"]["sample_ps"] * 1e-12
-    results = [lane_results(child.folder, plan, vdd, vddq, strobe_delay, channel_delay, slip, sample)
-               for child, plan in zip(children, plans)]
+    every_result = [lane_results(child.folder, plan, vdd, vddq, strobe_delay, channel_delay, slip, sample)
+                    for child, plan in zip(children, every_plan)]
+    results, moved_results = every_result[:len(plans)], every_result[len(plans):]
+
+    # capture timing with the far slice's sampling moved, worst of both moves
+    for name in ("rx_setup", "rx_hold", "demux_setup", "demux_hold"):
+        figures[f"{name}_moved_ps"] = min(result[name] for result in moved_results) * 1e12
+    figures["moved_read_errors"] = int(sum(result["wrong"].sum() for result in moved_results))
+    figures["moved_read_bits"] = int(sum(result["wrong"].size for result in moved_results))
 
     # bits captured on rx_clk, at the trained slip
     wrong = merge_reads(count, ranges, [result["wrong"] for result in results])
@@ -443,7 +511,11 @@ def deskew_pins(code):
 
 
 def lane_deck(ctx, plan, codes, channel_delay, reset_at=T_RESET):
-    """The whole read lane for one deck of the burst."""
+    """The whole read lane for one deck of a burst.
+
+    PLAN gives the lane bit's DQ skew (s) under "skew" and its two deskew
+    cells' codes under "cells"; CODES gives the trained codes of the rest.
+    """
     vddq = ctx.params["vddq"]
     vdd = ctx.params["vdd"]
     burst, gate, streams = plan["burst"], plan["gate"], plan["streams"]
@@ -471,7 +543,7 @@ def lane_deck(ctx, plan, codes, channel_delay, reset_at=T_RESET):
     # model's read waveform has them.
     far = dram.LANE_BIT
     before = plan["before"]
-    skew = bit_skew(far)
+    skew = plan["skew"]
     deck += source("dq_level", "dram_dq", burst.dq(vddq, before=before["dq"], skew=skew), 0.001)
     deck += source("left_level", "dram_left", burst.dq(vddq, streams["left"], before["left"], skew), 0.001)
     deck += source("right_level", "dram_right", burst.dq(vddq, streams["right"], before["right"], skew), 0.001)
@@ -510,12 +582,12 @@ def lane_deck(ctx, plan, codes, channel_delay, reset_at=T_RESET):
     deck += vref_spine(codes["vref"], "vddq_vref", "0")
     taps = {index: f"vref{index}" for index in range(SLICES)}
 
-    # the simulated slice, at the far end of the tree
-    trained = codes["deskew"]
+    # the simulated slice, at the far end of the tree, its cells at the plan's codes
+    trained, cells = codes["deskew"], plan["cells"]
     deck += (f"Xslice dq {taps[far]} ck_r{far} ck_f{far} ph_rise ph_fall rx0 rx1 rx2 rx3 "
              "0 0 0 0 tx_clk clk4 clk4b 0 vtie "
              f"{code_nodes(pu_code, 5)} {code_nodes(pd_code, 5)} "
-             f"{deskew_pins(trained['rise'][far])} {deskew_pins(trained['fall'][far])} "
+             f"{deskew_pins(cells['rise'])} {deskew_pins(cells['fall'])} "
              "vdd_slice vdd_deskew vddq_dq 0 dq_slice\n")
     for node in ("rx0", "rx1", "rx2", "rx3"):
         deck += f"Crx_{node} {node} 0 2f\n"
@@ -560,7 +632,7 @@ def lane_results(folder, plan, vdd, vddq, strobe_delay, channel_delay, slip, sam
     currents = spicerun.distinct_times(spicerun.read_wrdata(Path(folder) / "lane_supplies.txt", METERED))
     t = nodes["time"]
     far = dram.LANE_BIT
-    t_first = burst.t_data + channel_delay + bit_skew(far)
+    t_first = burst.t_data + channel_delay + plan["skew"]
     t_own = t_first + plan["own"][0] * UI, t_first + plan["own"][1] * UI
     result = {"time": t, "dq": nodes["dq"], "vref": nodes[f"vref{far}"]}
 

@@ -342,7 +342,7 @@ Training sets the codes after the bit slip, because only then can the checker co
      - printed
      - transistors
 
-The worst slicer of the model's deskew margin is bit 2's at every corner. The model bench prints the deskew margin beside ``margin_ps``, which keeps its meaning: the byte with the model's seeded skews of at most 8 ps and one delay code for all slicers (56.4, 49.1 and 58.5 ps in the same run). The transistor lane runs with the bench skews, its two cells at bit 7's trained codes and every load slicer's cell at its bit's trained code, and every row it held before is still met at every corner (prbs_read 0 errors in 128 bits, eye height 256.1, 242.7 and 271.5 mV, demultiplexer setup 73.6, 64.3 and 79.4 ps, nibble setup 65.5, 56.9 and 72.0 ps, read energy 0.500, 0.450 and 0.550 pJ a bit at tt, ss and ff). The sampling margins of the lane's bit, which arrives latest, are now within 5 ps of each other on both sides, where the common strobe left them 49.9 and 62.3 ps at tt in the release run of b38d6de. The demultiplexer setup margin fell by about 25 ps against that run, because bit 7's cells move its decisions later while the dividers' cells stay at the mid code. The demultiplexer and nibble margins with the sampling moved a full quarter UI from the mid code are not measured yet (``deskew_demux_moved`` in ``signoff/pending``).
+The worst slicer of the model's deskew margin is bit 2's at every corner. The model bench prints the deskew margin beside ``margin_ps``, which keeps its meaning: the byte with the model's seeded skews of at most 8 ps and one delay code for all slicers (56.4, 49.1 and 58.5 ps in the same run). The transistor lane runs with the bench skews, its two cells at bit 7's trained codes and every load slicer's cell at its bit's trained code, and every row it held before is still met at every corner (prbs_read 0 errors in 128 bits, eye height 256.1, 242.7 and 271.5 mV, demultiplexer setup 73.6, 64.3 and 79.4 ps, nibble setup 65.5, 56.9 and 72.0 ps, read energy 0.500, 0.450 and 0.550 pJ a bit at tt, ss and ff). The sampling margins of the lane's bit, which arrives latest, are now within 5 ps of each other on both sides, where the common strobe left them 49.9 and 62.3 ps at tt in the release run of b38d6de. The demultiplexer setup margin fell by about 25 ps against that run, because bit 7's cells move its decisions later while the dividers' cells stay at the mid code. The lane bench also runs two shorter decks, each the burst's first two reads, with the lane bit's two cells at the first codes that move them a quarter UI earlier and later than the mid code, as far as the deskew step may move a slicer, and with DQ and its neighbours moved by the mean of the two cells' moves from their trained codes, so that each slicer stays where it was in its eye. They hold the demultiplexer and nibble margins to the lane's rows with the slicer decisions moved (``demux_setup_moved``, ``demux_hold_moved``, ``nibble_setup_moved`` and ``nibble_hold_moved``, the worse of the two moves). In ``signoff sim signoff/nisdq.toml lane --corner tt`` on 2026-12-22 (schematic transistors) codes 13 and 52 moved the cells by -31.4 and +31.8 ps, both decks read their 64 bits without error, and the margins were 67.6 ps of demultiplexer setup, 93.2 ps of demultiplexer hold, 61.5 ps of nibble setup and 155.0 ps of nibble hold. The demultiplexer's hold falls most, by 58 ps on the earlier move, which takes bit 7's decisions about 56 ps earlier than its trained codes do. Each moved deck took 449 and 417 CPU seconds at tt.
 
 The held cells of the DFE's low slicers, the enable's only use, are not built yet, so every cell is enabled.
 
@@ -797,7 +797,7 @@ The energy per read bit counts the slice whole and divides the shared parts over
 What the lane simulates
 -----------------------
 
-In full, on transistors: one DQ slice at the far end of the strobe tree (its pad, legs as ODT, both slicers and both demultiplexers), the whole strobe path (both DQS pads with their ODT, receiver, gate, delay line, tree and the two read dividers), the VrefDQ ladder with its spine to both ends of the byte, and the clock buffer and divider that make tx_clk for the gate. The DRAM is behavioural: a 33 ohm driver with 200 fF of pad on DQ and on both DQS lines, and 34 ohm drivers on the two neighbours of the coupled DQ channel, whose far ends are terminated as our pad is (48 ohm and 200 fF). As loads: the fourteen slicers of the other seven slices, on their strobe leaves and VrefDQ taps, driven with PRBS of their own seeds from 40 ohm sources loaded with 200 fF. The transmit side of the read slice is idle. The 128 bits are read as two decks of whole words side by side, bits 0 to 79 and 48 to 127, each carrying at least the 24 bits of the burst before its own and 4 after, and the eye is joined from each deck's own bits (0 to 71 and 72 to 127). The write bench runs one slice's serialiser, predriver and legs into the channel and the DRAM's termination.
+In full, on transistors: one DQ slice at the far end of the strobe tree (its pad, legs as ODT, both slicers and both demultiplexers), the whole strobe path (both DQS pads with their ODT, receiver, gate, delay line, tree and the two read dividers), the VrefDQ ladder with its spine to both ends of the byte, and the clock buffer and divider that make tx_clk for the gate. The DRAM is behavioural: a 33 ohm driver with 200 fF of pad on DQ and on both DQS lines, and 34 ohm drivers on the two neighbours of the coupled DQ channel, whose far ends are terminated as our pad is (48 ohm and 200 fF). As loads: the fourteen slicers of the other seven slices, on their strobe leaves and VrefDQ taps, driven with PRBS of their own seeds from 40 ohm sources loaded with 200 fF. The transmit side of the read slice is idle. The 128 bits are read as two decks of whole words side by side, bits 0 to 79 and 48 to 127, each carrying at least the 24 bits of the burst before its own and 4 after, and the eye is joined from each deck's own bits (0 to 71 and 72 to 127). Two more decks of the burst's first 32 bits run beside them with the lane bit's deskew cells a quarter UI either way from the mid code (Per-bit deskew). The write bench runs one slice's serialiser, predriver and legs into the channel and the DRAM's termination.
 
 The lane read its burst as three decks until the clean-clone CI run of commit c508baa, and as two since. At ss the two runs agree on the eye height (242.8 mV) and width (0.899 UI), the strobe insertion (429.2 ps) and arrival spread (1.09 ps), the nibble and demultiplexer margins and the training codes. The sampling margins moved by at most 0.3 ps (the fall slicers' left margin from 52.0 to 52.3 ps, the rise slicers' right margin from 60.8 to 60.7 ps), VrefDQ at the decisions by 0.1 mV (5.43 to 5.53 mV) and the energy by 0.05 %. At tt and ff no sampling margin moved by more than 0.2 ps and the nibble setup moved by 0.1 and 0.2 ps. Both decks of a corner simulate 160 bits for the 128 read, against 192 in three decks, and took 2,014, 1,972 and 2,184 CPU seconds at tt, ss and ff in the run of 793ba6d.
 

@@ -282,5 +282,5 @@ The plan for per-bit deskew and the read DFE was reviewed before either was buil
      - The delay line's step changes about 2.2-fold from ff to ss, so a 5-bit deskew code cannot give both a step under 4 ps at ss and a range of 0.5 UI at ff.
      - high
      - A 6-bit code. The demultiplexer and nibble margins are to be held with the sampling moved 0.25 UI either way from the mid code.
-     - ``deskew_step`` at ss and ``deskew_range`` at ff. The margins with the sampling moved 0.25 UI are not measured yet (``deskew_demux_moved`` in ``signoff/pending``).
+     - ``deskew_step`` at ss and ``deskew_range`` at ff; ``demux_setup_moved``, ``demux_hold_moved``, ``nibble_setup_moved`` and ``nibble_hold_moved`` in the lane bench at every corner, with the lane bit's cells at the first codes 0.25 UI either way from the mid code.
 

@@ -275,7 +275,8 @@ def lane_plan(bits):
     gate = {"phase": 0, "close_phase": 2, "open_rise": 2.149e-9, "close_rise": 8.649e-9}
     streams = {name: list(bits) for name in ["left", "right"] + [f"load{i}" for i in range(7)]}
     before = {name: [1, 0, 0, 1] for name in ("dq", "left", "right")}
-    return {"burst": burst, "gate": gate, "own": (8, len(bits)), "streams": streams, "before": before}
+    return {"burst": burst, "gate": gate, "own": (8, len(bits)), "streams": streams, "before": before,
+            "skew": 25e-12, "cells": {"rise": 37, "fall": 45}}
 
 
 DESKEW = {"rise": [30, 31, 32, 33, 34, 35, 36, 37], "fall": [20, 21, 22, 23, 24, 25, 26, 45]}
@@ -491,3 +492,69 @@ def test_read_energy_counts_the_slice_whole_and_the_byte_parts_over_eight_bits()
     del energy["vdd_deskew"]
     with pytest.raises(KeyError):
         lane.read_energy(energy)
+
+
+# the far slice's sampling moved from the deskew mid code
+
+def linear_table(step_ps, start_ps=76.0):
+    return [start_ps + step_ps * code for code in range(lane.DESKEW_CODES)]
+
+
+def test_moved_code_is_the_first_to_move_a_quarter_ui_each_way():
+    # 2.5 ps a code: 13 codes move 32.5 ps, 12 only 30
+    assert lane.moved_code(linear_table(2.5), 1) == 45
+    assert lane.moved_code(linear_table(2.5), -1) == 19
+    # twice the step takes half the codes
+    assert lane.moved_code(linear_table(5.0), 1) == 39
+    assert lane.moved_code(linear_table(5.0), -1) == 25
+
+
+def test_moved_code_follows_a_table_that_falls_with_the_code():
+    falling = linear_table(-2.5, start_ps=300.0)
+    assert lane.moved_code(falling, 1) == 19
+    assert lane.moved_code(falling, -1) == 45
+
+
+def test_moved_code_refuses_a_short_range_and_garbled_tables():
+    # 0.9 ps a code reaches 27.9 ps later and 28.8 ps earlier
+    for direction in (1, -1):
+        with pytest.raises(ValueError, match="short of 31.25 ps"):
+            lane.moved_code(linear_table(0.9), direction)
+    for table in (linear_table(2.5)[:-1], linear_table(2.5)[:-1] + [float("nan")], []):
+        with pytest.raises(ValueError):
+            lane.moved_code(table, 1)
+    for direction in (0, 2, True):
+        with pytest.raises(ValueError):
+            lane.moved_code(linear_table(2.5), direction)
+
+
+def test_moved_cells_move_dq_by_the_mean_of_both_cells():
+    tables = {"rise_ps": linear_table(2.5), "fall_ps": linear_table(2.0)}
+    cells, moves, skew = lane.moved_cells(tables, {"rise": 40, "fall": 44}, 1)
+    assert cells == {"rise": 45, "fall": 48}
+    assert moves["rise"] == pytest.approx(32.5e-12)
+    assert moves["fall"] == pytest.approx(32.0e-12)
+    # rise moves 12.5 ps from its trained code, fall 8 ps
+    assert skew == pytest.approx(25e-12 + 10.25e-12)
+    cells, moves, skew = lane.moved_cells(tables, {"rise": 40, "fall": 44}, -1)
+    assert cells == {"rise": 19, "fall": 16}
+    assert moves["rise"] == pytest.approx(-32.5e-12)
+    assert moves["fall"] == pytest.approx(-32.0e-12)
+    assert skew == pytest.approx(25e-12 + (-52.5e-12 - 56.0e-12) / 2)
+
+
+def test_deck_takes_the_far_slice_cells_and_skew_from_its_plan(tmp_path):
+    ctx = spicerun.Context(folder=tmp_path, corner="tt", cells=[])
+    bits = [0] * 8 + list(DATA[8:48])
+    plan = lane_plan(bits)
+    plan.update(skew=-6e-12, cells={"rise": 5, "fall": 60})
+    plan["before"] = {name: [1, 1, 1, 1] for name in ("dq", "left", "right")}
+    deck = lane.lane_deck(ctx, plan, lane_codes(), 0.4e-9, reset_at=lane.LANE_RESET)
+    fields = instance_fields(deck, "Xslice")
+    assert fields[-17:-5] == (lane.deskew_pins(5) + " " + lane.deskew_pins(60)).split()
+    for name in ("dq_level", "left_level", "right_level"):
+        assert dq_first_fall(deck, name) == pytest.approx(plan["burst"].t_data - 6e-12, abs=1e-15)
+    # the load slices keep their trained codes and their own skews
+    line = next(line for line in deck.splitlines() if line.startswith("Xdeskew_rise0 "))
+    assert " ".join(line.split()[2:8]) == lane.deskew_pins(DESKEW["rise"][0])
+    assert dq_first_fall(deck, "load0") == pytest.approx(plan["burst"].t_data + 0.4e-9 - 25e-12, abs=1e-15)
