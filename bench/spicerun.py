@@ -169,10 +169,23 @@ def run_deck(folder, name, deck, timeout=1800):
     """Write deck NAME.sp in FOLDER, run ngspice on one thread, and return the log."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(SPICEINIT)
+    write_whole(folder / ".spiceinit", SPICEINIT)
     (folder / f"{name}.sp").write_text(deck)
     progress(f"deck {name} started in {folder}")
     return _run_ngspice(folder, name, deck, timeout)
+
+
+def write_whole(path, text):
+    """Write TEXT to PATH through a file of its own and a rename, so that a reader sees the old or the new file whole.
+
+    Decks that run side by side in one folder each write its .spiceinit; a
+    plain rewrite empties the file for a moment, and an ngspice that starts
+    then loads no transistor models.
+    """
+    path = Path(path)
+    part = path.with_name(f".{path.name}.{os.getpid()}.{threading.get_ident()}")
+    part.write_text(text)
+    os.replace(part, path)
 
 
 SPICEINIT = f"set num_threads=1\nset ng_nomodcheck\nosdi {OSDI}\n"

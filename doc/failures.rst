@@ -181,3 +181,6 @@ Deskew codes set through a step ratio from case tables
 
 Deskew step without a whole eye at ff
    On the model bench's own parameters at ff, with the deskew cell's mid-code delay in the strobe path, the byte trained at DQS code 39. The delay line spans only about 2.2 UI there, so the earliest slicers' windows reached below code 0 in the trained eye and the latest ones past code 127 in the next, and the deskew step ended with its fail flag and every code at 32 (deskew margin 24.8 ps). The step now measures each slicer whose window is cut at code 0 in the next eye and brings its centre back by the UI that it measures, and the deskew margin at ff is 70.3 ps (model bench at ff, 2026-12-22). The logic bench keeps that parameter file as the case ``deskew_split_eyes``.
+
+A deck that found no transistor models
+   In the clean-clone CI run of commit 2329963 on 2026-12-22 the IBIS bench at tt stopped because its I-V deck for codes 12 and 12 found no ``nmos_lvt`` model: ngspice had read an empty ``.spiceinit`` and loaded no BSIM-CMG module. That deck and the V-t deck of the same codes run side by side in one folder, and each deck's start rewrote the folder's ``.spiceinit``, which a plain rewrite empties for a moment. Every deck now writes that file through a file of its own and a rename (``spicerun.write_whole``), so an ngspice that starts beside another deck reads the old or the new file whole; a test rewrites it from two threads while reading it 3,000 times, and caught the plain rewrite in each of three runs.

@@ -253,3 +253,33 @@ def test_same_deck_in_two_contexts_runs_twice_each_in_its_own_folder(tmp_path, c
         assert np.allclose(spicerun.read_wrdata(folder / "out.txt", ["out"])["out"], 0.5)
         assert sorted(path.name for path in folder.iterdir()) == [".spiceinit", "divider.log", "divider.sp", "out.txt"]
     assert sorted(path.name for path in tmp_path.iterdir()) == ["first", "second"]
+
+
+def test_spiceinit_rewritten_side_by_side_is_never_seen_part_written(tmp_path):
+    path = tmp_path / ".spiceinit"
+    spicerun.write_whole(path, spicerun.SPICEINIT)
+    stop = threading.Event()
+
+    def rewrite():
+        while not stop.is_set():
+            spicerun.write_whole(path, spicerun.SPICEINIT)
+
+    writers = [threading.Thread(target=rewrite) for _ in range(2)]
+    for writer in writers:
+        writer.start()
+    try:
+        seen = {path.read_text() for _ in range(3000)}
+    finally:
+        stop.set()
+        for writer in writers:
+            writer.join()
+    assert seen == {spicerun.SPICEINIT}
+    assert sorted(item.name for item in tmp_path.iterdir()) == [".spiceinit"]
+
+
+def test_write_whole_replaces_the_old_text(tmp_path):
+    path = tmp_path / "file.txt"
+    spicerun.write_whole(path, "a longer first text\n")
+    spicerun.write_whole(path, "short\n")
+    assert path.read_text() == "short\n"
+    assert [item.name for item in tmp_path.iterdir()] == ["file.txt"]
