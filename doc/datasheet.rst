@@ -342,7 +342,43 @@ Training sets the codes after the bit slip, because only then can the checker co
      - printed
      - transistors
 
-The worst slicer of the model's deskew margin is bit 2's at every corner. The model bench prints the deskew margin beside ``margin_ps``, which keeps its meaning: the byte with the model's seeded skews of at most 8 ps and one delay code for all slicers (56.4, 49.1 and 58.5 ps in the same run). The transistor lane runs with the bench skews, its two cells at bit 7's trained codes and every load slicer's cell at its bit's trained code, and every row it held before is still met at every corner (prbs_read 0 errors in 128 bits, eye height 256.1, 242.7 and 271.5 mV, demultiplexer setup 73.6, 64.3 and 79.4 ps, nibble setup 65.5, 56.9 and 72.0 ps, read energy 0.500, 0.450 and 0.550 pJ a bit at tt, ss and ff). The sampling margins of the lane's bit, which arrives latest, are now within 5 ps of each other on both sides, where the common strobe left them 49.9 and 62.3 ps at tt in the release run of b38d6de. The demultiplexer setup margin fell by about 25 ps against that run, because bit 7's cells move its decisions later while the dividers' cells stay at the mid code. The lane bench also runs two shorter decks, each the burst's first two reads, with the lane bit's two cells at the first codes that move them a quarter UI earlier and later than the mid code, as far as the deskew step may move a slicer, and with DQ and its neighbours moved by the mean of the two cells' moves from their trained codes, so that each slicer stays where it was in its eye. They hold the demultiplexer and nibble margins to the lane's rows with the slicer decisions moved (``demux_setup_moved``, ``demux_hold_moved``, ``nibble_setup_moved`` and ``nibble_hold_moved``, the worse of the two moves). In ``signoff sim signoff/nisdq.toml lane --corner tt`` on 2026-12-22 (schematic transistors) codes 13 and 52 moved the cells by -31.4 and +31.8 ps, both decks read their 64 bits without error, and the margins were 67.6 ps of demultiplexer setup, 93.2 ps of demultiplexer hold, 61.5 ps of nibble setup and 155.0 ps of nibble hold. The demultiplexer's hold falls most, by 58 ps on the earlier move, which takes bit 7's decisions about 56 ps earlier than its trained codes do. Each moved deck took 449 and 417 CPU seconds at tt.
+The worst slicer of the model's deskew margin is bit 2's at every corner. The model bench prints the deskew margin beside ``margin_ps``, which keeps its meaning: the byte with the model's seeded skews of at most 8 ps and one delay code for all slicers (56.4, 49.1 and 58.5 ps in the same run). The transistor lane runs with the bench skews, its two cells at bit 7's trained codes and every load slicer's cell at its bit's trained code, and every row it held before is still met at every corner (prbs_read 0 errors in 128 bits, eye height 256.1, 242.7 and 271.5 mV, demultiplexer setup 73.6, 64.3 and 79.4 ps, nibble setup 65.5, 56.9 and 72.0 ps, read energy 0.500, 0.450 and 0.550 pJ a bit at tt, ss and ff). The sampling margins of the lane's bit, which arrives latest, are now within 5 ps of each other on both sides, where the common strobe left them 49.9 and 62.3 ps at tt in the release run of b38d6de. The demultiplexer setup margin fell by about 25 ps against that run, because bit 7's cells move its decisions later while the dividers' cells stay at the mid code. The lane bench also runs two shorter decks, each the burst's first two reads (32 bits), with the lane bit's two cells at the first codes that move them a quarter UI earlier and later than the mid code, as far as the deskew step may move a slicer, and with DQ and its neighbours moved by the mean of the two cells' moves from their trained codes, so that each slicer stays where it was in its eye. They hold the demultiplexer and nibble margins to the lane's rows with the slicer decisions moved (``demux_setup_moved``, ``demux_hold_moved``, ``nibble_setup_moved`` and ``nibble_hold_moved``, the worse of the two moves), in the table below. The demultiplexer's hold falls most, by 52 to 58 ps on the earlier move, which takes bit 7's decisions about 56 ps earlier than its trained codes do; its setup falls by 6 to 10 ps on the later move, which takes them only 4 or 5 codes beyond the trained ones. Both moved decks read their 64 bits without error at every corner.
+
+.. list-table:: The lane bit's sampling moved a quarter UI either way from the mid code, in the clean-clone CI run of commit 0db23a3 on 2026-12-22 (schematic transistors)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - Limit
+   * - codes of both cells, earlier and later
+     - 13, 52
+     - 19, 46
+     - 4, 61
+     -
+   * - the smaller move of the two cells from the mid code (ps)
+     - -31.4, +31.8
+     - -32.4, +33.6
+     - -31.5, +31.8
+     - at least 31.25 each way
+   * - demux_setup_moved / demux_hold_moved (ps)
+     - 67.6 / 93.2
+     - 54.2 / 94.7
+     - 73.8 / 96.6
+     - at least 20
+   * - nibble_setup_moved / nibble_hold_moved (ps)
+     - 61.5 / 155.0
+     - 51.1 / 167.0
+     - 66.9 / 147.0
+     - at least 15
+   * - errors / bits read over both moved decks
+     - 0 / 64
+     - 0 / 64
+     - 0 / 64
+     - printed
+
+The two moved decks took 465 and 457 CPU seconds at tt, 458 and 443 at ss and 478 and 472 at ff in that run, and they run beside the burst's two decks, three at a time.
 
 The held cells of the DFE's low slicers, the enable's only use, are not built yet, so every cell is enabled.
 
@@ -1291,7 +1327,7 @@ Every run met its rows at every crossing (dqs_step at most 8 ps, dqs_range at le
 Bench times
 -----------
 
-The clean-clone CI run of commit 40ac2fa on 2026-12-22, the first with per-bit deskew, with nothing else on the machine, took 76.5 minutes in all and ended with SIGNOFF PASS: 760 short tests, the spec check in 3424 s (51 of 51) and the fault check in 1121 s (4 of 4), inside the 90 minutes that the plan sets for the byte with both modes and the 120 that CI has to land. The table below gives its bench wall times, from the first to the last file of each run folder, and the ngspice CPU seconds that each bench's decks reported. Every bench stayed under half of its ``minutes``; the lane, at 27.1 to 29.0 of 70, came closest, because each lane deck now carries seventeen deskew cells (about 1,050 devices on 2,400) and the lanes' decks cost 2,540 to 2,630 CPU seconds a corner against 2,280 to 2,430 in the run of 99e4e70. The flow took 18.3 minutes on 8 cores (14 in the run of 4e0ff39) for the logic with its deskew step. The run of 4e0ff39, before deskew, took 55.1 minutes (spec check 2566 s, fault check 696 s).
+The clean-clone CI run of commit 0db23a3 on 2026-12-22, with nothing else on the machine, took 85.1 minutes in all and ended with SIGNOFF PASS: 766 short tests, the spec check in 3829 s (55 of 55) and the fault check in 1224 s (4 of 4), inside the 90 minutes that the plan sets for the byte with both modes and the 120 that CI has to land. The table below gives its bench wall times, from the first to the last file of each run folder, and the ngspice CPU seconds that each bench's decks reported. Every bench stayed under half of its ``minutes``. The lane came closest, at 33.0 to 33.4 of 70, because its two moved decks (Per-bit deskew) add about 920 CPU seconds a corner: its decks cost 3,420 to 3,490 CPU seconds a corner, against 2,540 to 2,630 in the run of 40ac2fa, which took 76.5 minutes in all (spec check 3424 s, fault check 1121 s) with the lane at 27.1 to 29.0 minutes. The simulating benches that did not change (write, zq, offset, delay, wires, model, launch and ibis) reported 10,862 CPU seconds over their three corners, against 10,691 in that run, so most of the 6.8 more minutes of the spec check are the lane's 2,650 more CPU seconds. The flow took 19.2 minutes on 8 cores. The run of 4e0ff39, before deskew, took 55.1 minutes (spec check 2566 s, fault check 696 s).
 
 Every bench runs each deck that it reads in its own run folder, and takes no result from another bench, an earlier build or a fault's source copy. Inside one bench run a result can serve twice: the strobe path's measurements serve the delay bench's figures and its characterisation, and the wires bench measures the leg tables once, at ``wire=1``, for both of its characterisations, because they are DC resistances that no wire load moves.
 
@@ -1308,49 +1344,49 @@ The clean-clone CI run of commit 793ba6d, with four bench runs at once and other
      - ff (min / CPU s)
      - minutes
    * - lane
-     - 27.1 / 2,550
-     - 27.2 / 2,544
-     - 29.0 / 2,626
+     - 33.4 / 3,467
+     - 33.0 / 3,420
+     - 33.2 / 3,486
      - 70
    * - write
-     - 6.9 / 376
-     - 6.8 / 396
-     - 6.5 / 388
+     - 7.1 / 367
+     - 7.0 / 384
+     - 8.3 / 363
      - 30
    * - zq
-     - 1.8 / 149
-     - 1.9 / 203
-     - 1.6 / 159
+     - 2.0 / 131
+     - 2.6 / 205
+     - 2.3 / 151
      - 30
    * - offset
-     - 3.1 / 406
-     - 3.6 / 417
-     - 4.5 / 526
+     - 3.6 / 366
+     - 4.4 / 399
+     - 5.4 / 512
      - 40
    * - delay
-     - 6.6 / 662
-     - 6.8 / 651
-     - 7.4 / 648
+     - 7.8 / 637
+     - 8.2 / 656
+     - 8.5 / 671
      - 30
    * - wires
-     - 12.1 / 1,072
-     - 12.2 / 1,138
-     - 12.3 / 1,106
+     - 13.1 / 1,139
+     - 12.6 / 1,169
+     - 12.5 / 1,121
      - 40
    * - model
-     - 6.7 / 532
-     - 6.6 / 559
-     - 5.1 / 542
+     - 7.3 / 574
+     - 7.0 / 582
+     - 5.5 / 545
      - 30
    * - launch
-     - 0.8 / 72
-     - 0.8 / 73
-     - 1.0 / 78
+     - 0.9 / 76
+     - 1.1 / 85
+     - 1.3 / 97
      - 10
    * - ibis
-     - 1.5 / 148
-     - 2.1 / 242
-     - 1.7 / 148
+     - 1.6 / 159
+     - 2.6 / 286
+     - 2.2 / 187
      - 40
    * - logic
      - 1.6 / —
@@ -1358,7 +1394,7 @@ The clean-clone CI run of commit 793ba6d, with four bench runs at once and other
      - —
      - 25
    * - flow
-     - 18.3 / —
+     - 19.2 / —
      - —
      - —
      - 70

@@ -26,7 +26,7 @@ IBIS views of the driver and the read ODT, written from the same transistors for
 
 ## Per-bit deskew
 
-Every slicer clock passes its own deskew cell (`spice/deskew.sp`), a 6-bit switched-load delay of at most 4 ps a step and at least 0.5 UI of range at every corner. After the bit slip the logic sweeps the common delay line, records each of the sixteen slicers' windows, and sets each slicer's code from its window centre less the byte's sampling point, so each slicer keeps its own window in place of the middle of the byte's overlap. The bench's DRAM gives the eight bits fixed DQ-to-DQS skews of up to 0.2 UI either way (the project's own figures), and the model, the logic bench and the transistor lane all run with them. The datasheet's Per-bit deskew section gives the cell, the training step and the figures.
+Every slicer clock passes its own deskew cell (`spice/deskew.sp`), a 6-bit switched-load delay of at most 4 ps a step and at least 0.5 UI of range at every corner. After the bit slip the logic sweeps the common delay line, records each of the sixteen slicers' windows, and sets each slicer's code from its window centre less the byte's sampling point, so each slicer keeps its own window in place of the middle of the byte's overlap. The bench's DRAM gives the eight bits fixed DQ-to-DQS skews of up to 0.2 UI either way (the project's own figures), and the model, the logic bench and the transistor lane all run with them. The lane also reads two shorter bursts with its bit's cells a quarter UI either way from the mid code, to hold the demultiplexer and rx_clk margins over the whole move that training may make. The datasheet's Per-bit deskew section gives the cell, the training step and the figures.
 
 ## Quick start
 
@@ -37,13 +37,13 @@ make test      # the short tests of measurements, model, logic helpers and block
 make lane      # the read lane at tt: blocks, training on the model, then the transistor lane: about 24 minutes
 ```
 
-`make lane` prints every figure of the lane to the terminal, and leaves the deck, the logs and `spec/table.md` with the figures against their limits in `build/signoff/nisdq.sim.lane/`. `CORNER=ss make lane` runs another corner. `make write`, `make model` and `make logic` run the other benches the same way, each into its own `build/signoff/nisdq.sim.NAME/`. The times are wall times on the 8-core machine with a few other runs beside them, from `signoff sim signoff/nisdq.toml lane` with the deskew cells (24.0 minutes at tt and 21.9 at ss on 2026-12-22, beside other runs) and `make test` (`pytest -n auto`) on 2026-12-21; each bench's time in the sign-off, where four bench runs share the machine, is in the datasheet.
+`make lane` prints every figure of the lane to the terminal, and leaves the deck, the logs and `spec/table.md` with the figures against their limits in `build/signoff/nisdq.sim.lane/`. `CORNER=ss make lane` runs another corner. `make write`, `make model` and `make logic` run the other benches the same way, each into its own `build/signoff/nisdq.sim.NAME/`. The times are wall times on the 8-core machine with a few other runs beside them, from `signoff sim signoff/nisdq.toml lane` with the deskew cells (24.0 minutes at tt and 21.9 at ss on 2026-12-22, beside other runs, before the two moved decks; 21.2 minutes alone at tt with them) and `make test` (`pytest -n auto`) on 2026-12-21; each bench's time in the sign-off, where four bench runs share the machine, is in the datasheet.
 
-`make check` runs the short tests, prints `signoff/pending` and runs the whole sign-off (every bench at tt, ss and ff); it took 76.5 minutes in the clean-clone CI run of commit 40ac2fa on 2026-12-22 (spec check 57.1, fault check 18.7), which ended with SIGNOFF PASS. Its report is `build/signoff/nisdq/report.json`, with each bench's logs beside it. Only a last line of SIGNOFF PASS is signed off. The release run (`signoff run signoff/nisdq.toml --release`) of commit b38d6de on 2026-12-22, the design of the specification before per-bit deskew, ended with SIGNOFF PASS. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`. `make plots` redraws the channel loss, the bathtub at ss and the training map in `doc/` (about 6 minutes), and each lane run writes its `read_eye.png` into its run folder, and `make gate-sweep` runs the gate over 500 ps of channel delay at ss (about 25 minutes). `make ibis` rewrites the IBIS tables from transistor runs at tt, ss and ff (about 40 minutes), `make flow` runs the logic through the stock flow on 8 cores and draws `doc/logic_layout.png` (about 25 minutes), and `make launch-window` sweeps the launch of tx_data and gate_open to failure at both ends at ss, tt and ff (about 20 minutes). CI runs `.ci/run`, which installs what the project uses and calls `make check`.
+`make check` runs the short tests, prints `signoff/pending` and runs the whole sign-off (every bench at tt, ss and ff); it took 85.1 minutes in the clean-clone CI run of commit 0db23a3 on 2026-12-22 (spec check 63.8, fault check 20.4), which ended with SIGNOFF PASS. Its report is `build/signoff/nisdq/report.json`, with each bench's logs beside it. Only a last line of SIGNOFF PASS is signed off. The release run (`signoff run signoff/nisdq.toml --release`) of commit b38d6de on 2026-12-22, the design of the specification before per-bit deskew, ended with SIGNOFF PASS. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`. `make plots` redraws the channel loss, the bathtub at ss and the training map in `doc/` (about 6 minutes), and each lane run writes its `read_eye.png` into its run folder, and `make gate-sweep` runs the gate over 500 ps of channel delay at ss (about 25 minutes). `make ibis` rewrites the IBIS tables from transistor runs at tt, ss and ff (about 40 minutes), `make flow` runs the logic through the stock flow on 8 cores and draws `doc/logic_layout.png` (about 25 minutes), and `make launch-window` sweeps the launch of tx_data and gate_open to failure at both ends at ss, tt and ff (about 20 minutes). CI runs `.ci/run`, which installs what the project uses and calls `make check`.
 
 ## Results
 
-Every figure below comes from the clean-clone CI run of commit 40ac2fa on 2026-12-22 (`make check`: the sign-off with every bench at tt, ss and ff, and the flow bench once), the first with per-bit deskew. The lane, write and model benches run with the bench's per-bit skews and the trained deskew codes. "Extracted routed layout" means the flow's own timing of the routed logic with the parasitics it extracted. "Transistors" means schematic transistors of the whole lane or block at that corner; "model" means the statistical model on block parameters that the same bench measured on transistors at that corner; "logic" means the cocotb bench of the SystemVerilog on the model. The lane and write benches run on the codes that the logic trained on the model of their corner, with the ZQ comparator's worst measured seed of each sign. Each run simulates the bits it counts, so a count of errors proves no error rate.
+Every figure below comes from the clean-clone CI run of commit 0db23a3 on 2026-12-22 (`make check`: the sign-off with every bench at tt, ss and ff, and the flow bench once). The run of 40ac2fa, the first with per-bit deskew, gave the same figure in every row that it had; the four rows with the lane bit's sampling moved came later. The lane, write and model benches run with the bench's per-bit skews and the trained deskew codes. "Extracted routed layout" means the flow's own timing of the routed logic with the parasitics it extracted. "Transistors" means schematic transistors of the whole lane or block at that corner; "model" means the statistical model on block parameters that the same bench measured on transistors at that corner; "logic" means the cocotb bench of the SystemVerilog on the model. The lane and write benches run on the codes that the logic trained on the model of their corner, with the ZQ comparator's worst measured seed of each sign. Each run simulates the bits it counts, so a count of errors proves no error rate.
 
 | Row | tt | ss | ff | Limit | From |
 |---|---|---|---|---|---|
@@ -61,6 +61,8 @@ Every figure below comes from the clean-clone CI run of commit 40ac2fa on 2026-1
 | last_nibble: errors in the postamble-captured nibble | 0 | 0 | 0 | 0 | transistors |
 | nibble_setup / nibble_hold: rx_data around rx_clk (ps) | 65.5 / 154.0 | 56.9 / 167.5 | 72.0 / 146.9 | at least 15 | transistors |
 | demux_setup / demux_hold: demultiplexer latch margin (ps) | 73.6 / 151.4 | 64.3 / 146.9 | 79.4 / 154.1 | at least 20 | transistors |
+| nibble_setup_moved / nibble_hold_moved: the same with bit 7's deskew cells 0.25 UI either way from the mid code (ps) | 61.5 / 155.0 | 51.1 / 167.0 | 66.9 / 147.0 | at least 15 | transistors |
+| demux_setup_moved / demux_hold_moved: the same with bit 7's deskew cells 0.25 UI either way from the mid code (ps) | 67.6 / 93.2 | 54.2 / 94.7 | 73.8 / 96.6 | at least 20 | transistors |
 | delay_table: taps and fine steps against the full sweep (ps) | 0.26 | 0.42 | 0.23 | at most 2 | transistors |
 | gate_burst: bad bursts through the trained gate | 0 | 0 | 0 | 0 | transistors |
 | gate_launch: strobe edges moved, gate_open at 270 and 720 ps | 0 | 0 | 0 | 0 | transistors |
@@ -96,7 +98,7 @@ The codes that the logic found, the sampling margins of each slicer group, the e
 
 The write bench also rebuilds its write eye from the calibrated IBIS tables (`model/write_eye.py`) and prints its height against the transistors' for the stretch row ibis_agreement: 0.12, 0.05 and 1.74 % at tt, ss and ff in the clean-clone CI run of commit 4e0ff39 on 2026-12-22 (model on the tables, and transistors).
 
-Open rows and parts are listed in `signoff/pending`: one flow run takes about an hour on 2 cores against its 20 minutes. The clean-clone CI run of commit 40ac2fa on 2026-12-22 took 76.5 minutes with nothing else on the machine and ended with SIGNOFF PASS. The flow bench (the logic through the kit's stock OpenROAD flow, on 8 cores in the sign-off) and all four planted faults are in the sign-off.
+Open rows and parts are listed in `signoff/pending`: one flow run takes about an hour on 2 cores against its 20 minutes. The clean-clone CI run of commit 0db23a3 on 2026-12-22 took 85.1 minutes with nothing else on the machine and ended with SIGNOFF PASS. The flow bench (the logic through the kit's stock OpenROAD flow, on 8 cores in the sign-off) and all four planted faults are in the sign-off.
 
 ## Layout of the repository
 
