@@ -198,15 +198,15 @@ def moved_code(table, direction, move=MOVE_UI * UI):
 def moved_cells(tables, trained, direction, move=MOVE_UI * UI):
     """The far slice's two cells moved by MOVE from the mid code, and the DQ skew (s) that keeps each slicer's eye.
 
-    TABLES holds the rise and fall cells' delay tables (ps), TRAINED the
-    far slice's trained code of each. DQ moves by the mean of the two
+    TABLES holds the rise and fall cells' delay tables (ps) as
+    eye.deskew_tables() reads them, TRAINED the far slice's trained code of each. DQ moves by the mean of the two
     cells' moves from their trained codes, so each slicer samples its bit
     where it did at the trained codes, give or take half the difference of
     the two cells. Returns ({group: code}, {group: move from the mid code in s}, DQ skew in s).
     """
     cells, moves, follow = {}, {}, []
     for group in GROUPS:
-        table = np.asarray(tables[f"{group}_ps"], dtype=float)
+        table = np.asarray(tables[group], dtype=float)
         code = moved_code(table, direction, move)
         cells[group] = code
         moves[group] = (table[code] - table[DESKEW_MID]) * 1e-12
@@ -406,9 +406,9 @@ def read_lane(ctx, folder, words=READ_WORDS):
     # slicer stays in its eye. They judge the demultiplexer and rx_clk with
     # the slicer decisions moved, and start beside the whole burst's decks.
     (moved_bounds,) = split_words(MOVED_WORDS, 1, HISTORY, FUTURE)
-    moved = {}
+    moved, tables = {}, eye.deskew_tables(params)
     for label, direction in (("early", -1), ("late", 1)):
-        far, shifts, skew = moved_cells(params["deskew"], far_cells, direction)
+        far, shifts, skew = moved_cells(tables, far_cells, direction)
         moved[label] = plan_of(moved_bounds, True, True, skew, far)
         figures.update({f"moved_{label}_{group}_code": far[group] for group in GROUPS})
         figures[f"moved_{label}_ps"] = min(abs(value) for value in shifts.values()) * 1e12 * direction

@@ -529,7 +529,7 @@ def test_moved_code_refuses_a_short_range_and_garbled_tables():
 
 
 def test_moved_cells_move_dq_by_the_mean_of_both_cells():
-    tables = {"rise_ps": linear_table(2.5), "fall_ps": linear_table(2.0)}
+    tables = {"rise": linear_table(2.5), "fall": linear_table(2.0)}
     cells, moves, skew = lane.moved_cells(tables, {"rise": 40, "fall": 44}, 1)
     assert cells == {"rise": 45, "fall": 48}
     assert moves["rise"] == pytest.approx(32.5e-12)
