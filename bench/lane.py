@@ -199,10 +199,11 @@ def moved_cells(tables, trained, direction, move=MOVE_UI * UI):
     """The far slice's two cells moved by MOVE from the mid code, and the DQ skew (s) that keeps each slicer's eye.
 
     TABLES holds the rise and fall cells' delay tables (ps) as
-    eye.deskew_tables() reads them, TRAINED the far slice's trained code of each. DQ moves by the mean of the two
-    cells' moves from their trained codes, so each slicer samples its bit
-    where it did at the trained codes, give or take half the difference of
-    the two cells. Returns ({group: code}, {group: move from the mid code in s}, DQ skew in s).
+    eye.deskew_tables() reads them, TRAINED the far slice's trained code of
+    each. DQ moves by the mean of the two cells' moves from their trained
+    codes, so each slicer samples its bit where it did at the trained codes,
+    give or take half the difference of the two cells. Returns
+    ({group: code}, {group: move from the mid code in s}, DQ skew in s).
     """
     cells, moves, follow = {}, {}, []
     for group in GROUPS:
