@@ -277,7 +277,7 @@ The plan for per-bit deskew and the read DFE was reviewed before either was buil
      - The modes' devices and a DFE lane would take the CI run past its time.
      - medium
      - The short-channel lanes stand the load slices' held low slicers by their input capacitance, the DFE lane runs in two decks and starts first, and the CI run is held to 90 minutes.
-     - Partly: the deskew cells are in every lane deck and the CI run's time is in the datasheet. The DFE's parts are not built.
+     - Partly: the deskew cells are in every lane deck and the CI run's time is in the datasheet. The clean-clone CI runs of 0db23a3 and 87f2283 took 85.1 and 89.2 minutes, and that of 1fa60a6, with the same decks on a slower machine, 107.7 minutes with the lane over half of its minutes, so the 90 minutes are open (``ci_time`` in ``signoff/pending``). The DFE's parts are not built.
    * - R37
      - The delay line's step changes about 2.2-fold from ff to ss, so a 5-bit deskew code cannot give both a step under 4 ps at ss and a range of 0.5 UI at ff.
      - high

@@ -98,7 +98,7 @@ The codes that the logic found, the sampling margins of each slicer group, the e
 
 The write bench also rebuilds its write eye from the calibrated IBIS tables (`model/write_eye.py`) and prints its height against the transistors' for the stretch row ibis_agreement: 0.12, 0.05 and 1.74 % at tt, ss and ff in the clean-clone CI run of commit 4e0ff39 on 2026-12-22 (model on the tables, and transistors).
 
-Open rows and parts are listed in `signoff/pending`: one flow run takes about an hour on 2 cores against its 20 minutes. The clean-clone CI run of commit 0db23a3 on 2026-12-22 took 85.1 minutes with nothing else on the machine and ended with SIGNOFF PASS. The flow bench (the logic through the kit's stock OpenROAD flow, on 8 cores in the sign-off) and all four planted faults are in the sign-off.
+Open rows and parts are listed in `signoff/pending`: one flow run takes about an hour on 2 cores against its 20 minutes, and the whole CI run is not yet held to 90 minutes on a slower machine. The clean-clone CI run of commit 0db23a3 on 2026-12-22 took 85.1 minutes with nothing else on the machine and ended with SIGNOFF PASS; that of commit 1fa60a6 on 2026-12-23, with the same decks, also ended with SIGNOFF PASS but took 107.7 minutes, with the lane over half of its 70 minutes, because the machine ran its decks about 29 % slower in CPU seconds. The flow bench (the logic through the kit's stock OpenROAD flow, on 8 cores in the sign-off) and all four planted faults are in the sign-off.
 
 ## Layout of the repository
 
