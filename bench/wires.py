@@ -27,6 +27,7 @@ import strobe  # noqa: E402
 CELLS = corner.CELLS
 WIRE = 2
 EYE_FIGURES = {"margin": ("margin_ps", "margin_move_ps"), "height": ("eye_height_1e12_mv", "height_move_mv")}
+TRAINING_FIGURES = ("status_flags", "deskew_margin_ps")
 
 
 def moves(plain, wired):
@@ -56,8 +57,10 @@ def trained(params, folder, wire):
     _, runs = corner.train_both_signs(path, folder)
     for sign, codes in runs.items():
         spicerun.progress(f"wire={wire:g}: trained with offset {sign * corner.ZQ_OFFSET_LSB:+g} LSB, "
-                          f"vref_code {codes['vref_code']}, dqs_code {codes['dqs_code']}")
-    return model.figures(params, runs, folder)
+                          f"vref_code {codes['vref_code']}, dqs_code {codes['dqs_code']}, "
+                          f"flags {', '.join(codes['status']) or 'none'}")
+    flags = max(len(codes["status"]) for codes in runs.values())
+    return model.figures(params, runs, folder) | {"status_flags": flags}
 
 
 def blocks(ctx, leg_part):
@@ -217,7 +220,7 @@ def main(argv=None):
                                               "rise_range_ui", "fall_range_ui", "duty_error_ps")}
     figures |= {"deskew_step_ps": cells["step_ps"], "deskew_range_ui": cells["range_ui"]}
     figures |= moves(plain_eye, wired_eye)
-    for figure, _ in EYE_FIGURES.values():
+    for figure in [figure for figure, _ in EYE_FIGURES.values()] + list(TRAINING_FIGURES):
         figures[f"wire1_{figure}"] = plain_eye[figure]
         figures[f"wire{WIRE}_{figure}"] = wired_eye[figure]
     for name, value in figures.items():

@@ -284,3 +284,65 @@ The plan for per-bit deskew and the read DFE was reviewed before either was buil
      - A 6-bit code. The demultiplexer and nibble margins are to be held with the sampling moved 0.25 UI either way from the mid code.
      - ``deskew_step`` at ss and ``deskew_range`` at ff; ``demux_setup_moved``, ``demux_hold_moved``, ``nibble_setup_moved`` and ``nibble_hold_moved`` in the lane bench at every corner, with the lane bit's cells at the first codes 0.25 UI either way from the mid code.
 
+
+The byte with per-bit deskew was then reviewed as built, from a clean-clone CI run, and the review of the plan change that followed added R43 to R47. R41, R44 and R47 belong to the lane's CPU and the packing of the sign-off, R42 to the byte as a deliverable and R46 to the DFE, which are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R38
+     - At ss the mid-code deskew cells put the byte at slip 0, and with DQ 40 ps or more early against the strobe the deskew step ends with its fail flag, because a window cut at delay code 0 is measured again at a slip that does not exist.
+     - high
+     - At slip 0 the deskew step measures the cut windows with every deskew code at 0 and takes them back by the move of the byte's earliest right edge. The byte's code then moves to the middle of the slicers' centres.
+     - The logic bench's flight cases at each corner's model, ``flight_points`` and ``flight_failures`` (project row ``flight_failures``), and the wires bench's ``wire1_status_flags``, ``wire2_status_flags`` and deskew margins. Partly: at ss the points with DQ 94 ps or more early still fail (``signoff/pending``).
+   * - R39
+     - Deskew codes change while the strobe runs, which cuts or moves slicer clock edges.
+     - high
+     - Every code that reaches a clock or reference path loads through a shadow register while the strobe side is idle.
+     - The logic bench's cases with a DESKEW write and a retrain during a user read, and ``make deskew-glitch``, the cell's deck with a code change in flight.
+   * - R40
+     - The logic bench trained on corner files from before the deskew cell.
+     - high
+     - ``make corners`` has rewritten the files, and the logic bench refuses one without deskew tables.
+     - The logic bench's ``load_params``. Training times in the datasheet come from the new files.
+   * - R41
+     - A lane deck costs 12 to 13 CPU seconds a simulated bit.
+     - high
+     - Not built yet. It belongs to the lane's CPU.
+     - Not covered yet (``ci_time`` in ``signoff/pending``).
+   * - R42
+     - The documents disagree with each other and with the RTL, and the byte has no netlist of its own.
+     - medium
+     - Not built yet. It belongs to the byte as a deliverable.
+     - Not covered yet.
+   * - R43
+     - Borrowing the width of a bit's other slicer, or starting the byte one slip later, cannot reach the ss points of R38.
+     - high
+     - As R38, with the flight swept from -1 to +1 UI at every corner.
+     - As R38.
+   * - R44
+     - Standing the load slicers by tables would hide the shared VrefDQ's kick cancellation.
+     - high
+     - Not built yet. It belongs to the lane's CPU.
+     - Not covered yet.
+   * - R45
+     - read_idle rises a fixed time after the last launch, while the strobe can still toggle at long read latencies.
+     - high
+     - The shadows load on the strobe side's own idle, carried to the core, and the user port closes before a retrain waits for it.
+     - As R39, at the longest gate open count.
+   * - R46
+     - The shadowed set leaves out the DFE's enable and thresholds.
+     - medium
+     - Not built yet. It belongs to the DFE.
+     - Not covered yet.
+   * - R47
+     - With the flow started last, the CI does not close on the slower machine.
+     - medium
+     - The lock lists the flow's rows first, so the sign-off starts the flow with the lanes.
+     - The clean-clone CI run's log. It belongs to the lane's CPU.

@@ -130,6 +130,12 @@ Gate compare through the trial mux
    The gate's open and close compares in the tx_clk domain took their counts through the core-domain mux of the trial and register positions and a subtraction inside one 500 ps cycle (-157 ps with ideal clocks in the flow's estimate). The counts less one are now registered on tx_clk first, which they allow because they change only between bursts.
    The flow's run of 2026-12-21 on the logic of c508baa still found that crossing at -53.8 ps after the clock tree and -50.1 ps after global routing: the core clock's tree (194 ps to the trial flop) is not balanced with tx_clk's (100 ps), and the mux and the subtraction came to 300 ps inside the 500 ps from a core edge to the next tx_clk edge. The counts and both phases are now loaded into tx_clk registers while no read is pending or open (and not in the three rises after a close), the compare takes its counts less one from those registers, and read_launch passes a tx_clk flop before it reaches the counters, so every core-clock path into the gate's control ends one mux or less behind its core flop.
 
+Codes moved under a read
+   A DESKEW write reached the deskew pins on the next core edge, and a retrain set every deskew code to 32 on the edge after it left DONE, whatever the strobe was doing. With the gate opening 11 tx_clk rises and 3 phases after the read command, the logic bench's cases ``idle_deskew_write`` and ``idle_retrain`` on the logic of commit 8d3d49e found four deskew pin changes up to 9.25 ns inside the gate window of an 8-word read, and two at the retrain 5.25 ns inside it (work tree of 2026-12-23). The read engine's idle could not have guarded them, because it comes five core cycles after the last launch whatever the gate's counts. Every code to the analog byte now leaves from a shadow register that loads only on tx_control's grant, with the gate shut for three tx_clk rises and new reads held (Code shadows in the datasheet). The same cases then found no change inside a busy window, and none closer than 4.57 ns after one.
+
+Strobe edges lost past the analog side's horizon
+   The logic bench's analog side plans an open gate's edges 6 ns ahead of each read_cmd and gate_open edge, and planned again only 3 ns after its last planned edge. A burst that ran on more than 6 ns past its last read_cmd, as with a channel 3 ns longer than the bench's, lost the rx_clk rise that fell between the horizon and the next plan, the deserialiser wrote seven windows for eight words, and training ended with the coarse, VrefDQ, centring and deskew time-outs (logic bench on the logic of 8d3d49e, 2026-12-23). The analog side now plans again 100 ps before its horizon.
+
 ZQ
 --
 
@@ -184,3 +190,9 @@ Deskew step without a whole eye at ff
 
 A deck that found no transistor models
    In the clean-clone CI run of commit 2329963 on 2026-12-22 the IBIS bench at tt stopped because its I-V deck for codes 12 and 12 found no ``nmos_lvt`` model: ngspice had read an empty ``.spiceinit`` and loaded no BSIM-CMG module. That deck and the V-t deck of the same codes run side by side in one folder, and each deck's start rewrote the folder's ``.spiceinit``, which a plain rewrite empties for a moment. Every deck now writes that file through a file of its own and a rename (``spicerun.write_whole``), so an ngspice that starts beside another deck reads the old or the new file whole; a test rewrites it from two threads while reading it 3,000 times, and caught the plain rewrite in each of three runs.
+
+Corner files from before the deskew cell
+   The logic bench trained on corner files written before the deskew cell. Their strobe tables were 103.5, 149.3 and 76.4 ps shorter than the blocks give with the cells at mid code (tt, ss, ff) and held no deskew tables, so the ss byte trained there at DQS code 28 and slip 1, where the lane trains at code 23 and slip 0, and the bench could not show the training's limits. ``make corners`` has rewritten the files from the current blocks (2026-12-23, schematic transistors), and the bench now refuses a corner file without deskew tables. On the new files two deskew cases broke. ``deskew_previous_eye`` no longer trained high in the line at ff, and now moves DQ half a UI early to get there. ``deskew_range_ends`` at ff ends with its range flag because the cut windows of its two skewed bits are measured in an eye 59 codes up against a UI of 48 codes, and it stays in the logic bench as a listed miss.
+
+Deskew step at slip 0
+   At ss the mid-code deskew cells put the byte at DQS code 23 with every bit at slip 0. With DQ 31 to 78 ps early against the strobe (or 40 ps more in both strobe tables) the earliest windows reached below code 0, and the deskew step, which measures such windows in the next eye at one slip less, ended with its fail flag and every code at 32 (deskew margin 15 to 23 ps). At slip 0 there is no such eye, because the first data bit would be sampled before the first strobe edge that the gate passes. The step now drops every deskew code to 0 in that case, which moves the windows up the line by the cells' mid-code delay, and takes them back by the move of the byte's earliest right edge. With 40 ps more in both strobe tables the step then ended with its range flag, because the common centering left bit 7 needing 6.5 delay codes, more than the quarter UI of 6 codes. The byte's code now moves to the middle of the slicers' centres at the end of the step, and that case trains clean with a deskew margin of 63.7 ps (logic bench on the work tree of 2026-12-23, model).

@@ -81,8 +81,11 @@ module nisdq_logic (
   logic [17:0]  status;
   logic [15:0]  train_cycles;
   logic [7:0]   short_zq_cycles, short_zq_runs;
-  logic [6:0]   open_position, close_position, dqs_code;
   logic [23:0]  slip;
+
+  // code shadows
+  analog_codes_t wanted_codes, pin_codes;
+  logic         code_request, code_grant, code_hold;
 
   // ZQ
   logic         zq_start_full, zq_start_short, zq_done;
@@ -99,7 +102,7 @@ module nisdq_logic (
   logic [15:0]  parity_errors, slicer_errors;
   logic [3:0]   burst_rises, burst_falls;
   logic [4:0]   burst_edges;
-  logic         read_idle;
+  logic         read_idle, read_launching;
   logic         fifo_arming, rx_new_burst, fifo_empty, fifo_pop, fifo_overflow;
   logic [159:0] fifo_write_window, fifo_read_window;
   logic [127:0] fifo_read_word;
@@ -136,9 +139,10 @@ module nisdq_logic (
 
   tx_control command (
     .tx_clk(tx_clk), .rst_n(rst_n), .load(load), .read_launch(read_launch),
-    .write_active(write_active), .open_count(open_position[6:2]),
-    .close_count(close_position[6:2]), .open_phase(open_position[1:0]),
-    .close_phase(close_position[1:0]), .read_cmd(read_cmd), .gate_open(gate_open),
+    .write_active(write_active), .open_count(pin_codes.gate_open[6:2]),
+    .close_count(pin_codes.gate_close[6:2]), .open_phase(pin_codes.gate_open[1:0]),
+    .close_phase(pin_codes.gate_close[1:0]), .code_request(code_request),
+    .code_grant(code_grant), .read_cmd(read_cmd), .gate_open(gate_open),
     .gate_phase(gate_phase), .gate_close_phase(gate_close_phase),
     .burst_tag(burst_tag), .drive_enable(drive_enable), .odt_enable(odt_enable)
   );
@@ -178,7 +182,7 @@ module nisdq_logic (
     .burst_rises(burst_rises), .burst_falls(burst_falls), .burst_edges(burst_edges),
     .user_mode(trained && !busy), .user_request(read_request), .user_words(read_words),
     .user_ready(read_ready), .read_data(read_data), .read_data_valid(read_data_valid),
-    .read_launch(read_launch), .idle(read_idle),
+    .hold(code_hold), .read_launch(read_launch), .launching(read_launching), .idle(read_idle),
     .fifo_empty(fifo_empty), .fifo_word(fifo_read_word), .fifo_pop(fifo_pop),
     .rx_tag(rx_tag_core), .rx_rises(rx_rises_core), .rx_falls(rx_falls_core)
   );
@@ -202,14 +206,14 @@ module nisdq_logic (
   sequencer training (
     .clk(clk), .rst_n(core_rst_n), .train(train), .slip_only(slip_only),
     .short_zq_enable(short_zq_enable), .short_zq_interval(short_zq_interval),
-    .read_latency(read_latency), .write_active(write_active),
+    .read_latency(read_latency),
     .zq_start_full(zq_start_full), .zq_start_short(zq_start_short), .zq_done(zq_done),
     .zq_pu_result(zq_pu_result), .zq_pd_result(zq_pd_result), .zq_range(zq_range),
     .zq_spread(zq_spread), .zq_timeout(zq_timeout),
     .test_start(test_start), .test_kind(test_kind), .test_words(test_words),
     .test_done(test_done), .test_timeout(test_timeout), .test_pass(test_pass),
     .shift_errors(shift_errors), .slicer_errors(slicer_errors), .burst_edges(burst_edges),
-    .read_idle(read_idle), .dqs_trained(reg_dqs), .deskew_ratio(deskew_ratio),
+    .read_idle(read_idle), .codes_ready(!code_hold), .dqs_trained(reg_dqs), .deskew_ratio(deskew_ratio),
     .trial_gate(trial_gate), .trial_open(trial_open), .trial_close(trial_close),
     .trial_dqs(trial_dqs), .trial_dqs_code(trial_dqs_code),
     .trial_vref(trial_vref), .trial_vref_code(trial_vref_code),
@@ -244,16 +248,32 @@ module nisdq_logic (
     .short_zq_enable(short_zq_enable)
   );
 
-  // codes to the analog side: a running step's trial, else the registers
-  assign open_position    = trial_gate ? trial_open : reg_open;
-  assign close_position   = trial_gate ? trial_close : reg_close;
-  assign dqs_code         = trial_dqs ? trial_dqs_code : reg_dqs;
-  assign slip             = trial_slip ? trial_slip_code : reg_slip;
-  assign vref_code        = trial_vref ? trial_vref_code : reg_vref;
-  assign deskew_code      = trial_deskew ? trial_deskew_code : reg_deskew;
-  assign pu_code          = reg_pu;
-  assign pd_code          = reg_pd;
-  assign dqs_coarse       = dqs_code[6:3];
-  assign dqs_fine         = dqs_code[2:0];
+  // slip of the read words, in the core domain
+  assign slip = trial_slip ? trial_slip_code : reg_slip;
+
+  // codes wanted: a running step's trial, else the registers
+  always_comb begin
+    wanted_codes.ladder.vref = trial_vref ? trial_vref_code : reg_vref;
+    wanted_codes.deskew      = trial_deskew ? trial_deskew_code : reg_deskew;
+    wanted_codes.dqs         = trial_dqs ? trial_dqs_code : reg_dqs;
+    wanted_codes.gate_open   = trial_gate ? trial_open : reg_open;
+    wanted_codes.gate_close  = trial_gate ? trial_close : reg_close;
+    wanted_codes.pu          = reg_pu;
+    wanted_codes.pd          = reg_pd;
+  end
+
+  code_shadow shadow (
+    .clk(clk), .rst_n(core_rst_n), .wanted(wanted_codes), .launching(read_launching),
+    .write_active(write_active), .request(code_request), .grant(code_grant),
+    .codes(pin_codes), .hold(code_hold)
+  );
+
+  // codes at the pins
+  assign vref_code        = pin_codes.ladder.vref;
+  assign deskew_code      = pin_codes.deskew;
+  assign pu_code          = pin_codes.pu;
+  assign pd_code          = pin_codes.pd;
+  assign dqs_coarse       = pin_codes.dqs[6:3];
+  assign dqs_fine         = pin_codes.dqs[2:0];
 
 endmodule

@@ -7,6 +7,26 @@ package nisdq_pkg;
   // DRAM read-training seeds, one per bit of the byte
   localparam logic [7*BITS-1:0] SEEDS = {7'h52, 7'h47, 7'h33, 7'h21, 7'h0B, 7'h5A, 7'h15, 7'h7F};
 
+  // codes to the strobe path, the slicer clocks, the ladder and the legs
+  typedef struct packed {
+    logic [5:0] vref;
+  } ladder_codes_t;
+
+  typedef struct packed {
+    ladder_codes_t ladder;
+    logic [95:0]   deskew;
+    logic [6:0]    dqs;
+    logic [6:0]    gate_open;
+    logic [6:0]    gate_close;
+    logic [4:0]    pu;
+    logic [4:0]    pd;
+  } analog_codes_t;
+
+  // the registers' reset values, in the order of the fields above
+  localparam analog_codes_t CODES_RESET = {6'd32, {16{6'd32}}, 7'd0, 7'd14, 7'd38, 5'd16, 5'd16};
+
+  localparam logic [4:0] VREF_SETTLE = 5'd10;  // 20 ns of ladder settling
+
   // x^7 + x^6 + 1: each bit is the XOR of the bits 7 and 6 places before it,
   // and the state holds the last seven bits with the newest in bit 0.
   function automatic logic [WORD-1:0] prbs7_word(input logic [6:0] state);

@@ -5,7 +5,8 @@
 // a gate test by the strobe rises that passed the gate (rx_clk rises and
 // falls together), a data test by the PRBS7 checkers (self-synchronising, or
 // against the seeds with a delay of 0 to 4 bits). Words that do not all
-// arrive within WAIT cycles end a data test with a time-out.
+// arrive within WAIT cycles end a data test with a time-out. While the code
+// shadows hold new reads, a test that comes in waits in test_queued.
 module read_engine (
   input  logic         clk,
   input  logic         rst_n,
@@ -33,7 +34,9 @@ module read_engine (
   output logic         read_data_valid,
 
   // launches into the tx_clk domain
+  input  logic         hold,
   output logic         read_launch,
+  output logic         launching,
   output logic         idle,
 
   // FIFO and the deserialiser's counts
@@ -62,6 +65,7 @@ module read_engine (
   logic [5:0] waited;
   logic       tag;
   logic       testing;
+  logic       test_queued;
   logic       checking;
   logic       restart;
   logic [7:0] sync_error;
@@ -70,7 +74,8 @@ module read_engine (
   logic       user_pop;
 
   assign idle       = state == READY && recovery == '0;
-  assign user_ready = user_mode && idle && !test_start;
+  assign launching  = state == DRAIN || state == LAUNCH;
+  assign user_ready = user_mode && idle && !test_start && !test_queued && !hold;
   assign word_valid = fifo_pop && !fifo_empty;
   assign checking   = state == COLLECT && kind != GATE;
   assign restart    = state == LAUNCH && launched == '0;
@@ -105,6 +110,7 @@ module read_engine (
       waited          <= '0;
       tag             <= 1'b0;
       testing         <= 1'b0;
+      test_queued     <= 1'b0;
       read_launch     <= 1'b0;
       test_done       <= 1'b0;
       test_timeout    <= 1'b0;
@@ -119,6 +125,8 @@ module read_engine (
       read_data_valid <= 1'b0;
       if (recovery != '0)
         recovery <= recovery - 4'd1;
+      if (test_start)
+        test_queued <= 1'b1;
       if (user_pop && word_valid) begin
         read_data       <= fifo_word;
         read_data_valid <= 1'b1;
@@ -126,7 +134,8 @@ module read_engine (
 
       case (state)
         READY:
-          if (test_start && recovery == '0) begin
+          if ((test_start || test_queued) && recovery == '0 && !hold) begin
+            test_queued <= 1'b0;
             kind     <= test_kind;
             words    <= test_words;
             testing  <= 1'b1;

@@ -5,8 +5,8 @@
 // last. Every step drives trial codes while it runs and writes its result into
 // the registers only when it succeeds, so a failed or timed-out step leaves
 // the previous codes in force (the deskew step's failure leaves mid codes).
-// Once trained it runs short ZQ at the programmed interval and applies the
-// new driver codes between bursts.
+// Once trained it runs short ZQ at the programmed interval and commits the
+// new driver codes, which reach the legs at the code shadows' next load.
 module sequencer (
   input  logic         clk,
   input  logic         rst_n,
@@ -15,7 +15,6 @@ module sequencer (
   input  logic         short_zq_enable,
   input  logic [15:0]  short_zq_interval,
   input  logic [4:0]   read_latency,
-  input  logic         write_active,
 
   // ZQ
   output logic         zq_start_full,
@@ -38,6 +37,7 @@ module sequencer (
   input  logic [15:0]  slicer_errors,
   input  logic [4:0]   burst_edges,
   input  logic         read_idle,
+  input  logic         codes_ready,
 
   // deskew settings
   input  logic [6:0]   dqs_trained,
@@ -78,17 +78,16 @@ module sequencer (
 
   localparam logic [1:0] GATE = 2'd0, SYNC = 2'd1, SHIFT = 2'd2, EXACT = 2'd3;
   localparam logic [3:0] SWEEP_WORDS = 4'd8, SLIP_WORDS = 4'd2, DESKEW_WORDS = 4'd4;
-  localparam logic [4:0] VREF_SETTLE = 5'd10;  // 20 ns of ladder settling
   localparam logic [3:0] OPEN_WORDS = 4'd4;
   localparam logic [6:0] CLOSE_FIRST = 7'd13;
 
   typedef enum logic [3:0] {
-    IDLE, ZQ, OPEN, CLOSE, COARSE, VREF, CENTER, SLIP, VERIFY, DESKEW, DONE, SHORT_ZQ, APPLY
+    IDLE, ZQ, OPEN, CLOSE, COARSE, VREF, CENTER, SLIP, VERIFY, DESKEW, DONE, SHORT_ZQ
   } state_t;
 
   // parts of the deskew step
   typedef enum logic [3:0] {
-    LEFT_COARSE, LEFT_FINE, RIGHT_COARSE, RIGHT_FINE, SEARCH, EXTREMES, PERIOD, PLACE, RAISE, CHECK
+    LEFT_COARSE, LEFT_FINE, RIGHT_COARSE, RIGHT_FINE, SEARCH, EXTREMES, PERIOD, MIDRANGE, PLACE, RAISE, CHECK
   } deskew_stage_t;
 
   typedef enum logic [1:0] {SETUP, ISSUE, WAIT, FINISH} phase_t;
@@ -104,7 +103,6 @@ module sequencer (
   state_t      state;
   phase_t      phase;
   logic [6:0]  index;
-  logic [4:0]  settle;
   logic [12:0] budget;
   logic        counting;
   logic [15:0] interval;
@@ -129,9 +127,11 @@ module sequencer (
   logic [6:0]  last_code [16];
   logic [6:0]  first_low, first_high, last_low, last_high;
   logic [6:0]  base;
-  logic [7:0]  twice_reference, twice_period;
+  logic [7:0]  twice_reference, twice_period, twice_offset;
   logic [6:0]  edge_first;
-  logic        deskew_apply, beyond_range, later_eye, slip_at_zero;
+  logic        deskew_apply, beyond_range, later_eye, lowered, slip_at_zero;
+  logic [6:0]  lowered_shift, corrected_first, corrected_last;
+  logic signed [9:0]  centre, centre_low, centre_high, byte_centre;
   logic [15:0] slicer_pass, shifted, measured, measured_pass;
   logic [3:0]  slicer;
   logic signed [9:0]  move;
@@ -145,7 +145,7 @@ module sequencer (
   logic [6:0]  open_base, close_in_burst;
   logic [6:0]  run_length_next, run_start_next;
 
-  assign busy      = state != IDLE && state != DONE && state != SHORT_ZQ && state != APPLY;
+  assign busy      = state != IDLE && state != DONE && state != SHORT_ZQ;
   assign pass      = test_pass;
   // The open sweep starts two tx_clk counts short of the read latency. That is
   // one count more than while the gate took gate_open on the fall half a period
@@ -173,14 +173,22 @@ module sequencer (
   end
   assign slicer = index[3:0];
 
+  // windows measured with the codes at 0, taken back to the mid code
+  assign lowered_shift   = last_low - edge_first;
+  assign corrected_first = !(lowered && shifted[slicer]) ? first_code[slicer]
+                           : (first_code[slicer] < lowered_shift) ? 7'd0 : first_code[slicer] - lowered_shift;
+  assign corrected_last  = !(lowered && shifted[slicer]) ? last_code[slicer]
+                           : (last_code[slicer] < lowered_shift) ? 7'd0 : last_code[slicer] - lowered_shift;
+
   // A slicer's centre less the byte's sampling point, in half delay codes,
   // and its deskew code through the ratio (two integer and five fraction
   // bits). The deskew cell and the delay line's fine stage are the same
   // switched-load kind, so the ratio of their steps stays near constant over
   // corners and one register value serves them all.
-  assign move      = $signed({3'b000, first_code[slicer]} + {3'b000, last_code[slicer]})
-                     - $signed({2'b00, twice_reference})
-                     - $signed({2'b00, shifted[slicer] ? twice_period : 8'd0});
+  assign centre    = $signed({3'b000, first_code[slicer]} + {3'b000, last_code[slicer]})
+                     - $signed({2'b00, shifted[slicer] ? twice_offset : 8'd0});
+  assign move      = centre - $signed({2'b00, twice_reference});
+  assign byte_centre = (centre_low + centre_high + 10'sd2) >>> 2;
   assign scaled    = move * $signed({1'b0, deskew_ratio}) + 17'sd32;
   assign placed    = $signed({4'd0, MID_CODE}) + 10'(scaled >>> 6);
   assign move_size = move[9] ? 10'(-move) : 10'(move);
@@ -194,7 +202,7 @@ module sequencer (
   // trial codes: mid code during training, each slicer's own during the check
   always_comb
     for (int index_s = 0; index_s < 16; index_s++) begin
-      trial_deskew_code[6*index_s +: 6]  = deskew_apply ? first_code[index_s][5:0] : MID_CODE;
+      trial_deskew_code[6*index_s +: 6]  = deskew_apply ? first_code[index_s][5:0] : lowered ? 6'd0 : MID_CODE;
       commit_deskew_code[6*index_s +: 6] = deskew_apply ? last_code[index_s][5:0] : MID_CODE;
     end
 
@@ -239,7 +247,6 @@ module sequencer (
       state           <= IDLE;
       phase           <= SETUP;
       index           <= '0;
-      settle          <= '0;
       budget          <= '0;
       counting        <= 1'b1;
       interval        <= '0;
@@ -280,7 +287,11 @@ module sequencer (
       base            <= '0;
       twice_reference <= '0;
       twice_period    <= '0;
+      twice_offset    <= '0;
+      centre_low      <= '0;
+      centre_high     <= '0;
       later_eye       <= 1'b0;
+      lowered         <= 1'b0;
       shifted         <= '0;
       edge_first      <= '0;
       first_low       <= '0;
@@ -372,25 +383,25 @@ module sequencer (
 
           // gate, then the strobe and VrefDQ sweeps and the slip
           OPEN:
-            sweep_test(GATE, OPEN_WORDS, 5'd0);
+            sweep_test(GATE, OPEN_WORDS);
 
           CLOSE:
-            sweep_test(GATE, 4'd1, 5'd0);
+            sweep_test(GATE, 4'd1);
 
           COARSE:
-            sweep_test(SYNC, SWEEP_WORDS, 5'd0);
+            sweep_test(SYNC, SWEEP_WORDS);
 
           VREF:
-            sweep_test(SYNC, SWEEP_WORDS, VREF_SETTLE);
+            sweep_test(SYNC, SWEEP_WORDS);
 
           CENTER:
-            sweep_test(SYNC, SWEEP_WORDS, 5'd0);
+            sweep_test(SYNC, SWEEP_WORDS);
 
           SLIP:
-            sweep_test(SHIFT, SLIP_WORDS, 5'd0);
+            sweep_test(SHIFT, SLIP_WORDS);
 
           VERIFY:
-            sweep_test(EXACT, SLIP_WORDS, 5'd0);
+            sweep_test(EXACT, SLIP_WORDS);
 
           // Without a verified slip no error can be charged to its slicer.
           // The window edges are judged on four words, because two leave
@@ -398,14 +409,15 @@ module sequencer (
           DESKEW:
             if (!slip_verified)
               deskew_end(DESKEW_FAIL);
-            else if (deskew_stage == EXTREMES || deskew_stage == PLACE || deskew_stage == RAISE)
+            else if (deskew_stage == EXTREMES || deskew_stage == MIDRANGE || deskew_stage == PLACE
+                     || deskew_stage == RAISE)
               deskew_scan();
             else if (deskew_stage == LEFT_COARSE || deskew_stage == RIGHT_COARSE)
-              sweep_test(EXACT, SLIP_WORDS, 5'd0);
+              sweep_test(EXACT, SLIP_WORDS);
             else if (deskew_stage == PERIOD)
-              sweep_test(SYNC, SLIP_WORDS, 5'd0);
+              sweep_test(SYNC, SLIP_WORDS);
             else
-              sweep_test(EXACT, DESKEW_WORDS, 5'd0);
+              sweep_test(EXACT, DESKEW_WORDS);
 
           DONE: begin
             counting <= 1'b0;
@@ -436,21 +448,14 @@ module sequencer (
               short_zq_runs <= short_zq_runs + 8'd1;
               status[SHORT_ZQ_FLAG]    <= zq_range || zq_spread;
               status[SHORT_ZQ_TIMEOUT] <= zq_timeout;
-              if (zq_range || zq_spread || zq_timeout)
-                state <= DONE;
-              else
-                state <= APPLY;
+              state                    <= DONE;
+              if (!(zq_range || zq_spread || zq_timeout)) begin
+                commit_zq <= 1'b1;
+                commit_pu <= zq_pu_result;
+                commit_pd <= zq_pd_result;
+              end
             end
           end
-
-          // new driver codes only between bursts
-          APPLY:
-            if (read_idle && !write_active) begin
-              commit_zq <= 1'b1;
-              commit_pu <= zq_pu_result;
-              commit_pd <= zq_pd_result;
-              state     <= DONE;
-            end
 
           default: state <= IDLE;
         endcase
@@ -462,7 +467,6 @@ module sequencer (
     state           <= next;
     phase           <= SETUP;
     index           <= '0;
-    settle          <= '0;
     budget          <= '0;
     run_start       <= '0;
     run_length      <= '0;
@@ -500,11 +504,13 @@ module sequencer (
           base            <= dqs_trained;
           twice_reference <= {dqs_trained, 1'b0};
           later_eye       <= 1'b0;
+          lowered         <= 1'b0;
+          twice_offset    <= '0;
           shifted         <= '0;
           trial_dqs       <= 1'b1;
           trial_dqs_code  <= (dqs_trained < 7'd8) ? 7'd0 : dqs_trained - 7'd8;
         end
-      DESKEW:         begin enter(DONE); trial_deskew <= 1'b0; end
+      DESKEW:         begin enter(DONE); trial_deskew <= 1'b0; lowered <= 1'b0; end
       default:        enter(DONE);
     endcase
   endtask
@@ -517,14 +523,14 @@ module sequencer (
     next_step(DESKEW);
   endtask
 
-  // one setting of a sweep: settle, run the test, then judge it
-  task automatic sweep_test(input logic [1:0] kind, input logic [3:0] words, input logic [4:0] wait_cycles);
+  // One setting of a sweep: run the test once the pins hold the trial codes,
+  // then judge it. The code shadows also hold every read for 20 ns after a
+  // ladder code moves, which the VrefDQ sweep needs.
+  task automatic sweep_test(input logic [1:0] kind, input logic [3:0] words);
     case (phase)
       SETUP:
-        if (settle >= wait_cycles && read_idle) begin
+        if (read_idle && codes_ready)
           phase <= ISSUE;
-        end else
-          settle <= settle + 5'd1;
       ISSUE: begin
         test_start <= 1'b1;
         test_kind  <= kind;
@@ -534,7 +540,6 @@ module sequencer (
       WAIT:
         if (test_done) begin
           phase  <= SETUP;
-          settle <= '0;
           judge();
         end
       FINISH:
@@ -686,7 +691,11 @@ module sequencer (
       // corner, where the line spans about 2.2 UI. Those slicers are marked
       // and measured again in the next eye, whose bits sit one place earlier
       // in the burst, where their windows lie whole. The earliest right edge
-      // of each eye gives the UI between them.
+      // of each eye gives the UI between them. A bit at slip 0 has no next
+      // eye, because its first bit is then sampled before the first strobe
+      // edge that the gate passes, so there every deskew code drops to 0 and
+      // the windows are measured where the cells' mid-code delay has moved
+      // them up the line. The earliest right edge then gives that move.
       LEFT_COARSE:
         if (measured_pass == '0) begin
           for (int index_s = 0; index_s < 16; index_s++)
@@ -696,7 +705,7 @@ module sequencer (
           trial_dqs_code <= code + 7'd1;
         end else if (code != '0)
           trial_dqs_code <= (code < 7'd8) ? 7'd0 : code - 7'd8;
-        else if (later_eye || slip_at_zero)
+        else if (later_eye)
           deskew_end(DESKEW_FAIL);
         else begin
           shifted <= slicer_pass;
@@ -711,7 +720,8 @@ module sequencer (
           if (measured[index_s] && !slicer_pass[index_s])
             first_code[index_s] <= code + 7'd1;
         if (measured_pass == measured) begin
-          first_high     <= code;
+          if (!later_eye)
+            first_high   <= code;
           deskew_stage   <= RIGHT_COARSE;
           trial_dqs_code <= (base > 7'd119) ? 7'd127 : base + 7'd8;
         end else if (code >= base)
@@ -744,9 +754,13 @@ module sequencer (
           edge_first     <= code;
           later_eye      <= 1'b1;
           deskew_stage   <= SEARCH;
-          trial_slip     <= 1'b1;
-          for (int bit_index = 0; bit_index < 8; bit_index++)
-            trial_slip_code[3*bit_index +: 3] <= trial_slip_code[3*bit_index +: 3] - 3'd1;
+          if (slip_at_zero)
+            lowered      <= 1'b1;
+          else begin
+            trial_slip   <= 1'b1;
+            for (int bit_index = 0; bit_index < 8; bit_index++)
+              trial_slip_code[3*bit_index +: 3] <= trial_slip_code[3*bit_index +: 3] - 3'd1;
+          end
           trial_dqs_code <= (code > 7'd119) ? 7'd127 : code + 7'd8;
         end else if (&slicer_pass)
           extremes();
@@ -773,9 +787,7 @@ module sequencer (
       PERIOD:
         if (pass) begin
           twice_period   <= {dqs_trained[6] ? last_low - code : code - first_high, 1'b0};
-          deskew_stage   <= PLACE;
-          index          <= '0;
-          trial_dqs_code <= dqs_trained;
+          midrange();
         end else if (dqs_trained[6] ? code == '0 : code == 7'd127)
           deskew_end(DESKEW_FAIL);
         else
@@ -791,6 +803,7 @@ module sequencer (
           index         <= '0;
         end else begin
           commit_deskew <= 1'b1;
+          commit_dqs    <= 1'b1;
           next_step(DESKEW);
         end
 
@@ -808,26 +821,54 @@ module sequencer (
     last_high    <= '0;
   endtask
 
+  task automatic midrange();
+    deskew_stage <= MIDRANGE;
+    index        <= '0;
+    centre_low   <= 10'sd511;
+    centre_high  <= -10'sd512;
+  endtask
+
   // steps of the deskew step without a read, one slicer a cycle
   task automatic deskew_scan();
     case (deskew_stage)
       EXTREMES:
         if (!index[4]) begin
-          if (first_code[slicer] < first_low)  first_low  <= first_code[slicer];
-          if (last_code[slicer] > last_high)   last_high  <= last_code[slicer];
+          if (corrected_first < first_low)  first_low  <= corrected_first;
+          if (corrected_last > last_high)   last_high  <= corrected_last;
           index <= index + 7'd1;
-        end else if (later_eye) begin
+        end else if (later_eye && !lowered) begin
           twice_period    <= {last_low - edge_first, 1'b0};
+          twice_offset    <= {last_low - edge_first, 1'b0};
           trial_slip      <= 1'b0;
-          trial_dqs_code  <= dqs_trained;
-          deskew_stage    <= PLACE;
-          index           <= '0;
+          midrange();
         end else if (dqs_trained[6] ? first_low == '0 : last_high == 7'd127)
           deskew_end(DESKEW_FAIL);
         else begin
+          if (lowered) begin
+            twice_offset <= {lowered_shift, 1'b0};
+            last_low     <= edge_first;
+            lowered      <= 1'b0;
+          end
           deskew_stage   <= PERIOD;
           phase          <= SETUP;
           trial_dqs_code <= dqs_trained[6] ? first_low - 7'd1 : last_high + 7'd1;
+        end
+
+      // The byte's code moves to the middle of the slicers' centres, so that
+      // the earliest and the latest bit need the same move. The common
+      // centering leaves up to a code of its own error, which the quarter
+      // UI could not spare at ss.
+      MIDRANGE:
+        if (!index[4]) begin
+          if (centre < centre_low)   centre_low  <= centre;
+          if (centre > centre_high)  centre_high <= centre;
+          index <= index + 7'd1;
+        end else begin
+          trial_dqs_code  <= (byte_centre < 0) ? 7'd0 : (byte_centre > 10'sd127) ? 7'd127 : 7'(byte_centre);
+          twice_reference <= (byte_centre < 0) ? 8'd0 : (byte_centre > 10'sd127) ? 8'd254
+                             : {byte_centre[6:0], 1'b0};
+          deskew_stage    <= PLACE;
+          index           <= '0;
         end
 
       // The move may not pass 0..63 or a quarter UI either way, and a slicer

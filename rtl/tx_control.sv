@@ -9,9 +9,13 @@
 // no read is pending or open, and not in the three rises after a close, while
 // the gate still takes its close on the next fall and steps it by up to three
 // 125 ps phases. So the counters compare against tx_clk registers, and the
-// core-clock paths end in those registers, one mux from their core flops. Every output to the analog byte and the DRAM leaves from
-// a flop on the tx_clk fall after the rise that decided it, as tx_data does,
-// and is taken on the next fall.
+// core-clock paths end in those registers, one mux from their core flops.
+// The same idle grants the core's requests to load its code shadows. A
+// request is taken on the load edge with the read_launch of its core cycle,
+// so a grant always counts every read that the core launched before it.
+// Every output to the analog byte and the DRAM leaves from a flop on the
+// tx_clk fall after the rise that decided it, as tx_data does, and is taken
+// on the next fall.
 module tx_control (
   input  logic       tx_clk,
   input  logic       rst_n,
@@ -22,6 +26,8 @@ module tx_control (
   input  logic [4:0] close_count,
   input  logic [1:0] open_phase,
   input  logic [1:0] close_phase,
+  input  logic       code_request,
+  output logic       code_grant,
   output logic       read_cmd,
   output logic       gate_open,
   output logic [1:0] gate_phase,
@@ -37,6 +43,7 @@ module tx_control (
   logic       pending, opened, decided;
   logic [2:0] after;
   logic       launch_wanted;
+  logic       request_wanted, requested;
   logic       launch, seamless, idle;
   logic [7:0] drive, odt;
 
@@ -52,6 +59,9 @@ module tx_control (
     if (!rst_n) begin
       decided     <= 1'b0;
       launch_wanted <= 1'b0;
+      request_wanted <= 1'b0;
+      requested   <= 1'b0;
+      code_grant  <= 1'b0;
       opened      <= 1'b0;
       burst_tag   <= 1'b0;
       pending     <= 1'b0;
@@ -69,7 +79,13 @@ module tx_control (
     end else begin
       decided <= launch;
       launch_wanted <= read_launch;
+      request_wanted <= code_request;
       after   <= {after[1:0], opened};
+
+      // code shadows, loaded by the core while this side is idle
+      if (load)
+        requested <= request_wanted;
+      code_grant <= requested && idle;
 
       // settings, between reads
       if (idle) begin

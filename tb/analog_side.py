@@ -14,6 +14,10 @@ import analog  # noqa: E402
 
 ZQ_DECISION_PS = 400
 HORIZON_PS = 6000.0
+# An open gate's edges are planned to a horizon, and planned again this long
+# before it, so that a burst that runs on past the last read_cmd by more than
+# the horizon (a long channel) loses no edge.
+REPLAN_LEAD_PS = 100.0
 SETUP_PS = 50.0
 # read_cmd and gate_open leave the logic on the tx_clk fall after the rise that
 # decided them. The DRAM model and the gate's tables count from that rise.
@@ -40,6 +44,7 @@ class AnalogSide:
         self.session = None
         self.result = None
         self.events = []
+        self.planned = 0.0
         self.wake = Event()
         self.sessions = []
         self.errors = []
@@ -125,6 +130,7 @@ class AnalogSide:
         session = self.session
         if horizon is None:
             horizon = now() + HORIZON_PS
+        self.planned = horizon
         self.result = self.byte.read(session["open"], session["arm"], session["dqs"], self.vref,
                                      session["pu"], horizon=horizon)
         events = []
@@ -148,7 +154,8 @@ class AnalogSide:
         while True:
             if not self.events:
                 if self.session is not None and self.session["arm"] is None and self.result is not None:
-                    await First(Timer(int(HORIZON_PS / 2), "ps"), self.wake.wait())
+                    ahead = max(1, round(self.planned - REPLAN_LEAD_PS - now()))
+                    await First(Timer(ahead, "ps"), self.wake.wait())
                     if not self.wake.is_set():
                         self.replan(now() + HORIZON_PS)
                 else:

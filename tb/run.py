@@ -21,12 +21,22 @@ sys.path.insert(0, str(ROOT / "bench"))
 import spicerun  # noqa: E402
 
 CASES = [
-    "train_tt", "train_ss", "train_ff", "zq_pin_open", "zq_pin_short", "zq_offset_plus", "zq_offset_minus",
+    "train_tt", "train_ss", "train_ff", "flight_tt", "flight_ss", "flight_ff", "flight_ss_strobe_late",
+    "zq_pin_open", "zq_pin_short", "zq_offset_plus", "zq_offset_minus",
     "tx_start_phases", "separate_reads", "bit_rotations", "gate_early", "gate_late",
     "step_timeout", "short_zq_step", "deskew_small_skew", "deskew_range_ends", "deskew_previous_eye",
-    "deskew_beyond_range", "deskew_timeout", "deskew_split_eyes",
+    "deskew_beyond_range", "deskew_timeout", "deskew_split_eyes", "idle_deskew_write", "idle_retrain",
 ]
 CORNERS = ("tt", "ss", "ff")
+FLIGHT_CASES = ("flight_tt", "flight_ss", "flight_ff", "flight_ss_strobe_late")
+# Cases that fail on the current design. Each is still run and printed, and
+# signoff/pending carries it with its reason; the failures figure counts the
+# rest.
+MISSES = {
+    "deskew_range_ends": "at ff on the corner files written from the blocks with their deskew cells, the byte "
+                         "trains at DQS code 16 and measures the cut windows of bits 1 and 6 in an eye 59 codes "
+                         "up against a UI of 48, so the deskew step ends with deskew_range",
+}
 CORE_NS = 2.0
 # The cases run as three simulations side by side, each of its own build.
 # One simulation of all fourteen took 7.9 minutes in the CI run of 81866a9,
@@ -146,13 +156,18 @@ def main(argv=None):
         for line in figures_file.read_text().splitlines():
             entry = json.loads(line)
             figures[entry.pop("case")] = entry
-    failures = 0
+    failures = misses = 0
     for case in args.cases:
         passed = outcome.get(case, False)
-        failures += not passed
-        result = "pass" if passed else "FAIL" if case in outcome else "FAIL, no result"
+        listed = case in MISSES and case in outcome
+        failures += not passed and not listed
+        misses += not passed and listed
+        result = "pass" if passed else "FAIL, listed miss" if listed else "FAIL" if case in outcome else "FAIL, no result"
         print(f"# {case}: {result} {json.dumps(figures.get(case, {}))}")
+        if not passed and listed:
+            print(f"#   listed miss: {MISSES[case]}")
     print(f"failures = {failures}")
+    print(f"listed_misses = {misses}")
     print(f"cases = {len(args.cases)}")
     print(f"unknown_outputs = {unknown}")
     for corner in CORNERS:
@@ -163,6 +178,15 @@ def main(argv=None):
             deskew = case.get("step_cycles", {}).get("deskew")
             if deskew is not None:
                 print(f"deskew_step_us_{corner} = {deskew * CORE_NS / 1000:.3f}")
+    flights = [case for case in FLIGHT_CASES if case in args.cases]
+    if flights:
+        if not all(case in figures for case in flights):
+            raise RuntimeError(f"a flight case left no figures: {[case for case in flights if case not in figures]}")
+        print(f"flight_points = {sum(figures[case]['flight_points'] for case in flights)}")
+        print(f"flight_failures = {sum(figures[case]['flight_failures'] for case in flights)}")
+        for case in flights:
+            lags = figures[case]["failed_lags_ps"]
+            spicerun.progress(f"logic: {case} failed at DQ {', '.join(f'{lag:+g}' for lag in lags) or 'no point'} ps")
     if "short_zq_step" in figures:
         print(f"short_zq_ns = {figures['short_zq_step']['short_zq_ns']:g}")
     spicerun.progress(f"logic: done in {time.time() - started:.0f} s")

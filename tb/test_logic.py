@@ -20,6 +20,7 @@ import dram  # noqa: E402
 import eye  # noqa: E402
 import zq  # noqa: E402
 from analog_side import ZQ_DECISION_PS, AnalogSide, deskew_codes  # noqa: E402
+import idle_check  # noqa: E402
 
 CORE_NS = 2.0
 TRAIN_LIMIT = 10000  # 20 us of core cycles
@@ -33,8 +34,6 @@ STATUS_BITS = {
 }
 DESKEW_STEP = 7
 MID_CODE = 32
-# The project's own deskew tables for corner files that have none
-DESKEW_CASES = ROOT / "tests" / "cases" / "deskew_tables.json"
 
 
 # parameters and figures
@@ -42,8 +41,8 @@ DESKEW_CASES = ROOT / "tests" / "cases" / "deskew_tables.json"
 def load_params(corner):
     """A corner's block parameters, from PARAMS (a file) or the model's corner folder.
 
-    A corner file of the model's folder without deskew tables takes the
-    case tables of its corner; a PARAMS file must carry its own.
+    Either must carry the deskew cell's tables. A corner file without them
+    comes from before the cell, and its strobe tables lack the cells' delay.
     """
     path = os.environ.get("NISDQ_PARAMS")
     if path is not None:
@@ -53,9 +52,7 @@ def load_params(corner):
     with open(folder / f"{corner}.json") as handle:
         params = json.load(handle)
     if "deskew" not in params:
-        with open(DESKEW_CASES) as handle:
-            tables = json.load(handle)[corner]
-        params["deskew"] = tables | {"source": f"{DESKEW_CASES.relative_to(ROOT)}, case data"}
+        raise Failure(f"{folder / f'{corner}.json'} has no deskew tables; write it again with make corners")
     return params
 
 
@@ -317,6 +314,92 @@ async def train_ff(dut):
     await train_corner(dut, "ff")
 
 
+# flight times
+
+FLIGHT_STEPS_PER_UI = 8
+FLIGHT_MARGIN_PS = 56.0
+
+
+def flight_offsets():
+    """Common DQ-to-DQS offsets from -1 to +1 UI in eighths (ps, positive is DQ later)."""
+    return [step * dram.UI / FLIGHT_STEPS_PER_UI for step in range(-FLIGHT_STEPS_PER_UI, FLIGHT_STEPS_PER_UI + 1)]
+
+
+def flight_failure(point):
+    """Why a flight point fails, or None: a flag, no training, or a deskew margin under the row's."""
+    if point.get("status") is None:
+        return "not trained"
+    if point["status"]:
+        return "flags " + ",".join(point["status"])
+    if not point["margin_ps"] >= FLIGHT_MARGIN_PS:
+        return f"deskew margin {point['margin_ps']:.1f} ps"
+    return None
+
+
+async def train_at_flight(dut, params, lag_ps, models):
+    """One training with DQ LAG_PS later against the strobe, and its deskew margin on the model."""
+    byte = analog.Byte(params, skews_ps=dram.BIT_SKEWS_PS, dq_lag_ps=lag_ps)
+    side = await start(dut, byte)
+    point = {"lag_ps": lag_ps}
+    try:
+        cycles = await wait_trained(dut, side)
+    except Failure as error:
+        side.stop()
+        point.update(status=None, reason=str(error))
+        return point
+    trained = await codes(dut)
+    point.update(status=sorted(await status(dut)), training_cycles=cycles, dqs_code=trained["dqs_code"],
+                 slip=trained["slip"], vref_code=trained["vref_code"], deskew_codes=trained["deskew_codes"])
+    end(side)
+    odt = byte.odt_ohm(trained["pu_code"])
+    if odt not in models:
+        models[odt] = eye.StatisticalEye.from_channel(params, odt)
+    margin = eye.deskew_margin(params, odt, trained["vref_code"], trained["dqs_code"], trained["deskew_codes"],
+                               model=models[odt], offsets_mv=byte.slicers.offset, skews_ps=dram.BIT_SKEWS_PS,
+                               sample_ps=byte.sampling_ps(trained["dqs_code"]))
+    point["margin_ps"] = round(margin["margin_ps"], 2)
+    return point
+
+
+async def flight_sweep(dut, name, params, offsets):
+    models = {}
+    points = []
+    for lag in offsets:
+        point = await train_at_flight(dut, params, lag, models)
+        point["failure"] = flight_failure(point)
+        dut._log.info(f"{name}: DQ {lag:+.1f} ps, {point}")
+        points.append(point)
+    failed = [point["lag_ps"] for point in points if point["failure"]]
+    record(name, flight_points=len(points), flight_failures=len(failed), failed_lags_ps=failed, points=points)
+
+
+@cocotb.test()
+async def flight_tt(dut):
+    """Training over -1 to +1 UI of DQ against the strobe at tt."""
+    await flight_sweep(dut, "flight_tt", load_params("tt"), flight_offsets())
+
+
+@cocotb.test()
+async def flight_ss(dut):
+    """Training over -1 to +1 UI of DQ against the strobe at ss."""
+    await flight_sweep(dut, "flight_ss", load_params("ss"), flight_offsets())
+
+
+@cocotb.test()
+async def flight_ff(dut):
+    """Training over -1 to +1 UI of DQ against the strobe at ff."""
+    await flight_sweep(dut, "flight_ff", load_params("ff"), flight_offsets())
+
+
+@cocotb.test()
+async def flight_ss_strobe_late(dut):
+    """The ss corner with 40 ps added to both strobe tables, the wire=2 strobe path's size."""
+    params = load_params("ss")
+    for table in ("rise_delay_ps", "fall_delay_ps"):
+        params["strobe"][table] = [value + 40.0 for value in params["strobe"][table]]
+    await flight_sweep(dut, "flight_ss_strobe_late", params, [0.0])
+
+
 async def deskew_training(dut, corner, skews, preset=None, late_clocks=()):
     """Training with the given bit skews; PRESET deskew codes are written while it runs.
 
@@ -379,8 +462,13 @@ async def deskew_range_ends(dut):
 
 @cocotb.test()
 async def deskew_previous_eye(dut):
-    """At ff with the model's seeded skews the byte trains high in the line, and the UI is found below it."""
-    byte = byte_for("ff")
+    """At ff with the model's seeded skews and DQ half a UI early the byte trains high in the line, and the UI is found below it.
+
+    The strobe path with its mid-code deskew cells puts the ff byte near
+    code 39 at the bench's own flight time, so DQ is moved to reach the
+    upper half of the line.
+    """
+    byte = byte_for("ff", dq_lag_ps=-62.5)
     side = await start(dut, byte)
     await wait_trained(dut, side)
     flags = await status(dut)
@@ -434,9 +522,14 @@ async def deskew_split_eyes(dut):
 
 @cocotb.test()
 async def deskew_beyond_range(dut):
-    """One bit 42 ps late at tt needs more than a quarter UI: the range flag, and the codes written before stay."""
+    """One bit 42 ps late and one 30 ps early at tt: the byte's centre leaves each more than a quarter UI away.
+
+    The deskew step centres the byte between its earliest and latest
+    slicers, so a single late bit would need only half its skew. The range
+    flag is set, and the codes written before stay.
+    """
     skews = [0.0] * 8
-    skews[4] = 42.0
+    skews[1], skews[4] = -30.0, 42.0
     preset = [MID_CODE - 2 + 4 * (slicer % 2) for slicer in range(16)]
     byte, side, figures, trained = await deskew_training(dut, "tt", skews, preset)
     record("deskew_beyond_range", preset=preset, **figures)
@@ -726,6 +819,168 @@ async def short_zq_step(dut):
           f"codes {trained['pu_code']}/{trained['pd_code']}, model {expected['pu_code']}/{expected['pd_code']}")
     check(cycles * CORE_NS == model_ns, f"short ZQ took {cycles} cycles, model {model_ns} ns")
     check(cycles * CORE_NS <= 200.0, f"short ZQ took {cycles * CORE_NS} ns")
+    end(side)
+
+
+# code pins against the strobe side
+
+CODE_PINS = ("deskew_code", "dqs_coarse", "dqs_fine", "vref_code", "gate_phase", "gate_close_phase",
+             "pu_code", "pd_code")
+
+
+def watch_strobe_side(dut, trace):
+    """Append every code pin change and the strobe side's activity to TRACE, as idle_check reads it.
+
+    The tx_clk rises are taken only after a close, as many as the idle needs.
+    Returns the watchers, to be cancelled.
+    """
+    remaining = [0]
+
+    def stamp(kind, name, value):
+        trace.append((get_sim_time("ps"), kind, name, value))
+
+    async def pin(name):
+        signal = getattr(dut, name)
+        while True:
+            await signal.value_change
+            stamp("code", name, int(signal.value))
+
+    async def rises_after_close():
+        while remaining[0]:
+            await RisingEdge(dut.tx_clk)
+            stamp("tx_rise", "tx_clk", 1)
+            remaining[0] -= 1
+
+    async def gate():
+        while True:
+            await dut.gate_open.value_change
+            level = int(dut.gate_open.value)
+            stamp("gate", "gate_open", level)
+            if not level:
+                counting = remaining[0] != 0
+                remaining[0] = idle_check.TX_RISES_AFTER_CLOSE
+                if not counting:
+                    cocotb.start_soon(rises_after_close())
+
+    async def strobe():
+        while True:
+            await dut.rx_clk.value_change
+            stamp("rx_clk", "rx_clk", int(dut.rx_clk.value))
+
+    return [cocotb.start_soon(pin(name)) for name in CODE_PINS] + [cocotb.start_soon(gate()),
+                                                                  cocotb.start_soon(strobe())]
+
+
+# The longest gate open that reads clean on the model: a channel 4875 ps
+# longer than the bench's, with the read latency at 12 tx_clk periods, trains
+# the open at position 47 (11 tx_clk rises and 3 phases). At 5000 ps the open
+# trains at 48, and single-word reads return the idle bus, because the model
+# looks for a read's burst only 20 UI before the first sampling clock and
+# does not count the channel there.
+LONG_CHANNEL_PS = 4875.0
+LONG_LATENCY = 12
+LONG_OPEN_COUNT = 11
+
+
+async def long_gate_training(dut, trace):
+    """Training at tt with the longest gate open, the strobe side watched into TRACE from reset."""
+    byte = analog.Byte(load_params("tt"), skews_ps=dram.BIT_SKEWS_PS, channel_ps=LONG_CHANNEL_PS)
+    side = await start(dut, byte)
+    watchers = watch_strobe_side(dut, trace)
+    await ClockCycles(dut.clk, 8)
+    await reg_write(dut, LATENCY, LONG_LATENCY)
+    cycles = await wait_trained(dut, side)
+    flags = await status(dut)
+    trained = await codes(dut)
+    check(not flags, f"status flags {sorted(flags)} after training with the long gate")
+    check(trained["gate_open_count"] == LONG_OPEN_COUNT,
+          f"the gate opens {trained['gate_open_count']} tx_clk rises after the command, not {LONG_OPEN_COUNT}")
+    return side, watchers, cycles, trained
+
+
+def judge_idle(trace, watchers):
+    """Stop the watchers and judge every code pin change; returns idle_check's figures."""
+    for watcher in watchers:
+        watcher.cancel()
+    result = idle_check.idle_check(trace)
+    worst = result["worst"]
+    return {"code_changes": result["changes"], "busy_windows": result["windows"],
+            "violations": result["violations"][:5], "violation_count": len(result["violations"]),
+            "closest_change": {"pin": worst["pin"], "time_ps": worst["time_ps"], "margin_ps": worst["margin_ps"]}}
+
+
+@cocotb.test()
+async def idle_deskew_write(dut):
+    """DESKEW written while a user read of 8 words passes the gate, at its longest clean open.
+
+    The gate opens 11 tx_clk rises and 3 phases after the read command
+    (position 47), the longest that still reads clean on the model. The
+    registers must read back the new codes at once, the deskew pins must keep
+    the old ones until the strobe side is idle, and no code pin may change
+    while the gate is open, within three tx_clk rises after it shuts, or while
+    rx_clk still toggles, from reset on.
+    """
+    trace = []
+    side, watchers, cycles, trained = await long_gate_training(dut, trace)
+    before = trained["deskew_codes"]
+    moved = [code + 1 if code < 63 else code - 1 for code in before]
+    reading = cocotb.start_soon(user_read(dut, 8))
+    await RisingEdge(dut.gate_open)
+    await write_deskew(dut, moved)
+    pins_after_write = deskew_codes(int(dut.deskew_code.value))
+    read_back = await read_deskew(dut)
+    received = await reading
+    errors = bit_errors(received, expected_words(8))
+    pins_after_read = deskew_codes(int(dut.deskew_code.value))
+    later_errors, later_bits = await read_checks(dut, isolated=2, seamless=4)
+    figures = judge_idle(trace, watchers)
+    record("idle_deskew_write", training_cycles=cycles, gate_open=trained["gate_open"],
+           gate_close=trained["gate_close"], deskew_before=before, deskew_written=moved,
+           read_back=read_back, pins_after_write=pins_after_write, pins_after_read=pins_after_read,
+           read_errors=errors, later_read_errors=later_errors, later_read_bits=later_bits, **figures)
+    check(read_back == moved, f"DESKEW reads back {read_back}, not the written {moved}")
+    check(pins_after_write == before, "the deskew pins moved while the read was in flight")
+    check(pins_after_read == moved, f"the deskew pins hold {pins_after_read} after the read, not {moved}")
+    check(errors == 0 and later_errors == 0, f"{errors} and {later_errors} bits wrong")
+    check(figures["violation_count"] == 0,
+          f"{figures['violation_count']} code pin changes with the strobe side busy: {figures['violations']}")
+    end(side)
+
+
+@cocotb.test()
+async def idle_retrain(dut):
+    """A retrain started while a user read of 8 words passes the gate, at its longest clean open.
+
+    The gate opens 11 tx_clk rises and 3 phases after the read command
+    (position 47), the longest that still reads clean on the model. The
+    retrain sets every deskew code to 32 and sweeps every trial code, and no
+    code pin may change while the gate is open, within three tx_clk rises
+    after it shuts, or while rx_clk still toggles, from reset to the end of
+    the retrain.
+    """
+    trace = []
+    side, watchers, cycles, trained = await long_gate_training(dut, trace)
+    reading = cocotb.start_soon(user_read(dut, 8))
+    await RisingEdge(dut.gate_open)
+    await reg_write(dut, CONTROL, 0b1001)
+    await ClockCycles(dut.clk, 3)
+    await FallingEdge(dut.clk)
+    check(int(dut.trained.value) == 0, "the retrain did not start")
+    await reading
+    retrain_cycles = await wait_trained(dut, side)
+    flags = await status(dut)
+    retrained = await codes(dut)
+    errors, bits = await read_checks(dut, isolated=2, seamless=4)
+    figures = judge_idle(trace, watchers)
+    record("idle_retrain", training_cycles=cycles, retraining_cycles=retrain_cycles,
+           retraining_us=retrain_cycles * CORE_NS / 1000, status=sorted(flags),
+           gate_open=retrained["gate_open"], gate_close=retrained["gate_close"],
+           read_errors=errors, read_bits=bits, **figures)
+    check(not flags, f"status flags {sorted(flags)} after the retrain")
+    check(retrained["gate_open_count"] == LONG_OPEN_COUNT, f"the retrain moved the gate to {retrained['gate_open']}")
+    check(errors == 0, f"{errors} of {bits} bits wrong after the retrain")
+    check(figures["violation_count"] == 0,
+          f"{figures['violation_count']} code pin changes with the strobe side busy: {figures['violations']}")
     end(side)
 
 

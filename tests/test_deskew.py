@@ -215,6 +215,168 @@ def test_garbled_waveform_fails(tmp_path):
         deskew.load(path)
 
 
+# code moved under a pulse
+
+VDD = 0.7
+HELD = [(100e-12 + 250e-12 * index, 220e-12 + 250e-12 * index) for index in range(6)]
+
+
+def pulses(edges, stop=1.8e-9, step=1e-12, ramp=10e-12, heights=None):
+    """A clock of (rise, fall) pulses whose ramps cross VDD/2 exactly at the given times."""
+    time = np.arange(0.0, stop, step)
+    value = np.zeros_like(time)
+    for index, (rise, fall) in enumerate(edges):
+        height = VDD if heights is None else heights[index]
+        shape = np.clip((time - rise) / ramp + 0.5, 0, 1) - np.clip((time - fall) / ramp + 0.5, 0, 1)
+        value += height * shape
+    return time, value
+
+
+def edges_of(edges, **options):
+    return deskew.output_edges(*pulses(edges, **options), VDD)
+
+
+def moved(index, rise=0.0, fall=0.0, edges=HELD):
+    edges = list(edges)
+    edges[index] = (edges[index][0] + rise, edges[index][1] + fall)
+    return edges
+
+
+def later(edges, delay):
+    return [(rise + delay, fall + delay) for rise, fall in edges]
+
+
+def test_output_edges_of_a_clean_train():
+    found = edges_of(HELD)
+    assert found["rise"] * 1e12 == pytest.approx([rise * 1e12 for rise, _ in HELD], abs=1e-6)
+    assert found["fall"] * 1e12 == pytest.approx([fall * 1e12 for _, fall in HELD], abs=1e-6)
+
+
+def test_clean_train_has_no_errors():
+    held = edges_of(HELD)
+    found = deskew.edge_errors(held, held, edges_of(later(HELD, 3e-12)))
+    assert found == {"extra_edges": 0, "worst_ps": pytest.approx(0.0, abs=1e-6)}
+
+
+def test_train_at_the_new_code_has_no_errors():
+    new = edges_of(later(HELD, 3e-12))
+    assert deskew.edge_errors(new, edges_of(HELD), new)["worst_ps"] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_change_between_pulses_has_no_errors():
+    # the first three pulses at the old code, the rest at the new
+    case = HELD[:3] + later(HELD, 3e-12)[3:]
+    found = deskew.edge_errors(edges_of(case), edges_of(HELD), edges_of(later(HELD, 3e-12)))
+    assert found["extra_edges"] == 0
+    assert found["worst_ps"] == pytest.approx(0.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("rise,fall,worst", [(0.0, -40e-12, -40.0), (0.0, 25e-12, 25.0), (-30e-12, 0.0, -30.0),
+                                             (15e-12, 0.0, 15.0)])
+def test_moved_edge_by_a_known_amount(rise, fall, worst):
+    held = edges_of(HELD)
+    found = deskew.edge_errors(edges_of(moved(3, rise, fall)), held, held)
+    assert found["extra_edges"] == 0
+    assert found["worst_ps"] == pytest.approx(worst, abs=1e-3)
+
+
+@pytest.mark.parametrize("shift,worst", [(1e-12, 1.0), (2.5e-12, -0.5), (-2e-12, -2.0), (5e-12, 2.0)])
+def test_edge_is_held_to_the_nearer_deck(shift, worst):
+    # the new code's edges come 3 ps after the old code's
+    found = deskew.edge_errors(edges_of(moved(2, fall=shift)), edges_of(HELD), edges_of(later(HELD, 3e-12)))
+    assert found["worst_ps"] == pytest.approx(worst, abs=1e-3)
+
+
+@pytest.mark.parametrize("first,second,worst", [(6e-12, -9e-12, -9.0), (-9e-12, 6e-12, -9.0),
+                                                (9e-12, -6e-12, 9.0), (-6e-12, 9e-12, 9.0)])
+def test_worst_of_two_moved_edges_in_either_order(first, second, worst):
+    held = edges_of(HELD)
+    case = moved(4, fall=second, edges=moved(1, rise=first))
+    assert deskew.edge_errors(edges_of(case), held, held)["worst_ps"] == pytest.approx(worst, abs=1e-3)
+
+
+def test_extra_pulse_is_counted_with_its_distance():
+    # a 20 ps pulse 60 ps after the fourth fall, whose fall lies 80 ps from it
+    held = edges_of(HELD)
+    case = HELD + [(HELD[3][1] + 60e-12, HELD[3][1] + 80e-12)]
+    found = deskew.edge_errors(edges_of(case), held, held)
+    assert found["extra_edges"] == 2
+    assert found["worst_ps"] == pytest.approx(80.0, abs=1e-3)
+
+
+def test_swallowed_pulse_is_counted():
+    # the fourth pulse a runt that never reaches half the supply
+    held = edges_of(HELD)
+    found = deskew.edge_errors(edges_of(HELD, heights=[VDD] * 3 + [0.3 * VDD] + [VDD] * 2), held, held)
+    assert found["extra_edges"] == -2
+    assert found["worst_ps"] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_directions_are_kept_apart():
+    # a train one width later would match if rises were held to falls
+    held = edges_of(HELD)
+    found = deskew.edge_errors(edges_of(later(HELD, 120e-12)), held, held)
+    assert found["worst_ps"] == pytest.approx(120.0, abs=1e-3)
+
+
+def test_held_decks_that_differ_in_count_fail():
+    with pytest.raises(ValueError, match="old code"):
+        deskew.edge_errors(edges_of(HELD), edges_of(HELD), edges_of(HELD[:5]))
+
+
+@pytest.mark.parametrize("which", ["case", "old", "new"])
+def test_missing_direction_fails(which):
+    edges = {"case": edges_of(HELD), "old": edges_of(HELD), "new": edges_of(HELD)}
+    del edges[which]["fall"]
+    with pytest.raises(ValueError, match=which):
+        deskew.edge_errors(edges["case"], edges["old"], edges["new"])
+
+
+@pytest.mark.parametrize("bad", [[np.nan, 1e-9], [[1e-9, 2e-9]], ["a", "b"]])
+def test_garbled_edges_fail(bad):
+    case = edges_of(HELD)
+    case["rise"] = bad
+    with pytest.raises(ValueError):
+        deskew.edge_errors(case, edges_of(HELD), edges_of(HELD))
+
+
+def test_held_deck_without_edges_fails():
+    empty = {"rise": np.array([]), "fall": np.array([])}
+    with pytest.raises(ValueError):
+        deskew.edge_errors(edges_of(HELD), empty, empty)
+
+
+def test_case_without_edges_fails():
+    empty = {"rise": np.array([]), "fall": np.array([])}
+    with pytest.raises(ValueError, match="no output edge"):
+        deskew.edge_errors(empty, edges_of(HELD), edges_of(HELD))
+
+
+def test_garbled_waveform_edges_fail():
+    time, value = pulses(HELD)
+    value[50] = np.nan
+    with pytest.raises(ValueError):
+        deskew.output_edges(time, value, VDD)
+    with pytest.raises(ValueError):
+        deskew.output_edges(time[:-1], value, VDD)
+    with pytest.raises(ValueError):
+        deskew.output_edges(*pulses(HELD), 0.0)
+
+
+def test_train_is_two_bursts_at_4_ghz():
+    rises = deskew.train(2)
+    assert rises.size == 2 * deskew.BURST
+    assert np.diff(rises[:deskew.BURST]) == pytest.approx([250e-12] * (deskew.BURST - 1))
+    assert rises[deskew.BURST] - rises[deskew.BURST - 1] == pytest.approx(deskew.BURST_GAP)
+
+
+def test_code_pins_move_in_10_ps():
+    bits = deskew.code_bits([(0.0, 31), (1e-9, 32)], edge=deskew.GLITCH_EDGE)
+    for net in ("k0", "k5"):
+        (start, _), (end, _) = bits[net][-2:]
+        assert (start, end) == pytest.approx((995e-12, 1005e-12))
+
+
 # the cell on transistors
 
 def test_cell_at_tt(tmp_path):
