@@ -12,7 +12,7 @@ SIGNOFF_JOBS ?= 5
 # the short tests run on as many processes as the machine has cores
 TEST_JOBS ?= auto
 
-.PHONY: lane write model logic flow reset-test corners gate-sweep launch-window charge-return wires-curve ibis ibis-plot deps build test pending signoff check plots clean
+.PHONY: lane write model logic flow reset-test corners gate-sweep launch-window deskew-glitch charge-return wires-curve ibis ibis-plot deps build test pending signoff check plots clean
 
 lane: build
 	signoff sim $(CONFIG) lane --corner $(CORNER)
@@ -52,6 +52,11 @@ launch-window: build
 	for corner in ss tt ff; do \
 	  echo "# $$corner"; grep -E "^(early|late)_(fail|pass)_ps" build/launch_window_$$corner.txt || exit 1; \
 	done
+
+# deskew codes moved under a leaf pulse and while the leaf idles, at ss unless CORNER is given
+deskew-glitch: GLITCH_CORNER = $(if $(filter file,$(origin CORNER)),ss,$(CORNER))
+deskew-glitch: build
+	$(PYTHON) bench/deskew.py --glitch --corner $(GLITCH_CORNER) --folder build/deskew_glitch/$(GLITCH_CORNER)
 
 # in-lane threshold of the far slicers with the charge return on and off, five corners
 charge-return: build

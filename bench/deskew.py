@@ -1,6 +1,6 @@
 """Deskew cell sweep: every code on a rise and a fall slicer clock, with slicer loads.
 
-    python3 bench/deskew.py [--corner tt] [--folder DIR] [--wire 1]
+    python3 bench/deskew.py [--corner tt] [--folder DIR] [--wire 1] [--glitch]
 """
 
 import argparse
@@ -100,6 +100,48 @@ def pair_delays(into, out, label):
     return delays
 
 
+def output_edges(time, value, vdd):
+    """Rising and falling crossings of VALUE through half of VDD."""
+    if not vdd > 0:
+        raise ValueError("vdd must be positive")
+    return {edge: crossings(time, value, vdd / 2, 1 if edge == "rise" else -1) for edge in EDGES}
+
+
+def edge_errors(case, old, new):
+    """Extra edges of CASE, and the displacement (ps, late positive) of its worst edge from the nearer held deck.
+
+    Each argument maps "rise" and "fall" to edge times, as output_edges()
+    gives them. OLD and NEW are the decks held at the old and the new code,
+    which must have the same count of edges. Each edge of CASE is measured
+    from the nearest edge of its own direction in OLD and in NEW, whichever
+    lies closer, so an extra edge counts by its distance from the nearest
+    real one.
+    """
+    extra = 0
+    worst = None
+    for edge in EDGES:
+        found = []
+        for label, edges in (("case", case), ("old", old), ("new", new)):
+            if edge not in edges:
+                raise ValueError(f"{label}: no {edge} edges")
+            times = np.asarray(edges[edge], dtype=float)
+            if times.ndim != 1 or not np.all(np.isfinite(times)):
+                raise ValueError(f"{label}: {edge} edges are not a list of times")
+            found.append(times)
+        times, before, after = found
+        if before.size == 0 or before.size != after.size:
+            raise ValueError(f"{edge} edges: {before.size} at the old code against {after.size} at the new")
+        extra += times.size - before.size
+        for when in times:
+            moves = [when - held[np.argmin(np.abs(held - when))] for held in (before, after)]
+            move = min(moves, key=abs)
+            if worst is None or abs(move) > abs(worst):
+                worst = move
+    if worst is None:
+        raise ValueError("case: no output edge")
+    return {"extra_edges": extra, "worst_ps": float(worst) * 1e12}
+
+
 # stimulus
 
 def _pwl(points):
@@ -124,8 +166,8 @@ def plan(codes, warm=WARM, start=START):
     return rises, schedule
 
 
-def code_bits(schedule):
-    """PWL points of each code net for the (time, code) changes of SCHEDULE."""
+def code_bits(schedule, edge=CODE_EDGE):
+    """PWL points of each code net for the (time, code) changes of SCHEDULE, each an EDGE long ramp."""
     high = "{vdd}"
     bits = {}
     for bit in range(BITS):
@@ -134,7 +176,7 @@ def code_bits(schedule):
         for time, code in schedule[1:]:
             new = (code >> bit) & 1
             if new != value:
-                points += [(time - CODE_EDGE / 2, high if value else 0), (time + CODE_EDGE / 2, high if new else 0)]
+                points += [(time - edge / 2, high if value else 0), (time + edge / 2, high if new else 0)]
                 value = new
         bits[f"k{bit}"] = points
     return bits
@@ -162,7 +204,7 @@ def _leaf(label, source):
     ]
 
 
-def deck(ctx, name, rises, schedule, stop, probes=()):
+def deck(ctx, name, rises, schedule, stop, probes=(), code_edge=CODE_EDGE):
     """The rise and fall cells on their leaves and slicers, and a held cell beside them.
 
     The rise leaf carries a pulse of one UI from each of RISES, and the fall
@@ -180,7 +222,7 @@ def deck(ctx, name, rises, schedule, stop, probes=()):
              f"Vsrc_rise src_rise 0 {_pwl(inverse)}", "Rsrc_rise src_rise g_rise 100",
              f"Vsrc_fall src_fall 0 {_pwl(pulse)}", "Rsrc_fall src_fall g_fall 100",
              "Rsrc_held src_rise g_held 100", ""]
-    for net, points in code_bits(schedule).items():
+    for net, points in code_bits(schedule, code_edge).items():
         lines += [f"V{net} {net}_src 0 {_pwl(points)}", f"R{net} {net}_src {net} 100"]
     lines.append("")
     lines += _leaf("rise", "g_rise") + _leaf("fall", "g_fall") + _leaf("held", "g_held") + [""]
@@ -322,11 +364,105 @@ def write_tables(path, folder, corners=("tt", "ss", "ff")):
     return found
 
 
+# code moved under a leaf pulse
+
+GLITCH_EDGE = 10e-12  # a flop's output on the code pins
+BURST = 6
+GLITCH_PULSE = 3  # the fourth leaf pulse of the burst
+IDLE_AFTER = 2 * TCK  # from the burst's last leaf rise to a change while the leaf idles
+BURST_GAP = 4 * TCK  # from one burst's last leaf rise to the next burst's first
+GLITCHES = (
+    ("31_32_at_190ps", 31, 32, 190e-12),
+    ("32_31_at_150ps", 32, 31, 150e-12),
+    ("31_32_at_110ps", 31, 32, 110e-12),
+)
+LEAF_SPREAD = 0.1e-12  # how far a leaf rise may differ between held decks
+
+
+def train(bursts=1, start=START):
+    """Leaf rises of BURSTS bursts of BURST pulses at 4 GHz."""
+    pulses = TCK * np.arange(BURST)
+    repeat = pulses[-1] + BURST_GAP
+    return np.concatenate([start + repeat * index + pulses for index in range(bursts)])
+
+
+def run_wave(ctx, folder, name, rises, schedule):
+    """The waveform of deck() over RISES with the code pins moved as SCHEDULE by a flop."""
+    text, _ = deck(ctx, name, rises, schedule, rises[-1] + PERIOD, code_edge=GLITCH_EDGE)
+    spicerun.run_deck(folder, name, text)
+    return load(Path(folder) / f"{name}.txt")
+
+
+def glitch(ctx, folder=None, workers=spicerun.WORKERS):
+    """edge_errors() of both cells with the code moved under a leaf pulse, and moved while the leaf idles.
+
+    A change under a pulse comes at its time after the rise of the
+    GLITCH_PULSE leaf pulse, at the leaf's output, and one while the leaf
+    idles comes IDLE_AFTER the burst's last leaf rise, between two bursts.
+    Each case is held to decks at its old and its new code over the same
+    leaf pulses, which run first because they give the leaf rises.
+    """
+    folder = Path(folder or Path(ctx.folder) / "deskew_glitch")
+    vdd = ctx.params["vdd"]
+    codes = sorted({code for _, old, new, _ in GLITCHES for code in (old, new)})
+    changes = list(dict.fromkeys((old, new) for _, old, new, _ in GLITCHES))
+    trains = {"burst": train(1), "bursts": train(2)}
+
+    # held decks
+    keys = [(code, kind) for kind in trains for code in codes]
+    jobs = [lambda code=code, kind=kind: run_wave(ctx, folder, f"held_{code}_{kind}", trains[kind], [(0.0, code)])
+            for code, kind in keys]
+    held = dict(zip(keys, spicerun.run_parallel(jobs, workers)))
+    for (code, kind), wave in held.items():
+        for cell in CELLS_SWEPT:
+            for edge in EDGES:
+                direction = 1 if edge == "rise" else -1
+                pair_delays(crossings(wave["time"], wave[f"in_{cell}"], vdd / 2, direction),
+                            crossings(wave["time"], wave[f"out_{cell}"], vdd / 2, direction),
+                            f"held at {code}, {kind}, {cell} cell, {edge} edge")
+
+    # leaf rises
+    leaves = [crossings(wave["time"], wave["in_rise"], vdd / 2, 1) for wave in held.values()]
+    leaf = max(leaves, key=len)
+    if leaf.size != 2 * BURST or any(np.max(np.abs(other - leaf[:other.size])) > LEAF_SPREAD for other in leaves):
+        raise spicerun.SimulationError("the leaf rises differ between the held decks")
+
+    # moved decks
+    cases = {f"mid_{label}": (old, new, "burst", leaf[GLITCH_PULSE] + after) for label, old, new, after in GLITCHES}
+    cases |= {f"idle_{old}_{new}": (old, new, "bursts", leaf[BURST - 1] + IDLE_AFTER) for old, new in changes}
+    jobs = [lambda label=label, old=old, new=new, kind=kind, when=when:
+            run_wave(ctx, folder, label, trains[kind], [(0.0, old), (when, new)])
+            for label, (old, new, kind, when) in cases.items()]
+    moved = dict(zip(cases, spicerun.run_parallel(jobs, workers)))
+
+    # figures
+    found = {}
+    for code in codes:
+        wave = held[code, "burst"]
+        for edge in EDGES:
+            direction = 1 if edge == "rise" else -1
+            into = crossings(wave["time"], wave["in_rise"], vdd / 2, direction)
+            out = crossings(wave["time"], wave["out_rise"], vdd / 2, direction)
+            found[f"held_{code}_rise_cell_{edge}_ps"] = float(np.mean(out - into)) * 1e12
+    for label, (old, new, kind, _) in cases.items():
+        for cell in CELLS_SWEPT:
+            waves = (moved[label], held[old, kind], held[new, kind])
+            errors = edge_errors(*(output_edges(wave["time"], wave[f"out_{cell}"], vdd) for wave in waves))
+            found[f"{label}_{cell}_cell_extra_edges"] = errors["extra_edges"]
+            found[f"{label}_{cell}_cell_worst_ps"] = errors["worst_ps"]
+    return found
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--wire", type=float, default=1)
     parser.add_argument("--tables", help="write the logic bench's tables at tt, ss and ff to this file")
+    parser.add_argument("--glitch", action="store_true", help="move the code under a leaf pulse and while it idles")
     args, ctx = spicerun.bench_context(parser, argv, CELLS)
+    if args.glitch:
+        for name, value in glitch(ctx.wired(args.wire), ctx.folder).items():
+            print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.3f}")
+        return 0
     if args.tables:
         for corner, table in write_tables(args.tables, ctx.folder).items():
             print(f"{corner}: step {table['step_ps']:.3f} ps, range {table['range_ui']:.3f} UI")

@@ -88,7 +88,7 @@ The logic (``rtl/nisdq_logic.sv``) faces the core and the analog byte.
    * - clk, rst_n
      - in
      - 500 MHz core clock, derived from the 4 GHz source; reset, low active
-   * - reg_address[3:0], reg_write, reg_write_data[31:0], reg_read_data[31:0]
+   * - reg_address[4:0], reg_write, reg_write_data[31:0], reg_read_data[31:0]
      - in / out
      - register bus (map below), read data one cycle after the address
    * - write_data[127:0], write_valid
@@ -112,6 +112,9 @@ The logic (``rtl/nisdq_logic.sv``) faces the core and the analog byte.
    * - vref_code[5:0]
      - out
      - VrefDQ step, 45 to 95 % of VDDQ
+   * - deskew_code[95:0]
+     - out
+     - deskew code of each slicer clock, 6 bits a slicer: slicer 2k+g of bit k and group g (0 rise, 1 fall) in bits 12k+6g+5 to 12k+6g
    * - dqs_coarse[3:0], dqs_fine[2:0]
      - out
      - strobe delay code: 16 taps of about 25 ps and 8 fine steps at tt
@@ -124,6 +127,8 @@ The logic (``rtl/nisdq_logic.sv``) faces the core and the analog byte.
    * - zq_pu_code[4:0], zq_pd_code[4:0], zq_select, zq_swap, zq_sample, zq_high
      - out / in
      - replica codes and controls of the ZQ block, and its decision
+
+The code pins (pu_code, pd_code, vref_code, deskew_code, dqs_coarse, dqs_fine, gate_phase and gate_close_phase) change only while the strobe side is idle (Code shadows).
 
 Each slice (``spice/dq_slice.sp``) has the pins below, and the strobe path (``spice/strobe_path.sp``) takes DQS_t and DQS_c, gate_open, tx_clk, the gate's open and close phases, clk4, the delay code and the ODT code, and gives sixteen slicer clocks, rx_clk and the two demultiplexer phases.
 
@@ -187,13 +192,13 @@ Registers
      - 6:0 strobe delay code, coarse in 6:3 and fine in 2:0 (reset 0)
    * - 5
      - GATE
-     - 6:0 open position, 14:8 close position, each in 125 ps steps after the read command: tx_clk rises in 6:2 and phase in 1:0
+     - 6:0 open position, 14:8 close position, each in 125 ps steps after the read command: tx_clk rises in 6:2 and phase in 1:0 (reset 14 and 38)
    * - 6
      - SLIP
      - 3 bits a DQ bit, bit k in 3k+2:3k (reset 2)
    * - 7
      - LATENCY
-     - 4:0 read latency in core cycles (reset 3)
+     - 4:0 read latency in tx_clk periods; the open sweep starts two periods short of it (reset 3)
    * - 8
      - INTERVAL
      - 15:0 core cycles between short ZQ runs (reset 32768)
@@ -216,7 +221,7 @@ Registers
      - DESKEW
      - four 6-bit deskew codes a word, one in each byte (5:0, 13:8, 21:16, 29:24); slicer 2k+g of bit k and group g (0 rise, 1 fall) sits in word (2k+g)/4 (reset 32)
 
-The trained codes are readable and writable; a training result wins over a bus write in the same cycle, and a failed or timed-out step leaves the previous codes in force.
+The trained codes are readable and writable; a training result wins over a bus write in the same cycle, and a failed or timed-out step leaves the previous codes in force. A written or trained code reads back at once, and reaches its pins at the next load of the code shadows.
 
 Training
 --------
@@ -233,7 +238,39 @@ After reset, or on CONTROL bit 0, the sequencer runs:
 8. Verify: reads with the trained codes.
 9. Deskew: every slicer's own window on the common delay line, and a deskew code for each (Per-bit deskew).
 
-Every step has a time-out and a status bit. Once trained, short ZQ runs at the programmed interval: it tracks the codes one step per swapped pair with 2-cycle compares, and the new codes are applied between bursts. The training time is the logic's cycle count from reset to trained at 2 ns a cycle: 7.87, 7.47 and 8.57 µs at tt, ss and ff in the model bench of the clean-clone CI run of commit c508baa on 2026-12-21, which trains on the block parameters it measured at its corner (the worse of the two comparator signs at the 3 LSB target), and 7.87, 7.47 and 8.57 µs in the logic bench's cases train_tt, train_ss and train_ff of the same run, which train on ``model/corners/`` (written by ``make corners`` from transistor runs), against the 20 µs limit. At tt the steps took 44 (ZQ), 754 (gate open and close), 353 (coarse DQS), 2049 (VrefDQ), 814 (centring) and 28 (slip) core cycles (logic bench, ``train_tt``, clean-clone CI run of commit deca184, before the slicer's offsets were measured); the VrefDQ sweep is half of it, with 20 ns of settling at each of its codes.
+Every step has a time-out and a status bit. Once trained, short ZQ runs at the programmed interval: it tracks the codes one step per swapped pair with 2-cycle compares, and the new codes reach the legs at the next load of the code shadows. The training time is the logic's cycle count from reset to trained at 2 ns a cycle: 7.87, 7.47 and 8.57 µs at tt, ss and ff in the model bench of the clean-clone CI run of commit c508baa on 2026-12-21, which trains on the block parameters it measured at its corner (the worse of the two comparator signs at the 3 LSB target), and 7.87, 7.47 and 8.57 µs in the logic bench's cases train_tt, train_ss and train_ff of the same run, which train on ``model/corners/`` (written by ``make corners`` from transistor runs), against the 20 µs limit. At tt the steps took 44 (ZQ), 754 (gate open and close), 353 (coarse DQS), 2049 (VrefDQ), 814 (centring) and 28 (slip) core cycles (logic bench, ``train_tt``, clean-clone CI run of commit deca184, before the slicer's offsets were measured); the VrefDQ sweep is half of it, with 20 ns of settling at each of its codes.
+
+Code shadows
+------------
+
+Every code that reaches a running clock or reference path leaves the logic from a shadow register: deskew_code, dqs_coarse and dqs_fine, vref_code, pu_code and pd_code (which also set the ODT legs), and the gate's open and close positions, from which tx_control takes its counts, gate_phase and gate_close_phase. A deskew cell or a delay tap whose code moves while a strobe pulse is inside it gives a runt or a moved edge (Code changes under a strobe pulse), so the shadows load only while the strobe side is idle. The read engine's own idle is no guide to that, because it comes a fixed five core cycles after the last launch whatever the gate's counts, and with a long open count the strobe is then still in the path.
+
+The wanted codes are those of the registers, or a running step's trial codes. When they differ from the shadows, the logic closes the user port (read_ready low), holds new tests, waits until no launch is under way and raises a load request. tx_control takes the request on the same tx_clk edge as the read_launch of its core cycle, and grants it once no read is pending, the gate is shut and three tx_clk rises have passed since gate_open fell. The grant passes a two-flop synchroniser, and the shadows load on the core edge that sees it, unless a write is in the core, because the legs follow pu_code and pd_code. The request then drops and reads go on. A read decided before the request is counted in the grant and none is decided while the request stands, so no read can launch in the cycle of a load. A new request waits for the last grant to fall. A load that moves vref_code holds every read for 10 more core cycles (20 ns), the ladder's settling.
+
+Register writes and the sequencer's results reach the registers at once and read back at once, and only the pins wait. A retrain closes the port as soon as it sets its first trial codes, a read granted before it runs out on the old codes, and the pins move after that read. During training each sweep point issues its read only once the shadows hold its trial codes, and the VrefDQ sweep's 20 ns of settling counts from the load. That costs four core cycles a point. The gate's two sweeps took 882 core cycles and the VrefDQ sweep 2305 at every corner, against 754 and 2049 on the logic of commit 8d3d49e, and the whole training 11.31, 10.13 and 12.57 µs at tt, ss and ff, against 9.66, 8.69 and 10.67 µs (logic bench runs on the work tree of 2026-12-23 and on that of 8d3d49e the same day).
+
+Two logic bench cases hold the pins to the strobe side's idle. Both train at tt with the channel 4875 ps longer than the bench's and LATENCY at 12, so that the gate opens at position 47, 11 tx_clk rises and 3 phases after the read command. That is the longest open that reads clean on the model. At 5000 ps the open trains at position 48 and single-word reads return the idle bus, because the model looks for a read's burst only 20 UI before the first sampling clock and leaves the channel out of that window. A monitor in the cases records every change of the code pins, gate_open's edges, the three tx_clk rises after each close and every rx_clk edge from the analog side, from reset on. ``tb/idle_check.py`` counts the strobe side busy from gate_open's rise to the third tx_clk rise after its fall, and from a burst's first rx_clk edge to 250 ps after its last, and a change on the edge of a busy window counts as inside. The cases also check that the reads around the change are clean and that the retrain ends with no flag.
+
+.. list-table:: Code pins against the strobe side with the gate at position 47 (logic bench run on the work tree of 2026-12-23; the last column from the same cases on the logic of commit 8d3d49e)
+   :header-rows: 1
+
+   * - Case
+     - code pin changes / busy windows
+     - changes while busy
+     - closest change after a busy window (ns)
+     - logic of 8d3d49e
+   * - ``idle_deskew_write``: DESKEW written while an 8-word user read passes the gate
+     - 224 / 206
+     - 0
+     - 4.57
+     - 4 changes, up to 9.25 ns inside the gate window
+   * - ``idle_retrain``: a retrain started while an 8-word user read passes the gate
+     - 444 / 408
+     - 0
+     - 4.57
+     - 2 changes, 5.25 ns inside the gate window
+
+In ``idle_deskew_write`` the four DESKEW words read back their new codes at once while the deskew pins kept the old ones until the read had passed. On the logic of 8d3d49e the same writes reached the pins on the next core edge, and the retrain set every deskew code to 32 as it left DONE, both inside the gate window. That logic's own training moved no pin inside a busy window at this open count.
 
 Per-bit deskew
 --------------
@@ -381,6 +418,47 @@ The worst slicer of the model's deskew margin is bit 2's at every corner. The mo
 The two moved decks took 465 and 457 CPU seconds at tt, 458 and 443 at ss and 478 and 472 at ff in that run, and they run beside the burst's two decks, three at a time.
 
 The held cells of the DFE's low slicers, the enable's only use, are not built yet, so every cell is enabled.
+
+Code changes under a strobe pulse
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A code that reaches a cell while a leaf pulse is inside it switches units onto nodes that are mid-swing, and the slicer clock gets a wrong edge, so a new code must reach the cells only while the strobe side idles. ``make deskew-glitch`` (``CORNER=ss`` unless given) shows both sides of this. It drives a rise and a fall cell, each with its slicer load, from the sweep's leaf stand-in with six leaf pulses at 4 GHz, and moves every code pin at once with a 10 ps ramp, as a flop would, at a set time after the fourth pulse's rise at the leaf output. Each output edge is compared with the same pulses at the old code held and at the new code held, and the nearer of the two counts (late is positive). Extra edges are counted in both directions, so an extra pulse counts 2 and a lost one -2. The idle cases move the code 500 ps after the sixth leaf rise and send a second burst of six pulses 500 ps later, whose edges must be those of the new code.
+
+.. list-table:: Extra edges / worst edge displacement (ps) with the code moved under a leaf pulse and while the leaf idles (schematic transistors, ``make deskew-glitch`` at ss and tt on 2026-12-23, work tree on commit 8d3d49e)
+   :header-rows: 1
+
+   * - Code change
+     - ss, rise cell
+     - ss, fall cell
+     - tt, rise cell
+     - tt, fall cell
+   * - 31 to 32, 190 ps after the leaf rise
+     - 0 / -64.1
+     - 0 / -62.1
+     - 0 / -20.1
+     - 0 / -19.8
+   * - 32 to 31, 150 ps after the leaf rise
+     - 0 / -70.7
+     - 0 / -78.1
+     - 0 / -41.7
+     - 0 / -44.5
+   * - 31 to 32, 110 ps after the leaf rise
+     - -2 / +0.2
+     - -2 / 0.0
+     - +2 / -103.8
+     - +2 / -97.7
+   * - 31 to 32 while the leaf idles
+     - 0 / -0.02
+     - 0 / +0.02
+     - 0 / 0.00
+     - 0 / 0.00
+   * - 32 to 31 while the leaf idles
+     - 0 / -0.02
+     - 0 / +0.02
+     - 0 / 0.00
+     - 0 / 0.00
+
+At ss the rise cell's evaluate edge takes 151.5 ps at code 31 and 154.7 ps at code 32 in the held decks, so each change under a pulse comes while one of the fourth pulse's edges is inside the cell. The changes at 190 and 150 ps end that pulse early, by 64 to 78 ps at ss and 20 to 45 ps at tt, with no extra edge at either corner. The change at 110 ps loses the pulse at ss (the rise cell's output peaks at 0.13 V against a threshold of 0.33 V), so the slicer misses that decision, and splits it in two at tt, where the first part ends 104 ps before the held pulse's fall. Outside the pulse that a change catches, every edge lies within 0.25 ps of the nearer held deck. Both idle cases give the new code's edges within 0.02 ps, with no extra edge. The target runs nine decks, three at once, in about 44 s of wall time and 93 to 95 s of CPU at either corner.
 
 ZQ calibration
 --------------
