@@ -307,7 +307,7 @@ At ss the delay bench in ``signoff sim`` printed the same step and range (3.345 
 
 The bench's DRAM gives each bit of the byte its own DQ-to-DQS skew, fixed once in ``model/dram.py``: -25, +3, -12, -2, +18, -21, +9 and +25 ps for bits 0 to 7 (positive is a later DQ). The lane's own bit, bit 7 at the far end of the strobe tree, arrives latest. These are the project's own bench figures, not a standard's, and the model, the logic bench and the transistor lane use the same eight values.
 
-Training sets the codes after the bit slip, because only then can the checker compare every position with the known sequence and charge each error to the slicer that decided it. With every deskew code at 32, the step sweeps the common delay line coarse then fine on each side of the trained DQS code and records the window of each of the sixteen slicers. A slicer's window (about 100 ps at ss) is wider than the deskew range, so a sweep of the deskew codes alone would see only one of its edges. Each code is then set from its slicer's window centre less the trained DQS code, through the RATIO register, and every slicer is checked at two codes either side of its new code. The step also measures the UI in delay codes, from the distance to the next eye, and a slicer that would need more than a quarter UI of move sets the deskew range flag and keeps the previous codes. A failed or timed-out step sets every code back to 32. The RATIO register resets to 2.0, the ratio of the delay line's mean step to the cell's in the schematic sweeps (4.93 against 2.40 ps at ss, 2.16 against 1.10 ps at ff). At ff the delay line spans only about 2.2 UI, so with the bench skews the earliest slicers' windows can reach below code 0 in the trained eye. The step then measures those slicers in the next eye, with every bit's slip one lower, finds the UI in delay codes from the byte's earliest right edge in both eyes, and brings their centres back by it. The step took 2.00, 1.57 and 3.23 µs at tt, ss and ff in the logic bench (``python3 tb/run.py`` on 2026-12-22), and the whole training 9.38, 8.91 and 11.10 µs, against 20 µs.
+Training sets the codes after the bit slip, because only then can the checker compare every position with the known sequence and charge each error to the slicer that decided it. With every deskew code at 32, the step sweeps the common delay line coarse then fine on each side of the trained DQS code and records the window of each of the sixteen slicers. A slicer's window (about 100 ps at ss) is wider than the deskew range, so a sweep of the deskew codes alone would see only one of its edges. The byte's DQS code then moves to the middle of the slicers' window centres, each code is set from its slicer's centre less that code, through the RATIO register, and every slicer is checked at two codes either side of its new code. The step also measures the UI in delay codes, from the distance to the next eye, and a slicer that would need more than a quarter UI of move sets the deskew range flag and keeps the previous codes. A failed or timed-out step sets every code back to 32. The RATIO register resets to 2.0, the ratio of the delay line's mean step to the cell's in the schematic sweeps (4.93 against 2.40 ps at ss, 2.16 against 1.10 ps at ff). At ff the delay line spans only about 2.2 UI, so with the bench skews the earliest slicers' windows can reach below code 0 in the trained eye. The step then measures those slicers in the next eye, with every bit's slip one lower, finds the UI in delay codes from the byte's earliest right edge in both eyes, and brings their centres back by it. The step took 2.47, 1.97 and 3.57 µs at tt, ss and ff in the logic bench on the corner files written from the current blocks (``python3 tb/run.py`` on the work tree of 2026-12-23), and the whole training 11.31, 10.13 and 12.57 µs, against 20 µs.
 
 .. list-table:: Per-bit deskew in the clean-clone CI run of commit 40ac2fa on 2026-12-22
    :header-rows: 1
@@ -418,6 +418,39 @@ The worst slicer of the model's deskew margin is bit 2's at every corner. The mo
 The two moved decks took 465 and 457 CPU seconds at tt, 458 and 443 at ss and 478 and 472 at ff in that run, and they run beside the burst's two decks, three at a time.
 
 The held cells of the DFE's low slicers, the enable's only use, are not built yet, so every cell is enabled.
+
+Training at any flight time
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The board can put DQ anywhere against DQS, so the byte must train at every common offset and not only at the bench's own. The mid-code deskew cells add 104 to 149 ps to the strobe path (tt to ss), and at ss the byte trains at DQS code 23 with every bit at slip 0. With DQ earlier than that, the earliest windows reach below code 0 of the delay line. The deskew step normally measures such a window again in the next eye at one slip less, but at slip 0 that eye does not exist, because the first data bit would then be sampled before the first strobe edge that the gate passes. So at slip 0 the step drops every deskew code to 0 instead. That moves every window up the line by the cells' mid-code delay (about 16 codes at ss), and the move of the byte's earliest right edge takes the cut windows back. At the end of the step the byte's DQS code moves to the middle of the slicers' centres, so the earliest and the latest bit need the same move. The common centering's own error (up to a delay code) could otherwise leave an extreme bit just past the quarter UI that a slicer may move. The centering also takes a window that already passes at code 0 from there, because the deskew step measures every slicer again.
+
+The logic bench sweeps a common DQ-to-DQS offset from -1 to +1 UI in eighths at each corner's model, with the bench's per-bit skews, and trains once more at ss with 40 ps added to both strobe tables, which is about what the wire=2 strobe path adds. A point fails if it ends with a status flag or a deskew margin under 56 ps (the model's margin at 1e-12 with the trained codes).
+
+.. list-table:: Reach of the training over the flight offset (logic bench on the model, ``python3 tb/run.py`` on the work tree of 2026-12-23; DQ early is negative)
+   :header-rows: 1
+
+   * - Corner
+     - Points that train clean
+     - Deskew margin over them (ps)
+     - Points that fail
+   * - tt
+     - 17 of 17, -125 to +125 ps
+     - 66.2 to 71.8
+     - none
+   * - ss
+     - 15 of 17, -93.8 to +125 ps
+     - 62.6 to 69.0
+     - -125 and -109.4 ps, deskew fail flag
+   * - ss, 40 ps more in both strobe tables
+     - 1 of 1
+     - 63.7
+     - none
+   * - ff
+     - 17 of 17, -125 to +125 ps
+     - 65.0 to 72.6
+     - none
+
+At ss the byte reaches 93.8 ps of DQ lead and any DQ lag up to a UI. The two points left need the byte's eye within 3 codes of the line's first code, where the earliest windows reach past what the cells' mid-code delay can take back, so they need about 20 ps less fixed delay in the ss strobe path. They are listed as open items.
 
 Code changes under a strobe pulse
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -626,12 +626,19 @@ module sequencer (
         end
       end
 
-      // the first window with a fail on each side
+      // The first window with a fail on each side. A window that already
+      // passes at code 0 is cut there, and its passing part is taken, since
+      // the deskew step measures every slicer again and moves the byte's
+      // code to the middle of their centres.
       CENTER:
         case (center_state)
           2'd0: begin
             if (!pass)
               center_state <= 2'd1;
+            else if (trial_dqs_code == '0) begin
+              center_state <= 2'd2;
+              first_pass   <= '0;
+            end
             next_center();
           end
           2'd1: begin

@@ -28,6 +28,12 @@ IBIS views of the driver and the read ODT, written from the same transistors for
 
 Every slicer clock passes its own deskew cell (`spice/deskew.sp`), a 6-bit switched-load delay of at most 4 ps a step and at least 0.5 UI of range at every corner. After the bit slip the logic sweeps the common delay line, records each of the sixteen slicers' windows, and sets each slicer's code from its window centre less the byte's sampling point, so each slicer keeps its own window in place of the middle of the byte's overlap. The bench's DRAM gives the eight bits fixed DQ-to-DQS skews of up to 0.2 UI either way (the project's own figures), and the model, the logic bench and the transistor lane all run with them. The lane also reads two shorter bursts with its bit's cells a quarter UI either way from the mid code, to hold the demultiplexer and rx_clk margins over the whole move that training may make. The datasheet's Per-bit deskew section gives the cell, the training step and the figures.
 
+## Flight time and code shadows
+
+The byte trains wherever the board puts DQ against DQS. Where a bit sits at slip 0 and its windows reach below the delay line's first code, the deskew step measures them with every deskew code at 0, and at the end it moves the byte's DQS code to the middle of the slicers' centres. The logic bench trains over a common DQ-to-DQS offset of -1 to +1 UI in eighths at each corner's model, on corner files written from the current blocks by `make corners`, and prints `flight_points` and `flight_failures` (project row `flight_failures`). On the work tree of 2026-12-23 every point trained clean at tt and ff, and at ss all but the two with DQ 109.4 and 125 ps early (logic bench on the model). Those two are open in `signoff/pending`.
+
+Every code that reaches the analog byte (deskew, DQS delay, VrefDQ, gate, driver and ODT) loads through a shadow register only while the strobe side is idle: nothing pending, the gate shut and three tx_clk rises after it shut, carried to the core. The user port closes while a load waits, and a read waits 20 ns after a VrefDQ move. `make deskew-glitch` shows on transistors what a code change under a leaf pulse does to a deskew cell's output.
+
 ## Quick start
 
 The project needs ngspice, Icarus Verilog 13, Python 3 with the packages of `requirements.txt` (`make deps` installs them), the ASAP7 kit under `$PDK_ROOT`, and the `signoff` command, which is installed on the machine and is the project's sign-off.
