@@ -299,8 +299,8 @@ The byte with per-bit deskew was then reviewed as built, from a clean-clone CI r
    * - R38
      - At ss the mid-code deskew cells put the byte at slip 0, and with DQ 40 ps or more early against the strobe the deskew step ends with its fail flag, because a window cut at delay code 0 is measured again at a slip that does not exist.
      - high
-     - At slip 0 the deskew step measures the cut windows with every deskew code at 0 and takes them back by the move of the byte's earliest right edge. The byte's code then moves to the middle of the slicers' centres.
-     - The logic bench's flight cases at each corner's model, ``flight_points`` and ``flight_failures`` (project row ``flight_failures``), and the wires bench's ``wire1_status_flags``, ``wire2_status_flags`` and deskew margins. Partly: at ss the points with DQ 94 ps or more early still fail (``signoff/pending``).
+     - At slip 0 the deskew step measures the cut windows with every deskew code at 0 and takes them back by the move of the byte's earliest right edge. The byte's code then moves to the middle of the slicers' centres. The centering takes a window that passes at code 0 from there.
+     - The logic bench's flight cases at each corner's model, ``flight_points`` and ``flight_failures`` (project row ``flight_failures``), and the wires bench's ``wire1_status_flags``, ``wire2_status_flags`` and deskew margins. Partly: at ss the points with DQ 109.4 and 125 ps early still fail (``signoff/pending``).
    * - R39
      - Deskew codes change while the strobe runs, which cuts or moves slicer clock edges.
      - high

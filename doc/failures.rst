@@ -195,4 +195,4 @@ Corner files from before the deskew cell
    The logic bench trained on corner files written before the deskew cell. Their strobe tables were 103.5, 149.3 and 76.4 ps shorter than the blocks give with the cells at mid code (tt, ss, ff) and held no deskew tables, so the ss byte trained there at DQS code 28 and slip 1, where the lane trains at code 23 and slip 0, and the bench could not show the training's limits. ``make corners`` has rewritten the files from the current blocks (2026-12-23, schematic transistors), and the bench now refuses a corner file without deskew tables. On the new files two deskew cases broke. ``deskew_previous_eye`` no longer trained high in the line at ff, and now moves DQ half a UI early to get there. ``deskew_range_ends`` at ff ends with its range flag because the cut windows of its two skewed bits are measured in an eye 59 codes up against a UI of 48 codes, and it stays in the logic bench as a listed miss.
 
 Deskew step at slip 0
-   At ss the mid-code deskew cells put the byte at DQS code 23 with every bit at slip 0. With DQ 31 to 78 ps early against the strobe (or 40 ps more in both strobe tables) the earliest windows reached below code 0, and the deskew step, which measures such windows in the next eye at one slip less, ended with its fail flag and every code at 32 (deskew margin 15 to 23 ps). At slip 0 there is no such eye, because the first data bit would be sampled before the first strobe edge that the gate passes. The step now drops every deskew code to 0 in that case, which moves the windows up the line by the cells' mid-code delay, and takes them back by the move of the byte's earliest right edge. With 40 ps more in both strobe tables the step then ended with its range flag, because the common centering left bit 7 needing 6.5 delay codes, more than the quarter UI of 6 codes. The byte's code now moves to the middle of the slicers' centres at the end of the step, and that case trains clean with a deskew margin of 63.7 ps (logic bench on the work tree of 2026-12-23, model).
+   At ss the mid-code deskew cells put the byte at DQS code 23 with every bit at slip 0. With DQ 31 to 78 ps early against the strobe (or 40 ps more in both strobe tables) the earliest windows reached below code 0, and the deskew step, which measures such windows in the next eye at one slip less, ended with its fail flag and every code at 32 (deskew margin 15 to 23 ps). At slip 0 there is no such eye, because the first data bit would be sampled before the first strobe edge that the gate passes. The step now drops every deskew code to 0 in that case, which moves the windows up the line by the cells' mid-code delay, and takes them back by the move of the byte's earliest right edge. With 40 ps more in both strobe tables the step then ended with its range flag, because the common centering left bit 7 needing 6.5 delay codes, more than the quarter UI of 6 codes. The byte's code now moves to the middle of the slicers' centres at the end of the step, and that case trains clean with a deskew margin of 63.7 ps (logic bench on the work tree of 2026-12-23, model). With DQ 93.8 ps early the common centering then still set its fail flag, because the byte's window already passed at code 0 and the sweep waits for a fail below a window. It now takes such a window from code 0, and the deskew step centres every slicer again (66.3 ps). With DQ 109.4 and 125 ps early the step still fails, and both points are open.
