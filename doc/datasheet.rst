@@ -247,7 +247,7 @@ Every code that reaches a running clock or reference path leaves the logic from 
 
 The wanted codes are those of the registers, or a running step's trial codes. When they differ from the shadows, the logic closes the user port (read_ready low), holds new tests, waits until no launch is under way and raises a load request. tx_control takes the request on the same tx_clk edge as the read_launch of its core cycle, and grants it once no read is pending, the gate is shut and three tx_clk rises have passed since gate_open fell. The grant passes a two-flop synchroniser, and the shadows load on the core edge that sees it, unless a write is in the core, because the legs follow pu_code and pd_code. The request then drops and reads go on. A read decided before the request is counted in the grant and none is decided while the request stands, so no read can launch in the cycle of a load. A new request waits for the last grant to fall. A load that moves vref_code holds every read for 10 more core cycles (20 ns), the ladder's settling.
 
-Register writes and the sequencer's results reach the registers at once and read back at once, and only the pins wait. A retrain closes the port as soon as it sets its first trial codes, a read granted before it runs out on the old codes, and the pins move after that read. During training each sweep point issues its read only once the shadows hold its trial codes, and the VrefDQ sweep's 20 ns of settling counts from the load. That costs four core cycles a point. The gate's two sweeps took 882 core cycles and the VrefDQ sweep 2305 at every corner, against 754 and 2049 on the logic of commit 8d3d49e, and the whole training 11.31, 10.13 and 12.57 µs at tt, ss and ff, against 9.66, 8.69 and 10.67 µs (logic bench runs on the work tree of 2026-12-23 and on that of 8d3d49e the same day).
+Register writes and the sequencer's results reach the registers at once and read back at once, and only the pins wait. A retrain closes the port as soon as it sets its first trial codes, a read granted before it runs out on the old codes, and the pins move after that read. During training each sweep point issues its read only once the shadows hold its trial codes, and the VrefDQ sweep's 20 ns of settling counts from the load. That costs four core cycles a point. The gate's two sweeps took 882 core cycles and the VrefDQ sweep 2305 at every corner, against 754 and 2049 on the logic of commit 8d3d49e, and the whole training 11.32, 10.14 and 12.57 µs at tt, ss and ff, against 9.66, 8.69 and 10.67 µs (logic bench runs on the work tree of 2026-12-23 and on that of 8d3d49e the same day).
 
 Two logic bench cases hold the pins to the strobe side's idle. Both train at tt with the channel 4875 ps longer than the bench's and LATENCY at 12, so that the gate opens at position 47, 11 tx_clk rises and 3 phases after the read command. That is the longest open that reads clean on the model. At 5000 ps the open trains at position 48 and single-word reads return the idle bus, because the model looks for a read's burst only 20 UI before the first sampling clock and leaves the channel out of that window. A monitor in the cases records every change of the code pins, gate_open's edges, the three tx_clk rises after each close and every rx_clk edge from the analog side, from reset on. ``tb/idle_check.py`` counts the strobe side busy from gate_open's rise to the third tx_clk rise after its fall, and from a burst's first rx_clk edge to 250 ps after its last, and a change on the edge of a busy window counts as inside. The cases also check that the reads around the change are clean and that the retrain ends with no flag.
 
@@ -307,7 +307,7 @@ At ss the delay bench in ``signoff sim`` printed the same step and range (3.345 
 
 The bench's DRAM gives each bit of the byte its own DQ-to-DQS skew, fixed once in ``model/dram.py``: -25, +3, -12, -2, +18, -21, +9 and +25 ps for bits 0 to 7 (positive is a later DQ). The lane's own bit, bit 7 at the far end of the strobe tree, arrives latest. These are the project's own bench figures, not a standard's, and the model, the logic bench and the transistor lane use the same eight values.
 
-Training sets the codes after the bit slip, because only then can the checker compare every position with the known sequence and charge each error to the slicer that decided it. With every deskew code at 32, the step sweeps the common delay line coarse then fine on each side of the trained DQS code and records the window of each of the sixteen slicers. A slicer's window (about 100 ps at ss) is wider than the deskew range, so a sweep of the deskew codes alone would see only one of its edges. The byte's DQS code then moves to the middle of the slicers' window centres, each code is set from its slicer's centre less that code, through the RATIO register, and every slicer is checked at two codes either side of its new code. The step also measures the UI in delay codes, from the distance to the next eye, and a slicer that would need more than a quarter UI of move sets the deskew range flag and keeps the previous codes. A failed or timed-out step sets every code back to 32. The RATIO register resets to 2.0, the ratio of the delay line's mean step to the cell's in the schematic sweeps (4.93 against 2.40 ps at ss, 2.16 against 1.10 ps at ff). At ff the delay line spans only about 2.2 UI, so with the bench skews the earliest slicers' windows can reach below code 0 in the trained eye. The step then measures those slicers in the next eye, with every bit's slip one lower, finds the UI in delay codes from the byte's earliest right edge in both eyes, and brings their centres back by it. The step took 2.47, 1.97 and 3.57 µs at tt, ss and ff in the logic bench on the corner files written from the current blocks (``python3 tb/run.py`` on the work tree of 2026-12-23), and the whole training 11.31, 10.13 and 12.57 µs, against 20 µs.
+Training sets the codes after the bit slip, because only then can the checker compare every position with the known sequence and charge each error to the slicer that decided it. With every deskew code at 32, the step sweeps the common delay line coarse then fine on each side of the trained DQS code and records the window of each of the sixteen slicers. A slicer's window (about 100 ps at ss) is wider than the deskew range, so a sweep of the deskew codes alone would see only one of its edges. The byte's DQS code then moves to the middle of the slicers' window centres, each code is set from its slicer's centre less that code, through the RATIO register, and every slicer is checked at two codes either side of its new code. The step also measures the UI in delay codes, from the distance to the next eye, and a slicer that would need more than a quarter UI of move sets the deskew range flag and keeps the previous codes. A failed or timed-out step sets every code back to 32. The RATIO register resets to 2.0, the ratio of the delay line's mean step to the cell's in the schematic sweeps (4.93 against 2.40 ps at ss, 2.16 against 1.10 ps at ff). At ff the delay line spans only about 2.2 UI, so with the bench skews the earliest slicers' windows can reach below code 0 in the trained eye. The step then measures those slicers in the next eye, with every bit's slip one lower, finds the UI in delay codes from the byte's earliest right edge in both eyes, and brings their centres back by it. The step took 2.48, 1.97 and 3.58 µs at tt, ss and ff in the logic bench on the corner files written from the current blocks (``python3 tb/run.py`` on the work tree of 2026-12-23), and the whole training 11.32, 10.14 and 12.57 µs, against 20 µs.
 
 .. list-table:: Per-bit deskew in the clean-clone CI run of commit 40ac2fa on 2026-12-22
    :header-rows: 1

@@ -132,6 +132,8 @@ module sequencer (
   logic        deskew_apply, beyond_range, later_eye, lowered, slip_at_zero;
   logic [6:0]  lowered_shift, corrected_first, corrected_last;
   logic signed [9:0]  centre, centre_low, centre_high, byte_centre;
+  logic signed [9:0]  placed_move;
+  logic [3:0]  placed_slicer;
   logic [15:0] slicer_pass, shifted, measured, measured_pass;
   logic [3:0]  slicer;
   logic signed [9:0]  move;
@@ -189,9 +191,9 @@ module sequencer (
                      - $signed({2'b00, shifted[slicer] ? twice_offset : 8'd0});
   assign move      = centre - $signed({2'b00, twice_reference});
   assign byte_centre = (centre_low + centre_high + 10'sd2) >>> 2;
-  assign scaled    = move * $signed({1'b0, deskew_ratio}) + 17'sd32;
+  assign scaled    = placed_move * $signed({1'b0, deskew_ratio}) + 17'sd32;
   assign placed    = $signed({4'd0, MID_CODE}) + 10'(scaled >>> 6);
-  assign move_size = move[9] ? 10'(-move) : 10'(move);
+  assign move_size = placed_move[9] ? 10'(-placed_move) : 10'(placed_move);
   assign outside   = placed < 0 || placed > 10'sd63 || {move_size, 2'b00} > {4'd0, twice_period};
 
   // Once placed, last_code holds each slicer's code and first_code the code
@@ -290,6 +292,8 @@ module sequencer (
       twice_offset    <= '0;
       centre_low      <= '0;
       centre_high     <= '0;
+      placed_move     <= '0;
+      placed_slicer   <= '0;
       later_eye       <= 1'b0;
       lowered         <= 1'b0;
       shifted         <= '0;
@@ -880,12 +884,17 @@ module sequencer (
 
       // The move may not pass 0..63 or a quarter UI either way, and a slicer
       // beyond either sets the range flag and keeps the previous codes.
+      // one slicer a cycle, its move registered before the scaling
       PLACE: begin
-        beyond_range       <= beyond_range || outside;
-        last_code[slicer]  <= {1'b0, placed[5:0]};
-        first_code[slicer] <= placed_low;
+        placed_move   <= move;
+        placed_slicer <= slicer;
+        if (index != '0) begin
+          beyond_range              <= beyond_range || outside;
+          last_code[placed_slicer]  <= {1'b0, placed[5:0]};
+          first_code[placed_slicer] <= placed_low;
+        end
         index <= index + 7'd1;
-        if (slicer == 4'd15) begin
+        if (index[4]) begin
           if (beyond_range || outside) begin
             status[DESKEW_RANGE] <= 1'b1;
             next_step(DESKEW);
