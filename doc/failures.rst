@@ -198,4 +198,4 @@ Deskew step at slip 0
    At ss the mid-code deskew cells put the byte at DQS code 23 with every bit at slip 0. With DQ 31 to 78 ps early against the strobe (or 40 ps more in both strobe tables) the earliest windows reached below code 0, and the deskew step, which measures such windows in the next eye at one slip less, ended with its fail flag and every code at 32 (deskew margin 15 to 23 ps). At slip 0 there is no such eye, because the first data bit would be sampled before the first strobe edge that the gate passes. The step now drops every deskew code to 0 in that case, which moves the windows up the line by the cells' mid-code delay, and takes them back by the move of the byte's earliest right edge. With 40 ps more in both strobe tables the step then ended with its range flag, because the common centering left bit 7 needing 6.5 delay codes, more than the quarter UI of 6 codes. The byte's code now moves to the middle of the slicers' centres at the end of the step, and that case trains clean with a deskew margin of 63.7 ps (logic bench on the work tree of 2026-12-23, model). With DQ 93.8 ps early the common centering then still set its fail flag, because the byte's window already passed at code 0 and the sweep waits for a fail below a window. It now takes such a window from code 0, and the deskew step centres every slicer again (66.3 ps). With DQ 109.4 and 125 ps early the step still fails, and both points are open.
 
 Deskew placement in one core cycle
-   With the byte's code moved to the middle of the slicers' centres, the logic's routed layout missed setup by 84 ps at its slow corner (``signoff sim signoff/nisdq.toml flow`` on the work tree of 2026-12-23). The path ran from the slicer index through the window multiplexers, the centre and the step ratio's multiply to the range check and the step's next state. The placement now registers each slicer's move one cycle before it scales it, so a slicer takes two cycles in a pipeline of one a cycle.
+   With the byte's code moved to the middle of the slicers' centres, the logic's routed layout missed setup by 84 ps at its slow corner (``signoff sim signoff/nisdq.toml flow`` on the work tree of 2026-12-23). The path ran from the slicer index through the window multiplexers, the centre and the step ratio's multiply to the range check and the step's next state. The placement now registers each slicer's move one cycle before it scales it, and the routed logic then met setup by 19.7 ps at its slow corner and hold by 12.8 ps at its fast corner (the same bench, again on the work tree of 2026-12-23, extracted routed layout).
