@@ -1438,6 +1438,8 @@ Every run met its rows at every crossing (dqs_step at most 8 ps, dqs_range at le
 Bench times
 -----------
 
+The clean-clone CI run of commit c26053d on 2026-12-23, with nothing else on the machine, took 66.6 minutes in all and ended with SIGNOFF OPEN, whose one open row is ``flight_failures`` (2 of 52 points, listed in ``signoff/pending``): 815 short tests, the spec check in 2968 s (55 of 56) and the fault check in 985 s (4 of 4). The lock now lists the flow's rows first, so the flow started with the lanes and ran 27.8 of its 70 minutes beside them. Its bench wall times, from the first to the last file of each run folder, were at tt, ss and ff: lane 31.7, 31.9 and 31.6 of 70 minutes, wires 11.5, 11.2 and 11.2 of 40, write 5.6, 7.1 and 8.9 of 30, model 6.2, 6.4 and 5.5 of 30, delay 6.1, 6.1 and 6.2 of 30, offset 3.1, 3.2 and 3.8 of 40, zq 2.4, 2.5 and 2.0 of 30, ibis 1.2, 1.8 and 1.3 of 40 and launch 1.3, 1.0 and 0.9 of 10, and the logic bench 5.5 of 25, so every bench stayed under half of its minutes. In that run the wires bench's training at ss with ``wire=2`` ended with the deskew fail flag at DQS code 1 (deskew margin -29.5 ps, model), while ``wire=1`` trained clean at code 23 (65.5 ps). The longer strobe path at ``wire=2`` lands the ss byte where the two failing flight points do, and it is listed as open.
+
 The clean-clone CI run of commit 0db23a3 on 2026-12-22, with nothing else on the machine, took 85.1 minutes in all and ended with SIGNOFF PASS: 766 short tests, the spec check in 3829 s (55 of 55) and the fault check in 1224 s (4 of 4), inside the 90 minutes that the plan sets for the byte with both modes and the 120 that CI has to land. The table below gives its bench wall times, from the first to the last file of each run folder, and the ngspice CPU seconds that each bench's decks reported. Every bench stayed under half of its ``minutes``. The lane came closest, at 33.0 to 33.4 of 70, because its two moved decks (Per-bit deskew) add about 920 CPU seconds a corner: its decks cost 3,420 to 3,490 CPU seconds a corner, against 2,540 to 2,630 in the run of 40ac2fa, which took 76.5 minutes in all (spec check 3424 s, fault check 1121 s) with the lane at 27.1 to 29.0 minutes. The simulating benches that did not change (write, zq, offset, delay, wires, model, launch and ibis) reported 10,862 CPU seconds over their three corners, against 10,691 in that run, so most of the 6.8 more minutes of the spec check are the lane's 2,650 more CPU seconds. The flow took 19.2 minutes on 8 cores. The clean-clone CI run of commit 87f2283 on 2026-12-23, the same design with the moved decks' tables read through the model's checked reader, gave the same figure in every row and took 89.2 minutes with nothing else on the machine (766 short tests, spec check 3892 s, fault check 1395 s), with the lane at 30.2, 30.1 and 30.9 minutes at tt, ss and ff and the flow at 23.7; the same benches took about 5 % longer in all than in the run of 0db23a3. The clean-clone CI run of commit 1fa60a6 on 2026-12-23, the same decks again, also ended with SIGNOFF PASS, with the same lane, model and deskew cell figures, but took 107.7 minutes (spec check 4856 s, fault check 1535 s), with the lane at 43.6, 42.6 and 45.2 minutes at tt, ss and ff, over half of its 70, and the flow at 22.9. Its decks reported about 29 % more ngspice CPU seconds than in the run of 0db23a3 for the same decks (the lane 4,460 to 4,618 a corner, the other simulating benches 13,890 against 10,862), so the machine ran slower in that run; the 90 minutes and the lane's half are open in ``signoff/pending`` (``ci_time``). The run of 4e0ff39, before deskew, took 55.1 minutes (spec check 2566 s, fault check 696 s).
 
 Every bench runs each deck that it reads in its own run folder, and takes no result from another bench, an earlier build or a fault's source copy. Inside one bench run a result can serve twice: the strobe path's measurements serve the delay bench's figures and its characterisation, and the wires bench measures the leg tables once, at ``wire=1``, for both of its characterisations, because they are DC resistances that no wire load moves.

@@ -300,7 +300,7 @@ The byte with per-bit deskew was then reviewed as built, from a clean-clone CI r
      - At ss the mid-code deskew cells put the byte at slip 0, and with DQ 40 ps or more early against the strobe the deskew step ends with its fail flag, because a window cut at delay code 0 is measured again at a slip that does not exist.
      - high
      - At slip 0 the deskew step measures the cut windows with every deskew code at 0 and takes them back by the move of the byte's earliest right edge. The byte's code then moves to the middle of the slicers' centres. The centering takes a window that passes at code 0 from there.
-     - The logic bench's flight cases at each corner's model, ``flight_points`` and ``flight_failures`` (project row ``flight_failures``), and the wires bench's ``wire1_status_flags``, ``wire2_status_flags`` and deskew margins. Partly: at ss the points with DQ 109.4 and 125 ps early still fail (``signoff/pending``).
+     - The logic bench's flight cases at each corner's model, ``flight_points`` and ``flight_failures`` (project row ``flight_failures``), and the wires bench's ``wire1_status_flags``, ``wire2_status_flags`` and deskew margins. Partly: at ss the points with DQ 109.4 and 125 ps early still fail, and so does the wires bench's ss training at ``wire=2`` (clean-clone CI run of c26053d, ``signoff/pending``).
    * - R39
      - Deskew codes change while the strobe runs, which cuts or moves slicer clock edges.
      - high
@@ -345,4 +345,4 @@ The byte with per-bit deskew was then reviewed as built, from a clean-clone CI r
      - With the flow started last, the CI does not close on the slower machine.
      - medium
      - The lock lists the flow's rows first, so the sign-off starts the flow with the lanes.
-     - The clean-clone CI run's log. It belongs to the lane's CPU.
+     - The clean-clone CI run of c26053d on 2026-12-23, where the flow started with the lanes and the run took 66.6 minutes. The lane's CPU is still open.

@@ -45,7 +45,7 @@ make lane      # the read lane at tt: blocks, training on the model, then the tr
 
 `make lane` prints every figure of the lane to the terminal, and leaves the deck, the logs and `spec/table.md` with the figures against their limits in `build/signoff/nisdq.sim.lane/`. `CORNER=ss make lane` runs another corner. `make write`, `make model` and `make logic` run the other benches the same way, each into its own `build/signoff/nisdq.sim.NAME/`. The times are wall times on the 8-core machine with a few other runs beside them, from `signoff sim signoff/nisdq.toml lane` with the deskew cells (24.0 minutes at tt and 21.9 at ss on 2026-12-22, beside other runs, before the two moved decks; 21.2 minutes alone at tt with them) and `make test` (`pytest -n auto`) on 2026-12-21; each bench's time in the sign-off, where four bench runs share the machine, is in the datasheet.
 
-`make check` runs the short tests, prints `signoff/pending` and runs the whole sign-off (every bench at tt, ss and ff); it took 85.1 minutes in the clean-clone CI run of commit 0db23a3 on 2026-12-22 (spec check 63.8, fault check 20.4), which ended with SIGNOFF PASS. Its report is `build/signoff/nisdq/report.json`, with each bench's logs beside it. Only a last line of SIGNOFF PASS is signed off. The release run (`signoff run signoff/nisdq.toml --release`) of commit b38d6de on 2026-12-22, the design of the specification before per-bit deskew, ended with SIGNOFF PASS. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`. `make plots` redraws the channel loss, the bathtub at ss and the training map in `doc/` (about 6 minutes), and each lane run writes its `read_eye.png` into its run folder, and `make gate-sweep` runs the gate over 500 ps of channel delay at ss (about 25 minutes). `make ibis` rewrites the IBIS tables from transistor runs at tt, ss and ff (about 40 minutes), `make flow` runs the logic through the stock flow on 8 cores and draws `doc/logic_layout.png` (about 25 minutes), and `make launch-window` sweeps the launch of tx_data and gate_open to failure at both ends at ss, tt and ff (about 20 minutes). CI runs `.ci/run`, which installs what the project uses and calls `make check`.
+`make check` runs the short tests, prints `signoff/pending` and runs the whole sign-off (every bench at tt, ss and ff); it took 85.1 minutes in the clean-clone CI run of commit 0db23a3 on 2026-12-22 (spec check 63.8, fault check 20.4), which ended with SIGNOFF PASS. Its report is `build/signoff/nisdq/report.json`, with each bench's logs beside it. Only a last line of SIGNOFF PASS is signed off. The release run (`signoff run signoff/nisdq.toml --release`) of commit b38d6de on 2026-12-22, the design of the specification before per-bit deskew, ended with SIGNOFF PASS. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`. `make plots` redraws the channel loss, the bathtub at ss and the training map in `doc/` (about 6 minutes), and each lane run writes its `read_eye.png` into its run folder, and `make gate-sweep` runs the gate over 500 ps of channel delay at ss (about 25 minutes). `make ibis` rewrites the IBIS tables from transistor runs at tt, ss and ff (about 40 minutes), `make flow` runs the logic through the stock flow on 8 cores and draws `doc/logic_layout.png` (about 25 minutes), and `make launch-window` sweeps the launch of tx_data and gate_open to failure at both ends at ss, tt and ff (about 20 minutes). CI runs `.ci/run`, which installs what the project uses and calls `make check`. The clean-clone CI run of commit c26053d on 2026-12-23, with training over flight and the code shadows, took 66.6 minutes (spec check 49.5, fault check 16.4) and ended with SIGNOFF OPEN, whose one open row, flight_failures, is listed in `signoff/pending`.
 
 ## Results
 
@@ -60,7 +60,8 @@ Every figure below comes from the clean-clone CI run of commit 0db23a3 on 2026-1
 | read_energy: read energy per bit (pJ) | 0.500 | 0.450 | 0.550 | at most 1.0, at tt | transistors |
 | dqs_step: largest DQS delay step, both edges (ps) | 3.57 | 5.92 | 2.73 | at most 8 | transistors |
 | dqs_range: DQS delay range, both edges (UI) | 3.24 | 5.00 | 2.19 | at least 1.25 | transistors |
-| training_time: training on the model (us) | 9.66 | 8.69 | 10.67 | at most 20 | logic on the model |
+| training_time: training on the model (us), clean-clone CI run of c26053d | 11.32 | 10.14 | 12.57 | at most 20 | logic on the model |
+| flight_failures: trainings over -1 to +1 UI of flight that end with a flag or under 56 ps, clean-clone CI run of c26053d | 2 of 52 (both at ss), tt, ss and ff models in one run | | | 0 | logic on the model |
 | timing_margin: timing margin at 1e-12, seeded skews of at most 8 ps (ps) | 56.4 | 49.1 | 58.5 | at least 0 | model |
 | model_agreement: model eye height against the transistors' (%) | 0.31 | 0.86 | 0.24 | at most 20 | model and transistors |
 | short_zq (stretch): short ZQ after a 50 °C step (ns) | 54 | 54 | 42 | at most 200 | model |
