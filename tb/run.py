@@ -29,14 +29,10 @@ CASES = [
 ]
 CORNERS = ("tt", "ss", "ff")
 FLIGHT_CASES = ("flight_tt", "flight_ss", "flight_ff", "flight_ss_strobe_late")
-# Cases that fail on the current design. Each is still run and printed, and
-# signoff/pending carries it with its reason; the failures figure counts the
-# rest.
-MISSES = {
-    "deskew_range_ends": "at ff on the corner files written from the blocks with their deskew cells, the byte "
-                         "trains at DQS code 16 and measures the cut windows of bits 1 and 6 in an eye 59 codes "
-                         "up against a UI of 48, so the deskew step ends with deskew_range",
-}
+# Cases that fail on the current design, each with its pending row, where
+# the reason is given. They are still run and printed, and the failures
+# figure counts the rest.
+MISSES = {"deskew_range_ends": "logic_miss_deskew_range_ends"}
 CORE_NS = 2.0
 # The cases run as three simulations side by side, each of its own build.
 # One simulation of all fourteen took 7.9 minutes in the CI run of 81866a9,
@@ -162,10 +158,13 @@ def main(argv=None):
         listed = case in MISSES and case in outcome
         failures += not passed and not listed
         misses += not passed and listed
-        result = "pass" if passed else "FAIL, listed miss" if listed else "FAIL" if case in outcome else "FAIL, no result"
+        if passed:
+            result = "pass"
+        elif listed:
+            result = f"FAIL, listed miss ({MISSES[case]} in signoff/pending)"
+        else:
+            result = "FAIL" if case in outcome else "FAIL, no result"
         print(f"# {case}: {result} {json.dumps(figures.get(case, {}))}")
-        if not passed and listed:
-            print(f"#   listed miss: {MISSES[case]}")
     print(f"failures = {failures}")
     print(f"listed_misses = {misses}")
     print(f"cases = {len(args.cases)}")
