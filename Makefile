@@ -12,10 +12,20 @@ SIGNOFF_JOBS ?= 5
 # the short tests run on as many processes as the machine has cores
 TEST_JOBS ?= auto
 
-.PHONY: lane write model logic flow reset-test corners gate-sweep launch-window deskew-glitch charge-return wires-curve ibis ibis-plot deps build test pending signoff check plots clean
+.PHONY: lane write model logic flow reset-test corners gate-sweep launch-window deskew-glitch lane-compare charge-return wires-curve ibis ibis-plot deps build test pending signoff check plots clean
 
 lane: build
 	signoff sim $(CONFIG) lane --corner $(CORNER)
+
+# the lane's decks beside the full decks (every deskew cell transistors, every
+# source a PWL) at tt, ss and ff side by side, for the datasheet's comparison
+lane-compare: build
+	mkdir -p build/compare
+	pids=""; for c in tt ss ff; do \
+	  $(PYTHON) bench/lane.py lane --compare --corner $$c --folder build/compare/$$c \
+	    > build/compare/$$c.out 2> build/compare/$$c.log & pids="$$pids $$!"; done; \
+	status=0; for p in $$pids; do wait $$p || status=1; done; \
+	cat build/compare/*/compare.txt; exit $$status
 
 write: build
 	signoff sim $(CONFIG) write --corner $(CORNER)

@@ -71,6 +71,30 @@ def pwl(points):
     return "PWL(\n" + "\n".join(lines) + " )"
 
 
+def bpwl(points):
+    """The same points as pwl() as a B-source's pwl of time, which sets no breakpoints.
+
+    A V source's PWL makes ngspice stop on every corner and restart there
+    with a tenth of its last step; a B-source's value is only evaluated at
+    the steps that the circuit's own error control takes. ngspice's pwl
+    function runs on along its last segment, so the last value is held by
+    one more point a microsecond later.
+    """
+    points = list(points)
+    if not points:
+        raise ValueError("a B-source pwl needs two points or more")
+    points.append((points[-1][0] + 1e-6, points[-1][1]))
+    pairs = []
+    last = -1.0
+    for time, value in points:
+        time = max(time, last + 1e-15)
+        pairs.append(f"+ {time:.6e}, {value:.6g}")
+        last = time
+    if len(pairs) < 2:
+        raise ValueError("a B-source pwl needs two points or more")
+    return "V = pwl(time,\n" + ",\n".join(pairs) + " )"
+
+
 def nrz(bits, t_start, ui, low, high, edge, idle):
     """Levels for BITS from T_START, each change a linear ramp of EDGE centred on its bit edge."""
     points = [(0.0, idle)]
@@ -84,6 +108,8 @@ def nrz(bits, t_start, ui, low, high, edge, idle):
     return points
 
 
-def source(name, node, points, ohms):
-    """A bench source behind a real resistance."""
-    return f"V{name} {node}_src 0 {pwl(points)}\nR{name} {node}_src {node} {ohms}\n"
+def source(name, node, points, ohms, breakpoints=True):
+    """A bench source behind a real resistance: a V source's PWL, or without BREAKPOINTS a B-source's pwl."""
+    if breakpoints:
+        return f"V{name} {node}_src 0 {pwl(points)}\nR{name} {node}_src {node} {ohms}\n"
+    return f"B{name} {node}_src 0 {bpwl(points)}\nR{name} {node}_src {node} {ohms}\n"

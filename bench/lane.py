@@ -33,10 +33,11 @@ import ibis_file  # noqa: E402
 import legs  # noqa: E402
 import measure  # noqa: E402
 import spicerun  # noqa: E402
+import standin  # noqa: E402
 import strobe  # noqa: E402
 import write_eye  # noqa: E402
 from byte import (DRAM_MODEL, EDGE, LANE_STEP, LOAD_SEEDS, LOGIC_LAUNCH, OPTIONS, SLICES,  # noqa: E402
-                  TCK, TOLERANCES, UI, code_nodes, nrz, pwl, source, vref_spine)
+                  TCK, TOLERANCES, UI, bpwl, code_nodes, nrz, pwl, source, vref_spine)
 
 LEAVES = [
     "clock_buffer", "divider", "mux4to2", "mux2to1", "predriver",
@@ -138,14 +139,35 @@ class Burst:
                 (self.t_release, vddq), (self.t_release + 5e-12, 0.0)]
 
 
-def common_text(ctx, title, folder, reset_at=T_RESET):
+CLOCK = (100e-12, 20e-12, 105e-12, 250e-12)  # the 4 GHz clock's delay, edge, high time and period
+
+
+def clock_points(vdd, stop, delay=CLOCK[0], edge=CLOCK[1], high=CLOCK[2], period=CLOCK[3]):
+    """PWL points of the 4 GHz clock that PULSE(0 vdd delay edge edge high period) gives, up to STOP."""
+    points = [(0.0, 0.0)]
+    start = delay
+    while start < stop:
+        points += [(start, 0.0), (start + edge, vdd), (start + edge + high, vdd), (start + 2 * edge + high, 0.0)]
+        start += period
+    return points
+
+
+def common_text(ctx, title, folder, reset_at=T_RESET, stop=None):
+    """The deck's title, options, includes, channel, 4 GHz clock and reset.
+
+    With STOP (s) the clock is a B-source's pwl up to it, which sets no
+    breakpoints, in place of a PULSE source.
+    """
     channel_file = Path(folder) / "channel.sp"
     channel.write_spice(channel_file)
     text = [f"{title}", OPTIONS, ctx.includes()]
     text += [f".include {level}" for level in LEVELS]
     text += [f".include {DRAM_MODEL}", f".include {channel_file}"]
+    if stop is None:
+        text.append("Vclock clock_src 0 PULSE(0 {vdd} 100p 20p 20p 105p 250p)")
+    else:
+        text.append(f"Bclock clock_src 0 {bpwl(clock_points(ctx.params['vdd'], stop))}")
     text += [
-        "Vclock clock_src 0 PULSE(0 {vdd} 100p 20p 20p 105p 250p)",
         "Rclock clock_src clock_in 50",
         f"Vreset reset_src 0 PWL(0 {{vdd}} {reset_at:.4e} {{vdd}} {reset_at + 20e-12:.4e} 0)",
         "Rreset reset_src reset 100",
@@ -329,9 +351,60 @@ def stitch(pieces):
     return [np.concatenate(times)] + [np.concatenate(group) for group in zip(*columns)]
 
 
-def read_lane(ctx, folder, words=READ_WORDS):
-    vddq = ctx.params["vddq"]
-    vdd = ctx.params["vdd"]
+def read_lane(ctx, folder, words=READ_WORDS, compare=False):
+    """The lane bench's figures: training on the model, then the burst on transistors.
+
+    The lane's decks stand the load slices' deskew cells by standin.py and
+    drive their stimulus without breakpoints. With COMPARE the full decks,
+    every cell transistors and every source a PWL, run beside them on the
+    same plans, and the figures of both and compare_decks() of them are
+    returned as well.
+    """
+    setup = lane_setup(ctx, folder, words)
+    figures = dict(setup["figures"])
+    sets = {"lane": setup["standins"]}
+    if compare:
+        sets["full"] = None
+    every_plan = setup["plans"] + list(setup["moved"].values())
+    names = [f"lane{index}" for index in range(len(setup["plans"]))] + [f"moved_{label}" for label in setup["moved"]]
+    jobs, children = [], []
+    for label, standins in sets.items():
+        for name, plan in zip(names, every_plan):
+            child = ctx.child(name if label == "lane" else f"full_{name}")
+            children.append((label, child, plan))
+            jobs.append(lambda child=child, plan=plan, standins=standins: child.run(
+                "lane", lane_deck(child, plan, setup["deck_codes"], setup["channel_delay"], reset_at=LANE_RESET,
+                                  standins=standins), timeout=3600))
+    logs = spicerun.run_parallel(jobs)
+    outcomes = {}
+    for label in sets:
+        picked = [(child, plan, log) for (tag, child, plan), log in zip(children, logs) if tag == label]
+        for child, _, log in picked:
+            spicerun.progress(spicerun.accounting_line(f"{label} {child.folder.name}", log))
+        results = [lane_results(child.folder, plan, ctx.params["vdd"], ctx.params["vddq"], setup["strobe_delay"],
+                                setup["channel_delay"], setup["slip"], setup["sample"]) for child, plan, _ in picked]
+        found = lane_figures(ctx, folder, setup, results, plot=label == "lane",
+                             cells=2 if label == "lane" else 2 * SLICES)
+        cpu = sum(log.cpu_s for _, _, log in picked)
+        bits = sum(len(plan["burst"].bits) for _, plan, _ in picked)
+        found.update({"deck_cpu_s": cpu, "simulated_bits": bits, "cpu_per_bit_s": cpu / bits,
+                      "deck_timepoints": sum(spicerun.accounting(log)["timepoints"] for _, _, log in picked)})
+        outcomes[label] = (found, results)
+    lane_found, _ = outcomes["lane"]
+    figures.update({name: value for name, value in lane_found.items()
+                    if name not in ("deck_cpu_s", "simulated_bits", "cpu_per_bit_s", "deck_timepoints")})
+    figures.update(lane_deck_cpu_s=lane_found["deck_cpu_s"], lane_simulated_bits=lane_found["simulated_bits"],
+                   lane_cpu_per_bit_s=lane_found["cpu_per_bit_s"], lane_deck_timepoints=lane_found["deck_timepoints"])
+    spicerun.progress(f"lane decks: {lane_found['deck_cpu_s']:.0f} s of ngspice CPU over "
+                      f"{lane_found['simulated_bits']} simulated bits, {lane_found['cpu_per_bit_s']:.2f} s a bit")
+    if not compare:
+        return figures
+    rows = compare_decks(outcomes["lane"], outcomes["full"])
+    return figures, outcomes, rows
+
+
+def lane_setup(ctx, folder, words):
+    """Blocks, training, stand-ins and the plans of every lane deck, as a dict."""
     count = words * dram.WORD_BITS
     figures = {}
 
@@ -367,6 +440,13 @@ def read_lane(ctx, folder, words=READ_WORDS):
     if codes["status"]:
         spicerun.progress(f"training status flags: {', '.join(codes['status'])}")
     command, t_lane = read_command(rises)
+
+    # the load slices' deskew cells stood in at their trained codes
+    loads = {(group, index): cells[group][index] for group in GROUPS for index in range(SLICES)
+             if index != dram.LANE_BIT}
+    settings, standin_figures = standin.calibrate(ctx, loads.values(), folder=Path(folder) / "standin")
+    figures.update(standin_figures)
+    standins = {key: settings[code] for key, code in loads.items()}
 
     # The burst runs as two decks side by side, each a burst of whole words
     # with its own preamble and the bits around its own, and their waveforms
@@ -414,20 +494,25 @@ def read_lane(ctx, folder, words=READ_WORDS):
         figures.update({f"moved_{label}_{group}_code": far[group] for group in GROUPS})
         figures[f"moved_{label}_ps"] = min(abs(value) for value in shifts.values()) * 1e12 * direction
 
-    deck_codes = {"pu": codes["pu_code"], "pd": codes["pd_code"], "vref": codes["vref_code"],
-                  "delay": delay_code, "deskew": cells}
-    children = [ctx.child(f"lane{index}") for index in range(len(plans))]
-    children += [ctx.child(f"moved_{label}") for label in moved]
-    every_plan = plans + list(moved.values())
-    spicerun.run_parallel([
-        lambda child=child, plan=plan: child.run(
-            "lane", lane_deck(child, plan, deck_codes, channel_delay, reset_at=LANE_RESET), timeout=3600)
-        for child, plan in zip(children, every_plan)])
-    strobe_delay = strobe_params["rise_delay_ps"][delay_code] * 1e-12
-    sample = params["slicer"]["sample_ps"] * 1e-12
-    every_result = [lane_results(child.folder, plan, vdd, vddq, strobe_delay, channel_delay, slip, sample)
-                    for child, plan in zip(children, every_plan)]
-    results, moved_results = every_result[:len(plans)], every_result[len(plans):]
+    return {"figures": figures, "params": params, "codes": codes, "streams": streams, "ranges": ranges,
+            "plans": plans, "moved": moved, "standins": standins, "count": count, "slip": slip,
+            "channel_delay": channel_delay, "strobe_delay": strobe_params["rise_delay_ps"][delay_code] * 1e-12,
+            "sample": params["slicer"]["sample_ps"] * 1e-12,
+            "deck_codes": {"pu": codes["pu_code"], "pd": codes["pd_code"], "vref": codes["vref_code"],
+                           "delay": delay_code, "deskew": cells}}
+
+
+def lane_figures(ctx, folder, setup, every_result, plot=True, cells=2 * SLICES):
+    """The lane's figures from the results of its decks, the whole burst's first and the moved ones after.
+
+    CELLS is the number of deskew cells on the decks' deskew supply.
+    """
+    vddq = ctx.params["vddq"]
+    params, codes, streams, ranges = setup["params"], setup["codes"], setup["streams"], setup["ranges"]
+    count, channel_delay = setup["count"], setup["channel_delay"]
+    results, moved_results = every_result[:len(ranges)], every_result[len(ranges):]
+    t_lane = setup["plans"][0]["burst"].t_preamble
+    figures = {}
 
     # capture timing with the far slice's sampling moved, worst of both moves
     for name in ("rx_setup", "rx_hold", "demux_setup", "demux_hold"):
@@ -455,9 +540,10 @@ def read_lane(ctx, folder, words=READ_WORDS):
     data = streams["dq"]
     seen = measure.eye(t, dq, vref, data, UI, t_first)
     figures.update(eye_height_mv=seen["height"] * 1e3, eye_width_ui=seen["width"])
-    measure.plot_eye(Path(folder) / "read_eye.png", t, dq, vref, UI,
-                     t_first + seen["shift"] * UI, seen["centre"],
-                     f"read eye at the slicer input, {ctx.corner}, transistors")
+    if plot:
+        measure.plot_eye(Path(folder) / "read_eye.png", t, dq, vref, UI,
+                         t_first + seen["shift"] * UI, seen["centre"],
+                         f"read eye at the slicer input, {ctx.corner}, transistors")
 
     # the model's eye over the same bits and neighbours, without random noise
     odt = analog.Byte(params).odt_ohm(codes["pu_code"])
@@ -489,19 +575,93 @@ def read_lane(ctx, folder, words=READ_WORDS):
     figures["vref_at_decision_mv"] = np.ptp(at_decision) * 1e3
 
     # energy per bit: the slice whole, shared parts over the eight bits
-    # The deskew supply feeds all sixteen cells of the byte, the simulated
-    # slice's two and the load slices' fourteen, so their charge times VDD
-    # over the byte's eight bits is what a bit's two cells spend. The four
-    # mid-code cells of the replica leaves and the dividers sit on the strobe
-    # path's supply, with the shared parts.
+    # The deskew supply feeds the deskew cells that are transistors: in the
+    # lane's decks the simulated slice's two, in the full decks all sixteen
+    # of the byte. The four mid-code cells of the replica leaves and the
+    # dividers sit on the strobe path's supply, with the shared parts.
     energy = {name: sum(result["energy"][name] for result in results) / count
               for name in results[0]["energy"]}
     for name, value in energy.items():
         figures[f"energy_{name}_pj"] = value * 1e12
-    parts = read_energy(energy)
+    parts = read_energy(energy, cells=cells)
     figures["deskew_energy_pj"] = parts["deskew"] * 1e12
     figures["energy_pj"] = parts["total"] * 1e12
     return figures
+
+
+# The side-by-side run's accuracy of each lane figure, lane's decks against
+# the full decks: (kind, limit), where "equal" wants the same count, "ps",
+# "mv" and "ui" a difference within the limit, and "pct" a ratio within it.
+# The figures made of two crossings take twice the limit of one crossing.
+ACCURACY = {
+    "read_errors": ("equal", 0), "moved_read_errors": ("equal", 0), "last_nibble_errors": ("equal", 0),
+    "strobe_insertion_ps": ("ps", 0.6), "strobe_spread_ps": ("ps", 0.6), "slicer_clock_spread_ps": ("ps", 0.6),
+    "eye_height_mv": ("pct", 0.6), "eye_width_ui": ("ui", 0.005), "model_eye_height_mv": ("pct", 0.6),
+    "energy_pj": ("pct", 1.0), "vref_ripple_mv": ("mv", 0.2), "vref_at_decision_mv": ("mv", 0.1),
+}
+ACCURACY.update({f"{name}{moved}_ps": ("ps", 0.5) for name in ("rx_setup", "rx_hold", "demux_setup", "demux_hold")
+                 for moved in ("", "_moved")})
+ACCURACY.update({f"{group}_{side}_margin_ps": ("ps", 0.5) for group in GROUPS for side in ("left", "right")})
+CLOCK_LIMIT_PS = 0.3  # every slicer clock crossing
+VREF_LIMIT_MV = 0.1  # VrefDQ at every decision of the simulated slice
+
+
+def within(kind, limit, lane_value, full_value):
+    """The difference of a figure as ACCURACY reads it, and whether it is within LIMIT."""
+    if kind == "equal":
+        difference = lane_value - full_value
+        return difference, difference == 0
+    if kind == "pct":
+        if full_value == 0:
+            raise ValueError("a relative accuracy of a figure that is zero")
+        difference = (lane_value / full_value - 1) * 100
+    elif kind in ("ps", "mv", "ui"):
+        difference = lane_value - full_value
+    else:
+        raise ValueError(f"no accuracy of kind {kind!r}")
+    return difference, abs(difference) <= limit
+
+
+def edge_difference(lane_edges, full_edges):
+    """The largest difference (s) between two lists of a pin's crossings, infinite if their counts differ."""
+    lane_edges, full_edges = np.asarray(lane_edges, dtype=float), np.asarray(full_edges, dtype=float)
+    if lane_edges.shape != full_edges.shape:
+        return np.inf
+    if lane_edges.size == 0:
+        return 0.0
+    return float(np.max(np.abs(lane_edges - full_edges)))
+
+
+def compare_decks(lane, full):
+    """Rows (figure, lane's, full's, difference, limit, within) of the lane's decks against the full decks.
+
+    LANE and FULL are (figures, results) of the two sets of decks, the
+    results in the same order. Besides the figures of ACCURACY, every slicer
+    clock pin's crossings of every deck and VrefDQ at each decision of the
+    simulated slice are compared one by one.
+    """
+    (lane_figures_, lane_results_), (full_figures, full_results) = lane, full
+    if len(lane_results_) != len(full_results):
+        raise ValueError("the two sets of decks differ in number")
+    rows = []
+    for name, (kind, limit) in ACCURACY.items():
+        difference, ok = within(kind, limit, lane_figures_[name], full_figures[name])
+        rows.append((name, lane_figures_[name], full_figures[name], difference, limit, ok))
+    far = {slicer_clock(group, dram.LANE_BIT) for group in GROUPS}
+    worst = {"far": 0.0, "load": 0.0}
+    for lane_result, full_result in zip(lane_results_, full_results):
+        if set(lane_result["clock_edges"]) != set(full_result["clock_edges"]):
+            raise ValueError("the two sets of decks probe different slicer clocks")
+        for pin in lane_result["clock_edges"]:
+            kind = "far" if pin in far else "load"
+            worst[kind] = max(worst[kind], edge_difference(lane_result["clock_edges"][pin],
+                                                           full_result["clock_edges"][pin]))
+    for kind, label in (("far", "far_clock_crossings_ps"), ("load", "load_clock_crossings_ps")):
+        rows.append((label, np.nan, np.nan, worst[kind] * 1e12, CLOCK_LIMIT_PS, worst[kind] * 1e12 <= CLOCK_LIMIT_PS))
+    vref = max(edge_difference(lane_result["vref_at_decision"], full_result["vref_at_decision"])
+               for lane_result, full_result in zip(lane_results_, full_results))
+    rows.append(("vref_at_decisions_mv", np.nan, np.nan, vref * 1e3, VREF_LIMIT_MV, vref * 1e3 <= VREF_LIMIT_MV))
+    return rows
 
 
 def deskew_pins(code):
@@ -511,15 +671,26 @@ def deskew_pins(code):
     return code_nodes(int(code), DESKEW_BITS, "vdd_deskew")
 
 
-def lane_deck(ctx, plan, codes, channel_delay, reset_at=T_RESET):
+def lane_deck(ctx, plan, codes, channel_delay, reset_at=T_RESET, standins=None):
     """The whole read lane for one deck of a burst.
 
     PLAN gives the lane bit's DQ skew (s) under "skew" and its two deskew
     cells' codes under "cells"; CODES gives the trained codes of the rest.
+    Without STANDINS every deskew cell is transistors and the stimulus sets
+    breakpoints (the full deck). With STANDINS, a stand-in setting for each
+    load slice's cell as {(group, slice): setting}, those cells are stood
+    by standin.lines() and every bench source but the supplies' ramps is a
+    B-source (the lane's deck).
     """
     vddq = ctx.params["vddq"]
     vdd = ctx.params["vdd"]
     burst, gate, streams = plan["burst"], plan["gate"], plan["streams"]
+    economy = standins is not None
+    if economy:
+        loads = {(group, index) for group in GROUPS for index in range(SLICES) if index != dram.LANE_BIT}
+        if set(standins) != loads:
+            raise ValueError("the stand-ins must be one for each load slice's rise and fall cell")
+    breakpoints = not economy
 
     # gate_open from the logic's flop
     launch = LOGIC_LAUNCH
@@ -528,7 +699,10 @@ def lane_deck(ctx, plan, codes, channel_delay, reset_at=T_RESET):
                    (gate["close_rise"] + launch - 10e-12, vdd),
                    (gate["close_rise"] + launch + 10e-12, 0.0)]
 
-    deck = common_text(ctx, "nisdq read lane", ctx.folder, reset_at) + TOLERANCES
+    # The eye folds two UI from each bit at shifts up to 4 UI, so the run ends
+    # one UI after the last bit's window at the slicer.
+    stop = burst.t_data + channel_delay + plan["skew"] + (len(burst.bits) + 7) * UI
+    deck = common_text(ctx, "nisdq read lane", ctx.folder, reset_at, stop=stop if economy else None) + TOLERANCES
     deck += ".save " + " ".join(f"v({node})" for node in PROBES) + " "
     deck += " ".join(f"i(v{name})" for name in METERED) + "\n"
     # The lane starts from zero with its supplies ramped, because no DC
@@ -545,12 +719,15 @@ def lane_deck(ctx, plan, codes, channel_delay, reset_at=T_RESET):
     far = dram.LANE_BIT
     before = plan["before"]
     skew = plan["skew"]
-    deck += source("dq_level", "dram_dq", burst.dq(vddq, before=before["dq"], skew=skew), 0.001)
-    deck += source("left_level", "dram_left", burst.dq(vddq, streams["left"], before["left"], skew), 0.001)
-    deck += source("right_level", "dram_right", burst.dq(vddq, streams["right"], before["right"], skew), 0.001)
-    deck += source("dqs_t_level", "dram_t", burst.dqs(vddq, False), 0.001)
-    deck += source("dqs_c_level", "dram_c", burst.dqs(vddq, True), 0.001)
-    deck += f"Venable enable 0 {pwl(burst.enable(vddq, from_start=True))}\n"
+    deck += source("dq_level", "dram_dq", burst.dq(vddq, before=before["dq"], skew=skew), 0.001, breakpoints)
+    deck += source("left_level", "dram_left", burst.dq(vddq, streams["left"], before["left"], skew), 0.001,
+                   breakpoints)
+    deck += source("right_level", "dram_right", burst.dq(vddq, streams["right"], before["right"], skew), 0.001,
+                   breakpoints)
+    deck += source("dqs_t_level", "dram_t", burst.dqs(vddq, False), 0.001, breakpoints)
+    deck += source("dqs_c_level", "dram_c", burst.dqs(vddq, True), 0.001, breakpoints)
+    enable = burst.enable(vddq, from_start=True)
+    deck += f"Venable enable 0 {pwl(enable)}\n" if breakpoints else f"Benable enable 0 {bpwl(enable)}\n"
     deck += "\n".join([
         "Xdram_dq pin_dq dram_dq enable 0 dram_driver",
         "Xdram_t pin_t dram_t enable 0 dram_driver",
@@ -567,7 +744,7 @@ def lane_deck(ctx, plan, codes, channel_delay, reset_at=T_RESET):
     # clocks
     deck += "Xclock clock_in clk4 clk4b vdd_clock 0 clock_buffer\n"
     deck += "Xtx_div clk4 reset tx_clk tx_clkb vdd_clock 0 divider\n"
-    deck += source("gate_open", "gate_open", gate_points, 100)
+    deck += source("gate_open", "gate_open", gate_points, 100, breakpoints)
 
     # strobe path
     delay_code, pu_code, pd_code = codes["delay"], codes["pu"], codes["pd"]
@@ -599,21 +776,21 @@ def lane_deck(ctx, plan, codes, channel_delay, reset_at=T_RESET):
         if index == far:
             continue
         points = burst.dq(vddq, streams[f"load{index}"], skew=bit_skew(index), delay=channel_delay)
-        deck += source(f"load{index}", f"load_dq{index}", points, 40)
+        deck += source(f"load{index}", f"load_dq{index}", points, 40, breakpoints)
         deck += f"Cload_dq{index} load_dq{index} 0 200f\n"
         for group, leaf in (("rise", f"ck_r{index}"), ("fall", f"ck_f{index}")):
             clock = slicer_clock(group, index)
-            deck += (f"Xdeskew_{group}{index} {leaf} {deskew_pins(trained[group][index])} vdd_deskew "
-                     f"{clock} vdd_deskew 0 deskew\n")
+            if economy:
+                deck += standin.lines(f"sd_{group}{index}", leaf, clock, "vdd_load", "0", standins[group, index])
+            else:
+                deck += (f"Xdeskew_{group}{index} {leaf} {deskew_pins(trained[group][index])} vdd_deskew "
+                         f"{clock} vdd_deskew 0 deskew\n")
             deck += (f"Xload_{group}{index} load_dq{index} {taps[index]} {clock} "
                      f"load_{group[0]}p{index} load_{group[0]}n{index} vdd_load 0 slicer\n")
 
     vref_start = vddq * (0.45 + 0.5 * codes["vref"] / 63)
     deck += ".ic " + " ".join(f"v({node})={vref_start:.4f}" for node in ["vref_c"] + list(taps.values())) + "\n"
-    # The eye folds two UI from each bit at shifts up to 4 UI, so the run ends
-    # one UI after the last bit's window at the slicer.
-    stop = burst.t_data + channel_delay + skew + (len(burst.bits) + 7) * UI
-    deck += f".tran 0.5p {stop:.4e} 0 {LANE_STEP} uic\n.control\nrun\n"
+    deck += f".tran 0.5p {stop:.4e} 0 {LANE_STEP} uic\n.control\nrun\nrusage all\n"
     deck += "wrdata lane_nodes.txt " + " ".join(f"v({node})" for node in PROBES) + "\n"
     deck += "wrdata lane_supplies.txt " + " ".join(f"v{name}#branch" for name in METERED) + "\n"
     deck += ".endc\n.end\n"
@@ -697,6 +874,14 @@ def lane_results(folder, plan, vdd, vddq, strobe_delay, channel_delay, slip, sam
         instants = edges.crossings(t, nodes[slicer_clock(group, far)], vdd / 2, 1) + sample
         result["samples"][group] = instants[(instants > t_own[0]) & (instants < t_own[1])]
 
+    # every slicer clock pin's crossings from the burst's preamble on, for the
+    # side-by-side comparison of decks; the supplies' ramp and the reset come before
+    pins = [slicer_clock(group, index) for group in GROUPS for index in range(SLICES)]
+    result["clock_edges"] = {}
+    for pin in pins:
+        found = edges.crossings(t, nodes[pin], vdd / 2)
+        result["clock_edges"][pin] = found[found > burst.t_preamble]
+
     # VrefDQ at the far slice over the bits this deck owns
     window = (t > t_own[0]) & (t < t_own[1])
     result["vref_high"] = nodes[f"vref{far}"][window].max()
@@ -729,17 +914,20 @@ def leaf_arrival(t, leaf, clock, level, direction, expected):
     return float(ahead[-1]), at_clock
 
 
-def read_energy(energy, slices=SLICES):
+def read_energy(energy, slices=SLICES, cells=2 * SLICES):
     """Read energy per bit (J) from each supply's energy per bit of the deck, as {part: J}.
 
     The simulated slice counts whole. The strobe path, the DQS pads, the
-    VrefDQ ladder and the clock buffer serve the byte, and the deskew supply
-    feeds the cells of every slice, so each of them counts over the byte's
-    bits.
+    VrefDQ ladder and the clock buffer serve the byte, so each of them
+    counts over the byte's bits. The deskew supply feeds CELLS cells, and a
+    bit has two.
     """
+    if cells not in (2, 2 * slices):
+        raise ValueError(f"the deskew supply feeds the simulated slice's two cells or the byte's {2 * slices}, "
+                         f"not {cells!r}")
     own = energy["vdd_slice"] + energy["vddq_dq"]
     shared = (energy["vdd_strobe"] + energy["vddq_dqs"] + energy["vddq_vref"] + energy["vdd_clock"]) / slices
-    cells = energy["vdd_deskew"] / slices
+    cells = energy["vdd_deskew"] * 2 / cells
     return {"own": own, "shared": shared, "deskew": cells, "total": own + shared + cells}
 
 
@@ -920,11 +1108,35 @@ def tx_clock_rises(ctx, folder, words=BITS // 4 + 8):
     return rises
 
 
+def comparison_table(corner_name, rows, outcomes):
+    """The side-by-side comparison as text: each figure of both sets of decks, its difference and its limit."""
+    lines = [f"# lane decks against full decks at {corner_name}: figure, lane, full, difference, limit, within"]
+    for name, lane_value, full_value, difference, limit, ok in rows:
+        lines.append(f"{name:28s} {lane_value:12.5g} {full_value:12.5g} {difference:+10.4g} {limit:8.4g} "
+                     f"{'yes' if ok else 'NO'}")
+    for label, (found, _) in outcomes.items():
+        lines.append(f"# {label} decks: {found['deck_cpu_s']:.0f} s of ngspice CPU, {found['deck_timepoints']} "
+                     f"timepoints, {found['simulated_bits']} simulated bits, {found['cpu_per_bit_s']:.2f} s a bit")
+    return "\n".join(lines) + "\n"
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("bench", choices=["lane", "write"])
+    parser.add_argument("--compare", action="store_true",
+                        help="run the full decks beside the lane's and compare their figures (lane only)")
     args, ctx = spicerun.bench_context(parser, argv, LEAVES)
-    if args.bench == "lane":
+    if args.compare and args.bench != "lane":
+        parser.error("--compare runs with the lane bench only")
+    if args.compare:
+        figures, outcomes, rows = read_lane(ctx, ctx.folder, compare=True)
+        full, _ = outcomes["full"]
+        figures.update({f"full_{name}": value for name, value in full.items()})
+        table = comparison_table(ctx.corner, rows, outcomes)
+        (Path(ctx.folder) / "compare.txt").write_text(table)
+        print(table, end="")
+        figures["compare_misses"] = sum(1 for row in rows if not row[-1])
+    elif args.bench == "lane":
         figures = read_lane(ctx, ctx.folder)
     else:
         figures = write_path(ctx, ctx.folder)

@@ -40,6 +40,68 @@ class SimulationError(RuntimeError):
     pass
 
 
+class Log(str):
+    """An ngspice log's text, with the CPU seconds (user and system) that its run took as cpu_s."""
+
+    def __new__(cls, text, cpu_s):
+        log = super().__new__(cls, text)
+        log.cpu_s = float(cpu_s)
+        return log
+
+
+# ngspice's own accounting, as `rusage all` prints it after a run: the
+# label of each line and the name it is given here.
+ACCOUNTING = {
+    "Transient timepoints": "timepoints",
+    "Accepted timepoints": "accepted",
+    "Rejected timepoints": "rejected",
+    "Transient iterations": "iterations",
+    "Transient analysis time": "analysis_s",
+    "Transient load time": "load_s",
+    "Transient factor time": "factor_s",
+    "Transient solve time": "solve_s",
+    "Transient trunc time": "trunc_s",
+}
+
+
+def accounting(log):
+    """ngspice's accounting of a transient run from the `rusage all` lines of its LOG, as {name: value}.
+
+    Every line of ACCOUNTING must be there once with a number; a log
+    without them, or with one garbled, raises SimulationError.
+    """
+    found = {}
+    for line in str(log).splitlines():
+        label, equals, value = line.partition(" = ")
+        label = label.strip()
+        if not equals or label not in ACCOUNTING:
+            continue
+        name = ACCOUNTING[label]
+        if name in found:
+            raise SimulationError(f"ngspice's accounting gives {label!r} twice")
+        try:
+            found[name] = float(value)
+        except ValueError as exc:
+            raise SimulationError(f"ngspice's accounting line {line.strip()!r} holds no number") from exc
+    missing = [label for label, name in ACCOUNTING.items() if name not in found]
+    if missing:
+        raise SimulationError(f"ngspice's accounting lacks {', '.join(missing)} (is `rusage all` in the deck?)")
+    for name in ("timepoints", "accepted", "rejected", "iterations"):
+        if found[name] != int(found[name]) or found[name] < 0:
+            raise SimulationError(f"ngspice's accounting gives {found[name]!r} {name}")
+        found[name] = int(found[name])
+    return found
+
+
+def accounting_line(name, log):
+    """One progress line of a deck's CPU seconds and ngspice's accounting of its run."""
+    counts = accounting(log)
+    return (f"deck {name} accounting: {log.cpu_s:.0f} s of CPU, {counts['timepoints']} timepoints, "
+            f"{counts['accepted']} accepted, {counts['rejected']} rejected, {counts['iterations']} iterations; "
+            f"load {counts['load_s']:.1f} s, factor {counts['factor_s']:.1f} s, solve {counts['solve_s']:.1f} s, "
+            f"truncation {counts['trunc_s']:.1f} s of {counts['analysis_s']:.1f} s")
+
+
 class UnknownCorner(KeyError):
     def __str__(self):
         return self.args[0]
@@ -154,7 +216,7 @@ class Context:
         return other
 
     def run(self, name, deck, timeout=1800):
-        """Write deck NAME.sp in the run folder, run it, and return the log."""
+        """Write deck NAME.sp in the run folder, run it, and return the log (a Log)."""
         return run_deck(self.folder, name, deck, timeout)
 
     def child(self, name):
@@ -166,7 +228,7 @@ class Context:
 
 
 def run_deck(folder, name, deck, timeout=1800):
-    """Write deck NAME.sp in FOLDER, run ngspice on one thread, and return the log."""
+    """Write deck NAME.sp in FOLDER, run ngspice on one thread, and return the log (a Log, with its CPU seconds)."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     write_whole(folder / ".spiceinit", SPICEINIT)
@@ -192,7 +254,7 @@ SPICEINIT = f"set num_threads=1\nset ng_nomodcheck\nosdi {OSDI}\n"
 
 
 def _run_ngspice(folder, name, deck, timeout):
-    """Run ngspice on FOLDER/NAME.sp, check its log, and return the log's text."""
+    """Run ngspice on FOLDER/NAME.sp, check its log, and return the log's text as a Log."""
     log = folder / f"{name}.log"
     started = time.monotonic()
     with open(log, "w") as out:
@@ -218,7 +280,7 @@ def _run_ngspice(folder, name, deck, timeout):
         raise SimulationError(f"{name}: {bad[0].strip()} (see {log})")
     if re.search(r"^\s*\.tran\b", deck, re.MULTILINE | re.IGNORECASE) and "No. of Data Rows" not in text:
         raise SimulationError(f"{name}: the transient wrote no data (see {log})")
-    return text
+    return Log(text, cpu)
 
 
 def run_parallel(jobs, workers=WORKERS):

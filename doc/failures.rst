@@ -199,3 +199,12 @@ Deskew step at slip 0
 
 Deskew placement in one core cycle
    With the byte's code moved to the middle of the slicers' centres, the logic's routed layout missed setup by 84 ps at its slow corner (``signoff sim signoff/nisdq.toml flow`` on the work tree of 2026-12-23). The path ran from the slicer index through the window multiplexers, the centre and the step ratio's multiply to the range check and the step's next state. The placement now registers each slicer's move one cycle before it scales it, and the routed logic then met setup by 19.7 ps at its slow corner and hold by 12.8 ps at its fast corner (the same bench, again on the work tree of 2026-12-23, extracted routed layout).
+
+Delay elements that set breakpoints
+   The load slices' deskew stand-ins need a delay of 50 to 350 ps from their leaf to their driver. With fourteen such delays on a 15 ns clock of 120 pulses, behind a 1 kohm and 10 fF source, ngspice's lossless line (T element) took 98,802 timepoints against 10,009 for the source alone, its LTRA line (O element, with or without its step limits) 73,925, and XSPICE's adc_bridge, d_buffer and dac_bridge 16,978, because each sets a breakpoint at every delayed corner. With the fourteen delays driving transistor drivers and slicers, XSPICE's delays took 12,590 timepoints against 7,510 for the same edges from B-sources. A ladder of plain L and C with a damping resistor across each L sets no breakpoint: with 10 ps sections it took 7,672 timepoints, and its delay repeated to 0.03 ps from pulse to pulse (test decks at tt on the work tree of 2026-12-23, schematic transistors).
+
+Load cells stood by a capacitor of their input charge
+   The first stand-in of a load slice's deskew cell put a capacitor of the cell's measured input charge over VDD (0.406 fF at tt) on its leaf. In the side-by-side run of the lane's decks against the full decks at tt the load leaves' edges then came 0.56 ps late and the far slice's leaf 0.21 ps late, the far slicers' clocks up to 0.64 ps late and VrefDQ at the decisions up to 0.65 mV off, against 0.3 ps and 0.1 mV (``python3 bench/lane.py lane --compare`` on the work tree of 2026-12-23, schematic transistors). A gate's input takes most of its charge around its threshold, where its output swings and its Miller charge flows, which a linear capacitor does not. The stand-in now keeps the cell's input stage as transistors (the enable gate and the inverter that it drives, six transistors), and its input charge is measured beside the cell's in the calibration deck (0.01 % apart at tt).
+
+A longer time step in the lane
+   With the stimulus from B-sources the lane's decks step at the 2 ps cap nearly everywhere (average step 1.84 ps at tt). The moved deck at tt with a 3 ps cap took 3,876 timepoints against 4,563, 15 % fewer, but moved the far slicers' clock edges by 1.1 ps (up to 1.9 ps) and rx_clk by 1.2 ps, against the 0.3 ps that the comparison allows; with a 4 ps cap it lost strobe edges. The cap stays at 2 ps.

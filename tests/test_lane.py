@@ -558,3 +558,123 @@ def test_deck_takes_the_far_slice_cells_and_skew_from_its_plan(tmp_path):
     line = next(line for line in deck.splitlines() if line.startswith("Xdeskew_rise0 "))
     assert " ".join(line.split()[2:8]) == lane.deskew_pins(DESKEW["rise"][0])
     assert dq_first_fall(deck, "load0") == pytest.approx(plan["burst"].t_data + 0.4e-9 - 25e-12, abs=1e-15)
+
+
+# the lane's deck economy
+
+def standins(delay=90e-12):
+    return {(group, index): {"delay_s": delay, "offset_v": 0.01}
+            for group in lane.GROUPS for index in range(lane.SLICES) if index != lane.dram.LANE_BIT}
+
+
+def test_lane_deck_stands_the_load_cells_in_and_drives_without_breakpoints(tmp_path):
+    ctx = spicerun.Context(folder=tmp_path, corner="tt", cells=[])
+    deck = lane.lane_deck(ctx, lane_plan(DATA[:48]), lane_codes(), 0.4e-9, reset_at=lane.LANE_RESET,
+                          standins=standins())
+    rows = deck.splitlines()
+    assert not any(row.startswith("Xdeskew_") for row in rows)
+    for index in range(7):
+        for group in lane.GROUPS:
+            leaf, clock = f"ck_{group[0]}{index}", lane.slicer_clock(group, index)
+            stage = next(row for row in rows if row.startswith(f"Nsd_{group}{index}_pg1 "))
+            assert stage.split()[2] == leaf
+            driver = next(row for row in rows if row.startswith(f"Nsd_{group}{index}_po "))
+            assert driver.split()[1:5] == [clock, f"sd_{group}{index}_j", "vdd_load", "vdd_load"]
+            load = next(row for row in rows if row.startswith(f"Xload_{group}{index} "))
+            assert load.split()[3] == clock
+    # the far slice keeps its two cells, inside the slice
+    assert "Xslice " in deck and "vdd_deskew" in deck
+    # every stimulus but the supplies' ramps and reset is a B-source
+    sources = [row.split()[0] for row in rows if row[:1] == "V"]
+    assert sorted(sources) == sorted(["Vreset"] + [f"V{name}" for name in lane.SUPPLIES])
+    for name in ("Bdq_level", "Bleft_level", "Bright_level", "Bdqs_t_level", "Bdqs_c_level", "Benable",
+                 "Bgate_open", "Bclock", "Bload0"):
+        assert any(row.startswith(f"{name} ") for row in rows), name
+    assert "rusage all" in rows
+
+
+def test_lane_deck_wants_a_stand_in_for_every_load_cell(tmp_path):
+    ctx = spicerun.Context(folder=tmp_path, corner="tt", cells=[])
+    short = standins()
+    del short["fall", 3]
+    with pytest.raises(ValueError):
+        lane.lane_deck(ctx, lane_plan(DATA[:48]), lane_codes(), 0.4e-9, standins=short)
+
+
+def test_full_deck_keeps_every_cell_and_breakpoint_sources(tmp_path):
+    ctx = spicerun.Context(folder=tmp_path, corner="tt", cells=[])
+    deck = lane.lane_deck(ctx, lane_plan(DATA[:48]), lane_codes(), 0.4e-9, reset_at=lane.LANE_RESET)
+    assert sum(row.startswith("Xdeskew_") for row in deck.splitlines()) == 14
+    assert "Vclock clock_src 0 PULSE(" in deck and "pwl(time" not in deck
+
+
+def test_clock_points_follow_the_pulse_source():
+    points = lane.clock_points(0.7, 700e-12)
+    t = np.array([p[0] for p in points])
+    v = np.array([p[1] for p in points])
+    rises = edges.crossings(t, v, 0.35, 1)
+    falls = edges.crossings(t, v, 0.35, -1)
+    # PULSE(0 vdd 100p 20p 20p 105p 250p): 50 % of each rise 10 ps after its start, high 105 ps plus an edge
+    assert rises == pytest.approx([110e-12, 360e-12, 610e-12], abs=1e-16)
+    assert falls == pytest.approx([235e-12, 485e-12, 735e-12], abs=1e-16)
+
+
+def test_bpwl_holds_the_last_value_and_refuses_one_point():
+    text = lane.bpwl([(0.0, 0.0), (1e-10, 0.7)])
+    assert text.startswith("V = pwl(time,\n+ 0.000000e+00, 0,\n+ 1.000000e-10, 0.7,\n")
+    assert text.endswith("+ 1.000100e-06, 0.7 )")
+    with pytest.raises(ValueError):
+        lane.bpwl([])
+
+
+def test_read_energy_counts_two_cells_a_bit_on_either_deskew_supply():
+    energy = {"vdd_slice": 1.0, "vddq_dq": 2.0, "vdd_strobe": 8.0, "vddq_dqs": 16.0, "vddq_vref": 0.0,
+              "vdd_clock": 8.0, "vdd_deskew": 4.0}
+    assert lane.read_energy(energy, cells=16)["deskew"] == pytest.approx(0.5)
+    assert lane.read_energy(energy, cells=2)["deskew"] == pytest.approx(4.0)
+    with pytest.raises(ValueError):
+        lane.read_energy(energy, cells=14)
+
+
+def test_within_reads_each_kind_of_accuracy():
+    assert lane.within("equal", 0, 3, 3) == (0, True)
+    assert lane.within("equal", 0, 2, 3) == (-1, False)
+    difference, ok = lane.within("pct", 0.6, 100.5, 100.0)
+    assert difference == pytest.approx(0.5) and ok
+    # the same two values in the other order
+    difference, ok = lane.within("pct", 0.6, 100.0, 100.5)
+    assert difference == pytest.approx(-0.4975, abs=1e-4) and ok
+    assert lane.within("pct", 0.6, 101.0, 100.0)[1] is False
+    assert lane.within("ps", 0.5, 10.6, 10.0)[1] is False
+    assert lane.within("ps", 0.5, 10.0, 10.4)[1] is True
+    with pytest.raises(ValueError):
+        lane.within("pct", 1.0, 1.0, 0.0)
+    with pytest.raises(ValueError):
+        lane.within("volts", 1.0, 1.0, 1.0)
+
+
+def test_edge_difference_known_answer_and_a_lost_edge():
+    assert lane.edge_difference([1e-9, 2e-9], [1e-9 + 0.2e-12, 2e-9 - 0.4e-12]) == pytest.approx(0.4e-12)
+    assert lane.edge_difference([1e-9, 2e-9], [1e-9]) == np.inf
+    assert lane.edge_difference([], []) == 0.0
+
+
+def fake_outcome(shift=0.0, vref_shift=0.0, errors=0):
+    figures = {name: 10.0 for name in lane.ACCURACY}
+    figures.update(read_errors=errors, moved_read_errors=0, last_nibble_errors=0)
+    result = {"clock_edges": {"clk_r0": np.array([1e-9, 2e-9]) + shift, "xslice.clk_rise": np.array([1.5e-9]),
+                              "xslice.clk_fall": np.array([1.6e-9]) - shift / 2},
+              "vref_at_decision": np.array([0.4, 0.41]) + vref_shift}
+    return figures, [result, result]
+
+
+def test_compare_decks_finds_a_late_clock_a_moved_vref_and_an_error():
+    rows = {row[0]: row for row in lane.compare_decks(fake_outcome(), fake_outcome())}
+    assert all(row[-1] for row in rows.values())
+    rows = {row[0]: row for row in lane.compare_decks(fake_outcome(0.4e-12, 0.2e-3, 1), fake_outcome())}
+    assert rows["load_clock_crossings_ps"][3] == pytest.approx(0.4) and not rows["load_clock_crossings_ps"][-1]
+    assert rows["far_clock_crossings_ps"][3] == pytest.approx(0.2) and rows["far_clock_crossings_ps"][-1]
+    assert rows["vref_at_decisions_mv"][3] == pytest.approx(0.2) and not rows["vref_at_decisions_mv"][-1]
+    assert not rows["read_errors"][-1] and rows["eye_height_mv"][-1]
+    with pytest.raises(ValueError):
+        lane.compare_decks(fake_outcome(), (fake_outcome()[0], fake_outcome()[1][:1]))

@@ -283,3 +283,51 @@ def test_write_whole_replaces_the_old_text(tmp_path):
     spicerun.write_whole(path, "short\n")
     assert path.read_text() == "short\n"
     assert [item.name for item in tmp_path.iterdir()] == ["file.txt"]
+
+
+# ngspice's accounting
+
+ACCOUNTING_LOG = """No. of Data Rows : 2749
+Total elapsed time (seconds) = 0.018
+Total iterations = 5499
+Transient iterations = 5496
+Circuit Equations = 4
+Transient timepoints = 2749
+Accepted timepoints = 2741
+Rejected timepoints = 8
+Total analysis time (seconds) = 0.0143686
+Transient analysis time = 0.0142131
+Transient load time = 0.00290164
+Transient sync time = 0
+Transient factor time = 0.000379751
+Transient solve time = 0.000389047
+Transient trunc time = 0.00147306
+"""
+
+
+def test_accounting_reads_each_line_of_rusage_all():
+    found = spicerun.accounting(ACCOUNTING_LOG)
+    assert found == {"timepoints": 2749, "accepted": 2741, "rejected": 8, "iterations": 5496,
+                     "analysis_s": pytest.approx(0.0142131), "load_s": pytest.approx(0.00290164),
+                     "factor_s": pytest.approx(0.000379751), "solve_s": pytest.approx(0.000389047),
+                     "trunc_s": pytest.approx(0.00147306)}
+
+
+@pytest.mark.parametrize("log", [
+    ACCOUNTING_LOG.replace("Rejected timepoints = 8\n", ""),
+    ACCOUNTING_LOG.replace("Transient load time = 0.00290164", "Transient load time = fast"),
+    ACCOUNTING_LOG.replace("Accepted timepoints = 2741", "Accepted timepoints = 2741.5"),
+    ACCOUNTING_LOG + "Transient timepoints = 12\n",
+    "",
+])
+def test_accounting_missing_garbled_or_twice_fails(log):
+    with pytest.raises(spicerun.SimulationError):
+        spicerun.accounting(log)
+
+
+def test_a_run_gives_its_log_with_its_cpu_and_accounting(tmp_path):
+    ctx = context(tmp_path)
+    log = ctx.run("rc", RC.replace("run\n", "run\nrusage all\n"))
+    assert isinstance(log, str) and log.cpu_s >= 0
+    assert spicerun.accounting(log)["timepoints"] > 30
+    assert "deck rc accounting:" in spicerun.accounting_line("rc", log)
