@@ -944,9 +944,94 @@ The energy per read bit counts the slice whole and divides the shared parts over
 What the lane simulates
 -----------------------
 
-In full, on transistors: one DQ slice at the far end of the strobe tree (its pad, legs as ODT, both slicers and both demultiplexers), the whole strobe path (both DQS pads with their ODT, receiver, gate, delay line, tree and the two read dividers), the VrefDQ ladder with its spine to both ends of the byte, and the clock buffer and divider that make tx_clk for the gate. The DRAM is behavioural: a 33 ohm driver with 200 fF of pad on DQ and on both DQS lines, and 34 ohm drivers on the two neighbours of the coupled DQ channel, whose far ends are terminated as our pad is (48 ohm and 200 fF). As loads: the fourteen slicers of the other seven slices, on their strobe leaves and VrefDQ taps, driven with PRBS of their own seeds from 40 ohm sources loaded with 200 fF. The transmit side of the read slice is idle. The 128 bits are read as two decks of whole words side by side, bits 0 to 79 and 48 to 127, each carrying at least the 24 bits of the burst before its own and 4 after, and the eye is joined from each deck's own bits (0 to 71 and 72 to 127). Two more decks of the burst's first 32 bits run beside them with the lane bit's deskew cells a quarter UI either way from the mid code (Per-bit deskew). The write bench runs one slice's serialiser, predriver and legs into the channel and the DRAM's termination.
+In full, on transistors: one DQ slice at the far end of the strobe tree (its pad, legs as ODT, both slicers and both demultiplexers), the whole strobe path (both DQS pads with their ODT, receiver, gate, delay line, tree and the two read dividers), the VrefDQ ladder with its spine to both ends of the byte, and the clock buffer and divider that make tx_clk for the gate. The DRAM is behavioural: a 33 ohm driver with 200 fF of pad on DQ and on both DQS lines, and 34 ohm drivers on the two neighbours of the coupled DQ channel, whose far ends are terminated as our pad is (48 ohm and 200 fF). As loads: the fourteen slicers of the other seven slices, on their strobe leaves and VrefDQ taps, driven with PRBS of their own seeds from 40 ohm sources loaded with 200 fF, each clocked through a stand-in of its deskew cell (Lane deck economy). The transmit side of the read slice is idle. The 128 bits are read as two decks of whole words side by side, bits 0 to 79 and 48 to 127, each carrying at least the 24 bits of the burst before its own and 4 after, and the eye is joined from each deck's own bits (0 to 71 and 72 to 127). Two more decks of the burst's first 32 bits run beside them with the lane bit's deskew cells a quarter UI either way from the mid code (Per-bit deskew). The write bench runs one slice's serialiser, predriver and legs into the channel and the DRAM's termination.
 
 The lane read its burst as three decks until the clean-clone CI run of commit c508baa, and as two since. At ss the two runs agree on the eye height (242.8 mV) and width (0.899 UI), the strobe insertion (429.2 ps) and arrival spread (1.09 ps), the nibble and demultiplexer margins and the training codes. The sampling margins moved by at most 0.3 ps (the fall slicers' left margin from 52.0 to 52.3 ps, the rise slicers' right margin from 60.8 to 60.7 ps), VrefDQ at the decisions by 0.1 mV (5.43 to 5.53 mV) and the energy by 0.05 %. At tt and ff no sampling margin moved by more than 0.2 ps and the nibble setup moved by 0.1 and 0.2 ps. Both decks of a corner simulate 160 bits for the 128 read, against 192 in three decks, and took 2,014, 1,972 and 2,184 CPU seconds at tt, ss and ff in the run of 793ba6d.
+
+Lane deck economy
+~~~~~~~~~~~~~~~~~
+
+In the lane's decks the fourteen deskew cells of the load slices, which only clock the load slicers, are stood in (``bench/standin.py``), and every bench source but the supplies' ramps and the reset is a B-source's pwl of the same points, which sets no breakpoints. The load slicers stay transistors with their own data, so the lane still shows the unbuffered shared VrefDQ with both slicer groups' kicks; the far slice, its two cells and the whole strobe path are transistors as before. A stand-in is the cell's input stage (its enable gate and the inverter that it drives, 6 transistors), a lumped LC line of 10 ps sections fed by a B-source copy of the leaf, and a driver of the cell's output size (a 3p/2n inverter and the cell's 4-fin output inverter): 10 transistors against the cell's 62, and 2,920 transistors a deck against 3,648. At the start of each lane run the bench measures a transistor cell at each trained code of the load slices with the strobe toggling every UI, between a tree leaf stand-in and a slicer load, and sets each stand-in's line delay and the offset of its leaf copy, which moves its rising and falling edges opposite ways, in at most three decks of stand-ins. Each deck of the lane prints ngspice's own accounting (``rusage all``: timepoints, rejected ones, iterations, and the load, factor, solve and truncation times), and the bench prints ``lane_deck_cpu_s``, ``lane_simulated_bits`` and ``lane_cpu_per_bit_s``.
+
+``make lane-compare`` runs the full decks (every cell transistors, every source a PWL) beside the lane's on the same training and plans at tt, ss and ff. Its run on 2026-12-23 on the work tree committed as 4b4d932 (schematic transistors; the three corners side by side with the full decks, nine ngspice runs on the 8-core machine) gave the differences below, lane's decks less full decks. The stand-ins ended 0.025, 0.016 and 0.054 ps from their cells on either edge at tt, ss and ff, with their input charge 0.03, 0.007 and 0.13 % from the cells' (0.406, 0.359 and 0.476 fF).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - accuracy
+   * - read errors, moved read errors, last nibble errors
+     - 0, 0, 0
+     - 0, 0, 0
+     - 0, 0, 0
+     - equal
+   * - strobe insertion (ps)
+     - +0.32
+     - +0.04
+     - +0.12
+     - ±0.6
+   * - strobe arrival spread, slicer clock spread (ps)
+     - +0.14, +0.39
+     - +0.03, +0.27
+     - -0.17, +0.40
+     - ±0.6
+   * - eye height (%), width (UI)
+     - -0.12, -0.0002
+     - -0.12, -0.0001
+     - -0.09, -0.0003
+     - ±0.6, ±0.005
+   * - worst nibble and demultiplexer margin, both moves included (ps)
+     - +0.40
+     - -0.09
+     - +0.50
+     - ±0.5
+   * - worst sampling margin of either slicer group (ps)
+     - -0.24
+     - -0.04
+     - +0.34
+     - ±0.5
+   * - energy (%)
+     - +0.44
+     - +0.31
+     - +0.64
+     - ±1
+   * - VrefDQ ripple (mV)
+     - +0.03
+     - -0.22
+     - -0.10
+     - ±0.2
+   * - VrefDQ at the far slice's decisions, spread (mV)
+     - -0.04
+     - +0.05
+     - -0.13
+     - ±0.1
+   * - every slicer clock crossing: far slice, load slices (ps)
+     - 0.58, 0.61
+     - 0.42, 1.14
+     - 0.77, 0.96
+     - ±0.3
+   * - VrefDQ at each decision of the far slice (mV)
+     - 0.63
+     - 0.24
+     - 1.41
+     - ±0.1
+   * - ngspice CPU seconds of the four decks, lane's against full
+     - 2,156 / 2,984
+     - 2,008 / 3,003
+     - 2,217 / 3,008
+     -
+   * - timepoints, lane's against full
+     - 25,323 / 34,493
+     - 24,235 / 35,864
+     - 25,036 / 33,906
+     -
+
+The worst nibble margin at ff came to +0.498 ps (demultiplexer setup), inside its 0.5 ps. The rows under the figures miss their accuracy: single slicer clock crossings by up to 1.14 ps, VrefDQ at single decisions by up to 1.41 mV, the ss ripple by 0.22 mV and the ff spread at the decisions by 0.13 mV. They are differences of the time step, not of the stand-ins. The moved early deck at tt run again with the step capped at 1 ps (on the same day, same decks) put the full deck's far slicer clocks 1.09 to 1.12 ps earlier than at 2 ps (1.37 ps at most) and VrefDQ at the decisions up to 0.47 mV away; at 1 ps the lane's deck and the full deck then agreed to 0.10 ps on the far slicer clocks, 0.22 ps on the load slicer clocks, 0.09 ps on rx_clk and the far leaf, and 0.14 mV on VrefDQ at the decisions. Without breakpoints the lane's decks step at the 2 ps cap nearly everywhere, and the full decks' breakpoints give them finer steps around the bit edges, so at 2 ps the two differ by a fraction of either's own step error (the far clocks' median 0.24 ps against 1.1 ps). The misses stay open in ``signoff/pending`` (``lane_compare_misses``). The 2 ps cap moves the strobe edges by about 1.1 ps at tt against 1 ps, more than the 0.6 ps measured at ss when the cap was set; no margin of the lane is read to better than that.
+
+The lane's decks took 0.67 to 0.74 of the full decks' CPU in that run, 8.96 to 9.90 CPU seconds a simulated bit against 13.3 to 13.4, not the 0.4 that the plan aimed at: the breakpoints that went cost about a quarter of the steps, and the rest of the steps sit at the 2 ps cap, which the lane's accuracy needs (Failures: A longer time step in the lane). The target of 1,200 CPU seconds a corner is open in ``signoff/pending`` (``lane_cpu``).
 
 Gate over the channel delay
 ---------------------------

@@ -285,7 +285,7 @@ The plan for per-bit deskew and the read DFE was reviewed before either was buil
      - ``deskew_step`` at ss and ``deskew_range`` at ff; ``demux_setup_moved``, ``demux_hold_moved``, ``nibble_setup_moved`` and ``nibble_hold_moved`` in the lane bench at every corner, with the lane bit's cells at the first codes 0.25 UI either way from the mid code.
 
 
-The byte with per-bit deskew was then reviewed as built, from a clean-clone CI run, and the review of the plan change that followed added R43 to R47. R41, R44 and R47 belong to the lane's CPU and the packing of the sign-off, R42 to the byte as a deliverable and R46 to the DFE, which are not built yet.
+The byte with per-bit deskew was then reviewed as built, from a clean-clone CI run, and the review of the plan change that followed added R43 to R47. R41, R44 and R47 belong to the lane's CPU and the packing of the sign-off, which are built in part; R42 belongs to the byte as a deliverable and R46 to the DFE, which are not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -314,8 +314,8 @@ The byte with per-bit deskew was then reviewed as built, from a clean-clone CI r
    * - R41
      - A lane deck costs 12 to 13 CPU seconds a simulated bit.
      - high
-     - Not built yet. It belongs to the lane's CPU.
-     - Not covered yet (``ci_time`` in ``signoff/pending``).
+     - The load slices' deskew cells are stood in by their input stage, a lumped line at the cell's delay at its trained code, and a driver of the cell's output size, and the stimulus comes from B-sources, which set no breakpoints. Every lane deck prints ngspice's accounting.
+     - The run of ``make lane-compare`` on 2026-12-23 (work tree committed as 4b4d932): the lane's decks at 0.67 to 0.74 of the full decks' CPU, 9.0 to 9.9 CPU seconds a simulated bit. Partly: the 1,200 CPU seconds a corner are not reached (``lane_cpu`` in ``signoff/pending``), and the CPU of the clean-clone CI run is in the datasheet's Bench times.
    * - R42
      - The documents disagree with each other and with the RTL, and the byte has no netlist of its own.
      - medium
@@ -329,8 +329,8 @@ The byte with per-bit deskew was then reviewed as built, from a clean-clone CI r
    * - R44
      - Standing the load slicers by tables would hide the shared VrefDQ's kick cancellation.
      - high
-     - Not built yet. It belongs to the lane's CPU.
-     - Not covered yet.
+     - The fourteen load slicers stay transistors with their own data; only their deskew cells are stood in.
+     - The same run of ``make lane-compare``: eye, margins, insertion, energy and VrefDQ ripple and spread within their accuracy except the ripple at ss (0.22 against 0.2 mV) and the spread at ff (0.13 against 0.1 mV); single clock crossings and VrefDQ at single decisions miss theirs by differences of the 2 ps step (``lane_compare_misses`` in ``signoff/pending``).
    * - R45
      - read_idle rises a fixed time after the last launch, while the strobe can still toggle at long read latencies.
      - high

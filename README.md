@@ -34,6 +34,10 @@ The byte trains wherever the board puts DQ against DQS. Where a bit sits at slip
 
 Every code that reaches the analog byte (deskew, DQS delay, VrefDQ, gate, driver and ODT) loads through a shadow register only while the strobe side is idle: nothing pending, the gate shut and three tx_clk rises after it shut, carried to the core. The user port closes while a load waits, and a read waits 20 ns after a VrefDQ move. `make deskew-glitch` shows on transistors what a code change under a leaf pulse does to a deskew cell's output.
 
+## The lane's decks
+
+In the lane's decks the fourteen deskew cells of the load slices, which only clock the load slicers, are stood in by each cell's input stage, a lumped LC line at the delay that the cell has at its trained code, and a driver of the cell's output size; the bench measures the cells and sets the stand-ins at the start of each run. The load slicers stay transistors with their own data, and so do the far slice and the whole strobe path. The stimulus comes from B-sources, which set no breakpoints, and every deck prints ngspice's own accounting. `make lane-compare` runs the full decks beside them at tt, ss and ff. In its run of 2026-12-23 (work tree committed as 4b4d932) the lane's decks took 0.67 to 0.74 of the full decks' CPU, every eye, margin, insertion and energy figure held its accuracy, and single clock crossings and VrefDQ at single decisions differed by more than theirs, by differences of the 2 ps time step; both, and the lane's CPU target of 1,200 CPU seconds a corner, are open in `signoff/pending` (datasheet, Lane deck economy).
+
 ## Quick start
 
 The project needs ngspice, Icarus Verilog 13, Python 3 with the packages of `requirements.txt` (`make deps` installs them), the ASAP7 kit under `$PDK_ROOT`, and the `signoff` command, which is installed on the machine and is the project's sign-off.
