@@ -1523,9 +1523,11 @@ Every run met its rows at every crossing (dqs_step at most 8 ps, dqs_range at le
 Bench times
 -----------
 
+The clean-clone CI run of commit 344780e on 2026-12-23, the first with the lane's economy decks, took 82.6 minutes in all and ended with SIGNOFF OPEN, whose one open row is again ``flight_failures``: 842 short tests, the spec check in 3756 s (55 of 56) and the fault check in 1150 s (4 of 4). The machine was not quiet for the whole run: a short-test run of the model took four cores for about 8 minutes while the lanes ran. The flow started with the lanes and took 33.4 minutes on 8 cores beside them. The lane's four decks took 2,129, 1,980 and 2,154 ngspice CPU seconds at tt, ss and ff (9.51, 8.84 and 9.61 a simulated bit over 224 bits), against 2,984 to 3,008 for the full decks in the run of ``make lane-compare`` of 4b4d932, and the lane bench took 33.4, 32.5 and 35.0 of its 70 minutes, so at ff it reached half of its minutes. The whole run missed its 75 minutes, and both stay open in ``signoff/pending`` (``ci_time``, ``lane_cpu``). The table gives that run's bench wall times, from the first to the last file of each run folder, and the ngspice CPU seconds that each bench's decks reported.
+
 The clean-clone CI run of commit c26053d on 2026-12-23, with nothing else on the machine, took 66.6 minutes in all and ended with SIGNOFF OPEN, whose one open row is ``flight_failures`` (2 of 52 points, listed in ``signoff/pending``): 815 short tests, the spec check in 2968 s (55 of 56) and the fault check in 985 s (4 of 4). The lock now lists the flow's rows first, so the flow started with the lanes and ran 27.8 of its 70 minutes beside them. Its bench wall times, from the first to the last file of each run folder, were at tt, ss and ff: lane 31.7, 31.9 and 31.6 of 70 minutes, wires 11.5, 11.2 and 11.2 of 40, write 5.6, 7.1 and 8.9 of 30, model 6.2, 6.4 and 5.5 of 30, delay 6.1, 6.1 and 6.2 of 30, offset 3.1, 3.2 and 3.8 of 40, zq 2.4, 2.5 and 2.0 of 30, ibis 1.2, 1.8 and 1.3 of 40 and launch 1.3, 1.0 and 0.9 of 10, and the logic bench 5.5 of 25, so every bench stayed under half of its minutes. In that run the wires bench's training at ss with ``wire=2`` ended with the deskew fail flag at DQS code 1 (deskew margin -29.5 ps, model), while ``wire=1`` trained clean at code 23 (65.5 ps). The longer strobe path at ``wire=2`` lands the ss byte where the two failing flight points do, and it is listed as open.
 
-The clean-clone CI run of commit 0db23a3 on 2026-12-22, with nothing else on the machine, took 85.1 minutes in all and ended with SIGNOFF PASS: 766 short tests, the spec check in 3829 s (55 of 55) and the fault check in 1224 s (4 of 4), inside the 90 minutes that the plan sets for the byte with both modes and the 120 that CI has to land. The table below gives its bench wall times, from the first to the last file of each run folder, and the ngspice CPU seconds that each bench's decks reported. Every bench stayed under half of its ``minutes``. The lane came closest, at 33.0 to 33.4 of 70, because its two moved decks (Per-bit deskew) add about 920 CPU seconds a corner: its decks cost 3,420 to 3,490 CPU seconds a corner, against 2,540 to 2,630 in the run of 40ac2fa, which took 76.5 minutes in all (spec check 3424 s, fault check 1121 s) with the lane at 27.1 to 29.0 minutes. The simulating benches that did not change (write, zq, offset, delay, wires, model, launch and ibis) reported 10,862 CPU seconds over their three corners, against 10,691 in that run, so most of the 6.8 more minutes of the spec check are the lane's 2,650 more CPU seconds. The flow took 19.2 minutes on 8 cores. The clean-clone CI run of commit 87f2283 on 2026-12-23, the same design with the moved decks' tables read through the model's checked reader, gave the same figure in every row and took 89.2 minutes with nothing else on the machine (766 short tests, spec check 3892 s, fault check 1395 s), with the lane at 30.2, 30.1 and 30.9 minutes at tt, ss and ff and the flow at 23.7; the same benches took about 5 % longer in all than in the run of 0db23a3. The clean-clone CI run of commit 1fa60a6 on 2026-12-23, the same decks again, also ended with SIGNOFF PASS, with the same lane, model and deskew cell figures, but took 107.7 minutes (spec check 4856 s, fault check 1535 s), with the lane at 43.6, 42.6 and 45.2 minutes at tt, ss and ff, over half of its 70, and the flow at 22.9. Its decks reported about 29 % more ngspice CPU seconds than in the run of 0db23a3 for the same decks (the lane 4,460 to 4,618 a corner, the other simulating benches 13,890 against 10,862), so the machine ran slower in that run; the 90 minutes and the lane's half are open in ``signoff/pending`` (``ci_time``). The run of 4e0ff39, before deskew, took 55.1 minutes (spec check 2566 s, fault check 696 s).
+The clean-clone CI run of commit 0db23a3 on 2026-12-22, with nothing else on the machine, took 85.1 minutes in all and ended with SIGNOFF PASS: 766 short tests, the spec check in 3829 s (55 of 55) and the fault check in 1224 s (4 of 4), inside the 90 minutes that the plan sets for the byte with both modes and the 120 that CI has to land. Every bench stayed under half of its ``minutes``. The lane came closest, at 33.0 to 33.4 of 70, because its two moved decks (Per-bit deskew) add about 920 CPU seconds a corner: its decks cost 3,420 to 3,490 CPU seconds a corner, against 2,540 to 2,630 in the run of 40ac2fa, which took 76.5 minutes in all (spec check 3424 s, fault check 1121 s) with the lane at 27.1 to 29.0 minutes. The simulating benches that did not change (write, zq, offset, delay, wires, model, launch and ibis) reported 10,862 CPU seconds over their three corners, against 10,691 in that run, so most of the 6.8 more minutes of the spec check are the lane's 2,650 more CPU seconds. The flow took 19.2 minutes on 8 cores. The clean-clone CI run of commit 87f2283 on 2026-12-23, the same design with the moved decks' tables read through the model's checked reader, gave the same figure in every row and took 89.2 minutes with nothing else on the machine (766 short tests, spec check 3892 s, fault check 1395 s), with the lane at 30.2, 30.1 and 30.9 minutes at tt, ss and ff and the flow at 23.7; the same benches took about 5 % longer in all than in the run of 0db23a3. The clean-clone CI run of commit 1fa60a6 on 2026-12-23, the same decks again, also ended with SIGNOFF PASS, with the same lane, model and deskew cell figures, but took 107.7 minutes (spec check 4856 s, fault check 1535 s), with the lane at 43.6, 42.6 and 45.2 minutes at tt, ss and ff, over half of its 70, and the flow at 22.9. Its decks reported about 29 % more ngspice CPU seconds than in the run of 0db23a3 for the same decks (the lane 4,460 to 4,618 a corner, the other simulating benches 13,890 against 10,862), so the machine ran slower in that run; the 90 minutes and the lane's half are open in ``signoff/pending`` (``ci_time``). The run of 4e0ff39, before deskew, took 55.1 minutes (spec check 2566 s, fault check 696 s).
 
 Every bench runs each deck that it reads in its own run folder, and takes no result from another bench, an earlier build or a fault's source copy. Inside one bench run a result can serve twice: the strobe path's measurements serve the delay bench's figures and its characterisation, and the wires bench measures the leg tables once, at ``wire=1``, for both of its characterisations, because they are DC resistances that no wire load moves.
 
@@ -1542,57 +1544,57 @@ The clean-clone CI run of commit 793ba6d, with four bench runs at once and other
      - ff (min / CPU s)
      - minutes
    * - lane
-     - 33.4 / 3,467
-     - 33.0 / 3,420
-     - 33.2 / 3,486
+     - 33.4 / 2,816
+     - 32.5 / 2,679
+     - 35.0 / 2,898
      - 70
    * - write
-     - 7.1 / 367
-     - 7.0 / 384
-     - 8.3 / 363
+     - 6.9 / 354
+     - 10.7 / 427
+     - 12.9 / 423
      - 30
    * - zq
-     - 2.0 / 131
-     - 2.6 / 205
-     - 2.3 / 151
+     - 2.1 / 157
+     - 2.4 / 214
+     - 2.0 / 149
      - 30
    * - offset
-     - 3.6 / 366
-     - 4.4 / 399
-     - 5.4 / 512
+     - 5.6 / 380
+     - 6.2 / 410
+     - 9.8 / 563
      - 40
    * - delay
-     - 7.8 / 637
-     - 8.2 / 656
-     - 8.5 / 671
+     - 12.5 / 698
+     - 13.1 / 716
+     - 10.2 / 706
      - 30
    * - wires
-     - 13.1 / 1,139
-     - 12.6 / 1,169
-     - 12.5 / 1,121
+     - 15.9 / 1,204
+     - 14.2 / 1,251
+     - 13.5 / 1,167
      - 40
    * - model
-     - 7.3 / 574
-     - 7.0 / 582
-     - 5.5 / 545
+     - 7.5 / 598
+     - 7.2 / 616
+     - 6.8 / 633
      - 30
    * - launch
-     - 0.9 / 76
-     - 1.1 / 85
+     - 1.6 / 98
+     - 1.3 / 91
      - 1.3 / 97
      - 10
    * - ibis
-     - 1.6 / 159
-     - 2.6 / 286
-     - 2.2 / 187
+     - 1.7 / 168
+     - 2.3 / 278
+     - 1.6 / 173
      - 40
    * - logic
-     - 1.6 / —
+     - 6.7 / —
      - —
      - —
      - 25
    * - flow
-     - 19.2 / —
+     - 33.4 / —
      - —
      - —
      - 70

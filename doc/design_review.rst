@@ -315,7 +315,7 @@ The byte with per-bit deskew was then reviewed as built, from a clean-clone CI r
      - A lane deck costs 12 to 13 CPU seconds a simulated bit.
      - high
      - The load slices' deskew cells are stood in by their input stage, a lumped line at the cell's delay at its trained code, and a driver of the cell's output size, and the stimulus comes from B-sources, which set no breakpoints. Every lane deck prints ngspice's accounting.
-     - The run of ``make lane-compare`` on 2026-12-23 (work tree committed as 4b4d932): the lane's decks at 0.67 to 0.74 of the full decks' CPU, 9.0 to 9.9 CPU seconds a simulated bit. Partly: the 1,200 CPU seconds a corner are not reached (``lane_cpu`` in ``signoff/pending``), and the CPU of the clean-clone CI run is in the datasheet's Bench times.
+     - The run of ``make lane-compare`` on 2026-12-23 (work tree committed as 4b4d932): the lane's decks at 0.67 to 0.74 of the full decks' CPU, 9.0 to 9.9 CPU seconds a simulated bit. The clean-clone CI run of 344780e on 2026-12-23, where the lane's decks took 2,129, 1,980 and 2,154 CPU seconds at tt, ss and ff (8.8 to 9.6 a simulated bit). Partly: the 1,200 CPU seconds a corner are not reached (``lane_cpu`` in ``signoff/pending``).
    * - R42
      - The documents disagree with each other and with the RTL, and the byte has no netlist of its own.
      - medium
@@ -345,4 +345,4 @@ The byte with per-bit deskew was then reviewed as built, from a clean-clone CI r
      - With the flow started last, the CI does not close on the slower machine.
      - medium
      - The lock lists the flow's rows first, so the sign-off starts the flow with the lanes.
-     - The clean-clone CI run of c26053d on 2026-12-23, where the flow started with the lanes and the run took 66.6 minutes. The lane's CPU is still open.
+     - The clean-clone CI runs of c26053d and 344780e on 2026-12-23, where the flow started with the lanes and the runs took 66.6 and 82.6 minutes. Partly: in the run of 344780e the lane at ff took 35.0 of its 70 minutes and the run missed its 75 minutes (``ci_time`` in ``signoff/pending``).
