@@ -12,7 +12,7 @@ SIGNOFF_JOBS ?= 5
 # the short tests run on as many processes as the machine has cores
 TEST_JOBS ?= auto
 
-.PHONY: lane write model logic flow reset-test corners gate-sweep launch-window deskew-glitch lane-compare charge-return wires-curve ibis ibis-plot deps build test pending signoff check plots clean
+.PHONY: lane write model logic flow reset-test corners gate-sweep launch-window deskew-glitch lane-compare charge-return wires-curve ibis ibis-plot dfe-eyes deps build test pending signoff check plots clean
 
 lane: build
 	signoff sim $(CONFIG) lane --corner $(CORNER)
@@ -84,6 +84,11 @@ ibis: build
 # the V-t plot from the committed tables alone
 ibis-plot: deps
 	$(PYTHON) ibis/generate.py --plot doc/ibis_vt.png
+
+# the long channel's eyes with the DFE off and on, from the committed tt block parameters
+dfe-eyes: deps
+	$(PYTHON) model/eye.py model/corners/tt.json --dfe --dfe-plot doc/dfe_eyes.png \
+	  --run "block parameters of model/corners/tt.json, ODT 48 ohm"
 
 reset-test:
 	$(PYTHON) tb/run.py --reset-only

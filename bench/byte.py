@@ -46,15 +46,21 @@ def wire_pi(name, a, b, length_um, load_f="0"):
     )
 
 
-def vref_spine(code, supply, ground):
-    """The VrefDQ ladder at the byte centre and its spine to both ends, one tap vrefN a slice."""
-    text = f"Xvref {code_nodes(code, 6)} vref_c {supply} {ground} vref_ladder\n"
-    for slices in LADDER_TAPS.values():
-        previous = "vref_c"
-        for step, index in enumerate(slices):
-            length = PITCH_UM / 2 if step == 0 else PITCH_UM
-            text += wire_pi(f"vref{index}", previous, f"vref{index}", length)
-            previous = f"vref{index}"
+def vref_spine(code, supply, ground, low_code=None):
+    """The VrefDQ ladder at the byte centre and its two spines to both ends.
+
+    VrefH reaches slice N at vrefN and VrefL at vreflN. LOW_CODE is VrefL's
+    code, the same as VrefH's unless given, as with the DFE off.
+    """
+    low_code = code if low_code is None else low_code
+    text = f"Xvref {code_nodes(code, 6)} {code_nodes(low_code, 6)} vref_c vrefl_c {supply} {ground} vref_ladder\n"
+    for spine in ("vref", "vrefl"):
+        for slices in LADDER_TAPS.values():
+            previous = f"{spine}_c"
+            for step, index in enumerate(slices):
+                length = PITCH_UM / 2 if step == 0 else PITCH_UM
+                text += wire_pi(f"{spine}{index}", previous, f"{spine}{index}", length)
+                previous = f"{spine}{index}"
     return text
 
 

@@ -33,7 +33,7 @@ WAVES = ["dq", "vref", "ck_rise", "ck_fall", "out_rise", "out_fall"]
 def static_level(ctx, code=VREF_CODE):
     """VrefDQ of the ladder alone at CODE, from an operating point."""
     deck = (f"VrefDQ ladder at code {code}\n{ctx.includes()}Vddq vddq 0 {{vddq}}\nVtie vtie 0 {{vdd}}\n"
-            f"Xladder {byte.code_nodes(code, 6)} vref vddq 0 vref_ladder\n"
+            f"Xladder {byte.code_nodes(code, 6)} {byte.code_nodes(code, 6)} vref vref_low vddq 0 vref_ladder\n"
             ".control\nop\nlet level = v(vref)\nprint level\n.endc\n.end\n")
     found = spicerun.measures(ctx.run(f"ladder_{code}", deck))
     if "level" not in found:

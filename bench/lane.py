@@ -69,7 +69,8 @@ SUPPLIES = {
     "vdd_deskew": "vdd", "vtie": "vdd",
 }
 PROBES = ["dq", "vref7", "dqs_t", "dqs_c", "rx_clk", "rx0", "rx1", "rx2", "rx3",
-          "xslice.bit_rise", "xslice.bit_fall", "ph_rise", "ph_fall"]
+          "xslice.bit_rise", "xslice.bit_fall", "ph_rise", "ph_fall",
+          "xslice.clk_rise_low", "xslice.clk_fall_low"]
 PROBES += [f"ck_r{index}" for index in range(SLICES)] + [f"ck_f{index}" for index in range(SLICES)]
 METERED = ["vdd_slice", "vddq_dq", "vdd_strobe", "vddq_dqs", "vddq_vref", "vdd_clock", "vdd_deskew"]
 DESKEW_BITS, DESKEW_CODES, DESKEW_MID = deskew.BITS, deskew.CODES, deskew.MID_CODE
@@ -91,6 +92,7 @@ def slicer_clock(group, index):
 PROBES += [slicer_clock(group, index) for group in GROUPS for index in range(SLICES)]
 
 LEVELS = [ROOT / "spice" / "dq_slice.sp", ROOT / "spice" / "strobe_path.sp"]
+RX_BITS = [f"rx{bit}" for bit in range(8)]  # rx0..rx3 from the high slicers, rx4..rx7 from the low ones
 
 
 # stimulus
@@ -362,19 +364,19 @@ def read_lane(ctx, folder, words=READ_WORDS, compare=False):
     """
     setup = lane_setup(ctx, folder, words)
     figures = dict(setup["figures"])
-    sets = {"lane": setup["standins"]}
+    sets = {"lane": (setup["standins"], setup["held"])}
     if compare:
-        sets["full"] = None
+        sets["full"] = (None, None)
     every_plan = setup["plans"] + list(setup["moved"].values())
     names = [f"lane{index}" for index in range(len(setup["plans"]))] + [f"moved_{label}" for label in setup["moved"]]
     jobs, children = [], []
-    for label, standins in sets.items():
+    for label, (standins, held) in sets.items():
         for name, plan in zip(names, every_plan):
             child = ctx.child(name if label == "lane" else f"full_{name}")
             children.append((label, child, plan))
-            jobs.append(lambda child=child, plan=plan, standins=standins: child.run(
+            jobs.append(lambda child=child, plan=plan, standins=standins, held=held: child.run(
                 "lane", lane_deck(child, plan, setup["deck_codes"], setup["channel_delay"], reset_at=LANE_RESET,
-                                  standins=standins), timeout=3600))
+                                  standins=standins, held=held), timeout=3600))
     logs = spicerun.run_parallel(jobs)
     outcomes = {}
     for label in sets:
@@ -441,11 +443,19 @@ def lane_setup(ctx, folder, words):
         spicerun.progress(f"training status flags: {', '.join(codes['status'])}")
     command, t_lane = read_command(rises)
 
-    # the load slices' deskew cells stood in at their trained codes
+    # the load slices' deskew cells stood in at their trained codes, and their
+    # held low slicers by the input capacitance of one held slicer at VrefDQ
     loads = {(group, index): cells[group][index] for group in GROUPS for index in range(SLICES)
              if index != dram.LANE_BIT}
-    settings, standin_figures = standin.calibrate(ctx, loads.values(), folder=Path(folder) / "standin")
+    vref_level = ctx.params["vddq"] * (0.45 + 0.5 * codes["vref_code"] / 63)
+    (settings, standin_figures), held = spicerun.run_parallel(
+        [lambda: standin.calibrate(ctx, loads.values(), folder=Path(folder) / "standin"),
+         lambda: standin.held_slicer(ctx, vref_level, folder=Path(folder) / "held")], 2)
     figures.update(standin_figures)
+    figures.update(held_slicer_dq_ff=held["dq_f"] * 1e15, held_slicer_vref_ff=held["vref_f"] * 1e15,
+                   held_slicer_energy_fj=held["energy_j"] * 1e15, held_slicer_clock_mv=held["clock_v"] * 1e3)
+    spicerun.progress(f"held slicer: {held['dq_f'] * 1e15:.3f} fF on DQ, {held['vref_f'] * 1e15:.3f} fF on VrefL, "
+                      f"{held['energy_j'] * 1e15:.4f} fJ a UI from its supply")
     standins = {key: settings[code] for key, code in loads.items()}
 
     # The burst runs as two decks side by side, each a burst of whole words
@@ -495,7 +505,7 @@ def lane_setup(ctx, folder, words):
         figures[f"moved_{label}_ps"] = min(abs(value) for value in shifts.values()) * 1e12 * direction
 
     return {"figures": figures, "params": params, "codes": codes, "streams": streams, "ranges": ranges,
-            "plans": plans, "moved": moved, "standins": standins, "count": count, "slip": slip,
+            "plans": plans, "moved": moved, "standins": standins, "held": held, "count": count, "slip": slip,
             "channel_delay": channel_delay, "strobe_delay": strobe_params["rise_delay_ps"][delay_code] * 1e-12,
             "sample": params["slicer"]["sample_ps"] * 1e-12,
             "deck_codes": {"pu": codes["pu_code"], "pd": codes["pd_code"], "vref": codes["vref_code"],
@@ -567,6 +577,9 @@ def lane_figures(ctx, folder, setup, every_result, plot=True, cells=2 * SLICES):
     figures["strobe_insertion_ps"] = centre["insertion"] * 1e12
     figures["strobe_spread_ps"] = centre["spread"] * 1e12
     figures["slicer_clock_spread_ps"] = centre["clock_spread"] * 1e12
+
+    # the far slice's held low slicer clocks, highest level over every deck
+    figures["held_clock_mv"] = max(result["low_clock"] for result in every_result) * 1e3
 
     # VrefDQ over each deck's own bits
     figures["vref_ripple_mv"] = (max(result["vref_high"] for result in results)
@@ -671,16 +684,19 @@ def deskew_pins(code):
     return code_nodes(int(code), DESKEW_BITS, "vdd_deskew")
 
 
-def lane_deck(ctx, plan, codes, channel_delay, reset_at=T_RESET, standins=None):
-    """The whole read lane for one deck of a burst.
+def lane_deck(ctx, plan, codes, channel_delay, reset_at=T_RESET, standins=None, held=None):
+    """The whole read lane for one deck of a burst, with the DFE off.
 
     PLAN gives the lane bit's DQ skew (s) under "skew" and its two deskew
     cells' codes under "cells"; CODES gives the trained codes of the rest.
-    Without STANDINS every deskew cell is transistors and the stimulus sets
-    breakpoints (the full deck). With STANDINS, a stand-in setting for each
-    load slice's cell as {(group, slice): setting}, those cells are stood
-    by standin.lines() and every bench source but the supplies' ramps is a
-    B-source (the lane's deck).
+    Without STANDINS every deskew cell and slicer is transistors and the
+    stimulus sets breakpoints (the full deck). With STANDINS, a stand-in
+    setting for each load slice's cell as {(group, slice): setting}, and
+    HELD, the held slicer's capacitances as standin.held_slicer() gives
+    them, the load slices' enabled cells are stood by standin.lines(),
+    their held cells by standin.held_lines(), their held low slicers by
+    capacitors on DQ and VrefL, and every bench source but the supplies'
+    ramps is a B-source (the lane's deck).
     """
     vddq = ctx.params["vddq"]
     vdd = ctx.params["vdd"]
@@ -690,6 +706,14 @@ def lane_deck(ctx, plan, codes, channel_delay, reset_at=T_RESET, standins=None):
         loads = {(group, index) for group in GROUPS for index in range(SLICES) if index != dram.LANE_BIT}
         if set(standins) != loads:
             raise ValueError("the stand-ins must be one for each load slice's rise and fall cell")
+        if held is None:
+            raise ValueError("the lane's deck needs the held slicer's capacitances")
+        for key in ("dq_f", "vref_f"):
+            value = held.get(key)
+            if not (isinstance(value, float) and np.isfinite(value) and 0 < value < 20e-15):
+                raise ValueError(f"a held slicer's {key} of {value!r} is not a capacitance of 0 to 20 fF")
+    elif held is not None:
+        raise ValueError("the full deck keeps its held slicers as transistors")
     breakpoints = not economy
 
     # gate_open from the logic's flop
@@ -761,17 +785,23 @@ def lane_deck(ctx, plan, codes, channel_delay, reset_at=T_RESET, standins=None):
     taps = {index: f"vref{index}" for index in range(SLICES)}
 
     # the simulated slice, at the far end of the tree, its cells at the plan's codes
+    # With dfe_en low its low cells hold their slicers in precharge.
     trained, cells = codes["deskew"], plan["cells"]
-    deck += (f"Xslice dq {taps[far]} ck_r{far} ck_f{far} ph_rise ph_fall rx0 rx1 rx2 rx3 "
-             "0 0 0 0 tx_clk clk4 clk4b 0 vtie "
+    deck += (f"Xslice dq {taps[far]} vrefl{far} ck_r{far} ck_f{far} ph_rise ph_fall "
+             + " ".join(RX_BITS) + " 0 0 0 0 tx_clk clk4 clk4b 0 vtie "
              f"{code_nodes(pu_code, 5)} {code_nodes(pd_code, 5)} "
-             f"{deskew_pins(cells['rise'])} {deskew_pins(cells['fall'])} "
+             f"{deskew_pins(cells['rise'])} {deskew_pins(cells['fall'])} 0 "
              "vdd_slice vdd_deskew vddq_dq 0 dq_slice\n")
-    for node in ("rx0", "rx1", "rx2", "rx3"):
+    for node in RX_BITS:
         deck += f"Crx_{node} {node} 0 2f\n"
 
     # slicers of the other seven slices behind their deskew cells, as loads on the strobe and VrefDQ
     # Load slice N stands for bit N of the byte, on leaf N.
+    if economy:
+        deck += ("* The load slices' held low slicers stand as their input capacitance on DQ and on VrefL,\n"
+                 f"* {held['dq_f'] * 1e15:.4f} fF and {held['vref_f'] * 1e15:.4f} fF, measured in this run of the "
+                 "bench at this corner\n"
+                 "* on a slicer whose clock a held deskew cell keeps low.\n")
     for index in range(SLICES):
         if index == far:
             continue
@@ -788,8 +818,21 @@ def lane_deck(ctx, plan, codes, channel_delay, reset_at=T_RESET, standins=None):
             deck += (f"Xload_{group}{index} load_dq{index} {taps[index]} {clock} "
                      f"load_{group[0]}p{index} load_{group[0]}n{index} vdd_load 0 slicer\n")
 
+            # the held low slicer of the same edge, on VrefL
+            if economy:
+                deck += standin.held_lines(f"sh_{group}{index}", leaf, "vdd_load", "0")
+                deck += f"Cheld_dq_{group}{index} load_dq{index} 0 {held['dq_f']:.6e}\n"
+                deck += f"Cheld_vref_{group}{index} vrefl{index} 0 {held['vref_f']:.6e}\n"
+            else:
+                low = f"clk_{group[0]}l{index}"
+                deck += (f"Xdeskew_{group}_low{index} {leaf} {deskew_pins(trained[group][index])} 0 "
+                         f"{low} vdd_deskew 0 deskew\n")
+                deck += (f"Xload_{group}_low{index} load_dq{index} vrefl{index} {low} "
+                         f"load_{group[0]}lp{index} load_{group[0]}ln{index} vdd_load 0 slicer\n")
+
     vref_start = vddq * (0.45 + 0.5 * codes["vref"] / 63)
-    deck += ".ic " + " ".join(f"v({node})={vref_start:.4f}" for node in ["vref_c"] + list(taps.values())) + "\n"
+    spines = ["vref_c", "vrefl_c"] + list(taps.values()) + [f"vrefl{index}" for index in range(SLICES)]
+    deck += ".ic " + " ".join(f"v({node})={vref_start:.4f}" for node in spines) + "\n"
     deck += f".tran 0.5p {stop:.4e} 0 {LANE_STEP} uic\n.control\nrun\nrusage all\n"
     deck += "wrdata lane_nodes.txt " + " ".join(f"v({node})" for node in PROBES) + "\n"
     deck += "wrdata lane_supplies.txt " + " ".join(f"v{name}#branch" for name in METERED) + "\n"
@@ -813,6 +856,13 @@ def lane_results(folder, plan, vdd, vddq, strobe_delay, channel_delay, slip, sam
     t_first = burst.t_data + channel_delay + plan["skew"]
     t_own = t_first + plan["own"][0] * UI, t_first + plan["own"][1] * UI
     result = {"time": t, "dq": nodes["dq"], "vref": nodes[f"vref{far}"]}
+
+    # the far slice's low slicers stay in precharge with the DFE off
+    settled = t > LANE_RESET + RAMP
+    result["low_clock"] = max(float(nodes[f"xslice.clk_{group}_low"][settled].max()) for group in GROUPS)
+    if result["low_clock"] > 0.1 * vdd:
+        raise spicerun.SimulationError(f"a held low slicer's clock reached {result['low_clock']:.3f} V "
+                                       f"in {Path(folder).name}")
 
     # Edges are judged where they take this deck's own bits. The burst's own
     # start and end stay with the first and the last deck.
@@ -919,8 +969,9 @@ def read_energy(energy, slices=SLICES, cells=2 * SLICES):
 
     The simulated slice counts whole. The strobe path, the DQS pads, the
     VrefDQ ladder and the clock buffer serve the byte, so each of them
-    counts over the byte's bits. The deskew supply feeds CELLS cells, and a
-    bit has two.
+    counts over the byte's bits. The deskew supply feeds CELLS enabled
+    cells, and a bit has two. A held cell draws nothing, so the held low
+    cells beside them are not counted.
     """
     if cells not in (2, 2 * slices):
         raise ValueError(f"the deskew supply feeds the simulated slice's two cells or the byte's {2 * slices}, "
@@ -988,7 +1039,11 @@ def write_path(ctx, folder):
     start = 2  # first tx_clk rise that launches a word
     launch = LOGIC_LAUNCH
 
-    deck = common_text(ctx, "nisdq write path", folder) + TOLERANCES + "Vtie vtie 0 {vdd}\n"
+    # Every node takes 1 Tohm to ground. The off load units of the slice's four
+    # idle deskew cells float, and without it the operating point failed at tt
+    # in source stepping on the serialiser latches.
+    deck = common_text(ctx, "nisdq write path", folder) + TOLERANCES + ".option rshunt=1e12\n"
+    deck += "Vtie vtie 0 {vdd}\n"
     deck += ".save v(dram) v(dq) v(tx_clk)\n"
     deck += "Vvdd_slice vdd_slice 0 {vdd}\nVvddq_dq vddq_dq 0 {vddq}\n"
     deck += "Vvdd_clock vdd_clock 0 {vdd}\nVvddq_bench vddq_bench 0 {vddq}\n"
@@ -1016,8 +1071,8 @@ def write_path(ctx, folder):
 
     # the receive side idles, its deskew cells at the mid code
     mid = code_nodes(DESKEW_MID, DESKEW_BITS)
-    deck += ("Xslice dq 0 0 0 0 0 rx0 rx1 rx2 rx3 tx0 tx1 tx2 tx3 tx_clk clk4 clk4b vtie 0 "
-             f"{code_nodes(pu_code, 5)} {code_nodes(pd_code, 5)} {mid} {mid} "
+    deck += ("Xslice dq 0 0 0 0 0 0 " + " ".join(RX_BITS) + " tx0 tx1 tx2 tx3 tx_clk clk4 clk4b vtie 0 "
+             f"{code_nodes(pu_code, 5)} {code_nodes(pd_code, 5)} {mid} {mid} 0 "
              "vdd_slice vdd_slice vddq_dq 0 dq_slice\n")
     deck += "Xline dram dq far_left left far_right right 0 channel3\n"
     deck += "Xdram dram vddq_bench 0 dram_receiver\n"

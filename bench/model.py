@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""The model bench: blocks at the corner, the logic's training on the model, margins with deskew and without, short ZQ.
+"""The model bench: blocks, training on the model, margins with and without deskew and the DFE, short ZQ.
 
 Under signoff the corner comes from the environment; elsewhere give
 --corner NAME and, optionally, --folder DIR.
@@ -17,6 +17,7 @@ sys.path.insert(0, str(HERE))
 sys.path.insert(0, str(ROOT / "model"))
 
 import analog  # noqa: E402
+import channel  # noqa: E402
 import corner  # noqa: E402
 import dram  # noqa: E402
 import eye  # noqa: E402
@@ -106,6 +107,61 @@ def figures(params, runs, folder):
     return out
 
 
+def dfe_codes(params, odt, model):
+    """VrefDQ, VrefH, VrefL and the tap for the long channel's figures: the model's own best.
+
+    The DQS code is None, so the byte samples at the middle of its windows'
+    overlap and is charged the largest delay step of either table.
+    """
+    codes = eye.dfe_model_codes(params, odt, model)
+    return {"vref_code": codes["vref_code"], "vref_high_code": codes["vref_high_code"],
+            "vref_low_code": codes["vref_low_code"], "dqs_code": None, "tap_codes": codes["tap_codes"]}
+
+
+def dfe_figures(params, runs):
+    """Long-channel figures with the DFE on and off for the ODT of every training run; each row takes its worst.
+
+    The byte keeps the model's own bit skews (up to 8 ps either way) here,
+    as it does on the long channel.
+    """
+    rows = []
+    models = {}
+    for sign, trained in runs.items():
+        byte = analog.Byte(params)
+        odt = byte.odt_ohm(trained["pu_code"])
+        if odt not in models:
+            models[odt] = eye.StatisticalEye.from_channel(params, odt, segments=channel.LONG_SEGMENTS)
+        model = models[odt]
+        codes = dfe_codes(params, odt, model)
+        byte_kw = {"model": model, "offsets_mv": byte.slicers.offset, "skews_ps": byte.slicers.skew}
+        on = eye.dfe_margin(params, odt, codes["vref_high_code"], codes["vref_low_code"], codes["dqs_code"],
+                            **byte_kw)
+        # a plain eye closed at 1e-12 has no middle to set VrefDQ at, no margin and no height
+        if codes["vref_code"] is None:
+            off, plain_height = {"margin_ps": 0.0}, 0.0
+        else:
+            off = eye.dfe_off_margin(params, odt, codes["vref_code"], codes["dqs_code"], **byte_kw)
+            plain_height = max(eye.statistical_eye(params, odt, eye.vref_volts(params, codes["vref_code"]),
+                                                   model=model)["height_mv"], 0.0)
+        halves = eye.conditional_eye(params, odt, eye.vref_volts(params, codes["vref_high_code"]),
+                                     eye.vref_volts(params, codes["vref_low_code"]), model=model)
+        rows.append({"dfe_margin_ps": on["margin_ps"], "dfe_off_margin_ps": off["margin_ps"],
+                     "dfe_gain_ps": on["margin_ps"] - off["margin_ps"], "dfe_start_tap_codes": codes["tap_codes"],
+                     "dfe_off_eye_height_mv": plain_height, "dfe_eye_height_mv": halves["height_mv"]})
+        spicerun.progress(f"model: long channel, offset {sign * corner.ZQ_OFFSET_LSB:+g} LSB, model's own codes "
+                          f"VrefDQ {codes['vref_code']}, VrefH {codes['vref_high_code']}, "
+                          f"VrefL {codes['vref_low_code']}, DQS at the middle of the windows' overlap; "
+                          f"DFE margin {on['margin_ps']:.2f} ps (bit {on['worst']['bit']} {on['worst']['group']} "
+                          f"{on['worst']['half']}), off {off['margin_ps']:.2f} ps")
+    if not all(math.isfinite(row["dfe_margin_ps"]) and math.isfinite(row["dfe_off_margin_ps"]) for row in rows):
+        raise ValueError(f"DFE margins {[(row['dfe_margin_ps'], row['dfe_off_margin_ps']) for row in rows]} "
+                         "are not all numbers")
+    out = {name: min(row[name] for row in rows) for name in rows[0]}
+    # the tap is a reset value, so it comes from the run with the smaller DFE margin
+    out["dfe_start_tap_codes"] = eye.worst(rows, "dfe_margin_ps")["dfe_start_tap_codes"]
+    return out
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     _, ctx = spicerun.bench_context(parser, argv, corner.CELLS)
@@ -121,6 +177,8 @@ def main(argv=None):
         if "deskew_codes" in codes:
             spicerun.progress(f"model: {label} deskew codes {codes['deskew_codes']}")
     for name, value in figures(params, runs, ctx.folder).items():
+        print(f"{name} = {value:.6g}")
+    for name, value in dfe_figures(params, runs).items():
         print(f"{name} = {value:.6g}")
     (Path(ctx.folder) / "codes.json").write_text(json.dumps(chosen, indent=1) + "\n")
     return 0

@@ -20,17 +20,18 @@ RIPPLE_CODE = 32
 RIPPLE_SLICERS = 16
 
 
-def code_sources(code_from, code_to, at):
-    """Sources for c0..c5 stepping from one code to another at time AT."""
+def code_sources(code_from, code_to, at, prefix="c"):
+    """Sources for PREFIX0..PREFIX5 stepping from one code to another at time AT."""
     lines = []
     for bit in range(6):
         before = (code_from >> bit) & 1
         after = (code_to >> bit) & 1
+        node = f"{prefix}{bit}"
         lines.append(
-            f"Vc{bit} c{bit}_src 0 pwl(0 {{vdd*{before}}} {at * 1e12:.0f}p {{vdd*{before}}} "
+            f"V{node} {node}_src 0 pwl(0 {{vdd*{before}}} {at * 1e12:.0f}p {{vdd*{before}}} "
             f"{at * 1e12 + 30:.0f}p {{vdd*{after}}})"
         )
-        lines.append(f"Rc{bit} c{bit}_src c{bit} 100")
+        lines.append(f"R{node} {node}_src {node} 100")
     return "\n".join(lines)
 
 
@@ -122,30 +123,40 @@ meas tran qclk integ i(vck) from=340p to=460p
     return {f"clk_cap_ff_kn{neutral}": 1e15 * abs(found["qclk"]) / ctx.params["vdd"]}
 
 
+SETTLE_WAVES = ["vref", "vref_low", "supply"]
+
+
 def settling_deck(ctx, wave_file, max_step="1p"):
+    """Both spines of the ladder stepping full scale at once, VrefH up and VrefL down."""
     return f"""VrefDQ ladder settling
 {ctx.includes()}
 Vddq vddq 0 {{vddq}}
 Vss vss 0 0
-{code_sources(SETTLE_CODE_FROM, SETTLE_CODE_TO, 2e-9)}
-Xladder c0 c1 c2 c3 c4 c5 vref vddq vss vref_ladder
+{code_sources(SETTLE_CODE_FROM, SETTLE_CODE_TO, 2e-9, "h")}
+{code_sources(SETTLE_CODE_TO, SETTLE_CODE_FROM, 2e-9, "l")}
+Xladder h0 h1 h2 h3 h4 h5 l0 l1 l2 l3 l4 l5 vref vref_low vddq vss vref_ladder
 .tran 1p 32n 0 {max_step}
 .control
 run
-wrdata {wave_file} v(vref) i(vddq)
+wrdata {wave_file} v(vref) v(vref_low) i(vddq)
 .endc
 .end
 """
 
 
 def settling_figures(wave, vddq):
+    """Settling of either spine to half a step after its full-scale step, the slower of the two as ladder_settle_ns."""
     step = 0.5 / 63 * vddq
-    final = vddq * (0.45 + 0.5 * SETTLE_CODE_TO / 63)
-    start_level = vddq * (0.45 + 0.5 * SETTLE_CODE_FROM / 63)
+    top = vddq * (0.45 + 0.5 * SETTLE_CODE_TO / 63)
+    bottom = vddq * (0.45 + 0.5 * SETTLE_CODE_FROM / 63)
+    high = 1e9 * settling_time(wave["time"], wave["vref"], 2e-9, top, step / 2)
+    low = 1e9 * settling_time(wave["time"], wave["vref_low"], 2e-9, bottom, step / 2)
     return {
-        "ladder_settle_ns": 1e9 * settling_time(wave["time"], wave["vref"], 2e-9, final, step / 2),
-        "ladder_start_error_mv": 1e3 * (wave["vref"][0] - start_level),
-        "ladder_final_error_mv": 1e3 * (wave["vref"][-1] - final),
+        "ladder_settle_ns": max(high, low),
+        "ladder_settle_high_ns": high,
+        "ladder_settle_low_ns": low,
+        "ladder_start_error_mv": 1e3 * max(abs(wave["vref"][0] - bottom), abs(wave["vref_low"][0] - top)),
+        "ladder_final_error_mv": 1e3 * max(abs(wave["vref"][-1] - top), abs(wave["vref_low"][-1] - bottom)),
         "ladder_current_ua": 1e6 * abs(wave["supply"][0]),
     }
 
@@ -153,7 +164,7 @@ def settling_figures(wave, vddq):
 def measure_settling(ctx):
     wave_file = Path(ctx.folder) / "settle.txt"
     ctx.run("settle", settling_deck(ctx, wave_file))
-    wave = spicerun.read_wrdata(wave_file, ["vref", "supply"])
+    wave = spicerun.read_wrdata(wave_file, SETTLE_WAVES)
     return settling_figures(wave, ctx.params["vddq"])
 
 
@@ -192,7 +203,7 @@ Vdd vdd 0 {{vdd}}
 Vddq vddq 0 {{vddq}}
 Vss vss 0 0
 {code}
-Xladder c0 c1 c2 c3 c4 c5 vref vddq vss vref_ladder
+Xladder c0 c1 c2 c3 c4 c5 c0 c1 c2 c3 c4 c5 vref vref_low vddq vss vref_ladder
 Vstrobe strobe_src 0 pulse(0 {{vdd}} 100p 20p 20p 105p 250p)
 Rstrobe strobe_src strobe 50
 Vstrobe_b strobe_b_src 0 pulse({{vdd}} 0 100p 20p 20p 105p 250p)
@@ -622,16 +633,22 @@ def ladder_deck(ctx):
         bits = [f"c{bit}_{code}" for bit in range(6)]
         for bit, net in enumerate(bits):
             lines.append(f"Vc{bit}_{code} {net} 0 {{vddq*{(code >> bit) & 1}}}")
-        lines.append(f"Xladder{code} {' '.join(bits)} vref{code} vddq vss vref_ladder")
-        control += [f"let level{code} = v(vref{code})", f"print level{code}"]
+        lines.append(f"Xladder{code} {' '.join(bits)} {' '.join(bits)} vref{code} vref_low{code} vddq vss vref_ladder")
+        control += [f"let level{code} = v(vref{code})", f"print level{code}",
+                    f"let low_level{code} = v(vref_low{code})", f"print low_level{code}"]
     return "\n".join(lines + control + [".endc", ".end"]) + "\n"
 
 
-def ladder_levels(log):
+def ladder_levels(log, tolerance=1e-4):
+    """VrefH at each of LADDER_CODES, with VrefL at the same code held to it within TOLERANCE (V)."""
     found = spicerun.measures(log)
-    missing = [code for code in LADDER_CODES if f"level{code}" not in found]
+    missing = [code for code in LADDER_CODES if f"level{code}" not in found or f"low_level{code}" not in found]
     if missing:
         raise spicerun.SimulationError(f"no ladder level for code {missing[0]}")
+    for code in LADDER_CODES:
+        apart = found[f"low_level{code}"] - found[f"level{code}"]
+        if abs(apart) > tolerance:
+            raise spicerun.SimulationError(f"VrefL sits {apart * 1e3:.2f} mV from VrefH at code {code}")
     return np.array([found[f"level{code}"] for code in LADDER_CODES])
 
 
@@ -739,7 +756,7 @@ def characterise(ctx, offsets, workers=WORKERS, statistical=True):
             (offset + sign * OVERDRIVE,) * 2 + (None,) for sign in [1, -1] * (DECISION_CYCLES // 2)]
         decision = runs.wave("decision", lambda f: slicer_deck(
             ctx, "slicer decision at 5 mV", toggle_cycles, f, loaded=True))
-        settle = runs.wave("vref_settle", lambda f: settling_deck(ctx, f, "10p"), ["vref", "supply"])
+        settle = runs.wave("vref_settle", lambda f: settling_deck(ctx, f, "10p"), SETTLE_WAVES)
         ladder = runs.submit("vref_levels", ladder_deck(ctx))
 
         if statistical:

@@ -307,6 +307,143 @@ def calibrate(ctx, codes, folder=None, rounds=ROUNDS):
                       "cell_input_ff": float(np.mean([cell[2] for cell in cells])) * 1e15}
 
 
+# held cells and slicers
+
+def held_lines(name, leaf, supply, ground):
+    """Deck lines of a held deskew cell's input stage on LEAF: its enable gate with en low, and the inverter behind it.
+
+    With en low the cell's x node stays at SUPPLY whatever the leaf does, so
+    every node behind the first inverter is static and only these six
+    devices load the leaf.
+    """
+    return "\n".join([
+        f"* {name}: a held deskew cell by its input stage",
+        f"N{name}_pg1 {name}_x {leaf} {supply} {supply} pmos_lvt l=20n nfin=3",
+        f"N{name}_pg2 {name}_x {ground} {supply} {supply} pmos_lvt l=20n nfin=1",
+        f"N{name}_ng1 {name}_x {leaf} {name}_ng {ground} nmos_lvt l=20n nfin=4",
+        f"N{name}_ng2 {name}_ng {ground} {ground} {ground} nmos_lvt l=20n nfin=4",
+        f"N{name}_pa {name}_a {name}_x {supply} {supply} pmos_lvt l=20n nfin=3",
+        f"N{name}_na {name}_a {name}_x {ground} {ground} nmos_lvt l=20n nfin=2",
+        f"C{name}_wx {name}_x {ground} {{0.15f*wire*cscale}}",
+        f"C{name}_wng {name}_ng {ground} {{0.15f*wire*cscale}}",
+        f"C{name}_wa {name}_a {ground} {{0.15f*wire*cscale}}",
+    ]) + "\n"
+
+
+HELD_HOLD = 2 * UI  # each DQ and VrefL level holds this long, so every window settles
+HELD_CYCLES = 5  # up and down steps of each phase, the first of them left out
+HELD_STEP = 0.02  # V either side of the VrefL level
+
+
+def held_schedule(vddq, level, start=START, hold=HELD_HOLD, cycles=HELD_CYCLES, step=HELD_STEP):
+    """Edges of the held-slicer deck as {phase: [(time, rising)]}, with the PWL points of DQ and VrefL and the stop.
+
+    DQ toggles from 0 to VDDQ while VrefL sits STEP below LEVEL, then VrefL
+    steps between STEP below and STEP above LEVEL with DQ low, and again
+    with DQ high.
+    """
+    edges = {"dq": [], "ref_low": [], "ref_high": []}
+    time = start
+    for index in range(2 * cycles):
+        edges["dq"].append((time, index % 2 == 0))
+        time += hold
+    for phase in ("ref_low", "ref_high"):
+        if phase == "ref_high":
+            edges["dq"].append((time, True))
+            time += hold
+        for index in range(2 * cycles):
+            edges[phase].append((time, index % 2 == 0))
+            time += hold
+
+    def points(moves, low, high):
+        wave = [(0.0, low)]
+        for at, rising in moves:
+            wave += [(at - EDGE / 2, low if rising else high), (at + EDGE / 2, high if rising else low)]
+        return wave
+
+    dq = points(edges["dq"], 0.0, vddq)
+    ref = points(edges["ref_low"] + edges["ref_high"], level - step, level + step)
+    return edges, dq, ref, time + hold
+
+
+def held_deck(ctx, name, level, load=None):
+    """A slicer clocked by a held deskew cell on a toggling leaf, with its DQ and VrefL charge sensed.
+
+    LOAD, lines with the nodes dq and ref, replaces the slicer (a known
+    load for the measurement's own check).
+    """
+    vddq = ctx.params["vddq"]
+    _, dq, ref, stop = held_schedule(vddq, level)
+    pulses = int(np.ceil((stop - START) / PERIOD)) + 1
+    pins = " ".join("vdd" if (deskew.MID_CODE >> bit) & 1 else "0" for bit in range(deskew.BITS))
+    text = [f"{name}: a slicer behind a held deskew cell, its input charge on DQ and VrefL",
+            ctx.includes().rstrip(), "Vdd vdd 0 {vdd}", "Vdd_slicer vdd_slicer 0 {vdd}",
+            f"Vsrc src 0 {deskew._pwl(leaf_source(pulses))}", "Rsrc src g_held 100"]
+    text += deskew._leaf("held", "g_held")
+    text.append(f"Xcell in_held {pins} 0 clk vdd 0 deskew")
+    text += [f"Vdq dq_src 0 {deskew._pwl(dq)}", "Vq_dq dq_src dq 0",
+             f"Vref ref_src 0 {deskew._pwl(ref)}", "Vq_ref ref_src ref 0"]
+    text += load if load is not None else ["Xslicer dq ref clk outp outn vdd_slicer 0 slicer"]
+    columns = ["in_held", "clk", "dq", "ref", "i(vq_dq)", "i(vq_ref)", "i(vdd_slicer)"]
+    text += [f".tran 0.5p {stop:.4e} 0 1p", ".control", "run",
+             f"wrdata {name}.txt " + " ".join(c if c.startswith("i(") else f"v({c})" for c in columns),
+             ".endc", ".end", ""]
+    return "\n".join(text), columns
+
+
+def step_capacitance(t, current, edges, swing, label, hold=HELD_HOLD, warm=1):
+    """Capacitance (F) from the charge over each edge's window, rising less falling, over twice SWING.
+
+    EDGES holds (time, rising) pairs; each window runs from 20 ps before its
+    edge to 20 ps before the next, and the first WARM edges of each
+    direction are left out.
+    """
+    charges = {True: [], False: []}
+    for at, rising in edges:
+        inside = (t >= at - 20e-12) & (t <= at + hold - 20e-12)
+        if np.count_nonzero(inside) < 10:
+            raise spicerun.SimulationError(f"{label}: too few samples around the edge at {at:.4g} s")
+        charges[rising].append(np.trapezoid(current[inside], t[inside]))
+    if any(len(values) <= warm for values in charges.values()):
+        raise spicerun.SimulationError(f"{label}: too few edges of each direction")
+    rise = float(np.mean(charges[True][warm:]))
+    fall = float(np.mean(charges[False][warm:]))
+    capacitance = (rise - fall) / (2 * swing)
+    if not capacitance > 0:
+        raise spicerun.SimulationError(f"{label}: the input took {rise:.3g} C on a rise and {fall:.3g} C on a fall")
+    return capacitance
+
+
+def held_figures(wave, vdd, vddq, level):
+    """The held slicer's capacitance on DQ and on VrefL (F), its supply energy a UI (J) and its clock's top (V)."""
+    t = wave["time"]
+    edges, _, _, stop = held_schedule(vddq, level)
+    if t[-1] < stop - 1e-12:
+        raise spicerun.SimulationError(f"the held-slicer run stopped at {t[-1]:.4g} s, short of {stop:.4g} s")
+    if crossings(t, wave["in_held"], vdd / 2).size < 10:
+        raise spicerun.SimulationError("the held cell's leaf does not toggle")
+    clock = float(np.max(wave["clk"][t > START]))
+    if clock > 0.1 * vdd:
+        raise spicerun.SimulationError(f"the held cell let the slicer clock reach {clock:.3f} V")
+    dq = step_capacitance(t, wave["i(vq_dq)"], edges["dq"][:2 * HELD_CYCLES], vddq, "held slicer DQ")
+    ref = np.mean([step_capacitance(t, wave["i(vq_ref)"], edges[phase], 2 * HELD_STEP, f"held slicer VrefL, {phase}")
+                   for phase in ("ref_low", "ref_high")])
+    first, last = edges["dq"][0][0], edges["dq"][2 * HELD_CYCLES - 1][0] + HELD_HOLD
+    inside = (t >= first) & (t <= last)
+    energy = -vdd * np.trapezoid(wave["i(vdd_slicer)"][inside], t[inside]) * UI / (last - first)
+    return {"dq_f": dq, "vref_f": float(ref), "energy_j": float(energy), "clock_v": clock}
+
+
+def held_slicer(ctx, level, folder=None, load=None):
+    """Run held_deck() in FOLDER and return held_figures() of it."""
+    folder = Path(folder or Path(ctx.folder) / "held")
+    name = "held_slicer"
+    text, columns = held_deck(ctx, name, level, load)
+    spicerun.run_deck(folder, name, text)
+    wave = spicerun.distinct_times(spicerun.read_wrdata(folder / f"{name}.txt", columns))
+    return held_figures(wave, ctx.params["vdd"], ctx.params["vddq"], level)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--codes", required=True, help="deskew codes, comma-separated")

@@ -141,9 +141,9 @@ Each slice (``spice/dq_slice.sp``) has the pins below, and the strobe path (``sp
    * - pad
      - inout
      - DQ bond pad
-   * - vref
+   * - vrefh, vrefl
      - in
-     - VrefDQ from the byte's ladder
+     - VrefH and VrefL, the two spines of the byte's ladder; the high slicers decide against vrefh and the low slicers against vrefl, and with the DFE off both spines sit at the VrefDQ code
    * - ck_rise, ck_fall
      - in
      - slicer clocks from the strobe tree
@@ -152,7 +152,10 @@ Each slice (``spice/dq_slice.sp``) has the pins below, and the strobe path (``sp
      - demultiplexer phases: the fall divider, and the inverted rise divider
    * - rx0 to rx3
      - out
-     - received nibble, valid together around each rising rx_clk edge
+     - received nibble of the high slicers, valid together around each rising rx_clk edge
+   * - rx4 to rx7
+     - out
+     - the low slicers' nibble in the same order, for the read DFE; with the DFE off it holds its reset level
    * - tx0 to tx3
      - in
      - nibble to send, launched on the rising tx_clk edge
@@ -165,6 +168,15 @@ Each slice (``spice/dq_slice.sp``) has the pins below, and the strobe path (``sp
    * - pu0 to pu4, pd0 to pd4
      - in
      - ZQ codes of the pull-up and pull-down legs
+   * - rk0 to rk5, fk0 to fk5
+     - in
+     - deskew codes of the rise and fall slicer clocks; each low slicer's cell takes its edge's code
+   * - dfe_en
+     - in
+     - enable of the low slicers' deskew cells; low holds their clocks low, so the low slicers draw nothing and kick no spine
+   * - vdd, vdd_deskew, vddq, vss
+     - supply
+     - core supply, the deskew cells' supply, the driver and ODT supply, ground
 
 Registers
 ---------
@@ -492,6 +504,61 @@ A code that reaches a cell while a leaf pulse is inside it switches units onto n
      - 0 / 0.00
 
 At ss the rise cell's evaluate edge takes 151.5 ps at code 31 and 154.7 ps at code 32 in the held decks, so each change under a pulse comes while one of the fourth pulse's edges is inside the cell. The changes at 190 and 150 ps end that pulse early, by 64 to 78 ps at ss and 20 to 45 ps at tt, with no extra edge at either corner. The change at 110 ps loses the pulse at ss (the rise cell's output peaks at 0.13 V against a threshold of 0.33 V), so the slicer misses that decision, and splits it in two at tt, where the first part ends 104 ps before the held pulse's fall. Outside the pulse that a change catches, every edge lies within 0.25 ps of the nearer held deck. Both idle cases give the new code's edges within 0.02 ps, with no extra edge. The target runs nine decks, three at once, in about 44 s of wall time and 93 to 95 s of CPU at either corner.
+
+Read DFE
+--------
+
+On a longer board the plain read eye closes, and a one-tap decision-feedback equaliser takes each bit's threshold from the bit before it. It is loop-unrolled, so nothing analog has to settle within a UI. Each slice has four slicers: rise-high and fall-high decide against VrefH, rise-low and fall-low against VrefL, and each has its own demultiplexer and its own deskew cell, the low cell of an edge taking that edge's code. The ladder carries two switch trees on its one resistor string, each with a 6-bit code and 400 fF on its spine. A bit is then resolved as d[n] = d[n-1] ? high[n] : low[n], and the first bit of a burst follows the level that DQ held before it (high, on the ODT).
+
+With the DFE off, both spines sit at the VrefDQ code and ``dfe_en`` holds the low cells' outputs low, so the low slicers neither draw current nor kick VrefL. This is how every lane of the specification's rows runs. The lane at tt met every row with the four-slicer slice, at 0.5026 pJ a bit against 0.500 in the clean-clone CI run of 0db23a3, and the held low slicers' demultiplexer phase buffers add about 0.0003 pJ of that (``signoff sim signoff/nisdq.toml lane --corner tt`` on the work tree of 2026-12-23, schematic transistors). In the load slices of the lane's decks each held low slicer is stood by its input capacitance on DQ and on VrefL, 0.852 fF each at tt, which the lane bench measures in its own run on a held slicer at its corner.
+
+The long channel is the same RLGC ladder and scikit-rf twin with the board lengthened to 126.5 mm, where the loss at 4 GHz is 9.0 dB (``model/channel.py``, ``make plots``). The model bench prints the DFE's figures at every corner. VrefH and VrefL are set at the centres of the two halves of the eye and the byte samples at the middle of its 32 windows' overlap, with the model's bit skews of up to 8 ps either way (the logic's training on the long channel is not in the product yet).
+
+.. list-table:: The read DFE on the long channel (model)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - Row
+   * - dfe_margin (ps)
+     - 10.21
+     - -0.87 and 1.53
+     - 11.90
+     - at least 10
+   * - margin with the DFE off (ps)
+     - 0
+     - 0
+     - 0
+     -
+   * - dfe_gain (ps)
+     - 10.21
+     - -0.87
+     - 11.90
+     - at least 12.5 at ss
+   * - plain eye height at 1e-12 (mV)
+     - 25.4
+     - 23.5
+     - 25.9
+     -
+   * - smaller conditional eye height at 1e-12 (mV)
+     - 86.0
+     - 80.8
+     - 88.2
+     -
+   * - starting tap (ladder codes)
+     - 6
+     - 6
+     - 6
+     -
+
+The tt column is the model bench at tt on the work tree of 2026-12-23 (``signoff sim signoff/nisdq.toml model --corner tt``, block parameters from schematic transistors), and the ss and ff columns are the model on the committed corner files at the ZQ codes nearest 48 ohm (two codes at ss). The margin misses its row at ss. The channel's long skin-effect tail leaves a plain eye of about 25 mV at 1e-12 where our frequency-domain estimate gave about 100 mV, and at ss the slicer offsets (up to 17 mV) and the bit skews take what the DFE recovers. The row is open in ``signoff/pending``, together with the DFE in the logic, whose first resolution on rx_clk missed the routed layout's setup (Failures), the transistor DFE lane and the low slicers' own offsets.
+
+.. image:: dfe_eyes.png
+   :alt: The long channel's read eye with the DFE off and its two conditional halves with it on, at tt (model)
+
+The plot is drawn by ``make dfe-eyes`` from the committed tt corner file (model).
 
 ZQ calibration
 --------------

@@ -242,7 +242,7 @@ The byte was read again after the corners were closed, with every bench rerun at
 Review of the later work
 ------------------------
 
-The plan for per-bit deskew and the read DFE was reviewed before either was built, from the plan and the measured corners of the byte. R37 was found after the review, from the delay line's corner figures. R34 to R36 belong to the DFE, which is not built yet.
+The plan for per-bit deskew and the read DFE was reviewed before either was built, from the plan and the measured corners of the byte. R37 was found after the review, from the delay line's corner figures. R34 to R36 belong to the DFE, whose slice, ladder and model are built and whose logic and lane are not.
 
 .. list-table::
    :header-rows: 1
@@ -267,17 +267,17 @@ The plan for per-bit deskew and the read DFE was reviewed before either was buil
      - On the long channel the byte's sweeps before the deskew step find no delay code at which all sixteen slicers pass with skews of 0.25 UI.
      - high
      - The short channel takes the bench skews of 0.2 UI, and the long channel keeps the model's seeded skews of at most 8 ps.
-     - Not covered yet: the long channel and the DFE are not built.
+     - Partly: the model bench's ``dfe_margin`` at every corner takes the model's skews of at most 8 ps on the long channel (``model.dfe_margin_ps``, 10.21 ps at tt on the work tree of 2026-12-23, model; it misses at ss, ``signoff/pending``). The logic's sweeps on the long channel are not in the product.
    * - R35
      - A DFE threshold step that classifies a burst's first bit by the known sequence charges VrefL with a 0 that followed a run of 1s.
      - high
      - The first position of each burst takes the level before the burst as its predecessor.
-     - Not covered yet: the DFE is not built.
+     - Not covered yet: the DFE in the logic is not in the product (``dfe_logic`` in ``signoff/pending``).
    * - R36
      - The modes' devices and a DFE lane would take the CI run past its time.
      - medium
      - The short-channel lanes stand the load slices' held low slicers by their input capacitance, the DFE lane runs in two decks and starts first, and the CI run is held to 90 minutes.
-     - Partly: the deskew cells are in every lane deck and the CI run's time is in the datasheet. The clean-clone CI runs of 0db23a3 and 87f2283 took 85.1 and 89.2 minutes, and that of 1fa60a6, with the same decks on a slower machine, 107.7 minutes with the lane over half of its minutes, so the 90 minutes are open (``ci_time`` in ``signoff/pending``). The DFE's parts are not built.
+     - Partly: the deskew cells are in every lane deck and the CI run's time is in the datasheet. The clean-clone CI runs of 0db23a3 and 87f2283 took 85.1 and 89.2 minutes, and that of 1fa60a6, with the same decks on a slower machine, 107.7 minutes with the lane over half of its minutes, so the 90 minutes are open (``ci_time`` in ``signoff/pending``). The short-channel lane decks stand the load slices' held low slicers by their capacitance on DQ and VrefL (``signoff sim`` of the lane at tt on the work tree of 2026-12-23: 2,268 CPU seconds of decks against 2,156 before the four-slicer slice). The DFE lane is not built.
    * - R37
      - The delay line's step changes about 2.2-fold from ff to ss, so a 5-bit deskew code cannot give both a step under 4 ps at ss and a range of 0.5 UI at ff.
      - high

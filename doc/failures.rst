@@ -208,3 +208,15 @@ Load cells stood by a capacitor of their input charge
 
 A longer time step in the lane
    With the stimulus from B-sources the lane's decks step at the 2 ps cap nearly everywhere (average step 1.84 ps at tt). The moved deck at tt with a 3 ps cap took 3,876 timepoints against 4,563, 15 % fewer, but moved the far slicers' clock edges by 1.1 ps (up to 1.9 ps) and rx_clk by 1.2 ps, against the 0.3 ps that the comparison allows; with a 4 ps cap it lost strobe edges. The cap stays at 2 ps.
+
+A long channel whose ladder overflowed
+   The first pulse response of the 9 dB long channel (126.5 mm of board in 253 sections) came out as NaN. Above about 133 GHz the product of its sections' chain matrices passed 1e308. The product was then kept scaled by powers of two, which is exact, and the long channel's pulse agreed with ngspice's to 0.12 % in its peak (``tests/test_channel.py``, 2026-12-23). The model bench's first training on the long channel then stopped with a singular matrix at ODT code 28 (37 ohm): above about 100 GHz the chain product holds only the growing wave, and the terminated solve on it loses the rest. The terminations are now solved by a walk from the load to the source, in which each series section passes its node's voltage on through (I + ZY)^-1 and only attenuates, and the same tests pass.
+
+A DFE margin smaller than its estimate
+   Our frequency-domain estimate gave the long channel a plain eye of about 100 mV and each conditional half about 140 mV. The model's statistical eye at 1e-12 gives 25.4 mV plain and 86 mV for each half at tt (model on the tt block parameters of 2026-12-23), and the DFE's margin at ss is -0.9 to 1.5 ps against its 10 ps row. The 9 dB channel's skin-effect tail is long (at tt h0 is 223 mV, h1 58 mV, and h2 to h40 add 109 mV), and the estimate comes nearer the eye of the PRBS7 pattern alone, which the model gives as 111 mV without crosstalk. The margin is set at ss by the slicer offsets (up to 17 mV, 18.1 ps without them) and the ±8 ps bit skews (14.4 ps without them). It is open.
+
+A write deck without an operating point
+   Once the slice held four slicers, four deskew cells and four demultiplexers, the write deck found no operating point at tt: gmin and source stepping both stopped at the second mux stage's output. With the low cells' enable tied high tt passed and ss failed, so the start was fragile rather than wrong. The held cells' switched-off load units leave nodes that only a gate touches, which is the likely cause, though it was not shown. The write deck now carries ``.option rshunt=1e12`` (1 Tohm from every node to ground), and its operating point converged at tt, ss and ff (write bench at tt, 0 errors in 135 bits, on the work tree of 2026-12-23, schematic transistors).
+
+A DFE resolution in front of the read FIFO
+   The first DFE in the logic resolved each bit from the one before it on rx_clk, between rx_data and the deserialiser. rx_data arrives 412.6 ps into its 500 ps cycle, and the read FIFO writes on the edge that captures the last nibble, so four chained selections there missed setup at the slow corner by 238 ps in the routed layout (``signoff sim signoff/nisdq.toml flow`` on the work tree of 2026-12-23, extracted routed layout), and the DFE enable's path from its code shadow missed its 500 ps by 125 ps. It was kept out of the product. The FIFO must keep the high and the low decisions, so that the read side, on the core clock, resolves them.

@@ -2,6 +2,7 @@
 """DQ read channel (board plus package) as a lumped RLGC ladder, for ngspice and scikit-rf."""
 
 import argparse
+import dataclasses
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -88,6 +89,13 @@ PACKAGE = Segment(
 # Sections are 0.5 mm (3.4 ps). Halving their number moves the 12 GHz loss by 0.25 dB and its phase
 # by 16 degrees, while 110 sections stay within 0.06 dB and 4 degrees of a ladder four times finer.
 SEGMENTS = (BOARD, PACKAGE)
+
+# Long channel for the read DFE
+# The same board and package with the board lengthened to 9.0 dB at 4 GHz, which a root solve of
+# insertion_loss_db over the length put at 126.5 mm. Its sections stay 0.5 mm long.
+LONG_BOARD = dataclasses.replace(BOARD, length=126.5e-3, sections=253)
+LONG_SEGMENTS = (LONG_BOARD, PACKAGE)
+LONG_LOSS_DB = 9.0
 
 # Skin and dielectric branches
 # The corners are shared by every section, so branches meeting at a node merge exactly.
@@ -247,6 +255,18 @@ def _coupling_pattern(lines):
 
 def chain_matrix(freq, lines=1, segments=SEGMENTS):
     """ABCD matrices (F, 2n, 2n) of the ladder, current out of the far end."""
+    total, exponent = _scaled_chain(freq, lines, segments)
+    return total * np.exp2(exponent)[:, None, None]
+
+
+# Above the sections' cut-off the ABCD entries grow by a factor each section, and for the long
+# channel they pass 1e308 below 500 GHz. The product is therefore kept divided by powers of two,
+# which is exact.
+SCALE_BITS = 600
+
+
+def _scaled_chain(freq, lines, segments):
+    """Chain matrices as (total, exponent), the true matrix being total * 2**exponent per frequency."""
     ladder = build_ladder(segments)
     s = 1j * PI2 * np.asarray(freq, dtype=float)
     series, series_mutual = ladder.series_impedance(s)
@@ -268,43 +288,63 @@ def chain_matrix(freq, lines=1, segments=SEGMENTS):
         return step
 
     total = shunt_step(0)
+    exponent = np.zeros(count)
     for section in range(len(ladder.l)):
         total = total @ series_step(section) @ shunt_step(section + 1)
-    return total
+        large = np.abs(total).max(axis=(1, 2)) > 2.0**SCALE_BITS
+        if large.any():
+            total[large] *= 2.0**-SCALE_BITS
+            exponent[large] += SCALE_BITS
+    return total, exponent
+
+
+def _walk_to_source(freq, source_impedance, load_impedance, segments):
+    """Near-end and far-end voltages per volt of EMF on each line, (F, n, n) each, from the load back.
+
+    The ABCD product of a long lossy line holds its growing wave only, so a
+    solve on it goes singular above about 100 GHz on the long channel. We walk
+    from the load instead: each series section passes its node's voltage on
+    through (I + Z Y)^-1, which only ever attenuates, and the admittance seen
+    upstream is Y (I + Z Y)^-1.
+    """
+    source_impedance = np.asarray(source_impedance, dtype=complex)
+    lines = source_impedance.shape[1]
+    ladder = build_ladder(segments)
+    s = 1j * PI2 * np.asarray(freq, dtype=float)
+    series, series_mutual = ladder.series_impedance(s)
+    shunt, shunt_mutual = ladder.shunt_admittance(s)
+    pattern = _coupling_pattern(lines)
+    identity = np.eye(lines)
+
+    def shunt_at(node):
+        return shunt[:, node, None, None] * identity - shunt_mutual[:, node, None, None] * pattern
+
+    admittance = (1 / np.asarray(load_impedance, dtype=complex))[..., None] * identity + shunt_at(len(ladder.l))
+    passed = np.broadcast_to(identity.astype(complex), admittance.shape).copy()
+    for section in reversed(range(len(ladder.l))):
+        z = series[:, section, None, None] * identity + series_mutual[:, section, None, None] * pattern
+        through = np.linalg.inv(identity + z @ admittance)
+        passed = passed @ through
+        admittance = admittance @ through + shunt_at(section)
+    zs = source_impedance[..., None] * identity
+    near = np.linalg.inv(identity + zs @ admittance)
+    return near, passed @ near
 
 
 def terminated(freq, source, source_impedance, load_impedance, segments=SEGMENTS):
     """Near and far end voltages for source EMFs (F, n) behind per-line impedances (F, n)."""
     source = np.asarray(source, dtype=complex)
-    lines = source.shape[1]
-    chain = chain_matrix(freq, lines, segments)
-    a, b = chain[:, :lines, :lines], chain[:, :lines, lines:]
-    c, d = chain[:, lines:, :lines], chain[:, lines:, lines:]
-    zs = np.asarray(source_impedance, dtype=complex)[..., None] * np.eye(lines)
-    yl = (1 / np.asarray(load_impedance, dtype=complex))[..., None] * np.eye(lines)
-    system = a + b @ yl + zs @ (c + d @ yl)
-    far = np.linalg.solve(system, source[..., None])
-    near = (a + b @ yl) @ far
-    return near[..., 0], far[..., 0]
+    near, far = _walk_to_source(freq, source_impedance, load_impedance, segments)
+    return (near @ source[..., None])[..., 0], (far @ source[..., None])[..., 0]
 
 
 def transfer_matrix(freq, source_impedance, load_impedance, segments=SEGMENTS):
     """Near and far end voltages per volt of EMF on each line, (F, n, n) each.
 
-    Column j holds the response to one volt on line j alone, so one chain
-    matrix serves every source. Impedances are (F, n) and may be complex.
+    Column j holds the response to one volt on line j alone, so one walk
+    serves every source. Impedances are (F, n) and may be complex.
     """
-    source_impedance = np.asarray(source_impedance, dtype=complex)
-    lines = source_impedance.shape[1]
-    chain = chain_matrix(freq, lines, segments)
-    a, b = chain[:, :lines, :lines], chain[:, :lines, lines:]
-    c, d = chain[:, lines:, :lines], chain[:, lines:, lines:]
-    zs = source_impedance[..., None] * np.eye(lines)
-    yl = (1 / np.asarray(load_impedance, dtype=complex))[..., None] * np.eye(lines)
-    system = a + b @ yl + zs @ (c + d @ yl)
-    far = np.linalg.solve(system, np.broadcast_to(np.eye(lines, dtype=complex), system.shape))
-    near = (a + b @ yl) @ far
-    return near, far
+    return _walk_to_source(freq, source_impedance, load_impedance, segments)
 
 
 def network(freq, coupled=False, segments=SEGMENTS):
@@ -500,10 +540,11 @@ def element_counts(text):
     return counts
 
 
-def spice_pulse_response(folder, amplitude=1.0, width=UI, edge=35e-12, start=100e-12, duration=3e-9, step=1e-12):
+def spice_pulse_response(folder, amplitude=1.0, width=UI, edge=35e-12, start=100e-12, duration=3e-9, step=1e-12,
+                         segments=SEGMENTS):
     """The same pulse as pulse_response, through the written channel1 in ngspice, on the same time grid."""
     folder = Path(folder)
-    write_spice(folder / "channel.sp")
+    write_spice(folder / "channel.sp", segments)
     deck = "\n".join(
         [
             "channel1 pulse response",
@@ -528,10 +569,11 @@ def spice_pulse_response(folder, amplitude=1.0, width=UI, edge=35e-12, start=100
     return grid, np.interp(grid, time, voltage)
 
 
-def spice_crosstalk(folder, amplitude=0.7, edge=35e-12, start=100e-12, duration=3e-9, step=1e-12, aggressor_ohm=34.0):
+def spice_crosstalk(folder, amplitude=0.7, edge=35e-12, start=100e-12, duration=3e-9, step=1e-12, aggressor_ohm=34.0,
+                    segments=SEGMENTS):
     """Victim near and far end in ngspice for a step on aggressor 1, other ends in 40 ohm."""
     folder = Path(folder)
-    write_spice(folder / "channel.sp")
+    write_spice(folder / "channel.sp", segments)
     deck = "\n".join(
         [
             "channel3 crosstalk",
@@ -568,18 +610,21 @@ def plot_loss(path):
     import matplotlib.pyplot as plt
 
     freq = np.logspace(7, np.log10(16e9), 400)
-    loss = 20 * np.log10(np.abs(s21(freq)))
-    marker = 20 * np.log10(np.abs(s21([REFERENCE_FREQ])[0]))
-
     figure, axes = plt.subplots(figsize=(6, 4), dpi=100)
-    axes.plot(freq / 1e9, loss, color="tab:blue")
-    axes.plot([REFERENCE_FREQ / 1e9], [marker], "o", color="tab:red")
-    axes.annotate(f"{marker:.2f} dB at 4 GHz", (REFERENCE_FREQ / 1e9, marker), xytext=(8, 8), textcoords="offset points")
+    for label, segments, colour in (("short", SEGMENTS, "tab:blue"), ("long", LONG_SEGMENTS, "tab:green")):
+        loss = 20 * np.log10(np.abs(s21(freq, segments)))
+        marker = 20 * np.log10(np.abs(s21([REFERENCE_FREQ], segments)[0]))
+        board = 1e3 * segments[0].length
+        axes.plot(freq / 1e9, loss, color=colour, label=f"{label}, board {board:g} mm + package 5 mm")
+        axes.plot([REFERENCE_FREQ / 1e9], [marker], "o", color="tab:red")
+        axes.annotate(f"{marker:.2f} dB at 4 GHz", (REFERENCE_FREQ / 1e9, marker), xytext=(8, 8),
+                      textcoords="offset points")
     axes.set_xlabel("frequency (GHz)")
     axes.set_ylabel("|S21| (dB, 40 ohm)")
-    axes.set_title("DQ channel, board 50 mm + package 5 mm")
+    axes.set_title("DQ read channels")
     axes.set_xlim(0, 16)
     axes.grid(True, alpha=0.4)
+    axes.legend(loc="lower left", fontsize=8)
     figure.tight_layout()
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
@@ -591,14 +636,16 @@ def plot_loss(path):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--spice", type=Path, help="write channel1 and channel3 to this file")
-    parser.add_argument("--plot", type=Path, help="draw |S21| to this PNG")
+    parser.add_argument("--long", action="store_true", help="write the long channel (9 dB) in place of the short one")
+    parser.add_argument("--plot", type=Path, help="draw |S21| of both channels to this PNG")
     args = parser.parse_args(argv)
 
-    for name, impedance, seconds in characteristic():
-        print(f"{name:8s} Z0 {impedance:5.1f} ohm  delay {1e12 * seconds:6.1f} ps")
-    print(f"insertion loss at 4 GHz {insertion_loss_db(REFERENCE_FREQ)[0]:.2f} dB")
+    for label, segments in (("short", SEGMENTS), ("long", LONG_SEGMENTS)):
+        for name, impedance, seconds in characteristic(segments):
+            print(f"{label:5s} {name:8s} Z0 {impedance:5.1f} ohm  delay {1e12 * seconds:6.1f} ps")
+        print(f"{label:5s} insertion loss at 4 GHz {insertion_loss_db(REFERENCE_FREQ, segments)[0]:.2f} dB")
     if args.spice:
-        path = write_spice(args.spice)
+        path = write_spice(args.spice, LONG_SEGMENTS if args.long else SEGMENTS)
         counts = element_counts(path.read_text())
         print(f"wrote {path}: " + ", ".join(f"{name} {count} elements" for name, count in counts.items()))
     if args.plot:

@@ -79,7 +79,7 @@ def pad(ohm, freq):
 
 
 @functools.lru_cache(maxsize=8)
-def _transfer(odt_ohm, points, step):
+def _transfer(odt_ohm, points, step, segments=channel.SEGMENTS):
     """Our pad's voltage per volt of source EMF on the victim, left and right lines, shape (F, 3)."""
     freq = np.arange(points // 2 + 1) / (points * step)
 
@@ -90,7 +90,7 @@ def _transfer(odt_ohm, points, step):
                                  np.full(freq.size, NEIGHBOUR_OHM + 0j)], axis=1)
     load_impedance = np.stack([pad(odt_ohm, freq), pad(NEIGHBOUR_ODT_OHM, freq),
                                pad(NEIGHBOUR_ODT_OHM, freq)], axis=1)
-    _, far = channel.transfer_matrix(freq, source_impedance, load_impedance)
+    _, far = channel.transfer_matrix(freq, source_impedance, load_impedance, segments)
     far = far[:, 0, :]
     far[:, 0] *= dram_divider
     return freq, far
@@ -104,7 +104,7 @@ def _grid(step, duration):
     return 4096 * int(math.ceil((duration + TAIL) / step / 4096))
 
 
-def pulse_responses(params, odt_ohm, duration=4e-9, step=1e-12):
+def pulse_responses(params, odt_ohm, duration=4e-9, step=1e-12, segments=channel.SEGMENTS):
     """Our pad's response to one bit of VDDQ from the DRAM and from each neighbour.
 
     The bit's leading edge is centred at t = 0 at the DRAM's ideal source and
@@ -116,7 +116,7 @@ def pulse_responses(params, odt_ohm, duration=4e-9, step=1e-12):
     step = _positive(step, "step")
     duration = _positive(duration, "duration")
     points = _grid(step, duration)
-    freq, transfer = _transfer(odt_ohm, points, step)
+    freq, transfer = _transfer(odt_ohm, points, step, tuple(segments))
     bit = channel.trapezoid_spectrum(freq, vddq, UI, EDGE, -EDGE / 2)
     responses = np.fft.irfft(transfer * bit[:, None], points, axis=0).T / step
     keep = int(round(duration / step)) + 1
@@ -124,13 +124,14 @@ def pulse_responses(params, odt_ohm, duration=4e-9, step=1e-12):
 
 
 # Deterministic waveform
-def read_waveform(params, odt_ohm, bits, left, right, step=1e-12, lead=8):
+def read_waveform(params, odt_ohm, bits, left, right, step=1e-12, lead=8, segments=channel.SEGMENTS):
     """DQ at our pad (the slicer input) for BITS read from the DRAM, edge-aligned.
 
     Time origin: t = 0 is the middle of the DRAM source's ramp into bit 0,
     at its ideal source ahead of its 34 ohm, and bit k's leading edge is
     centred at k * UI there. The channel's delay is in the result, so bit k
-    reaches our pad about 0.39 ns later. Before bit 0 the line idles at VDDQ
+    reaches our pad about 0.39 ns later on the short channel (SEGMENTS, or
+    channel.LONG_SEGMENTS for the long one). Before bit 0 the line idles at VDDQ
     for LEAD bits, and after the last bit it returns there. The neighbours
     send LEFT and RIGHT on the same edges (None for a quiet neighbour).
     Our pad has ODT_OHM to VDDQ and 200 fF, the DRAM pad 200 fF, and each
@@ -150,9 +151,9 @@ def read_waveform(params, odt_ohm, bits, left, right, step=1e-12, lead=8):
     step = _positive(step, "step")
 
     start = -lead * UI
-    stop = (bits.size + 4) * UI + channel.delay()
+    stop = (bits.size + 4) * UI + channel.delay(segments)
     t = start + np.arange(int(round((stop - start) / step)) + 1) * step
-    _, responses = pulse_responses(params, odt_ohm, stop - start, step)
+    _, responses = pulse_responses(params, odt_ohm, stop - start, step, segments)
 
     v = np.full(t.size, vddq)
     per_bit = int(round(UI / step))
@@ -165,7 +166,8 @@ def read_waveform(params, odt_ohm, bits, left, right, step=1e-12, lead=8):
     return t, v
 
 
-def spice_read_waveform(folder, params, odt_ohm, bits, left, right, step=1e-12, lead=8):
+def spice_read_waveform(folder, params, odt_ohm, bits, left, right, step=1e-12, lead=8,
+                        segments=channel.SEGMENTS):
     """The same read as read_waveform through the written channel3 and the bench DRAM in ngspice.
 
     Returns (t, v) on read_waveform's time axis.
@@ -179,8 +181,8 @@ def spice_read_waveform(folder, params, odt_ohm, bits, left, right, step=1e-12, 
     bits = _bits(bits, "bits")
     streams = {"dq": bits, "left": _bits(left, "left", bits.size), "right": _bits(right, "right", bits.size)}
     origin = lead * UI
-    stop = origin + (bits.size + 4) * UI + channel.delay()
-    channel.write_spice(folder / "channel.sp")
+    stop = origin + (bits.size + 4) * UI + channel.delay(segments)
+    channel.write_spice(folder / "channel.sp", segments)
 
     deck = ["read waveform through channel3", ".include channel.sp", f".include {byte.DRAM_MODEL}",
             f"Vvddq vddq 0 {vddq}", f"Venable enable 0 {vddq}"]
@@ -322,7 +324,8 @@ class StatisticalEye:
             self.above[index] = np.concatenate([np.cumsum(pdf[::-1])[::-1][1:], [0.0]])
 
     @classmethod
-    def from_channel(cls, params, odt_ohm, noise_mv=None, jitter_ps=None, phase_step=1e-12, bin_v=0.05e-3):
+    def from_channel(cls, params, odt_ohm, noise_mv=None, jitter_ps=None, phase_step=1e-12, bin_v=0.05e-3,
+                     segments=channel.SEGMENTS):
         vddq = number(params, "vddq")
         if noise_mv is None:
             noise_mv = number(params, "slicer", "noise_mv")
@@ -332,9 +335,9 @@ class StatisticalEye:
                 raise ValueError(f"{name} jitter must be a finite number >= 0, not {value!r}")
         if not math.isfinite(noise_mv) or noise_mv < 0:
             raise ValueError(f"noise must be a finite number >= 0, not {noise_mv!r}")
-        t, responses = pulse_responses(params, odt_ohm, SPAN)
+        t, responses = pulse_responses(params, odt_ohm, SPAN, segments=segments)
         odt_ohm = float(odt_ohm)
-        dc_drop = vddq * odt_ohm / (odt_ohm + DRAM_OHM + channel.dc_resistance())
+        dc_drop = vddq * odt_ohm / (odt_ohm + DRAM_OHM + channel.dc_resistance(segments))
         jitter = math.sqrt(sum(value**2 for value in jitter_ps.values())) * 1e-12
         made = cls(t, responses, dc_drop, vddq, noise_mv * 1e-3, jitter, phase_step, bin_v)
         made.assumed = {
@@ -356,7 +359,7 @@ class StatisticalEye:
         fraction = position - lower
         return (1 - fraction) * table[rows, lower] + fraction * table[rows, lower + 1]
 
-    def errors(self, threshold, side=None, phases=None):
+    def errors(self, threshold, side=None, phases=None, predecessor=None):
         """P(v1 < threshold) and P(v0 > threshold) at each phase (the grid's by default).
 
         SIDE None averages over the bits before and after. SIDE -1 (+1) takes
@@ -365,6 +368,11 @@ class StatisticalEye:
         Between grid phases the three large cursors are taken exactly and R
         from the two nearest grid phases, because those cursors set the steep
         edges of the bathtub. THRESHOLD broadcasts against PHASES.
+
+        PREDECESSOR (0 or 1) fixes the bit before, as the DFE knows it, and
+        gives the half of the eye conditional on it. Then SIDE -1 averages
+        over the bit after, since the bit before is no longer free, and only
+        the rail with a transition into the main bit closes at the left edge.
         """
         phases = self.phases if phases is None else np.asarray(phases, dtype=float)
         threshold = np.broadcast_to(np.asarray(threshold, dtype=float), phases.shape)
@@ -389,17 +397,26 @@ class StatisticalEye:
             zeros = [(1, 1), (0, 1)]
         else:
             raise ValueError("side is None, -1 or +1")
+        if predecessor is not None:
+            if predecessor not in (0, 1) or isinstance(predecessor, bool):
+                raise ValueError(f"predecessor is 0 or 1, not {predecessor!r}")
+            if side == -1:
+                ones = zeros = [(predecessor, 1), (predecessor, 0)]
+            else:
+                ones = [(predecessor, a) for b, a in ones if b == predecessor]
+                zeros = [(predecessor, a) for b, a in zeros if b == predecessor]
         one_error = sum(rest(self.above, drop - (1 - b) * before - (1 - a) * after) for b, a in ones) / len(ones)
         zero_error = sum(rest(self.below, drop - main - (1 - b) * before - (1 - a) * after)
                          for b, a in zeros) / len(zeros)
         return one_error, zero_error
 
-    def bathtub(self, low, high=None, fine_step=0.05e-12):
+    def bathtub(self, low, high=None, fine_step=0.05e-12, predecessor=None):
         """Error probability against phase for thresholds anywhere in [LOW, HIGH].
 
         At each phase the worse of the two bits is taken, with the bit before
         opposite left of the centre and the bit after opposite right of it.
         Jitter is then convolved on the fine phase grid. Returns (phases, ber).
+        PREDECESSOR is that of errors().
         """
         high = low if high is None else high
         if not (math.isfinite(low) and math.isfinite(high)) or high < low:
@@ -409,23 +426,24 @@ class StatisticalEye:
         error = np.zeros(fine.size)
         for which in (-1, 1):
             mask = side == which
-            one = self.errors(high, which, fine[mask])[0]
-            zero = self.errors(low, which, fine[mask])[1]
+            one = self.errors(high, which, fine[mask], predecessor)[0]
+            zero = self.errors(low, which, fine[mask], predecessor)[1]
             error[mask] = np.maximum(one, zero)
         return fine, np.clip(_smear(error, _gaussian_weights(self.jitter_s, fine_step)), 0.0, 1.0)
 
-    def contours(self, target=TARGET, jitter_step=0.25e-12):
+    def contours(self, target=TARGET, jitter_step=0.25e-12, predecessor=None):
         """Inner rails at TARGET for every grid phase, jitter included: (upper, lower) in volts.
 
         Each rail's error is monotonic in the threshold, so both are found by
         bisection, with the sampling instant spread over the jitter's Gaussian.
+        PREDECESSOR is that of errors().
         """
         weights = _gaussian_weights(self.jitter_s, jitter_step)
         spread = (np.arange(weights.size) - weights.size // 2) * jitter_step
         phases = self.phases[:, None] + spread[None, :]
 
         def mixed(threshold):
-            one, zero = self.errors(threshold[:, None], None, phases)
+            one, zero = self.errors(threshold[:, None], None, phases, predecessor)
             return one @ weights, zero @ weights
 
         floor = self.vddq - self.drop[-1] - self.main.max() - np.abs(self.before).max() - np.abs(self.after).max()
@@ -480,29 +498,37 @@ def open_window(phases, ber, target=TARGET, around=None):
     return float(left), float(right)
 
 
-def statistical_eye(params, odt_ohm, vref_v, target=TARGET, noise_mv=None, jitter_ps=None, model=None):
+def statistical_eye(params, odt_ohm, vref_v, target=TARGET, noise_mv=None, jitter_ps=None, model=None,
+                    segments=channel.SEGMENTS):
     """Read eye at TARGET: height at the best phase, width and bathtub at VREF_V.
 
     Times in the result are in ps from the centre of the pulse response's
     main lobe, which lies centre_ps after the origin of read_waveform.
     """
     if model is None:
-        model = StatisticalEye.from_channel(params, odt_ohm, noise_mv, jitter_ps)
+        model = StatisticalEye.from_channel(params, odt_ohm, noise_mv, jitter_ps, segments=segments)
+    return _eye(model, vref_v, target)
+
+
+def _eye(model, vref_v, target, predecessor=None):
     if not math.isfinite(vref_v):
         raise ValueError(f"threshold must be finite, not {vref_v!r}")
-    upper, lower = model.contours(target)
+    upper, lower = model.contours(target, predecessor=predecessor)
     opening = upper - lower
     if np.all(np.isnan(opening)):
         best, height = int(np.argmin(np.abs(model.phases - model.centre))), -math.inf
+        middle = math.nan
     else:
         best = int(np.nanargmax(opening))
         height = float(opening[best])
-    phases, ber = model.bathtub(vref_v)
+        middle = float(upper[best] + lower[best]) / 2
+    phases, ber = model.bathtub(vref_v, predecessor=predecessor)
     left, right = open_window(phases, ber, target, model.centre)
     width = 0.0 if math.isnan(left) else right - left
     return {
         "height_mv": height * 1e3,
         "height_phase_ps": (model.phases[best] - model.centre) * 1e12,
+        "middle_mv": middle * 1e3,
         "width_ps": width * 1e12,
         "left_ps": (left - model.centre) * 1e12,
         "right_ps": (right - model.centre) * 1e12,
@@ -609,10 +635,11 @@ def common_phase(windows):
     return (max(left for left, _ in opened) + min(right for _, right in opened)) / 2
 
 
-def _windows(params, vref_code, bits, model, offsets_mv, skews_ps):
+def _windows(params, vref_code, bits, model, offsets_mv, skews_ps, predecessor=None):
     """Every slicer's window at 1e-12 in seconds on the model's phase axis, as rows, and the threshold set-up.
 
     A bit whose DQ arrives late has its window late on the common strobe.
+    PREDECESSOR takes the half of the eye after that bit, for the DFE.
     """
     vddq = number(params, "vddq")
     low_frac = number(params, "vref", "low_frac")
@@ -638,7 +665,7 @@ def _windows(params, vref_code, bits, model, offsets_mv, skews_ps):
     for bit in range(bits):
         for index, group in enumerate(GROUPS):
             threshold = vref + offsets[bit, index] * 1e-3
-            phases, ber = model.bathtub(threshold - band, threshold + band)
+            phases, ber = model.bathtub(threshold - band, threshold + band, predecessor=predecessor)
             left, right = open_window(phases, ber, TARGET, model.centre)
             left, right = left + skews[bit] * 1e-12, right + skews[bit] * 1e-12
             rows.append({"bit": bit, "group": group, "offset_mv": float(offsets[bit, index]),
@@ -663,7 +690,7 @@ def _finish_row(row, model):
 
 
 def timing_margin(params, odt_ohm, vref_code, dqs_code=None, bits=8, model=None,
-                  offsets_mv=None, skews_ps=None):
+                  offsets_mv=None, skews_ps=None, segments=channel.SEGMENTS):
     """Width left at 1e-12 for every slicer of the byte, after the timing losses.
 
     Each slicer decides at VrefDQ plus its own offset, which characterisation
@@ -686,7 +713,7 @@ def timing_margin(params, odt_ohm, vref_code, dqs_code=None, bits=8, model=None,
     skew = number(params, "strobe", "tree_skew_ps")
     steps = {group: delay_step(params, group, dqs_code) for group in GROUPS}
     if model is None:
-        model = StatisticalEye.from_channel(params, odt_ohm)
+        model = StatisticalEye.from_channel(params, odt_ohm, segments=segments)
     rows, setup = _windows(params, vref_code, bits, model, offsets_mv, skews_ps)
     try:
         sample = common_phase([(row["left"], row["right"]) for row in rows])
@@ -717,9 +744,9 @@ def timing_margin(params, odt_ohm, vref_code, dqs_code=None, bits=8, model=None,
 
 
 def margin_mid_code(params, odt_ohm, vref_code, dqs_code=None, bits=8, model=None,
-                    offsets_mv=None, skews_ps=None):
+                    offsets_mv=None, skews_ps=None, segments=channel.SEGMENTS):
     """The byte with every deskew code at its mid code: timing_margin with all of its losses."""
-    return timing_margin(params, odt_ohm, vref_code, dqs_code, bits, model, offsets_mv, skews_ps)
+    return timing_margin(params, odt_ohm, vref_code, dqs_code, bits, model, offsets_mv, skews_ps, segments)
 
 
 def _sampling(rows, sample_ps, model, bits):
@@ -740,7 +767,7 @@ def _sampling(rows, sample_ps, model, bits):
 
 
 def deskew_margin(params, odt_ohm, vref_code, dqs_code, deskew_codes, model=None, offsets_mv=None,
-                  skews_ps=None, bits=8, sample_ps=None):
+                  skews_ps=None, bits=8, sample_ps=None, segments=channel.SEGMENTS):
     """Width left at 1e-12 for every slicer with its own deskew code.
 
     The windows are timing_margin's. Each slicer samples at its instant at
@@ -765,7 +792,7 @@ def deskew_margin(params, odt_ohm, vref_code, dqs_code, deskew_codes, model=None
     shifts = deskew_shifts(params, deskew_codes, bits)
     codes = deskew_code_array(deskew_codes, bits)
     if model is None:
-        model = StatisticalEye.from_channel(params, odt_ohm)
+        model = StatisticalEye.from_channel(params, odt_ohm, segments=segments)
     rows, setup = _windows(params, vref_code, bits, model, offsets_mv, skews_ps)
     base = _sampling(rows, sample_ps, model, bits)
 
@@ -798,14 +825,14 @@ def deskew_margin(params, odt_ohm, vref_code, dqs_code, deskew_codes, model=None
 
 
 def ideal_deskew_codes(params, odt_ohm, vref_code, model=None, offsets_mv=None, skews_ps=None, bits=8,
-                       sample_ps=None):
+                       sample_ps=None, segments=channel.SEGMENTS):
     """The code of each slicer that puts it nearest its own window centre, as 2 x bits ints (2 * bit + group).
 
     SAMPLE_PS is deskew_margin's. A centre beyond the table's reach takes the end code.
     """
     tables = deskew_tables(params)
     if model is None:
-        model = StatisticalEye.from_channel(params, odt_ohm)
+        model = StatisticalEye.from_channel(params, odt_ohm, segments=segments)
     rows, _ = _windows(params, vref_code, bits, model, offsets_mv, skews_ps)
     base = _sampling(rows, sample_ps, model, bits)
     codes = []
@@ -817,6 +844,166 @@ def ideal_deskew_codes(params, odt_ohm, vref_code, model=None, offsets_mv=None, 
         moves = tables[row["group"]] - tables[row["group"]][DESKEW_MID]
         codes.append(int(np.argmin(np.abs(moves - wanted))))
     return codes
+
+
+# Read DFE
+# The high slicers judge the positions after a 1 against VrefH, the low slicers those after a 0
+# against VrefL. A burst's first bit follows the level DQ held before it, a 1 on the ODT.
+# These functions take the long channel unless SEGMENTS says otherwise.
+HALVES = (("high", 1), ("low", 0))
+
+
+def vref_volts(params, code):
+    """The VrefDQ ladder's output at CODE (V); VrefH and VrefL use the same ladder."""
+    if isinstance(code, bool) or int(code) != code or not 0 <= code <= 63:
+        raise ValueError(f"ladder code {code!r} is outside 0..63")
+    return number(params, "vddq") * (number(params, "vref", "low_frac") + code * number(params, "vref", "step_frac"))
+
+
+def ladder_code(params, volts):
+    """The ladder code nearest VOLTS, held within 0..63."""
+    if not math.isfinite(volts):
+        raise ValueError(f"no ladder code for {volts!r} V")
+    step = number(params, "vddq") * number(params, "vref", "step_frac")
+    low = number(params, "vddq") * number(params, "vref", "low_frac")
+    return int(min(max(round((volts - low) / step), 0), 63))
+
+
+def conditional_eye(params, odt_ohm, vref_high_v, vref_low_v, target=TARGET, noise_mv=None, jitter_ps=None,
+                    model=None, segments=channel.LONG_SEGMENTS):
+    """The read eye split by the bit before, each half at TARGET against its own threshold.
+
+    With the bit before known, its post-cursor leaves the random part of
+    the eye, so the half after a 1 lies one post-cursor (the drop that a 0
+    one bit earlier leaves, twice the tap) above the half after a 0, and
+    each is the plain eye's distribution conditioned on that bit. Returns the
+    half eyes as statistical_eye gives them under "high" (after a 1, at
+    VREF_HIGH_V) and "low" (after a 0, at VREF_LOW_V), with the smaller
+    height and width and the distance between the halves' middles.
+    """
+    if model is None:
+        model = StatisticalEye.from_channel(params, odt_ohm, noise_mv, jitter_ps, segments=segments)
+    halves = {"high": _eye(model, vref_high_v, target, 1), "low": _eye(model, vref_low_v, target, 0)}
+    return {
+        **halves,
+        "height_mv": min(half["height_mv"] for half in halves.values()),
+        "width_ps": min(half["width_ps"] for half in halves.values()),
+        "separation_mv": halves["high"]["middle_mv"] - halves["low"]["middle_mv"],
+        "assumed": dict(getattr(model, "assumed", {}), ber=target,
+                        predecessor="the bit before, and the level DQ held before a burst for its first bit"),
+    }
+
+
+def dfe_model_codes(params, odt_ohm, model=None, segments=channel.LONG_SEGMENTS):
+    """The model's own best ladder codes: VrefDQ at the plain eye's middle, VrefH and VrefL at each half's.
+
+    The starting tap is half the distance between the halves' middles, in
+    ladder steps, so that VrefH and VrefL start at VrefDQ plus and minus it.
+    """
+    if model is None:
+        model = StatisticalEye.from_channel(params, odt_ohm, segments=segments)
+    plain = _middle(model)
+    high, low = (_middle(model, predecessor) for _, predecessor in HALVES)
+    if math.isnan(high) or math.isnan(low):
+        raise ValueError("a half of the conditional eye is closed at 1e-12, so it has no middle")
+    step = number(params, "vddq") * number(params, "vref", "step_frac")
+    tap = (high - low) / 2
+    return {
+        "vref_code": None if math.isnan(plain) else ladder_code(params, plain),
+        "vref_high_code": ladder_code(params, high),
+        "vref_low_code": ladder_code(params, low),
+        "tap_mv": tap * 1e3,
+        "tap_codes": int(round(tap / step)),
+    }
+
+
+def _middle(model, predecessor=None, target=TARGET):
+    """Middle of the eye's opening at TARGET where it is tallest (V), nan when it is closed."""
+    upper, lower = model.contours(target, predecessor=predecessor)
+    opening = upper - lower
+    if np.all(np.isnan(opening)) or np.nanmax(opening) <= 0:
+        return math.nan
+    best = int(np.nanargmax(opening))
+    return float(upper[best] + lower[best]) / 2
+
+
+def dfe_start_tap(params, odt_ohm, model=None, segments=channel.LONG_SEGMENTS):
+    """Starting tap in ladder codes from the model: half the distance between the halves' middles."""
+    return dfe_model_codes(params, odt_ohm, model, segments)["tap_codes"]
+
+
+def dfe_margin(params, odt_ohm, vref_high_code, vref_low_code, dqs_code=None, bits=8, model=None,
+               offsets_mv=None, skews_ps=None, low_offsets_mv=None, segments=channel.LONG_SEGMENTS):
+    """Width left at 1e-12 for every slicer of the byte with the DFE, after timing_margin's losses.
+
+    Each bit has a high and a low slicer on each edge. The high slicers'
+    windows are taken in the half after a 1 at VREF_HIGH_CODE plus their
+    offsets, the low slicers' in the half after a 0 at VREF_LOW_CODE, with
+    the threshold band of timing_margin. One delay code serves all 32, so
+    each keeps twice its distance from the middle of all their windows'
+    overlap to its nearer edge, less one delay step, the duty error, the
+    aperture and the tree skew. The margin is the smaller of the halves'.
+
+    OFFSETS_MV are the high slicers' (bits x 2) and LOW_OFFSETS_MV the low
+    slicers'. Characterisation measures one slicer per edge and bit, so the
+    low slicers take the high slicers' offsets unless they are given.
+    """
+    aperture = number(params, "slicer", "aperture_ps")
+    duty = number(params, "strobe", "duty_error_ps")
+    skew = number(params, "strobe", "tree_skew_ps")
+    steps = {group: delay_step(params, group, dqs_code) for group in GROUPS}
+    if model is None:
+        model = StatisticalEye.from_channel(params, odt_ohm, segments=segments)
+    codes = {"high": vref_high_code, "low": vref_low_code}
+    given = {"high": offsets_mv, "low": offsets_mv if low_offsets_mv is None else low_offsets_mv}
+    rows, setups = [], {}
+    for name, predecessor in HALVES:
+        half_rows, setups[name] = _windows(params, codes[name], bits, model, given[name], skews_ps, predecessor)
+        for row in half_rows:
+            row["half"] = name
+        rows += half_rows
+    try:
+        sample = common_phase([(row["left"], row["right"]) for row in rows])
+    except ValueError:
+        sample = math.nan
+
+    for row in rows:
+        closed = math.isnan(row["left"]) or math.isnan(sample)
+        kept = 0.0 if closed else 2 * min(sample - row["left"], row["right"] - sample)
+        row["kept_ps"] = kept * 1e12
+        row["step_ps"] = steps[row["group"]]
+        row["margin_ps"] = row["kept_ps"] - steps[row["group"]] - duty - aperture - skew
+        _finish_row(row, model)
+
+    least = worst(rows)
+    halves = {name: worst(row for row in rows if row["half"] == name) for name, _ in HALVES}
+    return {
+        "margin_ps": least["margin_ps"],
+        "high_margin_ps": halves["high"]["margin_ps"],
+        "low_margin_ps": halves["low"]["margin_ps"],
+        "worst": least,
+        "rows": rows,
+        "sample_ps": (sample - model.centre) * 1e12,
+        "vref_high_mv": setups["high"]["vref"] * 1e3,
+        "vref_low_mv": setups["low"]["vref"] * 1e3,
+        "assumed": dict(_assumed(model, setups["high"]),
+                        low_offsets_mv=[[float(value) for value in pair] for pair in setups["low"]["offsets"]],
+                        delay_step_ps=steps,
+                        duty_error_ps=duty,
+                        aperture_ps=aperture,
+                        tree_skew_ps=skew),
+    }
+
+
+def dfe_off_margin(params, odt_ohm, vref_code, dqs_code=None, bits=8, model=None, offsets_mv=None,
+                   skews_ps=None, segments=channel.LONG_SEGMENTS):
+    """timing_margin on the DFE's channel with the DFE off, where a margin below zero counts as 0.
+
+    A closed plain eye gives no margin at all rather than a negative one, so
+    the DFE's gain is never credited with more than the margin it opens.
+    """
+    result = timing_margin(params, odt_ohm, vref_code, dqs_code, bits, model, offsets_mv, skews_ps, segments)
+    return dict(result, raw_margin_ps=result["margin_ps"], margin_ps=max(result["margin_ps"], 0.0))
 
 
 # Plot
@@ -855,6 +1042,73 @@ def bathtub_plot(path, eye_result, title):
     return path
 
 
+def dfe_eye_plot(path, plain, halves, title):
+    """The plain eye's 1e-12 contours beside the two halves of the conditional eye, thresholds dashed. Small PNG."""
+    from matplotlib.figure import Figure
+
+    figure = Figure(figsize=(8, 3.6), dpi=80)
+    left, right = figure.subplots(1, 2, sharex=True, sharey=True)
+    top = []
+    panels = ((left, [("plain", plain, "tab:blue")], "DFE off"),
+              (right, [("after a 1", halves["high"], "tab:red"), ("after a 0", halves["low"], "tab:green")],
+               "DFE on, conditional on the bit before"))
+    for axes, eyes, heading in panels:
+        for label, result, colour in eyes:
+            phase = np.asarray(result["contour_phase_ps"], dtype=float)
+            upper, lower = np.asarray(result["upper_mv"]), np.asarray(result["lower_mv"])
+            if phase.shape != upper.shape or phase.shape != lower.shape or phase.size < 2:
+                raise ValueError("eye contours need equal phase and rail arrays")
+            opened = upper > lower
+            axes.plot(phase, np.where(opened, upper, np.nan), color=colour, linewidth=1.2)
+            axes.plot(phase, np.where(opened, lower, np.nan), color=colour, linewidth=1.2)
+            top.append(np.nanmax(np.where(opened, upper, np.nan)))
+            axes.axhline(result["threshold_mv"], color=colour, linewidth=0.7, linestyle="--")
+            axes.plot([], [], color=colour,
+                      label=f"{label}: {result['height_mv']:.1f} mV high, {result['width_ps']:.1f} ps wide")
+        axes.set_title(heading, fontsize=9)
+        axes.set_xlabel("sampling phase from the pulse centre (ps)")
+        axes.set_xlim(phase[0], phase[-1])
+        axes.grid(True, linewidth=0.3)
+    # room above the eyes for the legends
+    low, high = left.get_ylim()
+    left.set_ylim(low, max(top) + 0.6 * (max(top) - low))
+    for axes in (left, right):
+        axes.legend(fontsize=7, loc="upper center")
+    left.set_ylabel("inner rails at 1e-12 (mV)")
+    figure.suptitle(title, fontsize=9)
+    figure.tight_layout()
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    figure.savefig(path)
+    return path
+
+
+def dfe_main(params, odt_ohm, plot, run):
+    """Long-channel eyes with the DFE off and on at the model's own codes, printed and drawn."""
+    model = StatisticalEye.from_channel(params, odt_ohm, segments=channel.LONG_SEGMENTS)
+    codes = dfe_model_codes(params, odt_ohm, model)
+    if codes["vref_code"] is None:
+        raise ValueError("the long channel's plain eye is closed at 1e-12, so it has no VrefDQ to draw")
+    plain = statistical_eye(params, odt_ohm, vref_volts(params, codes["vref_code"]), model=model)
+    halves = conditional_eye(params, odt_ohm, vref_volts(params, codes["vref_high_code"]),
+                             vref_volts(params, codes["vref_low_code"]), model=model)
+    print(f"# model estimate at {TARGET:g} on the long channel, corner {params.get('corner', '?')}, "
+          f"ODT {odt_ohm:g} ohm, at the model's own codes")
+    for name, value in codes.items():
+        print(f"dfe_{name} = {value:.6g}")
+    print(f"dfe_off_eye_height_mv = {plain['height_mv']:.2f}")
+    print(f"dfe_off_eye_width_ps = {plain['width_ps']:.2f}")
+    for name in ("high", "low"):
+        print(f"dfe_{name}_eye_height_mv = {halves[name]['height_mv']:.2f}")
+        print(f"dfe_{name}_eye_width_ps = {halves[name]['width_ps']:.2f}")
+    print(f"dfe_separation_mv = {halves['separation_mv']:.2f}")
+    if plot:
+        title = (f"read eyes on the long channel (9 dB at 4 GHz) at {params.get('corner', '?')}, "
+                 f"model, {run}").rstrip(", ")
+        print(f"# wrote {dfe_eye_plot(plot, plain, halves, title)}")
+    return 0
+
+
 def main(argv=None):
     import argparse
     import json
@@ -862,13 +1116,20 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Statistical read eye and timing margin from a corner's parameters.")
     parser.add_argument("params", type=Path, help="block parameters of one corner (JSON)")
     parser.add_argument("--odt", type=float, default=48.0, help="ODT at our pad (ohm)")
-    parser.add_argument("--vref-code", type=int, required=True)
+    parser.add_argument("--vref-code", type=int)
     parser.add_argument("--dqs-code", type=int)
     parser.add_argument("--plot", type=Path, help="write the bathtub at VrefDQ to this PNG")
+    parser.add_argument("--dfe", action="store_true",
+                        help="the long channel's eyes with the DFE off and on, at the model's own codes")
+    parser.add_argument("--dfe-plot", type=Path, help="with --dfe, draw those eyes to this PNG")
     parser.add_argument("--run", default="", help="name of the run, for the plot's title")
     args = parser.parse_args(argv)
+    if args.vref_code is None and not args.dfe:
+        parser.error("--vref-code is required without --dfe")
 
     params = json.loads(args.params.read_text())
+    if args.dfe:
+        return dfe_main(params, args.odt, args.dfe_plot, args.run)
     model = StatisticalEye.from_channel(params, args.odt)
     margin = timing_margin(params, args.odt, args.vref_code, args.dqs_code, model=model)
     result = statistical_eye(params, args.odt, margin["vref_mv"] * 1e-3, model=model)

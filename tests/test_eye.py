@@ -91,6 +91,17 @@ def test_odt_sets_the_low_level():
     assert v[np.searchsorted(t, 12e-9)] == pytest.approx(expected, abs=1e-3)
 
 
+def test_long_channel_waveform():
+    long_low = 0.70 * (1 - 48 / (48 + 34 + channel.dc_resistance(channel.LONG_SEGMENTS)))
+    t, v = eye.read_waveform(PARAMS, 48.0, [0] * 96, None, None, segments=channel.LONG_SEGMENTS)
+    assert v[np.searchsorted(t, 12.5e-9)] == pytest.approx(long_low, abs=1.5e-3)
+    arrival = edges.crossings(t, v, (0.70 + long_low) / 2, -1)[0]
+    # the lossier line's slower step reaches the middle level about 50 ps behind its delay
+    assert channel.delay(channel.LONG_SEGMENTS) + 30e-12 < arrival < channel.delay(channel.LONG_SEGMENTS) + 70e-12
+    short_t, short_v = eye.read_waveform(PARAMS, 48.0, [0] * 96, None, None)
+    assert t[-1] - short_t[-1] == pytest.approx(channel.delay(channel.LONG_SEGMENTS) - channel.delay(), abs=1e-12)
+
+
 def test_falling_neighbour_pushes_victim_up_on_either_side():
     quiet = [1] * 24
     falling = [1] * 8 + [0] * 16
@@ -149,6 +160,31 @@ def test_waveform_matches_ngspice(spice_read):
     difference, shift = waveform_agreement(model, spice)
     assert difference < 0.02 * swing
     assert shift < 1e-12
+
+
+@pytest.fixture(scope="module")
+def spice_read_long(tmp_path_factory):
+    bits = measure.prbs7(32, 0x7F)
+    left = measure.prbs7(32, 0x15)
+    right = measure.prbs7(32, 0x5A)
+    folder = tmp_path_factory.mktemp("read_long")
+    long = channel.LONG_SEGMENTS
+    spice = eye.spice_read_waveform(folder, PARAMS, 48.0, bits, left, right, lead=2, segments=long)
+    model = eye.read_waveform(PARAMS, 48.0, bits, left, right, lead=2, segments=long)
+    short = eye.read_waveform(PARAMS, 48.0, bits, left, right, lead=2)
+    return model, spice, short
+
+
+def test_long_waveform_matches_ngspice(spice_read_long):
+    model, spice, short = spice_read_long
+    swing = np.ptp(model[1])
+    assert swing > 0.25
+    difference, shift = waveform_agreement(model, spice)
+    assert difference < 0.02 * swing
+    assert shift < 1e-12
+    t = model[0]
+    on_short = (t, np.interp(t, short[0], short[1], right=short[1][-1]))
+    assert waveform_agreement(on_short, spice)[0] > 0.05 * swing
 
 
 def test_comparison_catches_a_late_model(spice_read):

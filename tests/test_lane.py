@@ -361,9 +361,10 @@ def test_deck_sets_every_slicer_cell_at_its_bit_code(tmp_path):
     ctx = spicerun.Context(folder=tmp_path, corner="tt", cells=[])
     deck = lane.lane_deck(ctx, lane_plan(DATA[:48]), lane_codes(), 0.4e-9, reset_at=lane.LANE_RESET)
     fields = deck.split("Xslice ")[1].splitlines()[0].split()
-    assert fields[2:4] == ["ck_r7", "ck_f7"]
-    assert fields[-17:-5] == (lane.deskew_pins(37) + " " + lane.deskew_pins(45)).split()
-    assert fields[-5:] == ["vdd_slice", "vdd_deskew", "vddq_dq", "0", "dq_slice"]
+    assert fields[1:5] == ["vref7", "vrefl7", "ck_r7", "ck_f7"]
+    # both cells at the plan's codes, and dfe_en low
+    assert fields[-18:-6] == (lane.deskew_pins(37) + " " + lane.deskew_pins(45)).split()
+    assert fields[-6:] == ["0", "vdd_slice", "vdd_deskew", "vddq_dq", "0", "dq_slice"]
     for index in range(7):
         for group in ("rise", "fall"):
             line = next(line for line in deck.splitlines() if line.startswith(f"Xdeskew_{group}{index} "))
@@ -373,6 +374,14 @@ def test_deck_sets_every_slicer_cell_at_its_bit_code(tmp_path):
             assert fields[8:12] == ["vdd_deskew", lane.slicer_clock(group, index), "vdd_deskew", "0"]
             load = next(line for line in deck.splitlines() if line.startswith(f"Xload_{group}{index} "))
             assert load.split()[3] == lane.slicer_clock(group, index)
+            # the held low cell of the same edge takes the same code, its enable low, and clocks a slicer on VrefL
+            line = next(line for line in deck.splitlines() if line.startswith(f"Xdeskew_{group}_low{index} "))
+            fields = line.split()
+            assert fields[1] == f"ck_{group[0]}{index}"
+            assert " ".join(fields[2:8]) == lane.deskew_pins(DESKEW[group][index])
+            assert fields[8] == "0"
+            low = next(line for line in deck.splitlines() if line.startswith(f"Xload_{group}_low{index} "))
+            assert low.split()[1:4] == [f"load_dq{index}", f"vrefl{index}", fields[9]]
     assert "Xdeskew_rise7" not in deck and "Xload_rise7" not in deck
 
 
@@ -430,8 +439,10 @@ def instance_fields(deck, name):
 
 def test_slice_instances_fill_every_port(tmp_path):
     ports = subckt_ports(lane.LEVELS[0], "dq_slice")
-    assert ports[-4:] == ["vdd", "vdd_deskew", "vddq", "vss"]
-    assert ports[-16:-4] == [f"rk{bit}" for bit in range(6)] + [f"fk{bit}" for bit in range(6)]
+    assert ports[:3] == ["pad", "vrefh", "vrefl"]
+    assert ports[7:15] == [f"rx{bit}" for bit in range(8)]
+    assert ports[-5:] == ["dfe_en", "vdd", "vdd_deskew", "vddq", "vss"]
+    assert ports[-17:-5] == [f"rk{bit}" for bit in range(6)] + [f"fk{bit}" for bit in range(6)]
     ctx = spicerun.Context(folder=tmp_path, corner="tt", cells=[])
     deck = lane.lane_deck(ctx, lane_plan(DATA[:48]), lane_codes(), 0.4e-9, reset_at=lane.LANE_RESET)
     assert len(instance_fields(deck, "Xslice")) == len(ports) + 2
@@ -446,6 +457,20 @@ def test_slice_cells_take_their_codes_and_feed_the_slicers():
         "vdd_deskew", "clk_fall", "vdd_deskew", "vss"]
     slicers = {line.split()[0]: line.split() for line in text.splitlines() if line.startswith("Xslice_")}
     assert slicers["Xslice_rise"][3] == "clk_rise" and slicers["Xslice_fall"][3] == "clk_fall"
+    # each low cell takes its edge's code and dfe_en, and clocks a slicer on VrefL
+    assert cells["Xdeskew_rise_low"][1:12] == ["ck_rise"] + [f"rk{bit}" for bit in range(6)] + [
+        "dfe_en", "clk_rise_low", "vdd_deskew", "vss"]
+    assert cells["Xdeskew_fall_low"][1:12] == ["ck_fall"] + [f"fk{bit}" for bit in range(6)] + [
+        "dfe_en", "clk_fall_low", "vdd_deskew", "vss"]
+    for group in ("rise", "fall"):
+        assert slicers[f"Xslice_{group}"][1:4] == ["pad", "vrefh", f"clk_{group}"]
+        assert slicers[f"Xslice_{group}_low"][1:4] == ["pad", "vrefl", f"clk_{group}_low"]
+    # rx4..rx7 from the low slicers in the order of rx0..rx3
+    demux = {line.split()[0]: line.split()[1:5] for line in text.splitlines() if line.startswith("Xdemux_")}
+    assert demux == {"Xdemux_rise": ["bit_rise", "ph_rise", "rx0", "rx2"],
+                     "Xdemux_fall": ["bit_fall", "ph_fall", "rx1", "rx3"],
+                     "Xdemux_rise_low": ["bit_rise_low", "ph_rise", "rx4", "rx6"],
+                     "Xdemux_fall_low": ["bit_fall_low", "ph_fall", "rx5", "rx7"]}
 
 
 def test_replica_leaves_and_dividers_carry_mid_code_cells():
@@ -551,7 +576,7 @@ def test_deck_takes_the_far_slice_cells_and_skew_from_its_plan(tmp_path):
     plan["before"] = {name: [1, 1, 1, 1] for name in ("dq", "left", "right")}
     deck = lane.lane_deck(ctx, plan, lane_codes(), 0.4e-9, reset_at=lane.LANE_RESET)
     fields = instance_fields(deck, "Xslice")
-    assert fields[-17:-5] == (lane.deskew_pins(5) + " " + lane.deskew_pins(60)).split()
+    assert fields[-18:-6] == (lane.deskew_pins(5) + " " + lane.deskew_pins(60)).split()
     for name in ("dq_level", "left_level", "right_level"):
         assert dq_first_fall(deck, name) == pytest.approx(plan["burst"].t_data - 6e-12, abs=1e-15)
     # the load slices keep their trained codes and their own skews
@@ -567,12 +592,16 @@ def standins(delay=90e-12):
             for group in lane.GROUPS for index in range(lane.SLICES) if index != lane.dram.LANE_BIT}
 
 
+HELD = {"dq_f": 0.9e-15, "vref_f": 0.6e-15}
+
+
 def test_lane_deck_stands_the_load_cells_in_and_drives_without_breakpoints(tmp_path):
     ctx = spicerun.Context(folder=tmp_path, corner="tt", cells=[])
     deck = lane.lane_deck(ctx, lane_plan(DATA[:48]), lane_codes(), 0.4e-9, reset_at=lane.LANE_RESET,
-                          standins=standins())
+                          standins=standins(), held=HELD)
     rows = deck.splitlines()
     assert not any(row.startswith("Xdeskew_") for row in rows)
+    assert sum(row.startswith("Xload_") for row in rows) == 14
     for index in range(7):
         for group in lane.GROUPS:
             leaf, clock = f"ck_{group[0]}{index}", lane.slicer_clock(group, index)
@@ -582,6 +611,13 @@ def test_lane_deck_stands_the_load_cells_in_and_drives_without_breakpoints(tmp_p
             assert driver.split()[1:5] == [clock, f"sd_{group}{index}_j", "vdd_load", "vdd_load"]
             load = next(row for row in rows if row.startswith(f"Xload_{group}{index} "))
             assert load.split()[3] == clock
+            # the held low cell by its input stage on the same leaf, its slicer by capacitors
+            held = next(row for row in rows if row.startswith(f"Nsh_{group}{index}_pg1 "))
+            assert held.split()[2] == leaf
+            assert f"Cheld_dq_{group}{index} load_dq{index} 0 9.000000e-16" in rows
+            assert f"Cheld_vref_{group}{index} vrefl{index} 0 6.000000e-16" in rows
+    note = "* The load slices' held low slicers stand as their input capacitance"
+    assert sum(row.startswith(note) for row in rows) == 1
     # the far slice keeps its two cells, inside the slice
     assert "Xslice " in deck and "vdd_deskew" in deck
     # every stimulus but the supplies' ramps and reset is a B-source
@@ -598,13 +634,28 @@ def test_lane_deck_wants_a_stand_in_for_every_load_cell(tmp_path):
     short = standins()
     del short["fall", 3]
     with pytest.raises(ValueError):
-        lane.lane_deck(ctx, lane_plan(DATA[:48]), lane_codes(), 0.4e-9, standins=short)
+        lane.lane_deck(ctx, lane_plan(DATA[:48]), lane_codes(), 0.4e-9, standins=short, held=HELD)
+
+
+@pytest.mark.parametrize("held", [None, {}, {"dq_f": 0.9e-15}, {"dq_f": 0.9e-15, "vref_f": -1e-16},
+                                  {"dq_f": float("nan"), "vref_f": 0.6e-15}, {"dq_f": 0.9, "vref_f": 0.6e-15}])
+def test_lane_deck_wants_the_held_slicer_capacitances(tmp_path, held):
+    ctx = spicerun.Context(folder=tmp_path, corner="tt", cells=[])
+    with pytest.raises(ValueError):
+        lane.lane_deck(ctx, lane_plan(DATA[:48]), lane_codes(), 0.4e-9, standins=standins(), held=held)
+
+
+def test_full_deck_takes_no_held_capacitances(tmp_path):
+    ctx = spicerun.Context(folder=tmp_path, corner="tt", cells=[])
+    with pytest.raises(ValueError):
+        lane.lane_deck(ctx, lane_plan(DATA[:48]), lane_codes(), 0.4e-9, held=HELD)
 
 
 def test_full_deck_keeps_every_cell_and_breakpoint_sources(tmp_path):
     ctx = spicerun.Context(folder=tmp_path, corner="tt", cells=[])
     deck = lane.lane_deck(ctx, lane_plan(DATA[:48]), lane_codes(), 0.4e-9, reset_at=lane.LANE_RESET)
-    assert sum(row.startswith("Xdeskew_") for row in deck.splitlines()) == 14
+    assert sum(row.startswith("Xdeskew_") for row in deck.splitlines()) == 28
+    assert sum(row.startswith("Xload_") for row in deck.splitlines()) == 28
     assert "Vclock clock_src 0 PULSE(" in deck and "pwl(time" not in deck
 
 

@@ -366,6 +366,63 @@ def test_ladder_fit_garbled_raises():
         slicer.ladder_fit(codes, np.where(codes == 42, np.nan, volts), 0.7)
 
 
+# both spines of the ladder
+
+def spine_steps(tau_high, tau_low, vddq=0.7):
+    """VrefH stepping from code 0 to 63 and VrefL from 63 to 0 at 2 ns, each with its own time constant."""
+    time = np.arange(0.0, 32e-9, 10e-12)
+    bottom, top = vddq * 0.45, vddq * 0.95
+    after = np.clip(time - 2e-9, 0.0, None)
+    return {"time": time,
+            "vref": top + (bottom - top) * np.exp(-after / tau_high),
+            "vref_low": bottom + (top - bottom) * np.exp(-after / tau_low),
+            "supply": np.full_like(time, -139e-6)}
+
+
+def test_settling_figures_take_the_slower_spine_in_either_order():
+    # half a step of a full-scale step is ln(2 * 63) = 4.84 time constants away
+    found = slicer.settling_figures(spine_steps(2e-9, 3e-9), 0.7)
+    assert found["ladder_settle_high_ns"] == pytest.approx(2 * np.log(126), abs=0.02)
+    assert found["ladder_settle_low_ns"] == pytest.approx(3 * np.log(126), abs=0.02)
+    assert found["ladder_settle_ns"] == found["ladder_settle_low_ns"]
+    swapped = slicer.settling_figures(spine_steps(3e-9, 2e-9), 0.7)
+    assert swapped["ladder_settle_ns"] == swapped["ladder_settle_high_ns"] == pytest.approx(3 * np.log(126), abs=0.02)
+    assert found["ladder_current_ua"] == pytest.approx(139.0)
+
+
+def test_settling_figures_refuse_a_spine_that_never_arrives():
+    wave = spine_steps(2e-9, 3e-9)
+    wave["vref_low"] = np.full_like(wave["time"], 0.7 * 0.95)
+    with pytest.raises(ValueError):
+        slicer.settling_figures(wave, 0.7)
+
+
+def levels_log(apart=0.0):
+    lines = []
+    for code in slicer.LADDER_CODES:
+        level = 0.7 * (0.45 + code * 0.5 / 63)
+        lines += [f"level{code} = {level:.6e}", f"low_level{code} = {level + apart:.6e}"]
+    return "\n".join(lines) + "\n"
+
+
+def test_ladder_levels_hold_vrefl_to_vrefh_at_each_code():
+    levels = slicer.ladder_levels(levels_log())
+    assert levels == pytest.approx(0.7 * (0.45 + np.array(slicer.LADDER_CODES) * 0.5 / 63))
+    with pytest.raises(spicerun.SimulationError):
+        slicer.ladder_levels(levels_log(apart=0.5e-3))
+    with pytest.raises(spicerun.SimulationError):
+        lines = levels_log().splitlines()
+        slicer.ladder_levels("\n".join(line for line in lines if not line.startswith("low_level21")))
+
+
+def test_settling_deck_steps_the_two_trees_opposite_ways(tmp_path):
+    ctx = spicerun.Context(folder=tmp_path, corner="tt", cells=slicer.CELLS)
+    deck = slicer.settling_deck(ctx, tmp_path / "settle.txt")
+    assert "Xladder h0 h1 h2 h3 h4 h5 l0 l1 l2 l3 l4 l5 vref vref_low vddq vss vref_ladder" in deck
+    assert "Vh5 h5_src 0 pwl(0 {vdd*0} 2000p {vdd*0} 2030p {vdd*1})" in deck
+    assert "Vl5 l5_src 0 pwl(0 {vdd*1} 2000p {vdd*1} 2030p {vdd*0})" in deck
+
+
 # input pair noise on transistors
 
 def test_pair_noise_density_tt(tmp_path):

@@ -158,3 +158,113 @@ def test_deck_gives_every_unit_a_leaf_and_a_slicer(tmp_path):
     assert text.count(" slicer\n") == 3
     assert "Vq2 in_k2 x_k2 0" in text and "Ns2_pg1 s2_x x_k2 vdd vdd" in text
     assert columns == ["in_k0", "out_k0", "i(vq0)", "in_k1", "out_k1", "i(vq1)", "in_k2", "out_k2", "i(vq2)"]
+
+
+# held cells and slicers
+
+def test_held_lines_keep_the_cell_input_stage_with_its_enable_low():
+    rows = standin.held_lines("sh_fall2", "ck_f2", "vdd_load", "0").splitlines()
+    devices = [row.split() for row in rows if row.startswith("N")]
+    assert len(devices) == 6
+    by_name = {fields[0]: fields for fields in devices}
+    # the leaf reaches both gates of the enable stage, the enable gate sits at ground
+    assert by_name["Nsh_fall2_pg1"][2] == "ck_f2" and by_name["Nsh_fall2_ng1"][2] == "ck_f2"
+    assert by_name["Nsh_fall2_pg2"][1:3] == ["sh_fall2_x", "0"]
+    assert by_name["Nsh_fall2_ng2"][1:4] == ["sh_fall2_ng", "0", "0"]
+    assert [by_name[name][-1] for name in ("Nsh_fall2_pg1", "Nsh_fall2_ng1", "Nsh_fall2_pa", "Nsh_fall2_na")] == [
+        "nfin=3", "nfin=4", "nfin=3", "nfin=2"]
+
+
+def test_held_schedule_toggles_dq_then_steps_vref_at_both_dq_levels():
+    edges, dq, ref, stop = standin.held_schedule(0.7, 0.5)
+    cycles, hold = standin.HELD_CYCLES, standin.HELD_HOLD
+    assert [rising for _, rising in edges["dq"][:2 * cycles]] == [True, False] * cycles
+    t = np.arange(0, stop, 0.5e-12)
+    dq_wave = np.interp(t, *zip(*dq))
+    ref_wave = np.interp(t, *zip(*ref))
+    # VrefL holds while DQ toggles, and DQ holds while VrefL steps
+    for phase, level in (("ref_low", 0.0), ("ref_high", 0.7)):
+        for at, _ in edges[phase]:
+            assert np.interp(at, t, dq_wave) == pytest.approx(level)
+    first_ref = edges["ref_low"][0][0]
+    assert np.ptp(ref_wave[t < first_ref - standin.EDGE]) == 0.0
+    assert ref_wave.min() == pytest.approx(0.5 - standin.HELD_STEP)
+    assert ref_wave.max() == pytest.approx(0.5 + standin.HELD_STEP)
+    assert stop == pytest.approx(edges["ref_high"][-1][0] + 2 * hold)
+
+
+def held_wave(dq_f=0.9e-15, vref_f=0.6e-15, clock=0.0, vddq=0.665, level=0.5, step=0.5e-12):
+    """What a held-slicer run gives with linear capacitors DQ_F and VREF_F in place of the slicer."""
+    _, dq, ref, stop = standin.held_schedule(vddq, level)
+    t = np.arange(0, stop + 5e-12, step)
+    dq_wave = np.interp(t, *zip(*dq))
+    ref_wave = np.interp(t, *zip(*ref))
+    return {"time": t, "in_held": square(t, 200e-12, 250e-12, 125e-12, pulses=40),
+            "clk": np.full_like(t, clock), "dq": dq_wave, "ref": ref_wave,
+            "i(vq_dq)": dq_f * np.gradient(dq_wave, t), "i(vq_ref)": vref_f * np.gradient(ref_wave, t),
+            "i(vdd_slicer)": np.full_like(t, -1e-9)}
+
+
+def test_held_figures_give_a_linear_capacitor_its_value():
+    found = standin.held_figures(held_wave(), VDD, 0.665, 0.5)
+    assert found["dq_f"] == pytest.approx(0.9e-15, rel=0.02)
+    assert found["vref_f"] == pytest.approx(0.6e-15, rel=0.02)
+    # 1 nA from 0.7 V for a UI
+    assert found["energy_j"] == pytest.approx(0.7 * 1e-9 * standin.UI, rel=1e-3)
+    assert found["clock_v"] == 0.0
+
+
+def test_held_figures_follow_a_doubled_capacitor_and_keep_dq_and_vref_apart():
+    single = standin.held_figures(held_wave(0.9e-15, 0.6e-15), VDD, 0.665, 0.5)
+    double = standin.held_figures(held_wave(1.8e-15, 0.6e-15), VDD, 0.665, 0.5)
+    assert double["dq_f"] == pytest.approx(2 * single["dq_f"], rel=1e-6)
+    assert double["vref_f"] == pytest.approx(single["vref_f"], rel=1e-6)
+    swapped = standin.held_figures(held_wave(0.6e-15, 0.9e-15), VDD, 0.665, 0.5)
+    assert swapped["dq_f"] == pytest.approx(0.6e-15, rel=0.02) and swapped["vref_f"] == pytest.approx(0.9e-15, rel=0.02)
+
+
+def test_held_figures_refuse_a_sign_flip_a_clock_that_runs_and_a_short_run():
+    wave = held_wave()
+    wave["i(vq_dq)"] = -wave["i(vq_dq)"]
+    with pytest.raises(spicerun.SimulationError):
+        standin.held_figures(wave, VDD, 0.665, 0.5)
+    with pytest.raises(spicerun.SimulationError, match="clock"):
+        standin.held_figures(held_wave(clock=0.2), VDD, 0.665, 0.5)
+    wave = held_wave()
+    short = wave["time"] < 5e-9
+    with pytest.raises(spicerun.SimulationError, match="stopped"):
+        standin.held_figures({name: values[short] for name, values in wave.items()}, VDD, 0.665, 0.5)
+    wave = held_wave()
+    wave["in_held"] = np.zeros_like(wave["time"])
+    with pytest.raises(spicerun.SimulationError, match="toggle"):
+        standin.held_figures(wave, VDD, 0.665, 0.5)
+
+
+def test_held_slicer_fails_on_a_missing_or_garbled_output(tmp_path, monkeypatch):
+    ctx = spicerun.Context(folder=tmp_path, corner="tt", cells=[])
+    monkeypatch.setattr(standin.spicerun, "run_deck", lambda folder, name, text, timeout=1800: "")
+    with pytest.raises((spicerun.SimulationError, OSError, ValueError)):
+        standin.held_slicer(ctx, 0.5, folder=tmp_path / "missing")
+
+    def garbled(folder, name, text, timeout=1800):
+        (Path(folder) / f"{name}.txt").write_text("0.0 0.1 0.0\n1e-12 nan\n")
+        return ""
+
+    monkeypatch.setattr(standin.spicerun, "run_deck", garbled)
+    (tmp_path / "garbled").mkdir()
+    with pytest.raises((spicerun.SimulationError, ValueError)):
+        standin.held_slicer(ctx, 0.5, folder=tmp_path / "garbled")
+
+
+def test_held_deck_clocks_its_slicer_through_a_held_cell(tmp_path):
+    ctx = spicerun.Context(folder=tmp_path, corner="tt", cells=[])
+    text, columns = standin.held_deck(ctx, "held_slicer", 0.5)
+    rows = text.splitlines()
+    cell = next(row for row in rows if row.startswith("Xcell ")).split()
+    # mid code, enable at ground, output on the slicer's clock
+    assert cell[1] == "in_held" and cell[2:8] == ["0", "0", "0", "0", "0", "vdd"] and cell[8:10] == ["0", "clk"]
+    assert "Xslicer dq ref clk outp outn vdd_slicer 0 slicer" in rows
+    assert "Vq_dq dq_src dq 0" in rows and "Vq_ref ref_src ref 0" in rows
+    assert columns == ["in_held", "clk", "dq", "ref", "i(vq_dq)", "i(vq_ref)", "i(vdd_slicer)"]
+    text, _ = standin.held_deck(ctx, "held_cap", 0.5, load=["Cdq dq 0 1f", "Cref ref 0 1f"])
+    assert "Xslicer" not in text and "Cdq dq 0 1f" in text.splitlines()

@@ -38,6 +38,10 @@ Every code that reaches the analog byte (deskew, DQS delay, VrefDQ, gate, driver
 
 In the lane's decks the fourteen deskew cells of the load slices, which only clock the load slicers, are stood in by each cell's input stage, a lumped LC line at the delay that the cell has at its trained code, and a driver of the cell's output size; the bench measures the cells and sets the stand-ins at the start of each run. The load slicers stay transistors with their own data, and so do the far slice and the whole strobe path. The stimulus comes from B-sources, which set no breakpoints, and every deck prints ngspice's own accounting. `make lane-compare` runs the full decks beside them at tt, ss and ff. In its run of 2026-12-23 (work tree committed as 4b4d932) the lane's decks took 0.67 to 0.74 of the full decks' CPU, every eye, margin, insertion and energy figure held its accuracy, and single clock crossings and VrefDQ at single decisions differed by more than theirs, by differences of the 2 ps time step; both, and the lane's CPU target of 1,200 CPU seconds a corner, are open in `signoff/pending` (datasheet, Lane deck economy).
 
+## Read DFE
+
+Each slice carries four slicers, a high and a low one on each strobe edge, on the two spines (VrefH and VrefL) of the one ladder, for a one-tap read DFE on a 9 dB channel. With the DFE off, which is how every lane of the specification's rows runs, both spines sit at VrefDQ and the low slicers' clocks are held low; in the lane's load slices the held low slicers are stood by their measured input capacitance on DQ and VrefL. The model bench prints the DFE's margin and gain on the long channel from the model's own thresholds (`dfe_margin`, `dfe_gain`), and `make dfe-eyes` draws its eyes. The margin misses its 10 ps at ss, and the DFE in the logic and its transistor lane are not in the product yet; both are listed in `signoff/pending`.
+
 ## Quick start
 
 The project needs ngspice, Icarus Verilog 13, Python 3 with the packages of `requirements.txt` (`make deps` installs them), the ASAP7 kit under `$PDK_ROOT`, and the `signoff` command, which is installed on the machine and is the project's sign-off.
