@@ -510,11 +510,11 @@ Read DFE
 
 On a longer board the plain read eye closes, and a one-tap decision-feedback equaliser takes each bit's threshold from the bit before it. It is loop-unrolled, so nothing analog has to settle within a UI. Each slice has four slicers: rise-high and fall-high decide against VrefH, rise-low and fall-low against VrefL, and each has its own demultiplexer and its own deskew cell, the low cell of an edge taking that edge's code. The ladder carries two switch trees on its one resistor string, each with a 6-bit code and 400 fF on its spine. A bit is then resolved as d[n] = d[n-1] ? high[n] : low[n], and the first bit of a burst follows the level that DQ held before it (high, on the ODT).
 
-With the DFE off, both spines sit at the VrefDQ code and ``dfe_en`` holds the low cells' outputs low, so the low slicers neither draw current nor kick VrefL. This is how every lane of the specification's rows runs. The lane at tt met every row with the four-slicer slice, at 0.5026 pJ a bit against 0.500 in the clean-clone CI run of 0db23a3, and the held low slicers' demultiplexer phase buffers add about 0.0003 pJ of that (``signoff sim signoff/nisdq.toml lane --corner tt`` on the work tree of 2026-12-23, schematic transistors). In the load slices of the lane's decks each held low slicer is stood by its input capacitance on DQ and on VrefL, 0.852 fF each at tt, which the lane bench measures in its own run on a held slicer at its corner.
+With the DFE off, both spines sit at the VrefDQ code and ``dfe_en`` holds the low cells' outputs low, so the low slicers neither draw current nor kick VrefL. This is how every lane of the specification's rows runs. The lane at tt met every row with the four-slicer slice, at 0.5026 pJ a bit against 0.500 in the clean-clone CI run of 0db23a3, and the held low slicers' demultiplexer phase buffers add about 0.0003 pJ of that (``signoff sim signoff/nisdq.toml lane --corner tt`` on the work tree of 2026-12-23, schematic transistors). In the load slices of the lane's decks each held low slicer is stood by its input capacitance on DQ and on VrefL, which the lane bench measures in its own run on a held slicer at its corner: 0.852, 0.915 and 0.789 fF on each at tt, ss and ff in the clean-clone CI run of 5ecfda5 (schematic transistors).
 
 The long channel is the same RLGC ladder and scikit-rf twin with the board lengthened to 126.5 mm, where the loss at 4 GHz is 9.0 dB (``model/channel.py``, ``make plots``). The model bench prints the DFE's figures at every corner. VrefH and VrefL are set at the centres of the two halves of the eye and the byte samples at the middle of its 32 windows' overlap, with the model's bit skews of up to 8 ps either way (the logic's training on the long channel is not in the product yet).
 
-.. list-table:: The read DFE on the long channel (model)
+.. list-table:: The read DFE on the long channel (model, clean-clone CI run of 5ecfda5)
    :header-rows: 1
 
    * - Figure
@@ -524,8 +524,8 @@ The long channel is the same RLGC ladder and scikit-rf twin with the board lengt
      - Row
    * - dfe_margin (ps)
      - 10.21
-     - -0.87 and 1.53
-     - 11.90
+     - 1.53
+     - 11.92
      - at least 10
    * - margin with the DFE off (ps)
      - 0
@@ -534,18 +534,18 @@ The long channel is the same RLGC ladder and scikit-rf twin with the board lengt
      -
    * - dfe_gain (ps)
      - 10.21
-     - -0.87
-     - 11.90
+     - 1.53
+     - 11.92
      - at least 12.5 at ss
    * - plain eye height at 1e-12 (mV)
      - 25.4
-     - 23.5
-     - 25.9
+     - 23.7
+     - 26.9
      -
    * - smaller conditional eye height at 1e-12 (mV)
      - 86.0
-     - 80.8
-     - 88.2
+     - 81.4
+     - 90.8
      -
    * - starting tap (ladder codes)
      - 6
@@ -553,7 +553,7 @@ The long channel is the same RLGC ladder and scikit-rf twin with the board lengt
      - 6
      -
 
-The tt column is the model bench at tt on the work tree of 2026-12-23 (``signoff sim signoff/nisdq.toml model --corner tt``, block parameters from schematic transistors), and the ss and ff columns are the model on the committed corner files at the ZQ codes nearest 48 ohm (two codes at ss). The margin misses its row at ss. The channel's long skin-effect tail leaves a plain eye of about 25 mV at 1e-12 where our frequency-domain estimate gave about 100 mV, and at ss the slicer offsets (up to 17 mV) and the bit skews take what the DFE recovers. The row is open in ``signoff/pending``, together with the DFE in the logic, whose first resolution on rx_clk missed the routed layout's setup (Failures), the transistor DFE lane and the low slicers' own offsets.
+Each column is the model bench at its corner in the clean-clone CI run of 5ecfda5 on 2026-12-23, on block parameters that the bench measured on schematic transistors in that run, and both ZQ signs gave the same figures. The margin misses its row at ss. The channel's long skin-effect tail leaves a plain eye of about 25 mV at 1e-12 where our frequency-domain estimate gave about 100 mV, and at ss the slicer offsets (up to 17 mV) and the bit skews take what the DFE recovers. The row is open in ``signoff/pending``, together with the DFE in the logic, whose first resolution on rx_clk missed the routed layout's setup (Failures), the transistor DFE lane and the low slicers' own offsets.
 
 .. image:: dfe_eyes.png
    :alt: The long channel's read eye with the DFE off and its two conditional halves with it on, at tt (model)
@@ -1590,7 +1590,9 @@ Every run met its rows at every crossing (dqs_step at most 8 ps, dqs_range at le
 Bench times
 -----------
 
-The clean-clone CI run of commit 344780e on 2026-12-23, the first with the lane's economy decks, took 82.6 minutes in all and ended with SIGNOFF OPEN, whose one open row is again ``flight_failures``: 842 short tests, the spec check in 3756 s (55 of 56) and the fault check in 1150 s (4 of 4). The machine was not quiet for the whole run: a short-test run of the model took four cores for about 8 minutes while the lanes ran. The flow started with the lanes and took 33.4 minutes on 8 cores beside them. The lane's four decks took 2,129, 1,980 and 2,154 ngspice CPU seconds at tt, ss and ff (9.51, 8.84 and 9.61 a simulated bit over 224 bits), against 2,984 to 3,008 for the full decks in the run of ``make lane-compare`` of 4b4d932, and the lane bench took 33.4, 32.5 and 35.0 of its 70 minutes, so at ff it reached half of its minutes. The whole run missed its 75 minutes, and both stay open in ``signoff/pending`` (``ci_time``, ``lane_cpu``). The table gives that run's bench wall times, from the first to the last file of each run folder, and the ngspice CPU seconds that each bench's decks reported.
+The clean-clone CI run of commit 5ecfda5 on 2026-12-23, the first with the four-slicer slice and the two-spine ladder, took 75.1 minutes with nothing else on the machine and ended with SIGNOFF OPEN, whose open rows (``flight_failures``, ``dfe_margin`` and ``dfe_gain``) are listed in ``signoff/pending``: 890 short tests, the spec check in 3342 s (55 of 58) and the fault check in 1070 s (4 of 4). The flow started with the lanes and took 29.2 minutes on 8 cores. The lane's four decks took 2,041, 1,933 and 2,131 ngspice CPU seconds at tt, ss and ff (9.11, 8.63 and 9.52 a simulated bit over 224 bits), and the lane bench 31.9, 30.3 and 33.7 of its 70 minutes, so every bench stayed under half of its minutes. The run missed its 75 minutes by 0.1, and ``ci_time`` and ``lane_cpu`` stay open in ``signoff/pending``. The table gives that run's bench wall times, from the first to the last file of each run folder, and the ngspice CPU seconds that each bench's decks reported.
+
+The clean-clone CI run of commit 344780e on 2026-12-23, the first with the lane's economy decks, took 82.6 minutes in all and ended with SIGNOFF OPEN, whose one open row is again ``flight_failures``: 842 short tests, the spec check in 3756 s (55 of 56) and the fault check in 1150 s (4 of 4). The machine was not quiet for the whole run: a short-test run of the model took four cores for about 8 minutes while the lanes ran. The flow started with the lanes and took 33.4 minutes on 8 cores beside them. The lane's four decks took 2,129, 1,980 and 2,154 ngspice CPU seconds at tt, ss and ff (9.51, 8.84 and 9.61 a simulated bit over 224 bits), against 2,984 to 3,008 for the full decks in the run of ``make lane-compare`` of 4b4d932, and the lane bench took 33.4, 32.5 and 35.0 of its 70 minutes, so at ff it reached half of its minutes. The whole run missed its 75 minutes, and both stay open in ``signoff/pending`` (``ci_time``, ``lane_cpu``). 
 
 The clean-clone CI run of commit c26053d on 2026-12-23, with nothing else on the machine, took 66.6 minutes in all and ended with SIGNOFF OPEN, whose one open row is ``flight_failures`` (2 of 52 points, listed in ``signoff/pending``): 815 short tests, the spec check in 2968 s (55 of 56) and the fault check in 985 s (4 of 4). The lock now lists the flow's rows first, so the flow started with the lanes and ran 27.8 of its 70 minutes beside them. Its bench wall times, from the first to the last file of each run folder, were at tt, ss and ff: lane 31.7, 31.9 and 31.6 of 70 minutes, wires 11.5, 11.2 and 11.2 of 40, write 5.6, 7.1 and 8.9 of 30, model 6.2, 6.4 and 5.5 of 30, delay 6.1, 6.1 and 6.2 of 30, offset 3.1, 3.2 and 3.8 of 40, zq 2.4, 2.5 and 2.0 of 30, ibis 1.2, 1.8 and 1.3 of 40 and launch 1.3, 1.0 and 0.9 of 10, and the logic bench 5.5 of 25, so every bench stayed under half of its minutes. In that run the wires bench's training at ss with ``wire=2`` ended with the deskew fail flag at DQS code 1 (deskew margin -29.5 ps, model), while ``wire=1`` trained clean at code 23 (65.5 ps). The longer strobe path at ``wire=2`` lands the ss byte where the two failing flight points do, and it is listed as open.
 
@@ -1611,57 +1613,57 @@ The clean-clone CI run of commit 793ba6d, with four bench runs at once and other
      - ff (min / CPU s)
      - minutes
    * - lane
-     - 33.4 / 2,816
-     - 32.5 / 2,679
-     - 35.0 / 2,898
+     - 31.9 / 2,786
+     - 30.3 / 2,658
+     - 33.7 / 2,937
      - 70
    * - write
-     - 6.9 / 354
-     - 10.7 / 427
-     - 12.9 / 423
+     - 7.6 / 397
+     - 10.6 / 404
+     - 10.9 / 400
      - 30
    * - zq
-     - 2.1 / 157
-     - 2.4 / 214
-     - 2.0 / 149
+     - 1.6 / 122
+     - 2.1 / 183
+     - 1.8 / 132
      - 30
    * - offset
-     - 5.6 / 380
-     - 6.2 / 410
-     - 9.8 / 563
+     - 4.5 / 480
+     - 4.9 / 513
+     - 6.7 / 671
      - 40
    * - delay
-     - 12.5 / 698
-     - 13.1 / 716
-     - 10.2 / 706
+     - 7.5 / 598
+     - 7.6 / 620
+     - 7.6 / 632
      - 30
    * - wires
-     - 15.9 / 1,204
-     - 14.2 / 1,251
-     - 13.5 / 1,167
+     - 13.8 / 1,212
+     - 13.7 / 1,260
+     - 13.9 / 1,249
      - 40
    * - model
-     - 7.5 / 598
-     - 7.2 / 616
-     - 6.8 / 633
+     - 7.8 / 641
+     - 7.8 / 654
+     - 6.4 / 613
      - 30
    * - launch
-     - 1.6 / 98
-     - 1.3 / 91
-     - 1.3 / 97
+     - 1.2 / 90
+     - 1.0 / 79
+     - 0.9 / 78
      - 10
    * - ibis
-     - 1.7 / 168
-     - 2.3 / 278
-     - 1.6 / 173
+     - 1.5 / 141
+     - 2.0 / 243
+     - 1.4 / 147
      - 40
    * - logic
-     - 6.7 / —
+     - 5.7 / —
      - —
      - —
      - 25
    * - flow
-     - 33.4 / —
+     - 29.2 / —
      - —
      - —
      - 70

@@ -345,4 +345,4 @@ The byte with per-bit deskew was then reviewed as built, from a clean-clone CI r
      - With the flow started last, the CI does not close on the slower machine.
      - medium
      - The lock lists the flow's rows first, so the sign-off starts the flow with the lanes.
-     - The clean-clone CI runs of c26053d and 344780e on 2026-12-23, where the flow started with the lanes and the runs took 66.6 and 82.6 minutes. Partly: in the run of 344780e the lane at ff took 35.0 of its 70 minutes and the run missed its 75 minutes (``ci_time`` in ``signoff/pending``).
+     - The clean-clone CI runs of c26053d, 344780e and 5ecfda5 on 2026-12-23, where the flow started with the lanes and the runs took 66.6, 82.6 and 75.1 minutes. Partly: in the run of 344780e the lane at ff took 35.0 of its 70 minutes, and the run of 5ecfda5, with every bench under half, missed its 75 minutes by 0.1 (``ci_time`` in ``signoff/pending``).
