@@ -447,7 +447,7 @@ def lane_setup(ctx, folder, words):
     # held low slicers by the input capacitance of one held slicer at VrefDQ
     loads = {(group, index): cells[group][index] for group in GROUPS for index in range(SLICES)
              if index != dram.LANE_BIT}
-    vref_level = ctx.params["vddq"] * (0.45 + 0.5 * codes["vref_code"] / 63)
+    vref_level = ladder_level(ctx.params["vddq"], codes["vref_code"])
     (settings, standin_figures), held = spicerun.run_parallel(
         [lambda: standin.calibrate(ctx, loads.values(), folder=Path(folder) / "standin"),
          lambda: standin.held_slicer(ctx, vref_level, folder=Path(folder) / "held")], 2)
@@ -677,6 +677,11 @@ def compare_decks(lane, full):
     return rows
 
 
+def ladder_level(vddq, code):
+    """VrefDQ of the ladder's ideal string at CODE."""
+    return vddq * (0.45 + 0.5 * code / 63)
+
+
 def deskew_pins(code):
     """A deskew cell's code pins d0 to d5 on its instance line, each tied to the cells' supply or ground."""
     if isinstance(code, bool) or not isinstance(code, (int, np.integer)):
@@ -830,7 +835,7 @@ def lane_deck(ctx, plan, codes, channel_delay, reset_at=T_RESET, standins=None, 
                 deck += (f"Xload_{group}_low{index} load_dq{index} vrefl{index} {low} "
                          f"load_{group[0]}lp{index} load_{group[0]}ln{index} vdd_load 0 slicer\n")
 
-    vref_start = vddq * (0.45 + 0.5 * codes["vref"] / 63)
+    vref_start = ladder_level(vddq, codes["vref"])
     spines = ["vref_c", "vrefl_c"] + list(taps.values()) + [f"vrefl{index}" for index in range(SLICES)]
     deck += ".ic " + " ".join(f"v({node})={vref_start:.4f}" for node in spines) + "\n"
     deck += f".tran 0.5p {stop:.4e} 0 {LANE_STEP} uic\n.control\nrun\nrusage all\n"

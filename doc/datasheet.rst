@@ -510,7 +510,7 @@ Read DFE
 
 On a longer board the plain read eye closes, and a one-tap decision-feedback equaliser takes each bit's threshold from the bit before it. It is loop-unrolled, so nothing analog has to settle within a UI. Each slice has four slicers: rise-high and fall-high decide against VrefH, rise-low and fall-low against VrefL, and each has its own demultiplexer and its own deskew cell, the low cell of an edge taking that edge's code. The ladder carries two switch trees on its one resistor string, each with a 6-bit code and 400 fF on its spine. A bit is then resolved as d[n] = d[n-1] ? high[n] : low[n], and the first bit of a burst follows the level that DQ held before it (high, on the ODT).
 
-With the DFE off, both spines sit at the VrefDQ code and ``dfe_en`` holds the low cells' outputs low, so the low slicers neither draw current nor kick VrefL. This is how every lane of the specification's rows runs. The lane at tt met every row with the four-slicer slice, at 0.5026 pJ a bit against 0.500 in the clean-clone CI run of 0db23a3, and the held low slicers' demultiplexer phase buffers add about 0.0003 pJ of that (``signoff sim signoff/nisdq.toml lane --corner tt`` on the work tree of 2026-12-23, schematic transistors). In the load slices of the lane's decks each held low slicer is stood by its input capacitance on DQ and on VrefL, which the lane bench measures in its own run on a held slicer at its corner: 0.852, 0.915 and 0.789 fF on each at tt, ss and ff in the clean-clone CI run of 5ecfda5 (schematic transistors).
+With the DFE off, both spines sit at the VrefDQ code and ``dfe_en`` holds the low cells' outputs low, so the low slicers neither draw current nor kick VrefL. This is how every lane of the specification's rows runs. The lane met every row with the four-slicer slice, at 0.5026 pJ a bit at tt against 0.500 in the clean-clone CI run of 0db23a3 (clean-clone CI run of 5ecfda5, schematic transistors). Of that, the held low slicers' demultiplexers add about 0.0003 pJ, because their phase buffers keep toggling (0.14 fJ a UI each in a deck of the demultiplexer alone at tt on the work tree of 2026-12-23, schematic transistors). In the load slices of the lane's decks each held low slicer is stood by its input capacitance on DQ and on VrefL, which the lane bench measures in its own run on a held slicer at its corner: 0.852, 0.915 and 0.789 fF on each at tt, ss and ff in the clean-clone CI run of 5ecfda5 (schematic transistors).
 
 The long channel is the same RLGC ladder and scikit-rf twin with the board lengthened to 126.5 mm, where the loss at 4 GHz is 9.0 dB (``model/channel.py``, ``make plots``). The model bench prints the DFE's figures at every corner. VrefH and VrefL are set at the centres of the two halves of the eye and the byte samples at the middle of its 32 windows' overlap, with the model's bit skews of up to 8 ps either way (the logic's training on the long channel is not in the product yet).
 

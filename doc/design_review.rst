@@ -267,7 +267,7 @@ The plan for per-bit deskew and the read DFE was reviewed before either was buil
      - On the long channel the byte's sweeps before the deskew step find no delay code at which all sixteen slicers pass with skews of 0.25 UI.
      - high
      - The short channel takes the bench skews of 0.2 UI, and the long channel keeps the model's seeded skews of at most 8 ps.
-     - Partly: the model bench's ``dfe_margin`` at every corner takes the model's skews of at most 8 ps on the long channel (``model.dfe_margin_ps``, 10.21 ps at tt on the work tree of 2026-12-23, model; it misses at ss, ``signoff/pending``). The logic's sweeps on the long channel are not in the product.
+     - Partly: the model bench's ``dfe_margin`` at every corner takes the model's skews of at most 8 ps on the long channel (``model.dfe_margin_ps``, 10.21, 1.53 and 11.92 ps at tt, ss and ff in the clean-clone CI run of 5ecfda5, model; it misses at ss, ``signoff/pending``). The logic's sweeps on the long channel are not in the product.
    * - R35
      - A DFE threshold step that classifies a burst's first bit by the known sequence charges VrefL with a 0 that followed a run of 1s.
      - high

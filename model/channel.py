@@ -265,31 +265,42 @@ def chain_matrix(freq, lines=1, segments=SEGMENTS):
 SCALE_BITS = 600
 
 
-def _scaled_chain(freq, lines, segments):
-    """Chain matrices as (total, exponent), the true matrix being total * 2**exponent per frequency."""
+def _section_matrices(freq, lines, segments):
+    """The ladder's section count, and its series impedance and shunt admittance (F, n, n) by section and node."""
     ladder = build_ladder(segments)
     s = 1j * PI2 * np.asarray(freq, dtype=float)
     series, series_mutual = ladder.series_impedance(s)
     shunt, shunt_mutual = ladder.shunt_admittance(s)
     pattern = _coupling_pattern(lines)
     identity = np.eye(lines)
-    count = len(s)
+
+    def series_at(section):
+        return series[:, section, None, None] * identity + series_mutual[:, section, None, None] * pattern
+
+    def shunt_at(node):
+        return shunt[:, node, None, None] * identity - shunt_mutual[:, node, None, None] * pattern
+
+    return len(ladder.l), series_at, shunt_at
+
+
+def _scaled_chain(freq, lines, segments):
+    """Chain matrices as (total, exponent), the true matrix being total * 2**exponent per frequency."""
+    sections, series_at, shunt_at = _section_matrices(freq, lines, segments)
+    count = len(np.asarray(freq))
 
     def shunt_step(node):
-        y = shunt[:, node, None, None] * identity - shunt_mutual[:, node, None, None] * pattern
         step = np.tile(np.eye(2 * lines, dtype=complex), (count, 1, 1))
-        step[:, lines:, :lines] = y
+        step[:, lines:, :lines] = shunt_at(node)
         return step
 
     def series_step(section):
-        z = series[:, section, None, None] * identity + series_mutual[:, section, None, None] * pattern
         step = np.tile(np.eye(2 * lines, dtype=complex), (count, 1, 1))
-        step[:, :lines, lines:] = z
+        step[:, :lines, lines:] = series_at(section)
         return step
 
     total = shunt_step(0)
     exponent = np.zeros(count)
-    for section in range(len(ladder.l)):
+    for section in range(sections):
         total = total @ series_step(section) @ shunt_step(section + 1)
         large = np.abs(total).max(axis=(1, 2)) > 2.0**SCALE_BITS
         if large.any():
@@ -309,20 +320,13 @@ def _walk_to_source(freq, source_impedance, load_impedance, segments):
     """
     source_impedance = np.asarray(source_impedance, dtype=complex)
     lines = source_impedance.shape[1]
-    ladder = build_ladder(segments)
-    s = 1j * PI2 * np.asarray(freq, dtype=float)
-    series, series_mutual = ladder.series_impedance(s)
-    shunt, shunt_mutual = ladder.shunt_admittance(s)
-    pattern = _coupling_pattern(lines)
+    sections, series_at, shunt_at = _section_matrices(freq, lines, segments)
     identity = np.eye(lines)
 
-    def shunt_at(node):
-        return shunt[:, node, None, None] * identity - shunt_mutual[:, node, None, None] * pattern
-
-    admittance = (1 / np.asarray(load_impedance, dtype=complex))[..., None] * identity + shunt_at(len(ladder.l))
+    admittance = (1 / np.asarray(load_impedance, dtype=complex))[..., None] * identity + shunt_at(sections)
     passed = np.broadcast_to(identity.astype(complex), admittance.shape).copy()
-    for section in reversed(range(len(ladder.l))):
-        z = series[:, section, None, None] * identity + series_mutual[:, section, None, None] * pattern
+    for section in reversed(range(sections)):
+        z = series_at(section)
         through = np.linalg.inv(identity + z @ admittance)
         passed = passed @ through
         admittance = admittance @ through + shunt_at(section)

@@ -689,6 +689,30 @@ def _finish_row(row, model):
     row["right_ps"] = (row.pop("right") - model.centre) * 1e12
 
 
+def _common_margins(rows, model, steps, losses_ps):
+    """Margin of every window of ROWS at the middle of their overlap, after its edge's step and each of LOSSES_PS.
+
+    One delay code serves them all, so each keeps twice its distance to its
+    nearer edge. Returns the sampling instant (s, NaN where the windows do
+    not overlap).
+    """
+    try:
+        sample = common_phase([(row["left"], row["right"]) for row in rows])
+    except ValueError:
+        sample = math.nan
+
+    for row in rows:
+        closed = math.isnan(row["left"]) or math.isnan(sample)
+        kept = 0.0 if closed else 2 * min(sample - row["left"], row["right"] - sample)
+        row["kept_ps"] = kept * 1e12
+        row["step_ps"] = steps[row["group"]]
+        row["margin_ps"] = row["kept_ps"] - steps[row["group"]]
+        for loss in losses_ps:
+            row["margin_ps"] -= loss
+        _finish_row(row, model)
+    return sample
+
+
 def timing_margin(params, odt_ohm, vref_code, dqs_code=None, bits=8, model=None,
                   offsets_mv=None, skews_ps=None, segments=channel.SEGMENTS):
     """Width left at 1e-12 for every slicer of the byte, after the timing losses.
@@ -715,18 +739,7 @@ def timing_margin(params, odt_ohm, vref_code, dqs_code=None, bits=8, model=None,
     if model is None:
         model = StatisticalEye.from_channel(params, odt_ohm, segments=segments)
     rows, setup = _windows(params, vref_code, bits, model, offsets_mv, skews_ps)
-    try:
-        sample = common_phase([(row["left"], row["right"]) for row in rows])
-    except ValueError:
-        sample = math.nan
-
-    for row in rows:
-        closed = math.isnan(row["left"]) or math.isnan(sample)
-        kept = 0.0 if closed else 2 * min(sample - row["left"], row["right"] - sample)
-        row["kept_ps"] = kept * 1e12
-        row["step_ps"] = steps[row["group"]]
-        row["margin_ps"] = row["kept_ps"] - steps[row["group"]] - duty - aperture - skew
-        _finish_row(row, model)
+    sample = _common_margins(rows, model, steps, (duty, aperture, skew))
 
     least = worst(rows)
     return {
@@ -962,18 +975,7 @@ def dfe_margin(params, odt_ohm, vref_high_code, vref_low_code, dqs_code=None, bi
         for row in half_rows:
             row["half"] = name
         rows += half_rows
-    try:
-        sample = common_phase([(row["left"], row["right"]) for row in rows])
-    except ValueError:
-        sample = math.nan
-
-    for row in rows:
-        closed = math.isnan(row["left"]) or math.isnan(sample)
-        kept = 0.0 if closed else 2 * min(sample - row["left"], row["right"] - sample)
-        row["kept_ps"] = kept * 1e12
-        row["step_ps"] = steps[row["group"]]
-        row["margin_ps"] = row["kept_ps"] - steps[row["group"]] - duty - aperture - skew
-        _finish_row(row, model)
+    sample = _common_margins(rows, model, steps, (duty, aperture, skew))
 
     least = worst(rows)
     halves = {name: worst(row for row in rows if row["half"] == name) for name, _ in HALVES}
