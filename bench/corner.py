@@ -110,11 +110,12 @@ ZQ_OFFSET_LSB = 3.0  # the plan's target for the ZQ comparator, for benches that
 DRIVER_LEGS = 7
 
 
-def train(params_path, folder, offset_lsb=0.0, zq_only=False):
+def train(params_path, folder, offset_lsb=0.0, zq_only=False, options=()):
     """Codes that the logic finds on the model of PARAMS_PATH, with the ZQ comparator offset given.
 
     With ZQ_ONLY the logic runs its ZQ calibration alone, which needs only
-    the leg tables.
+    the leg tables. OPTIONS go to tb/train.py as they are (for example the
+    long channel and the DFE).
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -122,7 +123,8 @@ def train(params_path, folder, offset_lsb=0.0, zq_only=False):
     command = [sys.executable, str(TRAIN), "--params", str(params_path), "--out", str(out),
                "--offset-lsb", repr(float(offset_lsb)), "--folder", str(folder / "sim")]
     command += ["--zq-only"] if zq_only else []
-    what = "ZQ calibration" if zq_only else "training"
+    command += list(options)
+    what = "ZQ calibration" if zq_only else " ".join(["training"] + list(options))
     spicerun.progress(f"{what} on the model, comparator offset {offset_lsb:+g} LSB")
     done = subprocess.run(command, capture_output=True, text=True, timeout=900)
     (folder / "train.log").write_text(done.stdout + done.stderr)
@@ -146,14 +148,15 @@ def driver_error(params, codes):
     return error
 
 
-def train_both_signs(params_path, folder, offsets_lsb=(ZQ_OFFSET_LSB, -ZQ_OFFSET_LSB), zq_only=False):
+def train_both_signs(params_path, folder, offsets_lsb=(ZQ_OFFSET_LSB, -ZQ_OFFSET_LSB), zq_only=False, options=()):
     """Training with the comparator's positive and negative offset, and the one that leaves the driver worse.
 
     OFFSETS_LSB holds the offset to train with for the sign +1 and for -1,
     either the target in both signs or the worst measured seed of each sign.
     Returns (chosen codes, {sign: codes}). The transistor benches run on the
     chosen codes, so they see the worse of the two calibrations. ZQ_ONLY runs
-    the ZQ calibration alone, as train() does.
+    the ZQ calibration alone, as train() does, and OPTIONS go to every
+    training.
     """
     offsets = dict(zip((+1, -1), (float(value) for value in offsets_lsb)))
     if len(offsets_lsb) != 2 or not all(math.isfinite(value) for value in offsets.values()):
@@ -163,7 +166,7 @@ def train_both_signs(params_path, folder, offsets_lsb=(ZQ_OFFSET_LSB, -ZQ_OFFSET
     with ThreadPoolExecutor(2) as pool:
         for sign in (+1, -1):
             runs[sign] = pool.submit(train, params_path, Path(folder) / f"train_{'plus' if sign > 0 else 'minus'}",
-                                     offsets[sign], zq_only=zq_only)
+                                     offsets[sign], zq_only=zq_only, options=options)
         runs = {sign: future.result() for sign, future in runs.items()}
     chosen = max(runs.values(), key=lambda codes: driver_error(params, codes))
     return chosen, runs

@@ -66,7 +66,8 @@ set core_clock [at_mean_arrival clk]
 set core_inputs [get_ports {reg_address[*] reg_write reg_write_data[*] write_data[*] write_valid
                             read_request read_words[*] zq_high}]
 set core_outputs [get_ports {reg_read_data[*] read_ready read_data[*] read_data_valid trained
-                             pu_code[*] pd_code[*] vref_code[*] deskew_code[*] dqs_coarse[*] dqs_fine[*]
+                             pu_code[*] pd_code[*] vref_high_code[*] vref_low_code[*] dfe_enable deskew_code[*]
+                             dqs_coarse[*] dqs_fine[*]
                              zq_pu_code[*] zq_pd_code[*]
                              zq_select zq_swap zq_sample}]
 set_input_delay {*}$core_clock -max 1000 $core_inputs

@@ -13,6 +13,12 @@ so rx_data[0] is the earliest bit of a nibble. A BL16 read passes 11 strobe
 rises (two preamble, eight data, one postamble), which give 6 rx_clk rises.
 The first holds stale bits, and the next five hold the 20 bits from the
 preamble's first rise to the last data fall.
+
+Every slicer of the DFE has a low twin on the same clock, deciding against
+VrefL. A decision is held as high | low << 4, so the nibble of a slice comes
+out as the logic's eight rx_data bits of that slice: the high slicers in
+[3:0], the low ones in [7:4]. With the DFE off the low slicers are not
+clocked and hold 0.
 """
 
 import math
@@ -23,6 +29,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
+import channel  # noqa: E402
 import dram  # noqa: E402
 import zq  # noqa: E402
 from eye import DESKEW_MID, deskew_code_array, deskew_shifts, read_waveform  # noqa: E402
@@ -92,7 +99,9 @@ class Slicers:
     The offsets (mV, bit 0 rise, bit 0 fall, bit 1 rise, ...) are the
     slicer.offsets_mv that characterisation measured on seeded mismatch copies
     of the slicer. SEED draws only the bit skews and the strobe tree's clock
-    spread.
+    spread. The low slicers take slicer.low_offsets_mv where the params carry
+    it, and otherwise the same sixteen measured offsets in reverse order, so
+    that no low slicer shares its high twin's offset.
     """
 
     def __init__(self, params, seed, skews_ps=None):
@@ -106,6 +115,10 @@ class Slicers:
         self.tau = settle * 1e3 / math.log(126.0)
         self.sample = _number(params, "slicer", "sample_ps")
         self.offset = _matrix(params, (BITS, 2), "slicer", "offsets_mv")
+        if "low_offsets_mv" in params["slicer"]:
+            self.low_offset = _matrix(params, (BITS, 2), "slicer", "low_offsets_mv")
+        else:
+            self.low_offset = self.offset.reshape(-1)[::-1].reshape(BITS, 2).copy()
         tree = _number(params, "strobe", "tree_skew_ps")
         rng = np.random.default_rng(seed)
         self.skew = rng.uniform(-SKEW_PS, SKEW_PS, BITS)
@@ -185,8 +198,13 @@ class Byte:
     """The analog side of the byte for the logic: ZQ comparator, DRAM, strobe path and slices."""
 
     def __init__(self, params, seed=7, offset_lsb=0.0, pin="connected", channel_ps=0.0, dq_lag_ps=0.0,
-                 skews_ps=None):
+                 skews_ps=None, segments=channel.SEGMENTS):
         self.params = params
+        # The strobe tables were measured over the short channel. Another
+        # channel moves DQS by its extra flight, and DQ's waveform carries it.
+        self.segments = tuple(segments)
+        self.flight_ps = 1e12 * (channel.delay(self.segments) - channel.delay(channel.SEGMENTS))
+        self.dfe = False
         self.strobe = Strobe(params)
         self.slicers = Slicers(params, seed, skews_ps)
         self.set_deskew([DESKEW_MID] * 2 * BITS)
@@ -228,8 +246,8 @@ class Byte:
         if not 0 <= dqs_code < 128:
             raise ValueError(f"DQS code {dqs_code} is outside 0..127")
         delays = np.array([self.strobe.rise_delay[dqs_code], self.strobe.fall_delay[dqs_code]])
-        return (self.strobe.dram_to_pad + delays[None, :] + self.slicers.sample + self.slicers.clock
-                - self.channel_ps - self.dq_lag_ps)
+        return (self.strobe.dram_to_pad + self.flight_ps + delays[None, :] + self.slicers.sample
+                + self.slicers.clock - self.channel_ps - self.dq_lag_ps)
 
     # DQ at the slicers
 
@@ -241,7 +259,7 @@ class Byte:
             bits = dram.pattern(bit, count) + tail
             left = (dram.pattern(bit - 1, count) if bit > 0 else dram.aggressor(0, count)) + tail
             right = (dram.pattern(bit + 1, count) if bit < BITS - 1 else dram.aggressor(1, count)) + tail
-            t, v = read_waveform(self.params, odt_ohm, bits, left, right, lead=LEAD_BITS)
+            t, v = read_waveform(self.params, odt_ohm, bits, left, right, lead=LEAD_BITS, segments=self.segments)
             self.waves[key] = (np.asarray(t) * 1e12, np.asarray(v) * 1e3)
         return self.waves[key]
 
@@ -275,7 +293,8 @@ class Byte:
         edges = []
         released = start
         for burst in self.dram.bursts_between(start - dram.UI * 40, stop + dram.UI * 40):
-            driven = burst.preamble + self.strobe.fall_to_gate + self.channel_ps
+            flight = self.channel_ps + self.flight_ps
+            driven = burst.preamble + self.strobe.fall_to_gate + flight
             chatter = self._chatter(released, driven) if driven > released else []
             edges += chatter
             high = bool(chatter) and chatter[-1][1]
@@ -285,8 +304,8 @@ class Byte:
                     if high:
                         edges.append((driven, False, burst, "start"))
                     continue
-                edges.append((time + delay + self.channel_ps, rising, burst, "strobe"))
-            released = max(released, burst.release + self.strobe.fall_to_gate + self.channel_ps)
+                edges.append((time + delay + flight, rising, burst, "strobe"))
+            released = max(released, burst.release + self.strobe.fall_to_gate + flight)
         edges += self._chatter(released, stop)
         edges.sort(key=lambda edge: edge[0])
         return [edge for edge in edges if start <= edge[0] < stop]
@@ -297,12 +316,13 @@ class Byte:
 
     # one gate session
 
-    def read(self, gate_open, arm, dqs_code, vref, pu_code, horizon=None):
+    def read(self, gate_open, arm, dqs_code, vref, pu_code, horizon=None, vref_low=None):
         """The passed edges, rx_clk and nibbles of a gate that opens at GATE_OPEN.
 
         ARM is when the close is armed (the gate then shuts on the next strobe
         fall), or None while gate_open is still high, and the session then
-        runs to HORIZON. VREF is a VrefHistory. Times are ps on the tx_clk
+        runs to HORIZON. VREF is a VrefHistory, and VREF_LOW that of VrefL
+        (VREF when None), which the low slicers read. Times are ps on the tx_clk
         axis. Edges at the gate input after GATE_OPEN pass, and a level that
         is already high when the gate opens clocks nothing, because the
         dividers are still held by their restart pulse.
@@ -332,7 +352,7 @@ class Byte:
         result.extra = sum(1 for edge in passed if edge[3] != "strobe")
         clocks = np.array([pad + (rise_delay if rising else fall_delay) for _, rising, pad, _ in passed])
         groups = np.array([0 if rising else 1 for _, rising, _, _ in passed], dtype=int)
-        decisions = self._decide(clocks, groups, vref, odt)
+        decisions = self._decide(clocks, groups, vref, odt, vref_low)
 
         # dividers restart when the gate opens, and the demultiplexers follow them
         if state.rx_clk:
@@ -374,12 +394,13 @@ class Byte:
                              and (round(time, 3), rising) not in passed)
         return result
 
-    def _decide(self, clocks, groups, vref, odt):
+    def _decide(self, clocks, groups, vref, odt, vref_low=None):
         """The slicers' decisions at each clock (pad time plus delay), eight bits an edge.
 
         GROUPS holds 0 for the rise slicers and 1 for the fall slicers. The bus
         idles at VDDQ outside a burst. The decisions hold no noise, aperture or
-        VrefDQ ripple, which the statistical eye accounts for.
+        VrefDQ ripple, which the statistical eye accounts for. Each decision
+        is high | low << 4, with low 0 while the DFE is off.
         """
         if clocks.size == 0:
             return []
@@ -387,19 +408,23 @@ class Byte:
         # VrefDQ moves by far less than a step within the few ps of tree skew
         reference = np.array([vref.at(time) for time in sample])
         levels = np.full((clocks.size, BITS), self.slicers.vddq)
-        bursts = [] if self.dead else self.dram.bursts_between(
-            sample.min() - self.strobe.dram_to_pad - 20 * UI, sample.max())
+        flight = self.strobe.dram_to_pad + self.flight_ps + max(self.channel_ps, 0.0)
+        bursts = [] if self.dead else self.dram.bursts_between(sample.min() - flight - 20 * UI, sample.max())
         for bit in range(BITS):
             arrival = (sample + self.slicers.clock[bit, groups] + self.deskew_shift[bit, groups]
                        - self.channel_ps - self.dq_lag_ps - self.slicers.skew[bit])
-            source = arrival - self.strobe.dram_to_pad
+            source = arrival - self.strobe.dram_to_pad - self.flight_ps
             for burst in bursts:
                 inside = (source >= burst.preamble) & (source < burst.release)
                 if inside.any():
                     t, v = self.wave(bit, burst.words, odt)
                     levels[inside, bit] = np.interp(arrival[inside] - burst.data, t, v)
-        threshold = reference[:, None] + self.slicers.offset[:, groups].T
-        return (levels > threshold).astype(int).tolist()
+        high = levels > reference[:, None] + self.slicers.offset[:, groups].T
+        if not self.dfe:
+            return high.astype(int).tolist()
+        reference = reference if vref_low is None else np.array([vref_low.at(time) for time in sample])
+        low = levels > reference[:, None] + self.slicers.low_offset[:, groups].T
+        return (high.astype(int) | low.astype(int) << 4).tolist()
 
     def finish(self, result):
         """Keep what the slices hold after a session whose gate has shut."""

@@ -94,9 +94,9 @@ class Fanout(analog.Byte):
     nibbles come back as arrays too.
     """
 
-    def _decide(self, clocks, groups, vref, odt):
+    def _decide(self, clocks, groups, vref, odt, vref_low=None):
         if not isinstance(vref, VrefLevels):
-            return super()._decide(clocks, groups, vref, odt)
+            return super()._decide(clocks, groups, vref, odt, vref_low)
         if clocks.size == 0:
             return []
         stack = np.array([super(Fanout, self)._decide(clocks, groups, history, odt)

@@ -3,7 +3,8 @@
 // edge, so the pins take new codes only while the strobe side is idle. When
 // the wanted codes differ, we hold new reads, request a load once no launch
 // is under way, and load when tx_control grants it with its gate shut for
-// three tx_clk rises. Reads then wait VREF_SETTLE cycles if a ladder code moved.
+// three tx_clk rises. Reads then wait VREF_SETTLE cycles if a ladder code or
+// the DFE enable moved, since enabling the low slicers loads VrefL's spine.
 module code_shadow
   import nisdq_pkg::*;
 (
@@ -46,7 +47,7 @@ module code_shadow
         codes   <= wanted;
       end
 
-      if (loading && wanted.ladder != codes.ladder)
+      if (loading && (wanted.ladder != codes.ladder || wanted.dfe != codes.dfe))
         ladder_wait <= VREF_SETTLE;
       else if (ladder_wait != '0)
         ladder_wait <= ladder_wait - 5'd1;

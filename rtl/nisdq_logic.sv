@@ -21,15 +21,19 @@ module nisdq_logic (
   output logic         trained,
 
   // slices
+  // rx_data holds eight bits a slice: the high slicers' nibble in [3:0] and
+  // the low slicers' in [7:4], each rise, fall, rise, fall in time order.
   input  logic         tx_clk,
   output logic [31:0]  tx_data,
   input  logic         rx_clk,
-  input  logic [31:0]  rx_data,
+  input  logic [63:0]  rx_data,
   output logic [4:0]   pu_code,
   output logic [4:0]   pd_code,
   output logic [7:0]   drive_enable,
   output logic [7:0]   odt_enable,
-  output logic [5:0]   vref_code,
+  output logic [5:0]   vref_high_code,
+  output logic [5:0]   vref_low_code,
+  output logic         dfe_enable,
   output logic [95:0]  deskew_code,
 
   // strobe path and the DRAM
@@ -61,7 +65,8 @@ module nisdq_logic (
 
   // registers and sequencer
   logic [4:0]   reg_pu, reg_pd;
-  logic [5:0]   reg_vref;
+  logic [5:0]   reg_vref, reg_vref_high, reg_vref_low, dfe_tap;
+  logic         reg_dfe;
   logic [6:0]   reg_dqs, reg_open, reg_close;
   logic [23:0]  reg_slip;
   logic [95:0]  reg_deskew;
@@ -74,17 +79,21 @@ module nisdq_logic (
   logic [5:0]   trial_vref_code;
   logic [23:0]  trial_slip_code;
   logic [95:0]  trial_deskew_code, commit_deskew_code;
+  logic         trial_threshold, commit_threshold, starting_taps;
+  logic [5:0]   trial_threshold_code, commit_high_code, commit_low_code;
   logic         commit_zq, commit_gate, commit_dqs, commit_vref, commit_slip, commit_deskew;
   logic [4:0]   commit_pu, commit_pd;
   logic         busy;
-  logic [2:0]   step;
-  logic [17:0]  status;
+  logic [3:0]   step;
+  logic [19:0]  status;
   logic [15:0]  train_cycles;
   logic [7:0]   short_zq_cycles, short_zq_runs;
   logic [23:0]  slip;
 
   // code shadows
   analog_codes_t wanted_codes, pin_codes;
+  logic [5:0]   wanted_vref;
+  logic [6:0]   tap_high, tap_low;
   logic         code_request, code_grant, code_hold;
 
   // ZQ
@@ -100,6 +109,7 @@ module nisdq_logic (
   logic [7:0]   bit_errors;
   logic [39:0]  shift_errors;
   logic [15:0]  parity_errors, slicer_errors;
+  logic         after_one_errors, after_zero_errors;
   logic [3:0]   burst_rises, burst_falls;
   logic [4:0]   burst_edges;
   logic         read_idle, read_launching;
@@ -109,6 +119,7 @@ module nisdq_logic (
   logic         rx_tag_seen, rx_tag_core;
   logic [3:0]   rx_rises, rx_falls, rx_rises_core, rx_falls_core;
   logic [127:0] prbs_word;
+  logic [31:0]  rx_resolved;
 
   reset_sync core_reset (.clk(clk), .rst_n(rst_n), .core_rst_n(core_rst_n));
 
@@ -148,8 +159,15 @@ module nisdq_logic (
   );
 
   // rx_clk domain
+  // The DFE enable reaches the resolution from the shadows, which load only
+  // while rx_clk is stopped.
+  dfe_resolution resolve (
+    .rx_clk(rx_clk), .rst_n(rst_n), .enable(pin_codes.dfe), .new_burst(rx_new_burst),
+    .rx_data(rx_data), .resolved(rx_resolved)
+  );
+
   deserialiser deserialise (
-    .rx_clk(rx_clk), .rst_n(rst_n), .rx_data(rx_data), .burst_tag(burst_tag),
+    .rx_clk(rx_clk), .rst_n(rst_n), .rx_data(rx_resolved), .burst_tag(burst_tag),
     .arming(fifo_arming), .new_burst(rx_new_burst), .window_out(fifo_write_window), .tag_seen(rx_tag_seen),
     .rises(rx_rises), .falls(rx_falls)
   );
@@ -179,6 +197,7 @@ module nisdq_logic (
     .test_start(test_start), .test_kind(test_kind), .test_words(test_words),
     .test_done(test_done), .test_timeout(test_timeout), .test_pass(test_pass),
     .bit_errors(bit_errors), .shift_errors(shift_errors), .parity_errors(parity_errors),
+    .after_one_errors(after_one_errors), .after_zero_errors(after_zero_errors),
     .burst_rises(burst_rises), .burst_falls(burst_falls), .burst_edges(burst_edges),
     .user_mode(trained && !busy), .user_request(read_request), .user_words(read_words),
     .user_ready(read_ready), .read_data(read_data), .read_data_valid(read_data_valid),
@@ -206,22 +225,27 @@ module nisdq_logic (
   sequencer training (
     .clk(clk), .rst_n(core_rst_n), .train(train), .slip_only(slip_only),
     .short_zq_enable(short_zq_enable), .short_zq_interval(short_zq_interval),
-    .read_latency(read_latency),
+    .read_latency(read_latency), .dfe_enable(reg_dfe),
     .zq_start_full(zq_start_full), .zq_start_short(zq_start_short), .zq_done(zq_done),
     .zq_pu_result(zq_pu_result), .zq_pd_result(zq_pd_result), .zq_range(zq_range),
     .zq_spread(zq_spread), .zq_timeout(zq_timeout),
     .test_start(test_start), .test_kind(test_kind), .test_words(test_words),
     .test_done(test_done), .test_timeout(test_timeout), .test_pass(test_pass),
     .shift_errors(shift_errors), .slicer_errors(slicer_errors), .burst_edges(burst_edges),
+    .after_one_errors(after_one_errors), .after_zero_errors(after_zero_errors),
     .read_idle(read_idle), .codes_ready(!code_hold), .dqs_trained(reg_dqs), .deskew_ratio(deskew_ratio),
     .trial_gate(trial_gate), .trial_open(trial_open), .trial_close(trial_close),
     .trial_dqs(trial_dqs), .trial_dqs_code(trial_dqs_code),
     .trial_vref(trial_vref), .trial_vref_code(trial_vref_code),
     .trial_slip(trial_slip), .trial_slip_code(trial_slip_code),
     .trial_deskew(trial_deskew), .trial_deskew_code(trial_deskew_code),
+    .trial_threshold(trial_threshold), .trial_threshold_code(trial_threshold_code),
+    .starting_taps(starting_taps),
     .commit_zq(commit_zq), .commit_pu(commit_pu), .commit_pd(commit_pd),
     .commit_gate(commit_gate), .commit_dqs(commit_dqs), .commit_vref(commit_vref),
     .commit_slip(commit_slip), .commit_deskew(commit_deskew), .commit_deskew_code(commit_deskew_code),
+    .commit_threshold(commit_threshold), .commit_high_code(commit_high_code),
+    .commit_low_code(commit_low_code),
     .busy(busy), .trained(trained), .step(step), .status(status),
     .train_cycles(train_cycles), .short_zq_cycles(short_zq_cycles),
     .short_zq_runs(short_zq_runs)
@@ -236,11 +260,14 @@ module nisdq_logic (
     .commit_vref(commit_vref), .commit_vref_code(trial_vref_code),
     .commit_slip(commit_slip), .commit_slip_code(trial_slip_code),
     .commit_deskew(commit_deskew), .commit_deskew_code(commit_deskew_code),
+    .commit_threshold(commit_threshold), .commit_high_code(commit_high_code),
+    .commit_low_code(commit_low_code),
     .busy(busy), .trained(trained), .step(step), .status(status),
     .fifo_overflow(fifo_overflow), .train_cycles(train_cycles), .zq_results(zq_results),
     .burst_rises(burst_rises), .burst_falls(burst_falls),
     .short_zq_cycles(short_zq_cycles), .short_zq_runs(short_zq_runs),
-    .pu_code(reg_pu), .pd_code(reg_pd), .vref_code(reg_vref), .dqs_code(reg_dqs),
+    .pu_code(reg_pu), .pd_code(reg_pd), .vref_code(reg_vref), .vref_high_code(reg_vref_high),
+    .vref_low_code(reg_vref_low), .dfe_enable(reg_dfe), .dfe_tap(dfe_tap), .dqs_code(reg_dqs),
     .gate_open_position(reg_open), .gate_close_position(reg_close), .slip(reg_slip),
     .deskew_code(reg_deskew), .deskew_ratio(deskew_ratio),
     .read_latency(read_latency), .short_zq_interval(short_zq_interval),
@@ -252,8 +279,28 @@ module nisdq_logic (
   assign slip = trial_slip ? trial_slip_code : reg_slip;
 
   // codes wanted: a running step's trial, else the registers
+  // With the DFE on, a training runs VrefH and VrefL at VrefDQ plus and minus
+  // the starting tap until the threshold step, which moves both together. A
+  // slip-only retrain keeps the trained thresholds.
+  assign wanted_vref = trial_vref ? trial_vref_code : reg_vref;
+  assign tap_high    = {1'b0, wanted_vref} + {1'b0, dfe_tap};
+  assign tap_low     = {1'b0, wanted_vref} - {1'b0, dfe_tap};
+
   always_comb begin
-    wanted_codes.ladder.vref = trial_vref ? trial_vref_code : reg_vref;
+    wanted_codes.dfe = reg_dfe;
+    if (!reg_dfe) begin
+      wanted_codes.ladder.high = wanted_vref;
+      wanted_codes.ladder.low  = wanted_vref;
+    end else if (trial_threshold) begin
+      wanted_codes.ladder.high = trial_threshold_code;
+      wanted_codes.ladder.low  = trial_threshold_code;
+    end else if (starting_taps) begin
+      wanted_codes.ladder.high = tap_high[6] ? 6'd63 : tap_high[5:0];
+      wanted_codes.ladder.low  = tap_low[6] ? 6'd0 : tap_low[5:0];
+    end else begin
+      wanted_codes.ladder.high = reg_vref_high;
+      wanted_codes.ladder.low  = reg_vref_low;
+    end
     wanted_codes.deskew      = trial_deskew ? trial_deskew_code : reg_deskew;
     wanted_codes.dqs         = trial_dqs ? trial_dqs_code : reg_dqs;
     wanted_codes.gate_open   = trial_gate ? trial_open : reg_open;
@@ -269,7 +316,9 @@ module nisdq_logic (
   );
 
   // codes at the pins
-  assign vref_code        = pin_codes.ladder.vref;
+  assign vref_high_code   = pin_codes.ladder.high;
+  assign vref_low_code    = pin_codes.ladder.low;
+  assign dfe_enable       = pin_codes.dfe;
   assign deskew_code      = pin_codes.deskew;
   assign pu_code          = pin_codes.pu;
   assign pd_code          = pin_codes.pd;

@@ -8,12 +8,15 @@ package nisdq_pkg;
   localparam logic [7*BITS-1:0] SEEDS = {7'h52, 7'h47, 7'h33, 7'h21, 7'h0B, 7'h5A, 7'h15, 7'h7F};
 
   // codes to the strobe path, the slicer clocks, the ladder and the legs
+  // With the DFE off both spines carry the trained VrefDQ code.
   typedef struct packed {
-    logic [5:0] vref;
+    logic [5:0] high;
+    logic [5:0] low;
   } ladder_codes_t;
 
   typedef struct packed {
     ladder_codes_t ladder;
+    logic          dfe;
     logic [95:0]   deskew;
     logic [6:0]    dqs;
     logic [6:0]    gate_open;
@@ -23,9 +26,13 @@ package nisdq_pkg;
   } analog_codes_t;
 
   // the registers' reset values, in the order of the fields above
-  localparam analog_codes_t CODES_RESET = {6'd32, {16{6'd32}}, 7'd0, 7'd14, 7'd38, 5'd16, 5'd16};
+  localparam analog_codes_t CODES_RESET = {6'd32, 6'd32, 1'b0, {16{6'd32}}, 7'd0, 7'd14, 7'd38, 5'd16, 5'd16};
 
   localparam logic [4:0] VREF_SETTLE = 5'd10;  // 20 ns of ladder settling
+
+  // Starting tap of the DFE in ladder codes, either side of VrefDQ. The
+  // model of the long channel gives 6 codes (30 to 33 mV) at tt, ss and ff.
+  localparam logic [5:0] TAP_RESET = 6'd6;
 
   // x^7 + x^6 + 1: each bit is the XOR of the bits 7 and 6 places before it,
   // and the state holds the last seven bits with the newest in bit 0.

@@ -4,7 +4,9 @@
 // compares the stream with the pattern from the known seed, delayed by 0 to 4
 // bits, and tells the bit-slip step which delay matches. The undelayed
 // comparison is also kept for the even and odd word positions apart, which
-// the deskew step charges to the rise and fall slicers.
+// the deskew step charges to the rise and fall slicers, and for the positions
+// whose predecessor is a 1 or a 0, which the DFE's threshold step charges to
+// VrefH and VrefL.
 module prbs7_checker #(
   parameter logic [6:0] SEED = 7'h7F
 ) (
@@ -17,7 +19,9 @@ module prbs7_checker #(
   input  logic [15:0] word,
   output logic        sync_error,
   output logic [4:0]  shift_error,
-  output logic [1:0]  parity_error
+  output logic [1:0]  parity_error,
+  output logic        after_one_error,
+  output logic        after_zero_error
 );
 
   import nisdq_pkg::*;
@@ -28,6 +32,7 @@ module prbs7_checker #(
   logic [31:0] pattern;
   logic [4:0]  mismatch;
   logic [15:0] wrong;
+  logic [15:0] preceding;
 
   prbs7_generator #(.SEED(SEED)) reference (
     .clk(clk), .rst_n(rst_n), .restart(restart), .advance(valid), .word(expected)
@@ -60,6 +65,10 @@ module prbs7_checker #(
 
   assign wrong = word ^ expected;
 
+  // A burst's first bit follows the idle bus, which rests high on the ODT,
+  // not the bit before it in the known sequence.
+  assign preceding = {expected[14:0], first ? 1'b1 : previous[15]};
+
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       history      <= '0;
@@ -67,16 +76,22 @@ module prbs7_checker #(
       sync_error   <= 1'b0;
       shift_error  <= '0;
       parity_error <= '0;
+      after_one_error  <= 1'b0;
+      after_zero_error <= 1'b0;
     end else if (restart) begin
       sync_error   <= 1'b0;
       shift_error  <= '0;
       parity_error <= '0;
+      after_one_error  <= 1'b0;
+      after_zero_error <= 1'b0;
     end else if (valid) begin
       history      <= {word[9], word[10], word[11], word[12], word[13], word[14], word[15]};
       previous     <= expected;
       sync_error   <= sync_error | |((predicted ^ word) & checked);
       shift_error  <= shift_error | mismatch;
       parity_error <= parity_error | {|(wrong & 16'hAAAA), |(wrong & 16'h5555)};
+      after_one_error  <= after_one_error | |(wrong & preceding);
+      after_zero_error <= after_zero_error | |(wrong & ~preceding);
     end
 
 endmodule

@@ -21,6 +21,8 @@ module read_engine (
   output logic [7:0]   bit_errors,
   output logic [39:0]  shift_errors,
   output logic [15:0]  parity_errors,
+  output logic         after_one_errors,
+  output logic         after_zero_errors,
   output logic [3:0]   burst_rises,
   output logic [3:0]   burst_falls,
   output logic [4:0]   burst_edges,
@@ -70,6 +72,7 @@ module read_engine (
   logic       restart;
   logic [7:0] sync_error;
   logic [4:0] shift_error [8];
+  logic [7:0] after_one, after_zero;
   logic       word_valid;
   logic       user_pop;
 
@@ -93,11 +96,15 @@ module read_engine (
       .first(received == '0), .last(received == words - 4'd1),
       .word(fifo_word[16*bit_index +: 16]),
       .sync_error(sync_error[bit_index]), .shift_error(shift_error[bit_index]),
-      .parity_error(parity_errors[2*bit_index +: 2])
+      .parity_error(parity_errors[2*bit_index +: 2]),
+      .after_one_error(after_one[bit_index]), .after_zero_error(after_zero[bit_index])
     );
     assign shift_errors[5*bit_index +: 5] = shift_error[bit_index];
     assign bit_errors[bit_index] = (kind == SYNC) ? sync_error[bit_index] : shift_error[bit_index][0];
   end
+
+  assign after_one_errors  = |after_one;
+  assign after_zero_errors = |after_zero;
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin

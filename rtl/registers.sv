@@ -1,5 +1,7 @@
 // Register block: trained codes (readable, and writable as overrides), status, settings
-module registers (
+module registers
+  import nisdq_pkg::*;
+(
   input  logic         clk,
   input  logic         rst_n,
   input  logic [4:0]   address,
@@ -22,12 +24,15 @@ module registers (
   input  logic [23:0]  commit_slip_code,
   input  logic         commit_deskew,
   input  logic [95:0]  commit_deskew_code,
+  input  logic         commit_threshold,
+  input  logic [5:0]   commit_high_code,
+  input  logic [5:0]   commit_low_code,
 
   // read-only
   input  logic         busy,
   input  logic         trained,
-  input  logic [2:0]   step,
-  input  logic [17:0]  status,
+  input  logic [3:0]   step,
+  input  logic [19:0]  status,
   input  logic         fifo_overflow,
   input  logic [15:0]  train_cycles,
   input  logic [19:0]  zq_results,
@@ -40,6 +45,10 @@ module registers (
   output logic [4:0]   pu_code,
   output logic [4:0]   pd_code,
   output logic [5:0]   vref_code,
+  output logic [5:0]   vref_high_code,
+  output logic [5:0]   vref_low_code,
+  output logic         dfe_enable,
+  output logic [5:0]   dfe_tap,
   output logic [6:0]   dqs_code,
   output logic [6:0]   gate_open_position,
   output logic [6:0]   gate_close_position,
@@ -57,7 +66,7 @@ module registers (
   localparam logic [4:0] CONTROL = 5'd0, STATUS = 5'd1, ZQ = 5'd2, VREF = 5'd3, DQS = 5'd4,
                          GATE = 5'd5, SLIP = 5'd6, LATENCY = 5'd7, INTERVAL = 5'd8,
                          CYCLES = 5'd9, ZQ_RESULTS = 5'd10, BURST = 5'd11, SHORT_ZQ = 5'd12,
-                         RATIO = 5'd13, DESKEW = 5'd16;
+                         RATIO = 5'd13, DFE = 5'd14, THRESHOLDS = 5'd15, DESKEW = 5'd16;
 
   // The deskew codes sit four to a word (addresses 16 to 19), one a byte.
   // The ratio of the delay line's mean step to the deskew cell's, with five
@@ -67,13 +76,24 @@ module registers (
   localparam logic [6:0] RATIO_RESET = 7'd64;
 
   logic [1:0] word;
+  logic [6:0] tap_high, tap_low;
   assign word = address[1:0];
+
+  // A trained VrefDQ sets VrefH and VrefL to it plus and minus the starting
+  // tap, within the ladder, and with the DFE off to VrefDQ itself, as the
+  // ladder's pins then carry.
+  assign tap_high = {1'b0, commit_vref_code} + (dfe_enable ? {1'b0, dfe_tap} : 7'd0);
+  assign tap_low  = {1'b0, commit_vref_code} - (dfe_enable ? {1'b0, dfe_tap} : 7'd0);
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       pu_code             <= 5'd16;
       pd_code             <= 5'd16;
       vref_code           <= 6'd32;
+      vref_high_code      <= 6'd32;
+      vref_low_code       <= 6'd32;
+      dfe_enable          <= 1'b0;
+      dfe_tap             <= TAP_RESET;
       dqs_code            <= 7'd0;
       gate_open_position  <= 7'd14;
       gate_close_position <= 7'd38;
@@ -108,6 +128,8 @@ module registers (
           LATENCY:  read_latency <= write_data[4:0];
           INTERVAL: short_zq_interval <= write_data[15:0];
           RATIO:    deskew_ratio <= write_data[6:0];
+          DFE:      begin dfe_enable <= write_data[0]; dfe_tap <= write_data[13:8]; end
+          THRESHOLDS: begin vref_high_code <= write_data[5:0]; vref_low_code <= write_data[13:8]; end
           default:
             if (address[4:2] == DESKEW[4:2])
               for (int lane = 0; lane < 4; lane++)
@@ -125,8 +147,15 @@ module registers (
       end
       if (commit_dqs)
         dqs_code <= commit_dqs_code;
-      if (commit_vref)
-        vref_code <= commit_vref_code;
+      if (commit_vref) begin
+        vref_code      <= commit_vref_code;
+        vref_high_code <= tap_high[6] ? 6'd63 : tap_high[5:0];
+        vref_low_code  <= tap_low[6] ? 6'd0 : tap_low[5:0];
+      end
+      if (commit_threshold) begin
+        vref_high_code <= commit_high_code;
+        vref_low_code  <= commit_low_code;
+      end
       if (commit_slip)
         slip <= commit_slip_code;
       if (commit_deskew)
@@ -134,7 +163,7 @@ module registers (
 
       case (address)
         CONTROL:    read_data <= {28'd0, short_zq_enable, prbs_write, 2'b00};
-        STATUS:     read_data <= {6'd0, status[17:16], 1'b0, step, fifo_overflow, trained, busy, 1'b0,
+        STATUS:     read_data <= {4'd0, status[19:16], step, fifo_overflow, trained, busy, 1'b0,
                                   status[15:0]};
         ZQ:         read_data <= {19'd0, pd_code, 3'd0, pu_code};
         VREF:       read_data <= {26'd0, vref_code};
@@ -148,6 +177,8 @@ module registers (
         BURST:      read_data <= {24'd0, burst_falls, burst_rises};
         SHORT_ZQ:   read_data <= {16'd0, short_zq_runs, short_zq_cycles};
         RATIO:      read_data <= {25'd0, deskew_ratio};
+        DFE:        read_data <= {18'd0, dfe_tap, 7'd0, dfe_enable};
+        THRESHOLDS: read_data <= {18'd0, vref_low_code, 2'd0, vref_high_code};
         default:
           if (address[4:2] == DESKEW[4:2])
             for (int lane = 0; lane < 4; lane++)

@@ -2,9 +2,10 @@
 // After reset it runs ZQ calibration, the gate's open and close sweeps, a
 // coarse DQS sweep, the VrefDQ sweep, DQS centering, the bit-slip step and
 // the per-slicer deskew step, with every deskew code at mid code until the
-// last. Every step drives trial codes while it runs and writes its result into
-// the registers only when it succeeds, so a failed or timed-out step leaves
-// the previous codes in force (the deskew step's failure leaves mid codes).
+// last, and with the DFE on the threshold step. Every step drives trial codes
+// while it runs and writes its result into the registers only when it
+// succeeds, so a failed or timed-out step leaves the previous codes in force
+// (the deskew step's failure leaves mid codes).
 // Once trained it runs short ZQ at the programmed interval and commits the
 // new driver codes, which reach the legs at the code shadows' next load.
 module sequencer (
@@ -15,6 +16,7 @@ module sequencer (
   input  logic         short_zq_enable,
   input  logic [15:0]  short_zq_interval,
   input  logic [4:0]   read_latency,
+  input  logic         dfe_enable,
 
   // ZQ
   output logic         zq_start_full,
@@ -35,6 +37,8 @@ module sequencer (
   input  logic         test_pass,
   input  logic [39:0]  shift_errors,
   input  logic [15:0]  slicer_errors,
+  input  logic         after_one_errors,
+  input  logic         after_zero_errors,
   input  logic [4:0]   burst_edges,
   input  logic         read_idle,
   input  logic         codes_ready,
@@ -55,6 +59,9 @@ module sequencer (
   output logic [23:0]  trial_slip_code,
   output logic         trial_deskew,
   output logic [95:0]  trial_deskew_code,
+  output logic         trial_threshold,
+  output logic [5:0]   trial_threshold_code,
+  output logic         starting_taps,
 
   // results
   output logic         commit_zq,
@@ -66,11 +73,14 @@ module sequencer (
   output logic         commit_slip,
   output logic         commit_deskew,
   output logic [95:0]  commit_deskew_code,
+  output logic         commit_threshold,
+  output logic [5:0]   commit_high_code,
+  output logic [5:0]   commit_low_code,
 
   output logic         busy,
   output logic         trained,
-  output logic [2:0]   step,
-  output logic [17:0]  status,
+  output logic [3:0]   step,
+  output logic [19:0]  status,
   output logic [15:0]  train_cycles,
   output logic [7:0]   short_zq_cycles,
   output logic [7:0]   short_zq_runs
@@ -82,13 +92,16 @@ module sequencer (
   localparam logic [6:0] CLOSE_FIRST = 7'd13;
 
   typedef enum logic [3:0] {
-    IDLE, ZQ, OPEN, CLOSE, COARSE, VREF, CENTER, SLIP, VERIFY, DESKEW, DONE, SHORT_ZQ
+    IDLE, ZQ, OPEN, CLOSE, COARSE, VREF, CENTER, SLIP, VERIFY, DESKEW, THRESHOLD, DONE, SHORT_ZQ
   } state_t;
 
   // parts of the deskew step
   typedef enum logic [3:0] {
     LEFT_COARSE, LEFT_FINE, RIGHT_COARSE, RIGHT_FINE, SEARCH, EXTREMES, PERIOD, MIDRANGE, PLACE, RAISE, CHECK
   } deskew_stage_t;
+
+  // parts of the threshold step
+  typedef enum logic [2:0] {SCAN, HIGH_BELOW, LOW_BELOW, HIGH_ABOVE, LOW_ABOVE} threshold_stage_t;
 
   typedef enum logic [1:0] {SETUP, ISSUE, WAIT, FINISH} phase_t;
 
@@ -97,7 +110,8 @@ module sequencer (
                  COARSE_FAIL = 4, COARSE_TIMEOUT = 5, VREF_FAIL = 6, VREF_TIMEOUT = 7,
                  CENTER_FAIL = 8, CENTER_TIMEOUT = 9, SLIP_FAIL = 10, SLIP_TIMEOUT = 11,
                  SHORT_ZQ_FLAG = 12, SHORT_ZQ_TIMEOUT = 13, ZQ_TIMEOUT = 14,
-                 DESKEW_RANGE = 15, DESKEW_FAIL = 16, DESKEW_TIMEOUT = 17;
+                 DESKEW_RANGE = 15, DESKEW_FAIL = 16, DESKEW_TIMEOUT = 17,
+                 THRESHOLD_FAIL = 18, THRESHOLD_TIMEOUT = 19;
   localparam logic [5:0] MID_CODE = 6'd32;
 
   state_t      state;
@@ -142,12 +156,21 @@ module sequencer (
   logic [9:0]  move_size;
   logic        outside;
 
+  // threshold step: passing coarse points, then the edges of each code
+  threshold_stage_t threshold_stage;
+  logic [7:0]  coarse_high, coarse_low;
+  logic [6:0]  high_run, low_run;
+  logic [5:0]  high_first, high_last, low_first, low_last;
+  logic [2:0]  fine_steps;
+  logic        pass_high, pass_low;
+
   logic [12:0] step_limit;
   logic        pass;
   logic [6:0]  open_base, close_in_burst;
   logic [6:0]  run_length_next, run_start_next;
 
   assign busy      = state != IDLE && state != DONE && state != SHORT_ZQ;
+  assign starting_taps = busy && !slip_alone;
   assign pass      = test_pass;
   // The open sweep starts two tx_clk counts short of the read latency. That is
   // one count more than while the gate took gate_open on the fall half a period
@@ -208,6 +231,11 @@ module sequencer (
       commit_deskew_code[6*index_s +: 6] = deskew_apply ? last_code[index_s][5:0] : MID_CODE;
     end
 
+  assign pass_high = !after_one_errors;
+  assign pass_low  = !after_zero_errors;
+  assign high_run  = coarse_run(coarse_high);
+  assign low_run   = coarse_run(coarse_low);
+
   assign run_start_next  = (run_length == '0) ? index : run_start;
   assign run_length_next = run_length + 7'd1;
 
@@ -215,20 +243,21 @@ module sequencer (
     case (state)
       ZQ:                       step_limit = 13'd255;
       OPEN, CLOSE, COARSE:      step_limit = 13'd1023;
-      VREF, CENTER, DESKEW:     step_limit = 13'd4095;
+      VREF, CENTER, DESKEW, THRESHOLD: step_limit = 13'd4095;
       default:                  step_limit = 13'd255;
     endcase
 
   always_comb
     case (state)
-      ZQ:              step = 3'd1;
-      OPEN, CLOSE:     step = 3'd2;
-      COARSE:          step = 3'd3;
-      VREF:            step = 3'd4;
-      CENTER:          step = 3'd5;
-      SLIP, VERIFY:    step = 3'd6;
-      DESKEW:          step = 3'd7;
-      default:         step = 3'd0;
+      ZQ:              step = 4'd1;
+      OPEN, CLOSE:     step = 4'd2;
+      COARSE:          step = 4'd3;
+      VREF:            step = 4'd4;
+      CENTER:          step = 4'd5;
+      SLIP, VERIFY:    step = 4'd6;
+      DESKEW:          step = 4'd7;
+      THRESHOLD:       step = 4'd8;
+      default:         step = 4'd0;
     endcase
 
   // slip of each bit: the smallest delay of the pattern that matched
@@ -280,6 +309,19 @@ module sequencer (
       commit_slip     <= 1'b0;
       trial_deskew    <= 1'b0;
       commit_deskew   <= 1'b0;
+      trial_threshold <= 1'b0;
+      trial_threshold_code <= '0;
+      commit_threshold <= 1'b0;
+      commit_high_code <= '0;
+      commit_low_code <= '0;
+      threshold_stage <= SCAN;
+      coarse_high     <= '0;
+      coarse_low      <= '0;
+      high_first      <= '0;
+      high_last       <= '0;
+      low_first       <= '0;
+      low_last        <= '0;
+      fine_steps      <= '0;
       deskew_apply    <= 1'b0;
       deskew_stage    <= LEFT_COARSE;
       checked_below   <= 1'b0;
@@ -328,6 +370,7 @@ module sequencer (
       commit_vref    <= 1'b0;
       commit_slip    <= 1'b0;
       commit_deskew  <= 1'b0;
+      commit_threshold <= 1'b0;
 
       if (counting && train_cycles != 16'hFFFF)
         train_cycles <= train_cycles + 16'd1;
@@ -342,6 +385,7 @@ module sequencer (
           VREF:          status[VREF_TIMEOUT]    <= 1'b1;
           CENTER:        status[CENTER_TIMEOUT]  <= 1'b1;
           DESKEW:        deskew_end(DESKEW_TIMEOUT);
+          THRESHOLD:     status[THRESHOLD_TIMEOUT] <= 1'b1;
           default:       status[SLIP_TIMEOUT]    <= 1'b1;
         endcase
         next_step(state);
@@ -352,6 +396,7 @@ module sequencer (
           VREF:          status[VREF_TIMEOUT]    <= 1'b1;
           CENTER:        status[CENTER_TIMEOUT]  <= 1'b1;
           DESKEW:        deskew_end(DESKEW_TIMEOUT);
+          THRESHOLD:     status[THRESHOLD_TIMEOUT] <= 1'b1;
           default:       status[SLIP_TIMEOUT]    <= 1'b1;
         endcase
         next_step(state);
@@ -423,6 +468,14 @@ module sequencer (
             else
               sweep_test(EXACT, DESKEW_WORDS);
 
+          // Without a verified slip the errors cannot be split by the bit before.
+          THRESHOLD:
+            if (!slip_verified) begin
+              status[THRESHOLD_FAIL] <= 1'b1;
+              next_step(THRESHOLD);
+            end else
+              sweep_test(EXACT, DESKEW_WORDS);
+
           DONE: begin
             counting <= 1'b0;
             trained  <= 1'b1;
@@ -482,6 +535,7 @@ module sequencer (
     have_complete   <= 1'b0;
     center_state    <= '0;
     deskew_stage    <= LEFT_COARSE;
+    threshold_stage <= SCAN;
     checked_below   <= 1'b0;
     beyond_range    <= 1'b0;
   endtask
@@ -492,6 +546,7 @@ module sequencer (
     trial_dqs  <= 1'b0;
     trial_vref <= 1'b0;
     trial_slip <= 1'b0;
+    trial_threshold <= 1'b0;
     case (current)
       ZQ:             begin enter(OPEN); trial_gate <= 1'b1; trial_open <= open_base;
                             trial_close <= close_in_burst; end
@@ -514,7 +569,18 @@ module sequencer (
           trial_dqs       <= 1'b1;
           trial_dqs_code  <= (dqs_trained < 7'd8) ? 7'd0 : dqs_trained - 7'd8;
         end
-      DESKEW:         begin enter(DONE); trial_deskew <= 1'b0; lowered <= 1'b0; end
+      DESKEW: begin
+        trial_deskew <= 1'b0;
+        lowered      <= 1'b0;
+        if (dfe_enable) begin
+          enter(THRESHOLD);
+          trial_threshold      <= 1'b1;
+          trial_threshold_code <= 6'd4;
+          coarse_high          <= '0;
+          coarse_low           <= '0;
+        end else
+          enter(DONE);
+      end
       default:        enter(DONE);
     endcase
   endtask
@@ -685,9 +751,113 @@ module sequencer (
       DESKEW:
         deskew_judge();
 
+      THRESHOLD:
+        threshold_judge();
+
       default: ;
     endcase
   endtask
+
+  // The threshold step puts VrefH and VrefL on one trial code, so that each
+  // bit is decided against it whichever slicer the bit before selects, and
+  // charges an error to VrefH or VrefL by the bit before it in the known
+  // sequence. It scans eight coarse codes (4, 12 .. 60), then each code's
+  // lower and upper edge one code at a time out from its widest passing run.
+  task automatic threshold_judge();
+    logic [5:0] code;
+    code = trial_threshold_code;
+    case (threshold_stage)
+      SCAN: begin
+        coarse_high[index[2:0]] <= pass_high;
+        coarse_low[index[2:0]]  <= pass_low;
+        if (index == 7'd7)
+          phase <= FINISH;
+        else begin
+          index                <= index + 7'd1;
+          trial_threshold_code <= {index[2:0] + 3'd1, 3'b100};
+        end
+      end
+
+      HIGH_BELOW: begin
+        if (pass_high)
+          high_first <= code;
+        if (pass_high && code != '0 && fine_steps != 3'd6)
+          fine_step(code - 6'd1);
+        else begin
+          threshold_stage      <= LOW_BELOW;
+          fine_steps           <= '0;
+          trial_threshold_code <= low_first - 6'd1;
+        end
+      end
+
+      LOW_BELOW: begin
+        if (pass_low)
+          low_first <= code;
+        if (pass_low && code != '0 && fine_steps != 3'd6)
+          fine_step(code - 6'd1);
+        else begin
+          threshold_stage      <= HIGH_ABOVE;
+          fine_steps           <= '0;
+          trial_threshold_code <= high_last + 6'd1;
+        end
+      end
+
+      HIGH_ABOVE: begin
+        if (pass_high)
+          high_last <= code;
+        if (pass_high && code != 6'd63 && fine_steps != 3'd6)
+          fine_step(code + 6'd1);
+        else begin
+          threshold_stage      <= LOW_ABOVE;
+          fine_steps           <= '0;
+          trial_threshold_code <= low_last + 6'd1;
+        end
+      end
+
+      LOW_ABOVE: begin
+        if (pass_low)
+          low_last <= code;
+        if (pass_low && code != 6'd63 && fine_steps != 3'd6)
+          fine_step(code + 6'd1);
+        else
+          phase <= FINISH;
+      end
+
+      default: begin
+        status[THRESHOLD_FAIL] <= 1'b1;
+        next_step(THRESHOLD);
+      end
+    endcase
+  endtask
+
+  task automatic fine_step(input logic [5:0] code);
+    trial_threshold_code <= code;
+    fine_steps           <= fine_steps + 3'd1;
+  endtask
+
+  // the first and last coarse point of the longest passing run
+  function automatic logic [6:0] coarse_run(input logic [7:0] mask);
+    logic [2:0] start, best_start, best_last;
+    logic [3:0] length, best_length;
+    start       = '0;
+    length      = '0;
+    best_start  = '0;
+    best_last   = '0;
+    best_length = '0;
+    for (int k = 0; k < 8; k++)
+      if (mask[k]) begin
+        if (length == '0)
+          start = k[2:0];
+        length = length + 4'd1;
+        if (length > best_length) begin
+          best_length = length;
+          best_start  = start;
+          best_last   = k[2:0];
+        end
+      end else
+        length = '0;
+    coarse_run = {best_length != '0, best_start, best_last};
+  endfunction
 
   // The deskew step's sweep, in seed mode so that each error is charged to
   // the slicer that decided it. From the trained code it steps the delay
@@ -981,6 +1151,30 @@ module sequencer (
           status[VREF_FAIL] <= 1'b1;
         next_step(VREF);
       end
+
+      // Each code goes to the middle of its passing codes. A code with no
+      // passing coarse point fails the step, and the codes before stay.
+      THRESHOLD:
+        if (threshold_stage == SCAN) begin
+          if (!high_run[6] || !low_run[6]) begin
+            status[THRESHOLD_FAIL] <= 1'b1;
+            next_step(THRESHOLD);
+          end else begin
+            high_first           <= {high_run[5:3], 3'b100};
+            high_last            <= {high_run[2:0], 3'b100};
+            low_first            <= {low_run[5:3], 3'b100};
+            low_last             <= {low_run[2:0], 3'b100};
+            threshold_stage      <= HIGH_BELOW;
+            fine_steps           <= '0;
+            trial_threshold_code <= {high_run[5:3], 3'b011};
+            phase                <= SETUP;
+          end
+        end else begin
+          commit_threshold <= 1'b1;
+          commit_high_code <= 6'(({1'b0, high_first} + {1'b0, high_last}) >> 1);
+          commit_low_code  <= 6'(({1'b0, low_first} + {1'b0, low_last}) >> 1);
+          next_step(THRESHOLD);
+        end
 
       default: next_step(state);
     endcase

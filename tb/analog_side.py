@@ -40,7 +40,8 @@ class AnalogSide:
     def __init__(self, dut, byte):
         self.dut = dut
         self.byte = byte
-        self.vref = analog.VrefHistory(byte.slicers, 32)
+        self.vref_high = analog.VrefHistory(byte.slicers, 32)
+        self.vref_low = analog.VrefHistory(byte.slicers, 32)
         self.session = None
         self.result = None
         self.events = []
@@ -51,10 +52,13 @@ class AnalogSide:
         self.tasks = []
 
     def start(self):
-        self.vref = analog.VrefHistory(self.byte.slicers, int(self.dut.vref_code.value))
-        self.byte.set_deskew(deskew_codes(int(self.dut.deskew_code.value)))
-        for watcher in (self.comparator, self.commands, self.gate, self.vref_watch, self.deskew_watch,
-                        self.drive):
+        dut = self.dut
+        self.vref_high = analog.VrefHistory(self.byte.slicers, int(dut.vref_high_code.value))
+        self.vref_low = analog.VrefHistory(self.byte.slicers, int(dut.vref_low_code.value))
+        self.byte.dfe = bool(int(dut.dfe_enable.value))
+        self.byte.set_deskew(deskew_codes(int(dut.deskew_code.value)))
+        for watcher in (self.comparator, self.commands, self.gate, self.vref_high_watch, self.vref_low_watch,
+                        self.dfe_watch, self.deskew_watch, self.drive):
             self.tasks.append(cocotb.start_soon(watcher()))
 
     def stop(self):
@@ -102,10 +106,21 @@ class AnalogSide:
             self.session["arm"] = now() - DECIDED_PS + strobe.close[int(dut.gate_close_phase.value)]
             self.replan()
 
-    async def vref_watch(self):
+    async def vref_high_watch(self):
         while True:
-            await self.dut.vref_code.value_change
-            self.vref.set(now(), int(self.dut.vref_code.value))
+            await self.dut.vref_high_code.value_change
+            self.vref_high.set(now(), int(self.dut.vref_high_code.value))
+
+    async def vref_low_watch(self):
+        while True:
+            await self.dut.vref_low_code.value_change
+            self.vref_low.set(now(), int(self.dut.vref_low_code.value))
+
+    # The low slicers' deskew cells start and stop with the enable.
+    async def dfe_watch(self):
+        while True:
+            await self.dut.dfe_enable.value_change
+            self.byte.dfe = bool(int(self.dut.dfe_enable.value))
 
     async def deskew_watch(self):
         while True:
@@ -131,14 +146,14 @@ class AnalogSide:
         if horizon is None:
             horizon = now() + HORIZON_PS
         self.planned = horizon
-        self.result = self.byte.read(session["open"], session["arm"], session["dqs"], self.vref,
-                                     session["pu"], horizon=horizon)
+        self.result = self.byte.read(session["open"], session["arm"], session["dqs"], self.vref_high,
+                                     session["pu"], horizon=horizon, vref_low=self.vref_low)
         events = []
         previous = session["open"]
         for time, level in self.result.rx_clk:
             if level:
                 nibble = next(value for stamp, value in self.result.nibbles if stamp == time)
-                data = sum(value << (4 * bit) for bit, value in enumerate(nibble))
+                data = sum(value << (8 * bit) for bit, value in enumerate(nibble))
                 events.append((max(time - SETUP_PS, (previous + time) / 2), "data", data))
             events.append((time, "clock", level))
             previous = time

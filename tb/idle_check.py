@@ -113,3 +113,28 @@ def idle_check(trace):
     worst = min(judged, key=lambda change: change["margin_ps"])
     return {"changes": len(judged), "windows": len(windows),
             "violations": [change for change in judged if change["margin_ps"] <= 0], "worst": worst}
+
+
+def settle_check(trace, pins, settle_ps):
+    """Every change of PINS against the next gate opening, which must come SETTLE_PS or more later.
+
+    Returns the count of changes, the violations (time of the change, pin
+    and its distance to the next opening) and the closest distance seen.
+    A change with no later opening is not judged. Raises ValueError on a
+    trace that cannot be judged or holds no change of PINS.
+    """
+    events = _validated(trace)
+    if isinstance(settle_ps, bool) or not isinstance(settle_ps, (int, float)) or not settle_ps > 0:
+        raise ValueError(f"settle_ps must be a positive time, not {settle_ps!r}")
+    opens = [time for time, kind, _, value in events if kind == "gate" and int(value) == 1]
+    changes = [(time, name) for time, kind, name, _ in events if kind == "code" and name in pins]
+    if not changes:
+        raise ValueError(f"no change of {', '.join(pins)} in the trace")
+    judged = []
+    for time, name in changes:
+        later = [start - time for start in opens if start > time]
+        if later:
+            judged.append({"time_ps": time, "pin": name, "to_open_ps": min(later)})
+    closest = min((change["to_open_ps"] for change in judged), default=math.inf)
+    return {"changes": len(changes), "judged": len(judged), "closest_ps": closest,
+            "violations": [change for change in judged if change["to_open_ps"] < settle_ps]}

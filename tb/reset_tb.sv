@@ -14,7 +14,7 @@ module reset_tb;
   logic         write_valid = 1'b0;
   logic         read_request = 1'b0;
   logic [2:0]   read_words = '0;
-  logic [31:0]  rx_data = '0;
+  logic [63:0]  rx_data = '0;
   logic         zq_high = 1'b0;
   logic         tx_run = 1'b0;
 
@@ -26,7 +26,8 @@ module reset_tb;
   logic [31:0]  tx_data;
   logic [4:0]   pu_code, pd_code;
   logic [7:0]   drive_enable, odt_enable;
-  logic [5:0]   vref_code;
+  logic [5:0]   vref_high_code, vref_low_code;
+  logic         dfe_enable;
   logic [95:0]  deskew_code;
   logic [3:0]   dqs_coarse;
   logic [2:0]   dqs_fine;
@@ -42,8 +43,9 @@ module reset_tb;
   always #250 if (tx_run) tx_clk = ~tx_clk;
 
   // all outputs in one vector, so that one reduction finds any X or Z
-  wire [347:0] outputs = {reg_read_data, read_ready, read_data, read_data_valid, trained, tx_data,
-                          pu_code, pd_code, drive_enable, odt_enable, vref_code, deskew_code, dqs_coarse,
+  wire [354:0] outputs = {reg_read_data, read_ready, read_data, read_data_valid, trained, tx_data,
+                          pu_code, pd_code, drive_enable, odt_enable, vref_high_code, vref_low_code,
+                          dfe_enable, deskew_code, dqs_coarse,
                           dqs_fine, gate_open, gate_phase, gate_close_phase, read_cmd,
                           zq_pu_code, zq_pd_code, zq_select, zq_swap, zq_sample};
 

@@ -26,6 +26,8 @@ CASES = [
     "tx_start_phases", "separate_reads", "bit_rotations", "gate_early", "gate_late",
     "step_timeout", "short_zq_step", "deskew_small_skew", "deskew_range_ends", "deskew_previous_eye",
     "deskew_beyond_range", "deskew_timeout", "deskew_split_eyes", "idle_deskew_write", "idle_retrain",
+    "dfe_long_tt", "dfe_long_ss", "dfe_long_ff", "dfe_zero_tap", "dfe_off_short", "dfe_separate_reads",
+    "dfe_threshold_timeout", "dfe_idle_changes",
 ]
 CORNERS = ("tt", "ss", "ff")
 FLIGHT_CASES = ("flight_tt", "flight_ss", "flight_ff", "flight_ss_strobe_late")
@@ -177,6 +179,12 @@ def main(argv=None):
             deskew = case.get("step_cycles", {}).get("deskew")
             if deskew is not None:
                 print(f"deskew_step_us_{corner} = {deskew * CORE_NS / 1000:.3f}")
+        case = figures.get(f"dfe_long_{corner}")
+        if case is not None:
+            print(f"dfe_training_us_{corner} = {case['training_us']:.3f}")
+            threshold = case.get("step_cycles", {}).get("threshold")
+            if threshold is not None:
+                print(f"threshold_step_us_{corner} = {threshold * CORE_NS / 1000:.3f}")
     flights = [case for case in FLIGHT_CASES if case in args.cases]
     if flights:
         if not all(case in figures for case in flights):

@@ -16,6 +16,7 @@ sys.path.append(str(ROOT / "model"))
 sys.path.append(str(HERE))
 
 import analog  # noqa: E402
+import channel  # noqa: E402
 import dram  # noqa: E402
 import eye  # noqa: E402
 import zq  # noqa: E402
@@ -25,14 +26,16 @@ import idle_check  # noqa: E402
 CORE_NS = 2.0
 TRAIN_LIMIT = 10000  # 20 us of core cycles
 CONTROL, STATUS, ZQ, VREF, DQS, GATE, SLIP, LATENCY, INTERVAL, CYCLES, ZQ_RESULTS, BURST, SHORT = range(13)
-RATIO, DESKEW = 13, 16
+RATIO, DFE, THRESHOLDS, DESKEW = 13, 14, 15, 16
 STATUS_BITS = {
     0: "zq_range", 1: "zq_spread", 2: "gate_fail", 3: "gate_timeout", 4: "coarse_fail",
     5: "coarse_timeout", 6: "vref_fail", 7: "vref_timeout", 8: "center_fail", 9: "center_timeout",
     10: "slip_fail", 11: "slip_timeout", 12: "short_zq_flag", 13: "short_zq_timeout", 14: "zq_timeout",
-    15: "deskew_range", 24: "deskew_fail", 25: "deskew_timeout",
+    15: "deskew_range", 24: "deskew_fail", 25: "deskew_timeout", 26: "threshold_fail",
+    27: "threshold_timeout",
 }
 DESKEW_STEP = 7
+THRESHOLD_STEP = 8
 MID_CODE = 32
 
 
@@ -132,11 +135,16 @@ async def wait_trained(dut, side, limit=TRAIN_LIMIT + 2000):
     return await reg_read(dut, CYCLES)
 
 
-async def codes(dut):
+async def codes(dut, dfe_registers=False):
+    """The trained codes from the registers, with the DFE's when asked.
+
+    The DFE's registers are read only on request, so that the cases from
+    before the DFE keep their bus timing.
+    """
     zq_value = await reg_read(dut, ZQ)
     gate = await reg_read(dut, GATE)
     slip = await reg_read(dut, SLIP)
-    return {
+    found = {
         "pu_code": zq_value & 31, "pd_code": zq_value >> 8 & 31,
         "vref_code": await reg_read(dut, VREF), "dqs_code": await reg_read(dut, DQS),
         "gate_open": gate & 127, "gate_close": gate >> 8 & 127,
@@ -145,6 +153,12 @@ async def codes(dut):
         "slip": [slip >> (3 * bit) & 7 for bit in range(8)],
         "deskew_codes": await read_deskew(dut),
     }
+    if dfe_registers:
+        thresholds = await reg_read(dut, THRESHOLDS)
+        dfe = await reg_read(dut, DFE)
+        found.update(vref_high_code=thresholds & 63, vref_low_code=thresholds >> 8 & 63, dfe=dfe & 1,
+                     dfe_tap=dfe >> 8 & 63)
+    return found
 
 
 async def read_deskew(dut):
@@ -235,7 +249,7 @@ def byte_for(corner, **options):
 
 # cases
 
-STEPS = {1: "zq", 2: "gate", 3: "coarse", 4: "vref", 5: "center", 6: "slip", 7: "deskew"}
+STEPS = {1: "zq", 2: "gate", 3: "coarse", 4: "vref", 5: "center", 6: "slip", 7: "deskew", 8: "threshold"}
 
 
 async def watch_steps(dut, spans):
@@ -551,13 +565,13 @@ async def deskew_timeout(dut):
     check(await read_deskew(dut) == preset, "the written deskew codes do not read back")
     step = 0
     for _ in range(TRAIN_LIMIT):
-        step = (await reg_read(dut, STATUS)) >> 20 & 7
+        step = (await reg_read(dut, STATUS)) >> 20 & 15
         if step == DESKEW_STEP:
             break
     check(step == DESKEW_STEP, "the deskew step never started")
     byte.dead = True
     for _ in range(TRAIN_LIMIT):
-        step = (await reg_read(dut, STATUS)) >> 20 & 7
+        step = (await reg_read(dut, STATUS)) >> 20 & 15
         if step != DESKEW_STEP:
             break
     byte.dead = False
@@ -771,13 +785,13 @@ async def step_timeout(dut):
     before = await reg_read(dut, VREF)
     step = 0
     for _ in range(TRAIN_LIMIT):
-        step = (await reg_read(dut, STATUS)) >> 20 & 7
+        step = (await reg_read(dut, STATUS)) >> 20 & 15
         if step == 4:
             break
     check(step == 4, "VrefDQ step never started")
     byte.dead = True
     for _ in range(TRAIN_LIMIT):
-        step = (await reg_read(dut, STATUS)) >> 20 & 7
+        step = (await reg_read(dut, STATUS)) >> 20 & 15
         if step != 4:
             break
     byte.dead = False
@@ -824,8 +838,8 @@ async def short_zq_step(dut):
 
 # code pins against the strobe side
 
-CODE_PINS = ("deskew_code", "dqs_coarse", "dqs_fine", "vref_code", "gate_phase", "gate_close_phase",
-             "pu_code", "pd_code")
+CODE_PINS = ("deskew_code", "dqs_coarse", "dqs_fine", "vref_high_code", "vref_low_code", "dfe_enable",
+             "gate_phase", "gate_close_phase", "pu_code", "pd_code")
 
 
 def watch_strobe_side(dut, trace):
@@ -984,6 +998,260 @@ async def idle_retrain(dut):
     end(side)
 
 
+# read DFE
+
+# The long channel adds some 513 ps of flight to DQ and DQS, about four gate
+# positions, so its read latency is set one tx_clk period longer to keep the
+# gate's open sweep around the static preamble.
+LONG_LATENCY_DFE = 4
+DFE_TAP = 6  # the registers' reset tap
+SETTLE_PS = 20000.0
+SHORT_CODES = ROOT / "tests" / "cases" / "logic_short_channel_codes.json"
+COMPARED_KEYS = ("pu_code", "pd_code", "vref_code", "dqs_code", "gate_open", "gate_close", "slip",
+                 "deskew_codes")
+
+
+async def enable_dfe(dut, tap=DFE_TAP, enable=1):
+    await reg_write(dut, DFE, enable | tap << 8)
+
+
+def long_byte(corner, **options):
+    """The byte on the long channel, with the model's seeded bit skews."""
+    return analog.Byte(load_params(corner), segments=channel.LONG_SEGMENTS, **options)
+
+
+async def dfe_training(dut, byte, tap=DFE_TAP, words=4):
+    """Training on BYTE with the DFE enabled during ZQ; returns the side and the case's figures."""
+    spans = {}
+    side = await start(dut, byte)
+    watcher = cocotb.start_soon(watch_steps(dut, spans))
+    await ClockCycles(dut.clk, 8)
+    await reg_write(dut, LATENCY, LONG_LATENCY_DFE)
+    await enable_dfe(dut, tap)
+    cycles = await wait_trained(dut, side)
+    watcher.cancel()
+    flags = await status(dut)
+    trained = await codes(dut, dfe_registers=True)
+    errors, bits = await read_checks(dut, isolated=words, seamless=8)
+    figures = {"training_cycles": cycles, "training_us": cycles * CORE_NS / 1000, "step_cycles": spans,
+               "status": sorted(flags), "read_errors": errors, "read_bits": bits,
+               "skews_ps": [round(float(value), 2) for value in byte.slicers.skew], **trained}
+    return side, figures
+
+
+def check_dfe_training(figures, tap=DFE_TAP):
+    check(figures["training_cycles"] <= TRAIN_LIMIT, f"training took {figures['training_cycles']} cycles")
+    check(not figures["status"], f"status flags {figures['status']}")
+    check(figures["dfe"] == 1 and figures["dfe_tap"] == tap, f"DFE register reads {figures['dfe']}, tap {figures['dfe_tap']}")
+    check(figures["vref_high_code"] > figures["vref_low_code"],
+          f"VrefH {figures['vref_high_code']} not above VrefL {figures['vref_low_code']}")
+    check(figures["read_errors"] == 0, f"{figures['read_errors']} of {figures['read_bits']} bits wrong")
+
+
+async def dfe_corner(dut, corner):
+    byte = long_byte(corner)
+    side, figures = await dfe_training(dut, byte)
+    record(f"dfe_long_{corner}", **figures)
+    check_dfe_training(figures)
+    end(side)
+
+
+@cocotb.test()
+async def dfe_long_tt(dut):
+    """Training on the long channel with the DFE on at tt."""
+    await dfe_corner(dut, "tt")
+
+
+@cocotb.test()
+async def dfe_long_ss(dut):
+    """Training on the long channel with the DFE on at ss."""
+    await dfe_corner(dut, "ss")
+
+
+@cocotb.test()
+async def dfe_long_ff(dut):
+    """Training on the long channel with the DFE on at ff."""
+    await dfe_corner(dut, "ff")
+
+
+@cocotb.test()
+async def dfe_zero_tap(dut):
+    """A starting tap of 0 on the long channel at ss: the sweeps see the plain eye, and the threshold step still splits the codes."""
+    byte = long_byte("ss")
+    side, figures = await dfe_training(dut, byte, tap=0)
+    record("dfe_zero_tap", **figures)
+    check_dfe_training(figures, tap=0)
+    end(side)
+
+
+@cocotb.test()
+async def dfe_off_short(dut):
+    """The DFE off with a tap of 7 written, on the short channel: codes and errors as before the DFE.
+
+    The codes were trained at tt, ss and ff on the corner files before the
+    DFE went into the logic, and are kept in the test's case file.
+    """
+    with open(SHORT_CODES) as handle:
+        before = json.load(handle)
+    results = {}
+    for corner in ("tt", "ss", "ff"):
+        byte = analog.Byte(load_params(corner), skews_ps=dram.BIT_SKEWS_PS)
+        side = await start(dut, byte)
+        await ClockCycles(dut.clk, 8)
+        await enable_dfe(dut, tap=7, enable=0)
+        cycles = await wait_trained(dut, side)
+        flags = await status(dut)
+        trained = await codes(dut, dfe_registers=True)
+        errors, bits = await read_checks(dut)
+        pins = {name: int(getattr(dut, name).value) for name in ("vref_high_code", "vref_low_code", "dfe_enable")}
+        end(side)
+        results[corner] = {"training_cycles": cycles, "status": sorted(flags), "read_errors": errors,
+                           "read_bits": bits, **{key: trained[key] for key in COMPARED_KEYS}, "pins": pins,
+                           "vref_high_code": trained["vref_high_code"], "vref_low_code": trained["vref_low_code"]}
+    record("dfe_off_short", corners=results)
+    for corner in ("tt", "ss", "ff"):
+        found, wanted = results[corner], before[corner]
+        differ = {key: (found[key], wanted[key]) for key in COMPARED_KEYS + ("training_cycles", "read_errors")
+                  if found[key] != wanted[key]}
+        check(not differ, f"{corner}: found and before differ in {differ}")
+        check(found["status"] == wanted["status"], f"{corner}: flags {found['status']}, before {wanted['status']}")
+        check(found["pins"] == {"vref_high_code": found["vref_code"], "vref_low_code": found["vref_code"],
+                                "dfe_enable": 0}, f"{corner}: ladder and enable pins {found['pins']} with the DFE off")
+        check(found["vref_high_code"] == found["vref_low_code"] == found["vref_code"],
+              f"{corner}: VrefH and VrefL read {found['vref_high_code']} and {found['vref_low_code']} with the DFE off")
+
+
+@cocotb.test()
+async def dfe_separate_reads(dut):
+    """Separate reads on the long channel at ss after training with the DFE.
+
+    Bits 0 and 1 start every read with a 0, and the last bit of the read
+    before is a 0 too, but the bus rests high between bursts. The first bit
+    must be resolved from the pre-burst level on VrefH, not from the known
+    sequence on VrefL.
+    """
+    byte = long_byte("ss")
+    side, figures = await dfe_training(dut, byte)
+    check_dfe_training(figures)
+    errors = bits = 0
+    for words, bursts in ((1, 1), (1, 1), (1, 6), (2, 3)):
+        errors += bit_errors(await user_read(dut, words, bursts), expected_words(words) * bursts)
+        bits += 128 * words * bursts
+    first_bits = [dram.pattern(bit, 16) for bit in range(8)]
+    known_zero = [bit for bit in range(8) if first_bits[bit][0] == 0 and first_bits[bit][15] == 0]
+    levels = first_bit_levels(byte, figures, known_zero)
+    record("dfe_separate_reads", training=figures, read_errors=errors, read_bits=bits, known_zero_bits=known_zero,
+           first_bit=levels)
+    check(known_zero, "no bit starts with a 0 after a known 0")
+    check(errors == 0, f"{errors} of {bits} bits wrong in separate reads")
+    end(side)
+
+
+def first_bit_levels(byte, figures, bits):
+    """DQ at each bit's first-bit sampling instant and both thresholds, in mV, on the model."""
+    odt = byte.odt_ohm(figures["pu_code"])
+    sample = byte.sampling_ps(figures["dqs_code"])
+    shift = eye.deskew_shifts(byte.params, figures["deskew_codes"])
+    arrival = 1e12 * channel.delay(byte.segments)
+    found = {}
+    for bit in bits:
+        t, v = byte.wave(bit, 1, odt)
+        # Both groups' instants are taken to strobe edge 0. The trained edge
+        # lags the first bit's arrival by whole UI, and an odd count puts the
+        # first bit on the fall slicer.
+        lag = int((sample[bit, 0] - byte.slicers.skew[bit] - arrival) // dram.UI)
+        group = lag % 2
+        instant = sample[bit, group] + shift[bit, group] - byte.slicers.skew[bit] - lag * dram.UI
+        found[bit] = {"group": group, "dq_mv": round(float(np.interp(instant, t, v)), 1),
+                      "vref_high_mv": round(byte.slicers.vref_mv(figures["vref_high_code"])
+                                            + byte.slicers.offset[bit, group], 1),
+                      "vref_low_mv": round(byte.slicers.vref_mv(figures["vref_low_code"])
+                                           + byte.slicers.low_offset[bit, group], 1)}
+    return found
+
+
+@cocotb.test()
+async def dfe_threshold_timeout(dut):
+    """The strobe dies during the threshold step: its time-out bit, and VrefH and VrefL stay at VrefDQ plus and minus the tap."""
+    byte = long_byte("tt")
+    side = await start(dut, byte)
+    await ClockCycles(dut.clk, 8)
+    await reg_write(dut, LATENCY, LONG_LATENCY_DFE)
+    await enable_dfe(dut)
+    step = 0
+    for _ in range(TRAIN_LIMIT):
+        step = (await reg_read(dut, STATUS)) >> 20 & 15
+        if step == THRESHOLD_STEP:
+            break
+    check(step == THRESHOLD_STEP, "the threshold step never started")
+    byte.dead = True
+    for _ in range(TRAIN_LIMIT):
+        step = (await reg_read(dut, STATUS)) >> 20 & 15
+        if step != THRESHOLD_STEP:
+            break
+    byte.dead = False
+    await wait_trained(dut, side)
+    flags = await status(dut)
+    trained = await codes(dut, dfe_registers=True)
+    record("dfe_threshold_timeout", status=sorted(flags), vref_code=trained["vref_code"],
+           vref_high_code=trained["vref_high_code"], vref_low_code=trained["vref_low_code"])
+    check("threshold_timeout" in flags, f"no threshold time-out: {sorted(flags)}")
+    check((trained["vref_high_code"], trained["vref_low_code"]) == (trained["vref_code"] + DFE_TAP,
+                                                                    trained["vref_code"] - DFE_TAP),
+          f"thresholds {trained['vref_high_code']}/{trained['vref_low_code']} after a failed step, "
+          f"VrefDQ {trained['vref_code']}")
+    end(side)
+
+
+@cocotb.test()
+async def dfe_idle_changes(dut):
+    """The DFE enabled with new thresholds, then disabled, each while a user read of 8 words passes the gate.
+
+    The byte trains at tt with the longest clean gate open, as the idle
+    cases do. The registers must read back at once, the ladder and enable
+    pins must keep their values until the strobe side is idle, no code pin
+    may change while it is busy, and no gate may open within 20 ns of a
+    ladder or enable change.
+    """
+    trace = []
+    side, watchers, cycles, trained = await long_gate_training(dut, trace)
+    vref = trained["vref_code"]
+    written = {"vref_high_code": min(vref + DFE_TAP, 63), "vref_low_code": max(vref - DFE_TAP, 0)}
+    steps = []
+    for enable in (1, 0):
+        pins_before = {name: int(getattr(dut, name).value) for name in ("vref_high_code", "vref_low_code", "dfe_enable")}
+        reading = cocotb.start_soon(user_read(dut, 8))
+        await RisingEdge(dut.gate_open)
+        await reg_write(dut, THRESHOLDS, written["vref_high_code"] | written["vref_low_code"] << 8)
+        await enable_dfe(dut, enable=enable)
+        pins_after_write = {name: int(getattr(dut, name).value) for name in pins_before}
+        dfe = await reg_read(dut, DFE)
+        received = await reading
+        errors = bit_errors(received, expected_words(8))
+        pins_after_read = {name: int(getattr(dut, name).value) for name in pins_before}
+        later_errors, later_bits = await read_checks(dut, isolated=2, seamless=4)
+        steps.append({"enable": enable, "pins_before": pins_before, "pins_after_write": pins_after_write,
+                      "pins_after_read": pins_after_read, "dfe_register": dfe, "read_errors": errors,
+                      "later_read_errors": later_errors, "later_read_bits": later_bits})
+    figures = judge_idle(trace, watchers)
+    settle = idle_check.settle_check(trace, ("vref_high_code", "vref_low_code", "dfe_enable"), SETTLE_PS)
+    record("dfe_idle_changes", training_cycles=cycles, written=written, steps=steps, settle=settle, **figures)
+    for result in steps:
+        enable = result["enable"]
+        wanted = {"dfe_enable": enable, **written} if enable else {"dfe_enable": 0, "vref_high_code": vref,
+                                                                   "vref_low_code": vref}
+        check(result["dfe_register"] & 1 == enable, f"DFE reads back {result['dfe_register']}, not {enable}")
+        check(result["pins_after_write"] == result["pins_before"],
+              f"the pins moved while the read was in flight: {result['pins_after_write']}")
+        check(result["pins_after_read"] == wanted, f"the pins hold {result['pins_after_read']}, not {wanted}")
+        check(result["read_errors"] == 0 and result["later_read_errors"] == 0,
+              f"enable {enable}: {result['read_errors']} and {result['later_read_errors']} bits wrong")
+    check(figures["violation_count"] == 0,
+          f"{figures['violation_count']} code pin changes with the strobe side busy: {figures['violations']}")
+    check(settle["violations"] == [], f"a gate opened within {SETTLE_PS / 1000:g} ns of a ladder change: {settle}")
+    end(side)
+
+
 @cocotb.test()
 async def train_params(dut):
     """Training on one params file, for tb/train.py."""
@@ -994,13 +1262,22 @@ async def train_params(dut):
     skews = os.environ.get("NISDQ_SKEWS", "bench")
     check(skews in ("bench", "seeded"), f"NISDQ_SKEWS is {skews!r}, not bench or seeded")
     skews_ps = dram.BIT_SKEWS_PS if skews == "bench" else None
-    byte = analog.Byte(params, offset_lsb=offset_lsb, skews_ps=skews_ps)
+    line = os.environ.get("NISDQ_CHANNEL", "short")
+    check(line in ("short", "long"), f"NISDQ_CHANNEL is {line!r}, not short or long")
+    dfe = os.environ.get("NISDQ_DFE", "0") == "1"
+    segments = channel.LONG_SEGMENTS if line == "long" else channel.SEGMENTS
+    byte = analog.Byte(params, offset_lsb=offset_lsb, skews_ps=skews_ps, segments=segments)
     side = await start(dut, byte)
+    if dfe:
+        await ClockCycles(dut.clk, 8)
+        if line == "long":
+            await reg_write(dut, LATENCY, LONG_LATENCY_DFE)
+        await enable_dfe(dut, int(os.environ.get("NISDQ_TAP", DFE_TAP)))
     cycles = await wait_trained(dut, side)
     flags = await status(dut)
-    result = await codes(dut)
+    result = await codes(dut, dfe_registers=True)
     result.update(status=sorted(flags), training_cycles=cycles, training_us=cycles * CORE_NS / 1000,
-                  corner=params.get("corner"), comparator_offset_lsb=offset_lsb,
+                  corner=params.get("corner"), comparator_offset_lsb=offset_lsb, channel=line,
                   skews_ps=[float(value) for value in byte.slicers.skew])
     with open(os.environ["NISDQ_CODES"], "w") as handle:
         json.dump(result, handle, indent=1)
@@ -1044,10 +1321,10 @@ async def calibrate_params(dut):
     dut.tx_run.value = 1
     for _ in range(ZQ_LIMIT // 20):
         value = await reg_read(dut, STATUS)
-        if value >> 20 & 7 > 1:
+        if value >> 20 & 15 > 1:
             break
         await ClockCycles(dut.clk, 17)
-    step = value >> 20 & 7
+    step = value >> 20 & 15
     check(step > 1, f"the sequencer is still in step {step} after {ZQ_LIMIT} core cycles")
     flags = status_flags(value)
     zq_value = await reg_read(dut, ZQ)

@@ -2,19 +2,23 @@
 """Train the logic on the model of one corner and write the codes it found.
 
     python3 tb/train.py --params P.json --out codes.json [--offset-lsb X] [--skews {bench,seeded}]
-                        [--zq-only] [--folder DIR]
+                        [--channel {short,long}] [--dfe] [--tap CODES] [--zq-only] [--folder DIR]
 
 With --zq-only the logic runs its ZQ calibration alone, on the params
 file's leg tables, and the codes file holds pu_code, pd_code and the ZQ
 status flags.
 
-The codes file holds pu_code, pd_code, vref_code, dqs_code, the gate's open
-and close positions (tx_clk count and phase of each), the slip of every bit,
-deskew_codes (16 codes, slicer 2 * bit + group, rise first), the status
-flags, the bit skews the model ran with and the cycle count from reset to
-trained. The model's bits take the bench's skews (dram.BIT_SKEWS_PS) unless
---skews seeded asks for the model's seeded ones; the params file must then
-carry the deskew cell's tables.
+The codes file holds pu_code, pd_code, vref_code (the trained VrefDQ),
+vref_high_code and vref_low_code, the DFE flag and its starting tap,
+dqs_code, the gate's open and close positions (tx_clk count and phase of
+each), the slip of every bit, deskew_codes (16 codes, slicer 2 * bit + group,
+rise first), the status flags, the channel and bit skews the model ran with
+and the cycle count from reset to trained. The params file must carry the
+deskew cell's tables. On the short channel the model's bits take the bench's
+skews (dram.BIT_SKEWS_PS) and on the long channel the model's seeded ones,
+unless --skews says otherwise. With --dfe the logic trains with the DFE on
+from the starting tap (--tap, the register's reset value when not given),
+and its read latency is set one tx_clk period longer on the long channel.
 """
 
 import argparse
@@ -36,11 +40,18 @@ def main(argv=None):
     parser.add_argument("--out", required=True)
     parser.add_argument("--offset-lsb", type=float, default=0.0,
                         help="ZQ comparator offset in LSB of the leg, either sign")
-    parser.add_argument("--skews", choices=("bench", "seeded"), default="bench",
-                        help="the bench's per-bit skews or the model's seeded ones")
+    parser.add_argument("--skews", choices=("bench", "seeded"),
+                        help="the bench's per-bit skews or the model's seeded ones (default: by channel)")
+    parser.add_argument("--channel", choices=("short", "long"), default="short",
+                        help="the 4 dB channel of the specification or the 9 dB long one")
+    parser.add_argument("--dfe", action="store_true", help="train with the read DFE on")
+    parser.add_argument("--tap", type=int, help="the DFE's starting tap in ladder codes")
     parser.add_argument("--zq-only", action="store_true", help="ZQ calibration alone")
     parser.add_argument("--folder", default=str(run.ROOT / "build" / "train"))
     args = parser.parse_args(argv)
+    if args.tap is not None and not (args.dfe and 0 <= args.tap < 64):
+        parser.error("--tap takes a code of 0 to 63 and needs --dfe")
+    skews = args.skews or ("bench" if args.channel == "short" else "seeded")
     params = Path(args.params).resolve()
     out = Path(args.out).resolve()
     with open(params) as handle:
@@ -55,7 +66,9 @@ def main(argv=None):
     runner = run.build(folder)
     env = run.environment(folder)
     env.update(NISDQ_PARAMS=str(params), NISDQ_CODES=str(out), NISDQ_OFFSET_LSB=repr(args.offset_lsb),
-               NISDQ_SKEWS=args.skews)
+               NISDQ_SKEWS=skews, NISDQ_CHANNEL=args.channel, NISDQ_DFE=str(int(args.dfe)))
+    if args.tap is not None:
+        env["NISDQ_TAP"] = str(args.tap)
     case = "calibrate_params" if args.zq_only else "train_params"
     outcome = run.run_cases(runner, folder, [case], env)
     if not outcome.get(case) or not out.exists():

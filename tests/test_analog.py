@@ -14,7 +14,7 @@ import dram  # noqa: E402
 from byte_params import TO_PAD, VDDQ, params  # noqa: E402
 
 
-def ideal_waveform(table, odt_ohm, bits, left, right, step=1e-12, lead=8):
+def ideal_waveform(table, odt_ohm, bits, left, right, step=1e-12, lead=8, segments=None):
     """DQ at the pad with square edges, arriving TO_PAD after the DRAM, low at half VDDQ."""
     ui = 125e-12
     t = np.arange(-lead * ui, (len(bits) + 4) * ui + TO_PAD * 1e-12, step)
@@ -223,3 +223,78 @@ def test_vref_history_folds_old_changes_exactly():
     settled = history.at(2100000.0 + 500.0 + 10000.0)
     step = slicers.vref_mv(1) - slicers.vref_mv(0)
     assert abs(settled - slicers.vref_mv(40)) == pytest.approx(step * 20 / 126, rel=1e-3)
+
+
+# read DFE
+
+def low_nibbles(result, bit):
+    return [nibble[bit] >> 4 for _, nibble in result.nibbles[1:]]
+
+
+def test_low_slicers_hold_zero_with_the_dfe_off(byte):
+    byte.dram.read(0.0)
+    result = byte.read(1925.0, 4925.0, 22, analog.VrefHistory(byte.slicers, 32), 20,
+                       vref_low=analog.VrefHistory(byte.slicers, 0))
+    for bit in range(8):
+        assert low_nibbles(result, bit) == [0] * 5
+        assert stream(result, bit) == [1, 1, 1] + dram.pattern(bit, 16) + [1]
+
+
+def test_low_slicers_decide_against_vref_low(byte):
+    byte.dfe = True
+    byte.dram.read(0.0)
+    # VrefL at code 0 lies below the low level, so every low decision is a 1
+    result = byte.read(1925.0, 4925.0, 22, analog.VrefHistory(byte.slicers, 32), 20,
+                       vref_low=analog.VrefHistory(byte.slicers, 0))
+    for bit in range(8):
+        assert low_nibbles(result, bit) == [15] * 5
+        assert stream(result, bit) == [1, 1, 1] + dram.pattern(bit, 16) + [1]
+    # and with both on code 32 the low slicers follow the high ones
+    byte.finish(result)
+    byte.dram.read(20000.0)
+    vref = analog.VrefHistory(byte.slicers, 32)
+    result = byte.read(21925.0, 24925.0, 22, vref, 20, vref_low=vref)
+    for bit in range(8):
+        assert [nibble[bit] >> 4 for _, nibble in result.nibbles[1:]] == \
+               [nibble[bit] & 15 for _, nibble in result.nibbles[1:]]
+
+
+def test_low_offset_moves_only_the_low_slicers(byte):
+    byte.dfe = True
+    byte.slicers.low_offset[2, :] = 400.0
+    byte.dram.read(0.0)
+    vref = analog.VrefHistory(byte.slicers, 32)
+    result = byte.read(1925.0, 4925.0, 22, vref, 20, vref_low=vref)
+    assert low_nibbles(result, 2) == [0] * 5
+    assert stream(result, 2) == [1, 1, 1] + dram.pattern(2, 16) + [1]
+    assert low_nibbles(result, 3) != [0] * 5
+
+
+def test_low_offsets_from_the_parameters_or_reversed():
+    table = params()
+    table["slicer"]["offsets_mv"] = [[float(bit), -2.0 * bit] for bit in range(8)]
+    slicers = analog.Slicers(table, 1)
+    assert slicers.low_offset[0].tolist() == [-14.0, 7.0]
+    assert slicers.low_offset[7].tolist() == [-0.0, 0.0]
+    table["slicer"]["low_offsets_mv"] = [[1.5, -1.5]] * 8
+    assert analog.Slicers(table, 1).low_offset[4].tolist() == [1.5, -1.5]
+    table["slicer"]["low_offsets_mv"] = [[1.5, -1.5]] * 7
+    with pytest.raises(ValueError):
+        analog.Slicers(table, 1)
+
+
+def test_long_channel_moves_the_strobe_by_its_extra_flight(monkeypatch):
+    import channel
+    monkeypatch.setattr(analog, "read_waveform", ideal_waveform)
+    short = analog.Byte(params())
+    long = analog.Byte(params(), segments=channel.LONG_SEGMENTS)
+    extra = 1e12 * (channel.delay(channel.LONG_SEGMENTS) - channel.delay(channel.SEGMENTS))
+    assert extra > 400.0
+    assert short.flight_ps == 0.0 and long.flight_ps == pytest.approx(extra)
+    for model in (short, long):
+        model.dram.read(0.0)
+    first = [edge[0] for edge in short.gate_input(1000.0, 8000.0) if edge[3] == "strobe"]
+    later = [edge[0] for edge in long.gate_input(1000.0, 8000.0 + extra) if edge[3] == "strobe"]
+    assert len(first) == len(later) == 22
+    assert np.allclose(np.array(later) - np.array(first), extra)
+    assert np.allclose(long.sampling_ps(40) - short.sampling_ps(40), extra)

@@ -47,10 +47,10 @@ def test_both_signs_run_on_the_worse_calibration(tmp_path, monkeypatch, plus_fir
     good, bad = {"pu_code": 13, "pd_code": 10}, {"pu_code": 12, "pd_code": 10}
     answers = {+3.0: good, -3.0: bad} if plus_first else {+3.0: bad, -3.0: good}
     asked = []
-    monkeypatch.setattr(corner, "train", lambda params_path, folder, offset, zq_only: asked.append(zq_only)
-                        or answers[offset])
-    chosen, runs = corner.train_both_signs(path, tmp_path, zq_only=plus_first)
-    assert asked == [plus_first, plus_first]
+    monkeypatch.setattr(corner, "train", lambda params_path, folder, offset, zq_only, options:
+                        asked.append((zq_only, options)) or answers[offset])
+    chosen, runs = corner.train_both_signs(path, tmp_path, zq_only=plus_first, options=("--dfe",))
+    assert asked == [(plus_first, ("--dfe",))] * 2
     assert chosen == bad
     assert runs == {+1: answers[+3.0], -1: answers[-3.0]}
 
@@ -74,6 +74,19 @@ def test_train_reads_the_codes_the_runner_wrote(tmp_path, monkeypatch):
     monkeypatch.setattr(corner, "TRAIN", script)
     codes = corner.train(tmp_path / "params.json", tmp_path / "run", offset_lsb=-3.0, zq_only=True)
     assert codes == {"status": "", "pu_code": 7, "offset": -3.0, "zq_only": True}
+
+
+def test_train_passes_its_options_to_the_runner(tmp_path, monkeypatch):
+    script = tmp_path / "train.py"
+    script.write_text("import argparse, json\n"
+                      "p = argparse.ArgumentParser(); p.add_argument('--params'); p.add_argument('--out')\n"
+                      "p.add_argument('--offset-lsb'); p.add_argument('--folder'); p.add_argument('--channel')\n"
+                      "p.add_argument('--dfe', action='store_true')\n"
+                      "a = p.parse_args()\n"
+                      "json.dump({'status': '', 'channel': a.channel, 'dfe': a.dfe}, open(a.out, 'w'))\n")
+    monkeypatch.setattr(corner, "TRAIN", script)
+    codes = corner.train(tmp_path / "params.json", tmp_path / "run", options=("--channel", "long", "--dfe"))
+    assert codes == {"status": "", "channel": "long", "dfe": True}
 
 
 def complete():
@@ -118,7 +131,7 @@ def test_both_signs_train_with_the_measured_offsets(tmp_path, monkeypatch):
     path = tmp_path / "params.json"
     path.write_text(json.dumps(params))
     asked = []
-    monkeypatch.setattr(corner, "train", lambda params_path, folder, offset, zq_only: asked.append(offset)
+    monkeypatch.setattr(corner, "train", lambda params_path, folder, offset, zq_only, options: asked.append(offset)
                         or {"pu_code": 12, "pd_code": 10, "offset": offset})
     _, runs = corner.train_both_signs(path, tmp_path, (1.2, -0.4))
     assert sorted(asked) == [-0.4, 1.2]

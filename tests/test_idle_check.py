@@ -5,7 +5,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tb"))
 
-from idle_check import busy_windows, idle_check  # noqa: E402
+from idle_check import busy_windows, idle_check, settle_check  # noqa: E402
 
 
 def burst(opened=1000.0, closed=5000.0, rx_last=4500.0):
@@ -83,3 +83,49 @@ def test_worst_is_the_smallest_margin_in_either_order():
 def test_garbled_or_empty_trace_raises(trace):
     with pytest.raises(ValueError):
         idle_check(trace)
+
+
+# ladder settling before the next read
+
+def ladder_changes(events, *changes):
+    found = [(time, "code", name, 1) for time, name in changes]
+    return sorted(events + found, key=lambda event: event[0])
+
+
+def test_settled_change_passes_and_reports_its_distance():
+    trace = ladder_changes(burst(opened=30000.0, closed=34000.0, rx_last=33500.0), (5000.0, "vref_high_code"))
+    result = settle_check(trace, ("vref_high_code", "vref_low_code"), 20000.0)
+    assert result["violations"] == []
+    assert result["closest_ps"] == 25000.0
+
+
+def test_change_too_close_to_the_next_open_fails():
+    trace = ladder_changes(burst(opened=30000.0, closed=34000.0, rx_last=33500.0), (15000.0, "vref_low_code"))
+    result = settle_check(trace, ("vref_high_code", "vref_low_code"), 20000.0)
+    assert [(change["pin"], change["to_open_ps"]) for change in result["violations"]] == [("vref_low_code", 15000.0)]
+
+
+@pytest.mark.parametrize("order", [(2000.0, 12000.0), (12000.0, 2000.0)])
+def test_closest_change_is_found_in_either_order(order):
+    changes = [(order[0], "vref_high_code"), (order[1], "dfe_enable")]
+    trace = ladder_changes(burst(opened=30000.0, closed=34000.0, rx_last=33500.0), *changes)
+    result = settle_check(trace, ("vref_high_code", "dfe_enable"), 20000.0)
+    assert result["closest_ps"] == 18000.0
+    assert [change["time_ps"] for change in result["violations"]] == [12000.0]
+
+
+def test_change_with_no_later_read_is_not_judged():
+    trace = ladder_changes(burst(), (9000.0, "vref_high_code"))
+    result = settle_check(trace, ("vref_high_code",), 20000.0)
+    assert (result["changes"], result["judged"], result["violations"]) == (1, 0, [])
+
+
+def test_other_pins_and_garbled_input_raise():
+    with pytest.raises(ValueError):
+        settle_check(ladder_changes(burst(), (500.0, "deskew_code")), ("vref_high_code",), 20000.0)
+    with pytest.raises(ValueError):
+        settle_check([], ("vref_high_code",), 20000.0)
+    with pytest.raises(ValueError):
+        settle_check(ladder_changes(burst(), (500.0, "vref_high_code")), ("vref_high_code",), 0.0)
+    with pytest.raises(ValueError):
+        settle_check([(1.0, "gate", "gate_open", 1), (0.0, "code", "vref_high_code", 3)], ("vref_high_code",), 1.0)

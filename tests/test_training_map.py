@@ -25,7 +25,7 @@ def codes(**changes):
     return found
 
 
-def square_waveform(table, odt_ohm, bits, left, right, step=1e-12, lead=8):
+def square_waveform(table, odt_ohm, bits, left, right, step=1e-12, lead=8, segments=None):
     """DQ at the pad with square edges, arriving TO_PAD after the DRAM, low at half VDDQ."""
     t = np.arange(-lead * UI, (len(bits) + 4) * UI + TO_PAD * 1e-12, step)
     index = np.floor((t - TO_PAD * 1e-12) / UI).astype(int)
@@ -35,7 +35,7 @@ def square_waveform(table, odt_ohm, bits, left, right, step=1e-12, lead=8):
     return t, np.where(level > 0, VDDQ, VDDQ / 2)
 
 
-def slow_waveform(table, odt_ohm, bits, left, right, step=1e-12, lead=8):
+def slow_waveform(table, odt_ohm, bits, left, right, step=1e-12, lead=8, segments=None):
     """The square waveform through one pole of 60 ps, so that each bit leaves some of itself in the next."""
     t, v = square_waveform(table, odt_ohm, bits, left, right, step, lead)
     keep = np.exp(-step / 60e-12)
