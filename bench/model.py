@@ -11,6 +11,8 @@ import math
 import sys
 from pathlib import Path
 
+import numpy as np
+
 HERE = Path(__file__).resolve().parent
 ROOT = HERE.parent
 sys.path.insert(0, str(HERE))
@@ -107,56 +109,82 @@ def figures(params, runs, folder):
     return out
 
 
+# The logic trains on the model of the long channel with the DFE on from its
+# starting tap, and the DFE's figures take the codes that it found.
+DFE_TRAINING = ("--channel", "long", "--dfe")
+
+
 def dfe_codes(params, odt, model):
-    """VrefDQ, VrefH, VrefL and the tap for the long channel's figures: the model's own best.
+    """VrefDQ, VrefH, VrefL and the tap of the model's own best on the long channel.
 
     The DQS code is None, so the byte samples at the middle of its windows'
-    overlap and is charged the largest delay step of either table.
+    overlap. The DFE-off margin and the starting tap take these.
     """
     codes = eye.dfe_model_codes(params, odt, model)
     return {"vref_code": codes["vref_code"], "vref_high_code": codes["vref_high_code"],
             "vref_low_code": codes["vref_low_code"], "dqs_code": None, "tap_codes": codes["tap_codes"]}
 
 
-def dfe_figures(params, runs):
-    """Long-channel figures with the DFE on and off for the ODT of every training run; each row takes its worst.
+def dfe_figures(params, dfe_runs):
+    """Long-channel figures for every training run with the DFE on; each row takes its worst.
 
-    The byte keeps the model's own bit skews (up to 8 ps either way) here,
-    as it does on the long channel.
+    DFE_RUNS holds the codes that the logic trained on the long channel's
+    model with the DFE on, for each sign of the ZQ comparator's offset. The
+    DFE's margin takes the trained VrefH, VrefL, DQS and deskew codes, each
+    slicer sampling at its instant on the bit-level byte, with the model's
+    own bit skews (up to 8 ps either way) that the training ran with. The
+    margin with the DFE off takes the model's own VrefDQ at the middle of
+    the windows' overlap, and counts 0 where the plain eye is closed.
     """
     rows = []
     models = {}
-    for sign, trained in runs.items():
-        byte = analog.Byte(params)
+    for sign, trained in dfe_runs.items():
+        for name in ("vref_high_code", "vref_low_code", "dqs_code", "deskew_codes"):
+            if name not in trained:
+                raise ValueError(f"the DFE training of sign {sign} gave no {name}")
+        if not trained.get("dfe"):
+            raise ValueError(f"the DFE training of sign {sign} ran with the DFE off")
+        byte = analog.Byte(params, segments=channel.LONG_SEGMENTS)
+        if "skews_ps" in trained and not np.allclose(trained["skews_ps"], byte.slicers.skew):
+            raise ValueError(f"the DFE training ran with bit skews {trained['skews_ps']}, "
+                             f"not the model's {byte.slicers.skew.tolist()}")
         odt = byte.odt_ohm(trained["pu_code"])
         if odt not in models:
             models[odt] = eye.StatisticalEye.from_channel(params, odt, segments=channel.LONG_SEGMENTS)
         model = models[odt]
-        codes = dfe_codes(params, odt, model)
+        own = dfe_codes(params, odt, model)
         byte_kw = {"model": model, "offsets_mv": byte.slicers.offset, "skews_ps": byte.slicers.skew}
-        on = eye.dfe_margin(params, odt, codes["vref_high_code"], codes["vref_low_code"], codes["dqs_code"],
-                            **byte_kw)
+        on = eye.dfe_deskew_margin(params, odt, trained["vref_high_code"], trained["vref_low_code"],
+                                   trained["dqs_code"], trained["deskew_codes"],
+                                   low_offsets_mv=byte.slicers.low_offset,
+                                   sample_ps=byte.sampling_ps(trained["dqs_code"]), **byte_kw)
         # a plain eye closed at 1e-12 has no middle to set VrefDQ at, no margin and no height
-        if codes["vref_code"] is None:
+        if own["vref_code"] is None:
             off, plain_height = {"margin_ps": 0.0}, 0.0
         else:
-            off = eye.dfe_off_margin(params, odt, codes["vref_code"], codes["dqs_code"], **byte_kw)
-            plain_height = max(eye.statistical_eye(params, odt, eye.vref_volts(params, codes["vref_code"]),
+            off = eye.dfe_off_margin(params, odt, own["vref_code"], own["dqs_code"], **byte_kw)
+            plain_height = max(eye.statistical_eye(params, odt, eye.vref_volts(params, own["vref_code"]),
                                                    model=model)["height_mv"], 0.0)
-        halves = eye.conditional_eye(params, odt, eye.vref_volts(params, codes["vref_high_code"]),
-                                     eye.vref_volts(params, codes["vref_low_code"]), model=model)
+        halves = eye.conditional_eye(params, odt, eye.vref_volts(params, trained["vref_high_code"]),
+                                     eye.vref_volts(params, trained["vref_low_code"]), model=model)
         rows.append({"dfe_margin_ps": on["margin_ps"], "dfe_off_margin_ps": off["margin_ps"],
-                     "dfe_gain_ps": on["margin_ps"] - off["margin_ps"], "dfe_start_tap_codes": codes["tap_codes"],
-                     "dfe_off_eye_height_mv": plain_height, "dfe_eye_height_mv": halves["height_mv"]})
-        spicerun.progress(f"model: long channel, offset {sign * corner.ZQ_OFFSET_LSB:+g} LSB, model's own codes "
-                          f"VrefDQ {codes['vref_code']}, VrefH {codes['vref_high_code']}, "
-                          f"VrefL {codes['vref_low_code']}, DQS at the middle of the windows' overlap; "
-                          f"DFE margin {on['margin_ps']:.2f} ps (bit {on['worst']['bit']} {on['worst']['group']} "
-                          f"{on['worst']['half']}), off {off['margin_ps']:.2f} ps")
+                     "dfe_gain_ps": on["margin_ps"] - off["margin_ps"], "dfe_start_tap_codes": own["tap_codes"],
+                     "dfe_off_eye_height_mv": plain_height, "dfe_eye_height_mv": halves["height_mv"],
+                     "dfe_training_us": trained["training_cycles"] * CORE_NS / 1e3,
+                     "dfe_status_flags": len(trained["status"])})
+        worst = on["worst"]
+        spicerun.progress(f"model: long channel, offset {sign * corner.ZQ_OFFSET_LSB:+g} LSB, trained with the DFE "
+                          f"on: VrefH {trained['vref_high_code']}, VrefL {trained['vref_low_code']}, "
+                          f"DQS {trained['dqs_code']}, deskew {trained['deskew_codes']}, "
+                          f"flags {sorted(trained['status'])}; DFE margin {on['margin_ps']:.2f} ps "
+                          f"(bit {worst['bit']} {worst['group']} {worst['half']} at code {worst['code']}); "
+                          f"off {off['margin_ps']:.2f} ps at the model's VrefDQ {own['vref_code']}")
     if not all(math.isfinite(row["dfe_margin_ps"]) and math.isfinite(row["dfe_off_margin_ps"]) for row in rows):
         raise ValueError(f"DFE margins {[(row['dfe_margin_ps'], row['dfe_off_margin_ps']) for row in rows]} "
                          "are not all numbers")
     out = {name: min(row[name] for row in rows) for name in rows[0]}
+    out["dfe_training_us"] = max(row["dfe_training_us"] for row in rows)
+    out["dfe_status_flags"] = max(row["dfe_status_flags"] for row in rows)
     # the tap is a reset value, so it comes from the run with the smaller DFE margin
     out["dfe_start_tap_codes"] = eye.worst(rows, "dfe_margin_ps")["dfe_start_tap_codes"]
     return out
@@ -169,6 +197,7 @@ def main(argv=None):
     params = corner.characterise(ctx)
     path = corner.save(params, Path(ctx.folder) / "params.json")
     chosen, runs = corner.train_both_signs(path, ctx.folder)
+    _, dfe_runs = corner.train_both_signs(path, Path(ctx.folder) / "dfe", options=DFE_TRAINING)
     for sign, codes in runs.items():
         label = "plus" if sign > 0 else "minus"
         for name in ("pu_code", "pd_code", "vref_code", "dqs_code"):
@@ -178,7 +207,7 @@ def main(argv=None):
             spicerun.progress(f"model: {label} deskew codes {codes['deskew_codes']}")
     for name, value in figures(params, runs, ctx.folder).items():
         print(f"{name} = {value:.6g}")
-    for name, value in dfe_figures(params, runs).items():
+    for name, value in dfe_figures(params, dfe_runs).items():
         print(f"{name} = {value:.6g}")
     (Path(ctx.folder) / "codes.json").write_text(json.dumps(chosen, indent=1) + "\n")
     return 0

@@ -779,6 +779,27 @@ def _sampling(rows, sample_ps, model, bits):
     return relative * 1e-12 + model.centre
 
 
+def _deskewed_margins(rows, base, shifts, codes, steps, aperture, model):
+    """Margin of every window of ROWS with its slicer at its mid-code instant BASE plus its deskew shift.
+
+    BASE, SHIFTS (ps) and CODES are (bits, 2) arrays, rise first. Each keeps
+    twice its distance to its nearer window edge, less one step of its
+    edge's deskew table and the aperture.
+    """
+    for row in rows:
+        bit, index = row["bit"], GROUPS.index(row["group"])
+        sample = base[bit, index] + shifts[bit, index] * 1e-12
+        closed = math.isnan(row["left"]) or math.isnan(sample)
+        kept = 0.0 if closed else 2 * min(sample - row["left"], row["right"] - sample)
+        row["code"] = int(codes[bit, index])
+        row["shift_ps"] = float(shifts[bit, index])
+        row["sample_ps"] = (sample - model.centre) * 1e12
+        row["kept_ps"] = kept * 1e12
+        row["step_ps"] = steps[row["group"]]
+        row["margin_ps"] = row["kept_ps"] - steps[row["group"]] - aperture
+        _finish_row(row, model)
+
+
 def deskew_margin(params, odt_ohm, vref_code, dqs_code, deskew_codes, model=None, offsets_mv=None,
                   skews_ps=None, bits=8, sample_ps=None, segments=channel.SEGMENTS):
     """Width left at 1e-12 for every slicer with its own deskew code.
@@ -807,20 +828,7 @@ def deskew_margin(params, odt_ohm, vref_code, dqs_code, deskew_codes, model=None
     if model is None:
         model = StatisticalEye.from_channel(params, odt_ohm, segments=segments)
     rows, setup = _windows(params, vref_code, bits, model, offsets_mv, skews_ps)
-    base = _sampling(rows, sample_ps, model, bits)
-
-    for row in rows:
-        bit, index = row["bit"], GROUPS.index(row["group"])
-        sample = base[bit, index] + shifts[bit, index] * 1e-12
-        closed = math.isnan(row["left"]) or math.isnan(sample)
-        kept = 0.0 if closed else 2 * min(sample - row["left"], row["right"] - sample)
-        row["code"] = int(codes[bit, index])
-        row["shift_ps"] = float(shifts[bit, index])
-        row["sample_ps"] = (sample - model.centre) * 1e12
-        row["kept_ps"] = kept * 1e12
-        row["step_ps"] = steps[row["group"]]
-        row["margin_ps"] = row["kept_ps"] - steps[row["group"]] - aperture
-        _finish_row(row, model)
+    _deskewed_margins(rows, _sampling(rows, sample_ps, model, bits), shifts, codes, steps, aperture, model)
 
     least = worst(rows)
     return {
@@ -994,6 +1002,56 @@ def dfe_margin(params, odt_ohm, vref_high_code, vref_low_code, dqs_code=None, bi
                         duty_error_ps=duty,
                         aperture_ps=aperture,
                         tree_skew_ps=skew),
+    }
+
+
+def dfe_deskew_margin(params, odt_ohm, vref_high_code, vref_low_code, dqs_code, deskew_codes, model=None,
+                      offsets_mv=None, skews_ps=None, low_offsets_mv=None, bits=8, sample_ps=None,
+                      segments=channel.LONG_SEGMENTS):
+    """Width left at 1e-12 for every slicer of the byte with the DFE and the trained deskew codes.
+
+    The windows are dfe_margin's: the high slicers' in the half after a 1 at
+    VREF_HIGH_CODE, the low slicers' in the half after a 0 at VREF_LOW_CODE.
+    The low slicer of an edge shares its high twin's deskew cell code, so
+    both sample at the same instant, deskew_margin's instant at the mid code
+    plus that code's move (SAMPLE_PS as there), and each keeps twice its
+    distance to its nearer window edge, less one deskew step and the
+    aperture. The margin is the smallest of the 32.
+    """
+    aperture = number(params, "slicer", "aperture_ps")
+    steps = {group: deskew_step(params, group) for group in GROUPS}
+    shifts = deskew_shifts(params, deskew_codes, bits)
+    codes = deskew_code_array(deskew_codes, bits)
+    if model is None:
+        model = StatisticalEye.from_channel(params, odt_ohm, segments=segments)
+    thresholds = {"high": vref_high_code, "low": vref_low_code}
+    given = {"high": offsets_mv, "low": offsets_mv if low_offsets_mv is None else low_offsets_mv}
+    rows, setups = [], {}
+    for name, predecessor in HALVES:
+        half_rows, setups[name] = _windows(params, thresholds[name], bits, model, given[name], skews_ps,
+                                           predecessor)
+        for row in half_rows:
+            row["half"] = name
+        rows += half_rows
+    _deskewed_margins(rows, _sampling(rows, sample_ps, model, bits), shifts, codes, steps, aperture, model)
+
+    least = worst(rows)
+    halves = {name: worst(row for row in rows if row["half"] == name) for name, _ in HALVES}
+    return {
+        "margin_ps": least["margin_ps"],
+        "high_margin_ps": halves["high"]["margin_ps"],
+        "low_margin_ps": halves["low"]["margin_ps"],
+        "worst": least,
+        "rows": rows,
+        "dqs_code": dqs_code,
+        "vref_high_mv": setups["high"]["vref"] * 1e3,
+        "vref_low_mv": setups["low"]["vref"] * 1e3,
+        "assumed": dict(_assumed(model, setups["high"]),
+                        low_offsets_mv=[[float(value) for value in pair] for pair in setups["low"]["offsets"]],
+                        deskew_codes=codes.tolist(),
+                        deskew_step_ps=steps,
+                        aperture_ps=aperture,
+                        sampling="given instants" if sample_ps is not None else "middle of the windows' overlap"),
     }
 
 

@@ -7,31 +7,55 @@
 // the window at the bit's trained slip after the FIFO, in the core domain,
 // because rx_data reaches the FIFO only about 87 ps before that rise. A
 // seamless burst gives one more window every four rises.
-module deserialiser (
+//
+// Each slice delivers its high slicers' nibble (against VrefH) and its low
+// slicers' (against VrefL). The read DFE takes each bit from the high slicer
+// when the bit before it was a 1 and from the low one when it was a 0. No
+// resolution fits between rx_data and the FIFO in those 87 ps, so it runs
+// one rise behind the capture: the window keeps the four nibbles before the
+// newest resolved, and the newest goes to the FIFO as both raw nibbles, for
+// the core side to resolve (dfe_window). The stale nibble of a burst's first
+// rise resolves to ones, the level DQ holds on the ODT before the burst, so
+// it is the bit before the burst's first bit.
+module deserialiser
+  import nisdq_pkg::*;
+(
   input  logic         rx_clk,
   input  logic         rst_n,
-  input  logic [31:0]  rx_data,
+  input  logic [63:0]  rx_data,
+  input  logic         dfe_enable,
   input  logic         burst_tag,
   output logic         arming,
   output logic         new_burst,
-  output logic [159:0] window_out,
+  output logic [191:0] window_out,
   output logic         tag_seen,
   output logic [3:0]   rises,
   output logic [3:0]   falls
 );
 
-  logic [19:0] window [8];
-  logic [19:0] next_window [8];
+  // per bit: the last nibble's raw decisions and the four nibbles before it
+  // resolved, the newest at the top
+  logic [7:0]  raw [8];
+  logic [15:0] resolved [8];
+  logic [3:0]  newest [8];
+  logic        first;
   logic [2:0]  count;
   logic [1:0]  nibble;
   logic        fall_tag;
 
   assign new_burst = burst_tag != tag_seen;
 
+  // A bit's 24 window bits: the resolved nibbles 1 to 4 in [15:0], then the
+  // fifth nibble's high decisions in [19:16] and its low ones in [23:20].
+  // The enable comes from the shadows, which load only while rx_clk is
+  // stopped.
   always_comb
     for (int bit_index = 0; bit_index < 8; bit_index++) begin
-      next_window[bit_index] = {rx_data[4*bit_index +: 4], window[bit_index][19:4]};
-      window_out[20*bit_index +: 20] = next_window[bit_index];
+      newest[bit_index] = first ? 4'hF
+                        : dfe_resolve(raw[bit_index][3:0], raw[bit_index][7:4],
+                                      resolved[bit_index][15], dfe_enable);
+      window_out[24*bit_index +: 24] = {rx_data[8*bit_index +: 8], newest[bit_index],
+                                        resolved[bit_index][15:4]};
     end
 
   // the next rise captures a fifth nibble, unless it starts a new burst
@@ -39,15 +63,21 @@ module deserialiser (
 
   always_ff @(posedge rx_clk or negedge rst_n)
     if (!rst_n) begin
-      for (int bit_index = 0; bit_index < 8; bit_index++)
-        window[bit_index] <= '0;
+      for (int bit_index = 0; bit_index < 8; bit_index++) begin
+        raw[bit_index]      <= '0;
+        resolved[bit_index] <= '1;
+      end
+      first    <= 1'b1;
       count    <= '0;
       nibble   <= '0;
       tag_seen <= 1'b0;
       rises    <= '0;
     end else begin
-      for (int bit_index = 0; bit_index < 8; bit_index++)
-        window[bit_index] <= next_window[bit_index];
+      for (int bit_index = 0; bit_index < 8; bit_index++) begin
+        raw[bit_index]      <= rx_data[8*bit_index +: 8];
+        resolved[bit_index] <= {newest[bit_index], resolved[bit_index][15:4]};
+      end
+      first <= new_burst;
       if (new_burst) begin
         tag_seen <= burst_tag;
         count    <= '0;

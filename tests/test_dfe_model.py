@@ -149,6 +149,78 @@ def test_margin_takes_the_worse_half_in_either_order(bad_half):
     assert result["margin_ps"] == min(result["high_margin_ps"], result["low_margin_ps"])
 
 
+def deskew_tables(step=2.0):
+    return {"rise_ps": [30.0 + step * code for code in range(64)],
+            "fall_ps": [31.0 + step * code for code in range(64)]}
+
+
+def test_deskewed_dfe_margin_without_a_post_cursor_is_the_deskew_margin():
+    model = made_eye(edge=40e-12)
+    corner = dict(params(), deskew=deskew_tables())
+    codes = [32] * 16
+    plain = eye.deskew_margin(corner, 48.0, 32, 40, codes, model=model)
+    result = eye.dfe_deskew_margin(corner, 48.0, 32, 32, 40, codes, model=model)
+    band = LADDER_STEP / 2 + 2e-3
+    kept = UI - 2 * band * 40e-12 / AMPLITUDE
+    # one deskew step (2 ps) and the aperture (5 ps), no delay step, duty error or tree skew
+    assert result["margin_ps"] == pytest.approx(kept * 1e12 - 2 - 5, abs=0.3)
+    assert result["margin_ps"] == pytest.approx(plain["margin_ps"], abs=0.05)
+    assert len(result["rows"]) == 32
+
+
+def test_deskewed_dfe_margin_takes_the_codes_back_from_the_skews():
+    model = made_eye(edge=40e-12)
+    corner = dict(params(), deskew=deskew_tables())
+    skews = np.zeros(8)
+    skews[2] = 10.0
+    # every slicer samples at the middle of the unskewed windows at the mid code
+    centred = eye.dfe_deskew_margin(corner, 48.0, 32, 32, 40, [32] * 16, model=model)
+    middle = (model.centre * 1e12 + centred["rows"][0]["sample_ps"])
+    given = {"model": model, "skews_ps": skews, "sample_ps": np.full((8, 2), middle)}
+    codes = [32] * 16
+    late = eye.dfe_deskew_margin(corner, 48.0, 32, 32, 40, codes, **given)
+    codes[4] = codes[5] = 37  # 10 ps later on both edges of bit 2
+    moved = eye.dfe_deskew_margin(corner, 48.0, 32, 32, 40, codes, **given)
+    backwards = [32] * 16
+    backwards[4] = backwards[5] = 27  # the wrong sign doubles the distance
+    wrong = eye.dfe_deskew_margin(corner, 48.0, 32, 32, 40, backwards, **given)
+    assert late["worst"]["bit"] == 2
+    assert moved["margin_ps"] == pytest.approx(centred["margin_ps"], abs=0.3)
+    assert late["margin_ps"] == pytest.approx(moved["margin_ps"] - 20, abs=0.5)
+    assert wrong["margin_ps"] == pytest.approx(moved["margin_ps"] - 40, abs=0.5)
+
+
+@pytest.mark.parametrize("bad_half", ["high", "low"])
+def test_deskewed_dfe_margin_takes_the_worse_half_in_either_order(bad_half):
+    tap = 4 * LADDER_STEP
+    model = made_eye(post_cursor=2 * tap, edge=40e-12)
+    corner = dict(params(), deskew=deskew_tables())
+    # offsets of both signs in one half move its windows apart, so that both
+    # sit off the middle of the overlap where the mid codes sample
+    offsets = np.zeros((8, 2))
+    offsets[3, 1], offsets[5, 0] = 24.0, -24.0
+    given = {"offsets_mv": offsets, "low_offsets_mv": np.zeros((8, 2))}
+    if bad_half == "low":
+        given = {"offsets_mv": np.zeros((8, 2)), "low_offsets_mv": offsets}
+    result = eye.dfe_deskew_margin(corner, 48.0, 32, 24, 40, [32] * 16, model=model, **given)
+    assert result["worst"]["half"] == bad_half
+    assert (result["worst"]["bit"], result["worst"]["group"]) in ((3, "fall"), (5, "rise"))
+    other = "low" if bad_half == "high" else "high"
+    assert result[f"{bad_half}_margin_ps"] < result[f"{other}_margin_ps"] - 4
+    assert result["margin_ps"] == min(result["high_margin_ps"], result["low_margin_ps"])
+
+
+def test_deskewed_dfe_margin_refuses_garbled_codes():
+    model = made_eye(edge=40e-12)
+    corner = dict(params(), deskew=deskew_tables())
+    with pytest.raises(ValueError):
+        eye.dfe_deskew_margin(corner, 48.0, 32, 32, 40, [32] * 15, model=model)
+    with pytest.raises(ValueError):
+        eye.dfe_deskew_margin(corner, 48.0, 32, 32, 40, [64] + [32] * 15, model=model)
+    with pytest.raises(eye.ParameterError):
+        eye.dfe_deskew_margin(params(), 48.0, 32, 32, 40, [31] + [32] * 15, model=model)
+
+
 def test_off_margin_counts_a_closed_eye_as_zero():
     model = made_eye(edge=40e-12)
     shut = params()
@@ -205,11 +277,16 @@ def test_long_channel_halves_beat_the_plain_eye():
 def fake_bench(monkeypatch, margins):
     """Every run's DFE figures keyed by its pu code: (on, off, tap)."""
     class Byte:
-        def __init__(self, params):
-            self.slicers = type("Slicers", (), {"offset": np.zeros((8, 2)), "skew": np.zeros(8)})()
+        def __init__(self, params, segments):
+            assert segments == channel.LONG_SEGMENTS
+            self.slicers = type("Slicers", (), {"offset": np.zeros((8, 2)), "low_offset": np.ones((8, 2)),
+                                                "skew": np.full(8, 2.0)})()
 
         def odt_ohm(self, code):
             return float(code)
+
+        def sampling_ps(self, dqs_code):
+            return np.full((8, 2), float(dqs_code))
 
     monkeypatch.setattr(bench.analog, "Byte", Byte)
     monkeypatch.setattr(bench.eye.StatisticalEye, "from_channel",
@@ -220,9 +297,13 @@ def fake_bench(monkeypatch, margins):
         return {"vref_code": 33, "vref_high_code": 39, "vref_low_code": 27, "tap_codes": margins[odt][2],
                 "tap_mv": 0.0}
 
+    def deskewed(params, odt, high, low, dqs, deskew, model, offsets_mv, skews_ps, low_offsets_mv, sample_ps):
+        assert (high, low, dqs) == (40, 26, 12) and deskew == [30] * 16
+        assert np.all(low_offsets_mv == 1.0) and np.all(skews_ps == 2.0) and np.all(sample_ps == 12.0)
+        return {"margin_ps": margins[odt][0], "worst": {"bit": 1, "group": "rise", "half": "low", "code": 30}}
+
     monkeypatch.setattr(bench.eye, "dfe_model_codes", codes)
-    monkeypatch.setattr(bench.eye, "dfe_margin", lambda params, odt, high, low, dqs, **kw: {
-        "margin_ps": margins[odt][0], "worst": {"bit": 1, "group": "rise", "half": "low"}})
+    monkeypatch.setattr(bench.eye, "dfe_deskew_margin", deskewed)
     monkeypatch.setattr(bench.eye, "dfe_off_margin", lambda params, odt, vref, dqs, **kw: {
         "margin_ps": margins[odt][1]})
     monkeypatch.setattr(bench.eye, "statistical_eye", lambda params, odt, vref, model=None: {"height_mv": -math.inf})
@@ -230,23 +311,43 @@ def fake_bench(monkeypatch, margins):
     monkeypatch.setattr(bench.eye, "vref_volts", lambda params, code: code / 100)
 
 
+def trained(pu_code, cycles=5000, **changes):
+    codes = {"pu_code": pu_code, "vref_high_code": 40, "vref_low_code": 26, "dqs_code": 12,
+             "deskew_codes": [30] * 16, "dfe": 1, "dfe_tap": 6, "skews_ps": [2.0] * 8,
+             "training_cycles": cycles, "status": []}
+    codes.update(changes)
+    return codes
+
+
 @pytest.mark.parametrize("order", [0, 1])
 def test_bench_takes_the_worst_run_in_either_order(monkeypatch, order):
     fake_bench(monkeypatch, {40: (12.0, 3.0, 5), 50: (20.0, 1.0, 6)})
-    codes = [40, 50][::-1 if order else 1]
-    out = bench.dfe_figures({}, {+1: {"pu_code": codes[0]}, -1: {"pu_code": codes[1]}})
+    runs = [trained(40, 5000), trained(50, 6000, status=[26])][::-1 if order else 1]
+    out = bench.dfe_figures({}, {+1: runs[0], -1: runs[1]})
     assert out["dfe_margin_ps"] == 12.0
     assert out["dfe_off_margin_ps"] == 1.0
     assert out["dfe_gain_ps"] == 9.0
     assert out["dfe_start_tap_codes"] == 5
     assert out["dfe_off_eye_height_mv"] == 0.0
     assert out["dfe_eye_height_mv"] == 80.0
+    assert out["dfe_training_us"] == pytest.approx(12.0)
+    assert out["dfe_status_flags"] == 1
 
 
 def test_bench_refuses_a_margin_that_is_not_a_number(monkeypatch):
     fake_bench(monkeypatch, {40: (math.nan, 3.0, 5), 50: (20.0, 1.0, 6)})
     with pytest.raises(ValueError):
-        bench.dfe_figures({}, {+1: {"pu_code": 40}, -1: {"pu_code": 50}})
+        bench.dfe_figures({}, {+1: trained(40), -1: trained(50)})
+
+
+@pytest.mark.parametrize("changes", [{"dfe": 0}, {"skews_ps": [0.0] * 8}, {"deskew_codes": None}])
+def test_bench_refuses_codes_not_trained_with_the_dfe_on_the_model(monkeypatch, changes):
+    fake_bench(monkeypatch, {40: (12.0, 3.0, 5), 50: (20.0, 1.0, 6)})
+    run = trained(40, **changes)
+    if changes.get("deskew_codes", 0) is None:
+        del run["deskew_codes"]
+    with pytest.raises(ValueError):
+        bench.dfe_figures({}, {+1: run, -1: trained(50)})
 
 
 # Plot and command line
