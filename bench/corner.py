@@ -28,13 +28,14 @@ CELLS = sorted(set(legs.CELLS) | set(slicer.CELLS) | set(strobe.CELLS) | set(des
 PARTS = ("legs", "slicer", "vref", "strobe", "deskew")
 
 
-def characterise(ctx, statistical=True, leg_part=None):
+def characterise(ctx, statistical=True, leg_part=None, low_offsets=False):
     """Every part of the model's parameters at the context's corner.
 
     Without STATISTICAL the slicer noise and the VrefDQ error at the
     decisions are left out (see slicer.characterise), as training needs
     neither. LEG_PART, the legs part that this bench already measured at
-    the same corner, is taken in place of new leg tables.
+    the same corner, is taken in place of new leg tables. LOW_OFFSETS also
+    measures the DFE's low slicers' own offsets (slicer.low_offsets_mv).
 
     The legs run first, because the strobe's pads are terminated at the leg
     code nearest 240 ohm. The trained code can differ by a few LSB, which
@@ -47,7 +48,8 @@ def characterise(ctx, statistical=True, leg_part=None):
 
     spicerun.progress(f"blocks: slicer, VrefDQ, strobe and deskew at {ctx.corner}, ODT at code {odt_code}")
     with ThreadPoolExecutor(2) as pool:
-        receive = pool.submit(slicer.characterise, ctx, offset.slicer_offsets, statistical=statistical)
+        receive = pool.submit(slicer.characterise, ctx, offset.slicer_offsets, statistical=statistical,
+                              low_offsets=low_offsets)
         strobe_part = pool.submit(strobe.characterise, ctx, odt_code)
         deskew_part = pool.submit(deskew.characterise, ctx)
         receive, strobe_part, deskew_part = receive.result(), strobe_part.result(), deskew_part.result()

@@ -194,7 +194,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     _, ctx = spicerun.bench_context(parser, argv, corner.CELLS)
 
-    params = corner.characterise(ctx)
+    params = corner.characterise(ctx, low_offsets=True)
     path = corner.save(params, Path(ctx.folder) / "params.json")
     chosen, runs = corner.train_both_signs(path, ctx.folder)
     _, dfe_runs = corner.train_both_signs(path, Path(ctx.folder) / "dfe", options=DFE_TRAINING)

@@ -299,6 +299,7 @@ SCURVE_SEEDS = (1, 2, 3, 4)
 
 # ladder and mismatch
 OFFSET_SEEDS = range(1, 17)  # the byte's slicers, bit 0 rise, bit 0 fall, bit 1 rise, ...
+LOW_OFFSET_SEEDS = range(17, 33)  # the DFE's low slicers, in the same order
 LADDER_CODES = (0, 21, 42, 63)
 RIPPLE_STOP = 2.5e-9
 RIPPLE_SETTLED = 1e-9
@@ -657,13 +658,14 @@ def check_sparse(log):
         raise spicerun.SimulationError("the noise run did not report the sparse solver")
 
 
-def characterise(ctx, offsets, workers=WORKERS, statistical=True):
+def characterise(ctx, offsets, workers=WORKERS, statistical=True, low_offsets=False):
     """The slicer and vref parameters of the model at the context's corner.
 
     OFFSETS(ctx, seeds, workers) gives the offsets in mV of seeded slicer
     copies; the byte's sixteen slicers (offsets_mv, bit 0 rise, bit 0 fall,
     bit 1 rise, ...) take those of seeds 1 to 16, found on one worker of
-    this pool.
+    this pool. With LOW_OFFSETS the DFE's sixteen low slicers
+    (low_offsets_mv, same order) take seeds 17 to 32 on another worker.
 
     Without STATISTICAL the noise S-curve and the VrefDQ ripple of sixteen
     slicers are left out, with their keys (noise_mv, error_mv): training at
@@ -686,7 +688,9 @@ def characterise(ctx, offsets, workers=WORKERS, statistical=True):
                                RIPPLE_WAVES)
 
         # The offset search holds one worker for its rounds.
-        offsets = runs.pool.submit(offsets, ctx, OFFSET_SEEDS, 1)
+        searches = {"offsets_mv": runs.pool.submit(offsets, ctx, OFFSET_SEEDS, 1)}
+        if low_offsets:
+            searches["low_offsets_mv"] = runs.pool.submit(offsets, ctx, LOW_OFFSET_SEEDS, 1)
 
         # offset, from the flips of a rising and a falling ramp
         _, wave = ramp.result()
@@ -772,7 +776,8 @@ def characterise(ctx, offsets, workers=WORKERS, statistical=True):
                 f"{1e3 * (level - offset):+.2f} mV {one / total:.2f}" for level, one, total in zip(levels, ones, totals))
                 + f"; probit offset {1e3 * noise_offset:.2f} mV, sigma {1e3 * sigma:.3f} mV")
 
-        offsets_mv = np.reshape(offsets.result(), (len(OFFSET_SEEDS) // 2, 2))
+        measured = {key: np.reshape(search.result(), (len(OFFSET_SEEDS) // 2, 2)).tolist()
+                    for key, search in searches.items()}
 
         _, wave = decision.result()
         decision_time = worst_output_delay(wave["time"], wave["clk"], wave["out"], vdd / 2,
@@ -798,7 +803,7 @@ def characterise(ctx, offsets, workers=WORKERS, statistical=True):
             "sample_ps": 1e12 * sample,
             "decision_ps": 1e12 * decision_time,
             "offset_sigma_mv": 1e3 * offset_sigma,
-            "offsets_mv": offsets_mv.tolist(),
+            **measured,
         },
         "vref": {
             "low_frac": low,

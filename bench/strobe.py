@@ -598,13 +598,17 @@ def slicer_clock(leaf):
 def _slicer_loads():
     # Idle DQ well above VrefDQ, so the slicers decide at once and draw their
     # usual clock charge.
+    # The held cell of the DFE's low slicer sits on every leaf as in the
+    # slice, its output held low on a slicer clock pin's 2 fF.
     lines = ["* a deskew cell at its mid code and a slicer on every leaf, as in the lane",
              "Vdq_idle dq_idle_src 0 {vddq}", "Rdq_idle dq_idle_src dq_idle 40",
              "Vvref_idle vref_idle 0 {0.7*vddq}"]
     for leaf in LEAVES:
         clock = slicer_clock(leaf)
         lines += [f"Xdeskew_{leaf} {leaf} 0 0 0 0 0 vdd vdd {clock} vdd 0 deskew",
-                  f"Xload_{leaf} dq_idle vref_idle {clock} lp_{leaf} ln_{leaf} vdd 0 slicer"]
+                  f"Xload_{leaf} dq_idle vref_idle {clock} lp_{leaf} ln_{leaf} vdd 0 slicer",
+                  f"Xheld_{leaf} {leaf} 0 0 0 0 0 vdd 0 {leaf}_held vdd 0 deskew",
+                  f"Cheld_{leaf} {leaf}_held 0 {{2f*cscale}}"]
     return lines
 
 

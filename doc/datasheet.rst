@@ -11,17 +11,20 @@ Block diagram
    core clock 500 MHz, register bus, user words
         │
    nisdq_logic (rtl/) ── serialiser 16:4 ── tx_data[31:0] ──► 8 x dq_slice (transmit)
-        │   deserialiser 4:16, read FIFO ◄── rx_data[31:0], rx_clk ◄── 8 x dq_slice (receive)
+        │   deserialiser 4:16, DFE resolution, read FIFO ◄── rx_data[63:0], rx_clk ◄── 8 x dq_slice (receive)
         │   PRBS7 generator and checker per bit
         │   ZQ controller ── zq_pu/pd_code, zq_select, zq_swap, zq_sample ──► ZQ block
         │   training sequencer, registers
         ├── pu_code, pd_code, drive_enable, odt_enable ──► legs of every slice
-        ├── vref_code ──► vref_ladder ── VrefDQ spine ──► 16 slicers
+        ├── vref_high_code, vref_low_code ──► vref_ladder ── VrefH and VrefL spines ──► 16 slicers each
+        ├── dfe_enable ──► the low slicers' deskew cells
         └── gate_open, gate_phase, gate_close_phase, dqs_coarse, dqs_fine ──► strobe_path
 
    dq_slice:    mux4to2 ─ mux2to1 ─ predriver ─ 7 x pod_leg_up / pod_leg_down ─ pad ◄─► DQ
-                pad ─ slicer (rise) ─ demux1to2 ─ rx_data[0], [2]
-                    └ slicer (fall) ─ demux1to2 ─ rx_data[1], [3]
+                pad ─ slicer (rise, VrefH) ─ demux1to2 ─ rx_data[0], [2]
+                    ├ slicer (fall, VrefH) ─ demux1to2 ─ rx_data[1], [3]
+                    ├ slicer (rise, VrefL) ─ demux1to2 ─ rx_data[4], [6]
+                    └ slicer (fall, VrefL) ─ demux1to2 ─ rx_data[5], [7]
    strobe_path: DQS_t, DQS_c pads with 48 ohm ODT ─ dqs_receiver ─ dqs_gate ─ delay_line ─ strobe_tree ─ 16 slicer clocks
                                                                            └ rise and fall dividers ─ rx_clk, demux phases
    clock:       4 GHz ─ clock_buffer ─ divider ─ tx_clk (2 GHz), core clock derived from the same source
@@ -103,15 +106,18 @@ The logic (``rtl/nisdq_logic.sv``) faces the core and the analog byte.
    * - tx_clk, tx_data[31:0]
      - in / out
      - 2 GHz transmit clock; four bits a slice, decided on its rise and launched on the fall after it
-   * - rx_clk, rx_data[31:0]
+   * - rx_clk, rx_data[63:0]
      - in
-     - rise divider of the strobe, running only during bursts; four bits a slice, valid around its rise
+     - rise divider of the strobe, running only during bursts; eight bits a slice, valid around its rise: the high slicers' nibble in 8k+3 to 8k and the low slicers' in 8k+7 to 8k+4 for bit k, each rise, fall, rise, fall in time order
    * - pu_code[4:0], pd_code[4:0], drive_enable[7:0], odt_enable[7:0]
      - out
      - ZQ codes of every leg; drive or terminate each slice
-   * - vref_code[5:0]
+   * - vref_high_code[5:0], vref_low_code[5:0]
      - out
-     - VrefDQ step, 45 to 95 % of VDDQ
+     - VrefH and VrefL steps, 45 to 95 % of VDDQ; both carry the VrefDQ code with the DFE off
+   * - dfe_enable
+     - out
+     - read DFE on; low, it holds the low slicers' deskew cells
    * - deskew_code[95:0]
      - out
      - deskew code of each slicer clock, 6 bits a slicer: slicer 2k+g of bit k and group g (0 rise, 1 fall) in bits 12k+6g+5 to 12k+6g
@@ -128,7 +134,7 @@ The logic (``rtl/nisdq_logic.sv``) faces the core and the analog byte.
      - out / in
      - replica codes and controls of the ZQ block, and its decision
 
-The code pins (pu_code, pd_code, vref_code, deskew_code, dqs_coarse, dqs_fine, gate_phase and gate_close_phase) change only while the strobe side is idle (Code shadows).
+The code pins (pu_code, pd_code, vref_high_code, vref_low_code, dfe_enable, deskew_code, dqs_coarse, dqs_fine, gate_phase and gate_close_phase) change only while the strobe side is idle (Code shadows).
 
 Each slice (``spice/dq_slice.sp``) has the pins below, and the strobe path (``spice/strobe_path.sp``) takes DQS_t and DQS_c, gate_open, tx_clk, the gate's open and close phases, clk4, the delay code and the ODT code, and gives sixteen slicer clocks, rx_clk and the two demultiplexer phases.
 
@@ -192,7 +198,7 @@ Registers
      - 0 train (self-clearing), 1 slip only (self-clearing), 2 PRBS7 write, 3 short ZQ enable (reset 1)
    * - 1
      - STATUS
-     - 15:0 flags (0 ZQ range, 1 ZQ spread, 2 gate fail, 3 gate time-out, 4 coarse fail, 5 coarse time-out, 6 VrefDQ fail, 7 VrefDQ time-out, 8 centre fail, 9 centre time-out, 10 slip fail, 11 slip time-out, 12 short ZQ flag, 13 short ZQ time-out, 14 ZQ time-out, 15 deskew range), 17 busy, 18 trained, 19 FIFO overflow, 22:20 step, 24 deskew fail, 25 deskew time-out
+     - 15:0 flags (0 ZQ range, 1 ZQ spread, 2 gate fail, 3 gate time-out, 4 coarse fail, 5 coarse time-out, 6 VrefDQ fail, 7 VrefDQ time-out, 8 centre fail, 9 centre time-out, 10 slip fail, 11 slip time-out, 12 short ZQ flag, 13 short ZQ time-out, 14 ZQ time-out, 15 deskew range), 17 busy, 18 trained, 19 FIFO overflow, 23:20 step, 24 deskew fail, 25 deskew time-out, 26 threshold fail, 27 threshold time-out
    * - 2
      - ZQ
      - 4:0 pull-up code, 12:8 pull-down code (reset 16 and 16)
@@ -229,6 +235,12 @@ Registers
    * - 13
      - RATIO
      - 6:0 ratio of the delay line's mean step to the deskew cell's, with five fraction bits (reset 64, 2.0)
+   * - 14
+     - DFE
+     - 0 DFE enable (reset 0), 13:8 starting tap in ladder codes either side of VrefDQ (reset 6)
+   * - 15
+     - THRESHOLDS
+     - 5:0 VrefH code, 13:8 VrefL code (reset 32 and 32)
    * - 16 to 19
      - DESKEW
      - four 6-bit deskew codes a word, one in each byte (5:0, 13:8, 21:16, 29:24); slicer 2k+g of bit k and group g (0 rise, 1 fall) sits in word (2k+g)/4 (reset 32)
@@ -249,15 +261,16 @@ After reset, or on CONTROL bit 0, the sequencer runs:
 7. Bit slip: each bit's rotation of 0 to 7 UI against the training pattern's known seed.
 8. Verify: reads with the trained codes.
 9. Deskew: every slicer's own window on the common delay line, and a deskew code for each (Per-bit deskew).
+10. Thresholds, with the DFE on: VrefH and VrefL on one trial code, swept coarse then fine, and each set at the middle of its passing codes (Read DFE).
 
 Every step has a time-out and a status bit. Once trained, short ZQ runs at the programmed interval: it tracks the codes one step per swapped pair with 2-cycle compares, and the new codes reach the legs at the next load of the code shadows. The training time is the logic's cycle count from reset to trained at 2 ns a cycle: 7.87, 7.47 and 8.57 µs at tt, ss and ff in the model bench of the clean-clone CI run of commit c508baa on 2026-12-21, which trains on the block parameters it measured at its corner (the worse of the two comparator signs at the 3 LSB target), and 7.87, 7.47 and 8.57 µs in the logic bench's cases train_tt, train_ss and train_ff of the same run, which train on ``model/corners/`` (written by ``make corners`` from transistor runs), against the 20 µs limit. At tt the steps took 44 (ZQ), 754 (gate open and close), 353 (coarse DQS), 2049 (VrefDQ), 814 (centring) and 28 (slip) core cycles (logic bench, ``train_tt``, clean-clone CI run of commit deca184, before the slicer's offsets were measured); the VrefDQ sweep is half of it, with 20 ns of settling at each of its codes.
 
 Code shadows
 ------------
 
-Every code that reaches a running clock or reference path leaves the logic from a shadow register: deskew_code, dqs_coarse and dqs_fine, vref_code, pu_code and pd_code (which also set the ODT legs), and the gate's open and close positions, from which tx_control takes its counts, gate_phase and gate_close_phase. A deskew cell or a delay tap whose code moves while a strobe pulse is inside it gives a runt or a moved edge (Code changes under a strobe pulse), so the shadows load only while the strobe side is idle. The read engine's own idle is no guide to that, because it comes a fixed five core cycles after the last launch whatever the gate's counts, and with a long open count the strobe is then still in the path.
+Every code that reaches a running clock or reference path leaves the logic from a shadow register: deskew_code, dqs_coarse and dqs_fine, vref_high_code and vref_low_code, dfe_enable, pu_code and pd_code (which also set the ODT legs), and the gate's open and close positions, from which tx_control takes its counts, gate_phase and gate_close_phase. A deskew cell or a delay tap whose code moves while a strobe pulse is inside it gives a runt or a moved edge (Code changes under a strobe pulse), so the shadows load only while the strobe side is idle. The read engine's own idle is no guide to that, because it comes a fixed five core cycles after the last launch whatever the gate's counts, and with a long open count the strobe is then still in the path.
 
-The wanted codes are those of the registers, or a running step's trial codes. When they differ from the shadows, the logic closes the user port (read_ready low), holds new tests, waits until no launch is under way and raises a load request. tx_control takes the request on the same tx_clk edge as the read_launch of its core cycle, and grants it once no read is pending, the gate is shut and three tx_clk rises have passed since gate_open fell. The grant passes a two-flop synchroniser, and the shadows load on the core edge that sees it, unless a write is in the core, because the legs follow pu_code and pd_code. The request then drops and reads go on. A read decided before the request is counted in the grant and none is decided while the request stands, so no read can launch in the cycle of a load. A new request waits for the last grant to fall. A load that moves vref_code holds every read for 10 more core cycles (20 ns), the ladder's settling.
+The wanted codes are those of the registers, or a running step's trial codes. When they differ from the shadows, the logic closes the user port (read_ready low), holds new tests, waits until no launch is under way and raises a load request. tx_control takes the request on the same tx_clk edge as the read_launch of its core cycle, and grants it once no read is pending, the gate is shut and three tx_clk rises have passed since gate_open fell. The grant passes a two-flop synchroniser, and the shadows load on the core edge that sees it, unless a write is in the core, because the legs follow pu_code and pd_code. The request then drops and reads go on. A read decided before the request is counted in the grant and none is decided while the request stands, so no read can launch in the cycle of a load. A new request waits for the last grant to fall. A load that moves a ladder code or dfe_enable holds every read for 10 more core cycles (20 ns), the ladder's settling, since the enabled low slicers load VrefL's spine.
 
 Register writes and the sequencer's results reach the registers at once and read back at once, and only the pins wait. A retrain closes the port as soon as it sets its first trial codes, a read granted before it runs out on the old codes, and the pins move after that read. During training each sweep point issues its read only once the shadows hold its trial codes, and the VrefDQ sweep's 20 ns of settling counts from the load. That costs four core cycles a point. The gate's two sweeps took 882 core cycles and the VrefDQ sweep 2305 at every corner, against 754 and 2049 on the logic of commit 8d3d49e, and the whole training 11.32, 10.14 and 12.57 µs at tt, ss and ff, against 9.66, 8.69 and 10.67 µs (logic bench runs on the work tree of 2026-12-23 and on that of 8d3d49e the same day).
 
@@ -429,8 +442,6 @@ The worst slicer of the model's deskew margin is bit 2's at every corner. The mo
 
 The two moved decks took 465 and 457 CPU seconds at tt, 458 and 443 at ss and 478 and 472 at ff in that run, and they run beside the burst's two decks, three at a time.
 
-The held cells of the DFE's low slicers, the enable's only use, are not built yet, so every cell is enabled.
-
 Training at any flight time
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
@@ -512,48 +523,42 @@ On a longer board the plain read eye closes, and a one-tap decision-feedback equ
 
 With the DFE off, both spines sit at the VrefDQ code and ``dfe_en`` holds the low cells' outputs low, so the low slicers neither draw current nor kick VrefL. This is how every lane of the specification's rows runs. The lane met every row with the four-slicer slice, at 0.5026 pJ a bit at tt against 0.500 in the clean-clone CI run of 0db23a3 (clean-clone CI run of 5ecfda5, schematic transistors). Of that, the held low slicers' demultiplexers add about 0.0003 pJ, because their phase buffers keep toggling (0.14 fJ a UI each in a deck of the demultiplexer alone at tt on the work tree of 2026-12-23, schematic transistors). In the load slices of the lane's decks each held low slicer is stood by its input capacitance on DQ and on VrefL, which the lane bench measures in its own run on a held slicer at its corner: 0.852, 0.915 and 0.789 fF on each at tt, ss and ff in the clean-clone CI run of 5ecfda5 (schematic transistors).
 
-The long channel is the same RLGC ladder and scikit-rf twin with the board lengthened to 126.5 mm, where the loss at 4 GHz is 9.0 dB (``model/channel.py``, ``make plots``). The model bench prints the DFE's figures at every corner. VrefH and VrefL are set at the centres of the two halves of the eye and the byte samples at the middle of its 32 windows' overlap, with the model's bit skews of up to 8 ps either way (the logic's training on the long channel is not in the product yet).
+In the logic the resolution runs one rx_clk rise behind the capture, since rx_data reaches the logic only about 87 ps before the rise that writes the read FIFO. The deserialiser keeps each nibble's high and low decisions in a register for one rise and resolves it from there, and a window goes to the FIFO with its first three nibbles resolved and its last two raw, which ``dfe_window`` resolves on the core clock. The DFE register (address 14) turns the mode on and holds the starting tap, 6 ladder codes from the model of the long channel. With the DFE on, every training sweep judges the resolved bits, with VrefH and VrefL at the VrefDQ code plus and minus the starting tap. After the deskew step, the threshold step puts both spines on one trial code, sweeps it coarse then fine, charges each error to VrefH or VrefL by the known bit before it, and sets each at the middle of its passing codes. The logic bench trains the byte on the long channel with the DFE on in 12.58, 11.12 and 16.04 µs at tt, ss and ff, against 20 µs (``signoff sim signoff/nisdq.toml logic`` on the work tree of 2026-12-24, on the committed corner files). Its other DFE cases take a starting tap of 0, the DFE off on the short channel (the codes and errors of the byte before the DFE existed), separate reads on the long channel whose first bit is a 0 after the level held before the burst, a threshold step that times out, and DFE and threshold changes while a user read passes the gate.
 
-.. list-table:: The read DFE on the long channel (model, clean-clone CI run of 5ecfda5)
+The long channel is the same RLGC ladder and scikit-rf twin with the board lengthened to 126.5 mm, where the loss at 4 GHz is 9.0 dB (``model/channel.py``, ``make plots``). It keeps the model's bit skews of up to 8 ps either way. The model bench trains the logic on the long channel's model with the DFE on for each ZQ sign and takes the DFE's margin on the trained VrefH, VrefL, DQS and deskew codes, with every slicer at its own sampling instant. The low slicer of an edge shares its high twin's deskew code, and the low slicers have their own seeded offsets (seeds 17 to 32). The margin with the DFE off takes the model's own VrefDQ at the middle of the windows' overlap, and counts 0 where the plain eye is closed at 1e-12.
+
+.. list-table:: The read DFE on the long channel at ss (model, ``signoff sim signoff/nisdq.toml model --corner ss`` on the work tree of 2026-12-24)
    :header-rows: 1
 
    * - Figure
-     - tt
      - ss
-     - ff
      - Row
    * - dfe_margin (ps)
-     - 10.21
-     - 1.53
-     - 11.92
+     - -18.26
      - at least 10
    * - margin with the DFE off (ps)
      - 0
-     - 0
-     - 0
      -
    * - dfe_gain (ps)
-     - 10.21
-     - 1.53
-     - 11.92
-     - at least 12.5 at ss
+     - -18.26
+     - at least 12.5
    * - plain eye height at 1e-12 (mV)
-     - 25.4
      - 23.7
-     - 26.9
      -
    * - smaller conditional eye height at 1e-12 (mV)
-     - 86.0
      - 81.4
-     - 90.8
      -
    * - starting tap (ladder codes)
      - 6
-     - 6
-     - 6
+     -
+   * - training with the DFE on (µs)
+     - 16.24
+     - at most 20
+   * - training status flags
+     - 1 (centring fail)
      -
 
-Each column is the model bench at its corner in the clean-clone CI run of 5ecfda5 on 2026-12-23, on block parameters that the bench measured on schematic transistors in that run, and both ZQ signs gave the same figures. The margin misses its row at ss. The channel's long skin-effect tail leaves a plain eye of about 25 mV at 1e-12 where our frequency-domain estimate gave about 100 mV, and at ss the slicer offsets (up to 17 mV) and the bit skews take what the DFE recovers. The row is open in ``signoff/pending``, together with the DFE in the logic, whose first resolution on rx_clk missed the routed layout's setup (Failures), the transistor DFE lane and the low slicers' own offsets.
+The margin misses its row. The channel's long skin-effect tail leaves a plain eye of about 25 mV at 1e-12 where our frequency-domain estimate gave about 100 mV, and each conditional half is about 81 mV high at ss. The 32 slicers share two thresholds, and their untrimmed offsets of up to 17 mV take most of that. With the low slicers' own offsets the training at ss ends with the DQS centring's fail flag. Given the high slicers' offsets in reverse order instead, it trained clean and the margin was 1.05 ps, where one deskew code for each edge at the middle of its high and low windows' overlap would have given 16.3 ps, because the logic centres each edge on the windows of its noise-free bit-level model, which lie up to 5 deskew codes off the windows at 1e-12. Both rows are open in ``signoff/pending``, with what is left, an offset trim on each slicer.
 
 .. image:: dfe_eyes.png
    :alt: The long channel's read eye with the DFE off and its two conditional halves with it on, at tt (model)

@@ -219,4 +219,4 @@ A write deck without an operating point
    Once the slice held four slicers, four deskew cells and four demultiplexers, the write deck found no operating point at tt: gmin and source stepping both stopped at the second mux stage's output. With the low cells' enable tied high tt passed and ss failed, so the start was fragile rather than wrong. The held cells' switched-off load units leave nodes that only a gate touches, which is the likely cause, though it was not shown. The write deck now carries ``.option rshunt=1e12`` (1 Tohm from every node to ground), and its operating point converged at tt, ss and ff (write bench at tt, 0 errors in 135 bits, on the work tree of 2026-12-23, schematic transistors).
 
 A DFE resolution in front of the read FIFO
-   The first DFE in the logic resolved each bit from the one before it on rx_clk, between rx_data and the deserialiser. rx_data arrives 412.6 ps into its 500 ps cycle, and the read FIFO writes on the edge that captures the last nibble, so four chained selections there missed setup at the slow corner by 238 ps in the routed layout (``signoff sim signoff/nisdq.toml flow`` on the work tree of 2026-12-23, extracted routed layout), and the DFE enable's path from its code shadow missed its 500 ps by 125 ps. It was kept out of the product. The FIFO must keep the high and the low decisions, so that the read side, on the core clock, resolves them.
+   The first DFE in the logic resolved each bit from the one before it on rx_clk, between rx_data and the deserialiser. rx_data arrives 412.6 ps into its 500 ps cycle, and the read FIFO writes on the edge that captures the last nibble, so four chained selections there missed setup at the slow corner by 238 ps in the routed layout (``signoff sim signoff/nisdq.toml flow`` on the work tree of 2026-12-23, extracted routed layout), and the DFE enable's path from its code shadow missed its 500 ps by 125 ps. It was kept out of the product. The resolution now runs one rx_clk rise behind the capture, on registers of its own. A first version of that wrote the FIFO's fourth nibble straight from the four chained selections, with the enable from its shadow inside the chain, and missed the slow corner by 42.7 ps in the routed layout (``signoff sim signoff/nisdq.toml flow`` on the work tree of 2026-12-24), because a flop's clock to output, four selections and the FIFO's enable mux leave little of 500 ps there. So the FIFO now takes a window's first three nibbles resolved and its last two as raw high and low decisions (28 bits a bit in place of 20, 1,792 memory flops in place of 1,280), and ``dfe_window`` resolves those two on the core clock, so no FIFO input has logic in front of it. The enable reaches the resolution through a flop on rx_clk, which takes it at the burst's first rise. VrefDQ plus and minus the starting tap also left an adder between the trial codes and read_ready, 94 ps over at the slow corner, so the sequencer and the register block now hold those codes in registers beside the codes they follow.

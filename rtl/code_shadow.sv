@@ -5,6 +5,10 @@
 // is under way, and load when tx_control grants it with its gate shut for
 // three tx_clk rises. Reads then wait VREF_SETTLE cycles if a ladder code or
 // the DFE enable moved, since enabling the low slicers loads VrefL's spine.
+// The user port takes user_hold, which compares the codes a cycle late and
+// so also holds for one cycle after anything that can move the wanted codes
+// (MOVED: a register write, a commit or a running training). That keeps the
+// wide compare off the path to read_ready.
 module code_shadow
   import nisdq_pkg::*;
 (
@@ -13,13 +17,15 @@ module code_shadow
   input  analog_codes_t wanted,
   input  logic          launching,
   input  logic          write_active,
+  input  logic          moved,
   output logic          request,
   input  logic          grant,
   output analog_codes_t codes,
-  output logic          hold
+  output logic          hold,
+  output logic          user_hold
 );
 
-  logic       granted, pending, loading;
+  logic       granted, pending, loading, pending_late, moved_late;
   logic [4:0] ladder_wait;
 
   synchroniser #(.WIDTH(1)) grant_to_core (
@@ -32,13 +38,19 @@ module code_shadow
   assign pending = wanted != codes;
   assign loading = request && granted && !write_active;
   assign hold    = pending || request || ladder_wait != '0;
+  assign user_hold = pending_late || moved_late || request || ladder_wait != '0;
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
-      request     <= 1'b0;
-      codes       <= CODES_RESET;
-      ladder_wait <= '0;
+      request      <= 1'b0;
+      codes        <= CODES_RESET;
+      ladder_wait  <= '0;
+      pending_late <= 1'b1;
+      moved_late   <= 1'b1;
     end else begin
+      pending_late <= pending;
+      moved_late   <= moved;
+
       if (pending && !launching && !granted)
         request <= 1'b1;
 

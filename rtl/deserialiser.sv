@@ -11,12 +11,14 @@
 // Each slice delivers its high slicers' nibble (against VrefH) and its low
 // slicers' (against VrefL). The read DFE takes each bit from the high slicer
 // when the bit before it was a 1 and from the low one when it was a 0. No
-// resolution fits between rx_data and the FIFO in those 87 ps, so it runs
-// one rise behind the capture: the window keeps the four nibbles before the
-// newest resolved, and the newest goes to the FIFO as both raw nibbles, for
-// the core side to resolve (dfe_window). The stale nibble of a burst's first
-// rise resolves to ones, the level DQ holds on the ODT before the burst, so
-// it is the bit before the burst's first bit.
+// resolution fits between rx_data and the FIFO in those 87 ps, and a chain
+// of four selections from registers into the FIFO's 1,792 flops still missed
+// the slow corner, so the resolution runs one rise behind the capture on
+// registers of its own. A window goes to the FIFO with its first three
+// nibbles resolved and its last two as both raw nibbles, which the core side
+// resolves (dfe_window). The stale nibble of a burst's first rise resolves
+// to ones, the level DQ holds on the ODT before the burst, so it is the bit
+// before the burst's first bit.
 module deserialiser
   import nisdq_pkg::*;
 (
@@ -27,7 +29,7 @@ module deserialiser
   input  logic         burst_tag,
   output logic         arming,
   output logic         new_burst,
-  output logic [191:0] window_out,
+  output logic [223:0] window_out,
   output logic         tag_seen,
   output logic [3:0]   rises,
   output logic [3:0]   falls
@@ -38,24 +40,25 @@ module deserialiser
   logic [7:0]  raw [8];
   logic [15:0] resolved [8];
   logic [3:0]  newest [8];
-  logic        first;
+  logic        first, enable;
   logic [2:0]  count;
   logic [1:0]  nibble;
   logic        fall_tag;
 
   assign new_burst = burst_tag != tag_seen;
 
-  // A bit's 24 window bits: the resolved nibbles 1 to 4 in [15:0], then the
-  // fifth nibble's high decisions in [19:16] and its low ones in [23:20].
-  // The enable comes from the shadows, which load only while rx_clk is
-  // stopped.
+  // A bit's 28 window bits: the resolved nibbles 1 to 3 in [11:0], then the
+  // fourth nibble's high decisions in [15:12] and low ones in [19:16], and
+  // the fifth's in [23:20] and [27:24].
   always_comb
     for (int bit_index = 0; bit_index < 8; bit_index++) begin
-      newest[bit_index] = first ? 4'hF
-                        : dfe_resolve(raw[bit_index][3:0], raw[bit_index][7:4],
-                                      resolved[bit_index][15], dfe_enable);
-      window_out[24*bit_index +: 24] = {rx_data[8*bit_index +: 8], newest[bit_index],
-                                        resolved[bit_index][15:4]};
+      if (first)
+        newest[bit_index] = 4'hF;
+      else if (enable)
+        newest[bit_index] = dfe_resolve(raw[bit_index][3:0], raw[bit_index][7:4], resolved[bit_index][15], 1'b1);
+      else
+        newest[bit_index] = raw[bit_index][3:0];
+      window_out[28*bit_index +: 28] = {rx_data[8*bit_index +: 8], raw[bit_index], resolved[bit_index][15:4]};
     end
 
   // the next rise captures a fifth nibble, unless it starts a new burst
@@ -68,6 +71,7 @@ module deserialiser
         resolved[bit_index] <= '1;
       end
       first    <= 1'b1;
+      enable   <= 1'b0;
       count    <= '0;
       nibble   <= '0;
       tag_seen <= 1'b0;
@@ -78,6 +82,11 @@ module deserialiser
         resolved[bit_index] <= {newest[bit_index], resolved[bit_index][15:4]};
       end
       first <= new_burst;
+
+      // The enable leaves its shadow only while rx_clk is stopped, so the
+      // burst's first rise takes it, ahead of the first nibble it resolves.
+      // A flop here keeps the shadow's fanout off the resolution.
+      enable <= dfe_enable;
       if (new_burst) begin
         tag_seen <= burst_tag;
         count    <= '0;

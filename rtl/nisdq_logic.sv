@@ -94,7 +94,7 @@ module nisdq_logic (
   analog_codes_t wanted_codes, pin_codes;
   logic [5:0]   wanted_vref;
   ladder_codes_t trial_taps, start_codes;
-  logic         code_request, code_grant, code_hold;
+  logic         code_request, code_grant, code_hold, user_hold, codes_moved;
 
   // ZQ
   logic         zq_start_full, zq_start_short, zq_done;
@@ -114,7 +114,7 @@ module nisdq_logic (
   logic [4:0]   burst_edges;
   logic         read_idle, read_launching;
   logic         fifo_arming, rx_new_burst, fifo_empty, fifo_pop, fifo_overflow;
-  logic [191:0] fifo_write_window, fifo_raw_window;
+  logic [223:0] fifo_write_window, fifo_raw_window;
   logic [159:0] fifo_read_window;
   logic [127:0] fifo_read_word;
   logic         rx_tag_seen, rx_tag_core;
@@ -199,7 +199,8 @@ module nisdq_logic (
     .burst_rises(burst_rises), .burst_falls(burst_falls), .burst_edges(burst_edges),
     .user_mode(trained && !busy), .user_request(read_request), .user_words(read_words),
     .user_ready(read_ready), .read_data(read_data), .read_data_valid(read_data_valid),
-    .hold(code_hold), .read_launch(read_launch), .launching(read_launching), .idle(read_idle),
+    .hold(code_hold), .user_hold(user_hold), .read_launch(read_launch), .launching(read_launching),
+    .idle(read_idle),
     .fifo_empty(fifo_empty), .fifo_word(fifo_read_word), .fifo_pop(fifo_pop),
     .rx_tag(rx_tag_core), .rx_rises(rx_rises_core), .rx_falls(rx_falls_core)
   );
@@ -310,9 +311,13 @@ module nisdq_logic (
 
   code_shadow shadow (
     .clk(clk), .rst_n(core_rst_n), .wanted(wanted_codes), .launching(read_launching),
-    .write_active(write_active), .request(code_request), .grant(code_grant),
-    .codes(pin_codes), .hold(code_hold)
+    .write_active(write_active), .moved(codes_moved), .request(code_request), .grant(code_grant),
+    .codes(pin_codes), .hold(code_hold), .user_hold(user_hold)
   );
+
+  // anything that can move the wanted codes on the next edge
+  assign codes_moved = reg_write || busy || commit_zq || commit_gate || commit_dqs || commit_vref
+                       || commit_deskew || commit_threshold;
 
   // codes at the pins
   assign vref_high_code   = pin_codes.ladder.high;

@@ -37,6 +37,7 @@ module read_engine (
 
   // launches into the tx_clk domain
   input  logic         hold,
+  input  logic         user_hold,
   output logic         read_launch,
   output logic         launching,
   output logic         idle,
@@ -78,7 +79,7 @@ module read_engine (
 
   assign idle       = state == READY && recovery == '0;
   assign launching  = state == DRAIN || state == LAUNCH;
-  assign user_ready = user_mode && idle && !test_start && !test_queued && !hold;
+  assign user_ready = user_mode && idle && !test_start && !test_queued && !user_hold;
   assign word_valid = fifo_pop && !fifo_empty;
   assign checking   = state == COLLECT && kind != GATE;
   assign restart    = state == LAUNCH && launched == '0;

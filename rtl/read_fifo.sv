@@ -1,5 +1,5 @@
-// Read FIFO of 192-bit windows (a bit's 20-bit window with its last nibble
-// kept as both raw DFE decisions, 24 bits), written on rx_clk and read in the core domain.
+// Read FIFO of 224-bit windows (a bit's 20-bit window with its last two
+// nibbles kept as both raw DFE decisions, 28 bits), written on rx_clk and read in the core domain.
 // Both pointers cross in Gray code. rx_clk stops between bursts, so the read
 // pointer seen on the write side can be stale, which only makes the full
 // test cautious; a word that finds the FIFO full is dropped and flagged.
@@ -10,14 +10,14 @@ module read_fifo (
   input  logic         core_rst_n,
   input  logic         arming,
   input  logic         new_burst,
-  input  logic [191:0] write_word,
+  input  logic [223:0] write_word,
   input  logic         pop,
   output logic         empty,
-  output logic [191:0] read_word,
+  output logic [223:0] read_word,
   output logic         overflow
 );
 
-  logic [191:0] memory [8];
+  logic [223:0] memory [8];
   logic [3:0]   write_bin, write_gray, read_bin, read_gray;
   logic [3:0]   read_gray_rx, write_gray_core;
   logic [7:0]   slot;
@@ -29,7 +29,7 @@ module read_fifo (
 
   // write side
   // The entry that the next rise writes is chosen one rise ahead, so that the
-  // enables of the 1536 memory flops come straight from registers. The full
+  // enables of the 1792 memory flops come straight from registers. The full
   // test then sees the read pointer one rise older, which only makes it more
   // cautious. Writes are four rises apart, so no rise both writes and arms,
   // and the write pointer already holds the entry. A rise that starts a new

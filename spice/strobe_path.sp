@@ -49,13 +49,18 @@ Xbuf_rise rdiv rise_c rise_c_b vdd vss clock_buffer
 Xbuf_fall fdiv fall_c fall_c_b vdd vss clock_buffer
 
 * replica leaf loads
-* Each replica leaf drives an enabled deskew cell at its mid code (100000),
-* so that it carries the load of a slicer leaf. The cell's output carries
-* the 2 fF of a slicer clock pin.
+* Each replica leaf drives an enabled deskew cell at its mid code (100000)
+* and a held one beside it, so that it carries the load of a slicer leaf,
+* whose high cell runs and whose low cell is held while the DFE is off. Each
+* cell's output carries the 2 fF of a slicer clock pin.
 Xdeskew_dr ck_dr vss vss vss vss vss vdd vdd dr_out vdd vss deskew
 Xdeskew_df ck_df vss vss vss vss vss vdd vdd df_out vdd vss deskew
+Xheld_dr ck_dr vss vss vss vss vss vdd vss dr_held vdd vss deskew
+Xheld_df ck_df vss vss vss vss vss vdd vss df_held vdd vss deskew
 Cdeskew_dr dr_out vss {2f*cscale}
 Cdeskew_df df_out vss {2f*cscale}
+Cheld_dr dr_held vss {2f*cscale}
+Cheld_df df_held vss {2f*cscale}
 
 * phase spines to slice 7, 140 um from the centre
 * Four pi sections of the tree's upper metal. Each tap carries the phase

@@ -483,6 +483,12 @@ def test_replica_leaves_and_dividers_carry_mid_code_cells():
         # code 32 (d5 alone) and the enable high
         assert fields[1:9] == [into, "vss", "vss", "vss", "vss", "vss", "vdd", "vdd"]
     assert "Cleaf_dr" not in text and "Cleaf_df" not in text
+    # each replica leaf also drives a held cell, as a slice's leaf drives its low slicer's
+    held = {line.split()[0]: line.split() for line in text.splitlines() if line.startswith("Xheld_")}
+    assert sorted(held) == ["Xheld_df", "Xheld_dr"]
+    for name, into in (("Xheld_dr", "ck_dr"), ("Xheld_df", "ck_df")):
+        assert held[name][1:9] == [into, "vss", "vss", "vss", "vss", "vss", "vdd", "vss"]
+        assert f"C{name[1:]} {held[name][9]} vss" in text
     dividers = {line.split()[0]: line.split() for line in text.splitlines() if line.startswith("Xdiv_")}
     assert dividers["Xdiv_rise"][1] == cells["Xdeskew_rise"][9]
     assert dividers["Xdiv_fall"][1] == cells["Xdeskew_fall"][9]

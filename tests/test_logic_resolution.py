@@ -1,7 +1,7 @@
 """The read DFE's resolution in the logic against the rule d[n] = d[n-1] ? high[n] : low[n], on Icarus.
 
-The deserialiser resolves a window's first four nibbles on rx_clk and keeps
-the fifth as both raw nibbles; dfe_window resolves that one in the core
+The deserialiser resolves a window's first three nibbles on rx_clk and keeps
+the last two as both raw nibbles; dfe_window resolves those in the core
 domain. The bench drives both and prints the whole 20-bit windows of the
 eight bits before every rx_clk rise.
 """
@@ -19,7 +19,7 @@ BENCH = """`timescale 1ps / 1ps
 module resolution_tb;
   logic         rx_clk = 1'b0, rst_n = 1'b1, enable, burst_tag = 1'b0, toggle;
   logic [63:0]  rx_data;
-  logic [191:0] raw_window;
+  logic [223:0] raw_window;
   logic [159:0] window;
   logic         arming, new_burst, tag_seen;
   logic [3:0]   rises, falls;
@@ -127,7 +127,7 @@ def test_known_sequence_picks_by_the_bit_before(tmp_path):
 
 
 def test_last_nibble_follows_the_bit_before_it(tmp_path):
-    # The fifth nibble is resolved on the core side from the fourth's last
+    # The fifth nibble is resolved on the core side after the fourth's last
     # bit, the same nibbles giving 0x5 after a 0 (low 1, high 0, low 1,
     # high 0) and 0xA after a 1 (high 0, low 1, high 0, low 1).
     after_zero = [(1, 1, 0)] + [(1, 0, slices(0x7, 0x7))] * 4 + [(1, 0, slices(0x0, 0xF))]

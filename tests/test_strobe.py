@@ -493,6 +493,10 @@ def test_every_leaf_drives_a_mid_code_cell_and_its_slicer_behind_it():
         assert fields[1:] == [leaf, "0", "0", "0", "0", "0", "vdd", "vdd", clock, "vdd", "0", "deskew"]
         (load,) = [line for line in lines if line.startswith(f"Xload_{leaf} ")]
         assert load.split()[3] == clock and load.split()[-1] == "slicer"
+        # and the held cell of the low slicer, enable low
+        (held,) = [line for line in lines if line.startswith(f"Xheld_{leaf} ")]
+        assert held.split()[1:9] == [leaf, "0", "0", "0", "0", "0", "vdd", "0"]
+        assert any(line.startswith(f"Cheld_{leaf} {held.split()[9]} 0 ") for line in lines)
     assert len({strobe.slicer_clock(leaf) for leaf in strobe.LEAVES}) == len(strobe.LEAVES)
     with pytest.raises(ValueError):
         strobe.slicer_clock("ck_r8")
@@ -504,5 +508,6 @@ def test_path_deck_with_loads_carries_the_cells(tmp_path):
     args = (ctx, tmp_path, "path", 12, events, [(0.0, 0)], [(0.0, "{vdd}")], (0, 0), 3e-9, ["dqs_t"])
     loaded = strobe._path_deck(*args)
     bare = strobe._path_deck(*args, loads=False)
-    assert loaded.count(" deskew\n") == 16 and loaded.count(" slicer\n") == 16
+    # an enabled and a held cell on every leaf
+    assert loaded.count(" deskew\n") == 32 and loaded.count(" slicer\n") == 16
     assert " deskew\n" not in bare and " slicer\n" not in bare

@@ -40,7 +40,7 @@ In the lane's decks the fourteen deskew cells of the load slices, which only clo
 
 ## Read DFE
 
-Each slice carries four slicers, a high and a low one on each strobe edge, on the two spines (VrefH and VrefL) of the one ladder, for a one-tap read DFE on a 9 dB channel. With the DFE off, which is how every lane of the specification's rows runs, both spines sit at VrefDQ and the low slicers' clocks are held low; in the lane's load slices the held low slicers are stood by their measured input capacitance on DQ and VrefL. The model bench prints the DFE's margin and gain on the long channel from the model's own thresholds (`dfe_margin`, `dfe_gain`), and `make dfe-eyes` draws its eyes. The margin misses its 10 ps at ss, and the DFE in the logic and its transistor lane are not in the product yet; both are listed in `signoff/pending`.
+Each slice carries four slicers, a high and a low one on each strobe edge, on the two spines (VrefH and VrefL) of the one ladder, for a one-tap read DFE on a 9 dB channel. With the DFE off, which is how every lane of the specification's rows runs, both spines sit at VrefDQ and the low slicers' clocks are held low; in the lane's load slices the held low slicers are stood by their measured input capacitance on DQ and VrefL. The logic resolves each bit from the one before it, one rx_clk rise behind the capture and on the core clock for a window's last two nibbles, and trains VrefH and VrefL in a threshold step after the deskew step (register DFE at address 14, THRESHOLDS at 15). The model bench trains the logic on the long channel's model with the DFE on and prints the DFE's margin and gain on the codes it found (`dfe_margin`, `dfe_gain`), and `make dfe-eyes` draws its eyes. The margin misses its 10 ps at ss, because the slicers' untrimmed offsets take most of each 81 mV conditional half; the row is listed in `signoff/pending` with its records.
 
 ## Quick start
 
