@@ -12,7 +12,7 @@ SIGNOFF_JOBS ?= 5
 # the short tests run on as many processes as the machine has cores
 TEST_JOBS ?= auto
 
-.PHONY: lane write model logic flow reset-test corners gate-sweep launch-window deskew-glitch lane-compare charge-return wires-curve ibis ibis-plot dfe-eyes deps build test pending signoff check plots clean
+.PHONY: lane dfe write model logic flow reset-test corners gate-sweep launch-window deskew-glitch lane-compare charge-return wires-curve ibis ibis-plot dfe-eyes deps build test pending signoff check plots clean
 
 lane: build
 	signoff sim $(CONFIG) lane --corner $(CORNER)
@@ -26,6 +26,10 @@ lane-compare: build
 	    > build/compare/$$c.out 2> build/compare/$$c.log & pids="$$pids $$!"; done; \
 	status=0; for p in $$pids; do wait $$p || status=1; done; \
 	cat build/compare/*/compare.txt; exit $$status
+
+# the DFE lane runs at ss alone, as its rows are judged there
+dfe: build
+	signoff sim $(CONFIG) dfe --corner ss
 
 write: build
 	signoff sim $(CONFIG) write --corner $(CORNER)

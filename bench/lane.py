@@ -93,6 +93,7 @@ PROBES += [slicer_clock(group, index) for group in GROUPS for index in range(SLI
 
 LEVELS = [ROOT / "spice" / "dq_slice.sp", ROOT / "spice" / "strobe_path.sp"]
 RX_BITS = [f"rx{bit}" for bit in range(8)]  # rx0..rx3 from the high slicers, rx4..rx7 from the low ones
+DFE_PROBES = [f"vrefl{dram.LANE_BIT}", "rx4", "rx5", "rx6", "rx7"]
 
 
 # stimulus
@@ -154,14 +155,15 @@ def clock_points(vdd, stop, delay=CLOCK[0], edge=CLOCK[1], high=CLOCK[2], period
     return points
 
 
-def common_text(ctx, title, folder, reset_at=T_RESET, stop=None):
+def common_text(ctx, title, folder, reset_at=T_RESET, stop=None, segments=channel.SEGMENTS):
     """The deck's title, options, includes, channel, 4 GHz clock and reset.
 
     With STOP (s) the clock is a B-source's pwl up to it, which sets no
-    breakpoints, in place of a PULSE source.
+    breakpoints, in place of a PULSE source. SEGMENTS is the channel's
+    (channel.LONG_SEGMENTS for the 9 dB one).
     """
     channel_file = Path(folder) / "channel.sp"
-    channel.write_spice(channel_file)
+    channel.write_spice(channel_file, segments)
     text = [f"{title}", OPTIONS, ctx.includes()]
     text += [f".include {level}" for level in LEVELS]
     text += [f".include {DRAM_MODEL}", f".include {channel_file}"]
@@ -689,8 +691,9 @@ def deskew_pins(code):
     return code_nodes(int(code), DESKEW_BITS, "vdd_deskew")
 
 
-def lane_deck(ctx, plan, codes, channel_delay, reset_at=T_RESET, standins=None, held=None):
-    """The whole read lane for one deck of a burst, with the DFE off.
+def lane_deck(ctx, plan, codes, channel_delay, reset_at=T_RESET, standins=None, held=None, dfe=False,
+              segments=channel.SEGMENTS):
+    """The whole read lane for one deck of a burst, with the DFE off unless DFE.
 
     PLAN gives the lane bit's DQ skew (s) under "skew" and its two deskew
     cells' codes under "cells"; CODES gives the trained codes of the rest.
@@ -702,6 +705,11 @@ def lane_deck(ctx, plan, codes, channel_delay, reset_at=T_RESET, standins=None, 
     their held cells by standin.held_lines(), their held low slicers by
     capacitors on DQ and VrefL, and every bench source but the supplies'
     ramps is a B-source (the lane's deck).
+
+    With DFE every slice's low slicers run on VrefL at CODES["vref_low"],
+    the lane's deck stands each load low cell like its high twin, no held
+    slicer is needed, and the load lines take PLAN["load_skews"] (s, one a
+    bit) where the plan gives them. SEGMENTS is the channel of every line.
     """
     vddq = ctx.params["vddq"]
     vdd = ctx.params["vdd"]
@@ -711,14 +719,16 @@ def lane_deck(ctx, plan, codes, channel_delay, reset_at=T_RESET, standins=None, 
         loads = {(group, index) for group in GROUPS for index in range(SLICES) if index != dram.LANE_BIT}
         if set(standins) != loads:
             raise ValueError("the stand-ins must be one for each load slice's rise and fall cell")
-        if held is None:
+        if held is None and not dfe:
             raise ValueError("the lane's deck needs the held slicer's capacitances")
-        for key in ("dq_f", "vref_f"):
+        for key in ("dq_f", "vref_f") if not dfe else ():
             value = held.get(key)
             if not (isinstance(value, float) and np.isfinite(value) and 0 < value < 20e-15):
                 raise ValueError(f"a held slicer's {key} of {value!r} is not a capacitance of 0 to 20 fF")
-    elif held is not None:
+    if held is not None and not economy:
         raise ValueError("the full deck keeps its held slicers as transistors")
+    if held is not None and dfe:
+        raise ValueError("with the DFE on no slicer is held")
     breakpoints = not economy
 
     # gate_open from the logic's flop
@@ -731,8 +741,11 @@ def lane_deck(ctx, plan, codes, channel_delay, reset_at=T_RESET, standins=None, 
     # The eye folds two UI from each bit at shifts up to 4 UI, so the run ends
     # one UI after the last bit's window at the slicer.
     stop = burst.t_data + channel_delay + plan["skew"] + (len(burst.bits) + 7) * UI
-    deck = common_text(ctx, "nisdq read lane", ctx.folder, reset_at, stop=stop if economy else None) + TOLERANCES
-    deck += ".save " + " ".join(f"v({node})" for node in PROBES) + " "
+    probes = PROBES + DFE_PROBES if dfe else PROBES
+    title = "nisdq read lane with the DFE on" if dfe else "nisdq read lane"
+    deck = common_text(ctx, title, ctx.folder, reset_at, stop=stop if economy else None, segments=segments)
+    deck += TOLERANCES
+    deck += ".save " + " ".join(f"v({node})" for node in probes) + " "
     deck += " ".join(f"i(v{name})" for name in METERED) + "\n"
     # The lane starts from zero with its supplies ramped, because no DC
     # solution of the whole byte was found: sixteen slicers, the strobe latches
@@ -786,23 +799,27 @@ def lane_deck(ctx, plan, codes, channel_delay, reset_at=T_RESET, standins=None, 
              "vdd_strobe vddq_dqs 0 strobe_path\n")
 
     # VrefDQ ladder at the byte centre, spine to both ends
-    deck += vref_spine(codes["vref"], "vddq_vref", "0")
+    deck += vref_spine(codes["vref"], "vddq_vref", "0", low_code=codes["vref_low"] if dfe else None)
     taps = {index: f"vref{index}" for index in range(SLICES)}
 
     # the simulated slice, at the far end of the tree, its cells at the plan's codes
     # With dfe_en low its low cells hold their slicers in precharge.
     trained, cells = codes["deskew"], plan["cells"]
+    enable = "vdd_deskew" if dfe else "0"
     deck += (f"Xslice dq {taps[far]} vrefl{far} ck_r{far} ck_f{far} ph_rise ph_fall "
              + " ".join(RX_BITS) + " 0 0 0 0 tx_clk clk4 clk4b 0 vtie "
              f"{code_nodes(pu_code, 5)} {code_nodes(pd_code, 5)} "
-             f"{deskew_pins(cells['rise'])} {deskew_pins(cells['fall'])} 0 "
+             f"{deskew_pins(cells['rise'])} {deskew_pins(cells['fall'])} {enable} "
              "vdd_slice vdd_deskew vddq_dq 0 dq_slice\n")
     for node in RX_BITS:
         deck += f"Crx_{node} {node} 0 2f\n"
 
     # slicers of the other seven slices behind their deskew cells, as loads on the strobe and VrefDQ
     # Load slice N stands for bit N of the byte, on leaf N.
-    if economy:
+    if economy and dfe:
+        deck += ("* The load slices' low slicers are transistors on VrefL, as their high slicers are on VrefH,\n"
+                 "* each clocked by a stand-in of its own low deskew cell at its edge's trained code.\n")
+    elif economy:
         deck += ("* The load slices' held low slicers stand as their input capacitance on DQ and on VrefL,\n"
                  f"* {held['dq_f'] * 1e15:.4f} fF and {held['vref_f'] * 1e15:.4f} fF, measured in this run of the "
                  "bench at this corner\n"
@@ -810,7 +827,8 @@ def lane_deck(ctx, plan, codes, channel_delay, reset_at=T_RESET, standins=None, 
     for index in range(SLICES):
         if index == far:
             continue
-        points = burst.dq(vddq, streams[f"load{index}"], skew=bit_skew(index), delay=channel_delay)
+        load_skew = plan["load_skews"][index] if "load_skews" in plan else bit_skew(index)
+        points = burst.dq(vddq, streams[f"load{index}"], skew=load_skew, delay=channel_delay)
         deck += source(f"load{index}", f"load_dq{index}", points, 40, breakpoints)
         deck += f"Cload_dq{index} load_dq{index} 0 200f\n"
         for group, leaf in (("rise", f"ck_r{index}"), ("fall", f"ck_f{index}")):
@@ -823,38 +841,48 @@ def lane_deck(ctx, plan, codes, channel_delay, reset_at=T_RESET, standins=None, 
             deck += (f"Xload_{group}{index} load_dq{index} {taps[index]} {clock} "
                      f"load_{group[0]}p{index} load_{group[0]}n{index} vdd_load 0 slicer\n")
 
-            # the held low slicer of the same edge, on VrefL
-            if economy:
+            # the low slicer of the same edge, on VrefL
+            if economy and dfe:
+                low = f"clk_{group[0]}l{index}"
+                deck += standin.lines(f"sl_{group}{index}", leaf, low, "vdd_load", "0", standins[group, index])
+                deck += (f"Xload_{group}_low{index} load_dq{index} vrefl{index} {low} "
+                         f"load_{group[0]}lp{index} load_{group[0]}ln{index} vdd_load 0 slicer\n")
+            elif economy:
                 deck += standin.held_lines(f"sh_{group}{index}", leaf, "vdd_load", "0")
                 deck += f"Cheld_dq_{group}{index} load_dq{index} 0 {held['dq_f']:.6e}\n"
                 deck += f"Cheld_vref_{group}{index} vrefl{index} 0 {held['vref_f']:.6e}\n"
             else:
                 low = f"clk_{group[0]}l{index}"
-                deck += (f"Xdeskew_{group}_low{index} {leaf} {deskew_pins(trained[group][index])} 0 "
+                deck += (f"Xdeskew_{group}_low{index} {leaf} {deskew_pins(trained[group][index])} {enable} "
                          f"{low} vdd_deskew 0 deskew\n")
                 deck += (f"Xload_{group}_low{index} load_dq{index} vrefl{index} {low} "
                          f"load_{group[0]}lp{index} load_{group[0]}ln{index} vdd_load 0 slicer\n")
 
     vref_start = ladder_level(vddq, codes["vref"])
     spines = ["vref_c", "vrefl_c"] + list(taps.values()) + [f"vrefl{index}" for index in range(SLICES)]
-    deck += ".ic " + " ".join(f"v({node})={vref_start:.4f}" for node in spines) + "\n"
+    starts = {node: vref_start for node in spines}
+    if dfe:
+        starts.update({node: ladder_level(vddq, codes["vref_low"]) for node in spines if node.startswith("vrefl")})
+    deck += ".ic " + " ".join(f"v({node})={starts[node]:.4f}" for node in spines) + "\n"
     deck += f".tran 0.5p {stop:.4e} 0 {LANE_STEP} uic\n.control\nrun\nrusage all\n"
-    deck += "wrdata lane_nodes.txt " + " ".join(f"v({node})" for node in PROBES) + "\n"
+    deck += "wrdata lane_nodes.txt " + " ".join(f"v({node})" for node in probes) + "\n"
     deck += "wrdata lane_supplies.txt " + " ".join(f"v{name}#branch" for name in METERED) + "\n"
     deck += ".endc\n.end\n"
     return deck
 
 
-def lane_results(folder, plan, vdd, vddq, strobe_delay, channel_delay, slip, sample):
+def lane_results(folder, plan, vdd, vddq, strobe_delay, channel_delay, slip, sample, dfe=False):
     """What one deck of the lane read, timed and spent, over the bits it owns.
 
     SLIP places the deck's first bit in the captured stream, as the
     deserialiser takes it, and SAMPLE is the slicer's sampling instant after
-    its clock crossing.
+    its clock crossing. With DFE the deck ran with the DFE on, and its
+    result also holds the nodes that it wrote, under "nodes".
     """
     burst, gate = plan["burst"], plan["gate"]
     data = burst.bits
-    nodes = spicerun.distinct_times(spicerun.read_wrdata(Path(folder) / "lane_nodes.txt", PROBES))
+    nodes = spicerun.distinct_times(spicerun.read_wrdata(Path(folder) / "lane_nodes.txt",
+                                                         PROBES + DFE_PROBES if dfe else PROBES))
     currents = spicerun.distinct_times(spicerun.read_wrdata(Path(folder) / "lane_supplies.txt", METERED))
     t = nodes["time"]
     far = dram.LANE_BIT
@@ -862,10 +890,16 @@ def lane_results(folder, plan, vdd, vddq, strobe_delay, channel_delay, slip, sam
     t_own = t_first + plan["own"][0] * UI, t_first + plan["own"][1] * UI
     result = {"time": t, "dq": nodes["dq"], "vref": nodes[f"vref{far}"]}
 
-    # the far slice's low slicers stay in precharge with the DFE off
+    # the far slice's low slicers stay in precharge with the DFE off, and are clocked with it on
     settled = t > LANE_RESET + RAMP
     result["low_clock"] = max(float(nodes[f"xslice.clk_{group}_low"][settled].max()) for group in GROUPS)
-    if result["low_clock"] > 0.1 * vdd:
+    if dfe:
+        result["nodes"] = nodes
+        lowest = min(float(nodes[f"xslice.clk_{group}_low"][settled].max()) for group in GROUPS)
+        if lowest < 0.9 * vdd:
+            raise spicerun.SimulationError(f"a low slicer's clock reached only {lowest:.3f} V with the DFE on "
+                                           f"in {Path(folder).name}")
+    elif result["low_clock"] > 0.1 * vdd:
         raise spicerun.SimulationError(f"a held low slicer's clock reached {result['low_clock']:.3f} V "
                                        f"in {Path(folder).name}")
 
