@@ -94,6 +94,51 @@ def resolved_wrong(high_early, high_late, low_early, low_late, data, slip, befor
     return wrong
 
 
+def deck_decisions(high, low, data, slip):
+    """One deck's high and low decisions of each of its bits, as (high early, high late, low early, low late).
+
+    HIGH and LOW are the captured (early, late) streams, with the deck's
+    first bit SLIP bits into them. A bit that no edge captured takes the
+    wrong value, so that it counts as an error wherever it is read.
+    """
+    data = _stream(data, "data")
+    if int(slip) != slip or slip < 0:
+        raise ValueError(f"slip must be a whole number of bits, not {slip!r}")
+    streams = [high[0], high[1], low[0], low[1]]
+    if len({len(stream) for stream in streams}) != 1:
+        raise ValueError("the four captured streams differ in length")
+    found = []
+    for stream in streams:
+        values = 1 - data
+        taken = _stream(stream, "captured stream")[int(slip):int(slip) + data.size]
+        values[:taken.size] = taken
+        found.append(values)
+    return found
+
+
+def burst_wrong(count, ranges, decisions, data, before=BEFORE):
+    """Flags of the burst's bits that the logic's rule resolves wrong, each bit decided in the deck that owns it.
+
+    RANGES are the decks' (first, own, own_end, end) bit ranges and
+    DECISIONS each deck's deck_decisions(). The whole burst is resolved in
+    one pass from BEFORE, the level DQ holds ahead of it, as the logic
+    resolves one burst.
+    """
+    data = _stream(data, "data")
+    if data.size != count or len(ranges) != len(decisions):
+        raise ValueError(f"{data.size} bits and {len(decisions)} decks' decisions for {count} bits and "
+                         f"{len(ranges)} decks")
+    merged = [np.full(count, -1) for _ in range(4)]
+    for (first, own, own_end, end), found in zip(ranges, decisions):
+        if len(found) != 4 or any(np.size(stream) != end - first for stream in found):
+            raise ValueError(f"the deck of bits {first}..{end - 1} gave decisions of another length")
+        for whole, stream in zip(merged, found):
+            whole[own:own_end] = np.asarray(stream)[own - first:own_end - first]
+    if any((whole < 0).any() for whole in merged):
+        raise ValueError("some bits of the burst are owned by no deck")
+    return resolved_wrong(*merged, data, 0, before)
+
+
 # the eye split by the bit before
 
 def _predecessors(sent, before):
@@ -297,11 +342,12 @@ def captured(t, nodes, names, captures, vdd):
 
 
 def deck_dfe(result, plan, vdd, slip, sample, before, channel_delay):
-    """The DFE's flags over one deck's bits, and the low slicers' sampling instants over its own bits.
+    """One deck's DFE flags and decisions over every bit it carries, and the low slicers' instants over its own bits.
 
-    BEFORE is the level DQ held ahead of the deck's first bit: the idle 1
-    for the burst's first deck, the bit before it for the others, whose
-    lines carry the bits ahead of their own burst.
+    The flags resolve the deck's bits on their own from BEFORE, the level DQ
+    held ahead of the deck's first bit: the idle 1 for the burst's first
+    deck, the bit before it for the others, whose lines carry the bits
+    ahead of their own burst. The decisions are deck_decisions().
     """
     nodes, gate = result["nodes"], plan["gate"]
     t = nodes["time"]
@@ -310,6 +356,7 @@ def deck_dfe(result, plan, vdd, slip, sample, before, channel_delay):
     high = captured(t, nodes, ("rx0", "rx1", "rx2", "rx3"), captures, vdd)
     low = captured(t, nodes, ("rx4", "rx5", "rx6", "rx7"), captures, vdd)
     wrong = resolved_wrong(high[0], high[1], low[0], low[1], plan["burst"].bits, slip, before)
+    decisions = deck_decisions(high, low, plan["burst"].bits, slip)
 
     burst = plan["burst"]
     t_first = burst.t_data + channel_delay + plan["skew"]
@@ -318,7 +365,7 @@ def deck_dfe(result, plan, vdd, slip, sample, before, channel_delay):
     for group in lane.GROUPS:
         instants = edges.crossings(t, nodes[f"xslice.clk_{group}_low"], vdd / 2, 1) + sample
         low_samples.append(instants[(instants > start) & (instants < stop)])
-    return wrong, np.concatenate(low_samples)
+    return wrong, decisions, np.concatenate(low_samples)
 
 
 # figures
@@ -331,17 +378,25 @@ def dfe_figures(ctx, folder, setup, results, plot=True):
     plans = setup["plans"]
     figures = {}
 
-    # bits resolved by the logic's rule, each deck from the level ahead of its first bit
-    flags, lows = [], []
+    # The burst's bits resolved by the logic's rule in one pass from the
+    # pre-burst 1, each bit decided in the deck that owns it. A later deck
+    # opens its own burst with a preamble, and its first strobe edges come
+    # some 30 ps later than mid-burst on the long channel, so its first bits
+    # are not decided as the one burst decides them. Every deck's bits are
+    # also resolved on their own and printed as dfe_carried_errors.
+    flags, decisions, lows = [], [], []
     for (first, _, _, _), plan, result in zip(ranges, plans, results):
         before = BEFORE if first == 0 else streams["dq"][first - 1]
-        wrong, low_samples = deck_dfe(result, plan, ctx.params["vdd"], slip, sample, before, channel_delay)
+        wrong, found, low_samples = deck_dfe(result, plan, ctx.params["vdd"], slip, sample, before, channel_delay)
         flags.append(wrong)
+        decisions.append(found)
         lows.append(low_samples + first * UI)
-    wrong = lane.merge_reads(count, ranges, flags)
-    figures.update(dfe_read_errors=int(wrong.sum()), dfe_read_bits=count)
-    if wrong.any():
-        spicerun.progress(f"DFE lane: bits resolved wrong at {np.flatnonzero(wrong).tolist()}")
+    wrong = burst_wrong(count, ranges, decisions, streams["dq"])
+    carried = lane.merge_reads(count, ranges, flags)
+    figures.update(dfe_read_errors=int(wrong.sum()), dfe_read_bits=count, dfe_carried_errors=int(carried.sum()))
+    for label, flagged in (("the burst", wrong), ("the decks' own passes", carried)):
+        if flagged.any():
+            spicerun.progress(f"DFE lane: bits resolved wrong in {label} at {np.flatnonzero(flagged).tolist()}")
 
     # DQ and both thresholds at the slicer input, decks joined on their own bits
     t_first = plans[0]["burst"].t_data + channel_delay + plans[0]["skew"]
@@ -376,7 +431,7 @@ def dfe_figures(ctx, folder, setup, results, plot=True):
         for half, _ in HALVES:
             threshold = vref_high if half == "high" else vref_low
             measure.plot_eye(Path(folder) / f"dfe_eye_{half}.png", t, dq, threshold, UI, middle - UI / 2, UI / 2,
-                             f"DQ against Vref{'H' if half == 'high' else 'L'} on the long channel, "
+                             f"every bit against Vref{'H' if half == 'high' else 'L'} on the long channel, "
                              f"{ctx.corner}, transistors")
 
     # The model's eye over the same bits and neighbours, without random

@@ -288,3 +288,68 @@ def test_dfe_deck_takes_no_held_slicer(tmp_path):
                        held={"dq_f": 0.9e-15, "vref_f": 0.6e-15}, dfe=True)
     with pytest.raises(KeyError):
         lane.lane_deck(ctx, lane_plan(DATA[:48]), lane_codes(), 0.9e-9, standins=standins(), dfe=True)
+
+
+# the burst over both decks
+
+def right_by_picked(data, before=1):
+    """High and low decisions that are right on the slicer that each bit's predecessor picks, wrong on the other."""
+    predecessors = [before] + list(data[:-1])
+    high = [bit if last else 1 - bit for bit, last in zip(data, predecessors)]
+    low = [1 - bit if last else bit for bit, last in zip(data, predecessors)]
+    return high, low
+
+
+def test_deck_decisions_follow_the_slip_and_fill_uncaptured_bits_wrong():
+    data = [1, 0, 0, 1]
+    high = ([1, 1, 0, 1], [1, 1, 0, 1])
+    low = ([0, 0, 1, 1], [0, 0, 1, 0])
+    found = dfe.deck_decisions(high, low, data, 1)
+    assert [values.tolist() for values in found] == [[1, 0, 1, 0], [1, 0, 1, 0], [0, 1, 1, 0], [0, 1, 0, 0]]
+    with pytest.raises(ValueError):
+        dfe.deck_decisions(([1, 0], [1]), ([1, 0], [1, 0]), data, 0)
+    with pytest.raises(ValueError):
+        dfe.deck_decisions(([1, 2], [1, 0]), ([1, 0], [1, 0]), data, 0)
+
+
+def test_burst_takes_each_bit_from_the_deck_that_owns_it():
+    data = list(DATA[:32])
+    high, low = right_by_picked(data)
+    ranges = [(0, 0, 16, 24), (8, 16, 32, 32)]
+    first = [np.array(high[:24]), np.array(high[:24]), np.array(low[:24]), np.array(low[:24])]
+    second = [np.array(high[8:]), np.array(high[8:]), np.array(low[8:]), np.array(low[8:])]
+    assert not dfe.burst_wrong(32, ranges, [first, second], data).any()
+
+    # a wrong low decision at the second deck's first bit, which the first deck owns, is not read
+    for stream in second:
+        stream[0] = 1 - stream[0]
+    assert not dfe.burst_wrong(32, ranges, [first, second], data).any()
+
+    # one in a bit that the second deck owns is, on the slicer that the bit before picks
+    owned = [stream.copy() for stream in second]
+    picked = 0 if data[19] else 2
+    owned[picked][20 - 8] = 1 - owned[picked][20 - 8]
+    flags = dfe.burst_wrong(32, ranges, [first, owned], data)
+    assert np.flatnonzero(flags).tolist()[0] == 20
+
+
+def test_burst_starts_from_the_level_before_it():
+    data = [0, 1, 1, 0, 1, 0, 0, 1]
+    high, low = right_by_picked(data, before=1)
+    found = [np.array(high), np.array(high), np.array(low), np.array(low)]
+    assert not dfe.burst_wrong(8, [(0, 0, 8, 8)], [found], data).any()
+    assert dfe.burst_wrong(8, [(0, 0, 8, 8)], [found], data, before=0)[0]
+
+
+def test_burst_refuses_gaps_and_garbled_decks():
+    data = [0, 1, 1, 0, 1, 0, 0, 1]
+    high, low = right_by_picked(data)
+    found = [np.array(high), np.array(high), np.array(low), np.array(low)]
+    with pytest.raises(ValueError):
+        dfe.burst_wrong(8, [(0, 0, 6, 8)], [found], data)
+    with pytest.raises(ValueError):
+        dfe.burst_wrong(8, [(0, 0, 8, 8)], [found[:3]], data)
+    with pytest.raises(ValueError):
+        dfe.burst_wrong(8, [(0, 0, 8, 8)], [[stream[:7] for stream in found]], data)
+    with pytest.raises(ValueError):
+        dfe.burst_wrong(9, [(0, 0, 8, 8)], [found], data)
