@@ -560,6 +560,38 @@ The long channel is the same RLGC ladder and scikit-rf twin with the board lengt
 
 The margin misses its row. The channel's long skin-effect tail leaves a plain eye of about 25 mV at 1e-12 where our frequency-domain estimate gave about 100 mV, and each conditional half is about 81 mV high at ss. The 32 slicers share two thresholds, and their untrimmed offsets of up to 17 mV take most of that. With the low slicers' own offsets the training at ss ends with the DQS centring's fail flag. Given the high slicers' offsets in reverse order instead, it trained clean and the margin was 1.05 ps, where one deskew code for each edge at the middle of its high and low windows' overlap would have given 16.3 ps, because the logic centres each edge on the windows of its noise-free bit-level model, which lie up to 5 deskew codes off the windows at 1e-12. Both rows are open in ``signoff/pending``, with what is left, an offset trim on each slicer.
 
+The dfe bench reads the DFE on transistors, at ss only, since the specification judges its rows at the slow corner unless it names others. It trains the logic on the model of the long channel with the DFE on, then reads one 128-bit PRBS7 burst through the whole transistor lane on that channel in two overlapping decks, with every slice's low slicers running on VrefL (the load slices' deskew cells by their stand-ins). The captured high and low decisions are resolved by the logic's rule from the 1 before the burst, and each half of the eye is measured at the slicers' own sampling instants against its own threshold.
+
+.. list-table:: The DFE lane at ss (transistors, ``signoff sim signoff/nisdq.toml dfe --corner ss`` on the work tree of 2026-12-24)
+   :header-rows: 1
+
+   * - Figure
+     - ss
+     - Row
+   * - read errors over bits read
+     - 0 of 128
+     - 0 in at least 127
+   * - dfe_eye_height, after a 1 and after a 0 (mV)
+     - 117.2 (117.2, 120.5)
+     - at least 120
+   * - each half at its best phase (mV)
+     - 145.1
+     -
+   * - model against transistors at the best phase (%)
+     - 0.6 (146.0 against 145.1 mV)
+     - at most 20
+   * - read energy with the DFE on (pJ a bit)
+     - 0.457
+     - at most 0.6
+   * - plain eye on the same run (mV, UI)
+     - 94.2, 0.63
+     -
+   * - decks' ngspice CPU (s)
+     - 1,648 over 160 simulated bits
+     -
+
+With the low slicers' own offsets the training at ss ended with the DQS centring's fail flag, and the trained instants sit about 20 ps after the middle of the transistors' conditional eye, so the eye height misses its row (``signoff/pending``). The read energy with the DFE on is 0.457 pJ a bit at ss on the long channel, and with the DFE off the lane reads at 0.5026 pJ a bit at tt on the short channel (clean-clone CI run of 5ecfda5); the two are at different corners and channels, and the DFE bench does not run at tt.
+
 .. image:: dfe_eyes.png
    :alt: The long channel's read eye with the DFE off and its two conditional halves with it on, at tt (model)
 

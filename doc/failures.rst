@@ -219,4 +219,13 @@ A write deck without an operating point
    Once the slice held four slicers, four deskew cells and four demultiplexers, the write deck found no operating point at tt: gmin and source stepping both stopped at the second mux stage's output. With the low cells' enable tied high tt passed and ss failed, so the start was fragile rather than wrong. The held cells' switched-off load units leave nodes that only a gate touches, which is the likely cause, though it was not shown. The write deck now carries ``.option rshunt=1e12`` (1 Tohm from every node to ground), and its operating point converged at tt, ss and ff (write bench at tt, 0 errors in 135 bits, on the work tree of 2026-12-23, schematic transistors).
 
 A DFE resolution in front of the read FIFO
-   The first DFE in the logic resolved each bit from the one before it on rx_clk, between rx_data and the deserialiser. rx_data arrives 412.6 ps into its 500 ps cycle, and the read FIFO writes on the edge that captures the last nibble, so four chained selections there missed setup at the slow corner by 238 ps in the routed layout (``signoff sim signoff/nisdq.toml flow`` on the work tree of 2026-12-23, extracted routed layout), and the DFE enable's path from its code shadow missed its 500 ps by 125 ps. It was kept out of the product. The resolution now runs one rx_clk rise behind the capture, on registers of its own. A first version of that wrote the FIFO's fourth nibble straight from the four chained selections, with the enable from its shadow inside the chain, and missed the slow corner by 42.7 ps in the routed layout (``signoff sim signoff/nisdq.toml flow`` on the work tree of 2026-12-24), because a flop's clock to output, four selections and the FIFO's enable mux leave little of 500 ps there. So the FIFO now takes a window's first three nibbles resolved and its last two as raw high and low decisions (28 bits a bit in place of 20, 1,792 memory flops in place of 1,280), and ``dfe_window`` resolves those two on the core clock, so no FIFO input has logic in front of it. The enable reaches the resolution through a flop on rx_clk, which takes it at the burst's first rise. VrefDQ plus and minus the starting tap also left an adder between the trial codes and read_ready, 94 ps over at the slow corner, so the sequencer and the register block now hold those codes in registers beside the codes they follow.
+   The first DFE in the logic resolved each bit from the one before it on rx_clk, between rx_data and the deserialiser. rx_data arrives 412.6 ps into its 500 ps cycle, and the read FIFO writes on the edge that captures the last nibble, so four chained selections there missed setup at the slow corner by 238 ps in the routed layout (``signoff sim signoff/nisdq.toml flow`` on the work tree of 2026-12-23, extracted routed layout), and the DFE enable's path from its code shadow missed its 500 ps by 125 ps. It was kept out of the product. The resolution now runs one rx_clk rise behind the capture, on registers of its own. A first version of that wrote the FIFO's fourth nibble straight from the four chained selections, with the enable from its shadow inside the chain, and missed the slow corner by 42.7 ps in the routed layout (``signoff sim signoff/nisdq.toml flow`` on the work tree of 2026-12-24), because a flop's clock to output, four selections and the FIFO's enable mux leave little of 500 ps there. So the FIFO now takes a window's first three nibbles resolved and its last two as raw high and low decisions (28 bits a bit in place of 20, 1,792 memory flops in place of 1,280), and ``dfe_window`` resolves those two on the core clock, so no FIFO input has logic in front of it. The enable reaches the resolution through a flop on rx_clk, which takes it at the burst's first rise. VrefDQ plus and minus the starting tap also left an adder between the trial codes and read_ready, 94 ps over at the slow corner, so the sequencer and the register block now hold those codes in registers beside the codes they follow. With the larger FIFO the compare of the wanted codes with the shadows' still reached read_ready 153 ps late after global routing, so the user port now takes that compare one cycle late, and holds for one cycle after any register write, commit or training cycle, which are all that can move the wanted codes while the port is open. The routed layout then met setup by 19.8 ps and hold by 14.6 ps, at 31,848 cells (``signoff sim signoff/nisdq.toml flow`` on the work tree of 2026-12-24, beside the DFE bench).
+
+A DFE lane that counted a bit its deck invented
+   The first version of the DFE lane bench resolved each deck's bits on their own, from the 1 before the deck's burst. Bit 48 is the first bit of the second deck's own burst, which starts there with a preamble of its own, and its first strobe edges come about 32 ps later than mid-burst. There its predecessor is a 0, so the low slicer decided it, 3.2 mV above VrefL, and the bench counted one error in 128 bits (``signoff sim signoff/nisdq.toml dfe --corner ss`` on the work tree of 2026-12-24, transistors). In the one real burst that bit sits mid-stream, and the first deck reads it right. The bench now resolves the one burst from the pre-burst 1, each bit decided in the deck that owns it, and still prints each deck's own count as ``dfe_carried_errors``.
+
+A DFE eye sampled on its steep side
+   In the same run the conditional eyes at the slicers' sampling instants were 112.5 mV after a 1 and 114.6 mV after a 0, against the row's 120 mV, while each half is 147 and 167 mV at its own best phase, 1.5 to 6.5 ps from its middle (transistors). The codes that the logic trained on the model put the instants about 20 ps after the middle of the transistors' conditional eye, where the half after a 1 falls from 142 mV at 10 ps to 116 mV at 20 ps. The model's timing of DQ against the strobe on the long channel (the DRAM-to-pad delay and the flight added to both) has not been compared with the transistor lane's yet, and no fix is in place.
+
+The first strobe edges of a long-channel burst
+   After the static preamble the 9 dB channel's tail still slows DQS, so the first rise slicer samples 53.5 ps after the middle of its eye against about 21 ps mid-burst (same run, transistors). A read's first bit follows the pre-burst 1 and is decided by the high slicer, which has the room, so nothing was changed, but any change that reads a burst's first bits with less margin must account for it.

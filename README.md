@@ -42,19 +42,19 @@ In the lane's decks the fourteen deskew cells of the load slices, which only clo
 
 Each slice carries four slicers, a high and a low one on each strobe edge, on the two spines (VrefH and VrefL) of the one ladder, for a one-tap read DFE on a 9 dB channel. With the DFE off, which is how every lane of the specification's rows runs, both spines sit at VrefDQ and the low slicers' clocks are held low; in the lane's load slices the held low slicers are stood by their measured input capacitance on DQ and VrefL. The logic resolves each bit from the one before it, one rx_clk rise behind the capture and on the core clock for a window's last two nibbles, and trains VrefH and VrefL in a threshold step after the deskew step (register DFE at address 14, THRESHOLDS at 15). The model bench trains the logic on the long channel's model with the DFE on and prints the DFE's margin and gain on the codes it found (`dfe_margin`, `dfe_gain`), and `make dfe-eyes` draws its eyes. The margin misses its 10 ps at ss, because the slicers' untrimmed offsets take most of each 81 mV conditional half; the row is listed in `signoff/pending` with its records.
 
-The dfe bench (`make dfe`, ss only) trains the logic on the model of the long channel with the DFE on and then reads one 128-bit PRBS7 burst through the transistor lane on that channel, in two overlapping decks, with the DFE on in every slice. The load slices' low slicers are transistors on VrefL there, each clocked by a stand-in of its own deskew cell. We resolve the captured high and low decisions with the logic's rule, d[n] = d[n-1] ? high[n] : low[n], in one pass over the burst from the 1 that DQ holds before it, and measure each half of the eye at the slicers' own sampling instants against its own threshold. Its run at ss on 2026-12-24 (commit 102efad, `signoff sim`, transistors, 19.5 minutes with a flow run on the machine) gave these figures.
+The dfe bench (`make dfe`, ss only) trains the logic on the model of the long channel with the DFE on and then reads one 128-bit PRBS7 burst through the transistor lane on that channel, in two overlapping decks, with the DFE on in every slice. The load slices' low slicers are transistors on VrefL there, each clocked by a stand-in of its own deskew cell. We resolve the captured high and low decisions with the logic's rule, d[n] = d[n-1] ? high[n] : low[n], in one pass over the burst from the 1 that DQ holds before it, and measure each half of the eye at the slicers' own sampling instants against its own threshold. Its run at ss on the work tree of 2026-12-24 (`signoff sim signoff/nisdq.toml dfe --corner ss`, transistors, 24 minutes beside a flow run on 8 cores) gave these figures.
 
 | Figure | ss | Row |
 |---|---|---|
 | dfe_read_errors, over dfe_read_bits | 0 of 128 | 0 in at least 127 |
-| dfe_eye_height_mv (after a 1 against VrefH, after a 0 against VrefL) | 112.5 (112.5, 114.6) | at least 120, missed |
+| dfe_eye_height_mv (after a 1 against VrefH, after a 0 against VrefL) | 117.2 (117.2, 120.5) | at least 120, missed |
 | dfe_eye_best_phase_mv, each half at its best phase | 145.1 | |
 | dfe_model_error_pct, model 146.0 mV against 145.1 mV at the best phase | 0.6 | at most 20 |
-| dfe_energy_pj | 0.456 | at most 0.6 |
-| dfe_plain_eye_height_mv, width | 96.2, 0.66 UI | |
-| decks' ngspice CPU | 1,556 s over 160 simulated bits | |
+| dfe_energy_pj | 0.457 | at most 0.6 |
+| dfe_plain_eye_height_mv, width | 94.2, 0.63 UI | |
+| decks' ngspice CPU | 1,648 s over 160 simulated bits | |
 
-The eye height misses its row because the trained slicers sample about 20 ps after the middle of the transistors' conditional eye, on its steep side. Each deck also resolves its own bits on its own (`dfe_carried_errors`). The second deck's own burst starts with a preamble, and its first strobe edges come about 32 ps later than mid-burst, so there the low slicer read its first bit (a 0 after a 0) 3.2 mV above VrefL. The one burst reads that bit in the first deck, where it is right.
+The training at ss ended with the DQS centring's fail flag there, with the low slicers' own offsets, and the eye height misses its row because the trained slicers sample about 20 ps after the middle of the transistors' conditional eye, on its steep side. Each deck also resolves its own bits on its own (`dfe_carried_errors`, 0 in that run).
 
 ## Quick start
 
