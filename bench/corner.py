@@ -111,6 +111,9 @@ TRAIN = ROOT / "tb" / "train.py"
 ZQ_OFFSET_LSB = 3.0  # the plan's target for the ZQ comparator, for benches that do not measure it
 DRIVER_LEGS = 7
 
+# training on the model of the long channel with the DFE on from its starting tap
+DFE_TRAINING = ("--channel", "long", "--dfe")
+
 
 def train(params_path, folder, offset_lsb=0.0, zq_only=False, options=()):
     """Codes that the logic finds on the model of PARAMS_PATH, with the ZQ comparator offset given.

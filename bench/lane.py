@@ -2,6 +2,7 @@
 
     python3 bench/lane.py lane     the whole read lane (the `lane` bench)
     python3 bench/lane.py write    serialiser and driver into the DRAM (the `write` bench)
+    python3 bench/lane.py dfe      the read lane on the long channel with the DFE on (the `dfe` bench)
 
 Under signoff the corner comes from the environment; elsewhere give
 --corner NAME and, optionally, --folder DIR.
@@ -9,6 +10,7 @@ Under signoff the corner comes from the environment; elsewhere give
 
 import argparse
 import json
+import math
 import sys
 from itertools import combinations
 from pathlib import Path
@@ -26,6 +28,7 @@ import calibration  # noqa: E402
 import channel  # noqa: E402
 import corner  # noqa: E402
 import deskew  # noqa: E402
+import dfe  # noqa: E402
 import dram  # noqa: E402
 import edges  # noqa: E402
 import eye  # noqa: E402
@@ -1214,14 +1217,258 @@ def comparison_table(corner_name, rows, outcomes):
     return "\n".join(lines) + "\n"
 
 
+# DFE lane
+# The transistor read lane on the 9 dB long channel with the read DFE on, at ss.
+
+def dfe_setup(ctx, folder, words):
+    """Blocks, the DFE training on the model of the long channel, stand-ins and the plans of both decks."""
+    count = words * dram.WORD_BITS
+    figures = {}
+
+    # blocks, then the logic's training on the model of the long channel with the DFE on
+    # The ZQ comparator takes the plan's 3 LSB in either sign, as in the model bench,
+    # and the low slicers take their own seeded offsets.
+    params = corner.characterise(ctx.child("blocks"), statistical=False, low_offsets=True)
+    params_path = corner.save(params, Path(folder) / "params.json")
+    clock = ctx.child("clock")
+    (codes, runs), rises = spicerun.run_parallel(
+        [lambda: corner.train_both_signs(params_path, folder, options=corner.DFE_TRAINING),
+         lambda: strobe.tx_rises(clock, clock.folder, reset_at=LANE_RESET, ramp=RAMP)], 2)
+    vref_high, vref_low = dfe.check_training(codes)
+    skews = dfe.trained_skews(codes)
+    rises = rises[0] + 2 * TCK * np.arange(200)
+    strobe_params = params["strobe"]
+    flight = channel.delay(channel.LONG_SEGMENTS) - channel.delay(channel.SEGMENTS)
+    channel_delay = strobe_params["dram_to_pad_ps"] * 1e-12 + flight
+    gate_delays = [value * 1e-12 for value in strobe_params["gate_open_ps"]]
+    delay_code = codes["dqs_code"]
+    slip = byte_slip(codes["slip"])
+    cells = deskew_codes(codes)
+    figures.update(pu_code=codes["pu_code"], pd_code=codes["pd_code"], vref_high_code=vref_high,
+                   vref_low_code=vref_low, dfe_tap_codes=codes.get("dfe_tap", math.nan), dqs_code=delay_code,
+                   gate_open_count=codes["gate_open_count"], gate_phase=codes["gate_phase"], slip=slip,
+                   training_flags=len(codes["status"]), training_cycles=codes["training_cycles"],
+                   lane_bit_skew_ps=skews[dram.LANE_BIT] * 1e12,
+                   deskew_rise_code=cells["rise"][dram.LANE_BIT], deskew_fall_code=cells["fall"][dram.LANE_BIT])
+    for sign, trained in runs.items():
+        label = "plus" if sign > 0 else "minus"
+        figures.update({f"{label}_vref_high_code": trained["vref_high_code"],
+                        f"{label}_vref_low_code": trained["vref_low_code"]})
+    spicerun.progress(f"DFE training: VrefH {vref_high}, VrefL {vref_low}, DQS {delay_code}, slip {slip}, "
+                      f"deskew {codes['deskew_codes']}, flags {codes['status'] or 'none'}")
+    command, t_lane = read_command(rises)
+
+    # stand-ins of the load slices' cells; a low cell takes its edge's code, so it shares the setting
+    loads = {(group, index): cells[group][index] for group in GROUPS for index in range(SLICES)
+             if index != dram.LANE_BIT}
+    settings, standin_figures = standin.calibrate(ctx, loads.values(), folder=Path(folder) / "standin")
+    figures.update(standin_figures)
+    standins = {key: settings[code] for key, code in loads.items()}
+
+    # both decks of the burst, as the lane splits it, with the bits before each on every line
+    ahead = int((t_lane + 4 * TCK - RAMP) / UI)
+    streams = {"dq": measure.prbs7(count, SEEDS["dq"]),
+               "left": measure.prbs7(count, SEEDS["left"]),
+               "right": measure.prbs7(count, SEEDS["right"])}
+    streams.update({f"load{index}": measure.prbs7(count, seed) for index, seed in enumerate(LOAD_SEEDS)})
+    ranges = split_words(words, LANE_DECKS, HISTORY, FUTURE)
+    middle = count // 2
+    far_cells = {group: cells[group][dram.LANE_BIT] for group in GROUPS}
+    load_skews = {index: float(skews[index]) for index in range(SLICES) if index != dram.LANE_BIT}
+    plans = []
+    for index, (first, own, own_end, end) in enumerate(ranges):
+        burst = Burst(t_lane, streams["dq"][first:end])
+        gate = gate_positions(codes, rises, command, (end - first) // dram.WORD_BITS, gate_delays)
+        plans.append({"burst": burst, "gate": gate, "own": (own - first, own_end - first),
+                      "first": index == 0, "last": index == len(ranges) - 1,
+                      "middle": middle - first if own <= middle < own_end else None,
+                      "before": {name: streams[name][max(first - ahead, 0):first] for name in ("dq", "left", "right")},
+                      "streams": {name: bits[first:end] for name, bits in streams.items()},
+                      "skew": float(skews[dram.LANE_BIT]), "load_skews": load_skews, "cells": dict(far_cells)})
+
+    return {"figures": figures, "params": params, "codes": codes, "streams": streams, "ranges": ranges,
+            "plans": plans, "standins": standins, "count": count, "slip": slip, "channel_delay": channel_delay,
+            "strobe_delay": strobe_params["rise_delay_ps"][delay_code] * 1e-12,
+            "sample": params["slicer"]["sample_ps"] * 1e-12,
+            "deck_codes": {"pu": codes["pu_code"], "pd": codes["pd_code"], "vref": vref_high, "vref_low": vref_low,
+                           "delay": delay_code, "deskew": cells}}
+
+
+# each deck's decisions and sampling instants
+
+def captured(t, nodes, names, captures, vdd):
+    """Each of NAMES sampled before and after every rx_clk rise but the first, in turn, as (early, late)."""
+    early, late = [], []
+    for capture in captures[1:]:
+        for name in names:
+            early.append(measure.sample_bits(t, nodes[name], vdd / 2, [capture - CAPTURE_SETUP])[0])
+            late.append(measure.sample_bits(t, nodes[name], vdd / 2, [capture + CAPTURE_HOLD])[0])
+    return early, late
+
+
+def deck_dfe(result, plan, vdd, slip, sample, before, channel_delay):
+    """One deck's DFE flags and decisions over every bit it carries, and the low slicers' instants over its own bits.
+
+    The flags resolve the deck's bits on their own from dfe.BEFORE, the level DQ
+    held ahead of the deck's first bit: the idle 1 for the burst's first
+    deck, the bit before it for the others, whose lines carry the bits
+    ahead of their own burst. The decisions are dfe.deck_decisions().
+    """
+    nodes, gate = result["nodes"], plan["gate"]
+    t = nodes["time"]
+    captures = edges.crossings(t, nodes["rx_clk"], vdd / 2, 1)
+    captures = captures[(captures > gate["open_at"]) & (captures < t[-1] - CAPTURE_HOLD)]
+    high = captured(t, nodes, ("rx0", "rx1", "rx2", "rx3"), captures, vdd)
+    low = captured(t, nodes, ("rx4", "rx5", "rx6", "rx7"), captures, vdd)
+    wrong = dfe.resolved_wrong(high[0], high[1], low[0], low[1], plan["burst"].bits, slip, before)
+    decisions = dfe.deck_decisions(high, low, plan["burst"].bits, slip)
+
+    burst = plan["burst"]
+    t_first = burst.t_data + channel_delay + plan["skew"]
+    start, stop = t_first + plan["own"][0] * UI, t_first + plan["own"][1] * UI
+    low_samples = []
+    for group in GROUPS:
+        instants = edges.crossings(t, nodes[f"xslice.clk_{group}_low"], vdd / 2, 1) + sample
+        low_samples.append(instants[(instants > start) & (instants < stop)])
+    return wrong, decisions, np.concatenate(low_samples)
+
+
+# figures
+
+def dfe_figures(ctx, folder, setup, results, plot=True):
+    """The DFE lane's figures from the results of both decks."""
+    vddq = ctx.params["vddq"]
+    params, codes, streams, ranges = setup["params"], setup["codes"], setup["streams"], setup["ranges"]
+    count, channel_delay, slip, sample = setup["count"], setup["channel_delay"], setup["slip"], setup["sample"]
+    plans = setup["plans"]
+    figures = {}
+
+    # The burst's bits resolved by the logic's rule in one pass from the
+    # pre-burst 1, each bit decided in the deck that owns it. A later deck
+    # opens its own burst with a preamble, and its first strobe edges come
+    # some 30 ps later than mid-burst on the long channel, so its first bits
+    # are not decided as the one burst decides them. Every deck's bits are
+    # also resolved on their own and printed as dfe_carried_errors.
+    flags, decisions, lows = [], [], []
+    for (first, _, _, _), plan, result in zip(ranges, plans, results):
+        before = dfe.BEFORE if first == 0 else streams["dq"][first - 1]
+        wrong, found, low_samples = deck_dfe(result, plan, ctx.params["vdd"], slip, sample, before, channel_delay)
+        flags.append(wrong)
+        decisions.append(found)
+        lows.append(low_samples + first * UI)
+    wrong = dfe.burst_wrong(count, ranges, decisions, streams["dq"])
+    carried = merge_reads(count, ranges, flags)
+    figures.update(dfe_read_errors=int(wrong.sum()), dfe_read_bits=count, dfe_carried_errors=int(carried.sum()))
+    for label, flagged in (("the burst", wrong), ("the decks' own passes", carried)):
+        if flagged.any():
+            spicerun.progress(f"DFE lane: bits resolved wrong in {label} at {np.flatnonzero(flagged).tolist()}")
+
+    # DQ and both thresholds at the slicer input, decks joined on their own bits
+    t_first = plans[0]["burst"].t_data + channel_delay + plans[0]["skew"]
+    pieces = []
+    for index, ((first, own, own_end, _), result) in enumerate(zip(ranges, results)):
+        start = -np.inf if index == 0 else t_first + own * UI
+        stop = np.inf if index == len(ranges) - 1 else t_first + own_end * UI
+        nodes = result["nodes"]
+        pieces.append((nodes["time"], first * UI, start, stop, nodes["dq"], nodes[f"vref{dram.LANE_BIT}"],
+                       nodes[f"vrefl{dram.LANE_BIT}"]))
+    t, dq, vref_high, vref_low = stitch(pieces)
+    data = streams["dq"]
+
+    # the plain eye, against the middle of the two thresholds
+    plain = measure.eye(t, dq, (vref_high + vref_low) / 2, data, UI, t_first)
+    middle = t_first + plain["shift"] * UI + plain["centre"]
+    figures.update(dfe_plain_eye_height_mv=plain["height"] * 1e3, dfe_plain_eye_width_ui=plain["width"])
+
+    # the conditional eye at the slicers' sampling instants, each half at its own threshold
+    highs = np.concatenate([np.concatenate([result["samples"][group] for group in GROUPS]) + first * UI
+                            for (first, _, _, _), result in zip(ranges, results)])
+    lows = np.concatenate(lows)
+    halves = dfe.conditional_heights(t, dq, vref_high, vref_low, highs, lows, data, middle, UI)
+    figures.update(dfe_eye_height_mv=halves["height"] * 1e3,
+                   dfe_eye_after_one_mv=halves["high"]["height"] * 1e3,
+                   dfe_eye_after_zero_mv=halves["low"]["height"] * 1e3,
+                   dfe_threshold_clearance_mv=min(min(halves[half]["upper"], -halves[half]["lower"])
+                                                  for half, _ in dfe.HALVES) * 1e3)
+    folded = dfe.conditional_fold(t, dq, vref_high, vref_low, data, middle, UI)
+    figures["dfe_eye_best_phase_mv"] = folded["height"] * 1e3
+    if plot:
+        for half, _ in dfe.HALVES:
+            threshold = vref_high if half == "high" else vref_low
+            measure.plot_eye(Path(folder) / f"dfe_eye_{half}.png", t, dq, threshold, UI, middle - UI / 2, UI / 2,
+                             f"every bit against Vref{'H' if half == 'high' else 'L'} on the long channel, "
+                             f"{ctx.corner}, transistors")
+
+    # The model's eye over the same bits and neighbours, without random
+    # noise, each half at its best phase against the trained code's ideal
+    # level, beside the transistors' at their own best phases.
+    odt = analog.Byte(params).odt_ohm(codes["pu_code"])
+    model_t, model_v = eye.read_waveform(params, odt, data, streams["left"], streams["right"],
+                                         segments=channel.LONG_SEGMENTS)
+    levels = [eye.vref_volts(params, codes[name]) for name in ("vref_high_code", "vref_low_code")]
+    model_plain = measure.eye(model_t, model_v, sum(levels) / 2, data, UI, channel_delay)
+    model_middle = channel_delay + model_plain["shift"] * UI + model_plain["centre"]
+    modelled = dfe.conditional_fold(model_t, model_v, levels[0], levels[1], data, model_middle, UI)
+    figures.update(model_dfe_eye_height_mv=modelled["height"] * 1e3,
+                   dfe_model_error_pct=dfe.model_error_pct(modelled["height"], folded["height"]))
+
+    # read timing of the high slicers' capture, worst deck
+    for name in ("rx_setup", "rx_hold", "demux_setup", "demux_hold"):
+        figures[f"{name}_ps"] = min(result[name] for result in results) * 1e12
+
+    # energy per bit, as the lane counts it; the deskew supply feeds this bit's four cells alone
+    energy = {name: sum(result["energy"][name] for result in results) / count for name in results[0]["energy"]}
+    for name, value in energy.items():
+        figures[f"energy_{name}_pj"] = value * 1e12
+    parts = read_energy(energy, cells=2)
+    figures["dfe_deskew_energy_pj"] = parts["deskew"] * 1e12
+    figures["dfe_energy_pj"] = parts["total"] * 1e12
+    figures["vref_high_ripple_mv"] = np.ptp(vref_high[t > t_first]) * 1e3
+    figures["vref_low_ripple_mv"] = np.ptp(vref_low[t > t_first]) * 1e3
+    figures["vddq_v"] = vddq
+    return figures
+
+
+def dfe_lane(ctx, folder, words=READ_WORDS):
+    """The DFE bench's figures: training on the model of the long channel, then both decks on transistors."""
+    setup = dfe_setup(ctx, folder, words)
+    figures = dict(setup["figures"])
+    names = [f"dfe{index}" for index in range(len(setup["plans"]))]
+    children = [ctx.child(name) for name in names]
+    jobs = [lambda child=child, plan=plan: child.run(
+        "lane", lane_deck(child, plan, setup["deck_codes"], setup["channel_delay"], reset_at=LANE_RESET,
+                               standins=setup["standins"], dfe=True, segments=channel.LONG_SEGMENTS),
+        timeout=3600) for child, plan in zip(children, setup["plans"])]
+    logs = spicerun.run_parallel(jobs, len(jobs))
+    for child, log in zip(children, logs):
+        spicerun.progress(spicerun.accounting_line(f"dfe {child.folder.name}", log))
+    results = [lane_results(child.folder, plan, ctx.params["vdd"], ctx.params["vddq"], setup["strobe_delay"],
+                                 setup["channel_delay"], setup["slip"], setup["sample"], dfe=True)
+               for child, plan in zip(children, setup["plans"])]
+    figures.update(dfe_figures(ctx, folder, setup, results))
+    cpu = sum(log.cpu_s for log in logs)
+    bits = sum(len(plan["burst"].bits) for plan in setup["plans"])
+    figures.update(dfe_deck_cpu_s=cpu, dfe_simulated_bits=bits, dfe_cpu_per_bit_s=cpu / bits,
+                   dfe_deck_timepoints=sum(spicerun.accounting(log)["timepoints"] for log in logs))
+    spicerun.progress(f"DFE lane decks: {cpu:.0f} s of ngspice CPU over {bits} simulated bits, "
+                      f"{cpu / bits:.2f} s a bit")
+    return figures
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("bench", choices=["lane", "write"])
+    parser.add_argument("bench", choices=["lane", "write", "dfe"])
     parser.add_argument("--compare", action="store_true",
                         help="run the full decks beside the lane's and compare their figures (lane only)")
+    parser.add_argument("--words", type=int, default=READ_WORDS,
+                        help="BL16 reads in the DFE lane's burst (fewer for a short trial run)")
     args, ctx = spicerun.bench_context(parser, argv, LEAVES)
     if args.compare and args.bench != "lane":
         parser.error("--compare runs with the lane bench only")
+    if args.words != READ_WORDS and args.bench != "dfe":
+        parser.error("--words sets the DFE lane's burst only")
+    if args.words < LANE_DECKS:
+        parser.error(f"--words must be at least {LANE_DECKS}")
     if args.compare:
         figures, outcomes, rows = read_lane(ctx, ctx.folder, compare=True)
         full, _ = outcomes["full"]
@@ -1232,6 +1479,8 @@ def main(argv=None):
         figures["compare_misses"] = sum(1 for row in rows if not row[-1])
     elif args.bench == "lane":
         figures = read_lane(ctx, ctx.folder)
+    elif args.bench == "dfe":
+        figures = dfe_lane(ctx, ctx.folder, args.words)
     else:
         figures = write_path(ctx, ctx.folder)
     for name, value in figures.items():

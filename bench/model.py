@@ -109,11 +109,6 @@ def figures(params, runs, folder):
     return out
 
 
-# The logic trains on the model of the long channel with the DFE on from its
-# starting tap, and the DFE's figures take the codes that it found.
-DFE_TRAINING = ("--channel", "long", "--dfe")
-
-
 def dfe_codes(params, odt, model):
     """VrefDQ, VrefH, VrefL and the tap of the model's own best on the long channel.
 
@@ -197,7 +192,7 @@ def main(argv=None):
     params = corner.characterise(ctx, low_offsets=True)
     path = corner.save(params, Path(ctx.folder) / "params.json")
     chosen, runs = corner.train_both_signs(path, ctx.folder)
-    _, dfe_runs = corner.train_both_signs(path, Path(ctx.folder) / "dfe", options=DFE_TRAINING)
+    _, dfe_runs = corner.train_both_signs(path, Path(ctx.folder) / "dfe", options=corner.DFE_TRAINING)
     for sign, codes in runs.items():
         label = "plus" if sign > 0 else "minus"
         for name in ("pu_code", "pd_code", "vref_code", "dqs_code"):
