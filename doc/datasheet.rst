@@ -527,42 +527,60 @@ In the logic the resolution runs one rx_clk rise behind the capture, since rx_da
 
 The long channel is the same RLGC ladder and scikit-rf twin with the board lengthened to 126.5 mm, where the loss at 4 GHz is 9.0 dB (``model/channel.py``, ``make plots``). It keeps the model's bit skews of up to 8 ps either way. The model bench trains the logic on the long channel's model with the DFE on for each ZQ sign and takes the DFE's margin on the trained VrefH, VrefL, DQS and deskew codes, with every slicer at its own sampling instant. The low slicer of an edge shares its high twin's deskew code, and the low slicers have their own seeded offsets (seeds 17 to 32). The margin with the DFE off takes the model's own VrefDQ at the middle of the windows' overlap, and counts 0 where the plain eye is closed at 1e-12.
 
-.. list-table:: The read DFE on the long channel at ss (model, ``signoff sim signoff/nisdq.toml model --corner ss`` on the work tree of 2026-12-24)
+.. list-table:: The read DFE on the long channel (model, clean-clone CI run of 1d50c1c)
    :header-rows: 1
 
    * - Figure
+     - tt
      - ss
+     - ff
      - Row
    * - dfe_margin (ps)
+     - 2.64
      - -18.26
+     - 12.90
      - at least 10
    * - margin with the DFE off (ps)
      - 0
+     - 0
+     - 0
      -
    * - dfe_gain (ps)
+     - 2.64
      - -18.26
-     - at least 12.5
+     - 12.90
+     - at least 12.5 at ss
    * - plain eye height at 1e-12 (mV)
+     - 25.4
      - 23.7
+     - 26.9
      -
    * - smaller conditional eye height at 1e-12 (mV)
+     - 86.0
      - 81.4
+     - 90.8
      -
    * - starting tap (ladder codes)
      - 6
+     - 6
+     - 6
      -
    * - training with the DFE on (µs)
+     - 12.53
      - 16.24
+     - 15.96
      - at most 20
    * - training status flags
+     - 0
      - 1 (centring fail)
+     - 0
      -
 
-The margin misses its row. The channel's long skin-effect tail leaves a plain eye of about 25 mV at 1e-12 where our frequency-domain estimate gave about 100 mV, and each conditional half is about 81 mV high at ss. The 32 slicers share two thresholds, and their untrimmed offsets of up to 17 mV take most of that. With the low slicers' own offsets the training at ss ends with the DQS centring's fail flag. Given the high slicers' offsets in reverse order instead, it trained clean and the margin was 1.05 ps, where one deskew code for each edge at the middle of its high and low windows' overlap would have given 16.3 ps, because the logic centres each edge on the windows of its noise-free bit-level model, which lie up to 5 deskew codes off the windows at 1e-12. Both rows are open in ``signoff/pending``, with what is left, an offset trim on each slicer.
+The margin misses its row at tt and ss. The channel's long skin-effect tail leaves a plain eye of about 25 mV at 1e-12 where our frequency-domain estimate gave about 100 mV, and each conditional half is about 81 mV high at ss. The 32 slicers share two thresholds, and their untrimmed offsets of up to 17 mV take most of that. With the low slicers' own offsets the training at ss ends with the DQS centring's fail flag. Given the high slicers' offsets in reverse order instead, it trained clean and the margin was 1.05 ps, where one deskew code for each edge at the middle of its high and low windows' overlap would have given 16.3 ps, because the logic centres each edge on the windows of its noise-free bit-level model, which lie up to 5 deskew codes off the windows at 1e-12. Both rows are open in ``signoff/pending``, with what is left, an offset trim on each slicer.
 
 The dfe bench reads the DFE on transistors, at ss only, since the specification judges its rows at the slow corner unless it names others. It trains the logic on the model of the long channel with the DFE on, then reads one 128-bit PRBS7 burst through the whole transistor lane on that channel in two overlapping decks, with every slice's low slicers running on VrefL (the load slices' deskew cells by their stand-ins). The captured high and low decisions are resolved by the logic's rule from the 1 before the burst, and each half of the eye is measured at the slicers' own sampling instants against its own threshold.
 
-.. list-table:: The DFE lane at ss (transistors, ``signoff sim signoff/nisdq.toml dfe --corner ss`` on the work tree of 2026-12-24)
+.. list-table:: The DFE lane at ss (transistors, clean-clone CI run of 1d50c1c, the same figures as ``signoff sim signoff/nisdq.toml dfe --corner ss`` on the work tree that morning)
    :header-rows: 1
 
    * - Figure
@@ -587,7 +605,7 @@ The dfe bench reads the DFE on transistors, at ss only, since the specification 
      - 94.2, 0.63
      -
    * - decks' ngspice CPU (s)
-     - 1,648 over 160 simulated bits
+     - 1,884 over 160 simulated bits
      -
 
 With the low slicers' own offsets the training at ss ended with the DQS centring's fail flag, and the trained instants sit about 20 ps after the middle of the transistors' conditional eye, so the eye height misses its row (``signoff/pending``). The read energy with the DFE on is 0.457 pJ a bit at ss on the long channel, and with the DFE off the lane reads at 0.5026 pJ a bit at tt on the short channel (clean-clone CI run of 5ecfda5); the two are at different corners and channels, and the DFE bench does not run at tt.
@@ -1627,6 +1645,8 @@ Every run met its rows at every crossing (dqs_step at most 8 ps, dqs_range at le
 Bench times
 -----------
 
+The clean-clone CI run of commit 1d50c1c on 2026-12-24, the first with the DFE in the logic and the dfe bench, took 121.1 minutes with nothing else on the machine and ended with SIGNOFF OPEN, whose open rows (``flight_failures``, ``dfe_margin``, ``dfe_gain`` and ``dfe_eye_height``) are listed in ``signoff/pending``: 957 short tests, the spec check in 5525 s (59 of 63) and the fault check in 1673 s (4 of 4). That is past the 90 minutes of the plan and the 120 that CI has to land, and the lane (37.3, 36.3 and 39.5 of its 70 minutes) and the flow (39.3 of 70) went over half of their minutes, so ``ci_time`` is open. The dfe bench, whose rows are the project's own, started only after every bench of the specification's rows, 69 minutes into the run, and its decks took 1,884 CPU seconds against 1,648 in a run beside one flow the same morning. The table gives that run's bench wall times, from the first to the last file of each run folder, and the ngspice CPU seconds that each bench's decks reported.
+
 The clean-clone CI run of commit 5ecfda5 on 2026-12-23, the first with the four-slicer slice and the two-spine ladder, took 75.1 minutes with nothing else on the machine and ended with SIGNOFF OPEN, whose open rows (``flight_failures``, ``dfe_margin`` and ``dfe_gain``) are listed in ``signoff/pending``: 890 short tests, the spec check in 3342 s (55 of 58) and the fault check in 1070 s (4 of 4). The flow started with the lanes and took 29.2 minutes on 8 cores. The lane's four decks took 2,041, 1,933 and 2,131 ngspice CPU seconds at tt, ss and ff (9.11, 8.63 and 9.52 a simulated bit over 224 bits), and the lane bench 31.9, 30.3 and 33.7 of its 70 minutes, so every bench stayed under half of its minutes. The run missed its 75 minutes by 0.1, and ``ci_time`` and ``lane_cpu`` stay open in ``signoff/pending``. The table gives that run's bench wall times, from the first to the last file of each run folder, and the ngspice CPU seconds that each bench's decks reported.
 
 The clean-clone CI run of commit 344780e on 2026-12-23, the first with the lane's economy decks, took 82.6 minutes in all and ended with SIGNOFF OPEN, whose one open row is again ``flight_failures``: 842 short tests, the spec check in 3756 s (55 of 56) and the fault check in 1150 s (4 of 4). The machine was not quiet for the whole run: a short-test run of the model took four cores for about 8 minutes while the lanes ran. The flow started with the lanes and took 33.4 minutes on 8 cores beside them. The lane's four decks took 2,129, 1,980 and 2,154 ngspice CPU seconds at tt, ss and ff (9.51, 8.84 and 9.61 a simulated bit over 224 bits), against 2,984 to 3,008 for the full decks in the run of ``make lane-compare`` of 4b4d932, and the lane bench took 33.4, 32.5 and 35.0 of its 70 minutes, so at ff it reached half of its minutes. The whole run missed its 75 minutes, and both stay open in ``signoff/pending`` (``ci_time``, ``lane_cpu``). 
@@ -1641,7 +1661,7 @@ In the clean-clone CI run of commit 99e4e70 on 2026-12-22 the decks reported 20,
 
 The clean-clone CI run of commit 793ba6d, with four bench runs at once and otherwise the same benches, took 4411 s for the spec check and 1008 s for the fault check (93 minutes in all), and its decks reported 29,300 CPU seconds for the same decks, so the machine ran slower in that run and the fifth bench run accounts for only part of the difference. Its figures equal those of d9b347a.
 
-.. list-table::
+.. list-table:: Bench times in the clean-clone CI run of 1d50c1c
    :header-rows: 1
 
    * - Bench
@@ -1650,57 +1670,62 @@ The clean-clone CI run of commit 793ba6d, with four bench runs at once and other
      - ff (min / CPU s)
      - minutes
    * - lane
-     - 31.9 / 2,786
-     - 30.3 / 2,658
-     - 33.7 / 2,937
+     - 37.3 / 3,196
+     - 36.3 / 3,086
+     - 39.5 / 3,407
+     - 70
+   * - dfe
+     - —
+     - 24.7 / 2,715
+     - —
      - 70
    * - write
-     - 7.6 / 397
-     - 10.6 / 404
-     - 10.9 / 400
+     - 7.9 / 405
+     - 13.0 / 461
+     - 14.2 / 463
      - 30
    * - zq
-     - 1.6 / 122
-     - 2.1 / 183
-     - 1.8 / 132
+     - 2.1 / 139
+     - 2.1 / 205
+     - 1.9 / 150
      - 30
    * - offset
-     - 4.5 / 480
-     - 4.9 / 513
-     - 6.7 / 671
+     - 5.6 / 600
+     - 6.8 / 720
+     - 8.5 / 918
      - 40
    * - delay
-     - 7.5 / 598
-     - 7.6 / 620
-     - 7.6 / 632
+     - 11.1 / 875
+     - 11.9 / 900
+     - 9.7 / 825
      - 30
    * - wires
-     - 13.8 / 1,212
-     - 13.7 / 1,260
-     - 13.9 / 1,249
+     - 16.7 / 1,513
+     - 16.6 / 1,563
+     - 16.9 / 1,541
      - 40
    * - model
-     - 7.8 / 641
-     - 7.8 / 654
-     - 6.4 / 613
+     - 11.7 / 866
+     - 11.8 / 897
+     - 9.8 / 820
      - 30
    * - launch
-     - 1.2 / 90
-     - 1.0 / 79
-     - 0.9 / 78
+     - 1.2 / 91
+     - 1.2 / 86
+     - 1.2 / 84
      - 10
    * - ibis
-     - 1.5 / 141
-     - 2.0 / 243
-     - 1.4 / 147
+     - 1.6 / 158
+     - 3.0 / 300
+     - 2.4 / 188
      - 40
    * - logic
-     - 5.7 / —
+     - 9.5 / —
      - —
      - —
      - 25
    * - flow
-     - 29.2 / —
+     - 39.3 / —
      - —
      - —
      - 70

@@ -242,7 +242,7 @@ The byte was read again after the corners were closed, with every bench rerun at
 Review of the later work
 ------------------------
 
-The plan for per-bit deskew and the read DFE was reviewed before either was built, from the plan and the measured corners of the byte. R37 was found after the review, from the delay line's corner figures. R34 to R36 belong to the DFE, whose slice, ladder and model are built and whose logic and lane are not.
+The plan for per-bit deskew and the read DFE was reviewed before either was built, from the plan and the measured corners of the byte. R37 was found after the review, from the delay line's corner figures. R34 to R36 belong to the DFE, which is built in the slice, the ladder, the logic, the model and a lane of its own.
 
 .. list-table::
    :header-rows: 1
@@ -267,17 +267,17 @@ The plan for per-bit deskew and the read DFE was reviewed before either was buil
      - On the long channel the byte's sweeps before the deskew step find no delay code at which all sixteen slicers pass with skews of 0.25 UI.
      - high
      - The short channel takes the bench skews of 0.2 UI, and the long channel keeps the model's seeded skews of at most 8 ps.
-     - Partly: the model bench's ``dfe_margin`` at every corner takes the model's skews of at most 8 ps on the long channel (``model.dfe_margin_ps``, 10.21, 1.53 and 11.92 ps at tt, ss and ff in the clean-clone CI run of 5ecfda5, model; it misses at ss, ``signoff/pending``). The logic's sweeps on the long channel are not in the product.
+     - The logic bench's cases ``dfe_long_tt``, ``dfe_long_ss`` and ``dfe_long_ff`` train the byte on the long channel's model with the model's skews and the DFE on, and trained clean in 12.58, 11.12 and 16.04 µs (``signoff sim signoff/nisdq.toml logic`` on the work tree of 2026-12-24, on the committed corner files). The model bench's ``dfe_margin`` at every corner takes the codes that the logic trains there; with the low slicers' own offsets the training at ss ends with the DQS centring's fail flag and the margin misses (``signoff/pending``).
    * - R35
      - A DFE threshold step that classifies a burst's first bit by the known sequence charges VrefL with a 0 that followed a run of 1s.
      - high
      - The first position of each burst takes the level before the burst as its predecessor.
-     - Not covered yet: the DFE in the logic is not in the product (``dfe_logic`` in ``signoff/pending``).
+     - The deserialiser loads ones as the bit before a burst's first bit, which ``tests/test_logic_resolution.py`` (``test_new_burst_starts_from_the_pre_burst_level``) holds against the rule on Icarus, and the logic bench's case ``dfe_separate_reads`` reads separate bursts on the long channel whose first bit is a 0 after a known 0. The DFE lane resolves its burst from the same pre-burst 1 (``tests/test_dfe_bench.py``).
    * - R36
      - The modes' devices and a DFE lane would take the CI run past its time.
      - medium
      - The short-channel lanes stand the load slices' held low slicers by their input capacitance, the DFE lane runs in two decks and starts first, and the CI run is held to 90 minutes.
-     - Partly: the deskew cells are in every lane deck and the CI run's time is in the datasheet. The clean-clone CI runs of 0db23a3 and 87f2283 took 85.1 and 89.2 minutes, and that of 1fa60a6, with the same decks on a slower machine, 107.7 minutes with the lane over half of its minutes, so the 90 minutes are open (``ci_time`` in ``signoff/pending``). The short-channel lane decks stand the load slices' held low slicers by their capacitance on DQ and VrefL (``signoff sim`` of the lane at tt on the work tree of 2026-12-23: 2,268 CPU seconds of decks against 2,156 before the four-slicer slice). The DFE lane is not built.
+     - Partly: the short-channel lane decks stand the load slices' held low slicers by their capacitance on DQ and VrefL, and the DFE lane (``python3 bench/lane.py dfe``) runs in two overlapping decks at ss only. It does not start first: its rows are the project's own, so the sign-off started it after every bench of the specification's rows, and the clean-clone CI run of 1d50c1c took 121.1 minutes, with the lane and the flow over half of their minutes (``ci_time`` in ``signoff/pending``).
    * - R37
      - The delay line's step changes about 2.2-fold from ff to ss, so a 5-bit deskew code cannot give both a step under 4 ps at ss and a range of 0.5 UI at ff.
      - high

@@ -42,7 +42,7 @@ In the lane's decks the fourteen deskew cells of the load slices, which only clo
 
 Each slice carries four slicers, a high and a low one on each strobe edge, on the two spines (VrefH and VrefL) of the one ladder, for a one-tap read DFE on a 9 dB channel. With the DFE off, which is how every lane of the specification's rows runs, both spines sit at VrefDQ and the low slicers' clocks are held low; in the lane's load slices the held low slicers are stood by their measured input capacitance on DQ and VrefL. The logic resolves each bit from the one before it, one rx_clk rise behind the capture and on the core clock for a window's last two nibbles, and trains VrefH and VrefL in a threshold step after the deskew step (register DFE at address 14, THRESHOLDS at 15). The model bench trains the logic on the long channel's model with the DFE on and prints the DFE's margin and gain on the codes it found (`dfe_margin`, `dfe_gain`), and `make dfe-eyes` draws its eyes. The margin misses its 10 ps at ss, because the slicers' untrimmed offsets take most of each 81 mV conditional half; the row is listed in `signoff/pending` with its records.
 
-The dfe bench (`make dfe`, ss only) trains the logic on the model of the long channel with the DFE on and then reads one 128-bit PRBS7 burst through the transistor lane on that channel, in two overlapping decks, with the DFE on in every slice. The load slices' low slicers are transistors on VrefL there, each clocked by a stand-in of its own deskew cell. We resolve the captured high and low decisions with the logic's rule, d[n] = d[n-1] ? high[n] : low[n], in one pass over the burst from the 1 that DQ holds before it, and measure each half of the eye at the slicers' own sampling instants against its own threshold. Its run at ss on the work tree of 2026-12-24 (`signoff sim signoff/nisdq.toml dfe --corner ss`, transistors, 24 minutes beside a flow run on 8 cores) gave these figures.
+The dfe bench (`make dfe`, ss only) trains the logic on the model of the long channel with the DFE on and then reads one 128-bit PRBS7 burst through the transistor lane on that channel, in two overlapping decks, with the DFE on in every slice. The load slices' low slicers are transistors on VrefL there, each clocked by a stand-in of its own deskew cell. We resolve the captured high and low decisions with the logic's rule, d[n] = d[n-1] ? high[n] : low[n], in one pass over the burst from the 1 that DQ holds before it, and measure each half of the eye at the slicers' own sampling instants against its own threshold. Its run in the clean-clone CI run of 1d50c1c on 2026-12-24 (transistors, 24.7 minutes) gave these figures.
 
 | Figure | ss | Row |
 |---|---|---|
@@ -52,7 +52,7 @@ The dfe bench (`make dfe`, ss only) trains the logic on the model of the long ch
 | dfe_model_error_pct, model 146.0 mV against 145.1 mV at the best phase | 0.6 | at most 20 |
 | dfe_energy_pj | 0.457 | at most 0.6 |
 | dfe_plain_eye_height_mv, width | 94.2, 0.63 UI | |
-| decks' ngspice CPU | 1,648 s over 160 simulated bits | |
+| decks' ngspice CPU | 1,884 s over 160 simulated bits | |
 
 The training at ss ended with the DQS centring's fail flag there, with the low slicers' own offsets, and the eye height misses its row because the trained slicers sample about 20 ps after the middle of the transistors' conditional eye, on its steep side. Each deck also resolves its own bits on its own (`dfe_carried_errors`, 0 in that run).
 
@@ -67,7 +67,7 @@ make lane      # the read lane at tt: blocks, training on the model, then the tr
 
 `make lane` prints every figure of the lane to the terminal, and leaves the deck, the logs and `spec/table.md` with the figures against their limits in `build/signoff/nisdq.sim.lane/`. `CORNER=ss make lane` runs another corner. `make write`, `make model` and `make logic` run the other benches the same way, each into its own `build/signoff/nisdq.sim.NAME/`. The times are wall times on the 8-core machine with a few other runs beside them, from `signoff sim signoff/nisdq.toml lane` with the deskew cells (24.0 minutes at tt and 21.9 at ss on 2026-12-22, beside other runs, before the two moved decks; 21.2 minutes alone at tt with them) and `make test` (`pytest -n auto`) on 2026-12-21; each bench's time in the sign-off, where four bench runs share the machine, is in the datasheet.
 
-`make check` runs the short tests, prints `signoff/pending` and runs the whole sign-off (every bench at tt, ss and ff); it took 85.1 minutes in the clean-clone CI run of commit 0db23a3 on 2026-12-22 (spec check 63.8, fault check 20.4), which ended with SIGNOFF PASS. Its report is `build/signoff/nisdq/report.json`, with each bench's logs beside it. Only a last line of SIGNOFF PASS is signed off. The release run (`signoff run signoff/nisdq.toml --release`) of commit b38d6de on 2026-12-22, the design of the specification before per-bit deskew, ended with SIGNOFF PASS. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`. `make plots` redraws the channel loss, the bathtub at ss and the training map in `doc/` (about 6 minutes), and each lane run writes its `read_eye.png` into its run folder, and `make gate-sweep` runs the gate over 500 ps of channel delay at ss (about 25 minutes). `make ibis` rewrites the IBIS tables from transistor runs at tt, ss and ff (about 40 minutes), `make flow` runs the logic through the stock flow on 8 cores and draws `doc/logic_layout.png` (about 25 minutes), and `make launch-window` sweeps the launch of tx_data and gate_open to failure at both ends at ss, tt and ff (about 20 minutes). CI runs `.ci/run`, which installs what the project uses and calls `make check`. The clean-clone CI run of commit c26053d on 2026-12-23, with training over flight and the code shadows, took 66.6 minutes (spec check 49.5, fault check 16.4) and ended with SIGNOFF OPEN, whose one open row, flight_failures, is listed in `signoff/pending`. The run of commit 344780e on 2026-12-23, with the lane's economy decks, took 82.6 minutes (spec check 62.6, fault check 19.2) with the same one open row, and a short-test run beside it for about 8 minutes; its bench times are in the datasheet. The run of commit 5ecfda5, with the four-slicer slice, took 75.1 minutes with nothing else on the machine and ended with SIGNOFF OPEN, whose open rows (flight_failures, dfe_margin and dfe_gain) are listed in `signoff/pending`.
+`make check` runs the short tests, prints `signoff/pending` and runs the whole sign-off (every bench at tt, ss and ff); it took 85.1 minutes in the clean-clone CI run of commit 0db23a3 on 2026-12-22 (spec check 63.8, fault check 20.4), which ended with SIGNOFF PASS. Its report is `build/signoff/nisdq/report.json`, with each bench's logs beside it. Only a last line of SIGNOFF PASS is signed off. The release run (`signoff run signoff/nisdq.toml --release`) of commit b38d6de on 2026-12-22, the design of the specification before per-bit deskew, ended with SIGNOFF PASS. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`. `make plots` redraws the channel loss, the bathtub at ss and the training map in `doc/` (about 6 minutes), and each lane run writes its `read_eye.png` into its run folder, and `make gate-sweep` runs the gate over 500 ps of channel delay at ss (about 25 minutes). `make ibis` rewrites the IBIS tables from transistor runs at tt, ss and ff (about 40 minutes), `make flow` runs the logic through the stock flow on 8 cores and draws `doc/logic_layout.png` (about 25 minutes), and `make launch-window` sweeps the launch of tx_data and gate_open to failure at both ends at ss, tt and ff (about 20 minutes). CI runs `.ci/run`, which installs what the project uses and calls `make check`. The clean-clone CI run of commit c26053d on 2026-12-23, with training over flight and the code shadows, took 66.6 minutes (spec check 49.5, fault check 16.4) and ended with SIGNOFF OPEN, whose one open row, flight_failures, is listed in `signoff/pending`. The run of commit 344780e on 2026-12-23, with the lane's economy decks, took 82.6 minutes (spec check 62.6, fault check 19.2) with the same one open row, and a short-test run beside it for about 8 minutes; its bench times are in the datasheet. The run of commit 5ecfda5, with the four-slicer slice, took 75.1 minutes with nothing else on the machine and ended with SIGNOFF OPEN, whose open rows (flight_failures, dfe_margin and dfe_gain) are listed in `signoff/pending`. The run of commit 1d50c1c on 2026-12-24, with the DFE in the logic and the dfe bench, ended with SIGNOFF OPEN (open rows flight_failures, dfe_margin, dfe_gain and dfe_eye_height, each listed) but took 121.1 minutes (spec check 92.1, fault check 27.9), past the 120 that CI has to land, with the lane and the flow over half of their minutes; `ci_time` in `signoff/pending` says what is left.
 
 ## Results
 
@@ -127,7 +127,7 @@ The codes that the logic found, the sampling margins of each slicer group, the e
 
 The write bench also rebuilds its write eye from the calibrated IBIS tables (`model/write_eye.py`) and prints its height against the transistors' for the stretch row ibis_agreement: 0.12, 0.05 and 1.74 % at tt, ss and ff in the clean-clone CI run of commit 4e0ff39 on 2026-12-22 (model on the tables, and transistors).
 
-Open rows and parts are listed in `signoff/pending`: one flow run takes about an hour on 2 cores against its 20 minutes, and the whole CI run is not yet held to 90 minutes on a slower machine. The clean-clone CI run of commit 0db23a3 on 2026-12-22 took 85.1 minutes with nothing else on the machine and ended with SIGNOFF PASS; that of commit 1fa60a6 on 2026-12-23, with the same decks, also ended with SIGNOFF PASS but took 107.7 minutes, with the lane over half of its 70 minutes, because the machine ran its decks about 29 % slower in CPU seconds. The flow bench (the logic through the kit's stock OpenROAD flow, on 8 cores in the sign-off) and all four planted faults are in the sign-off.
+Open rows and parts are listed in `signoff/pending`: one flow run takes about an hour on 2 cores against its 20 minutes, and the whole CI run is not held to 90 minutes (121.1 in the clean-clone CI run of 1d50c1c, with the dfe bench started last). The clean-clone CI run of commit 0db23a3 on 2026-12-22 took 85.1 minutes with nothing else on the machine and ended with SIGNOFF PASS; that of commit 1fa60a6 on 2026-12-23, with the same decks, also ended with SIGNOFF PASS but took 107.7 minutes, with the lane over half of its 70 minutes, because the machine ran its decks about 29 % slower in CPU seconds. The flow bench (the logic through the kit's stock OpenROAD flow, on 8 cores in the sign-off) and all four planted faults are in the sign-off.
 
 ## Layout of the repository
 
