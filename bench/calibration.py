@@ -3,6 +3,7 @@
 
 import argparse
 import json
+import re
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -219,30 +220,111 @@ def seeded_level(ctx, seed):
     return copy.rstrip() + "\n" + level.rstrip()
 
 
-def block_pins(name, zq_pu, zq_pd, pu_code, select, swap, sample, high):
-    codes = [f"{zq_pu}{bit}" if isinstance(zq_pu, str) else ("vdd" if zq_pu >> bit & 1 else "0") for bit in range(5)]
-    codes += [f"{zq_pd}{bit}" if isinstance(zq_pd, str) else ("vdd" if zq_pd >> bit & 1 else "0") for bit in range(5)]
-    codes += ["vdd" if pu_code >> bit & 1 else "0" for bit in range(5)]
-    return " ".join([name] + codes + [select, swap, sample, high, "vdd", "vddq", "0"])
+SUPPLIES = {"vdd": "vdd", "vddq": "vddq", "vss": "0"}
+CODE_PORT = re.compile(r"(zq_pu|zq_pd|pu|pd)([0-4])")
 
 
-def check_deck(ctx, seed, sequence, pu_code, stop=0.3e-9, sample_at=0.05e-9):
-    """One settled ZQ block for each compare of SEQUENCE, all clocked once together."""
-    lines = [f"zq checks, seed {seed}", ctx.includes().rstrip(), seeded_level(ctx, seed),
-             "Vvdd vdd 0 {vdd}", "Vvddq vddq 0 {vddq}",
-             f"Vsample sample_src 0 pwl(0 0 {sample_at:.4e} 0 {sample_at + EDGE:.4e} {{vdd}})"]
-    control = [".control", "run"]
-    for index, (select, swap, zq_pu, zq_pd) in enumerate(sequence):
-        pins = block_pins(f"pin{index}", zq_pu, zq_pd, pu_code, "vdd" if select else "0", "vdd" if swap else "0",
-                          f"sample{index}", f"high{index}")
+def level_ports(text=None):
+    """Ports of the ZQ level's .subckt line, in order."""
+    text = LEVEL.read_text() if text is None else text
+    joined = re.sub(r"\n\+", " ", text)
+    for line in joined.splitlines():
+        words = line.split()
+        if len(words) > 2 and words[0].lower() == ".subckt" and words[1].startswith("zq_calibration"):
+            return words[2:]
+    raise ValueError("the ZQ level has no .subckt zq_calibration line")
+
+
+def block_pins(ports, codes, nets):
+    """Nets of the ZQ block's PORTS, in order.
+
+    A code port (zq_pu3, pd0, ...) takes its bit of CODES[bus], a code or a
+    net prefix; zq_pu and zq_pd are the logic's ZQ pins, pu and pd the
+    slice's code pins. Every other port takes its net from NETS or the
+    supplies. A port with no net fails, so the deck follows the level's wiring.
+    """
+    out = []
+    for port in ports:
+        match = CODE_PORT.fullmatch(port)
+        if match:
+            if match[1] not in codes:
+                raise ValueError(f"the ZQ block's port {port} has no code")
+            value, bit = codes[match[1]], int(match[2])
+            out.append(f"{value}{bit}" if isinstance(value, str) else ("vdd" if legs.check_code(value) >> bit & 1 else "0"))
+        elif port in nets:
+            out.append(nets[port])
+        elif port in SUPPLIES:
+            out.append(SUPPLIES[port])
+        else:
+            raise ValueError(f"no net for the ZQ block's port {port}")
+    return " ".join(out)
+
+
+def check_head(ctx, seed, title, sample_at=0.05e-9):
+    """Lines of a check deck before its blocks: the seed's level, the supplies and one zq_sample edge."""
+    return [title, ctx.includes().rstrip(), seeded_level(ctx, seed),
+            "Vvdd vdd 0 {vdd}", "Vvddq vddq 0 {vddq}",
+            f"Vsample sample_src 0 pwl(0 0 {sample_at:.4e} 0 {sample_at + EDGE:.4e} {{vdd}})"]
+
+
+def check_lines(subckt, ports, compares, stop=0.3e-9):
+    """One settled ZQ block for each of COMPARES, (select, swap, codes), clocked once together."""
+    lines, control = [], [".control", "run"]
+    for index, (select, swap, codes) in enumerate(compares):
+        nets = {"zq_pin": f"pin{index}", "zq_select": "vdd" if select else "0", "zq_swap": "vdd" if swap else "0",
+                "zq_sample": f"sample{index}", "zq_high": f"high{index}"}
         lines += [f"Rsample{index} sample_src sample{index} {SOURCE_OHM:g}",
-                  f"Xzq{index} {pins} zq_calibration_s{seed}",
+                  f"Xzq{index} {block_pins(ports, codes, nets)} {subckt}",
                   f"Rzq{index} pin{index} 0 {PIN_OHM:g}",
                   f"Cflop{index} high{index} 0 {{1f*cscale}}",
                   f".ic v(xzq{index}.xcmp.dec)=0 v(xzq{index}.xcmp.decb)={{vdd}}"]
         control.append(f"meas tran decision{index} find v(high{index}) at={stop - 10e-12:.4e}")
     lines.append(f".tran 1p {stop:.4e} 0 2p")
-    return "\n".join(lines + control + [".endc", ".end"]) + "\n"
+    return lines + control + [".endc", ".end"]
+
+
+def check_deck(ctx, seed, sequence, pu_code):
+    """One settled ZQ block for each compare of SEQUENCE, (select, swap, zq_pu, zq_pd), all clocked once together."""
+    compares = [(select, swap, {"zq_pu": zq_pu, "zq_pd": zq_pd, "pu": pu_code})
+                for select, swap, zq_pu, zq_pd in sequence]
+    lines = check_head(ctx, seed, f"zq checks, seed {seed}")
+    lines += check_lines(f"zq_calibration_s{seed}", level_ports(), compares)
+    return "\n".join(lines) + "\n"
+
+
+# the logic's first calibration from reset against the transistor block
+
+def block_file(ctx, seed):
+    """Write block.json in the run folder: what the logic bench needs to run the seed's ZQ block at one compare."""
+    block = {"head": "\n".join(check_head(ctx, seed, f"zq compare, seed {seed}")),
+             "subckt": f"zq_calibration_s{seed}", "ports": level_ports(),
+             "vdd": float(ctx.params["vdd"]), "folder": str(Path(ctx.folder) / "compares")}
+    path = Path(ctx.folder) / "block.json"
+    path.write_text(json.dumps(block, indent=1) + "\n")
+    return path
+
+
+def block_answer(block, index, pins):
+    """zq_high of the transistor ZQ block for compare INDEX at the logic's PINS, in a deck of its own.
+
+    BLOCK is what block_file wrote. PINS holds zq_select, zq_swap,
+    zq_pu_code, zq_pd_code and the slice's pu_code and pd_code.
+    """
+    codes = {"zq_pu": pins["zq_pu_code"], "zq_pd": pins["zq_pd_code"], "pu": pins["pu_code"], "pd": pins["pd_code"]}
+    lines = [block["head"]] + check_lines(block["subckt"], block["ports"], [(pins["zq_select"], pins["zq_swap"], codes)])
+    log = spicerun.run_deck(block["folder"], f"compare{index:02d}", "\n".join(lines) + "\n")
+    return read_decisions(log, 1, block["vdd"])[0]
+
+
+def first_calibration(ctx, seed, params_path):
+    """The logic from reset through its first full calibration, every compare decided by the seed's block.
+
+    Returns the codes file of that run and the driver and ODT at the codes
+    that then reach the slice's pins.
+    """
+    codes = corner.train(params_path, Path(ctx.folder) / "train", block=block_file(ctx, seed))
+    pins = {"pu_code": codes["pin_pu_code"], "pd_code": codes["pin_pd_code"]}
+    return {"codes": codes, "driver": legs.driver_figures(ctx.child("driver"), codes=pins)}
 
 
 def block_deck(ctx, seed, sequence, pu_code):
@@ -274,7 +356,8 @@ def block_deck(ctx, seed, sequence, pu_code):
                    (rise + CORE + EDGE / 2, 0.0)]
     lines.append(source("zq_sample", sample))
 
-    pins = block_pins("zq_pin", "zq_pu", "zq_pd", pu_code, "zq_select", "zq_swap", "zq_sample", "zq_high")
+    nets = {port: port for port in ("zq_pin", "zq_select", "zq_swap", "zq_sample", "zq_high")}
+    pins = block_pins(level_ports(), {"zq_pu": "zq_pu", "zq_pd": "zq_pd", "pu": pu_code}, nets)
     lines.append(f"Xzq {pins} zq_calibration_s{seed}")
     lines.append(f"Rzq zq_pin 0 {PIN_OHM:g}")
     lines.append("Cflop zq_high 0 {1f*cscale}")
@@ -453,7 +536,9 @@ def main(argv=None):
     drivers = spicerun.run_parallel(
         [lambda sign=sign: legs.driver_figures(ctx.child(f"driver_{sign}"), codes=found[sign]["logic"])
          for sign in seeds], WORKERS)
-    blocks, drivers = dict(zip(seeds, blocks)), dict(zip(seeds, drivers))
+    firsts = spicerun.run_parallel(
+        [lambda sign=sign: first_calibration(ctx.child(f"first_{sign}"), seeds[sign], path) for sign in seeds], WORKERS)
+    blocks, drivers, firsts = dict(zip(seeds, blocks)), dict(zip(seeds, drivers)), dict(zip(seeds, firsts))
 
     spread = 0
     errors = []
@@ -485,8 +570,18 @@ def main(argv=None):
         })
         for name in NOMINAL:
             figures[f"{sign}_{name}"] = drivers[sign][name]
+        first = firsts[sign]["codes"]
+        figures.update({
+            f"first_{sign}_pu_code": first["pin_pu_code"],
+            f"first_{sign}_pd_code": first["pin_pd_code"],
+            f"first_{sign}_compares": len(first["compares"]),
+            f"first_{sign}_flags": len(first["status"]),
+        })
+        for name in NOMINAL:
+            figures[f"first_{sign}_{name}"] = firsts[sign]["driver"][name]
     for name, nominal in NOMINAL.items():
         figures[name] = farther({sign: drivers[sign][name] for sign in seeds}, nominal)
+        figures[f"first_{name}"] = farther({sign: firsts[sign]["driver"][name] for sign in seeds}, nominal)
     figures.update(
         zq_error_lsb=max(abs(value) for value in errors),
         swap_spread_codes=spread,
@@ -497,8 +592,8 @@ def main(argv=None):
         compare_ns=max(blocks[sign]["compare_ns"] for sign in seeds),
         bench_minutes=(time.monotonic() - started) / 60,
     )
-    spicerun.progress(f"figures from schematic transistors at {ctx.corner}, "
-                      "codes from the logic on the model of these leg tables")
+    spicerun.progress(f"figures from schematic transistors at {ctx.corner}, codes from the logic on the model "
+                      "of these leg tables, and first_ codes from the logic against the transistor ZQ block")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
     return 0

@@ -115,28 +115,37 @@ DRIVER_LEGS = 7
 DFE_TRAINING = ("--channel", "long", "--dfe")
 
 
-def train(params_path, folder, offset_lsb=0.0, zq_only=False, options=()):
+def train(params_path, folder, offset_lsb=0.0, zq_only=False, options=(), block=None):
     """Codes that the logic finds on the model of PARAMS_PATH, with the ZQ comparator offset given.
 
     With ZQ_ONLY the logic runs its ZQ calibration alone, which needs only
-    the leg tables. OPTIONS go to tb/train.py as they are (for example the
-    long channel and the DFE).
+    the leg tables. With BLOCK, a file that calibration.block_file writes,
+    the transistor ZQ block decides every compare of that calibration in
+    place of the model, and the progress lines of its decks pass through.
+    OPTIONS go to tb/train.py as they are (for example the long channel and
+    the DFE).
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     out = folder / "codes.json"
     command = [sys.executable, str(TRAIN), "--params", str(params_path), "--out", str(out),
                "--offset-lsb", repr(float(offset_lsb)), "--folder", str(folder / "sim")]
-    command += ["--zq-only"] if zq_only else []
+    if block is not None:
+        command += ["--zq-block", str(block)]
+        what = "ZQ calibration from reset"
+        spicerun.progress(f"{what} against the transistor ZQ block of {block}")
+    else:
+        command += ["--zq-only"] if zq_only else []
+        what = "ZQ calibration" if zq_only else " ".join(["training"] + list(options))
+        spicerun.progress(f"{what} on the model, comparator offset {offset_lsb:+g} LSB")
     command += list(options)
-    what = "ZQ calibration" if zq_only else " ".join(["training"] + list(options))
-    spicerun.progress(f"{what} on the model, comparator offset {offset_lsb:+g} LSB")
-    done = subprocess.run(command, capture_output=True, text=True, timeout=900)
-    (folder / "train.log").write_text(done.stdout + done.stderr)
+    done = subprocess.run(command, stdout=subprocess.PIPE, stderr=None if block else subprocess.PIPE,
+                          text=True, timeout=900)
+    (folder / "train.log").write_text(done.stdout + (done.stderr or ""))
     if done.returncode != 0 or not out.exists():
         raise spicerun.SimulationError(f"training failed (exit {done.returncode}); see {folder / 'train.log'}")
     codes = json.loads(out.read_text())
-    cycles = "" if zq_only else f"{codes.get('training_cycles')} cycles, "
+    cycles = "" if zq_only or block else f"{codes.get('training_cycles')} cycles, "
     spicerun.progress(f"{what} done: {cycles}status {codes['status'] or 'clean'}")
     return codes
 

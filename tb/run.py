@@ -57,15 +57,19 @@ def build(folder):
     return runner
 
 
-def run_cases(runner, folder, cases, env):
-    """Run CASES in one simulation; returns {case: passed} from the results file."""
+def run_cases(runner, folder, cases, env, log=True):
+    """Run CASES in one simulation; returns {case: passed} from the results file.
+
+    With LOG the simulation's output goes to sim.log in FOLDER, else to this
+    process's own output.
+    """
     results = Path(folder) / "results.xml"
     if results.exists():
         results.unlink()
     try:
         runner.test(test_module="test_logic", hdl_toplevel="tb_top", testcase=cases,
                     build_dir=folder, test_dir=folder, results_xml=str(results),
-                    extra_env=env, log_file=Path(folder) / "sim.log")
+                    extra_env=env, log_file=Path(folder) / "sim.log" if log else None)
     except Exception as error:  # a crashed simulation leaves every case without a result
         spicerun.progress(f"logic: the simulation ended abnormally: {error}")
     outcome = {}

@@ -1284,22 +1284,22 @@ async def train_params(dut):
     end(side)
 
 
-@cocotb.test()
-async def calibrate_params(dut):
-    """ZQ calibration alone on one params file's leg tables, for tb/train.py --zq-only.
+def zq_pins(dut):
+    """The logic's ZQ pins and the slice's code pins, as the ZQ block sees them."""
+    return {name: int(getattr(dut, name).value)
+            for name in ("zq_select", "zq_swap", "zq_pu_code", "zq_pd_code", "pu_code", "pd_code")}
 
-    Only the comparator answers, so the case ends once the sequencer has left
-    its ZQ step.
+
+async def zq_from_reset(dut, decide):
+    """Reset, then the sequencer's ZQ step with DECIDE answering each compare from zq_pins.
+
+    Returns the ZQ register and the ZQ status flags once the sequencer has
+    left its ZQ step.
     """
-    params = load_params(None)
-    offset_lsb = float(os.environ.get("NISDQ_OFFSET_LSB", "0"))
-    comparator = zq.Comparator(params, offset_lsb)
-
     async def answer():
         while True:
             await RisingEdge(dut.zq_sample)
-            high = comparator.high(int(dut.zq_select.value), int(dut.zq_swap.value),
-                                   int(dut.zq_pu_code.value), int(dut.zq_pd_code.value))
+            high = decide(zq_pins(dut))
             await Timer(ZQ_DECISION_PS, "ps")
             dut.zq_high.value = int(high)
 
@@ -1326,14 +1326,63 @@ async def calibrate_params(dut):
         await ClockCycles(dut.clk, 17)
     step = value >> 20 & 15
     check(step > 1, f"the sequencer is still in step {step} after {ZQ_LIMIT} core cycles")
-    flags = status_flags(value)
+    flags = status_flags(value) & {"zq_range", "zq_spread", "zq_timeout"}
     zq_value = await reg_read(dut, ZQ)
-    result = {"pu_code": zq_value & 31, "pd_code": zq_value >> 8 & 31,
-              "status": sorted(flags & {"zq_range", "zq_spread", "zq_timeout"}),
+    answering.cancel()
+    return zq_value, sorted(flags)
+
+
+@cocotb.test()
+async def calibrate_params(dut):
+    """ZQ calibration alone on one params file's leg tables, for tb/train.py --zq-only.
+
+    Only the comparator answers, so the case ends once the sequencer has left
+    its ZQ step.
+    """
+    params = load_params(None)
+    offset_lsb = float(os.environ.get("NISDQ_OFFSET_LSB", "0"))
+    comparator = zq.Comparator(params, offset_lsb)
+    zq_value, flags = await zq_from_reset(dut, lambda pins: comparator.high(
+        pins["zq_select"], pins["zq_swap"], pins["zq_pu_code"], pins["zq_pd_code"]))
+    result = {"pu_code": zq_value & 31, "pd_code": zq_value >> 8 & 31, "status": flags,
               "corner": params.get("corner"), "comparator_offset_lsb": offset_lsb}
     with open(os.environ["NISDQ_CODES"], "w") as handle:
         json.dump(result, handle, indent=1)
-    answering.cancel()
+
+
+@cocotb.test()
+async def calibrate_block(dut):
+    """The first ZQ calibration from reset against the transistor ZQ block, for tb/train.py --zq-block.
+
+    Every compare runs the block as its level wires it, at the pins of that
+    moment, in a deck of its own. Once the sequencer has left its ZQ step we
+    wait for the shadows to put the result on the slice's pins, and keep
+    those codes with every compare.
+    """
+    sys.path.append(str(ROOT / "bench"))
+    import calibration
+
+    with open(os.environ["NISDQ_ZQ_BLOCK"]) as handle:
+        block = json.load(handle)
+    compares = []
+
+    def decide(pins):
+        high = calibration.block_answer(block, len(compares), pins)
+        compares.append(pins | {"zq_high": int(high)})
+        return high
+
+    zq_value, flags = await zq_from_reset(dut, decide)
+    result = (zq_value & 31, zq_value >> 8 & 31)
+    for _ in range(PIN_LOAD_LIMIT):
+        if (int(dut.pu_code.value), int(dut.pd_code.value)) == result:
+            break
+        await RisingEdge(dut.clk)
+    pins = (int(dut.pu_code.value), int(dut.pd_code.value))
+    check(pins == result, f"the slice's pins hold {pins} {PIN_LOAD_LIMIT} core cycles after ZQ, not {result}")
+    with open(os.environ["NISDQ_CODES"], "w") as handle:
+        json.dump({"pu_code": result[0], "pd_code": result[1], "pin_pu_code": pins[0], "pin_pd_code": pins[1],
+                   "status": flags, "compares": compares}, handle, indent=1)
 
 
 ZQ_LIMIT = 2000
+PIN_LOAD_LIMIT = 200

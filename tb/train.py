@@ -2,11 +2,15 @@
 """Train the logic on the model of one corner and write the codes it found.
 
     python3 tb/train.py --params P.json --out codes.json [--offset-lsb X] [--skews {bench,seeded}]
-                        [--channel {short,long}] [--dfe] [--tap CODES] [--zq-only] [--folder DIR]
+                        [--channel {short,long}] [--dfe] [--tap CODES] [--zq-only | --zq-block FILE] [--folder DIR]
 
 With --zq-only the logic runs its ZQ calibration alone, on the params
 file's leg tables, and the codes file holds pu_code, pd_code and the ZQ
-status flags.
+status flags. With --zq-block the transistor ZQ block that the file names
+(bench/calibration.py writes it) decides every compare of the first
+calibration from reset instead, and the codes file also holds the codes on
+the slice's pins and every compare; the simulation's output then goes to
+this script's own, so that each compare's deck shows as it starts.
 
 The codes file holds pu_code, pd_code, vref_code (the trained VrefDQ),
 vref_high_code and vref_low_code, the DFE flag and its starting tap,
@@ -47,10 +51,13 @@ def main(argv=None):
     parser.add_argument("--dfe", action="store_true", help="train with the read DFE on")
     parser.add_argument("--tap", type=int, help="the DFE's starting tap in ladder codes")
     parser.add_argument("--zq-only", action="store_true", help="ZQ calibration alone")
+    parser.add_argument("--zq-block", help="ZQ calibration alone against the transistor ZQ block of this file")
     parser.add_argument("--folder", default=str(run.ROOT / "build" / "train"))
     args = parser.parse_args(argv)
     if args.tap is not None and not (args.dfe and 0 <= args.tap < 64):
         parser.error("--tap takes a code of 0 to 63 and needs --dfe")
+    if args.zq_only and args.zq_block:
+        parser.error("--zq-only and --zq-block are two different calibrations")
     skews = args.skews or ("bench" if args.channel == "short" else "seeded")
     params = Path(args.params).resolve()
     out = Path(args.out).resolve()
@@ -69,10 +76,15 @@ def main(argv=None):
                NISDQ_SKEWS=skews, NISDQ_CHANNEL=args.channel, NISDQ_DFE=str(int(args.dfe)))
     if args.tap is not None:
         env["NISDQ_TAP"] = str(args.tap)
-    case = "calibrate_params" if args.zq_only else "train_params"
-    outcome = run.run_cases(runner, folder, [case], env)
+    case = "train_params"
+    if args.zq_block:
+        case = "calibrate_block"
+        env["NISDQ_ZQ_BLOCK"] = str(Path(args.zq_block).resolve())
+    elif args.zq_only:
+        case = "calibrate_params"
+    outcome = run.run_cases(runner, folder, [case], env, log=not args.zq_block)
     if not outcome.get(case) or not out.exists():
-        print(f"training did not finish; see {folder / 'sim.log'}", file=sys.stderr)
+        print(f"training did not finish; see {'its output' if args.zq_block else folder / 'sim.log'}", file=sys.stderr)
         return 1
     codes = json.loads(out.read_text())
     cycles = codes.get("training_cycles", "ZQ only")

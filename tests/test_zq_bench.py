@@ -288,3 +288,35 @@ def test_training_offsets_refuse_an_empty_or_garbled_set():
         bench.training_offsets({1: {"offset": float("nan")}}, params())
     with pytest.raises(KeyError):
         bench.training_offsets({1: {"common": 0.0}}, params())
+
+
+# the block's ports, as its level wires them
+
+def test_level_ports_of_the_committed_level():
+    ports = bench.level_ports()
+    assert ports[0] == "zq_pin" and ports[-3:] == ["vdd", "vddq", "vss"]
+    assert {f"zq_pu{bit}" for bit in range(5)} | {f"zq_pd{bit}" for bit in range(5)} <= set(ports)
+
+
+def test_level_ports_join_continued_lines():
+    text = "* level\n.subckt zq_calibration_s3 zq_pin zq_pu0\n+ zq_high vss\nR1 a b 1\n.ends\n"
+    assert bench.level_ports(text) == ["zq_pin", "zq_pu0", "zq_high", "vss"]
+
+
+def test_level_ports_without_the_level_fail():
+    with pytest.raises(ValueError):
+        bench.level_ports(".subckt other a b\n.ends\n")
+
+
+def test_block_pins_take_each_bit_of_its_own_bus():
+    ports = ["zq_pin"] + [f"zq_pu{bit}" for bit in range(5)] + ["pu4", "pu0", "zq_select", "vdd", "vddq", "vss"]
+    nets = {"zq_pin": "pin", "zq_select": "select"}
+    pins = bench.block_pins(ports, {"zq_pu": 0b00010, "pu": 0b10000}, nets).split()
+    assert pins == ["pin", "0", "vdd", "0", "0", "0", "vdd", "0", "select", "vdd", "vddq", "0"]
+    assert bench.block_pins(["zq_pd3"], {"zq_pd": "code"}, {}) == "code3"
+
+
+@pytest.mark.parametrize("ports, codes", [(["pu0"], {"zq_pu": 3}), (["zq_sample"], {}), (["zq_pu0"], {"zq_pu": 32})])
+def test_block_pins_without_a_net_or_with_a_garbled_code_fail(ports, codes):
+    with pytest.raises(ValueError):
+        bench.block_pins(ports, codes, {})
