@@ -188,8 +188,9 @@ def check_compares(pu_results, pd_results, pu_code, pd_code):
     """Compares one code either side of every search result, in both swap states.
 
     Each is (select, swap, zq_pu_code, zq_pd_code). The pull-up search holds
-    zq_pd_code at the pull-down result, and the pull-down search holds the
-    second replica at the pull-up result, as the logic does.
+    zq_pd_code at the pull-down result, and the pull-down search holds
+    zq_pu_code, which both pull-up replicas take, at the pull-up result, as
+    the logic does.
     """
     out = []
     for select, results in ((0, pu_results), (1, pd_results)):
@@ -283,9 +284,9 @@ def check_lines(subckt, ports, compares, stop=0.3e-9):
     return lines + control + [".endc", ".end"]
 
 
-def check_deck(ctx, seed, sequence, pu_code):
+def check_deck(ctx, seed, sequence):
     """One settled ZQ block for each compare of SEQUENCE, (select, swap, zq_pu, zq_pd), all clocked once together."""
-    compares = [(select, swap, {"zq_pu": zq_pu, "zq_pd": zq_pd, "pu": pu_code})
+    compares = [(select, swap, {"zq_pu": zq_pu, "zq_pd": zq_pd})
                 for select, swap, zq_pu, zq_pd in sequence]
     lines = check_head(ctx, seed, f"zq checks, seed {seed}")
     lines += check_lines(f"zq_calibration_s{seed}", level_ports(), compares)
@@ -327,7 +328,7 @@ def first_calibration(ctx, seed, params_path):
     return {"codes": codes, "driver": legs.driver_figures(ctx.child("driver"), codes=pins)}
 
 
-def block_deck(ctx, seed, sequence, pu_code):
+def block_deck(ctx, seed, sequence):
     """The ZQ block with the seed's comparator, run through SEQUENCE of compares."""
     vdd = float(ctx.params["vdd"])
     lines = [f"zq block, seed {seed}", ctx.includes().rstrip(), seeded_level(ctx, seed),
@@ -357,7 +358,7 @@ def block_deck(ctx, seed, sequence, pu_code):
     lines.append(source("zq_sample", sample))
 
     nets = {port: port for port in ("zq_pin", "zq_select", "zq_swap", "zq_sample", "zq_high")}
-    pins = block_pins(level_ports(), {"zq_pu": "zq_pu", "zq_pd": "zq_pd", "pu": pu_code}, nets)
+    pins = block_pins(level_ports(), {"zq_pu": "zq_pu", "zq_pd": "zq_pd"}, nets)
     lines.append(f"Xzq {pins} zq_calibration_s{seed}")
     lines.append(f"Rzq zq_pin 0 {PIN_OHM:g}")
     lines.append("Cflop zq_high 0 {1f*cscale}")
@@ -473,15 +474,15 @@ def timing_sequence(found):
 
 def block_run(ctx, seed, params, found, offset, vdd):
     """Checks of the seed's block against the model, then the timing of a short run of compares."""
-    pu_code = found["logic"]["pu_code"]
-    sequence = check_compares(found["pu_results"], found["pd_results"], pu_code, found["logic"]["pd_code"])
-    log = ctx.run("zq_checks", check_deck(ctx, seed, sequence, pu_code))
+    sequence = check_compares(found["pu_results"], found["pd_results"], found["logic"]["pu_code"],
+                              found["logic"]["pd_code"])
+    log = ctx.run("zq_checks", check_deck(ctx, seed, sequence))
     decisions = read_decisions(log, len(sequence), vdd)
     offset_lsb = offset["offset"] / float(params["vddq"]) / zq.lsb_fraction(params)
     verdict = judge(params, offset_lsb, offset["common"], sequence, decisions)
 
     timing = timing_sequence(found)
-    deck, probes = block_deck(ctx, seed, timing, pu_code)
+    deck, probes = block_deck(ctx, seed, timing)
     ctx.run("zq_block", deck)
     waves = spicerun.read_wrdata(Path(ctx.folder) / "zq_block.txt", probes)
     settle = SETTLE_LSB * zq.lsb_fraction(params) * float(params["vddq"])

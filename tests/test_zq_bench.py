@@ -1,3 +1,4 @@
+import json
 import math
 import subprocess
 import sys
@@ -320,3 +321,20 @@ def test_block_pins_take_each_bit_of_its_own_bus():
 def test_block_pins_without_a_net_or_with_a_garbled_code_fail(ports, codes):
     with pytest.raises(ValueError):
         bench.block_pins(ports, codes, {})
+
+
+# the transistor block at one compare
+
+def test_block_answer_takes_the_node_pull_up_from_zq_pu_code(tmp_path):
+    ctx = spicerun.Context(folder=tmp_path, corner="tt", cells=bench.CELLS)
+    block = json.loads(bench.block_file(ctx, 1).read_text())
+
+    def high(index, select, zq_pu, pu_code):
+        pins = {"zq_select": select, "zq_swap": index % 2, "zq_pu_code": zq_pu, "zq_pd_code": 12,
+                "pu_code": pu_code, "pd_code": 16}
+        return bench.block_answer(block, index, pins)
+
+    # the slice's pu_code is set against zq_pu_code, so a node replica on the slice's pins fails both
+    assert high(0, 1, 31, 0) and high(1, 1, 31, 0)
+    assert not high(2, 1, 0, 31) and not high(3, 1, 0, 31)
+    assert high(4, 0, 31, 0) and not high(5, 0, 0, 31)
