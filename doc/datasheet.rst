@@ -618,7 +618,7 @@ The plot is drawn by ``make dfe-eyes`` from the committed tt corner file (model)
 ZQ calibration
 --------------
 
-The ZQ block (``spice/zq_calibration.sp``) holds a pull-up replica leg at zq_pu_code that drives the ZQ pin, where the board's 240 ohm resistor goes to VSS, and a second pull-up replica at the slice's pu_code that meets a pull-down replica at zq_pd_code on an internal node. The slice's own legs keep their codes during calibration, and only the replicas move. ``zq_reference`` gives VDDQ/2 from two 2 kohm on-die resistors, so its ratio does not move with the corner, with 2 pF to hold the comparator's kick.
+The ZQ block (``spice/zq_calibration.sp``) holds a pull-up replica leg at zq_pu_code that drives the ZQ pin, where the board's 240 ohm resistor goes to VSS, and a second pull-up replica, also at zq_pu_code, that meets a pull-down replica at zq_pd_code on an internal node. During the pull-down search the controller holds zq_pu_code at the pull-up result, so the pull-down is matched to the leg that the search just found, from the first calibration after reset on, while the slice's pu_code still holds its reset code. The slice's own legs keep their codes during calibration, and only the replicas move. ``zq_reference`` gives VDDQ/2 from two 2 kohm on-die resistors, so its ratio does not move with the corner, with 2 pF to hold the comparator's kick.
 
 ``zq_comparator`` selects the pin or the internal node (zq_select) and exchanges its inputs (zq_swap) through 4-fin transmission gates. A static preamplifier with a 200-fin NMOS pair (about 1.5 mV of pair offset sigma), 4 kohm loads and 50 fF on each output feeds a StrongARM with a 40-fin pair, clocked by zq_sample. The preamplifier is there because a StrongARM with the large pair at its input kicked its inputs by about 140 mV, and the recovery through the mismatched switches left up to 8 mV of offset that the swap did not cancel. A NAND latch holds the decision and a transmission-gate XOR with zq_swap undoes the swap, so zq_high means that the selected node is above VDDQ/2 in both swap states and only the comparator's offset changes sign. The NMOS pair suits the VDDQ/2 common mode (0.33 V at ss), which is its own gate drive, while a PMOS pair on VDD would lose headroom where VDD sits below VDDQ. The reference draws 175 µA and the preamplifier about 90 µA from its bias whenever the block is powered. There is no power-down input yet.
 
@@ -627,7 +627,10 @@ The zq bench (``bench/calibration.py``) measures, at its corner:
 1. the comparator's offset over seeds 1 to 32, each a copy with every device's threshold drawn at 15 mV over the root of its fins, by a 7-step bisection on the transient decision in each swap state (0.19 mV resolution), with the reference from ``zq_reference`` and the node behind the ZQ node's 120 ohm;
 2. the leg tables, the pin's LSB at the code that crosses 240 ohm, and the logic's ZQ controller on the model with the worst seed of each sign, converted to LSB;
 3. the transistor block with that seed's comparator at every search result and one code either side, in both swap states, where a decision may differ from the model's only if the model puts the node within 0.25 LSB plus the seed's common shift of the threshold;
-4. the slice's driver and ODT at VDDQ/2 at the codes found (seven pull-up legs, seven pull-down legs, and the five pull-up legs of the ODT), for the seed that leaves each farther from nominal, and the error of each side against 240 ohm in LSB of its own step.
+4. the slice's driver and ODT at VDDQ/2 at the codes found (seven pull-up legs, seven pull-down legs, and the five pull-up legs of the ODT), for the seed that leaves each farther from nominal, and the error of each side against 240 ohm in LSB of its own step;
+5. the logic from reset through its first full calibration with each worst seed's transistor block deciding every compare, one deck a compare with the block's ports wired as its level has them, and the driver and ODT at the codes that then reach the slice's pins (``first_pd_ohm``, project row ``zq_first_pull_down``).
+
+In ``signoff sim signoff/nisdq.toml zq`` at tt, ss and ff on the work tree committed as f83a4f4 (transistors) the first calibration from reset reached the slice's pins with the same codes as the logic on the model, 12/12, 26/25 and 5/5 with both worst seeds, and a pull-down of 34.09, 34.35 and 34.45 ohm.
 
 .. list-table:: ZQ calibration on schematic transistors (zq bench: tt from ``signoff sim`` of commit 31661c2, ss and ff from ``signoff sim`` and the crossings from ``python3 bench/calibration.py`` of the same block on 2026-12-20)
    :header-rows: 1
@@ -848,6 +851,12 @@ The table holds every row of the specification and of the project's own configur
      - 0 / 2.07
      - 0 / 2.04
      - 0 / at most 4
+     - transistors
+   * - zq_first_pull_down: driver pull-down at the slice's codes after the first ZQ calibration from reset on the transistor block (ohm), ``signoff sim zq`` on the work tree committed as f83a4f4
+     - 34.09
+     - 34.35
+     - 34.45
+     - 30.6 to 37.4
      - transistors
    * - slicer_offset: worst slicer offset over 100 seeds (mV)
      - 19.30
@@ -1747,7 +1756,7 @@ Four slips that a designer could make are kept as patches in ``tests/faults/``, 
      - timing_margin (the model's)
      - -29.42 ps at ss (50.0 ps), with a duty error of 42.2 ps in a ``signoff sim`` run of the patched copy; +1.55 ps at tt (55.5 ps)
    * - ``crossed_code_bus``
-     - the held pull-up replica that the pull-down search meets takes pu3 and pu4 crossed (``spice/zq_calibration.sp``)
+     - the pull-up replica that the pull-down search meets takes zq_pu3 and zq_pu4 crossed (``spice/zq_calibration.sp``)
      - zq_misses
      - 5 block decisions missed at tt (0)
    * - ``nibble_count_kept``

@@ -99,7 +99,7 @@ A second reading of the plan found the cases below. Each one that held for the p
    * - 4
      - One 5-bit zq_code cannot hold the pull-up replica while the pull-down replica is searched, and zq_high has no defined polarity under swap.
      - Separate pull-up and pull-down replica codes, a search select, and zq_high defined in both swap states, with the zq bench checking decisions either side of each final code.
-     - ``spice/zq_calibration.sp`` holds the pin's pull-up replica at zq_pu_code, a second pull-up replica at the slice's pu_code against a pull-down replica at zq_pd_code, and the comparator, whose select and swap gates and swap-undoing XOR make zq_high mean the selected node is above VDDQ/2 in both swap states. The zq bench checks the block's decisions one code either side of each search result in both swap states at every corner (project rows ``zq_misses`` and ``zq_checks``).
+     - ``spice/zq_calibration.sp`` holds the pin's pull-up replica at zq_pu_code, a second pull-up replica, also at zq_pu_code, against a pull-down replica at zq_pd_code, and the comparator, whose select and swap gates and swap-undoing XOR make zq_high mean the selected node is above VDDQ/2 in both swap states. The zq bench checks the block's decisions one code either side of each search result in both swap states at every corner (project rows ``zq_misses`` and ``zq_checks``), and runs the logic's first calibration from reset with the block deciding every compare (project row ``zq_first_pull_down``).
    * - 5
      - The serialiser's load edge can fall on any of four tx_clk cycles of a core period after reset, mixing old and new bits.
      - The core clock derived from the 4 GHz clock, the load aligned mid-word after reset, and the logic bench run at all four start phases.

@@ -146,6 +146,9 @@ Offset decks stepping slowly
    The comparator offset decks fall into gmin stepping at the operating point, and a maximum step of 5 ps ended in "timestep too small", so they run at 2 ps, and the bench took 4 to 9 minutes on a loaded machine. The bisection was narrowed to 7 steps over 24 mV.
    At ff the gmin stepping still failed in every deck before source stepping found the point, and the comparator's offset search took 13 minutes of the lane bench at ff in the clean-clone CI run of 9bbb6d6, which put the lane at 31 of its 60 minutes. The decks now start with source stepping. One saved deck ran in 12 s against 75 s with the same decisions, and the zq bench at ff gave the same figures in 3.0 minutes against 9.0 in that CI run.
 
+First calibration from reset against the reset pull-up code
+   The node's pull-up replica took the slice's pu_code, which the code shadow holds at its reset value 16 until the first calibration commits, so the first pull-down search after reset met a pull-up leg at code 16 in place of the pull-up result. The logic from reset against the transistor block as it was wired gave a pull-down of 30.99, 40.88 and 24.87 ohm at tt, ss and ff with the worst comparator seeds (codes 17 at tt and 14 at ss), and every write before the first short ZQ drives with it (``signoff sim signoff/nisdq.toml zq`` at each corner on the work tree committed as 5cb23b7, transistors). The zq bench had missed it, because its checks held the slice's pins at the code found on the model, and the logic bench's model took zq_pu_code for that replica. The replica now takes zq_pu_code, which the controller holds at the pull-up result during the pull-down search, and the first calibration gives 12/12, 26/25 and 5/5 at tt, ss and ff (34.09, 34.35 and 34.45 ohm, the same bench on the work tree committed as f83a4f4). The zq bench now runs that calibration with the transistor block deciding every compare (project row ``zq_first_pull_down``).
+
 Bench module shadowing the model's zq
    The zq bench first lived in ``bench/zq.py``. ``model/dram.py`` puts ``bench/`` first on the path, so ``model/analog.py``'s ``import zq`` found the bench, and the logic's training stopped without a comparator. The bench is now ``bench/calibration.py``, and a test imports the model's zq through the model's own path.
 

@@ -18,8 +18,9 @@ Every analog block is hand-written SPICE on the PDK's BSIM-CMG devices. It is a 
                                                    └── slicer (fall) ─ demux1to2 ─ rx_data[1], [3]
  DQS_t, DQS_c pads with 48 ohm ODT ─ dqs_receiver ─ dqs_gate ─ delay_line ─┬─ strobe_tree ─ 16 slicer clocks
                                                                           └─ divider (rise), divider (fall) ─ rx_clk, demux phases
-                                          (dqs_gate's div_rst restarts both dividers at each burst) ZQ pin (240 ohm to VSS) ─ pod_leg_up replica ─┐
- pod_leg_up replica at pu_code ─ node ─ pod_leg_down replica ─┴─ zq_comparator (select, swap, VDDQ/2 from zq_reference) ─ zq_high
+                                          (dqs_gate's div_rst restarts both dividers at each burst)
+ ZQ pin (240 ohm to VSS) ─ pod_leg_up replica at zq_pu_code ─────┐
+ pod_leg_up replica at zq_pu_code ─ node ─ pod_leg_down replica ─┴─ zq_comparator (select, swap, VDDQ/2 from zq_reference) ─ zq_high
 ```
 
 IBIS views of the driver and the read ODT, written from the same transistors for every ZQ code and for the calibrated codes of each corner, are in `ibis/`, and the ibis bench holds them to the transistors. The leaf cells are in `spice/`, one block a file. `spice/dq_slice.sp` and `spice/strobe_path.sp` wire them into a slice and the byte's strobe path. `doc/datasheet.rst` gives the pins, codes, registers, training sequence and every figure.
@@ -101,6 +102,7 @@ Every figure below comes from the clean-clone CI run of commit 0db23a3 on 2026-1
 | odt: read termination after ZQ at VDDQ/2 (ohm) | 47.74 | 48.08 | 48.20 | 43.2 to 52.8 | transistors |
 | zq_offset / zq_error: ZQ comparator's worst offset and the codes' error (LSB) | 0.55 / 0.26 | 1.50 / 0.15 | 0.31 / 0.12 | at most 3 / 1.5 | transistors |
 | zq_misses / zq_compare: block decisions missed, compare time (ns) | 0 / 2.05 | 0 / 2.07 | 0 / 2.04 | 0 / at most 4 | transistors |
+| zq_first_pull_down: driver pull-down at the slice's codes after the first ZQ calibration from reset on the transistor block (ohm), `signoff sim zq` on the work tree committed as f83a4f4 | 34.09 | 34.35 | 34.45 | 30.6 to 37.4 | transistors |
 | slicer_offset: worst slicer offset over 100 seeds (mV) | 19.30 | 19.18 | 19.81 | at most 25 | transistors |
 | dqs_step_wires: largest DQS delay step at wire=2, both edges (ps) | 3.74 | 7.70 | 2.68 | at most 8 | transistors |
 | dqs_range_wires: DQS delay range at wire=2, both edges (UI) | 3.52 | 5.47 | 2.36 | at least 1.25 | transistors |
