@@ -852,7 +852,7 @@ The table holds every row of the specification and of the project's own configur
      - 0 / 2.04
      - 0 / at most 4
      - transistors
-   * - zq_first_pull_down: driver pull-down at the slice's codes after the first ZQ calibration from reset on the transistor block (ohm), ``signoff sim zq`` on the work tree committed as f83a4f4
+   * - zq_first_pull_down: driver pull-down at the slice's codes after the first ZQ calibration from reset on the transistor block (ohm), clean-clone CI run of c61cb91
      - 34.09
      - 34.35
      - 34.45
@@ -1654,6 +1654,8 @@ Every run met its rows at every crossing (dqs_step at most 8 ps, dqs_range at le
 Bench times
 -----------
 
+The clean-clone CI run of commit c61cb91 on 2026-12-24 took 74.4 minutes with nothing else on the machine and ended with SIGNOFF OPEN, with the same four open rows as the run of 1d50c1c below, each listed in ``signoff/pending``: 965 short tests, the spec check in 3383 s (60 of 64) and the fault check in 1016 s (4 of 4), 33,242 CPU seconds of user and system time in all. The lock now lists the dfe bench's row after the flow's, so the sign-off started the flow, the dfe bench and the three lanes together, and every bench stayed under half of its minutes. Five bench runs at once, each lane and the dfe bench with up to three decks and the flow on 8 threads, put a load of 16 to 18 on the 8 cores while they ran, so the sign-off ran more threads than cores (``ci_time`` in ``signoff/pending``). The lane's four decks took 1,923, 1,787 and 2,074 ngspice CPU seconds at tt, ss and ff and the dfe bench's two 1,475, fewer than in the run of 1d50c1c for the same decks, so the machine ran faster. The table gives that run's bench wall times, from the first to the last file of each run folder, and the ngspice CPU seconds that each bench's decks reported.
+
 The clean-clone CI run of commit 1d50c1c on 2026-12-24, the first with the DFE in the logic and the dfe bench, took 121.1 minutes with nothing else on the machine and ended with SIGNOFF OPEN, whose open rows (``flight_failures``, ``dfe_margin``, ``dfe_gain`` and ``dfe_eye_height``) are listed in ``signoff/pending``: 957 short tests, the spec check in 5525 s (59 of 63) and the fault check in 1673 s (4 of 4). That is past the 90 minutes of the plan and the 120 that CI has to land, and the lane (37.3, 36.3 and 39.5 of its 70 minutes) and the flow (39.3 of 70) went over half of their minutes, so ``ci_time`` is open. The dfe bench, whose rows are the project's own, started only after every bench of the specification's rows, 69 minutes into the run, and its decks took 1,884 CPU seconds against 1,648 in a run beside one flow the same morning. The table gives that run's bench wall times, from the first to the last file of each run folder, and the ngspice CPU seconds that each bench's decks reported.
 
 The clean-clone CI run of commit 5ecfda5 on 2026-12-23, the first with the four-slicer slice and the two-spine ladder, took 75.1 minutes with nothing else on the machine and ended with SIGNOFF OPEN, whose open rows (``flight_failures``, ``dfe_margin`` and ``dfe_gain``) are listed in ``signoff/pending``: 890 short tests, the spec check in 3342 s (55 of 58) and the fault check in 1070 s (4 of 4). The flow started with the lanes and took 29.2 minutes on 8 cores. The lane's four decks took 2,041, 1,933 and 2,131 ngspice CPU seconds at tt, ss and ff (9.11, 8.63 and 9.52 a simulated bit over 224 bits), and the lane bench 31.9, 30.3 and 33.7 of its 70 minutes, so every bench stayed under half of its minutes. The run missed its 75 minutes by 0.1, and ``ci_time`` and ``lane_cpu`` stay open in ``signoff/pending``. The table gives that run's bench wall times, from the first to the last file of each run folder, and the ngspice CPU seconds that each bench's decks reported.
@@ -1670,7 +1672,7 @@ In the clean-clone CI run of commit 99e4e70 on 2026-12-22 the decks reported 20,
 
 The clean-clone CI run of commit 793ba6d, with four bench runs at once and otherwise the same benches, took 4411 s for the spec check and 1008 s for the fault check (93 minutes in all), and its decks reported 29,300 CPU seconds for the same decks, so the machine ran slower in that run and the fifth bench run accounts for only part of the difference. Its figures equal those of d9b347a.
 
-.. list-table:: Bench times in the clean-clone CI run of 1d50c1c
+.. list-table:: Bench times in the clean-clone CI run of c61cb91
    :header-rows: 1
 
    * - Bench
@@ -1679,62 +1681,62 @@ The clean-clone CI run of commit 793ba6d, with four bench runs at once and other
      - ff (min / CPU s)
      - minutes
    * - lane
-     - 37.3 / 3,196
-     - 36.3 / 3,086
-     - 39.5 / 3,407
+     - 30.4 / 2,454
+     - 28.5 / 2,302
+     - 31.5 / 2,618
      - 70
    * - dfe
      - —
-     - 24.7 / 2,715
+     - 31.7 / 1,971
      - —
      - 70
    * - write
-     - 7.9 / 405
-     - 13.0 / 461
-     - 14.2 / 463
+     - 5.8 / 320
+     - 5.0 / 323
+     - 5.6 / 325
      - 30
    * - zq
-     - 2.1 / 139
-     - 2.1 / 205
-     - 1.9 / 150
+     - 1.8 / 136
+     - 1.7 / 164
+     - 1.3 / 109
      - 30
    * - offset
-     - 5.6 / 600
-     - 6.8 / 720
-     - 8.5 / 918
+     - 3.5 / 413
+     - 3.9 / 430
+     - 5.1 / 549
      - 40
    * - delay
-     - 11.1 / 875
-     - 11.9 / 900
-     - 9.7 / 825
+     - 6.8 / 536
+     - 6.3 / 533
+     - 6.8 / 530
      - 30
    * - wires
-     - 16.7 / 1,513
-     - 16.6 / 1,563
-     - 16.9 / 1,541
+     - 11.0 / 981
+     - 10.6 / 1,014
+     - 10.8 / 995
      - 40
    * - model
-     - 11.7 / 866
-     - 11.8 / 897
-     - 9.8 / 820
+     - 7.4 / 557
+     - 7.4 / 578
+     - 6.5 / 593
      - 30
    * - launch
-     - 1.2 / 91
-     - 1.2 / 86
-     - 1.2 / 84
+     - 1.0 / 64
+     - 0.9 / 65
+     - 0.9 / 67
      - 10
    * - ibis
-     - 1.6 / 158
-     - 3.0 / 300
-     - 2.4 / 188
+     - 1.2 / 108
+     - 1.5 / 176
+     - 1.2 / 107
      - 40
    * - logic
-     - 9.5 / —
+     - 5.8 / —
      - —
      - —
      - 25
    * - flow
-     - 39.3 / —
+     - 32.9 / —
      - —
      - —
      - 70

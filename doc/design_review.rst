@@ -277,7 +277,7 @@ The plan for per-bit deskew and the read DFE was reviewed before either was buil
      - The modes' devices and a DFE lane would take the CI run past its time.
      - medium
      - The short-channel lanes stand the load slices' held low slicers by their input capacitance, the DFE lane runs in two decks and starts first, and the CI run is held to 90 minutes.
-     - Partly: the short-channel lane decks stand the load slices' held low slicers by their capacitance on DQ and VrefL, and the DFE lane (``python3 bench/lane.py dfe``) runs in two overlapping decks at ss only. It does not start first: its rows are the project's own, so the sign-off started it after every bench of the specification's rows, and the clean-clone CI run of 1d50c1c took 121.1 minutes, with the lane and the flow over half of their minutes (``ci_time`` in ``signoff/pending``).
+     - Partly: the short-channel lane decks stand the load slices' held low slicers by their capacitance on DQ and VrefL, and the DFE lane (``python3 bench/lane.py dfe``) runs in two overlapping decks at ss only. The lock lists its row after the flow's, so the sign-off starts it with the lanes, and the clean-clone CI run of c61cb91 took 74.4 minutes with every bench under half of its minutes. Partly: the sign-off then runs more threads than the machine has cores (``ci_time`` in ``signoff/pending``).
    * - R37
      - The delay line's step changes about 2.2-fold from ff to ss, so a 5-bit deskew code cannot give both a step under 4 ps at ss and a range of 0.5 UI at ff.
      - high

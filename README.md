@@ -68,7 +68,7 @@ make lane      # the read lane at tt: blocks, training on the model, then the tr
 
 `make lane` prints every figure of the lane to the terminal, and leaves the deck, the logs and `spec/table.md` with the figures against their limits in `build/signoff/nisdq.sim.lane/`. `CORNER=ss make lane` runs another corner. `make write`, `make model` and `make logic` run the other benches the same way, each into its own `build/signoff/nisdq.sim.NAME/`. The times are wall times on the 8-core machine with a few other runs beside them, from `signoff sim signoff/nisdq.toml lane` with the deskew cells (24.0 minutes at tt and 21.9 at ss on 2026-12-22, beside other runs, before the two moved decks; 21.2 minutes alone at tt with them) and `make test` (`pytest -n auto`) on 2026-12-21; each bench's time in the sign-off, where four bench runs share the machine, is in the datasheet.
 
-`make check` runs the short tests, prints `signoff/pending` and runs the whole sign-off (every bench at tt, ss and ff); it took 85.1 minutes in the clean-clone CI run of commit 0db23a3 on 2026-12-22 (spec check 63.8, fault check 20.4), which ended with SIGNOFF PASS. Its report is `build/signoff/nisdq/report.json`, with each bench's logs beside it. Only a last line of SIGNOFF PASS is signed off. The release run (`signoff run signoff/nisdq.toml --release`) of commit b38d6de on 2026-12-22, the design of the specification before per-bit deskew, ended with SIGNOFF PASS. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`. `make plots` redraws the channel loss, the bathtub at ss and the training map in `doc/` (about 6 minutes), and each lane run writes its `read_eye.png` into its run folder, and `make gate-sweep` runs the gate over 500 ps of channel delay at ss (about 25 minutes). `make ibis` rewrites the IBIS tables from transistor runs at tt, ss and ff (about 40 minutes), `make flow` runs the logic through the stock flow on 8 cores and draws `doc/logic_layout.png` (about 25 minutes), and `make launch-window` sweeps the launch of tx_data and gate_open to failure at both ends at ss, tt and ff (about 20 minutes). CI runs `.ci/run`, which installs what the project uses and calls `make check`. The clean-clone CI run of commit c26053d on 2026-12-23, with training over flight and the code shadows, took 66.6 minutes (spec check 49.5, fault check 16.4) and ended with SIGNOFF OPEN, whose one open row, flight_failures, is listed in `signoff/pending`. The run of commit 344780e on 2026-12-23, with the lane's economy decks, took 82.6 minutes (spec check 62.6, fault check 19.2) with the same one open row, and a short-test run beside it for about 8 minutes; its bench times are in the datasheet. The run of commit 5ecfda5, with the four-slicer slice, took 75.1 minutes with nothing else on the machine and ended with SIGNOFF OPEN, whose open rows (flight_failures, dfe_margin and dfe_gain) are listed in `signoff/pending`. The run of commit 1d50c1c on 2026-12-24, with the DFE in the logic and the dfe bench, ended with SIGNOFF OPEN (open rows flight_failures, dfe_margin, dfe_gain and dfe_eye_height, each listed) but took 121.1 minutes (spec check 92.1, fault check 27.9), past the 120 that CI has to land, with the lane and the flow over half of their minutes; `ci_time` in `signoff/pending` says what is left.
+`make check` runs the short tests, prints `signoff/pending` and runs the whole sign-off (every bench at tt, ss and ff); it took 85.1 minutes in the clean-clone CI run of commit 0db23a3 on 2026-12-22 (spec check 63.8, fault check 20.4), which ended with SIGNOFF PASS. Its report is `build/signoff/nisdq/report.json`, with each bench's logs beside it. Only a last line of SIGNOFF PASS is signed off. The release run (`signoff run signoff/nisdq.toml --release`) of commit b38d6de on 2026-12-22, the design of the specification before per-bit deskew, ended with SIGNOFF PASS. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`. `make plots` redraws the channel loss, the bathtub at ss and the training map in `doc/` (about 6 minutes), and each lane run writes its `read_eye.png` into its run folder, and `make gate-sweep` runs the gate over 500 ps of channel delay at ss (about 25 minutes). `make ibis` rewrites the IBIS tables from transistor runs at tt, ss and ff (about 40 minutes), `make flow` runs the logic through the stock flow on 8 cores and draws `doc/logic_layout.png` (about 25 minutes), and `make launch-window` sweeps the launch of tx_data and gate_open to failure at both ends at ss, tt and ff (about 20 minutes). CI runs `.ci/run`, which installs what the project uses and calls `make check`. The clean-clone CI run of commit c26053d on 2026-12-23, with training over flight and the code shadows, took 66.6 minutes (spec check 49.5, fault check 16.4) and ended with SIGNOFF OPEN, whose one open row, flight_failures, is listed in `signoff/pending`. The run of commit 344780e on 2026-12-23, with the lane's economy decks, took 82.6 minutes (spec check 62.6, fault check 19.2) with the same one open row, and a short-test run beside it for about 8 minutes; its bench times are in the datasheet. The run of commit 5ecfda5, with the four-slicer slice, took 75.1 minutes with nothing else on the machine and ended with SIGNOFF OPEN, whose open rows (flight_failures, dfe_margin and dfe_gain) are listed in `signoff/pending`. The run of commit 1d50c1c on 2026-12-24, with the DFE in the logic and the dfe bench, ended with SIGNOFF OPEN (open rows flight_failures, dfe_margin, dfe_gain and dfe_eye_height, each listed) but took 121.1 minutes (spec check 92.1, fault check 27.9), past the 120 that CI has to land, with the lane and the flow over half of their minutes; `ci_time` in `signoff/pending` says what is left. The run of commit c61cb91 on 2026-12-24, with the dfe bench started with the lanes and the ZQ block's node replica on zq_pu_code, took 74.4 minutes with nothing else on the machine (spec check 56.4, fault check 16.9) with every bench under half of its minutes, and ended with SIGNOFF OPEN with the same four open rows.
 
 ## Results
 
@@ -102,7 +102,7 @@ Every figure below comes from the clean-clone CI run of commit 0db23a3 on 2026-1
 | odt: read termination after ZQ at VDDQ/2 (ohm) | 47.74 | 48.08 | 48.20 | 43.2 to 52.8 | transistors |
 | zq_offset / zq_error: ZQ comparator's worst offset and the codes' error (LSB) | 0.55 / 0.26 | 1.50 / 0.15 | 0.31 / 0.12 | at most 3 / 1.5 | transistors |
 | zq_misses / zq_compare: block decisions missed, compare time (ns) | 0 / 2.05 | 0 / 2.07 | 0 / 2.04 | 0 / at most 4 | transistors |
-| zq_first_pull_down: driver pull-down at the slice's codes after the first ZQ calibration from reset on the transistor block (ohm), `signoff sim zq` on the work tree committed as f83a4f4 | 34.09 | 34.35 | 34.45 | 30.6 to 37.4 | transistors |
+| zq_first_pull_down: driver pull-down at the slice's codes after the first ZQ calibration from reset on the transistor block (ohm), clean-clone CI run of c61cb91 | 34.09 | 34.35 | 34.45 | 30.6 to 37.4 | transistors |
 | slicer_offset: worst slicer offset over 100 seeds (mV) | 19.30 | 19.18 | 19.81 | at most 25 | transistors |
 | dqs_step_wires: largest DQS delay step at wire=2, both edges (ps) | 3.74 | 7.70 | 2.68 | at most 8 | transistors |
 | dqs_range_wires: DQS delay range at wire=2, both edges (UI) | 3.52 | 5.47 | 2.36 | at least 1.25 | transistors |
@@ -129,7 +129,7 @@ The codes that the logic found, the sampling margins of each slicer group, the e
 
 The write bench also rebuilds its write eye from the calibrated IBIS tables (`model/write_eye.py`) and prints its height against the transistors' for the stretch row ibis_agreement: 0.12, 0.05 and 1.74 % at tt, ss and ff in the clean-clone CI run of commit 4e0ff39 on 2026-12-22 (model on the tables, and transistors).
 
-Open rows and parts are listed in `signoff/pending`: one flow run takes about an hour on 2 cores against its 20 minutes, and the whole CI run is not held to 90 minutes (121.1 in the clean-clone CI run of 1d50c1c, with the dfe bench started last). The clean-clone CI run of commit 0db23a3 on 2026-12-22 took 85.1 minutes with nothing else on the machine and ended with SIGNOFF PASS; that of commit 1fa60a6 on 2026-12-23, with the same decks, also ended with SIGNOFF PASS but took 107.7 minutes, with the lane over half of its 70 minutes, because the machine ran its decks about 29 % slower in CPU seconds. The flow bench (the logic through the kit's stock OpenROAD flow, on 8 cores in the sign-off) and all four planted faults are in the sign-off.
+Open rows and parts are listed in `signoff/pending`: one flow run takes about an hour on 2 cores against its 20 minutes, and the sign-off runs more threads than the machine has cores (a load of 16 to 18 on 8 cores while the lanes, the dfe bench and the flow ran in the clean-clone CI run of c61cb91, which took 74.4 minutes). The clean-clone CI run of commit 0db23a3 on 2026-12-22 took 85.1 minutes with nothing else on the machine and ended with SIGNOFF PASS; that of commit 1fa60a6 on 2026-12-23, with the same decks, also ended with SIGNOFF PASS but took 107.7 minutes, with the lane over half of its 70 minutes, because the machine ran its decks about 29 % slower in CPU seconds. The flow bench (the logic through the kit's stock OpenROAD flow, on 8 cores in the sign-off) and all four planted faults are in the sign-off.
 
 ## Layout of the repository
 
